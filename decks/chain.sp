@@ -1,0 +1,69 @@
+* obringdelay inverter chain, 10 stages of {{ cell }} at fanout 3 behind two shaping stages
+{{ header }}
+.include {{ netlist }}
+
+.param vsup={{ points[0].supply }} cx=0 tstart={{ start }} tramp={{ ramp }} tsecond={{ points[0].second }}
+
+vdd vdd 0 dc {vsup}
+vin in 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vsup} {tsecond} {vsup} {tsecond+tramp} 0)
+
+* stage 5 has its own rails for the load charge
+vdd5 vdd5 0 dc {vsup}
+vss5 vss5 0 dc 0
+
+xs1 0 vdd in ns1 {{ cell }}
+xs2 0 vdd ns1 n0 {{ cell }}
+{% for stage in range(1, 12) %}
+{% if stage == 5 %}x{{ stage }} vss5 vdd5 n{{ stage - 1 }} n{{ stage }} {{ cell }}
+{% else %}x{{ stage }} 0 vdd n{{ stage - 1 }} n{{ stage }} {{ cell }}
+{% endif %}{% endfor %}
+xend 0 vdd n11 n12 {{ cell }}
+
+* fanout 3: the next stage and two side loads on every driven node
+{% for node in nodes %}
+xa{{ node }} 0 vdd {{ node }} a{{ node }} {{ cell }}
+xb{{ node }} 0 vdd {{ node }} b{{ node }} {{ cell }}
+cx{{ node }} {{ node }} 0 {cx}
+{% endfor %}
+
+.control
+option reltol={{ reltol }}
+{% for point in points %}
+* point {{ loop.index0 }}: {{ point.supply }} V, {{ point.load }} F added a stage
+alterparam vsup={{ point.supply }}
+alterparam cx={{ point.load }}
+alterparam tsecond={{ point.second }}
+reset
+tran 0.1p {{ point.stop }} 0 {{ max_step }}
+meas tran in_rise when v(n0)={{ point.half }} rise=1
+meas tran in_fall when v(n0)={{ point.half }} fall=1
+meas tran out_rise when v(n10)={{ point.half }} rise=1
+meas tran out_fall when v(n10)={{ point.half }} fall=1
+meas tran first_fall when v(n1)={{ point.half }} fall=1
+meas tran first_rise when v(n1)={{ point.half }} rise=1
+meas tran inner_in_fall when v(n5)={{ point.half }} fall=1
+meas tran inner_in_rise when v(n5)={{ point.half }} rise=1
+meas tran inner_rise when v(n6)={{ point.half }} rise=1
+meas tran inner_fall when v(n6)={{ point.half }} fall=1
+meas tran end_first when v(n11)={{ point.half }} fall=1
+meas tran pair_start_vta when v(n4)={{ point.vtan }} rise=1
+meas tran pair_end_vta when v(n6)={{ point.vtan }} rise=1
+meas tran pair_start_half when v(n4)={{ point.half }} rise=1
+meas tran pair_end_half when v(n6)={{ point.half }} rise=1
+meas tran supply_fall integ i(vdd5) from={{ start }} to={{ point.second }}
+meas tran ground_fall integ i(vss5) from={{ start }} to={{ point.second }}
+meas tran supply_rise integ i(vdd5) from={{ point.second }} to={{ point.stop }}
+meas tran ground_rise integ i(vss5) from={{ point.second }} to={{ point.stop }}
+let delay_rise = out_rise - in_rise
+let delay_fall = out_fall - in_fall
+let stage_first = (first_fall - in_rise + first_rise - in_fall) / 2
+let stage_inner = (inner_rise - inner_in_fall + inner_fall - inner_in_rise) / 2
+let sum_vta = pair_end_vta - pair_start_vta
+let sum_half = pair_end_half - pair_start_half
+let load_charge = (supply_fall + ground_fall - supply_rise - ground_rise) / 2
+echo result point={{ loop.index0 }} delay_rise=$&delay_rise delay_fall=$&delay_fall stage_first=$&stage_first stage_inner=$&stage_inner
+echo result point={{ loop.index0 }} sum_vta=$&sum_vta sum_half=$&sum_half load_charge=$&load_charge settle=$&end_first
+destroy all
+{% endfor %}
+.endc
+.end

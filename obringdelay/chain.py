@@ -1,0 +1,105 @@
+import math
+import os
+from dataclasses import dataclass
+
+from . import simulate
+
+CELL = "INVx2"
+START = 10e-12
+RAMP = 20e-12
+STAGE_GUESS_LOAD = 5e-15
+WINDOW_STAGES = 16
+DOUBLINGS = 3
+STAGE_AGREEMENT = 0.01
+NODES = ["ns1"] + [f"n{index}" for index in range(12)]
+MEASURES = ["delay_rise", "delay_fall", "stage_first", "stage_inner", "sum_vta", "sum_half", "load_charge", "settle"]
+
+NOMINAL = {"reltol": 1e-4, "max_step": 0.5e-12}
+FINE = {"reltol": 1e-5, "max_step": 0.2e-12}
+
+
+class ChainError(Exception):
+    pass
+
+
+@dataclass
+class ChainRun:
+    supply: float
+    load: float
+    delay: float
+    delay_rise: float
+    delay_fall: float
+    stage_first: float
+    stage_inner: float
+    sum_vta: float
+    sum_half: float
+    load_capacitance: float
+
+
+def window(devices, supply, load):
+    effective = min((devices.at(device, "i_high", supply) + devices.at(device, "i_low", supply)) / 2
+                    * devices.width(device) for device in ("nmos", "pmos"))
+    stage = (STAGE_GUESS_LOAD + load) * supply / (2 * effective)
+    return WINDOW_STAGES * stage
+
+
+def build_point(devices, supply, load, span):
+    second = START + RAMP + span
+    return {
+        "supply": round(supply, 6),
+        "load": load,
+        "half": round(supply / 2, 6),
+        "vtan": round(devices.at("nmos", "vta", supply), 6),
+        "second": second,
+        "stop": second + RAMP + span,
+    }
+
+
+def check_stages(run, label):
+    spread = abs(run.stage_first - run.stage_inner) / run.stage_inner
+    if spread > STAGE_AGREEMENT:
+        raise ChainError(f"{label}: first stage {run.stage_first * 1e12:.3f} ps and inner stage "
+                         f"{run.stage_inner * 1e12:.3f} ps differ by {spread:.2%}, more than {STAGE_AGREEMENT:.0%}")
+
+
+def run_chain(name, header, netlist, inputs, cell_name, devices, conditions, targets, run_root,
+              cache_folder=None, jobs=None, accuracy=NOMINAL):
+    """targets: list of (supply, load); returns one ChainRun per target"""
+    spans = {target: window(devices, *target) for target in targets}
+    runs = {}
+    for doubling in range(DOUBLINGS + 1):
+        pending = [target for target in targets if target not in runs]
+        if not pending:
+            break
+        points = [build_point(devices, supply, load, spans[(supply, load)]) for supply, load in pending]
+        size = min(simulate.POINTS_PER_SESSION, math.ceil(len(pending) / (jobs or os.cpu_count())))
+        groups = simulate.chunks(list(zip(pending, points)), size=size)
+        sessions = []
+        for index, group in enumerate(groups):
+            deck = simulate.render(
+                "chain.sp", cell=cell_name, header=header, netlist=netlist, nodes=NODES, start=START, ramp=RAMP,
+                points=[point for _, point in group], reltol=accuracy["reltol"], max_step=accuracy["max_step"])
+            expected = {position: MEASURES for position in range(len(group))}
+            sessions.append(simulate.Session(f"{name}_{doubling}_{index}", deck, inputs, expected,
+                                             simulate.osdi_module()))
+        simulate.run_sessions(sessions, run_root, cache_folder, jobs)
+
+        for session, group in zip(sessions, groups):
+            for position, (target, point) in enumerate(group):
+                values = session.results[position]
+                delay = (values["delay_rise"] + values["delay_fall"]) / 2
+                if values["settle"] + 2 * delay / 10 > point["second"]:
+                    spans[target] *= 2
+                    continue
+                run = ChainRun(
+                    supply=target[0], load=target[1], delay=delay,
+                    delay_rise=values["delay_rise"], delay_fall=values["delay_fall"],
+                    stage_first=values["stage_first"], stage_inner=values["stage_inner"],
+                    sum_vta=values["sum_vta"], sum_half=values["sum_half"],
+                    load_capacitance=values["load_charge"] / target[0])
+                check_stages(run, f"{name} at {target[0]:.4f} V and {target[1] * 1e15:g} fF")
+                runs[target] = run
+    missing = [target for target in targets if target not in runs]
+    if missing:
+        raise ChainError(f"{name}: the chain had not settled after {DOUBLINGS} doublings of the window at {missing}")
+    return [runs[target] for target in targets]

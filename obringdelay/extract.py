@@ -1,0 +1,80 @@
+import numpy as np
+
+from . import netlists, simulate
+
+SWEEP_STEPS = 100
+QUANTITIES = ("vta", "k", "idsat", "i_high", "i_low")
+
+
+class ExtractionError(Exception):
+    pass
+
+
+def fit_line(vgs, current):
+    vgs = np.asarray(vgs, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vgs.shape != current.shape or vgs.size < 3:
+        raise ExtractionError(f"fit needs matching vectors of at least 3 points, got {vgs.size} and {current.size}")
+    slope, intercept = np.polyfit(vgs, current, 1)
+    if slope <= 0:
+        raise ExtractionError(f"current does not rise with Vgs (slope {slope:g})")
+    return -intercept / slope, slope
+
+
+def extract_point(supply, fit_currents, idsat, i_high, i_low, steps=SWEEP_STEPS):
+    fit_currents = np.asarray(fit_currents, dtype=float)
+    if fit_currents.size != steps // 2 + 1:
+        raise ExtractionError(f"{supply:.4f} V: expected {steps // 2 + 1} currents from V/2 to V, got {fit_currents.size}")
+    vgs = np.linspace(supply / 2, supply, fit_currents.size)
+    vta, k = fit_line(vgs, fit_currents)
+    return {"vta": vta, "k": k, "idsat": idsat, "i_high": i_high, "i_low": i_low}
+
+
+def smooth(supplies, values):
+    supplies = np.asarray(supplies, dtype=float)
+    if supplies.size < 3:
+        raise ExtractionError("a quadratic in V needs at least three supplies")
+    return [float(c) for c in np.polyfit(supplies, np.asarray(values, dtype=float), 2)]
+
+
+def evaluate(coefficients, supply):
+    return float(np.polyval(coefficients, supply))
+
+
+def sweep(flavour, corner, supplies, conditions, run_root, cache_folder, jobs=None):
+    nmos, pmos = netlists.device_models(flavour)
+    card = simulate.model_card(corner)
+    header = f".include {card}\n.temp {conditions.temperature:g}"
+    names = ["nmos_fit", "nmos_sat", "nmos_high", "nmos_low", "pmos_fit", "pmos_sat", "pmos_high", "pmos_low"]
+    points = [{"supply": round(supply, 6)} for supply in supplies]
+    deck = simulate.render("iv.sp", header=header, nmos=nmos, pmos=pmos, points=points, steps=SWEEP_STEPS)
+    session = simulate.Session(f"iv_{flavour}_{corner}", deck, [card], {i: names for i in range(len(points))},
+                               simulate.osdi_module())
+    simulate.run_sessions([session], run_root, cache_folder, jobs)
+
+    table = {"nmos": [], "pmos": []}
+    for index, supply in enumerate(supplies):
+        values = session.results[index]
+        for device in table:
+            table[device].append(extract_point(supply, values[f"{device}_fit"], values[f"{device}_sat"],
+                                               values[f"{device}_high"], values[f"{device}_low"]))
+    return table
+
+
+class Devices:
+    """smoothed per-fin device parameters of one flavour and corner"""
+
+    def __init__(self, supplies, table, fins):
+        self.supplies = [float(v) for v in supplies]
+        self.table = table
+        self.fins = dict(fins)
+        self.coefficients = {
+            device: {name: smooth(self.supplies, [row[name] for row in rows]) for name in QUANTITIES}
+            for device, rows in table.items()
+        }
+
+    def at(self, device, name, supply):
+        return evaluate(self.coefficients[device][name], supply)
+
+    def width(self, device):
+        return self.fins[device]

@@ -1,0 +1,150 @@
+import hashlib
+import json
+import math
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import jinja2
+
+DECK_FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "decks")
+POINTS_PER_SESSION = 50
+RETRIES = 1
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Session:
+    name: str
+    deck: str
+    inputs: list
+    expected: dict
+    osdi: str
+    results: dict = field(default_factory=dict)
+
+
+def osdi_module():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return os.path.join(root, "asap7", "models", "osdi", "bsimcmg.osdi")
+
+
+def model_card(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = os.path.join(root, "asap7", "models", "ngspice", f"7nm_{corner.upper()}.pm")
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: model card not found")
+    return path
+
+
+def render(template, **context):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(DECK_FOLDER),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    return environment.get_template(template).render(**context)
+
+
+def chunks(points, size=POINTS_PER_SESSION):
+    return [points[start:start + size] for start in range(0, len(points), size)]
+
+
+def cache_key(session):
+    digest = hashlib.sha256(session.deck.encode())
+    for path in [session.osdi, *session.inputs]:
+        with open(path, "rb") as handle:
+            digest.update(hashlib.sha256(handle.read()).digest())
+    return digest.hexdigest()
+
+
+def parse_output(session, text):
+    results = {}
+    for line in text.splitlines():
+        fields = line.strip().strip('"').split()
+        if not fields or fields[0] != "result":
+            continue
+        values = {}
+        key = None
+        for token in fields[1:]:
+            if "=" in token:
+                key, _, first = token.partition("=")
+                values[key] = [first] if first else []
+            elif key is not None:
+                values[key].append(token)
+        if "point" not in values or len(values["point"]) != 1:
+            raise SimulationError(f"{session.name}: result line without a point: {line.strip()}")
+        results.setdefault(int(values.pop("point")[0]), {}).update(values)
+
+    parsed = {}
+    for point, names in session.expected.items():
+        if point not in results:
+            raise SimulationError(f"{session.name}: point {point} gave no result line")
+        parsed[point] = {}
+        for name in names:
+            words = results[point].get(name)
+            if not words:
+                raise SimulationError(f"{session.name}: point {point}: {name} is missing or failed")
+            try:
+                numbers = [float(word) for word in words]
+            except ValueError:
+                raise SimulationError(f"{session.name}: point {point}: {name} is not a number: {' '.join(words)}")
+            if not all(math.isfinite(number) for number in numbers):
+                raise SimulationError(f"{session.name}: point {point}: {name} is not finite")
+            parsed[point][name] = numbers[0] if len(numbers) == 1 else numbers
+    return parsed
+
+
+def run_session(session, run_root, cache_folder=None):
+    key = cache_key(session) if cache_folder else None
+    if key:
+        cached = os.path.join(cache_folder, key + ".json")
+        if os.path.exists(cached):
+            with open(cached) as handle:
+                stored = json.load(handle)
+            session.results = {int(point): values for point, values in stored.items()}
+            return session
+
+    folder = os.path.join(run_root, session.name)
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(f"set num_threads=1\nosdi {session.osdi}\n")
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write(session.deck)
+
+    for attempt in range(RETRIES + 1):
+        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        with open(os.path.join(folder, "ngspice.log"), "w") as handle:
+            handle.write(process.stdout + process.stderr)
+        if process.returncode == 0:
+            break
+    else:
+        tail = "\n".join((process.stdout + process.stderr).splitlines()[-15:])
+        raise SimulationError(f"{session.name}: ngspice exited with {process.returncode}\n{tail}")
+
+    session.results = parse_output(session, process.stdout)
+    if key:
+        os.makedirs(cache_folder, exist_ok=True)
+        with open(os.path.join(cache_folder, key + ".json"), "w") as handle:
+            json.dump(session.results, handle)
+    return session
+
+
+def run_sessions(sessions, run_root, cache_folder=None, jobs=None):
+    if not shutil.which("ngspice"):
+        raise SimulationError("ngspice is not on PATH")
+    names = [session.name for session in sessions]
+    if len(set(names)) != len(names):
+        raise SimulationError("two sessions share a run folder name")
+    jobs = jobs or os.cpu_count()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda session: run_session(session, run_root, cache_folder), sessions))

@@ -1,0 +1,61 @@
+import math
+
+STAGES = 10
+RING_STAGES = 11
+ALLOWANCE_FRACTION = 0.05
+ALLOWANCE_FLOOR = 2e-12
+
+
+class ModelError(Exception):
+    pass
+
+
+def triangle_delays(load, supply, r, vtan, vtap, kn, kp, wn, wp):
+    for name, threshold in (("V_TAN", vtan), ("V_TAP", vtap)):
+        if r * supply <= threshold:
+            raise ModelError(f"r V = {r * supply:.4f} V is not above {name} = {threshold:.4f} V: "
+                             "the triangle model has no solution")
+    if load <= 0 or min(kn, kp, wn, wp) <= 0:
+        raise ModelError("load, K and W must be positive")
+    product = r * wn * wp * kn * kp
+    pull_down = 2 * load * math.sqrt(vtap / (product * (r * supply - vtap)))
+    pull_up = 2 * load * math.sqrt(vtan / (product * (r * supply - vtan)))
+    return pull_down, pull_up
+
+
+def triangle_chain(load, supply, r, vtan, vtap, kn, kp, wn, wp, stages=STAGES):
+    pull_down, pull_up = triangle_delays(load, supply, r, vtan, vtap, kn, kp, wn, wp)
+    return stages / 2 * (pull_down + pull_up)
+
+
+def weighted_idsat_chain(load, supply, k_weight, idsat_n, idsat_p, stages=STAGES):
+    if k_weight <= 0 or idsat_n <= 0 or idsat_p <= 0:
+        raise ModelError("k_weight and Idsat must be positive")
+    stage = load * supply * (1 / idsat_n + 1 / idsat_p) / (2 * k_weight)
+    return stages * stage
+
+
+def effective_current_chain(load, supply, high_n, low_n, high_p, low_p, stages=STAGES):
+    effective_n = (high_n + low_n) / 2
+    effective_p = (high_p + low_p) / 2
+    if effective_n <= 0 or effective_p <= 0:
+        raise ModelError("effective drive current must be positive")
+    pull_down = load * supply / (2 * effective_n)
+    pull_up = load * supply / (2 * effective_p)
+    return stages / 2 * (pull_down + pull_up)
+
+
+def allowance(reference):
+    return max(ALLOWANCE_FRACTION * abs(reference), ALLOWANCE_FLOOR)
+
+
+def error_ratio(predicted, reference):
+    """largest error over each point's own allowance"""
+    if len(predicted) != len(reference) or not reference:
+        raise ModelError(f"error ratio needs matching, non-empty lists ({len(predicted)} and {len(reference)})")
+    ratios = []
+    for model, measured in zip(predicted, reference):
+        if not (math.isfinite(model) and math.isfinite(measured)):
+            raise ModelError("error ratio of a non-finite value")
+        ratios.append(abs(model - measured) / allowance(measured))
+    return max(ratios)
