@@ -62,7 +62,7 @@ def check_stages(run, label):
                          f"{run.stage_inner * 1e12:.3f} ps differ by {spread:.2%}, more than {STAGE_AGREEMENT:.0%}")
 
 
-def run_chain(name, header, netlist, inputs, cell_name, devices, conditions, targets, run_root,
+def run_chain(name, header, netlist, inputs, cell_name, devices, targets, run_root,
               cache_folder=None, jobs=None, accuracy=NOMINAL):
     """targets: list of (supply, load); returns one ChainRun per target"""
     spans = {target: window(devices, *target) for target in targets}

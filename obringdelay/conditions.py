@@ -1,6 +1,7 @@
-"""Operating conditions from the header (before the first cell group) of a shipped
-NLDM Liberty file. Nothing is typed in: every value comes from the file."""
-import glob, gzip, os, re
+import glob
+import gzip
+import os
+import re
 from dataclasses import dataclass
 
 from liberty.parser import parse_liberty
@@ -9,12 +10,12 @@ from liberty.types import EscapedString, WithUnit
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 CORNERS = {"tt": "TT", "ss": "SS", "ff": "FF"}
 TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9}
-CAP_UNITS = {"1ff": 1e-15, "1pf": 1e-12}
-_CELL = re.compile(r"^\s*cell\s*\(")
+CAPACITANCE_UNITS = {"1ff": 1e-15, "1pf": 1e-12}
+CELL_GROUP = re.compile(r"^\s*cell\s*\(")
 
 
 class ConditionsError(Exception):
-    """A header cannot be found or read; the message names the file and field."""
+    pass
 
 
 @dataclass(frozen=True)
@@ -53,7 +54,6 @@ class Conditions:
 
 def header_path(flavour: str, corner: str, kit: str = "asap7",
                 flow_home: str | None = None) -> str:
-    """The one NLDM INVBUF Liberty of `kit` for a flavour and corner."""
     if kit != "asap7":
         raise ConditionsError(f"kit {kit!r}: unsupported (only 'asap7')")
     for field, value, known in (("flavour", flavour, FLAVOURS), ("corner", corner, CORNERS)):
@@ -72,27 +72,24 @@ def header_path(flavour: str, corner: str, kit: str = "asap7",
 
 def read_conditions(flavour: str, corner: str, kit: str = "asap7",
                     flow_home: str | None = None) -> Conditions:
-    """Conditions of the shipped INVBUF header for a flavour and corner."""
     return read_header(header_path(flavour, corner, kit, flow_home), flavour, corner)
 
 
 def _header_text(path: str) -> str:
-    """Text up to the first cell group, with the library group closed."""
     try:
         lines = []
-        with (gzip.open(path, "rt") if path.endswith(".gz") else open(path)) as fh:
-            for line in fh:
-                if _CELL.match(line):
+        with (gzip.open(path, "rt") if path.endswith(".gz") else open(path)) as handle:
+            for line in handle:
+                if CELL_GROUP.match(line):
                     lines.append("}\n")
                     break
                 lines.append(line)
-    except (OSError, EOFError, UnicodeDecodeError) as exc:
-        raise ConditionsError(f"{path}: cannot read file: {exc}") from exc
+    except (OSError, EOFError, UnicodeDecodeError) as error:
+        raise ConditionsError(f"{path}: cannot read file: {error}") from error
     return "".join(lines)
 
 
 def _text(value) -> str:
-    """A parsed value as written: unquoted string, "1ps" for 1ps, "1" for 1.0."""
     if isinstance(value, EscapedString):
         return str(value.value)
     if isinstance(value, WithUnit):
@@ -101,21 +98,20 @@ def _text(value) -> str:
 
 
 def read_header(path: str, flavour: str = "", corner: str = "") -> Conditions:
-    """Parse the header of one Liberty file (gzip or plain text)."""
     path = str(path)
     text = _header_text(path)
     try:
-        lib = parse_liberty(text)
-    except Exception as exc:  # liberty-parser raises several types
-        raise ConditionsError(f"{path}: library: cannot parse header: {exc}") from exc
-    if getattr(lib, "group_name", None) != "library" or not lib.args:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise ConditionsError(f"{path}: library: cannot parse header: {error}") from error
+    if getattr(library, "group_name", None) != "library" or not library.args:
         raise ConditionsError(f"{path}: library: no library group")
 
     def err(field, why):
         return ConditionsError(f"{path}: {field}: {why}")
 
     def one(field):
-        values = lib.get_attributes(field)
+        values = library.get_attributes(field)
         if len(values) != 1:
             raise err(field, "missing" if not values else f"given {len(values)} times")
         return values[0]
@@ -133,48 +129,48 @@ def read_header(path: str, flavour: str = "", corner: str = "") -> Conditions:
             raise err(field, f"{value} is not a percentage")
         return value / 100.0
 
-    vmap = {}
-    for entry in lib.get_attributes("voltage_map"):
+    voltage_map = {}
+    for entry in library.get_attributes("voltage_map"):
         if not isinstance(entry, list) or len(entry) != 2:
             raise err("voltage_map", f"malformed entry {entry!r}")
-        vmap[_text(entry[0])] = num("voltage_map", entry[1])
-    if "VDD" not in vmap:
+        voltage_map[_text(entry[0])] = num("voltage_map", entry[1])
+    if "VDD" not in voltage_map:
         raise err("voltage_map", "no VDD entry")
     supply = num("nom_voltage")
-    if supply != vmap["VDD"]:
-        raise err("nom_voltage", f"{supply} differs from voltage_map VDD {vmap['VDD']}")
+    if supply != voltage_map["VDD"]:
+        raise err("nom_voltage", f"{supply} differs from voltage_map VDD {voltage_map['VDD']}")
 
     time_text = _text(one("time_unit"))
     if time_text not in TIME_UNITS:
         raise err("time_unit", f"unsupported {time_text!r} (supported {sorted(TIME_UNITS)})")
-    cap = one("capacitive_load_unit")
-    ok = isinstance(cap, list) and len(cap) == 2
-    cap_text = f"{_text(cap[0])}{_text(cap[1]).lower()}" if ok else _text(cap)
-    if cap_text not in CAP_UNITS:
-        raise err("capacitive_load_unit", f"unsupported {cap_text!r} (supported {sorted(CAP_UNITS)})")
+    capacitance = one("capacitive_load_unit")
+    ok = isinstance(capacitance, list) and len(capacitance) == 2
+    capacitance_text = f"{_text(capacitance[0])}{_text(capacitance[1]).lower()}" if ok else _text(capacitance)
+    if capacitance_text not in CAPACITANCE_UNITS:
+        raise err("capacitive_load_unit", f"unsupported {capacitance_text!r} (supported {sorted(CAPACITANCE_UNITS)})")
     derate = num("slew_derate_from_library")
 
     templates = {}
-    for group in lib.get_groups("lu_table_template"):
+    for group in library.get_groups("lu_table_template"):
         name = _text(group.args[0]) if group.args else ""
         field = f"lu_table_template({name})"
         try:
-            idx = [tuple(float(x) for x in group.get_array(k).flatten())
+            indexes = [tuple(float(x) for x in group.get_array(k).flatten())
                    if k in group else None for k in ("index_1", "index_2")]
-        except Exception as exc:
-            raise err(field, f"bad index: {exc}") from exc
-        if "variable_1" not in group or idx[0] is None:
+        except Exception as error:
+            raise err(field, f"bad index: {error}") from error
+        if "variable_1" not in group or indexes[0] is None:
             raise err(field, "needs variable_1 and index_1")
-        var2 = _text(group["variable_2"]) if "variable_2" in group else None
-        templates[name] = Template(name, _text(group["variable_1"]), var2, idx[0], idx[1])
+        variable_2 = _text(group["variable_2"]) if "variable_2" in group else None
+        templates[name] = Template(name, _text(group["variable_1"]), variable_2, indexes[0], indexes[1])
     if not any(t.variable_1 == "input_net_transition"
                and t.variable_2 == "total_output_net_capacitance" for t in templates.values()):
         raise err("lu_table_template", "no template of input_net_transition x "
                   "total_output_net_capacitance")
 
     return Conditions(
-        path=path, library=_text(lib.args[0]), flavour=flavour, corner=corner,
-        supply=supply, temperature=num("nom_temperature"), voltage_map=vmap,
+        path=path, library=_text(library.args[0]), flavour=flavour, corner=corner,
+        supply=supply, temperature=num("nom_temperature"), voltage_map=voltage_map,
         input_threshold_rise=pct("input_threshold_pct_rise"),
         input_threshold_fall=pct("input_threshold_pct_fall"),
         output_threshold_rise=pct("output_threshold_pct_rise"),
@@ -185,5 +181,5 @@ def read_header(path: str, flavour: str = "", corner: str = "") -> Conditions:
         slew_upper_fall=pct("slew_upper_threshold_pct_fall"),
         slew_derate=derate,
         time_unit=TIME_UNITS[time_text], time_unit_text=time_text,
-        capacitance_unit=CAP_UNITS[cap_text], capacitance_unit_text=cap_text,
+        capacitance_unit=CAPACITANCE_UNITS[capacitance_text], capacitance_unit_text=capacitance_text,
         templates=templates)

@@ -31,9 +31,10 @@ def pair(tmp_path_factory):
     upper, load = flow.REPEAT_PAIR
     targets = [(round(found.supply * upper, 6), load), (round(found.supply * (upper - flow.JITTER_STEP), 6), load)]
     runs = {}
-    for name, accuracy in (("nominal", chain.NOMINAL), ("fine", chain.FINE)):
-        runs[name] = chain.run_chain(name, header, netlist, [card, netlist], "INVx2_ASAP7_75t_R", devices, found,
-                                     targets, str(folder), None, None, accuracy=accuracy)
+    for name, accuracy, points in (("nominal", chain.NOMINAL, targets + [(targets[0][0], 0.0)]),
+                                   ("fine", chain.FINE, targets)):
+        runs[name] = chain.run_chain(name, header, netlist, [card, netlist], "INVx2_ASAP7_75t_R", devices,
+                                     points, str(folder), None, None, accuracy=accuracy)
     return runs
 
 
@@ -49,7 +50,71 @@ def test_jitter_pair_is_repeatable_at_tighter_accuracy(pair):
     assert abs(fine - nominal) < flow.REPEAT_LIMIT
 
 
-def test_measured_load_is_near_the_added_capacitance(pair):
-    # the added 2 fF is counted once in the measured stage load, which is several fF with three inputs
-    capacitance = pair["nominal"][0].load_capacitance
-    assert 4e-15 < capacitance < 10e-15
+def test_measured_load_grows_by_the_added_capacitance(pair):
+    loaded, _, bare = pair["nominal"]
+    assert loaded.load_capacitance - bare.load_capacitance == pytest.approx(2e-15, rel=0.05, abs=0)
+
+
+def test_chain_delay_is_ten_inner_stages(pair):
+    for run_ in pair["nominal"]:
+        assert run_.delay / 10 == pytest.approx(run_.stage_inner, rel=0.01, abs=0)
+
+
+def test_pair_sum_at_half_supply_is_two_stages_of_the_rising_edge(pair):
+    for run_ in pair["nominal"]:
+        assert run_.sum_half == pytest.approx(run_.delay_rise / 5, rel=0.01, abs=0)
+
+
+class FakeSessions:
+    """stands in for ngspice: each call returns the settle time of the next entry"""
+
+    def __init__(self, settles):
+        self.settles = list(settles)
+        self.calls = 0
+
+    def __call__(self, sessions, run_root, cache_folder=None, jobs=None):
+        settle = self.settles[self.calls]
+        self.calls += 1
+        for session in sessions:
+            session.results = {point: {"delay_rise": 1.0e-10, "delay_fall": 1.0e-10, "stage_first": 1.0e-11,
+                                       "stage_inner": 1.0e-11, "sum_vta": 2e-11, "sum_half": 2e-11,
+                                       "load_charge": 3e-15, "settle": settle(session, point)}
+                               for point in session.expected}
+        return sessions
+
+
+class FlatDevices:
+    def at(self, device, name, supply):
+        return {"vta": 0.3, "i_high": 3e-5, "i_low": 2e-6}[name]
+
+    def width(self, device):
+        return 6
+
+
+def second_edge(session):
+    return float(session.deck.split("tsecond=")[1].split()[0])
+
+
+def run_with(monkeypatch, settles):
+    fake = FakeSessions(settles)
+    monkeypatch.setattr(chain.simulate, "run_sessions", fake)
+    monkeypatch.setattr(chain.simulate, "osdi_module", lambda: "module.osdi")
+    runs = chain.run_chain("fake", "* header", "cell.sp", [], "INVx2_ASAP7_75t_R", FlatDevices(),
+                           [(0.7, 0.0)], "runs", None, 1)
+    return fake, runs
+
+
+def test_settled_chain_is_taken_at_once(monkeypatch):
+    fake, runs = run_with(monkeypatch, [lambda session, point: second_edge(session) - 2.1e-11])
+    assert fake.calls == 1 and runs[0].delay == 1.0e-10
+
+
+def test_window_doubles_just_past_the_settle_limit(monkeypatch):
+    fake, runs = run_with(monkeypatch, [lambda session, point: second_edge(session) - 1.9e-11,
+                                        lambda session, point: second_edge(session) - 2.1e-11])
+    assert fake.calls == 2 and len(runs) == 1
+
+
+def test_chain_that_never_settles_fails(monkeypatch):
+    with pytest.raises(chain.ChainError, match="had not settled"):
+        run_with(monkeypatch, [lambda session, point: second_edge(session)] * (chain.DOUBLINGS + 1))

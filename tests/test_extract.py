@@ -1,7 +1,9 @@
+import subprocess
+
 import numpy as np
 import pytest
 
-from obringdelay import extract
+from obringdelay import conditions, extract, simulate
 
 
 def line(supply, vta, k):
@@ -43,3 +45,44 @@ def test_quadratic_smoothing_passes_through_a_parabola():
 def test_smoothing_needs_three_supplies():
     with pytest.raises(extract.ExtractionError):
         extract.smooth([0.63, 0.7], [0.3, 0.31])
+
+
+def test_smoothing_in_the_last_interval():
+    supplies = [0.63, 0.665, 0.7, 0.735, 0.77]
+    values = [1.0e-4 * (1 + 0.5 * (v - 0.7) - 2.0 * (v - 0.7) ** 2) for v in supplies]
+    coefficients = extract.smooth(supplies, values)
+    assert extract.evaluate(coefficients, 0.76) == pytest.approx(1.0e-4 * (1 + 0.03 - 2.0 * 0.0036), rel=1e-9, abs=0)
+
+
+def op_current(folder, model, gate, drain):
+    deck = folder / "op.sp"
+    deck.write_text(
+        "* single operating point of one fin\n"
+        f".include {simulate.model_card('tt')}\n.temp 25\n"
+        f"vd d 0 dc {drain}\nvg g 0 dc {gate}\nn1 d g 0 0 {model} l=20n nfin=1\n"
+        ".control\nop\nlet current = abs(i(vd))\necho result point=0 current=$&current\n.endc\n.end\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {simulate.osdi_module()}\n")
+    output = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, check=True).stdout
+    line = next(line for line in output.splitlines() if line.startswith("result"))
+    return float(line.split("current=")[1])
+
+
+def test_sweep_currents_match_single_operating_points(tmp_path):
+    found = conditions.read_conditions("R", "tt")
+    supplies = [0.63, 0.7, 0.77]
+    table = extract.sweep("R", "tt", supplies, found, str(tmp_path / "runs"), None)
+    nominal = table["nmos"][1], table["pmos"][1]
+    assert nominal[0]["idsat"] == pytest.approx(op_current(tmp_path, "nmos_rvt", 0.7, 0.7), rel=1e-3, abs=0)
+    assert nominal[0]["i_high"] == pytest.approx(op_current(tmp_path, "nmos_rvt", 0.7, 0.35), rel=1e-3, abs=0)
+    assert nominal[0]["i_low"] == pytest.approx(op_current(tmp_path, "nmos_rvt", 0.35, 0.7), rel=1e-3, abs=0)
+    assert nominal[1]["idsat"] == pytest.approx(op_current(tmp_path, "pmos_rvt", -0.7, -0.7), rel=1e-3, abs=0)
+    assert nominal[1]["i_high"] == pytest.approx(op_current(tmp_path, "pmos_rvt", -0.7, -0.35), rel=1e-3, abs=0)
+    assert nominal[1]["i_low"] == pytest.approx(op_current(tmp_path, "pmos_rvt", -0.35, -0.7), rel=1e-3, abs=0)
+
+    # straight line through eleven operating points of the fitted range, against the 51-point fit
+    gates = [0.35 + 0.035 * step for step in range(11)]
+    for model, row, sign in (("nmos_rvt", nominal[0], 1), ("pmos_rvt", nominal[1], -1)):
+        currents = [op_current(tmp_path, model, sign * gate, sign * 0.7) for gate in gates]
+        slope, intercept = np.polyfit(gates, currents, 1)
+        assert row["k"] == pytest.approx(slope, rel=0.02, abs=0)
+        assert row["vta"] == pytest.approx(-intercept / slope, rel=0.02, abs=0)

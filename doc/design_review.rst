@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan went through a design review before any design work started, and every later change to the architecture goes through the same review. The findings and their fixes are taken from "Design review of the obringdelay plan".
+
+Findings
+--------
+
+Rows 1, 2, 4, 6 and 8 are covered by parts that are built in a later step. Each such part stands in ``signoff/pending`` under the key given in the row until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - NAND2xp5 SL at tt, A to Y falling, at 320 ps and 0.36 fF has a negative delay (about -7 ps in ngspice, -10.2 ps in the kit's table). A fit of log delay is undefined there, and four of the six SL cells would fail to fit.
+     - serious
+     - The arc model fits log(d + T/2), the time from the start of the input ramp to the output's 50% crossing, which is always positive. The interpolation share has an absolute floor of 0.2 ps, so refinement ends near a zero crossing.
+     - Arc fitting, built in a later step (``plan:cell`` rows).
+   * - 2
+     - A model 4.6% off at an unseen point passed a 5% gate, and the table then added up to 1% of interpolation error, which signoff's between-point check would fail. The unseen points also missed two of the six intervals on each axis.
+     - serious
+     - Training uses the whole 7 x 7 header grid, and the unseen points are the 36 interval centres. The 5% or 2 ps bound is shared out as 4.5% or 1.8 ps for the model and 0.5% or 0.2 ps for the table against the model.
+     - Liberty tables, built in a later step (``plan:cell`` rows).
+   * - 3
+     - At R ss with 2 fF the jitter is about 20 ps, so its allowance is the 2 ps floor, while the chain delay gate allows 15 ps a point. With V_TA and K fitted independently at each supply, a jitter error of several ps could pass with every delay inside its bound.
+     - serious
+     - V_TA and K are smoothed by a quadratic in V. r and C_L are fitted to training delays and jitters together. Chain transients run at reltol 1e-4 with a 0.5 ps maximum step, and one jitter pair a flavour and corner is run again at reltol 1e-5 and 0.2 ps, which must move the jitter by less than 0.1 ps.
+     - ``tests/test_chain.py::test_jitter_pair_is_repeatable_at_tighter_accuracy``, and the ``chain_repeatability`` and ``chain_jitter`` spec rows.
+   * - 4
+     - The CI budget left out the signoff benches and checks, logical effort, the extra signoff variants and the installs. The slowest arc points at ss (INVx2 R at 320 ps and 92 fF, NOR3xp33) need 1.0 to 1.5 ns windows, longer than the fixed 600 ps and 1.4 ns.
+     - serious
+     - Arc windows are set per point from the ramp and an estimate of the output transition, with up to three doublings before an error. The budget is counted item by item, and ``.ci/run`` prints the time of each step.
+     - Arc runs, built in a later step (``plan:cell`` rows).
+   * - 5
+     - With every variant named ``obringdelay``, a pending row for SL at tt stood under the R run, where nothing failed under it. signoff then asks for the row to be removed, and removing it fails the SL run.
+     - serious
+     - The configuration is named ``obringdelay-$flavour-$corners``, so a row names one variant. CI runs each variant of its sample explicitly.
+     - The name in ``signoff/obringdelay.toml``, and ``.ci/run`` running R and SL at tt as separate variants.
+   * - 6
+     - With the four multi-input SL cells left out, ABC refuses a library of two inverters, and with INVx2 left out OpenSTA has no cell for the chain or the ring. Neither gate can be pending.
+     - serious
+     - If INVx2 misses, or fewer than two cells of different functions remain, the whole corner is left out of the variant and listed as ``NAME:liberty:CORNER/present``. Otherwise mapping uses the cells present.
+     - Mapping and Liberty, built in a later step (``plan:mapping``, ``plan:corner`` rows).
+   * - 7
+     - The error ratio divided the largest error by the allowance of that one point. With A at 15 ps off 400 ps (allowance 20 ps) and B at 10 ps off 180 ps (allowance 9 ps) it gave 0.75 and passed, although B fails.
+     - serious
+     - The ratio is the largest, over all points, of each point's error over its own allowance.
+     - ``tests/test_stage.py::test_error_ratio_takes_each_point_over_its_own_allowance``
+   * - 8
+     - OpenSTA times the ring at the library's nominal supply, but the ring grid had no run at 1.00 V_nom to compare with.
+     - serious
+     - A ring run at 1.00 V_nom for every flavour and corner.
+     - Ring and OpenSTA, built in a later step (``plan:ring``, ``plan:sta``).
+   * - 9
+     - Driven from an ideal ramp, the first chain stage took about 9 ps against about 13.6 ps for inner stages (R, tt, 0.70 V). D was about 4% low, and r and C_L would carry that into the ring prediction.
+     - serious
+     - Two shaping INVx2 stages with the same FO3 load drive the chain, and D starts at the second one's output. The chain reports its first and an inner stage delay and fails when they differ by more than 1%.
+     - The shaping stages in ``decks/chain.sp`` and ``obringdelay.chain.check_stages``, with ``tests/test_chain.py::test_first_and_inner_stage_agree`` and ``tests/test_chain.py::test_stage_agreement_just_past_one_percent_fails_both_ways``.
+   * - 10
+     - The kit netlist has no finger parameter. INVx2 has two NMOS lines of three fins each with separate drains, so W read per device would be 3 instead of 6, which doubles the effective drive current model's delay and pushes r to about 1.9.
+     - serious
+     - W of a device type is the sum of ``nfin`` over the cell's devices of that type, and it is written into the parameter file.
+     - ``tests/test_netlists.py::test_width_is_the_sum_of_fins_over_fingers`` and ``tests/test_stage.py::test_effective_current_stage_delay_six_fins``.
+
+None of these fixes eases a bound of the specification. The model's share of the arc bound is tighter than the specification's 5% or 2 ps, and the chain and ring gates are unchanged.
+
+Second review of the plan
+-------------------------
+
+Three further cases were found from the plan and the specification alone, without simulation. The outcome of case B was then measured in a short ngspice study at R, tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Fix or reason for none
+     - Covered by
+   * - A
+     - Ring jitter is never compared with ngspice. A wrong scaling of chain jitter to ring jitter (11/10 instead of 22/10) would pass every planned row.
+     - Holds for the plan. Serious.
+     - A ``ring_jitter`` spec row from the ring runs at 0.925, 0.975, 1.025 and 1.075 V_nom, bound at 1 like the other error ratios.
+     - The ring is not built yet. The rule stands in the pending row ``plan:ring``.
+   * - B
+     - AOI22xp5 slew tables could step where the slowest side state changes. Simulated at R, tt (0.7 V, 25 C) over the 7 x 7 grid (input slews 5 to 320 ps, loads 0.36 to 23.04 fF). For A1 rising (A2 = 1), state B1B2 = 00 is the slowest at all 49 points, with a smallest margin to the next state of 0.28 ps at 160 ps and 11.52 fF. For A1 falling, state 01 is the slowest at all 49 points, with margins of 1.34 to 4.03 ps.
+     - Does not hold at R, tt. No crossover, so no step.
+     - None needed at R, tt. Because the margin is small, the slowest state must be checked again at every flavour and corner when arcs are written.
+     - A short ngspice study, not a committed testbench. The check stands in ``signoff/pending`` as ``plan:case:side_state_crossover``.
+   * - C
+     - The kit median bound was taken as 25%, the specification's figure for plain netlists. The kit's netlists carry Calibre RC parasitics, so the extracted-netlist bound of 10% applies.
+     - Holds for the plan. Serious.
+     - Fixed. ``signoff/obringdelay.limits.toml`` sets ``reference_plain_pct`` and ``reference_extracted_pct`` to 10.
+     - signoff's reference check, which runs once Liberty is written.

@@ -1,0 +1,64 @@
+import pytest
+
+from obringdelay import bench, params, report
+
+
+def netlist(tmp_path, flavours):
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(f".subckt INVx2_ASAP7_75t_{flavour} VSS VDD A Y\n.ends\n" for flavour in flavours))
+    return str(path)
+
+
+def test_flavour_comes_from_the_netlist(tmp_path):
+    assert bench.bench_flavour(netlist(tmp_path, ["SL"])) == "SL"
+    with pytest.raises(bench.BenchError, match="none"):
+        bench.bench_flavour(netlist(tmp_path, []))
+    with pytest.raises(bench.BenchError, match="R"):
+        bench.bench_flavour(netlist(tmp_path, ["R", "SL"]))
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER"):
+        bench.chain_bench()
+
+
+def test_supply_other_than_the_header_fails(monkeypatch, tmp_path):
+    (tmp_path / "params").mkdir()
+    params.write(tmp_path / "params" / "R_tt.toml", {"conditions": {"supply": 0.7}})
+    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", netlist(tmp_path, ["R"]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.63")
+    with pytest.raises(bench.BenchError, match="0.63 V differs"):
+        bench.chain_bench()
+
+
+def test_parameter_file_round_trip(tmp_path):
+    data = {"flavour": "SL", "model": {"r": 1.08, "c_load": 4.4e-15}, "sweep": {"supplies": [0.63, 0.7]},
+            "nested": {"inner": {"value": 3}}}
+    params.write(tmp_path / "p.toml", data)
+    assert params.read(tmp_path / "p.toml") == data
+
+
+def test_missing_or_garbled_parameter_file_fails(tmp_path):
+    with pytest.raises(params.ParamsError, match="not found"):
+        params.read(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("r = = 1\n")
+    with pytest.raises(params.ParamsError):
+        params.read(tmp_path / "bad.toml")
+
+
+def test_report_needs_the_bench_results(monkeypatch, tmp_path):
+    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    with pytest.raises(report.ReportError, match="run signoff"):
+        report.bench_results("R", "tt")
+
+
+def test_histogram_bins_values_at_their_lower_edge():
+    bins = dict(report.histogram([-0.5, -0.49, 0.0, 12.0, -11.0]))
+    assert bins["-0.5 to 0"] == 2 and bins["0 to 0.5"] == 1
+    assert bins["10 and above"] == 1 and bins["below -10"] == 1
