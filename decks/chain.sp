@@ -7,17 +7,16 @@
 vdd vdd 0 dc {vsup}
 vin in 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vsup} {tsecond} {vsup} {tsecond+tramp} 0)
 
-* stage 5 has its own rails for the load charge
-vdd5 vdd5 0 dc {vsup}
-vss5 vss5 0 dc 0
-
 xs1 0 vdd in ns1 {{ cell }}
 xs2 0 vdd ns1 n0 {{ cell }}
 {% for stage in range(1, 12) %}
-{% if stage == 5 %}x{{ stage }} vss5 vdd5 n{{ stage - 1 }} n{{ stage }} {{ cell }}
+{% if stage == 5 %}x{{ stage }} 0 vdd n{{ stage - 1 }} y{{ stage }} {{ cell }}
 {% else %}x{{ stage }} 0 vdd n{{ stage - 1 }} n{{ stage }} {{ cell }}
 {% endif %}{% endfor %}
 xend 0 vdd n11 n12 {{ cell }}
+
+* stage 5 output pin current, for the charge into its load
+vpin5 y5 n5 dc 0
 
 * fanout 3: the next stage and two side loads on every driven node
 {% for node in nodes %}
@@ -27,7 +26,7 @@ cx{{ node }} {{ node }} 0 {cx}
 {% endfor %}
 
 .control
-option reltol={{ reltol }}
+option reltol={{ reltol }} itl1=100 itl4=10
 {% for point in points %}
 * point {{ loop.index0 }}: {{ point.supply }} V, {{ point.load }} F added a stage
 alterparam vsup={{ point.supply }}
@@ -35,34 +34,32 @@ alterparam cx={{ point.load }}
 alterparam tsecond={{ point.second }}
 reset
 tran 0.1p {{ point.stop }} 0 {{ max_step }}
-meas tran in_rise when v(n0)={{ point.half }} rise=1
-meas tran in_fall when v(n0)={{ point.half }} fall=1
-meas tran out_rise when v(n10)={{ point.half }} rise=1
-meas tran out_fall when v(n10)={{ point.half }} fall=1
-meas tran first_fall when v(n1)={{ point.half }} fall=1
-meas tran first_rise when v(n1)={{ point.half }} rise=1
-meas tran inner_in_fall when v(n5)={{ point.half }} fall=1
-meas tran inner_in_rise when v(n5)={{ point.half }} rise=1
-meas tran inner_rise when v(n6)={{ point.half }} rise=1
-meas tran inner_fall when v(n6)={{ point.half }} fall=1
-meas tran end_first when v(n11)={{ point.half }} fall=1
+meas tran in_rise when v(n0)={{ point.rise_level }} rise=1
+meas tran in_fall when v(n0)={{ point.fall_level }} fall=1
+meas tran out_rise when v(n10)={{ point.rise_level }} rise=1
+meas tran out_fall when v(n10)={{ point.fall_level }} fall=1
+meas tran first_fall when v(n1)={{ point.fall_level }} fall=1
+meas tran first_rise when v(n1)={{ point.rise_level }} rise=1
+meas tran inner_in_fall when v(n5)={{ point.fall_level }} fall=1
+meas tran inner_in_rise when v(n5)={{ point.rise_level }} rise=1
+meas tran inner_rise when v(n6)={{ point.rise_level }} rise=1
+meas tran inner_fall when v(n6)={{ point.fall_level }} fall=1
+meas tran end_first when v(n11)={{ point.fall_level }} fall=1
 meas tran pair_start_vta when v(n4)={{ point.vtan }} rise=1
 meas tran pair_end_vta when v(n6)={{ point.vtan }} rise=1
-meas tran pair_start_half when v(n4)={{ point.half }} rise=1
-meas tran pair_end_half when v(n6)={{ point.half }} rise=1
-meas tran supply_fall integ i(vdd5) from={{ start }} to={{ point.second }}
-meas tran ground_fall integ i(vss5) from={{ start }} to={{ point.second }}
-meas tran supply_rise integ i(vdd5) from={{ point.second }} to={{ point.stop }}
-meas tran ground_rise integ i(vss5) from={{ point.second }} to={{ point.stop }}
+meas tran pair_start_level when v(n4)={{ point.rise_level }} rise=1
+meas tran pair_end_level when v(n6)={{ point.rise_level }} rise=1
+meas tran charge_fall integ i(vpin5) from={{ start }} to={{ point.second }}
+meas tran charge_rise integ i(vpin5) from={{ point.second }} to={{ point.stop }}
 let delay_rise = out_rise - in_rise
 let delay_fall = out_fall - in_fall
 let stage_first = (first_fall - in_rise + first_rise - in_fall) / 2
 let stage_inner = (inner_rise - inner_in_fall + inner_fall - inner_in_rise) / 2
 let sum_vta = pair_end_vta - pair_start_vta
-let sum_half = pair_end_half - pair_start_half
-let load_charge = (supply_fall + ground_fall - supply_rise - ground_rise) / 2
+let sum_level = pair_end_level - pair_start_level
+let load_charge = (charge_rise - charge_fall) / 2
 echo result point={{ loop.index0 }} delay_rise=$&delay_rise delay_fall=$&delay_fall stage_first=$&stage_first stage_inner=$&stage_inner
-echo result point={{ loop.index0 }} sum_vta=$&sum_vta sum_half=$&sum_half load_charge=$&load_charge settle=$&end_first
+echo result point={{ loop.index0 }} sum_vta=$&sum_vta sum_level=$&sum_level load_charge=$&load_charge settle=$&end_first
 destroy all
 {% endfor %}
 .endc

@@ -10,9 +10,9 @@ Rows 1, 2, 4, 6 and 8 are covered by parts that are built in a later step. Each 
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 32 7 32 26
+   :widths: 5 31 7 31 26
 
-   * - #
+   * - Finding
      - Failing case
      - Severity
      - Fix
@@ -33,7 +33,7 @@ Rows 1, 2, 4, 6 and 8 are covered by parts that are built in a later step. Each 
      - V_TA and K are smoothed by a quadratic in V. r and C_L are fitted to training delays and jitters together. Chain transients run at reltol 1e-4 with a 0.5 ps maximum step, and one jitter pair a flavour and corner is run again at reltol 1e-5 and 0.2 ps, which must move the jitter by less than 0.1 ps.
      - ``tests/test_chain.py::test_jitter_pair_is_repeatable_at_tighter_accuracy``, and the ``chain_repeatability`` and ``chain_jitter`` spec rows.
    * - 4
-     - The CI budget left out the signoff benches and checks, logical effort, the extra signoff variants and the installs. The slowest arc points at ss (INVx2 R at 320 ps and 92 fF, NOR3xp33) need 1.0 to 1.5 ns windows, longer than the fixed 600 ps and 1.4 ns.
+     - The CI budget left out the signoff benches, signoff's arcs check, logical effort, the L and SL signoff runs and the installs. The slowest arc points at ss (INVx2 R at 320 ps and 92 fF, NOR3xp33) need 1.0 to 1.5 ns windows, longer than the fixed 600 ps and 1.4 ns.
      - serious
      - Arc windows are set per point from the ramp and an estimate of the output transition, with up to three doublings before an error. The budget is counted item by item, and ``.ci/run`` prints the time of each step.
      - Arc runs, built in a later step (``plan:cell`` rows).

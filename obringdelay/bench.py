@@ -35,23 +35,23 @@ def chain_bench(jobs=None):
     flavour = bench_flavour(netlist)
     data = params.read(flow.params_path(flavour, corner))
     nominal = data["conditions"]["supply"]
-    header_supply = conditions.read_conditions(flavour, corner).supply
-    if abs(nominal - supply) > 1e-9 or abs(header_supply - supply) > 1e-9:
+    found = conditions.read_conditions(flavour, corner)
+    if abs(nominal - supply) > 1e-9 or abs(found.supply - supply) > 1e-9:
         raise BenchError(f"signoff's supply {supply} V differs from the parameter file's {nominal} V "
-                         f"or the Liberty header's {header_supply} V")
+                         f"or the Liberty header's {found.supply} V")
     devices = flow.devices_from_params(data)
 
     header = f".include {header_file}"
     cell_name = f"{chain.CELL}_ASAP7_75t_{flavour}"
     run_root = os.path.join(folder, "runs")
     targets = flow.unseen_targets(nominal)
-    runs = chain.run_chain("unseen", header, netlist, [header_file, netlist], cell_name, devices, targets,
+    runs = chain.run_chain("unseen", header, netlist, [header_file, netlist], cell_name, devices, found, targets,
                            run_root, None, jobs)
     delay_points, jitter_points, figures = flow.compare(data, devices, runs, nominal)
 
     upper, load = flow.REPEAT_PAIR
     pair = [(round(nominal * upper, 6), load), (round(nominal * (upper - flow.JITTER_STEP), 6), load)]
-    fine = chain.run_chain("repeat", header, netlist, [header_file, netlist], cell_name, devices, pair,
+    fine = chain.run_chain("repeat", header, netlist, [header_file, netlist], cell_name, devices, found, pair,
                            run_root, None, jobs, accuracy=chain.FINE)
     by_point = {(run.supply, run.load): run.delay for run in runs}
     reference = by_point[pair[1]] - by_point[pair[0]]

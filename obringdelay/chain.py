@@ -12,7 +12,7 @@ WINDOW_STAGES = 16
 DOUBLINGS = 3
 STAGE_AGREEMENT = 0.01
 NODES = ["ns1"] + [f"n{index}" for index in range(12)]
-MEASURES = ["delay_rise", "delay_fall", "stage_first", "stage_inner", "sum_vta", "sum_half", "load_charge", "settle"]
+MEASURES = ["delay_rise", "delay_fall", "stage_first", "stage_inner", "sum_vta", "sum_level", "load_charge", "settle"]
 
 NOMINAL = {"reltol": 1e-4, "max_step": 0.5e-12}
 FINE = {"reltol": 1e-5, "max_step": 0.2e-12}
@@ -32,7 +32,7 @@ class ChainRun:
     stage_first: float
     stage_inner: float
     sum_vta: float
-    sum_half: float
+    sum_level: float
     load_capacitance: float
 
 
@@ -43,12 +43,21 @@ def window(devices, supply, load):
     return WINDOW_STAGES * stage
 
 
-def build_point(devices, supply, load, span):
+def levels(conditions):
+    rise, fall = conditions.output_threshold_rise, conditions.output_threshold_fall
+    if (conditions.input_threshold_rise, conditions.input_threshold_fall) != (rise, fall):
+        raise ChainError(f"{conditions.path}: a chain node is both an input and an output, so its input and output "
+                         "thresholds must be equal")
+    return rise, fall
+
+
+def build_point(devices, thresholds, supply, load, span):
     second = START + RAMP + span
     return {
         "supply": round(supply, 6),
         "load": load,
-        "half": round(supply / 2, 6),
+        "rise_level": round(thresholds[0] * supply, 6),
+        "fall_level": round(thresholds[1] * supply, 6),
         "vtan": round(devices.at("nmos", "vta", supply), 6),
         "second": second,
         "stop": second + RAMP + span,
@@ -62,16 +71,17 @@ def check_stages(run, label):
                          f"{run.stage_inner * 1e12:.3f} ps differ by {spread:.2%}, more than {STAGE_AGREEMENT:.0%}")
 
 
-def run_chain(name, header, netlist, inputs, cell_name, devices, targets, run_root,
+def run_chain(name, header, netlist, inputs, cell_name, devices, conditions, targets, run_root,
               cache_folder=None, jobs=None, accuracy=NOMINAL):
     """targets: list of (supply, load); returns one ChainRun per target"""
+    thresholds = levels(conditions)
     spans = {target: window(devices, *target) for target in targets}
     runs = {}
     for doubling in range(DOUBLINGS + 1):
         pending = [target for target in targets if target not in runs]
         if not pending:
             break
-        points = [build_point(devices, supply, load, spans[(supply, load)]) for supply, load in pending]
+        points = [build_point(devices, thresholds, supply, load, spans[(supply, load)]) for supply, load in pending]
         size = min(simulate.POINTS_PER_SESSION, math.ceil(len(pending) / (jobs or os.cpu_count())))
         groups = simulate.chunks(list(zip(pending, points)), size=size)
         sessions = []
@@ -95,7 +105,7 @@ def run_chain(name, header, netlist, inputs, cell_name, devices, targets, run_ro
                     supply=target[0], load=target[1], delay=delay,
                     delay_rise=values["delay_rise"], delay_fall=values["delay_fall"],
                     stage_first=values["stage_first"], stage_inner=values["stage_inner"],
-                    sum_vta=values["sum_vta"], sum_half=values["sum_half"],
+                    sum_vta=values["sum_vta"], sum_level=values["sum_level"],
                     load_capacitance=values["load_charge"] / target[0])
                 check_stages(run, f"{name} at {target[0]:.4f} V and {target[1] * 1e15:g} fF")
                 runs[target] = run

@@ -69,7 +69,7 @@ def characterise(flavour, corner, jobs=None):
     header = f".include {card}\n.temp {found.temperature:g}"
     targets = [(round(nominal * factor, 6), load) for factor in TRAINING_FACTORS for load in TRAINING_LOADS]
     runs = chain.run_chain(f"chain_{flavour}_{corner}", header, netlist, [card, netlist],
-                           netlists.cell_name(chain.CELL, flavour), devices, targets, run_root,
+                           netlists.cell_name(chain.CELL, flavour), devices, found, targets, run_root,
                            cache_folder, jobs)
     delays = {(run.supply, run.load): run.delay for run in runs}
     reference = next(run for run in runs if run.supply == round(nominal, 6) and run.load == 0.0)
@@ -123,7 +123,7 @@ def compare(data, devices, runs, nominal):
     delay_points = []
     for (supply, load), run in sorted(delays.items()):
         delay_points.append({"supply": supply, "load": load, "measured": run.delay,
-                             "sum_vta": run.sum_vta, "sum_half": run.sum_half,
+                             "sum_vta": run.sum_vta, "sum_level": run.sum_level,
                              "predicted": predictions(data, devices, supply, load)})
     jitter_points = []
     for supply, lower, load in jitter_targets(nominal):

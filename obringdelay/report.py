@@ -61,7 +61,8 @@ def variant_section(flavour, corner):
     lines += ["| parameter | value |", "|---|---|",
               f"| r (fitted) | {model['r']:.4f} |",
               f"| C_L (fitted, triangle) | {model['c_load'] * 1e15:.3f} fF |",
-              f"| C_L,meas (chain, nominal supply, no added load) | {model['c_load_measured'] * 1e15:.3f} fF |",
+              f"| C_L,meas (charge out of the stage 5 output pin, nominal supply, no added load) | "
+              f"{model['c_load_measured'] * 1e15:.3f} fF |",
               f"| k_weight (fitted) | {model['k_weight']:.4f} |",
               f"| V_TA nmos, pmos at {data['conditions']['supply']:g} V | "
               f"{data['nominal']['nmos']['vta'] * 1e3:.1f} mV, {data['nominal']['pmos']['vta'] * 1e3:.1f} mV |",
@@ -95,13 +96,18 @@ def variant_section(flavour, corner):
               f"{repeat['load'] * 1e15:g} fF moved by {bench['figures']['jitter_repeat_shift_ps']:.3f} ps when rerun "
               "at reltol 1e-5 and a 0.2 ps step.", ""]
 
-    lines += ["Threshold definition. The sum of one pull-down and one pull-up stage delay (stages 5 and 6) measured "
-              "from V_TAN crossing to V_TAN crossing, against the same sum at 50%.", "",
-              "| supply | added load | sum at V_TA | sum at 50% | difference |", "|---|---|---|---|---|"]
-    for point in bench["delay"]:
-        difference = (point["sum_vta"] - point["sum_half"]) / point["sum_half"] * 100
-        lines.append(f"| {point['supply']:.4f} V | {point['load'] * 1e15:g} fF | {point['sum_vta'] * 1e12:.3f} ps | "
-                     f"{point['sum_half'] * 1e12:.3f} ps | {difference:+.3f}% |")
+    training_path = os.path.join(flow.build_folder("results"), f"training_{flavour}_{corner}.json")
+    with open(training_path) as handle:
+        training = json.load(handle)
+    lines += ["Threshold definition. The sum of one pull-down and one pull-up stage delay (stages 5 and 6), measured "
+              "from V_TAN crossing to V_TAN crossing and at the header's delay threshold (50%), for every chain run "
+              "of the fit and of the bench.", "",
+              "| run | supply | added load | sum at V_TA | sum at 50% | difference |", "|---|---|---|---|---|---|"]
+    for label, points in (("training", training), ("unseen", bench["delay"])):
+        for point in sorted(points, key=lambda item: (item["supply"], item["load"])):
+            difference = (point["sum_vta"] - point["sum_level"]) / point["sum_level"] * 100
+            lines.append(f"| {label} | {point['supply']:.4f} V | {point['load'] * 1e15:g} fF | "
+                         f"{point['sum_vta'] * 1e12:.3f} ps | {point['sum_level'] * 1e12:.3f} ps | {difference:+.3f}% |")
     lines.append("")
     return lines
 

@@ -33,7 +33,7 @@ def pair(tmp_path_factory):
     runs = {}
     for name, accuracy, points in (("nominal", chain.NOMINAL, targets + [(targets[0][0], 0.0)]),
                                    ("fine", chain.FINE, targets)):
-        runs[name] = chain.run_chain(name, header, netlist, [card, netlist], "INVx2_ASAP7_75t_R", devices,
+        runs[name] = chain.run_chain(name, header, netlist, [card, netlist], "INVx2_ASAP7_75t_R", devices, found,
                                      points, str(folder), None, None, accuracy=accuracy)
     return runs
 
@@ -60,9 +60,9 @@ def test_chain_delay_is_ten_inner_stages(pair):
         assert run_.delay / 10 == pytest.approx(run_.stage_inner, rel=0.01, abs=0)
 
 
-def test_pair_sum_at_half_supply_is_two_stages_of_the_rising_edge(pair):
+def test_pair_sum_at_the_delay_threshold_is_two_stages_of_the_rising_edge(pair):
     for run_ in pair["nominal"]:
-        assert run_.sum_half == pytest.approx(run_.delay_rise / 5, rel=0.01, abs=0)
+        assert run_.sum_level == pytest.approx(run_.delay_rise / 5, rel=0.01, abs=0)
 
 
 class FakeSessions:
@@ -77,10 +77,15 @@ class FakeSessions:
         self.calls += 1
         for session in sessions:
             session.results = {point: {"delay_rise": 1.0e-10, "delay_fall": 1.0e-10, "stage_first": 1.0e-11,
-                                       "stage_inner": 1.0e-11, "sum_vta": 2e-11, "sum_half": 2e-11,
+                                       "stage_inner": 1.0e-11, "sum_vta": 2e-11, "sum_level": 2e-11,
                                        "load_charge": 3e-15, "settle": settle(session, point)}
                                for point in session.expected}
         return sessions
+
+
+class Thresholds:
+    path = "header.lib"
+    input_threshold_rise = input_threshold_fall = output_threshold_rise = output_threshold_fall = 0.5
 
 
 class FlatDevices:
@@ -99,7 +104,7 @@ def run_with(monkeypatch, settles):
     fake = FakeSessions(settles)
     monkeypatch.setattr(chain.simulate, "run_sessions", fake)
     monkeypatch.setattr(chain.simulate, "osdi_module", lambda: "module.osdi")
-    runs = chain.run_chain("fake", "* header", "cell.sp", [], "INVx2_ASAP7_75t_R", FlatDevices(),
+    runs = chain.run_chain("fake", "* header", "cell.sp", [], "INVx2_ASAP7_75t_R", FlatDevices(), Thresholds(),
                            [(0.7, 0.0)], "runs", None, 1)
     return fake, runs
 
@@ -118,3 +123,10 @@ def test_window_doubles_just_past_the_settle_limit(monkeypatch):
 def test_chain_that_never_settles_fails(monkeypatch):
     with pytest.raises(chain.ChainError, match="had not settled"):
         run_with(monkeypatch, [lambda session, point: second_edge(session)] * (chain.DOUBLINGS + 1))
+
+
+def test_unequal_input_and_output_thresholds_fail():
+    thresholds = Thresholds()
+    thresholds.input_threshold_rise = 0.4
+    with pytest.raises(chain.ChainError, match="thresholds must be equal"):
+        chain.levels(thresholds)

@@ -1,8 +1,3 @@
-"""Tests of obringdelay.conditions.
-
-The shipped-kit tests need FLOW_HOME and the ASAP7 INVBUF NLDM files; they fail
-(never skip) when either is missing. Small made-up headers live in tests/cases/.
-"""
 import gzip
 import os
 import shutil

@@ -90,5 +90,6 @@ It prints the time and exit status of each step and the total time. CI fails whe
 | `tests/cases/` | Liberty headers written for the tests |
 | `tests/faults/` | the planted fault patch |
 | `doc/` | reference manual and design review |
+| `reports/` | short Markdown reports written by `make` (`chain.md`), committed |
 | `.ci/` | the CI script `run` |
 | `build/` | parameter files, results, runs and the simulation cache (not committed) |
