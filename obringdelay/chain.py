@@ -1,5 +1,4 @@
 import math
-import os
 from dataclasses import dataclass
 
 from . import simulate
@@ -82,7 +81,7 @@ def run_chain(name, header, netlist, inputs, cell_name, devices, conditions, tar
         if not pending:
             break
         points = [build_point(devices, thresholds, supply, load, spans[(supply, load)]) for supply, load in pending]
-        size = min(simulate.POINTS_PER_SESSION, math.ceil(len(pending) / (jobs or os.cpu_count())))
+        size = min(simulate.POINTS_PER_SESSION, math.ceil(len(pending) / (jobs or simulate.available_cores())))
         groups = simulate.chunks(list(zip(pending, points)), size=size)
         sessions = []
         for index, group in enumerate(groups):

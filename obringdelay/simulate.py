@@ -28,6 +28,11 @@ class Session:
     results: dict = field(default_factory=dict)
 
 
+def available_cores():
+    # a taskset or cgroup limit shows in the affinity mask, not in cpu_count
+    return len(os.sched_getaffinity(0))
+
+
 def osdi_module():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -145,6 +150,6 @@ def run_sessions(sessions, run_root, cache_folder=None, jobs=None):
     names = [session.name for session in sessions]
     if len(set(names)) != len(names):
         raise SimulationError("two sessions share a run folder name")
-    jobs = jobs or os.cpu_count()
+    jobs = jobs or available_cores()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(lambda session: run_session(session, run_root, cache_folder), sessions))
