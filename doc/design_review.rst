@@ -93,7 +93,7 @@ Three further cases were found from the plan and the specification alone, withou
      - AOI22xp5 slew tables could step where the slowest side state changes. Simulated at R, tt (0.7 V, 25 C) over the 7 x 7 grid (input slews 5 to 320 ps, loads 0.36 to 23.04 fF). For A1 rising (A2 = 1), state B1B2 = 00 is the slowest at all 49 points, with a smallest margin to the next state of 0.28 ps at 160 ps and 11.52 fF. For A1 falling, state 01 is the slowest at all 49 points, with margins of 1.34 to 4.03 ps.
      - Does not hold at R, tt. No crossover, so no step.
      - None needed at R, tt. Because the margin is small, the slowest state must be checked again at every flavour and corner when arcs are written.
-     - A short ngspice study, not a committed testbench. The check stands in ``signoff/pending`` as ``plan:case:side_state_crossover``.
+     - The figures come from one ngspice run of the kit's AOI22xp5_ASAP7_75t_R netlist (straight ramp on A1, lumped load on Y, reltol 1e-4, 0.5 ps maximum step, delay at 50% and slew from 10 to 90%), whose deck is not in the repository. The check stands in ``signoff/pending`` as ``plan:case:side_state_crossover``.
    * - C
      - The kit median bound was taken as 25%, the specification's figure for plain netlists. The kit's netlists carry Calibre RC parasitics, so the extracted-netlist bound of 10% applies.
      - Holds for the plan. Serious.

@@ -79,6 +79,20 @@ The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for 
 
 It prints the time and exit status of each step and the total time. CI fails when a check, the setup, the unit tests or the characterisation fails, or when either signoff run exits non-zero. The tools that come with the machine are checked and never installed over.
 
+## CI time
+
+The times below were printed by `.ci/run` at commit e9091ab, each on a fresh clone with an empty HOME, once on all 8 cores of the development machine and once under `taskset -c 0,1`.
+
+| step | 8 cores | 2 cores |
+|---|---|---|
+| apt packages | 0 s | 0 s |
+| python environment | 42 s | 49 s |
+| unit tests | 39 s | 62 s |
+| characterise R and SL at tt | 51 s | 93 s |
+| signoff R at tt | 82 s | 128 s |
+| signoff SL at tt | 56 s | 113 s |
+| total | 271 s | 445 s |
+
 ## Repository layout
 
 | path | holds |
