@@ -130,7 +130,7 @@ Parameter file
    * - ``run``
      - the command, commit, header, model card and kit netlist that made the file
    * - ``conditions``
-     - nominal ``supply`` and ``temperature`` from the header, and ``jitter_step`` (0.05)
+     - nominal ``supply``, ``temperature`` and the rising delay threshold ``delay_threshold_rise`` from the header, and ``jitter_step`` (0.05)
    * - ``width``
      - W of ``nmos`` and ``pmos`` in fins
    * - ``model``

@@ -15,7 +15,8 @@ class ReportError(Exception):
 
 
 def bench_results(flavour, corner):
-    folder = os.path.join(flow.build_folder("signoff"), f"obringdelay-{flavour}-{corner}")
+    # signoff writes under the project's own build folder, whatever OBRINGDELAY_BUILD says
+    folder = os.path.join("build", "signoff", f"obringdelay-{flavour}-{corner}")
     points = os.path.join(folder, "spec", "chain", corner, "chain_points.json")
     verdict = os.path.join(folder, "report.json")
     for path in (points, verdict):
@@ -34,18 +35,16 @@ def errors_pct(points, model):
 
 def histogram(values):
     edges = (float("-inf"),) + BINS + (float("inf"),)
-    counts = []
-    for low, high in zip(edges, edges[1:]):
-        counts.append(sum(1 for value in values if low <= value < high))
-    labels = []
+    rows = []
     for low, high in zip(edges, edges[1:]):
         if low == float("-inf"):
-            labels.append(f"below {high:g}")
+            label = f"below {high:g}"
         elif high == float("inf"):
-            labels.append(f"{low:g} and above")
+            label = f"{low:g} and above"
         else:
-            labels.append(f"{low:g} to {high:g}")
-    return list(zip(labels, counts))
+            label = f"{low:g} to {high:g}"
+        rows.append((label, sum(1 for value in values if low <= value < high)))
+    return rows
 
 
 def variant_section(flavour, corner):
@@ -99,10 +98,11 @@ def variant_section(flavour, corner):
     training_path = os.path.join(flow.build_folder("results"), f"training_{flavour}_{corner}.json")
     with open(training_path) as handle:
         training = json.load(handle)
+    level = f"{data['conditions']['delay_threshold_rise'] * 100:g}%"
     lines += ["Threshold definition. The sum of one pull-down and one pull-up stage delay (stages 5 and 6), measured "
-              "from V_TAN crossing to V_TAN crossing and at the header's delay threshold (50%), for every chain run "
-              "of the fit and of the bench.", "",
-              "| run | supply | added load | sum at V_TA | sum at 50% | difference |", "|---|---|---|---|---|---|"]
+              f"from V_TAN crossing to V_TAN crossing and at the header's rising delay threshold ({level}), for every chain "
+              "run of the fit and of the bench.", "",
+              f"| run | supply | added load | sum at V_TA | sum at {level} | difference |", "|---|---|---|---|---|---|"]
     for label, points in (("training", training), ("unseen", bench["delay"])):
         for point in sorted(points, key=lambda item: (item["supply"], item["load"])):
             difference = (point["sum_vta"] - point["sum_level"]) / point["sum_level"] * 100

@@ -53,7 +53,7 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path):
 
 
 def test_report_needs_the_bench_results(monkeypatch, tmp_path):
-    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    monkeypatch.chdir(tmp_path)
     with pytest.raises(report.ReportError, match="run signoff"):
         report.bench_results("R", "tt")
 

@@ -20,7 +20,7 @@ Two environment variables must be set. The kit is read in place and never copied
 | `PDK_ROOT` | `$PDK_ROOT/asap7`: model cards `models/ngspice/7nm_{TT,SS,FF}.pm`, the module `models/osdi/bsimcmg.osdi` and the cell netlists `netlist/asap7sc7p5t_28_{R,L,SL}.sp` |
 | `FLOW_HOME` | `$FLOW_HOME/platforms/asap7/lib/NLDM`: the shipped NLDM Liberty of the INVBUF library, whose header gives the supply, temperature, thresholds, units and table templates |
 
-`OBRINGDELAY_BUILD` can move the build folder (default `build`). Note that the signoff bench reads the parameter files from the same place, so it must then be set for `signoff run` too.
+`OBRINGDELAY_BUILD` can move the build folder (default `build`). Note that the signoff bench reads the parameter files from the same place, so it must then be set for `signoff run` too. signoff itself always writes under `build/signoff`, and the report reads the bench results from there.
 
 Python 3.11 or later is needed. `make` creates the virtual environment `.venv` from `pyproject.toml` and installs numpy, scipy, liberty-parser, jinja2 and pytest into it. Note that liberty-parser is the package used to read the Liberty header.
 
