@@ -4,7 +4,7 @@ The 10-stage FO3 INVx2 chain is predicted by three stage models from the device 
 
 ## R at tt
 
-Parameters from `obringdelay characterise --flavour R --corner tt` at commit 203e0ef; unseen points from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
+Parameters from `obringdelay characterise --flavour R --corner tt` at commit f19aae4; unseen points from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
 
 | parameter | value |
 |---|---|
@@ -43,7 +43,7 @@ Histogram of the triangle model's errors at the unseen points (count of points a
 
 The jitter pair at 0.7175 V and 0.6825 V with 2 fF moved by 0.011 ps when rerun at reltol 1e-5 and a 0.2 ps step.
 
-Threshold definition. The sum of one pull-down and one pull-up stage delay (stages 5 and 6), measured from V_TAN crossing to V_TAN crossing and at the header's delay threshold (50%), for every chain run of the fit and of the bench.
+Threshold definition. The sum of one pull-down and one pull-up stage delay (stages 5 and 6), measured from V_TAN crossing to V_TAN crossing and at the header's rising delay threshold (50%), for every chain run of the fit and of the bench.
 
 | run | supply | added load | sum at V_TA | sum at 50% | difference |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Threshold definition. The sum of one pull-down and one pull-up stage delay (stag
 
 ## SL at tt
 
-Parameters from `obringdelay characterise --flavour SL --corner tt` at commit 203e0ef; unseen points from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
+Parameters from `obringdelay characterise --flavour SL --corner tt` at commit f19aae4; unseen points from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
 
 | parameter | value |
 |---|---|
@@ -116,7 +116,7 @@ Histogram of the triangle model's errors at the unseen points (count of points a
 
 The jitter pair at 0.7175 V and 0.6825 V with 2 fF moved by 0.001 ps when rerun at reltol 1e-5 and a 0.2 ps step.
 
-Threshold definition. The sum of one pull-down and one pull-up stage delay (stages 5 and 6), measured from V_TAN crossing to V_TAN crossing and at the header's delay threshold (50%), for every chain run of the fit and of the bench.
+Threshold definition. The sum of one pull-down and one pull-up stage delay (stages 5 and 6), measured from V_TAN crossing to V_TAN crossing and at the header's rising delay threshold (50%), for every chain run of the fit and of the bench.
 
 | run | supply | added load | sum at V_TA | sum at 50% | difference |
 |---|---|---|---|---|---|
