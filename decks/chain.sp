@@ -46,8 +46,10 @@ meas tran inner_rise when v(n6)={{ point.rise_level }} rise=1
 meas tran inner_fall when v(n6)={{ point.fall_level }} fall=1
 meas tran end_first when v(n11)={{ point.fall_level }} fall=1
 meas tran pair_start_vta when v(n4)={{ point.vtan }} rise=1
+meas tran pair_middle_vta when v(n5)={{ point.pmos_on }} fall=1
 meas tran pair_end_vta when v(n6)={{ point.vtan }} rise=1
 meas tran pair_start_level when v(n4)={{ point.rise_level }} rise=1
+meas tran pair_middle_level when v(n5)={{ point.fall_level }} fall=1
 meas tran pair_end_level when v(n6)={{ point.rise_level }} rise=1
 meas tran charge_fall integ i(vpin5) from={{ start }} to={{ point.second }}
 meas tran charge_rise integ i(vpin5) from={{ point.second }} to={{ point.stop }}
@@ -55,11 +57,15 @@ let delay_rise = out_rise - in_rise
 let delay_fall = out_fall - in_fall
 let stage_first = (first_fall - in_rise + first_rise - in_fall) / 2
 let stage_inner = (inner_rise - inner_in_fall + inner_fall - inner_in_rise) / 2
-let sum_vta = pair_end_vta - pair_start_vta
-let sum_level = pair_end_level - pair_start_level
+let pull_down_vta = pair_middle_vta - pair_start_vta
+let pull_up_vta = pair_end_vta - pair_middle_vta
+let pull_down_level = pair_middle_level - pair_start_level
+let pull_up_level = pair_end_level - pair_middle_level
 let load_charge = (charge_rise - charge_fall) / 2
 echo result point={{ loop.index0 }} delay_rise=$&delay_rise delay_fall=$&delay_fall stage_first=$&stage_first stage_inner=$&stage_inner
-echo result point={{ loop.index0 }} sum_vta=$&sum_vta sum_level=$&sum_level load_charge=$&load_charge settle=$&end_first
+echo result point={{ loop.index0 }} pull_down_vta=$&pull_down_vta pull_up_vta=$&pull_up_vta
+echo result point={{ loop.index0 }} pull_down_level=$&pull_down_level pull_up_level=$&pull_up_level
+echo result point={{ loop.index0 }} load_charge=$&load_charge settle=$&end_first
 destroy all
 {% endfor %}
 .endc

@@ -2,8 +2,8 @@ import math
 from dataclasses import dataclass
 
 from . import simulate
+from .errors import ObringdelayError
 
-CELL = "INVx2"
 START = 10e-12
 RAMP = 20e-12
 STAGE_GUESS_LOAD = 5e-15
@@ -11,13 +11,14 @@ WINDOW_STAGES = 16
 DOUBLINGS = 3
 STAGE_AGREEMENT = 0.01
 NODES = ["ns1"] + [f"n{index}" for index in range(12)]
-MEASURES = ["delay_rise", "delay_fall", "stage_first", "stage_inner", "sum_vta", "sum_level", "load_charge", "settle"]
+MEASURES = ["delay_rise", "delay_fall", "stage_first", "stage_inner", "pull_down_vta", "pull_up_vta",
+            "pull_down_level", "pull_up_level", "load_charge", "settle"]
 
 NOMINAL = {"reltol": 1e-4, "max_step": 0.5e-12}
 FINE = {"reltol": 1e-5, "max_step": 0.2e-12}
 
 
-class ChainError(Exception):
+class ChainError(ObringdelayError):
     pass
 
 
@@ -30,16 +31,25 @@ class ChainRun:
     delay_fall: float
     stage_first: float
     stage_inner: float
-    sum_vta: float
-    sum_level: float
+    pull_down_vta: float
+    pull_up_vta: float
+    pull_down_level: float
+    pull_up_level: float
     load_capacitance: float
 
+    @property
+    def sum_vta(self):
+        return self.pull_down_vta + self.pull_up_vta
 
-def window(devices, supply, load):
+    @property
+    def sum_level(self):
+        return self.pull_down_level + self.pull_up_level
+
+
+def stage_estimate(devices, supply, load):
     effective = min((devices.at(device, "i_high", supply) + devices.at(device, "i_low", supply)) / 2
                     * devices.width(device) for device in ("nmos", "pmos"))
-    stage = (STAGE_GUESS_LOAD + load) * supply / (2 * effective)
-    return WINDOW_STAGES * stage
+    return (STAGE_GUESS_LOAD + load) * supply / (2 * effective)
 
 
 def levels(conditions):
@@ -58,6 +68,7 @@ def build_point(devices, thresholds, supply, load, span):
         "rise_level": round(thresholds[0] * supply, 6),
         "fall_level": round(thresholds[1] * supply, 6),
         "vtan": round(devices.at("nmos", "vta", supply), 6),
+        "pmos_on": round(supply - devices.at("pmos", "vta", supply), 6),
         "second": second,
         "stop": second + RAMP + span,
     }
@@ -70,28 +81,28 @@ def check_stages(run, label):
                          f"{run.stage_inner * 1e12:.3f} ps differ by {spread:.2%}, more than {STAGE_AGREEMENT:.0%}")
 
 
-def run_chain(name, header, netlist, inputs, cell_name, devices, conditions, targets, run_root,
-              cache_folder=None, jobs=None, accuracy=NOMINAL):
+def run_chain(context, devices, targets, name="chain", accuracy=NOMINAL):
     """targets: list of (supply, load); returns one ChainRun per target"""
-    thresholds = levels(conditions)
-    spans = {target: window(devices, *target) for target in targets}
+    thresholds = levels(context.conditions)
+    spans = {target: WINDOW_STAGES * stage_estimate(devices, *target) for target in targets}
     runs = {}
     for doubling in range(DOUBLINGS + 1):
         pending = [target for target in targets if target not in runs]
         if not pending:
             break
         points = [build_point(devices, thresholds, supply, load, spans[(supply, load)]) for supply, load in pending]
-        size = min(simulate.POINTS_PER_SESSION, math.ceil(len(pending) / (jobs or simulate.available_cores())))
+        size = min(simulate.POINTS_PER_SESSION, math.ceil(len(pending) / (context.jobs or simulate.available_cores())))
         groups = simulate.chunks(list(zip(pending, points)), size=size)
         sessions = []
         for index, group in enumerate(groups):
             deck = simulate.render(
-                "chain.sp", cell=cell_name, header=header, netlist=netlist, nodes=NODES, start=START, ramp=RAMP,
-                points=[point for _, point in group], reltol=accuracy["reltol"], max_step=accuracy["max_step"])
+                "chain.sp", cell=context.cell, header=context.header, netlist=context.netlist, nodes=NODES,
+                start=START, ramp=RAMP, points=[point for _, point in group], reltol=accuracy["reltol"],
+                max_step=accuracy["max_step"])
             expected = {position: MEASURES for position in range(len(group))}
-            sessions.append(simulate.Session(f"{name}_{doubling}_{index}", deck, inputs, expected,
-                                             simulate.osdi_module()))
-        simulate.run_sessions(sessions, run_root, cache_folder, jobs)
+            sessions.append(simulate.Session(f"{name}_{context.flavour}_{context.corner}_{doubling}_{index}", deck,
+                                             list(context.inputs), expected, simulate.osdi_module()))
+        context.sessions(sessions)
 
         for session, group in zip(sessions, groups):
             for position, (target, point) in enumerate(group):
@@ -104,11 +115,13 @@ def run_chain(name, header, netlist, inputs, cell_name, devices, conditions, tar
                     supply=target[0], load=target[1], delay=delay,
                     delay_rise=values["delay_rise"], delay_fall=values["delay_fall"],
                     stage_first=values["stage_first"], stage_inner=values["stage_inner"],
-                    sum_vta=values["sum_vta"], sum_level=values["sum_level"],
+                    pull_down_vta=values["pull_down_vta"], pull_up_vta=values["pull_up_vta"],
+                    pull_down_level=values["pull_down_level"], pull_up_level=values["pull_up_level"],
                     load_capacitance=values["load_charge"] / target[0])
-                check_stages(run, f"{name} at {target[0]:.4f} V and {target[1] * 1e15:g} fF")
+                check_stages(run, f"{name} {context.label} at {target[0]:.4f} V and {target[1] * 1e15:g} fF")
                 runs[target] = run
     missing = [target for target in targets if target not in runs]
     if missing:
-        raise ChainError(f"{name}: the chain had not settled after {DOUBLINGS} doublings of the window at {missing}")
+        raise ChainError(f"{name} {context.label}: the chain had not settled after {DOUBLINGS} doublings of the "
+                         f"window at {missing}")
     return [runs[target] for target in targets]

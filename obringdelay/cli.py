@@ -1,7 +1,31 @@
 import argparse
 import sys
 
-from . import bench, flow, report
+from . import bench, fit, flow, params, report, stage
+from .errors import ObringdelayError
+
+
+def ring(arguments):
+    data = params.read(flow.params_path(arguments.flavour, arguments.corner))
+    devices = flow.devices_from_params(data)
+    nominal = data["conditions"]["supply"]
+    supply = nominal if arguments.supply is None else arguments.supply
+    load = arguments.load * 1e-15
+    step = flow.JITTER_STEP * nominal
+    swept = data["sweep"]["supplies"]
+    if supply - step < min(swept) - 1e-9 or supply > max(swept) + 1e-9:
+        raise flow.FlowError(f"{supply:.4f} V and its jitter step down to {supply - step:.4f} V must lie inside the "
+                             f"device sweep, {min(swept):.4f} to {max(swept):.4f} V")
+    model = flow.triangle_models(data)["triangle"]
+    period = fit.triangle_ring(devices, supply, load, model, arguments.stages)
+    lower = fit.triangle_ring(devices, supply - step, load, model, arguments.stages)
+    print(f"{arguments.flavour} {arguments.corner}: {arguments.stages} stages at {supply:.4f} V, "
+          f"{arguments.load:g} fF added a stage")
+    print(f"period = {period * 1e12:.3f} ps")
+    print(f"frequency = {1 / period / 1e9:.4f} GHz")
+    print(f"jitter = {(lower - period) * 1e12:.3f} ps (period change for a step from {supply:.4f} V "
+          f"to {supply - step:.4f} V)")
+    return 0
 
 
 def main(argv=None):
@@ -13,24 +37,40 @@ def main(argv=None):
     characterise.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
     characterise.add_argument("--jobs", type=int, default=None)
 
+    predict = commands.add_parser("ring", help="predicted period, frequency and jitter of an odd ring")
+    predict.add_argument("--flavour", required=True, choices=["R", "L", "SL"])
+    predict.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
+    predict.add_argument("--stages", type=int, default=stage.RING_STAGES)
+    predict.add_argument("--supply", type=float, default=None, help="volts, default the nominal supply")
+    predict.add_argument("--load", type=float, default=0.0, help="added load a stage in fF")
+
     play = commands.add_parser("bench", help="signoff command bench, run inside signoff")
-    play.add_argument("name", choices=["chain"])
+    play.add_argument("name", choices=sorted(bench.BENCHES))
     play.add_argument("--jobs", type=int, default=None)
 
     write = commands.add_parser("report", help="write the Markdown reports from the last runs")
     write.add_argument("--variant", action="append", required=True, help="FLAVOUR-CORNER, repeatable")
-    write.add_argument("--output", default="reports/chain.md")
+    write.add_argument("--output", default="reports")
 
     arguments = parser.parse_args(argv)
-    if arguments.command == "characterise":
-        data, _ = flow.characterise(arguments.flavour, arguments.corner, arguments.jobs)
-        model = data["model"]
-        print(f"{arguments.flavour} {arguments.corner}: r = {model['r']:.4f}, C_L = {model['c_load'] * 1e15:.3f} fF, "
-              f"C_L,meas = {model['c_load_measured'] * 1e15:.3f} fF, k_weight = {model['k_weight']:.4f}")
-        return 0
-    if arguments.command == "bench":
-        return bench.chain_bench(arguments.jobs)
-    return report.write(arguments.variant, arguments.output)
+    try:
+        if arguments.command == "characterise":
+            data, _ = flow.characterise(arguments.flavour, arguments.corner, arguments.jobs)
+            model = data["model"]
+            triangle = model["triangle"]
+            print(f"{arguments.flavour} {arguments.corner}: r = {triangle['r']:.4f}, "
+                  f"C_L = {triangle['c_load'] * 1e15:.3f} fF, gamma_1 = {triangle['gamma_1']:.4f}, "
+                  f"gamma_2 = {triangle['gamma_2']:.4f}, C_L,meas = {model['c_load_measured'] * 1e15:.3f} fF, "
+                  f"k_weight = {model['k_weight']:.4f}")
+            return 0
+        if arguments.command == "ring":
+            return ring(arguments)
+        if arguments.command == "bench":
+            return bench.BENCHES[arguments.name](arguments.jobs)
+        return report.write(arguments.variant, arguments.output)
+    except ObringdelayError as error:
+        print(f"obringdelay: error: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, WithUnit
 
+from .errors import ObringdelayError
+
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 CORNERS = {"tt": "TT", "ss": "SS", "ff": "FF"}
 TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9}
@@ -14,7 +16,7 @@ CAPACITANCE_UNITS = {"1ff": 1e-15, "1pf": 1e-12}
 CELL_GROUP = re.compile(r"^\s*cell\s*\(")
 
 
-class ConditionsError(Exception):
+class ConditionsError(ObringdelayError):
     pass
 
 

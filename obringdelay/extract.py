@@ -1,12 +1,13 @@
 import numpy as np
 
 from . import netlists, simulate
+from .errors import ObringdelayError
 
 SWEEP_STEPS = 100
 QUANTITIES = ("vta", "k", "idsat", "i_high", "i_low")
 
 
-class ExtractionError(Exception):
+class ExtractionError(ObringdelayError):
     pass
 
 
@@ -41,16 +42,15 @@ def evaluate(coefficients, supply):
     return float(np.polyval(coefficients, supply))
 
 
-def sweep(flavour, corner, supplies, conditions, run_root, cache_folder, jobs=None):
-    nmos, pmos = netlists.device_models(flavour)
-    card = simulate.model_card(corner)
-    header = f".include {card}\n.temp {conditions.temperature:g}"
+def sweep(context, supplies):
+    nmos, pmos = netlists.device_models(context.flavour)
     names = ["nmos_fit", "nmos_sat", "nmos_high", "nmos_low", "pmos_fit", "pmos_sat", "pmos_high", "pmos_low"]
     points = [{"supply": round(supply, 6)} for supply in supplies]
-    deck = simulate.render("iv.sp", header=header, nmos=nmos, pmos=pmos, points=points, steps=SWEEP_STEPS)
-    session = simulate.Session(f"iv_{flavour}_{corner}", deck, [card], {i: names for i in range(len(points))},
-                               simulate.osdi_module())
-    simulate.run_sessions([session], run_root, cache_folder, jobs)
+    deck = simulate.render("iv.sp", header=context.header, nmos=nmos, pmos=pmos, points=points, steps=SWEEP_STEPS)
+    # the sweep includes only the model card, so the cell netlist stays out of its cache key
+    session = simulate.Session(f"iv_{context.flavour}_{context.corner}", deck, [context.inputs[0]],
+                               {i: names for i in range(len(points))}, simulate.osdi_module())
+    context.sessions([session])
 
     table = {"nmos": [], "pmos": []}
     for index, supply in enumerate(supplies):

@@ -1,11 +1,31 @@
+from dataclasses import asdict, dataclass
+
 import numpy as np
 from scipy.optimize import least_squares
 
 from . import stage
+from .errors import ObringdelayError
+
+FORMS = ("quadratic", "constant")
 
 
-class FitError(Exception):
+class FitError(ObringdelayError):
     pass
+
+
+@dataclass(frozen=True)
+class Triangle:
+    r: float
+    c_load: float
+    gamma_1: float
+    gamma_2: float
+    nominal: float
+
+    def load(self, supply, added):
+        return stage.supply_load(self.c_load, self.gamma_1, self.gamma_2, supply, self.nominal) + added
+
+    def as_table(self):
+        return asdict(self)
 
 
 def jitter_pairs(supplies, step):
@@ -18,12 +38,21 @@ def jitter_pairs(supplies, step):
     return pairs
 
 
-def triangle_prediction(devices, supply, load, r, c_load):
-    return stage.triangle_chain(
-        c_load + load, supply, r,
+def triangle_stage(devices, supply, load, model):
+    return stage.triangle_delays(
+        model.load(supply, load), supply, model.r,
         devices.at("nmos", "vta", supply), devices.at("pmos", "vta", supply),
         devices.at("nmos", "k", supply), devices.at("pmos", "k", supply),
         devices.width("nmos"), devices.width("pmos"))
+
+
+def triangle_prediction(devices, supply, load, model, stages=stage.STAGES):
+    pull_down, pull_up = triangle_stage(devices, supply, load, model)
+    return stages / 2 * (pull_down + pull_up)
+
+
+def triangle_ring(devices, supply, load, model, stages=stage.RING_STAGES):
+    return stage.ring_period(*triangle_stage(devices, supply, load, model), stages)
 
 
 def weighted_prediction(devices, supply, load, k_weight, c_measured):
@@ -42,37 +71,57 @@ def effective_prediction(devices, supply, load, c_measured):
         devices.at("pmos", "i_low", supply) * devices.width("pmos"))
 
 
-def fit_triangle(devices, delays, step):
-    """delays: {(supply, load): measured chain delay}; fits r and C_L to delays and jitters together"""
-    if len(delays) < 2:
-        raise FitError("the triangle fit needs at least two training delays")
+def fit_triangle(devices, delays, step, nominal, form="quadratic"):
+    """delays: {(supply, load): measured chain delay}; fits r, C_L and its supply terms to delays and jitters"""
+    if form not in FORMS:
+        raise FitError(f"triangle form {form!r}: expected one of {', '.join(FORMS)}")
     loads = sorted({load for _, load in delays})
     supplies = sorted({supply for supply, _ in delays})
     jitters = [(supply, lower, load) for load in loads for supply, lower in jitter_pairs(supplies, step)
                if (supply, load) in delays and (lower, load) in delays]
+    free = 4 if form == "quadratic" else 2
+    if len(delays) + len(jitters) < free or len(supplies) < free - 1:
+        raise FitError(f"the {form} triangle fit needs more training points than {len(delays)} delays "
+                       f"at {len(supplies)} supplies")
+
+    def model_of(parameters):
+        r, c_load, *gammas = parameters
+        gamma_1, gamma_2 = gammas if gammas else (0.0, 0.0)
+        return Triangle(float(r), float(c_load), float(gamma_1), float(gamma_2), nominal)
 
     def residuals(parameters):
-        r, c_load = parameters
+        model = model_of(parameters)
         errors = []
         for (supply, load), measured in delays.items():
-            errors.append((triangle_prediction(devices, supply, load, r, c_load) - measured)
+            errors.append((triangle_prediction(devices, supply, load, model) - measured)
                           / stage.allowance(measured))
         for supply, lower, load in jitters:
             measured = delays[(lower, load)] - delays[(supply, load)]
-            model = (triangle_prediction(devices, lower, load, r, c_load)
-                     - triangle_prediction(devices, supply, load, r, c_load))
-            errors.append((model - measured) / stage.allowance(measured))
+            predicted = (triangle_prediction(devices, lower, load, model)
+                         - triangle_prediction(devices, supply, load, model))
+            errors.append((predicted - measured) / stage.allowance(measured))
         return errors
 
     floor = max(max(devices.at(device, "vta", supply) / supply for device in ("nmos", "pmos"))
                 for supply, _ in delays)
     start = [min(max(0.9, floor * 1.5), 1.5), 2e-15]
-    result = least_squares(residuals, start, bounds=([floor * 1.001, 1e-17], [3.0, 1e-12]),
-                           x_scale=[0.1, 1e-15], max_nfev=2000)
+    lower_bounds = [floor * 1.001, 1e-17]
+    upper_bounds = [3.0, 1e-12]
+    scale = [0.1, 1e-15]
+    if form == "quadratic":
+        # bounds keep C_L(V) positive across the training supplies, which span 10% either side
+        start += [0.0, 0.0]
+        lower_bounds += [-5.0, -50.0]
+        upper_bounds += [5.0, 50.0]
+        scale += [0.1, 1.0]
+    result = least_squares(residuals, start, bounds=(lower_bounds, upper_bounds), x_scale=scale, max_nfev=4000)
     if not result.success:
-        raise FitError(f"triangle fit did not converge: {result.message}")
-    r, c_load = (float(value) for value in result.x)
-    return {"r": r, "c_load": c_load, "jitter_points": len(jitters)}
+        raise FitError(f"{form} triangle fit did not converge: {result.message}")
+    model = model_of(result.x)
+    for supply in supplies:
+        if model.load(supply, 0.0) <= 0:
+            raise FitError(f"{form} triangle fit gave a C_L that is not positive at {supply:.4f} V")
+    return model, len(jitters)
 
 
 def fit_weight(devices, delays, c_measured):

@@ -3,11 +3,13 @@ import re
 from collections import Counter
 from functools import lru_cache
 
+from .errors import ObringdelayError
+
 FLAVOURS = ("R", "L", "SL")
 DEVICE_SUFFIX = {"R": "rvt", "L": "lvt", "SL": "slvt"}
 
 
-class NetlistError(Exception):
+class NetlistError(ObringdelayError):
     pass
 
 

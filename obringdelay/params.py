@@ -1,41 +1,21 @@
 import tomllib
 
+import tomli_w
 
-class ParamsError(Exception):
+from .errors import ObringdelayError
+
+
+class ParamsError(ObringdelayError):
     pass
 
 
-def _value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(float(value)) if isinstance(value, float) else str(value)
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, (list, tuple)):
-        return "[" + ", ".join(_value(item) for item in value) + "]"
-    raise ParamsError(f"cannot write {type(value).__name__} to TOML")
-
-
-def dumps(data, prefix=""):
-    lines = []
-    tables = []
-    for key, value in data.items():
-        if isinstance(value, dict):
-            tables.append((key, value))
-        else:
-            lines.append(f"{key} = {_value(value)}")
-    for key, value in tables:
-        name = f"{prefix}.{key}" if prefix else key
-        lines.append("")
-        lines.append(f"[{name}]")
-        lines.append(dumps(value, name).strip("\n"))
-    return "\n".join(lines).strip("\n") + "\n"
-
-
 def write(path, data):
+    try:
+        text = tomli_w.dumps(data)
+    except TypeError as error:
+        raise ParamsError(f"{path}: cannot write as TOML: {error}")
     with open(path, "w") as handle:
-        handle.write(dumps(data))
+        handle.write(text)
 
 
 def read(path):

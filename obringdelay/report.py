@@ -3,6 +3,7 @@ import os
 import statistics
 
 from . import flow, params
+from .errors import ObringdelayError
 
 MODELS = {"triangle": "triangle current", "weighted_idsat": "weighted Idsat", "effective_current": "effective drive current"}
 PAPER_DELAY_PCT = 0.6
@@ -10,7 +11,7 @@ PAPER_JITTER_PCT = 2.8
 BINS = (-10, -5, -2, -1, -0.5, 0, 0.5, 1, 2, 5, 10)
 
 
-class ReportError(Exception):
+class ReportError(ObringdelayError):
     pass
 
 

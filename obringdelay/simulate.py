@@ -4,17 +4,21 @@ import math
 import os
 import shutil
 import subprocess
+import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import jinja2
+
+from .errors import ObringdelayError
 
 DECK_FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "decks")
 POINTS_PER_SESSION = 50
 RETRIES = 1
 
 
-class SimulationError(Exception):
+class SimulationError(ObringdelayError):
     pass
 
 
@@ -144,12 +148,24 @@ def run_session(session, run_root, cache_folder=None):
     return session
 
 
-def run_sessions(sessions, run_root, cache_folder=None, jobs=None):
+def run_sessions(sessions, run_root, cache_folder=None, jobs=None, label=""):
     if not shutil.which("ngspice"):
         raise SimulationError("ngspice is not on PATH")
     names = [session.name for session in sessions]
     if len(set(names)) != len(names):
         raise SimulationError("two sessions share a run folder name")
     jobs = jobs or available_cores()
+    done = 0
+    lock = threading.Lock()
+
+    def run(session):
+        nonlocal done
+        run_session(session, run_root, cache_folder)
+        with lock:
+            done += 1
+            print(f"obringdelay: {label or run_root}: {done} of {len(sessions)} sessions done ({session.name})",
+                  file=sys.stderr, flush=True)
+        return session
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(lambda session: run_session(session, run_root, cache_folder), sessions))
+        return list(pool.map(run, sessions))

@@ -1,12 +1,15 @@
 import math
 
+from .errors import ObringdelayError
+
 STAGES = 10
 RING_STAGES = 11
+RING_LEAST_STAGES = 5
 ALLOWANCE_FRACTION = 0.05
 ALLOWANCE_FLOOR = 2e-12
 
 
-class ModelError(Exception):
+class ModelError(ObringdelayError):
     pass
 
 
@@ -26,6 +29,22 @@ def triangle_delays(load, supply, r, vtan, vtap, kn, kp, wn, wp):
 def triangle_chain(load, supply, r, vtan, vtap, kn, kp, wn, wp, stages=STAGES):
     pull_down, pull_up = triangle_delays(load, supply, r, vtan, vtap, kn, kp, wn, wp)
     return stages / 2 * (pull_down + pull_up)
+
+
+def supply_load(c_load, gamma_1, gamma_2, supply, nominal):
+    x = (supply - nominal) / nominal
+    return c_load * (1 + gamma_1 * x + gamma_2 * x * x)
+
+
+def check_ring_stages(stages):
+    # a 3-stage ring runs 3 to 5% faster a stage than the chain, and an even ring does not oscillate
+    if stages % 2 == 0 or stages < RING_LEAST_STAGES:
+        raise ModelError(f"a ring needs an odd number of stages, at least {RING_LEAST_STAGES}, not {stages}")
+
+
+def ring_period(pull_down, pull_up, stages=RING_STAGES):
+    check_ring_stages(stages)
+    return stages * (pull_down + pull_up)
 
 
 def weighted_idsat_chain(load, supply, k_weight, idsat_n, idsat_p, stages=STAGES):
@@ -59,3 +78,14 @@ def error_ratio(predicted, reference):
             raise ModelError("error ratio of a non-finite value")
         ratios.append(abs(model - measured) / allowance(measured))
     return max(ratios)
+
+
+def worst_relative_error_pct(predicted, reference):
+    if len(predicted) != len(reference) or not reference:
+        raise ModelError(f"relative error needs matching, non-empty lists ({len(predicted)} and {len(reference)})")
+    errors = []
+    for model, measured in zip(predicted, reference):
+        if not (math.isfinite(model) and math.isfinite(measured)) or measured == 0:
+            raise ModelError("relative error of a non-finite or zero value")
+        errors.append(abs(model - measured) / abs(measured) * 100)
+    return max(errors)

@@ -1,6 +1,6 @@
 import pytest
 
-from obringdelay import bench, params, report
+from obringdelay import bench, flow, params, report
 
 
 def netlist(tmp_path, flavours):
@@ -17,14 +17,16 @@ def test_flavour_comes_from_the_netlist(tmp_path):
         bench.bench_flavour(netlist(tmp_path, ["R", "SL"]))
 
 
-def test_bench_outside_signoff_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
+@pytest.mark.parametrize("name", sorted(bench.BENCHES))
+def test_bench_outside_signoff_fails(monkeypatch, name):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_VDD",
+                     "SIGNOFF_TEMP"):
+        monkeypatch.delenv(variable, raising=False)
     with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER"):
-        bench.chain_bench()
+        bench.BENCHES[name]()
 
 
-def test_supply_other_than_the_header_fails(monkeypatch, tmp_path):
+def signoff_environment(monkeypatch, tmp_path, supply, temperature):
     (tmp_path / "params").mkdir()
     params.write(tmp_path / "params" / "R_tt.toml", {"conditions": {"supply": 0.7}})
     monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
@@ -32,8 +34,30 @@ def test_supply_other_than_the_header_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", netlist(tmp_path, ["R"]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "0.63")
+    monkeypatch.setenv("SIGNOFF_VDD", supply)
+    monkeypatch.setenv("SIGNOFF_TEMP", temperature)
+
+
+@pytest.mark.parametrize("name", sorted(bench.BENCHES))
+def test_supply_other_than_the_header_fails(monkeypatch, tmp_path, name):
+    signoff_environment(monkeypatch, tmp_path, "0.63", "25")
     with pytest.raises(bench.BenchError, match="0.63 V differs"):
+        bench.BENCHES[name]()
+
+
+def test_temperature_other_than_the_header_fails(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, "0.7", "100")
+    with pytest.raises(bench.BenchError, match="100.0 C differs"):
+        bench.chain_bench()
+
+
+def test_stale_variant_include_fails(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, "0.7", "25")
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build" / "variants").mkdir(parents=True)
+    (tmp_path / "build" / "variants" / "R-tt.toml").write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 0.77\ntemp = 25.0\n')
+    with pytest.raises(flow.FlowError, match="vdd is 0.77"):
         bench.chain_bench()
 
 

@@ -1,12 +1,12 @@
-import os
-
 import pytest
+from conftest import Thresholds, fake_context, kit_context
 
-from obringdelay import chain, conditions, extract, flow, netlists, simulate
+from obringdelay import chain, extract, flow, ring
 
 
 def run(first, inner):
-    return chain.ChainRun(0.7, 0.0, 1.36e-10, 1.36e-10, 1.36e-10, first, inner, 2.7e-11, 2.7e-11, 4.7e-15)
+    return chain.ChainRun(0.7, 0.0, 1.36e-10, 1.36e-10, 1.36e-10, first, inner, 1.4e-11, 1.3e-11, 1.4e-11, 1.3e-11,
+                          4.7e-15)
 
 
 def test_stage_agreement_just_past_one_percent_fails_both_ways():
@@ -20,21 +20,16 @@ def test_stage_agreement_just_past_one_percent_fails_both_ways():
 
 @pytest.fixture(scope="module")
 def pair(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("chain")
-    found = conditions.read_conditions("R", "tt")
-    supplies = [round(found.supply * factor, 6) for factor in flow.SWEEP_FACTORS]
-    table = extract.sweep("R", "tt", supplies, found, str(folder), None)
-    netlist = os.path.abspath(netlists.write_cell("INVx2", "R", str(folder / "netlists")))
-    devices = extract.Devices(supplies, table, {"nmos": 6, "pmos": 6})
-    card = simulate.model_card("tt")
-    header = f".include {card}\n.temp {found.temperature:g}"
+    variant = kit_context(tmp_path_factory.mktemp("chain"))
+    supplies = [round(variant.conditions.supply * factor, 6) for factor in flow.SWEEP_FACTORS]
+    devices = extract.Devices(supplies, extract.sweep(variant, supplies), {"nmos": 6, "pmos": 6})
     upper, load = flow.REPEAT_PAIR
-    targets = [(round(found.supply * upper, 6), load), (round(found.supply * (upper - flow.JITTER_STEP), 6), load)]
+    nominal = variant.conditions.supply
+    targets = [(round(nominal * upper, 6), load), (round(nominal * (upper - flow.JITTER_STEP), 6), load)]
     runs = {}
     for name, accuracy, points in (("nominal", chain.NOMINAL, targets + [(targets[0][0], 0.0)]),
                                    ("fine", chain.FINE, targets)):
-        runs[name] = chain.run_chain(name, header, netlist, [card, netlist], "INVx2_ASAP7_75t_R", devices, found,
-                                     points, str(folder), None, None, accuracy=accuracy)
+        runs[name] = chain.run_chain(variant, devices, points, name, accuracy=accuracy)
     return runs
 
 
@@ -72,20 +67,16 @@ class FakeSessions:
         self.settles = list(settles)
         self.calls = 0
 
-    def __call__(self, sessions, run_root, cache_folder=None, jobs=None):
+    def __call__(self, sessions, run_root, cache_folder=None, jobs=None, label=""):
         settle = self.settles[self.calls]
         self.calls += 1
         for session in sessions:
             session.results = {point: {"delay_rise": 1.0e-10, "delay_fall": 1.0e-10, "stage_first": 1.0e-11,
-                                       "stage_inner": 1.0e-11, "sum_vta": 2e-11, "sum_level": 2e-11,
+                                       "stage_inner": 1.0e-11, "pull_down_vta": 1e-11, "pull_up_vta": 1e-11,
+                                       "pull_down_level": 1e-11, "pull_up_level": 1e-11,
                                        "load_charge": 3e-15, "settle": settle(session, point)}
                                for point in session.expected}
         return sessions
-
-
-class Thresholds:
-    path = "header.lib"
-    input_threshold_rise = input_threshold_fall = output_threshold_rise = output_threshold_fall = 0.5
 
 
 class FlatDevices:
@@ -104,8 +95,7 @@ def run_with(monkeypatch, settles):
     fake = FakeSessions(settles)
     monkeypatch.setattr(chain.simulate, "run_sessions", fake)
     monkeypatch.setattr(chain.simulate, "osdi_module", lambda: "module.osdi")
-    runs = chain.run_chain("fake", "* header", "cell.sp", [], "INVx2_ASAP7_75t_R", FlatDevices(), Thresholds(),
-                           [(0.7, 0.0)], "runs", None, 1)
+    runs = chain.run_chain(fake_context(), FlatDevices(), [(0.7, 0.0)], "fake")
     return fake, runs
 
 
@@ -130,3 +120,12 @@ def test_unequal_input_and_output_thresholds_fail():
     thresholds.input_threshold_rise = 0.4
     with pytest.raises(chain.ChainError, match="thresholds must be equal"):
         chain.levels(thresholds)
+
+
+def test_five_stage_ring_period_equals_the_ten_stage_chain_delay(pair, tmp_path_factory):
+    # P = 5 (t_DPD + t_DPU) and D = (10/2)(t_DPD + t_DPU), so a second simulation of the same stage pair
+    variant = kit_context(tmp_path_factory.mktemp("ring"))
+    bare = pair["nominal"][2]
+    target = (bare.supply, bare.load)
+    runs = ring.run_ring(variant, [target], {target: bare.delay}, stages=5)
+    assert runs[0].period == pytest.approx(bare.delay, rel=0.005, abs=0)

@@ -2,6 +2,7 @@ import subprocess
 
 import numpy as np
 import pytest
+from conftest import kit_context
 
 from obringdelay import conditions, extract, simulate
 
@@ -68,9 +69,8 @@ def op_current(folder, model, gate, drain):
 
 
 def test_sweep_currents_match_single_operating_points(tmp_path):
-    found = conditions.read_conditions("R", "tt")
     supplies = [0.63, 0.7, 0.77]
-    table = extract.sweep("R", "tt", supplies, found, str(tmp_path / "runs"), None)
+    table = extract.sweep(kit_context(tmp_path), supplies)
     nominal = table["nmos"][1], table["pmos"][1]
     assert nominal[0]["idsat"] == pytest.approx(op_current(tmp_path, "nmos_rvt", 0.7, 0.7), rel=1e-3, abs=0)
     assert nominal[0]["i_high"] == pytest.approx(op_current(tmp_path, "nmos_rvt", 0.7, 0.35), rel=1e-3, abs=0)

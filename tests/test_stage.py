@@ -78,3 +78,42 @@ def test_error_ratio_rejects_bad_input():
         stage.error_ratio([1e-12], [1e-12, 2e-12])
     with pytest.raises(stage.ModelError):
         stage.error_ratio([float("nan")], [1e-12])
+
+
+def test_ring_period_sl_hand_calculation():
+    # P = 11 * (9.669 ps + 8.942 ps) = 204.72 ps, f = 4.885 GHz
+    period = stage.ring_period(*sl_delays(), 11)
+    assert period == pytest.approx(204.72e-12, rel=1e-3, abs=0)
+    assert 1 / period == pytest.approx(4.885e9, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("stages", [3, 1, 10, 12, 0])
+def test_ring_of_too_few_or_even_stages_fails(stages):
+    with pytest.raises(stage.ModelError, match="odd number of stages"):
+        stage.ring_period(9.669e-12, 8.942e-12, stages)
+
+
+def test_ring_of_five_stages_is_accepted():
+    assert stage.ring_period(9.669e-12, 8.942e-12, 5) == pytest.approx(5 * 18.611e-12, rel=1e-9, abs=0)
+
+
+def test_supply_dependent_load_below_nominal():
+    # x = (0.63 - 0.7) / 0.7 = -0.1: C_L(V) = 4 fF * (1 - 0.5 * 0.1 + 2 * 0.01) = 3.88 fF (4.28 fF with x of the wrong sign)
+    assert stage.supply_load(4e-15, 0.5, 2.0, 0.63, 0.7) == pytest.approx(3.88e-15, rel=1e-9, abs=0)
+
+
+def test_worst_relative_error_in_both_orders():
+    # 1 ps off 10 ps is 10%, 3 ps off 100 ps is 3%: the relative figure takes the first, the ratio the second
+    predicted, measured = [11e-12, 103e-12], [10e-12, 100e-12]
+    assert stage.worst_relative_error_pct(predicted, measured) == pytest.approx(10.0)
+    assert stage.worst_relative_error_pct(predicted[::-1], measured[::-1]) == pytest.approx(10.0)
+    assert stage.error_ratio(predicted, measured) == pytest.approx(3 / 5)
+
+
+def test_worst_relative_error_rejects_bad_input():
+    with pytest.raises(stage.ModelError):
+        stage.worst_relative_error_pct([], [])
+    with pytest.raises(stage.ModelError):
+        stage.worst_relative_error_pct([1e-12], [0.0])
+    with pytest.raises(stage.ModelError):
+        stage.worst_relative_error_pct([float("inf")], [1e-12])

@@ -1,0 +1,2 @@
+class ObringdelayError(Exception):
+    pass

@@ -1,0 +1,71 @@
+import math
+from dataclasses import dataclass
+
+from . import chain, simulate, stage
+from .errors import ObringdelayError
+
+# the period is taken over periods 4 to 6, from the 4th to the 7th rising crossing of node r0
+FIRST_RISE = 4
+LAST_RISE = 7
+WINDOW_PERIODS = 6.5
+DOUBLINGS = 3
+MEASURES = ["period_start", "period_end"]
+
+
+class RingError(ObringdelayError):
+    pass
+
+
+@dataclass
+class RingRun:
+    supply: float
+    load: float
+    stages: int
+    period: float
+    window: float
+
+    @property
+    def frequency(self):
+        return 1 / self.period
+
+
+def run_ring(context, targets, predicted, stages=stage.RING_STAGES, name="ring", accuracy=chain.NOMINAL):
+    """targets: list of (supply, load); predicted: the model's period at each target, which sets its window"""
+    stage.check_ring_stages(stages)
+    rise, _ = chain.levels(context.conditions)
+    windows = {target: WINDOW_PERIODS * predicted[target] for target in targets}
+    runs = {}
+    for doubling in range(DOUBLINGS + 1):
+        pending = [target for target in targets if target not in runs]
+        if not pending:
+            break
+        points = [{"supply": round(supply, 6), "load": load, "level": round(rise * supply, 6),
+                   "stop": windows[(supply, load)]} for supply, load in pending]
+        size = min(simulate.POINTS_PER_SESSION, math.ceil(len(pending) / (context.jobs or simulate.available_cores())))
+        groups = simulate.chunks(list(zip(pending, points)), size=size)
+        sessions = []
+        for index, group in enumerate(groups):
+            deck = simulate.render(
+                "ring.sp", cell=context.cell, header=context.header, netlist=context.netlist, stages=stages,
+                points=[point for _, point in group], reltol=accuracy["reltol"], max_step=accuracy["max_step"],
+                first_rise=FIRST_RISE, last_rise=LAST_RISE)
+            expected = {position: MEASURES for position in range(len(group))}
+            sessions.append(simulate.Session(f"{name}{stages}_{context.flavour}_{context.corner}_{doubling}_{index}",
+                                             deck, list(context.inputs), expected, simulate.osdi_module()))
+        context.sessions(sessions)
+
+        for session, group in zip(sessions, groups):
+            for position, (target, point) in enumerate(group):
+                values = session.results[position]
+                if values["period_end"] <= 0 or values["period_start"] <= 0:
+                    windows[target] *= 2
+                    continue
+                period = (values["period_end"] - values["period_start"]) / (LAST_RISE - FIRST_RISE)
+                if period <= 0:
+                    raise RingError(f"{name} {context.label} at {target[0]:.4f} V: crossings out of order")
+                runs[target] = RingRun(target[0], target[1], stages, period, point["stop"])
+    missing = [target for target in targets if target not in runs]
+    if missing:
+        raise RingError(f"{name} {context.label}: the ring had not reached {LAST_RISE - 1} periods after {DOUBLINGS} "
+                        f"doublings of the window at {missing}")
+    return [runs[target] for target in targets]

@@ -1,0 +1,72 @@
+import pytest
+from conftest import fake_context
+
+from obringdelay import ring, stage
+
+
+class FakeRings:
+    """stands in for ngspice: each call gives the crossings of the next entry, or zero where the window was short"""
+
+    def __init__(self, crossings):
+        self.crossings = list(crossings)
+        self.calls = 0
+        self.stops = []
+
+    def __call__(self, sessions, run_root, cache_folder=None, jobs=None, label=""):
+        start, end = self.crossings[self.calls]
+        self.calls += 1
+        for session in sessions:
+            self.stops.append(float(session.deck.split("tran 0.1p ")[1].split()[0]))
+            session.results = {point: {"period_start": start, "period_end": end} for point in session.expected}
+        return sessions
+
+
+def run_with(monkeypatch, crossings, stages=11):
+    fake = FakeRings(crossings)
+    monkeypatch.setattr(ring.simulate, "run_sessions", fake)
+    monkeypatch.setattr(ring.simulate, "osdi_module", lambda: "module.osdi")
+    runs = ring.run_ring(fake_context(), [(0.7, 0.0)], {(0.7, 0.0): 300e-12}, stages)
+    return fake, runs
+
+
+def test_period_is_three_periods_between_the_fourth_and_seventh_rise(monkeypatch):
+    fake, runs = run_with(monkeypatch, [(0.95e-9, 1.85e-9)])
+    assert fake.calls == 1
+    assert runs[0].period == pytest.approx(300e-12, rel=1e-12, abs=0)
+    assert runs[0].frequency == pytest.approx(1 / 300e-12, rel=1e-12, abs=0)
+    assert fake.stops == [pytest.approx(ring.WINDOW_PERIODS * 300e-12, rel=1e-6, abs=0)]
+
+
+def test_short_window_doubles(monkeypatch):
+    fake, runs = run_with(monkeypatch, [(0.95e-9, 0.0), (0.95e-9, 1.85e-9)])
+    assert fake.calls == 2 and len(runs) == 1
+    assert fake.stops[1] == pytest.approx(2 * fake.stops[0], rel=1e-6, abs=0)
+
+
+def test_window_too_short_after_three_doublings_fails(monkeypatch):
+    with pytest.raises(ring.RingError, match="had not reached 6 periods after 3 doublings"):
+        run_with(monkeypatch, [(0.0, 0.0)] * (ring.DOUBLINGS + 1))
+
+
+@pytest.mark.parametrize("stages", [3, 10])
+def test_ring_of_three_or_an_even_number_of_stages_fails(monkeypatch, stages):
+    with pytest.raises(stage.ModelError, match="odd number of stages"):
+        run_with(monkeypatch, [(0.95e-9, 1.85e-9)], stages)
+
+
+def test_deck_closes_the_ring_and_starts_it_from_alternate_rails(monkeypatch):
+    fake = FakeRings([(0.95e-9, 1.85e-9)])
+    decks = []
+
+    def capture(sessions, *arguments, **keywords):
+        decks.extend(session.deck for session in sessions)
+        return fake(sessions, *arguments, **keywords)
+
+    monkeypatch.setattr(ring.simulate, "run_sessions", capture)
+    monkeypatch.setattr(ring.simulate, "osdi_module", lambda: "module.osdi")
+    ring.run_ring(fake_context(), [(0.7, 0.0)], {(0.7, 0.0): 150e-12}, 5)
+    lines = decks[0].splitlines()
+    assert "x0 0 vdd r4 r0 INVx2_ASAP7_75t_R" in lines
+    assert "x4 0 vdd r3 r4 INVx2_ASAP7_75t_R" in lines
+    assert ".ic v(r0)=0 v(r1)={vsup} v(r2)=0 v(r3)={vsup} v(r4)=0" in lines
+    assert sum(line.startswith(("xa", "xb")) for line in lines) == 10
