@@ -6,7 +6,9 @@ The plan went through a design review before any design work started, and every 
 Findings
 --------
 
-Rows 1, 2, 4, 6 and 8 are covered by parts that are built in a later step. Each such part stands in ``signoff/pending`` under the key given in the row until it is built.
+Rows 1 to 10 come from the first review. Rows 11, 12, 13 and 16 come from the review of the ring, corners, effort and Liberty changes in the same document. Its findings 14, 15 and 17 concern the Liberty samples and logical effort, which are not built, and are not listed here.
+
+Rows 1, 2, 4 and 6, the OpenSTA part of row 8 and the leave-out path of row 12 are covered by parts that are built in a later step. Each such part stands in ``signoff/pending`` under the key given in the row until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +43,7 @@ Rows 1, 2, 4, 6 and 8 are covered by parts that are built in a later step. Each 
      - With every variant named ``obringdelay``, a pending row for SL at tt stood under the R run, where nothing failed under it. signoff then asks for the row to be removed, and removing it fails the SL run.
      - serious
      - The configuration is named ``obringdelay-$flavour-$corners``, so a row names one variant. CI runs each variant of its sample explicitly.
-     - The name in ``signoff/obringdelay.toml``, and ``.ci/run`` running R and SL at tt as separate variants.
+     - The name in ``signoff/obringdelay.toml``, and ``.ci/run`` signing off R-ss, L-tt and SL-ff as separate variants.
    * - 6
      - With the four multi-input SL cells left out, ABC refuses a library of two inverters, and with INVx2 left out OpenSTA has no cell for the chain or the ring. Neither gate can be pending.
      - serious
@@ -56,7 +58,7 @@ Rows 1, 2, 4, 6 and 8 are covered by parts that are built in a later step. Each 
      - OpenSTA times the ring at the library's nominal supply, but the ring grid had no run at 1.00 V_nom to compare with.
      - serious
      - A ring run at 1.00 V_nom for every flavour and corner.
-     - Ring and OpenSTA, built in a later step (``plan:ring``, ``plan:sta``).
+     - The ring bench runs the ring at 1.00 V_nom in every variant. OpenSTA, and with it the comparison, is built in a later step (``plan:sta``).
    * - 9
      - Driven from an ideal ramp, the first chain stage took about 9 ps against about 13.6 ps for inner stages (R, tt, 0.70 V). D was about 4% low, and r and C_L would carry that into the ring prediction.
      - serious
@@ -67,8 +69,28 @@ Rows 1, 2, 4, 6 and 8 are covered by parts that are built in a later step. Each 
      - serious
      - W of a device type is the sum of ``nfin`` over the cell's devices of that type, and it is written into the parameter file.
      - ``tests/test_netlists.py::test_width_is_the_sum_of_fins_over_fingers`` and ``tests/test_stage.py::test_effective_current_stage_delay_six_fins``.
+   * - 11
+     - With the constant C_L of the first slice, the 11-stage ring at R ss from 0.975 to 0.925 V_nom has a jitter of 49.75 ps in ngspice against 52.90 ps in the model, ratio 1.27, while the chain at the same point passes (0.72). R ss was not in the CI sample, so CI would stay green while ``make`` failed a row that cannot be pending.
+     - serious
+     - C_L of the triangle model is quadratic in V, and r, C_L, gamma_1 and gamma_2 are fitted to the training delays and jitters together. The CI sample is R-ss, L-tt and SL-ff, and ``make`` signs off all nine variants.
+     - The ``ring_jitter`` and ``ring_period`` spec rows in the R-ss variant of CI (``.ci/run``), ``tests/test_fit.py::test_quadratic_fit_recovers_r_load_and_gammas`` and ``tests/test_fit.py::test_triangle_chain_with_supply_dependent_load_hand_calculation``.
+   * - 12
+     - A variant holds one corner. With INVx2 left out at SL ff and no library written, signoff gives a ``liberty`` ERROR with ``run`` items for every cell, which no pending row matches. With ``lib`` dropped, signoff stops, and a shared corner file would drop R ff and L ff as well.
+     - serious
+     - Each variant is described by a generated include, ``build/variants/FLAVOUR-CORNER.toml``, which holds its one corner and, once Liberty is written, either its ``lib`` or ``[models] no_liberty`` with the measured error. ``.ci/run`` fails when a variant says ``no_liberty`` and ``signoff/pending`` holds no ``plan:corner`` row for it.
+     - The include that ``obringdelay characterise`` writes and ``signoff/obringdelay.toml`` includes, with ``tests/test_flow.py::test_variant_include_unlike_the_header_fails`` and ``tests/test_bench.py::test_stale_variant_include_fails``. The leave-out path with ``no_liberty`` and its check in ``.ci/run`` are not built yet. They come with the Liberty writer and stay pending under the ``plan:corner`` rows.
+   * - 13
+     - Picking the best of several jitter fits by their errors at the unseen points makes those points part of the fit, and needs two signoff runs a variant.
+     - serious
+     - The form of the model (C_L quadratic in V) is fixed in the plan, chosen at the review on the first slice's tt chain points. Nothing chooses a fit at run time, and the paper's constant-C_L fit is reported beside it on the same points.
+     - Both fits are written into the parameter file before signoff runs, and the chain and ring benches print the ``constant_`` figures beside the gated ones.
+   * - 16
+     - N (t_DPD + t_DPU) over-predicts a 3-stage ring by 3 to 5% (stage delay 26.38 ps against 27.22 ps at R tt), and N = 1 does not oscillate.
+     - minor
+     - The ring has an odd number of stages, at least 5.
+     - ``tests/test_stage.py::test_ring_of_too_few_or_even_stages_fails`` and ``tests/test_ring.py::test_ring_of_three_or_an_even_number_of_stages_fails``.
 
-None of these fixes eases a bound of the specification. The model's share of the arc bound is tighter than the specification's 5% or 2 ps, and the chain and ring gates are unchanged.
+None of these fixes eases a bound of the specification. The model's share of the arc bound is tighter than the specification's 5% or 2 ps. Since finding 11 the triangle model has two more fitted coefficients, and the chain and ring gates and their allowances are unchanged.
 
 Second review of the plan
 -------------------------
@@ -88,7 +110,7 @@ Three further cases were found from the plan and the specification alone, withou
      - Ring jitter is never compared with ngspice. A wrong scaling of chain jitter to ring jitter (11/10 instead of 22/10) would pass every planned row.
      - Holds for the plan. Serious.
      - A ``ring_jitter`` spec row from the ring runs at 0.925, 0.975, 1.025 and 1.075 V_nom, bound at 1 like the other error ratios.
-     - The ring is not built yet. The rule stands in the pending row ``plan:ring``.
+     - The ``ring_jitter`` spec row in ``signoff/obringdelay.toml``, from the ring bench's three jitter pairs (0.975, 1.025 and 1.075 V_nom, each against 0.05 V_nom lower).
    * - B
      - AOI22xp5 slew tables could step where the slowest side state changes. Simulated at R, tt (0.7 V, 25 C) over the 7 x 7 grid (input slews 5 to 320 ps, loads 0.36 to 23.04 fF). For A1 rising (A2 = 1), state B1B2 = 00 is the slowest at all 49 points, with a smallest margin to the next state of 0.28 ps at 160 ps and 11.52 fF. For A1 falling, state 01 is the slowest at all 49 points, with margins of 1.34 to 4.03 ps.
      - Does not hold at R, tt. No crossover, so no step.

@@ -1,12 +1,12 @@
 obringdelay
 ===========
 
-obringdelay predicts the delay of a 10-stage FO3 chain of INVx2 and its jitter, the delay change for a supply step of 5% of nominal, from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is that of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi), and equation numbers refer to that paper. The nominal supply and temperature of each flavour and corner are read from the header of the kit's NLDM Liberty. The triangle model is held to direct ngspice runs by ``signoff``.
+obringdelay predicts the delay of a 10-stage FO3 chain of INVx2 and its jitter, the delay change for a supply step of 5% of nominal, and the period, frequency and jitter of an odd ring of the same stages, from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is that of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi), and equation numbers refer to that paper. Every flavour (R, L, SL) is characterised at every corner (tt, ss, ff), and the nine pairs are named variants, such as ``R-ss``. The nominal supply and temperature of each variant are read from the header of the kit's NLDM Liberty. The triangle model is held to direct ngspice runs of the chain and the ring by ``signoff``.
 
 Method
 ------
 
-Three stage models are evaluated for every point. V is the supply, W the number of fins of a device type, and every current is the per-fin value times W. C_L includes the added load a stage, Cx. The chain has N = 10 stages.
+Three stage models are evaluated for every point. V is the supply, W the number of fins of a device type, and every current is the per-fin value times W. C_L is the whole load of a stage and includes the added load a stage, Cx. The chain has N = 10 stages.
 
 Weighted Idsat, eq. (3):
 
@@ -26,15 +26,28 @@ Triangle current, eq. (12) and (13), with r_N = r_P = r:
 
 A point with r V at or below V_TAN or V_TAP has no triangle solution and raises an error. Load, K and W must be positive.
 
-================== ======================== ========= ============================================
-Model              C_L                      Fitted    Data
-================== ======================== ========= ============================================
-weighted Idsat     C_L,meas + Cx            k_weight  training delays
-effective current  C_L,meas + Cx            nothing   none, a pure prediction
-triangle current   fitted C_L + Cx          r, C_L    training delays and training jitters together
-================== ======================== ========= ============================================
+In the triangle model the fitted C_L depends on supply, and the stage load is C_L(V) + Cx, with the added load not scaled:
 
-Both fits are least squares in which each residual is divided by the allowance of its measured value. The triangle fit bounds r between 1.001 times the largest V_TA/V over the training points and 3.0, and C_L between 0.01 fF and 1 pF. It starts from r = min(max(0.9, 1.5 times that floor), 1.5) and C_L = 2 fF. k_weight has a closed-form solution and must come out positive.
+.. math:: C_L(V) = C_L \left(1 + \gamma_1 x + \gamma_2 x^2\right), \qquad x = \frac{V - V_{nom}}{V_{nom}}
+
+The paper's form, with a constant C_L (gamma_1 = gamma_2 = 0), is fitted as well and written beside it. Nothing chooses between the two at run time. The quadratic form is the one that signoff gates, and the constant form is reported next to it on the same points. At the design review the constant form over-predicted the SL tt chain jitter and failed the ring jitter at R ss, with a ratio of 1.27 ("Design review of the obringdelay plan", finding 11). Its error pointed at a load that depends on supply.
+
+================================= ====================== ============================ ============================================
+Model                             C_L                    Fitted                       Data
+================================= ====================== ============================ ============================================
+weighted Idsat                    C_L,meas + Cx          k_weight                     training delays
+effective current                 C_L,meas + Cx          nothing                      none, a pure prediction
+triangle current                  C_L(V) + Cx            r, C_L, gamma_1, gamma_2     training delays and training jitters together
+triangle current, constant C_L    C_L + Cx               r, C_L                       training delays and training jitters together
+================================= ====================== ============================ ============================================
+
+Every fit is least squares in which each residual is divided by the allowance of its measured value. The triangle fits bound r between 1.001 times the largest V_TA/V over the training points and 3.0, C_L between 0.01 fF and 1 pF, gamma_1 between -3 and 3, and gamma_2 between -30 and 30, which keeps C_L(V) above 0.4 C_L over the training supplies. They start from r = min(max(0.9, 1.5 times that floor), 1.5), C_L = 2 fF and both gammas at zero. A triangle fit with fewer training values than free parameters, a quadratic fit over fewer than three training supplies, a fit that does not converge, and a C_L(V) that is not positive at a training supply are errors. k_weight has a closed-form solution and must come out positive.
+
+An edge goes round an odd ring of N stages twice in one period, so every stage pulls down once and up once:
+
+.. math:: P = N\,(t_{DPD} + t_{DPU}), \qquad f = \frac{1}{P}
+
+The weighted Idsat and effective current models give the ring period as their chain delay at 2N stages. N must be odd and at least 5, because a stage of a 3-stage ring runs 3 to 5% faster than the model ("Design review of the obringdelay plan", finding 16).
 
 The allowance of a measured value x is :math:`\max(0.05\,|x|,\ 2\ \mathrm{ps})`. The error ratio of a set of points is the largest, over the points, of each point's error divided by its own allowance:
 
@@ -65,7 +78,9 @@ D                delay-threshold crossing at ``n0`` to the same at ``n10``, aver
 first stage      ``n0`` to ``n1``, averaged over both edges
 inner stage      ``n5`` to ``n6``, averaged over both edges
 C_L,meas         charge out of the stage 5 output pin over one edge, divided by the supply
-threshold pair   ``n4`` rising through V_TAN to ``n6`` rising through V_TAN, and the same at the delay threshold
+t_DPD            ``n4`` rising through V_TAN to ``n5`` falling through V - V_TAP
+t_DPU            ``n5`` falling through V - V_TAP to ``n6`` rising through V_TAN
+t_DPD, t_DPU     the same crossings, each at the delay threshold instead
 ================ ==================================================================================
 
 The first and the inner stage delay must agree within 1% of the inner one, or the run is an error that gives both delays.
@@ -74,14 +89,25 @@ The delay threshold is the header's output threshold (50% in every ASAP7 header)
 
 The second input edge is placed at 10 ps + 20 ps + S and the run stops at that edge + 20 ps + S. S is 16 times an estimated stage delay (5 fF + Cx) V / (2 I_eff), with the smaller I_eff of the two device types. A point has settled when the first falling 50% crossing at ``n11``, plus D/5, comes before the second edge. Otherwise S is doubled and the point run again, at most three times, before it is an error.
 
-The threshold study follows the paper's definition of t_DPD + t_DPU, from NMOS turn-on at one stage to the same event two stages later. The pull-down of stage 5 plus the pull-up of stage 6 is measured from ``n4`` rising through V_TAN to ``n6`` rising through V_TAN, with the smoothed V_TAN at the point's supply, and again at the delay threshold. The report gives the difference of the two sums in percent for every training and unseen chain run, with no bound.
+The threshold study follows the paper's definition of t_DPD and t_DPU, which run from the turn-on of one device type at a stage input to the turn-on of the other type in the next stage. The pull-down of stage 5 is measured from ``n4`` rising through V_TAN to ``n5`` falling through V - V_TAP, and the pull-up of stage 6 from there to ``n6`` rising through V_TAN, with the smoothed V_TAN and V_TAP at the point's supply. Both are measured again with every crossing at the delay threshold. Either sum telescopes to the time from ``n4`` rising to ``n6`` rising through one level, which in a steady chain is two stage delays at any level, so only the parts show how the definitions differ. The parts and their sums are written for every training and unseen chain point, and the report gives the difference of the two sums in percent, with no bound.
 
 Transients run with a 0.1 ps print step, ``reltol=1e-4`` and a 0.5 ps maximum step. The repeatability run uses ``reltol=1e-5`` and a 0.2 ps maximum step.
+
+Ring testbench
+--------------
+
+``decks/ring.sp`` closes N INVx2 stages into a ring. Stage ``xK`` drives node ``rK`` from the node before it, and ``x0`` is driven from the last node, so the nodes are ``r0`` to ``r{N-1}``. Every node carries the next stage, two side-load INVx2 (``xaK``, ``xbK``) and the added load Cx to ground, as in the chain. The ring is started by ``.ic`` with the even nodes at 0 and the odd nodes at the supply. Because N is odd, ``r{N-1}`` and ``r0`` start equal, and that one pair starts the oscillation. Only ``v(r0)`` is saved.
+
+The period is measured at ``r0`` from the 4th to the 7th rising crossing of the delay threshold, divided by 3, which averages periods 4 to 6 after the start-up. Jitter is the period change for the downward supply step, P(V - 0.05 V_nom) - P(V).
+
+The simulated time is 6.5 periods of the quadratic triangle model's prediction. When the 7th crossing is not reached, the point is run again with twice the time, at most three times, and then it is an error. Both measures are set to zero before each point, because a failed ngspice measure keeps the value its vector held before. A zero therefore marks a window that was too short, and a stale crossing time cannot pass as a result. Crossings that come out in the wrong order are an error.
+
+Transients run with a 0.1 ps print step, ``reltol=1e-4`` and a 0.5 ps maximum step, like the chain. In the flow the ring is simulated only by the ring bench, at N = 11, and no fit reads its results.
 
 Grids
 -----
 
-Supplies are factors of the header's nominal supply V_nom, rounded to 1 uV. Jitter is taken downward, J(V) = D(V - 0.05 V_nom) - D(V).
+Supplies are factors of the header's nominal supply V_nom, rounded to 1 uV. Jitter is taken downward, J(V) = D(V - 0.05 V_nom) - D(V) for the chain and P(V - 0.05 V_nom) - P(V) for the ring.
 
 ==================== ============================================== ================ ========
 Grid                 Supplies (times V_nom)                         Cx a stage       Points
@@ -93,14 +119,41 @@ unseen delays        0.925, 0.975, 1.025, 1.075                      0, 1, 2 fF 
 unseen delays        0.90, 0.95, 1.00, 1.05, 1.10                    1 fF             5
 unseen jitters       0.975, 1.025, 1.075, each against 0.05 lower    0, 1, 2 fF       9
 repeatability pair   1.025 against 0.975                             2 fF             1
+ring periods         0.925, 0.975, 1.00, 1.025, 1.075                none             5
+ring jitters         0.975, 1.025, 1.075, each against 0.05 lower    none             3
 ==================== ============================================== ================ ========
+
+Every ring point has N = 11.
 
 Simulation layer
 ----------------
 
-Deck templates in ``decks/`` are rendered with jinja2, and an undefined variable is an error. A session is one ``ngspice -b deck.sp`` process that runs a list of points inside its ``.control`` block and prints one or more ``result point=N name=value`` lines per point. It runs in its own folder (``build/runs/NAME``, or ``$SIGNOFF_DIR/runs/NAME`` inside signoff), which is emptied first and holds ``deck.sp``, ``ngspice.log`` and a ``.spiceinit`` with ``set num_threads=1`` and the ``osdi`` line for ``$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi``. Sessions run side by side, as many as ``--jobs N`` (default one per CPU). Chain points are shared evenly between the jobs.
+A variant travels through the flow as one context (``obringdelay/context.py``), and the testbench functions ``extract.sweep``, ``chain.run_chain`` and ``ring.run_ring`` take it with their points. Characterisation and the signoff benches build it differently:
 
-Results are cached by deck hash in ``build/cache/KEY.json``. The key is the SHA-256 of the rendered deck text and of the digests of the OSDI module and of every file the deck includes (the model card, and for the chain the cell netlist). A session found in the cache is not run. The signoff bench does not use the cache, so its runs are always made afresh.
+==================== ================================================== ==================================================
+Field                ``obringdelay characterise``                       signoff bench
+==================== ================================================== ==================================================
+conditions           the Liberty header of the flavour and corner       the same
+header lines         ``.include`` of the model card and ``.temp``       ``.include $SIGNOFF_HEADER``
+netlist              the prepared cell netlist in ``build/netlists/``   ``$SIGNOFF_NETLIST``
+cache key files      model card and prepared netlist                    ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``
+cell                 ``INVx2_ASAP7_75t_FLAVOUR``                         the same
+run folder           ``build/runs``                                     ``$SIGNOFF_DIR/runs``
+cache folder         ``build/cache``                                    none
+workers              ``--jobs``                                         ``--jobs``
+==================== ================================================== ==================================================
+
+Deck templates in ``decks/`` are rendered with jinja2, and an undefined variable is an error. A session is one ``ngspice -b deck.sp`` process that runs a list of points inside its ``.control`` block and prints one or more ``result point=N name=value`` lines per point. It runs in its own folder under the run folder, which is emptied first and holds ``deck.sp``, ``ngspice.log`` and a ``.spiceinit`` with ``set num_threads=1`` and the ``osdi`` line for ``$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi``. Sessions run side by side, as many as ``--jobs N`` (default one per CPU). Chain and ring points are shared evenly between the jobs.
+
+Every session that finishes, or is found in the cache, prints one progress line on standard error:
+
+.. code-block:: text
+
+   obringdelay: VARIANT: K of M sessions done (SESSION)
+
+M counts the sessions of one batch, and a window doubling of the chain or the ring starts a new batch.
+
+Results are cached by deck hash in ``build/cache/KEY.json``. The key is the SHA-256 of the rendered deck text and of the digests of the OSDI module and of the context's files (the I-V sweep takes only the model card). A session found in the cache is not run. The signoff benches do not use the cache, so their runs are always made afresh.
 
 There is no time-out. The limits are counts:
 
@@ -110,6 +163,7 @@ Limit                             Count
 points a session                  50
 retries of a non-zero exit        1
 doublings of the chain window     3
+doublings of the ring window      3
 ================================= =====
 
 An error is raised when ngspice is not on PATH, when two sessions share a folder name, or when ngspice still exits non-zero after the retry (the error quotes the last 15 lines of its output). A point that lacks its result line, or gives a measurement that is missing, failed, not a number or not finite, raises an error that names the session, the point and the measurement. A failed point is never replaced by a default or a neighbour.
@@ -117,7 +171,7 @@ An error is raised when ngspice is not on PATH, when two sessions share a folder
 Parameter file
 --------------
 
-``obringdelay characterise`` writes ``build/params/FLAVOUR_CORNER.toml`` and the training runs with the three models' predictions in ``build/results/training_FLAVOUR_CORNER.json``. Values are in SI units (temperature in C), and device values are per fin.
+``obringdelay characterise`` writes ``build/params/FLAVOUR_CORNER.toml`` with tomli-w, the training runs with every model's predictions in ``build/results/training_FLAVOUR_CORNER.json``, and the variant's signoff include (see Sign-off). Values are in SI units (temperature in C), and device values are per fin.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +188,11 @@ Parameter file
    * - ``width``
      - W of ``nmos`` and ``pmos`` in fins
    * - ``model``
-     - ``r``, ``c_load`` (fitted C_L), ``c_load_measured`` (C_L,meas), ``k_weight``, and the counts ``training_delays`` and ``training_jitters``
+     - ``c_load_measured`` (C_L,meas), ``k_weight``, and the counts ``training_delays`` and ``training_jitters``
+   * - ``model.triangle``
+     - ``r``, ``c_load``, ``gamma_1`` and ``gamma_2`` of the quadratic form, which is gated
+   * - ``model.triangle_constant``
+     - ``r`` and ``c_load`` of the paper's constant form, with ``gamma_1`` and ``gamma_2`` at 0
    * - ``nominal.nmos``, ``nominal.pmos``
      - smoothed ``vta``, ``k``, ``idsat``, ``i_high`` and ``i_low`` at nominal supply
    * - ``sweep``
@@ -142,26 +200,80 @@ Parameter file
    * - ``smoothed.nmos``, ``smoothed.pmos``
      - quadratic coefficients of each quantity in V, highest power first
 
-The signoff bench rebuilds the smoothed device values from the ``sweep`` table.
+The signoff benches and the ``ring`` command rebuild the smoothed device values from the ``sweep`` table.
+
+Command line
+------------
+
+The package runs as ``python -m obringdelay COMMAND``.
+
+=============================================================================== ==========================================================
+Command                                                                         Action
+=============================================================================== ==========================================================
+``characterise --flavour F --corner C [--jobs N]``                              device sweep, training chain runs and fits of one variant
+``ring --flavour F --corner C [--stages N] [--supply V] [--load fF]``           predicted ring period, frequency and jitter
+``bench chain``, ``bench ring``                                                 signoff benches, run by signoff only
+``report --variant F-C [--variant ...] [--output FOLDER]``                      reports from the last runs
+=============================================================================== ==========================================================
+
+``ring`` reads the variant's parameter file and prints the period, the frequency and the jitter of the quadratic triangle model. It defaults to N = 11, the nominal supply and no added load. N must be odd and at least 5, and the supply and its jitter step down must both lie inside the device sweep (0.9 to 1.1 V_nom).
+
+An error of the project (every module's error derives from ``obringdelay.errors.ObringdelayError``) is printed as one line on standard error, with exit status 1 and no traceback:
+
+.. code-block:: text
+
+   obringdelay: error: MESSAGE
 
 Sign-off
 --------
 
-``signoff/obringdelay.toml`` includes ``signoff/obringdelay.limits.toml`` (kind ``models``, kit ``asap7``) and ``signoff/corners/$corners.toml``. Its name is ``obringdelay-$flavour-$corners``, so a pending row under a variant's name concerns that one flavour and corner. No Liberty is written yet, and ``[models] no_liberty`` gives that reason. The kit's netlists carry Calibre RC parasitics, so the limits file holds the kit reference median to 10% for both ``reference_plain_pct`` and ``reference_extracted_pct``.
+``signoff/obringdelay.toml`` includes the locked limits file ``signoff/obringdelay.limits.toml`` (kind ``models``, kit ``asap7``) and the variant's generated include ``build/variants/$flavour-$corners.toml``. Its name is ``obringdelay-$flavour-$corners``, so a pending row under a variant's name concerns that one flavour and corner. No Liberty is written yet, and ``[models] no_liberty`` gives that reason. The kit's netlists carry Calibre RC parasitics, so the limits file holds the kit reference median to 10% for both ``reference_plain_pct`` and ``reference_extracted_pct``.
 
-The ``chain`` bench runs ``.venv/bin/python -m obringdelay bench chain`` at each corner. It includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, finds the flavour from the INVx2 subcircuit in the netlist, and reads the parameter file for that flavour and the corner ``$SIGNOFF_PROCESS``. ``$SIGNOFF_VDD`` must equal both the file's nominal supply and that of the Liberty header. The bench runs the 17 unseen delay points and the repeatability pair on the netlist that signoff prepared, writes every point to ``$SIGNOFF_DIR/chain_points.json``, and prints the error ratios of all three models and ``jitter_repeat_shift_ps``. Only the following are bound:
+``obringdelay characterise`` writes the include ``build/variants/FLAVOUR-CORNER.toml``. Its first line says that it is generated and by which command, and it holds one ``[[corner]]`` whose ``name`` and ``process`` are the corner and whose ``vdd`` and ``temp`` come from the Liberty header. Note that it is always written under ``build/variants`` in the working folder, even when ``OBRINGDELAY_BUILD`` moves the parameter files, because signoff reads it from there.
 
-======================= ================================ ===============
-Spec row                Figure                           Bound
-======================= ================================ ===============
-``chain_delay``         ``chain.delay_error_ratio``      at most 1
-``chain_jitter``        ``chain.jitter_error_ratio``     at most 1
-``chain_repeatability`` ``chain.jitter_repeat_shift_ps`` at most 0.1 ps
-======================= ================================ ===============
+Both benches (``chain`` and ``ring``, of kind ``command``) run ``.venv/bin/python -m obringdelay bench NAME`` on the variant's corner. A bench includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, finds the flavour from the INVx2 subcircuit in the netlist, and reads the parameter file for that flavour and the corner ``$SIGNOFF_PROCESS``. Before any run it checks the variant against the Liberty header, and any of the following is an error:
 
-The weighted Idsat and effective current ratios are reported and compared, not gated.
+* ``$SIGNOFF_VDD`` differs from the parameter file's nominal supply or from the header's.
+* ``$SIGNOFF_TEMP`` differs from the header's temperature.
+* The include is missing or cannot be read, does not hold exactly one ``[[corner]]`` with exactly ``name``, ``process``, ``vdd`` and ``temp``, or holds a value unlike the header's (``flow.check_variant``).
 
-The planted fault ``pull_down_uses_nmos_threshold`` applies ``tests/faults/pull_down_uses_nmos_threshold.patch``, which puts V_TAN in place of V_TAP in the pull-down delay. signoff runs ``pytest -q tests/test_stage.py -k pull_down`` on the patched copy, which must fail and name ``test_pull_down_delay_sl_hand_calculation``. That test uses SL values at tt, where V_TAN and V_TAP differ by 26 mV.
+The chain bench runs the 17 unseen delay points and the repeatability pair on the netlist that signoff prepared and writes every point to ``$SIGNOFF_DIR/chain_points.json``. The ring bench runs the five ring points at N = 11 and writes every point, with its window, to ``$SIGNOFF_DIR/ring_points.json``. Each bench prints its figures as ``NAME = VALUE``. The figure names carry the quantity (``delay`` for the chain, ``period`` for the ring, and ``jitter`` for both) and a prefix for the model:
+
+================================ ======================== ===============================================================
+Model                            Prefix                   Figures
+================================ ======================== ===============================================================
+triangle current, C_L(V)         none                     error ratio and relative error (``_relative_error_pct``) of delay or period and of jitter
+triangle current, constant C_L   ``constant_``            the same
+weighted Idsat                   ``weighted_idsat_``      error ratio of delay or period and of jitter, relative error of jitter
+effective current                ``effective_current_``   the same as weighted Idsat
+================================ ======================== ===============================================================
+
+The chain bench gives, for example, ``delay_error_ratio``, ``constant_jitter_relative_error_pct`` and ``effective_current_jitter_error_ratio``, and also ``jitter_repeat_shift_ps``. A relative error is the largest, over the points, of the error in percent of the ngspice value. Seven spec rows read these figures:
+
+========================= ==================================== ================ ==================================
+Spec row                  Figure                               Bound            Place
+========================= ==================================== ================ ==================================
+``chain_delay``           ``chain.delay_error_ratio``          at most 1        limits file
+``chain_jitter``          ``chain.jitter_error_ratio``         at most 1        limits file
+``chain_repeatability``   ``chain.jitter_repeat_shift_ps``     at most 0.1 ps   limits file
+``ring_period``           ``ring.period_error_ratio``          at most 1        ``signoff/obringdelay.toml``
+``ring_jitter``           ``ring.jitter_error_ratio``          at most 1        ``signoff/obringdelay.toml``
+``chain_jitter_relative`` ``chain.jitter_relative_error_pct``  5 %, stretch     ``signoff/obringdelay.toml``
+``ring_jitter_relative``  ``ring.jitter_relative_error_pct``   5 %, stretch     ``signoff/obringdelay.toml``
+========================= ==================================== ================ ==================================
+
+The two stretch rows (``stretch = true``) are printed and gate nothing. The figures of the constant form, weighted Idsat and effective current are reported and compared, not gated.
+
+Two faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
+
+===================================== =================================================== ======================================================= ============================================
+Fault                                 Patch                                               Command                                                 Failing test
+===================================== =================================================== ======================================================= ============================================
+``pull_down_uses_nmos_threshold``     V_TAN in place of V_TAP in the pull-down delay      ``pytest -q tests/test_stage.py -k pull_down``          ``test_pull_down_delay_sl_hand_calculation``
+``ring_period_counts_one_lap``        ring period N/2 (t_DPD + t_DPU)                     ``pytest -q tests/test_stage.py -k ring_period``        ``test_ring_period_sl_hand_calculation``
+===================================== =================================================== ======================================================= ============================================
+
+The patches are in ``tests/faults/``, named after the fault. Both tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay.
 
 Pending list
 ------------

@@ -10,6 +10,8 @@ def ring(arguments):
     devices = flow.devices_from_params(data)
     nominal = data["conditions"]["supply"]
     supply = nominal if arguments.supply is None else arguments.supply
+    if arguments.load < 0:
+        raise flow.FlowError(f"added load {arguments.load:g} fF is negative")
     load = arguments.load * 1e-15
     step = flow.JITTER_STEP * nominal
     swept = data["sweep"]["supplies"]

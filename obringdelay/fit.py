@@ -109,10 +109,10 @@ def fit_triangle(devices, delays, step, nominal, form="quadratic"):
     upper_bounds = [3.0, 1e-12]
     scale = [0.1, 1e-15]
     if form == "quadratic":
-        # bounds keep C_L(V) positive across the training supplies, which span 10% either side
+        # bounds keep C_L(V) above 0.4 C_L across the training supplies, which span 10% either side
         start += [0.0, 0.0]
-        lower_bounds += [-5.0, -50.0]
-        upper_bounds += [5.0, 50.0]
+        lower_bounds += [-3.0, -30.0]
+        upper_bounds += [3.0, 30.0]
         scale += [0.1, 1.0]
     result = least_squares(residuals, start, bounds=(lower_bounds, upper_bounds), x_scale=scale, max_nfev=4000)
     if not result.success:

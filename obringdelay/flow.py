@@ -1,7 +1,6 @@
 import json
 import os
 import subprocess
-import sys
 import tomllib
 
 from . import chain, context, extract, fit, netlists, params, ring, stage
@@ -59,8 +58,12 @@ def triangle_models(data):
     nominal = data["conditions"]["supply"]
     found = {}
     for name in ("triangle", "triangle_constant"):
-        table = data["model"][name]
-        found[name] = fit.Triangle(table["r"], table["c_load"], table["gamma_1"], table["gamma_2"], nominal)
+        try:
+            table = data["model"][name]
+            found[name] = fit.Triangle(table["r"], table["c_load"], table["gamma_1"], table["gamma_2"], nominal)
+        except KeyError as error:
+            raise FlowError(f"parameter file of {data.get('flavour')} {data.get('corner')} has no model.{name} "
+                            f"entry {error}; run characterise again")
     return found
 
 
@@ -125,7 +128,7 @@ def characterise(flavour, corner, jobs=None):
     found = variant.conditions
     nominal = found.supply
     supplies = [round(nominal * factor, 6) for factor in SWEEP_FACTORS]
-    command = " ".join(["obringdelay", "characterise"] + sys.argv[2:])
+    command = f"obringdelay characterise --flavour {flavour} --corner {corner}"
 
     with open(variant.netlist) as handle:
         fins = netlists.fin_counts(handle.read())

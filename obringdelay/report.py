@@ -5,7 +5,8 @@ import statistics
 from . import flow, params
 from .errors import ObringdelayError
 
-MODELS = {"triangle": "triangle current", "weighted_idsat": "weighted Idsat", "effective_current": "effective drive current"}
+MODELS = {"triangle": "triangle current, C_L quadratic in V", "triangle_constant": "triangle current, constant C_L",
+          "weighted_idsat": "weighted Idsat", "effective_current": "effective drive current"}
 PAPER_DELAY_PCT = 0.6
 PAPER_JITTER_PCT = 2.8
 BINS = (-10, -5, -2, -1, -0.5, 0, 0.5, 1, 2, 5, 10)
@@ -15,18 +16,25 @@ class ReportError(ObringdelayError):
     pass
 
 
-def bench_results(flavour, corner):
+def signoff_folder(flavour, corner):
     # signoff writes under the project's own build folder, whatever OBRINGDELAY_BUILD says
-    folder = os.path.join("build", "signoff", f"obringdelay-{flavour}-{corner}")
-    points = os.path.join(folder, "spec", "chain", corner, "chain_points.json")
+    return os.path.join("build", "signoff", f"obringdelay-{flavour}-{corner}")
+
+
+def bench_results(flavour, corner, bench):
+    folder = signoff_folder(flavour, corner)
+    points = os.path.join(folder, "spec", bench, corner, f"{bench}_points.json")
     verdict = os.path.join(folder, "report.json")
     for path in (points, verdict):
         if not os.path.exists(path):
             raise ReportError(f"{path}: not found; run signoff for {flavour} at {corner} first")
-    with open(points) as handle:
-        data = json.load(handle)
-    with open(verdict) as handle:
-        data["verdict"] = json.load(handle)["verdict"]
+    try:
+        with open(points) as handle:
+            data = json.load(handle)
+        with open(verdict) as handle:
+            data["verdict"] = json.load(handle)["verdict"]
+    except (json.JSONDecodeError, KeyError) as error:
+        raise ReportError(f"{folder}: cannot read the {bench} bench results: {error}")
     return data
 
 
@@ -48,83 +56,188 @@ def histogram(values):
     return rows
 
 
-def variant_section(flavour, corner):
-    data = params.read(flow.params_path(flavour, corner))
-    bench = bench_results(flavour, corner)
-    model = data["model"]
-    run = data["run"]
-    source = (f"Parameters from `{run['command']}` at commit {run['commit']}; unseen points from "
-              f"`signoff run signoff/obringdelay.toml -D flavour={flavour} -D corners={corner}` "
-              f"(verdict {bench['verdict']}).")
-    lines = [f"## {flavour} at {corner}", "", source, ""]
+def histogram_table(columns):
+    """columns: {heading: values}; one row a bin"""
+    binned = {heading: histogram(values) for heading, values in columns.items()}
+    labels = [label for label, _ in next(iter(binned.values()))]
+    lines = ["| error bin (%) | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
+    for row, label in enumerate(labels):
+        lines.append(f"| {label} | " + " | ".join(str(binned[heading][row][1]) for heading in columns) + " |")
+    return lines
 
-    lines += ["| parameter | value |", "|---|---|",
-              f"| r (fitted) | {model['r']:.4f} |",
-              f"| C_L (fitted, triangle) | {model['c_load'] * 1e15:.3f} fF |",
-              f"| C_L,meas (charge out of the stage 5 output pin, nominal supply, no added load) | "
-              f"{model['c_load_measured'] * 1e15:.3f} fF |",
-              f"| k_weight (fitted) | {model['k_weight']:.4f} |",
-              f"| V_TA nmos, pmos at {data['conditions']['supply']:g} V | "
-              f"{data['nominal']['nmos']['vta'] * 1e3:.1f} mV, {data['nominal']['pmos']['vta'] * 1e3:.1f} mV |",
-              f"| W nmos, pmos | {data['width']['nmos']} fins, {data['width']['pmos']} fins |", ""]
+
+def split_variant(variant):
+    flavour, _, corner = variant.partition("-")
+    if not corner:
+        raise ReportError(f"variant {variant}: expected FLAVOUR-CORNER")
+    return flavour, corner
+
+
+def sources(flavour, corner, data, bench):
+    run = data["run"]
+    return (f"Parameters from `{run['command']}` at commit {run['commit']}; ngspice results from the {bench} bench of "
+            f"`signoff run signoff/obringdelay.toml -D flavour={flavour} -D corners={corner}` "
+            f"(verdict {bench_results(flavour, corner, bench)['verdict']}).")
+
+
+def model_table(points, jitters, figures, kind):
+    lines = [f"| model | {kind} worst | {kind} median | {kind} ratio | jitter worst | jitter mean | jitter ratio |",
+             "|---|---|---|---|---|---|---|"]
+    for key, label in MODELS.items():
+        main = [abs(value) for value in errors_pct(points, key)]
+        jitter = [abs(value) for value in errors_pct(jitters, key)]
+        prefix = flow.FIGURE_PREFIX[key]
+        lines.append(f"| {label} | {max(main):.2f}% | {statistics.median(main):.2f}% | "
+                     f"{figures[prefix + kind + '_error_ratio']:.3f} | {max(jitter):.2f}% | "
+                     f"{statistics.mean(jitter):.2f}% | {figures[prefix + 'jitter_error_ratio']:.3f} |")
+    return lines
+
+
+def chain_section(flavour, corner):
+    data = params.read(flow.params_path(flavour, corner))
+    bench = bench_results(flavour, corner, "chain")
+    model = data["model"]
+    quadratic, constant = model["triangle"], model["triangle_constant"]
+    nominal = data["conditions"]["supply"]
+    lines = [f"## {flavour} at {corner}", "", sources(flavour, corner, data, "chain"), ""]
+
+    lines += ["| parameter | C_L quadratic in V | constant C_L |", "|---|---|---|",
+              f"| r | {quadratic['r']:.4f} | {constant['r']:.4f} |",
+              f"| C_L at V_nom | {quadratic['c_load'] * 1e15:.3f} fF | {constant['c_load'] * 1e15:.3f} fF |",
+              f"| gamma_1, gamma_2 | {quadratic['gamma_1']:.4f}, {quadratic['gamma_2']:.4f} | 0, 0 |", "",
+              f"C_L,meas (charge out of the stage 5 output pin at {nominal:g} V, no added load) is "
+              f"{model['c_load_measured'] * 1e15:.3f} fF, and k_weight is {model['k_weight']:.4f}. At {nominal:g} V, "
+              f"V_TA is {data['nominal']['nmos']['vta'] * 1e3:.1f} mV (NMOS) and "
+              f"{data['nominal']['pmos']['vta'] * 1e3:.1f} mV (PMOS), with {data['width']['nmos']} and "
+              f"{data['width']['pmos']} fins.", ""]
 
     lines += [f"Errors at the {len(bench['delay'])} unseen delay points and {len(bench['jitter'])} unseen jitter "
-              "points, model minus ngspice, in percent of the ngspice value. The ratio is the worst error over "
-              "that point's allowance (5% or 2 ps, whichever is larger); only the triangle model is gated.", "",
-              "| model | delay worst | delay median | delay ratio | jitter worst | jitter mean | jitter ratio |",
-              "|---|---|---|---|---|---|---|"]
-    for key, label in MODELS.items():
-        delay = [abs(value) for value in errors_pct(bench["delay"], key)]
-        jitter = [abs(value) for value in errors_pct(bench["jitter"], key)]
-        prefix = "" if key == "triangle" else f"{key}_"
-        lines.append(f"| {label} | {max(delay):.2f}% | {statistics.median(delay):.2f}% | "
-                     f"{bench['figures'][prefix + 'delay_error_ratio']:.3f} | {max(jitter):.2f}% | "
-                     f"{statistics.mean(jitter):.2f}% | {bench['figures'][prefix + 'jitter_error_ratio']:.3f} |")
-    lines.append(f"| paper (HSPICE, 10-stage chain) | {PAPER_DELAY_PCT}% | | | {PAPER_JITTER_PCT}% | | |")
-    lines.append("")
-
-    lines += ["Histogram of the triangle model's errors at the unseen points (count of points a bin, percent).", "",
-              "| error bin | delay | jitter |", "|---|---|---|"]
-    delay_bins = histogram(errors_pct(bench["delay"], "triangle"))
-    jitter_bins = histogram(errors_pct(bench["jitter"], "triangle"))
-    for (label, delay_count), (_, jitter_count) in zip(delay_bins, jitter_bins):
-        lines.append(f"| {label} | {delay_count} | {jitter_count} |")
-    lines.append("")
+              "points, model minus ngspice, in percent of the ngspice value. A ratio is the worst, over the points, "
+              "of each point's error over its allowance (5% or 2 ps, whichever is larger). Only the first row is "
+              "gated.", ""]
+    lines += model_table(bench["delay"], bench["jitter"], bench["figures"], "delay")
+    lines += [f"| paper (HSPICE, 10-stage chain) | {PAPER_DELAY_PCT}% | | | {PAPER_JITTER_PCT}% | | |", ""]
 
     repeat = bench["repeat"]
     lines += [f"The jitter pair at {repeat['supply']:g} V and {repeat['lower']:g} V with "
-              f"{repeat['load'] * 1e15:g} fF moved by {bench['figures']['jitter_repeat_shift_ps']:.3f} ps when rerun "
-              "at reltol 1e-5 and a 0.2 ps step.", ""]
+              f"{repeat['load'] * 1e15:g} fF moved by {bench['figures']['jitter_repeat_shift_ps']:.3f} ps when run "
+              "again at reltol 1e-5 and a 0.2 ps step.", ""]
 
     training_path = os.path.join(flow.build_folder("results"), f"training_{flavour}_{corner}.json")
-    with open(training_path) as handle:
-        training = json.load(handle)
+    try:
+        with open(training_path) as handle:
+            training = json.load(handle)
+    except FileNotFoundError:
+        raise ReportError(f"{training_path}: not found; run characterise for {flavour} at {corner} first")
+    runs = training + bench["delay"]
     level = f"{data['conditions']['delay_threshold_rise'] * 100:g}%"
-    lines += ["Threshold definition. The sum of one pull-down and one pull-up stage delay (stages 5 and 6), measured "
-              f"from V_TAN crossing to V_TAN crossing and at the header's rising delay threshold ({level}), for every chain "
-              "run of the fit and of the bench.", "",
-              f"| run | supply | added load | sum at V_TA | sum at {level} | difference |", "|---|---|---|---|---|---|"]
-    for label, points in (("training", training), ("unseen", bench["delay"])):
-        for point in sorted(points, key=lambda item: (item["supply"], item["load"])):
-            difference = (point["sum_vta"] - point["sum_level"]) / point["sum_level"] * 100
-            lines.append(f"| {label} | {point['supply']:.4f} V | {point['load'] * 1e15:g} fF | "
-                         f"{point['sum_vta'] * 1e12:.3f} ps | {point['sum_level'] * 1e12:.3f} ps | {difference:+.3f}% |")
+    worst = max(abs(run["sum_vta"] - run["sum_level"]) / run["sum_level"] * 100 for run in runs)
+    lines += [f"Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. t_DPD runs from "
+              f"the input crossing V_TAN to the output crossing V - V_TAP, t_DPU from V - V_TAP to V_TAN, and both "
+              f"are measured again at the delay threshold ({level}). Over all {len(runs)} chain runs of the fit and "
+              f"of the bench, the two sums differ by at most {worst:.3f}%.", "",
+              f"| supply | t_DPD at V_TA | t_DPU at V_TA | t_DPD at {level} | t_DPU at {level} | sum difference |",
+              "|---|---|---|---|---|---|"]
+    for run in sorted((run for run in runs if run["load"] == 0.0), key=lambda item: item["supply"]):
+        difference = (run["sum_vta"] - run["sum_level"]) / run["sum_level"] * 100
+        lines.append(f"| {run['supply']:.4f} V | {run['pull_down_vta'] * 1e12:.3f} ps | "
+                     f"{run['pull_up_vta'] * 1e12:.3f} ps | {run['pull_down_level'] * 1e12:.3f} ps | "
+                     f"{run['pull_up_level'] * 1e12:.3f} ps | {difference:+.3f}% |")
     lines.append("")
     return lines
 
 
-def write(variants, output):
-    lines = ["# Chain delay and jitter", "",
-             "The 10-stage FO3 INVx2 chain is predicted by three stage models from the device sweeps and compared "
-             "with direct ngspice runs at supply and load points that no fit used. This file is written by "
-             "`obringdelay report` from the parameter files and the chain bench results of signoff.", ""]
+def ring_section(flavour, corner):
+    data = params.read(flow.params_path(flavour, corner))
+    bench = bench_results(flavour, corner, "ring")
+    lines = [f"## {flavour} at {corner}", "", sources(flavour, corner, data, "ring"), ""]
+
+    lines += [f"| supply | period, ngspice | period, C_L(V) | error | period, constant C_L | error | "
+              "frequency, ngspice | frequency, C_L(V) |", "|---|---|---|---|---|---|---|---|"]
+    for point in bench["period"]:
+        quadratic, constant = point["predicted"]["triangle"], point["predicted"]["triangle_constant"]
+        lines.append(f"| {point['supply']:.4f} V | {point['measured'] * 1e12:.2f} ps | {quadratic * 1e12:.2f} ps | "
+                     f"{(quadratic / point['measured'] - 1) * 100:+.2f}% | {constant * 1e12:.2f} ps | "
+                     f"{(constant / point['measured'] - 1) * 100:+.2f}% | {1e-9 / point['measured']:.4f} GHz | "
+                     f"{1e-9 / quadratic:.4f} GHz |")
+    lines += ["", "| supply step | jitter, ngspice | jitter, C_L(V) | error | jitter, constant C_L | error |",
+              "|---|---|---|---|---|---|"]
+    for point in bench["jitter"]:
+        quadratic, constant = point["predicted"]["triangle"], point["predicted"]["triangle_constant"]
+        lines.append(f"| {point['supply']:.4f} to {point['lower']:.4f} V | {point['measured'] * 1e12:.3f} ps | "
+                     f"{quadratic * 1e12:.3f} ps | {(quadratic / point['measured'] - 1) * 100:+.2f}% | "
+                     f"{constant * 1e12:.3f} ps | {(constant / point['measured'] - 1) * 100:+.2f}% |")
+    lines += ["", "Errors of every stage model over the ring points. Only the first row is gated.", ""]
+    lines += model_table(bench["period"], bench["jitter"], bench["figures"], "period")
+    lines.append("")
+    return lines
+
+
+def summary(variants, bench, kind):
+    lines = [f"| variant | {kind} ratio | jitter ratio | jitter worst | constant C_L: {kind} ratio | jitter ratio | "
+             "jitter worst |", "|---|---|---|---|---|---|---|"]
     for variant in variants:
-        flavour, _, corner = variant.partition("-")
-        if not corner:
-            raise ReportError(f"variant {variant}: expected FLAVOUR-CORNER")
-        lines += variant_section(flavour, corner)
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-    with open(output, "w") as handle:
+        figures = bench_results(*split_variant(variant), bench)["figures"]
+        lines.append(f"| {variant} | {figures[kind + '_error_ratio']:.3f} | {figures['jitter_error_ratio']:.3f} | "
+                     f"{figures['jitter_relative_error_pct']:.2f}% | {figures['constant_' + kind + '_error_ratio']:.3f} | "
+                     f"{figures['constant_jitter_error_ratio']:.3f} | "
+                     f"{figures['constant_jitter_relative_error_pct']:.2f}% |")
+    return lines + [""]
+
+
+def flavour_histograms(variants, bench, kind):
+    lines = []
+    for flavour in dict.fromkeys(split_variant(variant)[0] for variant in variants):
+        corners = [split_variant(variant)[1] for variant in variants if split_variant(variant)[0] == flavour]
+        results = [bench_results(flavour, corner, bench) for corner in corners]
+        main = [point for result in results for point in result[kind]]
+        jitter = [point for result in results for point in result["jitter"]]
+        lines += [f"### {flavour} ({', '.join(corners)})", "",
+                  f"{len(main)} {kind} and {len(jitter)} jitter points, model minus ngspice in percent of ngspice.",
+                  ""]
+        lines += histogram_table({f"{kind}, C_L(V)": errors_pct(main, "triangle"),
+                                  f"{kind}, constant C_L": errors_pct(main, "triangle_constant"),
+                                  "jitter, C_L(V)": errors_pct(jitter, "triangle"),
+                                  "jitter, constant C_L": errors_pct(jitter, "triangle_constant")})
+        lines.append("")
+    return lines
+
+
+def write_file(path, lines):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as handle:
         handle.write("\n".join(lines).rstrip("\n") + "\n")
-    print(f"wrote {output}")
+    print(f"wrote {path}")
+
+
+def write(variants, folder):
+    for variant in variants:
+        split_variant(variant)
+    chain = ["# Chain delay and jitter", "",
+             "The 10-stage FO3 INVx2 chain is predicted by four stage models from the device sweeps and compared with "
+             "direct ngspice runs at supply and load points that no fit used. The triangle current model with C_L "
+             "quadratic in supply is the gated one, and the paper's constant C_L is fitted beside it. This file is "
+             "written by `obringdelay report` from the parameter files and the chain bench results of signoff, "
+             "and each section names the runs that made it.", "",
+             "## Summary", "", "Worst ratios over the unseen points (at most 1 passes) and worst relative jitter "
+             "error, for both triangle fits.", ""]
+    chain += summary(variants, "chain", "delay")
+    chain += ["## Histograms per flavour", ""] + flavour_histograms(variants, "chain", "delay")
+    for variant in variants:
+        chain += chain_section(*split_variant(variant))
+    write_file(os.path.join(folder, "chain.md"), chain)
+
+    ring = ["# Ring oscillator period and jitter", "",
+            "The 11-stage FO3 INVx2 ring is predicted as P = 11 (t_DPD + t_DPU) from the chain's fitted stage models "
+            "and compared with direct ngspice runs of the ring at five supplies with no added load, none of which a "
+            "fit used. Jitter is the period change for a supply step down of 5% of nominal. This file is written by "
+            "`obringdelay report` from the parameter files and the ring bench results of signoff, and each section "
+            "names the runs that made it.", "",
+            "## Summary", "", "Worst ratios over the ring points (at most 1 passes) and worst relative jitter error, "
+            "for both triangle fits.", ""]
+    ring += summary(variants, "ring", "period")
+    ring += ["## Histograms per flavour", ""] + flavour_histograms(variants, "ring", "period")
+    for variant in variants:
+        ring += ring_section(*split_variant(variant))
+    write_file(os.path.join(folder, "ring.md"), ring)
     return 0

@@ -79,7 +79,7 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path):
 def test_report_needs_the_bench_results(monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(report.ReportError, match="run signoff"):
-        report.bench_results("R", "tt")
+        report.bench_results("R", "tt", "chain")
 
 
 def test_histogram_bins_values_at_their_lower_edge():

@@ -49,3 +49,16 @@ def test_even_ring_and_supply_outside_the_sweep_fail_on_one_line(monkeypatch, tm
     errors = capsys.readouterr().err.splitlines()
     assert len(errors) == 2
     assert "odd number of stages" in errors[0] and "inside the device sweep" in errors[1]
+
+
+def test_negative_load_and_an_old_parameter_file_fail_on_one_line(monkeypatch, tmp_path, capsys):
+    write_params(tmp_path)
+    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    assert cli.main(["ring", "--flavour", "R", "--corner", "tt", "--load", "-1"]) == 1
+    old = synthetic_data()
+    del old["model"]["triangle"]
+    params.write(tmp_path / "params" / "R_tt.toml", old)
+    assert cli.main(["ring", "--flavour", "R", "--corner", "tt"]) == 1
+    errors = capsys.readouterr().err.splitlines()
+    assert len(errors) == 2
+    assert "negative" in errors[0] and "no model.triangle entry" in errors[1]

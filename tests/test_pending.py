@@ -4,7 +4,8 @@ import re
 import pytest
 
 PENDING = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff", "pending")
-ACCURACY = re.compile(r"chain_delay|chain_jitter|ring_period|ring_jitter|sta_chain|sta_ring"
+# the stretch rows chain_jitter_relative and ring_jitter_relative gate nothing, so they may stand here
+ACCURACY = re.compile(r"(chain_delay|chain_jitter|ring_period|ring_jitter|sta_chain|sta_ring)\b"
                       r"|:reference\b|:arcs\b.*(delay|slew)")
 
 
@@ -33,6 +34,7 @@ def test_pending_list_names_no_accuracy_figure():
 @pytest.mark.parametrize("row", [
     "obringdelay-R-tt:spec:chain_delay  model misses",
     "obringdelay-SL-tt:spec:chain_jitter  misses",
+    "obringdelay-R-ss:spec:ring_jitter  1.27",
     "obringdelay:spec:ring_period  not yet",
     "obringdelay-R-tt:spec:sta_ring  later",
     "obringdelay-R-tt:reference  median 12%",
@@ -40,6 +42,14 @@ def test_pending_list_names_no_accuracy_figure():
 ])
 def test_accuracy_rows_are_caught(row):
     assert accuracy_rows(row) == [row.split()[0]]
+
+
+@pytest.mark.parametrize("row", [
+    "obringdelay-SL-ff:spec:ring_jitter_relative  9.3%",
+    "plan:stretch:relative_jitter:SL-ff  9.39%",
+])
+def test_stretch_rows_are_not_accuracy_rows(row):
+    assert accuracy_rows(row) == []
 
 
 def test_row_without_reason_fails():

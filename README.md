@@ -1,6 +1,6 @@
 # obringdelay
 
-obringdelay predicts the delay of an inverter chain and its change for a small supply step (the jitter) from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the two free parameters of the triangle model (r and C_L) are fitted to those delays and jitters. The weighted-Idsat and effective-drive-current models are computed beside it for comparison. The chain model is played back by `signoff` against direct transistor-level runs at supply and load points that no fit used, and its worst error must stay within the specification's 5% or 2 ps. The current release covers INVx2 at tt in the R, L and SL flavours and signs off R and SL. The ring oscillator, logical effort, Liberty, OpenSTA timing and Yosys mapping are later steps, and each stands in `signoff/pending` until it is built. The method and the testbenches are described in `doc/obringdelay.rst`.
+obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The current release covers INVx2 in the R, L and SL flavours at the tt, ss and ff corners. Logical effort, Liberty, OpenSTA timing and Yosys mapping are later steps, and each stands in `signoff/pending` until it is built. The method and the testbenches are described in `doc/obringdelay.rst`.
 
 ## Set-up
 
@@ -22,47 +22,48 @@ Two environment variables must be set. The kit is read in place and never copied
 
 `OBRINGDELAY_BUILD` can move the build folder (default `build`). Note that the signoff bench reads the parameter files from the same place, so it must then be set for `signoff run` too. signoff itself always writes under `build/signoff`, and the report reads the bench results from there.
 
-Python 3.11 or later is needed. `make` creates the virtual environment `.venv` from `pyproject.toml` and installs numpy, scipy, liberty-parser, jinja2 and pytest into it. Note that liberty-parser is the package used to read the Liberty header.
+Python 3.11 or later is needed. `make` creates the virtual environment `.venv` from `pyproject.toml` and installs numpy, scipy, liberty-parser, jinja2, tomli-w and pytest into it. Note that liberty-parser is the package used to read the Liberty header.
 
 ## Use
 
 ```
-make                # characterise, sign off R and SL at tt, write reports/chain.md
-make test           # unit tests
-make characterise JOBS=4
+make                          # characterise and sign off all nine variants, write reports/chain.md and reports/ring.md
+make test                     # unit tests
+make characterise VARIANTS="R-ss SL-ff" JOBS=4
+make signoff-L-tt             # sign off one variant that is already characterised
 ```
 
-`make` runs the main job. It characterises INVx2 chains for R, L and SL at tt, runs `signoff` for R and SL at tt, and writes `reports/chain.md` with the parameters, the errors of the three stage models at the unseen points, their histograms and the threshold definition study. Every variant is signed off even when an earlier one fails, and the target fails if any did. `make test` runs the unit tests with pytest. Some of them run ngspice and read the kit, so both environment variables must be set for them too.
+A variant is a flavour and a corner, written `FLAVOUR-CORNER` (`R-tt`, `SL-ff`). `make` runs the main job. It characterises every variant, signs off every variant with `signoff`, and writes the chain and ring reports. Every variant is signed off even when an earlier one fails, and the target fails if any did. `make test` runs the unit tests with pytest. Some of them run ngspice and read the kit, so both environment variables must be set for them too. Each finished ngspice session prints one progress line on standard error.
 
 | target | does |
 |---|---|
 | `all` (default) | same as `report` |
 | `setup` | creates `.venv` and installs the package with its test extra |
-| `characterise` | device sweeps, training chain runs and stage fits for each of `FLAVOURS` at `CORNER`, written to `build/params/FLAVOUR_CORNER.toml` |
-| `signoff` | `signoff run signoff/obringdelay.toml -D flavour=F -D corners=CORNER` for each of `SIGNOFF_FLAVOURS` |
-| `report` | writes `reports/chain.md` from the parameter files and the signoff bench results |
+| `characterise` | device sweeps, training chain runs and stage fits for each of `VARIANTS`, written to `build/params/FLAVOUR_CORNER.toml`, and the variant's signoff include `build/variants/FLAVOUR-CORNER.toml` |
+| `signoff` | `characterise`, then `signoff-VARIANT` for each of `VARIANTS` |
+| `signoff-VARIANT` | `signoff run signoff/obringdelay.toml -D flavour=F -D corners=C`, which fails unless its last line is `SIGNOFF PASS` |
+| `report` | writes `reports/chain.md` and `reports/ring.md` from the parameter files and the signoff bench results |
 | `test` | `pytest -q` in `.venv` |
 | `clean` | removes `build/`, including the simulation cache |
 
 | variable | default |
 |---|---|
-| `FLAVOURS` | `R L SL` |
-| `SIGNOFF_FLAVOURS` | `R SL` |
-| `CORNER` | `tt` |
+| `VARIANTS` | `R-tt R-ss R-ff L-tt L-ss L-ff SL-tt SL-ss SL-ff` |
 | `JOBS` | empty (one ngspice process per CPU) |
 | `PYTHON` | `python3`, the interpreter that creates `.venv` |
 
-The package can also be called directly.
+The package can also be called directly. Its own errors are printed as one line, `obringdelay: error: ...`, with exit status 1.
 
 | command | does |
 |---|---|
-| `.venv/bin/python -m obringdelay characterise --flavour SL --corner tt [--jobs N]` | one flavour and corner, prints r, C_L, C_L,meas and k_weight |
-| `.venv/bin/python -m obringdelay bench chain` | the chain bench, run by signoff only (it needs the `SIGNOFF_*` variables) |
-| `.venv/bin/python -m obringdelay report --variant R-tt [--variant SL-tt] [--output FILE]` | the chain report, default `reports/chain.md` |
+| `.venv/bin/python -m obringdelay characterise --flavour SL --corner ff [--jobs N]` | one variant, prints r, C_L, gamma_1, gamma_2, C_L,meas and k_weight |
+| `.venv/bin/python -m obringdelay ring --flavour R --corner ss [--stages 11] [--supply V] [--load fF]` | predicted period, frequency and jitter of an odd ring of at least 5 stages, from the parameter file |
+| `.venv/bin/python -m obringdelay bench chain` or `bench ring` | the chain and ring benches, run by signoff only (they need the `SIGNOFF_*` variables) |
+| `.venv/bin/python -m obringdelay report --variant R-tt [--variant SL-ff] [--output FOLDER]` | the chain and ring reports, default folder `reports` |
 
 ## Sign-off
 
-A variant is signed off with `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt`. Its name is `obringdelay-R-tt`, and its results are written under `build/signoff/obringdelay-R-tt/` (`report.json`, `spec/table.md`, and the runs of the bench). Only the last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` and `SIGNOFF ERROR` are not. Note that OPEN and PARTIAL exit with status 0, so a zero exit status alone does not show a pass.
+`signoff` is a tool that the project needs and does not install. A variant is signed off with `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss`. Its name is `obringdelay-R-ss`, and its results are written under `build/signoff/obringdelay-R-ss/` (`report.json`, `spec/table.md`, and the runs of the chain and ring benches). The configuration includes the locked limits file and the include `build/variants/R-ss.toml` that characterisation generates from the Liberty header, so a variant must be characterised before it is signed off. Only the last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` and `SIGNOFF ERROR` are not. Note that OPEN and PARTIAL exit with status 0, so a zero exit status alone does not show a pass, and `make signoff-VARIANT` reads the last line.
 
 The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for every part of the specification that is not built yet, and it never holds an accuracy figure. `tests/test_pending.py` fails when a row names the chain, ring or OpenSTA spec rows, the kit reference median, or an arc delay or slew, so a missed accuracy gate fails CI instead of standing as pending.
 
@@ -73,11 +74,11 @@ The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for 
 1. It checks that `ngspice`, `sta`, `yosys` and `signoff` are on PATH, that ngspice is version 45, and that `PDK_ROOT` and `FLOW_HOME` are set, and stops if not.
 2. It installs `make`, `git` and `patch` with apt-get where they are missing.
 3. It runs `make setup` and then `make test`.
-4. It characterises R and SL at tt.
-5. It runs `signoff run signoff/obringdelay.toml -D flavour=F -D corners=tt` for R and for SL.
+4. It characterises its sample, R at ss, L at tt and SL at ff. R at ss is the slowest variant and SL at ff the fastest, and the sample holds every flavour and every corner once.
+5. It runs `make signoff-VARIANT` for each variant of the sample.
 6. It prints `signoff/pending`.
 
-It prints the time and exit status of each step and the total time. CI fails when a check, the setup, the unit tests or the characterisation fails, or when either signoff run exits non-zero. The tools that come with the machine are checked and never installed over.
+It prints the time and exit status of each step and the total time. CI fails when a check, the setup, the unit tests or the characterisation fails, or when a variant of the sample is not signed off with `SIGNOFF PASS`. The tools that come with the machine are checked and never installed over. `make` signs off all nine variants, and a miss there counts as a miss in CI.
 
 ## CI time
 
@@ -97,13 +98,13 @@ The times below were printed by `.ci/run` at commit e9091ab, each on a fresh clo
 
 | path | holds |
 |---|---|
-| `obringdelay/` | Python package: header conditions, netlist preparation, simulation layer, device extraction, stage models and fits, flow, signoff bench, report, command line |
-| `decks/` | ngspice deck templates (`iv.sp` device sweep, `chain.sp` inverter chain) |
-| `signoff/` | signoff configuration, limits, corner files (`signoff/corners/`) and the pending list |
+| `obringdelay/` | Python package: header conditions, netlist preparation, the flavour and corner context, simulation layer, device extraction, stage models and fits, chain and ring testbenches, flow, signoff benches, reports, command line |
+| `decks/` | ngspice deck templates (`iv.sp` device sweep, `chain.sp` inverter chain, `ring.sp` ring oscillator) |
+| `signoff/` | signoff configuration, the locked limits file and the pending list |
 | `tests/` | unit tests |
 | `tests/cases/` | Liberty headers written for the tests |
-| `tests/faults/` | the planted fault patch |
+| `tests/faults/` | the planted fault patches |
 | `doc/` | reference manual and design review |
-| `reports/` | short Markdown reports written by `make` (`chain.md`), committed |
+| `reports/` | short Markdown reports written by `make` (`chain.md`, `ring.md`), committed |
 | `.ci/` | the CI script `run` |
-| `build/` | parameter files, results, runs and the simulation cache (not committed) |
+| `build/` | parameter files, variant includes, results, runs and the simulation cache (not committed) |
