@@ -56,6 +56,7 @@ meas tran charge_rise integ i(vpin5) from={{ point.second }} to={{ point.stop }}
 let delay_rise = out_rise - in_rise
 let delay_fall = out_fall - in_fall
 let stage_first = (first_fall - in_rise + first_rise - in_fall) / 2
+let first_pull_down = first_fall - in_rise
 let stage_inner = (inner_rise - inner_in_fall + inner_fall - inner_in_rise) / 2
 let pull_down_vta = pair_middle_vta - pair_start_vta
 let pull_up_vta = pair_end_vta - pair_middle_vta
@@ -65,7 +66,7 @@ let load_charge = (charge_rise - charge_fall) / 2
 echo result point={{ loop.index0 }} delay_rise=$&delay_rise delay_fall=$&delay_fall stage_first=$&stage_first stage_inner=$&stage_inner
 echo result point={{ loop.index0 }} pull_down_vta=$&pull_down_vta pull_up_vta=$&pull_up_vta
 echo result point={{ loop.index0 }} pull_down_level=$&pull_down_level pull_up_level=$&pull_up_level
-echo result point={{ loop.index0 }} load_charge=$&load_charge settle=$&end_first
+echo result point={{ loop.index0 }} load_charge=$&load_charge settle=$&end_first first_pull_down=$&first_pull_down
 destroy all
 {% endfor %}
 .endc

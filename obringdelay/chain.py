@@ -12,7 +12,7 @@ DOUBLINGS = 3
 STAGE_AGREEMENT = 0.01
 NODES = ["ns1"] + [f"n{index}" for index in range(12)]
 MEASURES = ["delay_rise", "delay_fall", "stage_first", "stage_inner", "pull_down_vta", "pull_up_vta",
-            "pull_down_level", "pull_up_level", "load_charge", "settle"]
+            "pull_down_level", "pull_up_level", "load_charge", "settle", "first_pull_down"]
 
 NOMINAL = {"reltol": 1e-4, "max_step": 0.5e-12}
 FINE = {"reltol": 1e-5, "max_step": 0.2e-12}
@@ -36,6 +36,7 @@ class ChainRun:
     pull_down_level: float
     pull_up_level: float
     load_capacitance: float
+    first_pull_down: float
 
     @property
     def sum_vta(self):
@@ -117,7 +118,7 @@ def run_chain(context, devices, targets, name="chain", accuracy=NOMINAL):
                     stage_first=values["stage_first"], stage_inner=values["stage_inner"],
                     pull_down_vta=values["pull_down_vta"], pull_up_vta=values["pull_up_vta"],
                     pull_down_level=values["pull_down_level"], pull_up_level=values["pull_up_level"],
-                    load_capacitance=values["load_charge"] / target[0])
+                    load_capacitance=values["load_charge"] / target[0], first_pull_down=values["first_pull_down"])
                 check_stages(run, f"{name} {context.label} at {target[0]:.4f} V and {target[1] * 1e15:g} fF")
                 runs[target] = run
     missing = [target for target in targets if target not in runs]

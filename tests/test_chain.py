@@ -6,7 +6,7 @@ from obringdelay import chain, extract, flow, ring
 
 def run(first, inner):
     return chain.ChainRun(0.7, 0.0, 1.36e-10, 1.36e-10, 1.36e-10, first, inner, 1.4e-11, 1.3e-11, 1.4e-11, 1.3e-11,
-                          4.7e-15)
+                          4.7e-15, 1.4e-11)
 
 
 def test_stage_agreement_just_past_one_percent_fails_both_ways():
@@ -60,6 +60,29 @@ def test_pair_sum_at_the_delay_threshold_is_two_stages_of_the_rising_edge(pair):
         assert run_.sum_level == pytest.approx(run_.delay_rise / 5, rel=0.01, abs=0)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: at R tt with 2 fF the two 50% stage delays differ by 0.2%, "
+                   "so a swap of t_DPD and t_DPU cannot be told at these points")
+def test_threshold_study_parts_match_the_first_stage(pair):
+    # stage 1 is measured apart from the study's stages 5 and 6, and pull-down and pull-up differ by more than 2%
+    for run_ in pair["nominal"]:
+        first_pull_up = 2 * run_.stage_first - run_.first_pull_down
+        assert run_.pull_down_level == pytest.approx(run_.first_pull_down, rel=0.01, abs=0)
+        assert run_.pull_up_level == pytest.approx(first_pull_up, rel=0.01, abs=0)
+        assert abs(run_.pull_down_level - run_.pull_up_level) > 0.02 * run_.pull_up_level
+
+
+def test_threshold_study_parts_tell_pull_down_from_pull_up_at_sl(tmp_path_factory):
+    variant = kit_context(tmp_path_factory.mktemp("chain_sl"), "SL", "tt")
+    nominal = variant.conditions.supply
+    supplies = [round(nominal * factor, 6) for factor in flow.SWEEP_FACTORS]
+    devices = extract.Devices(supplies, extract.sweep(variant, supplies), {"nmos": 6, "pmos": 6})
+    run_ = chain.run_chain(variant, devices, [(nominal, 0.0)], "sl")[0]
+    first_pull_up = 2 * run_.stage_first - run_.first_pull_down
+    assert run_.pull_down_level == pytest.approx(run_.first_pull_down, rel=0.01, abs=0)
+    assert run_.pull_up_level == pytest.approx(first_pull_up, rel=0.01, abs=0)
+    assert abs(run_.pull_down_level - run_.pull_up_level) > 0.05 * run_.pull_up_level
+
+
 class FakeSessions:
     """stands in for ngspice: each call returns the settle time of the next entry"""
 
@@ -74,7 +97,8 @@ class FakeSessions:
             session.results = {point: {"delay_rise": 1.0e-10, "delay_fall": 1.0e-10, "stage_first": 1.0e-11,
                                        "stage_inner": 1.0e-11, "pull_down_vta": 1e-11, "pull_up_vta": 1e-11,
                                        "pull_down_level": 1e-11, "pull_up_level": 1e-11,
-                                       "load_charge": 3e-15, "settle": settle(session, point)}
+                                       "load_charge": 3e-15, "settle": settle(session, point),
+                                       "first_pull_down": 1e-11}
                                for point in session.expected}
         return sessions
 
