@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 from . import simulate
@@ -92,8 +91,7 @@ def run_chain(context, devices, targets, name="chain", accuracy=NOMINAL):
         if not pending:
             break
         points = [build_point(devices, thresholds, supply, load, spans[(supply, load)]) for supply, load in pending]
-        size = min(simulate.POINTS_PER_SESSION, math.ceil(len(pending) / (context.jobs or simulate.available_cores())))
-        groups = simulate.chunks(list(zip(pending, points)), size=size)
+        groups = context.groups(list(zip(pending, points)))
         sessions = []
         for index, group in enumerate(groups):
             deck = simulate.render(

@@ -1,3 +1,4 @@
+import math
 import os
 from dataclasses import dataclass
 
@@ -22,6 +23,11 @@ class Context:
     @property
     def label(self):
         return f"{self.flavour}-{self.corner}"
+
+    def groups(self, items):
+        """items shared evenly between the workers, at most POINTS_PER_SESSION to a session"""
+        size = min(simulate.POINTS_PER_SESSION, math.ceil(len(items) / (self.jobs or simulate.available_cores())))
+        return simulate.chunks(items, size)
 
     def sessions(self, sessions):
         return simulate.run_sessions(sessions, self.run_root, self.cache_folder, self.jobs, self.label)

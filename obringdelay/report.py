@@ -210,34 +210,31 @@ def write_file(path, lines):
     print(f"wrote {path}")
 
 
+DOCUMENTS = {
+    "chain": ("delay", "Chain delay and jitter",
+              "The 10-stage FO3 INVx2 chain is predicted by four stage models from the device sweeps and compared "
+              "with direct ngspice runs at supply and load points that no fit used. The triangle current model with "
+              "C_L quadratic in supply is the gated one, and the paper's constant C_L is fitted beside it."),
+    "ring": ("period", "Ring oscillator period and jitter",
+             "The 11-stage FO3 INVx2 ring is predicted as P = 11 (t_DPD + t_DPU) from the chain's fitted stage models "
+             "and compared with direct ngspice runs of the ring at five supplies with no added load, none of which a "
+             "fit used. Jitter is the period change for a supply step down of 5% of nominal."),
+}
+
+
 def write(variants, folder):
     for variant in variants:
         split_variant(variant)
-    chain = ["# Chain delay and jitter", "",
-             "The 10-stage FO3 INVx2 chain is predicted by four stage models from the device sweeps and compared with "
-             "direct ngspice runs at supply and load points that no fit used. The triangle current model with C_L "
-             "quadratic in supply is the gated one, and the paper's constant C_L is fitted beside it. This file is "
-             "written by `obringdelay report` from the parameter files and the chain bench results of signoff, "
-             "and each section names the runs that made it.", "",
-             "## Summary", "", "Worst ratios over the unseen points (at most 1 passes) and worst relative jitter "
-             "error, for both triangle fits.", ""]
-    chain += summary(variants, "chain", "delay")
-    chain += ["## Histograms per flavour", ""] + flavour_histograms(variants, "chain", "delay")
-    for variant in variants:
-        chain += chain_section(*split_variant(variant))
-    write_file(os.path.join(folder, "chain.md"), chain)
-
-    ring = ["# Ring oscillator period and jitter", "",
-            "The 11-stage FO3 INVx2 ring is predicted as P = 11 (t_DPD + t_DPU) from the chain's fitted stage models "
-            "and compared with direct ngspice runs of the ring at five supplies with no added load, none of which a "
-            "fit used. Jitter is the period change for a supply step down of 5% of nominal. This file is written by "
-            "`obringdelay report` from the parameter files and the ring bench results of signoff, and each section "
-            "names the runs that made it.", "",
-            "## Summary", "", "Worst ratios over the ring points (at most 1 passes) and worst relative jitter error, "
-            "for both triangle fits.", ""]
-    ring += summary(variants, "ring", "period")
-    ring += ["## Histograms per flavour", ""] + flavour_histograms(variants, "ring", "period")
-    for variant in variants:
-        ring += ring_section(*split_variant(variant))
-    write_file(os.path.join(folder, "ring.md"), ring)
+    sections = {"chain": chain_section, "ring": ring_section}
+    for bench, (kind, title, design) in DOCUMENTS.items():
+        lines = [f"# {title}", "",
+                 f"{design} This file is written by `obringdelay report` from the parameter files and the {bench} "
+                 "bench results of signoff, and each section names the runs that made it.", "",
+                 "## Summary", "", f"Worst ratios over the {bench} points that no fit used (at most 1 passes) and "
+                 "worst relative jitter error, for both triangle fits.", ""]
+        lines += summary(variants, bench, kind)
+        lines += ["## Histograms per flavour", ""] + flavour_histograms(variants, bench, kind)
+        for variant in variants:
+            lines += sections[bench](*split_variant(variant))
+        write_file(os.path.join(folder, f"{bench}.md"), lines)
     return 0

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 from . import chain, simulate, stage
@@ -41,8 +40,7 @@ def run_ring(context, targets, predicted, stages=stage.RING_STAGES, name="ring",
             break
         points = [{"supply": round(supply, 6), "load": load, "level": round(rise * supply, 6),
                    "stop": windows[(supply, load)]} for supply, load in pending]
-        size = min(simulate.POINTS_PER_SESSION, math.ceil(len(pending) / (context.jobs or simulate.available_cores())))
-        groups = simulate.chunks(list(zip(pending, points)), size=size)
+        groups = context.groups(list(zip(pending, points)))
         sessions = []
         for index, group in enumerate(groups):
             deck = simulate.render(

@@ -62,8 +62,10 @@ def test_stale_variant_include_fails(monkeypatch, tmp_path):
 
 
 def test_parameter_file_round_trip(tmp_path):
-    data = {"flavour": "SL", "model": {"r": 1.08, "c_load": 4.4e-15}, "sweep": {"supplies": [0.63, 0.7]},
-            "nested": {"inner": {"value": 3}}}
+    data = {"flavour": "SL", "model": {"c_load_measured": 3.5219857142857147e-15, "training_delays": 10,
+                                       "triangle": {"r": 1.0197204913077125, "gamma_2": -0.7103733641020391}},
+            "sweep": {"columns": ["vta", "k"], "supplies": [0.63, 0.7], "nmos": [[0.3517, 1.1e-4], [0.36, 1.2e-4]]},
+            "run": {"command": 'obringdelay characterise --flavour SL --corner ff "quoted"'}}
     params.write(tmp_path / "p.toml", data)
     assert params.read(tmp_path / "p.toml") == data
 
