@@ -38,21 +38,20 @@ def jitter_pairs(supplies, step):
     return pairs
 
 
-def triangle_stage(devices, supply, load, model):
-    return stage.triangle_delays(
-        model.load(supply, load), supply, model.r,
-        devices.at("nmos", "vta", supply), devices.at("pmos", "vta", supply),
-        devices.at("nmos", "k", supply), devices.at("pmos", "k", supply),
-        devices.width("nmos"), devices.width("pmos"))
+def device_terms(devices, supply):
+    return (devices.at("nmos", "vta", supply), devices.at("pmos", "vta", supply),
+            devices.at("nmos", "k", supply), devices.at("pmos", "k", supply),
+            devices.width("nmos"), devices.width("pmos"))
 
 
 def triangle_prediction(devices, supply, load, model, stages=stage.STAGES):
-    pull_down, pull_up = triangle_stage(devices, supply, load, model)
-    return stages / 2 * (pull_down + pull_up)
+    return stage.triangle_chain(model.load(supply, load), supply, model.r, *device_terms(devices, supply), stages)
 
 
 def triangle_ring(devices, supply, load, model, stages=stage.RING_STAGES):
-    return stage.ring_period(*triangle_stage(devices, supply, load, model), stages)
+    pull_down, pull_up = stage.triangle_delays(model.load(supply, load), supply, model.r,
+                                               *device_terms(devices, supply))
+    return stage.ring_period(pull_down, pull_up, stages)
 
 
 def weighted_prediction(devices, supply, load, k_weight, c_measured):

@@ -3,7 +3,7 @@ import os
 import subprocess
 import tomllib
 
-from . import chain, context, extract, fit, netlists, params, ring, stage
+from . import chain, context, extract, fit, netlists, params, stage
 from .errors import ObringdelayError
 
 SWEEP_FACTORS = (0.900, 0.925, 0.950, 0.975, 1.000, 1.025, 1.050, 1.075, 1.100)

@@ -152,7 +152,7 @@ def ring_section(flavour, corner):
     bench = bench_results(flavour, corner, "ring")
     lines = [f"## {flavour} at {corner}", "", sources(flavour, corner, data, "ring"), ""]
 
-    lines += [f"| supply | period, ngspice | period, C_L(V) | error | period, constant C_L | error | "
+    lines += ["| supply | period, ngspice | period, C_L(V) | error | period, constant C_L | error | "
               "frequency, ngspice | frequency, C_L(V) |", "|---|---|---|---|---|---|---|---|"]
     for point in bench["period"]:
         quadratic, constant = point["predicted"]["triangle"], point["predicted"]["triangle_constant"]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from conftest import kit_context
 
-from obringdelay import conditions, extract, simulate
+from obringdelay import extract, simulate
 
 
 def line(supply, vta, k):
