@@ -2,7 +2,7 @@ import json
 import os
 import re
 
-from . import chain, context, flow, params, ring
+from . import cells, chain, context, effort, flow, params, pending, ring, stage
 from .errors import ObringdelayError
 
 
@@ -89,4 +89,80 @@ def ring_bench(jobs=None):
     return 0
 
 
-BENCHES = {"chain": chain_bench, "ring": ring_bench}
+def held_inputs(data, kit_cells):
+    """{(cell, pin): (entry, side state)} of the parameter file, each checked against the cell's function"""
+    try:
+        entries = data["effort"]["inputs"]
+    except KeyError:
+        raise BenchError(f"parameter file of {data.get('flavour')} {data.get('corner')} has no effort inputs; "
+                         "run characterise again")
+    by_name = {cell.name: cell for cell in kit_cells}
+    held = {}
+    for entry in entries:
+        cell = by_name.get(entry["cell"])
+        if cell is None or entry["pin"] not in cell.inputs:
+            raise BenchError(f"the parameter file holds {entry['cell']} {entry['pin']}, which is no input of the kit "
+                             "cells in signoff's netlist")
+        states = [state for state in cell.side_states()[entry["pin"]] if state.label == entry["side"]]
+        if not states:
+            raise BenchError(f"{entry['cell']} {entry['pin']}: side state {entry['side']} does not make the output "
+                             "follow the pin")
+        held[(cell.name, entry["pin"])] = (entry, states[0])
+    return held
+
+
+def check_coverage(kit_cells, flavour, label, held, rows):
+    """every input is played back, or stands in the pending list by cell and pin with its measured error"""
+    reasons = dict(rows)
+    problems = []
+    for cell in kit_cells:
+        for pin in cell.inputs:
+            key = pending.effort_key(label, cell.full_name(flavour), pin)
+            if (cell.name, pin) in held:
+                if key in reasons:
+                    problems.append(f"{key} stands in the pending list, but the parameter file holds the input")
+            elif key not in reasons:
+                problems.append(f"{cell.full_name(flavour)} {pin} is neither in the parameter file nor in the "
+                                f"pending list as {key}")
+            elif not pending.MEASURED.search(reasons[key]):
+                problems.append(f"{key} gives no measured error (a figure in % or ps)")
+    if problems:
+        raise BenchError("; ".join(problems))
+
+
+def effort_points(held, runs, tau):
+    points = []
+    for (name, pin), (entry, state) in held.items():
+        for fanout in effort.UNSEEN_FANOUTS:
+            measured = runs[(name, pin, state.label, fanout)].delay
+            predicted = effort.predicted_delay(tau, entry["g"], entry["p"], fanout)
+            points.append({"cell": name, "pin": pin, "side": state.label, "fanout": fanout, "measured": measured,
+                           "predicted": predicted, "error_pct": (predicted - measured) / measured * 100})
+    return points
+
+
+def effort_bench(jobs=None):
+    variant, data, _, _ = setup(jobs)
+    with open(variant.netlist) as handle:
+        kit_cells = cells.load_all(variant.flavour, handle.read())
+    held = held_inputs(data, kit_cells)
+    check_coverage(kit_cells, variant.flavour, variant.label, held, pending.read())
+    if not held:
+        raise BenchError(f"{variant.label}: the parameter file holds no effort input to play back")
+
+    by_name = {cell.name: cell for cell in kit_cells}
+    tau = data["effort"]["tau"]
+    runs = effort.run_effort(variant, [(by_name[name], state, entry["capacitance"], effort.UNSEEN_FANOUTS)
+                                       for (name, _), (entry, state) in held.items()], tau, "playback")
+    points = effort_points(held, runs, tau)
+    figures = {"delay_error_ratio": stage.error_ratio([point["predicted"] for point in points],
+                                                      [point["measured"] for point in points]),
+               "delay_relative_error_pct": stage.worst_relative_error_pct(
+                   [point["predicted"] for point in points], [point["measured"] for point in points]),
+               "inputs": len(held)}
+    report(os.path.dirname(variant.run_root), "effort_points.json", {
+        "flavour": variant.flavour, "corner": variant.corner, "tau": tau, "points": points, "figures": figures})
+    return 0
+
+
+BENCHES = {"chain": chain_bench, "ring": ring_bench, "effort": effort_bench}

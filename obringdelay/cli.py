@@ -64,6 +64,14 @@ def main(argv=None):
                   f"C_L = {triangle['c_load'] * 1e15:.3f} fF, gamma_1 = {triangle['gamma_1']:.4f}, "
                   f"gamma_2 = {triangle['gamma_2']:.4f}, C_L,meas = {model['c_load_measured'] * 1e15:.3f} fF, "
                   f"k_weight = {model['k_weight']:.4f}")
+            efforts = data["effort"]
+            print(f"{arguments.flavour} {arguments.corner}: tau = {efforts['tau'] * 1e12:.3f} ps, "
+                  f"{len(efforts['inputs'])} inputs with g and p")
+            for entry in efforts["left_out"]:
+                worst = entry["worst_unseen"]
+                print(f"{arguments.flavour} {arguments.corner}: left out {entry['cell']} {entry['pin']}: "
+                      f"{worst['error_pct']:+.2f}% at h = {worst['fanout']:g}, ratio {worst['ratio']:.3f} to the "
+                      "chain's allowance")
             return 0
         if arguments.command == "ring":
             return ring(arguments)

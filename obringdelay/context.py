@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 from dataclasses import dataclass
@@ -44,6 +45,12 @@ def for_characterise(flavour, corner, jobs=None):
     return Context(flavour, corner, found, f".include {card}\n.temp {found.temperature:g}", netlist,
                    (card, netlist), netlists.cell_name(CELL, flavour), build_folder("runs"), build_folder("cache"),
                    jobs)
+
+
+def with_cells(found, names):
+    """the same context on a netlist that holds the named kit cells"""
+    netlist = os.path.abspath(netlists.write_cells(names, found.flavour, build_folder("netlists", found.flavour)))
+    return dataclasses.replace(found, netlist=netlist, inputs=(*found.inputs[:-1], netlist))
 
 
 def for_signoff(flavour, corner, header_file, netlist, folder, jobs=None):

@@ -3,7 +3,7 @@ import os
 import subprocess
 import tomllib
 
-from . import chain, context, extract, fit, netlists, params, stage
+from . import cells, chain, context, effort, extract, fit, netlists, params, stage
 from .errors import ObringdelayError
 
 SWEEP_FACTORS = (0.900, 0.925, 0.950, 0.975, 1.000, 1.025, 1.050, 1.075, 1.100)
@@ -32,8 +32,9 @@ build_folder = context.build_folder
 
 def commit():
     try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
+        # a run from a changed work tree is marked -dirty, so no figure names a commit that did not make it
+        return subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
+                              text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
 
@@ -148,6 +149,12 @@ def characterise(flavour, corner, jobs=None):
     constant, _ = fit.fit_triangle(devices, delays, step, nominal, "constant")
     k_weight = fit.fit_weight(devices, delays, reference.load_capacitance)
 
+    cell_context = context.with_cells(variant, cells.CELLS)
+    with open(cell_context.netlist) as handle:
+        kit_cells = cells.load_all(flavour, handle.read())
+    # an FO3 inverter stage is about 4 tau, which sizes the first effort windows
+    efforts, capacitance = effort.characterise_effort(cell_context, kit_cells, reference.stage_inner / 4)
+
     data = {
         "flavour": flavour,
         "corner": corner,
@@ -161,6 +168,10 @@ def characterise(flavour, corner, jobs=None):
                   "triangle": {key: value for key, value in triangle.as_table().items() if key != "nominal"},
                   "triangle_constant": {key: value for key, value in constant.as_table().items()
                                         if key != "nominal"}},
+        "effort": efforts,
+        "pins": {name: {pin: {"capacitance": value["capacitance"], "rise_capacitance": value["rise"],
+                              "fall_capacitance": value["fall"], "states": value["states"]}
+                        for pin, value in pins.items()} for name, pins in capacitance.items()},
         "nominal": {device: {name: devices.at(device, name, nominal) for name in extract.QUANTITIES}
                     for device in ("nmos", "pmos")},
         "sweep": {"columns": list(extract.QUANTITIES), "supplies": supplies,

@@ -131,3 +131,13 @@ def write_cell(cell, flavour, folder, kit="asap7"):
         with open(path, "w") as handle:
             handle.write(text)
     return path
+
+
+def write_cells(cells, flavour, folder, name="cells", kit="asap7"):
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{name}.sp")
+    text = "".join(prepare_cell(cell, flavour, kit) for cell in cells)
+    if not os.path.exists(path) or open(path).read() != text:
+        with open(path, "w") as handle:
+            handle.write(text)
+    return path

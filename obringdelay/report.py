@@ -2,7 +2,7 @@ import json
 import os
 import statistics
 
-from . import flow, params
+from . import effort, flow, params
 from .errors import ObringdelayError
 
 MODELS = {"triangle": "triangle current, C_L quadratic in V", "triangle_constant": "triangle current, constant C_L",
@@ -222,6 +222,100 @@ DOCUMENTS = {
 }
 
 
+def effort_sources(flavour, corner, data, bench):
+    run = data["run"]
+    return (f"Parameters from `{run['command']}` at commit {run['commit']}; playback from the effort bench of "
+            f"`signoff run signoff/obringdelay.toml -D flavour={flavour} -D corners={corner}` "
+            f"(verdict {bench['verdict']}).")
+
+
+def fanout_text(fanout):
+    return f"{fanout:g}"
+
+
+def effort_section(flavour, corner):
+    data = params.read(flow.params_path(flavour, corner))
+    bench = bench_results(flavour, corner, "effort")
+    efforts = data["effort"]
+    tau = efforts["tau"]
+    played = {}
+    for point in bench["points"]:
+        played.setdefault((point["cell"], point["pin"]), []).append(point)
+    lines = [f"## {flavour} at {corner}", "", effort_sources(flavour, corner, data, bench), "",
+             f"tau is {tau * 1e12:.3f} ps. The characterisation column gives the worst of the fit's own unseen fanouts "
+             f"(h = {', '.join(map(fanout_text, efforts['unseen_fanouts']))}) and the playback column the worst of the "
+             "same fanouts run again by signoff, model minus ngspice in percent of ngspice.", "",
+             "| cell | pin | side state | sense | C_in | g | p | g, long channel | characterisation | playback |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for entry in efforts["inputs"]:
+        worst = entry["worst_unseen"]
+        playback = max(played.get((entry["cell"], entry["pin"]), []), key=lambda point: abs(point["error_pct"]),
+                       default=None)
+        if playback is None:
+            raise ReportError(f"{flavour} {corner}: the effort bench played no point of {entry['cell']} {entry['pin']}")
+        long_channel = effort.LONG_CHANNEL.get(entry["cell"])
+        lines.append(f"| {entry['cell']} | {entry['pin']} | {entry['side']} | {entry['sense']} | "
+                     f"{entry['capacitance'] * 1e15:.4f} fF | {entry['g']:.3f} | {entry['p']:.3f} | "
+                     f"{'' if long_channel is None else f'{long_channel:.3f}'} | "
+                     f"{worst['error_pct']:+.2f}% at h = {worst['fanout']:g} | "
+                     f"{playback['error_pct']:+.2f}% at h = {playback['fanout']:g} |")
+    lines.append("")
+    if efforts["left_out"]:
+        lines += ["Inputs left out, because the fit missed an unseen fanout by more than the chain's allowance:", "",
+                  "| cell | pin | side state | error | ratio |", "|---|---|---|---|---|"]
+        for entry in efforts["left_out"]:
+            worst = entry["worst_unseen"]
+            lines.append(f"| {entry['cell']} | {entry['pin']} | {entry['side']} | {worst['error_pct']:+.2f}% at "
+                         f"h = {worst['fanout']:g} | {worst['ratio']:.3f} |")
+        lines.append("")
+    else:
+        lines += ["No input was left out.", ""]
+
+    several = [entry for entry in efforts["inputs"] + efforts["left_out"] if len(entry["choice"]) > 1]
+    if several:
+        lines += [f"Side states at h = {effort.CHOICE_FANOUT}, mean of the rising and falling output delay. The "
+                  "slowest is used.", "", "| cell | pin | side state | delay |", "|---|---|---|---|"]
+        for entry in several:
+            for label, delay in entry["choice"].items():
+                lines.append(f"| {entry['cell']} | {entry['pin']} | {label}{' (used)' if label == entry['side'] else ''} "
+                             f"| {delay * 1e12:.3f} ps |")
+        lines.append("")
+    return lines
+
+
+def effort_document(variants):
+    lines = ["# Logical effort", "",
+             "Every input of the six kit cells is driven through two copies of the same cell in the same side state, "
+             "and every loaded stage carries h times the pin's input capacitance in all. The delay, the mean of the "
+             f"rising and falling output, is fitted as d = tau (g h + p) over h = "
+             f"{', '.join(map(fanout_text, effort.FANOUTS))}, with tau from INVx2 (g = 1). The long-channel g for a "
+             "mobility ratio of 2 is given as a comparison only. This file is written by `obringdelay report` from "
+             "the parameter files and the effort bench results of signoff, and each section names the runs that "
+             "made it.", "", "## Summary", "",
+             "The playback ratio is the worst, over every input held and h = "
+             f"{', '.join(map(fanout_text, effort.UNSEEN_FANOUTS))}, of each point's error over its allowance (5% or "
+             "2 ps, whichever is larger). At most 1 passes.", "",
+             "| variant | tau | inputs held | left out | playback ratio | playback worst |", "|---|---|---|---|---|---|"]
+    for variant in variants:
+        flavour, corner = split_variant(variant)
+        data = params.read(flow.params_path(flavour, corner))
+        figures = bench_results(flavour, corner, "effort")["figures"]
+        lines.append(f"| {variant} | {data['effort']['tau'] * 1e12:.3f} ps | {len(data['effort']['inputs'])} | "
+                     f"{len(data['effort']['left_out'])} | {figures['delay_error_ratio']:.3f} | "
+                     f"{figures['delay_relative_error_pct']:.2f}% |")
+    lines += ["", "## Histograms per flavour", ""]
+    for flavour in dict.fromkeys(split_variant(variant)[0] for variant in variants):
+        corners = [split_variant(variant)[1] for variant in variants if split_variant(variant)[0] == flavour]
+        points = [point for corner in corners for point in bench_results(flavour, corner, "effort")["points"]]
+        lines += [f"### {flavour} ({', '.join(corners)})", "",
+                  f"{len(points)} playback points, model minus ngspice in percent of ngspice.", ""]
+        lines += histogram_table({"delay": [point["error_pct"] for point in points]})
+        lines.append("")
+    for variant in variants:
+        lines += effort_section(*split_variant(variant))
+    return lines
+
+
 def write(variants, folder):
     for variant in variants:
         split_variant(variant)
@@ -237,4 +331,5 @@ def write(variants, folder):
         for variant in variants:
             lines += sections[bench](*split_variant(variant))
         write_file(os.path.join(folder, f"{bench}.md"), lines)
+    write_file(os.path.join(folder, "effort.md"), effort_document(variants))
     return 0

@@ -21,6 +21,7 @@ def kit_context(folder, flavour="R", corner="tt", jobs=None):
 
 class Thresholds:
     path = "header.lib"
+    supply = 0.7
     input_threshold_rise = input_threshold_fall = output_threshold_rise = output_threshold_fall = 0.5
 
 

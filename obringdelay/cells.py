@@ -1,0 +1,238 @@
+import itertools
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+
+from . import netlists
+from .errors import ObringdelayError
+
+CELL_FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
+CELLS = ("INVx2", "INVx8", "NAND2xp5", "NOR3xp33", "AOI22xp5", "XNOR2xp5")
+POWER_PINS = ("VDD", "VSS")
+SOURCE_KEYS = {"output", "function", "drive"}
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'*&+|^()]))")
+OPERAND_START = ("name", "constant", "(", "!")
+
+
+class CellError(ObringdelayError):
+    pass
+
+
+@dataclass(frozen=True)
+class SideState:
+    pin: str
+    others: tuple
+    sense: str
+
+    @property
+    def label(self):
+        return " ".join(f"{name}={value}" for name, value in self.others) or "none"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    output: str
+    function: str
+    drive: float
+    inputs: tuple
+    pins: tuple
+
+    def full_name(self, flavour):
+        return netlists.cell_name(self.name, flavour)
+
+    def side_states(self):
+        return side_states(self.function, self.inputs)
+
+
+def tokens(text):
+    found = []
+    position = 0
+    text = text.rstrip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise CellError(f"function {text!r}: cannot read {text[position:].strip()!r}")
+        name, constant, operator = match.groups()
+        if name:
+            found.append(("name", name))
+        elif constant:
+            found.append(("constant", int(constant)))
+        else:
+            found.append((operator, operator))
+        position = match.end()
+    if not found:
+        raise CellError("function is empty")
+    return found
+
+
+class Parser:
+    """Liberty function syntax; from loosest to tightest: + |, then * & and a blank, then ^, then ! and '"""
+
+    def __init__(self, text):
+        self.text = text
+        self.tokens = tokens(text)
+        self.position = 0
+
+    def peek(self):
+        return self.tokens[self.position][0] if self.position < len(self.tokens) else None
+
+    def take(self):
+        token = self.tokens[self.position]
+        self.position += 1
+        return token
+
+    def fail(self, message):
+        raise CellError(f"function {self.text!r}: {message}")
+
+    def parse(self):
+        tree = self.either()
+        if self.peek() is not None:
+            self.fail(f"unexpected {self.tokens[self.position][1]!r}")
+        return tree
+
+    def either(self):
+        tree = self.both()
+        while self.peek() in ("+", "|"):
+            self.take()
+            tree = ("or", tree, self.both())
+        return tree
+
+    def both(self):
+        tree = self.exclusive()
+        while self.peek() in ("*", "&") or self.peek() in OPERAND_START:
+            if self.peek() in ("*", "&"):
+                self.take()
+            tree = ("and", tree, self.exclusive())
+        return tree
+
+    def exclusive(self):
+        tree = self.inverted()
+        while self.peek() == "^":
+            self.take()
+            tree = ("xor", tree, self.inverted())
+        return tree
+
+    def inverted(self):
+        if self.peek() == "!":
+            self.take()
+            return ("not", self.inverted())
+        tree = self.operand()
+        while self.peek() == "'":
+            self.take()
+            tree = ("not", tree)
+        return tree
+
+    def operand(self):
+        kind = self.peek()
+        if kind is None:
+            self.fail("ends where an operand is expected")
+        if kind == "(":
+            self.take()
+            tree = self.either()
+            if self.peek() != ")":
+                self.fail("a parenthesis is not closed")
+            self.take()
+            return tree
+        if kind in ("name", "constant"):
+            return self.take()
+        self.fail(f"{self.tokens[self.position][1]!r} where an operand is expected")
+
+
+def parse(text):
+    return Parser(text).parse()
+
+
+def names(tree):
+    if tree[0] == "name":
+        return {tree[1]}
+    if tree[0] == "constant":
+        return set()
+    return set().union(*(names(branch) for branch in tree[1:]))
+
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "name":
+        return values[tree[1]]
+    if kind == "constant":
+        return tree[1]
+    if kind == "not":
+        return 1 - evaluate(tree[1], values)
+    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
+
+
+def truth_table(function, inputs):
+    tree = parse(function)
+    unknown = names(tree) - set(inputs)
+    if unknown:
+        raise CellError(f"function {function!r} names {', '.join(sorted(unknown))}, which the cell has not")
+    return {values: evaluate(tree, dict(zip(inputs, values))) for values in itertools.product((0, 1), repeat=len(inputs))}
+
+
+def side_states(function, inputs):
+    """{pin: [SideState]}: every assignment of the other inputs under which the output follows pin"""
+    table = truth_table(function, inputs)
+    found = {}
+    for index, pin in enumerate(inputs):
+        others = [name for name in inputs if name != pin]
+        states = []
+        for values in itertools.product((0, 1), repeat=len(others)):
+            low = table[values[:index] + (0,) + values[index:]]
+            high = table[values[:index] + (1,) + values[index:]]
+            if low != high:
+                states.append(SideState(pin, tuple(zip(others, values)),
+                                        "positive_unate" if high > low else "negative_unate"))
+        if not states:
+            raise CellError(f"function {function!r} does not depend on input {pin}")
+        found[pin] = states
+    return found
+
+
+def name_drive(name):
+    match = re.search(r"x(p?)(\d+)$", name)
+    if not match:
+        raise CellError(f"{name}: no drive strength in the cell name")
+    return float(f"0.{match.group(2)}") if match.group(1) else float(match.group(2))
+
+
+def read_source(name, folder=CELL_FOLDER):
+    path = os.path.join(folder, f"{name}.toml")
+    try:
+        with open(path, "rb") as handle:
+            source = tomllib.load(handle)
+    except FileNotFoundError:
+        raise CellError(f"{path}: cell source not found")
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}")
+    if set(source) != SOURCE_KEYS:
+        raise CellError(f"{path}: expected the keys {', '.join(sorted(SOURCE_KEYS))}, found "
+                        f"{', '.join(sorted(source)) or 'none'}")
+    if not isinstance(source["drive"], (int, float)) or source["drive"] != name_drive(name):
+        raise CellError(f"{path}: drive {source['drive']!r} does not match the name, which gives {name_drive(name):g}")
+    return source
+
+
+def load(name, flavour, netlist_text, folder=CELL_FOLDER):
+    """the cell source checked against the kit's subcircuit line, whose order the pins keep"""
+    source = read_source(name, folder)
+    pins = tuple(netlists.pins(netlist_text, netlists.cell_name(name, flavour)))
+    missing = [pin for pin in (*POWER_PINS, source["output"]) if pin not in pins]
+    if missing:
+        raise CellError(f"{name}: the subcircuit has no pin {', '.join(missing)}")
+    inputs = tuple(pin for pin in pins if pin not in (*POWER_PINS, source["output"]))
+    tree = parse(source["function"])
+    named = names(tree)
+    if named - set(inputs):
+        raise CellError(f"{name}: function {source['function']!r} names {', '.join(sorted(named - set(inputs)))}, "
+                        f"which the subcircuit has not")
+    if set(inputs) - named:
+        raise CellError(f"{name}: function {source['function']!r} leaves out input "
+                        f"{', '.join(pin for pin in inputs if pin not in named)}")
+    return Cell(name, source["output"], source["function"], float(source["drive"]), inputs, pins)
+
+
+def load_all(flavour, netlist_text, cell_names=CELLS, folder=CELL_FOLDER):
+    return [load(name, flavour, netlist_text, folder) for name in cell_names]

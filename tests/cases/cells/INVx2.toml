@@ -1,0 +1,2 @@
+output = "Y"
+function = "!A"

@@ -1,0 +1,3 @@
+output = "Y"
+function = "!(A * B"
+drive = 0.5

@@ -1,0 +1,3 @@
+output = "Y"
+function = "!(A + B + D)"
+drive = 0.33

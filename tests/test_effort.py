@@ -1,0 +1,235 @@
+import re
+
+import pytest
+from conftest import fake_context, kit_context
+
+from obringdelay import bench, cells, chain, effort, extract, flow, pending
+
+SUBCIRCUITS = "\n".join([
+    ".subckt INVx2_ASAP7_75t_R VSS VDD A Y",
+    ".subckt NAND2xp5_ASAP7_75t_R VSS VDD A B Y",
+    ".subckt XNOR2xp5_ASAP7_75t_R VSS VDD A B Y",
+])
+TAU = 4.0e-12
+
+
+def kit(*names):
+    return [cells.load(name, "R", SUBCIRCUITS) for name in names]
+
+
+def line(tau, g, p):
+    return {fanout: tau * (g * fanout + p) for fanout in effort.FANOUTS + effort.UNSEEN_FANOUTS}
+
+
+def synthetic_runs(lines):
+    """lines: {(cell, pin, side): {h: delay}}"""
+    return {(cell, pin, side, fanout): effort.EffortRun(cell, pin, side, fanout, delay, delay, 1e-9)
+            for (cell, pin, side), delays in lines.items() for fanout, delay in delays.items()}
+
+
+def fit(nand_b):
+    inverter, nand = kit("INVx2", "NAND2xp5")
+    chosen = {("INVx2", "A"): inverter.side_states()["A"][0], ("NAND2xp5", "A"): nand.side_states()["A"][0],
+              ("NAND2xp5", "B"): nand.side_states()["B"][0]}
+    runs = synthetic_runs({("INVx2", "A", "none"): line(TAU, 1, 0.4), ("NAND2xp5", "A", "B=1"): line(TAU, 1.25, 1.2),
+                           ("NAND2xp5", "B", "A=1"): nand_b})
+    capacitance = {"INVx2": {"A": {"capacitance": 1.17e-15}},
+                   "NAND2xp5": {"A": {"capacitance": 0.48e-15}, "B": {"capacitance": 0.52e-15}}}
+    return effort.fit_inputs([inverter, nand], chosen, runs, capacitance)
+
+
+def test_g_and_p_from_straight_lines():
+    slope, intercept = effort.fit_line(effort.FANOUTS, [TAU * 1.4 * h + TAU * 0.9 for h in effort.FANOUTS])
+    assert slope == pytest.approx(TAU * 1.4, rel=1e-12, abs=0) and intercept == pytest.approx(TAU * 0.9, rel=1e-12, abs=0)
+    tau, inputs, left_out = fit(line(TAU, 1.4, 0.9))
+    assert tau == pytest.approx(TAU, rel=1e-12, abs=0)
+    found = {(entry["cell"], entry["pin"]): (entry["g"], entry["p"]) for entry in inputs}
+    assert found[("INVx2", "A")] == pytest.approx((1, 0.4), rel=1e-9, abs=0)
+    assert found[("NAND2xp5", "A")] == pytest.approx((1.25, 1.2), rel=1e-9, abs=0)
+    assert found[("NAND2xp5", "B")] == pytest.approx((1.4, 0.9), rel=1e-9, abs=0)
+    assert left_out == []
+
+
+@pytest.mark.parametrize("factor, left", [(1.01, True), (0.99, False)])
+def test_unseen_miss_just_past_the_allowance_leaves_the_input_out(factor, left):
+    delays = line(TAU, 1.4, 0.9)
+    # 2.5 h at these values is 17.6 ps, so the 2 ps floor is its allowance
+    delays[2.5] -= factor * 2e-12
+    tau, inputs, left_out = fit(delays)
+    named = [(entry["cell"], entry["pin"]) for entry in left_out]
+    assert named == ([("NAND2xp5", "B")] if left else [])
+    if left:
+        worst = left_out[0]["worst_unseen"]
+        assert worst["fanout"] == 2.5 and worst["ratio"] == pytest.approx(1.01, rel=1e-6, abs=0)
+    assert len(inputs) == (2 if left else 3)
+
+
+@pytest.mark.parametrize("delays, expected", [
+    ({"B=0": 48e-12, "B=1": 45e-12}, "B=0"),
+    ({"B=0": 45e-12, "B=1": 48e-12}, "B=1"),
+])
+def test_slowest_side_state_in_both_orders(delays, expected):
+    assert effort.slowest(delays) == expected
+    assert effort.slowest(dict(reversed(delays.items()))) == expected
+
+
+def test_no_side_state_fails():
+    with pytest.raises(effort.EffortError):
+        effort.slowest({})
+
+
+@pytest.mark.parametrize("states, expected", [
+    ({"B=0": (0.90e-15, 0.88e-15), "B=1": (0.95e-15, 0.94e-15)}, (0.95e-15, 0.94e-15, 0.945e-15)),
+    ({"B=0": (0.95e-15, 0.94e-15), "B=1": (0.90e-15, 0.88e-15)}, (0.95e-15, 0.94e-15, 0.945e-15)),
+])
+def test_pin_capacitance_is_the_largest_side_state(states, expected):
+    found = effort.largest_capacitance(states)
+    assert (found["rise"], found["fall"], found["capacitance"]) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_negative_charge_fails():
+    nand, = kit("NAND2xp5")
+    with pytest.raises(effort.EffortError, match="not positive"):
+        effort.pin_capacitance(nand, {("A", "B=1"): (-0.48e-15, 0.48e-15), ("B", "A=1"): (0.5e-15, 0.5e-15)})
+
+
+@pytest.mark.parametrize("sense, copies, rises", [
+    ("negative_unate", 2, False), ("negative_unate", 3, True), ("positive_unate", 2, True),
+    ("positive_unate", 3, True)])
+def test_first_output_edge(sense, copies, rises):
+    state = cells.SideState("A", (("B", 1),), sense)
+    assert effort.first_output_rises(state, copies) is rises
+
+
+def test_effort_deck_loads_every_stage_with_the_next_pin_and_h_minus_one_capacitances():
+    nand, = kit("NAND2xp5")
+    state = nand.side_states()["B"][0]
+    capacitance = 0.52e-15
+    point = effort.effort_point(0.35, 4, capacitance, 200e-12)
+    deck = effort.render_effort(fake_context(), nand, state, capacitance, [point], supply=0.7)
+    lines = deck.splitlines()
+    instances = {fields[0]: fields[1:] for fields in map(str.split, lines) if fields and fields[0].startswith("x")}
+    loads = {fields[1]: fields[3] for fields in map(str.split, lines) if fields and re.match(r"c\w+$", fields[0])}
+    side_load = float(re.search(r"alterparam cx=(\S+)", deck).group(1))
+    end_load = float(re.search(r"alterparam cl=(\S+)", deck).group(1))
+    assert side_load == pytest.approx(3 * capacitance, rel=1e-12, abs=0)
+    assert end_load == pytest.approx(4 * capacitance, rel=1e-12, abs=0)
+
+    # pins in subcircuit order: VSS VDD A B Y; B is driven and A holds 1
+    assert [instances[name] for name in ("xcopy1", "xcopy2", "xdut", "xload")] == [
+        ["0", "vdd", "vdd", f"e{index}", f"e{index + 1}", "NAND2xp5_ASAP7_75t_R"] for index in range(4)]
+    assert loads == {"e1": "{cx}", "e2": "{cx}", "e3": "{cx}", "e4": "{cl}"}
+
+
+class FakeEffort:
+    """stands in for ngspice: crossings of every point, the end node's scaled to the window"""
+
+    def __init__(self, late):
+        self.late = list(late)
+        self.calls = 0
+
+    def __call__(self, sessions, run_root, cache_folder=None, jobs=None, label=""):
+        late = self.late[min(self.calls, len(self.late) - 1)]
+        self.calls += 1
+        for session in sessions:
+            second = float(re.search(r"alterparam tsecond=(\S+)", session.deck).group(1))
+            end = second + (second if late else 5e-12)
+            session.results = {point: {"in_first": 40e-12, "out_first": 52e-12, "in_second": second + 30e-12,
+                                       "out_second": second + 40e-12, "end_first": 60e-12, "end_second": end}
+                               for point in session.expected}
+        return sessions
+
+
+def test_late_end_crossing_doubles_the_window_and_edges_keep_their_sense(monkeypatch):
+    fake = FakeEffort([True, False])
+    monkeypatch.setattr(effort.simulate, "run_sessions", fake)
+    monkeypatch.setattr(effort.simulate, "osdi_module", lambda: "module.osdi")
+    nand, = kit("NAND2xp5")
+    state = nand.side_states()["A"][0]
+    runs = effort.run_effort(fake_context(), [(nand, state, 0.5e-15, (4,))], TAU)
+    run = runs[("NAND2xp5", "A", "B=1", 4)]
+    assert fake.calls == 2
+    # two inverting copies: the input rises first, so the first output edge falls
+    assert run.delay_fall == pytest.approx(12e-12, rel=1e-9, abs=0) and run.delay_rise == pytest.approx(10e-12, rel=1e-9, abs=0)
+    doubled = 2 * effort.window(TAU, 4)
+    assert run.window == pytest.approx(effort.START + 2 * (effort.RAMP + doubled), rel=1e-9, abs=0)
+
+
+def test_window_short_after_three_doublings_fails(monkeypatch):
+    monkeypatch.setattr(effort.simulate, "run_sessions", FakeEffort([True]))
+    monkeypatch.setattr(effort.simulate, "osdi_module", lambda: "module.osdi")
+    nand, = kit("NAND2xp5")
+    with pytest.raises(effort.EffortError, match="after 3 doublings"):
+        effort.run_effort(fake_context(), [(nand, nand.side_states()["A"][0], 0.5e-15, (4,))], TAU)
+
+
+def held(*pins):
+    nand, = kit("NAND2xp5")
+    return {("NAND2xp5", pin): ({}, nand.side_states()[pin][0]) for pin in pins}
+
+
+def test_input_neither_held_nor_pending_fails():
+    inverter, nand = kit("INVx2", "NAND2xp5")
+    with pytest.raises(bench.BenchError, match="NAND2xp5_ASAP7_75t_R B is neither in the parameter file nor"):
+        bench.check_coverage([nand], "R", "R-tt", held("A"), [])
+
+
+def test_left_out_input_in_the_pending_list_passes_only_with_its_error():
+    nand, = kit("NAND2xp5")
+    key = pending.effort_key("R-tt", "NAND2xp5_ASAP7_75t_R", "B")
+    bench.check_coverage([nand], "R", "R-tt", held("A"), [(key, "left out: +5.6% at h = 5, ratio 1.12")])
+    with pytest.raises(bench.BenchError, match="gives no measured error"):
+        bench.check_coverage([nand], "R", "R-tt", held("A"), [(key, "left out, misses")])
+    with pytest.raises(bench.BenchError, match="parameter file holds the input"):
+        bench.check_coverage([nand], "R", "R-tt", held("A", "B"), [(key, "left out: 5.6%")])
+
+
+def test_held_input_that_is_no_pin_fails():
+    with pytest.raises(bench.BenchError, match="no input"):
+        bench.held_inputs({"effort": {"inputs": [{"cell": "NAND2xp5", "pin": "C", "side": "A=1"}]}},
+                          kit("NAND2xp5"))
+    with pytest.raises(bench.BenchError, match="does not make the output follow"):
+        bench.held_inputs({"effort": {"inputs": [{"cell": "NAND2xp5", "pin": "B", "side": "A=0"}]}},
+                          kit("NAND2xp5"))
+    with pytest.raises(bench.BenchError, match="run characterise again"):
+        bench.held_inputs({"flavour": "R"}, kit("NAND2xp5"))
+
+
+@pytest.fixture(scope="module")
+def inverter_r_tt(tmp_path_factory):
+    """INVx2 at R tt: its context, and the chain's inner stage at nominal supply with no added load"""
+    variant = kit_context(tmp_path_factory.mktemp("effort"))
+    nominal = variant.conditions.supply
+    supplies = [round(nominal * factor, 6) for factor in flow.SWEEP_FACTORS]
+    devices = extract.Devices(supplies, extract.sweep(variant, supplies), {"nmos": 6, "pmos": 6})
+    stage = chain.run_chain(variant, devices, [(nominal, 0.0)])[0]
+    return variant, cells.load_all("R", open(variant.netlist).read(), ("INVx2",))[0], stage
+
+
+def test_input_capacitance_is_a_third_of_the_chain_stage_load(inverter_r_tt):
+    variant, inverter, stage = inverter_r_tt
+    found = effort.measure_capacitance(variant, [inverter], variant.conditions.supply)["INVx2"]["A"]
+    assert found["capacitance"] == pytest.approx(stage.load_capacitance / 3, rel=0.03, abs=0)
+    assert found["rise"] == pytest.approx(found["fall"], rel=0.01, abs=0)
+
+
+def test_inverter_line_at_fanout_three_is_the_chain_stage(inverter_r_tt):
+    """tau (3 + p) of INVx2 against the inner stage of the FO3 chain, whose pins are real gates"""
+    variant, inverter, stage = inverter_r_tt
+    capacitance = effort.measure_capacitance(variant, [inverter], variant.conditions.supply)["INVx2"]["A"]
+    state = inverter.side_states()["A"][0]
+    runs = effort.run_effort(variant, [(inverter, state, capacitance["capacitance"], effort.FANOUTS)], TAU)
+    slope, intercept = effort.fit_line(effort.FANOUTS, [runs[("INVx2", "A", "none", h)].delay for h in effort.FANOUTS])
+    tau, p = slope, intercept / slope
+    assert tau * (3 + p) == pytest.approx(stage.stage_inner, rel=0.02, abs=0)
+
+
+def test_two_driving_copies_are_enough(inverter_r_tt):
+    variant, inverter, _ = inverter_r_tt
+    state = inverter.side_states()["A"][0]
+    delays = {}
+    for copies in (2, 3):
+        runs = effort.run_effort(variant, [(inverter, state, 1.174e-15, (4,))], TAU, f"copies{copies}", copies)
+        delays[copies] = runs[("INVx2", "A", "none", 4)]
+    assert delays[3].delay == pytest.approx(delays[2].delay, rel=0.01, abs=0)
+    assert delays[3].delay_rise == pytest.approx(delays[2].delay_rise, rel=0.01, abs=0)
