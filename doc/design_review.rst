@@ -6,7 +6,7 @@ The plan went through a design review before any design work started, and every 
 Findings
 --------
 
-Rows 1 to 10 come from the first review. Rows 11, 12, 13 and 16 come from the review of the ring, corners, effort and Liberty changes in the same document. Its findings 14, 15 and 17 concern the Liberty samples and logical effort, which are not built, and are not listed here.
+Rows 1 to 10 come from the first review. Rows 11, 12, 13, 15, 16 and 17 come from the review of the ring, corners, effort and Liberty changes in the same document. Its finding 14 concerns the Liberty samples, which are not built, and is not listed here.
 
 Rows 1, 2, 4 and 6, the OpenSTA part of row 8 and the leave-out path of row 12 are covered by parts that are built in a later step. Each such part stands in ``signoff/pending`` under the key given in the row until it is built.
 
@@ -84,11 +84,21 @@ Rows 1, 2, 4 and 6, the OpenSTA part of row 8 and the leave-out path of row 12 a
      - serious
      - The form of the model (C_L quadratic in V) is fixed in the plan, chosen at the review on the first slice's tt chain points. Nothing chooses a fit at run time, and the paper's constant-C_L fit is reported beside it on the same points.
      - Both fits are written into the parameter file before signoff runs, and the chain and ring benches print the ``constant_`` figures beside the gated ones.
+   * - 15
+     - An effort input whose fit misses shows up only as ``effort.delay_error_ratio`` above 1 inside signoff, after the parameter file is written. That row cannot be pending, so the input could not be left out.
+     - serious
+     - Characterisation also runs h = 1.5, 2.5 and 5, which the fit does not use, and leaves out an input that misses any of them by more than the chain's allowance. The effort bench plays back exactly the inputs in the parameter file and fails on an input that is neither there nor in ``signoff/pending`` by cell and pin with its measured error.
+     - ``obringdelay.effort.fit_inputs`` with ``tests/test_effort.py::test_unseen_miss_just_past_the_allowance_leaves_the_input_out``, and ``obringdelay.bench.check_coverage`` with ``tests/test_effort.py::test_input_neither_held_nor_pending_fails`` and ``tests/test_effort.py::test_left_out_input_in_the_pending_list_passes_only_with_its_error``. The ``effort_delay`` spec row in every variant.
    * - 16
      - N (t_DPD + t_DPU) over-predicts a 3-stage ring by 3 to 5% (stage delay 26.38 ps against 27.22 ps at R tt), and N = 1 does not oscillate.
      - minor
      - The ring has an odd number of stages, at least 5.
      - ``tests/test_stage.py::test_ring_of_too_few_or_even_stages_fails`` and ``tests/test_ring.py::test_ring_of_three_or_an_even_number_of_stages_fails``.
+   * - 17
+     - The effort driver carried h times the input capacitance plus the pin of the cell under test, so it worked at h + 1.
+     - minor
+     - Each loaded stage carries the next pin and (h - 1) times the input capacitance beside it.
+     - ``tests/test_effort.py::test_effort_deck_loads_every_stage_with_the_next_pin_and_h_minus_one_capacitances``, which the planted fault ``effort_driver_at_h_plus_one`` must fail, and ``tests/test_effort.py::test_two_driving_copies_are_enough``.
 
 None of these fixes eases a bound of the specification. The model's share of the arc bound is tighter than the specification's 5% or 2 ps. Since finding 11 the triangle model has two more fitted coefficients, and the chain and ring gates and their allowances are unchanged.
 

@@ -1,7 +1,7 @@
 obringdelay
 ===========
 
-obringdelay predicts the delay of a 10-stage FO3 chain of INVx2 and its jitter, the delay change for a supply step of 5% of nominal, and the period, frequency and jitter of an odd ring of the same stages, from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is that of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi), and equation numbers refer to that paper. Every flavour (R, L, SL) is characterised at every corner (tt, ss, ff), and the nine pairs are named variants, such as ``R-ss``. The nominal supply and temperature of each variant are read from the header of the kit's NLDM Liberty. The triangle model is held to direct ngspice runs of the chain and the ring by ``signoff``.
+obringdelay predicts the delay of a 10-stage FO3 chain of INVx2 and its jitter, the delay change for a supply step of 5% of nominal, and the period, frequency and jitter of an odd ring of the same stages, from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is that of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi), and equation numbers refer to that paper. Every flavour (R, L, SL) is characterised at every corner (tt, ss, ff), and the nine pairs are named variants, such as ``R-ss``. The nominal supply and temperature of each variant are read from the header of the kit's NLDM Liberty. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5), with tau from INVx2, are fitted at every variant too. The triangle model and the logical effort are held to direct ngspice runs by ``signoff``.
 
 Method
 ------
@@ -104,6 +104,97 @@ The simulated time is 6.5 periods of the quadratic triangle model's prediction. 
 
 Transients run with a 0.1 ps print step, ``reltol=1e-4`` and a 0.5 ps maximum step, like the chain. In the flow the ring is simulated only by the ring bench, at N = 11, and no fit reads its results.
 
+Cells and side states
+---------------------
+
+Each cell has a source file ``cells/CELL.toml`` with three keys:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 60 25
+
+   * - Key
+     - Meaning
+     - Example (NAND2xp5)
+   * - ``output``
+     - output pin
+     - ``"Y"``
+   * - ``function``
+     - output function in Liberty syntax
+     - ``"!(A * B)"``
+   * - ``drive``
+     - drive strength, which must match the name's suffix
+     - ``0.5``
+
+The pins and their order come from the subcircuit line of ``CELL_ASAP7_75t_FLAVOUR`` in the kit netlist. VDD and VSS are the supply pins, and every other pin except the output is an input. A function that names a pin the subcircuit lacks, or leaves out one of its inputs, is an error, and so is a drive unlike the name (x2 is 2, xp5 is 0.5, xp33 is 0.33).
+
+The function is read with Liberty's operators. From the loosest to the tightest they are ``+`` and ``|`` (or), ``*``, ``&`` and a blank (and), ``^`` (exclusive or), and ``!`` before and ``'`` after an operand (not), with parentheses and the constants 0 and 1. An unreadable character, an unclosed parenthesis, a missing operand and an empty function are errors. For each input, every assignment of the other inputs under which the output follows that input is a side state. Its sense is ``positive_unate`` when the output is high with the input high, and ``negative_unate`` otherwise. An input on which the output never depends is an error. The six cells have 23 side states:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 45 20
+
+   * - Cell
+     - Inputs
+     - Side states of an input
+     - Sense
+   * - INVx2, INVx8
+     - A
+     - none
+     - negative
+   * - NAND2xp5
+     - A, B
+     - the other input at 1
+     - negative
+   * - NOR3xp33
+     - A, B, C
+     - the other two at 0
+     - negative
+   * - AOI22xp5
+     - A1, A2, B2, B1
+     - three: its partner at 1 and the other pair not both at 1
+     - negative
+   * - XNOR2xp5
+     - A, B
+     - the other input at 0, and at 1
+     - negative at 0, positive at 1
+
+Logical effort
+--------------
+
+Every input is characterised at the variant's nominal supply on a netlist of all six cells, ``build/netlists/FLAVOUR/cells.sp``, prepared as for INVx2.
+
+Input capacitance comes from ``decks/pin_capacitance.sp``. One pin is driven by a 20 ps ramp up and, after a window, down again, while the other inputs hold a side state, and the output is left unloaded. The charge drawn from the pin's source over each swing, divided by the supply, is the rise and the fall capacitance. Each side state of every pin runs in a session of its own, because the operating point of a dozen AOI22xp5 instances in one deck fails at ``reltol=1e-4``. A pin's ``rise_capacitance`` and ``fall_capacitance`` are the largest over its side states, and its ``capacitance`` is the largest mean of the two. A charge that is not positive is an error. The effort runs count h in C_in, the mean of the rise and fall capacitance of the pin in the side state that the copies hold, because that is the pin each stage drives. For XNOR2xp5 A at R tt that is 0.893 fF in the state used (B = 0), 6% below the pin's largest value (B = 1).
+
+The effort testbench ``decks/effort.sp`` is a chain of four copies of the cell, all in the same side state and all driven at the same pin. A 20 ps ramp drives the first copy, the third copy is the cell under test, and the fourth only loads it:
+
+================ ==================== ====================================
+Instance         Output node          Load beside the next pin
+================ ==================== ====================================
+``xcopy1``       ``e1``               (h - 1) C_in (``cx``)
+``xcopy2``       ``e2``               (h - 1) C_in (``cx``)
+``xdut``         ``e3``               (h - 1) C_in (``cx``)
+``xload``        ``e4``               h C_in (``cl``), no next pin
+================ ==================== ====================================
+
+Every loaded stage therefore carries h times the pin's input capacitance in all, and the cell under test is driven by a stage that works at the same h ("Design review of the obringdelay plan", finding 17). A third driving copy moves the delay of INVx2 at R tt and h = 4 by 0.1%. The delay is the mean of the rising and the falling output delay of ``xdut``, from ``e2`` to ``e3`` at the delay threshold. Both edges run in one transient. Each edge has a window of 8 tau' (3 h + 6), where tau' is a quarter of the chain's inner stage delay. When a crossing is missing, or the first or second crossing at ``e4`` comes after the middle of its window, the window is doubled, at most three times, and then it is an error. Every measure is set to zero before each point, so a stale crossing cannot pass as a result. The options are those of the chain, with ``noopiter`` added because the direct Newton operating point of NOR3xp33 at exactly 25 C lands on a false solution near 1e18 V (gmin stepping first finds the right one). Both new decks carry it.
+
+Where an input has several side states, each is run at h = 4, and the slowest (largest mean delay, the first of equal ones) is used for every other h and is named in the parameter file and the report. Then the delay is fitted as
+
+.. math::
+
+   d = \tau\,(g\,h + p)
+
+by least squares over h = 1, 2, 3, 4 and 6. tau is the slope of INVx2 (g = 1), and g and p of every input are its slope and its intercept divided by tau. The fit also runs h = 1.5, 2.5 and 5, which it does not use. An input whose prediction misses any of them by more than the chain's allowance (a ratio above 1) is left out of the parameter file's inputs and printed by ``obringdelay characterise`` with its error:
+
+.. code-block:: text
+
+   R tt: left out NOR3xp33 C: +5.62% at h = 5, ratio 1.124 to the chain's allowance
+
+The effort bench in signoff then plays back exactly the inputs that the parameter file holds (see Sign-off). Logical effort is a model that neither OpenSTA nor Yosys reads.
+
+At R tt (characterisation at commit a2f84db) INVx2 gave C_in = 1.1740 fF against C_L,meas / 3 = 1.1740 fF from the chain, and tau (3 + p) = 13.55 ps against the chain's inner stage of 13.61 ps. Both are unit tests (``tests/test_effort.py``).
+
 Grids
 -----
 
@@ -125,6 +216,14 @@ ring jitters         0.975, 1.025, 1.075, each against 0.05 lower    none       
 
 Every ring point has N = 11.
 
+================================ ============================== =======================
+Logical effort                   h                              Points an input
+================================ ============================== =======================
+side-state choice                4                              one a side state
+fit                              1, 2, 3, 4, 6                  5
+unseen                           1.5, 2.5, 5                    3
+================================ ============================== =======================
+
 Simulation layer
 ----------------
 
@@ -138,6 +237,7 @@ header lines         ``.include`` of the model card and ``.temp``       ``.inclu
 netlist              the prepared cell netlist in ``build/netlists/``   ``$SIGNOFF_NETLIST``
 cache key files      model card and prepared netlist                    ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``
 cell                 ``INVx2_ASAP7_75t_FLAVOUR``                         the same
+effort netlist       all six cells in ``build/netlists/FLAVOUR/``       ``$SIGNOFF_NETLIST``, which holds the six cells
 run folder           ``build/runs``                                     ``$SIGNOFF_DIR/runs``
 cache folder         ``build/cache``                                    none
 workers              ``--jobs``                                         ``--jobs``
@@ -164,6 +264,8 @@ points a session                  50
 retries of a non-zero exit        1
 doublings of the chain window     3
 doublings of the ring window      3
+doublings of an effort window     3
+doublings of a capacitance window 3
 ================================= =====
 
 An error is raised when ngspice is not on PATH, when two sessions share a folder name, or when ngspice still exits non-zero after the retry (the error quotes the last 15 lines of its output). A point that lacks its result line, or gives a measurement that is missing, failed, not a number or not finite, raises an error that names the session, the point and the measurement. A failed point is never replaced by a default or a neighbour.
@@ -199,6 +301,12 @@ Parameter file
      - ``columns``, ``supplies``, and one row a supply for ``nmos`` and ``pmos`` before smoothing
    * - ``smoothed.nmos``, ``smoothed.pmos``
      - quadratic coefficients of each quantity in V, highest power first
+   * - ``effort``
+     - ``tau``, the ``fanouts`` of the fit, the ``unseen_fanouts``, ``copies`` (2), and the arrays ``inputs`` and ``left_out``
+   * - ``effort.inputs``, ``effort.left_out``
+     - one entry an input: ``cell``, ``pin``, the ``side`` state used and its ``sense``, ``g``, ``p``, ``capacitance`` (C_in in that state), the fit's ``delays``, ``worst_unseen`` (``fanout``, ``measured``, ``predicted``, ``error_pct``, ``ratio``) and ``choice`` (the delay of every side state at h = 4)
+   * - ``pins.CELL.PIN``
+     - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, and ``states`` with the rise and fall value of every side state
 
 The signoff benches and the ``ring`` command rebuild the smoothed device values from the ``sweep`` table.
 
@@ -210,9 +318,9 @@ The package runs as ``python -m obringdelay COMMAND``.
 =============================================================================== ==========================================================
 Command                                                                         Action
 =============================================================================== ==========================================================
-``characterise --flavour F --corner C [--jobs N]``                              device sweep, training chain runs and fits of one variant
+``characterise --flavour F --corner C [--jobs N]``                              device sweep, training chain runs, effort runs and fits of one variant
 ``ring --flavour F --corner C [--stages N] [--supply V] [--load fF]``           predicted ring period, frequency and jitter
-``bench chain``, ``bench ring``                                                 signoff benches, run by signoff only
+``bench chain``, ``bench ring``, ``bench effort``                               signoff benches, run by signoff only
 ``report --variant F-C [--variant ...] [--output FOLDER]``                      reports from the last runs
 =============================================================================== ==========================================================
 
@@ -231,7 +339,7 @@ Sign-off
 
 ``obringdelay characterise`` writes the include ``build/variants/FLAVOUR-CORNER.toml``. Its first line says that it is generated and by which command, and it holds one ``[[corner]]`` whose ``name`` and ``process`` are the corner and whose ``vdd`` and ``temp`` come from the Liberty header. Note that it is always written under ``build/variants`` in the working folder, even when ``OBRINGDELAY_BUILD`` moves the parameter files, because signoff reads it from there.
 
-Both benches (``chain`` and ``ring``, of kind ``command``) run ``.venv/bin/python -m obringdelay bench NAME`` on the variant's corner. A bench includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, finds the flavour from the INVx2 subcircuit in the netlist, and reads the parameter file for that flavour and the corner ``$SIGNOFF_PROCESS``. Before any run it checks the variant against the Liberty header, and any of the following is an error:
+The three benches (``chain``, ``ring`` and ``effort``, of kind ``command``) run ``.venv/bin/python -m obringdelay bench NAME`` on the variant's corner. The chain and ring benches name INVx2 as their cell, and the effort bench names all six cells, so its netlist holds them all. A bench includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, finds the flavour from the INVx2 subcircuit in the netlist, and reads the parameter file for that flavour and the corner ``$SIGNOFF_PROCESS``. Before any run it checks the variant against the Liberty header, and any of the following is an error:
 
 * ``$SIGNOFF_VDD`` differs from the parameter file's nominal supply or from the header's.
 * ``$SIGNOFF_TEMP`` differs from the header's temperature.
@@ -248,7 +356,11 @@ weighted Idsat                   ``weighted_idsat_``      error ratio of delay o
 effective current                ``effective_current_``   the same as weighted Idsat
 ================================ ======================== ===============================================================
 
-The chain bench gives, for example, ``delay_error_ratio``, ``constant_jitter_relative_error_pct`` and ``effective_current_jitter_error_ratio``, and also ``jitter_repeat_shift_ps``. A relative error is the largest, over the points, of the error in percent of the ngspice value. Seven spec rows read these figures:
+The chain bench gives, for example, ``delay_error_ratio``, ``constant_jitter_relative_error_pct`` and ``effective_current_jitter_error_ratio``, and also ``jitter_repeat_shift_ps``. A relative error is the largest, over the points, of the error in percent of the ngspice value.
+
+The effort bench first checks that every input of the six cells in signoff's netlist is either held in the parameter file's ``effort.inputs`` or stands in ``signoff/pending`` as ``plan:effort:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN`` with a reason that gives the measured error as characterise prints it (such as ``+5.62% at h = 5``) ("Design review of the obringdelay plan", finding 15). It fails on an input that is in neither, on a row without a measured error, on a row for an input that the parameter file holds, on a held input that is no input of its cell, and on a held side state under which the output does not follow the pin. It then runs every held input in its side state at h = 1.5, 2.5 and 5, with the input capacitance from the parameter file, writes every point to ``$SIGNOFF_DIR/effort_points.json``, and prints ``delay_error_ratio`` (the error ratio of d = tau (g h + p) over all points), ``delay_relative_error_pct`` and ``inputs``, the count of inputs played back.
+
+Eight spec rows read these figures:
 
 ========================= ==================================== ================ ==================================
 Spec row                  Figure                               Bound            Place
@@ -258,24 +370,26 @@ Spec row                  Figure                               Bound            
 ``chain_repeatability``   ``chain.jitter_repeat_shift_ps``     at most 0.1 ps   limits file
 ``ring_period``           ``ring.period_error_ratio``          at most 1        ``signoff/obringdelay.toml``
 ``ring_jitter``           ``ring.jitter_error_ratio``          at most 1        ``signoff/obringdelay.toml``
+``effort_delay``          ``effort.delay_error_ratio``         at most 1        ``signoff/obringdelay.toml``
 ``chain_jitter_relative`` ``chain.jitter_relative_error_pct``  5 %, stretch     ``signoff/obringdelay.toml``
 ``ring_jitter_relative``  ``ring.jitter_relative_error_pct``   5 %, stretch     ``signoff/obringdelay.toml``
 ========================= ==================================== ================ ==================================
 
 The two stretch rows (``stretch = true``) are printed and gate nothing. The figures of the constant form, weighted Idsat and effective current are reported and compared, not gated.
 
-Two faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
+Three faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
 
 ===================================== =================================================== ======================================================= ============================================
 Fault                                 Patch                                               Command                                                 Failing test
 ===================================== =================================================== ======================================================= ============================================
 ``pull_down_uses_nmos_threshold``     V_TAN in place of V_TAP in the pull-down delay      ``pytest -q tests/test_stage.py -k pull_down``          ``test_pull_down_delay_sl_hand_calculation``
 ``ring_period_counts_one_lap``        ring period N/2 (t_DPD + t_DPU)                     ``pytest -q tests/test_stage.py -k ring_period``        ``test_ring_period_sl_hand_calculation``
+``effort_driver_at_h_plus_one``       h C_in beside every next pin of the effort deck     ``pytest -q tests/test_effort.py -k h_minus_one``       ``test_effort_deck_loads_every_stage_with_the_next_pin_and_h_minus_one_capacitances``
 ===================================== =================================================== ======================================================= ============================================
 
-The patches are in ``tests/faults/``, named after the fault. Both tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay.
+The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node.
 
 Pending list
 ------------
 
-``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row that names an accuracy figure (``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``sta_chain``, ``sta_ring``, the kit ``reference`` median, or an arc delay or slew). A missed accuracy gate therefore fails CI and is never listed as pending.
+``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row that names an accuracy figure (``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring``, the kit ``reference`` median, or an arc delay or slew). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back.

@@ -125,7 +125,8 @@ def check_coverage(kit_cells, flavour, label, held, rows):
                 problems.append(f"{cell.full_name(flavour)} {pin} is neither in the parameter file nor in the "
                                 f"pending list as {key}")
             elif not pending.MEASURED.search(reasons[key]):
-                problems.append(f"{key} gives no measured error (a figure in % or ps)")
+                problems.append(f"{key} gives no measured error in the form characterise prints "
+                                "(such as +5.62% at h = 5)")
     if problems:
         raise BenchError("; ".join(problems))
 

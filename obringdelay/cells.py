@@ -210,6 +210,8 @@ def read_source(name, folder=CELL_FOLDER):
     if set(source) != SOURCE_KEYS:
         raise CellError(f"{path}: expected the keys {', '.join(sorted(SOURCE_KEYS))}, found "
                         f"{', '.join(sorted(source)) or 'none'}")
+    if not all(isinstance(source[key], str) and source[key].strip() for key in ("output", "function")):
+        raise CellError(f"{path}: output and function must be text")
     if not isinstance(source["drive"], (int, float)) or source["drive"] != name_drive(name):
         raise CellError(f"{path}: drive {source['drive']!r} does not match the name, which gives {name_drive(name):g}")
     return source

@@ -111,6 +111,12 @@ def pin_capacitance(cell, measured):
     return {pin: largest_capacitance(pins[pin]) for pin in cell.inputs}
 
 
+def state_capacitance(pins, pin, label):
+    """mean of the rise and fall capacitance of one pin in one side state"""
+    rise, fall = pins[pin]["states"][label]
+    return (rise + fall) / 2
+
+
 def largest_capacitance(states):
     """a pin's capacitance is taken in the side state that draws the most charge, averaged over rise and fall"""
     rise = max(value[0] for value in states.values())
@@ -258,7 +264,7 @@ def fit_inputs(kit_cells, chosen, runs, capacitance):
             errors = unseen_errors(tau, g, p, {fanout: runs[(cell.name, pin, state.label, fanout)].delay
                                                for fanout in UNSEEN_FANOUTS})
             entry = {"cell": cell.name, "pin": pin, "side": state.label, "sense": state.sense, "g": g, "p": p,
-                     "capacitance": capacitance[cell.name][pin]["capacitance"],
+                     "capacitance": state_capacitance(capacitance[cell.name], pin, state.label),
                      "delays": [runs[(cell.name, pin, state.label, fanout)].delay for fanout in FANOUTS],
                      "worst_unseen": errors[0]}
             (left_out if errors[0]["ratio"] > 1 else inputs).append(entry)
@@ -269,8 +275,9 @@ def characterise_effort(context, kit_cells, tau_guess):
     """pin capacitance of every pin, the slowest side state at h = 4, and tau, g and p by fit"""
     capacitance = measure_capacitance(context, kit_cells, context.conditions.supply)
     states = [(cell, state) for cell in kit_cells for pin_states in cell.side_states().values() for state in pin_states]
-    choice = run_effort(context, [(cell, state, capacitance[cell.name][state.pin]["capacitance"], (CHOICE_FANOUT,))
-                                  for cell, state in states], tau_guess, "choice")
+    # h counts the input capacitance of the pin in the side state that the stages hold
+    choice = run_effort(context, [(cell, state, state_capacitance(capacitance[cell.name], state.pin, state.label),
+                                   (CHOICE_FANOUT,)) for cell, state in states], tau_guess, "choice")
 
     chosen, choices = {}, {}
     for cell in kit_cells:
@@ -281,7 +288,8 @@ def characterise_effort(context, kit_cells, tau_guess):
             choices[(cell.name, pin)] = delays
 
     fanouts = tuple(fanout for fanout in FANOUTS + UNSEEN_FANOUTS if fanout != CHOICE_FANOUT)
-    runs = run_effort(context, [(cell, chosen[(cell.name, pin)], capacitance[cell.name][pin]["capacitance"], fanouts)
+    runs = run_effort(context, [(cell, chosen[(cell.name, pin)],
+                                 state_capacitance(capacitance[cell.name], pin, chosen[(cell.name, pin)].label), fanouts)
                                 for cell in kit_cells for pin in cell.inputs], tau_guess)
     runs.update(choice)
     tau, inputs, left_out = fit_inputs(kit_cells, chosen, runs, capacitance)

@@ -3,7 +3,8 @@ import re
 from .errors import ObringdelayError
 
 PATH = "signoff/pending"
-MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps)")
+# the error as characterise prints it, such as "+5.62% at h = 5"
+MEASURED = re.compile(r"[+-]\d+(\.\d+)?\s*(%|ps) at h = \d")
 
 
 class PendingError(ObringdelayError):

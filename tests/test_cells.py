@@ -89,6 +89,13 @@ def test_source_without_a_drive_or_file_fails():
         cells.load("XNOR2xp5", "R", SUBCIRCUITS, CASES)
 
 
+@pytest.mark.parametrize("text", ['output = "Y"\nfunction = 1\ndrive = 2\n', 'output = ["Y"]\nfunction = "!A"\ndrive = 2\n'])
+def test_source_value_that_is_not_text_fails(tmp_path, text):
+    (tmp_path / "INVx2.toml").write_text(text)
+    with pytest.raises(cells.CellError, match="must be text"):
+        cells.load("INVx2", "R", SUBCIRCUITS, tmp_path)
+
+
 def test_cell_missing_from_the_netlist_fails():
     with pytest.raises(cells.ObringdelayError, match="no subcircuit line for NAND2xp5_ASAP7_75t_SL"):
         cells.load("NAND2xp5", "SL", SUBCIRCUITS)

@@ -33,8 +33,9 @@ def fit(nand_b):
               ("NAND2xp5", "B"): nand.side_states()["B"][0]}
     runs = synthetic_runs({("INVx2", "A", "none"): line(TAU, 1, 0.4), ("NAND2xp5", "A", "B=1"): line(TAU, 1.25, 1.2),
                            ("NAND2xp5", "B", "A=1"): nand_b})
-    capacitance = {"INVx2": {"A": {"capacitance": 1.17e-15}},
-                   "NAND2xp5": {"A": {"capacitance": 0.48e-15}, "B": {"capacitance": 0.52e-15}}}
+    capacitance = {"INVx2": {"A": effort.largest_capacitance({"none": (1.17e-15, 1.17e-15)})},
+                   "NAND2xp5": {"A": effort.largest_capacitance({"B=1": (0.49e-15, 0.47e-15)}),
+                                "B": effort.largest_capacitance({"A=1": (0.52e-15, 0.52e-15)})}}
     return effort.fit_inputs([inverter, nand], chosen, runs, capacitance)
 
 
@@ -48,6 +49,8 @@ def test_g_and_p_from_straight_lines():
     assert found[("NAND2xp5", "A")] == pytest.approx((1.25, 1.2), rel=1e-9, abs=0)
     assert found[("NAND2xp5", "B")] == pytest.approx((1.4, 0.9), rel=1e-9, abs=0)
     assert left_out == []
+    assert [entry["capacitance"] for entry in inputs] == pytest.approx([1.17e-15, 0.48e-15, 0.52e-15], rel=1e-12,
+                                                                       abs=0)
 
 
 @pytest.mark.parametrize("factor, left", [(1.01, True), (0.99, False)])
@@ -81,10 +84,18 @@ def test_no_side_state_fails():
 @pytest.mark.parametrize("states, expected", [
     ({"B=0": (0.90e-15, 0.88e-15), "B=1": (0.95e-15, 0.94e-15)}, (0.95e-15, 0.94e-15, 0.945e-15)),
     ({"B=0": (0.95e-15, 0.94e-15), "B=1": (0.90e-15, 0.88e-15)}, (0.95e-15, 0.94e-15, 0.945e-15)),
+    ({"B=0": (0.95e-15, 0.80e-15), "B=1": (0.90e-15, 0.90e-15)}, (0.95e-15, 0.90e-15, 0.90e-15)),
+    ({"B=0": (0.90e-15, 0.90e-15), "B=1": (0.95e-15, 0.80e-15)}, (0.95e-15, 0.90e-15, 0.90e-15)),
 ])
 def test_pin_capacitance_is_the_largest_side_state(states, expected):
     found = effort.largest_capacitance(states)
     assert (found["rise"], found["fall"], found["capacitance"]) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_effort_loads_count_the_capacitance_of_the_state_used():
+    pins = {"A": effort.largest_capacitance({"B=0": (0.90e-15, 0.88e-15), "B=1": (0.95e-15, 0.94e-15)})}
+    assert effort.state_capacitance(pins, "A", "B=0") == pytest.approx(0.89e-15, rel=1e-12, abs=0)
+    assert effort.state_capacitance(pins, "A", "B=1") == pytest.approx(0.945e-15, rel=1e-12, abs=0)
 
 
 def test_negative_charge_fails():
@@ -122,26 +133,33 @@ def test_effort_deck_loads_every_stage_with_the_next_pin_and_h_minus_one_capacit
 
 
 class FakeEffort:
-    """stands in for ngspice: crossings of every point, the end node's scaled to the window"""
+    """stands in for ngspice: each call takes the next fault (late second edge, late first edge, a failed
+    measure or none), and the last one repeats"""
 
-    def __init__(self, late):
-        self.late = list(late)
+    def __init__(self, faults):
+        self.faults = list(faults)
         self.calls = 0
 
     def __call__(self, sessions, run_root, cache_folder=None, jobs=None, label=""):
-        late = self.late[min(self.calls, len(self.late) - 1)]
+        fault = self.faults[min(self.calls, len(self.faults) - 1)]
         self.calls += 1
         for session in sessions:
             second = float(re.search(r"alterparam tsecond=(\S+)", session.deck).group(1))
-            end = second + (second if late else 5e-12)
-            session.results = {point: {"in_first": 40e-12, "out_first": 52e-12, "in_second": second + 30e-12,
-                                       "out_second": second + 40e-12, "end_first": 60e-12, "end_second": end}
-                               for point in session.expected}
+            values = {"in_first": 40e-12, "out_first": 52e-12, "in_second": second + 30e-12,
+                      "out_second": second + 40e-12, "end_first": 60e-12, "end_second": second + 50e-12}
+            if fault == "late second":
+                values["end_second"] = 2 * second
+            elif fault == "late first":
+                values["end_first"] = second - 1e-12
+            elif fault == "failed":
+                values["in_second"] = 0.0
+            session.results = {point: dict(values) for point in session.expected}
         return sessions
 
 
-def test_late_end_crossing_doubles_the_window_and_edges_keep_their_sense(monkeypatch):
-    fake = FakeEffort([True, False])
+@pytest.mark.parametrize("fault", ["late second", "late first", "failed"])
+def test_short_window_doubles_and_edges_keep_their_sense(monkeypatch, fault):
+    fake = FakeEffort([fault, None])
     monkeypatch.setattr(effort.simulate, "run_sessions", fake)
     monkeypatch.setattr(effort.simulate, "osdi_module", lambda: "module.osdi")
     nand, = kit("NAND2xp5")
@@ -150,17 +168,47 @@ def test_late_end_crossing_doubles_the_window_and_edges_keep_their_sense(monkeyp
     run = runs[("NAND2xp5", "A", "B=1", 4)]
     assert fake.calls == 2
     # two inverting copies: the input rises first, so the first output edge falls
-    assert run.delay_fall == pytest.approx(12e-12, rel=1e-9, abs=0) and run.delay_rise == pytest.approx(10e-12, rel=1e-9, abs=0)
+    assert run.delay_fall == pytest.approx(12e-12, rel=1e-9, abs=0)
+    assert run.delay_rise == pytest.approx(10e-12, rel=1e-9, abs=0)
     doubled = 2 * effort.window(TAU, 4)
     assert run.window == pytest.approx(effort.START + 2 * (effort.RAMP + doubled), rel=1e-9, abs=0)
 
 
 def test_window_short_after_three_doublings_fails(monkeypatch):
-    monkeypatch.setattr(effort.simulate, "run_sessions", FakeEffort([True]))
+    monkeypatch.setattr(effort.simulate, "run_sessions", FakeEffort(["late second"]))
     monkeypatch.setattr(effort.simulate, "osdi_module", lambda: "module.osdi")
     nand, = kit("NAND2xp5")
     with pytest.raises(effort.EffortError, match="after 3 doublings"):
         effort.run_effort(fake_context(), [(nand, nand.side_states()["A"][0], 0.5e-15, (4,))], TAU)
+
+
+class FakeCapacitance:
+    """stands in for ngspice in the pin capacitance deck: the output crossings come late on the first call"""
+
+    def __init__(self):
+        self.calls = 0
+        self.stops = []
+
+    def __call__(self, sessions, run_root, cache_folder=None, jobs=None, label=""):
+        self.calls += 1
+        for session in sessions:
+            stop = float(session.deck.split("tran 0.1p ")[1].split()[0])
+            self.stops.append(stop)
+            late = 0.9 * stop if self.calls == 1 else 40e-12
+            session.results = {0: {"rise_capacitance": 0.5e-15, "fall_capacitance": 0.48e-15, "out_first": 30e-12,
+                                   "out_second": late if self.calls == 1 else stop / 2}}
+        return sessions
+
+
+def test_pin_capacitance_window_doubles_when_the_output_is_late(monkeypatch):
+    fake = FakeCapacitance()
+    monkeypatch.setattr(effort.simulate, "run_sessions", fake)
+    monkeypatch.setattr(effort.simulate, "osdi_module", lambda: "module.osdi")
+    nand, = kit("NAND2xp5")
+    found = effort.measure_capacitance(fake_context(), [nand], 0.7)
+    assert fake.calls == 2 and len(fake.stops) == 4
+    assert fake.stops[2] - fake.stops[0] == pytest.approx(2 * effort.CAPACITANCE_SPAN, rel=1e-9, abs=0)
+    assert found["NAND2xp5"]["B"]["capacitance"] == pytest.approx(0.49e-15, rel=1e-12, abs=0)
 
 
 def held(*pins):
@@ -178,8 +226,9 @@ def test_left_out_input_in_the_pending_list_passes_only_with_its_error():
     nand, = kit("NAND2xp5")
     key = pending.effort_key("R-tt", "NAND2xp5_ASAP7_75t_R", "B")
     bench.check_coverage([nand], "R", "R-tt", held("A"), [(key, "left out: +5.6% at h = 5, ratio 1.12")])
-    with pytest.raises(bench.BenchError, match="gives no measured error"):
-        bench.check_coverage([nand], "R", "R-tt", held("A"), [(key, "left out, misses")])
+    for reason in ("left out, misses", "misses the 5% allowance", "left out, 2 ps floor"):
+        with pytest.raises(bench.BenchError, match="gives no measured error"):
+            bench.check_coverage([nand], "R", "R-tt", held("A"), [(key, reason)])
     with pytest.raises(bench.BenchError, match="parameter file holds the input"):
         bench.check_coverage([nand], "R", "R-tt", held("A", "B"), [(key, "left out: 5.6%")])
 

@@ -1,6 +1,6 @@
 # obringdelay
 
-obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The current release covers INVx2 in the R, L and SL flavours at the tt, ss and ff corners. Logical effort, Liberty, OpenSTA timing and Yosys mapping are later steps, and each stands in `signoff/pending` until it is built. The method and the testbenches are described in `doc/obringdelay.rst`.
+obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5) are fitted from an effort testbench over five electrical efforts, with tau from INVx2, and signoff plays them back at three efforts that the fit did not use. The current release covers the R, L and SL flavours at the tt, ss and ff corners. Liberty, OpenSTA timing and Yosys mapping are later steps, and each stands in `signoff/pending` until it is built. The method and the testbenches are described in `doc/obringdelay.rst`.
 
 ## Set-up
 
@@ -27,7 +27,7 @@ Python 3.11 or later is needed. `make` creates the virtual environment `.venv` f
 ## Use
 
 ```
-make                          # characterise and sign off all nine variants, write reports/chain.md and reports/ring.md
+make                          # characterise and sign off all nine variants, write reports/chain.md, ring.md and effort.md
 make test                     # unit tests
 make characterise VARIANTS="R-ss SL-ff" JOBS=4
 make signoff-L-tt             # sign off one variant that is already characterised
@@ -39,10 +39,10 @@ A variant is a flavour and a corner, written `FLAVOUR-CORNER` (`R-tt`, `SL-ff`).
 |---|---|
 | `all` (default) | same as `report` |
 | `setup` | creates `.venv` and installs the package with its test extra |
-| `characterise` | device sweeps, training chain runs and stage fits for each of `VARIANTS`, written to `build/params/FLAVOUR_CORNER.toml`, and the variant's signoff include `build/variants/FLAVOUR-CORNER.toml` |
+| `characterise` | device sweeps, training chain runs, stage fits, pin capacitances and logical effort for each of `VARIANTS`, written to `build/params/FLAVOUR_CORNER.toml`, and the variant's signoff include `build/variants/FLAVOUR-CORNER.toml` |
 | `signoff` | `characterise`, then `signoff-VARIANT` for each of `VARIANTS` |
 | `signoff-VARIANT` | `signoff run signoff/obringdelay.toml -D flavour=F -D corners=C`, which fails unless its last line is `SIGNOFF PASS` |
-| `report` | writes `reports/chain.md` and `reports/ring.md` from the parameter files and the signoff bench results |
+| `report` | writes `reports/chain.md`, `reports/ring.md` and `reports/effort.md` from the parameter files and the signoff bench results |
 | `test` | `pytest -q` in `.venv` |
 | `clean` | removes `build/`, including the simulation cache |
 
@@ -56,16 +56,16 @@ The package can also be called directly. Its own errors are printed as one line,
 
 | command | does |
 |---|---|
-| `.venv/bin/python -m obringdelay characterise --flavour SL --corner ff [--jobs N]` | one variant, prints r, C_L, gamma_1, gamma_2, C_L,meas and k_weight |
+| `.venv/bin/python -m obringdelay characterise --flavour SL --corner ff [--jobs N]` | one variant, prints r, C_L, gamma_1, gamma_2, C_L,meas and k_weight, then tau and every effort input left out with its error |
 | `.venv/bin/python -m obringdelay ring --flavour R --corner ss [--stages 11] [--supply V] [--load fF]` | predicted period, frequency and jitter of an odd ring of at least 5 stages, from the parameter file |
-| `.venv/bin/python -m obringdelay bench chain` or `bench ring` | the chain and ring benches, run by signoff only (they need the `SIGNOFF_*` variables) |
-| `.venv/bin/python -m obringdelay report --variant R-tt [--variant SL-ff] [--output FOLDER]` | the chain and ring reports, default folder `reports` |
+| `.venv/bin/python -m obringdelay bench chain`, `bench ring` or `bench effort` | the chain, ring and effort benches, run by signoff only (they need the `SIGNOFF_*` variables) |
+| `.venv/bin/python -m obringdelay report --variant R-tt [--variant SL-ff] [--output FOLDER]` | the chain, ring and effort reports, default folder `reports` |
 
 ## Sign-off
 
 `signoff` is a tool that the project needs and does not install. A variant is signed off with `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss`. Its name is `obringdelay-R-ss`, and its results are written under `build/signoff/obringdelay-R-ss/` (`report.json`, `spec/table.md`, and the runs of the chain and ring benches). The configuration includes the locked limits file and the include `build/variants/R-ss.toml` that characterisation generates from the Liberty header, so a variant must be characterised before it is signed off. Only the last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` and `SIGNOFF ERROR` are not. Note that OPEN and PARTIAL exit with status 0, so a zero exit status alone does not show a pass, and `make signoff-VARIANT` reads the last line.
 
-The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for every part of the specification that is not built yet, and it never holds an accuracy figure. `tests/test_pending.py` fails when a row names the chain, ring or OpenSTA spec rows, the kit reference median, or an arc delay or slew, so a missed accuracy gate fails CI instead of standing as pending.
+The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for every part of the specification that is not built yet, and it never holds an accuracy figure. `tests/test_pending.py` fails when a row names the chain, ring, effort or OpenSTA spec rows, the kit reference median, or an arc delay or slew, so a missed accuracy gate fails CI instead of standing as pending. An effort input whose fit misses is left out of the parameter file instead, and must stand in the list as `plan:effort:FLAVOUR-CORNER:CELL/PIN` with its measured error, or the effort bench fails.
 
 ## CI
 
@@ -101,13 +101,14 @@ The times below were printed by `.ci/run` at commit 285571b, each on a fresh clo
 
 | path | holds |
 |---|---|
-| `obringdelay/` | Python package: header conditions, netlist preparation, the flavour and corner context, simulation layer, device extraction, stage models and fits, chain and ring testbenches, flow, signoff benches, reports, command line |
-| `decks/` | ngspice deck templates (`iv.sp` device sweep, `chain.sp` inverter chain, `ring.sp` ring oscillator) |
+| `obringdelay/` | Python package: header conditions, netlist preparation, the flavour and corner context, simulation layer, device extraction, stage models and fits, chain and ring testbenches, cell functions and side states, logical effort, flow, signoff benches, pending list, reports, command line |
+| `cells/` | one source file a cell, with its output, function in Liberty syntax and drive |
+| `decks/` | ngspice deck templates (`iv.sp` device sweep, `chain.sp` inverter chain, `ring.sp` ring oscillator, `pin_capacitance.sp` input capacitance, `effort.sp` logical effort) |
 | `signoff/` | signoff configuration, the locked limits file and the pending list |
 | `tests/` | unit tests |
-| `tests/cases/` | Liberty headers written for the tests |
+| `tests/cases/` | Liberty headers and cell sources written for the tests |
 | `tests/faults/` | the planted fault patches |
 | `doc/` | reference manual and design review |
-| `reports/` | short Markdown reports written by `make` (`chain.md`, `ring.md`), committed |
+| `reports/` | short Markdown reports written by `make` (`chain.md`, `ring.md`, `effort.md`), committed |
 | `.ci/` | the CI script `run` |
 | `build/` | parameter files, variant includes, results, runs and the simulation cache (not committed) |
