@@ -164,7 +164,7 @@ Logical effort
 
 Every input is characterised at the variant's nominal supply on a netlist of all six cells, ``build/netlists/FLAVOUR/cells.sp``, prepared as for INVx2.
 
-Input capacitance comes from ``decks/pin_capacitance.sp``. One pin is driven by a 20 ps ramp up and, after a window, down again, while the other inputs hold a side state, and the output is left unloaded. The charge drawn from the pin's source over each swing, divided by the supply, is the rise and the fall capacitance. Each side state of every pin runs in a session of its own, because the operating point of a dozen AOI22xp5 instances in one deck fails at ``reltol=1e-4``. A pin's ``rise_capacitance`` and ``fall_capacitance`` are the largest over its side states, and its ``capacitance`` is the largest mean of the two. A charge that is not positive is an error. The effort runs count h in C_in, the mean of the rise and fall capacitance of the pin in the side state that the copies hold, because that is the pin each stage drives. For XNOR2xp5 A at R tt that is 0.893 fF in the state used (B = 0), 6% below the pin's largest value (B = 1).
+Input capacitance comes from ``decks/pin_capacitance.sp``. One pin is driven by a 20 ps ramp up and, after a window, down again, while the other inputs hold a side state, and the output is left unloaded. The charge drawn from the pin's source over each swing, divided by the supply, is the rise and the fall capacitance. Each side state of every pin runs in a session of its own, because the operating point of a dozen AOI22xp5 instances in one deck failed at ``reltol=1e-4`` (seen at R tt). A pin's ``rise_capacitance`` and ``fall_capacitance`` are the largest over its side states, and its ``capacitance`` is the largest mean of the two. A charge that is not positive is an error. The effort runs count h in C_in, the mean of the rise and fall capacitance of the pin in the side state that the copies hold, because that is the pin each stage drives. For XNOR2xp5 A at R tt (commit 125c7af) that is 0.893 fF in the state used (B = 0), 6% below the pin's largest value (B = 1).
 
 The effort testbench ``decks/effort.sp`` is a chain of four copies of the cell, all in the same side state and all driven at the same pin. A 20 ps ramp drives the first copy, the third copy is the cell under test, and the fourth only loads it:
 
@@ -177,7 +177,7 @@ Instance         Output node          Load beside the next pin
 ``xload``        ``e4``               h C_in (``cl``), no next pin
 ================ ==================== ====================================
 
-Every loaded stage therefore carries h times the pin's input capacitance in all, and the cell under test is driven by a stage that works at the same h ("Design review of the obringdelay plan", finding 17). A third driving copy moves the delay of INVx2 at R tt and h = 4 by 0.1%. The delay is the mean of the rising and the falling output delay of ``xdut``, from ``e2`` to ``e3`` at the delay threshold. Both edges run in one transient. Each edge has a window of 8 tau' (3 h + 6), where tau' is a quarter of the chain's inner stage delay. When a crossing is missing, or the first or second crossing at ``e4`` comes after the middle of its window, the window is doubled, at most three times, and then it is an error. Every measure is set to zero before each point, so a stale crossing cannot pass as a result. The options are those of the chain, with ``noopiter`` added because the direct Newton operating point of NOR3xp33 at exactly 25 C lands on a false solution near 1e18 V (gmin stepping first finds the right one). Both new decks carry it.
+Every loaded stage therefore carries h times the pin's input capacitance in all, and the cell under test is driven by a stage that works at the same h ("Design review of the obringdelay plan", finding 17). A third driving copy must move the delay of INVx2 at R tt and h = 4 by less than 1% (``tests/test_effort.py::test_two_driving_copies_are_enough``). The delay is the mean of the rising and the falling output delay of ``xdut``, from ``e2`` to ``e3`` at the delay threshold. Both edges run in one transient. Each edge has a window of 8 tau' (3 h + 6), where tau' is a quarter of the chain's inner stage delay in characterisation and the fitted tau in the effort bench. When a crossing is missing, or the first or second crossing at ``e4`` comes after the middle of its window, the window is doubled, at most three times, and then it is an error. Every measure is set to zero before each point, so a stale crossing cannot pass as a result. The options are those of the chain, with ``noopiter`` added because the direct Newton operating point of NOR3xp33 at exactly 25 C landed on a false solution near 1e18 V (seen at R tt with pin A driven and B and C at 0), while gmin stepping first finds the right one. Both new decks carry it.
 
 Where an input has several side states, each is run at h = 4, and the slowest (largest mean delay, the first of equal ones) is used for every other h and is named in the parameter file and the report. Then the delay is fitted as
 
@@ -193,7 +193,7 @@ by least squares over h = 1, 2, 3, 4 and 6. tau is the slope of INVx2 (g = 1), a
 
 The effort bench in signoff then plays back exactly the inputs that the parameter file holds (see Sign-off). Logical effort is a model that neither OpenSTA nor Yosys reads.
 
-At R tt (characterisation at commit a2f84db) INVx2 gave C_in = 1.1740 fF against C_L,meas / 3 = 1.1740 fF from the chain, and tau (3 + p) = 13.55 ps against the chain's inner stage of 13.61 ps. Both are unit tests (``tests/test_effort.py``).
+In the characterisation of R tt at commit 125c7af, INVx2 gave C_in = 1.1740 fF against C_L,meas / 3 = 1.1740 fF from the chain, and tau (3 + p) = 13.55 ps against the chain's inner stage of 13.61 ps at nominal supply. The unit tests ``test_input_capacitance_is_a_third_of_the_chain_stage_load`` (within 3%) and ``test_inverter_line_at_fanout_three_is_the_chain_stage`` (within 2%) repeat both comparisons.
 
 Grids
 -----

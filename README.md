@@ -82,20 +82,20 @@ It prints the time and exit status of each step and the total time. CI fails whe
 
 ## CI time
 
-The times below were printed by `.ci/run` at commit 285571b, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The first run had all 8 cores of the development machine. The second ran under `taskset -c 0,1`, while `make` ran under `taskset -c 2-7` on the same machine, so its times may be somewhat high.
+The times below were printed by `.ci/run` at commit 125c7af, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The first run had all 8 cores of the development machine to itself. The second ran under `taskset -c 0,1`, while `make` ran under `taskset -c 2-7` on the same machine, so its times may be somewhat high.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
 | apt packages | 0 s | 0 s |
-| python environment | 28 s | 33 s |
-| unit tests | 30 s | 40 s |
-| characterise R-ss, L-tt and SL-ff | 48 s | 102 s |
-| signoff R-ss | 73 s | 158 s |
-| signoff L-tt | 38 s | 108 s |
-| signoff SL-ff | 33 s | 70 s |
-| total | 250 s | 511 s |
+| python environment | 28 s | 28 s |
+| unit tests | 54 s | 57 s |
+| characterise R-ss, L-tt and SL-ff | 143 s | 301 s |
+| signoff R-ss | 106 s | 262 s |
+| signoff L-tt | 61 s | 159 s |
+| signoff SL-ff | 56 s | 95 s |
+| total | 448 s | 902 s |
 
-`make` of all nine variants at the same commit took 10 min 27 s of wall time under `taskset -c 2-7`, with the simulation cache of the device sweeps kept from an earlier run.
+`make` of all nine variants at the same commit took 14 min 8 s of wall time under `taskset -c 2-7`, with the simulation cache of earlier runs kept.
 
 ## Repository layout
 
