@@ -195,6 +195,8 @@ The effort bench in signoff then plays back exactly the inputs that the paramete
 
 In the characterisation of R tt at commit 125c7af, INVx2 gave C_in = 1.1740 fF against C_L,meas / 3 = 1.1740 fF from the chain, and tau (3 + p) = 13.55 ps against the chain's inner stage of 13.61 ps at nominal supply. The unit tests ``test_input_capacitance_is_a_third_of_the_chain_stage_load`` (within 3%) and ``test_inverter_line_at_fanout_three_is_the_chain_stage`` (within 2%) repeat both comparisons.
 
+C_in is the charge over a full swing of a pin whose output is open, so the lumped loads stand for fanout gates whose outputs switch early, as the chain's side loads do. ``test_fitted_xnor2_matches_real_pins`` fits INVx2 and XNOR2xp5 at R tt and holds the line of XNOR2xp5 A at h = 3 within 2.5% of the same deck with two such real pins in place of the capacitor on every driven node. With the pin's largest capacitance (B = 1) in place of that of the state used, which is the planted fault ``effort_loads_use_largest_capacitance``, the test fails by 4.2%. When the fanout pins' own outputs carry h C_in, their Miller charge comes after the driving output's 50% crossing. A probe at R tt and h = 3 (commit f1200b9, decks not in the repository) then gave delays 2 to 15% below the capacitor deck (INVx2 A 12.6%, NAND2xp5 A 7.2%, NAND2xp5 B 14.5%, NOR3xp33 A 13.4%, AOI22xp5 A1 3.1%, AOI22xp5 B2 13.7%, XNOR2xp5 A 2.2%). The effort figures hold for the load that this testbench defines, and this difference is reported, not gated.
+
 Grids
 -----
 
@@ -377,17 +379,34 @@ Spec row                  Figure                               Bound            
 
 The two stretch rows (``stretch = true``) are printed and gate nothing. The figures of the constant form, weighted Idsat and effective current are reported and compared, not gated.
 
-Three faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
+Four faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
 
-===================================== =================================================== ======================================================= ============================================
-Fault                                 Patch                                               Command                                                 Failing test
-===================================== =================================================== ======================================================= ============================================
-``pull_down_uses_nmos_threshold``     V_TAN in place of V_TAP in the pull-down delay      ``pytest -q tests/test_stage.py -k pull_down``          ``test_pull_down_delay_sl_hand_calculation``
-``ring_period_counts_one_lap``        ring period N/2 (t_DPD + t_DPU)                     ``pytest -q tests/test_stage.py -k ring_period``        ``test_ring_period_sl_hand_calculation``
-``effort_driver_at_h_plus_one``       h C_in beside every next pin of the effort deck     ``pytest -q tests/test_effort.py -k h_minus_one``       ``test_effort_deck_loads_every_stage_with_the_next_pin_and_h_minus_one_capacitances``
-===================================== =================================================== ======================================================= ============================================
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
 
-The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node.
+   * - Fault
+     - Patch
+     - Command
+     - Failing test
+   * - ``pull_down_uses_nmos_threshold``
+     - V_TAN in place of V_TAP in the pull-down delay
+     - ``pytest -q tests/test_stage.py -k pull_down``
+     - ``test_pull_down_delay_sl_hand_calculation``
+   * - ``ring_period_counts_one_lap``
+     - ring period N/2 (t_DPD + t_DPU)
+     - ``pytest -q tests/test_stage.py -k ring_period``
+     - ``test_ring_period_sl_hand_calculation``
+   * - ``effort_driver_at_h_plus_one``
+     - h C_in beside every next pin of the effort deck
+     - ``pytest -q tests/test_effort.py -k h_minus_one``
+     - ``test_effort_deck_loads_every_stage_with_the_next_pin_and_h_minus_one_capacitances``
+   * - ``effort_loads_use_largest_capacitance``
+     - the pin's largest C_in over all side states in the effort loads
+     - ``pytest -q tests/test_effort.py -k real_pins``
+     - ``test_fitted_xnor2_matches_real_pins``
+
+The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort.
 
 Pending list
 ------------

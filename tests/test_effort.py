@@ -3,7 +3,7 @@ import re
 import pytest
 from conftest import fake_context, kit_context
 
-from obringdelay import bench, cells, chain, effort, extract, flow, pending
+from obringdelay import bench, cells, chain, context, effort, extract, flow, pending, simulate
 
 SUBCIRCUITS = "\n".join([
     ".subckt INVx2_ASAP7_75t_R VSS VDD A Y",
@@ -282,3 +282,37 @@ def test_two_driving_copies_are_enough(inverter_r_tt):
         delays[copies] = runs[("INVx2", "A", "none", 4)]
     assert delays[3].delay == pytest.approx(delays[2].delay, rel=0.01, abs=0)
     assert delays[3].delay_rise == pytest.approx(delays[2].delay_rise, rel=0.01, abs=0)
+
+
+def real_pin_deck(deck, cell, state, flavour):
+    """the effort deck with two pins of the same cell, outputs open, in place of 2 C_in on every driven node"""
+    lines = []
+    for line in deck.splitlines():
+        match = re.match(r"c(copy\d|dut) (e\d) 0 \{cx\}$", line)
+        if not match:
+            lines.append(line)
+            continue
+        for side in ("a", "b"):
+            lines.append(f"x{side}{match.group(1)} {effort.connections(cell, state, match.group(2), side + match.group(2))} "
+                         f"{cell.full_name(flavour)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_fitted_xnor2_matches_real_pins(tmp_path):
+    """a second simulation of XNOR2xp5 A at R tt, h = 3, where the state used (B = 0) draws 6% less than the
+    pin's largest capacitance: the fitted line against real pins with open outputs, like the chain's side loads"""
+    variant = context.with_cells(kit_context(tmp_path), ["INVx2", "XNOR2xp5"])
+    kit_cells = cells.load_all("R", open(variant.netlist).read(), ("INVx2", "XNOR2xp5"))
+    found, _ = effort.characterise_effort(variant, kit_cells, TAU)
+    entry = next(entry for entry in found["inputs"] if (entry["cell"], entry["pin"]) == ("XNOR2xp5", "A"))
+    xnor = kit_cells[1]
+    state = next(state for state in xnor.side_states()["A"] if state.label == entry["side"])
+
+    point = effort.effort_point(0.35, 3, entry["capacitance"], 400e-12)
+    deck = real_pin_deck(effort.render_effort(variant, xnor, state, entry["capacitance"], [point]), xnor, state, "R")
+    session = simulate.Session("pins", deck, list(variant.inputs), {0: effort.EFFORT_MEASURES}, simulate.osdi_module())
+    variant.sessions([session])
+    values = session.results[0]
+    real = (values["out_first"] - values["in_first"] + values["out_second"] - values["in_second"]) / 2
+    # the pin's largest capacitance put the capacitor deck 4.2% above the real pins, the state's own 0.9%
+    assert effort.predicted_delay(found["tau"], entry["g"], entry["p"], 3) == pytest.approx(real, rel=0.025, abs=0)
