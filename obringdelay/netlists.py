@@ -124,13 +124,7 @@ def fin_counts(netlist_text):
 
 
 def write_cell(cell, flavour, folder, kit="asap7"):
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"{cell_name(cell, flavour)}.sp")
-    text = prepare_cell(cell, flavour, kit)
-    if not os.path.exists(path) or open(path).read() != text:
-        with open(path, "w") as handle:
-            handle.write(text)
-    return path
+    return write_cells([cell], flavour, folder, cell_name(cell, flavour), kit)
 
 
 def write_cells(cells, flavour, folder, name="cells", kit="asap7"):

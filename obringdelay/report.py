@@ -185,10 +185,18 @@ def summary(variants, bench, kind):
     return lines + [""]
 
 
+def by_flavour(variants):
+    """{flavour: [corner, ...]} in the order given"""
+    grouped = {}
+    for variant in variants:
+        flavour, corner = split_variant(variant)
+        grouped.setdefault(flavour, []).append(corner)
+    return grouped
+
+
 def flavour_histograms(variants, bench, kind):
     lines = []
-    for flavour in dict.fromkeys(split_variant(variant)[0] for variant in variants):
-        corners = [split_variant(variant)[1] for variant in variants if split_variant(variant)[0] == flavour]
+    for flavour, corners in by_flavour(variants).items():
         results = [bench_results(flavour, corner, bench) for corner in corners]
         main = [point for result in results for point in result[kind]]
         jitter = [point for result in results for point in result["jitter"]]
@@ -222,13 +230,6 @@ DOCUMENTS = {
 }
 
 
-def effort_sources(flavour, corner, data, bench):
-    run = data["run"]
-    return (f"Parameters from `{run['command']}` at commit {run['commit']}; playback from the effort bench of "
-            f"`signoff run signoff/obringdelay.toml -D flavour={flavour} -D corners={corner}` "
-            f"(verdict {bench['verdict']}).")
-
-
 def fanout_text(fanout):
     return f"{fanout:g}"
 
@@ -241,7 +242,7 @@ def effort_section(flavour, corner):
     played = {}
     for point in bench["points"]:
         played.setdefault((point["cell"], point["pin"]), []).append(point)
-    lines = [f"## {flavour} at {corner}", "", effort_sources(flavour, corner, data, bench), "",
+    lines = [f"## {flavour} at {corner}", "", sources(flavour, corner, data, "effort"), "",
              f"tau is {tau * 1e12:.3f} ps. The characterisation column gives the worst of the fit's own unseen fanouts "
              f"(h = {', '.join(map(fanout_text, efforts['unseen_fanouts']))}) and the playback column the worst of the "
              "same fanouts run again by signoff, model minus ngspice in percent of ngspice.", "",
@@ -304,8 +305,7 @@ def effort_document(variants):
                      f"{len(data['effort']['left_out'])} | {figures['delay_error_ratio']:.3f} | "
                      f"{figures['delay_relative_error_pct']:.2f}% |")
     lines += ["", "## Histograms per flavour", ""]
-    for flavour in dict.fromkeys(split_variant(variant)[0] for variant in variants):
-        corners = [split_variant(variant)[1] for variant in variants if split_variant(variant)[0] == flavour]
+    for flavour, corners in by_flavour(variants).items():
         points = [point for corner in corners for point in bench_results(flavour, corner, "effort")["points"]]
         lines += [f"### {flavour} ({', '.join(corners)})", "",
                   f"{len(points)} playback points, model minus ngspice in percent of ngspice.", ""]
