@@ -6,9 +6,9 @@ The plan went through a design review before any design work started, and every 
 Findings
 --------
 
-Rows 1 to 10 come from the first review. Rows 11, 12, 13, 15, 16 and 17 come from the review of the ring, corners, effort and Liberty changes in the same document. Its finding 14 concerns the Liberty samples, which are not built, and is not listed here.
+Rows 1 to 10 come from the first review and rows 11 to 17 from the review of the ring, corners, effort and Liberty changes in the same document. Row 18 and the change to row 6 were found when the Liberty writer and the mapping were built, and were measured before the plan was changed.
 
-Rows 1, 2, 4 and 6, the OpenSTA part of row 8 and the leave-out path of row 12 are covered by parts that are built in a later step. Each such part stands in ``signoff/pending`` under the key given in the row until it is built.
+The OpenSTA part of row 8 is built in a later step and stands in ``signoff/pending`` as ``plan:sta`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -23,12 +23,12 @@ Rows 1, 2, 4 and 6, the OpenSTA part of row 8 and the leave-out path of row 12 a
      - NAND2xp5 SL at tt, A to Y falling, at 320 ps and 0.36 fF has a negative delay (about -7 ps in ngspice, -10.2 ps in the kit's table). A fit of log delay is undefined there, and four of the six SL cells would fail to fit.
      - serious
      - The arc model fits log(d + T/2), the time from the start of the input ramp to the output's 50% crossing, which is always positive. The interpolation share has an absolute floor of 0.2 ps, so refinement ends near a zero crossing.
-     - Arc fitting, built in a later step (``plan:cell`` rows).
+     - ``tests/test_arcs.py::test_fit_holds_a_grid_with_negative_delays`` and ``tests/test_arcs.py::test_nand2_sl_tt_fall_arc_with_negative_delays_fits_within_2ps``, which runs the NAND2xp5 SL tt A arc in ngspice, measures a negative delay at 320 ps and 0.36 fF, and holds the fitted model within 2 ps of fresh runs at (320 ps, 0.36 fF), (320 ps, 0.72 fF) and (160 ps, 0.36 fF).
    * - 2
      - A model 4.6% off at an unseen point passed a 5% gate, and the table then added up to 1% of interpolation error, which signoff's between-point check would fail. The unseen points also missed two of the six intervals on each axis.
      - serious
      - Training uses the whole 7 x 7 header grid, and the unseen points are the 36 interval centres. The 5% or 2 ps bound is shared out as 4.5% or 1.8 ps for the model and 0.5% or 0.2 ps for the table against the model.
-     - Liberty tables, built in a later step (``plan:cell`` rows).
+     - ``tests/test_arcs.py::test_ratio_shares_and_the_model_gate`` and ``tests/test_arcs.py::test_model_and_table_misses_leave_the_cell_out`` (a model 4.6% off with its table 0.9% off is left out). signoff's ``arcs`` check, grid and between points, on every library of CI and ``make``.
    * - 3
      - At R ss with 2 fF the jitter is about 20 ps, so its allowance is the 2 ps floor, while the chain delay gate allows 15 ps a point. With V_TA and K fitted independently at each supply, a jitter error of several ps could pass with every delay inside its bound.
      - serious
@@ -38,7 +38,7 @@ Rows 1, 2, 4 and 6, the OpenSTA part of row 8 and the leave-out path of row 12 a
      - The CI budget left out the signoff benches, signoff's arcs check, logical effort, the L and SL signoff runs and the installs. The slowest arc points at ss (INVx2 R at 320 ps and 92 fF, NOR3xp33) need 1.0 to 1.5 ns windows, longer than the fixed 600 ps and 1.4 ns.
      - serious
      - Arc windows are set per point from the ramp and an estimate of the output transition, with up to three doublings before an error. The budget is counted item by item, and ``.ci/run`` prints the time of each step.
-     - Arc runs, built in a later step (``plan:cell`` rows).
+     - ``tests/test_arcs.py::test_inverter_at_ss_with_the_slowest_input_and_largest_load_returns_every_measure`` (INVx2 R ss, 320 ps and 92.16 fF, from a window too short on purpose), and the CI step times in the README. The arc runs of NOR3xp33 at ss (loads to 23.04 fF) return every measure in every ``make``. AOI22xp5 has no arc runs yet.
    * - 5
      - With every variant named ``obringdelay``, a pending row for SL at tt stood under the R run, where nothing failed under it. signoff then asks for the row to be removed, and removing it fails the SL run.
      - serious
@@ -47,8 +47,8 @@ Rows 1, 2, 4 and 6, the OpenSTA part of row 8 and the leave-out path of row 12 a
    * - 6
      - With the four multi-input SL cells left out, ABC refuses a library of two inverters, and with INVx2 left out OpenSTA has no cell for the chain or the ring. Neither gate can be pending.
      - serious
-     - If INVx2 misses, or fewer than two cells of different functions remain, the whole corner is left out of the variant and listed as ``NAME:liberty:CORNER/present``. Otherwise mapping uses the cells present.
-     - Mapping and Liberty, built in a later step (``plan:mapping``, ``plan:corner`` rows).
+     - If INVx2 or NAND2xp5 misses, or fewer than three functions remain, the whole corner is left out of the variant and listed as ``plan:corner:FLAVOUR-CORNER`` with its measured error. abc also refuses two cell classes ("Library with only 2 cell classes cannot be used"), and its ``map`` command fails without a NAND2 ("equivalents of AND2 or NAND2"), so the plan's two functions became three with NAND2xp5 among them. Otherwise mapping uses the cells present.
+     - ``obringdelay.library.decide`` with ``tests/test_arcs.py::test_model_and_table_misses_leave_the_cell_out`` and ``tests/test_library.py::test_corner_without_nand2_is_left_out_and_listed`` (no library is written, so nothing is mapped, and the same cells written anyway fail abc's map), ``tests/test_library.py::test_corner_without_aoi22_keeps_a_library_that_abc_maps``, and ``tests/test_mapping.py::test_inverter_and_nand_alone_are_refused_by_abc``, the measured reason for three functions.
    * - 7
      - The error ratio divided the largest error by the allowance of that one point. With A at 15 ps off 400 ps (allowance 20 ps) and B at 10 ps off 180 ps (allowance 9 ps) it gave 0.75 and passed, although B fails.
      - serious
@@ -78,12 +78,17 @@ Rows 1, 2, 4 and 6, the OpenSTA part of row 8 and the leave-out path of row 12 a
      - A variant holds one corner. With INVx2 left out at SL ff and no library written, signoff gives a ``liberty`` ERROR with ``run`` items for every cell, which no pending row matches. With ``lib`` dropped, signoff stops, and a shared corner file would drop R ff and L ff as well.
      - serious
      - Each variant is described by a generated include, ``build/variants/FLAVOUR-CORNER.toml``, which holds its one corner and, once Liberty is written, either its ``lib`` or ``[models] no_liberty`` with the measured error. ``.ci/run`` fails when a variant says ``no_liberty`` and ``signoff/pending`` holds no ``plan:corner`` row for it.
-     - The include that ``obringdelay characterise`` writes and ``signoff/obringdelay.toml`` includes, with ``tests/test_flow.py::test_variant_include_unlike_the_header_fails`` and ``tests/test_bench.py::test_stale_variant_include_fails``. The leave-out path with ``no_liberty`` and its check in ``.ci/run`` are not built yet. They come with the Liberty writer and stay pending under the ``plan:corner`` rows.
+     - The include that ``obringdelay characterise`` writes, with ``tests/test_flow.py::test_variant_include_unlike_the_header_fails``, ``tests/test_bench.py::test_stale_variant_include_fails`` and ``tests/test_library.py::test_signoff_on_a_corner_left_out_lists_it_without_error``, which runs signoff's ``liberty``, ``logic``, ``arcs`` and ``reference`` checks on a copy whose R tt include says ``no_liberty`` and finds no ERROR. ``obringdelay variants`` runs in ``make characterise`` and so in ``.ci/run``, with ``tests/test_library.py::test_corner_row_without_a_measured_error_fails``.
    * - 13
      - Picking the best of several jitter fits by their errors at the unseen points makes those points part of the fit, and needs two signoff runs a variant.
      - serious
      - The form of the model (C_L quadratic in V) is fixed in the plan, chosen at the review on the first slice's tt chain points. Nothing chooses a fit at run time, and the paper's constant-C_L fit is reported beside it on the same points.
      - Both fits are written into the parameter file before signoff runs, and the chain and ring benches print the ``constant_`` figures beside the gated ones.
+   * - 14
+     - A committed sample of two cells, held by ``[[rebuilt]]`` to a library of six, fails on every run, because ``[[rebuilt]]`` compares whole files, and one entry would judge R tt files in the L and SL variants.
+     - serious
+     - ``make`` writes a sample library of INVx2 alone for every flavour and corner, the nine samples are committed under ``liberty/``, and each variant's generated include holds its own ``[[rebuilt]]`` entry.
+     - The ``[[rebuilt]]`` entry of every variant's include, which signoff's ``rebuilt`` check passes in every variant of CI and ``make``, and ``tests/test_library.py::test_written_corner_carries_its_library_and_sample``.
    * - 15
      - An effort input whose fit misses shows up only as ``effort.delay_error_ratio`` above 1 inside signoff, after the parameter file is written. That row cannot be pending, so the input could not be left out.
      - serious
@@ -99,6 +104,11 @@ Rows 1, 2, 4 and 6, the OpenSTA part of row 8 and the leave-out path of row 12 a
      - minor
      - Each loaded stage carries the next pin and (h - 1) times the input capacitance beside it.
      - ``tests/test_effort.py::test_effort_deck_loads_every_stage_with_the_next_pin_and_h_minus_one_capacitances``, which the planted fault ``effort_driver_at_h_plus_one`` must fail, and ``tests/test_effort.py::test_two_driving_copies_are_enough``.
+   * - 18
+     - The plan's table of at most 13 points an axis cannot hold bilinear interpolation within 0.5% or 0.2 ps of the model. In ``make`` at commit COMMIT18, INVx2 R tt ``cell_fall`` was at RATIO7 times that share with the header's 7 x 7 points and at RATIO13 times it with 13 points an axis, mostly for slews of 40 to 320 ps.
+     - serious
+     - A table gains midpoints, on the axis and interval where the line through an interval's ends strays furthest, up to 25 points an axis. The share and the dense grid are unchanged.
+     - ``tests/test_arcs.py::test_refinement_adds_midpoints_until_the_table_holds``, and the table sizes and table errors of every variant in ``reports/arcs.md``.
 
 None of these fixes eases a bound of the specification. The model's share of the arc bound is tighter than the specification's 5% or 2 ps. Since finding 11 the triangle model has two more fitted coefficients, and the chain and ring gates and their allowances are unchanged.
 
@@ -124,8 +134,8 @@ Three further cases were found from the plan and the specification alone, withou
    * - B
      - AOI22xp5 slew tables could step where the slowest side state changes. Simulated at R, tt (0.7 V, 25 C) over the 7 x 7 grid (input slews 5 to 320 ps, loads 0.36 to 23.04 fF). For A1 rising (A2 = 1), state B1B2 = 00 is the slowest at all 49 points, with a smallest margin to the next state of 0.28 ps at 160 ps and 11.52 fF. For A1 falling, state 01 is the slowest at all 49 points, with margins of 1.34 to 4.03 ps.
      - Does not hold at R, tt. No crossover, so no step.
-     - None needed at R, tt. Because the margin is small, the slowest state must be checked again at every flavour and corner when arcs are written.
-     - The figures come from one ngspice run of the kit's AOI22xp5_ASAP7_75t_R netlist (straight ramp on A1, lumped load on Y, reltol 1e-4, 0.5 ps maximum step, delay at 50% and slew from 10 to 90%), whose deck is not in the repository. The check stands in ``signoff/pending`` as ``plan:case:side_state_crossover``.
+     - None needed at R, tt. Because the margin is small, every state is written as a timing group of its own (see ``Arcs and Liberty`` in the reference manual).
+     - The figures come from one ngspice run of the kit's AOI22xp5_ASAP7_75t_R netlist (straight ramp on A1, lumped load on Y, reltol 1e-4, 0.5 ps maximum step, delay at 50% and slew from 10 to 90%), whose deck is not in the repository. The Liberty writer now gives every side state of AOI22xp5 and XNOR2xp5 a timing group of its own with its ``when``, so no table mixes states and none can step. signoff's ``arcs`` check simulates each group in its own state in every variant.
    * - C
      - The kit median bound was taken as 25%, the specification's figure for plain netlists. The kit's netlists carry Calibre RC parasitics, so the extracted-netlist bound of 10% applies.
      - Holds for the plan. Serious.

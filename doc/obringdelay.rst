@@ -197,6 +197,74 @@ In the characterisation of R tt at commit 125c7af, INVx2 gave C_in = 1.1740 fF a
 
 C_in is the charge over a full swing of a pin whose output is open, so the lumped loads stand for fanout gates whose outputs switch early, as the chain's side loads do. ``test_fitted_xnor2_matches_real_pins`` fits INVx2 and XNOR2xp5 at R tt and holds the line of XNOR2xp5 A at h = 3 within 2.5% of the same deck with two such real pins in place of the capacitor on every driven node. With the pin's largest capacitance (B = 1) in place of that of the state used, which is the planted fault ``effort_loads_use_largest_capacitance``, the test fails by 4.2%. When the fanout pins' own outputs carry h C_in, their Miller charge comes after the driving output's 50% crossing. A probe at R tt and h = 3 (commit f1200b9, decks not in the repository) then gave delays 2 to 15% below the capacitor deck (INVx2 A 12.6%, NAND2xp5 A 7.2%, NAND2xp5 B 14.5%, NOR3xp33 A 13.4%, AOI22xp5 A1 3.1%, AOI22xp5 B2 13.7%, XNOR2xp5 A 2.2%). The effort figures hold for the load that this testbench defines, and this difference is reported, not gated.
 
+Arcs and Liberty
+----------------
+
+All six cells are written into a Liberty library of every variant. Each input of a cell is an arc, run in every side state on the netlist of all six cells at the header's nominal supply.
+
+The arc testbench ``decks/arc.sp`` drives the input with a straight ramp, holds the other inputs at their side-state levels and loads the output ``y`` with a capacitor. One transient carries a rising and then a falling input ramp, so each point gives a rising and a falling output edge. The time of a ramp between the header's slew thresholds is the slew index times ``slew_derate_from_library``, so the full ramp is that time over the difference of the two thresholds (Liberty's convention, with a derate of 1 in every ASAP7 header). Delay runs from the input threshold crossing to the output threshold crossing, and slew is the time between the output's slew thresholds divided by the derate.
+
+Each edge gets a window W after its ramp, and the second ramp starts one window after the first ends. W is 2 tau (1.5 h + 4), where h is the load over the input capacitance of INVx2 scaled to the cell's drive (INVx2 C_in times drive / 2), and tau is the variant's fitted effort tau. A point whose measures are missing, or whose last output threshold of either edge comes after the middle of its window, is run again with W doubled, at most three times, and then it is an error. Every measure is preset to zero, so a stale crossing cannot pass. The deck sets ``noopiter`` as the effort decks do, and transients use ``reltol=1e-4`` and a 0.5 ps maximum step.
+
+The slew axis is the ``index_1`` of the header's delay template. The load axis is its ``index_2`` times the drive in the cell's name, and halved for xp5 and xp33, which keeps it inside the kit's own range for the cell:
+
+============ =============== ===========================================
+Cell         Load scale      Loads (fF)
+============ =============== ===========================================
+INVx2        2               1.44 to 92.16
+INVx8        8               5.76 to 368.64
+NAND2xp5     0.5             0.36 to 23.04
+NOR3xp33     0.5             0.36 to 23.04
+AOI22xp5     0.5             0.36 to 23.04
+XNOR2xp5     0.5             0.36 to 23.04
+============ =============== ===========================================
+
+The 7 x 7 grid of the two axes is the training grid. The 36 arithmetic centres of its intervals, where signoff checks between points, are run too and no fit reads them.
+
+For every arc, side state and output edge, a bicubic spline through the 49 training points in log slew and log load is fitted to log(d + T_in) for delay and to log slew, where T_in is the time from the start of the input ramp to its threshold crossing (T/2 at the 50% thresholds of ASAP7). d + T_in is the time from the start of the ramp to the output's crossing and is positive even where the delay is negative, as it is for NAND2xp5 SL at slow inputs and small loads ("Design review of the obringdelay plan", finding 1). A d + T_in that is not positive is an error.
+
+The specification's bound of 5% or 2 ps is shared ("Design review of the obringdelay plan", finding 2). At every unseen centre the model must lie within 4.5% or 1.8 ps of ngspice, whichever is larger, for delay and for slew. A table starts on the seven points of each axis and gains midpoints until bilinear interpolation of the table lies within 0.5% or 0.2 ps of the model on a dense grid of 16 steps in every header interval. The interval to halve is the one, on either axis, whose midpoint lies furthest from the straight line through its ends, measured against the same share. An axis holds at most 25 points, because the plan's 13 could not hold the share (row 18 of the design review). ``reports/arcs.md`` gives every table's size and its ratio to the share as written, with the header's 7 x 7 points alone, and with at most 13 points an axis. Each table carries its own ``index_1`` and ``index_2``, and the header holds one ``lu_table_template`` a table size, because abc aborts on a table whose size differs from its template's.
+
+An input with one side state (INVx2, INVx8, NAND2xp5, NOR3xp33) has one timing group without ``when``, which is therefore that of its slowest and only state. An input with several side states (AOI22xp5 with three, XNOR2xp5 with two of opposite sense) has one timing group a state, with the state as ``when`` (such as ``A2 * !B2 * !B1``), the same as ``sdf_cond`` (``A2 & ~B2 & ~B1``) and the state's own sense, as the kit's own XNOR2xp5 has, and no group without ``when``. A single group holding the slowest state at each point would carry a step in its slew table wherever the slowest state changes. For XNOR2xp5 at R tt such a composite table stayed at 119 times the table's share after 25 points an axis, while each state's own tables meet it. An STA tool with no condition set takes the worst of the groups.
+
+A cell whose model misses at any centre, or whose table misses its share after 25 points an axis, is left out of that variant's library, and ``obringdelay characterise`` prints it with its worst error:
+
+.. code-block:: text
+
+   SL ff: left out of Liberty NAND2xp5: NAND2xp5_ASAP7_75t_SL A fall delay (B=1) model +5.12% at 320 ps, 0.36 fF, 1.14 of its share
+
+The whole corner is left out when INVx2 is left out, because the chain and the ring need it, when NAND2xp5 is left out, because abc's ``map`` command fails without a NAND2 ("Please make sure that the supergate library has equivalents of AND2 or NAND2", ``tests/test_library.py::test_corner_without_nand2_is_left_out_and_listed``), and when fewer than three functions remain, because abc refuses a library of fewer than three cell classes ("Library with only 2 cell classes cannot be used", ``tests/test_mapping.py::test_inverter_and_nand_alone_are_refused_by_abc``). This is finding 6 of "Design review of the obringdelay plan", with these two measured conditions in place of its two functions.
+
+The writer (``obringdelay/liberty.py``) emits a header fragment and one fragment a cell under ``build/lib/FLAVOUR/CORNER/``, and refuses a cell whose worst ratio is above 1 or not finite. The header carries the units, ``voltage_map``, thresholds and derate as read from the kit's header, ``nom_process``, ``nom_temperature``, ``nom_voltage``, one operating condition, ``default_max_transition`` (the largest slew index) and the templates. A cell carries:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Attribute
+     - Source
+   * - ``area``
+     - width times height of the macro's SIZE in the platform LEF ``asap7sc7p5t_28_FLAVOUR_1x_*.lef``
+   * - ``pg_pin`` VDD and VSS
+     - ``primary_power`` and ``primary_ground``, with ``related_power_pin`` and ``related_ground_pin`` on every pin
+   * - input ``capacitance``
+     - pin capacitance deck, the largest mean of rise and fall over the side states
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - the largest over the side states
+   * - output ``function``
+     - the cell source
+   * - ``max_capacitance``
+     - the largest load of the cell's axis
+   * - timing group
+     - ``related_pin``, ``timing_sense``, ``timing_type : combinational`` and ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``
+
+A missing LEF file or macro, or a SIZE that cannot be read, is an error. Numbers are written with ten significant digits, and no date or commit is written, so the same runs give the same bytes. ``make`` concatenates the header fragment and the cell fragments into ``build/lib/FLAVOUR/CORNER/obringdelay_FLAVOUR_CORNER.lib``, and the header with INVx2 alone into the sample ``build/lib/FLAVOUR/CORNER/sample/obringdelay_INVx2_FLAVOUR_CORNER.lib``. ``make samples`` copies the nine samples to ``liberty/``, where they are committed ("Design review of the obringdelay plan", finding 14).
+
+Mapping
+-------
+
+``synth/design.v`` is a small combinational design (a 4-bit adder with carry in and out, an equal and a less-than compare, and a parity bit). ``synth/map.tcl`` runs in Yosys with the library in ``LIBERTY``. It synthesises the design, maps it with ``abc -liberty`` (ending in abc's ``map`` command, because the default mapper crashes on a library without a buffer), checks that only library cells remain, writes the mapped netlist to ``build/mapping/VARIANT/``, and proves it equal to the design read again from the RTL with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``. A library that abc refuses, a cell left unmapped, an unproven equivalence and a missing library each end Yosys with an error. The script sets ``TMPDIR=/tmp`` because abc hangs when TERM is unset and TMPDIR is long. ``make mapping-VARIANT`` maps one variant and does nothing for a corner left out.
+
 Grids
 -----
 
@@ -268,6 +336,8 @@ doublings of the chain window     3
 doublings of the ring window      3
 doublings of an effort window     3
 doublings of a capacitance window 3
+doublings of an arc window         3
+points an axis of a Liberty table  25
 ================================= =====
 
 An error is raised when ngspice is not on PATH, when two sessions share a folder name, or when ngspice still exits non-zero after the retry (the error quotes the last 15 lines of its output). A point that lacks its result line, or gives a measurement that is missing, failed, not a number or not finite, raises an error that names the session, the point and the measurement. A failed point is never replaced by a default or a neighbour.
@@ -275,7 +345,7 @@ An error is raised when ngspice is not on PATH, when two sessions share a folder
 Parameter file
 --------------
 
-``obringdelay characterise`` writes ``build/params/FLAVOUR_CORNER.toml`` with tomli-w, the training runs with every model's predictions in ``build/results/training_FLAVOUR_CORNER.json``, and the variant's signoff include (see Sign-off). Values are in SI units (temperature in C), and device values are per fin.
+``obringdelay characterise`` writes ``build/params/FLAVOUR_CORNER.toml`` with tomli-w, the training runs with every model's predictions in ``build/results/training_FLAVOUR_CORNER.json``, the arc errors, table sizes and costs in ``build/results/arcs_FLAVOUR_CORNER.json``, the Liberty fragments, and the variant's signoff include (see Sign-off). Values are in SI units (temperature in C), and device values are per fin.
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +379,8 @@ Parameter file
      - one entry an input: ``cell``, ``pin``, the ``side`` state used and its ``sense``, ``g``, ``p``, ``capacitance`` (C_in in that state), the fit's ``delays``, ``worst_unseen`` (``fanout``, ``measured``, ``predicted``, ``error_pct``, ``ratio``) and ``choice`` (the delay of every side state at h = 4)
    * - ``pins.CELL.PIN``
      - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, and ``states`` with the rise and fall value of every side state
+   * - ``liberty``
+     - ``cells`` written into the library, ``left_out`` (cell and its worst error) and ``corner_left_out`` (the reason, or empty)
 
 The signoff benches and the ``ring`` command rebuild the smoothed device values from the ``sweep`` table.
 
@@ -320,9 +392,10 @@ The package runs as ``python -m obringdelay COMMAND``.
 =============================================================================== ==========================================================
 Command                                                                         Action
 =============================================================================== ==========================================================
-``characterise --flavour F --corner C [--jobs N]``                              device sweep, training chain runs, effort runs and fits of one variant
+``characterise --flavour F --corner C [--jobs N]``                              device sweep, training chain runs, effort and arc runs, fits and Liberty fragments of one variant
 ``ring --flavour F --corner C [--stages N] [--supply V] [--load fF]``           predicted ring period, frequency and jitter
 ``bench chain``, ``bench ring``, ``bench effort``                               signoff benches, run by signoff only
+``variants --variant F-C [--variant ...]``                                       checks each include against the pending list
 ``report --variant F-C [--variant ...] [--output FOLDER]``                      reports from the last runs
 =============================================================================== ==========================================================
 
@@ -337,15 +410,15 @@ An error of the project (every module's error derives from ``obringdelay.errors.
 Sign-off
 --------
 
-``signoff/obringdelay.toml`` includes the locked limits file ``signoff/obringdelay.limits.toml`` (kind ``models``, kit ``asap7``) and the variant's generated include ``build/variants/$flavour-$corners.toml``. Its name is ``obringdelay-$flavour-$corners``, so a pending row under a variant's name concerns that one flavour and corner. No Liberty is written yet, and ``[models] no_liberty`` gives that reason. The kit's netlists carry Calibre RC parasitics, so the limits file holds the kit reference median to 10% for both ``reference_plain_pct`` and ``reference_extracted_pct``.
+``signoff/obringdelay.toml`` includes the locked limits file ``signoff/obringdelay.limits.toml`` (kind ``models``, kit ``asap7``) and the variant's generated include ``build/variants/$flavour-$corners.toml``. Its name is ``obringdelay-$flavour-$corners``, so a pending row under a variant's name concerns that one flavour and corner. ``[library] cells`` lists all six cells with the ``$flavour`` suffix, so signoff's ``logic``, ``liberty``, ``arcs`` and ``reference`` checks judge every cell of the library, and a cell that is not in it fails the ``liberty`` item ``CELL/CORNER/present`` until that item stands in the pending list. The kit's netlists carry Calibre RC parasitics, so the limits file holds the kit reference median to 10% for both ``reference_plain_pct`` and ``reference_extracted_pct``.
 
-``obringdelay characterise`` writes the include ``build/variants/FLAVOUR-CORNER.toml``. Its first line says that it is generated and by which command, and it holds one ``[[corner]]`` whose ``name`` and ``process`` are the corner and whose ``vdd`` and ``temp`` come from the Liberty header. Note that it is always written under ``build/variants`` in the working folder, even when ``OBRINGDELAY_BUILD`` moves the parameter files, because signoff reads it from there.
+``obringdelay characterise`` writes the include ``build/variants/FLAVOUR-CORNER.toml``. Its first line says that it is generated and by which command, and it holds one ``[[corner]]`` whose ``name`` and ``process`` are the corner and whose ``vdd`` and ``temp`` come from the Liberty header. When the library is written, the corner also has ``lib = ["build/lib/FLAVOUR/CORNER/*.lib"]``, and a ``[[rebuilt]]`` entry holds the committed sample ``liberty/obringdelay_INVx2_FLAVOUR_CORNER.lib`` to the one just built (within 1% or 0.5 ps, signoff's own tolerance). When the corner is left out, the include has no ``lib`` and gives ``[models] no_liberty`` with the measured error instead, so signoff's Liberty checks are not applicable there and the benches still run ("Design review of the obringdelay plan", finding 12). ``obringdelay variants``, run by ``make characterise``, fails when such a corner has no ``plan:corner:FLAVOUR-CORNER`` row in ``signoff/pending`` that gives the error as characterise prints it (such as ``+5.12% at 320 ps, 0.36 fF``), and when a corner with a library still has one. Note that it is always written under ``build/variants`` in the working folder, even when ``OBRINGDELAY_BUILD`` moves the parameter files, because signoff reads it from there.
 
 The three benches (``chain``, ``ring`` and ``effort``, of kind ``command``) run ``.venv/bin/python -m obringdelay bench NAME`` on the variant's corner. The chain and ring benches name INVx2 as their cell, and the effort bench names all six cells, so its netlist holds them all. A bench includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, finds the flavour from the INVx2 subcircuit in the netlist, and reads the parameter file for that flavour and the corner ``$SIGNOFF_PROCESS``. Before any run it checks the variant against the Liberty header, and any of the following is an error:
 
 * ``$SIGNOFF_VDD`` differs from the parameter file's nominal supply or from the header's.
 * ``$SIGNOFF_TEMP`` differs from the header's temperature.
-* The include is missing or cannot be read, does not hold exactly one ``[[corner]]`` with exactly ``name``, ``process``, ``vdd`` and ``temp``, or holds a value unlike the header's (``flow.check_variant``).
+* The include is missing or cannot be read, does not hold exactly one ``[[corner]]`` with ``name``, ``process``, ``vdd`` and ``temp`` and at most a ``lib`` beside them, or holds a value unlike the header's (``flow.check_variant``).
 
 The chain bench runs the 17 unseen delay points and the repeatability pair on the netlist that signoff prepared and writes every point to ``$SIGNOFF_DIR/chain_points.json``. The ring bench runs the five ring points at N = 11 and writes every point, with its window, to ``$SIGNOFF_DIR/ring_points.json``. Each bench prints its figures as ``NAME = VALUE``. The figure names carry the quantity (``delay`` for the chain, ``period`` for the ring, and ``jitter`` for both) and a prefix for the model:
 
@@ -379,7 +452,7 @@ Spec row                  Figure                               Bound            
 
 The two stretch rows (``stretch = true``) are printed and gate nothing. The figures of the constant form, weighted Idsat and effective current are reported and compared, not gated.
 
-Four faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
+Five faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
 
 .. list-table::
    :header-rows: 1
@@ -405,10 +478,14 @@ Four faults are planted. signoff applies each patch to a copy of the project and
      - the pin's largest C_in over all side states in the effort loads
      - ``pytest -q tests/test_effort.py -k real_pins``
      - ``test_fitted_xnor2_matches_real_pins``
+   * - ``arc_edges_swapped``
+     - the arc run names the output edges against the sense
+     - ``pytest -q tests/test_arcs.py -k read_point``
+     - ``test_read_point_gives_delay_and_slew_by_edge``
 
-The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort.
+The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge.
 
 Pending list
 ------------
 
-``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row that names an accuracy figure (``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring``, the kit ``reference`` median, or an arc delay or slew). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back.
+``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row that names an accuracy figure (``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring``, the kit ``reference`` median, or an arc delay or slew). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back. A cell left out of a library stands under signoff's item ``obringdelay-FLAVOUR-CORNER:liberty:CELL_ASAP7_75t_FLAVOUR/CORNER/present`` with its measured error, and a corner left out as ``plan:corner:FLAVOUR-CORNER``. A row for a cell must name its variant, because signoff asks for the removal of a row under which nothing fails, and a corner left out has no cell items at all.

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import bench, fit, flow, params, report, stage
+from . import bench, fit, flow, library, params, report, stage
 from .errors import ObringdelayError
 
 
@@ -50,6 +50,9 @@ def main(argv=None):
     play.add_argument("name", choices=sorted(bench.BENCHES))
     play.add_argument("--jobs", type=int, default=None)
 
+    listing = commands.add_parser("variants", help="check that every corner without a library is listed as pending")
+    listing.add_argument("--variant", action="append", required=True, help="FLAVOUR-CORNER, repeatable")
+
     write = commands.add_parser("report", help="write the Markdown reports from the last runs")
     write.add_argument("--variant", action="append", required=True, help="FLAVOUR-CORNER, repeatable")
     write.add_argument("--output", default="reports")
@@ -67,6 +70,13 @@ def main(argv=None):
             efforts = data["effort"]
             print(f"{arguments.flavour} {arguments.corner}: tau = {efforts['tau'] * 1e12:.3f} ps, "
                   f"{len(efforts['inputs'])} inputs with g and p")
+            built = data["liberty"]
+            if built["corner_left_out"]:
+                print(f"{arguments.flavour} {arguments.corner}: corner left out of Liberty: {built['corner_left_out']}")
+            else:
+                print(f"{arguments.flavour} {arguments.corner}: Liberty fragments of {', '.join(built['cells'])}")
+            for name, error in built["left_out"].items():
+                print(f"{arguments.flavour} {arguments.corner}: left out of Liberty {name}: {error}")
             for entry in efforts["left_out"]:
                 worst = entry["worst_unseen"]
                 print(f"{arguments.flavour} {arguments.corner}: left out {entry['cell']} {entry['pin']}: "
@@ -75,6 +85,10 @@ def main(argv=None):
             return 0
         if arguments.command == "ring":
             return ring(arguments)
+        if arguments.command == "variants":
+            print(f"obringdelay: {library.check_variants(arguments.variant)} variant includes agree with the "
+                  "pending list")
+            return 0
         if arguments.command == "bench":
             return bench.BENCHES[arguments.name](arguments.jobs)
         return report.write(arguments.variant, arguments.output)

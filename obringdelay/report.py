@@ -2,7 +2,7 @@ import json
 import os
 import statistics
 
-from . import effort, flow, params
+from . import arcs, effort, flow, params
 from .errors import ObringdelayError
 
 MODELS = {"triangle": "triangle current, C_L quadratic in V", "triangle_constant": "triangle current, constant C_L",
@@ -316,6 +316,136 @@ def effort_document(variants):
     return lines
 
 
+def signoff_report(flavour, corner):
+    path = os.path.join(signoff_folder(flavour, corner), "report.json")
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except FileNotFoundError:
+        raise ReportError(f"{path}: not found; run signoff for {flavour} at {corner} first")
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: {error}")
+
+
+def arc_results(flavour, corner):
+    path = os.path.join(flow.build_folder("results"), f"arcs_{flavour}_{corner}.json")
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except FileNotFoundError:
+        raise ReportError(f"{path}: not found; run characterise for {flavour} at {corner} first")
+
+
+def kit_median(flavour, corner):
+    """the reference check's median against the kit's tables, or None where the corner has no library"""
+    figures = signoff_report(flavour, corner)["figures"]
+    found = [value for key, value in figures.items() if key.startswith(f"kit_median_error_{corner}_")
+             and key.endswith("_pct") and "constraints" not in key]
+    if len(found) > 1:
+        raise ReportError(f"{flavour} {corner}: signoff's report gives {len(found)} kit medians")
+    return found[0] if found else None
+
+
+def arc_points(results, kind):
+    """every unseen-centre entry of the model or the table, of every cell, pin and side state"""
+    return [{**entry, "cell": cell, "pin": group["pin"], "side": group["side"]} for cell, result in results.items()
+            for group in result["groups"] for entry in group[f"{kind}_points"]]
+
+
+def relative_pct(entry):
+    return (entry["predicted"] - entry["measured"]) / abs(entry["measured"]) * 100
+
+
+def worst_text(entries, quantity):
+    chosen = [entry for entry in entries if entry["quantity"] == quantity]
+    worst = arcs.worst_entry(chosen)
+    return f"{worst['ratio']:.3f} ({arcs.fmt_error(worst)})"
+
+
+def median_ratio(entries, quantity):
+    return statistics.median(entry["ratio"] for entry in entries if entry["quantity"] == quantity)
+
+
+def arcs_section(flavour, corner):
+    data = params.read(flow.params_path(flavour, corner))
+    results = arc_results(flavour, corner)
+    run = data["run"]
+    verdict = signoff_report(flavour, corner)["verdict"]
+    lines = [f"## {flavour} at {corner}", "",
+             f"Arc runs, models and tables from `{run['command']}` at commit {run['commit']}; the kit median from "
+             f"`signoff run signoff/obringdelay.toml -D flavour={flavour} -D corners={corner}` (verdict {verdict}).",
+             ""]
+    built = data["liberty"]
+    if built["corner_left_out"]:
+        lines += [f"The corner is left out of Liberty: {built['corner_left_out']}.", ""]
+    for name, error in built["left_out"].items():
+        lines += [f"{name} is left out: {error}.", ""]
+
+    lines += [f"Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps "
+              f"against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at "
+              f"most {arcs.PLAN_POINTS} points an axis.", "",
+              "| cell | pin | when | sense | table | points (slew x load) | as written | 7 x 7 | "
+              f"{arcs.PLAN_POINTS} at most |", "|---|---|---|---|---|---|---|---|---|"]
+    for cell, result in results.items():
+        for group in result["groups"]:
+            for table, size in group["sizes"].items():
+                worst = group["refinement"][table]
+                lines.append(f"| {cell} | {group['pin']} | {group['when'] or 'none'} | {group['sense']} | {table} | "
+                             f"{size[0]} x {size[1]} | {worst['ratio']:.3f} | {worst['bare_ratio']:.2f} | "
+                             f"{worst['plan_ratio']:.2f} |")
+    lines += ["", "| cell | pin | side state | transients | ngspice CPU time | worst model ratio |",
+              "|---|---|---|---|---|---|"]
+    for cell, result in results.items():
+        for group in result["groups"]:
+            usage = group["usage"]
+            worst = arcs.worst_entry(group["model_points"])
+            lines.append(f"| {cell} | {group['pin']} | {group['side']} | {usage['transients']} | "
+                         f"{usage['cpu_seconds']:.1f} s | {worst['ratio']:.3f} ({worst['edge']} {worst['quantity']}) |")
+    lines.append("")
+    return lines
+
+
+def arcs_document(variants):
+    lines = ["# Liberty arcs", "",
+             "Every arc and side state of INVx2, INVx8 and NAND2xp5 is run in ngspice with a straight input ramp and a "
+             "lumped load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the "
+             "cell's name. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, "
+             "and checked at the 36 arithmetic centres of the index intervals, which no fit used. A ratio is the "
+             "worst, over the centres, of each point's error over its allowance: the model's share of 4.5% or 1.8 ps "
+             "against ngspice, and the whole 5% or 2 ps for the table as an NLDM reader interpolates it "
+             "(bilinearly). The kit median is the median error of every table entry against the kit's own tables, "
+             "from signoff's reference check. This file is written by `obringdelay report` from the arc results of "
+             "characterisation and signoff's report, and each section names the runs that made it.", "",
+             "## Summary", "",
+             "| variant | cells written | model delay | model slew | table delay | table slew | median ratio, model "
+             "delay and slew | kit median |", "|---|---|---|---|---|---|---|---|"]
+    for variant in variants:
+        flavour, corner = split_variant(variant)
+        data = params.read(flow.params_path(flavour, corner))
+        results = arc_results(flavour, corner)
+        model, table = arc_points(results, "model"), arc_points(results, "table")
+        median = kit_median(flavour, corner)
+        lines.append(f"| {variant} | {', '.join(data['liberty']['cells']) or 'none'} | {worst_text(model, 'delay')} | "
+                     f"{worst_text(model, 'slew')} | {worst_text(table, 'delay')} | {worst_text(table, 'slew')} | "
+                     f"{median_ratio(model, 'delay'):.3f}, {median_ratio(model, 'slew'):.3f} | "
+                     f"{'not run' if median is None else f'{median:.2f}%'} |")
+    lines += ["", "## Histograms per flavour", ""]
+    for flavour, corners in by_flavour(variants).items():
+        model = [entry for corner in corners for entry in arc_points(arc_results(flavour, corner), "model")]
+        table = [entry for corner in corners for entry in arc_points(arc_results(flavour, corner), "table")]
+        lines += [f"### {flavour} ({', '.join(corners)})", "",
+                  f"{len(model)} model and {len(table)} table entries at the unseen centres, model or table minus "
+                  "ngspice in percent of ngspice.", ""]
+        lines += histogram_table({quantity + ", " + kind: [relative_pct(entry) for entry in entries
+                                                           if entry["quantity"] == quantity]
+                                  for kind, entries in (("model", model), ("table", table))
+                                  for quantity in ("delay", "slew")})
+        lines.append("")
+    for variant in variants:
+        lines += arcs_section(*split_variant(variant))
+    return lines
+
+
 def write(variants, folder):
     for variant in variants:
         split_variant(variant)
@@ -332,4 +462,5 @@ def write(variants, folder):
             lines += sections[bench](*split_variant(variant))
         write_file(os.path.join(folder, f"{bench}.md"), lines)
     write_file(os.path.join(folder, "effort.md"), effort_document(variants))
+    write_file(os.path.join(folder, "arcs.md"), arcs_document(variants))
     return 0

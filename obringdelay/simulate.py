@@ -1,3 +1,4 @@
+import functools
 import hashlib
 import json
 import math
@@ -30,6 +31,7 @@ class Session:
     expected: dict
     osdi: str
     results: dict = field(default_factory=dict)
+    cpu_seconds: float = 0.0
 
 
 def available_cores():
@@ -54,13 +56,14 @@ def model_card(corner):
     return path
 
 
+@functools.lru_cache(maxsize=1)
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(DECK_FOLDER), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
 def render(template, **context):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(DECK_FOLDER),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    return environment.get_template(template).render(**context)
+    return environment().get_template(template).render(**context)
 
 
 def chunks(points, size=POINTS_PER_SESSION):
@@ -119,7 +122,8 @@ def run_session(session, run_root, cache_folder=None):
         if os.path.exists(cached):
             with open(cached) as handle:
                 stored = json.load(handle)
-            session.results = {int(point): values for point, values in stored.items()}
+            session.results = {int(point): values for point, values in stored["results"].items()}
+            session.cpu_seconds = stored["cpu_seconds"]
             return session
 
     folder = os.path.join(run_root, session.name)
@@ -131,21 +135,38 @@ def run_session(session, run_root, cache_folder=None):
         handle.write(session.deck)
 
     for attempt in range(RETRIES + 1):
-        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        with open(os.path.join(folder, "ngspice.log"), "w") as handle:
-            handle.write(process.stdout + process.stderr)
-        if process.returncode == 0:
+        status, output, log, cpu = run_ngspice(folder)
+        session.cpu_seconds += cpu
+        if status == 0:
             break
     else:
-        tail = "\n".join((process.stdout + process.stderr).splitlines()[-15:])
-        raise SimulationError(f"{session.name}: ngspice exited with {process.returncode}\n{tail}")
+        tail = "\n".join(log.splitlines()[-15:])
+        raise SimulationError(f"{session.name}: ngspice exited with {status}\n{tail}")
 
-    session.results = parse_output(session, process.stdout)
+    session.results = parse_output(session, output)
     if key:
         os.makedirs(cache_folder, exist_ok=True)
         with open(os.path.join(cache_folder, key + ".json"), "w") as handle:
-            json.dump(session.results, handle)
+            json.dump({"results": session.results, "cpu_seconds": session.cpu_seconds}, handle)
     return session
+
+
+def run_ngspice(folder):
+    """exit status, standard output, the whole log and the CPU seconds of one batch run of deck.sp"""
+    log = os.path.join(folder, "ngspice.log")
+    with open(log, "w") as errors:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=errors,
+                                   text=True)
+        output = process.stdout.read()
+        process.stdout.close()
+        # wait4 gives this child's own CPU time, which a thread-shared getrusage cannot
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log) as handle:
+        text = output + handle.read()
+    with open(log, "w") as handle:
+        handle.write(text)
+    return process.returncode, output, text, usage.ru_utime + usage.ru_stime
 
 
 def run_sessions(sessions, run_root, cache_folder=None, jobs=None, label=""):

@@ -20,6 +20,17 @@ def test_variant_include_is_generated_from_the_header(monkeypatch, tmp_path, hea
     assert corner == {"name": "ff", "process": "ff", "vdd": header.supply, "temp": header.temperature}
 
 
+def test_variant_include_with_its_library_passes(monkeypatch, tmp_path, header):
+    monkeypatch.chdir(tmp_path)
+    built = {"cells": ["INVx2"], "left_out": {}, "corner_left_out": ""}
+    path = flow.write_variant(header, "test", built)
+    corner = flow.check_variant(path, header)
+    assert corner["lib"] == ["build/lib/SL/ff/*.lib"]
+    (tmp_path / path).write_text((tmp_path / path).read_text().replace("lib = ", "libs = "))
+    with pytest.raises(flow.FlowError, match="optional lib"):
+        flow.check_variant(path, header)
+
+
 @pytest.mark.parametrize("field, value", [("supply", 0.7), ("temperature", 25.0)])
 def test_variant_include_unlike_the_header_fails(monkeypatch, tmp_path, header, field, value):
     monkeypatch.chdir(tmp_path)

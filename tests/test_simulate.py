@@ -59,3 +59,21 @@ def test_missing_model_card_is_an_error(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(simulate.SimulationError, match="model card not found"):
         simulate.model_card("tt")
+
+
+def test_cpu_time_of_a_session_is_its_own_and_is_cached(tmp_path):
+    # a few thousand time steps of an rc stage: some CPU time, never more than the wall time around it
+    import time
+
+    deck = ("* cpu time\nv1 a 0 pulse(0 1 0 1p 1p 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\n"
+            "tran 1p 200n\nmeas tran top max v(b)\necho result point=0 top=$&top\n.endc\n.end\n")
+    run, _ = session(tmp_path, {0: ["top"]})
+    run.deck = deck
+    begin = time.monotonic()
+    simulate.run_session(run, str(tmp_path / "runs"), str(tmp_path / "cache"))
+    wall = time.monotonic() - begin
+    assert 0 < run.cpu_seconds <= wall and run.results[0]["top"] > 0.9
+    again, _ = session(tmp_path, {0: ["top"]})
+    again.deck = deck
+    simulate.run_session(again, str(tmp_path / "runs"), str(tmp_path / "cache"))
+    assert again.cpu_seconds == run.cpu_seconds and again.results == run.results

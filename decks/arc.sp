@@ -1,0 +1,44 @@
+* obringdelay arc of {{ cell }} input {{ pin }} with {{ side }}, one rising and one falling input ramp a point
+{{ header }}
+.include {{ netlist }}
+
+.param vsup={{ supply }} cl=0 tstart={{ start }} trise=10p tfall=10p tsecond=100p
+
+vdd vdd 0 dc {vsup}
+vin a 0 pwl(0 0 {tstart} 0 {tstart+trise} {vsup} {tsecond} {vsup} {tsecond+tfall} 0)
+xdut {{ connections }} {{ cell }}
+cload y 0 {cl}
+
+.control
+* gmin stepping first: direct Newton lands on a false operating point near 1e18 V for NOR3xp33 at exactly 25 C
+option reltol={{ reltol }} itl1=100 itl4=10 noopiter
+{% for point in points %}
+* point {{ loop.index0 }}: slew {{ point.slew_label }}, load {{ point.load_label }}
+alterparam cl={{ point.load }}
+alterparam trise={{ point.rise_ramp }}
+alterparam tfall={{ point.fall_ramp }}
+alterparam tsecond={{ point.second }}
+reset
+tran 0.1p {{ point.stop }} 0 {{ max_step }}
+* a measure that fails keeps its preset zero, which tells a short window from a failed run
+let in_first = 0
+let out_first = 0
+let lower_first = 0
+let upper_first = 0
+let in_second = 0
+let out_second = 0
+let lower_second = 0
+let upper_second = 0
+meas tran in_first when v(a)={{ levels.input_rise }} rise=1
+meas tran in_second when v(a)={{ levels.input_fall }} fall=1
+meas tran out_first when v(y)={{ levels.first.output }} {{ levels.first.direction }}=1
+meas tran lower_first when v(y)={{ levels.first.lower }} {{ levels.first.direction }}=1
+meas tran upper_first when v(y)={{ levels.first.upper }} {{ levels.first.direction }}=1
+meas tran out_second when v(y)={{ levels.second.output }} {{ levels.second.direction }}=1
+meas tran lower_second when v(y)={{ levels.second.lower }} {{ levels.second.direction }}=1
+meas tran upper_second when v(y)={{ levels.second.upper }} {{ levels.second.direction }}=1
+echo result point={{ loop.index0 }} in_first=$&in_first out_first=$&out_first lower_first=$&lower_first upper_first=$&upper_first in_second=$&in_second out_second=$&out_second lower_second=$&lower_second upper_second=$&upper_second
+destroy all
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,438 @@
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import RectBivariateSpline
+
+from . import chain, effort, simulate
+from .errors import ObringdelayError
+
+START = 10e-12
+DOUBLINGS = 3
+# the model's share of the 5% or 2 ps bound at unseen centres, and the table's share against the model
+MODEL_SHARE = (0.045, 1.8e-12)
+TABLE_SHARE = (0.005, 0.2e-12)
+# the plan's 13 points an axis cannot hold the table share, which INVx2 at R tt needs up to 20 loads for
+MOST_POINTS = 25
+PLAN_POINTS = 13
+DENSE_STEPS = 16
+# first window of an edge in guessed stage delays tau (1.5 h + 4), h against a cell of INVx2 input per x2 drive
+WINDOW_DELAYS = 2
+GUESS_EFFORT = 1.5
+GUESS_PARASITIC = 4
+EDGES = ("rise", "fall")
+MEASURES = ["in_first", "out_first", "lower_first", "upper_first",
+            "in_second", "out_second", "lower_second", "upper_second"]
+
+
+class ArcError(ObringdelayError):
+    pass
+
+
+@dataclass(frozen=True)
+class Edge:
+    delay: float
+    slew: float
+
+
+@dataclass(frozen=True)
+class ArcPoint:
+    slew: float
+    load: float
+    rise: Edge
+    fall: Edge
+    window: float
+
+    def edge(self, name):
+        return self.rise if name == "rise" else self.fall
+
+
+def delay_template(found):
+    for template in found.templates.values():
+        if template.variable_1 == "input_net_transition" and template.variable_2 == "total_output_net_capacitance":
+            return template
+    raise ArcError(f"{found.path}: no delay template of input_net_transition x total_output_net_capacitance")
+
+
+def load_scale(drive):
+    """x2 doubles the header's load axis and x8 multiplies it by 8, while xp5 and xp33 halve it"""
+    if drive <= 0:
+        raise ArcError(f"drive {drive:g} is not positive")
+    return drive if drive >= 1 else 0.5
+
+
+def axes(found, drive):
+    """input slews (s) and loads (F) of the training grid"""
+    template = delay_template(found)
+    if template.index_2 is None or len(template.index_1) < 4 or len(template.index_2) < 4:
+        raise ArcError(f"{found.path}: {template.name} needs four or more points on each axis")
+    scale = load_scale(drive)
+    return (tuple(value * found.time_unit for value in template.index_1),
+            tuple(value * found.capacitance_unit * scale for value in template.index_2))
+
+
+def centres(values):
+    return tuple((low + high) / 2 for low, high in zip(values[:-1], values[1:]))
+
+
+def training_points(slews, loads):
+    return [(slew, load) for slew in slews for load in loads]
+
+
+def unseen_points(slews, loads):
+    return training_points(centres(slews), centres(loads))
+
+
+def ramp(found, slew, direction):
+    """full 0 to 100% time of a straight input ramp whose time between the slew thresholds is slew x derate"""
+    lower, upper = ((found.slew_lower_rise, found.slew_upper_rise) if direction == "rise"
+                    else (found.slew_lower_fall, found.slew_upper_fall))
+    return slew * found.slew_derate / (upper - lower)
+
+
+def input_offset(found, slew, direction):
+    """time from the start of the input ramp to its crossing of the input threshold"""
+    share = found.input_threshold_rise if direction == "rise" else 1 - found.input_threshold_fall
+    return share * ramp(found, slew, direction)
+
+
+def input_direction(output, sense):
+    if sense == "positive_unate":
+        return output
+    if sense == "negative_unate":
+        return "fall" if output == "rise" else "rise"
+    raise ArcError(f"sense {sense}: an arc run needs a unate side state")
+
+
+def edge_levels(found, direction, supply):
+    if direction == "rise":
+        return {"direction": "rise", "output": round(found.output_threshold_rise * supply, 6),
+                "lower": round(found.slew_lower_rise * supply, 6), "upper": round(found.slew_upper_rise * supply, 6)}
+    return {"direction": "fall", "output": round(found.output_threshold_fall * supply, 6),
+            "lower": round(found.slew_lower_fall * supply, 6), "upper": round(found.slew_upper_fall * supply, 6)}
+
+
+def levels(found, sense, supply):
+    """the input rises first, so the output's first edge follows the sense"""
+    first = "rise" if sense == "positive_unate" else "fall"
+    second = "fall" if first == "rise" else "rise"
+    return {"input_rise": round(found.input_threshold_rise * supply, 6),
+            "input_fall": round(found.input_threshold_fall * supply, 6),
+            "first": edge_levels(found, first, supply), "second": edge_levels(found, second, supply),
+            "first_edge": first}
+
+
+def guess_delay(tau, unit_capacitance, load):
+    return tau * (GUESS_EFFORT * load / unit_capacitance + GUESS_PARASITIC)
+
+
+def arc_point(found, slew, load, span):
+    rise, fall = ramp(found, slew, "rise"), ramp(found, slew, "fall")
+    second = START + rise + span
+    return {"slew": slew, "load": load, "rise_ramp": rise, "fall_ramp": fall, "second": second,
+            "stop": second + fall + span, "span": span, "slew_label": f"{slew * 1e12:g} ps",
+            "load_label": f"{load * 1e15:g} fF"}
+
+
+def render_arc(context, cell, state, points, supply=None, accuracy=chain.NOMINAL):
+    supply = context.conditions.supply if supply is None else supply
+    return simulate.render(
+        "arc.sp", cell=cell.full_name(context.flavour), pin=state.pin, side=state.label, header=context.header,
+        netlist=context.netlist, supply=supply, start=START, connections=effort.connections(cell, state, "a", "y"),
+        levels=levels(context.conditions, state.sense, supply), points=points, reltol=accuracy["reltol"],
+        max_step=accuracy["max_step"])
+
+
+def read_point(found, state, point, values):
+    """(rise Edge, fall Edge), or None when an edge's last threshold came too late in its window"""
+    if any(values[name] <= 0 for name in MEASURES):
+        return None
+    half = point["span"] / 2
+    first_end = max(values["lower_first"], values["upper_first"])
+    second_end = max(values["lower_second"], values["upper_second"])
+    if first_end > START + point["rise_ramp"] + half or second_end > point["second"] + point["fall_ramp"] + half:
+        return None
+    first = levels(found, state.sense, 1.0)["first_edge"]
+    edges = {}
+    for order, output in (("first", first), ("second", "fall" if first == "rise" else "rise")):
+        delay = values[f"out_{order}"] - values[f"in_{order}"]
+        slew = abs(values[f"upper_{order}"] - values[f"lower_{order}"]) / found.slew_derate
+        edges[output] = Edge(delay, slew)
+    return edges["rise"], edges["fall"]
+
+
+def run_arcs(context, jobs, tau, name="arc", accuracy=chain.NOMINAL):
+    """jobs: (cell, side state, unit capacitance, [(slew, load)]); returns ({key: ArcPoint}, {state key: usage}),
+    key (cell, pin, side, slew, load)"""
+    found = context.conditions
+    spans = {}
+    for cell, state, unit, points in jobs:
+        for slew, load in points:
+            spans[(cell.name, state.pin, state.label, slew, load)] = WINDOW_DELAYS * guess_delay(tau, unit, load)
+    runs = {}
+    usage = {(cell.name, state.pin, state.label): {"transients": 0, "cpu_seconds": 0.0} for cell, state, _, _ in jobs}
+    for doubling in range(DOUBLINGS + 1):
+        sessions, batches = [], []
+        for cell, state, _, points in jobs:
+            keys = [(cell.name, state.pin, state.label, slew, load) for slew, load in points]
+            keys = [key for key in keys if key not in runs]
+            if not keys:
+                continue
+            for part, group in enumerate(context.groups(keys)):
+                rendered = [arc_point(found, key[3], key[4], spans[key]) for key in group]
+                label = state.label.replace("=", "").replace(" ", "_")
+                sessions.append(simulate.Session(
+                    f"{name}_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}_{doubling}_{part}",
+                    render_arc(context, cell, state, rendered, accuracy=accuracy), list(context.inputs),
+                    {index: MEASURES for index in range(len(rendered))}, simulate.osdi_module()))
+                batches.append((cell, state, group, rendered))
+        if not sessions:
+            break
+        context.sessions(sessions)
+
+        for session, (cell, state, group, rendered) in zip(sessions, batches):
+            spent = usage[(cell.name, state.pin, state.label)]
+            spent["transients"] += len(group)
+            spent["cpu_seconds"] += session.cpu_seconds
+            for index, (key, point) in enumerate(zip(group, rendered)):
+                edges = read_point(found, state, point, session.results[index])
+                if edges is None:
+                    spans[key] *= 2
+                    continue
+                runs[key] = ArcPoint(key[3], key[4], *edges, point["stop"])
+    missing = [key for key in spans if key not in runs]
+    if missing:
+        raise ArcError(f"{name} {context.label}: an output edge had not crossed its last threshold in the first half "
+                       f"of its window after {DOUBLINGS} doublings at " + ", ".join(
+                           f"{cell} {pin} ({side}) {slew * 1e12:g} ps {load * 1e15:g} fF"
+                           for cell, pin, side, slew, load in missing))
+    return runs, usage
+
+
+class Surface:
+    """bicubic spline through a grid in log slew and log load"""
+
+    def __init__(self, slews, loads, values):
+        values = np.asarray(values, dtype=float)
+        if values.shape != (len(slews), len(loads)):
+            raise ArcError(f"a {len(slews)} x {len(loads)} grid cannot hold values of shape {values.shape}")
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise ArcError("a log surface needs positive values")
+        self.spline = RectBivariateSpline(np.log(slews), np.log(loads), np.log(values), kx=3, ky=3, s=0)
+
+    def __call__(self, slews, loads):
+        return np.exp(self.spline(np.log(np.asarray(slews, dtype=float)), np.log(np.asarray(loads, dtype=float))))
+
+
+class EdgeModel:
+    """delay as log(d + T/2) and slew as log slew, T the full input ramp; T/2 stands for the threshold offset"""
+
+    def __init__(self, found, direction, slews, loads, delays, slews_out):
+        self.found = found
+        self.direction = direction
+        offsets = np.array([input_offset(found, slew, direction) for slew in slews])
+        shifted = np.asarray(delays, dtype=float) + offsets[:, None]
+        if np.any(shifted <= 0):
+            raise ArcError("an output crossed its threshold before the input ramp began")
+        self.delay_surface = Surface(slews, loads, shifted)
+        self.slew_surface = Surface(slews, loads, slews_out)
+
+    def delay(self, slews, loads):
+        offsets = np.array([input_offset(self.found, slew, self.direction) for slew in np.atleast_1d(slews)])
+        return self.delay_surface(slews, loads) - offsets[:, None]
+
+    def slew(self, slews, loads):
+        return self.slew_surface(slews, loads)
+
+
+def fit_edge(found, state, output, slews, loads, runs, cell_name):
+    key = (cell_name, state.pin, state.label)
+    delays = [[runs[(*key, slew, load)].edge(output).delay for load in loads] for slew in slews]
+    slews_out = [[runs[(*key, slew, load)].edge(output).slew for load in loads] for slew in slews]
+    return EdgeModel(found, input_direction(output, state.sense), slews, loads, delays, slews_out)
+
+
+def ratios(predicted, measured, share):
+    """each point's error over its own allowance, the larger of a share of the measured value and a floor"""
+    predicted = np.asarray(predicted, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    return np.abs(predicted - measured) / np.maximum(share[0] * np.abs(measured), share[1])
+
+
+def bilinear(index_1, index_2, values, slews, loads):
+    """table lookup as an NLDM reader does it, on a grid of slews x loads inside the table"""
+    index_1, index_2 = np.asarray(index_1, dtype=float), np.asarray(index_2, dtype=float)
+    values = np.asarray(values, dtype=float)
+    slews, loads = np.atleast_1d(np.asarray(slews, dtype=float)), np.atleast_1d(np.asarray(loads, dtype=float))
+    if (slews.min() < index_1[0] or slews.max() > index_1[-1] or loads.min() < index_2[0]
+            or loads.max() > index_2[-1]):
+        raise ArcError("a lookup outside the table")
+    row = np.clip(np.searchsorted(index_1, slews, side="right") - 1, 0, len(index_1) - 2)
+    column = np.clip(np.searchsorted(index_2, loads, side="right") - 1, 0, len(index_2) - 2)
+    x = ((slews - index_1[row]) / (index_1[row + 1] - index_1[row]))[:, None]
+    y = ((loads - index_2[column]) / (index_2[column + 1] - index_2[column]))[None, :]
+    low_low = values[row][:, column]
+    low_high = values[row][:, column + 1]
+    high_low = values[row + 1][:, column]
+    high_high = values[row + 1][:, column + 1]
+    return (1 - x) * (1 - y) * low_low + (1 - x) * y * low_high + x * (1 - y) * high_low + x * y * high_high
+
+
+def dense(values, steps=DENSE_STEPS):
+    points = [values[0]]
+    for low, high in zip(values[:-1], values[1:]):
+        points.extend(low + (high - low) * step / steps for step in range(1, steps + 1))
+    return np.array(points)
+
+
+def refine(function, slews, loads, share=TABLE_SHARE, most=MOST_POINTS):
+    """index_1, index_2, values and the worst dense point against the function; the interval whose midpoint strays
+    furthest from the straight line through its ends, on either axis, is halved until the table holds"""
+    dense_slews, dense_loads = dense(slews), dense(loads)
+    exact = function(dense_slews, dense_loads)
+    index_1, index_2 = list(slews), list(loads)
+    while True:
+        values = function(index_1, index_2)
+        table = bilinear(index_1, index_2, values, dense_slews, dense_loads)
+        found = ratios(table, exact, share)
+        row, column = np.unravel_index(np.argmax(found), found.shape)
+        ratio = float(found[row, column])
+        worst = {"slew": float(dense_slews[row]), "load": float(dense_loads[column]),
+                 "measured": float(exact[row, column]), "predicted": float(table[row, column]), "ratio": ratio}
+        if ratio <= 1:
+            break
+        middles_1 = centres(index_1)
+        middles_2 = centres(index_2)
+        on_grid = function(index_1, dense_loads)
+        straight_1 = ratios((on_grid[:-1] + on_grid[1:]) / 2, function(middles_1, dense_loads), share).max(axis=1)
+        on_grid = function(dense_slews, index_2)
+        straight_2 = ratios((on_grid[:, :-1] + on_grid[:, 1:]) / 2, function(dense_slews, middles_2),
+                            share).max(axis=0)
+        worst_1 = int(np.argmax(straight_1)) if len(index_1) < most else None
+        worst_2 = int(np.argmax(straight_2)) if len(index_2) < most else None
+        if worst_1 is None and worst_2 is None:
+            break
+        if worst_2 is None or (worst_1 is not None and straight_1[worst_1] >= straight_2[worst_2]):
+            index_1 = sorted(index_1 + [middles_1[worst_1]])
+        else:
+            index_2 = sorted(index_2 + [middles_2[worst_2]])
+    return tuple(index_1), tuple(index_2), values, worst
+
+
+def worst_entry(points):
+    """the entry of largest ratio; the first of equal ratios is kept"""
+    if not points:
+        raise ArcError("no point to judge")
+    return max(points, key=lambda point: point["ratio"])
+
+
+def fmt_error(entry):
+    """an error in the form the pending list takes, such as +5.12% at 320 ps, 0.72 fF"""
+    measured, predicted = entry["measured"], entry["predicted"]
+    error_ps = (predicted - measured) * 1e12
+    text = f"{error_ps:+.2f} ps" if abs(measured) * MODEL_SHARE[0] < MODEL_SHARE[1] else \
+        f"{(predicted - measured) / abs(measured) * 100:+.2f}%"
+    return f"{text} at {entry['slew'] * 1e12:g} ps, {entry['load'] * 1e15:g} fF"
+
+
+def judge_model(model, runs, key, output, unseen):
+    """every unseen centre of one edge model, delay and slew, with its ratio to the model's share"""
+    points = []
+    for slew, load in unseen:
+        measured = runs[(*key, slew, load)].edge(output)
+        for quantity, value in (("delay", measured.delay), ("slew", measured.slew)):
+            predicted = float(getattr(model, quantity)([slew], [load])[0, 0])
+            points.append({"quantity": quantity, "edge": output, "slew": slew, "load": load, "measured": value,
+                           "predicted": predicted, "ratio": float(ratios(predicted, value, MODEL_SHARE))})
+    return points
+
+
+def when(state):
+    """the side state as a Liberty condition, such as A2 * !B1 * !B2"""
+    return " * ".join(name if value else f"!{name}" for name, value in state.others)
+
+
+def sdf_condition(state):
+    return " & ".join(name if value else f"~{name}" for name, value in state.others)
+
+
+def table_errors(tables, runs, key, unseen):
+    """the written tables against ngspice at the unseen centres, under the whole 5% or 2 ps bound"""
+    bound = (MODEL_SHARE[0] + TABLE_SHARE[0], MODEL_SHARE[1] + TABLE_SHARE[1])
+    points = []
+    for output in EDGES:
+        for quantity, table in (("delay", tables[f"cell_{output}"]), ("slew", tables[f"{output}_transition"])):
+            for slew, load in unseen:
+                value = getattr(runs[(*key, slew, load)].edge(output), quantity)
+                predicted = float(bilinear(table.index_1, table.index_2, table.values, [slew], [load])[0, 0])
+                points.append({"quantity": quantity, "edge": output, "slew": slew, "load": load, "measured": value,
+                               "predicted": predicted, "ratio": float(ratios(predicted, value, bound))})
+    return points
+
+
+def state_group(found, cell, state, slews, loads, runs, table_type):
+    """the timing group of one side state: its models judged at the unseen centres, and its refined tables"""
+    key = (cell.name, state.pin, state.label)
+    unseen = unseen_points(slews, loads)
+    tables, refinement, judged = {}, {}, []
+    for output in EDGES:
+        model = fit_edge(found, state, output, slews, loads, runs, cell.name)
+        judged.extend(judge_model(model, runs, key, output, unseen))
+        for name, function in ((f"cell_{output}", model.delay), (f"{output}_transition", model.slew)):
+            index_1, index_2, values, worst = refine(function, slews, loads)
+            tables[name] = table_type(index_1, index_2, tuple(tuple(float(value) for value in row) for row in values))
+            # the header's grid alone and the plan's 13 points, for the report
+            bare = refine(function, slews, loads, most=len(slews))[3]["ratio"]
+            plan = refine(function, slews, loads, most=PLAN_POINTS)[3]["ratio"]
+            refinement[name] = {**worst, "bare_ratio": bare, "plan_ratio": plan}
+    return {"pin": state.pin, "side": state.label, "sense": state.sense,
+            "when": when(state) if len(cell.side_states()[state.pin]) > 1 else None,
+            "sdf_cond": sdf_condition(state) if len(cell.side_states()[state.pin]) > 1 else None,
+            "tables": tables, "refinement": refinement, "model_points": judged,
+            "table_points": table_errors(tables, runs, key, unseen)}
+
+
+def characterise_arcs(context, kit_cells, tau, unit_capacitance, table_type):
+    """arc runs, models, tables and their errors of every cell, one timing group a side state; unit_capacitance is
+    INVx2's input capacitance and table_type builds a table from (index_1, index_2, values)"""
+    found = context.conditions
+    grids, jobs = {}, []
+    for cell in kit_cells:
+        slews, loads = axes(found, cell.drive)
+        grids[cell.name] = (slews, loads)
+        points = training_points(slews, loads) + unseen_points(slews, loads)
+        for states in cell.side_states().values():
+            for state in states:
+                jobs.append((cell, state, unit_capacitance * cell.drive / 2, points))
+    runs, usage = run_arcs(context, jobs, tau)
+
+    results = {}
+    for cell in kit_cells:
+        slews, loads = grids[cell.name]
+        groups = []
+        for states in cell.side_states().values():
+            for state in states:
+                group = state_group(found, cell, state, slews, loads, runs, table_type)
+                group["usage"] = usage[(cell.name, state.pin, state.label)]
+                groups.append(group)
+        model_worst = worst_entry([{**entry, "pin": group["pin"], "side": group["side"]}
+                                   for group in groups for entry in group["model_points"]])
+        table_worst = worst_entry([{**entry, "pin": group["pin"], "side": group["side"], "table": name}
+                                   for group in groups for name, entry in group["refinement"].items()])
+        results[cell.name] = {"slews": slews, "loads": loads, "groups": groups, "model_worst": model_worst,
+                              "table_worst": table_worst,
+                              "worst_ratio": max(model_worst["ratio"], table_worst["ratio"])}
+    return results, runs
+
+
+def summary(results):
+    """what the reports need of every cell: errors, table sizes and the cost of each side state"""
+    found = {}
+    for name, result in results.items():
+        groups = []
+        for group in result["groups"]:
+            groups.append({**{key: value for key, value in group.items() if key != "tables"},
+                           "sizes": {table: [len(value.index_1), len(value.index_2)]
+                                     for table, value in group["tables"].items()}})
+        found[name] = {"model_worst": result["model_worst"], "table_worst": result["table_worst"],
+                       "worst_ratio": result["worst_ratio"], "groups": groups}
+    return found

@@ -1,0 +1,241 @@
+import dataclasses
+
+import numpy as np
+import pytest
+from conftest import kit_context
+
+from obringdelay import arcs, cells, conditions, context, library
+
+SUBCIRCUITS = "\n".join([
+    ".subckt INVx2_ASAP7_75t_R VSS VDD A Y",
+    ".subckt INVx8_ASAP7_75t_R VSS VDD A Y",
+    ".subckt NAND2xp5_ASAP7_75t_R VSS VDD A B Y",
+    ".subckt NOR3xp33_ASAP7_75t_R VSS VDD A B C Y",
+])
+SLEWS = tuple(value * 1e-12 for value in (5, 10, 20, 40, 80, 160, 320))
+LOADS = tuple(value * 1e-15 for value in (1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16))
+
+
+def header():
+    return conditions.read_conditions("R", "tt")
+
+
+def test_bilinear_off_the_grid_and_in_the_last_interval():
+    index_1, index_2 = (10.0, 20.0, 40.0), (1.0, 2.0, 4.0)
+    values = ((1.0, 2.0, 4.0), (3.0, 5.0, 8.0), (6.0, 9.0, 15.0))
+    # last interval of both axes: corners 5, 8, 9, 15 at x = (30 - 20) / 20 and y = (3 - 2) / 2
+    x, y = 0.5, 0.5
+    hand = (1 - x) * (1 - y) * 5 + (1 - x) * y * 8 + x * (1 - y) * 9 + x * y * 15
+    assert arcs.bilinear(index_1, index_2, values, [30.0], [3.0])[0, 0] == pytest.approx(hand, rel=1e-12)
+    # first interval, off the grid in both axes: corners 1, 2, 3, 5
+    x, y = 0.3, 0.8
+    hand = (1 - x) * (1 - y) * 1 + (1 - x) * y * 2 + x * (1 - y) * 3 + x * y * 5
+    assert arcs.bilinear(index_1, index_2, values, [13.0], [1.8])[0, 0] == pytest.approx(hand, rel=1e-12)
+    # on the grid it returns the entry
+    assert arcs.bilinear(index_1, index_2, values, [40.0], [2.0])[0, 0] == 9.0
+    with pytest.raises(arcs.ArcError, match="outside"):
+        arcs.bilinear(index_1, index_2, values, [41.0], [2.0])
+
+
+def test_load_axis_scales_with_the_drive_in_the_name():
+    found = header()
+    for drive, scale in ((2, 2), (8, 8), (0.5, 0.5), (0.33, 0.5)):
+        slews, loads = arcs.axes(found, drive)
+        assert slews == pytest.approx(SLEWS, rel=1e-12, abs=0)
+        assert loads == pytest.approx(tuple(value * scale / 2 for value in LOADS), rel=1e-12, abs=0)
+    assert len(arcs.unseen_points(slews, loads)) == 36
+    assert arcs.centres((5, 10, 20)) == (7.5, 15)
+
+
+def test_ramp_and_offset_follow_the_thresholds_and_derate():
+    found = dataclasses.replace(header(), slew_lower_rise=0.2, slew_upper_rise=0.8, slew_derate=0.6,
+                                input_threshold_rise=0.4)
+    # 100 ps at 20 to 80% with a derate of 0.6 is a 60 ps ramp between the thresholds, 100 ps in all
+    assert arcs.ramp(found, 100e-12, "rise") == pytest.approx(100e-12, rel=1e-12, abs=0)
+    assert arcs.input_offset(found, 100e-12, "rise") == pytest.approx(40e-12, rel=1e-12, abs=0)
+    assert arcs.ramp(header(), 80e-12, "fall") == pytest.approx(100e-12, rel=1e-12, abs=0)
+
+
+def edge_values(first_in, first_out, first_lower, first_upper, second_in, second_out, second_lower, second_upper):
+    return {"in_first": first_in, "out_first": first_out, "lower_first": first_lower, "upper_first": first_upper,
+            "in_second": second_in, "out_second": second_out, "lower_second": second_lower,
+            "upper_second": second_upper}
+
+
+def test_read_point_gives_delay_and_slew_by_edge():
+    found = header()
+    inverter = cells.load("INVx2", "R", SUBCIRCUITS)
+    state = inverter.side_states()["A"][0]
+    point = arcs.arc_point(found, 20e-12, 1e-15, 200e-12)
+    # the input rises first, so an inverter's output falls first; 10% is reached after 90% when falling
+    values = edge_values(22.5e-12, 30e-12, 40e-12, 24e-12, 247.5e-12, 260e-12, 252e-12, 270e-12)
+    rise, fall = arcs.read_point(found, state, point, values)
+    assert fall.delay == pytest.approx(7.5e-12, rel=1e-9, abs=0) and fall.slew == pytest.approx(16e-12, rel=1e-9, abs=0)
+    assert rise.delay == pytest.approx(12.5e-12, rel=1e-9, abs=0) and rise.slew == pytest.approx(18e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("name, value", [("lower_second", 0.0), ("lower_first", 200e-12)])
+def test_read_point_asks_for_a_longer_window(name, value):
+    found = header()
+    state = cells.load("INVx2", "R", SUBCIRCUITS).side_states()["A"][0]
+    point = arcs.arc_point(found, 20e-12, 1e-15, 200e-12)
+    values = edge_values(22.5e-12, 30e-12, 40e-12, 24e-12, 247.5e-12, 260e-12, 252e-12, 270e-12)
+    # a failed measure keeps its preset zero; a last threshold past half the window is too late
+    values[name] = value
+    assert arcs.read_point(found, state, point, values) is None
+
+
+def test_deck_measures_the_output_edges_in_the_order_of_the_sense():
+    found = header()
+    nand = cells.load("NAND2xp5", "R", SUBCIRCUITS)
+    state = nand.side_states()["B"][0]
+    variant = context.Context("R", "tt", found, "* header", "cells.sp", (), "INVx2_ASAP7_75t_R", "runs", None, 1)
+    deck = arcs.render_arc(variant, nand, state, [arcs.arc_point(found, 20e-12, 1e-15, 200e-12)])
+    assert deck.startswith("* obringdelay arc of NAND2xp5_ASAP7_75t_R input B with A=1")
+    assert "xdut 0 vdd vdd a y NAND2xp5_ASAP7_75t_R" in deck
+    assert "meas tran out_first when v(y)=0.35 fall=1" in deck
+    assert "meas tran lower_second when v(y)=0.07 rise=1" in deck
+    assert "meas tran upper_second when v(y)=0.63 rise=1" in deck
+
+
+def surface_grid(function):
+    return [[function(slew, load) for load in LOADS] for slew in SLEWS]
+
+
+def test_fit_holds_a_grid_with_negative_delays():
+    found = header()
+    # a fast output at slow inputs and small loads crosses 50% before its input does
+    delays = surface_grid(lambda slew, load: 0.08 * slew * (load / 10e-15) ** 0.3 + 3e-12 - 0.09 * slew)
+    assert min(min(row) for row in delays) < 0
+    slews_out = surface_grid(lambda slew, load: 4e-12 + 0.3 * slew + 2e3 * load * 1e-9)
+    model = arcs.EdgeModel(found, "rise", SLEWS, LOADS, delays, slews_out)
+    assert model.delay(SLEWS, LOADS) == pytest.approx(np.array(delays), rel=1e-9, abs=1e-18)
+    with pytest.raises(arcs.ArcError, match="positive"):
+        arcs.Surface(SLEWS, LOADS, delays)
+
+
+def test_ratio_shares_and_the_model_gate():
+    # 4.6% at a 100 ps point is past the model's 4.5%, and 0.9% is past the table's 0.5%
+    assert arcs.ratios(104.6e-12, 100e-12, arcs.MODEL_SHARE) > 1
+    assert arcs.ratios(104.4e-12, 100e-12, arcs.MODEL_SHARE) < 1
+    assert arcs.ratios(100.9e-12, 100e-12, arcs.TABLE_SHARE) > 1
+    assert arcs.ratios(10.19e-12, 10e-12, arcs.TABLE_SHARE) < 1
+    assert arcs.ratios(10.21e-12, 10e-12, arcs.TABLE_SHARE) > 1
+
+
+def result(model_ratio, table_ratio):
+    entry = {"quantity": "delay", "edge": "fall", "slew": 320e-12, "load": 0.72e-15, "measured": 100e-12,
+             "predicted": 100e-12 * (1 + 0.045 * model_ratio), "ratio": model_ratio, "side": "B=1", "pin": "A"}
+    table = {"slew": 240e-12, "load": 1.08e-15, "measured": 80e-12, "predicted": 80e-12 * (1 + 0.005 * table_ratio),
+             "ratio": table_ratio, "pin": "A", "table": "cell_fall"}
+    return {"model_worst": entry, "table_worst": table, "worst_ratio": max(model_ratio, table_ratio)}
+
+
+def test_model_and_table_misses_leave_the_cell_out():
+    kit = [cells.load(name, "R", SUBCIRCUITS) for name in ("INVx2", "INVx8", "NAND2xp5", "NOR3xp33")]
+    # model 4.6% off with its table 0.9% off the model, then a model within its share and a table 0.9% off
+    for model_ratio, table_ratio in ((4.6 / 4.5, 0.9 / 0.5), (0.2, 0.9 / 0.5), (4.6 / 4.5, 0.2)):
+        results = {"INVx2": result(0.1, 0.5), "INVx8": result(0.1, 0.5), "NAND2xp5": result(0.1, 0.5),
+                   "NOR3xp33": result(model_ratio, table_ratio)}
+        kept, left_out, corner = library.decide(kit, results, "R")
+        assert "NOR3xp33" in left_out and [cell.name for cell in kept] == ["INVx2", "INVx8", "NAND2xp5"]
+        # the inverters and NAND2xp5 give abc two cell classes
+        assert corner.startswith("fewer than 3 functions remain for abc")
+        assert library.MEASURED.search(corner)
+    results["NAND2xp5"], results["NOR3xp33"] = result(1.02, 0.2), result(0.1, 0.5)
+    assert library.decide(kit, results, "R")[2].startswith("NAND2xp5 left out, and abc's mapper needs a NAND2")
+
+
+def test_inverter_miss_leaves_the_corner_out():
+    kit = [cells.load(name, "R", SUBCIRCUITS) for name in ("INVx2", "INVx8", "NAND2xp5", "NOR3xp33")]
+    results = {"INVx2": result(1.2, 0.5), "INVx8": result(0.1, 0.5), "NAND2xp5": result(0.1, 0.5),
+               "NOR3xp33": result(0.1, 0.5)}
+    kept, left_out, corner = library.decide(kit, results, "R")
+    assert list(left_out) == ["INVx2"] and corner.startswith("INVx2 left out")
+    assert "+5.40% at 320 ps, 0.72 fF" in corner
+    results["INVx2"] = result(0.1, 0.5)
+    assert library.decide(kit, results, "R") == (kit, {}, None)
+    # a second inverter keeps three functions
+    results["INVx8"] = result(1.01, 0.5)
+    assert library.decide(kit, results, "R")[2] is None
+
+
+def test_worst_entry_in_either_order():
+    entries = [{"ratio": 0.4}, {"ratio": 0.9}]
+    assert arcs.worst_entry(entries)["ratio"] == 0.9 and arcs.worst_entry(entries[::-1])["ratio"] == 0.9
+    with pytest.raises(arcs.ArcError):
+        arcs.worst_entry([])
+
+
+def test_side_state_condition():
+    aoi = cells.load("AOI22xp5", "R", SUBCIRCUITS + "\n.subckt AOI22xp5_ASAP7_75t_R VSS VDD A1 A2 B2 B1 Y")
+    state = aoi.side_states()["A1"][0]
+    assert state.label == "A2=1 B2=0 B1=0"
+    assert arcs.when(state) == "A2 * !B2 * !B1" and arcs.sdf_condition(state) == "A2 & ~B2 & ~B1"
+
+
+def test_refinement_adds_midpoints_until_the_table_holds():
+    def function(slews, loads):
+        slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
+        return 5e-12 + 0.4 * slews[:, None] ** 1.5 / 320e-12 ** 0.5 + 2e3 * loads[None, :] ** 0.7 * 1e-12 / 1e-15 ** 0.7 / 2e3
+
+    index_1, index_2, values, worst = arcs.refine(function, SLEWS, LOADS)
+    assert worst["ratio"] <= 1 and len(index_1) > 7 and set(SLEWS) <= set(index_1) and set(LOADS) <= set(index_2)
+    assert np.asarray(values).shape == (len(index_1), len(index_2))
+    dense_slews, dense_loads = arcs.dense(SLEWS), arcs.dense(LOADS)
+    table = arcs.bilinear(index_1, index_2, values, dense_slews, dense_loads)
+    assert arcs.ratios(table, function(dense_slews, dense_loads), arcs.TABLE_SHARE).max() <= 1
+    # with no room for a point, the miss is returned for the caller to judge
+    _, _, _, capped = arcs.refine(function, SLEWS, LOADS, most=7)
+    assert capped["ratio"] > 1
+
+
+@pytest.mark.ngspice
+def test_nand2_sl_tt_fall_arc_with_negative_delays_fits_within_2ps(tmp_path):
+    variant = context.with_cells(kit_context(tmp_path, "SL", "tt"), ["NAND2xp5"])
+    with open(variant.netlist) as handle:
+        nand = cells.load("NAND2xp5", "SL", handle.read())
+    state = nand.side_states()["A"][0]
+    slews, loads = arcs.axes(variant.conditions, nand.drive)
+    runs, _ = arcs.run_arcs(variant, [(nand, state, 0.3e-15, arcs.training_points(slews, loads))], 3e-12)
+    model = arcs.fit_edge(variant.conditions, state, "fall", slews, loads, runs, "NAND2xp5")
+
+    checks = [(320e-12, 0.36e-15), (320e-12, 0.72e-15), (160e-12, 0.36e-15)]
+    fresh, _ = arcs.run_arcs(variant, [(nand, state, 0.3e-15, checks)], 3e-12, "check")
+    measured = [fresh[("NAND2xp5", "A", "B=1", slew, load)].fall.delay for slew, load in checks]
+    assert measured[0] < 0
+    for (slew, load), value in zip(checks, measured):
+        assert abs(model.delay([slew], [load])[0, 0] - value) < 2e-12
+
+
+@pytest.mark.ngspice
+def test_inverter_at_ss_with_the_slowest_input_and_largest_load_returns_every_measure(tmp_path):
+    variant = context.with_cells(kit_context(tmp_path, "R", "ss"), ["INVx2"])
+    with open(variant.netlist) as handle:
+        inverter = cells.load("INVx2", "R", handle.read())
+    state = inverter.side_states()["A"][0]
+    slews, loads = arcs.axes(variant.conditions, inverter.drive)
+    # a tau guess of 1 ps is far too short at ss, so the window must double
+    runs, usage = arcs.run_arcs(variant, [(inverter, state, 1.17e-15, [(slews[-1], loads[-1])])], 1e-12)
+    point = runs[("INVx2", "A", "none", slews[-1], loads[-1])]
+    assert usage[("INVx2", "A", "none")]["transients"] > 1
+    for edge in (point.rise, point.fall):
+        assert 100e-12 < edge.delay < 1e-9 and 100e-12 < edge.slew < 2e-9
+
+
+def test_surface_off_the_grid_and_in_the_last_interval():
+    # a cubic in log slew and log load lies in the spline's own space, so the surface must give it back
+    def cubic(slew, load):
+        x, y = np.log(slew / 1e-12), np.log(load / 1e-15)
+        return np.exp(0.01 * x ** 3 - 0.05 * x ** 2 + 0.3 * x + 0.02 * y ** 3 + 0.1 * x * y + 1.0) * 1e-12
+
+    values = [[cubic(slew, load) for load in LOADS] for slew in SLEWS]
+    assert len({values[0][0], values[0][-1], values[-1][0], values[-1][-1]}) == 4
+    surface = arcs.Surface(SLEWS, LOADS, values)
+    for slew, load in ((250e-12, 70e-15), (7e-12, 2e-15), (250e-12, 2e-15)):
+        assert surface([slew], [load])[0, 0] == pytest.approx(cubic(slew, load), rel=1e-9, abs=0)
+    model = arcs.EdgeModel(header(), "rise", SLEWS, LOADS,
+                           [[value - arcs.input_offset(header(), slew, "rise") for value in row]
+                            for slew, row in zip(SLEWS, values)], values)
+    # 250 ps at 10 to 90% is a 312.5 ps ramp, which crosses 50% after 156.25 ps
+    assert model.delay([250e-12], [70e-15])[0, 0] == pytest.approx(cubic(250e-12, 70e-15) - 156.25e-12, rel=1e-9, abs=0)

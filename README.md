@@ -1,6 +1,6 @@
 # obringdelay
 
-obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5) are fitted from an effort testbench over five electrical efforts, with tau from INVx2, and signoff plays them back at three efforts that the fit did not use. The current release covers the R, L and SL flavours at the tt, ss and ff corners. Liberty, OpenSTA timing and Yosys mapping are later steps, and each stands in `signoff/pending` until it is built. The method and the testbenches are described in `doc/obringdelay.rst`.
+obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5) are fitted from an effort testbench over five electrical efforts, with tau from INVx2, and signoff plays them back at three efforts that the fit did not use. Liberty timing models of the six cells are written for every flavour and corner. Their delay and slew tables come from arc models fitted to ngspice runs on the header's 7 x 7 grid and checked at the 36 interval centres, and signoff simulates them again and compares them with the kit's own tables. Yosys maps a small design onto every library written and proves the result equal. The current release covers the R, L and SL flavours at the tt, ss and ff corners. OpenSTA timing of the chain and the ring and the CharLib comparison are later steps, and each stands in `signoff/pending` until it is built. The method and the testbenches are described in `doc/obringdelay.rst`.
 
 ## Set-up
 
@@ -10,15 +10,15 @@ The tools below come with the machine and are not installed by the project.
 |---|---|
 | ngspice 45 with OSDI | device sweeps and chain transients (BSIM-CMG is loaded as an OSDI module) |
 | `signoff` | the project's sign-off command |
-| OpenSTA (`sta`) | timing of the chain and the ring against the written Liberty (later step) |
-| Yosys | mapping a small design onto the written Liberty (later step) |
+| OpenSTA (`sta`) | reading the written Liberty in the unit tests (signoff reads it too); timing of the chain and the ring (later step) |
+| Yosys | mapping a small design onto every written Liberty (`synth/map.tcl`) |
 
 Two environment variables must be set. The kit is read in place and never copied into the repository.
 
 | variable | read from it |
 |---|---|
 | `PDK_ROOT` | `$PDK_ROOT/asap7`: model cards `models/ngspice/7nm_{TT,SS,FF}.pm`, the module `models/osdi/bsimcmg.osdi` and the cell netlists `netlist/asap7sc7p5t_28_{R,L,SL}.sp` |
-| `FLOW_HOME` | `$FLOW_HOME/platforms/asap7/lib/NLDM`: the shipped NLDM Liberty of the INVBUF library, whose header gives the supply, temperature, thresholds, units and table templates |
+| `FLOW_HOME` | `$FLOW_HOME/platforms/asap7/lib/NLDM`: the shipped NLDM Liberty of the INVBUF library, whose header gives the supply, temperature, thresholds, units and table templates; `$FLOW_HOME/platforms/asap7/lef`: the cell LEF, whose macro SIZE gives each cell's area |
 
 `OBRINGDELAY_BUILD` can move the build folder (default `build`). Note that the signoff bench reads the parameter files from the same place, so it must then be set for `signoff run` too. signoff itself always writes under `build/signoff`, and the report reads the bench results from there.
 
@@ -27,7 +27,7 @@ Python 3.11 or later is needed. `make` creates the virtual environment `.venv` f
 ## Use
 
 ```
-make                          # characterise and sign off all nine variants, write reports/chain.md, ring.md and effort.md
+make                          # characterise, map and sign off all nine variants, write the reports
 make test                     # unit tests
 make characterise VARIANTS="R-ss SL-ff" JOBS=4
 make signoff-L-tt             # sign off one variant that is already characterised
@@ -39,10 +39,13 @@ A variant is a flavour and a corner, written `FLAVOUR-CORNER` (`R-tt`, `SL-ff`).
 |---|---|
 | `all` (default) | same as `report` |
 | `setup` | creates `.venv` and installs the package with its test extra |
-| `characterise` | device sweeps, training chain runs, stage fits, pin capacitances and logical effort for each of `VARIANTS`, written to `build/params/FLAVOUR_CORNER.toml`, and the variant's signoff include `build/variants/FLAVOUR-CORNER.toml` |
-| `signoff` | `characterise`, then `signoff-VARIANT` for each of `VARIANTS` |
+| `characterise` | device sweeps, training chain runs, stage fits, pin capacitances, logical effort and arc runs for each of `VARIANTS`, written to `build/params/FLAVOUR_CORNER.toml`, the Liberty fragments and the variant's signoff include `build/variants/FLAVOUR-CORNER.toml`; then `libraries`, and `obringdelay variants`, which fails when a corner without a library is not listed in `signoff/pending` with its measured error |
+| `libraries` | merges each variant's header and cell fragments into `build/lib/FLAVOUR/CORNER/obringdelay_FLAVOUR_CORNER.lib`, and the header with INVx2 into the sample `build/lib/FLAVOUR/CORNER/sample/obringdelay_INVx2_FLAVOUR_CORNER.lib` |
+| `mapping`, `mapping-VARIANT` | maps `synth/design.v` onto each library with Yosys and abc and proves it equal (nothing for a corner left out) |
+| `samples` | copies the samples just built into `liberty/`, to be committed |
+| `signoff` | `characterise` and `mapping`, then `signoff-VARIANT` for each of `VARIANTS` |
 | `signoff-VARIANT` | `signoff run signoff/obringdelay.toml -D flavour=F -D corners=C`, which fails unless its last line is `SIGNOFF PASS` |
-| `report` | writes `reports/chain.md`, `reports/ring.md` and `reports/effort.md` from the parameter files and the signoff bench results |
+| `report` | writes `reports/chain.md`, `reports/ring.md`, `reports/effort.md` and `reports/arcs.md` from the parameter files, the arc results and the signoff results |
 | `test` | `pytest -q` in `.venv` |
 | `clean` | removes `build/`, including the simulation cache |
 
@@ -56,16 +59,17 @@ The package can also be called directly. Its own errors are printed as one line,
 
 | command | does |
 |---|---|
-| `.venv/bin/python -m obringdelay characterise --flavour SL --corner ff [--jobs N]` | one variant, prints r, C_L, gamma_1, gamma_2, C_L,meas and k_weight, then tau and every effort input left out with its error |
+| `.venv/bin/python -m obringdelay characterise --flavour SL --corner ff [--jobs N]` | one variant, prints r, C_L, gamma_1, gamma_2, C_L,meas and k_weight, tau, the cells written into Liberty, and every cell, corner or effort input left out with its error |
+| `.venv/bin/python -m obringdelay variants --variant R-ss [--variant ...]` | checks each variant's include against `signoff/pending`: a corner left out needs a `plan:corner:FLAVOUR-CORNER` row with its measured error, and a corner with a library must have none |
 | `.venv/bin/python -m obringdelay ring --flavour R --corner ss [--stages 11] [--supply V] [--load fF]` | predicted period, frequency and jitter of an odd ring of at least 5 stages, from the parameter file |
 | `.venv/bin/python -m obringdelay bench chain`, `bench ring` or `bench effort` | the chain, ring and effort benches, run by signoff only (they need the `SIGNOFF_*` variables) |
-| `.venv/bin/python -m obringdelay report --variant R-tt [--variant SL-ff] [--output FOLDER]` | the chain, ring and effort reports, default folder `reports` |
+| `.venv/bin/python -m obringdelay report --variant R-tt [--variant SL-ff] [--output FOLDER]` | the chain, ring, effort and arcs reports, default folder `reports` |
 
 ## Sign-off
 
 `signoff` is a tool that the project needs and does not install. A variant is signed off with `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss`. Its name is `obringdelay-R-ss`, and its results are written under `build/signoff/obringdelay-R-ss/` (`report.json`, `spec/table.md`, and the runs of the chain and ring benches). The configuration includes the locked limits file and the include `build/variants/R-ss.toml` that characterisation generates from the Liberty header, so a variant must be characterised before it is signed off. Only the last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` and `SIGNOFF ERROR` are not. Note that OPEN and PARTIAL exit with status 0, so a zero exit status alone does not show a pass, and `make signoff-VARIANT` reads the last line.
 
-The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for every part of the specification that is not built yet, and it never holds an accuracy figure. `tests/test_pending.py` fails when a row names the chain, ring, effort or OpenSTA spec rows, the kit reference median, or an arc delay or slew, so a missed accuracy gate fails CI instead of standing as pending. An effort input whose fit misses is left out of the parameter file instead, and must stand in the list as `plan:effort:FLAVOUR-CORNER:CELL/PIN` with its measured error, or the effort bench fails.
+The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for every part of the specification that is not built yet, and it never holds an accuracy figure. `tests/test_pending.py` fails when a row names the chain, ring, effort or OpenSTA spec rows, the kit reference median, or an arc delay or slew, so a missed accuracy gate fails CI instead of standing as pending. An effort input whose fit misses is left out of the parameter file instead, and must stand in the list as `plan:effort:FLAVOUR-CORNER:CELL/PIN` with its measured error, or the effort bench fails. In the same way, a cell whose arc model misses is left out of its library and must stand in the list under signoff's own item, such as `obringdelay-SL-ff:liberty:NAND2xp5_ASAP7_75t_SL/ff/present`, with its measured error, and a corner left out (INVx2 or NAND2xp5 missed, or fewer than three functions remain) stands as `plan:corner:FLAVOUR-CORNER` with its error.
 
 ## CI
 
@@ -74,11 +78,12 @@ The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for 
 1. It checks that `ngspice`, `sta`, `yosys` and `signoff` are on PATH, that ngspice is version 45, and that `PDK_ROOT` and `FLOW_HOME` are set, and stops if not.
 2. It installs `make`, `git` and `patch` with apt-get where they are missing.
 3. It runs `make setup` and then `make test`.
-4. It characterises its sample, R at ss, L at tt and SL at ff. R at ss is the slowest variant and SL at ff the fastest, and the sample holds every flavour and every corner once.
-5. It runs `make signoff-VARIANT` for each variant of the sample.
-6. It prints `signoff/pending`.
+4. It characterises its sample, R at ss, L at tt and SL at ff, merges their libraries and checks their includes against the pending list. R at ss is the slowest variant and SL at ff the fastest, and the sample holds every flavour and every corner once.
+5. It runs `make mapping-VARIANT` for each variant of the sample.
+6. It runs `make signoff-VARIANT` for each variant of the sample.
+7. It prints `signoff/pending`.
 
-It prints the time and exit status of each step and the total time. CI fails when a check, the setup, the unit tests or the characterisation fails, or when a variant of the sample is not signed off with `SIGNOFF PASS`. The tools that come with the machine are checked and never installed over. `make` signs off all nine variants, and a miss there counts as a miss in CI.
+It prints the time and exit status of each step and the total time. CI fails when a check, the setup, the unit tests, the characterisation or a mapping fails, or when a variant of the sample is not signed off with `SIGNOFF PASS`. The tools that come with the machine are checked and never installed over. `make` signs off all nine variants, and a miss there counts as a miss in CI.
 
 ## CI time
 
@@ -101,14 +106,16 @@ The times below were printed by `.ci/run` at commit 125c7af, each on a fresh clo
 
 | path | holds |
 |---|---|
-| `obringdelay/` | Python package: header conditions, netlist preparation, the flavour and corner context, simulation layer, device extraction, stage models and fits, chain and ring testbenches, cell functions and side states, logical effort, flow, signoff benches, pending list, reports, command line |
+| `obringdelay/` | Python package: header conditions, netlist preparation, the flavour and corner context, simulation layer, device extraction, stage models and fits, chain and ring testbenches, cell functions and side states, logical effort, arc runs and models, the Liberty writer and the library leave-out, flow, signoff benches, pending list, reports, command line |
 | `cells/` | one source file a cell, with its output, function in Liberty syntax and drive |
-| `decks/` | ngspice deck templates (`iv.sp` device sweep, `chain.sp` inverter chain, `ring.sp` ring oscillator, `pin_capacitance.sp` input capacitance, `effort.sp` logical effort) |
+| `decks/` | ngspice deck templates (`iv.sp` device sweep, `chain.sp` inverter chain, `ring.sp` ring oscillator, `pin_capacitance.sp` input capacitance, `effort.sp` logical effort, `arc.sp` Liberty arcs) |
+| `synth/` | the small design `design.v` and the Yosys mapping script `map.tcl` |
+| `liberty/` | the committed samples, a library of INVx2 alone for each flavour and corner, written by `make` and copied by `make samples` |
 | `signoff/` | signoff configuration, the locked limits file and the pending list |
 | `tests/` | unit tests |
-| `tests/cases/` | Liberty headers and cell sources written for the tests |
+| `tests/cases/` | Liberty headers, small libraries, a LEF and cell sources written for the tests |
 | `tests/faults/` | the planted fault patches |
 | `doc/` | reference manual and design review |
-| `reports/` | short Markdown reports written by `make` (`chain.md`, `ring.md`, `effort.md`), committed |
+| `reports/` | short Markdown reports written by `make` (`chain.md`, `ring.md`, `effort.md`, `arcs.md`), committed |
 | `.ci/` | the CI script `run` |
-| `build/` | parameter files, variant includes, results, runs and the simulation cache (not committed) |
+| `build/` | parameter files, variant includes, libraries, mapped netlists, results, runs and the simulation cache (not committed) |
