@@ -19,7 +19,7 @@ alterparam trise={{ point.rise_ramp }}
 alterparam tfall={{ point.fall_ramp }}
 alterparam tsecond={{ point.second }}
 reset
-tran 0.1p {{ point.stop }} 0 {{ max_step }}
+tran 0.1p {{ point.stop }} 0 {{ point.max_step }}
 * a measure that fails keeps its preset zero, which tells a short window from a failed run
 let in_first = 0
 let out_first = 0

@@ -19,6 +19,8 @@ DENSE_STEPS = 16
 WINDOW_DELAYS = 2
 GUESS_EFFORT = 1.5
 GUESS_PARASITIC = 4
+WINDOW_STEPS = 400
+LONGEST_STEP = 4e-12
 EDGES = ("rise", "fall")
 MEASURES = ["in_first", "out_first", "lower_first", "upper_first",
             "in_second", "out_second", "lower_second", "upper_second"]
@@ -125,11 +127,13 @@ def guess_delay(tau, unit_capacitance, load):
     return tau * (GUESS_EFFORT * load / unit_capacitance + GUESS_PARASITIC)
 
 
-def arc_point(found, slew, load, span):
+def arc_point(found, slew, load, span, accuracy=chain.NOMINAL):
     rise, fall = ramp(found, slew, "rise"), ramp(found, slew, "fall")
     second = START + rise + span
+    # a slow edge needs no finer step than 1/400 of its window
+    step = min(max(accuracy["max_step"], span / WINDOW_STEPS), LONGEST_STEP)
     return {"slew": slew, "load": load, "rise_ramp": rise, "fall_ramp": fall, "second": second,
-            "stop": second + fall + span, "span": span, "slew_label": f"{slew * 1e12:g} ps",
+            "stop": second + fall + span, "span": span, "max_step": step, "slew_label": f"{slew * 1e12:g} ps",
             "load_label": f"{load * 1e15:g} fF"}
 
 
@@ -138,8 +142,7 @@ def render_arc(context, cell, state, points, supply=None, accuracy=chain.NOMINAL
     return simulate.render(
         "arc.sp", cell=cell.full_name(context.flavour), pin=state.pin, side=state.label, header=context.header,
         netlist=context.netlist, supply=supply, start=START, connections=effort.connections(cell, state, "a", "y"),
-        levels=levels(context.conditions, state.sense, supply), points=points, reltol=accuracy["reltol"],
-        max_step=accuracy["max_step"])
+        levels=levels(context.conditions, state.sense, supply), points=points, reltol=accuracy["reltol"])
 
 
 def read_point(found, state, point, values):
@@ -178,7 +181,7 @@ def run_arcs(context, jobs, tau, name="arc", accuracy=chain.NOMINAL):
             if not keys:
                 continue
             for part, group in enumerate(context.groups(keys)):
-                rendered = [arc_point(found, key[3], key[4], spans[key]) for key in group]
+                rendered = [arc_point(found, key[3], key[4], spans[key], accuracy) for key in group]
                 label = state.label.replace("=", "").replace(" ", "_")
                 sessions.append(simulate.Session(
                     f"{name}_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}_{doubling}_{part}",

@@ -1,7 +1,6 @@
 import json
 import os
 import subprocess
-import tomllib
 
 from . import arcs, cells, chain, context, effort, extract, fit, library, liberty, netlists, params, stage
 from .errors import ObringdelayError
@@ -105,13 +104,7 @@ def write_variant(found, command, built=None):
 
 
 def check_variant(path, found):
-    try:
-        with open(path, "rb") as handle:
-            corners = tomllib.load(handle).get("corner")
-    except FileNotFoundError:
-        raise FlowError(f"{path}: variant include not found; run characterise for this flavour and corner")
-    except tomllib.TOMLDecodeError as error:
-        raise FlowError(f"{path}: {error}")
+    corners = library.read_include(path).get("corner")
     if not isinstance(corners, list) or len(corners) != 1 or not VARIANT_KEYS <= set(corners[0]) <= VARIANT_KEYS | {"lib"}:
         raise FlowError(f"{path}: expected one [[corner]] with {', '.join(sorted(VARIANT_KEYS))} and an optional lib")
     corner = corners[0]

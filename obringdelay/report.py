@@ -359,11 +359,8 @@ def relative_pct(entry):
 def worst_text(entries, quantity):
     chosen = [entry for entry in entries if entry["quantity"] == quantity]
     worst = arcs.worst_entry(chosen)
-    return f"{worst['ratio']:.3f} ({arcs.fmt_error(worst)})"
-
-
-def median_ratio(entries, quantity):
-    return statistics.median(entry["ratio"] for entry in entries if entry["quantity"] == quantity)
+    median = statistics.median(abs(relative_pct(entry)) for entry in chosen)
+    return f"{worst['ratio']:.3f} ({arcs.fmt_error(worst)}) / {median:.2f}%"
 
 
 def arcs_section(flavour, corner):
@@ -407,28 +404,31 @@ def arcs_section(flavour, corner):
 
 def arcs_document(variants):
     lines = ["# Liberty arcs", "",
-             "Every arc and side state of INVx2, INVx8 and NAND2xp5 is run in ngspice with a straight input ramp and a "
-             "lumped load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the "
-             "cell's name. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, "
-             "and checked at the 36 arithmetic centres of the index intervals, which no fit used. A ratio is the "
-             "worst, over the centres, of each point's error over its allowance: the model's share of 4.5% or 1.8 ps "
-             "against ngspice, and the whole 5% or 2 ps for the table as an NLDM reader interpolates it "
+             "Every input and side state of the six cells is run in ngspice with a straight input ramp and a lumped "
+             "load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the cell's "
+             "name. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, and "
+             "checked at the 36 arithmetic centres of the index intervals, which no fit used. Each side state of an "
+             "input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition. A ratio is "
+             "the worst, over the centres, of each point's error over its allowance: the model's share of 4.5% or "
+             "1.8 ps against ngspice, and the whole 5% or 2 ps for the table as an NLDM reader interpolates it "
              "(bilinearly). The kit median is the median error of every table entry against the kit's own tables, "
              "from signoff's reference check. This file is written by `obringdelay report` from the arc results of "
              "characterisation and signoff's report, and each section names the runs that made it.", "",
              "## Summary", "",
-             "| variant | cells written | model delay | model slew | table delay | table slew | median ratio, model "
-             "delay and slew | kit median |", "|---|---|---|---|---|---|---|---|"]
+             "Each cell gives the worst ratio with its error and, after the slash, the median error in percent of "
+             "ngspice, over every unseen centre of every cell, input and side state.", "",
+             "| variant | cells written | model delay | model slew | table delay | table slew | kit median |",
+             "|---|---|---|---|---|---|---|"]
     for variant in variants:
         flavour, corner = split_variant(variant)
         data = params.read(flow.params_path(flavour, corner))
         results = arc_results(flavour, corner)
         model, table = arc_points(results, "model"), arc_points(results, "table")
         median = kit_median(flavour, corner)
-        lines.append(f"| {variant} | {', '.join(data['liberty']['cells']) or 'none'} | {worst_text(model, 'delay')} | "
-                     f"{worst_text(model, 'slew')} | {worst_text(table, 'delay')} | {worst_text(table, 'slew')} | "
-                     f"{median_ratio(model, 'delay'):.3f}, {median_ratio(model, 'slew'):.3f} | "
-                     f"{'not run' if median is None else f'{median:.2f}%'} |")
+        lines.append(f"| {variant} | {', '.join(data['liberty']['cells']) or 'none'} | "
+                     + " | ".join(worst_text(entries, quantity) for entries in (model, table)
+                                  for quantity in ("delay", "slew"))
+                     + f" | {'not run' if median is None else f'{median:.2f}%'} |")
     lines += ["", "## Histograms per flavour", ""]
     for flavour, corners in by_flavour(variants).items():
         model = [entry for corner in corners for entry in arc_points(arc_results(flavour, corner), "model")]

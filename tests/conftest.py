@@ -2,6 +2,16 @@ import dataclasses
 
 from obringdelay import context
 
+# the subcircuit lines of the six kit cells at R, in the kit's pin order
+SUBCIRCUITS = "\n".join([
+    ".subckt INVx2_ASAP7_75t_R VSS VDD A Y",
+    ".subckt INVx8_ASAP7_75t_R VSS VDD A Y",
+    ".subckt NAND2xp5_ASAP7_75t_R VSS VDD A B Y",
+    ".subckt NOR3xp33_ASAP7_75t_R VSS VDD A B C Y",
+    ".subckt AOI22xp5_ASAP7_75t_R VSS VDD A1 A2 B2 B1 Y",
+    ".subckt XNOR2xp5_ASAP7_75t_R VSS VDD A B Y",
+])
+
 
 def kit_context(folder, flavour="R", corner="tt", jobs=None):
     """a context whose netlist and runs sit in a test folder, with no cache"""

@@ -1,17 +1,12 @@
 import dataclasses
+import re
 
 import numpy as np
 import pytest
-from conftest import kit_context
+from conftest import SUBCIRCUITS, kit_context
 
 from obringdelay import arcs, cells, conditions, context, library
 
-SUBCIRCUITS = "\n".join([
-    ".subckt INVx2_ASAP7_75t_R VSS VDD A Y",
-    ".subckt INVx8_ASAP7_75t_R VSS VDD A Y",
-    ".subckt NAND2xp5_ASAP7_75t_R VSS VDD A B Y",
-    ".subckt NOR3xp33_ASAP7_75t_R VSS VDD A B C Y",
-])
 SLEWS = tuple(value * 1e-12 for value in (5, 10, 20, 40, 80, 160, 320))
 LOADS = tuple(value * 1e-15 for value in (1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16))
 
@@ -85,6 +80,11 @@ def test_read_point_asks_for_a_longer_window(name, value):
     assert arcs.read_point(found, state, point, values) is None
 
 
+@pytest.mark.parametrize("span, step", [(100e-12, 0.5e-12), (1e-9, 2.5e-12), (4e-9, 4e-12)])
+def test_time_step_follows_the_window_between_its_floor_and_cap(span, step):
+    assert arcs.arc_point(header(), 20e-12, 1e-15, span)["max_step"] == pytest.approx(step, rel=1e-12, abs=0)
+
+
 def test_deck_measures_the_output_edges_in_the_order_of_the_sense():
     found = header()
     nand = cells.load("NAND2xp5", "R", SUBCIRCUITS)
@@ -96,6 +96,7 @@ def test_deck_measures_the_output_edges_in_the_order_of_the_sense():
     assert "meas tran out_first when v(y)=0.35 fall=1" in deck
     assert "meas tran lower_second when v(y)=0.07 rise=1" in deck
     assert "meas tran upper_second when v(y)=0.63 rise=1" in deck
+    assert re.search(r"^tran 0.1p 4.6\S* 0 5e-13$", deck, re.MULTILINE)
 
 
 def surface_grid(function):
@@ -168,7 +169,7 @@ def test_worst_entry_in_either_order():
 
 
 def test_side_state_condition():
-    aoi = cells.load("AOI22xp5", "R", SUBCIRCUITS + "\n.subckt AOI22xp5_ASAP7_75t_R VSS VDD A1 A2 B2 B1 Y")
+    aoi = cells.load("AOI22xp5", "R", SUBCIRCUITS)
     state = aoi.side_states()["A1"][0]
     assert state.label == "A2=1 B2=0 B1=0"
     assert arcs.when(state) == "A2 * !B2 * !B1" and arcs.sdf_condition(state) == "A2 & ~B2 & ~B1"

@@ -1,16 +1,10 @@
 import pytest
 
+from conftest import SUBCIRCUITS
+
 from obringdelay import cells
 
 CASES = "tests/cases/cells"
-SUBCIRCUITS = "\n".join([
-    ".subckt INVx2_ASAP7_75t_R VSS VDD A Y",
-    ".subckt INVx8_ASAP7_75t_R VSS VDD A Y",
-    ".subckt NAND2xp5_ASAP7_75t_R VSS VDD A B Y",
-    ".subckt NOR3xp33_ASAP7_75t_R VSS VDD A B C Y",
-    ".subckt AOI22xp5_ASAP7_75t_R VSS VDD A1 A2 B2 B1 Y",
-    ".subckt XNOR2xp5_ASAP7_75t_R VSS VDD A B Y",
-])
 NEGATIVE, POSITIVE = "negative_unate", "positive_unate"
 SIDE_STATES = {
     "NAND2xp5": {"A": [("B=1", NEGATIVE)], "B": [("A=1", NEGATIVE)]},

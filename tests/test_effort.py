@@ -1,15 +1,10 @@
 import re
 
 import pytest
-from conftest import fake_context, kit_context
+from conftest import SUBCIRCUITS, fake_context, kit_context
 
 from obringdelay import bench, cells, chain, context, effort, extract, flow, pending, simulate
 
-SUBCIRCUITS = "\n".join([
-    ".subckt INVx2_ASAP7_75t_R VSS VDD A Y",
-    ".subckt NAND2xp5_ASAP7_75t_R VSS VDD A B Y",
-    ".subckt XNOR2xp5_ASAP7_75t_R VSS VDD A B Y",
-])
 TAU = 4.0e-12
 
 

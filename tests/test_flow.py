@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from obringdelay import conditions, flow, ring
+from obringdelay import conditions, flow, library, ring
 
 
 @pytest.fixture
@@ -40,11 +40,11 @@ def test_variant_include_unlike_the_header_fails(monkeypatch, tmp_path, header, 
 
 
 def test_missing_or_garbled_variant_include_fails(tmp_path, header):
-    with pytest.raises(flow.FlowError, match="not found"):
+    with pytest.raises(library.LibraryError, match="not found"):
         flow.check_variant(str(tmp_path / "none.toml"), header)
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[[corner]\nname = ff\n")
-    with pytest.raises(flow.FlowError):
+    with pytest.raises(library.LibraryError):
         flow.check_variant(str(garbled), header)
     two = tmp_path / "two.toml"
     two.write_text('[[corner]]\nname = "ff"\n[[corner]]\nname = "ss"\n')

@@ -4,19 +4,12 @@ import subprocess
 import tomllib
 
 import pytest
+from conftest import SUBCIRCUITS
 from liberty.parser import parse_liberty
 
 from obringdelay import cells, conditions, library, liberty
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SUBCIRCUITS = "\n".join([
-    ".subckt INVx2_ASAP7_75t_R VSS VDD A Y",
-    ".subckt INVx8_ASAP7_75t_R VSS VDD A Y",
-    ".subckt NAND2xp5_ASAP7_75t_R VSS VDD A B Y",
-    ".subckt NOR3xp33_ASAP7_75t_R VSS VDD A B C Y",
-    ".subckt AOI22xp5_ASAP7_75t_R VSS VDD A1 A2 B2 B1 Y",
-    ".subckt XNOR2xp5_ASAP7_75t_R VSS VDD A B Y",
-])
 MISS = "INVx2_ASAP7_75t_R A fall delay (none) model +5.40% at 320 ps, 0.72 fF, 1.20 of its share"
 
 
