@@ -20,6 +20,7 @@ WINDOW_DELAYS = 2
 GUESS_EFFORT = 1.5
 GUESS_PARASITIC = 4
 WINDOW_STEPS = 400
+RAMP_STEPS = 8
 LONGEST_STEP = 4e-12
 EDGES = ("rise", "fall")
 MEASURES = ["in_first", "out_first", "lower_first", "upper_first",
@@ -130,8 +131,9 @@ def guess_delay(tau, unit_capacitance, load):
 def arc_point(found, slew, load, span, accuracy=chain.NOMINAL):
     rise, fall = ramp(found, slew, "rise"), ramp(found, slew, "fall")
     second = START + rise + span
-    # a slow edge needs no finer step than 1/400 of its window
-    step = min(max(accuracy["max_step"], span / WINDOW_STEPS), LONGEST_STEP)
+    # a slow edge needs no finer step than 1/400 of its window, but a step of 4 ps on a 12.5 ps input ramp
+    # stopped AOI22xp5 L ss with "Timestep too small", so the ramp bounds it too
+    step = min(max(accuracy["max_step"], span / WINDOW_STEPS), LONGEST_STEP, min(rise, fall) / RAMP_STEPS)
     return {"slew": slew, "load": load, "rise_ramp": rise, "fall_ramp": fall, "second": second,
             "stop": second + fall + span, "span": span, "max_step": step, "slew_label": f"{slew * 1e12:g} ps",
             "load_label": f"{load * 1e15:g} fF"}
