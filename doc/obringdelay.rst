@@ -204,7 +204,7 @@ All six cells are written into a Liberty library of every variant. Each input of
 
 The arc testbench ``decks/arc.sp`` drives the input with a straight ramp, holds the other inputs at their side-state levels and loads the output ``y`` with a capacitor. One transient carries a rising and then a falling input ramp, so each point gives a rising and a falling output edge. The time of a ramp between the header's slew thresholds is the slew index times ``slew_derate_from_library``, so the full ramp is that time over the difference of the two thresholds (Liberty's convention, with a derate of 1 in every ASAP7 header). Delay runs from the input threshold crossing to the output threshold crossing, and slew is the time between the output's slew thresholds divided by the derate.
 
-Each edge gets a window W after its ramp, and the second ramp starts one window after the first ends. W is 2 tau (1.5 h + 4), where h is the load over the input capacitance of INVx2 scaled to the cell's drive (INVx2 C_in times drive / 2), and tau is the variant's fitted effort tau. A point whose measures are missing, or whose last output threshold of either edge comes after the middle of its window, is run again with W doubled, at most three times, and then it is an error. Every measure is preset to zero, so a stale crossing cannot pass. The deck sets ``noopiter`` as the effort decks do. Transients use ``reltol=1e-4`` and a maximum step of W/400, but at least 0.5 ps and at most 4 ps, so that a slow edge into a large load is not run at the step of a fast one. In a probe at R ss (INVx8 A and AOI22xp5 A1, the training and unseen points of one side state, run with the arc code of commit 0cbb374 from a script that is not in the repository), this step moved no delay or slew by more than 0.15% against a fixed 0.5 ps step and took 2.2 times less CPU time.
+Each edge gets a window W after its ramp, and the second ramp starts one window after the first ends. W is 2 tau (1.5 h + 4), where h is the load over the input capacitance of INVx2 scaled to the cell's drive (INVx2 C_in times drive / 2), and tau is the variant's fitted effort tau. A point whose measures are missing, or whose last output threshold of either edge comes after the middle of its window, is run again with W doubled, at most three times, and then it is an error. Every measure is preset to zero, so a stale crossing cannot pass. The deck sets ``noopiter`` as the effort decks do. Transients use ``reltol=1e-4`` and a maximum step of W/400, but at least 0.5 ps, at most 4 ps and at most an eighth of the shorter input ramp, so that a slow edge into a large load is not run at the step of a fast one. In a probe at R ss (INVx8 A and AOI22xp5 A1, the training and unseen points of one side state, run with the arc code of commit 0cbb374 from a script that is not in the repository), the step without the ramp bound moved no delay or slew by more than 0.15% against a fixed 0.5 ps step and took 2.2 times less CPU time. The ramp bound, which can only make a step smaller, was added after a step of 4 ps on the 12.5 ps ramp of a 10 ps slew stopped AOI22xp5 A1 at L ss and 23.04 fF with "Timestep too small".
 
 The slew axis is the ``index_1`` of the header's delay template. The load axis is its ``index_2`` times the drive in the cell's name, and halved for xp5 and xp33, which keeps it inside the kit's own range for the cell:
 
