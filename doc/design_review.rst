@@ -105,9 +105,9 @@ The OpenSTA part of row 8 is built in a later step and stands in ``signoff/pendi
      - Each loaded stage carries the next pin and (h - 1) times the input capacitance beside it.
      - ``tests/test_effort.py::test_effort_deck_loads_every_stage_with_the_next_pin_and_h_minus_one_capacitances``, which the planted fault ``effort_driver_at_h_plus_one`` must fail, and ``tests/test_effort.py::test_two_driving_copies_are_enough``.
    * - 18
-     - The plan's table of at most 13 points an axis cannot hold bilinear interpolation within 0.5% or 0.2 ps of the model. In ``make`` at commit COMMIT18, INVx2 R tt ``cell_fall`` was at RATIO7 times that share with the header's 7 x 7 points and at RATIO13 times it with 13 points an axis, mostly for slews of 40 to 320 ps.
+     - The plan's table of at most 13 points an axis cannot hold bilinear interpolation within 0.5% or 0.2 ps of the model. In ``make`` at commit 8b4152b, INVx2 R tt ``cell_fall`` was at 7.05 times that share with the header's 7 x 7 points and at 1.88 times it with 13 points an axis, and 307 of the 828 tables of the nine libraries missed the share with 13 points an axis (``reports/arcs.md``).
      - serious
-     - A table gains midpoints, on the axis and interval where the line through an interval's ends strays furthest, up to 25 points an axis. The share and the dense grid are unchanged.
+     - A table gains midpoints, on the axis and interval where the line through an interval's ends strays furthest, up to 25 points an axis. The share and the dense grid are unchanged. In the same run the largest table had 17 slews and 21 loads.
      - ``tests/test_arcs.py::test_refinement_adds_midpoints_until_the_table_holds``, and the table sizes and table errors of every variant in ``reports/arcs.md``.
 
 None of these fixes eases a bound of the specification. The model's share of the arc bound is tighter than the specification's 5% or 2 ps. Since finding 11 the triangle model has two more fitted coefficients, and the chain and ring gates and their allowances are unchanged.
