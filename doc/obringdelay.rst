@@ -1,7 +1,7 @@
 obringdelay
 ===========
 
-obringdelay predicts the delay of a 10-stage FO3 chain of INVx2 and its jitter, the delay change for a supply step of 5% of nominal, and the period, frequency and jitter of an odd ring of the same stages, from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is that of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi), and equation numbers refer to that paper. Every flavour (R, L, SL) is characterised at every corner (tt, ss, ff), and the nine pairs are named variants, such as ``R-ss``. The nominal supply and temperature of each variant are read from the header of the kit's NLDM Liberty. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5), with tau from INVx2, are fitted at every variant too. The triangle model and the logical effort are held to direct ngspice runs by ``signoff``.
+obringdelay predicts the delay of a 10-stage FO3 chain of INVx2 and its jitter, the delay change for a supply step of 5% of nominal, and the period, frequency and jitter of an odd ring of the same stages, from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is that of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi), and equation numbers refer to that paper. Every flavour (R, L, SL) is characterised at every corner (tt, ss, ff), and the nine pairs are named variants, such as ``R-ss``. The nominal supply and temperature of each variant are read from the header of the kit's NLDM Liberty. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5), with tau from INVx2, are fitted at every variant too. Liberty libraries of the six cells are written for every variant from arc models fitted to the project's own ngspice runs, and Yosys maps a small design onto each of them. The triangle model, the logical effort and the libraries are held to direct ngspice runs by ``signoff``.
 
 Method
 ------
@@ -227,7 +227,7 @@ The specification's bound of 5% or 2 ps is shared ("Design review of the obringd
 
 An input with one side state (INVx2, INVx8, NAND2xp5, NOR3xp33) has one timing group without ``when``, which is therefore that of its slowest and only state. An input with several side states (AOI22xp5 with three, XNOR2xp5 with two of opposite sense) has one timing group a state, with the state as ``when`` (such as ``A2 * !B2 * !B1``), the same as ``sdf_cond`` (``A2 & ~B2 & ~B1``) and the state's own sense, as the kit's own XNOR2xp5 has, and no group without ``when``. A single group holding the slowest state at each point would carry a step in its slew table wherever the slowest state changes. For XNOR2xp5 at R tt such a composite table stayed at 119 times the table's share after 25 points an axis, while each state's own tables meet it. An STA tool with no condition set takes the worst of the groups.
 
-A cell whose model misses at any centre, or whose table misses its share after 25 points an axis, is left out of that variant's library, and ``obringdelay characterise`` prints it with its worst error:
+A cell whose model misses at any centre, or whose table misses its share after 25 points an axis, is left out of that variant's library, and ``obringdelay characterise`` prints it with its worst error in this form (the figures of the example are made up):
 
 .. code-block:: text
 

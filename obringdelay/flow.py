@@ -105,7 +105,8 @@ def write_variant(found, command, built=None):
 
 def check_variant(path, found):
     corners = library.read_include(path).get("corner")
-    if not isinstance(corners, list) or len(corners) != 1 or not VARIANT_KEYS <= set(corners[0]) <= VARIANT_KEYS | {"lib"}:
+    keys = set(corners[0]) if isinstance(corners, list) and len(corners) == 1 else set()
+    if not VARIANT_KEYS <= keys <= VARIANT_KEYS | {"lib"}:
         raise FlowError(f"{path}: expected one [[corner]] with {', '.join(sorted(VARIANT_KEYS))} and an optional lib")
     corner = corners[0]
     expected = {"name": found.corner, "process": found.corner, "vdd": found.supply, "temp": found.temperature}

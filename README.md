@@ -87,20 +87,21 @@ It prints the time and exit status of each step and the total time. CI fails whe
 
 ## CI time
 
-The times below were printed by `.ci/run` at commit 125c7af, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The first run had all 8 cores of the development machine to itself. The second ran under `taskset -c 0,1`, while `make` ran under `taskset -c 2-7` on the same machine, so its times may be somewhat high.
+The times below were printed by `.ci/run`, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The 8-core run (commit e81fa4e) had all 8 cores of the development machine to itself. The 2-core run (commit 8b4152b, the same product code) ran under `taskset -c 0,1`, while `make` ran under `taskset -c 2-7` on the same machine, so its times may be somewhat high.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
 | apt packages | 0 s | 0 s |
-| python environment | 28 s | 28 s |
-| unit tests | 54 s | 57 s |
-| characterise R-ss, L-tt and SL-ff | 143 s | 301 s |
-| signoff R-ss | 106 s | 262 s |
-| signoff L-tt | 61 s | 159 s |
-| signoff SL-ff | 56 s | 95 s |
-| total | 448 s | 902 s |
+| python environment | 44 s | 43 s |
+| unit tests | 98 s | 174 s |
+| characterise R-ss, L-tt and SL-ff | 328 s | 1184 s |
+| mapping R-ss, L-tt and SL-ff | 2 s | 2 s |
+| signoff R-ss | 175 s | 502 s |
+| signoff L-tt | 157 s | 339 s |
+| signoff SL-ff | 204 s | 260 s |
+| total | 1008 s | 2504 s |
 
-`make` of all nine variants at the same commit took 14 min 8 s of wall time under `taskset -c 2-7`, with the simulation cache of earlier runs kept.
+The arc runs of the six cells are most of the characterisation time. `make` of all nine variants at commit 8b4152b took 36 min 14 s of wall time under `taskset -c 2-7` with `JOBS=8`, with the simulation cache of earlier runs of the same decks kept, so nearly all of that time is signoff.
 
 ## Repository layout
 
