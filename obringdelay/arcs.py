@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
-from . import chain, effort, simulate
+from . import chain, conditions, effort, simulate
 from .errors import ObringdelayError
 
 START = 10e-12
@@ -49,13 +49,6 @@ class ArcPoint:
         return self.rise if name == "rise" else self.fall
 
 
-def delay_template(found):
-    for template in found.templates.values():
-        if template.variable_1 == "input_net_transition" and template.variable_2 == "total_output_net_capacitance":
-            return template
-    raise ArcError(f"{found.path}: no delay template of input_net_transition x total_output_net_capacitance")
-
-
 def load_scale(drive):
     """x2 doubles the header's load axis and x8 multiplies it by 8, while xp5 and xp33 halve it"""
     if drive <= 0:
@@ -65,7 +58,7 @@ def load_scale(drive):
 
 def axes(found, drive):
     """input slews (s) and loads (F) of the training grid"""
-    template = delay_template(found)
+    template = conditions.delay_template(found)
     if template.index_2 is None or len(template.index_1) < 4 or len(template.index_2) < 4:
         raise ArcError(f"{found.path}: {template.name} needs four or more points on each axis")
     scale = load_scale(drive)

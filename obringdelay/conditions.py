@@ -54,6 +54,17 @@ class Conditions:
     templates: dict[str, Template]
 
 
+def delay_template(found: Conditions) -> Template:
+    """the header's one table template of input_net_transition x total_output_net_capacitance"""
+    matching = [template for template in found.templates.values()
+                if (template.variable_1, template.variable_2) == ("input_net_transition",
+                                                                  "total_output_net_capacitance")]
+    if len(matching) != 1:
+        raise ConditionsError(f"{found.path}: lu_table_template: expected one template of input_net_transition x "
+                              f"total_output_net_capacitance, found {len(matching)}")
+    return matching[0]
+
+
 def header_path(flavour: str, corner: str, kit: str = "asap7",
                 flow_home: str | None = None) -> str:
     if kit != "asap7":

@@ -4,6 +4,7 @@ import os
 import re
 from dataclasses import dataclass
 
+from .conditions import delay_template
 from .errors import ObringdelayError
 
 LEF_FLAVOURS = ("R", "L", "SL")
@@ -119,16 +120,6 @@ def _plain(text: str, what: str) -> str:
     return text
 
 
-def _delay_template(conditions):
-    found = [template for template in conditions.templates.values()
-             if template.variable_1 == "input_net_transition"
-             and template.variable_2 == "total_output_net_capacitance"]
-    if len(found) != 1:
-        raise LibertyError(f"{conditions.path}: expected exactly one input_net_transition x "
-                           f"total_output_net_capacitance template, found {len(found)}")
-    return found[0]
-
-
 def _operating_name(conditions) -> str:
     def part(value):
         return _number(value).replace("-", "M").replace(".", "P")
@@ -153,7 +144,7 @@ def header_text(conditions, library_name: str, generator: str, tables=()) -> str
     for rail in ("VDD", "VSS"):
         if rail not in conditions.voltage_map:
             raise LibertyError(f"{conditions.path}: voltage_map has no {rail}")
-    template = _delay_template(conditions)
+    template = delay_template(conditions)
     capacitance = re.fullmatch(r"(\d+)([a-z]+)", conditions.capacitance_unit_text)
     if not capacitance:
         raise LibertyError(f"capacitance unit {conditions.capacitance_unit_text!r}: not a number and a unit")

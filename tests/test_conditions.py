@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import pytest
 
-from obringdelay.conditions import (ConditionsError, Conditions, header_path,
+from obringdelay.conditions import (ConditionsError, Conditions, delay_template, header_path,
                                     read_conditions, read_header)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -135,3 +135,13 @@ def test_flow_home_unset(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(ConditionsError, match="FLOW_HOME"):
         header_path("R", "tt")
+
+
+def test_delay_template_must_be_one():
+    found = read_conditions("R", "tt")
+    template = delay_template(found)
+    assert template.index_1 == (5, 10, 20, 40, 80, 160, 320)
+    with pytest.raises(ConditionsError, match="expected one template"):
+        delay_template(replace(found, templates={"first": template, "second": template}))
+    with pytest.raises(ConditionsError, match="found 0"):
+        delay_template(replace(found, templates={}))
