@@ -34,23 +34,24 @@ alterparam cx={{ point.load }}
 alterparam tsecond={{ point.second }}
 reset
 tran 0.1p {{ point.stop }} 0 {{ max_step }}
-meas tran in_rise when v(n0)={{ point.rise_level }} rise=1
-meas tran in_fall when v(n0)={{ point.fall_level }} fall=1
-meas tran out_rise when v(n10)={{ point.rise_level }} rise=1
-meas tran out_fall when v(n10)={{ point.fall_level }} fall=1
-meas tran first_fall when v(n1)={{ point.fall_level }} fall=1
-meas tran first_rise when v(n1)={{ point.rise_level }} rise=1
-meas tran inner_in_fall when v(n5)={{ point.fall_level }} fall=1
-meas tran inner_in_rise when v(n5)={{ point.rise_level }} rise=1
-meas tran inner_rise when v(n6)={{ point.rise_level }} rise=1
-meas tran inner_fall when v(n6)={{ point.fall_level }} fall=1
-meas tran end_first when v(n11)={{ point.fall_level }} fall=1
-meas tran pair_start_vta when v(n4)={{ point.vtan }} rise=1
-meas tran pair_middle_vta when v(n5)={{ point.pmos_on }} fall=1
-meas tran pair_end_vta when v(n6)={{ point.vtan }} rise=1
-meas tran pair_start_level when v(n4)={{ point.rise_level }} rise=1
-meas tran pair_middle_level when v(n5)={{ point.fall_level }} fall=1
-meas tran pair_end_level when v(n6)={{ point.rise_level }} rise=1
+* each edge is timed at the last crossing inside its window, so a glitch is not taken for the edge
+meas tran in_rise when v(n0)={{ point.rise_level }} rise=last to={{ point.second }}
+meas tran in_fall when v(n0)={{ point.fall_level }} fall=last from={{ point.second }}
+meas tran out_rise when v(n10)={{ point.rise_level }} rise=last to={{ point.second }}
+meas tran out_fall when v(n10)={{ point.fall_level }} fall=last from={{ point.second }}
+meas tran first_fall when v(n1)={{ point.fall_level }} fall=last to={{ point.second }}
+meas tran first_rise when v(n1)={{ point.rise_level }} rise=last from={{ point.second }}
+meas tran inner_in_fall when v(n5)={{ point.fall_level }} fall=last to={{ point.second }}
+meas tran inner_in_rise when v(n5)={{ point.rise_level }} rise=last from={{ point.second }}
+meas tran inner_rise when v(n6)={{ point.rise_level }} rise=last to={{ point.second }}
+meas tran inner_fall when v(n6)={{ point.fall_level }} fall=last from={{ point.second }}
+meas tran end_first when v(n11)={{ point.fall_level }} fall=last to={{ point.second }}
+meas tran pair_start_vta when v(n4)={{ point.vtan }} rise=last to={{ point.second }}
+meas tran pair_middle_vta when v(n5)={{ point.pmos_on }} fall=last to={{ point.second }}
+meas tran pair_end_vta when v(n6)={{ point.vtan }} rise=last to={{ point.second }}
+meas tran pair_start_level when v(n4)={{ point.rise_level }} rise=last to={{ point.second }}
+meas tran pair_middle_level when v(n5)={{ point.fall_level }} fall=last to={{ point.second }}
+meas tran pair_end_level when v(n6)={{ point.rise_level }} rise=last to={{ point.second }}
 meas tran charge_fall integ i(vpin5) from={{ start }} to={{ point.second }}
 meas tran charge_rise integ i(vpin5) from={{ point.second }} to={{ point.stop }}
 let delay_rise = out_rise - in_rise

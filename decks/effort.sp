@@ -30,12 +30,13 @@ let out_first = 0
 let out_second = 0
 let end_first = 0
 let end_second = 0
-meas tran in_first when v({{ input_node }})={{ point.level }} cross=1
-meas tran in_second when v({{ input_node }})={{ point.level }} cross=2
-meas tran out_first when v({{ output_node }})={{ point.level }} cross=1
-meas tran out_second when v({{ output_node }})={{ point.level }} cross=2
-meas tran end_first when v({{ end_node }})={{ point.level }} cross=1
-meas tran end_second when v({{ end_node }})={{ point.level }} cross=2
+* each edge is timed at the last crossing inside its window, so a glitch is not taken for the edge
+meas tran in_first when v({{ input_node }})={{ point.level }} cross=last to={{ point.second }}
+meas tran in_second when v({{ input_node }})={{ point.level }} cross=last from={{ point.second }}
+meas tran out_first when v({{ output_node }})={{ point.level }} cross=last to={{ point.second }}
+meas tran out_second when v({{ output_node }})={{ point.level }} cross=last from={{ point.second }}
+meas tran end_first when v({{ end_node }})={{ point.level }} cross=last to={{ point.second }}
+meas tran end_second when v({{ end_node }})={{ point.level }} cross=last from={{ point.second }}
 echo result point={{ loop.index0 }} in_first=$&in_first in_second=$&in_second out_first=$&out_first out_second=$&out_second end_first=$&end_first end_second=$&end_second
 destroy all
 {% endfor %}

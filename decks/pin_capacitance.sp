@@ -18,8 +18,8 @@ tran 0.1p {{ stop }} 0 {{ max_step }}
 * a measure that fails keeps its preset zero, which tells a short window from a failed run
 let out_first = 0
 let out_second = 0
-meas tran out_first when v(y{{ loop.index0 }})={{ level }} cross=1
-meas tran out_second when v(y{{ loop.index0 }})={{ level }} cross=2
+meas tran out_first when v(y{{ loop.index0 }})={{ level }} cross=last to={{ second }}
+meas tran out_second when v(y{{ loop.index0 }})={{ level }} cross=last from={{ second }}
 meas tran charge_rise integ i(vp{{ loop.index0 }}) from=0 to={{ second }}
 meas tran charge_fall integ i(vp{{ loop.index0 }}) from={{ second }} to={{ stop }}
 let rise_capacitance = -charge_rise / {{ supply }}

@@ -23,8 +23,11 @@ WINDOW_STEPS = 400
 RAMP_STEPS = 8
 LONGEST_STEP = 4e-12
 EDGES = ("rise", "fall")
+SLOWEST = "slowest"
 MEASURES = ["in_first", "out_first", "lower_first", "upper_first",
             "in_second", "out_second", "lower_second", "upper_second"]
+# time of an output's second crossing of a threshold inside the edge's window, zero when it crossed once
+AGAIN = [f"{name}_{order}_again" for order in ("first", "second") for name in ("out", "lower", "upper")]
 
 
 class ArcError(ObringdelayError):
@@ -35,6 +38,7 @@ class ArcError(ObringdelayError):
 class Edge:
     delay: float
     slew: float
+    glitch: bool = False
 
 
 @dataclass(frozen=True)
@@ -154,7 +158,8 @@ def read_point(found, state, point, values):
     for order, output in (("first", first), ("second", "fall" if first == "rise" else "rise")):
         delay = values[f"out_{order}"] - values[f"in_{order}"]
         slew = abs(values[f"upper_{order}"] - values[f"lower_{order}"]) / found.slew_derate
-        edges[output] = Edge(delay, slew)
+        glitch = any(values[f"{name}_{order}_again"] > 0 for name in ("out", "lower", "upper"))
+        edges[output] = Edge(delay, slew, glitch)
     return edges["rise"], edges["fall"]
 
 
@@ -181,7 +186,7 @@ def run_arcs(context, jobs, tau, name="arc", accuracy=chain.NOMINAL):
                 sessions.append(simulate.Session(
                     f"{name}_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}_{doubling}_{part}",
                     render_arc(context, cell, state, rendered, accuracy=accuracy), list(context.inputs),
-                    {index: MEASURES for index in range(len(rendered))}, simulate.osdi_module()))
+                    {index: MEASURES + AGAIN for index in range(len(rendered))}, simulate.osdi_module()))
                 batches.append((cell, state, group, rendered))
         if not sessions:
             break
@@ -332,12 +337,13 @@ def fmt_error(entry):
     return f"{text} at {entry['slew'] * 1e12:g} ps, {entry['load'] * 1e15:g} fF"
 
 
-def judge_model(model, runs, key, output, unseen):
-    """every unseen centre of one edge model, delay and slew, with its ratio to the model's share"""
+def judge_model(model, measured, output, unseen):
+    """every unseen centre of one edge model, delay and slew, with its ratio to the model's share; measured holds an
+    ArcPoint a centre"""
     points = []
     for slew, load in unseen:
-        measured = runs[(*key, slew, load)].edge(output)
-        for quantity, value in (("delay", measured.delay), ("slew", measured.slew)):
+        edge = measured[(slew, load)].edge(output)
+        for quantity, value in (("delay", edge.delay), ("slew", edge.slew)):
             predicted = float(getattr(model, quantity)([slew], [load])[0, 0])
             points.append({"quantity": quantity, "edge": output, "slew": slew, "load": load, "measured": value,
                            "predicted": predicted, "ratio": float(ratios(predicted, value, MODEL_SHARE))})
@@ -353,28 +359,62 @@ def sdf_condition(state):
     return " & ".join(name if value else f"~{name}" for name, value in state.others)
 
 
-def table_errors(tables, runs, key, unseen):
+def table_errors(tables, measured, unseen):
     """the written tables against ngspice at the unseen centres, under the whole 5% or 2 ps bound"""
     bound = (MODEL_SHARE[0] + TABLE_SHARE[0], MODEL_SHARE[1] + TABLE_SHARE[1])
     points = []
     for output in EDGES:
         for quantity, table in (("delay", tables[f"cell_{output}"]), ("slew", tables[f"{output}_transition"])):
             for slew, load in unseen:
-                value = getattr(runs[(*key, slew, load)].edge(output), quantity)
+                value = getattr(measured[(slew, load)].edge(output), quantity)
                 predicted = float(bilinear(table.index_1, table.index_2, table.values, [slew], [load])[0, 0])
                 points.append({"quantity": quantity, "edge": output, "slew": slew, "load": load, "measured": value,
                                "predicted": predicted, "ratio": float(ratios(predicted, value, bound))})
     return points
 
 
-def state_group(found, cell, state, slews, loads, runs, table_type):
-    """the timing group of one side state: its models judged at the unseen centres, and its refined tables"""
-    key = (cell.name, state.pin, state.label)
+class Slowest:
+    """the slowest of several side states point by point, with the slew of that same state"""
+
+    def __init__(self, models):
+        if not models:
+            raise ArcError("no side state to choose from")
+        self.models = models
+
+    def choice(self, slews, loads):
+        delays = np.stack([model.delay(slews, loads) for model in self.models])
+        return delays, np.argmax(delays, axis=0)
+
+    def delay(self, slews, loads):
+        return self.choice(slews, loads)[0].max(axis=0)
+
+    def slew(self, slews, loads):
+        _, chosen = self.choice(slews, loads)
+        found = np.stack([model.slew(slews, loads) for model in self.models])
+        return np.take_along_axis(found, chosen[None], axis=0)[0]
+
+
+def slowest_edge(edges):
+    """the edge of largest delay with its own slew; the first of equal delays is kept"""
+    if not edges:
+        raise ArcError("no side state to choose from")
+    return max(edges, key=lambda edge: edge.delay)
+
+
+def slowest_point(points):
+    """the slowest side state of each output edge at one point"""
+    first = points[0]
+    return ArcPoint(first.slew, first.load, slowest_edge([point.rise for point in points]),
+                    slowest_edge([point.fall for point in points]), max(point.window for point in points))
+
+
+def timing_group(slews, loads, models, measured, table_type):
+    """refined tables of one timing group from its edge models, and both judged at the unseen centres"""
     unseen = unseen_points(slews, loads)
     tables, refinement, judged = {}, {}, []
     for output in EDGES:
-        model = fit_edge(found, state, output, slews, loads, runs, cell.name)
-        judged.extend(judge_model(model, runs, key, output, unseen))
+        model = models[output]
+        judged.extend(judge_model(model, measured, output, unseen))
         for name, function in ((f"cell_{output}", model.delay), (f"{output}_transition", model.slew)):
             index_1, index_2, values, worst = refine(function, slews, loads)
             tables[name] = table_type(index_1, index_2, tuple(tuple(float(value) for value in row) for row in values))
@@ -382,11 +422,33 @@ def state_group(found, cell, state, slews, loads, runs, table_type):
             bare = refine(function, slews, loads, most=len(slews))[3]["ratio"]
             plan = refine(function, slews, loads, most=PLAN_POINTS)[3]["ratio"]
             refinement[name] = {**worst, "bare_ratio": bare, "plan_ratio": plan}
-    return {"pin": state.pin, "side": state.label, "sense": state.sense,
-            "when": when(state) if len(cell.side_states()[state.pin]) > 1 else None,
-            "sdf_cond": sdf_condition(state) if len(cell.side_states()[state.pin]) > 1 else None,
-            "tables": tables, "refinement": refinement, "model_points": judged,
-            "table_points": table_errors(tables, runs, key, unseen)}
+    return {"tables": tables, "refinement": refinement, "model_points": judged,
+            "table_points": table_errors(tables, measured, unseen)}
+
+
+def pin_groups(found, cell, pin, slews, loads, runs, table_type):
+    """one timing group a side state, with its when where the pin has several, and where they share a sense one
+    more without when that holds the slowest state point by point, as a tool that ignores when must see it"""
+    states = cell.side_states()[pin]
+    points = training_points(slews, loads) + unseen_points(slews, loads)
+    measured = {state.label: {point: runs[(cell.name, pin, state.label, *point)] for point in points}
+                for state in states}
+    models = {state.label: {output: fit_edge(found, state, output, slews, loads, runs, cell.name) for output in EDGES}
+              for state in states}
+    several = len(states) > 1
+    groups = []
+    for state in states:
+        group = timing_group(slews, loads, models[state.label], measured[state.label], table_type)
+        groups.append({"pin": pin, "side": state.label, "sense": state.sense,
+                       "when": when(state) if several else None, "sdf_cond": sdf_condition(state) if several else None,
+                       **group})
+    if several and len({state.sense for state in states}) == 1:
+        slowest = {point: slowest_point([measured[state.label][point] for state in states]) for point in points}
+        group = timing_group(slews, loads, {output: Slowest([models[state.label][output] for state in states])
+                                            for output in EDGES}, slowest, table_type)
+        groups.append({"pin": pin, "side": SLOWEST, "sense": states[0].sense, "when": None, "sdf_cond": None,
+                       **group})
+    return groups
 
 
 def characterise_arcs(context, kit_cells, tau, unit_capacitance, table_type):
@@ -407,10 +469,12 @@ def characterise_arcs(context, kit_cells, tau, unit_capacitance, table_type):
     for cell in kit_cells:
         slews, loads = grids[cell.name]
         groups = []
-        for states in cell.side_states().values():
-            for state in states:
-                group = state_group(found, cell, state, slews, loads, runs, table_type)
-                group["usage"] = usage[(cell.name, state.pin, state.label)]
+        for pin in cell.inputs:
+            for group in pin_groups(found, cell, pin, slews, loads, runs, table_type):
+                # the slowest-state group reads its states' runs and costs no transient of its own
+                group["usage"] = ({"transients": 0, "cpu_seconds": 0.0} if group["side"] == SLOWEST
+                                  else usage[(cell.name, pin, group["side"])])
+                group["glitches"] = glitches(runs, cell.name, pin, group["side"])
                 groups.append(group)
         model_worst = worst_entry([{**entry, "pin": group["pin"], "side": group["side"]}
                                    for group in groups for entry in group["model_points"]])
@@ -420,6 +484,17 @@ def characterise_arcs(context, kit_cells, tau, unit_capacitance, table_type):
                               "table_worst": table_worst,
                               "worst_ratio": max(model_worst["ratio"], table_worst["ratio"])}
     return results, runs
+
+
+def glitches(runs, cell_name, pin, side):
+    """{edge: [(slew, load)]} of the points whose output crossed a threshold more than once"""
+    found = {output: [] for output in EDGES}
+    for (cell, run_pin, run_side, slew, load), point in sorted(runs.items()):
+        if (cell, run_pin, run_side) == (cell_name, pin, side):
+            for output in EDGES:
+                if point.edge(output).glitch:
+                    found[output].append((slew, load))
+    return found
 
 
 def summary(results):

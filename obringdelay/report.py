@@ -387,19 +387,52 @@ def arcs_section(flavour, corner):
         for group in result["groups"]:
             for table, size in group["sizes"].items():
                 worst = group["refinement"][table]
-                lines.append(f"| {cell} | {group['pin']} | {group['when'] or 'none'} | {group['sense']} | {table} | "
+                lines.append(f"| {cell} | {group['pin']} | {when_text(group)} | {group['sense']} | {table} | "
                              f"{size[0]} x {size[1]} | {worst['ratio']:.3f} | {worst['bare_ratio']:.2f} | "
                              f"{worst['plan_ratio']:.2f} |")
     lines += ["", "| cell | pin | side state | transients | ngspice CPU time | worst model ratio |",
               "|---|---|---|---|---|---|"]
     for cell, result in results.items():
         for group in result["groups"]:
+            if group["side"] == arcs.SLOWEST:
+                continue
             usage = group["usage"]
             worst = arcs.worst_entry(group["model_points"])
             lines.append(f"| {cell} | {group['pin']} | {group['side']} | {usage['transients']} | "
                          f"{usage['cpu_seconds']:.1f} s | {worst['ratio']:.3f} ({worst['edge']} {worst['quantity']}) |")
-    lines.append("")
+    lines += [""] + glitch_lines(results)
     return lines
+
+
+def when_text(group):
+    if group["side"] == arcs.SLOWEST:
+        return "none (slowest state)"
+    return group["when"] or "none"
+
+
+def glitch_points(results):
+    """(cell, pin, side state, edge, [(slew, load)]) of every edge whose output crossed a threshold more than once"""
+    return [(cell, group["pin"], group["side"], edge, points) for cell, result in results.items()
+            for group in result["groups"] for edge, points in group["glitches"].items() if points]
+
+
+def glitch_summary(results):
+    """points with a glitch on either edge, and the cells they are in"""
+    points = {(cell, pin, side, *point) for cell, pin, side, _, found in glitch_points(results) for point in found}
+    cells = sorted({point[0] for point in points})
+    return f"{len(points)} ({', '.join(cells)})" if points else "0"
+
+
+def glitch_lines(results):
+    found = glitch_points(results)
+    if not found:
+        return ["No output crossed a threshold more than once at any training point or centre.", ""]
+    lines = ["Points whose output crossed a threshold more than once inside the edge's window, timed at the final "
+             "transition:", "", "| cell | pin | side state | output edge | points | slew, load |", "|---|---|---|---|---|---|"]
+    for cell, pin, side, edge, points in found:
+        where = "; ".join(f"{slew * 1e12:g} ps, {load * 1e15:g} fF" for slew, load in points)
+        lines.append(f"| {cell} | {pin} | {side} | {edge} | {len(points)} | {where} |")
+    return lines + [""]
 
 
 def arcs_document(variants):
@@ -408,7 +441,11 @@ def arcs_document(variants):
              "load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the cell's "
              "name. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, and "
              "checked at the 36 arithmetic centres of the index intervals, which no fit used. Each side state of an "
-             "input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition. A ratio is "
+             "input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition, and where "
+             "the states of an input share a sense (AOI22xp5) one more group without when holds the slowest state "
+             "point by point, its delay and that same state's slew. Every edge is timed at its final transition, "
+             "the last crossing of each threshold inside the edge's window, and an edge whose output crossed a "
+             "threshold more than once is counted as a glitch. A ratio is "
              "the worst, over the centres, of each point's error over its allowance: the model's share of 4.5% or "
              "1.8 ps against ngspice, and the whole 5% or 2 ps for the table as an NLDM reader interpolates it "
              "(bilinearly). The kit median is the median error of every table entry against the kit's own tables, "
@@ -417,8 +454,9 @@ def arcs_document(variants):
              "## Summary", "",
              "Each cell gives the worst ratio with its error and, after the slash, the median error in percent of "
              "ngspice, over every unseen centre of every cell, input and side state.", "",
-             "| variant | cells written | model delay | model slew | table delay | table slew | kit median |",
-             "|---|---|---|---|---|---|---|"]
+             "| variant | cells written | model delay | model slew | table delay | table slew | kit median | "
+             "points with a glitch |",
+             "|---|---|---|---|---|---|---|---|"]
     for variant in variants:
         flavour, corner = split_variant(variant)
         data = params.read(flow.params_path(flavour, corner))
@@ -428,7 +466,7 @@ def arcs_document(variants):
         lines.append(f"| {variant} | {', '.join(data['liberty']['cells']) or 'none'} | "
                      + " | ".join(worst_text(entries, quantity) for entries in (model, table)
                                   for quantity in ("delay", "slew"))
-                     + f" | {'not run' if median is None else f'{median:.2f}%'} |")
+                     + f" | {'not run' if median is None else f'{median:.2f}%'} | {glitch_summary(results)} |")
     lines += ["", "## Histograms per flavour", ""]
     for flavour, corners in by_flavour(variants).items():
         model = [entry for corner in corners for entry in arc_points(arc_results(flavour, corner), "model")]

@@ -1,7 +1,10 @@
 yosys -import
 
-# abc hangs when TERM is unset or dumb and TMPDIR is long, so its scratch folders are kept in /tmp
-set ::env(TMPDIR) /tmp
+# abc hangs when TERM is unset or dumb and TMPDIR is longer than 35 characters, so a longer or missing
+# TMPDIR is replaced by /tmp
+if {![info exists ::env(TMPDIR)] || [string length $::env(TMPDIR)] > 35} {
+    set ::env(TMPDIR) /tmp
+}
 
 set top obringdelay_mapping
 set design [file join [file dirname [file normalize [info script]]] design.v]

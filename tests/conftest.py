@@ -1,5 +1,7 @@
 import dataclasses
 
+import pytest
+
 from obringdelay import context
 
 # the subcircuit lines of the six kit cells at R, in the kit's pin order
@@ -38,3 +40,12 @@ class Thresholds:
 def fake_context():
     """a context for testbench logic with ngspice stood in for"""
     return context.Context("R", "tt", Thresholds(), "* header", "cell.sp", (), "INVx2_ASAP7_75t_R", "runs", None, 1)
+
+
+@pytest.fixture(scope="session")
+def scratch(tmp_path_factory):
+    """TMPDIR for Yosys inside pytest's own folder, because abc leaves its yosys-abc-* folders behind when it fails;
+    map.tcl takes it only while it is short enough for abc"""
+    folder = tmp_path_factory.getbasetemp() / "abc"
+    folder.mkdir(exist_ok=True)
+    return str(folder)

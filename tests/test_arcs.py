@@ -1,11 +1,13 @@
 import dataclasses
+import os
 import re
+import subprocess
 
 import numpy as np
 import pytest
 from conftest import SUBCIRCUITS, kit_context
 
-from obringdelay import arcs, cells, conditions, context, library
+from obringdelay import arcs, cells, conditions, context, liberty, library, simulate
 
 SLEWS = tuple(value * 1e-12 for value in (5, 10, 20, 40, 80, 160, 320))
 LOADS = tuple(value * 1e-15 for value in (1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16))
@@ -54,7 +56,7 @@ def test_ramp_and_offset_follow_the_thresholds_and_derate():
 def edge_values(first_in, first_out, first_lower, first_upper, second_in, second_out, second_lower, second_upper):
     return {"in_first": first_in, "out_first": first_out, "lower_first": first_lower, "upper_first": first_upper,
             "in_second": second_in, "out_second": second_out, "lower_second": second_lower,
-            "upper_second": second_upper}
+            "upper_second": second_upper, **{name: 0.0 for name in arcs.AGAIN}}
 
 
 def test_read_point_gives_delay_and_slew_by_edge():
@@ -96,9 +98,10 @@ def test_deck_measures_the_output_edges_in_the_order_of_the_sense():
     deck = arcs.render_arc(variant, nand, state, [arcs.arc_point(found, 20e-12, 1e-15, 200e-12)])
     assert deck.startswith("* obringdelay arc of NAND2xp5_ASAP7_75t_R input B with A=1")
     assert "xdut 0 vdd vdd a y NAND2xp5_ASAP7_75t_R" in deck
-    assert "meas tran out_first when v(y)=0.35 fall=1" in deck
-    assert "meas tran lower_second when v(y)=0.07 rise=1" in deck
-    assert "meas tran upper_second when v(y)=0.63 rise=1" in deck
+    assert "meas tran out_first when v(y)=0.35 fall=last to=2.35e-10" in deck
+    assert "meas tran lower_second when v(y)=0.07 rise=last from=2.35e-10" in deck
+    assert "meas tran upper_second when v(y)=0.63 rise=last from=2.35e-10" in deck
+    assert "meas tran upper_first_again when v(y)=0.63 cross=2 to=2.35e-10" in deck
     assert re.search(r"^tran 0.1p 4.6\S* 0 5e-13$", deck, re.MULTILINE)
 
 
@@ -243,3 +246,150 @@ def test_surface_off_the_grid_and_in_the_last_interval():
                             for slew, row in zip(SLEWS, values)], values)
     # 250 ps at 10 to 90% is a 312.5 ps ramp, which crosses 50% after 156.25 ps
     assert model.delay([250e-12], [70e-15])[0, 0] == pytest.approx(cubic(250e-12, 70e-15) - 156.25e-12, rel=1e-9, abs=0)
+
+
+def test_read_point_marks_an_edge_that_crossed_a_threshold_twice():
+    found = header()
+    state = cells.load("INVx2", "R", SUBCIRCUITS).side_states()["A"][0]
+    point = arcs.arc_point(found, 20e-12, 1e-15, 200e-12)
+    values = edge_values(22.5e-12, 30e-12, 40e-12, 24e-12, 247.5e-12, 260e-12, 252e-12, 270e-12)
+    values["upper_first_again"] = 26e-12
+    rise, fall = arcs.read_point(found, state, point, values)
+    assert fall.glitch and not rise.glitch
+    values["upper_first_again"], values["out_second_again"] = 0.0, 262e-12
+    rise, fall = arcs.read_point(found, state, point, values)
+    assert rise.glitch and not fall.glitch
+
+
+def glitch_cell():
+    return cells.Cell("GLITCHx1", "Y", "A", 1.0, ("A",), ("VSS", "VDD", "A", "Y"))
+
+
+@pytest.mark.ngspice
+def test_deck_times_the_final_transition_of_a_glitching_output(tmp_path):
+    found = header()
+    netlist = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "glitch_output.sp")
+    variant = dataclasses.replace(kit_context(tmp_path, "R", "tt"), netlist=netlist)
+    cell = glitch_cell()
+    state = cell.side_states()["A"][0]
+    # a 20 ps slew is a 25 ps ramp, so the input crosses 50% at 22.5 ps and, from 235 ps, at 247.5 ps
+    point = arcs.arc_point(found, 20e-12, 1e-15, 200e-12)
+    session = simulate.Session("glitch", arcs.render_arc(variant, cell, state, [point]), [netlist],
+                               {0: arcs.MEASURES + arcs.AGAIN}, simulate.osdi_module())
+    simulate.run_session(session, str(tmp_path / "runs"))
+    rise, fall = arcs.read_point(found, state, point, session.results[0])
+
+    # rise from 30 to 50 ps: 10, 50 and 90% at 32, 40 and 48 ps
+    assert rise.delay == pytest.approx(17.5e-12, abs=0.01e-12) and rise.slew == pytest.approx(16e-12, abs=0.01e-12)
+    assert not rise.glitch
+    # the final fall runs from 0.735 V at 270 ps to 0 at 290 ps, after a dip to 0.6 V that passed 90% at 254.2 ps
+    at = lambda volts: 270e-12 + 20e-12 * (0.735 - volts) / 0.735
+    assert fall.delay == pytest.approx(at(0.35) - 247.5e-12, abs=0.01e-12)
+    assert fall.slew == pytest.approx(at(0.07) - at(0.63), abs=0.01e-12)
+    assert fall.glitch
+
+
+@pytest.mark.ngspice
+def test_xnor2_r_ss_fall_slew_after_its_glitch_matches_an_own_deck(tmp_path):
+    variant = context.with_cells(kit_context(tmp_path, "R", "ss"), ["XNOR2xp5"])
+    found = variant.conditions
+    with open(variant.netlist) as handle:
+        xnor = cells.load("XNOR2xp5", "R", handle.read())
+    state = next(state for state in xnor.side_states()["B"] if state.label == "A=1")
+    slew, load = 5e-12, 0.36e-15
+    runs, _ = arcs.run_arcs(variant, [(xnor, state, 0.5e-15, [(slew, load)])], 5e-12)
+    project = runs[("XNOR2xp5", "B", "A=1", slew, load)].fall
+    assert project.glitch
+
+    # own deck: the same ramp and load, the waveform written out and its last crossings found here
+    supply = found.supply
+    ramp = arcs.ramp(found, slew, "fall")
+    deck = "\n".join([
+        "* xnor2 fall after a glitch", variant.header, f".include {variant.netlist}",
+        f"vdd vdd 0 {supply}",
+        f"vb b 0 pwl(0 0 10p 0 {10e-12 + ramp} {supply} 300p {supply} {300e-12 + ramp} 0)",
+        "xdut 0 vdd vdd b y XNOR2xp5_ASAP7_75t_R", f"cload y 0 {load}",
+        ".control", "option reltol=1e-5", "tran 0.05p 600p 0 0.1p", "wrdata wave.txt v(y)", ".endc", ".end", ""])
+    (tmp_path / "own").mkdir()
+    (tmp_path / "own" / ".spiceinit").write_text(f"set num_threads=1\nosdi {simulate.osdi_module()}\n")
+    (tmp_path / "own" / "deck.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path / "own", check=True, capture_output=True)
+    data = np.loadtxt(tmp_path / "own" / "wave.txt")
+    time, volts = data[:, 0], data[:, 1]
+    after = time >= 300e-12
+
+    def last_fall(level):
+        above = volts[:-1] >= level
+        below = volts[1:] < level
+        index = np.nonzero(above & below & after[:-1])[0][-1]
+        share = (volts[index] - level) / (volts[index] - volts[index + 1])
+        return time[index] + share * (time[index + 1] - time[index])
+
+    own = (last_fall(found.slew_lower_fall * supply) - last_fall(found.slew_upper_fall * supply)) / found.slew_derate
+    print(f"fall slew {project.slew * 1e12:.3f} ps, own deck {own * 1e12:.3f} ps")
+    assert project.slew == pytest.approx(own, rel=0.02)
+
+
+def synthetic_runs(cell, pin, slews, loads, delay_factors, slew_factors):
+    """runs of every side state of a pin on plain surfaces, each state and edge scaled by its own factor"""
+    def delay(slew, load):
+        return 3e-12 + 0.2 * slew + 1.5e3 * load
+
+    def transition(slew, load):
+        return 4e-12 + 0.1 * slew + 3e3 * load
+
+    runs = {}
+    for index, state in enumerate(cell.side_states()[pin]):
+        for slew, load in arcs.training_points(slews, loads) + arcs.unseen_points(slews, loads):
+            edges = {output: arcs.Edge(delay(slew, load) * delay_factors[output][index],
+                                       transition(slew, load) * slew_factors[output][index]) for output in arcs.EDGES}
+            runs[(cell.name, pin, state.label, slew, load)] = arcs.ArcPoint(slew, load, edges["rise"], edges["fall"],
+                                                                           1e-9)
+    return runs, delay, transition
+
+
+def test_aoi22_group_without_when_holds_the_slowest_state_of_each_edge():
+    found = header()
+    aoi = cells.load("AOI22xp5", "R", SUBCIRCUITS)
+    slews, loads = arcs.axes(found, aoi.drive)
+    # the second state is slowest rising and the third falling, and neither has the largest slew of its edge
+    runs, delay, transition = synthetic_runs(aoi, "A1", slews, loads, {"rise": (1.0, 1.3, 1.1), "fall": (1.0, 1.1, 1.2)},
+                                             {"rise": (1.2, 0.9, 1.1), "fall": (1.3, 1.1, 0.8)})
+    groups = arcs.pin_groups(found, aoi, "A1", slews, loads, runs, liberty.Table)
+    assert [group["when"] for group in groups] == ["A2 * !B2 * !B1", "A2 * !B2 * B1", "A2 * B2 * !B1", None]
+    slowest = groups[-1]
+    assert slowest["side"] == arcs.SLOWEST and slowest["sdf_cond"] is None and slowest["sense"] == "negative_unate"
+    tables = slowest["tables"]
+    for slew, load in ((slews[1], loads[2]), (slews[5], loads[4])):
+        def entry(name):
+            table = tables[name]
+            return arcs.bilinear(table.index_1, table.index_2, table.values, [slew], [load])[0, 0]
+
+        assert entry("cell_rise") == pytest.approx(1.3 * delay(slew, load), rel=1e-6)
+        assert entry("rise_transition") == pytest.approx(0.9 * transition(slew, load), rel=1e-6)
+        assert entry("cell_fall") == pytest.approx(1.2 * delay(slew, load), rel=1e-6)
+        assert entry("fall_transition") == pytest.approx(0.8 * transition(slew, load), rel=1e-6)
+    # the centres judge the group against the slowest state that ngspice gave there
+    factor = {("rise", "delay"): 1.3, ("rise", "slew"): 0.9, ("fall", "delay"): 1.2, ("fall", "slew"): 0.8}
+    for entry in slowest["model_points"]:
+        surface = delay if entry["quantity"] == "delay" else transition
+        assert entry["measured"] == pytest.approx(factor[(entry["edge"], entry["quantity"])]
+                                                  * surface(entry["slew"], entry["load"]), rel=1e-12)
+
+
+def test_xnor2_states_of_opposite_sense_get_no_group_without_when():
+    found = header()
+    xnor = cells.load("XNOR2xp5", "R", SUBCIRCUITS)
+    slews, loads = arcs.axes(found, xnor.drive)
+    runs, _, _ = synthetic_runs(xnor, "A", slews, loads, {"rise": (1.0, 1.1), "fall": (1.1, 1.0)},
+                                {"rise": (1.0, 1.0), "fall": (1.0, 1.0)})
+    groups = arcs.pin_groups(found, xnor, "A", slews, loads, runs, liberty.Table)
+    assert [group["when"] for group in groups] == ["!B", "B"]
+    assert {group["sense"] for group in groups} == {"positive_unate", "negative_unate"}
+
+
+def test_slowest_edge_in_either_order():
+    quick, slow = arcs.Edge(10e-12, 30e-12), arcs.Edge(12e-12, 20e-12)
+    assert arcs.slowest_edge([quick, slow]) == slow and arcs.slowest_edge([slow, quick]) == slow
+    with pytest.raises(arcs.ArcError):
+        arcs.slowest_edge([])

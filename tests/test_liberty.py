@@ -216,8 +216,8 @@ def test_opensta_delay_matches_bilinear_hand_calculation(kit, tmp_path):
         assert float(found.group(2)) == pytest.approx(bilinear(tables[slew], SLEW, LOAD) / PS, abs=0.01)
 
 
-def test_yosys_reads_library(kit, tmp_path):
+def test_yosys_reads_library(kit, tmp_path, scratch):
     path = write(tmp_path, kit, (inverter(), nand2()))
     done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env={**os.environ, "TMPDIR": scratch})
     assert done.returncode == 0 and "warning" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr

@@ -84,25 +84,25 @@ def test_missed_cell_is_left_out_and_never_written(found, tmp_path, monkeypatch)
         liberty.cell_text(missed, found)
 
 
-def test_corner_without_aoi22_keeps_a_library_that_abc_maps(found, tmp_path, monkeypatch):
+def test_corner_without_aoi22_keeps_a_library_that_abc_maps(found, tmp_path, monkeypatch, scratch):
     monkeypatch.chdir(tmp_path)
     built = characterise(found, {"AOI22xp5": 1.2})
     assert "AOI22xp5" not in built["cells"] and built["corner_left_out"] == ""
     done = subprocess.run(["make", "-s", "-f", os.path.join(ROOT, "Makefile"), "libraries", "VARIANTS=R-tt"],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    mapped = map_library(tmp_path, library.library_path("R", "tt"))
+    mapped = map_library(tmp_path, scratch, library.library_path("R", "tt"))
     assert mapped.returncode == 0, mapped.stdout + mapped.stderr
     assert "proved equal" in mapped.stdout and "AOI22xp5" not in mapped.stdout
 
 
-def map_library(folder, path, quiet=True):
+def map_library(folder, scratch, path, quiet=True):
     return subprocess.run(["yosys", *(["-q"] if quiet else []), "-c", os.path.join(ROOT, "synth", "map.tcl")],
                           capture_output=True, text=True,
-                          env={**os.environ, "TMPDIR": "/tmp", "LIBERTY": path, "MAPPING_OUT": str(folder / "mapping")})
+                          env={**os.environ, "TMPDIR": scratch, "LIBERTY": path, "MAPPING_OUT": str(folder / "mapping")})
 
 
-def test_corner_without_nand2_is_left_out_and_listed(found, tmp_path, monkeypatch):
+def test_corner_without_nand2_is_left_out_and_listed(found, tmp_path, monkeypatch, scratch):
     monkeypatch.chdir(tmp_path)
     built = characterise(found, {"NAND2xp5": 1.2})
     assert built["cells"] == [] and built["corner_left_out"].startswith("NAND2xp5 left out, and abc's mapper needs")
@@ -118,7 +118,7 @@ def test_corner_without_nand2_is_left_out_and_listed(found, tmp_path, monkeypatc
     done = subprocess.run(["make", "-s", "-f", os.path.join(ROOT, "Makefile"), "libraries", "VARIANTS=R-tt"],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    mapped = map_library(tmp_path, library.library_path("R", "tt"), quiet=False)
+    mapped = map_library(tmp_path, scratch, library.library_path("R", "tt"), quiet=False)
     assert mapped.returncode != 0 and "equivalents of AND2 or NAND2" in mapped.stdout + mapped.stderr
 
 

@@ -13,8 +13,8 @@ INVERTERS_ONLY = os.path.join(CASES, "mapping_inverters_only.lib")
 TOP = "obringdelay_mapping"
 
 
-def yosys(script, out, liberty=None):
-    environment = {**os.environ, "TMPDIR": "/tmp", "MAPPING_OUT": str(out)}
+def yosys(script, out, scratch, liberty=None):
+    environment = {**os.environ, "TMPDIR": scratch, "MAPPING_OUT": str(out)}
     environment.pop("LIBERTY", None)
     if liberty is not None:
         environment["LIBERTY"] = liberty
@@ -30,15 +30,15 @@ def driver(folder, *lines):
     return str(path)
 
 
-def prove(folder, netlist):
+def prove(folder, scratch, netlist):
     script = driver(folder, f"prove_mapping {{{DESIGN}}} {TOP} {{{INVERTER_NAND}}} {{{netlist}}}")
-    return yosys(script, folder)
+    return yosys(script, folder, scratch)
 
 
 @pytest.fixture(scope="module")
-def mapped(tmp_path_factory):
+def mapped(tmp_path_factory, scratch):
     out = tmp_path_factory.mktemp("mapping")
-    return out, yosys(SCRIPT, out, INVERTER_NAND)
+    return out, yosys(SCRIPT, out, scratch, INVERTER_NAND)
 
 
 def test_inverter_and_nand_library_maps_and_proves(mapped):
@@ -59,8 +59,8 @@ def test_inverter_and_nand_library_maps_and_proves(mapped):
     assert not (out / "mapping_inverter_nand_unproven.v").exists()
 
 
-def test_inverters_only_library_is_refused_by_abc(tmp_path):
-    result = yosys(SCRIPT, tmp_path, INVERTERS_ONLY)
+def test_inverters_only_library_is_refused_by_abc(tmp_path, scratch):
+    result = yosys(SCRIPT, tmp_path, scratch, INVERTERS_ONLY)
     assert result.returncode != 0
     assert "Library with only 1 cell classes cannot be used" in result.output
     assert "ABC script did not complete successfully" in result.output
@@ -69,14 +69,14 @@ def test_inverters_only_library_is_refused_by_abc(tmp_path):
 
 @pytest.mark.parametrize("liberty, message", [(os.path.join(CASES, "mapping_absent.lib"), "does not exist"),
                                               (None, "LIBERTY must name"), ("", "LIBERTY must name")])
-def test_missing_library_fails(tmp_path, liberty, message):
-    result = yosys(SCRIPT, tmp_path, liberty)
+def test_missing_library_fails(tmp_path, scratch, liberty, message):
+    result = yosys(SCRIPT, tmp_path, scratch, liberty)
     assert result.returncode != 0
     assert message in result.output
     assert list(tmp_path.iterdir()) == []
 
 
-def test_netlist_with_one_output_inverted_is_not_proved(mapped, tmp_path):
+def test_netlist_with_one_output_inverted_is_not_proved(mapped, tmp_path, scratch):
     out, result = mapped
     assert result.returncode == 0, result.output
     good = out / "mapping_inverter_nand_mapped.v"
@@ -88,21 +88,21 @@ def test_netlist_with_one_output_inverted_is_not_proved(mapped, tmp_path):
     wrong = tmp_path / "wrong.v"
     wrong.write_text(text.replace(".Y(parity)", ".Y(parity_inverted)").replace("endmodule", planted))
 
-    result = prove(tmp_path, good)
+    result = prove(tmp_path, scratch, good)
     assert result.returncode == 0, result.output
-    result = prove(tmp_path, wrong)
+    result = prove(tmp_path, scratch, wrong)
     assert result.returncode != 0
     assert "Found 1 unproven $equiv cells in 'equiv_status -assert'" in result.output
 
 
-def test_cell_left_outside_the_library_fails(tmp_path):
+def test_cell_left_outside_the_library_fails(tmp_path, scratch):
     design = tmp_path / "registered.v"
     design.write_text("module registered (input clock, input a, input b, output reg y);\n"
                       "    always @(posedge clock) y <= ~(a & b);\n"
                       "endmodule\n")
     netlist = tmp_path / "registered_mapped.v"
     script = driver(tmp_path, f"map_design {{{design}}} registered {{{INVERTER_NAND}}} {{{netlist}}}")
-    result = yosys(script, tmp_path)
+    result = yosys(script, tmp_path, scratch)
     assert result.returncode != 0
     assert f"registered holds cells that are not in {INVERTER_NAND} (1 of 2)" in result.output
     assert not netlist.exists()
@@ -118,12 +118,12 @@ def without_cell(text, name):
             return text[:start] + text[position:]
 
 
-def test_inverter_and_nand_alone_are_refused_by_abc(tmp_path):
+def test_inverter_and_nand_alone_are_refused_by_abc(tmp_path, scratch):
     # the measured reason why a corner needs three functions
     with open(INVERTER_NAND) as handle:
         text = without_cell(handle.read(), "NOR3xp33_ASAP7_75t_F")
     liberty = tmp_path / "inverter_nand_only.lib"
     liberty.write_text(text)
-    result = yosys(SCRIPT, tmp_path, str(liberty))
+    result = yosys(SCRIPT, tmp_path, scratch, str(liberty))
     assert result.returncode != 0
     assert "Library with only 2 cell classes cannot be used" in result.output
