@@ -393,3 +393,59 @@ def test_slowest_edge_in_either_order():
     assert arcs.slowest_edge([quick, slow]) == slow and arcs.slowest_edge([slow, quick]) == slow
     with pytest.raises(arcs.ArcError):
         arcs.slowest_edge([])
+
+
+class Plain:
+    """an edge model of plain surfaces in slew (s) and load (F)"""
+
+    def __init__(self, delay, slew):
+        self.delay_of, self.slew_of = delay, slew
+
+    def delay(self, slews, loads):
+        slews, loads = np.meshgrid(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), indexing="ij")
+        return self.delay_of(slews, loads)
+
+    def slew(self, slews, loads):
+        slews, loads = np.meshgrid(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), indexing="ij")
+        return self.slew_of(slews, loads)
+
+
+def test_slowest_slew_span_holds_every_state_tied_with_the_slowest_in_either_order():
+    # 100.4 ps against 100 ps is within the table's 0.5%, 101 ps is not
+    first = Plain(lambda slew, load: 100e-12 + 0 * slew, lambda slew, load: 20e-12 + 0 * slew)
+    tied = Plain(lambda slew, load: 100.4e-12 + 0 * slew, lambda slew, load: 25e-12 + 0 * slew)
+    apart = Plain(lambda slew, load: 101e-12 + 0 * slew, lambda slew, load: 25e-12 + 0 * slew)
+    quick = Plain(lambda slew, load: 90e-12 + 0 * slew, lambda slew, load: 40e-12 + 0 * slew)
+    for models, low, high in (([first, tied, quick], 20e-12, 25e-12), ([first, apart, quick], 25e-12, 25e-12)):
+        for order in (models, models[::-1]):
+            slowest = arcs.Slowest(order)
+            found_low, found_high = slowest.slew_span([10e-12], [1e-15])
+            assert found_low[0, 0] == pytest.approx(low, rel=1e-12) and found_high[0, 0] == pytest.approx(high, rel=1e-12)
+            assert slowest.slew([10e-12], [1e-15])[0, 0] == pytest.approx(25e-12, rel=1e-12)
+            assert slowest.delay([10e-12], [1e-15])[0, 0] == pytest.approx(max(model.delay([0], [0])[0, 0]
+                                                                             for model in order), rel=1e-12)
+
+
+def test_beyond_a_range_just_past_its_ends():
+    low, high = np.array([20e-12]), np.array([25e-12])
+    assert arcs.beyond([22e-12], low, high, arcs.TABLE_SHARE)[0] == 0
+    # 0.5% of 25 ps is 0.125 ps, under the 0.2 ps floor
+    assert arcs.beyond([25.19e-12], low, high, arcs.TABLE_SHARE)[0] < 1 < arcs.beyond([25.21e-12], low, high,
+                                                                                      arcs.TABLE_SHARE)[0]
+    assert arcs.beyond([19.81e-12], low, high, arcs.TABLE_SHARE)[0] < 1 < arcs.beyond([19.79e-12], low, high,
+                                                                                      arcs.TABLE_SHARE)[0]
+
+
+def test_refinement_holds_a_slew_step_where_the_slowest_state_changes():
+    # two states whose delays cross along a slanted line, from a 171 ps input slew at the smallest load to beyond
+    # the axis at the largest, with slews 10% apart
+    early = Plain(lambda slew, load: 10e-12 + 0.10 * slew + 2e3 * load, lambda slew, load: 0.9 * (8e-12 + 0.2 * slew))
+    late = Plain(lambda slew, load: 11e-12 + 0.089 * slew + 0.88e-12 + 2.022e3 * load,
+                 lambda slew, load: 8e-12 + 0.2 * slew)
+    slowest = arcs.Slowest([early, late])
+    assert slowest.slew([320e-12], [LOADS[0]])[0, 0] == pytest.approx(0.9 * (8e-12 + 0.2 * 320e-12), rel=1e-12)
+    assert slowest.slew([320e-12], [LOADS[-1]])[0, 0] == pytest.approx(8e-12 + 0.2 * 320e-12, rel=1e-12)
+    # with the slowest state's slew alone the step cannot be held, while the tied states' span can
+    assert arcs.refine(slowest.slew, SLEWS, LOADS)[3]["ratio"] > 1
+    index_1, index_2, values, worst = arcs.refine(slowest.slew, SLEWS, LOADS, span=slowest.slew_span)
+    assert worst["ratio"] <= 1 and len(index_1) <= arcs.MOST_POINTS and len(index_2) <= arcs.MOST_POINTS
