@@ -135,9 +135,34 @@ Three further cases were found from the plan and the specification alone, withou
      - AOI22xp5 slew tables could step where the slowest side state changes. Simulated at R, tt (0.7 V, 25 C) over the 7 x 7 grid (input slews 5 to 320 ps, loads 0.36 to 23.04 fF). For A1 rising (A2 = 1), state B1B2 = 00 is the slowest at all 49 points, with a smallest margin to the next state of 0.28 ps at 160 ps and 11.52 fF. For A1 falling, state 01 is the slowest at all 49 points, with margins of 1.34 to 4.03 ps.
      - Does not hold at R, tt. No crossover, so no step.
      - None needed at R, tt. Because the margin is small, every state is written as a timing group of its own (see ``Arcs and Liberty`` in the reference manual).
-     - The figures come from one ngspice run of the kit's AOI22xp5_ASAP7_75t_R netlist (straight ramp on A1, lumped load on Y, reltol 1e-4, 0.5 ps maximum step, delay at 50% and slew from 10 to 90%), whose deck is not in the repository. The Liberty writer now gives every side state of AOI22xp5 and XNOR2xp5 a timing group of its own with its ``when``, so no table mixes states and none can step. signoff's ``arcs`` check simulates each group in its own state in every variant.
+     - The figures come from one ngspice run of the kit's AOI22xp5_ASAP7_75t_R netlist (straight ramp on A1, lumped load on Y, reltol 1e-4, 0.5 ps maximum step, delay at 50% and slew from 10 to 90%), whose deck is not in the repository. The Liberty writer gives every side state of AOI22xp5 and XNOR2xp5 a timing group of its own with its ``when``. The AOI22xp5 group without ``when`` that was added later mixes states, and its step is the last row of the table below.
    * - C
      - The kit median bound was taken as 25%, the specification's figure for plain netlists. The kit's netlists carry Calibre RC parasitics, so the extracted-netlist bound of 10% applies.
      - Holds for the plan. Serious.
      - Fixed. ``signoff/obringdelay.limits.toml`` sets ``reference_plain_pct`` and ``reference_extracted_pct`` to 10.
      - signoff's reference check, which runs once Liberty is written.
+
+Review of the timing, peer, sky130, temperature and budget changes
+-------------------------------------------------------------------
+
+The review of these changes in "Design review of the obringdelay plan" also found a measurement error in a written library, which has no number there. Its findings 19 to 27 concern parts that are built later, and each gains a row here when its part lands. The last row was found when the group without ``when`` was built, and was measured before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 7 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - First crossing
+     - XNOR2xp5 at R ss, pin B with A high, falling output at a 5 ps slew and 0.36 fF: the output dips to about 90% of the supply, overshoots to 105% and then falls. ``decks/arc.sp`` timed each threshold at its first crossing, which the dip reaches, and the library of commit 8b4152b held a ``fall_transition`` of 36.45 ps where the final transition is 19.90 ps (the reviewer's own deck). The table's slew fell as the load grew, refinement packed 16 x 16 points below 20 ps and 1.44 fF, and the unseen centres could not catch it, because they use the same measurement.
+     - serious
+     - Every edge of the arc, effort, pin capacitance and chain decks is timed at the last crossing of each threshold inside its window. The arc deck also takes the second crossing of each threshold, and ``reports/arcs.md`` lists the points with a glitch. The ring keeps counted crossings, because it times a running oscillation.
+     - ``tests/test_arcs.py::test_deck_times_the_final_transition_of_a_glitching_output`` on a piecewise-linear output of that shape, which the planted fault ``slew_from_first_crossing`` must fail, and ``tests/test_arcs.py::test_xnor2_r_ss_fall_slew_after_its_glitch_matches_an_own_deck`` (19.95 ps against 19.94 ps from a deck that finds the crossings in Python).
+   * - Slowest-state step
+     - The AOI22xp5 group without ``when`` holds the slowest state's delay and that state's slew. At L and SL the slowest state of B1 and B2 falling changes across the grid, where the slews of the two states differ by about 10% (SL ff, B2: delays 0.01 to 0.08 ps apart at an 80 ps slew, commit 6afb241). Its ``fall_transition`` stayed at 11.5 times the table's share with 25 x 25 points, so AOI22xp5 would have been left out of six libraries. A first fix held the table to the span of the slews of states tied within the table's share. It was broken at review with ngspice runs between the grid points (decks not in the repository): at L ff, B2 falling, 200 ps and 0.39 fF, the state slowest by 0.05% has a slew of 35.44 ps against the table's 38.61 ps, 1.58 times the 5% or 2 ps bound, because any table lies about half the 4.7 ps step from one state at the crossing.
+     - serious
+     - A group without ``when`` is judged as every group is, and one that misses is left out alone, while the cell keeps the groups of every state. It stands in ``signoff/pending`` as ``plan:arc:VARIANT:CELL/PIN/no_when`` with its measured error, which ``obringdelay variants`` checks. Refinement halves an interval that holds the worst dense point where every midpoint holds the share.
+     - ``tests/test_arcs.py::test_slowest_group_with_a_slew_step_is_left_out_and_the_cell_kept``, ``test_aoi22_group_without_when_holds_the_slowest_state_of_each_edge``, ``tests/test_library.py::test_left_out_group_must_stand_in_the_pending_list_with_its_error_and_only_then``, and the groups left out of every variant in ``reports/arcs.md``.

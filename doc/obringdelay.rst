@@ -85,7 +85,7 @@ t_DPD, t_DPU     the same crossings, each at the delay threshold instead
 
 The first and the inner stage delay must agree within 1% of the inner one, or the run is an error that gives both delays.
 
-The delay threshold is the header's output threshold (50% in every ASAP7 header), and the header's input and output thresholds must be equal because every chain node is both. C_L,meas is the integral of the ``vpin5`` current over the rising and the falling output edge of stage 5, averaged and divided by the supply. It is the load that stage 5 drives at its pin: the three INVx2 inputs with their Miller charge, the wiring inside them, and Cx. Note that it leaves out the capacitance inside stage 5 on its own output net (drain junctions and the extracted parasitics), which the paper counts in C_L. The value used by the models is that of the training run at nominal supply with no added load.
+The delay threshold is the header's output threshold (50% in every ASAP7 header), and the header's input and output thresholds must be equal because every chain node is both. Every crossing is the last one in its direction inside its edge's window, which ends at the second input edge for the first and starts there for the second, as in the arc testbench. C_L,meas is the integral of the ``vpin5`` current over the rising and the falling output edge of stage 5, averaged and divided by the supply. It is the load that stage 5 drives at its pin: the three INVx2 inputs with their Miller charge, the wiring inside them, and Cx. Note that it leaves out the capacitance inside stage 5 on its own output net (drain junctions and the extracted parasitics), which the paper counts in C_L. The value used by the models is that of the training run at nominal supply with no added load.
 
 The second input edge is placed at 10 ps + 20 ps + S and the run stops at that edge + 20 ps + S. S is 16 times an estimated stage delay (5 fF + Cx) V / (2 I_eff), with the smaller I_eff of the two device types. A point has settled when the first falling 50% crossing at ``n11``, plus D/5, comes before the second edge. Otherwise S is doubled and the point run again, at most three times, before it is an error.
 
@@ -98,7 +98,7 @@ Ring testbench
 
 ``decks/ring.sp`` closes N INVx2 stages into a ring. Stage ``xK`` drives node ``rK`` from the node before it, and ``x0`` is driven from the last node, so the nodes are ``r0`` to ``r{N-1}``. Every node carries the next stage, two side-load INVx2 (``xaK``, ``xbK``) and the added load Cx to ground, as in the chain. The ring is started by ``.ic`` with the even nodes at 0 and the odd nodes at the supply. Because N is odd, ``r{N-1}`` and ``r0`` start equal, and that one pair starts the oscillation. Only ``v(r0)`` is saved.
 
-The period is measured at ``r0`` from the 4th to the 7th rising crossing of the delay threshold, divided by 3, which averages periods 4 to 6 after the start-up. Jitter is the period change for the downward supply step, P(V - 0.05 V_nom) - P(V).
+The period is measured at ``r0`` from the 4th to the 7th rising crossing of the delay threshold, divided by 3, which averages periods 4 to 6 after the start-up. These crossings are counted, not taken as the last in a window, because they time a running oscillation rather than one edge. Jitter is the period change for the downward supply step, P(V - 0.05 V_nom) - P(V).
 
 The simulated time is 6.5 periods of the quadratic triangle model's prediction. When the 7th crossing is not reached, the point is run again with twice the time, at most three times, and then it is an error. Both measures are set to zero before each point, because a failed ngspice measure keeps the value its vector held before. A zero therefore marks a window that was too short, and a stale crossing time cannot pass as a result. Crossings that come out in the wrong order are an error.
 
@@ -164,7 +164,7 @@ Logical effort
 
 Every input is characterised at the variant's nominal supply on a netlist of all six cells, ``build/netlists/FLAVOUR/cells.sp``, prepared as for INVx2.
 
-Input capacitance comes from ``decks/pin_capacitance.sp``. One pin is driven by a 20 ps ramp up and, after a window, down again, while the other inputs hold a side state, and the output is left unloaded. The charge drawn from the pin's source over each swing, divided by the supply, is the rise and the fall capacitance. Each side state of every pin runs in a session of its own, because the operating point of a dozen AOI22xp5 instances in one deck failed at ``reltol=1e-4`` (seen at R tt). A pin's ``rise_capacitance`` and ``fall_capacitance`` are the largest over its side states, and its ``capacitance`` is the largest mean of the two. A charge that is not positive is an error. The effort runs count h in C_in, the mean of the rise and fall capacitance of the pin in the side state that the copies hold, because that is the pin each stage drives. For XNOR2xp5 A at R tt (commit 125c7af) that is 0.893 fF in the state used (B = 0), 6% below the pin's largest value (B = 1).
+Input capacitance comes from ``decks/pin_capacitance.sp``. One pin is driven by a 20 ps ramp up and, after a window, down again, while the other inputs hold a side state, and the output is left unloaded. The charge drawn from the pin's source over each swing, divided by the supply, is the rise and the fall capacitance. The output's last crossing of the delay threshold inside each swing's window shows that it switched. Each side state of every pin runs in a session of its own, because the operating point of a dozen AOI22xp5 instances in one deck failed at ``reltol=1e-4`` (seen at R tt). A pin's ``rise_capacitance`` and ``fall_capacitance`` are the largest over its side states, and its ``capacitance`` is the largest mean of the two. A charge that is not positive is an error. The effort runs count h in C_in, the mean of the rise and fall capacitance of the pin in the side state that the copies hold, because that is the pin each stage drives. For XNOR2xp5 A at R tt (commit 125c7af) that is 0.893 fF in the state used (B = 0), 6% below the pin's largest value (B = 1).
 
 The effort testbench ``decks/effort.sp`` is a chain of four copies of the cell, all in the same side state and all driven at the same pin. A 20 ps ramp drives the first copy, the third copy is the cell under test, and the fourth only loads it:
 
@@ -177,7 +177,7 @@ Instance         Output node          Load beside the next pin
 ``xload``        ``e4``               h C_in (``cl``), no next pin
 ================ ==================== ====================================
 
-Every loaded stage therefore carries h times the pin's input capacitance in all, and the cell under test is driven by a stage that works at the same h ("Design review of the obringdelay plan", finding 17). A third driving copy must move the delay of INVx2 at R tt and h = 4 by less than 1% (``tests/test_effort.py::test_two_driving_copies_are_enough``). The delay is the mean of the rising and the falling output delay of ``xdut``, from ``e2`` to ``e3`` at the delay threshold. Both edges run in one transient. Each edge has a window of 8 tau' (3 h + 6), where tau' is a quarter of the chain's inner stage delay in characterisation and the fitted tau in the effort bench. When a crossing is missing, or the first or second crossing at ``e4`` comes after the middle of its window, the window is doubled, at most three times, and then it is an error. Every measure is set to zero before each point, so a stale crossing cannot pass as a result. The options are those of the chain, with ``noopiter`` added because the direct Newton operating point of NOR3xp33 at exactly 25 C landed on a false solution near 1e18 V (seen at R tt with pin A driven and B and C at 0), while gmin stepping first finds the right one. Both new decks carry it.
+Every loaded stage therefore carries h times the pin's input capacitance in all, and the cell under test is driven by a stage that works at the same h ("Design review of the obringdelay plan", finding 17). A third driving copy must move the delay of INVx2 at R tt and h = 4 by less than 1% (``tests/test_effort.py::test_two_driving_copies_are_enough``). The delay is the mean of the rising and the falling output delay of ``xdut``, from ``e2`` to ``e3`` at the delay threshold, each node taken at its last crossing inside the edge's window. Both edges run in one transient. Each edge has a window of 8 tau' (3 h + 6), where tau' is a quarter of the chain's inner stage delay in characterisation and the fitted tau in the effort bench. When a crossing is missing, or the first or second crossing at ``e4`` comes after the middle of its window, the window is doubled, at most three times, and then it is an error. Every measure is set to zero before each point, so a stale crossing cannot pass as a result. The options are those of the chain, with ``noopiter`` added because the direct Newton operating point of NOR3xp33 at exactly 25 C landed on a false solution near 1e18 V (seen at R tt with pin A driven and B and C at 0), while gmin stepping first finds the right one. Both new decks carry it.
 
 Where an input has several side states, each is run at h = 4, and the slowest (largest mean delay, the first of equal ones) is used for every other h and is named in the parameter file and the report. Then the delay is fitted as
 
@@ -204,6 +204,8 @@ All six cells are written into a Liberty library of every variant. Each input of
 
 The arc testbench ``decks/arc.sp`` drives the input with a straight ramp, holds the other inputs at their side-state levels and loads the output ``y`` with a capacitor. One transient carries a rising and then a falling input ramp, so each point gives a rising and a falling output edge. The time of a ramp between the header's slew thresholds is the slew index times ``slew_derate_from_library``, so the full ramp is that time over the difference of the two thresholds (Liberty's convention, with a derate of 1 in every ASAP7 header). Delay runs from the input threshold crossing to the output threshold crossing, and slew is the time between the output's slew thresholds divided by the derate.
 
+Every edge is timed at its final transition. Each output threshold is taken at its last crossing in the edge's direction inside the edge's window, which ends at the second input ramp for the first edge and starts there for the second, so an output that dips past a threshold and recovers before the real edge is not taken for it. XNOR2xp5 at R ss, pin B with A high, at a 5 ps slew and 0.36 fF, dips to about 90% of the supply, overshoots to about 105% and then falls. Timed at the first crossing, its ``fall_transition`` was 36.45 ps in the R ss library of commit 8b4152b. The final transition is 19.95 ps, and an own deck in ``tests/test_arcs.py`` that writes the waveform and finds the crossings itself gives 19.94 ps. The deck also takes the second crossing of each threshold inside the window, and an edge that has one is counted as a glitch. A glitch is physical and is not an error, and ``reports/arcs.md`` lists the points that have one by variant, cell, pin and side state.
+
 Each edge gets a window W after its ramp, and the second ramp starts one window after the first ends. W is 2 tau (1.5 h + 4), where h is the load over the input capacitance of INVx2 scaled to the cell's drive (INVx2 C_in times drive / 2), and tau is the variant's fitted effort tau. A point whose measures are missing, or whose last output threshold of either edge comes after the middle of its window, is run again with W doubled, at most three times, and then it is an error. Every measure is preset to zero, so a stale crossing cannot pass. The deck sets ``noopiter`` as the effort decks do. Transients use ``reltol=1e-4`` and a maximum step of W/400, but at least 0.5 ps, at most 4 ps and at most an eighth of the shorter input ramp, so that a slow edge into a large load is not run at the step of a fast one. In a probe at R ss (INVx8 A and AOI22xp5 A1, the training and unseen points of one side state, run with the arc code of commit 0cbb374 from a script that is not in the repository), the step without the ramp bound moved no delay or slew by more than 0.15% against a fixed 0.5 ps step and took 2.2 times less CPU time. The ramp bound, which can only make a step smaller, was added after a step of 4 ps on the 12.5 ps ramp of a 10 ps slew stopped AOI22xp5 A1 at L ss and 23.04 fF with "Timestep too small".
 
 The slew axis is the ``index_1`` of the header's delay template. The load axis is its ``index_2`` times the drive in the cell's name, and halved for xp5 and xp33, which keeps it inside the kit's own range for the cell:
@@ -223,9 +225,13 @@ The 7 x 7 grid of the two axes is the training grid. The 36 arithmetic centres o
 
 For every arc, side state and output edge, a bicubic spline through the 49 training points in log slew and log load is fitted to log(d + T_in) for delay and to log slew, where T_in is the time from the start of the input ramp to its threshold crossing (T/2 at the 50% thresholds of ASAP7). d + T_in is the time from the start of the ramp to the output's crossing and is positive even where the delay is negative, as it is for NAND2xp5 SL at slow inputs and small loads ("Design review of the obringdelay plan", finding 1). A d + T_in that is not positive is an error.
 
-The specification's bound of 5% or 2 ps is shared ("Design review of the obringdelay plan", finding 2). At every unseen centre the model must lie within 4.5% or 1.8 ps of ngspice, whichever is larger, for delay and for slew. A table starts on the seven points of each axis and gains midpoints until bilinear interpolation of the table lies within 0.5% or 0.2 ps of the model on a dense grid of 16 steps in every header interval. The interval to halve is the one, on either axis, whose midpoint lies furthest from the straight line through its ends, measured against the same share. An axis holds at most 25 points, because the plan's 13 could not hold the share (row 18 of the design review). ``reports/arcs.md`` gives every table's size and its ratio to the share as written, with the header's 7 x 7 points alone, and with at most 13 points an axis. Each table carries its own ``index_1`` and ``index_2``, and the header holds one ``lu_table_template`` a table size, because abc aborts on a table whose size differs from its template's.
+The specification's bound of 5% or 2 ps is shared ("Design review of the obringdelay plan", finding 2). At every unseen centre the model must lie within 4.5% or 1.8 ps of ngspice, whichever is larger, for delay and for slew. A table starts on the seven points of each axis and gains midpoints until bilinear interpolation of the table lies within 0.5% or 0.2 ps of the model on a dense grid of 16 steps in every header interval. The interval to halve is the one, on either axis, whose midpoint lies furthest from the straight line through its ends, measured against the same share. Where every midpoint holds the share while some dense point does not, as happens inside a cell of both axes and beside a step, the two intervals that hold the worst dense point are the candidates, and the one that spans more dense points is halved. An axis holds at most 25 points, because the plan's 13 could not hold the share (row 18 of the design review). ``reports/arcs.md`` gives every table's size and its ratio to the share as written, with the header's 7 x 7 points alone, and with at most 13 points an axis. Each table carries its own ``index_1`` and ``index_2``, and the header holds one ``lu_table_template`` a table size, because abc aborts on a table whose size differs from its template's.
 
-An input with one side state (INVx2, INVx8, NAND2xp5, NOR3xp33) has one timing group without ``when``, which is therefore that of its slowest and only state. An input with several side states (AOI22xp5 with three, XNOR2xp5 with two of opposite sense) has one timing group a state, with the state as ``when`` (such as ``A2 * !B2 * !B1``), the same as ``sdf_cond`` (``A2 & ~B2 & ~B1``) and the state's own sense, as the kit's own XNOR2xp5 has, and no group without ``when``. A single group holding the slowest state at each point would carry a step in its slew table wherever the slowest state changes. For XNOR2xp5 at R tt such a composite table stayed at 119 times the table's share after 25 points an axis, while each state's own tables meet it. An STA tool with no condition set takes the worst of the groups.
+An input with one side state (INVx2, INVx8, NAND2xp5, NOR3xp33) has one timing group without ``when``, which is therefore that of its slowest and only state. An input with several side states (AOI22xp5 with three, XNOR2xp5 with two of opposite sense) has one timing group a state, with the state as ``when`` (such as ``A2 * !B2 * !B1``), the same as ``sdf_cond`` (``A2 & ~B2 & ~B1``) and the state's own sense.
+
+Where every state of an input has the same sense (AOI22xp5), one more timing group without ``when`` holds the slowest state point by point, so a tool that ignores ``when`` sees the worst delay. Its delay is the largest of the states' delays, and its slew is the slew of that same state. The group is fitted from the states' own models and runs and costs no transient. XNOR2xp5, whose states have opposite senses, has no such group, as in the kit. For XNOR2xp5 at R tt a single group of the slowest state stayed at 119 times the table's share after 25 points an axis.
+
+The slowest state can change across the grid, and its slew then steps where the delays of two states cross. At the L and SL flavours this happens for AOI22xp5 B1 and B2 falling between input slews of 40 and 160 ps, where the slews of the two states differ by about 10% (4.7 ps at L ff, B2). A table cannot hold such a step, and any table lies about half the step from one of the two states at the crossing, which at L ff is more than the 2 ps of the specification's bound. The group is judged as every other group is, and a group without ``when`` whose model misses a centre or whose table misses its share is left out alone, while the cell keeps its groups of every state. ``obringdelay characterise`` prints it with its worst error, and it must stand in ``signoff/pending`` as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when`` with that error, which ``obringdelay variants`` checks as it checks a corner.
 
 A cell whose model misses at any centre, or whose table misses its share after 25 points an axis, is left out of that variant's library, and ``obringdelay characterise`` prints it with its worst error in this form (the figures of the example are made up):
 
@@ -452,7 +458,7 @@ Spec row                  Figure                               Bound            
 
 The two stretch rows (``stretch = true``) are printed and gate nothing. The figures of the constant form, weighted Idsat and effective current are reported and compared, not gated.
 
-Five faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
+Six faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
 
 .. list-table::
    :header-rows: 1
@@ -482,10 +488,14 @@ Five faults are planted. signoff applies each patch to a copy of the project and
      - the arc run names the output edges against the sense
      - ``pytest -q tests/test_arcs.py -k read_point``
      - ``test_read_point_gives_delay_and_slew_by_edge``
+   * - ``slew_from_first_crossing``
+     - the arc deck times every output threshold at its first crossing in the window
+     - ``pytest -q tests/test_arcs.py -k final_transition``
+     - ``test_deck_times_the_final_transition_of_a_glitching_output``
 
-The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge.
+The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge. The sixth runs the arc deck on a cell whose output is a piecewise-linear source shaped as the XNOR2xp5 fall above (``tests/cases/glitch_output.sp``, a dip to 0.6 V, an overshoot to 0.735 V and a fall from 270 to 290 ps at 0.7 V), and holds its delay and slew to the final transition computed from the breakpoints. Its first crossing of 90% on the way down is at 254.2 ps, the dip, which would give a fall slew of 33.9 ps in place of 15.2 ps.
 
 Pending list
 ------------
 
-``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row that names an accuracy figure (``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring``, the kit ``reference`` median, or an arc delay or slew). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back. A cell left out of a library stands under signoff's item ``obringdelay-FLAVOUR-CORNER:liberty:CELL_ASAP7_75t_FLAVOUR/CORNER/present`` with its measured error, and a corner left out as ``plan:corner:FLAVOUR-CORNER``. A row for a cell must name its variant, because signoff asks for the removal of a row under which nothing fails, and a corner left out has no cell items at all.
+``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row that names an accuracy figure (``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring``, the kit ``reference`` median, or an arc delay or slew). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back. A cell left out of a library stands under signoff's item ``obringdelay-FLAVOUR-CORNER:liberty:CELL_ASAP7_75t_FLAVOUR/CORNER/present`` with its measured error, a corner left out as ``plan:corner:FLAVOUR-CORNER``, and a group without ``when`` left out of a written cell as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when``, each with its measured error. A row for a cell must name its variant, because signoff asks for the removal of a row under which nothing fails, and a corner left out has no cell items at all.

@@ -287,26 +287,16 @@ def dense(values, steps=DENSE_STEPS):
     return np.array(points)
 
 
-def beyond(values, low, high, share):
-    """distance of each value outside the range from low to high, over the allowance of the range's nearer end"""
-    values = np.asarray(values, dtype=float)
-    nearer = np.clip(values, low, high)
-    return np.abs(values - nearer) / np.maximum(share[0] * np.abs(nearer), share[1])
-
-
-def refine(function, slews, loads, share=TABLE_SHARE, most=MOST_POINTS, span=None):
+def refine(function, slews, loads, share=TABLE_SHARE, most=MOST_POINTS):
     """index_1, index_2, values and the worst dense point against the function; the interval whose midpoint strays
-    furthest from the straight line through its ends, on either axis, is halved until the table holds. span gives
-    the range of values that a point may take, where that is wider than the function's own value"""
-    span = span or (lambda slews, loads: (function(slews, loads),) * 2)
+    furthest from the straight line through its ends, on either axis, is halved until the table holds"""
     dense_slews, dense_loads = dense(slews), dense(loads)
     exact = function(dense_slews, dense_loads)
-    low, high = span(dense_slews, dense_loads)
     index_1, index_2 = list(slews), list(loads)
     while True:
         values = function(index_1, index_2)
         table = bilinear(index_1, index_2, values, dense_slews, dense_loads)
-        found = beyond(table, low, high, share)
+        found = ratios(table, exact, share)
         row, column = np.unravel_index(np.argmax(found), found.shape)
         ratio = float(found[row, column])
         worst = {"slew": float(dense_slews[row]), "load": float(dense_loads[column]),
@@ -316,9 +306,9 @@ def refine(function, slews, loads, share=TABLE_SHARE, most=MOST_POINTS, span=Non
         middles_1 = centres(index_1)
         middles_2 = centres(index_2)
         on_grid = function(index_1, dense_loads)
-        straight_1 = beyond((on_grid[:-1] + on_grid[1:]) / 2, *span(middles_1, dense_loads), share).max(axis=1)
+        straight_1 = ratios((on_grid[:-1] + on_grid[1:]) / 2, function(middles_1, dense_loads), share).max(axis=1)
         on_grid = function(dense_slews, index_2)
-        straight_2 = beyond((on_grid[:, :-1] + on_grid[:, 1:]) / 2, *span(dense_slews, middles_2),
+        straight_2 = ratios((on_grid[:, :-1] + on_grid[:, 1:]) / 2, function(dense_slews, middles_2),
                             share).max(axis=0)
         worst_1 = int(np.argmax(straight_1)) if len(index_1) < most else None
         worst_2 = int(np.argmax(straight_2)) if len(index_2) < most else None
@@ -331,10 +321,8 @@ def refine(function, slews, loads, share=TABLE_SHARE, most=MOST_POINTS, span=Non
             interval_2 = min(int(np.searchsorted(index_2, dense_loads[column], side="right")) - 1, len(index_2) - 2)
             spread_1 = np.count_nonzero((dense_slews > index_1[interval_1]) & (dense_slews < index_1[interval_1 + 1]))
             spread_2 = np.count_nonzero((dense_loads > index_2[interval_2]) & (dense_loads < index_2[interval_2 + 1]))
-            worst_1 = interval_1 if worst_1 is not None and spread_1 >= spread_2 else None
-            worst_2 = interval_2 if worst_2 is not None and worst_1 is None else None
-            if worst_1 is None and worst_2 is None:
-                break
+            first = worst_1 is not None and (worst_2 is None or spread_1 >= spread_2)
+            worst_1, worst_2 = (interval_1, None) if first else (None, interval_2)
         if worst_2 is None or (worst_1 is not None and straight_1[worst_1] >= straight_2[worst_2]):
             index_1 = sorted(index_1 + [middles_1[worst_1]])
         else:
@@ -414,14 +402,6 @@ class Slowest:
         found = np.stack([model.slew(slews, loads) for model in self.models])
         return np.take_along_axis(found, chosen[None], axis=0)[0]
 
-    def slew_span(self, slews, loads):
-        """least and greatest slew of the states whose delay ties with the slowest within the table's share, any of
-        which the table may hold, because a table cannot tell them apart"""
-        delays, _ = self.choice(slews, loads)
-        tied = ratios(delays, delays.max(axis=0)[None], TABLE_SHARE) <= 1
-        found = np.stack([model.slew(slews, loads) for model in self.models])
-        return np.where(tied, found, np.inf).min(axis=0), np.where(tied, found, -np.inf).max(axis=0)
-
 
 def slowest_edge(edges):
     """the edge of largest delay with its own slew; the first of equal delays is kept"""
@@ -444,13 +424,12 @@ def timing_group(slews, loads, models, measured, table_type):
     for output in EDGES:
         model = models[output]
         judged.extend(judge_model(model, measured, output, unseen))
-        for name, function, span in ((f"cell_{output}", model.delay, None),
-                                     (f"{output}_transition", model.slew, getattr(model, "slew_span", None))):
-            index_1, index_2, values, worst = refine(function, slews, loads, span=span)
+        for name, function in ((f"cell_{output}", model.delay), (f"{output}_transition", model.slew)):
+            index_1, index_2, values, worst = refine(function, slews, loads)
             tables[name] = table_type(index_1, index_2, tuple(tuple(float(value) for value in row) for row in values))
             # the header's grid alone and the plan's 13 points, for the report
-            bare = refine(function, slews, loads, most=len(slews), span=span)[3]["ratio"]
-            plan = refine(function, slews, loads, most=PLAN_POINTS, span=span)[3]["ratio"]
+            bare = refine(function, slews, loads, most=len(slews))[3]["ratio"]
+            plan = refine(function, slews, loads, most=PLAN_POINTS)[3]["ratio"]
             refinement[name] = {**worst, "bare_ratio": bare, "plan_ratio": plan}
     return {"tables": tables, "refinement": refinement, "model_points": judged,
             "table_points": table_errors(tables, measured, unseen)}
@@ -495,25 +474,35 @@ def characterise_arcs(context, kit_cells, tau, unit_capacitance, table_type):
                 jobs.append((cell, state, unit_capacitance * cell.drive / 2, points))
     runs, usage = run_arcs(context, jobs, tau)
 
-    results = {}
-    for cell in kit_cells:
-        slews, loads = grids[cell.name]
-        groups = []
-        for pin in cell.inputs:
-            for group in pin_groups(found, cell, pin, slews, loads, runs, table_type):
-                # the slowest-state group reads its states' runs and costs no transient of its own
-                group["usage"] = ({"transients": 0, "cpu_seconds": 0.0} if group["side"] == SLOWEST
-                                  else usage[(cell.name, pin, group["side"])])
-                group["glitches"] = glitches(runs, cell.name, pin, group["side"])
-                groups.append(group)
-        model_worst = worst_entry([{**entry, "pin": group["pin"], "side": group["side"]}
-                                   for group in groups for entry in group["model_points"]])
-        table_worst = worst_entry([{**entry, "pin": group["pin"], "side": group["side"], "table": name}
-                                   for group in groups for name, entry in group["refinement"].items()])
-        results[cell.name] = {"slews": slews, "loads": loads, "groups": groups, "model_worst": model_worst,
-                              "table_worst": table_worst,
-                              "worst_ratio": max(model_worst["ratio"], table_worst["ratio"])}
+    results = {cell.name: cell_result(found, cell, *grids[cell.name], runs, usage, table_type) for cell in kit_cells}
     return results, runs
+
+
+def cell_result(found, cell, slews, loads, runs, usage, table_type):
+    """the timing groups of one cell with their errors; a slowest-state group that misses is left out alone,
+    because every state keeps its own group"""
+    groups, left_out = [], []
+    for pin in cell.inputs:
+        for group in pin_groups(found, cell, pin, slews, loads, runs, table_type):
+            # the slowest-state group reads its states' runs and costs no transient of its own
+            group["usage"] = ({"transients": 0, "cpu_seconds": 0.0} if group["side"] == SLOWEST
+                              else usage[(cell.name, pin, group["side"])])
+            group["glitches"] = glitches(runs, cell.name, pin, group["side"])
+            if group["side"] == SLOWEST and worst_of([group])["worst_ratio"] > 1:
+                left_out.append({"pin": pin, **worst_of([group])})
+            else:
+                groups.append(group)
+    return {"slews": slews, "loads": loads, "groups": groups, "left_out_groups": left_out, **worst_of(groups)}
+
+
+def worst_of(groups):
+    """the worst model entry at the unseen centres and the worst table against its model, over timing groups"""
+    model_worst = worst_entry([{**entry, "pin": group["pin"], "side": group["side"]}
+                               for group in groups for entry in group["model_points"]])
+    table_worst = worst_entry([{**entry, "pin": group["pin"], "side": group["side"], "table": name}
+                               for group in groups for name, entry in group["refinement"].items()])
+    return {"model_worst": model_worst, "table_worst": table_worst,
+            "worst_ratio": max(model_worst["ratio"], table_worst["ratio"])}
 
 
 def glitches(runs, cell_name, pin, side):
@@ -537,5 +526,6 @@ def summary(results):
                            "sizes": {table: [len(value.index_1), len(value.index_2)]
                                      for table, value in group["tables"].items()}})
         found[name] = {"model_worst": result["model_worst"], "table_worst": result["table_worst"],
-                       "worst_ratio": result["worst_ratio"], "groups": groups}
+                       "worst_ratio": result["worst_ratio"], "groups": groups,
+                       "left_out_groups": result["left_out_groups"]}
     return found

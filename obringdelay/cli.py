@@ -77,6 +77,8 @@ def main(argv=None):
                 print(f"{arguments.flavour} {arguments.corner}: Liberty fragments of {', '.join(built['cells'])}")
             for name, error in built["left_out"].items():
                 print(f"{arguments.flavour} {arguments.corner}: left out of Liberty {name}: {error}")
+            for key, error in built["left_out_groups"].items():
+                print(f"{arguments.flavour} {arguments.corner}: group without when left out of Liberty {key}: {error}")
             for entry in efforts["left_out"]:
                 worst = entry["worst_unseen"]
                 print(f"{arguments.flavour} {arguments.corner}: left out {entry['cell']} {entry['pin']}: "

@@ -4,7 +4,7 @@ import re
 import shutil
 import tomllib
 
-from . import arcs, liberty, pending
+from . import arcs, context, liberty, params, pending
 from .errors import ObringdelayError
 
 INVERTER = "INVx2"
@@ -103,12 +103,20 @@ def characterise_library(found, flavour, corner, kit_cells, results, capacitance
     target = folder(flavour, corner)
     if corner_reason:
         shutil.rmtree(target, ignore_errors=True)
-        return {"cells": [], "left_out": left_out, "corner_left_out": corner_reason}
+        return {"cells": [], "left_out": left_out, "corner_left_out": corner_reason, "left_out_groups": {}}
     lef_file = liberty.lef_path(flavour)
     written = [(cell.name, liberty_cell(cell, flavour, results[cell.name], capacitance[cell.name],
                                         liberty.read_area(lef_file, cell.full_name(flavour)))) for cell in kept]
     write_fragments(found, flavour, corner, written, generator)
-    return {"cells": [cell.name for cell in kept], "left_out": left_out, "corner_left_out": ""}
+    groups = {group_key(cell.full_name(flavour), group["pin"]): miss_text(cell.full_name(flavour), group)
+              for cell in kept for group in results[cell.name]["left_out_groups"]}
+    return {"cells": [cell.name for cell in kept], "left_out": left_out, "corner_left_out": "",
+            "left_out_groups": groups}
+
+
+def group_key(cell_name, pin):
+    """a timing group without when that was left out, as its pending row names it after plan:arc:VARIANT:"""
+    return f"{cell_name}/{pin}/no_when"
 
 
 def include_text(found, command, flavour, corner, library):
@@ -135,6 +143,27 @@ def read_include(path):
         raise LibraryError(f"{path}: {error}")
 
 
+def check_groups(label, built, rows):
+    """a timing group left out of a written cell stands in the pending list with its measured error, and only then"""
+    reasons = dict(rows)
+    prefix = f"plan:arc:{label}:"
+    if not isinstance(built.get("left_out_groups"), dict):
+        return [f"{label}: the parameter file does not list the groups left out of Liberty; run characterise again"]
+    expected = {prefix + key for key in built["left_out_groups"]}
+    problems = []
+    for key in sorted(expected):
+        if key not in reasons:
+            problems.append(f"{label}: a group is left out ({built['left_out_groups'][key[len(prefix):]]}), but {key} "
+                            "is not in the pending list")
+        elif not MEASURED.search(reasons[key]):
+            problems.append(f"{label}: {key} gives no measured error in the form characterise prints "
+                            "(such as +5.12% at 320 ps, 0.72 fF)")
+    for key in sorted(reasons):
+        if key.startswith(prefix) and key not in expected:
+            problems.append(f"{label}: {key} stands in the pending list, but that group is written")
+    return problems
+
+
 def check_listing(label, include, rows):
     """a corner without a library stands in the pending list with its measured error, and only then"""
     reasons = dict(rows)
@@ -157,11 +186,16 @@ def check_listing(label, include, rows):
     return []
 
 
-def check_variants(labels, include_folder=os.path.join("build", "variants"), pending_path=pending.PATH):
+def check_variants(labels, include_folder=os.path.join("build", "variants"), pending_path=pending.PATH,
+                   params_folder=None):
     rows = pending.read(pending_path)
+    params_folder = params_folder or context.build_folder("params")
     problems = []
     for label in labels:
         problems += check_listing(label, read_include(os.path.join(include_folder, f"{label}.toml")), rows)
+        flavour, _, corner = label.partition("-")
+        built = params.read(os.path.join(params_folder, f"{flavour}_{corner}.toml"))["liberty"]
+        problems += check_groups(label, built, rows)
     if problems:
         raise LibraryError("; ".join(problems))
     return len(labels)

@@ -377,6 +377,8 @@ def arcs_section(flavour, corner):
         lines += [f"The corner is left out of Liberty: {built['corner_left_out']}.", ""]
     for name, error in built["left_out"].items():
         lines += [f"{name} is left out: {error}.", ""]
+    for key, error in built["left_out_groups"].items():
+        lines += [f"The group without when of {key.rsplit('/', 1)[0]} is left out: {error}.", ""]
 
     lines += [f"Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps "
               f"against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at "

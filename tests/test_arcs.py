@@ -410,42 +410,48 @@ class Plain:
         return self.slew_of(slews, loads)
 
 
-def test_slowest_slew_span_holds_every_state_tied_with_the_slowest_in_either_order():
-    # 100.4 ps against 100 ps is within the table's 0.5%, 101 ps is not
+def test_slowest_picks_the_largest_delay_and_its_own_slew_in_either_order():
     first = Plain(lambda slew, load: 100e-12 + 0 * slew, lambda slew, load: 20e-12 + 0 * slew)
-    tied = Plain(lambda slew, load: 100.4e-12 + 0 * slew, lambda slew, load: 25e-12 + 0 * slew)
-    apart = Plain(lambda slew, load: 101e-12 + 0 * slew, lambda slew, load: 25e-12 + 0 * slew)
+    slow = Plain(lambda slew, load: 101e-12 + 0 * slew, lambda slew, load: 25e-12 + 0 * slew)
     quick = Plain(lambda slew, load: 90e-12 + 0 * slew, lambda slew, load: 40e-12 + 0 * slew)
-    for models, low, high in (([first, tied, quick], 20e-12, 25e-12), ([first, apart, quick], 25e-12, 25e-12)):
-        for order in (models, models[::-1]):
-            slowest = arcs.Slowest(order)
-            found_low, found_high = slowest.slew_span([10e-12], [1e-15])
-            assert found_low[0, 0] == pytest.approx(low, rel=1e-12) and found_high[0, 0] == pytest.approx(high, rel=1e-12)
-            assert slowest.slew([10e-12], [1e-15])[0, 0] == pytest.approx(25e-12, rel=1e-12)
-            assert slowest.delay([10e-12], [1e-15])[0, 0] == pytest.approx(max(model.delay([0], [0])[0, 0]
-                                                                             for model in order), rel=1e-12)
+    for order in ([first, slow, quick], [quick, slow, first]):
+        slowest = arcs.Slowest(order)
+        assert slowest.delay([10e-12], [1e-15])[0, 0] == pytest.approx(101e-12, rel=1e-12)
+        assert slowest.slew([10e-12], [1e-15])[0, 0] == pytest.approx(25e-12, rel=1e-12)
+    with pytest.raises(arcs.ArcError):
+        arcs.Slowest([])
 
 
-def test_beyond_a_range_just_past_its_ends():
-    low, high = np.array([20e-12]), np.array([25e-12])
-    assert arcs.beyond([22e-12], low, high, arcs.TABLE_SHARE)[0] == 0
-    # 0.5% of 25 ps is 0.125 ps, under the 0.2 ps floor
-    assert arcs.beyond([25.19e-12], low, high, arcs.TABLE_SHARE)[0] < 1 < arcs.beyond([25.21e-12], low, high,
-                                                                                      arcs.TABLE_SHARE)[0]
-    assert arcs.beyond([19.81e-12], low, high, arcs.TABLE_SHARE)[0] < 1 < arcs.beyond([19.79e-12], low, high,
-                                                                                      arcs.TABLE_SHARE)[0]
+def crossing_runs(cell, slews, loads):
+    """runs of every side state of AOI22xp5 on plain surfaces; on B2 two states' delays cross at a 171 ps input
+    slew at the smallest load, and their slews are 10% apart"""
+    runs, usage = {}, {}
+    for pin, states in cell.side_states().items():
+        for index, state in enumerate(states):
+            usage[(cell.name, pin, state.label)] = {"transients": 85, "cpu_seconds": 1.0}
+            for slew, load in arcs.training_points(slews, loads) + arcs.unseen_points(slews, loads):
+                delay = 10e-12 + 0.10 * slew + 2e3 * load + index * 1e-12
+                transition = 8e-12 + 0.2 * slew + 3e3 * load
+                if pin == "B2" and index == 1:
+                    delay = 11e-12 + 0.089 * slew + 0.88e-12 + 2.022e3 * load
+                elif pin == "B2":
+                    delay, transition = 10e-12 + 0.10 * slew + 2e3 * load - index * 1e-12, 0.9 * transition
+                edge = arcs.Edge(delay, transition)
+                runs[(cell.name, pin, state.label, slew, load)] = arcs.ArcPoint(slew, load, edge, edge, 1e-9)
+    return runs, usage
 
 
-def test_refinement_holds_a_slew_step_where_the_slowest_state_changes():
-    # two states whose delays cross along a slanted line, from a 171 ps input slew at the smallest load to beyond
-    # the axis at the largest, with slews 10% apart
-    early = Plain(lambda slew, load: 10e-12 + 0.10 * slew + 2e3 * load, lambda slew, load: 0.9 * (8e-12 + 0.2 * slew))
-    late = Plain(lambda slew, load: 11e-12 + 0.089 * slew + 0.88e-12 + 2.022e3 * load,
-                 lambda slew, load: 8e-12 + 0.2 * slew)
-    slowest = arcs.Slowest([early, late])
-    assert slowest.slew([320e-12], [LOADS[0]])[0, 0] == pytest.approx(0.9 * (8e-12 + 0.2 * 320e-12), rel=1e-12)
-    assert slowest.slew([320e-12], [LOADS[-1]])[0, 0] == pytest.approx(8e-12 + 0.2 * 320e-12, rel=1e-12)
-    # with the slowest state's slew alone the step cannot be held, while the tied states' span can
-    assert arcs.refine(slowest.slew, SLEWS, LOADS)[3]["ratio"] > 1
-    index_1, index_2, values, worst = arcs.refine(slowest.slew, SLEWS, LOADS, span=slowest.slew_span)
-    assert worst["ratio"] <= 1 and len(index_1) <= arcs.MOST_POINTS and len(index_2) <= arcs.MOST_POINTS
+def test_slowest_group_with_a_slew_step_is_left_out_and_the_cell_kept():
+    found = header()
+    aoi = cells.load("AOI22xp5", "R", SUBCIRCUITS)
+    slews, loads = arcs.axes(found, aoi.drive)
+    runs, usage = crossing_runs(aoi, slews, loads)
+    result = arcs.cell_result(found, aoi, slews, loads, runs, usage, liberty.Table)
+    # the slowest state's slew steps by 10% where the delays cross, which no table holds within its share
+    assert [group["pin"] for group in result["left_out_groups"]] == ["B2"]
+    missed = result["left_out_groups"][0]
+    assert missed["worst_ratio"] > 1 and missed["table_worst"]["table"].endswith("_transition")
+    assert [(group["pin"], group["side"]) for group in result["groups"] if group["when"] is None] == \
+        [("A1", arcs.SLOWEST), ("A2", arcs.SLOWEST), ("B1", arcs.SLOWEST)]
+    assert len([group for group in result["groups"] if group["when"] is not None]) == 12
+    assert result["worst_ratio"] <= 1

@@ -7,7 +7,7 @@ import pytest
 from conftest import SUBCIRCUITS
 from liberty.parser import parse_liberty
 
-from obringdelay import cells, conditions, library, liberty
+from obringdelay import cells, conditions, library, liberty, params
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MISS = "INVx2_ASAP7_75t_R A fall delay (none) model +5.40% at 320 ps, 0.72 fF, 1.20 of its share"
@@ -35,7 +35,7 @@ def result(ratio, pins):
     table_entry = {**entry, "ratio": 0.5, "table": "cell_fall"}
     return {"loads": (1e-15, 8e-15, 64e-15), "model_worst": entry, "table_worst": table_entry, "worst_ratio": ratio,
             "groups": [{"pin": pin, "sense": "negative_unate", "tables": tables, "when": None, "sdf_cond": None}
-                       for pin in pins]}
+                       for pin in pins], "left_out_groups": []}
 
 
 def capacitance(pins):
@@ -51,7 +51,7 @@ def characterise(found, ratios):
 def test_library_merged_by_make_reads_back_with_every_value(found, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     built = characterise(found, {})
-    assert built == {"cells": list(cells.CELLS), "left_out": {}, "corner_left_out": ""}
+    assert built == {"cells": list(cells.CELLS), "left_out": {}, "corner_left_out": "", "left_out_groups": {}}
     done = subprocess.run(["make", "-s", "-f", os.path.join(ROOT, "Makefile"), "libraries", "VARIANTS=R-tt"],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -178,11 +178,13 @@ def test_signoff_on_a_corner_left_out_lists_it_without_error(found, tmp_path):
     rows = [line for line in (tmp_path / "signoff" / "pending").read_text().splitlines()
             if not line.startswith("obringdelay-R-")]
     (tmp_path / "signoff" / "pending").write_text("\n".join(rows + [f"plan:corner:R-tt  {MISS}"]) + "\n")
-    built = {"cells": [], "left_out": {"INVx2": MISS}, "corner_left_out": f"INVx2 left out: {MISS}"}
+    built = {"cells": [], "left_out": {"INVx2": MISS}, "corner_left_out": f"INVx2 left out: {MISS}", "left_out_groups": {}}
     os.makedirs(tmp_path / "build" / "variants")
+    os.makedirs(tmp_path / "build" / "params")
     (tmp_path / "build" / "variants" / "R-tt.toml").write_text(library.include_text(found, "test", "R", "tt", built))
+    params.write(str(tmp_path / "build" / "params" / "R_tt.toml"), {"liberty": built})
     assert library.check_variants(["R-tt"], str(tmp_path / "build" / "variants"),
-                                  str(tmp_path / "signoff" / "pending")) == 1
+                                  str(tmp_path / "signoff" / "pending"), str(tmp_path / "build" / "params")) == 1
 
     done = subprocess.run(["signoff", "run", "signoff/obringdelay.toml", "-D", "flavour=R", "-D", "corners=tt",
                            "--only", "liberty,logic,arcs,reference"], cwd=tmp_path, capture_output=True, text=True)
@@ -191,3 +193,49 @@ def test_signoff_on_a_corner_left_out_lists_it_without_error(found, tmp_path):
     for check in ("liberty", "logic", "arcs", "reference"):
         line = next(line for line in lines if line.split()[1:2] == [check])
         assert line.startswith("N/A") and "+5.40% at 320 ps, 0.72 fF" in line, line
+
+
+GROUP_MISS = "AOI22xp5_ASAP7_75t_R B2 fall_transition table against the model -4.80% at 80 ps, 0.72 fF, 11.54 of its share"
+
+
+def test_left_out_group_keeps_its_cell_and_is_named_with_its_error(found, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    results = {cell.name: result(0.2, cell.inputs) for cell in kit()}
+    missed = result(0.2, ("B2",))
+    missed["table_worst"] = {**missed["table_worst"], "ratio": 11.54, "table": "fall_transition", "pin": "B2"}
+    results["AOI22xp5"]["left_out_groups"] = [{"pin": "B2", **{key: missed[key] for key in
+                                                               ("model_worst", "table_worst")}, "worst_ratio": 11.54}]
+    built = library.characterise_library(found, "R", "tt", kit(), results,
+                                         {cell.name: capacitance(cell.inputs) for cell in kit()}, "obringdelay test")
+    assert "AOI22xp5" in built["cells"]
+    assert list(built["left_out_groups"]) == ["AOI22xp5_ASAP7_75t_R/B2/no_when"]
+    assert library.MEASURED.search(built["left_out_groups"]["AOI22xp5_ASAP7_75t_R/B2/no_when"])
+
+
+def test_left_out_group_must_stand_in_the_pending_list_with_its_error_and_only_then():
+    built = {"cells": ["AOI22xp5"], "left_out": {}, "corner_left_out": "",
+             "left_out_groups": {"AOI22xp5_ASAP7_75t_R/B2/no_when": GROUP_MISS}}
+    key = "plan:arc:R-tt:AOI22xp5_ASAP7_75t_R/B2/no_when"
+    assert library.check_groups("R-tt", built, [(key, GROUP_MISS)]) == []
+    assert library.check_groups("R-tt", built, []) != []
+    assert library.check_groups("R-tt", built, [(key, "left out, error not measured")]) != []
+    # a row for a group that is written, or for another variant's group, is judged by its own variant
+    written = {**built, "left_out_groups": {}}
+    assert library.check_groups("R-tt", written, [(key, GROUP_MISS)]) != []
+    assert library.check_groups("R-ss", written, [(key, GROUP_MISS)]) == []
+    assert library.check_groups("R-tt", {"cells": ["AOI22xp5"]}, []) != []
+
+
+def test_variants_read_the_left_out_groups_from_the_parameter_file(found, tmp_path):
+    built = {"cells": ["AOI22xp5"], "left_out": {}, "corner_left_out": "",
+             "left_out_groups": {"AOI22xp5_ASAP7_75t_R/B2/no_when": GROUP_MISS}}
+    (tmp_path / "R-tt.toml").write_text(library.include_text(found, "test", "R", "tt", built))
+    (tmp_path / "pending").write_text("plan:sta  later\n")
+    with pytest.raises(params.ParamsError, match="parameter file not found"):
+        library.check_variants(["R-tt"], str(tmp_path), str(tmp_path / "pending"), str(tmp_path / "params"))
+    (tmp_path / "params").mkdir()
+    params.write(str(tmp_path / "params" / "R_tt.toml"), {"liberty": built})
+    with pytest.raises(library.LibraryError, match="plan:arc:R-tt:AOI22xp5_ASAP7_75t_R/B2/no_when"):
+        library.check_variants(["R-tt"], str(tmp_path), str(tmp_path / "pending"), str(tmp_path / "params"))
+    (tmp_path / "pending").write_text(f"plan:arc:R-tt:AOI22xp5_ASAP7_75t_R/B2/no_when  {GROUP_MISS}\n")
+    assert library.check_variants(["R-tt"], str(tmp_path), str(tmp_path / "pending"), str(tmp_path / "params")) == 1
