@@ -526,6 +526,5 @@ def summary(results):
                            "sizes": {table: [len(value.index_1), len(value.index_2)]
                                      for table, value in group["tables"].items()}})
         found[name] = {"model_worst": result["model_worst"], "table_worst": result["table_worst"],
-                       "worst_ratio": result["worst_ratio"], "groups": groups,
-                       "left_out_groups": result["left_out_groups"]}
+                       "worst_ratio": result["worst_ratio"], "groups": groups}
     return found
