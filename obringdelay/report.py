@@ -445,7 +445,7 @@ def arcs_document(variants):
              "checked at the 36 arithmetic centres of the index intervals, which no fit used. Each side state of an "
              "input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition, and where "
              "the states of an input share a sense (AOI22xp5) one more group without when holds the slowest state "
-             "point by point, its delay and that same state's slew. Every edge is timed at its final transition, "
+             "point by point, its delay and that same state's slew, and is left out alone where it misses. Every edge is timed at its final transition, "
              "the last crossing of each threshold inside the edge's window, and an edge whose output crossed a "
              "threshold more than once is counted as a glitch. A ratio is "
              "the worst, over the centres, of each point's error over its allowance: the model's share of 4.5% or "
