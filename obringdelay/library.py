@@ -194,7 +194,7 @@ def check_variants(labels, include_folder=os.path.join("build", "variants"), pen
     for label in labels:
         problems += check_listing(label, read_include(os.path.join(include_folder, f"{label}.toml")), rows)
         flavour, _, corner = label.partition("-")
-        built = params.read(os.path.join(params_folder, f"{flavour}_{corner}.toml"))["liberty"]
+        built = params.read(os.path.join(params_folder, f"{flavour}_{corner}.toml")).get("liberty", {})
         problems += check_groups(label, built, rows)
     if problems:
         raise LibraryError("; ".join(problems))

@@ -430,7 +430,8 @@ def glitch_lines(results):
     if not found:
         return ["No output crossed a threshold more than once at any training point or centre.", ""]
     lines = ["Points whose output crossed a threshold more than once inside the edge's window, timed at the final "
-             "transition:", "", "| cell | pin | side state | output edge | points | slew, load |", "|---|---|---|---|---|---|"]
+             "transition:", "", "| cell | pin | side state | output edge | points | slew, load |",
+             "|---|---|---|---|---|---|"]
     for cell, pin, side, edge, points in found:
         where = "; ".join(f"{slew * 1e12:g} ps, {load * 1e15:g} fF" for slew, load in points)
         lines.append(f"| {cell} | {pin} | {side} | {edge} | {len(points)} | {where} |")
@@ -445,9 +446,9 @@ def arcs_document(variants):
              "checked at the 36 arithmetic centres of the index intervals, which no fit used. Each side state of an "
              "input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition, and where "
              "the states of an input share a sense (AOI22xp5) one more group without when holds the slowest state "
-             "point by point, its delay and that same state's slew, and is left out alone where it misses. Every edge is timed at its final transition, "
-             "the last crossing of each threshold inside the edge's window, and an edge whose output crossed a "
-             "threshold more than once is counted as a glitch. A ratio is "
+             "point by point, its delay and that same state's slew, and is left out alone where it misses. Every "
+             "edge is timed at its final transition, the last crossing of each threshold inside the edge's window, "
+             "and an edge whose output crossed a threshold more than once is counted as a glitch. A ratio is "
              "the worst, over the centres, of each point's error over its allowance: the model's share of 4.5% or "
              "1.8 ps against ngspice, and the whole 5% or 2 ps for the table as an NLDM reader interpolates it "
              "(bilinearly). The kit median is the median error of every table entry against the kit's own tables, "

@@ -234,6 +234,9 @@ def test_variants_read_the_left_out_groups_from_the_parameter_file(found, tmp_pa
     with pytest.raises(params.ParamsError, match="parameter file not found"):
         library.check_variants(["R-tt"], str(tmp_path), str(tmp_path / "pending"), str(tmp_path / "params"))
     (tmp_path / "params").mkdir()
+    params.write(str(tmp_path / "params" / "R_tt.toml"), {"flavour": "R"})
+    with pytest.raises(library.LibraryError, match="does not list the groups"):
+        library.check_variants(["R-tt"], str(tmp_path), str(tmp_path / "pending"), str(tmp_path / "params"))
     params.write(str(tmp_path / "params" / "R_tt.toml"), {"liberty": built})
     with pytest.raises(library.LibraryError, match="plan:arc:R-tt:AOI22xp5_ASAP7_75t_R/B2/no_when"):
         library.check_variants(["R-tt"], str(tmp_path), str(tmp_path / "pending"), str(tmp_path / "params"))

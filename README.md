@@ -87,21 +87,21 @@ It prints the time and exit status of each step and the total time. CI fails whe
 
 ## CI time
 
-The times below were printed by `.ci/run`, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The 8-core run (commit e81fa4e) had all 8 cores of the development machine to itself. The 2-core run (commit 8b4152b, the same product code) ran under `taskset -c 0,1`, while `make` ran under `taskset -c 2-7` on the same machine, so its times may be somewhat high.
+The times below were printed by `.ci/run`, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The 8-core run (commit fd736e9) had all 8 cores of the development machine to itself. The 2-core run (commit 22255d7, the same product code apart from one sentence of the arcs report) ran under `taskset -c 0,1`, while `make` ran under `taskset -c 2-7` on the same machine, so its times may be somewhat high.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
 | apt packages | 0 s | 0 s |
-| python environment | 44 s | 43 s |
-| unit tests | 98 s | 174 s |
-| characterise R-ss, L-tt and SL-ff | 328 s | 1184 s |
-| mapping R-ss, L-tt and SL-ff | 2 s | 2 s |
-| signoff R-ss | 175 s | 502 s |
-| signoff L-tt | 157 s | 339 s |
-| signoff SL-ff | 204 s | 260 s |
-| total | 1008 s | 2504 s |
+| python environment | 46 s | 50 s |
+| unit tests | 117 s | 166 s |
+| characterise R-ss, L-tt and SL-ff | 388 s | 1278 s |
+| mapping R-ss, L-tt and SL-ff | 1 s | 1 s |
+| signoff R-ss | 272 s | 525 s |
+| signoff L-tt | 205 s | 355 s |
+| signoff SL-ff | 162 s | 286 s |
+| total | 1191 s | 2661 s |
 
-The arc runs of the six cells are most of the characterisation time. `make` of all nine variants at commit 8b4152b took 36 min 14 s of wall time under `taskset -c 2-7` with `JOBS=8`, with the simulation cache of earlier runs of the same decks kept, so nearly all of that time is signoff.
+The arc runs of the six cells are most of the characterisation time. The 2-core total is 44 of the 45 minutes that the plan allows it. `make` of all nine variants at commit 22255d7 took about 50 minutes of wall time under `taskset -c 2-7` with `JOBS=6`. The simulation cache of an earlier run with `JOBS=8` served none of its arc runs, because the cache key follows the session grouping.
 
 ## Repository layout
 
