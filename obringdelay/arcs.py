@@ -488,8 +488,9 @@ def cell_result(found, cell, slews, loads, runs, usage, table_type):
             group["usage"] = ({"transients": 0, "cpu_seconds": 0.0} if group["side"] == SLOWEST
                               else usage[(cell.name, pin, group["side"])])
             group["glitches"] = glitches(runs, cell.name, pin, group["side"])
-            if group["side"] == SLOWEST and worst_of([group])["worst_ratio"] > 1:
-                left_out.append({"pin": pin, **worst_of([group])})
+            worst = worst_of([group])
+            if group["side"] == SLOWEST and worst["worst_ratio"] > 1:
+                left_out.append({"pin": pin, **worst})
             else:
                 groups.append(group)
     return {"slews": slews, "loads": loads, "groups": groups, "left_out_groups": left_out, **worst_of(groups)}

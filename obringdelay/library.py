@@ -143,6 +143,16 @@ def read_include(path):
         raise LibraryError(f"{path}: {error}")
 
 
+def listed(label, what, key, reasons):
+    """a part left out must stand in the pending list under its key with its measured error"""
+    if key not in reasons:
+        return [f"{label}: {what}, but {key} is not in the pending list"]
+    if not MEASURED.search(reasons[key]):
+        return [f"{label}: {key} gives no measured error in the form characterise prints "
+                "(such as +5.12% at 320 ps, 0.72 fF)"]
+    return []
+
+
 def check_groups(label, built, rows):
     """a timing group left out of a written cell stands in the pending list with its measured error, and only then"""
     reasons = dict(rows)
@@ -152,12 +162,8 @@ def check_groups(label, built, rows):
     expected = {prefix + key for key in built["left_out_groups"]}
     problems = []
     for key in sorted(expected):
-        if key not in reasons:
-            problems.append(f"{label}: a group is left out ({built['left_out_groups'][key[len(prefix):]]}), but {key} "
-                            "is not in the pending list")
-        elif not MEASURED.search(reasons[key]):
-            problems.append(f"{label}: {key} gives no measured error in the form characterise prints "
-                            "(such as +5.12% at 320 ps, 0.72 fF)")
+        problems += listed(label, f"a group is left out ({built['left_out_groups'][key[len(prefix):]]})", key,
+                           reasons)
     for key in sorted(reasons):
         if key.startswith(prefix) and key not in expected:
             problems.append(f"{label}: {key} stands in the pending list, but that group is written")
@@ -175,12 +181,7 @@ def check_listing(label, include, rows):
     if left_out is None and not has_library:
         return [f"{label}: the include has neither a library nor no_liberty; run characterise again"]
     if left_out is not None:
-        if key not in reasons:
-            return [f"{label}: the corner is left out ({left_out}), but {key} is not in the pending list"]
-        if not MEASURED.search(reasons[key]):
-            return [f"{label}: {key} gives no measured error in the form characterise prints "
-                    "(such as +5.12% at 320 ps, 0.72 fF)"]
-        return []
+        return listed(label, f"the corner is left out ({left_out})", key, reasons)
     if key in reasons:
         return [f"{label}: {key} stands in the pending list, but the corner's library is written"]
     return []
