@@ -160,7 +160,7 @@ The review of these changes in "Design review of the obringdelay plan" also foun
      - XNOR2xp5 at R ss, pin B with A high, falling output at a 5 ps slew and 0.36 fF: the output dips to about 90% of the supply, overshoots to 105% and then falls. ``decks/arc.sp`` timed each threshold at its first crossing, which the dip reaches, and the library of commit 8b4152b held a ``fall_transition`` of 36.45 ps where the final transition is 19.90 ps (the reviewer's own deck). The table's slew fell as the load grew, refinement packed 16 x 16 points below 20 ps and 1.44 fF, and the unseen centres could not catch it, because they use the same measurement.
      - serious
      - Every edge of the arc, effort, pin capacitance and chain decks is timed at the last crossing of each threshold inside its window. The arc deck also takes the second crossing of each threshold, and ``reports/arcs.md`` lists the points with a glitch. The ring keeps counted crossings, because it times a running oscillation.
-     - ``tests/test_arcs.py::test_deck_times_the_final_transition_of_a_glitching_output`` on a piecewise-linear output of that shape, which the planted fault ``slew_from_first_crossing`` must fail, and ``tests/test_arcs.py::test_xnor2_r_ss_fall_slew_after_its_glitch_matches_an_own_deck`` (19.95 ps against 19.94 ps from a deck that finds the crossings in Python).
+     - ``tests/test_arcs.py::test_deck_times_the_final_transition_of_a_glitching_output`` on a piecewise-linear output of that shape, which the planted fault ``slew_from_first_crossing`` must fail, and ``tests/test_arcs.py::test_xnor2_r_ss_fall_slew_after_its_glitch_matches_an_own_deck`` (19.95 ps against 19.94 ps from a deck that finds the crossings in Python, in the test run at commit 6afb241).
    * - Slowest-state step
      - The AOI22xp5 group without ``when`` holds the slowest state's delay and that state's slew. At L and SL the slowest state of B1 and B2 falling changes across the grid, where the slews of the two states differ by about 10% (SL ff, B2: delays 0.01 to 0.08 ps apart at an 80 ps slew, commit 6afb241). Its ``fall_transition`` stayed at 11.5 times the table's share with 25 x 25 points, so AOI22xp5 would have been left out of six libraries. A first fix held the table to the span of the slews of states tied within the table's share. It was broken at review with ngspice runs between the grid points (decks not in the repository): at L ff, B2 falling, 200 ps and 0.39 fF, the state slowest by 0.05% has a slew of 35.44 ps against the table's 38.61 ps, 1.58 times the 5% or 2 ps bound, because any table lies about half the 4.7 ps step from one state at the crossing.
      - serious

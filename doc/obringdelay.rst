@@ -204,7 +204,7 @@ All six cells are written into a Liberty library of every variant. Each input of
 
 The arc testbench ``decks/arc.sp`` drives the input with a straight ramp, holds the other inputs at their side-state levels and loads the output ``y`` with a capacitor. One transient carries a rising and then a falling input ramp, so each point gives a rising and a falling output edge. The time of a ramp between the header's slew thresholds is the slew index times ``slew_derate_from_library``, so the full ramp is that time over the difference of the two thresholds (Liberty's convention, with a derate of 1 in every ASAP7 header). Delay runs from the input threshold crossing to the output threshold crossing, and slew is the time between the output's slew thresholds divided by the derate.
 
-Every edge is timed at its final transition. Each output threshold is taken at its last crossing in the edge's direction inside the edge's window, which ends at the second input ramp for the first edge and starts there for the second, so an output that dips past a threshold and recovers before the real edge is not taken for it. XNOR2xp5 at R ss, pin B with A high, at a 5 ps slew and 0.36 fF, dips to about 90% of the supply, overshoots to about 105% and then falls. Timed at the first crossing, its ``fall_transition`` was 36.45 ps in the R ss library of commit 8b4152b. The final transition is 19.95 ps, and an own deck in ``tests/test_arcs.py`` that writes the waveform and finds the crossings itself gives 19.94 ps. The deck also takes the second crossing of each threshold inside the window, and an edge that has one is counted as a glitch. A glitch is physical and is not an error, and ``reports/arcs.md`` lists the points that have one by variant, cell, pin and side state.
+Every edge is timed at its final transition. Each output threshold is taken at its last crossing in the edge's direction inside the edge's window, which ends at the second input ramp for the first edge and starts there for the second, so an output that dips past a threshold and recovers before the real edge is not taken for it. XNOR2xp5 at R ss, pin B with A high, at a 5 ps slew and 0.36 fF, dips to about 90% of the supply, overshoots to about 105% and then falls. Timed at the first crossing, its ``fall_transition`` was 36.45 ps in the R ss library of commit 8b4152b. The final transition is 19.95 ps in the R ss library of ``make`` at commit 22255d7, and an own deck in ``tests/test_arcs.py`` that writes the waveform and finds the crossings itself gave 19.94 ps against the arc code's 19.95 ps (the test run at commit 6afb241). The deck also takes the second crossing of each threshold inside the window, and an edge that has one is counted as a glitch. A glitch is physical and is not an error, and ``reports/arcs.md`` lists the points that have one by variant, cell, pin and side state.
 
 Each edge gets a window W after its ramp, and the second ramp starts one window after the first ends. W is 2 tau (1.5 h + 4), where h is the load over the input capacitance of INVx2 scaled to the cell's drive (INVx2 C_in times drive / 2), and tau is the variant's fitted effort tau. A point whose measures are missing, or whose last output threshold of either edge comes after the middle of its window, is run again with W doubled, at most three times, and then it is an error. Every measure is preset to zero, so a stale crossing cannot pass. The deck sets ``noopiter`` as the effort decks do. Transients use ``reltol=1e-4`` and a maximum step of W/400, but at least 0.5 ps, at most 4 ps and at most an eighth of the shorter input ramp, so that a slow edge into a large load is not run at the step of a fast one. In a probe at R ss (INVx8 A and AOI22xp5 A1, the training and unseen points of one side state, run with the arc code of commit 0cbb374 from a script that is not in the repository), the step without the ramp bound moved no delay or slew by more than 0.15% against a fixed 0.5 ps step and took 2.2 times less CPU time. The ramp bound, which can only make a step smaller, was added after a step of 4 ps on the 12.5 ps ramp of a 10 ps slew stopped AOI22xp5 A1 at L ss and 23.04 fF with "Timestep too small".
 
@@ -231,7 +231,7 @@ An input with one side state (INVx2, INVx8, NAND2xp5, NOR3xp33) has one timing g
 
 Where every state of an input has the same sense (AOI22xp5), one more timing group without ``when`` holds the slowest state point by point, so a tool that ignores ``when`` sees the worst delay. Its delay is the largest of the states' delays, and its slew is the slew of that same state. The group is fitted from the states' own models and runs and costs no transient. XNOR2xp5, whose states have opposite senses, has no such group, as in the kit. For XNOR2xp5 at R tt a single group of the slowest state stayed at 119 times the table's share after 25 points an axis.
 
-The slowest state can change across the grid, and its slew then steps where the delays of two states cross. At the L and SL flavours this happens for AOI22xp5 B1 and B2 falling between input slews of 40 and 160 ps, where the slews of the two states differ by about 10% (4.7 ps at L ff, B2). A table cannot hold such a step, and any table lies about half the step from one of the two states at the crossing, which at L ff is more than the 2 ps of the specification's bound. The group is judged as every other group is, and a group without ``when`` whose model misses a centre or whose table misses its share is left out alone, while the cell keeps its groups of every state. ``obringdelay characterise`` prints it with its worst error, and it must stand in ``signoff/pending`` as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when`` with that error, which ``obringdelay variants`` checks as it checks a corner.
+The slowest state can change across the grid, and its slew then steps where the delays of two states cross. At the L and SL flavours this happens for AOI22xp5 B1 and B2 falling between input slews of 40 and 160 ps, where the slews of the two states differ by about 10% (4.7 ps at L ff, B2, in the arc runs of commit 6afb241 and in decks at review that are not in the repository). A table cannot hold such a step, and any table lies about half the step from one of the two states at the crossing, which at L ff is more than the 2 ps of the specification's bound. The group is judged as every other group is, and a group without ``when`` whose model misses a centre or whose table misses its share is left out alone, while the cell keeps its groups of every state. ``obringdelay characterise`` prints it with its worst error, and it must stand in ``signoff/pending`` as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when`` with that error, which ``obringdelay variants`` checks as it checks a corner.
 
 A cell whose model misses at any centre, or whose table misses its share after 25 points an axis, is left out of that variant's library, and ``obringdelay characterise`` prints it with its worst error in this form (the figures of the example are made up):
 
