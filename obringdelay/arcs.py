@@ -60,14 +60,21 @@ def load_scale(drive):
     return drive if drive >= 1 else 0.5
 
 
-def axes(found, drive):
-    """input slews (s) and loads (F) of the training grid"""
+def axes(found, drive, lightest=None):
+    """input slews (s) and loads (F) of the training grid; lightest, the smallest input pin capacitance of the
+    library, becomes the first load where it lies below the scaled index, so a cell that drives one light pin is
+    inside its table, and an index that already starts below it is kept as it is, because it must stay increasing"""
     template = conditions.delay_template(found)
     if template.index_2 is None or len(template.index_1) < 4 or len(template.index_2) < 4:
         raise ArcError(f"{found.path}: {template.name} needs four or more points on each axis")
     scale = load_scale(drive)
-    return (tuple(value * found.time_unit for value in template.index_1),
-            tuple(value * found.capacitance_unit * scale for value in template.index_2))
+    loads = tuple(value * found.capacitance_unit * scale for value in template.index_2)
+    if lightest is not None:
+        if not lightest > 0:
+            raise ArcError(f"smallest input pin capacitance {lightest!r} is not a positive capacitance")
+        if lightest < loads[0]:
+            loads = (lightest, *loads)
+    return tuple(value * found.time_unit for value in template.index_1), loads
 
 
 def centres(values):
@@ -460,13 +467,14 @@ def pin_groups(found, cell, pin, slews, loads, runs, table_type):
     return groups
 
 
-def characterise_arcs(context, kit_cells, tau, unit_capacitance, table_type):
+def characterise_arcs(context, kit_cells, tau, unit_capacitance, lightest, table_type):
     """arc runs, models, tables and their errors of every cell, one timing group a side state; unit_capacitance is
-    INVx2's input capacitance and table_type builds a table from (index_1, index_2, values)"""
+    INVx2's input capacitance, lightest the smallest input pin capacitance of the cells, and table_type builds a
+    table from (index_1, index_2, values)"""
     found = context.conditions
     grids, jobs = {}, []
     for cell in kit_cells:
-        slews, loads = axes(found, cell.drive)
+        slews, loads = axes(found, cell.drive, lightest)
         grids[cell.name] = (slews, loads)
         points = training_points(slews, loads) + unseen_points(slews, loads)
         for states in cell.side_states().values():

@@ -147,8 +147,9 @@ def characterise(flavour, corner, jobs=None):
     # an FO3 inverter stage is about 4 tau, which sizes the first effort windows
     efforts, capacitance = effort.characterise_effort(cell_context, kit_cells, reference.stage_inner / 4)
 
+    lightest = min(pin["capacitance"] for pins in capacitance.values() for pin in pins.values())
     arc_results, _ = arcs.characterise_arcs(cell_context, kit_cells, efforts["tau"],
-                                            capacitance[effort.INVERTER]["A"]["capacitance"], liberty.Table)
+                                            capacitance[effort.INVERTER]["A"]["capacitance"], lightest, liberty.Table)
     built = library.characterise_library(found, flavour, corner, kit_cells, arc_results, capacitance, command)
 
     data = {

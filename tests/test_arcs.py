@@ -44,6 +44,29 @@ def test_load_axis_scales_with_the_drive_in_the_name():
     assert arcs.centres((5, 10, 20)) == (7.5, 15)
 
 
+def test_light_load_point_leads_the_inverter_axis_and_leaves_the_xp33_axis_alone():
+    found = header()
+    # NOR3xp33 B at R tt is about 0.45 fF: below INVx2's first load of 1.44 fF, above NOR3xp33's 0.36 fF
+    lightest = 0.4544355e-15
+    slews, loads = arcs.axes(found, 2, lightest)
+    assert slews == pytest.approx(SLEWS, rel=1e-12, abs=0)
+    assert loads == pytest.approx((lightest, *LOADS), rel=1e-12, abs=0)
+    assert len(arcs.training_points(slews, loads)) == 7 * 8 and len(arcs.unseen_points(slews, loads)) == 6 * 7
+    assert arcs.centres(loads)[0] == pytest.approx((lightest + 1.44e-15) / 2, rel=1e-12, abs=0)
+    assert arcs.axes(found, 8, lightest)[1] == pytest.approx((lightest, *(value * 4 for value in LOADS)),
+                                                             rel=1e-12, abs=0)
+    # xp33: the index already starts below the pin, and prepending it would make the index decrease
+    unchanged = arcs.axes(found, 0.33)[1]
+    assert arcs.axes(found, 0.33, lightest)[1] == unchanged
+    assert unchanged[0] == pytest.approx(0.36e-15, rel=1e-12, abs=0)
+    # a pin equal to the first load adds no point, and one just below it does
+    assert arcs.axes(found, 2, LOADS[0])[1] == arcs.axes(found, 2)[1]
+    assert len(arcs.axes(found, 2, LOADS[0] * (1 - 1e-9))[1]) == 8
+    for garbled in (0.0, -1e-15, float("nan")):
+        with pytest.raises(arcs.ArcError, match="not a positive capacitance"):
+            arcs.axes(found, 2, garbled)
+
+
 def test_ramp_and_offset_follow_the_thresholds_and_derate():
     found = dataclasses.replace(header(), slew_lower_rise=0.2, slew_upper_rise=0.8, slew_derate=0.6,
                                 input_threshold_rise=0.4)
