@@ -8,7 +8,7 @@ Findings
 
 Rows 1 to 10 come from the first review and rows 11 to 17 from the review of the ring, corners, effort and Liberty changes in the same document. Row 18 and the change to row 6 were found when the Liberty writer and the mapping were built, and were measured before the plan was changed.
 
-The OpenSTA part of row 8 is built in a later step and stands in ``signoff/pending`` as ``plan:sta`` until then.
+The OpenSTA part of row 8 is built: the sta bench runs the closed ring in ngspice at the header's nominal supply itself, with no added load, beside OpenSTA's opened ring.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ Three further cases were found from the plan and the specification alone, withou
 Review of the timing, peer, sky130, temperature and budget changes
 -------------------------------------------------------------------
 
-The review of these changes in "Design review of the obringdelay plan" also found a measurement error in a written library, which has no number there. Its findings 19 to 27 concern parts that are built later, and each gains a row here when its part lands. The last row was found when the group without ``when`` was built, and was measured before the plan was changed.
+The review of these changes in "Design review of the obringdelay plan" also found a measurement error in a written library, which has no number there. Its findings 19 to 27 concern parts that are built later, and each gains a row here when its part lands (20, 21 and 23 with the OpenSTA timing). The row on the slowest-state step was found when the group without ``when`` was built, and the last four rows when the OpenSTA timing was built; each was measured before the plan was changed.
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +166,33 @@ The review of these changes in "Design review of the obringdelay plan" also foun
      - serious
      - A group without ``when`` is judged as every group is, and one that misses is left out alone, while the cell keeps the groups of every state. It stands in ``signoff/pending`` as ``plan:arc:VARIANT:CELL/PIN/no_when`` with its measured error, which ``obringdelay variants`` checks. Refinement halves an interval that holds the worst dense point where every midpoint holds the share.
      - ``tests/test_arcs.py::test_slowest_group_with_a_slew_step_is_left_out_and_the_cell_kept``, ``test_aoi22_group_without_when_holds_the_slowest_state_of_each_edge``, ``tests/test_library.py::test_left_out_group_must_stand_in_the_pending_list_with_its_error_and_only_then``, and the groups left out of every variant in ``reports/arcs.md``.
+   * - 20, path per library
+     - NAND2xp5 left out at SL ff, and a fixed mixed-path Verilog that still instantiates it: OpenSTA warns "module not found, creating black box" and finds no path, so ``sta.path_error_pct`` is never printed and a gate that cannot be pending fails in the case the leave-out path exists for.
+     - serious
+     - The mixed path's Verilog is written for each variant from the cells its library holds (``sta.path_verilog``), and its ngspice deck is written from that Verilog. A skipped cell is named in ``reports/sta.md``. The first of AOI22xp5 and XNOR2xp5 that the library holds is tied to a state that is not its slowest.
+     - ``tests/test_sta.py::test_mixed_path_without_aoi22_is_timed_with_no_warning`` on a library of five cells written with made-up tables, in which OpenSTA must find the path with no warning and XNOR2xp5 is tied to B high, its faster state.
+   * - 21, SDF digits
+     - SDF read back on a library in nanoseconds: ``write_sdf`` writes three digits by default, so arcs moved by 0.10 to 0.35 ps after ``read_sdf``.
+     - serious
+     - ``write_sdf -digits 6``, and each path's arrival after ``read_sdf`` equal to the one before within the path's SDF entries times half the last written digit. Built, the bound alone failed on OpenSTA's own arithmetic: it keeps delays as single-precision numbers, and the mixed path at R tt (commit be45b34) moved by 1.6e-5 ps against 6.5e-6 ps for 13 entries, which is about one single-precision spacing at 130 ps. Each entry's share of the bound therefore also holds half that spacing at the path's arrival; the 0.1 ps shifts of three digits stay 1000 times over it.
+     - ``tests/test_sta.py::test_sdf_of_the_chain_reads_back_within_its_bound`` (25 entries on the chain, OpenSTA on the committed INVx2 sample), ``test_sdf_readback_bound_just_inside_and_just_past``, and the IOPATH entry of stage ``x5`` against a bilinear lookup by hand in ``test_one_iopath_entry_of_the_chain_against_a_bilinear_lookup_by_hand``.
+   * - 23, light-load point
+     - The extra load point at the smallest pin (NOR3xp33 B, 0.42 to 0.56 fF) lies above the xp5 and xp33 cells' first index of 0.36 fF, so prepending it everywhere makes the index decrease, which OpenSTA reports as a warning.
+     - minor
+     - The smallest input pin capacitance of the six cells becomes a load axis's first point only where it lies below the axis's first load: INVx2 and INVx8, whose training grids become 7 x 8.
+     - ``tests/test_arcs.py::test_light_load_point_leads_the_inverter_axis_and_leaves_the_xp33_axis_alone``, and the light stages of the mixed path in ``reports/sta.md``.
+   * - Slew of a disabled group
+     - OpenSTA 3.1.0 takes a stage's delay from the ``when`` group that the Verilog constants select, but the slew at the output from all of the pin's groups, the largest: at R tt (commit be45b34, ``report_dcalc``), AOI22xp5 A1 tied to B1 and B2 low has its own rise slew of 57.4 ps and OpenSTA's 75.4 ps, that of the group without ``when``, and XNOR2xp5 A tied to B high takes the rise slew of its B-low group (89.3 against 46.0 ps). ``set_case_analysis`` on the tied pins changes nothing. The state that is not the slowest therefore carries a slower slew into the next stage, as the plan meant it to show.
+     - minor
+     - Kept: the tied state of AOI22xp5 (or XNOR2xp5) stays the faster one. Every other cell with several states is tied to its slowest, whose own slew is the largest one.
+     - ``reports/sta.md``, whose mixed path names each tied state.
+   * - Mixed path sizing
+     - The first mixed path gave its stages fanouts of 1, 2, 3 and 4 in turn, so XNOR2xp5 drove one INVx8 pin. Over the nine variants at commit be45b34 OpenSTA was 7.3% to 11.1% slow on it (R tt 145.15 ps against 130.5 ps from a rising input), 24% at the XNOR2xp5 stage. XNOR2xp5 with B low and a 62 ps ramp took 47.47 ps into 4.539 fF, the INVx8 pin's ``capacitance``, and 40.59 ps into a real INVx8 pin (own decks at R tt): the Miller charge that the pin capacitance counts over a full swing comes after the driver has crossed 50%. The kit's own INVx8 pin is 4.61 fF with a ``rise_capacitance_range`` of 3.34 to 4.61 fF.
+     - serious
+     - The mixed path is sized: weak cells first and INVx2 before INVx8, each stage with 1 to 4 pins, as many as put its electrical effort nearest the chain's 3. At be45b34 it gave 7.3% to 9.1% over the nine variants. The pin capacitance stays the charge over a full swing, which signoff holds within a factor of 1.35.
+     - ``reports/sta.md`` with every stage's error; ``tests/test_sta.py::test_fanout_puts_the_effort_nearest_three_within_one_to_four_pins``.
+   * - Operating point of a path
+     - With XNOR2xp5 tied to B low at R ff (0 C), the operating point of the mixed path fails from zero, with ``noopiter``, with ``.nodeset`` at the nets' logic levels, with KLU and with more iterations: "Transient op failed, timestep too small".
+     - serious
+     - A first run finds the operating point with every node shunted by 100 MOhm; the path deck sets every node to it with ``.nodeset`` and solves its own, unshunted point by Newton alone. Each timed node must start within 10% of the supply of its logic level.
+     - The sta bench of every variant; at R tt the two ways of starting agree to about 0.001 ps.

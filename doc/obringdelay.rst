@@ -208,24 +208,24 @@ Every edge is timed at its final transition. Each output threshold is taken at i
 
 Each edge gets a window W after its ramp, and the second ramp starts one window after the first ends. W is 2 tau (1.5 h + 4), where h is the load over the input capacitance of INVx2 scaled to the cell's drive (INVx2 C_in times drive / 2), and tau is the variant's fitted effort tau. A point whose measures are missing, or whose last output threshold of either edge comes after the middle of its window, is run again with W doubled, at most three times, and then it is an error. Every measure is preset to zero, so a stale crossing cannot pass. The deck sets ``noopiter`` as the effort decks do. Transients use ``reltol=1e-4`` and a maximum step of W/400, but at least 0.5 ps, at most 4 ps and at most an eighth of the shorter input ramp, so that a slow edge into a large load is not run at the step of a fast one. In a probe at R ss (INVx8 A and AOI22xp5 A1, the training and unseen points of one side state, run with the arc code of commit 0cbb374 from a script that is not in the repository), the step without the ramp bound moved no delay or slew by more than 0.15% against a fixed 0.5 ps step and took 2.2 times less CPU time. The ramp bound, which can only make a step smaller, was added after a step of 4 ps on the 12.5 ps ramp of a 10 ps slew stopped AOI22xp5 A1 at L ss and 23.04 fF with "Timestep too small".
 
-The slew axis is the ``index_1`` of the header's delay template. The load axis is its ``index_2`` times the drive in the cell's name, and halved for xp5 and xp33, which keeps it inside the kit's own range for the cell:
+The slew axis is the ``index_1`` of the header's delay template. The load axis is its ``index_2`` times the drive in the cell's name, and halved for xp5 and xp33, which keeps it inside the kit's own range for the cell. Where the smallest input pin capacitance of the six cells at that variant (the ``capacitance`` that the library writes, NOR3xp33 B in all nine variants, 0.42 to 0.56 fF) lies below a cell's first load, it becomes the axis's first point, so a cell that drives one light pin is inside its table and OpenSTA does not extrapolate it. That is the case for INVx2 and INVx8. The xp5 and xp33 cells start below it and keep their axes, because an index must stay increasing ("Design review of the obringdelay plan", finding 23):
 
 ============ =============== ===========================================
 Cell         Load scale      Loads (fF)
 ============ =============== ===========================================
-INVx2        2               1.44 to 92.16
-INVx8        8               5.76 to 368.64
+INVx2        2               the lightest pin, then 1.44 to 92.16
+INVx8        8               the lightest pin, then 5.76 to 368.64
 NAND2xp5     0.5             0.36 to 23.04
 NOR3xp33     0.5             0.36 to 23.04
 AOI22xp5     0.5             0.36 to 23.04
 XNOR2xp5     0.5             0.36 to 23.04
 ============ =============== ===========================================
 
-The 7 x 7 grid of the two axes is the training grid. The 36 arithmetic centres of its intervals, where signoff checks between points, are run too and no fit reads them.
+The grid of the two axes is the training grid: 7 x 7 points, and 7 x 8 for INVx2 and INVx8. The arithmetic centres of its intervals (36, and 42 for INVx2 and INVx8), where signoff checks between points, are run too and no fit reads them.
 
-For every arc, side state and output edge, a bicubic spline through the 49 training points in log slew and log load is fitted to log(d + T_in) for delay and to log slew, where T_in is the time from the start of the input ramp to its threshold crossing (T/2 at the 50% thresholds of ASAP7). d + T_in is the time from the start of the ramp to the output's crossing and is positive even where the delay is negative, as it is for NAND2xp5 SL at slow inputs and small loads ("Design review of the obringdelay plan", finding 1). A d + T_in that is not positive is an error.
+For every arc, side state and output edge, a bicubic spline through the training points in log slew and log load is fitted to log(d + T_in) for delay and to log slew, where T_in is the time from the start of the input ramp to its threshold crossing (T/2 at the 50% thresholds of ASAP7). d + T_in is the time from the start of the ramp to the output's crossing and is positive even where the delay is negative, as it is for NAND2xp5 SL at slow inputs and small loads ("Design review of the obringdelay plan", finding 1). A d + T_in that is not positive is an error.
 
-The specification's bound of 5% or 2 ps is shared ("Design review of the obringdelay plan", finding 2). At every unseen centre the model must lie within 4.5% or 1.8 ps of ngspice, whichever is larger, for delay and for slew. A table starts on the seven points of each axis and gains midpoints until bilinear interpolation of the table lies within 0.5% or 0.2 ps of the model on a dense grid of 16 steps in every header interval. The interval to halve is the one, on either axis, whose midpoint lies furthest from the straight line through its ends, measured against the same share. Where every midpoint holds the share while some dense point does not, as happens inside a cell of both axes and beside a step, the two intervals that hold the worst dense point are the candidates, and the one that spans more dense points is halved. An axis holds at most 25 points, because the plan's 13 could not hold the share (row 18 of the design review). ``reports/arcs.md`` gives every table's size and its ratio to the share as written, with the header's 7 x 7 points alone, and with at most 13 points an axis. Each table carries its own ``index_1`` and ``index_2``, and the header holds one ``lu_table_template`` a table size, because abc aborts on a table whose size differs from its template's.
+The specification's bound of 5% or 2 ps is shared ("Design review of the obringdelay plan", finding 2). At every unseen centre the model must lie within 4.5% or 1.8 ps of ngspice, whichever is larger, for delay and for slew. A table starts on the points of the training grid and gains midpoints until bilinear interpolation of the table lies within 0.5% or 0.2 ps of the model on a dense grid of 16 steps in every header interval. The interval to halve is the one, on either axis, whose midpoint lies furthest from the straight line through its ends, measured against the same share. Where every midpoint holds the share while some dense point does not, as happens inside a cell of both axes and beside a step, the two intervals that hold the worst dense point are the candidates, and the one that spans more dense points is halved. An axis holds at most 25 points, because the plan's 13 could not hold the share (row 18 of the design review). ``reports/arcs.md`` gives every table's size and its ratio to the share as written, with the training grid's points alone, and with at most 13 points an axis. Each table carries its own ``index_1`` and ``index_2``, and the header holds one ``lu_table_template`` a table size, because abc aborts on a table whose size differs from its template's.
 
 An input with one side state (INVx2, INVx8, NAND2xp5, NOR3xp33) has one timing group without ``when``, which is therefore that of its slowest and only state. An input with several side states (AOI22xp5 with three, XNOR2xp5 with two of opposite sense) has one timing group a state, with the state as ``when`` (such as ``A2 * !B2 * !B1``), the same as ``sdf_cond`` (``A2 & ~B2 & ~B1``) and the state's own sense.
 
@@ -270,6 +270,44 @@ Mapping
 -------
 
 ``synth/design.v`` is a small combinational design (a 4-bit adder with carry in and out, an equal and a less-than compare, and a parity bit). ``synth/map.tcl`` runs in Yosys with the library in ``LIBERTY``. It synthesises the design, maps it with ``abc -liberty`` (ending in abc's ``map`` command, because the default mapper crashes on a library without a buffer), checks that only library cells remain, writes the mapped netlist to ``build/mapping/VARIANT/``, and proves it equal to the design read again from the RTL with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``. A library that abc refuses, a cell left unmapped, an unproven equivalence and a missing library each end Yosys with an error. The script sets ``TMPDIR=/tmp`` because abc hangs when TERM is unset and TMPDIR is long. ``make mapping-VARIANT`` maps one variant and does nothing for a corner left out.
+
+OpenSTA timing
+--------------
+
+A command bench ``sta`` in signoff times three Verilog netlists with OpenSTA against the variant's written library ``build/lib/FLAVOUR/CORNER/obringdelay_FLAVOUR_CORNER.lib`` and runs the same netlists in ngspice on signoff's netlist at the header's nominal supply:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Netlist
+     - Circuit
+     - Timed
+   * - ``sta/chain.v``
+     - the chain deck's circuit: two shaping INVx2 stages, eleven FO3 stages and an end stage, each driven node with two side loads
+     - the input port to the output of stage 10, for a rising and a falling input
+   * - ``sta/ring.v``
+     - the 11-stage FO3 INVx2 ring opened between its last and first stage; a copy of the first stage's input pin loads the last node in its place
+     - the lap from a rising input and the lap from a falling input, whose sum is the period
+   * - mixed path
+     - written for each variant from the cells its library holds, with ``sta/path.v``
+     - the input port to the last stage's output, for a rising and a falling input
+
+``sta/chain.v`` and ``sta/ring.v`` are Jinja templates of the cell's name, and the mixed path is rendered from ``sta/path.v``. The bench writes each netlist to ``$SIGNOFF_DIR`` and runs ``sta/time.tcl``, which reads the library and the netlist, sets the input port's rising and falling slews, reports the path from the input port to the output port for each input edge with ``report_checks -unconstrained -rise_from`` and ``-fall_from`` (fields slew, cap and input pins, six digits), writes the SDF with ``write_sdf -digits 6``, reads it back with ``read_sdf`` and reports both paths again. The output is read line by line (``sta.read_report``): a line that starts with ``Warning`` or ``Error``, a line of no known form, ``No paths found``, a path missing for either edge or phase, a path that does not run from the input port to the output port, and output that stops before the script's last line each fail the bench. OpenSTA's exit status and standard error are checked too.
+
+The ngspice deck of a netlist (``decks/path.sp``) is written from the very Verilog that OpenSTA reads: ``sta.read_verilog`` reads the structural subset that the three netlists use (ports, wires, cell instances with named connections and the constants ``1'b0`` and ``1'b1``) and fails on anything else, and every instance becomes a subcircuit line in the kit's pin order with VDD on the supply, VSS on ground and a constant on the rail of its level. The input is the chain deck's ramp, 20 ps from rail to rail (16 ps between the 10% and 90% thresholds, which OpenSTA gets as the input slew), rising and then falling. Each node of the timed path is measured at its last crossing of the delay threshold in each edge's window. The edge of every node comes from OpenSTA's path, and it must be the one that the cell's function gives at the tied levels, or the bench fails. The window of an edge is four times OpenSTA's arrival at the end of the path, doubled at most three times while the last node has not crossed in its first half.
+
+The operating point of these netlists does not converge from zero at some variants: with XNOR2xp5 tied to B low at R ff, Newton, gmin stepping and source stepping all fail, also with the nets set to their logic levels. A first ngspice run (``decks/path_op.sp``) therefore finds the operating point with every node shunted to ground by 100 MOhm, and the path deck sets every node to that point with ``.nodeset`` and solves its own, unshunted operating point by Newton alone (``gminsteps=0 srcsteps=0``). At R tt, where the operating point also converges from the nets' logic levels, the first path design (below) gave an error of 11.1006% that way and 11.0998% this way, about 0.001 ps on 130 ps, and starts shunted by 10 GOhm and by 100 MOhm gave the same crossing times to the last printed digit (probes at commit be45b34). The deck reads every node at time zero, and one that is not within 10% of the supply of its logic level fails the bench.
+
+The ring's input slews start at the chain's 16 ps and are set, pass by pass, to the slews at the opening: the rising input takes the slew of the last node rising (the lap from a falling input) and the falling input that of the last node falling. They must change by at most 0.1% in at most 10 passes, or the bench fails. The ring's ngspice period is the closed ring's, from the ring deck at the header's nominal supply with no added load, with a window from OpenSTA's period.
+
+The mixed path runs through INVx2 (A), NOR3xp33 (B), NAND2xp5 (A), AOI22xp5 (A1), XNOR2xp5 (A), INVx2 (A) and INVx8 (A), weak cells first and INVx2 before INVx8 as a sized path has them. A cell that the library does not hold is skipped and named in the report ("Design review of the obringdelay plan", finding 20). Each stage drives the next stage's pin and copies of it in the same side state, between 1 and 4 pins, as many as put its electrical effort (the load over its own path pin's capacitance, both from the library) nearest 3, the chain's FO3; the last stage drives copies of INVx2. The other inputs of each cell are Verilog constants at the levels of one side state of the path pin. The first of AOI22xp5 and XNOR2xp5 that the library holds is tied to a state that is not its slowest, the state whose ``cell_rise`` and ``cell_fall`` summed over the header's grid are least, so that a ``when`` group taken for another shows in the path; every other cell with several side states is tied to its slowest. The bench fails when every state of that cell has the same delays.
+
+OpenSTA 3.1.0 takes the delay of such a stage from the ``when`` group that the constants select, but the slew at its output is the largest over all of the pin's groups, those the constants disable included. At R tt (commit be45b34, ``report_dcalc`` on the mixed path), AOI22xp5 A1 tied to B1 and B2 low has its own rise slew of 57.4 ps and OpenSTA's 75.4 ps, that of the group without ``when``. The path's error carries that. A first design of the mixed path, with fanouts of 1, 2, 3 and 4 in turn and XNOR2xp5 driving one INVx8 pin, gave 7.3% to 11.1% over the nine variants at that commit (R tt, rising input: OpenSTA 145.15 ps against 130.5 ps), most of it at XNOR2xp5 into INVx8. At R tt, XNOR2xp5 with B low and a 62 ps ramp took 47.47 ps into 4.539 fF, the INVx8 pin's ``capacitance``, and 40.59 ps into a real INVx8 pin (own decks), because the Miller charge of INVx8, which the pin capacitance counts over a full swing, comes after the driver's output has crossed 50%. The sized path keeps such a heavy pin behind INVx2.
+
+For the chain, the IOPATH entry A to Y of stage ``x5`` in the SDF is compared, for each output edge, with a bilinear lookup of the library's table at the stage's input slew and load from OpenSTA's report, and with OpenSTA's own stage delay, to within 0.001 ps. After ``read_sdf``, each path's arrival must equal the one before within the number of SDF entries on the path (an INTERCONNECT into every input pin and the output port, and an IOPATH a cell) times half the last written digit plus half the spacing of single-precision numbers at the path's arrival ("Design review of the obringdelay plan", finding 21). OpenSTA keeps delays as single-precision numbers, whose spacing (1.5e-5 ps from 128 to 256 ps) is coarser than half the sixth digit of a picosecond: the mixed path at R tt moved by 1.6e-5 ps after ``read_sdf`` against 6.5e-6 ps for its 13 entries at half the digit alone.
+
+The bench prints ``chain_error_pct`` (the larger magnitude of the two edges), ``ring_error_pct``, ``path_error_pct`` (the larger magnitude of the two edges), ``ring_passes``, ``sdf_shift_ps`` (the largest read-back shift of the three netlists) and ``iopath_error_ps``, and writes every stage to ``$SIGNOFF_DIR/sta_points.json``. ``reports/sta.md`` gives the figures of every variant, the chain's first three stages and the cells of every variant's mixed path.
 
 Grids
 -----
@@ -420,7 +458,7 @@ Sign-off
 
 ``obringdelay characterise`` writes the include ``build/variants/FLAVOUR-CORNER.toml``. Its first line says that it is generated and by which command, and it holds one ``[[corner]]`` whose ``name`` and ``process`` are the corner and whose ``vdd`` and ``temp`` come from the Liberty header. When the library is written, the corner also has ``lib = ["build/lib/FLAVOUR/CORNER/*.lib"]``, and a ``[[rebuilt]]`` entry holds the committed sample ``liberty/obringdelay_INVx2_FLAVOUR_CORNER.lib`` to the one just built (within 1% or 0.5 ps, signoff's own tolerance). When the corner is left out, the include has no ``lib`` and gives ``[models] no_liberty`` with the measured error instead, so signoff's Liberty checks are not applicable there and the benches still run ("Design review of the obringdelay plan", finding 12). ``obringdelay variants``, run by ``make characterise``, fails when such a corner has no ``plan:corner:FLAVOUR-CORNER`` row in ``signoff/pending`` that gives the error as characterise prints it (such as ``+5.12% at 320 ps, 0.36 fF``), and when a corner with a library still has one. Note that it is always written under ``build/variants`` in the working folder, even when ``OBRINGDELAY_BUILD`` moves the parameter files, because signoff reads it from there.
 
-The three benches (``chain``, ``ring`` and ``effort``, of kind ``command``) run ``.venv/bin/python -m obringdelay bench NAME`` on the variant's corner. The chain and ring benches name INVx2 as their cell, and the effort bench names all six cells, so its netlist holds them all. A bench includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, finds the flavour from the INVx2 subcircuit in the netlist, and reads the parameter file for that flavour and the corner ``$SIGNOFF_PROCESS``. Before any run it checks the variant against the Liberty header, and any of the following is an error:
+The four benches (``chain``, ``ring``, ``effort`` and ``sta``, of kind ``command``) run ``.venv/bin/python -m obringdelay bench NAME`` on the variant's corner. The chain and ring benches name INVx2 as their cell, and the effort and sta benches name all six cells, so their netlist holds them all. A bench includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, finds the flavour from the INVx2 subcircuit in the netlist, and reads the parameter file for that flavour and the corner ``$SIGNOFF_PROCESS``. Before any run it checks the variant against the Liberty header, and any of the following is an error:
 
 * ``$SIGNOFF_VDD`` differs from the parameter file's nominal supply or from the header's.
 * ``$SIGNOFF_TEMP`` differs from the header's temperature.
@@ -441,7 +479,7 @@ The chain bench gives, for example, ``delay_error_ratio``, ``constant_jitter_rel
 
 The effort bench first checks that every input of the six cells in signoff's netlist is either held in the parameter file's ``effort.inputs`` or stands in ``signoff/pending`` as ``plan:effort:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN`` with a reason that gives the measured error as characterise prints it (such as ``+5.62% at h = 5``) ("Design review of the obringdelay plan", finding 15). It fails on an input that is in neither, on a row without a measured error, on a row for an input that the parameter file holds, on a held input that is no input of its cell, and on a held side state under which the output does not follow the pin. It then runs every held input in its side state at h = 1.5, 2.5 and 5, with the input capacitance from the parameter file, writes every point to ``$SIGNOFF_DIR/effort_points.json``, and prints ``delay_error_ratio`` (the error ratio of d = tau (g h + p) over all points), ``delay_relative_error_pct`` and ``inputs``, the count of inputs played back.
 
-Eight spec rows read these figures:
+Eleven spec rows read these figures:
 
 ========================= ==================================== ================ ==================================
 Spec row                  Figure                               Bound            Place
@@ -452,13 +490,16 @@ Spec row                  Figure                               Bound            
 ``ring_period``           ``ring.period_error_ratio``          at most 1        ``signoff/obringdelay.toml``
 ``ring_jitter``           ``ring.jitter_error_ratio``          at most 1        ``signoff/obringdelay.toml``
 ``effort_delay``          ``effort.delay_error_ratio``         at most 1        ``signoff/obringdelay.toml``
+``sta_chain``             ``sta.chain_error_pct``              at most 10 %     ``signoff/obringdelay.toml``
+``sta_ring``              ``sta.ring_error_pct``               at most 10 %     ``signoff/obringdelay.toml``
+``sta_path``              ``sta.path_error_pct``               at most 10 %     ``signoff/obringdelay.toml``
 ``chain_jitter_relative`` ``chain.jitter_relative_error_pct``  5 %, stretch     ``signoff/obringdelay.toml``
 ``ring_jitter_relative``  ``ring.jitter_relative_error_pct``   5 %, stretch     ``signoff/obringdelay.toml``
 ========================= ==================================== ================ ==================================
 
 The two stretch rows (``stretch = true``) are printed and gate nothing. The figures of the constant form, weighted Idsat and effective current are reported and compared, not gated.
 
-Six faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
+Seven faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
 
 .. list-table::
    :header-rows: 1
@@ -492,8 +533,12 @@ Six faults are planted. signoff applies each patch to a copy of the project and 
      - the arc deck times every output threshold at its first crossing in the window
      - ``pytest -q tests/test_arcs.py -k final_transition``
      - ``test_deck_times_the_final_transition_of_a_glitching_output``
+   * - ``sta_ring_counts_one_lap``
+     - OpenSTA's ring period is the lap from a rising input alone
+     - ``pytest -q tests/test_sta.py -k ring_period``
+     - ``test_ring_period_is_both_laps_by_hand``
 
-The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge. The sixth runs the arc deck on a cell whose output is a piecewise-linear source shaped as the XNOR2xp5 fall above (``tests/cases/glitch_output.sp``, a dip to 0.6 V, an overshoot to 0.735 V and a fall from 270 to 290 ps at 0.7 V), and holds its delay and slew to the final transition computed from the breakpoints. Its first crossing of 90% on the way down is at 254.2 ps, the dip, which would give a fall slew of 33.9 ps in place of 15.2 ps.
+The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge. The sixth runs the arc deck on a cell whose output is a piecewise-linear source shaped as the XNOR2xp5 fall above (``tests/cases/glitch_output.sp``, a dip to 0.6 V, an overshoot to 0.735 V and a fall from 270 to 290 ps at 0.7 V), and holds its delay and slew to the final transition computed from the breakpoints. Its first crossing of 90% on the way down is at 254.2 ps, the dip, which would give a fall slew of 33.9 ps in place of 15.2 ps. The seventh reads the two laps of a recorded OpenSTA log of the opened ring (``tests/cases/sta_ring_R_tt.log``, 148.100861 ps and 149.673615 ps) and holds the period to their sum; one lap is half of it.
 
 Pending list
 ------------

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
-from . import chain, conditions, effort, simulate
+from . import cells, chain, conditions, simulate
 from .errors import ObringdelayError
 
 START = 10e-12
@@ -147,7 +147,7 @@ def render_arc(context, cell, state, points, supply=None, accuracy=chain.NOMINAL
     supply = context.conditions.supply if supply is None else supply
     return simulate.render(
         "arc.sp", cell=cell.full_name(context.flavour), pin=state.pin, side=state.label, header=context.header,
-        netlist=context.netlist, supply=supply, start=START, connections=effort.connections(cell, state, "a", "y"),
+        netlist=context.netlist, supply=supply, start=START, connections=cells.connections(cell, state, "a", "y"),
         levels=levels(context.conditions, state.sense, supply), points=points, reltol=accuracy["reltol"])
 
 

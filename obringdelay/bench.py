@@ -2,7 +2,7 @@ import json
 import os
 import re
 
-from . import cells, chain, context, effort, flow, params, pending, ring, stage
+from . import cells, chain, context, effort, flow, library, params, pending, ring, sta, stage
 from .errors import ObringdelayError
 
 
@@ -166,4 +166,20 @@ def effort_bench(jobs=None):
     return 0
 
 
-BENCHES = {"chain": chain_bench, "ring": ring_bench, "effort": effort_bench}
+def sta_bench(jobs=None):
+    """OpenSTA on the chain, the opened ring and the path through every cell of the variant's written library,
+    against the same circuits in ngspice on signoff's netlist at the header's nominal supply"""
+    variant, _, _, _ = setup(jobs)
+    liberty_path = library.library_path(variant.flavour, variant.corner)
+    if not os.path.isfile(liberty_path):
+        raise BenchError(f"{liberty_path}: no written library for {variant.label}, so nothing to time")
+    with open(variant.netlist) as handle:
+        kit_cells = cells.load_all(variant.flavour, handle.read())
+    folder = os.path.dirname(variant.run_root)
+    record = sta.time_variant(variant, kit_cells, liberty_path, folder)
+    report(folder, "sta_points.json", {"flavour": variant.flavour, "corner": variant.corner, "commit": flow.commit(),
+                                       **record})
+    return 0
+
+
+BENCHES = {"chain": chain_bench, "ring": ring_bench, "effort": effort_bench, "sta": sta_bench}

@@ -238,3 +238,20 @@ def load(name, flavour, netlist_text, folder=CELL_FOLDER):
 
 def load_all(flavour, netlist_text, cell_names=CELLS, folder=CELL_FOLDER):
     return [load(name, flavour, netlist_text, folder) for name in cell_names]
+
+
+def spice_nodes(cell, nets):
+    """the nodes of one instance in the order of the kit's subcircuit line: VDD on vdd, VSS on 0, and every other
+    pin on the node that nets gives it"""
+    missing = [pin for pin in cell.pins if pin not in POWER_PINS and pin not in nets]
+    unknown = [pin for pin in nets if pin not in cell.pins or pin in POWER_PINS]
+    if missing or unknown:
+        raise CellError(f"{cell.name}: no node for pin {', '.join(missing)}" if missing else
+                        f"{cell.name}: no signal pin {', '.join(unknown)}")
+    return " ".join("0" if pin == "VSS" else "vdd" if pin == "VDD" else nets[pin] for pin in cell.pins)
+
+
+def connections(cell, state, pin_node, output_node):
+    """the nodes of a cell whose pin follows pin_node, with the other inputs tied to the rails of the side state"""
+    return spice_nodes(cell, {state.pin: pin_node, cell.output: output_node,
+                              **{pin: "vdd" if value else "0" for pin, value in state.others}})

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from . import chain, simulate, stage
+from . import cells, chain, simulate, stage
 from .errors import ObringdelayError
 
 FANOUTS = (1, 2, 3, 4, 6)
@@ -40,23 +40,6 @@ class EffortRun:
         return (self.delay_rise + self.delay_fall) / 2
 
 
-def connections(cell, state, pin_node, output_node):
-    levels = dict(state.others)
-    nodes = []
-    for pin in cell.pins:
-        if pin == "VSS":
-            nodes.append("0")
-        elif pin == "VDD":
-            nodes.append("vdd")
-        elif pin == state.pin:
-            nodes.append(pin_node)
-        elif pin == cell.output:
-            nodes.append(output_node)
-        else:
-            nodes.append("vdd" if levels[pin] else "0")
-    return " ".join(nodes)
-
-
 def capacitance_session(context, cell, state, supply, span, accuracy, name):
     # one instance a session: the operating point of a dozen AOI22xp5 instances fails at reltol 1e-4
     second = START + RAMP + span
@@ -65,7 +48,7 @@ def capacitance_session(context, cell, state, supply, span, accuracy, name):
         supply=supply, start=START, ramp=RAMP, second=second, stop=second + RAMP + span,
         level=round(chain.levels(context.conditions)[0] * supply, 6), reltol=accuracy["reltol"],
         max_step=accuracy["max_step"],
-        states=[{"pin": state.pin, "label": state.label, "connections": connections(cell, state, "p0", "y0")}])
+        states=[{"pin": state.pin, "label": state.label, "connections": cells.connections(cell, state, "p0", "y0")}])
     label = state.label.replace("=", "").replace(" ", "_")
     return simulate.Session(f"{name}_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}", deck,
                             list(context.inputs), {0: CAPACITANCE_MEASURES}, simulate.osdi_module())
@@ -131,7 +114,7 @@ def stage_list(cell, state, copies):
     for index in range(copies + 2):
         name = f"copy{index + 1}" if index < copies else ("dut" if index == copies else "load")
         stages.append({"name": name, "output": f"e{index + 1}",
-                       "connections": connections(cell, state, f"e{index}", f"e{index + 1}"),
+                       "connections": cells.connections(cell, state, f"e{index}", f"e{index + 1}"),
                        "load": "cl" if name == "load" else "cx"})
     return stages
 

@@ -381,9 +381,9 @@ def arcs_section(flavour, corner):
         lines += [f"The group without when of {key.rsplit('/', 1)[0]} is left out: {error}.", ""]
 
     lines += [f"Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps "
-              f"against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at "
+              f"against the model on the dense grid: as written, with the training grid's points alone, and with at "
               f"most {arcs.PLAN_POINTS} points an axis.", "",
-              "| cell | pin | when | sense | table | points (slew x load) | as written | 7 x 7 | "
+              "| cell | pin | when | sense | table | points (slew x load) | as written | training grid | "
               f"{arcs.PLAN_POINTS} at most |", "|---|---|---|---|---|---|---|---|---|"]
     for cell, result in results.items():
         for group in result["groups"]:
@@ -442,8 +442,9 @@ def arcs_document(variants):
     lines = ["# Liberty arcs", "",
              "Every input and side state of the six cells is run in ngspice with a straight input ramp and a lumped "
              "load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the cell's "
-             "name. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, and "
-             "checked at the 36 arithmetic centres of the index intervals, which no fit used. Each side state of an "
+             "name, and INVx2 and INVx8 with the smallest input pin capacitance of the cells as an eighth, first "
+             "load. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, and "
+             "checked at the arithmetic centres of the index intervals, which no fit used. Each side state of an "
              "input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition, and where "
              "the states of an input share a sense (AOI22xp5) one more group without when holds the slowest state "
              "point by point, its delay and that same state's slew, and is left out alone where it misses. Every "
@@ -487,6 +488,71 @@ def arcs_document(variants):
     return lines
 
 
+def signed(value):
+    return f"{value:+.2f}%"
+
+
+def sta_document(variants):
+    lines = ["# OpenSTA timing against ngspice", "",
+             "OpenSTA times three Verilog netlists against each variant's written library, and the same netlists run "
+             "in ngspice on signoff's netlist at the header's nominal supply: the 10-stage FO3 INVx2 chain with its "
+             "two shaping stages, from the input port to stage 10; the 11-stage FO3 INVx2 ring opened between its "
+             "last and first stage, whose period is the lap that starts with a rising input plus the lap that "
+             "starts with a falling one, against the period of the closed ring; and a path through every cell of the "
+             "library with its side inputs tied in Verilog. Errors are OpenSTA minus ngspice in percent of ngspice. "
+             "The gated figures are the largest magnitude over the two input edges, at most 10%. This file is written "
+             "by `obringdelay report` from the sta bench results of signoff, and each section names the run that "
+             "made it.", "", "## Summary", "",
+             "| variant | chain, rise / fall | ring | path, rise / fall | ring passes | largest SDF read-back shift | "
+             "IOPATH against the table | commit | verdict |", "|---|---|---|---|---|---|---|---|---|"]
+    results = {variant: bench_results(*split_variant(variant), "sta") for variant in variants}
+    for variant, bench in results.items():
+        chain, ring, path = bench["chain"], bench["ring"], bench["path"]
+        lines.append(f"| {variant} | {signed(chain['errors']['rise'])} / {signed(chain['errors']['fall'])} | "
+                     f"{signed(ring['error'])} | {signed(path['errors']['rise'])} / {signed(path['errors']['fall'])} | "
+                     f"{ring['passes']} | {bench['figures']['sdf_shift_ps']:.2g} ps | "
+                     f"{bench['figures']['iopath_error_ps']:.2g} ps | {bench['commit']} | {bench['verdict']} |")
+    lines += ["", "## The chain's first three stages", "",
+              "Stage delay by OpenSTA against ngspice for a rising and a falling input at the port. The first shaping "
+              "stage is driven by the ideal input ramp (16 ps between the slew thresholds); each stage drives three "
+              "INVx2 pins.", "",
+              "| variant | stage | rise: OpenSTA | ngspice | error | fall: OpenSTA | ngspice | error |",
+              "|---|---|---|---|---|---|---|---|"]
+    for variant, bench in results.items():
+        for stage in bench["chain"]["stages"]:
+            rise, fall = stage["rise"], stage["fall"]
+            lines.append(f"| {variant} | to {stage['node']} | {rise['sta'] * 1e12:.3f} ps | "
+                         f"{rise['ngspice'] * 1e12:.3f} ps | {signed(rise['error_pct'])} | {fall['sta'] * 1e12:.3f} ps | "
+                         f"{fall['ngspice'] * 1e12:.3f} ps | {signed(fall['error_pct'])} |")
+    lines += ["", "## The ring", "",
+              "| variant | lap from a rising input | lap from a falling input | period, OpenSTA | period, ngspice | "
+              "error | input slews, rise / fall |", "|---|---|---|---|---|---|---|"]
+    for variant, bench in results.items():
+        ring = bench["ring"]
+        lines.append(f"| {variant} | {ring['laps']['rise'] * 1e12:.3f} ps | {ring['laps']['fall'] * 1e12:.3f} ps | "
+                     f"{ring['sta'] * 1e12:.3f} ps | {ring['ngspice'] * 1e12:.3f} ps | {signed(ring['error'])} | "
+                     f"{ring['slews'][0] * 1e12:.3f} / {ring['slews'][1] * 1e12:.3f} ps |")
+    lines += ["", "## The mixed path", "",
+              "Each stage drives the next stage's pin and copies of it, between 1 and 4 pins, as many as put its "
+              "electrical effort nearest 3. The first of AOI22xp5 and XNOR2xp5 that the library holds is tied to a "
+              "side state that is not its slowest, every other cell with several side states to its slowest. A cell "
+              "that the library does not hold is named under left out and is not in the path.", ""]
+    for variant, bench in results.items():
+        path = bench["path"]
+        lines += [f"### {variant}", "",
+                  f"Left out: {', '.join(path['left_out']) or 'none'}.", "",
+                  "| stage | cell | pin | side inputs | fanout | rise: error | fall: error |", "|---|---|---|---|---|---|---|"]
+        for cell, stage in zip(path["cells"], path["stages"]):
+            side = cell["side"] + (" (not its slowest)" if cell["not_slowest"] else
+                                   " (its slowest)" if cell["states"] > 1 else "")
+            lines.append(f"| {cell['instance']} | {cell['cell']} | {cell['pin']} | {side} | {cell['fanout']} | "
+                         f"{signed(stage['rise']['error_pct'])} | {signed(stage['fall']['error_pct'])} |")
+        lines += ["", f"Whole path: OpenSTA {path['sta']['rise'] * 1e12:.3f} ps against {path['ngspice']['rise'] * 1e12:.3f} "
+                  f"ps from a rising input, {path['sta']['fall'] * 1e12:.3f} ps against "
+                  f"{path['ngspice']['fall'] * 1e12:.3f} ps from a falling one.", ""]
+    return lines
+
+
 def write(variants, folder):
     for variant in variants:
         split_variant(variant)
@@ -504,4 +570,5 @@ def write(variants, folder):
         write_file(os.path.join(folder, f"{bench}.md"), lines)
     write_file(os.path.join(folder, "effort.md"), effort_document(variants))
     write_file(os.path.join(folder, "arcs.md"), arcs_document(variants))
+    write_file(os.path.join(folder, "sta.md"), sta_document(variants))
     return 0

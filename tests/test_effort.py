@@ -288,7 +288,7 @@ def real_pin_deck(deck, cell, state, flavour):
             lines.append(line)
             continue
         for side in ("a", "b"):
-            lines.append(f"x{side}{match.group(1)} {effort.connections(cell, state, match.group(2), side + match.group(2))} "
+            lines.append(f"x{side}{match.group(1)} {cells.connections(cell, state, match.group(2), side + match.group(2))} "
                          f"{cell.full_name(flavour)}")
     return "\n".join(lines) + "\n"
 

@@ -7,7 +7,7 @@ from obringdelay import pending
 
 PENDING = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff", "pending")
 # the stretch rows chain_jitter_relative and ring_jitter_relative gate nothing, so they may stand here
-ACCURACY = re.compile(r"(chain_delay|chain_jitter|ring_period|ring_jitter|effort_delay|sta_chain|sta_ring)\b"
+ACCURACY = re.compile(r"(chain_delay|chain_jitter|ring_period|ring_jitter|effort_delay|sta_chain|sta_ring|sta_path)\b"
                       r"|:reference\b|:arcs\b.*(delay|slew)")
 
 
@@ -26,6 +26,8 @@ def test_pending_list_names_no_accuracy_figure():
     "obringdelay-R-ss:spec:ring_jitter  1.27",
     "obringdelay:spec:ring_period  not yet",
     "obringdelay-R-tt:spec:sta_ring  later",
+    "obringdelay-SL-ff:spec:sta_path  10.4%",
+    "obringdelay-R-ss:spec:sta_chain  11%",
     "obringdelay-L-ss:spec:effort_delay  1.3",
     "obringdelay-R-tt:reference  median 12%",
     "obringdelay-R-tt:arcs:INVx2_ASAP7_75t_R/tt/delay  4.8%",

@@ -1,0 +1,338 @@
+"""OpenSTA timing of the chain, the opened ring and the mixed path.
+
+tests/cases/sta_ring_R_tt.log is OpenSTA 3.1.0's output of sta/time.tcl on sta/ring.v for INVx2_ASAP7_75t_R against
+liberty/obringdelay_INVx2_R_tt.lib of commit fa83939, with input slews of 16 ps, as sta.run_sta writes it."""
+import os
+import re
+from dataclasses import replace
+
+import numpy as np
+import pytest
+from conftest import SUBCIRCUITS
+
+from obringdelay import arcs, cells, conditions, liberty, sta, stage
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+RING_LOG = os.path.join(CASES, "sta_ring_R_tt.log")
+SAMPLE = os.path.join(ROOT, "liberty", "obringdelay_INVx2_R_tt.lib")
+INVERTER = "INVx2_ASAP7_75t_R"
+PS, FF = 1e-12, 1e-15
+
+
+@pytest.fixture(scope="module")
+def kit_cells():
+    return {cell.full_name("R"): cell for cell in cells.load_all("R", SUBCIRCUITS)}
+
+
+@pytest.fixture(scope="module")
+def found():
+    return conditions.read_conditions("R", "tt")
+
+
+def ring_log():
+    with open(RING_LOG) as handle:
+        return handle.read()
+
+
+# Verilog and the transistor netlist made from it
+
+def test_chain_netlist_reads_back_with_every_stage_and_load():
+    module = sta.read_verilog(sta.chain_verilog(INVERTER))
+    assert (module.name, module.inputs, module.outputs) == ("chain", ("in",), ("n10",))
+    # two shaping stages, eleven stages, the end stage and two side loads on each of the 13 driven nodes
+    assert len(module.instances) == 2 + 11 + 1 + 2 * 13
+    assert dict(module.instance("x5").nets) == {"A": "n4", "Y": "n5"}
+    assert dict(module.instance("xbns1").nets) == {"A": "ns1", "Y": "bns1"}
+
+
+def test_ring_netlist_is_opened_with_a_pin_in_place_of_the_first_stage():
+    module = sta.read_verilog(sta.ring_verilog(INVERTER))
+    assert (module.inputs, module.outputs) == (("in",), ("r10",))
+    drivers = {dict(instance.nets)["Y"] for instance in module.instances}
+    loads = [instance.name for instance in module.instances if dict(instance.nets)["A"] == "r10"]
+    # the last node drives the copy that stands in for the first stage's pin and its two side loads
+    assert sorted(loads) == ["xa10", "xb10", "xopen"] and "in" not in drivers
+    with pytest.raises(stage.ModelError):
+        sta.ring_verilog(INVERTER, stages=4)
+
+
+@pytest.mark.parametrize("text, why", [
+    ("module m (a, y);\n input a;\n output y;\n INVx2_ASAP7_75t_R u1 (.A(a), .Y(y));\n", "endmodule"),
+    ("module m (a, y);\n input a;\n output y;\n assign y = a;\nendmodule", "cannot read the statement"),
+    ("module m (a, y);\n input a;\n output y;\n INVx2_ASAP7_75t_R u1 (.A(b), .Y(y));\nendmodule", "not declared"),
+    ("module m (a, y);\n input a;\n output y;\n NAND2xp5_ASAP7_75t_R u1 (.A(a), .B(1'bx), .Y(y));\nendmodule",
+     "cannot read the connection"),
+    ("module m (a, y);\n input a;\n output y;\n wire a;\n INVx2_ASAP7_75t_R u1 (.A(a), .Y(y));\nendmodule",
+     "declared twice"),
+    ("module m (a);\n input a;\n output y;\n INVx2_ASAP7_75t_R u1 (.A(a), .Y(y));\nendmodule", "ports"),
+])
+def test_garbled_verilog_fails(text, why):
+    with pytest.raises(sta.StaError, match=why):
+        sta.read_verilog(text)
+
+
+def test_transistor_netlist_ties_side_inputs_to_the_rails_in_the_kit_pin_order(kit_cells):
+    module = sta.read_verilog(
+        "module m (a, y);\n input a;\n output y;\n wire n;\n"
+        " AOI22xp5_ASAP7_75t_R u1 (.B1(1'b0), .A1(a), .A2(1'b1), .B2(1'b0), .Y(n));\n"
+        " NAND2xp5_ASAP7_75t_R u2 (.A(n), .B(1'b1), .Y(y));\nendmodule")
+    # the kit's AOI22xp5 line runs VSS VDD A1 A2 B2 B1 Y
+    assert sta.spice_lines(module, kit_cells) == ["xu1 0 vdd a vdd 0 0 n AOI22xp5_ASAP7_75t_R",
+                                                  "xu2 0 vdd n vdd y NAND2xp5_ASAP7_75t_R"]
+    assert sta.logic_levels(module, kit_cells, 0) == {"a": 0, "n": 1, "y": 0}
+    assert sta.logic_levels(module, kit_cells, 1) == {"a": 1, "n": 0, "y": 1}
+    assert sta.stage_sense(kit_cells["AOI22xp5_ASAP7_75t_R"], module.instance("u1"), "A1") == "negative_unate"
+    untied = sta.read_verilog("module m (a, b, y);\n input a, b;\n output y;\n"
+                              " NAND2xp5_ASAP7_75t_R u1 (.A(a), .B(b), .Y(y));\nendmodule")
+    with pytest.raises(sta.StaError, match="not tied"):
+        sta.stage_sense(kit_cells["NAND2xp5_ASAP7_75t_R"], untied.instance("u1"), "A")
+    blocked = sta.read_verilog("module m (a, y);\n input a;\n output y;\n"
+                               " NAND2xp5_ASAP7_75t_R u1 (.A(a), .B(1'b0), .Y(y));\nendmodule")
+    with pytest.raises(sta.StaError, match="without a path"):
+        sta.stage_sense(kit_cells["NAND2xp5_ASAP7_75t_R"], blocked.instance("u1"), "A")
+
+
+# OpenSTA's output
+
+def test_recorded_ring_log_reads_every_path_and_pin():
+    paths = sta.read_report(ring_log(), "in", "r10")
+    assert sorted(paths) == [("library", "fall"), ("library", "rise"), ("sdf", "fall"), ("sdf", "rise")]
+    rising = paths[("library", "rise")]
+    # the port, then an input and an output pin for each of the 11 stages, then the output port
+    assert len(rising.pins) == 1 + 2 * 11 + 1 and rising.entries == 23
+    assert rising.arrival == 148.100861 and rising.pins[-1].edge == "fall"
+    first = rising.pin("x0/Y")
+    assert (first.edge, first.capacitance, first.slew, first.delay) == ("fall", 3.52173, 14.551985, 12.707485)
+    assert rising.pin("x0/A").capacitance is None
+
+
+def test_ring_period_is_both_laps_by_hand():
+    paths = sta.read_report(ring_log(), "in", "r10")
+    # the data arrival times of the recorded log: 148.100861 ps from a rising input, 149.673615 ps from a falling one
+    assert sta.ring_period(paths, PS) == pytest.approx((148.100861 + 149.673615) * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("line, why", [
+    ("Warning: ring.v line 3, module INVx2_ASAP7_75t_X not found, creating black box.", "Warning"),
+    ("Error: ring.v line 3, syntax error", "Error"),
+    ("Slack is not a number here", "cannot read"),
+])
+def test_log_with_a_warning_or_an_unknown_line_fails(line, why):
+    text = ring_log().replace("Path Type: max\n", f"Path Type: max\n{line}\n", 1)
+    with pytest.raises(sta.StaError, match=why):
+        sta.read_report(text, "in", "r10")
+
+
+def test_log_with_a_missing_or_unfinished_path_fails():
+    lines = ring_log().splitlines()
+    start = lines.index("obringdelay path sdf fall")
+    end = lines.index("obringdelay done")
+    with pytest.raises(sta.StaError, match="no path for sdf fall"):
+        sta.read_report("\n".join(lines[:start] + lines[end:]), "in", "r10")
+    with pytest.raises(sta.StaError, match="found no"):
+        sta.read_report("\n".join(lines[:start + 1] + ["No paths found."] + lines[end:]), "in", "r10")
+    with pytest.raises(sta.StaError, match="stopped before the end"):
+        sta.read_report("\n".join(lines[:end]), "in", "r10")
+    with pytest.raises(sta.StaError, match="Endpoint: r10"):
+        sta.read_report(ring_log(), "in", "r9")
+
+
+# the ring's slew iteration
+
+def test_ring_slews_settle_when_the_opening_matches_the_input():
+    calls = []
+
+    def lap(slews):
+        calls.append(slews)
+        # a contraction toward 18 and 15 ps, as the ring's inverters give
+        return "timed", tuple(target + 0.2 * (slew - target) for slew, target in zip(slews, (18.0, 15.0)))
+
+    result, slews, passes = sta.settle(lap, (16.0, 16.0))
+    assert result == "timed" and passes == len(calls) <= sta.RING_PASSES
+    assert slews == pytest.approx((18.0, 15.0), rel=sta.RING_SETTLE)
+
+
+def test_ring_slews_that_do_not_settle_in_ten_passes_fail():
+    def lap(slews):
+        # each pass swaps the two slews, so the opening never matches the input
+        return "timed", (slews[1], slews[0])
+
+    with pytest.raises(sta.StaError, match="not settled to 0.1% after 10 passes"):
+        sta.settle(lap, (16.0, 18.0))
+
+
+@pytest.mark.parametrize("change, passes", [(0.999e-3, 1), (1.001e-3, 2)])
+def test_ring_slew_change_just_inside_and_just_past_the_limit(change, passes):
+    def lap(slews):
+        return "timed", (slews[0] * (1 + change), slews[1]) if slews == (16.0, 16.0) else slews
+
+    assert sta.settle(lap, (16.0, 16.0))[2] == passes
+
+
+# figures
+
+def test_error_sign_and_worst_edge_in_either_order():
+    assert sta.error_pct(110.0, 100.0) == pytest.approx(10.0) and sta.error_pct(90.0, 100.0) == pytest.approx(-10.0)
+    assert sta.worst_edge({"rise": 3.0, "fall": -4.0}) == "fall"
+    assert sta.worst_edge({"rise": -4.0, "fall": 3.0}) == "rise"
+    with pytest.raises(sta.StaError):
+        sta.worst_edge({})
+
+
+@pytest.mark.parametrize("own, load, fanout", [
+    (1.0, 1.0, 3), (1.0, 0.2, 4), (1.0, 3.0, 1), (1.0, 0.857, 4), (1.0, 0.858, 3), (1.174, 4.539, 1)])
+def test_fanout_puts_the_effort_nearest_three_within_one_to_four_pins(own, load, fanout):
+    # 3 / 0.857 = 3.50 rounds to 4 and 3 / 0.858 = 3.497 to 3
+    assert sta.path_fanout(own * FF, load * FF) == fanout
+
+
+def test_fanout_of_a_missing_capacitance_fails():
+    with pytest.raises(sta.StaError):
+        sta.path_fanout(0.0, 1e-15)
+
+
+def readback_paths(shift):
+    paths = sta.read_report(ring_log(), "in", "r10")
+    moved = replace(paths[("sdf", "rise")], arrival=paths[("sdf", "rise")].arrival + shift)
+    return {**paths, ("sdf", "rise"): moved}
+
+
+def test_sdf_readback_bound_just_inside_and_just_past():
+    sdf = "(DELAYFILE\n (TIMESCALE 1ps)\n)"
+    path = sta.read_report(ring_log(), "in", "r10")[("library", "rise")]
+    # 23 entries, each half of the sixth digit of a picosecond and half the float spacing at 148 ps
+    bound = 23 * (0.5e-6 + 0.5 * float(np.spacing(np.float32(148.100861))))
+    assert sta.readback_bound(path, sdf, PS) == pytest.approx(bound, rel=1e-9)
+    assert sta.check_readback(readback_paths(0.99 * bound), sdf, PS, "ring")["rise"]["entries"] == 23
+    with pytest.raises(sta.StaError, match="moved by"):
+        sta.check_readback(readback_paths(1.01 * bound), sdf, PS, "ring")
+    with pytest.raises(sta.StaError, match="TIMESCALE"):
+        sta.check_readback(readback_paths(0.0), "(DELAYFILE)", PS, "ring")
+
+
+# OpenSTA on the committed sample: SDF read back and one IOPATH entry by hand
+
+@pytest.fixture(scope="module")
+def chain_timed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sta_chain")
+    path = folder / "chain.v"
+    path.write_text(sta.chain_verilog(INVERTER))
+    paths, sdf = sta.run_sta(SAMPLE, str(path), "chain", "in", "n10", (16.0, 16.0), str(folder), "chain")
+    return paths, sdf
+
+
+def test_sdf_of_the_chain_reads_back_within_its_bound(chain_timed):
+    paths, sdf = chain_timed
+    assert "(TIMESCALE 1ps)" in sdf and re.search(r"\(IOPATH A Y \(\d+\.\d{6}::\d+\.\d{6}\)", sdf)
+    shifts = sta.check_readback(paths, sdf, PS, "chain")
+    # the input port, 2 x 12 stage pins and the output port: 25 entries
+    assert {edge: shift["entries"] for edge, shift in shifts.items()} == {"rise": 25, "fall": 25}
+
+
+def test_one_iopath_entry_of_the_chain_against_a_bilinear_lookup_by_hand(chain_timed, found):
+    paths, sdf = chain_timed
+    tables, _ = sta.library_cells(SAMPLE)
+    path = paths[("library", "rise")]
+    source, target = path.pin("x5/A"), path.pin("x5/Y")
+    table = tables[INVERTER][("A", None)][f"cell_{target.edge}"]
+    slew, load = source.slew * PS, target.capacitance * FF
+    # the four corners around the stage's slew and load, by hand
+    i = max(k for k in range(len(table.index_1) - 1) if table.index_1[k] <= slew)
+    j = max(k for k in range(len(table.index_2) - 1) if table.index_2[k] <= load)
+    t = (slew - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i])
+    u = (load - table.index_2[j]) / (table.index_2[j + 1] - table.index_2[j])
+    v = table.values
+    hand = ((1 - t) * (1 - u) * v[i][j] + (1 - t) * u * v[i][j + 1] + t * (1 - u) * v[i + 1][j]
+            + t * u * v[i + 1][j + 1])
+    assert 0 < t < 1 and 0 < u < 1
+    written = sta.sdf_iopath(sdf, "x5", "A", "Y")[0 if target.edge == "rise" else 1]
+    assert written == pytest.approx(hand, abs=1e-3 * PS)
+    # the other edge's entry is another table, far off this lookup
+    other = sta.sdf_iopath(sdf, "x5", "A", "Y")[1 if target.edge == "rise" else 0]
+    assert abs(other - hand) > 0.1 * PS
+    checks = sta.iopath_check(found, paths, sdf, tables, INVERTER)
+    assert [check["edge"] for check in checks] == [target.edge, "fall" if target.edge == "rise" else "rise"]
+    assert checks[0]["table"] == pytest.approx(hand, rel=1e-12)
+
+
+def test_garbled_iopath_entry_fails():
+    sdf = ("(DELAYFILE\n (TIMESCALE 1ps)\n (CELL\n  (CELLTYPE \"INVx2_ASAP7_75t_R\")\n  (INSTANCE x5)\n"
+           "  (DELAY\n   (ABSOLUTE\n    (IOPATH A Y (12.5::12.7) (13.1::13.1))\n   )\n  )\n )\n)\n")
+    with pytest.raises(sta.StaError, match="holds"):
+        sta.sdf_iopath(sdf, "x5", "A", "Y")
+    with pytest.raises(sta.StaError, match="no cell x6"):
+        sta.sdf_iopath(sdf, "x6", "A", "Y")
+
+
+# the mixed path of a library without AOI22xp5
+
+def made_up_tables(found, drive, offset):
+    """tables on the header's grid whose four kinds all differ, slower by offset"""
+    slews, loads = arcs.axes(found, drive)
+
+    def table(number):
+        return liberty.Table(slews, loads, tuple(tuple(
+            (2 + offset + number + 0.1 * slew / PS + 3 * load / FF / drive + 0.001 * slew / PS * load / FF) * PS
+            for load in loads) for slew in slews))
+
+    return {kind: table(number) for number, kind in enumerate(liberty.TABLE_KINDS)}, loads[-1]
+
+
+def library_without_aoi22(found, kit_cells):
+    written = []
+    for name in ("INVx2", "INVx8", "NAND2xp5", "NOR3xp33", "XNOR2xp5"):
+        cell = kit_cells[f"{name}_ASAP7_75t_R"]
+        timings = []
+        for pin in cell.inputs:
+            states = cell.side_states()[pin]
+            for number, state in enumerate(states):
+                # XNOR2xp5 with B high is the faster state of its pin A
+                tables, largest = made_up_tables(found, cell.drive, 0.0 if state.others == (("B", 1),) else number + 1)
+                timings.append(liberty.Timing(pin, state.sense, tables, arcs.when(state) if len(states) > 1 else None,
+                                              arcs.sdf_condition(state) if len(states) > 1 else None))
+        inputs = tuple(liberty.InputPin(pin, 0.5 * FF * cell.drive, 0.5 * FF * cell.drive, 0.5 * FF * cell.drive)
+                       for pin in cell.inputs)
+        written.append(liberty.LibertyCell(cell.full_name("R"), 0.05, inputs, cell.output, cell.function, largest,
+                                           tuple(timings), 0.5))
+    return liberty.library_text(found, "case_no_aoi22", "obringdelay sta test", written)
+
+
+def test_mixed_path_without_aoi22_is_timed_with_no_warning(found, kit_cells, tmp_path):
+    library = tmp_path / "case_no_aoi22.lib"
+    library.write_text(library_without_aoi22(found, kit_cells))
+    tables, pins = sta.library_cells(str(library))
+    text, output, description, skipped = sta.path_verilog(found, "R", list(kit_cells.values()), tables, pins,
+                                                          library.name)
+    assert skipped == ["AOI22xp5_ASAP7_75t_R"] and "AOI22xp5" not in text
+    assert [entry["cell"].split("_")[0] for entry in description] == ["INVx2", "NOR3xp33", "NAND2xp5", "XNOR2xp5",
+                                                                      "INVx2", "INVx8"]
+    # with AOI22xp5 left out, XNOR2xp5 carries the state that is not its slowest: B high
+    xnor = next(entry for entry in description if entry["cell"].startswith("XNOR2"))
+    assert (xnor["side"], xnor["not_slowest"]) == ("B=1", True)
+    assert all(1 <= entry["fanout"] <= 4 for entry in description)
+    path = tmp_path / "path.v"
+    path.write_text(text)
+    module = sta.read_verilog(text)
+    paths, _ = sta.run_sta(str(library), str(path), "path", "in", output, (16.0, 16.0), str(tmp_path), "path")
+    log = (tmp_path / "path.log").read_text()
+    assert "warning" not in log.lower() and "black box" not in log.lower()
+    nodes = sta.path_nodes(module, paths[("library", "rise")], kit_cells)
+    assert [node[0] for node in nodes] == ["in"] + [f"p{index}" for index in range(1, 7)]
+    # the tied states agree with OpenSTA's edges: XNOR2xp5 with B high follows its input
+    assert [node[1] for node in nodes] == ["rise", "fall", "rise", "fall", "fall", "rise", "fall"]
+
+
+def test_state_choice_picks_the_fastest_or_the_slowest_in_either_order(found, kit_cells):
+    xnor = kit_cells["XNOR2xp5_ASAP7_75t_R"]
+    low, high = xnor.side_states()["A"]
+    for slower in (low, high):
+        groups = {("A", arcs.when(state)): made_up_tables(found, xnor.drive, 5.0 if state == slower else 0.0)[0]
+                  for state in (low, high)}
+        assert sta.path_state(found, xnor, "A", groups, fastest=True) != slower
+        assert sta.path_state(found, xnor, "A", groups, fastest=False) == slower
+    equal = {("A", arcs.when(state)): made_up_tables(found, xnor.drive, 0.0)[0] for state in (low, high)}
+    with pytest.raises(sta.StaError, match="same delays"):
+        sta.path_state(found, xnor, "A", equal, fastest=True)
+    with pytest.raises(sta.StaError, match="no timing group"):
+        sta.path_state(found, xnor, "A", {("A", "B"): equal[("A", "B")]}, fastest=True)

@@ -1,6 +1,6 @@
 # obringdelay
 
-obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5) are fitted from an effort testbench over five electrical efforts, with tau from INVx2, and signoff plays them back at three efforts that the fit did not use. Liberty timing models of the six cells are written for every flavour and corner. Their delay and slew tables come from arc models fitted to ngspice runs on the header's 7 x 7 grid and checked at the 36 interval centres, and signoff simulates them again and compares them with the kit's own tables. Yosys maps a small design onto every library written and proves the result equal. The current release covers the R, L and SL flavours at the tt, ss and ff corners. OpenSTA timing of the chain and the ring and the CharLib comparison are later steps, and each stands in `signoff/pending` until it is built. The method and the testbenches are described in `doc/obringdelay.rst`.
+obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5) are fitted from an effort testbench over five electrical efforts, with tau from INVx2, and signoff plays them back at three efforts that the fit did not use. Liberty timing models of the six cells are written for every flavour and corner. Their delay and slew tables come from arc models fitted to ngspice runs on the header's 7 x 7 grid (with an eighth, lighter load for INVx2 and INVx8) and checked at the interval centres, and signoff simulates them again and compares them with the kit's own tables. Yosys maps a small design onto every library written and proves the result equal. OpenSTA times the chain, the 11-stage ring opened between its last and first stage, and a path through every cell of the library in Verilog against the written library, writes and reads back SDF, and signoff holds each within 10% of the same circuit in ngspice. The current release covers the R, L and SL flavours at the tt, ss and ff corners. The CharLib comparison is a later step, and stands in `signoff/pending` until it is built. The method and the testbenches are described in `doc/obringdelay.rst`.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ The tools below come with the machine and are not installed by the project.
 |---|---|
 | ngspice 45 with OSDI | device sweeps and chain transients (BSIM-CMG is loaded as an OSDI module) |
 | `signoff` | the project's sign-off command |
-| OpenSTA (`sta`) | reading the written Liberty in the unit tests (signoff reads it too); timing of the chain and the ring (later step) |
+| OpenSTA (`sta`) | reading the written Liberty in the unit tests (signoff reads it too); the sta bench, which times the chain, the ring and the mixed path with `sta/time.tcl` |
 | Yosys | mapping a small design onto every written Liberty (`synth/map.tcl`) |
 
 Two environment variables must be set. The kit is read in place and never copied into the repository.
@@ -45,7 +45,7 @@ A variant is a flavour and a corner, written `FLAVOUR-CORNER` (`R-tt`, `SL-ff`).
 | `samples` | copies the samples just built into `liberty/`, to be committed |
 | `signoff` | `characterise` and `mapping`, then `signoff-VARIANT` for each of `VARIANTS` |
 | `signoff-VARIANT` | `signoff run signoff/obringdelay.toml -D flavour=F -D corners=C`, which fails unless its last line is `SIGNOFF PASS` |
-| `report` | writes `reports/chain.md`, `reports/ring.md`, `reports/effort.md` and `reports/arcs.md` from the parameter files, the arc results and the signoff results |
+| `report` | writes `reports/chain.md`, `reports/ring.md`, `reports/effort.md`, `reports/arcs.md` and `reports/sta.md` from the parameter files, the arc results and the signoff results |
 | `test` | `pytest -q` in `.venv` |
 | `clean` | removes `build/`, including the simulation cache |
 
@@ -62,12 +62,12 @@ The package can also be called directly. Its own errors are printed as one line,
 | `.venv/bin/python -m obringdelay characterise --flavour SL --corner ff [--jobs N]` | one variant, prints r, C_L, gamma_1, gamma_2, C_L,meas and k_weight, tau, the cells written into Liberty, and every cell, corner or effort input left out with its error |
 | `.venv/bin/python -m obringdelay variants --variant R-ss [--variant ...]` | checks each variant's include against `signoff/pending`: a corner left out needs a `plan:corner:FLAVOUR-CORNER` row with its measured error, and a corner with a library must have none |
 | `.venv/bin/python -m obringdelay ring --flavour R --corner ss [--stages 11] [--supply V] [--load fF]` | predicted period, frequency and jitter of an odd ring of at least 5 stages, from the parameter file |
-| `.venv/bin/python -m obringdelay bench chain`, `bench ring` or `bench effort` | the chain, ring and effort benches, run by signoff only (they need the `SIGNOFF_*` variables) |
+| `.venv/bin/python -m obringdelay bench chain`, `bench ring`, `bench effort` or `bench sta` | the chain, ring, effort and OpenSTA benches, run by signoff only (they need the `SIGNOFF_*` variables) |
 | `.venv/bin/python -m obringdelay report --variant R-tt [--variant SL-ff] [--output FOLDER]` | the chain, ring, effort and arcs reports, default folder `reports` |
 
 ## Sign-off
 
-`signoff` is a tool that the project needs and does not install. A variant is signed off with `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss`. Its name is `obringdelay-R-ss`, and its results are written under `build/signoff/obringdelay-R-ss/` (`report.json`, `spec/table.md`, and the runs of the chain and ring benches). The configuration includes the locked limits file and the include `build/variants/R-ss.toml` that characterisation generates from the Liberty header, so a variant must be characterised before it is signed off. Only the last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` and `SIGNOFF ERROR` are not. Note that OPEN and PARTIAL exit with status 0, so a zero exit status alone does not show a pass, and `make signoff-VARIANT` reads the last line.
+`signoff` is a tool that the project needs and does not install. A variant is signed off with `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss`. Its name is `obringdelay-R-ss`, and its results are written under `build/signoff/obringdelay-R-ss/` (`report.json`, `spec/table.md`, and the runs of the chain, ring, effort and sta benches, with the sta bench's Verilog, SDF and OpenSTA logs). The configuration includes the locked limits file and the include `build/variants/R-ss.toml` that characterisation generates from the Liberty header, so a variant must be characterised before it is signed off. Only the last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` and `SIGNOFF ERROR` are not. Note that OPEN and PARTIAL exit with status 0, so a zero exit status alone does not show a pass, and `make signoff-VARIANT` reads the last line.
 
 The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for every part of the specification that is not built yet, and it never holds an accuracy figure. `tests/test_pending.py` fails when a row names the chain, ring, effort or OpenSTA spec rows, the kit reference median, or an arc delay or slew, so a missed accuracy gate fails CI instead of standing as pending. An effort input whose fit misses is left out of the parameter file instead, and must stand in the list as `plan:effort:FLAVOUR-CORNER:CELL/PIN` with its measured error, or the effort bench fails. In the same way, a cell whose arc model misses is left out of its library and must stand in the list under signoff's own item, such as `obringdelay-SL-ff:liberty:NAND2xp5_ASAP7_75t_SL/ff/present`, with its measured error, a corner left out (INVx2 or NAND2xp5 missed, or fewer than three functions remain) stands as `plan:corner:FLAVOUR-CORNER` with its error, and an AOI22xp5 timing group without `when` that misses is left out alone and stands as `plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when` with its error.
 
@@ -107,10 +107,11 @@ The arc runs of the six cells are most of the characterisation time. The 2-core 
 
 | path | holds |
 |---|---|
-| `obringdelay/` | Python package: header conditions, netlist preparation, the flavour and corner context, simulation layer, device extraction, stage models and fits, chain and ring testbenches, cell functions and side states, logical effort, arc runs and models, the Liberty writer and the library leave-out, flow, signoff benches, pending list, reports, command line |
+| `obringdelay/` | Python package: header conditions, netlist preparation, the flavour and corner context, simulation layer, device extraction, stage models and fits, chain and ring testbenches, cell functions and side states, logical effort, arc runs and models, the Liberty writer and the library leave-out, flow, signoff benches, pending list, OpenSTA timing, reports, command line |
 | `cells/` | one source file a cell, with its output, function in Liberty syntax and drive |
 | `decks/` | ngspice deck templates (`iv.sp` device sweep, `chain.sp` inverter chain, `ring.sp` ring oscillator, `pin_capacitance.sp` input capacitance, `effort.sp` logical effort, `arc.sp` Liberty arcs) |
 | `synth/` | the small design `design.v` and the Yosys mapping script `map.tcl` |
+| `sta/` | the chain, ring and mixed-path Verilog templates and the OpenSTA script `time.tcl` |
 | `liberty/` | the committed samples, a library of INVx2 alone for each flavour and corner, written by `make` and copied by `make samples` |
 | `signoff/` | signoff configuration, the locked limits file and the pending list |
 | `tests/` | unit tests |
