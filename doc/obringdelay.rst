@@ -293,15 +293,15 @@ A command bench ``sta`` in signoff times three Verilog netlists with OpenSTA aga
      - written for each variant from the cells its library holds, with ``sta/path.v``
      - the input port to the last stage's output, for a rising and a falling input
 
-``sta/chain.v`` and ``sta/ring.v`` are Jinja templates of the cell's name, and the mixed path is rendered from ``sta/path.v``. The bench writes each netlist to ``$SIGNOFF_DIR`` and runs ``sta/time.tcl``, which reads the library and the netlist, sets the input port's rising and falling slews, reports the path from the input port to the output port for each input edge with ``report_checks -unconstrained -rise_from`` and ``-fall_from`` (fields slew, cap and input pins, six digits), writes the SDF with ``write_sdf -digits 6``, reads it back with ``read_sdf`` and reports both paths again. The output is read line by line (``sta.read_report``): a line that starts with ``Warning`` or ``Error``, a line of no known form, ``No paths found``, a path missing for either edge or phase, a path that does not run from the input port to the output port, and output that stops before the script's last line each fail the bench. OpenSTA's exit status and standard error are checked too.
+``sta/chain.v`` and ``sta/ring.v`` are Jinja templates of the cell's name, and the mixed path is rendered from ``sta/path.v``. The bench writes each netlist to ``$SIGNOFF_DIR`` and runs ``sta/time.tcl``, which reads the library and the netlist, sets the input port's rising and falling slews, reports the path from the input port to the output port for each input edge with ``report_checks -unconstrained -rise_from`` and ``-fall_from`` (fields slew, cap and input pins, six digits), writes the SDF with ``write_sdf -digits 6``, reads it back with ``read_sdf``, counts the delays it annotated with ``report_annotated_delay`` and reports both paths again. The output is read line by line (``sta.read_report``): a line that starts with ``Warning`` or ``Error``, a line of no known form, ``No paths found``, a path missing for either edge or phase, a path that does not run from the input port to the output port or does not start with its edge, a delay that ``read_sdf`` left unannotated, a missing count, and output that stops before the script's last line each fail the bench. OpenSTA's exit status and standard error are checked too.
 
-The ngspice deck of a netlist (``decks/path.sp``) is written from the very Verilog that OpenSTA reads: ``sta.read_verilog`` reads the structural subset that the three netlists use (ports, wires, cell instances with named connections and the constants ``1'b0`` and ``1'b1``) and fails on anything else, and every instance becomes a subcircuit line in the kit's pin order with VDD on the supply, VSS on ground and a constant on the rail of its level. The input is the chain deck's ramp, 20 ps from rail to rail (16 ps between the 10% and 90% thresholds, which OpenSTA gets as the input slew), rising and then falling. Each node of the timed path is measured at its last crossing of the delay threshold in each edge's window. The edge of every node comes from OpenSTA's path, and it must be the one that the cell's function gives at the tied levels, or the bench fails. The window of an edge is four times OpenSTA's arrival at the end of the path, doubled at most three times while the last node has not crossed in its first half.
+The ngspice deck of a netlist (``decks/path.sp``) is written from the very Verilog that OpenSTA reads: ``sta.read_verilog`` reads the structural subset that the three netlists use (ports, wires, cell instances with named connections and the constants ``1'b0`` and ``1'b1``) and fails on anything else (two nets whose names differ only in case included, because ngspice reads node names in lower case), and every instance becomes a subcircuit line in the kit's pin order with VDD on the supply, VSS on ground and a constant on the rail of its level. The input is the chain deck's ramp, 20 ps from rail to rail (16 ps between the 10% and 90% thresholds, which OpenSTA gets as the input slew), rising and then falling. Each node of the timed path is measured at its last crossing of the delay threshold in each edge's window. The edge of every node comes from OpenSTA's path, and it must be the one that the cell's function gives at the tied levels, or the bench fails. The window of an edge is four times OpenSTA's arrival at the end of the path, doubled at most three times while the last node has not crossed in its first half.
 
-The operating point of these netlists does not converge from zero at some variants: with XNOR2xp5 tied to B low at R ff, Newton, gmin stepping and source stepping all fail, also with the nets set to their logic levels. A first ngspice run (``decks/path_op.sp``) therefore finds the operating point with every node shunted to ground by 100 MOhm, and the path deck sets every node to that point with ``.nodeset`` and solves its own, unshunted operating point by Newton alone (``gminsteps=0 srcsteps=0``). At R tt, where the operating point also converges from the nets' logic levels, the first path design (below) gave an error of 11.1006% that way and 11.0998% this way, about 0.001 ps on 130 ps, and starts shunted by 10 GOhm and by 100 MOhm gave the same crossing times to the last printed digit (probes at commit be45b34). The deck reads every node at time zero, and one that is not within 10% of the supply of its logic level fails the bench.
+The operating point of these netlists does not converge from zero at some variants: with XNOR2xp5 tied to B low at R ff, Newton, gmin stepping and source stepping all fail, also with the nets set to their logic levels. A first ngspice run (``decks/path_op.sp``) therefore finds the operating point with every node shunted to ground by 100 MOhm, and the path deck sets every node to that point with ``.nodeset`` and solves its own, unshunted operating point by Newton alone (``gminsteps=0 srcsteps=0``). At R tt, where the operating point also converges from the nets' logic levels, the first path design (below) gave an error of 11.1006% that way and 11.0998% this way, about 0.001 ps on 130 ps, and starts shunted by 10 GOhm and by 100 MOhm gave the same crossing times to the last printed digit (probes at commit be45b34). The deck reads every node of the timed path at time zero, and one that is not within 10% of the supply of its logic level fails the bench. The outputs of the load copies are not read.
 
 The ring's input slews start at the chain's 16 ps and are set, pass by pass, to the slews at the opening: the rising input takes the slew of the last node rising (the lap from a falling input) and the falling input that of the last node falling. They must change by at most 0.1% in at most 10 passes, or the bench fails. The ring's ngspice period is the closed ring's, from the ring deck at the header's nominal supply with no added load, with a window from OpenSTA's period.
 
-The mixed path runs through INVx2 (A), NOR3xp33 (B), NAND2xp5 (A), AOI22xp5 (A1), XNOR2xp5 (A), INVx2 (A) and INVx8 (A), weak cells first and INVx2 before INVx8 as a sized path has them. A cell that the library does not hold is skipped and named in the report ("Design review of the obringdelay plan", finding 20). Each stage drives the next stage's pin and copies of it in the same side state, between 1 and 4 pins, as many as put its electrical effort (the load over its own path pin's capacitance, both from the library) nearest 3, the chain's FO3; the last stage drives copies of INVx2. The other inputs of each cell are Verilog constants at the levels of one side state of the path pin. The first of AOI22xp5 and XNOR2xp5 that the library holds is tied to a state that is not its slowest, the state whose ``cell_rise`` and ``cell_fall`` summed over the header's grid are least, so that a ``when`` group taken for another shows in the path; every other cell with several side states is tied to its slowest. The bench fails when every state of that cell has the same delays.
+The mixed path runs through INVx2 (A), NOR3xp33 (B), NAND2xp5 (A), AOI22xp5 (A1), XNOR2xp5 (A), INVx2 (A) and INVx8 (A), weak cells first and INVx2 before INVx8 as a sized path has them. A cell that the library does not hold is skipped and named in the report ("Design review of the obringdelay plan", finding 20). Each stage drives the next stage's pin and copies of it in the same side state, between 1 and 4 pins, as many as put its electrical effort (the load over its own path pin's capacitance, both from the library) nearest 3, the chain's FO3; the last stage drives copies of INVx2. The other inputs of each cell are Verilog constants at the levels of one side state of the path pin. The first of AOI22xp5 and XNOR2xp5 that the library holds is tied to a state that is not its slowest, the state whose ``cell_rise`` and ``cell_fall`` summed over the header's grid are least, so that a ``when`` group taken for another shows in the path; every other cell with several side states is tied to its slowest. The bench fails when every state of that cell has the same delays. A library that holds neither cell has no such stage, and ``reports/sta.md`` says so for that variant.
 
 OpenSTA 3.1.0 takes the delay of such a stage from the ``when`` group that the constants select, but the slew at its output is the largest over all of the pin's groups, those the constants disable included. At R tt (commit be45b34, ``report_dcalc`` on the mixed path), AOI22xp5 A1 tied to B1 and B2 low has its own rise slew of 57.4 ps and OpenSTA's 75.4 ps, that of the group without ``when``. The path's error carries that. A first design of the mixed path, with fanouts of 1, 2, 3 and 4 in turn and XNOR2xp5 driving one INVx8 pin, gave 7.3% to 11.1% over the nine variants at that commit (R tt, rising input: OpenSTA 145.15 ps against 130.5 ps), most of it at XNOR2xp5 into INVx8. At R tt, XNOR2xp5 with B low and a 62 ps ramp took 47.47 ps into 4.539 fF, the INVx8 pin's ``capacitance``, and 40.59 ps into a real INVx8 pin (own decks), because the Miller charge of INVx8, which the pin capacitance counts over a full swing, comes after the driver's output has crossed 50%. The sized path keeps such a heavy pin behind INVx2.
 
@@ -538,7 +538,7 @@ Seven faults are planted. signoff applies each patch to a copy of the project an
      - ``pytest -q tests/test_sta.py -k ring_period``
      - ``test_ring_period_is_both_laps_by_hand``
 
-The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge. The sixth runs the arc deck on a cell whose output is a piecewise-linear source shaped as the XNOR2xp5 fall above (``tests/cases/glitch_output.sp``, a dip to 0.6 V, an overshoot to 0.735 V and a fall from 270 to 290 ps at 0.7 V), and holds its delay and slew to the final transition computed from the breakpoints. Its first crossing of 90% on the way down is at 254.2 ps, the dip, which would give a fall slew of 33.9 ps in place of 15.2 ps. The seventh reads the two laps of a recorded OpenSTA log of the opened ring (``tests/cases/sta_ring_R_tt.log``, 148.100861 ps and 149.673615 ps) and holds the period to their sum; one lap is half of it.
+The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge. The sixth runs the arc deck on a cell whose output is a piecewise-linear source shaped as the XNOR2xp5 fall above (``tests/cases/glitch_output.sp``, a dip to 0.6 V, an overshoot to 0.735 V and a fall from 270 to 290 ps at 0.7 V), and holds its delay and slew to the final transition computed from the breakpoints. Its first crossing of 90% on the way down is at 254.2 ps, the dip, which would give a fall slew of 33.9 ps in place of 15.2 ps. The seventh reads the two laps of a recorded OpenSTA log of the opened ring (``tests/cases/sta_ring_R_tt.log``, 148.152298 ps and 149.725006 ps) and holds the period to their sum; one lap is half of it.
 
 Pending list
 ------------

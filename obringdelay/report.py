@@ -539,8 +539,12 @@ def sta_document(variants):
               "that the library does not hold is named under left out and is not in the path.", ""]
     for variant, bench in results.items():
         path = bench["path"]
+        tied = [cell["cell"] for cell in path["cells"] if cell["not_slowest"]]
         lines += [f"### {variant}", "",
-                  f"Left out: {', '.join(path['left_out']) or 'none'}.", "",
+                  f"Left out: {', '.join(path['left_out']) or 'none'}. " +
+                  (f"Tied to a state that is not its slowest: {tied[0]}." if tied else
+                   "The library holds neither AOI22xp5 nor XNOR2xp5, so no stage is tied to a state that is not its "
+                   "slowest."), "",
                   "| stage | cell | pin | side inputs | fanout | rise: error | fall: error |", "|---|---|---|---|---|---|---|"]
         for cell, stage in zip(path["cells"], path["stages"]):
             side = cell["side"] + (" (not its slowest)" if cell["not_slowest"] else

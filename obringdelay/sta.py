@@ -1,4 +1,3 @@
-"""OpenSTA timing of the chain, the opened ring and a path through every cell of a library, each against ngspice"""
 import functools
 import os
 import re
@@ -153,8 +152,10 @@ def read_verilog(text):
             raise StaError(f"instance {found.group(2)} connects a pin twice")
         instances.append(Instance(found.group(1), found.group(2), tuple(nets)))
     names = declared["input"] + declared["output"] + declared["wire"]
-    if len(set(names)) != len(names) or set(RESERVED_NETS) & set(names):
-        raise StaError(f"module {header.group(1)}: a net is declared twice or takes a name of the supply")
+    # ngspice reads node names in lower case
+    lowered = [name.lower() for name in names]
+    if len(set(lowered)) != len(lowered) or RESERVED_NETS & set(lowered):
+        raise StaError(f"module {header.group(1)}: a net is declared twice, in any case, or takes a name of the supply")
     if sorted(ports) != sorted(declared["input"] + declared["output"]):
         raise StaError(f"module {header.group(1)}: the ports {ports} are not the inputs and outputs declared")
     if len({instance.name for instance in instances}) != len(instances):
@@ -170,10 +171,15 @@ def read_verilog(text):
 def spice_lines(module, kit_cells):
     """one subcircuit line an instance, on the rails and nodes of the netlist; kit_cells {full name: Cell}"""
     lines = []
+    driven = set(module.inputs)
     for instance in module.instances:
         cell = kit_cells.get(instance.cell)
         if cell is None:
             raise StaError(f"instance {instance.name}: {instance.cell} is no cell of the netlist")
+        output = dict(instance.nets).get(cell.output)
+        if output in CONSTANTS or output in driven:
+            raise StaError(f"instance {instance.name}: output {cell.output} on {output}, which is driven already")
+        driven.add(output)
         nets = {pin: CONSTANTS.get(net, net) for pin, net in instance.nets}
         lines.append(f"x{instance.name} {cells.spice_nodes(cell, nets)} {instance.cell}")
     return lines
@@ -214,9 +220,13 @@ def stage_sense(cell, instance, pin):
     raise StaError(f"instance {instance.name}: the tied levels leave its output without a path from {pin}")
 
 
-# OpenSTA's report -------------------------------------------------------------------------------------------------
+# OpenSTA's report
 
 MARK = re.compile(r"obringdelay path (library|sdf) (rise|fall)")
+ANNOTATED = "obringdelay annotated"
+ANNOTATION_ROW = re.compile(r"([a-z][a-z ]*[a-z])\s+(\d+)\s+(\d+)\s+(\d+)")
+ANNOTATION_TOTAL = re.compile(r"(\d+)\s+(\d+)\s+(\d+)")
+ANNOTATION_HEADER = re.compile(r"Not|Delay type\s+Total\s+Annotated\s+Annotated")
 NUMBER = r"-?\d+\.\d+"
 DATA = re.compile(rf"((?:{NUMBER}\s+){{2,4}})([v^])\s+(\S+) \((\S+)\)")
 EXTERNAL = re.compile(rf"{NUMBER}\s+{NUMBER}\s+([v^]) input external delay")
@@ -227,23 +237,43 @@ COLUMNS = re.compile(r"Cap\s+Slew\s+Delay\s+Time\s+Description")
 
 def read_report(text, port_in, port_out):
     """{(phase, edge): TimedPath} from OpenSTA's output, read line by line; a warning, an error, a line of no known
-    form and a missing path each fail"""
+    form, a missing path and an SDF delay that read_sdf left unannotated each fail"""
     paths, pins, arrival, key, done = {}, [], None, None, False
+    annotation, total = False, None
 
     def close():
         if key is None:
             return
         if not pins or arrival is None:
             raise StaError(f"OpenSTA gave no {key[0]} path for a {key[1]} at {port_in}")
+        if pins[0].edge != key[1]:
+            raise StaError(f"the {key[0]} path of a {key[1]} starts with a {pins[0].edge}")
         paths[key] = TimedPath(tuple(pins), arrival)
 
     for number, line in enumerate(text.splitlines(), 1):
         where = f"OpenSTA output line {number}"
         words = line.strip()
-        if not words or re.fullmatch(r"-+", words) or COLUMNS.fullmatch(words) or words in FIXED:
+        if not words or re.fullmatch(r"-+", words):
             continue
         if words.lower().startswith(("warning", "error")):
             raise StaError(f"{where}: {words}")
+        if annotation:
+            row, last = ANNOTATION_ROW.fullmatch(words), ANNOTATION_TOTAL.fullmatch(words)
+            if ANNOTATION_HEADER.fullmatch(words) or row:
+                continue
+            if last:
+                counts = [int(value) for value in last.groups()]
+                if counts[0] == 0 or counts[1] != counts[0] or counts[2] != 0:
+                    raise StaError(f"{where}: read_sdf annotated {counts[1]} of {counts[0]} delays")
+                total, annotation = counts[0], False
+                continue
+            raise StaError(f"{where}: cannot read {words!r} in the annotation report")
+        if COLUMNS.fullmatch(words) or words in FIXED:
+            continue
+        if words == ANNOTATED:
+            close()
+            key, annotation = None, True
+            continue
         mark = MARK.fullmatch(words)
         if mark:
             close()
@@ -280,6 +310,8 @@ def read_report(text, port_in, port_out):
         pins.append(PathPin(found.group(3), "rise" if found.group(2) == "^" else "fall", capacitance, *values[-3:]))
     if not done:
         raise StaError("OpenSTA stopped before the end of the script")
+    if total is None:
+        raise StaError("OpenSTA's output holds no count of the delays that read_sdf annotated")
     missing = [f"{phase} {edge}" for phase in PHASES for edge in EDGES if (phase, edge) not in paths]
     if missing:
         raise StaError(f"OpenSTA gave no path for {', '.join(missing)}")
@@ -317,7 +349,7 @@ def run_sta(liberty_path, verilog_path, top, port_in, port_out, slews, folder, n
         return paths, handle.read()
 
 
-# SDF --------------------------------------------------------------------------------------------------------------
+# SDF
 
 def sdf_timescale(text):
     found = re.search(r"\(TIMESCALE\s+(\d+(?:\.\d+)?)\s*(ps|ns|us|fs)\s*\)", text)
@@ -371,7 +403,7 @@ def check_readback(paths, text, time_unit, name):
     return shifts
 
 
-# the library's tables ---------------------------------------------------------------------------------------------
+# the library's tables
 
 def library_cells(liberty_path):
     """({cell name: {(related pin, when or None): {table kind: liberty.Table}}}, {cell name: {input pin: capacitance}})
@@ -442,7 +474,7 @@ def path_state(found, cell, pin, groups, fastest):
     return chosen
 
 
-# the mixed path ---------------------------------------------------------------------------------------------------
+# the mixed path
 
 def path_fanout(own, load):
     """the number of load pins, FANOUTS[0] to FANOUTS[1], that puts a stage's electrical effort, the load over the
@@ -509,7 +541,7 @@ def path_verilog(found, flavour, kit_cells, tables, pins, library_name):
     return text, output, description, skipped
 
 
-# transistor-level runs ---------------------------------------------------------------------------------------------
+# transistor-level runs
 
 def path_nodes(module, path, kit_cells):
     """(net, edge, index of its pin in the path) of every node along a timed path, the input port first; the edge
@@ -624,7 +656,7 @@ def run_path(context, kit, module, nodes, slews, span, name, accuracy=chain.NOMI
                    f"after {DOUBLINGS} doublings")
 
 
-# the three netlists ------------------------------------------------------------------------------------------------
+# the three netlists
 
 def input_slews(found):
     """the slews of the chain deck's input ramp, in seconds, by the library's thresholds and derate"""

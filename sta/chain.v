@@ -1,5 +1,4 @@
-// obringdelay inverter chain: ten stages of {{ cell }} at fanout 3 behind two shaping stages, the circuit of the
-// chain deck; OpenSTA times it from the input port to the output of stage 10, and ngspice runs this very file
+// the circuit of decks/chain.sp; the sta bench writes its ngspice deck from this file
 module chain (in, n10);
   input in;
   output n10;

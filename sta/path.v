@@ -1,6 +1,4 @@
-// obringdelay path through the cells of {{ library }}, written by obringdelay for one variant: each cell's
-// path input follows the previous stage, its other inputs are tied to the levels of one side state, and every
-// stage drives the next one and copies of it, so its fanout is all real pins
+// written by obringdelay from the cells of {{ library }}
 module path (in, {{ output }});
   input in;
   output {{ output }};

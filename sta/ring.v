@@ -1,6 +1,4 @@
-// obringdelay ring oscillator of {{ stages }} {{ cell }} stages at fanout 3, opened between its last and first
-// stage: the input port drives the first stage, and a copy of the first stage's input pin loads the last node
-// in its place, so every node carries the load it has in the closed ring
+// opened between the last and first stage; xopen stands in for the first stage's pin on the last node
 module ring (in, r{{ stages - 1 }});
   input in;
   output r{{ stages - 1 }};

@@ -1,6 +1,4 @@
-# obringdelay: OpenSTA times one netlist against one library from its input port to its output port, for a
-# rising and a falling input, writes the SDF, reads it back and times the same paths again. The Python side
-# reads every line printed here, so nothing else may be printed.
+# obringdelay reads every line that this script prints and fails on any it does not know
 foreach name {STA_LIBERTY STA_VERILOG STA_TOP STA_INPUT STA_OUTPUT STA_RISE_SLEW STA_FALL_SLEW STA_SDF} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set"
@@ -28,5 +26,7 @@ time_paths library $input $output
 # six digits, because the default three round a library in nanoseconds to 1 ps
 write_sdf -digits 6 -no_timestamp -no_version $::env(STA_SDF)
 read_sdf $::env(STA_SDF)
+puts "obringdelay annotated"
+report_annotated_delay
 time_paths sdf $input $output
 puts "obringdelay done"

@@ -1,7 +1,3 @@
-"""OpenSTA timing of the chain, the opened ring and the mixed path.
-
-tests/cases/sta_ring_R_tt.log is OpenSTA 3.1.0's output of sta/time.tcl on sta/ring.v for INVx2_ASAP7_75t_R against
-liberty/obringdelay_INVx2_R_tt.lib of commit fa83939, with input slews of 16 ps, as sta.run_sta writes it."""
 import os
 import re
 from dataclasses import replace
@@ -14,6 +10,8 @@ from obringdelay import arcs, cells, conditions, liberty, sta, stage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
+# OpenSTA 3.1.0's output of sta/time.tcl on sta/ring.v for INVx2_ASAP7_75t_R against liberty/obringdelay_INVx2_R_tt.lib
+# of commit 494554f, with input slews of 16 ps, as sta.run_sta wrote it
 RING_LOG = os.path.join(CASES, "sta_ring_R_tt.log")
 SAMPLE = os.path.join(ROOT, "liberty", "obringdelay_INVx2_R_tt.lib")
 INVERTER = "INVx2_ASAP7_75t_R"
@@ -66,6 +64,10 @@ def test_ring_netlist_is_opened_with_a_pin_in_place_of_the_first_stage():
     ("module m (a, y);\n input a;\n output y;\n wire a;\n INVx2_ASAP7_75t_R u1 (.A(a), .Y(y));\nendmodule",
      "declared twice"),
     ("module m (a);\n input a;\n output y;\n INVx2_ASAP7_75t_R u1 (.A(a), .Y(y));\nendmodule", "ports"),
+    ("module m (a, y);\n input a;\n output y;\n wire N1, n1;\n INVx2_ASAP7_75t_R u1 (.A(a), .Y(y));\nendmodule",
+     "declared twice, in any case"),
+    ("module m (a, y);\n input a;\n output y;\n wire VDD;\n INVx2_ASAP7_75t_R u1 (.A(a), .Y(y));\nendmodule",
+     "name of the supply"),
 ])
 def test_garbled_verilog_fails(text, why):
     with pytest.raises(sta.StaError, match=why):
@@ -81,6 +83,10 @@ def test_transistor_netlist_ties_side_inputs_to_the_rails_in_the_kit_pin_order(k
     assert sta.spice_lines(module, kit_cells) == ["xu1 0 vdd a vdd 0 0 n AOI22xp5_ASAP7_75t_R",
                                                   "xu2 0 vdd n vdd y NAND2xp5_ASAP7_75t_R"]
     assert sta.logic_levels(module, kit_cells, 0) == {"a": 0, "n": 1, "y": 0}
+    twice = sta.read_verilog("module m (a, y);\n input a;\n output y;\n"
+                             " INVx2_ASAP7_75t_R u1 (.A(a), .Y(y));\n INVx2_ASAP7_75t_R u2 (.A(a), .Y(y));\nendmodule")
+    with pytest.raises(sta.StaError, match="driven already"):
+        sta.spice_lines(twice, kit_cells)
     assert sta.logic_levels(module, kit_cells, 1) == {"a": 1, "n": 0, "y": 1}
     assert sta.stage_sense(kit_cells["AOI22xp5_ASAP7_75t_R"], module.instance("u1"), "A1") == "negative_unate"
     untied = sta.read_verilog("module m (a, b, y);\n input a, b;\n output y;\n"
@@ -101,16 +107,16 @@ def test_recorded_ring_log_reads_every_path_and_pin():
     rising = paths[("library", "rise")]
     # the port, then an input and an output pin for each of the 11 stages, then the output port
     assert len(rising.pins) == 1 + 2 * 11 + 1 and rising.entries == 23
-    assert rising.arrival == 148.100861 and rising.pins[-1].edge == "fall"
+    assert rising.arrival == 148.152298 and rising.pins[-1].edge == "fall"
     first = rising.pin("x0/Y")
-    assert (first.edge, first.capacitance, first.slew, first.delay) == ("fall", 3.52173, 14.551985, 12.707485)
+    assert (first.edge, first.capacitance, first.slew, first.delay) == ("fall", 3.52173, 14.54755, 12.712744)
     assert rising.pin("x0/A").capacitance is None
 
 
 def test_ring_period_is_both_laps_by_hand():
     paths = sta.read_report(ring_log(), "in", "r10")
-    # the data arrival times of the recorded log: 148.100861 ps from a rising input, 149.673615 ps from a falling one
-    assert sta.ring_period(paths, PS) == pytest.approx((148.100861 + 149.673615) * PS, rel=1e-12)
+    # the data arrival times of the recorded log: 148.152298 ps from a rising input, 149.725006 ps from a falling one
+    assert sta.ring_period(paths, PS) == pytest.approx((148.152298 + 149.725006) * PS, rel=1e-12)
 
 
 @pytest.mark.parametrize("line, why", [
@@ -136,6 +142,24 @@ def test_log_with_a_missing_or_unfinished_path_fails():
         sta.read_report("\n".join(lines[:end]), "in", "r10")
     with pytest.raises(sta.StaError, match="Endpoint: r10"):
         sta.read_report(ring_log(), "in", "r9")
+
+
+def test_log_whose_sdf_was_not_read_or_not_counted_fails():
+    text = ring_log()
+    with pytest.raises(sta.StaError, match="annotated 68 of 69"):
+        sta.read_report(text.replace("                                     69          69           0",
+                                     "                                     69          68           1"), "in", "r10")
+    lines = text.splitlines()
+    start = lines.index("obringdelay annotated")
+    with pytest.raises(sta.StaError, match="no count"):
+        sta.read_report("\n".join(lines[:start] + lines[start + 10:]), "in", "r10")
+
+
+def test_log_whose_rise_section_holds_a_falling_path_fails():
+    text = ring_log().replace("                           0.000000    0.000000 ^ input external delay\n", "", 1)
+    text = text.replace("^ in (in)", "v in (in)", 1)
+    with pytest.raises(sta.StaError, match="starts with a fall"):
+        sta.read_report(text, "in", "r10")
 
 
 # the ring's slew iteration
