@@ -409,7 +409,11 @@ def library_cells(liberty_path):
     """({cell name: {(related pin, when or None): {table kind: liberty.Table}}}, {cell name: {input pin: capacitance}})
     of a written library, in seconds and farads"""
     with open(liberty_path) as handle:
-        library = parse_liberty(handle.read())
+        text = handle.read()
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise StaError(f"{liberty_path}: cannot read the library: {' '.join(str(error).split())}")
     time_scale = {"1ps": 1e-12, "1ns": 1e-9}.get(str(library["time_unit"]).strip('"'))
     if time_scale is None:
         raise StaError(f"{liberty_path}: time_unit {library['time_unit']} is neither 1ps nor 1ns")

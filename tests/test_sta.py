@@ -360,3 +360,25 @@ def test_state_choice_picks_the_fastest_or_the_slowest_in_either_order(found, ki
         sta.path_state(found, xnor, "A", equal, fastest=True)
     with pytest.raises(sta.StaError, match="no timing group"):
         sta.path_state(found, xnor, "A", {("A", "B"): equal[("A", "B")]}, fastest=True)
+
+
+@pytest.mark.parametrize("written, garbled, why", [
+    ('time_unit : "1ps";', 'time_unit : "1fs";', "time_unit"),
+    ("capacitive_load_unit (1,ff);", "capacitive_load_unit (1,nf);", "capacitive_load_unit"),
+    ("  cell (INVx2_ASAP7_75t_R) {", "  cell (INVx2_ASAP7_75t_R) {{", "cannot read the library"),
+])
+def test_library_in_units_of_no_kit_or_garbled_fails(written, garbled, why, tmp_path):
+    text = open(SAMPLE).read()
+    assert written in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(written, garbled, 1))
+    with pytest.raises(sta.StaError, match=why):
+        sta.library_cells(str(path))
+
+
+def test_sample_library_reads_in_seconds_and_farads():
+    tables, pins = sta.library_cells(SAMPLE)
+    table = tables[INVERTER][("A", None)]["cell_rise"]
+    # the sample's first slew is 5 ps and its first load the lightest pin of the six cells, below 1.44 fF
+    assert table.index_1[0] == pytest.approx(5 * PS, rel=1e-9) and 0.3 * FF < table.index_2[0] < 1.44 * FF
+    assert pins[INVERTER]["A"] == pytest.approx(1.174 * FF, rel=0.01)
