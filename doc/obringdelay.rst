@@ -305,7 +305,7 @@ The mixed path runs through INVx2 (A), NOR3xp33 (B), NAND2xp5 (A), AOI22xp5 (A1)
 
 OpenSTA 3.1.0 takes the delay of such a stage from the ``when`` group that the constants select, but the slew at its output is the largest over all of the pin's groups, those the constants disable included. At R tt (commit be45b34, ``report_dcalc`` on the mixed path), AOI22xp5 A1 tied to B1 and B2 low has its own rise slew of 57.4 ps and OpenSTA's 75.4 ps, that of the group without ``when``. The path's error carries that. A first design of the mixed path, with fanouts of 1, 2, 3 and 4 in turn and XNOR2xp5 driving one INVx8 pin, gave 7.3% to 11.1% over the nine variants at that commit (R tt, rising input: OpenSTA 145.15 ps against 130.5 ps), most of it at XNOR2xp5 into INVx8. At R tt, XNOR2xp5 with B low and a 62 ps ramp took 47.47 ps into 4.539 fF, the INVx8 pin's ``capacitance``, and 40.59 ps into a real INVx8 pin (own decks), because the Miller charge of INVx8, which the pin capacitance counts over a full swing, comes after the driver's output has crossed 50%. The sized path keeps such a heavy pin behind INVx2.
 
-For the chain, the IOPATH entry A to Y of stage ``x5`` in the SDF is compared, for each output edge, with a bilinear lookup of the library's table at the stage's input slew and load from OpenSTA's report, and with OpenSTA's own stage delay, to within 0.001 ps. After ``read_sdf``, each path's arrival must equal the one before within the number of SDF entries on the path (an INTERCONNECT into every input pin and the output port, and an IOPATH a cell) times half the last written digit plus half the spacing of single-precision numbers at the path's arrival ("Design review of the obringdelay plan", finding 21). OpenSTA keeps delays as single-precision numbers, whose spacing (1.5e-5 ps from 128 to 256 ps) is coarser than half the sixth digit of a picosecond: the mixed path at R tt moved by 1.6e-5 ps after ``read_sdf`` against 6.5e-6 ps for its 13 entries at half the digit alone.
+For the chain, the IOPATH entry A to Y of stage ``x5`` in the SDF is compared, for each output edge, with a bilinear lookup of the library's table at the stage's input slew and load from OpenSTA's report, and with OpenSTA's own stage delay, to within 0.001 ps. After ``read_sdf``, each path's arrival must equal the one before within the number of SDF entries on the path (an INTERCONNECT into every input pin and the output port, and an IOPATH a cell) times half the last written digit plus half the spacing of single-precision numbers at the path's arrival ("Design review of the obringdelay plan", finding 21). OpenSTA keeps delays as single-precision numbers, whose spacing (1.5e-5 ps from 128 to 256 ps) is coarser than half the sixth digit of a picosecond: the first design of the mixed path (described above, 13 entries) moved by 1.6e-5 ps at R tt after ``read_sdf`` against 6.5e-6 ps at half the digit alone.
 
 The bench prints ``chain_error_pct`` (the larger magnitude of the two edges), ``ring_error_pct``, ``path_error_pct`` (the larger magnitude of the two edges), ``ring_passes``, ``sdf_shift_ps`` (the largest read-back shift of the three netlists) and ``iopath_error_ps``, and writes every stage to ``$SIGNOFF_DIR/sta_points.json``. ``reports/sta.md`` gives the figures of every variant, the chain's first three stages and the cells of every variant's mixed path.
 
@@ -538,7 +538,7 @@ Seven faults are planted. signoff applies each patch to a copy of the project an
      - ``pytest -q tests/test_sta.py -k ring_period``
      - ``test_ring_period_is_both_laps_by_hand``
 
-The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge. The sixth runs the arc deck on a cell whose output is a piecewise-linear source shaped as the XNOR2xp5 fall above (``tests/cases/glitch_output.sp``, a dip to 0.6 V, an overshoot to 0.735 V and a fall from 270 to 290 ps at 0.7 V), and holds its delay and slew to the final transition computed from the breakpoints. Its first crossing of 90% on the way down is at 254.2 ps, the dip, which would give a fall slew of 33.9 ps in place of 15.2 ps. The seventh reads the two laps of a recorded OpenSTA log of the opened ring (``tests/cases/sta_ring_R_tt.log``, 148.152298 ps and 149.725006 ps) and holds the period to their sum; one lap is half of it.
+The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge. The sixth runs the arc deck on a cell whose output is a piecewise-linear source shaped as the XNOR2xp5 fall above (``tests/cases/glitch_output.sp``, a dip to 0.6 V, an overshoot to 0.735 V and a fall from 270 to 290 ps at 0.7 V), and holds its delay and slew to the final transition computed from the breakpoints. Its first crossing of 90% on the way down is at 254.2 ps, the dip, which would give a fall slew of 33.9 ps in place of 15.2 ps. The seventh reads the two laps of a recorded OpenSTA log of the opened ring (``tests/cases/sta_ring_R_tt.txt``, 148.152298 ps and 149.725006 ps) and holds the period to their sum; one lap is half of it.
 
 Pending list
 ------------

@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 # OpenSTA 3.1.0's output of sta/time.tcl on sta/ring.v for INVx2_ASAP7_75t_R against liberty/obringdelay_INVx2_R_tt.lib
 # of commit 494554f, with input slews of 16 ps, as sta.run_sta wrote it
-RING_LOG = os.path.join(CASES, "sta_ring_R_tt.log")
+RING_LOG = os.path.join(CASES, "sta_ring_R_tt.txt")
 SAMPLE = os.path.join(ROOT, "liberty", "obringdelay_INVx2_R_tt.lib")
 INVERTER = "INVx2_ASAP7_75t_R"
 PS, FF = 1e-12, 1e-15
