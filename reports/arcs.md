@@ -1,6 +1,6 @@
 # Liberty arcs
 
-Every input and side state of the six cells is run in ngspice with a straight input ramp and a lumped load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the cell's name. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, and checked at the 36 arithmetic centres of the index intervals, which no fit used. Each side state of an input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition, and where the states of an input share a sense (AOI22xp5) one more group without when holds the slowest state point by point, its delay and that same state's slew, and is left out alone where it misses. Every edge is timed at its final transition, the last crossing of each threshold inside the edge's window, and an edge whose output crossed a threshold more than once is counted as a glitch. A ratio is the worst, over the centres, of each point's error over its allowance: the model's share of 4.5% or 1.8 ps against ngspice, and the whole 5% or 2 ps for the table as an NLDM reader interpolates it (bilinearly). The kit median is the median error of every table entry against the kit's own tables, from signoff's reference check. This file is written by `obringdelay report` from the arc results of characterisation and signoff's report, and each section names the runs that made it.
+Every input and side state of the six cells is run in ngspice with a straight input ramp and a lumped load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the cell's name, and INVx2 and INVx8 with the smallest input pin capacitance of the cells as an eighth, first load. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, and checked at the arithmetic centres of the index intervals, which no fit used. Each side state of an input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition, and where the states of an input share a sense (AOI22xp5) one more group without when holds the slowest state point by point, its delay and that same state's slew, and is left out alone where it misses. Every edge is timed at its final transition, the last crossing of each threshold inside the edge's window, and an edge whose output crossed a threshold more than once is counted as a glitch. A ratio is the worst, over the centres, of each point's error over its allowance: the model's share of 4.5% or 1.8 ps against ngspice, and the whole 5% or 2 ps for the table as an NLDM reader interpolates it (bilinearly). The kit median is the median error of every table entry against the kit's own tables, from signoff's reference check. This file is written by `obringdelay report` from the arc results of characterisation and signoff's report, and each section names the runs that made it.
 
 ## Summary
 
@@ -8,91 +8,91 @@ Each cell gives the worst ratio with its error and, after the slash, the median 
 
 | variant | cells written | model delay | model slew | table delay | table slew | kit median | points with a glitch |
 |---|---|---|---|---|---|---|---|
-| R-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.162 (+0.73% at 240 ps, 2.16 fF) / 0.06% | 0.223 (+1.00% at 240 ps, 1.08 fF) / 0.07% | 0.146 (+0.73% at 240 ps, 2.16 fF) / 0.06% | 0.201 (+1.00% at 240 ps, 1.08 fF) / 0.09% | 2.67% | 0 |
-| R-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.180 (+0.81% at 240 ps, 2.16 fF) / 0.04% | 0.444 (+2.00% at 240 ps, 0.54 fF) / 0.06% | 0.162 (+0.81% at 240 ps, 2.16 fF) / 0.05% | 0.399 (+2.00% at 240 ps, 0.54 fF) / 0.05% | 3.40% | 1 (XNOR2xp5) |
+| R-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.197 (-0.36 ps at 240 ps, 3.10722 fF) / 0.07% | 0.235 (+0.42 ps at 240 ps, 3.10722 fF) / 0.07% | 0.178 (-0.36 ps at 240 ps, 3.10722 fF) / 0.07% | 0.211 (+0.42 ps at 240 ps, 3.10722 fF) / 0.09% | 2.66% | 0 |
+| R-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.188 (-0.34 ps at 240 ps, 3.09226 fF) / 0.04% | 0.444 (+2.00% at 240 ps, 0.54 fF) / 0.06% | 0.169 (-0.34 ps at 240 ps, 3.09226 fF) / 0.05% | 0.399 (+2.00% at 240 ps, 0.54 fF) / 0.05% | 3.40% | 1 (XNOR2xp5) |
 | R-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.140 (+0.63% at 240 ps, 4.32 fF) / 0.08% | 0.208 (-0.37 ps at 60 ps, 0.54 fF) / 0.10% | 0.126 (+0.63% at 240 ps, 4.32 fF) / 0.08% | 0.187 (-0.37 ps at 60 ps, 0.54 fF) / 0.14% | 2.22% | 0 |
 | L-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.153 (+0.69% at 240 ps, 17.28 fF) / 0.09% | 0.306 (-1.38% at 240 ps, 0.54 fF) / 0.09% | 0.138 (+0.69% at 240 ps, 17.28 fF) / 0.10% | 0.275 (-1.38% at 240 ps, 0.54 fF) / 0.16% | 2.16% | 0 |
-| L-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.176 (+0.79% at 240 ps, 4.32 fF) / 0.07% | 0.288 (-1.30% at 240 ps, 0.54 fF) / 0.07% | 0.159 (+0.79% at 240 ps, 4.32 fF) / 0.08% | 0.260 (-1.30% at 240 ps, 0.54 fF) / 0.09% | 2.65% | 0 |
-| L-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.110 (+0.50% at 240 ps, 4.32 fF) / 0.09% | 0.211 (-0.95% at 240 ps, 1.08 fF) / 0.10% | 0.111 (-0.22 ps at 30 ps, 1.08 fF) / 0.13% | 0.190 (-0.95% at 240 ps, 1.08 fF) / 0.18% | 1.87% | 0 |
-| SL-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.107 (+0.48% at 240 ps, 8.64 fF) / 0.09% | 0.222 (-0.40 ps at 60 ps, 0.54 fF) / 0.09% | 0.104 (-0.21 ps at 60 ps, 1.08 fF) / 0.14% | 0.212 (-0.42 ps at 60 ps, 0.54 fF) / 0.15% | 2.23% | 0 |
-| SL-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.162 (+0.73% at 240 ps, 17.28 fF) / 0.08% | 0.250 (-0.45 ps at 60 ps, 0.54 fF) / 0.07% | 0.145 (+0.73% at 240 ps, 17.28 fF) / 0.11% | 0.225 (-0.45 ps at 60 ps, 0.54 fF) / 0.09% | 2.74% | 0 |
-| SL-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.088 (+0.39% at 240 ps, 2.16 fF) / 0.09% | 0.251 (-0.45 ps at 60 ps, 1.08 fF) / 0.09% | 0.096 (-0.19 ps at 60 ps, 1.08 fF) / 0.15% | 0.226 (-0.45 ps at 60 ps, 1.08 fF) / 0.15% | 2.05% | 0 |
+| L-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.176 (+0.79% at 240 ps, 4.32 fF) / 0.07% | 0.303 (+1.36% at 240 ps, 3.10242 fF) / 0.07% | 0.159 (+0.79% at 240 ps, 4.32 fF) / 0.08% | 0.273 (+1.36% at 240 ps, 3.10242 fF) / 0.09% | 2.65% | 0 |
+| L-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.110 (+0.50% at 240 ps, 4.32 fF) / 0.09% | 0.211 (-0.95% at 240 ps, 1.08 fF) / 0.11% | 0.111 (-0.22 ps at 30 ps, 1.08 fF) / 0.13% | 0.190 (-0.95% at 240 ps, 1.08 fF) / 0.18% | 1.87% | 0 |
+| SL-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.112 (+0.20 ps at 240 ps, 3.13049 fF) / 0.09% | 0.295 (-1.33% at 240 ps, 3.13049 fF) / 0.09% | 0.104 (-0.21 ps at 60 ps, 1.08 fF) / 0.14% | 0.266 (-1.33% at 240 ps, 3.13049 fF) / 0.15% | 2.23% | 0 |
+| SL-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.161 (+0.73% at 240 ps, 17.28 fF) / 0.08% | 0.250 (-0.45 ps at 60 ps, 0.54 fF) / 0.07% | 0.145 (+0.73% at 240 ps, 17.28 fF) / 0.11% | 0.225 (-0.45 ps at 60 ps, 0.54 fF) / 0.09% | 2.74% | 0 |
+| SL-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.088 (+0.39% at 240 ps, 2.16 fF) / 0.09% | 0.251 (-0.45 ps at 60 ps, 1.08 fF) / 0.09% | 0.096 (-0.19 ps at 60 ps, 1.08 fF) / 0.15% | 0.226 (-0.45 ps at 60 ps, 1.08 fF) / 0.16% | 2.05% | 0 |
 
 ## Histograms per flavour
 
 ### R (tt, ss, ff)
 
-11664 model and 11664 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
+11808 model and 11808 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
 
 | error bin (%) | delay, model | slew, model | delay, table | slew, table |
 |---|---|---|---|---|
 | below -10 | 0 | 0 | 0 | 0 |
 | -10 to -5 | 0 | 0 | 0 | 0 |
-| -5 to -2 | 0 | 0 | 0 | 0 |
-| -2 to -1 | 0 | 9 | 40 | 11 |
-| -1 to -0.5 | 9 | 103 | 134 | 118 |
-| -0.5 to 0 | 2949 | 2741 | 3032 | 2251 |
-| 0 to 0.5 | 2801 | 2880 | 2558 | 3039 |
-| 0.5 to 1 | 73 | 96 | 68 | 394 |
-| 1 to 2 | 0 | 3 | 0 | 19 |
-| 2 to 5 | 0 | 0 | 0 | 0 |
+| -5 to -2 | 0 | 6 | 0 | 1 |
+| -2 to -1 | 4 | 16 | 44 | 20 |
+| -1 to -0.5 | 16 | 113 | 142 | 127 |
+| -0.5 to 0 | 2972 | 2767 | 3059 | 2274 |
+| 0 to 0.5 | 2820 | 2885 | 2580 | 3045 |
+| 0.5 to 1 | 83 | 102 | 72 | 402 |
+| 1 to 2 | 6 | 13 | 5 | 33 |
+| 2 to 5 | 3 | 2 | 2 | 2 |
 | 5 to 10 | 0 | 0 | 0 | 0 |
 | 10 and above | 0 | 0 | 0 | 0 |
 
 ### L (tt, ss, ff)
 
-10800 model and 10800 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
+10944 model and 10944 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
 
 | error bin (%) | delay, model | slew, model | delay, table | slew, table |
 |---|---|---|---|---|
 | below -10 | 0 | 0 | 0 | 0 |
 | -10 to -5 | 0 | 0 | 0 | 0 |
-| -5 to -2 | 0 | 0 | 1 | 0 |
-| -2 to -1 | 0 | 19 | 122 | 15 |
-| -1 to -0.5 | 17 | 96 | 313 | 83 |
-| -0.5 to 0 | 2646 | 2586 | 2515 | 1930 |
-| 0 to 0.5 | 2679 | 2605 | 2411 | 2998 |
-| 0.5 to 1 | 56 | 88 | 38 | 366 |
-| 1 to 2 | 2 | 6 | 0 | 8 |
-| 2 to 5 | 0 | 0 | 0 | 0 |
+| -5 to -2 | 0 | 5 | 1 | 1 |
+| -2 to -1 | 4 | 26 | 133 | 27 |
+| -1 to -0.5 | 22 | 106 | 321 | 95 |
+| -0.5 to 0 | 2660 | 2598 | 2547 | 1939 |
+| 0 to 0.5 | 2712 | 2627 | 2420 | 3021 |
+| 0.5 to 1 | 62 | 96 | 43 | 376 |
+| 1 to 2 | 9 | 13 | 4 | 12 |
+| 2 to 5 | 3 | 1 | 3 | 1 |
 | 5 to 10 | 0 | 0 | 0 | 0 |
 | 10 and above | 0 | 0 | 0 | 0 |
 
 ### SL (tt, ss, ff)
 
-10800 model and 10800 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
+10944 model and 10944 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
 
 | error bin (%) | delay, model | slew, model | delay, table | slew, table |
 |---|---|---|---|---|
-| below -10 | 0 | 0 | 5 | 0 |
+| below -10 | 0 | 0 | 6 | 0 |
 | -10 to -5 | 0 | 0 | 2 | 0 |
-| -5 to -2 | 0 | 0 | 14 | 1 |
-| -2 to -1 | 0 | 29 | 227 | 22 |
-| -1 to -0.5 | 41 | 99 | 467 | 55 |
-| -0.5 to 0 | 2528 | 2583 | 2144 | 1960 |
-| 0 to 0.5 | 2760 | 2585 | 2526 | 2866 |
-| 0.5 to 1 | 59 | 101 | 15 | 453 |
-| 1 to 2 | 4 | 3 | 0 | 43 |
-| 2 to 5 | 5 | 0 | 0 | 0 |
+| -5 to -2 | 0 | 5 | 19 | 1 |
+| -2 to -1 | 1 | 35 | 241 | 36 |
+| -1 to -0.5 | 42 | 111 | 480 | 71 |
+| -0.5 to 0 | 2554 | 2599 | 2158 | 1979 |
+| 0 to 0.5 | 2783 | 2600 | 2542 | 2870 |
+| 0.5 to 1 | 68 | 115 | 17 | 467 |
+| 1 to 2 | 11 | 7 | 3 | 48 |
+| 2 to 5 | 9 | 0 | 3 | 0 |
 | 5 to 10 | 2 | 0 | 0 | 0 |
-| 10 and above | 1 | 0 | 0 | 0 |
+| 10 and above | 2 | 0 | 1 | 0 |
 
 ## R at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner tt` at commit 22255d7; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner tt` at commit b551ec4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
 
-Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at most 13 points an axis.
+Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
-| cell | pin | when | sense | table | points (slew x load) | as written | 7 x 7 | 13 at most |
+| cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 15 x 16 | 1.000 | 6.76 | 1.63 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 16 | 0.858 | 6.16 | 1.71 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 17 | 0.907 | 7.05 | 1.88 |
-| INVx2 | A | none | negative_unate | fall_transition | 15 x 13 | 0.942 | 4.92 | 1.16 |
-| INVx8 | A | none | negative_unate | cell_rise | 15 x 16 | 0.969 | 6.75 | 1.62 |
-| INVx8 | A | none | negative_unate | rise_transition | 15 x 16 | 0.821 | 5.95 | 1.62 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 17 | 0.883 | 6.91 | 1.86 |
-| INVx8 | A | none | negative_unate | fall_transition | 14 x 13 | 0.999 | 4.46 | 1.10 |
+| INVx2 | A | none | negative_unate | cell_rise | 16 x 17 | 1.000 | 6.75 | 2.38 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 18 | 0.894 | 6.54 | 2.08 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 1.000 | 7.05 | 2.49 |
+| INVx2 | A | none | negative_unate | fall_transition | 15 x 16 | 0.940 | 4.91 | 1.84 |
+| INVx8 | A | none | negative_unate | cell_rise | 23 x 20 | 0.998 | 7.10 | 3.03 |
+| INVx8 | A | none | negative_unate | rise_transition | 16 x 21 | 0.955 | 11.59 | 2.61 |
+| INVx8 | A | none | negative_unate | cell_fall | 16 x 22 | 0.881 | 7.58 | 2.91 |
+| INVx8 | A | none | negative_unate | fall_transition | 16 x 17 | 0.999 | 8.77 | 2.11 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 16 | 0.887 | 6.68 | 1.21 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 15 x 14 | 0.835 | 5.57 | 1.23 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 15 | 0.915 | 5.83 | 1.18 |
@@ -196,48 +196,48 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | worst model ratio |
 |---|---|---|---|---|---|
-| INVx2 | A | none | 85 | 10.5 s | 0.130 (fall delay) |
-| INVx8 | A | none | 85 | 33.5 s | 0.122 (fall delay) |
-| NAND2xp5 | A | B=1 | 85 | 8.2 s | 0.145 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 9.8 s | 0.156 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 15.7 s | 0.223 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 12.4 s | 0.150 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 12.6 s | 0.154 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 15.5 s | 0.125 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 14.1 s | 0.095 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 16.0 s | 0.095 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 16.6 s | 0.161 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 15.0 s | 0.159 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 17.1 s | 0.161 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 17.3 s | 0.160 (rise delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 18.3 s | 0.191 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 20.6 s | 0.170 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 21.1 s | 0.161 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 20.4 s | 0.154 (rise slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 17.6 s | 0.149 (rise slew) |
-| XNOR2xp5 | A | B=0 | 85 | 21.5 s | 0.094 (rise slew) |
-| XNOR2xp5 | A | B=1 | 85 | 23.3 s | 0.039 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 23.8 s | 0.154 (rise slew) |
-| XNOR2xp5 | B | A=1 | 85 | 25.7 s | 0.055 (fall slew) |
+| INVx2 | A | none | 98 | 12.1 s | 0.130 (fall delay) |
+| INVx8 | A | none | 98 | 38.8 s | 0.235 (rise slew) |
+| NAND2xp5 | A | B=1 | 85 | 8.1 s | 0.145 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 9.2 s | 0.156 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 18.4 s | 0.223 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 16.2 s | 0.150 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 15.0 s | 0.154 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 19.0 s | 0.125 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 22.2 s | 0.095 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 21.7 s | 0.095 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 21.2 s | 0.161 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 19.1 s | 0.159 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 17.0 s | 0.161 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 18.4 s | 0.160 (rise delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 15.8 s | 0.191 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 18.6 s | 0.170 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 19.6 s | 0.161 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 19.2 s | 0.154 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 15.4 s | 0.149 (rise slew) |
+| XNOR2xp5 | A | B=0 | 85 | 22.0 s | 0.094 (rise slew) |
+| XNOR2xp5 | A | B=1 | 85 | 27.1 s | 0.039 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 25.4 s | 0.154 (rise slew) |
+| XNOR2xp5 | B | A=1 | 85 | 26.3 s | 0.055 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## R at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner ss` at commit 22255d7; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner ss` at commit b551ec4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
 
-Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at most 13 points an axis.
+Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
-| cell | pin | when | sense | table | points (slew x load) | as written | 7 x 7 | 13 at most |
+| cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 16 x 17 | 0.913 | 7.82 | 1.65 |
-| INVx2 | A | none | negative_unate | rise_transition | 14 x 14 | 0.953 | 6.06 | 1.71 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 16 | 0.988 | 7.12 | 1.45 |
-| INVx2 | A | none | negative_unate | fall_transition | 16 x 14 | 0.983 | 5.45 | 1.35 |
-| INVx8 | A | none | negative_unate | cell_rise | 15 x 17 | 0.991 | 7.73 | 1.64 |
-| INVx8 | A | none | negative_unate | rise_transition | 14 x 14 | 0.907 | 5.79 | 1.66 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 16 | 0.975 | 7.05 | 1.44 |
-| INVx8 | A | none | negative_unate | fall_transition | 15 x 14 | 0.975 | 5.13 | 1.26 |
+| INVx2 | A | none | negative_unate | cell_rise | 16 x 21 | 0.913 | 7.81 | 2.06 |
+| INVx2 | A | none | negative_unate | rise_transition | 16 x 17 | 0.972 | 6.66 | 1.71 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.988 | 7.10 | 1.93 |
+| INVx2 | A | none | negative_unate | fall_transition | 15 x 16 | 0.986 | 7.26 | 1.68 |
+| INVx8 | A | none | negative_unate | cell_rise | 15 x 23 | 0.947 | 10.95 | 3.24 |
+| INVx8 | A | none | negative_unate | rise_transition | 16 x 20 | 0.962 | 12.08 | 2.37 |
+| INVx8 | A | none | negative_unate | cell_fall | 16 x 22 | 0.975 | 9.53 | 3.11 |
+| INVx8 | A | none | negative_unate | fall_transition | 16 x 19 | 0.963 | 13.75 | 2.20 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 14 x 14 | 0.995 | 7.04 | 1.23 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 14 x 13 | 0.950 | 5.97 | 1.50 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 12 | 0.930 | 5.18 | 1.00 |
@@ -341,29 +341,29 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | worst model ratio |
 |---|---|---|---|---|---|
-| INVx2 | A | none | 85 | 11.0 s | 0.157 (rise delay) |
-| INVx8 | A | none | 85 | 31.5 s | 0.153 (fall delay) |
-| NAND2xp5 | A | B=1 | 85 | 11.7 s | 0.179 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 12.0 s | 0.200 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 18.6 s | 0.444 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 20.3 s | 0.295 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 19.3 s | 0.161 (fall slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 19.6 s | 0.141 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 18.2 s | 0.127 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 19.0 s | 0.132 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 18.6 s | 0.170 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 21.2 s | 0.160 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 22.3 s | 0.162 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 21.6 s | 0.206 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 20.8 s | 0.180 (rise delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 21.6 s | 0.205 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 23.1 s | 0.176 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 22.4 s | 0.177 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 22.8 s | 0.176 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 30.3 s | 0.124 (rise slew) |
-| XNOR2xp5 | A | B=1 | 85 | 32.6 s | 0.049 (rise slew) |
-| XNOR2xp5 | B | A=0 | 85 | 23.9 s | 0.178 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 23.0 s | 0.067 (rise slew) |
+| INVx2 | A | none | 98 | 11.0 s | 0.156 (rise delay) |
+| INVx8 | A | none | 98 | 35.6 s | 0.366 (rise slew) |
+| NAND2xp5 | A | B=1 | 85 | 10.1 s | 0.179 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 11.3 s | 0.200 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 14.7 s | 0.444 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 13.6 s | 0.295 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 13.5 s | 0.161 (fall slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 17.8 s | 0.141 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 19.2 s | 0.127 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 17.8 s | 0.132 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 15.8 s | 0.170 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 14.1 s | 0.160 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 16.0 s | 0.162 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 17.0 s | 0.206 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 17.3 s | 0.180 (rise delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 15.8 s | 0.205 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 16.5 s | 0.176 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 20.7 s | 0.177 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 21.2 s | 0.176 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 25.9 s | 0.124 (rise slew) |
+| XNOR2xp5 | A | B=1 | 85 | 24.2 s | 0.049 (rise slew) |
+| XNOR2xp5 | B | A=0 | 85 | 22.1 s | 0.178 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 22.8 s | 0.067 (rise slew) |
 
 Points whose output crossed a threshold more than once inside the edge's window, timed at the final transition:
 
@@ -373,20 +373,20 @@ Points whose output crossed a threshold more than once inside the edge's window,
 
 ## R at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner ff` at commit 22255d7; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner ff` at commit b551ec4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
 
-Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at most 13 points an axis.
+Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
-| cell | pin | when | sense | table | points (slew x load) | as written | 7 x 7 | 13 at most |
+| cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 15 x 16 | 0.980 | 6.99 | 1.50 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 15 | 0.955 | 5.70 | 1.20 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 17 | 0.976 | 7.07 | 2.01 |
-| INVx2 | A | none | negative_unate | fall_transition | 15 x 13 | 0.948 | 4.65 | 1.21 |
-| INVx8 | A | none | negative_unate | cell_rise | 15 x 16 | 0.956 | 6.84 | 1.46 |
-| INVx8 | A | none | negative_unate | rise_transition | 15 x 13 | 0.993 | 5.19 | 1.11 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 16 | 0.991 | 6.96 | 1.95 |
-| INVx8 | A | none | negative_unate | fall_transition | 14 x 13 | 0.945 | 4.19 | 1.10 |
+| INVx2 | A | none | negative_unate | cell_rise | 15 x 18 | 0.961 | 6.99 | 1.93 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 17 | 0.980 | 5.68 | 2.20 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.976 | 7.06 | 2.09 |
+| INVx2 | A | none | negative_unate | fall_transition | 15 x 15 | 0.950 | 4.63 | 2.05 |
+| INVx8 | A | none | negative_unate | cell_rise | 16 x 20 | 0.935 | 6.84 | 2.68 |
+| INVx8 | A | none | negative_unate | rise_transition | 15 x 17 | 0.990 | 5.18 | 2.09 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 20 | 0.991 | 6.96 | 3.15 |
+| INVx8 | A | none | negative_unate | fall_transition | 14 x 17 | 0.948 | 4.88 | 1.97 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 15 | 0.909 | 5.91 | 1.19 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 15 x 14 | 0.893 | 5.13 | 1.29 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 13 x 14 | 0.993 | 6.13 | 1.06 |
@@ -490,52 +490,52 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | worst model ratio |
 |---|---|---|---|---|---|
-| INVx2 | A | none | 85 | 9.2 s | 0.131 (rise delay) |
-| INVx8 | A | none | 90 | 34.4 s | 0.127 (rise delay) |
-| NAND2xp5 | A | B=1 | 85 | 9.1 s | 0.083 (rise slew) |
-| NAND2xp5 | B | A=1 | 85 | 8.6 s | 0.094 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 19.5 s | 0.208 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 16.5 s | 0.120 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 16.1 s | 0.097 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 17.8 s | 0.070 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 15.4 s | 0.055 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 15.7 s | 0.059 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 19.2 s | 0.080 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 20.3 s | 0.080 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 16.9 s | 0.080 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 17.9 s | 0.123 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 17.9 s | 0.138 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 18.7 s | 0.133 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 18.4 s | 0.083 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 19.6 s | 0.140 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 21.0 s | 0.132 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 24.9 s | 0.056 (rise slew) |
-| XNOR2xp5 | A | B=1 | 85 | 29.3 s | 0.039 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 25.2 s | 0.134 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 29.2 s | 0.062 (rise slew) |
+| INVx2 | A | none | 98 | 10.8 s | 0.130 (rise delay) |
+| INVx8 | A | none | 103 | 37.8 s | 0.127 (rise delay) |
+| NAND2xp5 | A | B=1 | 85 | 8.7 s | 0.083 (rise slew) |
+| NAND2xp5 | B | A=1 | 85 | 8.4 s | 0.094 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 16.9 s | 0.208 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 13.9 s | 0.120 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 14.5 s | 0.097 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 17.1 s | 0.070 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 15.6 s | 0.055 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 17.0 s | 0.059 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 18.2 s | 0.080 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 18.1 s | 0.080 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 17.7 s | 0.080 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 15.9 s | 0.123 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 15.8 s | 0.138 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 17.3 s | 0.133 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 17.6 s | 0.083 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 17.4 s | 0.140 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 17.1 s | 0.132 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 22.5 s | 0.056 (rise slew) |
+| XNOR2xp5 | A | B=1 | 85 | 26.4 s | 0.039 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 24.2 s | 0.134 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 25.5 s | 0.062 (rise slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner tt` at commit 22255d7; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner tt` at commit b551ec4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B2 is left out: AOI22xp5_ASAP7_75t_L B2 fall_transition table against the model -6.98% at 310 ps, 0.5175 fF, 13.97 of its share with 25 points an axis at most.
 
 The group without when of AOI22xp5_ASAP7_75t_L/B1 is left out: AOI22xp5_ASAP7_75t_L B1 fall_transition table against the model +5.42% at 260 ps, 0.6075 fF, 10.83 of its share with 25 points an axis at most.
 
-Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at most 13 points an axis.
+Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
-| cell | pin | when | sense | table | points (slew x load) | as written | 7 x 7 | 13 at most |
+| cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 15 x 16 | 0.944 | 6.64 | 1.37 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 13 | 0.932 | 4.86 | 1.22 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 18 | 0.916 | 7.34 | 1.63 |
-| INVx2 | A | none | negative_unate | fall_transition | 14 x 13 | 0.906 | 4.05 | 1.16 |
-| INVx8 | A | none | negative_unate | cell_rise | 15 x 16 | 0.913 | 6.47 | 1.33 |
-| INVx8 | A | none | negative_unate | rise_transition | 14 x 13 | 0.903 | 4.33 | 1.06 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 16 | 0.993 | 7.20 | 1.58 |
-| INVx8 | A | none | negative_unate | fall_transition | 13 x 13 | 0.995 | 3.54 | 0.99 |
+| INVx2 | A | none | negative_unate | cell_rise | 15 x 18 | 0.944 | 6.64 | 1.96 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 15 | 0.934 | 4.86 | 1.63 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 20 | 0.897 | 7.34 | 1.92 |
+| INVx2 | A | none | negative_unate | fall_transition | 14 x 15 | 0.910 | 4.03 | 1.59 |
+| INVx8 | A | none | negative_unate | cell_rise | 16 x 20 | 0.925 | 6.47 | 2.60 |
+| INVx8 | A | none | negative_unate | rise_transition | 14 x 17 | 0.898 | 4.74 | 1.94 |
+| INVx8 | A | none | negative_unate | cell_fall | 16 x 20 | 0.993 | 7.20 | 3.03 |
+| INVx8 | A | none | negative_unate | fall_transition | 13 x 17 | 0.997 | 4.35 | 1.95 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 13 | 0.948 | 5.37 | 1.15 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 14 x 12 | 0.977 | 4.45 | 1.03 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 14 | 0.978 | 6.22 | 1.02 |
@@ -631,52 +631,52 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | worst model ratio |
 |---|---|---|---|---|---|
-| INVx2 | A | none | 87 | 11.7 s | 0.153 (rise delay) |
-| INVx8 | A | none | 99 | 42.8 s | 0.146 (rise delay) |
-| NAND2xp5 | A | B=1 | 85 | 11.0 s | 0.113 (rise slew) |
-| NAND2xp5 | B | A=1 | 85 | 11.1 s | 0.119 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 16.1 s | 0.306 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 15.3 s | 0.197 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 15.5 s | 0.093 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 20.0 s | 0.081 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 19.3 s | 0.068 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 19.0 s | 0.073 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 20.7 s | 0.073 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 21.2 s | 0.082 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 20.2 s | 0.087 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 21.2 s | 0.109 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 20.8 s | 0.149 (rise delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 19.1 s | 0.144 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 19.0 s | 0.075 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 20.2 s | 0.152 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 17.4 s | 0.147 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 21.9 s | 0.070 (rise delay) |
-| XNOR2xp5 | A | B=1 | 85 | 23.6 s | 0.046 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 20.9 s | 0.148 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 22.5 s | 0.053 (rise slew) |
+| INVx2 | A | none | 100 | 9.4 s | 0.153 (rise delay) |
+| INVx8 | A | none | 112 | 34.9 s | 0.146 (rise delay) |
+| NAND2xp5 | A | B=1 | 85 | 8.2 s | 0.113 (rise slew) |
+| NAND2xp5 | B | A=1 | 85 | 7.5 s | 0.119 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 11.8 s | 0.306 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 11.6 s | 0.197 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 13.1 s | 0.093 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 17.0 s | 0.081 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 17.1 s | 0.068 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 15.1 s | 0.073 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 15.1 s | 0.073 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 16.0 s | 0.082 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 13.4 s | 0.087 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 13.1 s | 0.109 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 15.5 s | 0.149 (rise delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 14.9 s | 0.144 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 14.4 s | 0.075 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 16.5 s | 0.152 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 15.1 s | 0.147 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 22.2 s | 0.070 (rise delay) |
+| XNOR2xp5 | A | B=1 | 85 | 24.2 s | 0.046 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 16.1 s | 0.148 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 17.1 s | 0.053 (rise slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner ss` at commit 22255d7; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner ss` at commit b551ec4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B2 is left out: AOI22xp5_ASAP7_75t_L B2 fall_transition table against the model -4.47% at 310 ps, 1.035 fF, 8.93 of its share with 25 points an axis at most.
 
 The group without when of AOI22xp5_ASAP7_75t_L/B1 is left out: AOI22xp5_ASAP7_75t_L B1 fall_transition table against the model -3.58% at 310 ps, 0.495 fF, 7.15 of its share with 25 points an axis at most.
 
-Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at most 13 points an axis.
+Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
-| cell | pin | when | sense | table | points (slew x load) | as written | 7 x 7 | 13 at most |
+| cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 16 x 15 | 0.997 | 6.57 | 1.51 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 15 | 0.966 | 5.21 | 1.17 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 17 | 0.918 | 7.17 | 1.95 |
-| INVx2 | A | none | negative_unate | fall_transition | 14 x 13 | 0.888 | 3.98 | 1.11 |
-| INVx8 | A | none | negative_unate | cell_rise | 16 x 15 | 0.984 | 6.51 | 1.48 |
-| INVx8 | A | none | negative_unate | rise_transition | 14 x 15 | 0.993 | 4.94 | 1.11 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 17 | 0.892 | 7.03 | 1.93 |
-| INVx8 | A | none | negative_unate | fall_transition | 14 x 13 | 0.820 | 3.56 | 1.03 |
+| INVx2 | A | none | negative_unate | cell_rise | 18 x 17 | 0.976 | 6.55 | 2.19 |
+| INVx2 | A | none | negative_unate | rise_transition | 16 x 17 | 0.879 | 5.22 | 1.51 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.918 | 7.17 | 2.09 |
+| INVx2 | A | none | negative_unate | fall_transition | 14 x 16 | 0.887 | 4.75 | 1.50 |
+| INVx8 | A | none | negative_unate | cell_rise | 17 x 20 | 0.992 | 6.70 | 2.63 |
+| INVx8 | A | none | negative_unate | rise_transition | 16 x 18 | 0.995 | 9.75 | 2.73 |
+| INVx8 | A | none | negative_unate | cell_fall | 16 x 21 | 0.912 | 7.03 | 2.65 |
+| INVx8 | A | none | negative_unate | fall_transition | 14 x 17 | 0.892 | 8.74 | 1.86 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 14 x 14 | 0.992 | 6.10 | 1.11 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 14 x 13 | 0.864 | 4.31 | 1.12 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 13 x 15 | 0.966 | 5.85 | 1.10 |
@@ -772,52 +772,52 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | worst model ratio |
 |---|---|---|---|---|---|
-| INVx2 | A | none | 94 | 14.4 s | 0.157 (rise slew) |
-| INVx8 | A | none | 101 | 52.9 s | 0.149 (rise slew) |
-| NAND2xp5 | A | B=1 | 85 | 10.2 s | 0.141 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 11.5 s | 0.164 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 16.2 s | 0.193 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 88 | 16.2 s | 0.201 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 90 | 15.7 s | 0.176 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 20.3 s | 0.138 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 88 | 23.8 s | 0.093 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 91 | 23.1 s | 0.097 (rise slew) |
+| INVx2 | A | none | 107 | 14.3 s | 0.142 (rise slew) |
+| INVx8 | A | none | 114 | 44.0 s | 0.303 (rise slew) |
+| NAND2xp5 | A | B=1 | 85 | 11.1 s | 0.141 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 9.4 s | 0.164 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 14.5 s | 0.193 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 88 | 16.5 s | 0.201 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 90 | 16.9 s | 0.176 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 20.8 s | 0.138 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 88 | 24.1 s | 0.093 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 91 | 23.8 s | 0.097 (rise slew) |
 | AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 18.5 s | 0.161 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 87 | 19.8 s | 0.162 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 22.4 s | 0.162 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 19.2 s | 0.166 (rise delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 22.6 s | 0.230 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 87 | 22.1 s | 0.288 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 20.3 s | 0.166 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 91 | 24.3 s | 0.145 (rise slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 88 | 23.7 s | 0.194 (rise slew) |
-| XNOR2xp5 | A | B=0 | 89 | 29.9 s | 0.089 (rise slew) |
-| XNOR2xp5 | A | B=1 | 86 | 31.0 s | 0.042 (rise delay) |
-| XNOR2xp5 | B | A=0 | 91 | 30.9 s | 0.144 (rise slew) |
-| XNOR2xp5 | B | A=1 | 86 | 32.1 s | 0.066 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 87 | 18.3 s | 0.162 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 18.3 s | 0.162 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 19.5 s | 0.166 (rise delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 21.6 s | 0.230 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 87 | 19.9 s | 0.288 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 18.8 s | 0.166 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 91 | 23.1 s | 0.145 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 88 | 20.8 s | 0.194 (rise slew) |
+| XNOR2xp5 | A | B=0 | 89 | 26.5 s | 0.089 (rise slew) |
+| XNOR2xp5 | A | B=1 | 86 | 29.2 s | 0.042 (rise delay) |
+| XNOR2xp5 | B | A=0 | 91 | 27.7 s | 0.144 (rise slew) |
+| XNOR2xp5 | B | A=1 | 86 | 20.7 s | 0.066 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner ff` at commit 22255d7; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner ff` at commit b551ec4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B2 is left out: AOI22xp5_ASAP7_75t_L B2 fall_transition table against the model -7.40% at 180 ps, 0.675 fF, 14.79 of its share with 25 points an axis at most.
 
 The group without when of AOI22xp5_ASAP7_75t_L/B1 is left out: AOI22xp5_ASAP7_75t_L B1 fall_transition table against the model +2.95 ps at 170 ps, 0.36 fF, 14.74 of its share with 25 points an axis at most.
 
-Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at most 13 points an axis.
+Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
-| cell | pin | when | sense | table | points (slew x load) | as written | 7 x 7 | 13 at most |
+| cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 14 x 16 | 0.892 | 5.37 | 1.27 |
-| INVx2 | A | none | negative_unate | rise_transition | 14 x 13 | 0.850 | 3.55 | 1.08 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 17 | 0.863 | 6.68 | 1.55 |
-| INVx2 | A | none | negative_unate | fall_transition | 12 x 13 | 0.836 | 3.10 | 0.84 |
-| INVx8 | A | none | negative_unate | cell_rise | 14 x 15 | 0.957 | 5.19 | 1.21 |
-| INVx8 | A | none | negative_unate | rise_transition | 11 x 13 | 0.995 | 3.00 | 0.99 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 16 | 0.989 | 6.35 | 1.51 |
-| INVx8 | A | none | negative_unate | fall_transition | 11 x 13 | 0.897 | 2.65 | 0.90 |
+| INVx2 | A | none | negative_unate | cell_rise | 14 x 18 | 0.892 | 5.37 | 1.50 |
+| INVx2 | A | none | negative_unate | rise_transition | 14 x 15 | 0.855 | 3.56 | 1.41 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.863 | 6.68 | 1.55 |
+| INVx2 | A | none | negative_unate | fall_transition | 12 x 15 | 0.834 | 3.10 | 1.36 |
+| INVx8 | A | none | negative_unate | cell_rise | 14 x 19 | 0.957 | 5.19 | 2.18 |
+| INVx8 | A | none | negative_unate | rise_transition | 12 x 18 | 0.990 | 4.97 | 1.78 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.988 | 6.35 | 1.81 |
+| INVx8 | A | none | negative_unate | fall_transition | 11 x 18 | 0.913 | 3.53 | 1.49 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 12 | 0.882 | 5.14 | 1.01 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 12 x 12 | 0.905 | 3.33 | 0.90 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 14 | 0.972 | 5.79 | 1.07 |
@@ -913,52 +913,52 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | worst model ratio |
 |---|---|---|---|---|---|
-| INVx2 | A | none | 91 | 11.4 s | 0.092 (fall delay) |
-| INVx8 | A | none | 102 | 43.0 s | 0.077 (fall delay) |
+| INVx2 | A | none | 104 | 10.9 s | 0.092 (fall delay) |
+| INVx8 | A | none | 115 | 38.4 s | 0.108 (rise slew) |
 | NAND2xp5 | A | B=1 | 85 | 10.5 s | 0.097 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 9.8 s | 0.103 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 17.5 s | 0.211 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 15.6 s | 0.158 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 13.8 s | 0.102 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 17.4 s | 0.068 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 16.5 s | 0.050 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 16.4 s | 0.049 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 17.1 s | 0.107 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 17.7 s | 0.105 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 17.0 s | 0.126 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 18.9 s | 0.100 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 16.6 s | 0.129 (fall slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 18.3 s | 0.124 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 20.3 s | 0.100 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 20.0 s | 0.084 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 19.0 s | 0.096 (rise slew) |
-| XNOR2xp5 | A | B=0 | 85 | 23.2 s | 0.049 (rise delay) |
-| XNOR2xp5 | A | B=1 | 85 | 26.9 s | 0.029 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 23.0 s | 0.082 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 26.1 s | 0.049 (fall slew) |
+| NAND2xp5 | B | A=1 | 85 | 10.2 s | 0.103 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 17.7 s | 0.211 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 14.6 s | 0.158 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 13.9 s | 0.102 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 16.2 s | 0.068 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 15.0 s | 0.050 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 17.1 s | 0.049 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 15.6 s | 0.107 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 17.5 s | 0.105 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 18.6 s | 0.126 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 18.6 s | 0.100 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 17.3 s | 0.129 (fall slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 17.0 s | 0.124 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 16.8 s | 0.100 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 18.5 s | 0.084 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 18.7 s | 0.096 (rise slew) |
+| XNOR2xp5 | A | B=0 | 85 | 22.4 s | 0.049 (rise delay) |
+| XNOR2xp5 | A | B=1 | 85 | 21.8 s | 0.029 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 19.7 s | 0.082 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 22.5 s | 0.049 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner tt` at commit 22255d7; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner tt` at commit b551ec4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model -2.23 ps at 110 ps, 0.675 fF, 11.16 of its share with 25 points an axis at most.
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B1 is left out: AOI22xp5_ASAP7_75t_SL B1 fall_transition table against the model -1.71 ps at 95 ps, 0.4725 fF, 8.56 of its share with 25 points an axis at most.
 
-Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at most 13 points an axis.
+Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
-| cell | pin | when | sense | table | points (slew x load) | as written | 7 x 7 | 13 at most |
+| cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 14 x 14 | 0.968 | 4.97 | 1.14 |
-| INVx2 | A | none | negative_unate | rise_transition | 11 x 13 | 0.949 | 2.85 | 0.95 |
-| INVx2 | A | none | negative_unate | cell_fall | 14 x 17 | 0.948 | 6.37 | 1.25 |
-| INVx2 | A | none | negative_unate | fall_transition | 11 x 13 | 0.822 | 2.58 | 0.82 |
-| INVx8 | A | none | negative_unate | cell_rise | 14 x 14 | 0.929 | 4.81 | 1.09 |
-| INVx8 | A | none | negative_unate | rise_transition | 11 x 13 | 0.728 | 2.28 | 0.73 |
-| INVx8 | A | none | negative_unate | cell_fall | 14 x 17 | 0.926 | 6.33 | 1.73 |
-| INVx8 | A | none | negative_unate | fall_transition | 11 x 13 | 0.773 | 2.07 | 0.77 |
+| INVx2 | A | none | negative_unate | cell_rise | 14 x 16 | 0.967 | 4.97 | 1.47 |
+| INVx2 | A | none | negative_unate | rise_transition | 11 x 16 | 0.955 | 3.07 | 1.56 |
+| INVx2 | A | none | negative_unate | cell_fall | 14 x 19 | 0.946 | 6.37 | 1.57 |
+| INVx2 | A | none | negative_unate | fall_transition | 12 x 15 | 0.971 | 2.58 | 1.28 |
+| INVx8 | A | none | negative_unate | cell_rise | 15 x 18 | 0.978 | 4.83 | 2.38 |
+| INVx8 | A | none | negative_unate | rise_transition | 13 x 17 | 0.969 | 9.40 | 1.30 |
+| INVx8 | A | none | negative_unate | cell_fall | 14 x 20 | 0.995 | 6.33 | 2.15 |
+| INVx8 | A | none | negative_unate | fall_transition | 12 x 17 | 0.995 | 8.90 | 1.11 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 13 x 12 | 0.881 | 3.99 | 0.88 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 12 | 0.882 | 2.63 | 0.88 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 14 | 0.989 | 5.99 | 1.01 |
@@ -1054,52 +1054,52 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | worst model ratio |
 |---|---|---|---|---|---|
-| INVx2 | A | none | 99 | 12.9 s | 0.102 (rise slew) |
-| INVx8 | A | none | 105 | 44.3 s | 0.106 (rise slew) |
-| NAND2xp5 | A | B=1 | 85 | 9.8 s | 0.076 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 11.3 s | 0.113 (fall slew) |
+| INVx2 | A | none | 112 | 11.9 s | 0.084 (rise delay) |
+| INVx8 | A | none | 118 | 42.9 s | 0.295 (rise slew) |
+| NAND2xp5 | A | B=1 | 85 | 9.3 s | 0.076 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 9.3 s | 0.113 (fall slew) |
 | NOR3xp33 | A | B=0 C=0 | 94 | 18.2 s | 0.222 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 95 | 18.6 s | 0.127 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 95 | 19.5 s | 0.107 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 18.5 s | 0.064 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 93 | 23.3 s | 0.072 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 94 | 21.4 s | 0.059 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 15.8 s | 0.090 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 92 | 17.7 s | 0.120 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 18.5 s | 0.117 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 15.6 s | 0.099 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 19.1 s | 0.173 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 92 | 19.9 s | 0.161 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 18.8 s | 0.096 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 22.4 s | 0.115 (rise slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 93 | 21.6 s | 0.131 (rise slew) |
-| XNOR2xp5 | A | B=0 | 94 | 29.2 s | 0.060 (rise slew) |
-| XNOR2xp5 | A | B=1 | 86 | 24.2 s | 0.038 (rise delay) |
-| XNOR2xp5 | B | A=0 | 94 | 29.2 s | 0.127 (rise slew) |
-| XNOR2xp5 | B | A=1 | 86 | 28.2 s | 0.061 (fall slew) |
+| NOR3xp33 | B | A=0 C=0 | 95 | 19.9 s | 0.127 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 95 | 18.4 s | 0.107 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 15.5 s | 0.064 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 93 | 17.6 s | 0.072 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 94 | 16.8 s | 0.059 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 15.2 s | 0.090 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 92 | 19.1 s | 0.120 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 21.0 s | 0.117 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 14.4 s | 0.099 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 17.3 s | 0.173 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 92 | 16.0 s | 0.161 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 13.2 s | 0.096 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 18.1 s | 0.115 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 93 | 18.6 s | 0.131 (rise slew) |
+| XNOR2xp5 | A | B=0 | 94 | 28.8 s | 0.060 (rise slew) |
+| XNOR2xp5 | A | B=1 | 86 | 23.2 s | 0.038 (rise delay) |
+| XNOR2xp5 | B | A=0 | 94 | 25.4 s | 0.127 (rise slew) |
+| XNOR2xp5 | B | A=1 | 86 | 23.2 s | 0.061 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ss` at commit 22255d7; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ss` at commit b551ec4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model -3.87% at 125 ps, 1.71 fF, 7.73 of its share with 25 points an axis at most.
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B1 is left out: AOI22xp5_ASAP7_75t_SL B1 fall_transition table against the model -3.54% at 115 ps, 1.62 fF, 7.08 of its share with 25 points an axis at most.
 
-Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at most 13 points an axis.
+Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
-| cell | pin | when | sense | table | points (slew x load) | as written | 7 x 7 | 13 at most |
+| cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 14 x 15 | 0.970 | 5.69 | 1.19 |
-| INVx2 | A | none | negative_unate | rise_transition | 12 x 13 | 0.930 | 2.95 | 0.93 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 17 | 0.921 | 7.51 | 1.56 |
-| INVx2 | A | none | negative_unate | fall_transition | 11 x 13 | 0.893 | 3.00 | 0.89 |
-| INVx8 | A | none | negative_unate | cell_rise | 14 x 14 | 0.992 | 5.51 | 1.15 |
-| INVx8 | A | none | negative_unate | rise_transition | 11 x 13 | 0.901 | 2.54 | 0.90 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 17 | 0.898 | 7.36 | 1.52 |
-| INVx8 | A | none | negative_unate | fall_transition | 11 x 13 | 0.831 | 2.48 | 0.83 |
+| INVx2 | A | none | negative_unate | cell_rise | 14 x 17 | 0.969 | 5.69 | 1.57 |
+| INVx2 | A | none | negative_unate | rise_transition | 12 x 16 | 0.980 | 2.97 | 1.36 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.921 | 7.50 | 1.81 |
+| INVx2 | A | none | negative_unate | fall_transition | 11 x 15 | 0.877 | 2.99 | 1.42 |
+| INVx8 | A | none | negative_unate | cell_rise | 14 x 18 | 0.992 | 5.51 | 2.14 |
+| INVx8 | A | none | negative_unate | rise_transition | 11 x 18 | 0.914 | 7.15 | 1.53 |
+| INVx8 | A | none | negative_unate | cell_fall | 16 x 22 | 0.897 | 7.35 | 2.95 |
+| INVx8 | A | none | negative_unate | fall_transition | 11 x 18 | 0.999 | 9.04 | 1.54 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 13 x 12 | 0.954 | 4.66 | 0.95 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 12 | 0.962 | 2.64 | 0.96 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 14 | 0.990 | 6.85 | 1.14 |
@@ -1195,52 +1195,52 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | worst model ratio |
 |---|---|---|---|---|---|
-| INVx2 | A | none | 103 | 14.4 s | 0.162 (fall delay) |
-| INVx8 | A | none | 110 | 50.7 s | 0.154 (fall delay) |
-| NAND2xp5 | A | B=1 | 85 | 12.2 s | 0.135 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 11.7 s | 0.145 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 111 | 28.2 s | 0.248 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 114 | 25.9 s | 0.206 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 115 | 26.6 s | 0.120 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 21.9 s | 0.071 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 101 | 28.6 s | 0.075 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 108 | 30.7 s | 0.073 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 22.1 s | 0.098 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 100 | 26.2 s | 0.128 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 101 | 27.3 s | 0.110 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 22.2 s | 0.124 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 105 | 27.5 s | 0.250 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 101 | 26.5 s | 0.182 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 23.3 s | 0.103 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 110 | 30.5 s | 0.161 (rise slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 103 | 27.9 s | 0.187 (rise slew) |
-| XNOR2xp5 | A | B=0 | 101 | 34.7 s | 0.076 (rise delay) |
-| XNOR2xp5 | A | B=1 | 86 | 32.9 s | 0.041 (rise delay) |
-| XNOR2xp5 | B | A=0 | 107 | 35.2 s | 0.154 (rise slew) |
-| XNOR2xp5 | B | A=1 | 86 | 28.1 s | 0.060 (fall slew) |
+| INVx2 | A | none | 116 | 13.6 s | 0.161 (fall delay) |
+| INVx8 | A | none | 123 | 39.6 s | 0.181 (rise slew) |
+| NAND2xp5 | A | B=1 | 85 | 8.4 s | 0.135 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 7.9 s | 0.145 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 111 | 20.3 s | 0.248 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 114 | 20.3 s | 0.206 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 115 | 21.0 s | 0.120 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 19.3 s | 0.071 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 101 | 22.8 s | 0.075 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 108 | 21.4 s | 0.073 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 14.5 s | 0.098 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 100 | 19.1 s | 0.128 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 101 | 20.2 s | 0.110 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 15.6 s | 0.124 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 105 | 20.5 s | 0.250 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 101 | 18.4 s | 0.182 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 15.7 s | 0.103 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 110 | 24.4 s | 0.161 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 103 | 21.3 s | 0.187 (rise slew) |
+| XNOR2xp5 | A | B=0 | 101 | 27.2 s | 0.076 (rise delay) |
+| XNOR2xp5 | A | B=1 | 86 | 25.9 s | 0.041 (rise delay) |
+| XNOR2xp5 | B | A=0 | 107 | 29.0 s | 0.154 (rise slew) |
+| XNOR2xp5 | B | A=1 | 86 | 24.1 s | 0.060 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ff` at commit 22255d7; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ff` at commit b551ec4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model -2.31 ps at 77.5 ps, 0.72 fF, 11.54 of its share with 25 points an axis at most.
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B1 is left out: AOI22xp5_ASAP7_75t_SL B1 fall_transition table against the model -1.41 ps at 67.5 ps, 0.5175 fF, 7.04 of its share with 25 points an axis at most.
 
-Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the header's 7 x 7 points alone, and with at most 13 points an axis.
+Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
-| cell | pin | when | sense | table | points (slew x load) | as written | 7 x 7 | 13 at most |
+| cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 14 x 12 | 0.998 | 4.68 | 1.00 |
-| INVx2 | A | none | negative_unate | rise_transition | 11 x 13 | 0.844 | 2.62 | 0.84 |
-| INVx2 | A | none | negative_unate | cell_fall | 14 x 15 | 0.916 | 6.24 | 1.36 |
-| INVx2 | A | none | negative_unate | fall_transition | 11 x 12 | 0.987 | 1.99 | 0.99 |
-| INVx8 | A | none | negative_unate | cell_rise | 13 x 12 | 0.998 | 4.52 | 1.00 |
-| INVx8 | A | none | negative_unate | rise_transition | 12 x 11 | 0.811 | 2.32 | 0.81 |
-| INVx8 | A | none | negative_unate | cell_fall | 13 x 15 | 0.975 | 5.96 | 1.26 |
-| INVx8 | A | none | negative_unate | fall_transition | 12 x 10 | 0.982 | 2.30 | 0.98 |
+| INVx2 | A | none | negative_unate | cell_rise | 14 x 13 | 0.998 | 4.67 | 1.06 |
+| INVx2 | A | none | negative_unate | rise_transition | 12 x 13 | 0.907 | 2.79 | 0.91 |
+| INVx2 | A | none | negative_unate | cell_fall | 14 x 16 | 0.919 | 6.24 | 1.36 |
+| INVx2 | A | none | negative_unate | fall_transition | 12 x 14 | 0.840 | 2.65 | 1.06 |
+| INVx8 | A | none | negative_unate | cell_rise | 13 x 15 | 0.998 | 4.51 | 1.40 |
+| INVx8 | A | none | negative_unate | rise_transition | 14 x 16 | 0.860 | 5.56 | 1.16 |
+| INVx8 | A | none | negative_unate | cell_fall | 13 x 18 | 0.975 | 5.96 | 1.44 |
+| INVx8 | A | none | negative_unate | fall_transition | 13 x 17 | 0.982 | 6.98 | 1.19 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 13 x 11 | 0.833 | 3.75 | 0.83 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 10 | 0.924 | 2.46 | 0.92 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 13 | 0.884 | 6.55 | 0.88 |
@@ -1336,28 +1336,28 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | worst model ratio |
 |---|---|---|---|---|---|
-| INVx2 | A | none | 98 | 10.1 s | 0.083 (fall delay) |
-| INVx8 | A | none | 106 | 33.8 s | 0.080 (rise delay) |
-| NAND2xp5 | A | B=1 | 85 | 8.1 s | 0.077 (rise slew) |
-| NAND2xp5 | B | A=1 | 85 | 8.9 s | 0.088 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 94 | 16.0 s | 0.251 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 94 | 16.2 s | 0.163 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 95 | 16.5 s | 0.088 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 14.1 s | 0.063 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 93 | 15.6 s | 0.061 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 94 | 16.7 s | 0.058 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 17.6 s | 0.085 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 92 | 16.7 s | 0.101 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 18.1 s | 0.108 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 13.6 s | 0.141 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 18.7 s | 0.155 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 92 | 15.1 s | 0.138 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 16.2 s | 0.094 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 15.8 s | 0.115 (rise slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 93 | 15.8 s | 0.134 (rise slew) |
-| XNOR2xp5 | A | B=0 | 94 | 19.2 s | 0.058 (rise slew) |
-| XNOR2xp5 | A | B=1 | 85 | 22.5 s | 0.056 (fall slew) |
-| XNOR2xp5 | B | A=0 | 94 | 22.5 s | 0.105 (rise slew) |
-| XNOR2xp5 | B | A=1 | 86 | 22.9 s | 0.101 (fall slew) |
+| INVx2 | A | none | 111 | 10.9 s | 0.116 (rise slew) |
+| INVx8 | A | none | 119 | 32.2 s | 0.193 (rise slew) |
+| NAND2xp5 | A | B=1 | 85 | 7.6 s | 0.077 (rise slew) |
+| NAND2xp5 | B | A=1 | 85 | 7.4 s | 0.088 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 94 | 14.7 s | 0.251 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 94 | 17.1 s | 0.163 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 95 | 17.3 s | 0.088 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 14.9 s | 0.063 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 93 | 14.8 s | 0.061 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 94 | 16.0 s | 0.058 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 15.1 s | 0.085 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 92 | 15.7 s | 0.101 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 15.6 s | 0.108 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 12.6 s | 0.141 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 14.8 s | 0.155 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 92 | 16.0 s | 0.138 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 17.7 s | 0.094 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 21.1 s | 0.115 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 93 | 18.8 s | 0.134 (rise slew) |
+| XNOR2xp5 | A | B=0 | 94 | 22.6 s | 0.058 (rise slew) |
+| XNOR2xp5 | A | B=1 | 85 | 17.9 s | 0.056 (fall slew) |
+| XNOR2xp5 | B | A=0 | 94 | 17.2 s | 0.105 (rise slew) |
+| XNOR2xp5 | B | A=1 | 86 | 17.3 s | 0.101 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
