@@ -87,21 +87,21 @@ It prints the time and exit status of each step and the total time. CI fails whe
 
 ## CI time
 
-The times below were printed by `.ci/run`, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The 8-core run (commit fd736e9) had all 8 cores of the development machine to itself. The 2-core run (commit 22255d7, the same product code apart from one sentence of the arcs report) ran under `taskset -c 0,1`, while `make` ran under `taskset -c 2-7` on the same machine, so its times may be somewhat high.
+The times below were printed by `.ci/run` at commit 38ac395, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The 8-core run had all 8 cores of the development machine to itself. The 2-core run ran alone under `taskset -c 0,1` afterwards.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
 | apt packages | 0 s | 0 s |
-| python environment | 46 s | 50 s |
-| unit tests | 117 s | 166 s |
-| characterise R-ss, L-tt and SL-ff | 388 s | 1278 s |
+| python environment | 38 s | 46 s |
+| unit tests | 87 s | 153 s |
+| characterise R-ss, L-tt and SL-ff | 316 s | 1166 s |
 | mapping R-ss, L-tt and SL-ff | 1 s | 1 s |
-| signoff R-ss | 272 s | 525 s |
-| signoff L-tt | 205 s | 355 s |
-| signoff SL-ff | 162 s | 286 s |
-| total | 1191 s | 2661 s |
+| signoff R-ss | 199 s | 566 s |
+| signoff L-tt | 171 s | 432 s |
+| signoff SL-ff | 169 s | 338 s |
+| total | 981 s | 2702 s |
 
-The arc runs of the six cells are most of the characterisation time. The 2-core total is 44 of the 45 minutes that the plan allows it. `make` of all nine variants at commit 22255d7 took about 50 minutes of wall time under `taskset -c 2-7` with `JOBS=6`. The simulation cache of an earlier run with `JOBS=8` served none of its arc runs, because the cache key follows the session grouping.
+The arc runs of the six cells are most of the characterisation time. The 2-core total is 2 s over the 45 minutes that the plan allows it, so it stands in `signoff/pending` until the arc runs are cheaper. At fa83939, before the OpenSTA bench and the eighth load of INVx2 and INVx8, the same 2-core run alone took 2386 s. `make` of all nine variants at commit b551ec4 took 32 minutes of wall time under `taskset -c 2-7` with `JOBS=6`, with every simulation of the characterisation served from the cache of an earlier run with the same job count, because the cache key follows the session grouping. Its signoff took about 4.5 minutes a variant.
 
 ## Repository layout
 
