@@ -175,7 +175,7 @@ The review of these changes in "Design review of the obringdelay plan" also foun
      - SDF read back on a library in nanoseconds: ``write_sdf`` writes three digits by default, so arcs moved by 0.10 to 0.35 ps after ``read_sdf``.
      - serious
      - ``write_sdf -digits 6``, and each path's arrival after ``read_sdf`` equal to the one before within the path's SDF entries times half the last written digit. Built, the bound alone failed on OpenSTA's own arithmetic: it keeps delays as single-precision numbers, and the first mixed path at R tt (commit be45b34, 13 entries) moved by 1.6e-5 ps against 6.5e-6 ps, which is about one single-precision spacing at 130 ps. Each entry's share of the bound therefore also holds half that spacing at the path's arrival; the 0.1 ps shifts of three digits stay about 500 times over it on the chain and the ring and 950 times on the mixed path. ``report_annotated_delay`` after ``read_sdf`` must count every delay annotated, so a read-back that annotated nothing cannot pass as equal.
-     - ``tests/test_sta.py::test_sdf_of_the_chain_reads_back_within_its_bound`` (25 entries on the chain, OpenSTA on the committed INVx2 sample), ``test_sdf_readback_bound_just_inside_and_just_past``, and the IOPATH entry of stage ``x5`` against a bilinear lookup by hand in ``test_one_iopath_entry_of_the_chain_against_a_bilinear_lookup_by_hand``.
+     - ``tests/test_sta.py::test_sdf_of_the_chain_reads_back_within_its_bound`` (25 entries on the chain, OpenSTA on the committed INVx2 sample), ``test_sdf_readback_bound_just_inside_and_just_past``, and the IOPATH entry of stage ``x5`` against a bilinear lookup written out in ``test_one_iopath_entry_of_the_chain_against_a_bilinear_lookup_written_out``.
    * - 23, light-load point
      - The extra load point at the smallest pin (NOR3xp33 B, 0.42 to 0.56 fF) lies above the xp5 and xp33 cells' first index of 0.36 fF, so prepending it everywhere makes the index decrease, which OpenSTA reports as a warning.
      - minor

@@ -115,6 +115,18 @@ def parse_output(session, text):
     return parsed
 
 
+def run_folder(run_root, name, deck, osdi):
+    """a fresh folder for one ngspice run, with its deck and a .spiceinit that loads the OSDI module on one thread"""
+    folder = os.path.join(run_root, name)
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(f"set num_threads=1\nosdi {osdi}\n")
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write(deck)
+    return folder
+
+
 def run_session(session, run_root, cache_folder=None):
     key = cache_key(session) if cache_folder else None
     if key:
@@ -126,14 +138,7 @@ def run_session(session, run_root, cache_folder=None):
             session.cpu_seconds = stored["cpu_seconds"]
             return session
 
-    folder = os.path.join(run_root, session.name)
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi {session.osdi}\n")
-    with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(session.deck)
-
+    folder = run_folder(run_root, session.name, session.deck, session.osdi)
     for attempt in range(RETRIES + 1):
         status, output, log, cpu = run_ngspice(folder)
         session.cpu_seconds += cpu

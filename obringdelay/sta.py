@@ -19,7 +19,7 @@ EDGES = ("rise", "fall")
 # the ring's input slews are iterated until the slews at the opening match them
 RING_PASSES = 10
 RING_SETTLE = 0.001
-# the IOPATH entry compared with a lookup of its table by hand: an inner stage of the chain
+# the IOPATH entry compared with a bilinear lookup of its table: an inner stage of the chain
 IOPATH_INSTANCE = "x5"
 IOPATH_LIMIT = 1e-15
 SDF_DIGITS = 6
@@ -329,9 +329,8 @@ def run_sta(liberty_path, verilog_path, top, port_in, port_out, slews, folder, n
     if not shutil.which("sta"):
         raise StaError("OpenSTA (sta) is not on PATH")
     sdf = os.path.join(folder, f"{name}.sdf")
-    for path in (sdf,):
-        if os.path.exists(path):
-            os.remove(path)
+    if os.path.exists(sdf):
+        os.remove(sdf)
     variables = {"STA_LIBERTY": os.path.abspath(liberty_path), "STA_VERILOG": os.path.abspath(verilog_path),
                  "STA_TOP": top, "STA_INPUT": port_in, "STA_OUTPUT": port_out, "STA_RISE_SLEW": f"{slews[0]:.9g}",
                  "STA_FALL_SLEW": f"{slews[1]:.9g}", "STA_SDF": os.path.abspath(sdf)}
@@ -586,13 +585,8 @@ def operating_point(context, module, lines, levels, name, accuracy=chain.NOMINAL
     deck = simulate.render("path_op.sp", top=module.name, header=context.header, netlist=context.netlist,
                            supply=found.supply, input=module.inputs[0], instances=lines, levels=levels,
                            reltol=accuracy["reltol"], shunt=f"{SHUNT:g}")
-    folder = os.path.join(context.run_root, f"{name}_{context.flavour}_{context.corner}_op")
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi {simulate.osdi_module()}\n")
-    with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(deck)
+    folder = simulate.run_folder(context.run_root, f"{name}_{context.flavour}_{context.corner}_op", deck,
+                                 simulate.osdi_module())
     status, output, log, _ = simulate.run_ngspice(folder)
     if status != 0 or "could not be simulated" in log:
         raise StaError(f"{name} {context.label}: the shunted operating point failed; see {folder}/ngspice.log")
@@ -741,7 +735,7 @@ def compare_path(context, kit, module, paths, slews, name):
 
 
 def iopath_check(found, paths, sdf, tables, cell_name):
-    """the chain's IOPATH entry of IOPATH_INSTANCE against a bilinear lookup of its table by hand at the stage's input
+    """the chain's IOPATH entry of IOPATH_INSTANCE against a bilinear lookup of its table at the stage's input
     slew and load, and against OpenSTA's own stage delay, for each output edge"""
     checks = []
     for edge in EDGES:

@@ -235,7 +235,7 @@ def test_sdf_readback_bound_just_inside_and_just_past():
         sta.check_readback(readback_paths(0.0), "(DELAYFILE)", PS, "ring")
 
 
-# OpenSTA on the committed sample: SDF read back and one IOPATH entry by hand
+# OpenSTA on the committed sample: SDF read back and one IOPATH entry against its table
 
 @pytest.fixture(scope="module")
 def chain_timed(tmp_path_factory):
@@ -254,14 +254,14 @@ def test_sdf_of_the_chain_reads_back_within_its_bound(chain_timed):
     assert {edge: shift["entries"] for edge, shift in shifts.items()} == {"rise": 25, "fall": 25}
 
 
-def test_one_iopath_entry_of_the_chain_against_a_bilinear_lookup_by_hand(chain_timed, found):
+def test_one_iopath_entry_of_the_chain_against_a_bilinear_lookup_written_out(chain_timed, found):
     paths, sdf = chain_timed
     tables, _ = sta.library_cells(SAMPLE)
     path = paths[("library", "rise")]
     source, target = path.pin("x5/A"), path.pin("x5/Y")
     table = tables[INVERTER][("A", None)][f"cell_{target.edge}"]
     slew, load = source.slew * PS, target.capacitance * FF
-    # the four corners around the stage's slew and load, by hand
+    # the four corners around the stage's slew and load, interpolated here rather than by arcs.bilinear
     i = max(k for k in range(len(table.index_1) - 1) if table.index_1[k] <= slew)
     j = max(k for k in range(len(table.index_2) - 1) if table.index_2[k] <= load)
     t = (slew - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i])
