@@ -9,9 +9,10 @@ vin a 0 pwl(0 0 {tstart} 0 {tstart+trise} {vsup} {tsecond} {vsup} {tsecond+tfall
 xdut {{ connections }} {{ cell }}
 cload y 0 {cl}
 
+* reset reads the netlist again and drops options set inside .control, so they are set here
+.options reltol={{ reltol }} itl1=100 itl4=10
+
 .control
-* gmin stepping first: direct Newton lands on a false operating point near 1e18 V for NOR3xp33 at exactly 25 C
-option reltol={{ reltol }} itl1=100 itl4=10 noopiter
 {% for point in points %}
 * point {{ loop.index0 }}: slew {{ point.slew_label }}, load {{ point.load_label }}
 alterparam cl={{ point.load }}
@@ -52,6 +53,10 @@ meas tran out_second_again when v(y)={{ levels.second.output }} cross=2 from={{ 
 meas tran lower_second_again when v(y)={{ levels.second.lower }} cross=2 from={{ point.second }}
 meas tran upper_second_again when v(y)={{ levels.second.upper }} cross=2 from={{ point.second }}
 echo result point={{ loop.index0 }} in_first=$&in_first out_first=$&out_first lower_first=$&lower_first upper_first=$&upper_first in_second=$&in_second out_second=$&out_second lower_second=$&lower_second upper_second=$&upper_second
+* time steps taken, all and those of the first edge's window
+let steps_all = length(time)
+let steps_first = mean(time lt {{ point.second }}) * steps_all
+echo result point={{ loop.index0 }} steps_all=$&steps_all steps_first=$&steps_first
 echo result point={{ loop.index0 }} out_first_again=$&out_first_again lower_first_again=$&lower_first_again upper_first_again=$&upper_first_again out_second_again=$&out_second_again lower_second_again=$&lower_second_again upper_second_again=$&upper_second_again
 destroy all
 {% endfor %}

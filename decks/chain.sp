@@ -25,8 +25,10 @@ xb{{ node }} 0 vdd {{ node }} b{{ node }} {{ cell }}
 cx{{ node }} {{ node }} 0 {cx}
 {% endfor %}
 
+* reset reads the netlist again and drops options set inside .control, so they are set here
+.options reltol={{ reltol }} itl1=100 itl4=10
+
 .control
-option reltol={{ reltol }} itl1=100 itl4=10
 {% for point in points %}
 * point {{ loop.index0 }}: {{ point.supply }} V, {{ point.load }} F added a stage
 alterparam vsup={{ point.supply }}

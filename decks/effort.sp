@@ -13,9 +13,10 @@ x{{ stage.name }} {{ stage.connections }} {{ cell }}
 c{{ stage.name }} {{ stage.output }} 0 {{ "{" }}{{ stage.load }}{{ "}" }}
 {% endfor %}
 
+* reset reads the netlist again and drops options set inside .control, so they are set here
+.options reltol={{ reltol }} itl1=100 itl4=10
+
 .control
-* gmin stepping first: direct Newton lands on a false operating point near 1e18 V for NOR3xp33 at exactly 25 C
-option reltol={{ reltol }} itl1=100 itl4=10 noopiter
 {% for point in points %}
 * point {{ loop.index0 }}: h = {{ point.fanout }}
 alterparam cx={{ point.side_load }}

@@ -22,8 +22,10 @@ cx{{ stage }} r{{ stage }} 0 {cx}
 
 .save v(r0)
 
+* reset reads the netlist again and drops options set inside .control, so they are set here
+.options reltol={{ reltol }} itl1=100 itl4=10
+
 .control
-option reltol={{ reltol }} itl1=100 itl4=10
 {% for point in points %}
 * point {{ loop.index0 }}: {{ point.supply }} V, {{ point.load }} F added a stage
 alterparam vsup={{ point.supply }}

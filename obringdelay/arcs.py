@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
-from . import cells, chain, conditions, simulate
+from . import cells, conditions, simulate
 from .errors import ObringdelayError
 
 START = 10e-12
@@ -11,6 +11,8 @@ DOUBLINGS = 3
 # the model's share of the 5% or 2 ps bound at unseen centres, and the table's share against the model
 MODEL_SHARE = (0.045, 1.8e-12)
 TABLE_SHARE = (0.005, 0.2e-12)
+# a rerun at tighter settings may move a delay or slew by 0.1% or 0.05 ps at most
+SETTINGS_SHARE = (0.001, 0.05e-12)
 # the plan's 13 points an axis cannot hold the table share, which INVx2 at R tt needs up to 20 loads for
 MOST_POINTS = 25
 PLAN_POINTS = 13
@@ -22,12 +24,17 @@ GUESS_PARASITIC = 4
 WINDOW_STEPS = 400
 RAMP_STEPS = 8
 LONGEST_STEP = 4e-12
+SHORTEST_STEP = 0.5e-12
+# reltol is ngspice's default, and a fixed sample is run again at the tighter settings to bound what they cost
+SETTINGS = {"reltol": 1e-3, "step_scale": 1.0}
+TIGHTER = {"reltol": 1e-4, "step_scale": 0.5}
 EDGES = ("rise", "fall")
 SLOWEST = "slowest"
 MEASURES = ["in_first", "out_first", "lower_first", "upper_first",
             "in_second", "out_second", "lower_second", "upper_second"]
 # time of an output's second crossing of a threshold inside the edge's window, zero when it crossed once
 AGAIN = [f"{name}_{order}_again" for order in ("first", "second") for name in ("out", "lower", "upper")]
+STEPS = ["steps_all", "steps_first"]
 
 
 class ArcError(ObringdelayError):
@@ -132,23 +139,24 @@ def guess_delay(tau, unit_capacitance, load):
     return tau * (GUESS_EFFORT * load / unit_capacitance + GUESS_PARASITIC)
 
 
-def arc_point(found, slew, load, span, accuracy=chain.NOMINAL):
+def arc_point(found, slew, load, span, settings=SETTINGS):
     rise, fall = ramp(found, slew, "rise"), ramp(found, slew, "fall")
     second = START + rise + span
     # a slow edge needs no finer step than 1/400 of its window, but a step of 4 ps on a 12.5 ps input ramp
     # stopped AOI22xp5 L ss with "Timestep too small", so the ramp bounds it too
-    step = min(max(accuracy["max_step"], span / WINDOW_STEPS), LONGEST_STEP, min(rise, fall) / RAMP_STEPS)
+    step = settings["step_scale"] * min(max(SHORTEST_STEP, span / WINDOW_STEPS), LONGEST_STEP,
+                                        min(rise, fall) / RAMP_STEPS)
     return {"slew": slew, "load": load, "rise_ramp": rise, "fall_ramp": fall, "second": second,
             "stop": second + fall + span, "span": span, "max_step": step, "slew_label": f"{slew * 1e12:g} ps",
             "load_label": f"{load * 1e15:g} fF"}
 
 
-def render_arc(context, cell, state, points, supply=None, accuracy=chain.NOMINAL):
+def render_arc(context, cell, state, points, supply=None, settings=SETTINGS):
     supply = context.conditions.supply if supply is None else supply
     return simulate.render(
         "arc.sp", cell=cell.full_name(context.flavour), pin=state.pin, side=state.label, header=context.header,
         netlist=context.netlist, supply=supply, start=START, connections=cells.connections(cell, state, "a", "y"),
-        levels=levels(context.conditions, state.sense, supply), points=points, reltol=accuracy["reltol"])
+        levels=levels(context.conditions, state.sense, supply), points=points, reltol=settings["reltol"])
 
 
 def read_point(found, state, point, values):
@@ -170,41 +178,47 @@ def read_point(found, state, point, values):
     return edges["rise"], edges["fall"]
 
 
-def run_arcs(context, jobs, tau, name="arc", accuracy=chain.NOMINAL):
+def run_arcs(context, jobs, tau, name="arc", settings=SETTINGS):
     """jobs: (cell, side state, unit capacitance, [(slew, load)]); returns ({key: ArcPoint}, {state key: usage}),
-    key (cell, pin, side, slew, load)"""
+    key (cell, pin, side, slew, load); usage counts the transients, their CPU time and its share in each output
+    edge's window"""
     found = context.conditions
     spans = {}
     for cell, state, unit, points in jobs:
         for slew, load in points:
             spans[(cell.name, state.pin, state.label, slew, load)] = WINDOW_DELAYS * guess_delay(tau, unit, load)
     runs = {}
-    usage = {(cell.name, state.pin, state.label): {"transients": 0, "cpu_seconds": 0.0} for cell, state, _, _ in jobs}
+    usage = {(cell.name, state.pin, state.label): {"transients": 0, "cpu_seconds": 0.0, "cpu_rise": 0.0,
+                                                   "cpu_fall": 0.0} for cell, state, _, _ in jobs}
     for doubling in range(DOUBLINGS + 1):
-        sessions, batches = [], []
+        batches, members = [], []
         for cell, state, _, points in jobs:
             keys = [(cell.name, state.pin, state.label, slew, load) for slew, load in points]
             keys = [key for key in keys if key not in runs]
             if not keys:
                 continue
-            for part, group in enumerate(context.groups(keys)):
-                rendered = [arc_point(found, key[3], key[4], spans[key], accuracy) for key in group]
-                label = state.label.replace("=", "").replace(" ", "_")
-                sessions.append(simulate.Session(
-                    f"{name}_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}_{doubling}_{part}",
-                    render_arc(context, cell, state, rendered, accuracy=accuracy), list(context.inputs),
-                    {index: MEASURES + AGAIN for index in range(len(rendered))}, simulate.osdi_module()))
-                batches.append((cell, state, group, rendered))
-        if not sessions:
+            rendered = [arc_point(found, key[3], key[4], spans[key], settings) for key in keys]
+            label = state.label.replace("=", "").replace(" ", "_")
+            batches.append((f"{name}_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}_{doubling}",
+                            lambda points, cell=cell, state=state: render_arc(context, cell, state, points,
+                                                                              settings=settings), rendered))
+            members.append((cell, state, keys, rendered))
+        if not batches:
             break
-        context.sessions(sessions)
+        results = simulate.run_points(context, batches, MEASURES + AGAIN + STEPS,
+                                      weight=lambda values: values["steps_all"])
 
-        for session, (cell, state, group, rendered) in zip(sessions, batches):
+        for (cell, state, keys, rendered), found_points in zip(members, results):
             spent = usage[(cell.name, state.pin, state.label)]
-            spent["transients"] += len(group)
-            spent["cpu_seconds"] += session.cpu_seconds
-            for index, (key, point) in enumerate(zip(group, rendered)):
-                edges = read_point(found, state, point, session.results[index])
+            first = levels(found, state.sense, 1.0)["first_edge"]
+            second = "fall" if first == "rise" else "rise"
+            for key, point, (values, cpu) in zip(keys, rendered, found_points):
+                spent["transients"] += 1
+                spent["cpu_seconds"] += cpu
+                share = values["steps_first"] / values["steps_all"]
+                spent[f"cpu_{first}"] += cpu * share
+                spent[f"cpu_{second}"] += cpu * (1 - share)
+                edges = read_point(found, state, point, values)
                 if edges is None:
                     spans[key] *= 2
                     continue
@@ -468,9 +482,9 @@ def pin_groups(found, cell, pin, slews, loads, runs, table_type):
 
 
 def characterise_arcs(context, kit_cells, tau, unit_capacitance, lightest, table_type):
-    """arc runs, models, tables and their errors of every cell, one timing group a side state; unit_capacitance is
-    INVx2's input capacitance, lightest the smallest input pin capacitance of the cells, and table_type builds a
-    table from (index_1, index_2, values)"""
+    """arc runs, models, tables and their errors of every cell, one timing group a side state, and the rerun of the
+    settings sample; unit_capacitance is INVx2's input capacitance, lightest the smallest input pin capacitance of
+    the cells, and table_type builds a table from (index_1, index_2, values)"""
     found = context.conditions
     grids, jobs = {}, []
     for cell in kit_cells:
@@ -481,9 +495,53 @@ def characterise_arcs(context, kit_cells, tau, unit_capacitance, lightest, table
             for state in states:
                 jobs.append((cell, state, unit_capacitance * cell.drive / 2, points))
     runs, usage = run_arcs(context, jobs, tau)
+    check = settings_check(context, settings_sample(kit_cells, grids, unit_capacitance), tau, runs)
 
     results = {cell.name: cell_result(found, cell, *grids[cell.name], runs, usage, table_type) for cell in kit_cells}
-    return results, runs
+    return results, runs, check
+
+
+def settings_sample(kit_cells, grids, unit_capacitance):
+    """the first side state of every cell's first input at the four corners of its grid and its middle point"""
+    jobs = []
+    for cell in kit_cells:
+        slews, loads = grids[cell.name]
+        state = cell.side_states()[cell.inputs[0]][0]
+        points = [(slews[row], loads[column]) for row in (0, -1) for column in (0, -1)]
+        points.append((slews[len(slews) // 2], loads[len(loads) // 2]))
+        jobs.append((cell, state, unit_capacitance * cell.drive / 2, points))
+    return jobs
+
+
+def settings_check(context, jobs, tau, runs):
+    """the sample run again at TIGHTER; every delay and slew must stay within SETTINGS_SHARE of the run at
+    SETTINGS, and the worst entry is returned with the transients and CPU time of both"""
+    tighter, usage = run_arcs(context, jobs, tau, "tighter", TIGHTER)
+    entries = settings_entries(runs, tighter)
+    worst = worst_entry(entries)
+    if worst["ratio"] > 1:
+        raise ArcError(f"{context.label}: {worst['cell']} {worst['pin']} ({worst['side']}) {worst['edge']} "
+                       f"{worst['quantity']} moved {fmt_error(worst)} at tighter settings (reltol "
+                       f"{TIGHTER['reltol']:g}, steps x{TIGHTER['step_scale']:g}), more than 0.1% or 0.05 ps")
+    return {"settings": SETTINGS, "tighter": TIGHTER, "points": len(tighter), "worst": worst,
+            "cpu_seconds": sum(spent["cpu_seconds"] for spent in usage.values())}
+
+
+def settings_entries(runs, tighter):
+    """every delay and slew of the points run again, the tighter run standing as the measured value"""
+    entries = []
+    for key, again in tighter.items():
+        if key not in runs:
+            raise ArcError(f"{key}: a point of the settings sample has no first run to compare with")
+        cell, pin, side, slew, load = key
+        for output in EDGES:
+            for quantity in ("delay", "slew"):
+                value = getattr(runs[key].edge(output), quantity)
+                reference = getattr(again.edge(output), quantity)
+                entries.append({"cell": cell, "pin": pin, "side": side, "edge": output, "quantity": quantity,
+                                "slew": slew, "load": load, "measured": reference, "predicted": value,
+                                "ratio": float(ratios(value, reference, SETTINGS_SHARE))})
+    return entries
 
 
 def cell_result(found, cell, slews, loads, runs, usage, table_type):

@@ -91,34 +91,28 @@ def run_chain(context, devices, targets, name="chain", accuracy=NOMINAL):
         if not pending:
             break
         points = [build_point(devices, thresholds, supply, load, spans[(supply, load)]) for supply, load in pending]
-        groups = context.groups(list(zip(pending, points)))
-        sessions = []
-        for index, group in enumerate(groups):
-            deck = simulate.render(
-                "chain.sp", cell=context.cell, header=context.header, netlist=context.netlist, nodes=NODES,
-                start=START, ramp=RAMP, points=[point for _, point in group], reltol=accuracy["reltol"],
-                max_step=accuracy["max_step"])
-            expected = {position: MEASURES for position in range(len(group))}
-            sessions.append(simulate.Session(f"{name}_{context.flavour}_{context.corner}_{doubling}_{index}", deck,
-                                             list(context.inputs), expected, simulate.osdi_module()))
-        context.sessions(sessions)
 
-        for session, group in zip(sessions, groups):
-            for position, (target, point) in enumerate(group):
-                values = session.results[position]
-                delay = (values["delay_rise"] + values["delay_fall"]) / 2
-                if values["settle"] + 2 * delay / 10 > point["second"]:
-                    spans[target] *= 2
-                    continue
-                run = ChainRun(
-                    supply=target[0], load=target[1], delay=delay,
-                    delay_rise=values["delay_rise"], delay_fall=values["delay_fall"],
-                    stage_first=values["stage_first"], stage_inner=values["stage_inner"],
-                    pull_down_vta=values["pull_down_vta"], pull_up_vta=values["pull_up_vta"],
-                    pull_down_level=values["pull_down_level"], pull_up_level=values["pull_up_level"],
-                    load_capacitance=values["load_charge"] / target[0], first_pull_down=values["first_pull_down"])
-                check_stages(run, f"{name} {context.label} at {target[0]:.4f} V and {target[1] * 1e15:g} fF")
-                runs[target] = run
+        def render(group):
+            return simulate.render(
+                "chain.sp", cell=context.cell, header=context.header, netlist=context.netlist, nodes=NODES,
+                start=START, ramp=RAMP, points=group, reltol=accuracy["reltol"], max_step=accuracy["max_step"])
+
+        [found] = simulate.run_points(context, [(f"{name}_{context.flavour}_{context.corner}_{doubling}", render,
+                                                 points)], MEASURES)
+        for target, point, (values, _) in zip(pending, points, found):
+            delay = (values["delay_rise"] + values["delay_fall"]) / 2
+            if values["settle"] + 2 * delay / 10 > point["second"]:
+                spans[target] *= 2
+                continue
+            run = ChainRun(
+                supply=target[0], load=target[1], delay=delay,
+                delay_rise=values["delay_rise"], delay_fall=values["delay_fall"],
+                stage_first=values["stage_first"], stage_inner=values["stage_inner"],
+                pull_down_vta=values["pull_down_vta"], pull_up_vta=values["pull_up_vta"],
+                pull_down_level=values["pull_down_level"], pull_up_level=values["pull_up_level"],
+                load_capacitance=values["load_charge"] / target[0], first_pull_down=values["first_pull_down"])
+            check_stages(run, f"{name} {context.label} at {target[0]:.4f} V and {target[1] * 1e15:g} fF")
+            runs[target] = run
     missing = [target for target in targets if target not in runs]
     if missing:
         raise ChainError(f"{name} {context.label}: the chain had not settled after {DOUBLINGS} doublings of the "

@@ -152,27 +152,24 @@ def run_effort(context, jobs, tau_guess, name="effort", copies=COPIES, accuracy=
              for cell, state, _, fanouts in jobs for fanout in fanouts}
     runs = {}
     for doubling in range(DOUBLINGS + 1):
-        sessions, batches = [], []
+        batches, members = [], []
         for cell, state, capacitance, fanouts in jobs:
             keys = [(cell.name, state.pin, state.label, fanout) for fanout in fanouts]
             keys = [key for key in keys if key not in runs]
             if not keys:
                 continue
             points = [effort_point(level, key[3], capacitance, spans[key]) for key in keys]
-            deck = render_effort(context, cell, state, capacitance, points, copies, supply, accuracy)
             label = state.label.replace("=", "").replace(" ", "_")
-            sessions.append(simulate.Session(
-                f"{name}_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}_{doubling}", deck,
-                list(context.inputs), {index: EFFORT_MEASURES for index in range(len(points))},
-                simulate.osdi_module()))
-            batches.append((state, keys, points))
-        if not sessions:
+            batches.append((f"{name}_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}_{doubling}",
+                            lambda group, cell=cell, state=state, capacitance=capacitance: render_effort(
+                                context, cell, state, capacitance, group, copies, supply, accuracy), points))
+            members.append((state, keys, points))
+        if not batches:
             break
-        context.sessions(sessions)
+        results = simulate.run_points(context, batches, EFFORT_MEASURES)
 
-        for session, (state, keys, points) in zip(sessions, batches):
-            for index, (key, point) in enumerate(zip(keys, points)):
-                values = session.results[index]
+        for (state, keys, points), found in zip(members, results):
+            for key, point, (values, _) in zip(keys, points, found):
                 half = (point["second"] - START) / 2
                 if (any(values[measure] <= 0 for measure in EFFORT_MEASURES)
                         or values["end_first"] > START + half or values["end_second"] > point["second"] + half):

@@ -148,7 +148,7 @@ def characterise(flavour, corner, jobs=None):
     efforts, capacitance = effort.characterise_effort(cell_context, kit_cells, reference.stage_inner / 4)
 
     lightest = min(pin["capacitance"] for pins in capacitance.values() for pin in pins.values())
-    arc_results, _ = arcs.characterise_arcs(cell_context, kit_cells, efforts["tau"],
+    arc_results, _, settings_check = arcs.characterise_arcs(cell_context, kit_cells, efforts["tau"],
                                             capacitance[effort.INVERTER]["A"]["capacitance"], lightest, liberty.Table)
     built = library.characterise_library(found, flavour, corner, kit_cells, arc_results, capacitance, command)
 
@@ -192,6 +192,8 @@ def characterise(flavour, corner, jobs=None):
         json.dump(training, handle, indent=1)
     with open(os.path.join(results, f"arcs_{flavour}_{corner}.json"), "w") as handle:
         json.dump(arcs.summary(arc_results), handle, indent=1)
+    with open(os.path.join(results, f"arc_settings_{flavour}_{corner}.json"), "w") as handle:
+        json.dump(settings_check, handle, indent=1)
     return data, training
 
 

@@ -40,28 +40,23 @@ def run_ring(context, targets, predicted, stages=stage.RING_STAGES, name="ring",
             break
         points = [{"supply": round(supply, 6), "load": load, "level": round(rise * supply, 6),
                    "stop": windows[(supply, load)]} for supply, load in pending]
-        groups = context.groups(list(zip(pending, points)))
-        sessions = []
-        for index, group in enumerate(groups):
-            deck = simulate.render(
-                "ring.sp", cell=context.cell, header=context.header, netlist=context.netlist, stages=stages,
-                points=[point for _, point in group], reltol=accuracy["reltol"], max_step=accuracy["max_step"],
-                first_rise=FIRST_RISE, last_rise=LAST_RISE)
-            expected = {position: MEASURES for position in range(len(group))}
-            sessions.append(simulate.Session(f"{name}{stages}_{context.flavour}_{context.corner}_{doubling}_{index}",
-                                             deck, list(context.inputs), expected, simulate.osdi_module()))
-        context.sessions(sessions)
 
-        for session, group in zip(sessions, groups):
-            for position, (target, point) in enumerate(group):
-                values = session.results[position]
-                if values["period_end"] <= 0 or values["period_start"] <= 0:
-                    windows[target] *= 2
-                    continue
-                period = (values["period_end"] - values["period_start"]) / (LAST_RISE - FIRST_RISE)
-                if period <= 0:
-                    raise RingError(f"{name} {context.label} at {target[0]:.4f} V: crossings out of order")
-                runs[target] = RingRun(target[0], target[1], stages, period, point["stop"])
+        def render(group):
+            return simulate.render(
+                "ring.sp", cell=context.cell, header=context.header, netlist=context.netlist, stages=stages,
+                points=group, reltol=accuracy["reltol"], max_step=accuracy["max_step"], first_rise=FIRST_RISE,
+                last_rise=LAST_RISE)
+
+        [found] = simulate.run_points(context, [(f"{name}{stages}_{context.flavour}_{context.corner}_{doubling}",
+                                                 render, points)], MEASURES)
+        for target, point, (values, _) in zip(pending, points, found):
+            if values["period_end"] <= 0 or values["period_start"] <= 0:
+                windows[target] *= 2
+                continue
+            period = (values["period_end"] - values["period_start"]) / (LAST_RISE - FIRST_RISE)
+            if period <= 0:
+                raise RingError(f"{name} {context.label} at {target[0]:.4f} V: crossings out of order")
+            runs[target] = RingRun(target[0], target[1], stages, period, point["stop"])
     missing = [target for target in targets if target not in runs]
     if missing:
         raise RingError(f"{name} {context.label}: the ring had not reached {LAST_RISE - 1} periods after {DOUBLINGS} "

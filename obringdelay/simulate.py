@@ -127,15 +127,28 @@ def run_folder(run_root, name, deck, osdi):
     return folder
 
 
+def cached(cache_folder, key):
+    """(results by point, CPU seconds) stored under key, or None"""
+    path = os.path.join(cache_folder, key + ".json")
+    if not os.path.exists(path):
+        return None
+    with open(path) as handle:
+        stored = json.load(handle)
+    return {int(point): values for point, values in stored["results"].items()}, stored["cpu_seconds"]
+
+
+def store(cache_folder, key, results, cpu_seconds):
+    os.makedirs(cache_folder, exist_ok=True)
+    with open(os.path.join(cache_folder, key + ".json"), "w") as handle:
+        json.dump({"results": results, "cpu_seconds": cpu_seconds}, handle)
+
+
 def run_session(session, run_root, cache_folder=None):
     key = cache_key(session) if cache_folder else None
     if key:
-        cached = os.path.join(cache_folder, key + ".json")
-        if os.path.exists(cached):
-            with open(cached) as handle:
-                stored = json.load(handle)
-            session.results = {int(point): values for point, values in stored["results"].items()}
-            session.cpu_seconds = stored["cpu_seconds"]
+        found = cached(cache_folder, key)
+        if found:
+            session.results, session.cpu_seconds = found
             return session
 
     folder = run_folder(run_root, session.name, session.deck, session.osdi)
@@ -150,9 +163,7 @@ def run_session(session, run_root, cache_folder=None):
 
     session.results = parse_output(session, output)
     if key:
-        os.makedirs(cache_folder, exist_ok=True)
-        with open(os.path.join(cache_folder, key + ".json"), "w") as handle:
-            json.dump({"results": session.results, "cpu_seconds": session.cpu_seconds}, handle)
+        store(cache_folder, key, session.results, session.cpu_seconds)
     return session
 
 
@@ -195,3 +206,42 @@ def run_sessions(sessions, run_root, cache_folder=None, jobs=None, label=""):
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(run, sessions))
+
+
+
+def run_points(context, batches, measures, weight=None):
+    """batches: [(name, render, points)], render(points) giving the deck of a list of points; returns, a batch, the
+    (values, CPU seconds) of its points in order. Each point is cached under the key of the deck that holds it alone,
+    so a point run in a session of any size finds it, and a session's CPU time is shared out by weight (a function of
+    a point's values), evenly without one."""
+    osdi = osdi_module()
+    inputs = list(context.inputs)
+    done, sessions, members = [], [], []
+    for name, render, points in batches:
+        if context.cache_folder:
+            keys = [cache_key(Session(name, render([point]), inputs, {}, osdi)) for point in points]
+            found = [cached(context.cache_folder, key) for key in keys]
+        else:
+            keys, found = [None] * len(points), [None] * len(points)
+        done.append([None if entry is None else (entry[0][0], entry[1]) for entry in found])
+        missing = [index for index, entry in enumerate(found) if entry is None]
+        if not missing:
+            continue
+        for part, group in enumerate(context.groups(missing)):
+            sessions.append(Session(f"{name}_{part}", render([points[index] for index in group]), inputs,
+                                    {position: measures for position in range(len(group))}, osdi))
+            members.append((len(done) - 1, keys, group))
+    if not sessions:
+        return done
+    run_sessions(sessions, context.run_root, None, context.jobs, context.label)
+
+    for session, (batch, keys, group) in zip(sessions, members):
+        shares = [weight(session.results[position]) if weight else 1.0 for position in range(len(group))]
+        if not sum(shares) > 0:
+            raise SimulationError(f"{session.name}: the points' weights do not share out its CPU time: {shares}")
+        for position, index in enumerate(group):
+            cpu = session.cpu_seconds * shares[position] / sum(shares)
+            done[batch][index] = (session.results[position], cpu)
+            if context.cache_folder:
+                store(context.cache_folder, keys[index], {0: session.results[position]}, cpu)
+    return done

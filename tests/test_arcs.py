@@ -478,3 +478,146 @@ def test_slowest_group_with_a_slew_step_is_left_out_and_the_cell_kept():
         [("A1", arcs.SLOWEST), ("A2", arcs.SLOWEST), ("B1", arcs.SLOWEST)]
     assert len([group for group in result["groups"] if group["when"] is not None]) == 12
     assert result["worst_ratio"] <= 1
+
+
+def sample_runs(delay, slew, key=("INVx2", "A", "none", 20e-12, 1e-15)):
+    edge = arcs.Edge(delay, slew)
+    return {key: arcs.ArcPoint(key[3], key[4], edge, edge, 400e-12)}
+
+
+@pytest.mark.parametrize("moved, fails", [(0.099e-12, False), (0.101e-12, True), (-0.101e-12, True)])
+def test_settings_check_fails_a_point_that_moves_past_the_bound(monkeypatch, moved, fails):
+    # 0.1% of a 100 ps delay is 0.1 ps; the 3 ps slew sits on the 0.05 ps floor and stays put
+    runs = sample_runs(100e-12, 3e-12)
+    tighter = sample_runs(100e-12 + moved, 3e-12)
+    monkeypatch.setattr(arcs, "run_arcs", lambda *arguments, **keywords: (tighter, {"x": {"cpu_seconds": 2.0}}))
+    context = dataclasses.replace(kit_context_stub(), flavour="R")
+    if fails:
+        with pytest.raises(arcs.ArcError, match="moved .* at tighter settings"):
+            arcs.settings_check(context, [], 3e-12, runs)
+    else:
+        check = arcs.settings_check(context, [], 3e-12, runs)
+        assert check["worst"]["quantity"] == "delay" and check["worst"]["ratio"] == pytest.approx(0.099 / 0.100099, rel=1e-6)
+        assert check["points"] == 1 and check["cpu_seconds"] == 2.0
+
+
+def test_settings_check_floor_holds_a_small_slew_to_0p05_ps(monkeypatch):
+    runs = sample_runs(100e-12, 3e-12)
+    for moved, fails in ((0.049e-12, False), (0.051e-12, True)):
+        tighter = sample_runs(100e-12, 3e-12 - moved)
+        monkeypatch.setattr(arcs, "run_arcs", lambda *arguments, **keywords: (tighter, {}))
+        if fails:
+            with pytest.raises(arcs.ArcError, match="slew moved"):
+                arcs.settings_check(kit_context_stub(), [], 3e-12, runs)
+        else:
+            assert arcs.settings_check(kit_context_stub(), [], 3e-12, runs)["worst"]["quantity"] == "slew"
+
+
+def test_settings_entries_take_the_larger_move_in_either_order():
+    small, large = ("INVx2", "A", "none", 20e-12, 1e-15), ("INVx2", "A", "none", 40e-12, 1e-15)
+    runs = {**sample_runs(100e-12, 50e-12, small), **sample_runs(100e-12, 50e-12, large)}
+    for order in ((small, large), (large, small)):
+        tighter = {}
+        for key in order:
+            tighter.update(sample_runs(100e-12 + (0.08e-12 if key == large else 0.02e-12), 50e-12, key))
+        worst = arcs.worst_entry(arcs.settings_entries(runs, tighter))
+        assert worst["slew"] == 40e-12 and worst["ratio"] == pytest.approx(0.08 / 0.10008, rel=1e-6)
+
+
+def test_settings_entries_fail_on_a_point_the_first_run_lacks():
+    with pytest.raises(arcs.ArcError, match="no first run"):
+        arcs.settings_entries({}, sample_runs(100e-12, 50e-12))
+
+
+def test_settings_sample_takes_the_grid_corners_and_middle_of_each_first_state():
+    inverter = cells.load("INVx2", "R", SUBCIRCUITS)
+    aoi = cells.load("AOI22xp5", "R", SUBCIRCUITS)
+    grids = {"INVx2": (SLEWS, LOADS), "AOI22xp5": (SLEWS, LOADS)}
+    jobs = arcs.settings_sample([inverter, aoi], grids, 1.2e-15)
+    assert [(cell.name, state.pin, state.label) for cell, state, _, _ in jobs] == [
+        ("INVx2", "A", "none"), ("AOI22xp5", "A1", aoi.side_states()["A1"][0].label)]
+    assert jobs[0][3] == [(SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[-1]), (SLEWS[-1], LOADS[0]),
+                          (SLEWS[-1], LOADS[-1]), (SLEWS[3], LOADS[3])]
+    assert jobs[1][2] == pytest.approx(1.2e-15 * 0.5 / 2, rel=1e-12)
+
+
+class Stepped:
+    """stands in for ngspice in the arc deck: a falling first edge whose window took a quarter of the steps"""
+
+    def __call__(self, sessions, run_root, cache_folder=None, jobs=None, label=""):
+        for session in sessions:
+            seconds = [float(value) for value in re.findall(r"alterparam tsecond=(\S+)", session.deck)]
+            session.results = {}
+            for position, second in enumerate(seconds):
+                session.results[position] = {
+                    **edge_values(22.5e-12, 30e-12, 40e-12, 24e-12, second + 12.5e-12, second + 20e-12,
+                                  second + 12e-12, second + 28e-12),
+                    "steps_all": 400.0, "steps_first": 100.0}
+            session.cpu_seconds = 4.0 * len(seconds)
+        return sessions
+
+
+def test_arc_cpu_time_is_shared_between_the_edges_by_their_steps(monkeypatch):
+    monkeypatch.setattr(arcs.simulate, "run_sessions", Stepped())
+    monkeypatch.setattr(arcs.simulate, "osdi_module", lambda: "module.osdi")
+    variant = dataclasses.replace(kit_context_stub(), conditions=header())
+    inverter = cells.load("INVx2", "R", SUBCIRCUITS)
+    state = inverter.side_states()["A"][0]
+    _, usage = arcs.run_arcs(variant, [(inverter, state, 1.2e-15, [(20e-12, 1e-15), (40e-12, 1e-15)])], 3e-12)
+    spent = usage[("INVx2", "A", "none")]
+    # the input rises first, so the inverter's first output edge falls: a quarter of 8 s
+    assert spent["transients"] == 2 and spent["cpu_seconds"] == pytest.approx(8.0)
+    assert spent["cpu_fall"] == pytest.approx(2.0) and spent["cpu_rise"] == pytest.approx(6.0)
+
+
+def kit_context_stub():
+    from conftest import fake_context
+
+    return fake_context()
+
+
+@pytest.mark.ngspice
+def test_point_gives_the_same_values_alone_and_in_a_session_and_counts_its_steps(tmp_path):
+    variant = context.with_cells(kit_context(tmp_path, "R", "tt"), ["INVx2"])
+    found = variant.conditions
+    with open(variant.netlist) as handle:
+        inverter = cells.load("INVx2", "R", handle.read())
+    state = inverter.side_states()["A"][0]
+    points = [arcs.arc_point(found, slew, 1.44e-15, 60e-12) for slew in (10e-12, 20e-12, 40e-12)]
+    measures = arcs.MEASURES + arcs.AGAIN + arcs.STEPS
+    together = simulate.Session("together", arcs.render_arc(variant, inverter, state, points), list(variant.inputs),
+                                {index: measures for index in range(3)}, simulate.osdi_module())
+    alone = simulate.Session("alone", arcs.render_arc(variant, inverter, state, points[1:2]), list(variant.inputs),
+                             {0: measures}, simulate.osdi_module())
+    simulate.run_sessions([together, alone], str(tmp_path / "runs"))
+    assert alone.results[0] == together.results[1]
+
+    # the step is bound at 0.5 ps over the whole run, so a step count by hand: stop over the step, and the first
+    # window's share of it
+    point, values = points[1], alone.results[0]
+    assert point["max_step"] == 0.5e-12
+    assert point["stop"] / point["max_step"] <= values["steps_all"] <= 1.1 * point["stop"] / point["max_step"]
+    assert values["steps_first"] / values["steps_all"] == pytest.approx(point["second"] / point["stop"], abs=0.03)
+
+
+@pytest.mark.ngspice
+def test_reset_drops_an_option_set_in_control_and_keeps_a_dot_options_line(tmp_path):
+    # the temperature ngspice reports tells which option held through reset
+    body = "* options and reset\nv1 a 0 1\nr1 a 0 1k\n{line}.control\n{command}reset\nop\n.endc\n.end\n"
+    temperatures = []
+    for name, line, command in (("control", "", "option temp=80\n"), ("netlist", ".options temp=80\n", "")):
+        folder = simulate.run_folder(str(tmp_path), name, body.format(line=line, command=command),
+                                     simulate.osdi_module())
+        status, output, log, _ = simulate.run_ngspice(folder)
+        assert status == 0
+        temperatures.append(float(re.search(r"Doing analysis at TEMP = (\S+)", log).group(1)))
+    assert temperatures == [27.0, 80.0]
+
+
+def test_decks_that_reset_set_their_options_on_a_dot_options_line():
+    for name in ("arc", "chain", "ring", "effort"):
+        with open(os.path.join(simulate.DECK_FOLDER, f"{name}.sp")) as handle:
+            text = handle.read()
+        netlist, control = text.split("\n.control\n")
+        assert "reset" in control and ".options reltol={{ reltol }}" in netlist
+        assert not re.search(r"^option ", control, re.MULTILINE)

@@ -77,3 +77,68 @@ def test_cpu_time_of_a_session_is_its_own_and_is_cached(tmp_path):
     again.deck = deck
     simulate.run_session(again, str(tmp_path / "runs"), str(tmp_path / "cache"))
     assert again.cpu_seconds == run.cpu_seconds and again.results == run.results
+
+
+class Points:
+    """a context for run_points: ngspice stood in for by a fake that answers each point's own number"""
+
+    def __init__(self, tmp_path, folder, jobs):
+        self.inputs = (str(session(tmp_path, {})[1]),)
+        self.cache_folder = str(tmp_path / folder / "cache")
+        self.run_root = str(tmp_path / folder / "runs")
+        self.jobs = jobs
+        self.label = "test"
+
+    def groups(self, items):
+        size = -(-len(items) // self.jobs)
+        return simulate.chunks(items, size)
+
+
+def render(points):
+    lines = ["* points"] + [f"* point {index}: {point}" for index, point in enumerate(points)]
+    return "\n".join(lines + [".end", ""])
+
+
+def answer(calls, cpu=3.0):
+    def run(sessions, run_root, cache_folder=None, jobs=None, label=""):
+        calls.append([session.deck for session in sessions])
+        for session in sessions:
+            numbers = [int(line.split(": ")[1]) for line in session.deck.splitlines() if line.startswith("* point ")]
+            session.results = {position: {"value": float(number), "steps": float(number)}
+                               for position, number in enumerate(numbers)}
+            session.cpu_seconds = cpu
+        return sessions
+    return run
+
+
+def test_point_key_is_the_same_in_any_session_grouping(monkeypatch, tmp_path):
+    monkeypatch.setattr(simulate, "osdi_module", lambda: str(tmp_path / "module.osdi"))
+    calls = []
+    monkeypatch.setattr(simulate, "run_sessions", answer(calls))
+    together = Points(tmp_path, "one", 1)
+    apart = Points(tmp_path, "three", 3)
+    first = simulate.run_points(together, [("grouped", render, [1, 2, 3])], ["value"])
+    second = simulate.run_points(apart, [("apart", render, [1, 2, 3])], ["value"])
+    assert [len(decks) for decks in calls] == [1, 3]
+    assert [values for values, _ in first[0]] == [values for values, _ in second[0]]
+    names = lambda context: sorted(path.name for path in (tmp_path / context).glob("cache/*.json"))
+    assert names("one") == names("three") and len(names("one")) == 3
+
+    # the key is that of a deck holding the point alone, and a later run of any grouping finds it
+    alone = simulate.Session("alone", render([2]), list(together.inputs), {}, simulate.osdi_module())
+    assert simulate.cache_key(alone) + ".json" in names("one")
+    again = simulate.run_points(apart, [("again", render, [3, 1])], ["value"])
+    assert len(calls) == 2 and [values["value"] for values, _ in again[0]] == [3.0, 1.0]
+
+
+def test_cpu_time_of_a_session_is_shared_by_weight(monkeypatch, tmp_path):
+    monkeypatch.setattr(simulate, "osdi_module", lambda: str(tmp_path / "module.osdi"))
+    monkeypatch.setattr(simulate, "run_sessions", answer([], cpu=3.0))
+    context = Points(tmp_path, "weighted", 1)
+    [found] = simulate.run_points(context, [("weighted", render, [1, 2])], ["value"],
+                                  weight=lambda values: values["steps"])
+    assert [cpu for _, cpu in found] == [pytest.approx(1.0), pytest.approx(2.0)]
+    [even] = simulate.run_points(context, [("even", render, [4, 5])], ["value"])
+    assert [cpu for _, cpu in even] == [pytest.approx(1.5), pytest.approx(1.5)]
+    with pytest.raises(simulate.SimulationError, match="do not share out"):
+        simulate.run_points(context, [("zero", render, [0])], ["value"], weight=lambda values: values["steps"])
