@@ -1,13 +1,14 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+PEER_VENV := .venv-peer
 JOBS ?=
 VARIANTS ?= R-tt R-ss R-ff L-tt L-ss L-ff SL-tt SL-ss SL-ff
 jobs_flag := $(if $(JOBS),--jobs $(JOBS),)
 flavour_of = $(firstword $(subst -, ,$(1)))
 corner_of = $(lastword $(subst -, ,$(1)))
 
-.PHONY: all setup characterise libraries mapping samples signoff report test clean
+.PHONY: all setup characterise libraries mapping samples signoff report test clean peer-setup peer
 
 all: report
 
@@ -73,6 +74,19 @@ report: signoff
 
 test: setup
 	$(PY) -m pytest -q
+
+# charlib pins numpy below 2, so it has an environment of its own
+$(PEER_VENV)/installed:
+	$(PYTHON) -m venv $(PEER_VENV)
+	$(PEER_VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(PEER_VENV)/bin/python -m pip install --quiet CharLib==1.0.0 PySpice==1.5
+	touch $@
+
+peer-setup: $(PEER_VENV)/installed
+
+# charlib on INVx2 and NAND2xp5 at R tt in both simulator modes, which CI never runs
+peer: setup peer-setup
+	$(PY) -m obringdelay peer --flavour R --corner tt --cell INVx2 --cell NAND2xp5 --python $(PEER_VENV)/bin/python
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import bench, fit, flow, library, params, report, stage
+from . import bench, fit, flow, library, params, peer, report, stage
 from .errors import ObringdelayError
 
 
@@ -57,6 +57,15 @@ def main(argv=None):
     write.add_argument("--variant", action="append", required=True, help="FLAVOUR-CORNER, repeatable")
     write.add_argument("--output", default="reports")
 
+    compare = commands.add_parser("peer", help="CharLib on the same cells, compared with our library")
+    compare.add_argument("--flavour", required=True, choices=["R", "L", "SL"])
+    compare.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
+    compare.add_argument("--cell", action="append", choices=peer.CELLS, help="repeatable, default both")
+    compare.add_argument("--mode", action="append", choices=peer.MODES, help="repeatable, default both")
+    compare.add_argument("--python", required=True, help="python of the environment that holds CharLib")
+    compare.add_argument("--output", default="reports")
+    compare.add_argument("--jobs", type=int, default=None)
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterise":
@@ -93,6 +102,9 @@ def main(argv=None):
             return 0
         if arguments.command == "bench":
             return bench.BENCHES[arguments.name](arguments.jobs)
+        if arguments.command == "peer":
+            return peer.run(arguments.flavour, arguments.corner, arguments.cell or list(peer.CELLS),
+                            arguments.mode or list(peer.MODES), arguments.python, arguments.output, arguments.jobs)
         return report.write(arguments.variant, arguments.output)
     except ObringdelayError as error:
         print(f"obringdelay: error: {' '.join(str(error).split())}", file=sys.stderr)
