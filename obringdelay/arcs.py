@@ -25,6 +25,8 @@ WINDOW_STEPS = 400
 RAMP_STEPS = 8
 LONGEST_STEP = 4e-12
 SHORTEST_STEP = 0.5e-12
+# a 6.25 ps ramp into the lightest load gives a 3 ps output edge, whose slew 0.5 ps steps put 2% off
+FAST_RAMP_STEPS = 24
 # reltol is ngspice's default, and a fixed sample is run again at the tighter settings to bound what they cost
 SETTINGS = {"reltol": 1e-3, "step_scale": 1.0}
 TIGHTER = {"reltol": 1e-4, "step_scale": 0.5}
@@ -144,7 +146,8 @@ def arc_point(found, slew, load, span, settings=SETTINGS):
     second = START + rise + span
     # a slow edge needs no finer step than 1/400 of its window, but a step of 4 ps on a 12.5 ps input ramp
     # stopped AOI22xp5 L ss with "Timestep too small", so the ramp bounds it too
-    step = settings["step_scale"] * min(max(SHORTEST_STEP, span / WINDOW_STEPS), LONGEST_STEP,
+    shortest = min(SHORTEST_STEP, min(rise, fall) / FAST_RAMP_STEPS)
+    step = settings["step_scale"] * min(max(shortest, span / WINDOW_STEPS), LONGEST_STEP,
                                         min(rise, fall) / RAMP_STEPS)
     return {"slew": slew, "load": load, "rise_ramp": rise, "fall_ramp": fall, "second": second,
             "stop": second + fall + span, "span": span, "max_step": step, "slew_label": f"{slew * 1e12:g} ps",

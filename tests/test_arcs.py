@@ -107,10 +107,14 @@ def test_read_point_asks_for_a_longer_window(name, value):
 
 @pytest.mark.parametrize("slew, span, step", [(20e-12, 100e-12, 0.5e-12), (80e-12, 1e-9, 2.5e-12),
                                                (80e-12, 4e-9, 4e-12), (20e-12, 4e-9, 3.125e-12),
-                                               (5e-12, 4e-9, 0.78125e-12)])
+                                               (5e-12, 4e-9, 0.78125e-12), (5e-12, 100e-12, 0.6250e-12 / 2.4),
+                                               (10e-12, 100e-12, 0.5e-12)])
 def test_time_step_follows_the_window_and_the_input_ramp(slew, span, step):
-    # a 20 ps slew is a 25 ps ramp from 10 to 90%, and an eighth of it is 3.125 ps
+    # a 20 ps slew is a 25 ps ramp from 10 to 90%, and an eighth of it is 3.125 ps; a 5 ps slew is a 6.25 ps ramp,
+    # whose 24th lowers the 0.5 ps floor of a short window, and a 10 ps slew's 24th lies above it
     assert arcs.arc_point(header(), slew, 1e-15, span)["max_step"] == pytest.approx(step, rel=1e-12, abs=0)
+    assert arcs.arc_point(header(), slew, 1e-15, span, arcs.TIGHTER)["max_step"] == pytest.approx(
+        step / 2, rel=1e-12, abs=0)
 
 
 def test_deck_measures_the_output_edges_in_the_order_of_the_sense():
