@@ -57,6 +57,10 @@ def main(argv=None):
     write.add_argument("--variant", action="append", required=True, help="FLAVOUR-CORNER, repeatable")
     write.add_argument("--output", default="reports")
 
+    changes = commands.add_parser("compare-libraries", help="largest change of any table entry between two libraries")
+    changes.add_argument("before")
+    changes.add_argument("after")
+
     compare = commands.add_parser("peer", help="CharLib on the same cells, compared with our library")
     compare.add_argument("--flavour", required=True, choices=["R", "L", "SL"])
     compare.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
@@ -102,6 +106,8 @@ def main(argv=None):
             return 0
         if arguments.command == "bench":
             return bench.BENCHES[arguments.name](arguments.jobs)
+        if arguments.command == "compare-libraries":
+            return report.library_changes(arguments.before, arguments.after)
         if arguments.command == "peer":
             return peer.run(arguments.flavour, arguments.corner, arguments.cell or list(peer.CELLS),
                             arguments.mode or list(peer.MODES), arguments.python, arguments.output, arguments.jobs)

@@ -15,6 +15,8 @@ WINDOW_DELAYS = 8
 GUESS_EFFORT = 3
 GUESS_PARASITIC = 6
 DOUBLINGS = 3
+# the operating point of the copies fails at reltol 1e-4 (NOR3xp33 C at R ff), so the effort runs keep ngspice's default
+ACCURACY = {**chain.NOMINAL, "reltol": 1e-3}
 INVERTER = "INVx2"
 LONG_CHANNEL = {"INVx2": 1, "INVx8": 1, "NAND2xp5": 4 / 3, "NOR3xp33": 7 / 3, "AOI22xp5": 2}
 EFFORT_MEASURES = ["in_first", "in_second", "out_first", "out_second", "end_first", "end_second"]
@@ -130,7 +132,7 @@ def effort_point(level, fanout, capacitance, span):
             "level": level, "second": second, "stop": second + RAMP + span}
 
 
-def render_effort(context, cell, state, capacitance, points, copies=COPIES, supply=None, accuracy=chain.NOMINAL):
+def render_effort(context, cell, state, capacitance, points, copies=COPIES, supply=None, accuracy=ACCURACY):
     supply = context.conditions.supply if supply is None else supply
     return simulate.render(
         "effort.sp", cell=cell.full_name(context.flavour), pin=state.pin, side=state.label, copies=copies,
@@ -144,7 +146,7 @@ def window(tau_guess, fanout):
     return WINDOW_DELAYS * tau_guess * (GUESS_EFFORT * fanout + GUESS_PARASITIC)
 
 
-def run_effort(context, jobs, tau_guess, name="effort", copies=COPIES, accuracy=chain.NOMINAL):
+def run_effort(context, jobs, tau_guess, name="effort", copies=COPIES, accuracy=ACCURACY):
     """jobs: list of (cell, side state, input capacitance, fanouts); returns {(cell, pin, side, h): EffortRun}"""
     supply = context.conditions.supply
     level = round(chain.levels(context.conditions)[0] * supply, 6)

@@ -2,7 +2,7 @@ import json
 import os
 import statistics
 
-from . import arcs, effort, flow, params
+from . import arcs, effort, flow, params, sta
 from .errors import ObringdelayError
 
 MODELS = {"triangle": "triangle current, C_L quadratic in V", "triangle_constant": "triangle current, constant C_L",
@@ -336,6 +336,81 @@ def arc_results(flavour, corner):
         raise ReportError(f"{path}: not found; run characterise for {flavour} at {corner} first")
 
 
+def settings_check(flavour, corner):
+    path = os.path.join(flow.build_folder("results"), f"arc_settings_{flavour}_{corner}.json")
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except FileNotFoundError:
+        raise ReportError(f"{path}: not found; run characterise for {flavour} at {corner} first")
+
+
+def arc_usage(results):
+    """{cell: usage summed over its side states}; the slowest-state groups cost nothing of their own"""
+    found = {}
+    for cell, result in results.items():
+        total = {"transients": 0, "cpu_seconds": 0.0, "cpu_rise": 0.0, "cpu_fall": 0.0}
+        for group in result["groups"]:
+            for key in total:
+                total[key] += group["usage"][key]
+        found[cell] = total
+    return found
+
+
+def time_lines(variants):
+    lines = ["## Where the arc time goes", "",
+             "ngspice CPU time of the arc runs of each variant, by cell and by the output edge whose window a time "
+             "step fell in. A session's CPU time is shared between its points by their time steps, and a point's "
+             "between its two edges the same way; a point taken from the cache keeps the time of the run that made "
+             "it. The settings check runs the first side state of every cell's first input again at the four "
+             "corners and the middle of its grid, at reltol "
+             f"{arcs.TIGHTER['reltol']:g} and half the time step, and every delay and slew must stay within 0.1% or "
+             "0.05 ps of the run at the flow's settings (reltol "
+             f"{arcs.SETTINGS['reltol']:g}, the step bounds of the arc testbench).", "",
+             "| variant | transients | CPU time | rise windows | fall windows | settings check: points, worst "
+             "ratio, CPU time |", "|---|---|---|---|---|---|"]
+    for variant in variants:
+        flavour, corner = split_variant(variant)
+        usage = arc_usage(arc_results(flavour, corner))
+        check = settings_check(flavour, corner)
+        worst = check["worst"]
+        total = {key: sum(cell[key] for cell in usage.values()) for key in ("transients", "cpu_seconds", "cpu_rise",
+                                                                          "cpu_fall")}
+        lines.append(f"| {variant} | {total['transients']} | {total['cpu_seconds']:.0f} s | "
+                     f"{total['cpu_rise']:.0f} s | {total['cpu_fall']:.0f} s | {check['points']}, "
+                     f"{worst['ratio']:.3f} ({worst['cell']} {worst['pin']} {worst['edge']} {worst['quantity']}, "
+                     f"{arcs.fmt_error(worst)}), {check['cpu_seconds']:.0f} s |")
+    lines += ["", "By cell, over the variants above:", "",
+              "| cell | transients | CPU time | share | CPU time a transient | rise windows | fall windows |",
+              "|---|---|---|---|---|---|---|"]
+    cells = {}
+    for variant in variants:
+        for cell, spent in arc_usage(arc_results(*split_variant(variant))).items():
+            total = cells.setdefault(cell, {key: 0 for key in spent})
+            for key, value in spent.items():
+                total[key] += value
+    everything = sum(spent["cpu_seconds"] for spent in cells.values())
+    for cell, spent in cells.items():
+        lines.append(f"| {cell} | {spent['transients']} | {spent['cpu_seconds']:.0f} s | "
+                     f"{spent['cpu_seconds'] / everything * 100:.1f}% | "
+                     f"{spent['cpu_seconds'] / spent['transients']:.3f} s | {spent['cpu_rise']:.0f} s | "
+                     f"{spent['cpu_fall']:.0f} s |")
+    return lines + [""]
+
+
+def library_changes(before, after):
+    """prints the entry of each cell that moved most between two libraries, against 0.1% or 0.05 ps, and the worst"""
+    entries = sta.table_changes(sta.library_cells(before)[0], sta.library_cells(after)[0])
+    for cell in dict.fromkeys(entry["cell"] for entry in entries):
+        worst = arcs.worst_entry([entry for entry in entries if entry["cell"] == cell])
+        print(f"{cell}: {worst['ratio']:.3f} ({worst['pin']} {worst['when'] or 'no when'} {worst['table']}, "
+              f"{(worst['predicted'] - worst['measured']) * 1e12:+.4f} ps from {worst['measured'] * 1e12:.4f} ps at "
+              f"{worst['slew'] * 1e12:g} ps, {worst['load'] * 1e15:g} fF)")
+    worst = arcs.worst_entry(entries)
+    print(f"{len(entries)} entries, largest change {worst['ratio']:.3f} of 0.1% or 0.05 ps")
+    return 0
+
+
 def kit_median(flavour, corner):
     """the reference check's median against the kit's tables, or None where the corner has no library"""
     figures = signoff_report(flavour, corner)["figures"]
@@ -392,8 +467,8 @@ def arcs_section(flavour, corner):
                 lines.append(f"| {cell} | {group['pin']} | {when_text(group)} | {group['sense']} | {table} | "
                              f"{size[0]} x {size[1]} | {worst['ratio']:.3f} | {worst['bare_ratio']:.2f} | "
                              f"{worst['plan_ratio']:.2f} |")
-    lines += ["", "| cell | pin | side state | transients | ngspice CPU time | worst model ratio |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "| cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | "
+              "worst model ratio |", "|---|---|---|---|---|---|---|---|"]
     for cell, result in results.items():
         for group in result["groups"]:
             if group["side"] == arcs.SLOWEST:
@@ -401,7 +476,8 @@ def arcs_section(flavour, corner):
             usage = group["usage"]
             worst = arcs.worst_entry(group["model_points"])
             lines.append(f"| {cell} | {group['pin']} | {group['side']} | {usage['transients']} | "
-                         f"{usage['cpu_seconds']:.1f} s | {worst['ratio']:.3f} ({worst['edge']} {worst['quantity']}) |")
+                         f"{usage['cpu_seconds']:.1f} s | {usage['cpu_rise']:.1f} s | {usage['cpu_fall']:.1f} s | "
+                         f"{worst['ratio']:.3f} ({worst['edge']} {worst['quantity']}) |")
     lines += [""] + glitch_lines(results)
     return lines
 
@@ -471,7 +547,8 @@ def arcs_document(variants):
                      + " | ".join(worst_text(entries, quantity) for entries in (model, table)
                                   for quantity in ("delay", "slew"))
                      + f" | {'not run' if median is None else f'{median:.2f}%'} | {glitch_summary(results)} |")
-    lines += ["", "## Histograms per flavour", ""]
+    lines += [""] + time_lines(variants)
+    lines += ["## Histograms per flavour", ""]
     for flavour, corners in by_flavour(variants).items():
         model = [entry for corner in corners for entry in arc_points(arc_results(flavour, corner), "model")]
         table = [entry for corner in corners for entry in arc_points(arc_results(flavour, corner), "table")]

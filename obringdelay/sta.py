@@ -452,6 +452,32 @@ def lookup(table, slew, load):
     return float(arcs.bilinear(table.index_1, table.index_2, table.values, [slew], [load])[0, 0])
 
 
+def table_changes(before, after, share=arcs.SETTINGS_SHARE):
+    """every entry of each table of after against before at its index points, and of before against after, with
+    its ratio to share; before and after as library_cells gives them, with the same cells and timing groups"""
+    if set(before) != set(after):
+        raise StaError(f"the libraries hold different cells: {sorted(set(before) ^ set(after))}")
+    entries = []
+    for cell, groups in after.items():
+        if set(groups) != set(before[cell]):
+            raise StaError(f"{cell}: the libraries hold different timing groups: "
+                           f"{sorted(set(groups) ^ set(before[cell]), key=str)}")
+        for key, tables in groups.items():
+            for kind, table in tables.items():
+                old = before[cell][key][kind]
+                for source, other, sign in ((table, old, 1), (old, table, -1)):
+                    for row, slew in enumerate(source.index_1):
+                        for column, load in enumerate(source.index_2):
+                            value, looked = source.values[row][column], lookup(other, slew, load)
+                            new, previous = (value, looked) if sign > 0 else (looked, value)
+                            entries.append({"cell": cell, "pin": key[0], "when": key[1], "table": kind,
+                                            "slew": slew, "load": load, "measured": previous, "predicted": new,
+                                            "ratio": float(arcs.ratios(new, previous, share))})
+    if not entries:
+        raise StaError("the libraries hold no table to compare")
+    return entries
+
+
 def state_delays(found, cell, pin, groups):
     """{side state: its cell_rise and cell_fall summed over the header's grid} of one pin"""
     slews, loads = arcs.axes(found, cell.drive)

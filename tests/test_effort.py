@@ -304,9 +304,7 @@ def test_fitted_xnor2_matches_real_pins(tmp_path):
     state = next(state for state in xnor.side_states()["A"] if state.label == entry["side"])
 
     point = effort.effort_point(0.35, 3, entry["capacitance"], 400e-12)
-    # the operating point of the extra pins does not converge at reltol 1e-4, so this deck runs at ngspice's default
-    deck = real_pin_deck(effort.render_effort(variant, xnor, state, entry["capacitance"], [point],
-                                              accuracy={**chain.NOMINAL, "reltol": 1e-3}), xnor, state, "R")
+    deck = real_pin_deck(effort.render_effort(variant, xnor, state, entry["capacitance"], [point]), xnor, state, "R")
     session = simulate.Session("pins", deck, list(variant.inputs), {0: effort.EFFORT_MEASURES}, simulate.osdi_module())
     variant.sessions([session])
     values = session.results[0]

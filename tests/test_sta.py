@@ -382,3 +382,49 @@ def test_sample_library_reads_in_seconds_and_farads():
     # the sample's first slew is 5 ps and its first load the lightest pin of the six cells, below 1.44 fF
     assert table.index_1[0] == pytest.approx(5 * PS, rel=1e-9) and 0.3 * FF < table.index_2[0] < 1.44 * FF
     assert pins[INVERTER]["A"] == pytest.approx(1.174 * FF, rel=0.01)
+
+
+def changes_library(first=100e-12, extra=None):
+    table = liberty.Table((10e-12, 20e-12), (1e-15, 2e-15), ((first, 200e-12), (300e-12, 400e-12)))
+    groups = {("A", None): {"cell_rise": table}}
+    if extra:
+        groups[("B", None)] = {"cell_rise": table}
+    return {"INVx2": groups}
+
+
+@pytest.mark.parametrize("moved, ratio", [(0.099e-12, 0.99), (0.101e-12, 1.01)])
+def test_table_change_just_inside_and_past_the_bound(moved, ratio):
+    # only the 100 ps entry moves, and 0.1% of it is 0.1 ps
+    entries = sta.table_changes(changes_library(), changes_library(100e-12 + moved))
+    worst = arcs.worst_entry(entries)
+    assert worst["ratio"] == pytest.approx(ratio, rel=2e-3) and worst["slew"] == 10e-12 and worst["load"] == 1e-15
+
+
+def test_table_change_takes_the_larger_in_either_order():
+    small, large = changes_library(100e-12), changes_library(100.08e-12)
+    forward = arcs.worst_entry(sta.table_changes(small, large))
+    backward = arcs.worst_entry(sta.table_changes(large, small))
+    assert forward["ratio"] == pytest.approx(0.8, rel=2e-3) and backward["ratio"] == pytest.approx(0.8, rel=2e-3)
+    assert forward["predicted"] > forward["measured"] and backward["predicted"] < backward["measured"]
+
+
+def test_table_change_reads_an_entry_off_the_grid_of_the_other_index():
+    # after gains a slew point at 15 ps, where before gives the mean of its 10 and 20 ps rows, 200 ps
+    before = changes_library()
+    table = liberty.Table((10e-12, 15e-12, 20e-12), (1e-15, 2e-15),
+                          ((100e-12, 200e-12), (201e-12, 300e-12), (300e-12, 400e-12)))
+    after = {"INVx2": {("A", None): {"cell_rise": table}}}
+    worst = arcs.worst_entry(sta.table_changes(before, after))
+    assert worst["slew"] == 15e-12 and worst["measured"] == pytest.approx(200e-12, rel=1e-12)
+    assert worst["ratio"] == pytest.approx(1e-12 / (0.001 * 200e-12), rel=1e-9)
+
+
+def test_table_change_fails_on_a_missing_group_or_cell(tmp_path):
+    with pytest.raises(sta.StaError, match="different timing groups"):
+        sta.table_changes(changes_library(), changes_library(extra=True))
+    with pytest.raises(sta.StaError, match="different cells"):
+        sta.table_changes(changes_library(), {})
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) { cell (INVx2) { pin (A) { \n")
+    with pytest.raises(sta.StaError, match="cannot read the library"):
+        sta.library_cells(str(garbled))
