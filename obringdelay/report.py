@@ -327,22 +327,21 @@ def signoff_report(flavour, corner):
         raise ReportError(f"{path}: {error}")
 
 
-def arc_results(flavour, corner):
-    path = os.path.join(flow.build_folder("results"), f"arcs_{flavour}_{corner}.json")
+def characterise_results(name, flavour, corner):
+    path = os.path.join(flow.build_folder("results"), f"{name}_{flavour}_{corner}.json")
     try:
         with open(path) as handle:
             return json.load(handle)
     except FileNotFoundError:
         raise ReportError(f"{path}: not found; run characterise for {flavour} at {corner} first")
+
+
+def arc_results(flavour, corner):
+    return characterise_results("arcs", flavour, corner)
 
 
 def settings_check(flavour, corner):
-    path = os.path.join(flow.build_folder("results"), f"arc_settings_{flavour}_{corner}.json")
-    try:
-        with open(path) as handle:
-            return json.load(handle)
-    except FileNotFoundError:
-        raise ReportError(f"{path}: not found; run characterise for {flavour} at {corner} first")
+    return characterise_results("arc_settings", flavour, corner)
 
 
 def arc_usage(results):

@@ -5,7 +5,7 @@ import subprocess
 
 import numpy as np
 import pytest
-from conftest import SUBCIRCUITS, kit_context
+from conftest import SUBCIRCUITS, fake_context, kit_context
 
 from obringdelay import arcs, cells, conditions, context, liberty, library, simulate
 
@@ -316,12 +316,17 @@ def test_deck_times_the_final_transition_of_a_glitching_output(tmp_path):
     assert fall.glitch
 
 
+def kit_cell(tmp_path, flavour, corner, name):
+    """a context on the netlist of one kit cell, and the cell"""
+    variant = context.with_cells(kit_context(tmp_path, flavour, corner), [name])
+    with open(variant.netlist) as handle:
+        return variant, cells.load(name, flavour, handle.read())
+
+
 @pytest.mark.ngspice
 def test_xnor2_r_ss_fall_slew_after_its_glitch_matches_an_own_deck(tmp_path):
-    variant = context.with_cells(kit_context(tmp_path, "R", "ss"), ["XNOR2xp5"])
+    variant, xnor = kit_cell(tmp_path, "R", "ss", "XNOR2xp5")
     found = variant.conditions
-    with open(variant.netlist) as handle:
-        xnor = cells.load("XNOR2xp5", "R", handle.read())
     state = next(state for state in xnor.side_states()["B"] if state.label == "A=1")
     slew, load = 5e-12, 0.36e-15
     runs, _ = arcs.run_arcs(variant, [(xnor, state, 0.5e-15, [(slew, load)])], 5e-12)
@@ -495,7 +500,7 @@ def test_settings_check_fails_a_point_that_moves_past_the_bound(monkeypatch, mov
     runs = sample_runs(100e-12, 3e-12)
     tighter = sample_runs(100e-12 + moved, 3e-12)
     monkeypatch.setattr(arcs, "run_arcs", lambda *arguments, **keywords: (tighter, {"x": {"cpu_seconds": 2.0}}))
-    context = dataclasses.replace(kit_context_stub(), flavour="R")
+    context = dataclasses.replace(fake_context(), flavour="R")
     if fails:
         with pytest.raises(arcs.ArcError, match="moved .* at tighter settings"):
             arcs.settings_check(context, [], 3e-12, runs)
@@ -512,9 +517,9 @@ def test_settings_check_floor_holds_a_small_slew_to_0p05_ps(monkeypatch):
         monkeypatch.setattr(arcs, "run_arcs", lambda *arguments, **keywords: (tighter, {}))
         if fails:
             with pytest.raises(arcs.ArcError, match="slew moved"):
-                arcs.settings_check(kit_context_stub(), [], 3e-12, runs)
+                arcs.settings_check(fake_context(), [], 3e-12, runs)
         else:
-            assert arcs.settings_check(kit_context_stub(), [], 3e-12, runs)["worst"]["quantity"] == "slew"
+            assert arcs.settings_check(fake_context(), [], 3e-12, runs)["worst"]["quantity"] == "slew"
 
 
 def test_settings_entries_take_the_larger_move_in_either_order():
@@ -564,7 +569,7 @@ class Stepped:
 def test_arc_cpu_time_is_shared_between_the_edges_by_their_steps(monkeypatch):
     monkeypatch.setattr(arcs.simulate, "run_sessions", Stepped())
     monkeypatch.setattr(arcs.simulate, "osdi_module", lambda: "module.osdi")
-    variant = dataclasses.replace(kit_context_stub(), conditions=header())
+    variant = dataclasses.replace(fake_context(), conditions=header())
     inverter = cells.load("INVx2", "R", SUBCIRCUITS)
     state = inverter.side_states()["A"][0]
     _, usage = arcs.run_arcs(variant, [(inverter, state, 1.2e-15, [(20e-12, 1e-15), (40e-12, 1e-15)])], 3e-12)
@@ -574,18 +579,10 @@ def test_arc_cpu_time_is_shared_between_the_edges_by_their_steps(monkeypatch):
     assert spent["cpu_fall"] == pytest.approx(2.0) and spent["cpu_rise"] == pytest.approx(6.0)
 
 
-def kit_context_stub():
-    from conftest import fake_context
-
-    return fake_context()
-
-
 @pytest.mark.ngspice
 def test_point_gives_the_same_values_alone_and_in_a_session_and_counts_its_steps(tmp_path):
-    variant = context.with_cells(kit_context(tmp_path, "R", "tt"), ["INVx2"])
+    variant, inverter = kit_cell(tmp_path, "R", "tt", "INVx2")
     found = variant.conditions
-    with open(variant.netlist) as handle:
-        inverter = cells.load("INVx2", "R", handle.read())
     state = inverter.side_states()["A"][0]
     points = [arcs.arc_point(found, slew, 1.44e-15, 60e-12) for slew in (10e-12, 20e-12, 40e-12)]
     measures = arcs.MEASURES + arcs.AGAIN + arcs.STEPS
