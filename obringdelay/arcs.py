@@ -27,10 +27,11 @@ LONGEST_STEP = 4e-12
 SHORTEST_STEP = 0.5e-12
 # a 6.25 ps ramp into the lightest load gives a 3 ps output edge, whose slew 0.5 ps steps put 2% off
 FAST_RAMP_STEPS = 24
-# a fixed sample is run again at the tighter settings to bound what the flow's settings cost; at ngspice's default
-# reltol of 1e-3 an INVx8 slew at L ss moved 0.13% there
+# a fixed sample is run again at the tighter settings to bound what the flow's settings cost; against them an INVx8
+# slew at L ss moved 0.13% at ngspice's default reltol of 1e-3, and at reltol 1e-5 the operating point of XNOR2xp5 A
+# with B low at R ff fails, so the tighter run halves the step alone
 SETTINGS = {"reltol": 1e-4, "step_scale": 1.0}
-TIGHTER = {"reltol": 1e-5, "step_scale": 0.5}
+TIGHTER = {"reltol": 1e-4, "step_scale": 0.5}
 EDGES = ("rise", "fall")
 SLOWEST = "slowest"
 MEASURES = ["in_first", "out_first", "lower_first", "upper_first",

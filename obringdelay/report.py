@@ -362,10 +362,10 @@ def time_lines(variants):
              "step fell in. A session's CPU time is shared between its points by their time steps, and a point's "
              "between its two edges the same way; a point taken from the cache keeps the time of the run that made "
              "it. The settings check runs the first side state of every cell's first input again at the four "
-             "corners and the middle of its grid, at reltol "
-             f"{arcs.TIGHTER['reltol']:g} and half the time step, and every delay and slew must stay within 0.1% or "
-             "0.05 ps of the run at the flow's settings (reltol "
-             f"{arcs.SETTINGS['reltol']:g}, the step bounds of the arc testbench).", "",
+             f"corners and the middle of its grid, at reltol {arcs.TIGHTER['reltol']:g} and "
+             f"{arcs.TIGHTER['step_scale']:g} times the time step, and every delay and slew must stay within 0.1% or "
+             f"0.05 ps of the flow's run (reltol {arcs.SETTINGS['reltol']:g} and the step bounds of the arc "
+             "testbench).", "",
              "| variant | transients | CPU time | rise windows | fall windows | settings check: points, worst "
              "ratio, CPU time |", "|---|---|---|---|---|---|"]
     for variant in variants:
