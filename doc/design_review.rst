@@ -145,7 +145,7 @@ Three further cases were found from the plan and the specification alone, withou
 Review of the timing, peer, sky130, temperature and budget changes
 -------------------------------------------------------------------
 
-The review of these changes in "Design review of the obringdelay plan" also found a measurement error in a written library, which has no number there. Its findings 19 to 27 concern parts that are built later, and each gains a row here when its part lands (20, 21 and 23 with the OpenSTA timing). The row on the slowest-state step was found when the group without ``when`` was built, and the last four rows when the OpenSTA timing was built; each was measured before the plan was changed.
+The review of these changes in "Design review of the obringdelay plan" also found a measurement error in a written library, which has no number there. Its findings 19 to 27 concern parts that are built later, and each gains a row here when its part lands (20, 21 and 23 with the OpenSTA timing, 22, 24 and 27 with the arc settings and the peer). The row on the slowest-state step was found when the group without ``when`` was built, the four rows after finding 23 when the OpenSTA timing was built, and the last three with the arc settings; each was measured before the plan was changed.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +196,28 @@ The review of these changes in "Design review of the obringdelay plan" also foun
      - serious
      - A first run finds the operating point with every node shunted by 100 MOhm; the path deck sets every node to it with ``.nodeset`` and solves its own, unshunted point by Newton alone. Each timed node must start within 10% of the supply of its logic level.
      - The sta bench of every variant; at R tt the two ways of starting agree to about 0.001 ps.
+   * - 22, CI budget
+     - The 2-core CI once the next release lands, recounted from the plan's own figures and one sky130 ring run: about 3,950 s against 3,600 s, even with the arc runs halved, because the sky130 variant and the temperature playback at every supply had no budget line.
+     - serious
+     - ``.ci/run`` prints the time of every step and its total, and the README gives the step times on all cores and on two, so each part that lands shows its own line. The 2-core run must stay under 45 minutes, and a run over it stands in ``signoff/pending`` as ``plan:budget:two_core_ci``. The arc runs were not halved (finding 27), so the sky130 variant and the temperature playback must still find their time.
+     - The 2-core run of ``.ci/run`` in the README, alone under ``taskset -c 0,1``.
+   * - 24, peer error
+     - CharLib with PySpice 1.5 stops with ``IndexError: prop_in_out``, because PySpice 1.5 returns no ``.meas`` results. That is not the OSDI failure that the specification excuses, so the comparison cannot be recorded as done.
+     - minor
+     - ``make peer`` runs CharLib on INVx2 and NAND2xp5 at R tt in both simulator modes, never in CI. Built (commit fec21dc), shared mode stops with that error on INVx2 after its 98 delay points and with ``NgSpiceCommandError`` on NAND2xp5, where PySpice takes ngspice's gmin-stepping note for an error, and subprocess mode stops on both with ``NameError: Expected label Circuit instead of Note`` before a delay point, because ngspice 45 prints a note ahead of the raw file's header. ``plan:peer`` stands in the pending list with these errors.
+     - ``reports/peer.md``; ``tests/test_peer.py::test_log_without_measurements_reports_not_run_and_no_table`` and the configuration writer's test on INVx2 (top subcircuit first, slew axis over 0.8).
+   * - 27, equal results
+     - "Every table entry within 0.1% of the present one" cannot hold once the final-transition measurement or a load column moves the tables, so it cannot judge a speed-up of the arc runs.
+     - minor
+     - The same commit is run with both settings and ``obringdelay compare-libraries`` gives the largest change of any table entry, and every characterisation runs a fixed sample of 30 points again at half the step, within 0.1% or 0.05 ps. The speed-up itself was not found: doubling the step bounds saved 27% of the CPU time at R tt and moved a delay by 1.7 times the bound, and steps left to the truncation error moved slews by up to 10 times it (runs described in the reference manual, section "Arcs and Liberty"). ``plan:budget:arc_cpu_half`` stands in the pending list.
+     - ``tests/test_arcs.py::test_settings_check_fails_a_point_that_moves_past_the_bound``, ``tests/test_sta.py::test_table_change_just_inside_and_past_the_bound``, and the settings check of every variant in ``reports/arcs.md``.
+   * - Options lost on reset
+     - The chain, ring, effort and arc decks set ``reltol`` and ``noopiter`` with ``option`` inside ``.control`` and then run every point after ``alterparam`` and ``reset``. ``reset`` reads the netlist again and drops those options, so every such run was made at ngspice's default ``reltol=1e-3``. The chain's repeatability pair, meant to run at ``reltol=1e-5``, therefore differed from the nominal run in its step alone, and the manual's ``reltol=1e-4`` for the arc runs was not what ran.
+     - serious
+     - The options stand on a ``.options`` line in the netlist, where ``reset`` keeps them. The chain and ring run at ``reltol=1e-4`` and the repeatability pair at ``1e-5``, as written. The effort runs keep the default, because at ``1e-4`` the operating point of the copies fails (NOR3xp33 C at R ff). The arc runs go to ``1e-4``, because at the default an INVx8 slew at L ss moved 0.13% against ``1e-4`` and half the step, and they cost AOI22xp5 10% more CPU time. ``noopiter`` stays in the pin capacitance deck, which never resets.
+     - ``tests/test_arcs.py::test_reset_drops_an_option_set_in_control_and_keeps_a_dot_options_line`` (ngspice reports 27 C after ``option temp=80`` and ``reset``, and 80 C from ``.options``), and ``test_decks_that_reset_set_their_options_on_a_dot_options_line``.
+   * - Fast edge at the floor
+     - The arc step's floor of 0.5 ps over a 2.8 ps output edge: INVx2 at L ff, 5 ps and 0.53 fF, moved its fall slew from 2.831 to 2.774 ps at ``reltol=1e-4`` and half the step, 1.14 times the bound of 0.1% or 0.05 ps, and 1.10 times it at SL ff (the sample run again with the code of commit c256428).
+     - minor
+     - The floor comes down to a 24th of the shorter input ramp where that is less, which changes only the 5 and 7.5 ps slews into light loads. The settings check reruns its sample at half the step, because at ``reltol=1e-5`` the operating point of XNOR2xp5 A with B low at R ff fails.
+     - The settings check of every characterisation; ``tests/test_arcs.py::test_time_step_follows_the_window_and_the_input_ramp``.

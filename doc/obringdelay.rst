@@ -91,7 +91,7 @@ The second input edge is placed at 10 ps + 20 ps + S and the run stops at that e
 
 The threshold study follows the paper's definition of t_DPD and t_DPU, which run from the turn-on of one device type at a stage input to the turn-on of the other type in the next stage. The pull-down of stage 5 is measured from ``n4`` rising through V_TAN to ``n5`` falling through V - V_TAP, and the pull-up of stage 6 from there to ``n6`` rising through V_TAN, with the smoothed V_TAN and V_TAP at the point's supply. Both are measured again with every crossing at the delay threshold. Either sum telescopes to the time from ``n4`` rising to ``n6`` rising through one level, which in a steady chain is two stage delays at any level, so only the parts show how the definitions differ. The parts and their sums are written for every training and unseen chain point, and the report gives the difference of the two sums in percent, with no bound.
 
-Transients run with a 0.1 ps print step, ``reltol=1e-4`` and a 0.5 ps maximum step. The repeatability run uses ``reltol=1e-5`` and a 0.2 ps maximum step.
+Transients run with a 0.1 ps print step, ``reltol=1e-4`` and a 0.5 ps maximum step. The repeatability run uses ``reltol=1e-5`` and a 0.2 ps maximum step. Every deck that runs its points with ``alterparam`` and ``reset`` (chain, ring, effort and arc) sets its options on a ``.options`` line in the netlist, because ``reset`` reads the netlist again and drops an option set inside ``.control`` (``tests/test_arcs.py::test_reset_drops_an_option_set_in_control_and_keeps_a_dot_options_line``).
 
 Ring testbench
 --------------
@@ -177,7 +177,7 @@ Instance         Output node          Load beside the next pin
 ``xload``        ``e4``               h C_in (``cl``), no next pin
 ================ ==================== ====================================
 
-Every loaded stage therefore carries h times the pin's input capacitance in all, and the cell under test is driven by a stage that works at the same h ("Design review of the obringdelay plan", finding 17). A third driving copy must move the delay of INVx2 at R tt and h = 4 by less than 1% (``tests/test_effort.py::test_two_driving_copies_are_enough``). The delay is the mean of the rising and the falling output delay of ``xdut``, from ``e2`` to ``e3`` at the delay threshold, each node taken at its last crossing inside the edge's window. Both edges run in one transient. Each edge has a window of 8 tau' (3 h + 6), where tau' is a quarter of the chain's inner stage delay in characterisation and the fitted tau in the effort bench. When a crossing is missing, or the first or second crossing at ``e4`` comes after the middle of its window, the window is doubled, at most three times, and then it is an error. Every measure is set to zero before each point, so a stale crossing cannot pass as a result. The options are those of the chain, with ``noopiter`` added because the direct Newton operating point of NOR3xp33 at exactly 25 C landed on a false solution near 1e18 V (seen at R tt with pin A driven and B and C at 0), while gmin stepping first finds the right one. Both new decks carry it.
+Every loaded stage therefore carries h times the pin's input capacitance in all, and the cell under test is driven by a stage that works at the same h ("Design review of the obringdelay plan", finding 17). A third driving copy must move the delay of INVx2 at R tt and h = 4 by less than 1% (``tests/test_effort.py::test_two_driving_copies_are_enough``). The delay is the mean of the rising and the falling output delay of ``xdut``, from ``e2`` to ``e3`` at the delay threshold, each node taken at its last crossing inside the edge's window. Both edges run in one transient. Each edge has a window of 8 tau' (3 h + 6), where tau' is a quarter of the chain's inner stage delay in characterisation and the fitted tau in the effort bench. When a crossing is missing, or the first or second crossing at ``e4`` comes after the middle of its window, the window is doubled, at most three times, and then it is an error. Every measure is set to zero before each point, so a stale crossing cannot pass as a result. The options are those of the chain, but with ngspice's default ``reltol=1e-3``, because at ``reltol=1e-4`` the operating point of the copies fails ("Timestep too small" at the initial time point, NOR3xp33 C with A and B low at R ff). The pin capacitance deck adds ``noopiter``, because the direct Newton operating point of NOR3xp33 at exactly 25 C landed on a false solution near 1e18 V there (seen at R tt with pin A driven and B and C at 0), while gmin stepping first finds the right one. The effort and arc decks go without it, as they always ran.
 
 Where an input has several side states, each is run at h = 4, and the slowest (largest mean delay, the first of equal ones) is used for every other h and is named in the parameter file and the report. Then the delay is fitted as
 
@@ -206,7 +206,11 @@ The arc testbench ``decks/arc.sp`` drives the input with a straight ramp, holds 
 
 Every edge is timed at its final transition. Each output threshold is taken at its last crossing in the edge's direction inside the edge's window, which ends at the second input ramp for the first edge and starts there for the second, so an output that dips past a threshold and recovers before the real edge is not taken for it. XNOR2xp5 at R ss, pin B with A high, at a 5 ps slew and 0.36 fF, dips to about 90% of the supply, overshoots to about 105% and then falls. Timed at the first crossing, its ``fall_transition`` was 36.45 ps in the R ss library of commit 8b4152b. The final transition is 19.95 ps in the R ss library of ``make`` at commit 22255d7, and an own deck in ``tests/test_arcs.py`` that writes the waveform and finds the crossings itself gave 19.94 ps against the arc code's 19.95 ps (the test run at commit 6afb241). The deck also takes the second crossing of each threshold inside the window, and an edge that has one is counted as a glitch. A glitch is physical and is not an error, and ``reports/arcs.md`` lists the points that have one by variant, cell, pin and side state.
 
-Each edge gets a window W after its ramp, and the second ramp starts one window after the first ends. W is 2 tau (1.5 h + 4), where h is the load over the input capacitance of INVx2 scaled to the cell's drive (INVx2 C_in times drive / 2), and tau is the variant's fitted effort tau. A point whose measures are missing, or whose last output threshold of either edge comes after the middle of its window, is run again with W doubled, at most three times, and then it is an error. Every measure is preset to zero, so a stale crossing cannot pass. The deck sets ``noopiter`` as the effort decks do. Transients use ``reltol=1e-4`` and a maximum step of W/400, but at least 0.5 ps, at most 4 ps and at most an eighth of the shorter input ramp, so that a slow edge into a large load is not run at the step of a fast one. In a probe at R ss (INVx8 A and AOI22xp5 A1, the training and unseen points of one side state, run with the arc code of commit 0cbb374 from a script that is not in the repository), the step without the ramp bound moved no delay or slew by more than 0.15% against a fixed 0.5 ps step and took 2.2 times less CPU time. The ramp bound, which can only make a step smaller, was added after a step of 4 ps on the 12.5 ps ramp of a 10 ps slew stopped AOI22xp5 A1 at L ss and 23.04 fF with "Timestep too small".
+Each edge gets a window W after its ramp, and the second ramp starts one window after the first ends. W is 2 tau (1.5 h + 4), where h is the load over the input capacitance of INVx2 scaled to the cell's drive (INVx2 C_in times drive / 2), and tau is the variant's fitted effort tau. A point whose measures are missing, or whose last output threshold of either edge comes after the middle of its window, is run again with W doubled, at most three times, and then it is an error. Every measure is preset to zero, so a stale crossing cannot pass. Transients use ``reltol=1e-4`` and a maximum step of W/400, but at least 0.5 ps, at most 4 ps and at most an eighth of the shorter input ramp, so that a slow edge into a large load is not run at the step of a fast one. The floor of 0.5 ps comes down to a 24th of the shorter ramp where that is less (the 5 and 7.5 ps slews), because a fast ramp into the lightest load gives an output edge of 2 to 3 ps, whose slew 0.5 ps steps put 2% off. In a probe at R ss (INVx8 A and AOI22xp5 A1, the training and unseen points of one side state, run with the arc code of commit 0cbb374 from a script that is not in the repository), the step without the ramp bound moved no delay or slew by more than 0.15% against a fixed 0.5 ps step and took 2.2 times less CPU time. The ramp bound, which can only make a step smaller, was added after a step of 4 ps on the 12.5 ps ramp of a 10 ps slew stopped AOI22xp5 A1 at L ss and 23.04 fF with "Timestep too small".
+
+Every characterisation runs a fixed sample again at tighter settings: the first side state of every cell's first input at the four corners and the middle of its grid, 30 points a variant, at half the time step. At ``reltol=1e-5`` the operating point of XNOR2xp5 A with B low at R ff fails ("Timestep too small" at the initial time point), so the rerun keeps ``reltol=1e-4``. Every delay and slew must stay within 0.1% or 0.05 ps of the flow's run, or characterisation fails (``arcs.settings_check``). The check found two faults in the settings that the arc runs had in effect before, ngspice's default ``reltol=1e-3`` (see "Options lost on reset" in the design review) and the 0.5 ps floor, each against ``reltol=1e-4`` and half the step. INVx2 at L ff, at 5 ps and 0.53 fF, moved its fall slew from 2.831 to 2.774 ps (1.14 of the bound, the sample run again with the code of commit c256428), and INVx8 at L ss, at 320 ps and 0.44 fF, moved its rise slew by 0.13% (1.3 of the bound, ``make`` at commit e8ec9ac). The floor was lowered for fast ramps as above and the arc runs went to ``reltol=1e-4``, which cost AOI22xp5 10% more CPU time (85 points of R tt, three paired runs on one core). ``reports/arcs.md`` gives the worst point of each variant and the check's CPU time.
+
+The deck counts the time steps of each transient and of its first window (``steps_all``, ``steps_first``). A session's CPU time is shared between its points by their steps, and a point's between its two output edges the same way, and ``reports/arcs.md`` gives the arc CPU time by variant, cell, side state and edge. The arc runs were to cost half their CPU time at equal results ("Design review of the obringdelay plan", finding 27), and they do not. All 1,981 arc points of R tt were run with the decks of commit 967e552 from a script that is not in the repository, eight at a time. Of the time steps, 96% sat at the maximum step (on a sample of NOR3xp33 C points), and each took 2.3 to 2.6 Newton iterations, most of whose time went to the BSIM-CMG module. Doubling every step bound but the 0.5 ps floor cut the CPU time from 520 s to 378 s and moved the falling delay of NOR3xp33 A (B and C low) at 20 ps and 23.04 fF by 0.22 ps, 1.7 times the bound of 0.1% or 0.05 ps. On a sample of 345 of those points, steps left to ngspice's truncation error (a maximum step of W/20, ``reltol=1e-5``, ``trtol=1``) took 30% of the CPU time but moved slews by up to 10 times the bound, because the output thresholds are then interpolated across long steps. At ``reltol=1e-4`` such steps stopped AOI22xp5 A1 with "Timestep too small". Sessions are not the lever either, because 15 points with a 1 ps transient each took 0.23 s, about 7% of an average point. No lever halved the time at equal results, and the target stands in ``signoff/pending``.
 
 The slew axis is the ``index_1`` of the header's delay template. The load axis is its ``index_2`` times the drive in the cell's name, and halved for xp5 and xp33, which keeps it inside the kit's own range for the cell. Where the smallest input pin capacitance of the six cells at that variant (the ``capacitance`` that the library writes, NOR3xp33 B in all nine variants, 0.42 to 0.56 fF) lies below a cell's first load, it becomes the axis's first point, so a cell that drives one light pin is inside its table and OpenSTA does not extrapolate it. That is the case for INVx2 and INVx8. The xp5 and xp33 cells start below it and keep their axes, because an index must stay increasing ("Design review of the obringdelay plan", finding 23):
 
@@ -309,6 +313,13 @@ For the chain, the IOPATH entry A to Y of stage ``x5`` in the SDF is compared, f
 
 The bench prints ``chain_error_pct`` (the larger magnitude of the two edges), ``ring_error_pct``, ``path_error_pct`` (the larger magnitude of the two edges), ``ring_passes``, ``sdf_shift_ps`` (the largest read-back shift of the three netlists) and ``iopath_error_ps``, and writes every stage to ``$SIGNOFF_DIR/sta_points.json``. ``reports/sta.md`` gives the figures of every variant, the chain's first three stages and the cells of every variant's mixed path.
 
+Peer
+----
+
+CharLib 1.0.0 runs as a peer on INVx2 and NAND2xp5 at R tt, in an environment of its own (``.venv-peer``, ``make peer-setup``) with PySpice 1.5, because CharLib pins numpy below 2 and the modified PySpice that its README names is served by no registry. ``obringdelay/peer.py`` writes one folder a cell and simulator mode under ``build/peer/``. It holds the cell's own prepared netlist with the cell's subcircuit first, because CharLib takes the first ``.subckt`` line that holds the cell name, which in the kit's netlist is a parasitic subcircuit (``PM_INVx2_ASAP7_75t_R%A``). It also holds a models entry of ``.control``, ``pre_osdi`` and ``.endc`` that loads the BSIM-CMG module, and CharLib's configuration with the header's supply, temperature and thresholds. CharLib ramps its input from 0 to 100% over the slew index, so its slew axis is the header's index divided by the 10 to 90% span of 0.8, and its tables would be compared with the library's at equal 10 to 90% input times, by bilinear lookup of the library's tables.
+
+Both simulator modes stop before a table is written, and ``reports/peer.md`` gives each error as CharLib printed it (``make peer`` at commit fec21dc). In ngspice-shared mode INVx2 runs its 98 delay points and stops with ``IndexError: prop_in_out``, because PySpice 1.5 returns no ``.meas`` result, and NAND2xp5 stops at its 50th point with ``NgSpiceCommandError: Command 'run' failed``, because PySpice takes ngspice's note on gmin stepping on standard error for an error. In ngspice-subprocess mode both stop at the first analysis with ``NameError: Expected label Circuit instead of Note``, because ngspice 45 prints a note before the raw file's header. The comparison is therefore not run, and ``plan:peer`` stands in ``signoff/pending`` with these errors ("Design review of the obringdelay plan", finding 24). The peer is not run in CI.
+
 Grids
 -----
 
@@ -357,7 +368,7 @@ cache folder         ``build/cache``                                    none
 workers              ``--jobs``                                         ``--jobs``
 ==================== ================================================== ==================================================
 
-Deck templates in ``decks/`` are rendered with jinja2, and an undefined variable is an error. A session is one ``ngspice -b deck.sp`` process that runs a list of points inside its ``.control`` block and prints one or more ``result point=N name=value`` lines per point. It runs in its own folder under the run folder, which is emptied first and holds ``deck.sp``, ``ngspice.log`` and a ``.spiceinit`` with ``set num_threads=1`` and the ``osdi`` line for ``$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi``. Sessions run side by side, as many as ``--jobs N`` (default one per CPU). Chain and ring points are shared evenly between the jobs.
+Deck templates in ``decks/`` are rendered with jinja2, and an undefined variable is an error. A session is one ``ngspice -b deck.sp`` process that runs a list of points inside its ``.control`` block and prints one or more ``result point=N name=value`` lines per point. It runs in its own folder under the run folder, which is emptied first and holds ``deck.sp``, ``ngspice.log`` and a ``.spiceinit`` with ``set num_threads=1`` and the ``osdi`` line for ``$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi``. Sessions run side by side, as many as ``--jobs N`` (default one per CPU). The points of a deck (chain, ring, one side state of an effort or arc run) are shared evenly between the jobs, at most 50 to a session.
 
 Every session that finishes, or is found in the cache, prints one progress line on standard error:
 
@@ -367,7 +378,7 @@ Every session that finishes, or is found in the cache, prints one progress line 
 
 M counts the sessions of one batch, and a window doubling of the chain or the ring starts a new batch.
 
-Results are cached by deck hash in ``build/cache/KEY.json``. The key is the SHA-256 of the rendered deck text and of the digests of the OSDI module and of the context's files (the I-V sweep takes only the model card). A session found in the cache is not run. The signoff benches do not use the cache, so their runs are always made afresh.
+Results are cached a point at a time in ``build/cache/KEY.json``. The key of a point is the SHA-256 of the deck rendered with that point alone and of the digests of the OSDI module and of the context's files, so a point has the same key whatever session runs it and however many jobs share the points (``tests/test_simulate.py::test_point_key_is_the_same_in_any_session_grouping``). Points found in the cache are not run, and the rest are shared between sessions as above. A point gives the same values alone and in a session of three, because ``reset`` reads the whole circuit again (``tests/test_arcs.py::test_point_gives_the_same_values_alone_and_in_a_session_and_counts_its_steps``). A point's entry holds its values and its share of the session's CPU time. The I-V sweep, the pin capacitance decks and the paths of the OpenSTA bench are one session each and are cached by the key of that session's deck (the I-V sweep takes only the model card). The signoff benches do not use the cache, so their runs are always made afresh.
 
 There is no time-out. The limits are counts:
 
@@ -441,6 +452,8 @@ Command                                                                         
 ``bench chain``, ``bench ring``, ``bench effort``                               signoff benches, run by signoff only
 ``variants --variant F-C [--variant ...]``                                       checks each include against the pending list
 ``report --variant F-C [--variant ...] [--output FOLDER]``                      reports from the last runs
+``compare-libraries BEFORE AFTER``                                              the largest change of every cell's table entries between two libraries, against 0.1% or 0.05 ps
+``peer --flavour F --corner C --python PYTHON [--cell ...] [--mode ...]``       CharLib on INVx2 and NAND2xp5, ``reports/peer.md``
 =============================================================================== ==========================================================
 
 ``ring`` reads the variant's parameter file and prints the period, the frequency and the jitter of the quadratic triangle model. It defaults to N = 11, the nominal supply and no added load. N must be odd and at least 5, and the supply and its jitter step down must both lie inside the device sweep (0.9 to 1.1 V_nom).

@@ -1,6 +1,6 @@
 # obringdelay
 
-obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5) are fitted from an effort testbench over five electrical efforts, with tau from INVx2, and signoff plays them back at three efforts that the fit did not use. Liberty timing models of the six cells are written for every flavour and corner. Their delay and slew tables come from arc models fitted to ngspice runs on the header's 7 x 7 grid (with an eighth, lighter load for INVx2 and INVx8) and checked at the interval centres, and signoff simulates them again and compares them with the kit's own tables. Yosys maps a small design onto every library written and proves the result equal. OpenSTA times the chain, the 11-stage ring opened between its last and first stage, and a path through every cell of the library in Verilog against the written library, writes and reads back SDF, and signoff holds each within 10% of the same circuit in ngspice. The current release covers the R, L and SL flavours at the tt, ss and ff corners. The CharLib comparison is a later step, and stands in `signoff/pending` until it is built. The method and the testbenches are described in `doc/obringdelay.rst`.
+obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5) are fitted from an effort testbench over five electrical efforts, with tau from INVx2, and signoff plays them back at three efforts that the fit did not use. Liberty timing models of the six cells are written for every flavour and corner. Their delay and slew tables come from arc models fitted to ngspice runs on the header's 7 x 7 grid (with an eighth, lighter load for INVx2 and INVx8) and checked at the interval centres, and signoff simulates them again and compares them with the kit's own tables. Yosys maps a small design onto every library written and proves the result equal. OpenSTA times the chain, the 11-stage ring opened between its last and first stage, and a path through every cell of the library in Verilog against the written library, writes and reads back SDF, and signoff holds each within 10% of the same circuit in ngspice. The current release covers the R, L and SL flavours at the tt, ss and ff corners. CharLib runs as a peer on INVx2 and NAND2xp5 in `make peer`, and so far stops before it writes a table, so its comparison stands in `signoff/pending` with the error it gave. The method and the testbenches are described in `doc/obringdelay.rst`.
 
 ## Set-up
 
@@ -47,6 +47,8 @@ A variant is a flavour and a corner, written `FLAVOUR-CORNER` (`R-tt`, `SL-ff`).
 | `signoff-VARIANT` | `signoff run signoff/obringdelay.toml -D flavour=F -D corners=C`, which fails unless its last line is `SIGNOFF PASS` |
 | `report` | writes `reports/chain.md`, `reports/ring.md`, `reports/effort.md`, `reports/arcs.md` and `reports/sta.md` from the parameter files, the arc results and the signoff results |
 | `test` | `pytest -q` in `.venv` |
+| `peer-setup` | creates `.venv-peer` with CharLib 1.0.0 and PySpice 1.5 |
+| `peer` | runs CharLib on INVx2 and NAND2xp5 at R tt in both of its simulator modes and writes `reports/peer.md` |
 | `clean` | removes `build/`, including the simulation cache |
 
 | variable | default |
@@ -64,6 +66,12 @@ The package can also be called directly. Its own errors are printed as one line,
 | `.venv/bin/python -m obringdelay ring --flavour R --corner ss [--stages 11] [--supply V] [--load fF]` | predicted period, frequency and jitter of an odd ring of at least 5 stages, from the parameter file |
 | `.venv/bin/python -m obringdelay bench chain`, `bench ring`, `bench effort` or `bench sta` | the chain, ring, effort and OpenSTA benches, run by signoff only (they need the `SIGNOFF_*` variables) |
 | `.venv/bin/python -m obringdelay report --variant R-tt [--variant SL-ff] [--output FOLDER]` | the chain, ring, effort and arcs reports, default folder `reports` |
+| `.venv/bin/python -m obringdelay compare-libraries BEFORE.lib AFTER.lib` | every table entry of two libraries of the same cells against the other's bilinear lookup, and the largest change of each cell against 0.1% or 0.05 ps |
+| `.venv/bin/python -m obringdelay peer --flavour R --corner tt --python .venv-peer/bin/python` | what `make peer` runs |
+
+## Peer
+
+`make peer-setup` creates a separate environment, `.venv-peer`, and installs CharLib 1.0.0 and PySpice 1.5 there, because CharLib pins numpy below 2. CharLib's README names a modified PySpice from its authors' own repository, which no package registry serves, and PySpice 1.5 is the nearest package that is served. `make peer` runs CharLib on INVx2 and NAND2xp5 at R tt in both of its ngspice modes, on the kit's prepared netlists with each cell's own subcircuit first and the BSIM-CMG module loaded through `pre_osdi`. It compares CharLib's tables with the library at equal 10 to 90% input times, or records CharLib's exact error, in `reports/peer.md`. The peer is not run in CI.
 
 ## Sign-off
 
@@ -107,7 +115,7 @@ The arc runs of the six cells are most of the characterisation time. The 2-core 
 
 | path | holds |
 |---|---|
-| `obringdelay/` | Python package: header conditions, netlist preparation, the flavour and corner context, simulation layer, device extraction, stage models and fits, chain and ring testbenches, cell functions and side states, logical effort, arc runs and models, the Liberty writer and the library leave-out, flow, signoff benches, pending list, OpenSTA timing, reports, command line |
+| `obringdelay/` | Python package: header conditions, netlist preparation, the flavour and corner context, simulation layer, device extraction, stage models and fits, chain and ring testbenches, cell functions and side states, logical effort, arc runs and models, the Liberty writer and the library leave-out, flow, signoff benches, pending list, OpenSTA timing, the CharLib peer, reports, command line |
 | `cells/` | one source file a cell, with its output, function in Liberty syntax and drive |
 | `decks/` | ngspice deck templates (`iv.sp` device sweep, `chain.sp` inverter chain, `ring.sp` ring oscillator, `pin_capacitance.sp` input capacitance, `effort.sp` logical effort, `arc.sp` Liberty arcs) |
 | `synth/` | the small design `design.v` and the Yosys mapping script `map.tcl` |
@@ -115,9 +123,9 @@ The arc runs of the six cells are most of the characterisation time. The 2-core 
 | `liberty/` | the committed samples, a library of INVx2 alone for each flavour and corner, written by `make` and copied by `make samples` |
 | `signoff/` | signoff configuration, the locked limits file and the pending list |
 | `tests/` | unit tests |
-| `tests/cases/` | Liberty headers, small libraries, a LEF and cell sources written for the tests |
+| `tests/cases/` | Liberty headers, small libraries, a LEF, cell sources and CharLib logs written for the tests |
 | `tests/faults/` | the planted fault patches |
 | `doc/` | reference manual and design review |
-| `reports/` | short Markdown reports written by `make` (`chain.md`, `ring.md`, `effort.md`, `arcs.md`), committed |
+| `reports/` | short Markdown reports written by `make` (`chain.md`, `ring.md`, `effort.md`, `arcs.md`, `sta.md`) and by `make peer` (`peer.md`), committed |
 | `.ci/` | the CI script `run` |
 | `build/` | parameter files, variant includes, libraries, mapped netlists, results, runs and the simulation cache (not committed) |
