@@ -556,7 +556,8 @@ def cell_result(found, cell, slews, loads, runs, usage, table_type):
     for pin in cell.inputs:
         for group in pin_groups(found, cell, pin, slews, loads, runs, table_type):
             # the slowest-state group reads its states' runs and costs no transient of its own
-            group["usage"] = ({"transients": 0, "cpu_seconds": 0.0} if group["side"] == SLOWEST
+            group["usage"] = ({"transients": 0, "cpu_seconds": 0.0, "cpu_rise": 0.0, "cpu_fall": 0.0}
+                              if group["side"] == SLOWEST
                               else usage[(cell.name, pin, group["side"])])
             group["glitches"] = glitches(runs, cell.name, pin, group["side"])
             worst = worst_of([group])

@@ -350,6 +350,8 @@ def arc_usage(results):
     for cell, result in results.items():
         total = {"transients": 0, "cpu_seconds": 0.0, "cpu_rise": 0.0, "cpu_fall": 0.0}
         for group in result["groups"]:
+            if group["side"] == arcs.SLOWEST:
+                continue
             for key in total:
                 total[key] += group["usage"][key]
         found[cell] = total
