@@ -401,14 +401,15 @@ def time_lines(variants):
 
 def library_changes(before, after):
     """prints the entry of each cell that moved most between two libraries, against 0.1% or 0.05 ps, and the worst"""
-    entries = sta.table_changes(sta.library_cells(before)[0], sta.library_cells(after)[0])
+    entries, apart = sta.table_changes(sta.library_cells(before)[0], sta.library_cells(after)[0])
     for cell in dict.fromkeys(entry["cell"] for entry in entries):
         worst = arcs.worst_entry([entry for entry in entries if entry["cell"] == cell])
         print(f"{cell}: {worst['ratio']:.3f} ({worst['pin']} {worst['when'] or 'no when'} {worst['table']}, "
               f"{(worst['predicted'] - worst['measured']) * 1e12:+.4f} ps from {worst['measured'] * 1e12:.4f} ps at "
               f"{worst['slew'] * 1e12:g} ps, {worst['load'] * 1e15:g} fF)")
     worst = arcs.worst_entry(entries)
-    print(f"{len(entries)} entries, largest change {worst['ratio']:.3f} of 0.1% or 0.05 ps")
+    print(f"{len(entries)} entries at points both tables hold, largest change {worst['ratio']:.3f} of 0.1% or "
+          f"0.05 ps; {apart} entries at points only one table holds are not compared")
     return 0
 
 

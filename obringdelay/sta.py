@@ -453,11 +453,13 @@ def lookup(table, slew, load):
 
 
 def table_changes(before, after, share=arcs.SETTINGS_SHARE):
-    """every entry of each table of after against before at its index points, and of before against after, with
-    its ratio to share; before and after as library_cells gives them, with the same cells and timing groups"""
+    """(entries, apart): every entry of after at an index point that before's table holds too, against that entry,
+    with its ratio to share, and the count of entries at points that only one of the two tables holds, which a
+    lookup would judge by its interpolation and not by the runs; before and after as library_cells gives them, with
+    the same cells and timing groups"""
     if set(before) != set(after):
         raise StaError(f"the libraries hold different cells: {sorted(set(before) ^ set(after))}")
-    entries = []
+    entries, apart = [], 0
     for cell, groups in after.items():
         if set(groups) != set(before[cell]):
             raise StaError(f"{cell}: the libraries hold different timing groups: "
@@ -465,17 +467,27 @@ def table_changes(before, after, share=arcs.SETTINGS_SHARE):
         for key, tables in groups.items():
             for kind, table in tables.items():
                 old = before[cell][key][kind]
-                for source, other, sign in ((table, old, 1), (old, table, -1)):
-                    for row, slew in enumerate(source.index_1):
-                        for column, load in enumerate(source.index_2):
-                            value, looked = source.values[row][column], lookup(other, slew, load)
-                            new, previous = (value, looked) if sign > 0 else (looked, value)
-                            entries.append({"cell": cell, "pin": key[0], "when": key[1], "table": kind,
-                                            "slew": slew, "load": load, "measured": previous, "predicted": new,
-                                            "ratio": float(arcs.ratios(new, previous, share))})
+                rows = common_points(old.index_1, table.index_1)
+                columns = common_points(old.index_2, table.index_2)
+                apart += (len(table.index_1) * len(table.index_2) + len(old.index_1) * len(old.index_2)
+                          - 2 * len(rows) * len(columns))
+                for old_row, row in rows:
+                    for old_column, column in columns:
+                        new, previous = table.values[row][column], old.values[old_row][old_column]
+                        entries.append({"cell": cell, "pin": key[0], "when": key[1], "table": kind,
+                                        "slew": table.index_1[row], "load": table.index_2[column],
+                                        "measured": previous, "predicted": new,
+                                        "ratio": float(arcs.ratios(new, previous, share))})
     if not entries:
-        raise StaError("the libraries hold no table to compare")
-    return entries
+        raise StaError("the libraries hold no table entry at a common point")
+    return entries, apart
+
+
+def common_points(first, second):
+    """(position in first, position in second) of the index values that both hold, to ten significant digits"""
+    places = {f"{value:.9e}": position for position, value in enumerate(first)}
+    return [(places[f"{value:.9e}"], position) for position, value in enumerate(second)
+            if f"{value:.9e}" in places]
 
 
 def state_delays(found, cell, pin, groups):

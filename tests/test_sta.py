@@ -395,28 +395,32 @@ def changes_library(first=100e-12, extra=None):
 @pytest.mark.parametrize("moved, ratio", [(0.099e-12, 0.99), (0.101e-12, 1.01)])
 def test_table_change_just_inside_and_past_the_bound(moved, ratio):
     # only the 100 ps entry moves, and 0.1% of it is 0.1 ps
-    entries = sta.table_changes(changes_library(), changes_library(100e-12 + moved))
+    entries, apart = sta.table_changes(changes_library(), changes_library(100e-12 + moved))
     worst = arcs.worst_entry(entries)
     assert worst["ratio"] == pytest.approx(ratio, rel=2e-3) and worst["slew"] == 10e-12 and worst["load"] == 1e-15
+    assert len(entries) == 4 and apart == 0
 
 
 def test_table_change_takes_the_larger_in_either_order():
     small, large = changes_library(100e-12), changes_library(100.08e-12)
-    forward = arcs.worst_entry(sta.table_changes(small, large))
-    backward = arcs.worst_entry(sta.table_changes(large, small))
+    forward = arcs.worst_entry(sta.table_changes(small, large)[0])
+    backward = arcs.worst_entry(sta.table_changes(large, small)[0])
     assert forward["ratio"] == pytest.approx(0.8, rel=2e-3) and backward["ratio"] == pytest.approx(0.8, rel=2e-3)
     assert forward["predicted"] > forward["measured"] and backward["predicted"] < backward["measured"]
 
 
-def test_table_change_reads_an_entry_off_the_grid_of_the_other_index():
-    # after gains a slew point at 15 ps, where before gives the mean of its 10 and 20 ps rows, 200 ps
+def test_table_change_compares_only_the_points_both_tables_hold():
+    # after gains a slew point at 15 ps, which before can only interpolate, so it is counted apart and not judged
     before = changes_library()
     table = liberty.Table((10e-12, 15e-12, 20e-12), (1e-15, 2e-15),
-                          ((100e-12, 200e-12), (201e-12, 300e-12), (300e-12, 400e-12)))
+                          ((100e-12, 200e-12), (250e-12, 300e-12), (300.1e-12, 400e-12)))
     after = {"INVx2": {("A", None): {"cell_rise": table}}}
-    worst = arcs.worst_entry(sta.table_changes(before, after))
-    assert worst["slew"] == 15e-12 and worst["measured"] == pytest.approx(200e-12, rel=1e-12)
-    assert worst["ratio"] == pytest.approx(1e-12 / (0.001 * 200e-12), rel=1e-9)
+    entries, apart = sta.table_changes(before, after)
+    assert len(entries) == 4 and apart == 2
+    worst = arcs.worst_entry(entries)
+    assert worst["slew"] == 20e-12 and worst["load"] == 1e-15
+    assert worst["ratio"] == pytest.approx(0.1e-12 / (0.001 * 300e-12), rel=1e-9)
+    assert sta.common_points((1e-12, 2e-12, 4e-12), (2.0000000000001e-12, 3e-12, 4e-12)) == [(1, 0), (2, 2)]
 
 
 def test_table_change_fails_on_a_missing_group_or_cell(tmp_path):
