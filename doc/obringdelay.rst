@@ -212,6 +212,8 @@ Every characterisation runs a fixed sample again at tighter settings: the first 
 
 The deck counts the time steps of each transient and of its first window (``steps_all``, ``steps_first``). A session's CPU time is shared between its points by their steps, and a point's between its two output edges the same way, and ``reports/arcs.md`` gives the arc CPU time by variant, cell, side state and edge. The arc runs were to cost half their CPU time at equal results ("Design review of the obringdelay plan", finding 27), and they do not. All 1,981 arc points of R tt were run with the decks of commit 967e552 from a script that is not in the repository, eight at a time. Of the time steps, 96% sat at the maximum step (on a sample of NOR3xp33 C points), and each took 2.3 to 2.6 Newton iterations, most of whose time went to the BSIM-CMG module. Doubling every step bound but the 0.5 ps floor cut the CPU time from 520 s to 378 s and moved the falling delay of NOR3xp33 A (B and C low) at 20 ps and 23.04 fF by 0.22 ps, 1.7 times the bound of 0.1% or 0.05 ps. On a sample of 345 of those points, steps left to ngspice's truncation error (a maximum step of W/20, ``reltol=1e-5``, ``trtol=1``) took 30% of the CPU time but moved slews by up to 10 times the bound, because the output thresholds are then interpolated across long steps. At ``reltol=1e-4`` such steps stopped AOI22xp5 A1 with "Timestep too small". Sessions are not the lever either, because 15 points with a 1 ps transient each took 0.23 s, about 7% of an average point. No lever halved the time at equal results, and the target stands in ``signoff/pending``.
 
+The settings of this release were compared with the old ones (``reltol=1e-3`` and the 0.5 ps floor everywhere) on the same commit, 2e69309, with the old settings patched in for a second characterisation of all nine variants. ``obringdelay compare-libraries`` compares every table entry at an index point that both libraries hold, 12,616 to 19,159 entries a variant, and counts the entries at points that only one refinement chose (0 to 156 a variant) apart, because a lookup there would judge the other table's interpolation. The largest change is 1.28 times the bound of 0.1% or 0.05 ps (INVx8 L ss rise slew at 320 ps and 0.44 fF, 43.323 to 43.387 ps). Every change above 0.98 times the bound lies at a 5 ps slew into the lightest load or at that INVx8 point, where the old settings missed the tighter rerun. The arc CPU time of the nine variants was 4,841 s with the old settings and 5,131 s with the new ones (6% more), both from characterisation under ``taskset -c 2-7`` with ``--jobs 6``. The make of commit b551ec4 recorded 3,800 s for the same arcs, from runs made under other loads, which shows how far such figures move with the machine's load.
+
 The slew axis is the ``index_1`` of the header's delay template. The load axis is its ``index_2`` times the drive in the cell's name, and halved for xp5 and xp33, which keeps it inside the kit's own range for the cell. Where the smallest input pin capacitance of the six cells at that variant (the ``capacitance`` that the library writes, NOR3xp33 B in all nine variants, 0.42 to 0.56 fF) lies below a cell's first load, it becomes the axis's first point, so a cell that drives one light pin is inside its table and OpenSTA does not extrapolate it. That is the case for INVx2 and INVx8. The xp5 and xp33 cells start below it and keep their axes, because an index must stay increasing ("Design review of the obringdelay plan", finding 23):
 
 ============ =============== ===========================================
