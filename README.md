@@ -95,21 +95,23 @@ It prints the time and exit status of each step and the total time. CI fails whe
 
 ## CI time
 
-The times below were printed by `.ci/run` at commit 38ac395, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The 8-core run had all 8 cores of the development machine to itself. The 2-core run ran alone under `taskset -c 0,1` afterwards.
+The times below were printed by `.ci/run` at commit 4cfb6d4, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The 8-core run had all 8 cores of the development machine to itself. The 2-core run ran alone under `taskset -c 0,1` before it.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
 | apt packages | 0 s | 0 s |
-| python environment | 38 s | 46 s |
-| unit tests | 87 s | 153 s |
-| characterise R-ss, L-tt and SL-ff | 316 s | 1166 s |
+| python environment | 46 s | 56 s |
+| unit tests | 135 s | 192 s |
+| characterise R-ss, L-tt and SL-ff | 549 s | 1449 s |
 | mapping R-ss, L-tt and SL-ff | 1 s | 1 s |
-| signoff R-ss | 199 s | 566 s |
-| signoff L-tt | 171 s | 432 s |
-| signoff SL-ff | 169 s | 338 s |
-| total | 981 s | 2702 s |
+| signoff R-ss | 369 s | 619 s |
+| signoff L-tt | 241 s | 395 s |
+| signoff SL-ff | 191 s | 307 s |
+| total | 1532 s | 3019 s |
 
-The arc runs of the six cells are most of the characterisation time. The 2-core total is 2 s over the 45 minutes that the plan allows it, so it stands in `signoff/pending` until the arc runs are cheaper. At fa83939, before the OpenSTA bench and the eighth load of INVx2 and INVx8, the same 2-core run alone took 2386 s. `make` of all nine variants at commit b551ec4 took 32 minutes of wall time under `taskset -c 2-7` with `JOBS=6`, with every simulation of the characterisation served from the cache of an earlier run with the same job count, because the cache key follows the session grouping. Its signoff took about 4.5 minutes a variant.
+The arc runs of the six cells are most of the characterisation time. At commit 38ac395 the same runs took 981 s on 8 cores and 2702 s on 2. Since then the arc runs went from ngspice's default reltol of 1e-3, which they had run at because `reset` dropped the deck's option, to the 1e-4 that the deck meant, and gained the settings check. The chain and ring benches of signoff also run at the reltol that their decks name now. The 2-core total is 319 s over the 45 minutes that the plan allows it and inside the specification's 60, so it stands in `signoff/pending`. No lever halved the arc runs at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty").
+
+`make` of all nine variants at commit 2e69309 took 59 minutes of wall time under `taskset -c 2-7` with `JOBS=6`: 17 minutes of characterisation, whose chain and effort runs came from the cache of earlier runs, and 42 minutes of signoff. Note that signoff copies the whole work tree, `build/` included, for each planted fault. With the point cache of all nine variants (40,822 files, 179 MB) and the run folders (265 MB) in `build/`, the faults of R tt took 427 s, and 81 to 86 s for each later variant once both were moved out. CI starts from an empty `build/`.
 
 ## Repository layout
 
