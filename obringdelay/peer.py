@@ -296,7 +296,8 @@ def read_log(path, cell, mode):
     """one charlib run as tables, or as not run with the exact error"""
     try:
         with open(path) as handle:
-            text = COLOUR.sub("", handle.read())
+            # paths inside the project are written from its root, so the report names no machine's folders
+            text = COLOUR.sub("", handle.read()).replace(os.getcwd() + os.sep, "")
     except FileNotFoundError:
         raise PeerError(f"{path}: charlib log not found")
     except UnicodeDecodeError as error:
