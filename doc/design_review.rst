@@ -204,7 +204,7 @@ The review of these changes in "Design review of the obringdelay plan" also foun
    * - 24, peer error
      - CharLib with PySpice 1.5 stops with ``IndexError: prop_in_out``, because PySpice 1.5 returns no ``.meas`` results. That is not the OSDI failure that the specification excuses, so the comparison cannot be recorded as done.
      - minor
-     - ``make peer`` runs CharLib on INVx2 and NAND2xp5 at R tt in both simulator modes, never in CI. Built (commit fec21dc), shared mode stops with that error on INVx2 after its 98 delay points and with ``NgSpiceCommandError`` on NAND2xp5, where PySpice takes ngspice's gmin-stepping note for an error, and subprocess mode stops on both with ``NameError: Expected label Circuit instead of Note`` before a delay point, because ngspice 45 prints a note ahead of the raw file's header. ``plan:peer`` stands in the pending list with these errors.
+     - ``make peer`` runs CharLib on INVx2 and NAND2xp5 at R tt in both simulator modes, never in CI. Built (commit 969b1b9), shared mode stops with that error on INVx2 after its 98 delay points and with ``NgSpiceCommandError`` on NAND2xp5, where PySpice takes ngspice's gmin-stepping note for an error, and subprocess mode stops on both with ``NameError: Expected label Circuit instead of Note`` before a delay point, because ngspice 45 prints a note ahead of the raw file's header. ``plan:peer`` stands in the pending list with these errors.
      - ``reports/peer.md``; ``tests/test_peer.py::test_log_without_measurements_reports_not_run_and_no_table`` and the configuration writer's test on INVx2 (top subcircuit first, slew axis over 0.8).
    * - 27, equal results
      - "Every table entry within 0.1% of the present one" cannot hold once the final-transition measurement or a load column moves the tables, so it cannot judge a speed-up of the arc runs.

@@ -320,7 +320,7 @@ Peer
 
 CharLib 1.0.0 runs as a peer on INVx2 and NAND2xp5 at R tt, in an environment of its own (``.venv-peer``, ``make peer-setup``) with PySpice 1.5, because CharLib pins numpy below 2 and the modified PySpice that its README names is served by no registry. ``obringdelay/peer.py`` writes one folder a cell and simulator mode under ``build/peer/``. It holds the cell's own prepared netlist with the cell's subcircuit first, because CharLib takes the first ``.subckt`` line that holds the cell name, which in the kit's netlist is a parasitic subcircuit (``PM_INVx2_ASAP7_75t_R%A``). It also holds a models entry of ``.control``, ``pre_osdi`` and ``.endc`` that loads the BSIM-CMG module, and CharLib's configuration with the header's supply, temperature and thresholds. CharLib ramps its input from 0 to 100% over the slew index, so its slew axis is the header's index divided by the 10 to 90% span of 0.8, and its tables would be compared with the library's at equal 10 to 90% input times, by bilinear lookup of the library's tables.
 
-Both simulator modes stop before a table is written, and ``reports/peer.md`` gives each error as CharLib printed it (``make peer`` at commit fec21dc). In ngspice-shared mode INVx2 runs its 98 delay points and stops with ``IndexError: prop_in_out``, because PySpice 1.5 returns no ``.meas`` result, and NAND2xp5 stops at its 50th point with ``NgSpiceCommandError: Command 'run' failed``, because PySpice takes ngspice's note on gmin stepping on standard error for an error. In ngspice-subprocess mode both stop at the first analysis with ``NameError: Expected label Circuit instead of Note``, because ngspice 45 prints a note before the raw file's header. The comparison is therefore not run, and ``plan:peer`` stands in ``signoff/pending`` with these errors ("Design review of the obringdelay plan", finding 24). The peer is not run in CI.
+Both simulator modes stop before a table is written, and ``reports/peer.md`` gives each error as CharLib printed it (``make peer`` at commit 969b1b9). In ngspice-shared mode INVx2 runs its 98 delay points and stops with ``IndexError: prop_in_out``, because PySpice 1.5 returns no ``.meas`` result, and NAND2xp5 stops at its 50th point with ``NgSpiceCommandError: Command 'run' failed``, because PySpice takes ngspice's note on gmin stepping on standard error for an error. In ngspice-subprocess mode both stop at the first analysis with ``NameError: Expected label Circuit instead of Note``, because ngspice 45 prints a note before the raw file's header. The comparison is therefore not run, and ``plan:peer`` stands in ``signoff/pending`` with these errors ("Design review of the obringdelay plan", finding 24). The peer is not run in CI.
 
 Grids
 -----
