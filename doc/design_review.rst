@@ -210,7 +210,7 @@ The review of these changes in "Design review of the obringdelay plan" also foun
      - "Every table entry within 0.1% of the present one" cannot hold once the final-transition measurement or a load column moves the tables, so it cannot judge a speed-up of the arc runs.
      - minor
      - The same commit is run with both settings and ``obringdelay compare-libraries`` gives the largest change of any table entry, and every characterisation runs a fixed sample of 30 points again at half the step, within 0.1% or 0.05 ps. Run so on commit 2e69309, the largest change of an entry at a point both libraries hold is 1.28 times the bound (INVx8 L ss rise slew at 320 ps and 0.44 fF, 43.323 to 43.387 ps), and every change above 0.98 times it lies where the old settings missed the tighter rerun. The speed-up itself was not found: doubling the step bounds saved 27% of the CPU time at R tt and moved a delay by 1.7 times the bound, and steps left to the truncation error moved slews by up to 10 times it (runs described in the reference manual, section "Arcs and Liberty"). ``plan:budget:arc_cpu_half`` stands in the pending list.
-     - ``tests/test_arcs.py::test_settings_check_fails_a_point_that_moves_past_the_bound``, ``tests/test_sta.py::test_table_change_just_inside_and_past_the_bound``, and the settings check of every variant in ``reports/arcs.md``.
+     - ``tests/test_arcs.py::test_settings_check_fails_a_point_that_moves_past_the_bound``, ``tests/test_liberty.py::test_table_change_just_inside_and_past_the_bound``, and the settings check of every variant in ``reports/arcs.md``.
    * - Options lost on reset
      - The chain, ring, effort and arc decks set ``reltol`` and ``noopiter`` with ``option`` inside ``.control`` and then run every point after ``alterparam`` and ``reset``. ``reset`` reads the netlist again and drops those options, so every such run was made at ngspice's default ``reltol=1e-3``. The chain's repeatability pair, meant to run at ``reltol=1e-5``, therefore differed from the nominal run in its step alone, and the manual's ``reltol=1e-4`` for the arc runs was not what ran.
      - serious

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
-from . import cells, conditions, simulate
+from . import cells, conditions, liberty, simulate, stage
 from .errors import ObringdelayError
 
 START = 10e-12
@@ -280,32 +280,6 @@ def fit_edge(found, state, output, slews, loads, runs, cell_name):
     return EdgeModel(found, input_direction(output, state.sense), slews, loads, delays, slews_out)
 
 
-def ratios(predicted, measured, share):
-    """each point's error over its own allowance, the larger of a share of the measured value and a floor"""
-    predicted = np.asarray(predicted, dtype=float)
-    measured = np.asarray(measured, dtype=float)
-    return np.abs(predicted - measured) / np.maximum(share[0] * np.abs(measured), share[1])
-
-
-def bilinear(index_1, index_2, values, slews, loads):
-    """table lookup as an NLDM reader does it, on a grid of slews x loads inside the table"""
-    index_1, index_2 = np.asarray(index_1, dtype=float), np.asarray(index_2, dtype=float)
-    values = np.asarray(values, dtype=float)
-    slews, loads = np.atleast_1d(np.asarray(slews, dtype=float)), np.atleast_1d(np.asarray(loads, dtype=float))
-    if (slews.min() < index_1[0] or slews.max() > index_1[-1] or loads.min() < index_2[0]
-            or loads.max() > index_2[-1]):
-        raise ArcError("a lookup outside the table")
-    row = np.clip(np.searchsorted(index_1, slews, side="right") - 1, 0, len(index_1) - 2)
-    column = np.clip(np.searchsorted(index_2, loads, side="right") - 1, 0, len(index_2) - 2)
-    x = ((slews - index_1[row]) / (index_1[row + 1] - index_1[row]))[:, None]
-    y = ((loads - index_2[column]) / (index_2[column + 1] - index_2[column]))[None, :]
-    low_low = values[row][:, column]
-    low_high = values[row][:, column + 1]
-    high_low = values[row + 1][:, column]
-    high_high = values[row + 1][:, column + 1]
-    return (1 - x) * (1 - y) * low_low + (1 - x) * y * low_high + x * (1 - y) * high_low + x * y * high_high
-
-
 def dense(values, steps=DENSE_STEPS):
     points = [values[0]]
     for low, high in zip(values[:-1], values[1:]):
@@ -321,8 +295,8 @@ def refine(function, slews, loads, share=TABLE_SHARE, most=MOST_POINTS):
     index_1, index_2 = list(slews), list(loads)
     while True:
         values = function(index_1, index_2)
-        table = bilinear(index_1, index_2, values, dense_slews, dense_loads)
-        found = ratios(table, exact, share)
+        table = liberty.bilinear(index_1, index_2, values, dense_slews, dense_loads)
+        found = stage.ratios(table, exact, share)
         row, column = np.unravel_index(np.argmax(found), found.shape)
         ratio = float(found[row, column])
         worst = {"slew": float(dense_slews[row]), "load": float(dense_loads[column]),
@@ -332,10 +306,11 @@ def refine(function, slews, loads, share=TABLE_SHARE, most=MOST_POINTS):
         middles_1 = centres(index_1)
         middles_2 = centres(index_2)
         on_grid = function(index_1, dense_loads)
-        straight_1 = ratios((on_grid[:-1] + on_grid[1:]) / 2, function(middles_1, dense_loads), share).max(axis=1)
+        straight_1 = stage.ratios((on_grid[:-1] + on_grid[1:]) / 2, function(middles_1, dense_loads),
+                                  share).max(axis=1)
         on_grid = function(dense_slews, index_2)
-        straight_2 = ratios((on_grid[:, :-1] + on_grid[:, 1:]) / 2, function(dense_slews, middles_2),
-                            share).max(axis=0)
+        straight_2 = stage.ratios((on_grid[:, :-1] + on_grid[:, 1:]) / 2, function(dense_slews, middles_2),
+                                  share).max(axis=0)
         worst_1 = int(np.argmax(straight_1)) if len(index_1) < most else None
         worst_2 = int(np.argmax(straight_2)) if len(index_2) < most else None
         if worst_1 is None and worst_2 is None:
@@ -381,7 +356,7 @@ def judge_model(model, measured, output, unseen):
         for quantity, value in (("delay", edge.delay), ("slew", edge.slew)):
             predicted = float(getattr(model, quantity)([slew], [load])[0, 0])
             points.append({"quantity": quantity, "edge": output, "slew": slew, "load": load, "measured": value,
-                           "predicted": predicted, "ratio": float(ratios(predicted, value, MODEL_SHARE))})
+                           "predicted": predicted, "ratio": float(stage.ratios(predicted, value, MODEL_SHARE))})
     return points
 
 
@@ -402,9 +377,9 @@ def table_errors(tables, measured, unseen):
         for quantity, table in (("delay", tables[f"cell_{output}"]), ("slew", tables[f"{output}_transition"])):
             for slew, load in unseen:
                 value = getattr(measured[(slew, load)].edge(output), quantity)
-                predicted = float(bilinear(table.index_1, table.index_2, table.values, [slew], [load])[0, 0])
+                predicted = liberty.lookup(table, slew, load)
                 points.append({"quantity": quantity, "edge": output, "slew": slew, "load": load, "measured": value,
-                               "predicted": predicted, "ratio": float(ratios(predicted, value, bound))})
+                               "predicted": predicted, "ratio": float(stage.ratios(predicted, value, bound))})
     return points
 
 
@@ -545,7 +520,7 @@ def settings_entries(runs, tighter):
                 reference = getattr(again.edge(output), quantity)
                 entries.append({"cell": cell, "pin": pin, "side": side, "edge": output, "quantity": quantity,
                                 "slew": slew, "load": load, "measured": reference, "predicted": value,
-                                "ratio": float(ratios(value, reference, SETTINGS_SHARE))})
+                                "ratio": float(stage.ratios(value, reference, SETTINGS_SHARE))})
     return entries
 
 

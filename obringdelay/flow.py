@@ -2,7 +2,7 @@ import json
 import os
 import subprocess
 
-from . import arcs, cells, chain, context, effort, extract, fit, library, liberty, netlists, params, stage
+from . import arcs, cells, chain, context, effort, extract, fit, library, liberty, netlists, params, ring, stage
 from .errors import ObringdelayError
 
 SWEEP_FACTORS = (0.900, 0.925, 0.950, 0.975, 1.000, 1.025, 1.050, 1.075, 1.100)
@@ -12,7 +12,6 @@ UNSEEN_DELAY = [(factor, load) for factor in (0.925, 0.975, 1.025, 1.075) for lo
                [(factor, 1e-15) for factor in (0.90, 0.95, 1.00, 1.05, 1.10)]
 UNSEEN_JITTER = [(factor, load) for factor in (0.975, 1.025, 1.075) for load in (0.0, 1e-15, 2e-15)]
 RING_FACTORS = (0.925, 0.975, 1.000, 1.025, 1.075)
-RING_LOAD = 0.0
 JITTER_STEP = 0.05
 REPEAT_PAIR = (1.025, 2e-15)
 REPEAT_LIMIT = 0.1e-12
@@ -36,6 +35,13 @@ def commit():
                               text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
+
+
+def write_file(path, lines):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines).rstrip("\n") + "\n")
+    print(f"wrote {path}")
 
 
 def params_path(flavour, corner):
@@ -207,7 +213,7 @@ def jitter_targets(nominal):
 
 
 def ring_targets(nominal):
-    return [(round(nominal * factor, 6), RING_LOAD) for factor in RING_FACTORS]
+    return [(round(nominal * factor, 6), ring.RING_LOAD) for factor in RING_FACTORS]
 
 
 def ring_jitter_pairs(nominal):

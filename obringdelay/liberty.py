@@ -4,6 +4,10 @@ import os
 import re
 from dataclasses import dataclass
 
+import numpy as np
+from liberty.parser import parse_liberty
+
+from . import stage
 from .conditions import delay_template
 from .errors import ObringdelayError
 
@@ -303,3 +307,108 @@ def cell_tables(cells):
 def library_text(conditions, library_name, generator, cells) -> str:
     return (header_text(conditions, library_name, generator, cell_tables(cells))
             + "".join(cell_text(cell, conditions) for cell in cells) + "}\n")
+
+
+def bilinear(index_1, index_2, values, slews, loads):
+    """table lookup as an NLDM reader does it, on a grid of slews x loads inside the table"""
+    index_1, index_2 = np.asarray(index_1, dtype=float), np.asarray(index_2, dtype=float)
+    values = np.asarray(values, dtype=float)
+    slews, loads = np.atleast_1d(np.asarray(slews, dtype=float)), np.atleast_1d(np.asarray(loads, dtype=float))
+    if (slews.min() < index_1[0] or slews.max() > index_1[-1] or loads.min() < index_2[0]
+            or loads.max() > index_2[-1]):
+        raise LibertyError("a lookup outside the table")
+    row = np.clip(np.searchsorted(index_1, slews, side="right") - 1, 0, len(index_1) - 2)
+    column = np.clip(np.searchsorted(index_2, loads, side="right") - 1, 0, len(index_2) - 2)
+    x = ((slews - index_1[row]) / (index_1[row + 1] - index_1[row]))[:, None]
+    y = ((loads - index_2[column]) / (index_2[column + 1] - index_2[column]))[None, :]
+    low_low = values[row][:, column]
+    low_high = values[row][:, column + 1]
+    high_low = values[row + 1][:, column]
+    high_high = values[row + 1][:, column + 1]
+    return (1 - x) * (1 - y) * low_low + (1 - x) * y * low_high + x * (1 - y) * high_low + x * y * high_high
+
+
+def library_cells(liberty_path):
+    """({cell name: {(related pin, when or None): {table kind: Table}}}, {cell name: {input pin: capacitance}})
+    of a written library, in seconds and farads"""
+    with open(liberty_path) as handle:
+        text = handle.read()
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"{liberty_path}: cannot read the library: {' '.join(str(error).split())}")
+    time_scale = {"1ps": 1e-12, "1ns": 1e-9}.get(str(library["time_unit"]).strip('"'))
+    if time_scale is None:
+        raise LibertyError(f"{liberty_path}: time_unit {library['time_unit']} is neither 1ps nor 1ns")
+    load = library["capacitive_load_unit"]
+    farad = {"ff": 1e-15, "pf": 1e-12}.get(str(load[1]).lower())
+    if farad is None:
+        raise LibertyError(f"{liberty_path}: capacitive_load_unit {load} is neither in ff nor in pf")
+    farad *= float(load[0])
+    found, capacitance = {}, {}
+    for cell in library.get_groups("cell"):
+        groups, pins = {}, {}
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]) == "input":
+                pins[str(pin.args[0])] = float(pin["capacitance"]) * farad
+            for timing in pin.get_groups("timing"):
+                when = timing["when"]
+                key = (str(timing["related_pin"]).strip('"'), None if when is None else str(when).strip('"'))
+                tables = {}
+                for kind in TABLE_KINDS:
+                    group = timing.get_groups(kind)
+                    if len(group) != 1:
+                        raise LibertyError(f"{liberty_path}: {cell.args[0]} {key}: {len(group)} {kind} tables")
+                    index_1 = tuple(float(value) * time_scale for value in group[0].get_array("index_1")[0])
+                    index_2 = tuple(float(value) * farad for value in group[0].get_array("index_2")[0])
+                    values = tuple(tuple(float(value) * time_scale for value in row)
+                                   for row in group[0].get_array("values"))
+                    tables[kind] = Table(index_1, index_2, values)
+                if key in groups:
+                    raise LibertyError(f"{liberty_path}: {cell.args[0]} holds two timing groups {key}")
+                groups[key] = tables
+        found[str(cell.args[0])] = groups
+        capacitance[str(cell.args[0])] = pins
+    return found, capacitance
+
+
+def lookup(table, slew, load):
+    return float(bilinear(table.index_1, table.index_2, table.values, [slew], [load])[0, 0])
+
+
+def table_changes(before, after, share):
+    """(entries, apart): every entry of after at an index point that before's table holds too, against that entry,
+    with its ratio to share, and the count of entries at points that only one of the two tables holds, which a
+    lookup would judge by its interpolation and not by the runs; before and after as library_cells gives them, with
+    the same cells and timing groups"""
+    if set(before) != set(after):
+        raise LibertyError(f"the libraries hold different cells: {sorted(set(before) ^ set(after))}")
+    entries, apart = [], 0
+    for cell, groups in after.items():
+        if set(groups) != set(before[cell]):
+            raise LibertyError(f"{cell}: the libraries hold different timing groups: "
+                           f"{sorted(set(groups) ^ set(before[cell]), key=str)}")
+        for key, tables in groups.items():
+            for kind, table in tables.items():
+                old = before[cell][key][kind]
+                rows = common_points(old.index_1, table.index_1)
+                columns = common_points(old.index_2, table.index_2)
+                apart += (len(table.index_1) * len(table.index_2) + len(old.index_1) * len(old.index_2)
+                          - 2 * len(rows) * len(columns))
+                for old_row, row in rows:
+                    for old_column, column in columns:
+                        new, previous = table.values[row][column], old.values[old_row][old_column]
+                        entries.append({"cell": cell, "pin": key[0], "when": key[1], "table": kind,
+                                        "slew": table.index_1[row], "load": table.index_2[column],
+                                        "measured": previous, "predicted": new,
+                                        "ratio": float(stage.ratios(new, previous, share))})
+    if not entries:
+        raise LibertyError("the libraries hold no table entry at a common point")
+    return entries, apart
+
+
+def common_points(first, second):
+    """(position in first, position in second) of the index values that both hold, to ten significant digits"""
+    places = {f"{value:.9e}": position for position, value in enumerate(first)}
+    return [(places[f"{value:.9e}"], position) for position, value in enumerate(second)
+            if f"{value:.9e}" in places]

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import arcs, cells, conditions, context, flow, liberty, library, netlists, params, report, simulate, sta
+from . import arcs, cells, conditions, context, flow, liberty, library, netlists, params, simulate
 from .errors import ObringdelayError
 
 MODES = ("ngspice-shared", "ngspice-subprocess")
@@ -337,7 +337,7 @@ def inside(values, index):
 
 def compare(outcome, config, found, ours):
     """per charlib table, the largest difference against ours at equal 10 to 90% input times, where it lies
-    and the largest relative difference; ours as sta.library_cells gives them"""
+    and the largest relative difference; ours as liberty.library_cells gives them"""
     groups = ours.get(config["cell"])
     if groups is None:
         raise PeerError(f"{config['cell']}: not in our library")
@@ -352,7 +352,7 @@ def compare(outcome, config, found, ours):
         theirs = np.asarray(values) * config["time_unit"]
         if kind.endswith("transition"):
             theirs = theirs / found.slew_derate
-        mine = arcs.bilinear(table.index_1, table.index_2, table.values, slews, loads)
+        mine = liberty.bilinear(table.index_1, table.index_2, table.values, slews, loads)
         difference = theirs - mine
         row, column = np.unravel_index(np.argmax(np.abs(difference)), difference.shape)
         rows.append({"pin": related, "table": kind, "points": int(difference.size),
@@ -474,11 +474,11 @@ def run(flavour, corner, names, modes, python, output, jobs=None):
 
     comparisons, ours_seconds = {}, None
     if any(outcome.ran for outcome in outcomes):
-        ours, _ = sta.library_cells(library.library_path(flavour, corner))
+        ours, _ = liberty.library_cells(library.library_path(flavour, corner))
         comparisons = {(outcome.mode, outcome.cell): compare(outcome, configs[(outcome.mode, outcome.cell)], found,
                                                              ours)
                        for outcome in outcomes if outcome.ran}
         ours_seconds = time_ours(flavour, corner, list(names), jobs)
-    report.write_file(os.path.join(output, "peer.md"),
+    flow.write_file(os.path.join(output, "peer.md"),
                       report_lines(outcomes, flow.commit(), command, comparisons, ours_seconds))
     return 0

@@ -2,7 +2,7 @@ import json
 import os
 import statistics
 
-from . import arcs, effort, flow, params, sta
+from . import arcs, effort, flow, liberty, params
 from .errors import ObringdelayError
 
 MODELS = {"triangle": "triangle current, C_L quadratic in V", "triangle_constant": "triangle current, constant C_L",
@@ -211,13 +211,6 @@ def flavour_histograms(variants, bench, kind):
     return lines
 
 
-def write_file(path, lines):
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines).rstrip("\n") + "\n")
-    print(f"wrote {path}")
-
-
 DOCUMENTS = {
     "chain": ("delay", "Chain delay and jitter",
               "The 10-stage FO3 INVx2 chain is predicted by four stage models from the device sweeps and compared "
@@ -401,7 +394,8 @@ def time_lines(variants):
 
 def library_changes(before, after):
     """prints the entry of each cell that moved most between two libraries, against 0.1% or 0.05 ps, and the worst"""
-    entries, apart = sta.table_changes(sta.library_cells(before)[0], sta.library_cells(after)[0])
+    entries, apart = liberty.table_changes(liberty.library_cells(before)[0], liberty.library_cells(after)[0],
+                                          arcs.SETTINGS_SHARE)
     for cell in dict.fromkeys(entry["cell"] for entry in entries):
         worst = arcs.worst_entry([entry for entry in entries if entry["cell"] == cell])
         print(f"{cell}: {worst['ratio']:.3f} ({worst['pin']} {worst['when'] or 'no when'} {worst['table']}, "
@@ -650,8 +644,8 @@ def write(variants, folder):
         lines += ["## Histograms per flavour", ""] + flavour_histograms(variants, bench, kind)
         for variant in variants:
             lines += sections[bench](*split_variant(variant))
-        write_file(os.path.join(folder, f"{bench}.md"), lines)
-    write_file(os.path.join(folder, "effort.md"), effort_document(variants))
-    write_file(os.path.join(folder, "arcs.md"), arcs_document(variants))
-    write_file(os.path.join(folder, "sta.md"), sta_document(variants))
+        flow.write_file(os.path.join(folder, f"{bench}.md"), lines)
+    flow.write_file(os.path.join(folder, "effort.md"), effort_document(variants))
+    flow.write_file(os.path.join(folder, "arcs.md"), arcs_document(variants))
+    flow.write_file(os.path.join(folder, "sta.md"), sta_document(variants))
     return 0

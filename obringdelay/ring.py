@@ -8,6 +8,7 @@ FIRST_RISE = 4
 LAST_RISE = 7
 WINDOW_PERIODS = 6.5
 DOUBLINGS = 3
+RING_LOAD = 0.0
 MEASURES = ["period_start", "period_end"]
 
 

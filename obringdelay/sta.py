@@ -7,9 +7,8 @@ from dataclasses import dataclass
 
 import jinja2
 import numpy as np
-from liberty.parser import parse_liberty
 
-from . import arcs, cells, chain, flow, liberty, ring, simulate, stage
+from . import arcs, cells, chain, liberty, ring, simulate, stage
 from .errors import ObringdelayError
 
 STA_FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sta")
@@ -402,94 +401,6 @@ def check_readback(paths, text, time_unit, name):
     return shifts
 
 
-# the library's tables
-
-def library_cells(liberty_path):
-    """({cell name: {(related pin, when or None): {table kind: liberty.Table}}}, {cell name: {input pin: capacitance}})
-    of a written library, in seconds and farads"""
-    with open(liberty_path) as handle:
-        text = handle.read()
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise StaError(f"{liberty_path}: cannot read the library: {' '.join(str(error).split())}")
-    time_scale = {"1ps": 1e-12, "1ns": 1e-9}.get(str(library["time_unit"]).strip('"'))
-    if time_scale is None:
-        raise StaError(f"{liberty_path}: time_unit {library['time_unit']} is neither 1ps nor 1ns")
-    load = library["capacitive_load_unit"]
-    farad = {"ff": 1e-15, "pf": 1e-12}.get(str(load[1]).lower())
-    if farad is None:
-        raise StaError(f"{liberty_path}: capacitive_load_unit {load} is neither in ff nor in pf")
-    farad *= float(load[0])
-    found, capacitance = {}, {}
-    for cell in library.get_groups("cell"):
-        groups, pins = {}, {}
-        for pin in cell.get_groups("pin"):
-            if str(pin["direction"]) == "input":
-                pins[str(pin.args[0])] = float(pin["capacitance"]) * farad
-            for timing in pin.get_groups("timing"):
-                when = timing["when"]
-                key = (str(timing["related_pin"]).strip('"'), None if when is None else str(when).strip('"'))
-                tables = {}
-                for kind in liberty.TABLE_KINDS:
-                    group = timing.get_groups(kind)
-                    if len(group) != 1:
-                        raise StaError(f"{liberty_path}: {cell.args[0]} {key}: {len(group)} {kind} tables")
-                    index_1 = tuple(float(value) * time_scale for value in group[0].get_array("index_1")[0])
-                    index_2 = tuple(float(value) * farad for value in group[0].get_array("index_2")[0])
-                    values = tuple(tuple(float(value) * time_scale for value in row)
-                                   for row in group[0].get_array("values"))
-                    tables[kind] = liberty.Table(index_1, index_2, values)
-                if key in groups:
-                    raise StaError(f"{liberty_path}: {cell.args[0]} holds two timing groups {key}")
-                groups[key] = tables
-        found[str(cell.args[0])] = groups
-        capacitance[str(cell.args[0])] = pins
-    return found, capacitance
-
-
-def lookup(table, slew, load):
-    return float(arcs.bilinear(table.index_1, table.index_2, table.values, [slew], [load])[0, 0])
-
-
-def table_changes(before, after, share=arcs.SETTINGS_SHARE):
-    """(entries, apart): every entry of after at an index point that before's table holds too, against that entry,
-    with its ratio to share, and the count of entries at points that only one of the two tables holds, which a
-    lookup would judge by its interpolation and not by the runs; before and after as library_cells gives them, with
-    the same cells and timing groups"""
-    if set(before) != set(after):
-        raise StaError(f"the libraries hold different cells: {sorted(set(before) ^ set(after))}")
-    entries, apart = [], 0
-    for cell, groups in after.items():
-        if set(groups) != set(before[cell]):
-            raise StaError(f"{cell}: the libraries hold different timing groups: "
-                           f"{sorted(set(groups) ^ set(before[cell]), key=str)}")
-        for key, tables in groups.items():
-            for kind, table in tables.items():
-                old = before[cell][key][kind]
-                rows = common_points(old.index_1, table.index_1)
-                columns = common_points(old.index_2, table.index_2)
-                apart += (len(table.index_1) * len(table.index_2) + len(old.index_1) * len(old.index_2)
-                          - 2 * len(rows) * len(columns))
-                for old_row, row in rows:
-                    for old_column, column in columns:
-                        new, previous = table.values[row][column], old.values[old_row][old_column]
-                        entries.append({"cell": cell, "pin": key[0], "when": key[1], "table": kind,
-                                        "slew": table.index_1[row], "load": table.index_2[column],
-                                        "measured": previous, "predicted": new,
-                                        "ratio": float(arcs.ratios(new, previous, share))})
-    if not entries:
-        raise StaError("the libraries hold no table entry at a common point")
-    return entries, apart
-
-
-def common_points(first, second):
-    """(position in first, position in second) of the index values that both hold, to ten significant digits"""
-    places = {f"{value:.9e}": position for position, value in enumerate(first)}
-    return [(places[f"{value:.9e}"], position) for position, value in enumerate(second)
-            if f"{value:.9e}" in places]
-
-
 def state_delays(found, cell, pin, groups):
     """{side state: its cell_rise and cell_fall summed over the header's grid} of one pin"""
     slews, loads = arcs.axes(found, cell.drive)
@@ -498,7 +409,7 @@ def state_delays(found, cell, pin, groups):
         tables = groups.get((pin, arcs.when(state) if len(cell.side_states()[pin]) > 1 else None))
         if tables is None:
             raise StaError(f"{cell.name} {pin}: the library has no timing group for the side state {state.label}")
-        sums[state] = sum(float(arcs.bilinear(table.index_1, table.index_2, table.values, slews, loads).sum())
+        sums[state] = sum(float(liberty.bilinear(table.index_1, table.index_2, table.values, slews, loads).sum())
                           for kind, table in tables.items() if kind.startswith("cell_"))
     return sums
 
@@ -782,7 +693,7 @@ def iopath_check(found, paths, sdf, tables, cell_name):
         slew, load = source.slew * found.time_unit, target.capacitance * found.capacitance_unit
         table = tables[cell_name][("A", None)][f"cell_{target.edge}"]
         written = sdf_iopath(sdf, IOPATH_INSTANCE, "A", "Y")[0 if target.edge == "rise" else 1]
-        hand = lookup(table, slew, load)
+        hand = liberty.lookup(table, slew, load)
         stage_delay = target.delay * found.time_unit
         error = max(abs(written - hand), abs(stage_delay - hand))
         if error > IOPATH_LIMIT:
@@ -800,7 +711,7 @@ def time_variant(context, kit_cells, liberty_path, folder):
     found = context.conditions
     flavour = context.flavour
     kit = {cell.full_name(flavour): cell for cell in kit_cells}
-    tables, pins = library_cells(liberty_path)
+    tables, pins = liberty.library_cells(liberty_path)
     inverter = context.cell
     if inverter not in tables:
         raise StaError(f"{liberty_path} holds no {inverter}, which the chain and the ring need")
@@ -827,7 +738,7 @@ def time_variant(context, kit_cells, liberty_path, folder):
     (paths, readback), settled, passes = settle(lap, slews)
     laps = {edge: paths[("library", edge)].arrival * found.time_unit for edge in EDGES}
     period = ring_period(paths, found.time_unit)
-    target = (round(found.supply, 6), flow.RING_LOAD)
+    target = (round(found.supply, 6), ring.RING_LOAD)
     spice = ring.run_ring(context, [target], {target: period}, name="sta_ring")[0]
     record["ring"] = {"laps": laps, "sta": period, "ngspice": spice.period, "error": error_pct(period, spice.period),
                       "slews": list(settled), "passes": passes, "readback": readback}

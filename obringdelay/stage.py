@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 from .errors import ObringdelayError
 
 STAGES = 10
@@ -68,16 +70,23 @@ def allowance(reference):
     return max(ALLOWANCE_FRACTION * abs(reference), ALLOWANCE_FLOOR)
 
 
+def ratios(predicted, measured, share):
+    """each point's error over its own allowance, the larger of a share of the measured value and a floor"""
+    predicted = np.asarray(predicted, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    return np.abs(predicted - measured) / np.maximum(share[0] * np.abs(measured), share[1])
+
+
 def error_ratio(predicted, reference):
     """largest error over each point's own allowance"""
     if len(predicted) != len(reference) or not reference:
         raise ModelError(f"error ratio needs matching, non-empty lists ({len(predicted)} and {len(reference)})")
-    ratios = []
+    found = []
     for model, measured in zip(predicted, reference):
         if not (math.isfinite(model) and math.isfinite(measured)):
             raise ModelError("error ratio of a non-finite value")
-        ratios.append(abs(model - measured) / allowance(measured))
-    return max(ratios)
+        found.append(abs(model - measured) / allowance(measured))
+    return max(found)
 
 
 def worst_relative_error_pct(predicted, reference):

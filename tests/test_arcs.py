@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from conftest import SUBCIRCUITS, fake_context, kit_context
 
-from obringdelay import arcs, cells, conditions, context, liberty, library, simulate
+from obringdelay import arcs, cells, conditions, context, liberty, library, simulate, stage
 
 SLEWS = tuple(value * 1e-12 for value in (5, 10, 20, 40, 80, 160, 320))
 LOADS = tuple(value * 1e-15 for value in (1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16))
@@ -15,23 +15,6 @@ LOADS = tuple(value * 1e-15 for value in (1.44, 2.88, 5.76, 11.52, 23.04, 46.08,
 
 def header():
     return conditions.read_conditions("R", "tt")
-
-
-def test_bilinear_off_the_grid_and_in_the_last_interval():
-    index_1, index_2 = (10.0, 20.0, 40.0), (1.0, 2.0, 4.0)
-    values = ((1.0, 2.0, 4.0), (3.0, 5.0, 8.0), (6.0, 9.0, 15.0))
-    # last interval of both axes: corners 5, 8, 9, 15 at x = (30 - 20) / 20 and y = (3 - 2) / 2
-    x, y = 0.5, 0.5
-    hand = (1 - x) * (1 - y) * 5 + (1 - x) * y * 8 + x * (1 - y) * 9 + x * y * 15
-    assert arcs.bilinear(index_1, index_2, values, [30.0], [3.0])[0, 0] == pytest.approx(hand, rel=1e-12)
-    # first interval, off the grid in both axes: corners 1, 2, 3, 5
-    x, y = 0.3, 0.8
-    hand = (1 - x) * (1 - y) * 1 + (1 - x) * y * 2 + x * (1 - y) * 3 + x * y * 5
-    assert arcs.bilinear(index_1, index_2, values, [13.0], [1.8])[0, 0] == pytest.approx(hand, rel=1e-12)
-    # on the grid it returns the entry
-    assert arcs.bilinear(index_1, index_2, values, [40.0], [2.0])[0, 0] == 9.0
-    with pytest.raises(arcs.ArcError, match="outside"):
-        arcs.bilinear(index_1, index_2, values, [41.0], [2.0])
 
 
 def test_load_axis_scales_with_the_drive_in_the_name():
@@ -150,11 +133,11 @@ def test_fit_holds_a_grid_with_negative_delays():
 
 def test_ratio_shares_and_the_model_gate():
     # 4.6% at a 100 ps point is past the model's 4.5%, and 0.9% is past the table's 0.5%
-    assert arcs.ratios(104.6e-12, 100e-12, arcs.MODEL_SHARE) > 1
-    assert arcs.ratios(104.4e-12, 100e-12, arcs.MODEL_SHARE) < 1
-    assert arcs.ratios(100.9e-12, 100e-12, arcs.TABLE_SHARE) > 1
-    assert arcs.ratios(10.19e-12, 10e-12, arcs.TABLE_SHARE) < 1
-    assert arcs.ratios(10.21e-12, 10e-12, arcs.TABLE_SHARE) > 1
+    assert stage.ratios(104.6e-12, 100e-12, arcs.MODEL_SHARE) > 1
+    assert stage.ratios(104.4e-12, 100e-12, arcs.MODEL_SHARE) < 1
+    assert stage.ratios(100.9e-12, 100e-12, arcs.TABLE_SHARE) > 1
+    assert stage.ratios(10.19e-12, 10e-12, arcs.TABLE_SHARE) < 1
+    assert stage.ratios(10.21e-12, 10e-12, arcs.TABLE_SHARE) > 1
 
 
 def result(model_ratio, table_ratio):
@@ -217,8 +200,8 @@ def test_refinement_adds_midpoints_until_the_table_holds():
     assert worst["ratio"] <= 1 and len(index_1) > 7 and set(SLEWS) <= set(index_1) and set(LOADS) <= set(index_2)
     assert np.asarray(values).shape == (len(index_1), len(index_2))
     dense_slews, dense_loads = arcs.dense(SLEWS), arcs.dense(LOADS)
-    table = arcs.bilinear(index_1, index_2, values, dense_slews, dense_loads)
-    assert arcs.ratios(table, function(dense_slews, dense_loads), arcs.TABLE_SHARE).max() <= 1
+    table = liberty.bilinear(index_1, index_2, values, dense_slews, dense_loads)
+    assert stage.ratios(table, function(dense_slews, dense_loads), arcs.TABLE_SHARE).max() <= 1
     # with no room for a point, the miss is returned for the caller to judge
     _, _, _, capped = arcs.refine(function, SLEWS, LOADS, most=7)
     assert capped["ratio"] > 1
@@ -395,7 +378,7 @@ def test_aoi22_group_without_when_holds_the_slowest_state_of_each_edge():
     for slew, load in ((slews[1], loads[2]), (slews[5], loads[4])):
         def entry(name):
             table = tables[name]
-            return arcs.bilinear(table.index_1, table.index_2, table.values, [slew], [load])[0, 0]
+            return liberty.bilinear(table.index_1, table.index_2, table.values, [slew], [load])[0, 0]
 
         assert entry("cell_rise") == pytest.approx(1.3 * delay(slew, load), rel=1e-6)
         assert entry("rise_transition") == pytest.approx(0.9 * transition(slew, load), rel=1e-6)

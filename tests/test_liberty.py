@@ -7,11 +7,15 @@ from dataclasses import replace
 import pytest
 from liberty.parser import parse_liberty
 
-from obringdelay import conditions
-from obringdelay.liberty import (InputPin, LibertyCell, LibertyError, Table, Timing, cell_text, lef_path,
-                                 library_text, read_area)
+from obringdelay import conditions, liberty
+from obringdelay.arcs import SETTINGS_SHARE, worst_entry
+from obringdelay.liberty import (InputPin, LibertyCell, LibertyError, Table, Timing, cell_text,
+                                 common_points, lef_path, library_cells, library_text, read_area, table_changes)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+SAMPLE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "liberty",
+                      "obringdelay_INVx2_R_tt.lib")
+INVERTER = "INVx2_ASAP7_75t_R"
 LEF = os.path.join(CASES, "lef_macros.lef")
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 PS, FF = 1e-12, 1e-15
@@ -221,3 +225,92 @@ def test_yosys_reads_library(kit, tmp_path, scratch):
     done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
                           capture_output=True, text=True, env={**os.environ, "TMPDIR": scratch})
     assert done.returncode == 0 and "warning" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr
+
+
+def test_bilinear_off_the_grid_and_in_the_last_interval():
+    index_1, index_2 = (10.0, 20.0, 40.0), (1.0, 2.0, 4.0)
+    values = ((1.0, 2.0, 4.0), (3.0, 5.0, 8.0), (6.0, 9.0, 15.0))
+    # last interval of both axes: corners 5, 8, 9, 15 at x = (30 - 20) / 20 and y = (3 - 2) / 2
+    x, y = 0.5, 0.5
+    hand = (1 - x) * (1 - y) * 5 + (1 - x) * y * 8 + x * (1 - y) * 9 + x * y * 15
+    assert liberty.bilinear(index_1, index_2, values, [30.0], [3.0])[0, 0] == pytest.approx(hand, rel=1e-12)
+    # first interval, off the grid in both axes: corners 1, 2, 3, 5
+    x, y = 0.3, 0.8
+    hand = (1 - x) * (1 - y) * 1 + (1 - x) * y * 2 + x * (1 - y) * 3 + x * y * 5
+    assert liberty.bilinear(index_1, index_2, values, [13.0], [1.8])[0, 0] == pytest.approx(hand, rel=1e-12)
+    # on the grid it returns the entry
+    assert liberty.bilinear(index_1, index_2, values, [40.0], [2.0])[0, 0] == 9.0
+    with pytest.raises(LibertyError, match="outside"):
+        liberty.bilinear(index_1, index_2, values, [41.0], [2.0])
+
+
+@pytest.mark.parametrize("written, garbled, why", [
+    ('time_unit : "1ps";', 'time_unit : "1fs";', "time_unit"),
+    ("capacitive_load_unit (1,ff);", "capacitive_load_unit (1,nf);", "capacitive_load_unit"),
+    ("  cell (INVx2_ASAP7_75t_R) {", "  cell (INVx2_ASAP7_75t_R) {{", "cannot read the library"),
+])
+def test_library_in_units_of_no_kit_or_garbled_fails(written, garbled, why, tmp_path):
+    text = open(SAMPLE).read()
+    assert written in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(written, garbled, 1))
+    with pytest.raises(LibertyError, match=why):
+        library_cells(str(path))
+
+
+def test_sample_library_reads_in_seconds_and_farads():
+    tables, pins = library_cells(SAMPLE)
+    table = tables[INVERTER][("A", None)]["cell_rise"]
+    # the sample's first slew is 5 ps and its first load the lightest pin of the six cells, below 1.44 fF
+    assert table.index_1[0] == pytest.approx(5 * PS, rel=1e-9) and 0.3 * FF < table.index_2[0] < 1.44 * FF
+    assert pins[INVERTER]["A"] == pytest.approx(1.174 * FF, rel=0.01)
+
+
+def changes_library(first=100e-12, extra=None):
+    table = Table((10e-12, 20e-12), (1e-15, 2e-15), ((first, 200e-12), (300e-12, 400e-12)))
+    groups = {("A", None): {"cell_rise": table}}
+    if extra:
+        groups[("B", None)] = {"cell_rise": table}
+    return {"INVx2": groups}
+
+
+@pytest.mark.parametrize("moved, ratio", [(0.099e-12, 0.99), (0.101e-12, 1.01)])
+def test_table_change_just_inside_and_past_the_bound(moved, ratio):
+    # only the 100 ps entry moves, and 0.1% of it is 0.1 ps
+    entries, apart = table_changes(changes_library(), changes_library(100e-12 + moved), SETTINGS_SHARE)
+    worst = worst_entry(entries)
+    assert worst["ratio"] == pytest.approx(ratio, rel=2e-3) and worst["slew"] == 10e-12 and worst["load"] == 1e-15
+    assert len(entries) == 4 and apart == 0
+
+
+def test_table_change_takes_the_larger_in_either_order():
+    small, large = changes_library(100e-12), changes_library(100.08e-12)
+    forward = worst_entry(table_changes(small, large, SETTINGS_SHARE)[0])
+    backward = worst_entry(table_changes(large, small, SETTINGS_SHARE)[0])
+    assert forward["ratio"] == pytest.approx(0.8, rel=2e-3) and backward["ratio"] == pytest.approx(0.8, rel=2e-3)
+    assert forward["predicted"] > forward["measured"] and backward["predicted"] < backward["measured"]
+
+
+def test_table_change_compares_only_the_points_both_tables_hold():
+    # after gains a slew point at 15 ps, which before can only interpolate, so it is counted apart and not judged
+    before = changes_library()
+    table = Table((10e-12, 15e-12, 20e-12), (1e-15, 2e-15),
+                          ((100e-12, 200e-12), (250e-12, 300e-12), (300.1e-12, 400e-12)))
+    after = {"INVx2": {("A", None): {"cell_rise": table}}}
+    entries, apart = table_changes(before, after, SETTINGS_SHARE)
+    assert len(entries) == 4 and apart == 2
+    worst = worst_entry(entries)
+    assert worst["slew"] == 20e-12 and worst["load"] == 1e-15
+    assert worst["ratio"] == pytest.approx(0.1e-12 / (0.001 * 300e-12), rel=1e-9)
+    assert common_points((1e-12, 2e-12, 4e-12), (2.0000000000001e-12, 3e-12, 4e-12)) == [(1, 0), (2, 2)]
+
+
+def test_table_change_fails_on_a_missing_group_or_cell(tmp_path):
+    with pytest.raises(LibertyError, match="different timing groups"):
+        table_changes(changes_library(), changes_library(extra=True), SETTINGS_SHARE)
+    with pytest.raises(LibertyError, match="different cells"):
+        table_changes(changes_library(), {}, SETTINGS_SHARE)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) { cell (INVx2) { pin (A) { \n")
+    with pytest.raises(LibertyError, match="cannot read the library"):
+        library_cells(str(garbled))

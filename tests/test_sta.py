@@ -256,12 +256,12 @@ def test_sdf_of_the_chain_reads_back_within_its_bound(chain_timed):
 
 def test_one_iopath_entry_of_the_chain_against_a_bilinear_lookup_written_out(chain_timed, found):
     paths, sdf = chain_timed
-    tables, _ = sta.library_cells(SAMPLE)
+    tables, _ = liberty.library_cells(SAMPLE)
     path = paths[("library", "rise")]
     source, target = path.pin("x5/A"), path.pin("x5/Y")
     table = tables[INVERTER][("A", None)][f"cell_{target.edge}"]
     slew, load = source.slew * PS, target.capacitance * FF
-    # the four corners around the stage's slew and load, interpolated here rather than by arcs.bilinear
+    # the four corners around the stage's slew and load, interpolated here rather than by liberty.bilinear
     i = max(k for k in range(len(table.index_1) - 1) if table.index_1[k] <= slew)
     j = max(k for k in range(len(table.index_2) - 1) if table.index_2[k] <= load)
     t = (slew - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i])
@@ -325,7 +325,7 @@ def library_without_aoi22(found, kit_cells):
 def test_mixed_path_without_aoi22_is_timed_with_no_warning(found, kit_cells, tmp_path):
     library = tmp_path / "case_no_aoi22.lib"
     library.write_text(library_without_aoi22(found, kit_cells))
-    tables, pins = sta.library_cells(str(library))
+    tables, pins = liberty.library_cells(str(library))
     text, output, description, skipped = sta.path_verilog(found, "R", list(kit_cells.values()), tables, pins,
                                                           library.name)
     assert skipped == ["AOI22xp5_ASAP7_75t_R"] and "AOI22xp5" not in text
@@ -362,73 +362,3 @@ def test_state_choice_picks_the_fastest_or_the_slowest_in_either_order(found, ki
         sta.path_state(found, xnor, "A", {("A", "B"): equal[("A", "B")]}, fastest=True)
 
 
-@pytest.mark.parametrize("written, garbled, why", [
-    ('time_unit : "1ps";', 'time_unit : "1fs";', "time_unit"),
-    ("capacitive_load_unit (1,ff);", "capacitive_load_unit (1,nf);", "capacitive_load_unit"),
-    ("  cell (INVx2_ASAP7_75t_R) {", "  cell (INVx2_ASAP7_75t_R) {{", "cannot read the library"),
-])
-def test_library_in_units_of_no_kit_or_garbled_fails(written, garbled, why, tmp_path):
-    text = open(SAMPLE).read()
-    assert written in text
-    path = tmp_path / "garbled.lib"
-    path.write_text(text.replace(written, garbled, 1))
-    with pytest.raises(sta.StaError, match=why):
-        sta.library_cells(str(path))
-
-
-def test_sample_library_reads_in_seconds_and_farads():
-    tables, pins = sta.library_cells(SAMPLE)
-    table = tables[INVERTER][("A", None)]["cell_rise"]
-    # the sample's first slew is 5 ps and its first load the lightest pin of the six cells, below 1.44 fF
-    assert table.index_1[0] == pytest.approx(5 * PS, rel=1e-9) and 0.3 * FF < table.index_2[0] < 1.44 * FF
-    assert pins[INVERTER]["A"] == pytest.approx(1.174 * FF, rel=0.01)
-
-
-def changes_library(first=100e-12, extra=None):
-    table = liberty.Table((10e-12, 20e-12), (1e-15, 2e-15), ((first, 200e-12), (300e-12, 400e-12)))
-    groups = {("A", None): {"cell_rise": table}}
-    if extra:
-        groups[("B", None)] = {"cell_rise": table}
-    return {"INVx2": groups}
-
-
-@pytest.mark.parametrize("moved, ratio", [(0.099e-12, 0.99), (0.101e-12, 1.01)])
-def test_table_change_just_inside_and_past_the_bound(moved, ratio):
-    # only the 100 ps entry moves, and 0.1% of it is 0.1 ps
-    entries, apart = sta.table_changes(changes_library(), changes_library(100e-12 + moved))
-    worst = arcs.worst_entry(entries)
-    assert worst["ratio"] == pytest.approx(ratio, rel=2e-3) and worst["slew"] == 10e-12 and worst["load"] == 1e-15
-    assert len(entries) == 4 and apart == 0
-
-
-def test_table_change_takes_the_larger_in_either_order():
-    small, large = changes_library(100e-12), changes_library(100.08e-12)
-    forward = arcs.worst_entry(sta.table_changes(small, large)[0])
-    backward = arcs.worst_entry(sta.table_changes(large, small)[0])
-    assert forward["ratio"] == pytest.approx(0.8, rel=2e-3) and backward["ratio"] == pytest.approx(0.8, rel=2e-3)
-    assert forward["predicted"] > forward["measured"] and backward["predicted"] < backward["measured"]
-
-
-def test_table_change_compares_only_the_points_both_tables_hold():
-    # after gains a slew point at 15 ps, which before can only interpolate, so it is counted apart and not judged
-    before = changes_library()
-    table = liberty.Table((10e-12, 15e-12, 20e-12), (1e-15, 2e-15),
-                          ((100e-12, 200e-12), (250e-12, 300e-12), (300.1e-12, 400e-12)))
-    after = {"INVx2": {("A", None): {"cell_rise": table}}}
-    entries, apart = sta.table_changes(before, after)
-    assert len(entries) == 4 and apart == 2
-    worst = arcs.worst_entry(entries)
-    assert worst["slew"] == 20e-12 and worst["load"] == 1e-15
-    assert worst["ratio"] == pytest.approx(0.1e-12 / (0.001 * 300e-12), rel=1e-9)
-    assert sta.common_points((1e-12, 2e-12, 4e-12), (2.0000000000001e-12, 3e-12, 4e-12)) == [(1, 0), (2, 2)]
-
-
-def test_table_change_fails_on_a_missing_group_or_cell(tmp_path):
-    with pytest.raises(sta.StaError, match="different timing groups"):
-        sta.table_changes(changes_library(), changes_library(extra=True))
-    with pytest.raises(sta.StaError, match="different cells"):
-        sta.table_changes(changes_library(), {})
-    garbled = tmp_path / "garbled.lib"
-    garbled.write_text("library (x) { cell (INVx2) { pin (A) { \n")
-    with pytest.raises(sta.StaError, match="cannot read the library"):
-        sta.library_cells(str(garbled))
