@@ -419,7 +419,7 @@ Parameter file
    * - ``width``
      - W of ``nmos`` and ``pmos`` in fins
    * - ``model``
-     - ``c_load_measured`` (C_L,meas), ``k_weight``, and the counts ``training_delays`` and ``training_jitters``
+     - ``c_load_measured`` (C_L,meas), ``k_weight``, ``added_loads`` (the least and greatest added load a stage of the chain's training and unseen points), and the counts ``training_delays`` and ``training_jitters``
    * - ``model.triangle``
      - ``r``, ``c_load``, ``gamma_1`` and ``gamma_2`` of the quadratic form, which is gated
    * - ``model.triangle_constant``
@@ -439,7 +439,7 @@ Parameter file
    * - ``liberty``
      - ``cells`` written into the library, ``left_out`` (cell and its worst error) and ``corner_left_out`` (the reason, or empty)
 
-The signoff benches and the ``ring`` command rebuild the smoothed device values from the ``sweep`` table.
+The signoff benches and the ``ring`` and ``chain`` commands rebuild the smoothed device values from the ``sweep`` table.
 
 Command line
 ------------
@@ -451,6 +451,7 @@ Command                                                                         
 =============================================================================== ==========================================================
 ``characterise --flavour F --corner C [--jobs N]``                              device sweep, training chain runs, effort and arc runs, fits and Liberty fragments of one variant
 ``ring --flavour F --corner C [--stages N] [--supply V] [--load fF]``           predicted ring period, frequency and jitter
+``chain --flavour F --corner C [--supply V] [--load fF]``                       predicted delay and jitter of the 10-stage FO3 chain
 ``bench chain``, ``bench ring``, ``bench effort``                               signoff benches, run by signoff only
 ``variants --variant F-C [--variant ...]``                                       checks each include against the pending list
 ``report --variant F-C [--variant ...] [--output FOLDER]``                      reports from the last runs
@@ -458,7 +459,10 @@ Command                                                                         
 ``peer --flavour F --corner C --python PYTHON [--cell ...] [--mode ...]``       CharLib on INVx2 and NAND2xp5, ``reports/peer.md``
 =============================================================================== ==========================================================
 
-``ring`` reads the variant's parameter file and prints the period, the frequency and the jitter of the quadratic triangle model. It defaults to N = 11, the nominal supply and no added load. N must be odd and at least 5, and the supply and its jitter step down must both lie inside the device sweep (0.9 to 1.1 V_nom).
+``ring`` reads the variant's parameter file and prints the period, the frequency and the jitter of the quadratic triangle model. ``chain`` prints the delay and the jitter of the 10-stage FO3 chain from the same model. Both default to the nominal supply and no added load, and ``ring`` to N = 11. N must be odd and at least 5. Both commands refuse a point outside what the fit and the playback cover, and name the range:
+
+* The supply and its jitter step down must both lie inside the device sweep (0.9 to 1.1 V_nom).
+* The added load a stage must lie from 0 to 2 fF. That is the span of the chain's training loads (0 and 2 fF) and unseen loads (0, 1 and 2 fF), and characterise writes it into the parameter file as ``model.added_loads``. The ring's own playback runs with no added load, so a ring with an added load rests on the chain's playback of the same stage model.
 
 An error of the project (every module's error derives from ``obringdelay.errors.ObringdelayError``) is printed as one line on standard error, with exit status 1 and no traceback:
 

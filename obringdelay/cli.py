@@ -1,11 +1,16 @@
 import argparse
 import sys
 
-from . import bench, fit, flow, library, params, peer, report, stage
+from . import bench, conditions, fit, flow, library, params, peer, report, stage
 from .errors import ObringdelayError
 
+FLAVOURS = list(conditions.FLAVOURS)
+CORNERS = list(conditions.CORNERS)
 
-def ring(arguments):
+
+def prediction_point(arguments):
+    """(devices, the quadratic triangle model, supply, load, jitter step) of a predicting command, refused where the
+    supply or the added load lies outside what the fit and the playback cover"""
     data = params.read(flow.params_path(arguments.flavour, arguments.corner))
     devices = flow.devices_from_params(data)
     nominal = data["conditions"]["supply"]
@@ -18,7 +23,15 @@ def ring(arguments):
     if supply - step < min(swept) - 1e-9 or supply > max(swept) + 1e-9:
         raise flow.FlowError(f"{supply:.4f} V and its jitter step down to {supply - step:.4f} V must lie inside the "
                              f"device sweep, {min(swept):.4f} to {max(swept):.4f} V")
-    model = flow.triangle_models(data)["triangle"]
+    least, greatest = flow.load_range(data)
+    if not least - 1e-21 <= load <= greatest + 1e-21:
+        raise flow.FlowError(f"added load {arguments.load:g} fF a stage lies outside {least * 1e15:g} to "
+                             f"{greatest * 1e15:g} fF, the loads of the stage fit's training and playback points")
+    return devices, flow.triangle_models(data)["triangle"], supply, load, step
+
+
+def ring(arguments):
+    devices, model, supply, load, step = prediction_point(arguments)
     period = fit.triangle_ring(devices, supply, load, model, arguments.stages)
     lower = fit.triangle_ring(devices, supply - step, load, model, arguments.stages)
     print(f"{arguments.flavour} {arguments.corner}: {arguments.stages} stages at {supply:.4f} V, "
@@ -30,21 +43,39 @@ def ring(arguments):
     return 0
 
 
+def chain(arguments):
+    devices, model, supply, load, step = prediction_point(arguments)
+    delay = fit.triangle_prediction(devices, supply, load, model)
+    lower = fit.triangle_prediction(devices, supply - step, load, model)
+    print(f"{arguments.flavour} {arguments.corner}: {stage.STAGES}-stage FO3 chain at {supply:.4f} V, "
+          f"{arguments.load:g} fF added a stage")
+    print(f"delay = {delay * 1e12:.3f} ps")
+    print(f"jitter = {(lower - delay) * 1e12:.3f} ps (delay change for a step from {supply:.4f} V "
+          f"to {supply - step:.4f} V)")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="obringdelay")
     commands = parser.add_subparsers(dest="command", required=True)
 
     characterise = commands.add_parser("characterise", help="device sweeps, chain runs and stage fits")
-    characterise.add_argument("--flavour", required=True, choices=["R", "L", "SL"])
-    characterise.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
+    characterise.add_argument("--flavour", required=True, choices=FLAVOURS)
+    characterise.add_argument("--corner", required=True, choices=CORNERS)
     characterise.add_argument("--jobs", type=int, default=None)
 
     predict = commands.add_parser("ring", help="predicted period, frequency and jitter of an odd ring")
-    predict.add_argument("--flavour", required=True, choices=["R", "L", "SL"])
-    predict.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
+    predict.add_argument("--flavour", required=True, choices=FLAVOURS)
+    predict.add_argument("--corner", required=True, choices=CORNERS)
     predict.add_argument("--stages", type=int, default=stage.RING_STAGES)
     predict.add_argument("--supply", type=float, default=None, help="volts, default the nominal supply")
     predict.add_argument("--load", type=float, default=0.0, help="added load a stage in fF")
+
+    delay = commands.add_parser("chain", help="predicted delay and jitter of the 10-stage FO3 chain")
+    delay.add_argument("--flavour", required=True, choices=FLAVOURS)
+    delay.add_argument("--corner", required=True, choices=CORNERS)
+    delay.add_argument("--supply", type=float, default=None, help="volts, default the nominal supply")
+    delay.add_argument("--load", type=float, default=0.0, help="added load a stage in fF")
 
     play = commands.add_parser("bench", help="signoff command bench, run inside signoff")
     play.add_argument("name", choices=sorted(bench.BENCHES))
@@ -62,8 +93,8 @@ def main(argv=None):
     changes.add_argument("after")
 
     compare = commands.add_parser("peer", help="CharLib on the same cells, compared with our library")
-    compare.add_argument("--flavour", required=True, choices=["R", "L", "SL"])
-    compare.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
+    compare.add_argument("--flavour", required=True, choices=FLAVOURS)
+    compare.add_argument("--corner", required=True, choices=CORNERS)
     compare.add_argument("--cell", action="append", choices=peer.CELLS, help="repeatable, default both")
     compare.add_argument("--mode", action="append", choices=peer.MODES, help="repeatable, default both")
     compare.add_argument("--python", required=True, help="python of the environment that holds CharLib")
@@ -100,6 +131,8 @@ def main(argv=None):
             return 0
         if arguments.command == "ring":
             return ring(arguments)
+        if arguments.command == "chain":
+            return chain(arguments)
         if arguments.command == "variants":
             print(f"obringdelay: {library.check_variants(arguments.variant)} variant includes agree with the "
                   "pending list")

@@ -20,6 +20,18 @@ class ConditionsError(ObringdelayError):
     pass
 
 
+def split_variant(label):
+    """(flavour, corner) of a variant such as R-ss"""
+    flavour, _, corner = label.partition("-")
+    if not corner:
+        raise ConditionsError(f"variant {label}: expected FLAVOUR-CORNER, such as R-ss")
+    if flavour not in FLAVOURS:
+        raise ConditionsError(f"variant {label}: unknown flavour {flavour}; the flavours are {', '.join(FLAVOURS)}")
+    if corner not in CORNERS:
+        raise ConditionsError(f"variant {label}: unknown corner {corner}; the corners are {', '.join(CORNERS)}")
+    return flavour, corner
+
+
 @dataclass(frozen=True)
 class Template:
     name: str

@@ -60,6 +60,22 @@ def devices_from_params(data):
                            {"nmos": data["width"]["nmos"], "pmos": data["width"]["pmos"]})
 
 
+def fitted_loads():
+    """least and greatest added load a stage of the chain's training and unseen points and of the ring's"""
+    loads = [*TRAINING_LOADS, *(load for _, load in UNSEEN_DELAY), *(load for _, load in UNSEEN_JITTER),
+             ring.RING_LOAD]
+    return min(loads), max(loads)
+
+
+def load_range(data):
+    try:
+        least, greatest = data["model"]["added_loads"]
+    except (KeyError, TypeError, ValueError):
+        raise FlowError(f"parameter file of {data.get('flavour')} {data.get('corner')} gives no model.added_loads "
+                        "pair; run characterise again")
+    return least, greatest
+
+
 def triangle_models(data):
     nominal = data["conditions"]["supply"]
     found = {}
@@ -167,6 +183,7 @@ def characterise(flavour, corner, jobs=None):
                        "delay_threshold_rise": chain.levels(found)[0]},
         "width": width,
         "model": {"c_load_measured": reference.load_capacitance, "k_weight": k_weight,
+                  "added_loads": list(fitted_loads()),
                   "training_delays": len(delays), "training_jitters": jitter_count,
                   "triangle": {key: value for key, value in triangle.as_table().items() if key != "nominal"},
                   "triangle_constant": {key: value for key, value in constant.as_table().items()

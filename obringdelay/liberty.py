@@ -331,8 +331,11 @@ def bilinear(index_1, index_2, values, slews, loads):
 def library_cells(liberty_path):
     """({cell name: {(related pin, when or None): {table kind: Table}}}, {cell name: {input pin: capacitance}})
     of a written library, in seconds and farads"""
-    with open(liberty_path) as handle:
-        text = handle.read()
+    try:
+        with open(liberty_path) as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{liberty_path}: cannot open the library: {getattr(error, 'strerror', None) or error}")
     try:
         library = parse_liberty(text)
     except Exception as error:

@@ -4,7 +4,7 @@ import re
 import shutil
 import tomllib
 
-from . import arcs, context, liberty, params, pending
+from . import arcs, conditions, context, liberty, params, pending
 from .errors import ObringdelayError
 
 INVERTER = "INVx2"
@@ -193,8 +193,8 @@ def check_variants(labels, include_folder=os.path.join("build", "variants"), pen
     params_folder = params_folder or context.build_folder("params")
     problems = []
     for label in labels:
+        flavour, corner = conditions.split_variant(label)
         problems += check_listing(label, read_include(os.path.join(include_folder, f"{label}.toml")), rows)
-        flavour, _, corner = label.partition("-")
         built = params.read(os.path.join(params_folder, f"{flavour}_{corner}.toml")).get("liberty", {})
         problems += check_groups(label, built, rows)
     if problems:

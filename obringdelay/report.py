@@ -2,7 +2,7 @@ import json
 import os
 import statistics
 
-from . import arcs, effort, flow, liberty, params
+from . import arcs, conditions, effort, flow, liberty, params
 from .errors import ObringdelayError
 
 MODELS = {"triangle": "triangle current, C_L quadratic in V", "triangle_constant": "triangle current, constant C_L",
@@ -64,13 +64,6 @@ def histogram_table(columns):
     for row, label in enumerate(labels):
         lines.append(f"| {label} | " + " | ".join(str(binned[heading][row][1]) for heading in columns) + " |")
     return lines
-
-
-def split_variant(variant):
-    flavour, _, corner = variant.partition("-")
-    if not corner:
-        raise ReportError(f"variant {variant}: expected FLAVOUR-CORNER")
-    return flavour, corner
 
 
 def sources(flavour, corner, data, bench):
@@ -177,7 +170,7 @@ def summary(variants, bench, kind):
     lines = [f"| variant | {kind} ratio | jitter ratio | jitter worst | constant C_L: {kind} ratio | jitter ratio | "
              "jitter worst |", "|---|---|---|---|---|---|---|"]
     for variant in variants:
-        figures = bench_results(*split_variant(variant), bench)["figures"]
+        figures = bench_results(*conditions.split_variant(variant), bench)["figures"]
         lines.append(f"| {variant} | {figures[kind + '_error_ratio']:.3f} | {figures['jitter_error_ratio']:.3f} | "
                      f"{figures['jitter_relative_error_pct']:.2f}% | {figures['constant_' + kind + '_error_ratio']:.3f} | "
                      f"{figures['constant_jitter_error_ratio']:.3f} | "
@@ -189,7 +182,7 @@ def by_flavour(variants):
     """{flavour: [corner, ...]} in the order given"""
     grouped = {}
     for variant in variants:
-        flavour, corner = split_variant(variant)
+        flavour, corner = conditions.split_variant(variant)
         grouped.setdefault(flavour, []).append(corner)
     return grouped
 
@@ -291,7 +284,7 @@ def effort_document(variants):
              "2 ps, whichever is larger). At most 1 passes.", "",
              "| variant | tau | inputs held | left out | playback ratio | playback worst |", "|---|---|---|---|---|---|"]
     for variant in variants:
-        flavour, corner = split_variant(variant)
+        flavour, corner = conditions.split_variant(variant)
         data = params.read(flow.params_path(flavour, corner))
         figures = bench_results(flavour, corner, "effort")["figures"]
         lines.append(f"| {variant} | {data['effort']['tau'] * 1e12:.3f} ps | {len(data['effort']['inputs'])} | "
@@ -305,7 +298,7 @@ def effort_document(variants):
         lines += histogram_table({"delay": [point["error_pct"] for point in points]})
         lines.append("")
     for variant in variants:
-        lines += effort_section(*split_variant(variant))
+        lines += effort_section(*conditions.split_variant(variant))
     return lines
 
 
@@ -364,7 +357,7 @@ def time_lines(variants):
              "| variant | transients | CPU time | rise windows | fall windows | settings check: points, worst "
              "ratio, CPU time |", "|---|---|---|---|---|---|"]
     for variant in variants:
-        flavour, corner = split_variant(variant)
+        flavour, corner = conditions.split_variant(variant)
         usage = arc_usage(arc_results(flavour, corner))
         check = settings_check(flavour, corner)
         worst = check["worst"]
@@ -379,7 +372,7 @@ def time_lines(variants):
               "|---|---|---|---|---|---|---|"]
     cells = {}
     for variant in variants:
-        for cell, spent in arc_usage(arc_results(*split_variant(variant))).items():
+        for cell, spent in arc_usage(arc_results(*conditions.split_variant(variant))).items():
             total = cells.setdefault(cell, {key: 0 for key in spent})
             for key, value in spent.items():
                 total[key] += value
@@ -534,7 +527,7 @@ def arcs_document(variants):
              "points with a glitch |",
              "|---|---|---|---|---|---|---|---|"]
     for variant in variants:
-        flavour, corner = split_variant(variant)
+        flavour, corner = conditions.split_variant(variant)
         data = params.read(flow.params_path(flavour, corner))
         results = arc_results(flavour, corner)
         model, table = arc_points(results, "model"), arc_points(results, "table")
@@ -557,7 +550,7 @@ def arcs_document(variants):
                                   for quantity in ("delay", "slew")})
         lines.append("")
     for variant in variants:
-        lines += arcs_section(*split_variant(variant))
+        lines += arcs_section(*conditions.split_variant(variant))
     return lines
 
 
@@ -578,7 +571,7 @@ def sta_document(variants):
              "made it.", "", "## Summary", "",
              "| variant | chain, rise / fall | ring | path, rise / fall | ring passes | largest SDF read-back shift | "
              "IOPATH against the table | commit | verdict |", "|---|---|---|---|---|---|---|---|---|"]
-    results = {variant: bench_results(*split_variant(variant), "sta") for variant in variants}
+    results = {variant: bench_results(*conditions.split_variant(variant), "sta") for variant in variants}
     for variant, bench in results.items():
         chain, ring, path = bench["chain"], bench["ring"], bench["path"]
         lines.append(f"| {variant} | {signed(chain['errors']['rise'])} / {signed(chain['errors']['fall'])} | "
@@ -632,7 +625,7 @@ def sta_document(variants):
 
 def write(variants, folder):
     for variant in variants:
-        split_variant(variant)
+        conditions.split_variant(variant)
     sections = {"chain": chain_section, "ring": ring_section}
     for bench, (kind, title, design) in DOCUMENTS.items():
         lines = [f"# {title}", "",
@@ -643,7 +636,7 @@ def write(variants, folder):
         lines += summary(variants, bench, kind)
         lines += ["## Histograms per flavour", ""] + flavour_histograms(variants, bench, kind)
         for variant in variants:
-            lines += sections[bench](*split_variant(variant))
+            lines += sections[bench](*conditions.split_variant(variant))
         flow.write_file(os.path.join(folder, f"{bench}.md"), lines)
     flow.write_file(os.path.join(folder, "effort.md"), effort_document(variants))
     flow.write_file(os.path.join(folder, "arcs.md"), arcs_document(variants))

@@ -5,7 +5,7 @@ import sys
 import pytest
 from test_flow import synthetic_data
 
-from obringdelay import cli, params
+from obringdelay import cli, flow, params
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -17,12 +17,32 @@ def run(tmp_path, *arguments):
 
 
 def test_missing_parameter_file_gives_one_line_and_a_non_zero_exit(tmp_path):
-    result = run(tmp_path, "ring", "--flavour", "SL", "--corner", "ff")
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1
-    assert lines[0].startswith("obringdelay: error: ") and "SL_ff.toml: parameter file not found" in lines[0]
+    for command in ("ring", "chain"):
+        result = run(tmp_path, command, "--flavour", "SL", "--corner", "ff")
+        assert result.returncode == 1
+        assert result.stdout == ""
+        lines = result.stderr.splitlines()
+        assert len(lines) == 1
+        assert lines[0].startswith("obringdelay: error: ") and "SL_ff.toml: parameter file not found" in lines[0]
+
+
+def test_missing_library_file_gives_one_line_and_exit_status_one(tmp_path):
+    sample = os.path.join(ROOT, "liberty", "obringdelay_INVx2_R_tt.lib")
+    for before, after in ((str(tmp_path / "nofile.lib"), sample), (sample, str(tmp_path / "nofile.lib"))):
+        result = run(tmp_path, "compare-libraries", before, after)
+        assert result.returncode == 1 and result.stdout == ""
+        assert result.stderr.splitlines() == [f"obringdelay: error: {tmp_path / 'nofile.lib'}: cannot open the "
+                                              "library: No such file or directory"]
+
+
+@pytest.mark.parametrize("variant, why", [("Q-tt", "unknown flavour Q"), ("R-xx", "unknown corner xx"),
+                                          ("Rtt", "expected FLAVOUR-CORNER")])
+def test_report_and_variants_name_an_unknown_flavour_or_corner(tmp_path, variant, why):
+    for command in ("report", "variants"):
+        result = run(tmp_path, command, "--variant", variant)
+        assert result.returncode == 1 and result.stdout == ""
+        lines = result.stderr.splitlines()
+        assert len(lines) == 1 and lines[0].startswith(f"obringdelay: error: variant {variant}: {why}")
 
 
 def write_params(tmp_path):
@@ -62,3 +82,47 @@ def test_negative_load_and_an_old_parameter_file_fail_on_one_line(monkeypatch, t
     errors = capsys.readouterr().err.splitlines()
     assert len(errors) == 2
     assert "negative" in errors[0] and "no model.triangle entry" in errors[1]
+
+
+@pytest.mark.parametrize("command", ["ring", "chain"])
+def test_load_just_past_the_fitted_range_is_refused_and_just_inside_predicted(monkeypatch, tmp_path, capsys,
+                                                                              command):
+    write_params(tmp_path)
+    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    # the synthetic parameter file, like the flow, covers 0 to 2 fF
+    assert cli.main([command, "--flavour", "R", "--corner", "tt", "--load", "2.001"]) == 1
+    errors = capsys.readouterr().err.splitlines()
+    assert errors == ["obringdelay: error: added load 2.001 fF a stage lies outside 0 to 2 fF, the loads of the stage "
+                      "fit's training and playback points"]
+    for inside in ("1.999", "2"):
+        assert cli.main([command, "--flavour", "R", "--corner", "tt", "--load", inside]) == 0
+    assert capsys.readouterr().err == ""
+
+
+def test_parameter_file_without_its_load_range_fails_on_one_line(monkeypatch, tmp_path, capsys):
+    write_params(tmp_path)
+    old = synthetic_data()
+    del old["model"]["added_loads"]
+    params.write(tmp_path / "params" / "R_tt.toml", old)
+    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    assert cli.main(["chain", "--flavour", "R", "--corner", "tt"]) == 1
+    assert "no model.added_loads pair; run characterise again" in capsys.readouterr().err
+
+
+def test_flow_load_range_is_that_of_the_training_and_playback_points():
+    assert flow.fitted_loads() == (0.0, 2e-15)
+
+
+def test_chain_command_takes_its_jitter_one_step_down(monkeypatch, tmp_path, capsys):
+    write_params(tmp_path)
+    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    assert cli.main(["chain", "--flavour", "R", "--corner", "tt", "--supply", "0.735", "--load", "1"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    data = synthetic_data()
+    devices = flow.devices_from_params(data)
+    # 0.735 V is 1.05 V_nom, and the step down of 0.05 V_nom ends at 0.7 V
+    upper = flow.predictions(data, devices, 0.735, 1e-15)["triangle"]
+    lower = flow.predictions(data, devices, 0.7, 1e-15)["triangle"]
+    assert float(printed["delay"].split()[0]) == pytest.approx(upper * 1e12, abs=1e-3)
+    assert float(printed["jitter"].split()[0]) == pytest.approx((lower - upper) * 1e12, abs=1e-3)
+    assert lower > upper

@@ -63,7 +63,7 @@ def synthetic_data():
             "pmos": [[0.25 + 0.01 * v, 0.9e-4 * v / 0.7, 3.2e-5, 2.5e-5, 2.0e-6] for v in supplies]}
     return {"conditions": {"supply": 0.7}, "width": {"nmos": 6, "pmos": 6},
             "sweep": {"supplies": supplies, **rows},
-            "model": {"c_load_measured": 3.5e-15, "k_weight": 0.9,
+            "model": {"c_load_measured": 3.5e-15, "k_weight": 0.9, "added_loads": [0.0, 2e-15],
                       "triangle": {"r": 1.03, "c_load": 4e-15, "gamma_1": 0.05, "gamma_2": -0.7},
                       "triangle_constant": {"r": 1.04, "c_load": 4e-15, "gamma_1": 0.0, "gamma_2": 0.0}}}
 

@@ -64,10 +64,13 @@ The package can also be called directly. Its own errors are printed as one line,
 | `.venv/bin/python -m obringdelay characterise --flavour SL --corner ff [--jobs N]` | one variant, prints r, C_L, gamma_1, gamma_2, C_L,meas and k_weight, tau, the cells written into Liberty, and every cell, corner or effort input left out with its error |
 | `.venv/bin/python -m obringdelay variants --variant R-ss [--variant ...]` | checks each variant's include against `signoff/pending`: a corner left out needs a `plan:corner:FLAVOUR-CORNER` row with its measured error, and a corner with a library must have none |
 | `.venv/bin/python -m obringdelay ring --flavour R --corner ss [--stages 11] [--supply V] [--load fF]` | predicted period, frequency and jitter of an odd ring of at least 5 stages, from the parameter file |
+| `.venv/bin/python -m obringdelay chain --flavour R --corner ss [--supply V] [--load fF]` | predicted delay and jitter of the 10-stage FO3 chain, from the parameter file |
 | `.venv/bin/python -m obringdelay bench chain`, `bench ring`, `bench effort` or `bench sta` | the chain, ring, effort and OpenSTA benches, run by signoff only (they need the `SIGNOFF_*` variables) |
 | `.venv/bin/python -m obringdelay report --variant R-tt [--variant SL-ff] [--output FOLDER]` | the chain, ring, effort and arcs reports, default folder `reports` |
 | `.venv/bin/python -m obringdelay compare-libraries BEFORE.lib AFTER.lib` | every table entry of two libraries of the same cells against the other's bilinear lookup, and the largest change of each cell against 0.1% or 0.05 ps |
 | `.venv/bin/python -m obringdelay peer --flavour R --corner tt --python .venv-peer/bin/python` | what `make peer` runs |
+
+`ring` and `chain` refuse a supply or an added load outside what the stage fit and the playback cover, and name that range (reference manual, section "Command line").
 
 ## Peer
 
