@@ -214,20 +214,22 @@ The deck counts the time steps of each transient and of its first window (``step
 
 The settings of this release were compared with the old ones (``reltol=1e-3`` and the 0.5 ps floor everywhere) on the same commit, 2e69309, with the old settings patched in for a second characterisation of all nine variants. ``obringdelay compare-libraries`` compares every table entry at an index point that both libraries hold, 12,616 to 19,159 entries a variant, and counts the entries at points that only one refinement chose (0 to 156 a variant) apart, because a lookup there would judge the other table's interpolation. The largest change is 1.28 times the bound of 0.1% or 0.05 ps (INVx8 L ss rise slew at 320 ps and 0.44 fF, 43.323 to 43.387 ps). Every change above 0.98 times the bound lies at a 5 ps slew into the lightest load or at that INVx8 point, where the old settings missed the tighter rerun. The arc CPU time of the nine variants was 4,841 s with the old settings and 5,131 s with the new ones (6% more), both from characterisation under ``taskset -c 2-7`` with ``--jobs 6``. The make of commit b551ec4 recorded 3,800 s for the same arcs, from runs made under other loads, which shows how far such figures move with the machine's load.
 
-The slew axis is the ``index_1`` of the header's delay template. The load axis is its ``index_2`` times the drive in the cell's name, and halved for xp5 and xp33, which keeps it inside the kit's own range for the cell. Where the smallest input pin capacitance of the six cells at that variant (the ``capacitance`` that the library writes, NOR3xp33 B in all nine variants, 0.42 to 0.56 fF) lies below a cell's first load, it becomes the axis's first point, so a cell that drives one light pin is inside its table and OpenSTA does not extrapolate it. That is the case for INVx2 and INVx8. The xp5 and xp33 cells start below it and keep their axes, because an index must stay increasing ("Design review of the obringdelay plan", finding 23):
+The slew axis is the ``index_1`` of the header's delay template. The load axis is its ``index_2`` times the drive in the cell's name, and halved for xp5 and xp33, which keeps it inside the kit's own range for the cell. Where the smallest input pin capacitance of the six cells at that variant (the ``capacitance`` that the library writes, NOR3xp33 B in all nine variants, 0.42 to 0.56 fF) lies below a cell's first load, it becomes the axis's first point, so a cell that drives one light pin is inside its table and OpenSTA does not extrapolate it. That is the case for INVx2 and INVx8. The interval that the lightest pin opens is wide (0.45 to 5.76 fF for INVx8), and with no training load inside it the tables there came from the fitted model alone. Own decks at the review of commit e05681e put 95 INVx8 values of that band more than 5% from ngspice (L ss ``rise_transition`` at 40 ps and 1.11 fF, +11.35% and +1.34 ps), inside the bound only through its 2 ps floor. The interval therefore gains a training load at its geometric middle, with the unseen centres on both sides of it. The xp5 and xp33 cells start below it and keep their axes, because an index must stay increasing ("Design review of the obringdelay plan", finding 23):
 
 ============ =============== ===========================================
 Cell         Load scale      Loads (fF)
 ============ =============== ===========================================
-INVx2        2               the lightest pin, then 1.44 to 92.16
-INVx8        8               the lightest pin, then 5.76 to 368.64
+INVx2        2               the lightest pin, its geometric middle with 1.44, then 1.44 to 92.16
+INVx8        8               the lightest pin, its geometric middle with 5.76, then 5.76 to 368.64
 NAND2xp5     0.5             0.36 to 23.04
 NOR3xp33     0.5             0.36 to 23.04
 AOI22xp5     0.5             0.36 to 23.04
 XNOR2xp5     0.5             0.36 to 23.04
 ============ =============== ===========================================
 
-The grid of the two axes is the training grid: 7 x 7 points, and 7 x 8 for INVx2 and INVx8. The arithmetic centres of its intervals (36, and 42 for INVx2 and INVx8), where signoff checks between points, are run too and no fit reads them.
+The grid of the two axes is the training grid: 7 x 7 points, and 7 x 9 for INVx2 and INVx8. The arithmetic centres of its intervals (36, and 48 for INVx2 and INVx8), where signoff checks between points, are run too and no fit reads them.
+
+INVx2 and INVx8 are also run in their light-load band, at four loads in geometric steps from the lightest pin to the kit's first load (the lightest pin times the ratio of the two to the power 1/8, 3/8, 5/8 and 7/8), clear of the band's training loads and centres, at every slew index and slew centre (52 points a cell). No fit reads them. The model must meet its share there as at the centres, and ``reports/arcs.md`` gives the worst ratio of the written table against ngspice at these points under the whole 5% or 2 ps. It gives the same ratio for the tables that the grid without the middle load gives, made from the same runs, which are the tables that the flow wrote before the middle load was added.
 
 For every arc, side state and output edge, a bicubic spline through the training points in log slew and log load is fitted to log(d + T_in) for delay and to log slew, where T_in is the time from the start of the input ramp to its threshold crossing (T/2 at the 50% thresholds of ASAP7). d + T_in is the time from the start of the ramp to the output's crossing and is positive even where the delay is negative, as it is for NAND2xp5 SL at slow inputs and small loads ("Design review of the obringdelay plan", finding 1). A d + T_in that is not positive is an error.
 

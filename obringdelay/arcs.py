@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -15,6 +16,7 @@ TABLE_SHARE = (0.005, 0.2e-12)
 SETTINGS_SHARE = (0.001, 0.05e-12)
 # the plan's 13 points an axis cannot hold the table share, which INVx2 at R tt needs up to 20 loads for
 MOST_POINTS = 25
+BAND_LOADS = 4
 PLAN_POINTS = 13
 DENSE_STEPS = 16
 # first window of an edge in guessed stage delays tau (1.5 h + 4), h against a cell of INVx2 input per x2 drive
@@ -84,8 +86,24 @@ def axes(found, drive, lightest=None):
         if not lightest > 0:
             raise ArcError(f"smallest input pin capacitance {lightest!r} is not a positive capacitance")
         if lightest < loads[0]:
-            loads = (lightest, *loads)
+            # the inserted interval is wide (0.45 to 5.76 fF for INVx8), and with no training load inside it the
+            # tables there came from the fitted model alone, up to 11% off ngspice, so it gains its geometric middle
+            loads = (lightest, math.sqrt(lightest * loads[0]), *loads)
     return tuple(value * found.time_unit for value in template.index_1), loads
+
+
+def light_band(found, drive, loads):
+    """loads inside an inserted light-load interval, in geometric steps clear of its training loads and its
+    unseen centres, or none where the axis starts at the kit's own first load"""
+    first = axes(found, drive)[1][0]
+    if not loads[0] < first:
+        return ()
+    return tuple(loads[0] * (first / loads[0]) ** ((2 * step + 1) / (2 * BAND_LOADS)) for step in range(BAND_LOADS))
+
+
+def band_points(slews, band):
+    """the band's loads at every index slew and every slew centre"""
+    return training_points(tuple(sorted(slews + centres(slews))), band)
 
 
 def centres(values):
@@ -418,29 +436,43 @@ def slowest_point(points):
                     slowest_edge([point.fall for point in points]), max(point.window for point in points))
 
 
-def timing_group(slews, loads, models, measured, table_type):
-    """refined tables of one timing group from its edge models, and both judged at the unseen centres"""
+def table_functions(models):
+    """(table kind, the model that fills it) of both output edges"""
+    return [(name, function) for output in EDGES
+            for name, function in ((f"cell_{output}", models[output].delay),
+                                   (f"{output}_transition", models[output].slew))]
+
+
+def refined_table(function, slews, loads, table_type):
+    index_1, index_2, values, worst = refine(function, slews, loads)
+    return table_type(index_1, index_2, tuple(tuple(float(value) for value in row) for row in values)), worst
+
+
+def timing_group(slews, loads, models, measured, table_type, band=()):
+    """refined tables of one timing group from its edge models, and both judged at the unseen centres and at the
+    points of a light-load band"""
     unseen = unseen_points(slews, loads)
-    tables, refinement, judged = {}, {}, []
-    for output in EDGES:
-        model = models[output]
-        judged.extend(judge_model(model, measured, output, unseen))
-        for name, function in ((f"cell_{output}", model.delay), (f"{output}_transition", model.slew)):
-            index_1, index_2, values, worst = refine(function, slews, loads)
-            tables[name] = table_type(index_1, index_2, tuple(tuple(float(value) for value in row) for row in values))
-            # the header's grid alone and the plan's 13 points, for the report
-            bare = refine(function, slews, loads, most=len(slews))[3]["ratio"]
-            plan = refine(function, slews, loads, most=PLAN_POINTS)[3]["ratio"]
-            refinement[name] = {**worst, "bare_ratio": bare, "plan_ratio": plan}
+    tables, refinement = {}, {}
+    for name, function in table_functions(models):
+        tables[name], worst = refined_table(function, slews, loads, table_type)
+        # the header's grid alone and the plan's 13 points, for the report
+        bare = refine(function, slews, loads, most=len(slews))[3]["ratio"]
+        plan = refine(function, slews, loads, most=PLAN_POINTS)[3]["ratio"]
+        refinement[name] = {**worst, "bare_ratio": bare, "plan_ratio": plan}
+    judged = [point for output in EDGES for point in judge_model(models[output], measured, output, unseen)]
+    inside = band_points(slews, band) if band else []
     return {"tables": tables, "refinement": refinement, "model_points": judged,
-            "table_points": table_errors(tables, measured, unseen)}
+            "table_points": table_errors(tables, measured, unseen),
+            "band_model_points": [point for output in EDGES
+                                  for point in judge_model(models[output], measured, output, inside)],
+            "band_table_points": table_errors(tables, measured, inside)}
 
 
-def pin_groups(found, cell, pin, slews, loads, runs, table_type):
+def pin_groups(found, cell, pin, slews, loads, runs, table_type, band=()):
     """one timing group a side state, with its when where the pin has several, and where they share a sense one
     more without when that holds the slowest state point by point, as a tool that ignores when must see it"""
     states = cell.side_states()[pin]
-    points = training_points(slews, loads) + unseen_points(slews, loads)
+    points = training_points(slews, loads) + unseen_points(slews, loads) + band_points(slews, band)
     measured = {state.label: {point: runs[(cell.name, pin, state.label, *point)] for point in points}
                 for state in states}
     models = {state.label: {output: fit_edge(found, state, output, slews, loads, runs, cell.name) for output in EDGES}
@@ -448,14 +480,14 @@ def pin_groups(found, cell, pin, slews, loads, runs, table_type):
     several = len(states) > 1
     groups = []
     for state in states:
-        group = timing_group(slews, loads, models[state.label], measured[state.label], table_type)
+        group = timing_group(slews, loads, models[state.label], measured[state.label], table_type, band)
         groups.append({"pin": pin, "side": state.label, "sense": state.sense,
                        "when": when(state) if several else None, "sdf_cond": sdf_condition(state) if several else None,
                        **group})
     if several and len({state.sense for state in states}) == 1:
         slowest = {point: slowest_point([measured[state.label][point] for state in states]) for point in points}
         group = timing_group(slews, loads, {output: Slowest([models[state.label][output] for state in states])
-                                            for output in EDGES}, slowest, table_type)
+                                            for output in EDGES}, slowest, table_type, band)
         groups.append({"pin": pin, "side": SLOWEST, "sense": states[0].sense, "when": None, "sdf_cond": None,
                        **group})
     return groups
@@ -466,18 +498,20 @@ def characterise_arcs(context, kit_cells, tau, unit_capacitance, lightest, table
     settings sample; unit_capacitance is INVx2's input capacitance, lightest the smallest input pin capacitance of
     the cells, and table_type builds a table from (index_1, index_2, values)"""
     found = context.conditions
-    grids, jobs = {}, []
+    grids, bands, jobs = {}, {}, []
     for cell in kit_cells:
         slews, loads = axes(found, cell.drive, lightest)
         grids[cell.name] = (slews, loads)
-        points = training_points(slews, loads) + unseen_points(slews, loads)
+        bands[cell.name] = light_band(found, cell.drive, loads)
+        points = training_points(slews, loads) + unseen_points(slews, loads) + band_points(slews, bands[cell.name])
         for states in cell.side_states().values():
             for state in states:
                 jobs.append((cell, state, unit_capacitance * cell.drive / 2, points))
     runs, usage = run_arcs(context, jobs, tau)
     check = settings_check(context, settings_sample(kit_cells, grids, unit_capacitance), tau, runs)
 
-    results = {cell.name: cell_result(found, cell, *grids[cell.name], runs, usage, table_type) for cell in kit_cells}
+    results = {cell.name: cell_result(found, cell, *grids[cell.name], runs, usage, table_type, bands[cell.name])
+               for cell in kit_cells}
     return results, runs, check
 
 
@@ -524,12 +558,12 @@ def settings_entries(runs, tighter):
     return entries
 
 
-def cell_result(found, cell, slews, loads, runs, usage, table_type):
+def cell_result(found, cell, slews, loads, runs, usage, table_type, band=()):
     """the timing groups of one cell with their errors; a slowest-state group that misses is left out alone,
     because every state keeps its own group"""
     groups, left_out = [], []
     for pin in cell.inputs:
-        for group in pin_groups(found, cell, pin, slews, loads, runs, table_type):
+        for group in pin_groups(found, cell, pin, slews, loads, runs, table_type, band):
             # the slowest-state group reads its states' runs and costs no transient of its own
             group["usage"] = ({"transients": 0, "cpu_seconds": 0.0, "cpu_rise": 0.0, "cpu_fall": 0.0}
                               if group["side"] == SLOWEST
@@ -540,13 +574,38 @@ def cell_result(found, cell, slews, loads, runs, usage, table_type):
                 left_out.append({"pin": pin, **worst})
             else:
                 groups.append(group)
-    return {"slews": slews, "loads": loads, "groups": groups, "left_out_groups": left_out, **worst_of(groups)}
+    result = {"slews": slews, "loads": loads, "groups": groups, "left_out_groups": left_out, **worst_of(groups)}
+    if band:
+        result["band"] = band_figures(found, cell, slews, loads, runs, groups, table_type, band)
+    return result
+
+
+def band_figures(found, cell, slews, loads, runs, groups, table_type, band):
+    """the worst table entry against ngspice in the light-load band, under the whole 5% or 2 ps, as written and as
+    the grid without the band's middle load would have written it"""
+    fewer = loads[:1] + loads[2:]
+    inside = band_points(slews, band)
+    without = []
+    for group in groups:
+        if group["side"] == SLOWEST:
+            continue
+        state = next(state for state in cell.side_states()[group["pin"]] if state.label == group["side"])
+        models = {output: fit_edge(found, state, output, slews, fewer, runs, cell.name) for output in EDGES}
+        tables = {name: refined_table(function, slews, fewer, table_type)[0]
+                  for name, function in table_functions(models)}
+        measured = {point: runs[(cell.name, group["pin"], group["side"], *point)] for point in inside}
+        without += [{**entry, "pin": group["pin"], "side": group["side"]}
+                    for entry in table_errors(tables, measured, inside)]
+    written = [{**entry, "pin": group["pin"], "side": group["side"]} for group in groups
+               for entry in group["band_table_points"]]
+    return {"loads": list(band), "points": len(inside), "with_middle": worst_entry(written),
+            "without_middle": worst_entry(without)}
 
 
 def worst_of(groups):
     """the worst model entry at the unseen centres and the worst table against its model, over timing groups"""
     model_worst = worst_entry([{**entry, "pin": group["pin"], "side": group["side"]}
-                               for group in groups for entry in group["model_points"]])
+                               for group in groups for entry in group["model_points"] + group["band_model_points"]])
     table_worst = worst_entry([{**entry, "pin": group["pin"], "side": group["side"], "table": name}
                                for group in groups for name, entry in group["refinement"].items()])
     return {"model_worst": model_worst, "table_worst": table_worst,
@@ -575,4 +634,6 @@ def summary(results):
                                      for table, value in group["tables"].items()}})
         found[name] = {"model_worst": result["model_worst"], "table_worst": result["table_worst"],
                        "worst_ratio": result["worst_ratio"], "groups": groups}
+        if "band" in result:
+            found[name]["band"] = result["band"]
     return found

@@ -143,13 +143,17 @@ def read_include(path):
         raise LibraryError(f"{path}: {error}")
 
 
-def listed(label, what, key, reasons):
-    """a part left out must stand in the pending list under its key with its measured error"""
+def listed(label, what, key, reasons, error):
+    """a part left out must stand in the pending list under its key with the measured error of the run, error as
+    characterise gave it"""
     if key not in reasons:
         return [f"{label}: {what}, but {key} is not in the pending list"]
     if not MEASURED.search(reasons[key]):
         return [f"{label}: {key} gives no measured error in the form characterise prints "
                 "(such as +5.12% at 320 ps, 0.72 fF)"]
+    stale = [found.group(0) for found in MEASURED.finditer(error) if found.group(0) not in reasons[key]]
+    if stale:
+        return [f"{label}: {key} does not give the error of the last characterisation, {'; '.join(stale)}"]
     return []
 
 
@@ -162,8 +166,8 @@ def check_groups(label, built, rows):
     expected = {prefix + key for key in built["left_out_groups"]}
     problems = []
     for key in sorted(expected):
-        problems += listed(label, f"a group is left out ({built['left_out_groups'][key[len(prefix):]]})", key,
-                           reasons)
+        error = built["left_out_groups"][key[len(prefix):]]
+        problems += listed(label, f"a group is left out ({error})", key, reasons, error)
     for key in sorted(reasons):
         if key.startswith(prefix) and key not in expected:
             problems.append(f"{label}: {key} stands in the pending list, but that group is written")
@@ -181,7 +185,7 @@ def check_listing(label, include, rows):
     if left_out is None and not has_library:
         return [f"{label}: the include has neither a library nor no_liberty; run characterise again"]
     if left_out is not None:
-        return listed(label, f"the corner is left out ({left_out})", key, reasons)
+        return listed(label, f"the corner is left out ({left_out})", key, reasons, left_out)
     if key in reasons:
         return [f"{label}: {key} stands in the pending list, but the corner's library is written"]
     return []

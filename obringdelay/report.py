@@ -503,12 +503,38 @@ def glitch_lines(results):
     return lines + [""]
 
 
+def band_lines(variants):
+    lines = ["## Light-load band", "",
+             "Where the lightest input pin of the library leads a cell's load axis (INVx2 and INVx8), the interval "
+             "from it to the kit's first load holds a training load at its geometric middle. Each cell is also run at "
+             f"{arcs.BAND_LOADS} loads in geometric steps inside that interval, at every index slew and slew centre, "
+             "none of which a fit uses. The table is the ratio of each of these points' error, the written table "
+             "as an NLDM reader interpolates it against ngspice, to the whole 5% or 2 ps, worst over delays and "
+             "slews of both edges. The column without the middle load gives the tables that the training grid "
+             "without it gives, made from the same runs, as the flow wrote them before the middle load was added.",
+             "", "| variant | cell | band (fF) | points | without the middle load | with it |", "|---|---|---|---|---|---|"]
+    for variant in variants:
+        for cell, result in arc_results(*conditions.split_variant(variant)).items():
+            band = result.get("band")
+            if band is None:
+                continue
+            before, after = band["without_middle"], band["with_middle"]
+            lines.append(f"| {variant} | {cell} | {band['loads'][0] * 1e15:.3g} to {band['loads'][-1] * 1e15:.3g} | "
+                         f"{band['points']} | {before['ratio']:.3f} ({band_text(before)}) | "
+                         f"{after['ratio']:.3f} ({band_text(after)}) |")
+    return lines + [""]
+
+
+def band_text(entry):
+    return f"{entry['edge']} {entry['quantity']} {arcs.fmt_error(entry)}"
+
+
 def arcs_document(variants):
     lines = ["# Liberty arcs", "",
              "Every input and side state of the six cells is run in ngspice with a straight input ramp and a lumped "
              "load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the cell's "
-             "name, and INVx2 and INVx8 with the smallest input pin capacitance of the cells as an eighth, first "
-             "load. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, and "
+             "name, and INVx2 and INVx8 with the smallest input pin capacitance of the cells as a first load and "
+             "the geometric middle between it and the kit's first load as a second, nine loads in all. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, and "
              "checked at the arithmetic centres of the index intervals, which no fit used. Each side state of an "
              "input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition, and where "
              "the states of an input share a sense (AOI22xp5) one more group without when holds the slowest state "
@@ -536,7 +562,7 @@ def arcs_document(variants):
                      + " | ".join(worst_text(entries, quantity) for entries in (model, table)
                                   for quantity in ("delay", "slew"))
                      + f" | {'not run' if median is None else f'{median:.2f}%'} | {glitch_summary(results)} |")
-    lines += [""] + time_lines(variants)
+    lines += [""] + band_lines(variants) + time_lines(variants)
     lines += ["## Histograms per flavour", ""]
     for flavour, corners in by_flavour(variants).items():
         model = [entry for corner in corners for entry in arc_points(arc_results(flavour, corner), "model")]

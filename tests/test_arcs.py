@@ -32,22 +32,76 @@ def test_light_load_point_leads_the_inverter_axis_and_leaves_the_xp33_axis_alone
     # NOR3xp33 B at R tt is about 0.45 fF: below INVx2's first load of 1.44 fF, above NOR3xp33's 0.36 fF
     lightest = 0.4544355e-15
     slews, loads = arcs.axes(found, 2, lightest)
+    middle = (lightest * 1.44e-15) ** 0.5
     assert slews == pytest.approx(SLEWS, rel=1e-12, abs=0)
-    assert loads == pytest.approx((lightest, *LOADS), rel=1e-12, abs=0)
-    assert len(arcs.training_points(slews, loads)) == 7 * 8 and len(arcs.unseen_points(slews, loads)) == 6 * 7
-    assert arcs.centres(loads)[0] == pytest.approx((lightest + 1.44e-15) / 2, rel=1e-12, abs=0)
-    assert arcs.axes(found, 8, lightest)[1] == pytest.approx((lightest, *(value * 4 for value in LOADS)),
-                                                             rel=1e-12, abs=0)
+    assert loads == pytest.approx((lightest, middle, *LOADS), rel=1e-12, abs=0)
+    assert len(arcs.training_points(slews, loads)) == 7 * 9 and len(arcs.unseen_points(slews, loads)) == 6 * 8
+    assert arcs.centres(loads)[:2] == pytest.approx(((lightest + middle) / 2, (middle + 1.44e-15) / 2), rel=1e-12,
+                                                    abs=0)
+    assert arcs.axes(found, 8, lightest)[1] == pytest.approx(
+        (lightest, (lightest * 5.76e-15) ** 0.5, *(value * 4 for value in LOADS)), rel=1e-12, abs=0)
     # xp33: the index already starts below the pin, and prepending it would make the index decrease
     unchanged = arcs.axes(found, 0.33)[1]
     assert arcs.axes(found, 0.33, lightest)[1] == unchanged
     assert unchanged[0] == pytest.approx(0.36e-15, rel=1e-12, abs=0)
     # a pin equal to the first load adds no point, and one just below it does
     assert arcs.axes(found, 2, LOADS[0])[1] == arcs.axes(found, 2)[1]
-    assert len(arcs.axes(found, 2, LOADS[0] * (1 - 1e-9))[1]) == 8
+    assert len(arcs.axes(found, 2, LOADS[0] * (1 - 1e-9))[1]) == 9
     for garbled in (0.0, -1e-15, float("nan")):
         with pytest.raises(arcs.ArcError, match="not a positive capacitance"):
             arcs.axes(found, 2, garbled)
+
+
+def test_inserted_light_load_gets_a_training_load_strictly_inside_its_interval():
+    found = header()
+    lightest = 0.4544355e-15
+    for drive in (2, 8):
+        loads = arcs.axes(found, drive, lightest)[1]
+        first = arcs.axes(found, drive)[1][0]
+        assert loads[0] == lightest and loads[2] == first and lightest < loads[1] < first
+        assert loads == tuple(sorted(loads)) and len(set(loads)) == len(loads)
+
+
+def test_light_band_lies_inside_the_inserted_interval_clear_of_its_runs():
+    found = header()
+    lightest = 0.4544355e-15
+    slews, loads = arcs.axes(found, 8, lightest)
+    band = arcs.light_band(found, 8, loads)
+    assert len(band) == arcs.BAND_LOADS and band == tuple(sorted(band))
+    assert lightest < band[0] and band[-1] < 5.76e-15
+    # a quarter of the way in log load, from the lightest pin to INVx8's first load of 5.76 fF
+    assert band[0] == pytest.approx(lightest * (5.76e-15 / lightest) ** 0.125, rel=1e-12, abs=0)
+    runs = set(loads) | set(arcs.centres(loads))
+    assert all(min(abs(load - other) for other in runs) > 0.05 * load for load in band)
+    assert len(arcs.band_points(slews, band)) == 13 * arcs.BAND_LOADS
+    # no band where the axis starts at the kit's own first load
+    assert arcs.light_band(found, 0.33, arcs.axes(found, 0.33, lightest)[1]) == ()
+    assert arcs.light_band(found, 2, arcs.axes(found, 2)[1]) == ()
+
+
+def test_band_ratio_against_a_hand_calculation():
+    # runs on a plain surface, except the band points, where ngspice is taken 3% slower than the surface; the
+    # tables hold the surface, so each band entry's ratio is 0.03 / 1.03 over the 5% share
+    found = header()
+    inverter = cells.load("INVx8", "R", SUBCIRCUITS)
+    lightest = 0.4544355e-15
+    slews, loads = arcs.axes(found, 8, lightest)
+    band = arcs.light_band(found, 8, loads)
+    inside = set(arcs.band_points(slews, band))
+    runs = {}
+    for slew, load in arcs.training_points(slews, loads) + arcs.unseen_points(slews, loads) + sorted(inside):
+        scale = 1.03 if (slew, load) in inside else 1.0
+        edge = arcs.Edge((200e-12 + 0.10 * slew + 4e3 * load) * scale, (100e-12 + 0.2 * slew + 6e3 * load) * scale)
+        runs[("INVx8", "A", "none", slew, load)] = arcs.ArcPoint(slew, load, edge, edge, 1e-9)
+    usage = {("INVx8", "A", "none"): {"transients": 1, "cpu_seconds": 1.0, "cpu_rise": 0.5, "cpu_fall": 0.5}}
+    result = arcs.cell_result(found, inverter, slews, loads, runs, usage, liberty.Table, band)
+    hand = 0.03 / 1.03 / 0.05
+    for key in ("with_middle", "without_middle"):
+        assert result["band"][key]["ratio"] == pytest.approx(hand, rel=0.02)
+    assert result["band"]["points"] == 13 * arcs.BAND_LOADS
+    # the model's own share of 4.5% is what the band points gate
+    assert result["model_worst"]["ratio"] == pytest.approx(0.03 / 1.03 / 0.045, rel=0.1)
+    assert result["worst_ratio"] <= 1
 
 
 def test_ramp_and_offset_follow_the_thresholds_and_derate():

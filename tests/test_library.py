@@ -226,6 +226,19 @@ def test_left_out_group_must_stand_in_the_pending_list_with_its_error_and_only_t
     assert library.check_groups("R-tt", {"cells": ["AOI22xp5"]}, []) != []
 
 
+def test_row_with_the_figure_of_another_run_fails():
+    built = {"cells": ["AOI22xp5"], "left_out": {}, "corner_left_out": "",
+             "left_out_groups": {"AOI22xp5_ASAP7_75t_R/B2/no_when": GROUP_MISS}}
+    key = "plan:arc:R-tt:AOI22xp5_ASAP7_75t_R/B2/no_when"
+    older = GROUP_MISS.replace("-4.80% at 80 ps, 0.72 fF", "-4.62% at 80 ps, 0.675 fF")
+    problems = library.check_groups("R-tt", built, [(key, older)])
+    assert len(problems) == 1 and "-4.80% at 80 ps, 0.72 fF" in problems[0]
+    renewed = f"group without when left out: {GROUP_MISS} (make at 1234567)"
+    assert library.check_groups("R-tt", built, [(key, renewed)]) == []
+    include = {"corner": [{"name": "tt"}], "models": {"no_liberty": "corner left out: " + MISS}}
+    assert library.check_listing("R-tt", include, [("plan:corner:R-tt", MISS.replace("+5.40%", "+5.38%"))]) != []
+
+
 def test_variants_read_the_left_out_groups_from_the_parameter_file(found, tmp_path):
     built = {"cells": ["AOI22xp5"], "left_out": {}, "corner_left_out": "",
              "left_out_groups": {"AOI22xp5_ASAP7_75t_R/B2/no_when": GROUP_MISS}}
