@@ -15,6 +15,7 @@ FUNCTIONS = 3
 MAPPING_GATE = "NAND2xp5"
 # the error as characterise prints it, such as "+5.12% at 320 ps, 0.72 fF"
 MEASURED = re.compile(r"[+-]\d+(\.\d+)?\s*(%|ps) at \d+(\.\d+)? ps, \d+(\.\d+)? fF")
+SHARE = re.compile(r"\d+\.\d+ of its share")
 
 
 class LibraryError(ObringdelayError):
@@ -151,7 +152,8 @@ def listed(label, what, key, reasons, error):
     if not MEASURED.search(reasons[key]):
         return [f"{label}: {key} gives no measured error in the form characterise prints "
                 "(such as +5.12% at 320 ps, 0.72 fF)"]
-    stale = [found.group(0) for found in MEASURED.finditer(error) if found.group(0) not in reasons[key]]
+    stale = [found.group(0) for pattern in (MEASURED, SHARE) for found in pattern.finditer(error)
+             if found.group(0) not in reasons[key]]
     if stale:
         return [f"{label}: {key} does not give the error of the last characterisation, {'; '.join(stale)}"]
     return []

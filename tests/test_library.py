@@ -235,6 +235,8 @@ def test_row_with_the_figure_of_another_run_fails():
     assert len(problems) == 1 and "-4.80% at 80 ps, 0.72 fF" in problems[0]
     renewed = f"group without when left out: {GROUP_MISS} (make at 1234567)"
     assert library.check_groups("R-tt", built, [(key, renewed)]) == []
+    ratio = GROUP_MISS.replace("11.54 of its share", "11.53 of its share")
+    assert "11.54 of its share" in library.check_groups("R-tt", built, [(key, ratio)])[0]
     include = {"corner": [{"name": "tt"}], "models": {"no_liberty": "corner left out: " + MISS}}
     assert library.check_listing("R-tt", include, [("plan:corner:R-tt", MISS.replace("+5.40%", "+5.38%"))]) != []
 
