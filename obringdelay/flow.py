@@ -38,9 +38,12 @@ def commit():
 
 
 def write_file(path, lines):
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines).rstrip("\n") + "\n")
+    try:
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines).rstrip("\n") + "\n")
+    except OSError as error:
+        raise FlowError(f"{path}: cannot write the file: {error.strerror}")
     print(f"wrote {path}")
 
 

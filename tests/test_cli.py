@@ -126,3 +126,11 @@ def test_chain_command_takes_its_jitter_one_step_down(monkeypatch, tmp_path, cap
     assert float(printed["delay"].split()[0]) == pytest.approx(upper * 1e12, abs=1e-3)
     assert float(printed["jitter"].split()[0]) == pytest.approx((lower - upper) * 1e12, abs=1e-3)
     assert lower > upper
+
+
+def test_report_into_a_folder_that_cannot_be_made_fails_on_one_line(tmp_path):
+    (tmp_path / "taken").write_text("a file, not a folder\n")
+    with pytest.raises(flow.FlowError, match="cannot write the file"):
+        flow.write_file(str(tmp_path / "taken" / "chain.md"), ["# Chain"])
+    flow.write_file(str(tmp_path / "reports" / "chain.md"), ["# Chain"])
+    assert (tmp_path / "reports" / "chain.md").read_text() == "# Chain\n"
