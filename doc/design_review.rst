@@ -224,6 +224,6 @@ The review of these changes in "Design review of the obringdelay plan" also foun
    * - Light-load band
      - Where the lightest input pin is inserted below a cell's first load, the training grid holds no load between it and the kit's first load (0.45 to 5.76 fF for INVx8), so the tables there come from the fitted model alone. Own decks at the review of commit e05681e put 95 INVx8 values of that band more than 5% from ngspice (L ss ``rise_transition`` at 40 ps and 1.11 fF, +11.35% and +1.34 ps; SL ff ``fall_transition`` at 320 ps and 1.21 fF, +2.79 ps, 0.72 of the bound), inside the specification's bound only through its 2 ps floor.
      - minor
-     - The inserted interval gains a training load at its geometric middle, with the unseen centres on both sides of it, which makes the grid of INVx2 and INVx8 7 x 9. Both cells are also run at four loads inside the band, at every slew index and centre, and the model must meet its share there. In the characterisation of all nine variants at commit ad5da70, the worst ratio of the INVx8 tables against ngspice in the band, under the whole 5% or 2 ps, was 0.22 to 0.70 with the tables that the grid without the middle load gives and 0.07 to 0.15 with it, and that of INVx2 0.08 to 0.19 and 0.07 to 0.11. At L ss the first figures equal those of the library of commit e05681e looked up at the same band points (0.655 for INVx8, 0.186 for INVx2).
+     - The inserted interval gains a training load at its geometric middle, with the unseen centres on both sides of it, which makes the grid of INVx2 and INVx8 7 x 9. Both cells are also run at four loads inside the band, at every slew index and centre, and the model must meet its share there. In the characterisation of all nine variants at commit b527151, the worst ratio of the INVx8 tables against ngspice in the band, under the whole 5% or 2 ps, was 0.22 to 0.70 with the tables that the grid without the middle load gives and 0.07 to 0.15 with it, and that of INVx2 0.08 to 0.19 and 0.07 to 0.11. At L ss the first figures equal those of the library of commit e05681e looked up at the same band points (0.655 for INVx8, 0.186 for INVx2).
      - ``tests/test_arcs.py::test_inserted_light_load_gets_a_training_load_strictly_inside_its_interval``, ``test_light_band_lies_inside_the_inserted_interval_clear_of_its_runs`` and ``test_band_ratio_against_a_hand_calculation``; the band table of ``reports/arcs.md`` for every variant.
 

@@ -477,7 +477,7 @@ Sign-off
 
 ``signoff/obringdelay.toml`` includes the locked limits file ``signoff/obringdelay.limits.toml`` (kind ``models``, kit ``asap7``) and the variant's generated include ``build/variants/$flavour-$corners.toml``. Its name is ``obringdelay-$flavour-$corners``, so a pending row under a variant's name concerns that one flavour and corner. ``[library] cells`` lists all six cells with the ``$flavour`` suffix, so signoff's ``logic``, ``liberty``, ``arcs`` and ``reference`` checks judge every cell of the library, and a cell that is not in it fails the ``liberty`` item ``CELL/CORNER/present`` until that item stands in the pending list. The kit's netlists carry Calibre RC parasitics, so the limits file holds the kit reference median to 10% for both ``reference_plain_pct`` and ``reference_extracted_pct``.
 
-``obringdelay characterise`` writes the include ``build/variants/FLAVOUR-CORNER.toml``. Its first line says that it is generated and by which command, and it holds one ``[[corner]]`` whose ``name`` and ``process`` are the corner and whose ``vdd`` and ``temp`` come from the Liberty header. When the library is written, the corner also has ``lib = ["build/lib/FLAVOUR/CORNER/*.lib"]``, and a ``[[rebuilt]]`` entry holds the committed sample ``liberty/obringdelay_INVx2_FLAVOUR_CORNER.lib`` to the one just built (within 1% or 0.5 ps, signoff's own tolerance). When the corner is left out, the include has no ``lib`` and gives ``[models] no_liberty`` with the measured error instead, so signoff's Liberty checks are not applicable there and the benches still run ("Design review of the obringdelay plan", finding 12). ``obringdelay variants``, run by ``make characterise``, fails when such a corner has no ``plan:corner:FLAVOUR-CORNER`` row in ``signoff/pending`` that gives the error as characterise prints it (such as ``+5.12% at 320 ps, 0.36 fF``), and when a corner with a library still has one. Note that it is always written under ``build/variants`` in the working folder, even when ``OBRINGDELAY_BUILD`` moves the parameter files, because signoff reads it from there.
+``obringdelay characterise`` writes the include ``build/variants/FLAVOUR-CORNER.toml``. Its first line says that it is generated and by which command, and it holds one ``[[corner]]`` whose ``name`` and ``process`` are the corner and whose ``vdd`` and ``temp`` come from the Liberty header. When the library is written, the corner also has ``lib = ["build/lib/FLAVOUR/CORNER/*.lib"]``, and a ``[[rebuilt]]`` entry holds the committed sample ``liberty/obringdelay_INVx2_FLAVOUR_CORNER.lib`` to the one just built (within 1% or 0.5 ps, signoff's own tolerance). When the corner is left out, the include has no ``lib`` and gives ``[models] no_liberty`` with the measured error instead, so signoff's Liberty checks are not applicable there and the benches still run ("Design review of the obringdelay plan", finding 12). ``obringdelay variants``, run by ``make characterise``, fails when such a corner has no ``plan:corner:FLAVOUR-CORNER`` row in ``signoff/pending`` that gives the error as characterise prints it (such as ``+5.12% at 320 ps, 0.36 fF``), when that row's figures are not those of the last characterisation (every error with its slew and load, and every ratio to a share, such as ``1.14 of its share``), and when a corner with a library still has one. A row therefore names the run whose figures it gives, and a characterisation that moves a figure fails until the row is renewed. Note that it is always written under ``build/variants`` in the working folder, even when ``OBRINGDELAY_BUILD`` moves the parameter files, because signoff reads it from there.
 
 The four benches (``chain``, ``ring``, ``effort`` and ``sta``, of kind ``command``) run ``.venv/bin/python -m obringdelay bench NAME`` on the variant's corner. The chain and ring benches name INVx2 as their cell, and the effort and sta benches name all six cells, so their netlist holds them all. A bench includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, finds the flavour from the INVx2 subcircuit in the netlist, and reads the parameter file for that flavour and the corner ``$SIGNOFF_PROCESS``. Before any run it checks the variant against the Liberty header, and any of the following is an error:
 

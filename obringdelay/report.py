@@ -508,10 +508,11 @@ def band_lines(variants):
              "Where the lightest input pin of the library leads a cell's load axis (INVx2 and INVx8), the interval "
              "from it to the kit's first load holds a training load at its geometric middle. Each cell is also run at "
              f"{arcs.BAND_LOADS} loads in geometric steps inside that interval, at every index slew and slew centre, "
-             "none of which a fit uses. The table is the ratio of each of these points' error, the written table "
-             "as an NLDM reader interpolates it against ngspice, to the whole 5% or 2 ps, worst over delays and "
-             "slews of both edges. The column without the middle load gives the tables that the training grid "
-             "without it gives, made from the same runs, as the flow wrote them before the middle load was added.",
+             "none of which a fit uses. The table gives the worst ratio over these points, for the delays and slews "
+             "of both edges, of the written table's error against ngspice, as an NLDM reader interpolates it, to "
+             "the whole 5% or 2 ps. The column without the middle load judges the tables that the training grid "
+             "without it gives, made from the same runs, which are the tables that the flow wrote before the middle "
+             "load was added.",
              "", "| variant | cell | band (fF) | points | without the middle load | with it |", "|---|---|---|---|---|---|"]
     for variant in variants:
         for cell, result in arc_results(*conditions.split_variant(variant)).items():

@@ -114,7 +114,7 @@ The times below were printed by `.ci/run` at commit 4cfb6d4, each on a fresh clo
 
 The arc runs of the six cells are most of the characterisation time. At commit 38ac395 the same runs took 981 s on 8 cores and 2702 s on 2. Since then the arc runs went from ngspice's default reltol of 1e-3, which they had run at because `reset` dropped the deck's option, to the 1e-4 that the deck meant, and gained the settings check. The chain and ring benches of signoff also run at the reltol that their decks name now. The 2-core total is 319 s over the 45 minutes that the plan allows it and inside the specification's 60, so it stands in `signoff/pending`. No lever halved the arc runs at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty").
 
-`make` of all nine variants at commit 2e69309 took 59 minutes of wall time under `taskset -c 2-7` with `JOBS=6`: 17 minutes of characterisation, whose chain and effort runs came from the cache of earlier runs, and 42 minutes of signoff. Note that signoff copies the whole work tree, `build/` included, for each planted fault. With the point cache of all nine variants (40,822 files, 179 MB) and the run folders (265 MB) in `build/`, the faults of R tt took 427 s, and 81 to 86 s for each later variant once both were moved out. CI starts from an empty `build/`.
+`make` of all nine variants at commit b527151 was run as its steps: `make characterise` from the cache of a first characterisation of all nine at commit ad5da70 (29 minutes with `JOBS=6`, the arc code being the same), which took 3.4 minutes, then `make mapping-VARIANT` and `make signoff-VARIANT` of all nine under `taskset -c 2-7`, which took 35 minutes while a 2-core CI run had the other two cores, and `obringdelay report`. All nine gave SIGNOFF PASS. Before signoff, the point cache and the run folders were moved out of `build/`. Note that signoff copies the whole work tree, `build/` included, for each planted fault. With the point cache of all nine variants (40,822 files, 179 MB) and the run folders (265 MB) in `build/`, the faults of R tt took 427 s, and 81 to 86 s for each later variant once both were moved out. CI starts from an empty `build/`.
 
 ## Repository layout
 

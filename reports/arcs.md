@@ -1,6 +1,6 @@
 # Liberty arcs
 
-Every input and side state of the six cells is run in ngspice with a straight input ramp and a lumped load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the cell's name, and INVx2 and INVx8 with the smallest input pin capacitance of the cells as an eighth, first load. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, and checked at the arithmetic centres of the index intervals, which no fit used. Each side state of an input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition, and where the states of an input share a sense (AOI22xp5) one more group without when holds the slowest state point by point, its delay and that same state's slew, and is left out alone where it misses. Every edge is timed at its final transition, the last crossing of each threshold inside the edge's window, and an edge whose output crossed a threshold more than once is counted as a glitch. A ratio is the worst, over the centres, of each point's error over its allowance: the model's share of 4.5% or 1.8 ps against ngspice, and the whole 5% or 2 ps for the table as an NLDM reader interpolates it (bilinearly). The kit median is the median error of every table entry against the kit's own tables, from signoff's reference check. This file is written by `obringdelay report` from the arc results of characterisation and signoff's report, and each section names the runs that made it.
+Every input and side state of the six cells is run in ngspice with a straight input ramp and a lumped load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the cell's name, and INVx2 and INVx8 with the smallest input pin capacitance of the cells as a first load and the geometric middle between it and the kit's first load as a second, nine loads in all. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, and checked at the arithmetic centres of the index intervals, which no fit used. Each side state of an input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition, and where the states of an input share a sense (AOI22xp5) one more group without when holds the slowest state point by point, its delay and that same state's slew, and is left out alone where it misses. Every edge is timed at its final transition, the last crossing of each threshold inside the edge's window, and an edge whose output crossed a threshold more than once is counted as a glitch. A ratio is the worst, over the centres, of each point's error over its allowance: the model's share of 4.5% or 1.8 ps against ngspice, and the whole 5% or 2 ps for the table as an NLDM reader interpolates it (bilinearly). The kit median is the median error of every table entry against the kit's own tables, from signoff's reference check. This file is written by `obringdelay report` from the arc results of characterisation and signoff's report, and each section names the runs that made it.
 
 ## Summary
 
@@ -8,15 +8,40 @@ Each cell gives the worst ratio with its error and, after the slash, the median 
 
 | variant | cells written | model delay | model slew | table delay | table slew | kit median | points with a glitch |
 |---|---|---|---|---|---|---|---|
-| R-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.196 (-0.35 ps at 240 ps, 3.10722 fF) / 0.07% | 0.234 (+0.42 ps at 240 ps, 3.10722 fF) / 0.07% | 0.176 (-0.35 ps at 240 ps, 3.10722 fF) / 0.07% | 0.210 (+0.42 ps at 240 ps, 3.10722 fF) / 0.09% | 2.66% | 0 |
-| R-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.187 (-0.34 ps at 240 ps, 3.09226 fF) / 0.04% | 0.444 (+2.00% at 240 ps, 0.54 fF) / 0.06% | 0.168 (-0.34 ps at 240 ps, 3.09226 fF) / 0.05% | 0.399 (+2.00% at 240 ps, 0.54 fF) / 0.05% | 3.40% | 1 (XNOR2xp5) |
-| R-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.140 (+0.63% at 240 ps, 4.32 fF) / 0.08% | 0.208 (-0.37 ps at 60 ps, 0.54 fF) / 0.10% | 0.126 (+0.63% at 240 ps, 4.32 fF) / 0.08% | 0.187 (-0.37 ps at 60 ps, 0.54 fF) / 0.14% | 2.22% | 0 |
+| R-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.163 (+0.73% at 240 ps, 2.16 fF) / 0.06% | 0.223 (+1.00% at 240 ps, 1.08 fF) / 0.08% | 0.146 (+0.73% at 240 ps, 2.16 fF) / 0.07% | 0.201 (+1.00% at 240 ps, 1.08 fF) / 0.09% | 2.66% | 0 |
+| R-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.179 (+0.81% at 240 ps, 2.16 fF) / 0.05% | 0.444 (+2.00% at 240 ps, 0.54 fF) / 0.06% | 0.162 (+0.81% at 240 ps, 2.16 fF) / 0.05% | 0.399 (+2.00% at 240 ps, 0.54 fF) / 0.05% | 3.40% | 1 (XNOR2xp5) |
+| R-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.140 (+0.63% at 240 ps, 4.32 fF) / 0.07% | 0.208 (-0.37 ps at 60 ps, 0.54 fF) / 0.10% | 0.126 (+0.63% at 240 ps, 4.32 fF) / 0.08% | 0.187 (-0.37 ps at 60 ps, 0.54 fF) / 0.14% | 2.22% | 0 |
 | L-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.153 (+0.69% at 240 ps, 17.28 fF) / 0.09% | 0.306 (-1.38% at 240 ps, 0.54 fF) / 0.09% | 0.138 (+0.69% at 240 ps, 17.28 fF) / 0.10% | 0.276 (-1.38% at 240 ps, 0.54 fF) / 0.16% | 2.16% | 0 |
-| L-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.176 (+0.79% at 240 ps, 4.32 fF) / 0.07% | 0.305 (+1.37% at 240 ps, 3.10242 fF) / 0.07% | 0.159 (+0.79% at 240 ps, 4.32 fF) / 0.08% | 0.274 (+1.37% at 240 ps, 3.10242 fF) / 0.09% | 2.65% | 0 |
-| L-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.110 (+0.49% at 240 ps, 4.32 fF) / 0.09% | 0.211 (-0.95% at 240 ps, 1.08 fF) / 0.11% | 0.110 (-0.22 ps at 30 ps, 1.08 fF) / 0.13% | 0.190 (-0.95% at 240 ps, 1.08 fF) / 0.18% | 1.87% | 0 |
-| SL-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.109 (+0.20 ps at 240 ps, 3.13049 fF) / 0.09% | 0.304 (-1.37% at 240 ps, 3.13049 fF) / 0.09% | 0.104 (-0.21 ps at 60 ps, 1.08 fF) / 0.14% | 0.273 (-1.37% at 240 ps, 3.13049 fF) / 0.15% | 2.23% | 0 |
-| SL-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.162 (+0.73% at 240 ps, 17.28 fF) / 0.08% | 0.252 (-0.45 ps at 60 ps, 0.54 fF) / 0.07% | 0.146 (+0.73% at 240 ps, 17.28 fF) / 0.11% | 0.226 (-0.45 ps at 60 ps, 0.54 fF) / 0.10% | 2.74% | 0 |
+| L-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.176 (+0.79% at 240 ps, 4.32 fF) / 0.07% | 0.289 (-1.30% at 240 ps, 0.54 fF) / 0.07% | 0.159 (+0.79% at 240 ps, 4.32 fF) / 0.08% | 0.260 (-1.30% at 240 ps, 0.54 fF) / 0.09% | 2.65% | 0 |
+| L-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.110 (+0.49% at 240 ps, 4.32 fF) / 0.09% | 0.211 (-0.95% at 240 ps, 1.08 fF) / 0.10% | 0.110 (-0.22 ps at 30 ps, 1.08 fF) / 0.13% | 0.190 (-0.95% at 240 ps, 1.08 fF) / 0.17% | 1.87% | 0 |
+| SL-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.107 (+0.48% at 240 ps, 8.64 fF) / 0.09% | 0.221 (-0.40 ps at 60 ps, 0.54 fF) / 0.09% | 0.104 (-0.21 ps at 60 ps, 1.08 fF) / 0.14% | 0.212 (-0.42 ps at 60 ps, 0.54 fF) / 0.15% | 2.23% | 0 |
+| SL-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.162 (+0.73% at 240 ps, 17.28 fF) / 0.08% | 0.252 (-0.45 ps at 60 ps, 0.54 fF) / 0.07% | 0.146 (+0.73% at 240 ps, 17.28 fF) / 0.12% | 0.226 (-0.45 ps at 60 ps, 0.54 fF) / 0.10% | 2.74% | 0 |
 | SL-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.089 (+0.16 ps at 240 ps, 2.16 fF) / 0.09% | 0.251 (-0.45 ps at 60 ps, 1.08 fF) / 0.09% | 0.097 (-0.19 ps at 120 ps, 1.08 fF) / 0.15% | 0.226 (-0.45 ps at 60 ps, 1.08 fF) / 0.16% | 2.05% | 0 |
+
+## Light-load band
+
+Where the lightest input pin of the library leads a cell's load axis (INVx2 and INVx8), the interval from it to the kit's first load holds a training load at its geometric middle. Each cell is also run at 4 loads in geometric steps inside that interval, at every index slew and slew centre, none of which a fit uses. The table gives the worst ratio over these points, for the delays and slews of both edges, of the written table's error against ngspice, as an NLDM reader interpolates it, to the whole 5% or 2 ps. The column without the middle load judges the tables that the training grid without it gives, made from the same runs, which are the tables that the flow wrote before the middle load was added.
+
+| variant | cell | band (fF) | points | without the middle load | with it |
+|---|---|---|---|---|---|
+| R-tt | INVx2 | 0.525 to 1.25 | 52 | 0.131 (rise slew +0.26 ps at 40 ps, 0.700335 fF) | 0.066 (rise slew -0.13 ps at 30 ps, 1.24667 fF) |
+| R-tt | INVx8 | 0.624 to 4.19 | 52 | 0.490 (rise slew +0.98 ps at 40 ps, 1.17782 fF) | 0.092 (rise slew -0.18 ps at 15 ps, 1.17782 fF) |
+| R-ss | INVx2 | 0.495 to 1.24 | 52 | 0.148 (rise slew +0.30 ps at 80 ps, 0.671145 fF) | 0.095 (rise delay -0.19 ps at 15 ps, 0.494536 fF) |
+| R-ss | INVx8 | 0.588 to 4.16 | 52 | 0.656 (rise slew -1.31 ps at 240 ps, 1.12873 fF) | 0.154 (rise slew -0.31 ps at 30 ps, 2.16632 fF) |
+| R-ff | INVx2 | 0.577 to 1.26 | 52 | 0.079 (rise slew -0.16 ps at 240 ps, 0.749144 fF) | 0.085 (rise slew -0.17 ps at 15 ps, 0.749144 fF) |
+| R-ff | INVx8 | 0.686 to 4.25 | 52 | 0.222 (rise slew -0.44 ps at 240 ps, 1.2599 fF) | 0.087 (rise slew -0.17 ps at 15 ps, 2.31404 fF) |
+| L-tt | INVx2 | 0.548 to 1.25 | 52 | 0.119 (rise slew -0.24 ps at 15 ps, 0.722502 fF) | 0.113 (rise slew -0.23 ps at 15 ps, 0.548315 fF) |
+| L-tt | INVx8 | 0.652 to 4.22 | 52 | 0.245 (fall slew +0.49 ps at 20 ps, 1.2151 fF) | 0.125 (rise slew -0.25 ps at 15 ps, 2.26431 fF) |
+| L-ss | INVx2 | 0.515 to 1.24 | 52 | 0.186 (rise slew +0.37 ps at 40 ps, 0.691052 fF) | 0.102 (fall slew -0.20 ps at 15 ps, 0.515193 fF) |
+| L-ss | INVx8 | 0.613 to 4.18 | 52 | 0.655 (rise slew +1.31 ps at 40 ps, 1.16221 fF) | 0.088 (rise slew -0.18 ps at 15 ps, 0.612672 fF) |
+| L-ff | INVx2 | 0.604 to 1.27 | 52 | 0.091 (rise slew -0.18 ps at 15 ps, 1.27189 fF) | 0.098 (rise slew -0.20 ps at 15 ps, 1.27189 fF) |
+| L-ff | INVx8 | 0.718 to 4.28 | 52 | 0.263 (rise slew -0.53 ps at 240 ps, 1.3019 fF) | 0.086 (rise slew -0.17 ps at 7.5 ps, 0.718193 fF) |
+| SL-tt | INVx2 | 0.572 to 1.26 | 52 | 0.102 (rise slew +0.20 ps at 20 ps, 0.744337 fF) | 0.106 (rise slew -0.21 ps at 15 ps, 0.969185 fF) |
+| SL-tt | INVx8 | 0.68 to 4.24 | 52 | 0.671 (rise slew -3.36% at 240 ps, 1.25182 fF) | 0.071 (fall slew -0.14 ps at 7.5 ps, 1.25182 fF) |
+| SL-ss | INVx2 | 0.534 to 1.25 | 52 | 0.119 (rise slew -0.24 ps at 20 ps, 0.709388 fF) | 0.090 (rise slew -0.18 ps at 15 ps, 0.534432 fF) |
+| SL-ss | INVx8 | 0.636 to 4.2 | 52 | 0.507 (fall slew -2.54% at 240 ps, 1.19304 fF) | 0.111 (rise slew -0.22 ps at 15 ps, 1.19304 fF) |
+| SL-ff | INVx2 | 0.631 to 1.28 | 52 | 0.102 (rise slew -0.51% at 240 ps, 1.01115 fF) | 0.072 (fall slew -0.36% at 240 ps, 0.631082 fF) |
+| SL-ff | INVx8 | 0.75 to 4.31 | 52 | 0.699 (fall slew +3.49% at 320 ps, 1.34346 fF) | 0.101 (fall slew +0.50% at 240 ps, 1.34346 fF) |
 
 ## Where the arc time goes
 
@@ -24,102 +49,102 @@ ngspice CPU time of the arc runs of each variant, by cell and by the output edge
 
 | variant | transients | CPU time | rise windows | fall windows | settings check: points, worst ratio, CPU time |
 |---|---|---|---|---|---|
-| R-tt | 1981 | 536 s | 262 s | 274 s | 30, 0.176 (INVx8 A fall slew, +0.01 ps at 5 ps, 0.454435 fF), 22 s |
-| R-ss | 1981 | 636 s | 312 s | 323 s | 30, 0.141 (NOR3xp33 A fall slew, +0.01% at 40 ps, 2.88 fF), 29 s |
-| R-ff | 1986 | 560 s | 273 s | 286 s | 30, 0.330 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.506158 fF), 23 s |
-| L-tt | 1997 | 592 s | 290 s | 303 s | 30, 0.340 (INVx8 A fall slew, +0.02 ps at 320 ps, 0.477667 fF), 26 s |
-| L-ss | 2056 | 664 s | 326 s | 338 s | 30, 0.300 (INVx8 A fall slew, +0.03% at 320 ps, 0.444836 fF), 29 s |
-| L-ff | 2004 | 547 s | 267 s | 280 s | 30, 0.310 (INVx8 A rise slew, +0.02 ps at 5 ps, 0.533423 fF), 22 s |
-| SL-tt | 2130 | 564 s | 274 s | 289 s | 30, 0.354 (INVx8 A rise slew, +0.02 ps at 5 ps, 0.500972 fF), 28 s |
-| SL-ss | 2298 | 592 s | 290 s | 302 s | 30, 0.166 (INVx2 A fall slew, +0.01 ps at 5 ps, 0.46387 fF), 29 s |
-| SL-ff | 2128 | 441 s | 214 s | 226 s | 30, 0.362 (INVx8 A rise slew, +0.02 ps at 5 ps, 0.560924 fF), 18 s |
+| R-tt | 2111 | 529 s | 259 s | 270 s | 30, 0.176 (INVx8 A fall slew, +0.01 ps at 5 ps, 0.454435 fF), 21 s |
+| R-ss | 2111 | 585 s | 287 s | 298 s | 30, 0.141 (NOR3xp33 A fall slew, +0.01% at 40 ps, 2.88 fF), 29 s |
+| R-ff | 2116 | 534 s | 260 s | 274 s | 30, 0.330 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.506158 fF), 18 s |
+| L-tt | 2127 | 503 s | 246 s | 257 s | 30, 0.340 (INVx8 A fall slew, +0.02 ps at 320 ps, 0.477667 fF), 22 s |
+| L-ss | 2186 | 659 s | 323 s | 336 s | 30, 0.300 (INVx8 A fall slew, +0.03% at 320 ps, 0.444836 fF), 33 s |
+| L-ff | 2134 | 532 s | 259 s | 273 s | 30, 0.310 (INVx8 A rise slew, +0.02 ps at 5 ps, 0.533423 fF), 20 s |
+| SL-tt | 2260 | 560 s | 273 s | 287 s | 30, 0.354 (INVx8 A rise slew, +0.02 ps at 5 ps, 0.500972 fF), 27 s |
+| SL-ss | 2428 | 660 s | 323 s | 337 s | 30, 0.166 (INVx2 A fall slew, +0.01 ps at 5 ps, 0.46387 fF), 31 s |
+| SL-ff | 2258 | 572 s | 278 s | 294 s | 30, 0.362 (INVx8 A rise slew, +0.02 ps at 5 ps, 0.560924 fF), 22 s |
 
 By cell, over the variants above:
 
 | cell | transients | CPU time | share | CPU time a transient | rise windows | fall windows |
 |---|---|---|---|---|---|---|
-| INVx2 | 944 | 145 s | 2.8% | 0.154 s | 70 s | 75 s |
-| INVx8 | 1000 | 509 s | 9.9% | 0.509 s | 247 s | 262 s |
-| NAND2xp5 | 1530 | 243 s | 4.7% | 0.159 s | 118 s | 125 s |
-| NOR3xp33 | 2445 | 632 s | 12.3% | 0.259 s | 307 s | 326 s |
-| AOI22xp5 | 9491 | 2520 s | 49.1% | 0.266 s | 1225 s | 1295 s |
-| XNOR2xp5 | 3151 | 1081 s | 21.1% | 0.343 s | 541 s | 540 s |
+| INVx2 | 1529 | 188 s | 3.7% | 0.123 s | 91 s | 97 s |
+| INVx8 | 1585 | 605 s | 11.8% | 0.382 s | 292 s | 313 s |
+| NAND2xp5 | 1530 | 224 s | 4.4% | 0.147 s | 109 s | 115 s |
+| NOR3xp33 | 2445 | 566 s | 11.0% | 0.231 s | 275 s | 291 s |
+| AOI22xp5 | 9491 | 2447 s | 47.7% | 0.258 s | 1190 s | 1257 s |
+| XNOR2xp5 | 3151 | 1103 s | 21.5% | 0.350 s | 552 s | 551 s |
 
 ## Histograms per flavour
 
 ### R (tt, ss, ff)
 
-11808 model and 11808 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
+11952 model and 11952 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
 
 | error bin (%) | delay, model | slew, model | delay, table | slew, table |
 |---|---|---|---|---|
 | below -10 | 0 | 0 | 0 | 0 |
 | -10 to -5 | 0 | 0 | 0 | 0 |
-| -5 to -2 | 0 | 6 | 0 | 1 |
-| -2 to -1 | 4 | 16 | 44 | 20 |
-| -1 to -0.5 | 17 | 114 | 144 | 128 |
-| -0.5 to 0 | 2963 | 2770 | 3034 | 2261 |
-| 0 to 0.5 | 2828 | 2883 | 2603 | 3053 |
-| 0.5 to 1 | 83 | 101 | 72 | 406 |
-| 1 to 2 | 6 | 12 | 5 | 33 |
-| 2 to 5 | 3 | 2 | 2 | 2 |
+| -5 to -2 | 0 | 2 | 3 | 7 |
+| -2 to -1 | 0 | 18 | 69 | 17 |
+| -1 to -0.5 | 11 | 119 | 159 | 138 |
+| -0.5 to 0 | 3017 | 2800 | 3060 | 2296 |
+| 0 to 0.5 | 2869 | 2916 | 2617 | 3071 |
+| 0.5 to 1 | 76 | 110 | 68 | 403 |
+| 1 to 2 | 3 | 9 | 0 | 42 |
+| 2 to 5 | 0 | 2 | 0 | 2 |
 | 5 to 10 | 0 | 0 | 0 | 0 |
 | 10 and above | 0 | 0 | 0 | 0 |
 
 ### L (tt, ss, ff)
 
-10944 model and 10944 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
+11088 model and 11088 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
 
 | error bin (%) | delay, model | slew, model | delay, table | slew, table |
 |---|---|---|---|---|
 | below -10 | 0 | 0 | 0 | 0 |
 | -10 to -5 | 0 | 0 | 0 | 0 |
-| -5 to -2 | 0 | 5 | 1 | 1 |
-| -2 to -1 | 4 | 25 | 134 | 28 |
-| -1 to -0.5 | 19 | 104 | 322 | 93 |
-| -0.5 to 0 | 2659 | 2591 | 2544 | 1933 |
-| 0 to 0.5 | 2716 | 2633 | 2423 | 3019 |
-| 0.5 to 1 | 62 | 100 | 41 | 384 |
-| 1 to 2 | 9 | 13 | 4 | 13 |
-| 2 to 5 | 3 | 1 | 3 | 1 |
+| -5 to -2 | 0 | 1 | 6 | 8 |
+| -2 to -1 | 0 | 22 | 164 | 23 |
+| -1 to -0.5 | 16 | 115 | 348 | 92 |
+| -0.5 to 0 | 2707 | 2621 | 2563 | 1986 |
+| 0 to 0.5 | 2759 | 2658 | 2427 | 3025 |
+| 0.5 to 1 | 56 | 111 | 36 | 388 |
+| 1 to 2 | 5 | 11 | 0 | 21 |
+| 2 to 5 | 1 | 5 | 0 | 1 |
 | 5 to 10 | 0 | 0 | 0 | 0 |
 | 10 and above | 0 | 0 | 0 | 0 |
 
 ### SL (tt, ss, ff)
 
-10944 model and 10944 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
+11088 model and 11088 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
 
 | error bin (%) | delay, model | slew, model | delay, table | slew, table |
 |---|---|---|---|---|
 | below -10 | 0 | 0 | 6 | 0 |
-| -10 to -5 | 0 | 0 | 2 | 0 |
-| -5 to -2 | 0 | 3 | 19 | 2 |
-| -2 to -1 | 1 | 37 | 241 | 35 |
-| -1 to -0.5 | 44 | 105 | 481 | 72 |
-| -0.5 to 0 | 2551 | 2598 | 2165 | 1982 |
-| 0 to 0.5 | 2783 | 2605 | 2534 | 2857 |
-| 0.5 to 1 | 69 | 118 | 18 | 476 |
-| 1 to 2 | 12 | 6 | 2 | 48 |
-| 2 to 5 | 10 | 0 | 3 | 0 |
-| 5 to 10 | 0 | 0 | 0 | 0 |
-| 10 and above | 2 | 0 | 1 | 0 |
+| -10 to -5 | 0 | 0 | 3 | 0 |
+| -5 to -2 | 0 | 1 | 25 | 5 |
+| -2 to -1 | 0 | 36 | 282 | 30 |
+| -1 to -0.5 | 43 | 110 | 503 | 71 |
+| -0.5 to 0 | 2592 | 2626 | 2184 | 2019 |
+| 0 to 0.5 | 2830 | 2640 | 2526 | 2891 |
+| 0.5 to 1 | 61 | 117 | 15 | 474 |
+| 1 to 2 | 10 | 9 | 0 | 54 |
+| 2 to 5 | 6 | 5 | 0 | 0 |
+| 5 to 10 | 1 | 0 | 0 | 0 |
+| 10 and above | 1 | 0 | 0 | 0 |
 
 ## R at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner tt` at commit 2e69309; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner tt` at commit b527151; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 16 x 17 | 1.000 | 6.75 | 2.38 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 18 | 0.894 | 6.54 | 2.08 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.998 | 7.05 | 2.49 |
-| INVx2 | A | none | negative_unate | fall_transition | 15 x 16 | 0.939 | 4.91 | 1.84 |
-| INVx8 | A | none | negative_unate | cell_rise | 23 x 20 | 1.000 | 7.10 | 3.03 |
-| INVx8 | A | none | negative_unate | rise_transition | 16 x 21 | 0.954 | 11.58 | 2.61 |
-| INVx8 | A | none | negative_unate | cell_fall | 16 x 22 | 0.883 | 7.62 | 2.91 |
-| INVx8 | A | none | negative_unate | fall_transition | 16 x 17 | 0.999 | 8.73 | 2.11 |
+| INVx2 | A | none | negative_unate | cell_rise | 15 x 18 | 1.000 | 6.75 | 2.38 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 18 | 0.953 | 6.00 | 1.73 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 20 | 0.907 | 7.05 | 2.48 |
+| INVx2 | A | none | negative_unate | fall_transition | 15 x 16 | 0.941 | 4.92 | 1.84 |
+| INVx8 | A | none | negative_unate | cell_rise | 15 x 19 | 0.988 | 6.74 | 2.92 |
+| INVx8 | A | none | negative_unate | rise_transition | 15 x 20 | 0.895 | 6.42 | 1.91 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 21 | 0.883 | 6.91 | 2.91 |
+| INVx8 | A | none | negative_unate | fall_transition | 15 x 17 | 0.882 | 5.18 | 2.11 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 16 | 0.887 | 6.68 | 1.21 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 15 x 14 | 0.835 | 5.57 | 1.23 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 15 | 0.915 | 5.83 | 1.18 |
@@ -223,48 +248,48 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 98 | 15.1 s | 7.4 s | 7.8 s | 0.130 (fall delay) |
-| INVx8 | A | none | 98 | 52.2 s | 25.3 s | 26.8 s | 0.234 (rise slew) |
-| NAND2xp5 | A | B=1 | 85 | 14.8 s | 7.2 s | 7.6 s | 0.145 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 15.1 s | 7.3 s | 7.7 s | 0.156 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 25.1 s | 12.2 s | 12.9 s | 0.223 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 21.6 s | 10.5 s | 11.0 s | 0.150 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 19.8 s | 9.7 s | 10.1 s | 0.154 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 25.3 s | 12.3 s | 13.0 s | 0.124 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 21.1 s | 10.2 s | 10.8 s | 0.095 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 23.7 s | 11.5 s | 12.2 s | 0.096 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 25.3 s | 12.3 s | 13.0 s | 0.161 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 25.8 s | 12.5 s | 13.2 s | 0.159 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 24.1 s | 11.7 s | 12.4 s | 0.161 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 21.0 s | 10.2 s | 10.8 s | 0.160 (rise delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 21.2 s | 10.3 s | 10.9 s | 0.191 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 21.0 s | 10.2 s | 10.8 s | 0.170 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 19.4 s | 9.5 s | 10.0 s | 0.161 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 21.6 s | 10.5 s | 11.1 s | 0.154 (rise slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 21.6 s | 10.5 s | 11.1 s | 0.149 (rise slew) |
-| XNOR2xp5 | A | B=0 | 85 | 26.1 s | 12.7 s | 13.4 s | 0.094 (rise slew) |
-| XNOR2xp5 | A | B=1 | 85 | 25.1 s | 12.9 s | 12.2 s | 0.039 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 26.2 s | 12.8 s | 13.5 s | 0.151 (rise slew) |
-| XNOR2xp5 | B | A=1 | 85 | 24.1 s | 12.4 s | 11.7 s | 0.054 (fall slew) |
+| INVx2 | A | none | 163 | 18.8 s | 9.1 s | 9.7 s | 0.130 (fall delay) |
+| INVx8 | A | none | 163 | 58.2 s | 28.1 s | 30.1 s | 0.122 (fall delay) |
+| NAND2xp5 | A | B=1 | 85 | 11.5 s | 5.6 s | 5.9 s | 0.145 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 11.2 s | 5.5 s | 5.7 s | 0.156 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 18.1 s | 8.8 s | 9.3 s | 0.223 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 17.9 s | 8.7 s | 9.2 s | 0.150 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 17.7 s | 8.6 s | 9.0 s | 0.154 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 19.8 s | 9.6 s | 10.2 s | 0.124 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 21.8 s | 10.6 s | 11.2 s | 0.095 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 23.1 s | 11.3 s | 11.9 s | 0.096 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 22.1 s | 10.8 s | 11.3 s | 0.161 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 22.9 s | 11.2 s | 11.8 s | 0.159 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 21.9 s | 10.6 s | 11.2 s | 0.161 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 20.7 s | 10.0 s | 10.6 s | 0.160 (rise delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 18.3 s | 8.9 s | 9.4 s | 0.191 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 20.7 s | 10.1 s | 10.6 s | 0.170 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 20.3 s | 9.9 s | 10.4 s | 0.161 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 21.8 s | 10.6 s | 11.2 s | 0.154 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 23.3 s | 11.3 s | 12.0 s | 0.149 (rise slew) |
+| XNOR2xp5 | A | B=0 | 85 | 31.3 s | 15.2 s | 16.1 s | 0.094 (rise slew) |
+| XNOR2xp5 | A | B=1 | 85 | 31.4 s | 16.1 s | 15.3 s | 0.039 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 27.4 s | 13.3 s | 14.1 s | 0.151 (rise slew) |
+| XNOR2xp5 | B | A=1 | 85 | 29.2 s | 15.0 s | 14.2 s | 0.054 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## R at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner ss` at commit 2e69309; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner ss` at commit b527151; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 16 x 21 | 0.912 | 7.81 | 2.06 |
-| INVx2 | A | none | negative_unate | rise_transition | 16 x 17 | 0.970 | 6.65 | 1.71 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.988 | 7.10 | 1.93 |
-| INVx2 | A | none | negative_unate | fall_transition | 15 x 16 | 0.986 | 7.26 | 1.68 |
-| INVx8 | A | none | negative_unate | cell_rise | 15 x 23 | 0.945 | 10.96 | 3.23 |
-| INVx8 | A | none | negative_unate | rise_transition | 16 x 20 | 0.959 | 12.03 | 2.36 |
-| INVx8 | A | none | negative_unate | cell_fall | 16 x 22 | 0.974 | 9.53 | 3.11 |
-| INVx8 | A | none | negative_unate | fall_transition | 15 x 19 | 1.000 | 13.68 | 2.20 |
+| INVx2 | A | none | negative_unate | cell_rise | 15 x 20 | 0.967 | 7.81 | 2.06 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 17 | 0.994 | 6.16 | 1.77 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.988 | 7.10 | 1.67 |
+| INVx2 | A | none | negative_unate | fall_transition | 14 x 16 | 0.992 | 5.28 | 1.66 |
+| INVx8 | A | none | negative_unate | cell_rise | 16 x 23 | 0.897 | 7.72 | 3.04 |
+| INVx8 | A | none | negative_unate | rise_transition | 16 x 18 | 0.970 | 6.53 | 1.91 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 21 | 0.974 | 7.03 | 2.61 |
+| INVx8 | A | none | negative_unate | fall_transition | 15 x 17 | 0.993 | 6.61 | 2.04 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 14 x 14 | 0.995 | 7.04 | 1.23 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 14 x 13 | 0.951 | 5.97 | 1.50 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 12 | 0.930 | 5.19 | 1.00 |
@@ -368,29 +393,29 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 98 | 15.2 s | 7.4 s | 7.8 s | 0.157 (rise delay) |
-| INVx8 | A | none | 98 | 52.4 s | 25.5 s | 26.8 s | 0.364 (rise slew) |
-| NAND2xp5 | A | B=1 | 85 | 15.0 s | 7.3 s | 7.7 s | 0.179 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 15.0 s | 7.3 s | 7.6 s | 0.200 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 24.5 s | 11.9 s | 12.6 s | 0.444 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 24.6 s | 12.1 s | 12.5 s | 0.295 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 22.6 s | 11.1 s | 11.5 s | 0.160 (fall slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 24.9 s | 12.2 s | 12.7 s | 0.142 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 26.4 s | 12.9 s | 13.5 s | 0.127 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 28.8 s | 14.0 s | 14.7 s | 0.132 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 26.8 s | 13.1 s | 13.7 s | 0.172 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 27.2 s | 13.3 s | 13.9 s | 0.159 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 29.4 s | 14.4 s | 15.0 s | 0.162 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 28.8 s | 14.1 s | 14.7 s | 0.206 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 27.4 s | 13.4 s | 14.0 s | 0.179 (rise delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 28.0 s | 13.7 s | 14.3 s | 0.205 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 26.3 s | 12.9 s | 13.4 s | 0.176 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 27.6 s | 13.5 s | 14.1 s | 0.177 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 26.1 s | 12.8 s | 13.4 s | 0.176 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 29.8 s | 14.5 s | 15.2 s | 0.124 (rise slew) |
-| XNOR2xp5 | A | B=1 | 85 | 37.7 s | 19.3 s | 18.4 s | 0.050 (rise slew) |
-| XNOR2xp5 | B | A=0 | 85 | 36.2 s | 17.7 s | 18.5 s | 0.177 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 35.1 s | 18.0 s | 17.2 s | 0.066 (fall slew) |
+| INVx2 | A | none | 163 | 22.1 s | 10.7 s | 11.4 s | 0.157 (rise delay) |
+| INVx8 | A | none | 163 | 60.8 s | 29.5 s | 31.3 s | 0.152 (rise delay) |
+| NAND2xp5 | A | B=1 | 85 | 13.9 s | 6.8 s | 7.1 s | 0.179 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 12.7 s | 6.2 s | 6.5 s | 0.200 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 18.5 s | 9.0 s | 9.5 s | 0.444 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 17.0 s | 8.3 s | 8.6 s | 0.295 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 16.0 s | 7.9 s | 8.2 s | 0.160 (fall slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 19.7 s | 9.6 s | 10.1 s | 0.142 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 19.7 s | 9.7 s | 10.1 s | 0.127 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 20.0 s | 9.8 s | 10.2 s | 0.132 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 21.6 s | 10.6 s | 11.0 s | 0.172 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 22.7 s | 11.1 s | 11.6 s | 0.159 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 26.5 s | 12.9 s | 13.5 s | 0.162 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 25.6 s | 12.5 s | 13.1 s | 0.206 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 22.8 s | 11.1 s | 11.7 s | 0.179 (rise delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 20.5 s | 10.0 s | 10.5 s | 0.205 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 22.5 s | 11.0 s | 11.5 s | 0.176 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 27.5 s | 13.4 s | 14.1 s | 0.177 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 26.9 s | 13.2 s | 13.8 s | 0.176 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 35.0 s | 17.1 s | 17.9 s | 0.124 (rise slew) |
+| XNOR2xp5 | A | B=1 | 85 | 39.3 s | 20.1 s | 19.2 s | 0.050 (rise slew) |
+| XNOR2xp5 | B | A=0 | 85 | 35.7 s | 17.4 s | 18.2 s | 0.177 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 37.9 s | 19.4 s | 18.5 s | 0.066 (fall slew) |
 
 Points whose output crossed a threshold more than once inside the edge's window, timed at the final transition:
 
@@ -400,20 +425,20 @@ Points whose output crossed a threshold more than once inside the edge's window,
 
 ## R at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner ff` at commit 2e69309; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner ff` at commit b527151; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 15 x 18 | 0.961 | 6.98 | 1.94 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 17 | 0.980 | 5.68 | 2.20 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.976 | 7.06 | 2.10 |
-| INVx2 | A | none | negative_unate | fall_transition | 15 x 15 | 0.950 | 4.64 | 2.05 |
-| INVx8 | A | none | negative_unate | cell_rise | 16 x 20 | 0.935 | 6.84 | 2.68 |
-| INVx8 | A | none | negative_unate | rise_transition | 15 x 17 | 0.994 | 5.18 | 2.09 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 20 | 0.991 | 6.96 | 3.16 |
-| INVx8 | A | none | negative_unate | fall_transition | 14 x 17 | 0.948 | 4.88 | 1.96 |
+| INVx2 | A | none | negative_unate | cell_rise | 15 x 18 | 0.961 | 6.98 | 2.61 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 17 | 0.989 | 5.68 | 2.14 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.976 | 7.06 | 3.19 |
+| INVx2 | A | none | negative_unate | fall_transition | 15 x 15 | 0.950 | 4.63 | 2.01 |
+| INVx8 | A | none | negative_unate | cell_rise | 15 x 19 | 0.935 | 6.84 | 2.49 |
+| INVx8 | A | none | negative_unate | rise_transition | 15 x 16 | 0.985 | 5.17 | 1.98 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.991 | 6.96 | 3.15 |
+| INVx8 | A | none | negative_unate | fall_transition | 14 x 16 | 0.948 | 4.17 | 1.90 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 15 | 0.908 | 5.91 | 1.20 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 15 x 14 | 0.894 | 5.14 | 1.28 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 13 x 14 | 0.993 | 6.14 | 1.06 |
@@ -517,35 +542,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 98 | 15.8 s | 7.6 s | 8.2 s | 0.130 (rise delay) |
-| INVx8 | A | none | 103 | 54.0 s | 26.2 s | 27.8 s | 0.127 (rise delay) |
-| NAND2xp5 | A | B=1 | 85 | 13.0 s | 6.3 s | 6.7 s | 0.084 (rise slew) |
-| NAND2xp5 | B | A=1 | 85 | 13.9 s | 6.7 s | 7.1 s | 0.094 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 24.6 s | 11.9 s | 12.8 s | 0.208 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 21.1 s | 10.3 s | 10.8 s | 0.120 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 20.7 s | 10.0 s | 10.6 s | 0.096 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 26.1 s | 12.6 s | 13.4 s | 0.070 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 26.2 s | 12.7 s | 13.5 s | 0.055 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 25.7 s | 12.5 s | 13.3 s | 0.058 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 24.4 s | 11.8 s | 12.6 s | 0.080 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 25.4 s | 12.3 s | 13.1 s | 0.080 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 23.8 s | 11.5 s | 12.2 s | 0.080 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 23.2 s | 11.3 s | 12.0 s | 0.123 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 23.7 s | 11.5 s | 12.2 s | 0.137 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 23.0 s | 11.1 s | 11.8 s | 0.133 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 22.4 s | 10.8 s | 11.5 s | 0.083 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 19.3 s | 9.4 s | 10.0 s | 0.140 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 21.3 s | 10.3 s | 11.0 s | 0.131 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 23.9 s | 11.6 s | 12.3 s | 0.056 (rise slew) |
-| XNOR2xp5 | A | B=1 | 85 | 28.1 s | 14.5 s | 13.6 s | 0.039 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 26.2 s | 12.7 s | 13.5 s | 0.134 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 33.9 s | 17.5 s | 16.4 s | 0.062 (rise slew) |
+| INVx2 | A | none | 163 | 20.9 s | 10.1 s | 10.9 s | 0.130 (rise delay) |
+| INVx8 | A | none | 168 | 70.8 s | 34.1 s | 36.7 s | 0.127 (rise delay) |
+| NAND2xp5 | A | B=1 | 85 | 13.4 s | 6.5 s | 6.9 s | 0.084 (rise slew) |
+| NAND2xp5 | B | A=1 | 85 | 12.4 s | 6.0 s | 6.4 s | 0.094 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 21.5 s | 10.4 s | 11.1 s | 0.208 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 20.4 s | 9.9 s | 10.5 s | 0.120 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 20.1 s | 9.8 s | 10.3 s | 0.096 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 25.8 s | 12.5 s | 13.3 s | 0.070 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 23.6 s | 11.5 s | 12.2 s | 0.055 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 23.4 s | 11.4 s | 12.1 s | 0.058 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 18.4 s | 8.9 s | 9.5 s | 0.080 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 20.5 s | 9.9 s | 10.5 s | 0.080 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 18.5 s | 9.0 s | 9.5 s | 0.080 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 18.7 s | 9.1 s | 9.7 s | 0.123 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 18.5 s | 9.0 s | 9.5 s | 0.137 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 21.1 s | 10.2 s | 10.9 s | 0.133 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 21.0 s | 10.2 s | 10.8 s | 0.083 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 22.6 s | 11.0 s | 11.6 s | 0.140 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 19.6 s | 9.5 s | 10.1 s | 0.131 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 22.7 s | 11.0 s | 11.7 s | 0.056 (rise slew) |
+| XNOR2xp5 | A | B=1 | 85 | 28.2 s | 14.6 s | 13.7 s | 0.039 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 24.5 s | 11.9 s | 12.6 s | 0.134 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 26.9 s | 13.8 s | 13.0 s | 0.062 (rise slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner tt` at commit 2e69309; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner tt` at commit b527151; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B2 is left out: AOI22xp5_ASAP7_75t_L B2 fall_transition table against the model -6.98% at 310 ps, 0.5175 fF, 13.97 of its share with 25 points an axis at most.
 
@@ -555,14 +580,14 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 15 x 18 | 0.943 | 6.64 | 1.97 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 15 | 0.933 | 4.86 | 1.63 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 20 | 0.896 | 7.34 | 1.92 |
-| INVx2 | A | none | negative_unate | fall_transition | 14 x 15 | 0.910 | 4.04 | 1.59 |
-| INVx8 | A | none | negative_unate | cell_rise | 16 x 20 | 0.931 | 6.47 | 2.60 |
-| INVx8 | A | none | negative_unate | rise_transition | 14 x 17 | 0.899 | 4.76 | 1.95 |
-| INVx8 | A | none | negative_unate | cell_fall | 16 x 20 | 0.992 | 7.19 | 3.03 |
-| INVx8 | A | none | negative_unate | fall_transition | 13 x 17 | 0.997 | 4.33 | 1.96 |
+| INVx2 | A | none | negative_unate | cell_rise | 15 x 18 | 0.943 | 6.64 | 2.32 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 15 | 0.934 | 4.86 | 1.65 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 20 | 0.896 | 7.34 | 2.67 |
+| INVx2 | A | none | negative_unate | fall_transition | 14 x 15 | 0.911 | 4.03 | 1.59 |
+| INVx8 | A | none | negative_unate | cell_rise | 15 x 19 | 0.913 | 6.47 | 2.22 |
+| INVx8 | A | none | negative_unate | rise_transition | 14 x 16 | 0.897 | 4.33 | 1.85 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.992 | 7.19 | 2.62 |
+| INVx8 | A | none | negative_unate | fall_transition | 13 x 16 | 0.998 | 3.52 | 1.63 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 13 | 0.948 | 5.37 | 1.15 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 14 x 12 | 0.974 | 4.45 | 1.03 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 14 | 0.977 | 6.22 | 1.02 |
@@ -658,35 +683,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 100 | 15.9 s | 7.7 s | 8.2 s | 0.153 (rise delay) |
-| INVx8 | A | none | 112 | 65.7 s | 31.9 s | 33.8 s | 0.146 (rise delay) |
-| NAND2xp5 | A | B=1 | 85 | 14.0 s | 6.8 s | 7.2 s | 0.113 (rise slew) |
-| NAND2xp5 | B | A=1 | 85 | 14.2 s | 6.9 s | 7.3 s | 0.119 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 19.9 s | 9.7 s | 10.2 s | 0.306 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 20.7 s | 10.1 s | 10.6 s | 0.197 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 20.0 s | 9.7 s | 10.3 s | 0.095 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 23.9 s | 11.6 s | 12.3 s | 0.081 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 24.8 s | 12.0 s | 12.8 s | 0.068 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 23.4 s | 11.3 s | 12.0 s | 0.073 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 22.7 s | 11.0 s | 11.7 s | 0.072 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 22.8 s | 11.1 s | 11.8 s | 0.082 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 23.0 s | 11.2 s | 11.8 s | 0.087 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 22.8 s | 11.1 s | 11.7 s | 0.109 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 24.3 s | 11.8 s | 12.5 s | 0.149 (rise delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 24.3 s | 11.8 s | 12.5 s | 0.144 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 24.7 s | 12.0 s | 12.7 s | 0.075 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 26.0 s | 12.6 s | 13.4 s | 0.152 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 25.3 s | 12.3 s | 13.0 s | 0.147 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 31.6 s | 15.3 s | 16.3 s | 0.069 (rise delay) |
-| XNOR2xp5 | A | B=1 | 85 | 35.4 s | 18.2 s | 17.2 s | 0.048 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 32.2 s | 15.6 s | 16.6 s | 0.148 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 34.6 s | 17.8 s | 16.8 s | 0.053 (rise slew) |
+| INVx2 | A | none | 165 | 18.0 s | 8.7 s | 9.3 s | 0.153 (rise delay) |
+| INVx8 | A | none | 177 | 61.6 s | 29.7 s | 31.8 s | 0.146 (rise delay) |
+| NAND2xp5 | A | B=1 | 85 | 11.4 s | 5.5 s | 5.9 s | 0.113 (rise slew) |
+| NAND2xp5 | B | A=1 | 85 | 11.7 s | 5.7 s | 6.0 s | 0.119 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 16.9 s | 8.2 s | 8.7 s | 0.306 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 17.7 s | 8.6 s | 9.1 s | 0.197 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 18.2 s | 8.9 s | 9.4 s | 0.095 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 21.0 s | 10.2 s | 10.8 s | 0.081 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 19.7 s | 9.6 s | 10.1 s | 0.068 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 20.7 s | 10.1 s | 10.7 s | 0.073 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 19.4 s | 9.4 s | 10.0 s | 0.072 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 17.8 s | 8.7 s | 9.2 s | 0.082 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 19.0 s | 9.2 s | 9.8 s | 0.087 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 20.2 s | 9.8 s | 10.4 s | 0.109 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 20.7 s | 10.0 s | 10.7 s | 0.149 (rise delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 22.6 s | 11.0 s | 11.6 s | 0.144 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 20.2 s | 9.8 s | 10.4 s | 0.075 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 19.5 s | 9.5 s | 10.0 s | 0.152 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 19.5 s | 9.5 s | 10.1 s | 0.147 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 25.0 s | 12.1 s | 12.9 s | 0.069 (rise delay) |
+| XNOR2xp5 | A | B=1 | 85 | 27.7 s | 14.3 s | 13.4 s | 0.048 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 26.5 s | 12.8 s | 13.6 s | 0.148 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 27.8 s | 14.3 s | 13.5 s | 0.053 (rise slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner ss` at commit 2e69309; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner ss` at commit b527151; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B2 is left out: AOI22xp5_ASAP7_75t_L B2 fall_transition table against the model -4.47% at 310 ps, 1.035 fF, 8.94 of its share with 25 points an axis at most.
 
@@ -696,14 +721,14 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 18 x 17 | 0.976 | 6.55 | 2.19 |
-| INVx2 | A | none | negative_unate | rise_transition | 16 x 17 | 0.879 | 5.21 | 1.51 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.918 | 7.17 | 2.10 |
-| INVx2 | A | none | negative_unate | fall_transition | 14 x 16 | 0.887 | 4.78 | 1.50 |
-| INVx8 | A | none | negative_unate | cell_rise | 17 x 20 | 0.990 | 6.70 | 2.63 |
-| INVx8 | A | none | negative_unate | rise_transition | 16 x 18 | 0.995 | 9.68 | 2.73 |
-| INVx8 | A | none | negative_unate | cell_fall | 16 x 21 | 0.915 | 7.03 | 2.65 |
-| INVx8 | A | none | negative_unate | fall_transition | 14 x 17 | 0.893 | 8.75 | 1.86 |
+| INVx2 | A | none | negative_unate | cell_rise | 16 x 17 | 0.976 | 6.55 | 2.19 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 17 | 0.905 | 5.02 | 1.51 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.918 | 7.17 | 2.08 |
+| INVx2 | A | none | negative_unate | fall_transition | 14 x 16 | 0.893 | 3.99 | 1.50 |
+| INVx8 | A | none | negative_unate | cell_rise | 16 x 19 | 0.964 | 6.49 | 2.21 |
+| INVx8 | A | none | negative_unate | rise_transition | 16 x 19 | 0.987 | 4.77 | 1.46 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 20 | 0.892 | 7.03 | 2.65 |
+| INVx8 | A | none | negative_unate | fall_transition | 14 x 17 | 0.825 | 4.58 | 1.55 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 14 x 14 | 0.992 | 6.10 | 1.11 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 14 x 13 | 0.864 | 4.31 | 1.12 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 13 x 15 | 0.966 | 5.85 | 1.10 |
@@ -799,35 +824,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 107 | 19.7 s | 9.6 s | 10.1 s | 0.141 (rise slew) |
-| INVx8 | A | none | 114 | 68.9 s | 33.7 s | 35.3 s | 0.305 (rise slew) |
-| NAND2xp5 | A | B=1 | 85 | 14.7 s | 7.2 s | 7.5 s | 0.141 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 14.9 s | 7.2 s | 7.6 s | 0.164 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 24.2 s | 11.8 s | 12.5 s | 0.193 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 88 | 23.4 s | 11.4 s | 11.9 s | 0.202 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 90 | 25.5 s | 12.5 s | 13.0 s | 0.176 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 27.6 s | 13.5 s | 14.2 s | 0.138 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 88 | 29.6 s | 14.5 s | 15.2 s | 0.093 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 91 | 30.6 s | 14.9 s | 15.6 s | 0.097 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 24.9 s | 12.2 s | 12.8 s | 0.161 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 87 | 27.2 s | 13.3 s | 13.9 s | 0.162 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 29.0 s | 14.1 s | 14.8 s | 0.162 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 21.7 s | 10.6 s | 11.1 s | 0.166 (rise delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 24.5 s | 12.0 s | 12.5 s | 0.231 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 87 | 25.3 s | 12.4 s | 13.0 s | 0.289 (rise slew) |
+| INVx2 | A | none | 172 | 21.6 s | 10.5 s | 11.1 s | 0.128 (fall delay) |
+| INVx8 | A | none | 179 | 83.7 s | 40.6 s | 43.0 s | 0.124 (rise delay) |
+| NAND2xp5 | A | B=1 | 85 | 14.6 s | 7.1 s | 7.5 s | 0.141 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 14.1 s | 6.9 s | 7.2 s | 0.164 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 23.6 s | 11.5 s | 12.1 s | 0.193 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 88 | 20.9 s | 10.2 s | 10.7 s | 0.202 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 90 | 22.6 s | 11.0 s | 11.5 s | 0.176 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 28.2 s | 13.8 s | 14.5 s | 0.138 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 88 | 28.9 s | 14.1 s | 14.8 s | 0.093 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 91 | 29.1 s | 14.2 s | 14.9 s | 0.097 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 24.8 s | 12.1 s | 12.7 s | 0.161 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 87 | 26.4 s | 12.9 s | 13.5 s | 0.162 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 30.6 s | 15.0 s | 15.7 s | 0.162 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 24.1 s | 11.7 s | 12.3 s | 0.166 (rise delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 27.7 s | 13.5 s | 14.2 s | 0.231 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 87 | 24.7 s | 12.0 s | 12.6 s | 0.289 (rise slew) |
 | AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 22.0 s | 10.7 s | 11.3 s | 0.166 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 91 | 26.2 s | 12.8 s | 13.4 s | 0.146 (rise slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 88 | 21.6 s | 10.5 s | 11.0 s | 0.195 (rise slew) |
-| XNOR2xp5 | A | B=0 | 89 | 41.3 s | 20.2 s | 21.1 s | 0.090 (rise slew) |
-| XNOR2xp5 | A | B=1 | 86 | 40.2 s | 20.6 s | 19.6 s | 0.042 (rise delay) |
-| XNOR2xp5 | B | A=0 | 91 | 41.6 s | 20.4 s | 21.3 s | 0.144 (rise slew) |
-| XNOR2xp5 | B | A=1 | 86 | 39.1 s | 20.1 s | 19.0 s | 0.065 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 91 | 27.5 s | 13.4 s | 14.0 s | 0.146 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 88 | 25.5 s | 12.4 s | 13.0 s | 0.195 (rise slew) |
+| XNOR2xp5 | A | B=0 | 89 | 34.4 s | 16.8 s | 17.6 s | 0.090 (rise slew) |
+| XNOR2xp5 | A | B=1 | 86 | 34.7 s | 17.8 s | 16.9 s | 0.042 (rise delay) |
+| XNOR2xp5 | B | A=0 | 91 | 37.4 s | 18.3 s | 19.1 s | 0.144 (rise slew) |
+| XNOR2xp5 | B | A=1 | 86 | 32.1 s | 16.5 s | 15.6 s | 0.065 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner ff` at commit 2e69309; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner ff` at commit b527151; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B2 is left out: AOI22xp5_ASAP7_75t_L B2 fall_transition table against the model -7.40% at 180 ps, 0.675 fF, 14.79 of its share with 25 points an axis at most.
 
@@ -837,14 +862,14 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 14 x 18 | 0.895 | 5.37 | 1.50 |
-| INVx2 | A | none | negative_unate | rise_transition | 14 x 15 | 0.855 | 3.56 | 1.41 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.863 | 6.68 | 1.55 |
-| INVx2 | A | none | negative_unate | fall_transition | 12 x 15 | 0.834 | 3.11 | 1.36 |
-| INVx8 | A | none | negative_unate | cell_rise | 14 x 19 | 0.957 | 5.19 | 2.17 |
-| INVx8 | A | none | negative_unate | rise_transition | 12 x 18 | 0.990 | 5.07 | 1.81 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.991 | 6.35 | 1.82 |
-| INVx8 | A | none | negative_unate | fall_transition | 11 x 18 | 0.924 | 3.55 | 1.50 |
+| INVx2 | A | none | negative_unate | cell_rise | 14 x 18 | 0.894 | 5.37 | 2.22 |
+| INVx2 | A | none | negative_unate | rise_transition | 14 x 15 | 0.857 | 3.56 | 1.37 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.863 | 6.68 | 1.88 |
+| INVx2 | A | none | negative_unate | fall_transition | 12 x 15 | 0.834 | 3.12 | 1.41 |
+| INVx8 | A | none | negative_unate | cell_rise | 14 x 18 | 0.957 | 5.19 | 2.15 |
+| INVx8 | A | none | negative_unate | rise_transition | 12 x 17 | 0.992 | 2.98 | 1.16 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.988 | 6.35 | 1.81 |
+| INVx8 | A | none | negative_unate | fall_transition | 11 x 17 | 0.934 | 2.73 | 1.10 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 12 | 0.882 | 5.13 | 1.01 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 12 x 12 | 0.904 | 3.33 | 0.90 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 14 | 0.972 | 5.79 | 1.07 |
@@ -940,35 +965,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 104 | 16.2 s | 7.8 s | 8.4 s | 0.092 (fall delay) |
-| INVx8 | A | none | 115 | 59.1 s | 28.6 s | 30.5 s | 0.116 (rise slew) |
-| NAND2xp5 | A | B=1 | 85 | 13.7 s | 6.6 s | 7.1 s | 0.097 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 13.0 s | 6.3 s | 6.7 s | 0.103 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 23.8 s | 11.4 s | 12.4 s | 0.211 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 19.4 s | 9.4 s | 10.0 s | 0.157 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 19.5 s | 9.5 s | 10.0 s | 0.102 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 20.9 s | 10.1 s | 10.8 s | 0.067 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 22.5 s | 10.9 s | 11.6 s | 0.050 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 22.2 s | 10.7 s | 11.4 s | 0.049 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 21.6 s | 10.5 s | 11.2 s | 0.107 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 22.1 s | 10.7 s | 11.4 s | 0.105 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 23.4 s | 11.3 s | 12.1 s | 0.126 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 24.0 s | 11.6 s | 12.4 s | 0.100 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 22.8 s | 11.0 s | 11.8 s | 0.129 (fall slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 21.5 s | 10.4 s | 11.1 s | 0.123 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 20.0 s | 9.7 s | 10.3 s | 0.100 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 21.8 s | 10.5 s | 11.2 s | 0.084 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 22.6 s | 10.9 s | 11.7 s | 0.096 (rise slew) |
-| XNOR2xp5 | A | B=0 | 85 | 28.1 s | 13.6 s | 14.5 s | 0.049 (rise delay) |
-| XNOR2xp5 | A | B=1 | 85 | 34.0 s | 17.5 s | 16.4 s | 0.030 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 25.5 s | 12.3 s | 13.2 s | 0.082 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 29.4 s | 15.1 s | 14.2 s | 0.049 (fall slew) |
+| INVx2 | A | none | 169 | 21.9 s | 10.5 s | 11.4 s | 0.092 (fall delay) |
+| INVx8 | A | none | 180 | 65.1 s | 31.3 s | 33.8 s | 0.077 (fall delay) |
+| NAND2xp5 | A | B=1 | 85 | 13.0 s | 6.3 s | 6.7 s | 0.097 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 12.2 s | 5.9 s | 6.3 s | 0.103 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 21.1 s | 10.1 s | 11.0 s | 0.211 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 16.2 s | 7.9 s | 8.4 s | 0.157 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 17.3 s | 8.4 s | 8.9 s | 0.102 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 23.4 s | 11.3 s | 12.1 s | 0.067 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 21.8 s | 10.5 s | 11.3 s | 0.050 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 20.0 s | 9.6 s | 10.3 s | 0.049 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 21.0 s | 10.2 s | 10.9 s | 0.107 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 20.3 s | 9.8 s | 10.5 s | 0.105 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 22.2 s | 10.7 s | 11.5 s | 0.126 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 20.8 s | 10.1 s | 10.7 s | 0.100 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 22.6 s | 10.9 s | 11.7 s | 0.129 (fall slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 21.2 s | 10.2 s | 11.0 s | 0.123 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 20.4 s | 9.9 s | 10.6 s | 0.100 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 22.1 s | 10.7 s | 11.4 s | 0.084 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 22.2 s | 10.7 s | 11.5 s | 0.096 (rise slew) |
+| XNOR2xp5 | A | B=0 | 85 | 25.5 s | 12.3 s | 13.1 s | 0.049 (rise delay) |
+| XNOR2xp5 | A | B=1 | 85 | 33.6 s | 17.3 s | 16.2 s | 0.030 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 26.9 s | 13.0 s | 13.9 s | 0.082 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 21.6 s | 11.2 s | 10.5 s | 0.049 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner tt` at commit 2e69309; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner tt` at commit b527151; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model -2.23 ps at 110 ps, 0.675 fF, 11.15 of its share with 25 points an axis at most.
 
@@ -978,14 +1003,14 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 14 x 16 | 0.967 | 4.97 | 1.47 |
-| INVx2 | A | none | negative_unate | rise_transition | 11 x 16 | 0.955 | 3.09 | 1.56 |
-| INVx2 | A | none | negative_unate | cell_fall | 14 x 19 | 0.946 | 6.37 | 1.57 |
-| INVx2 | A | none | negative_unate | fall_transition | 12 x 15 | 0.980 | 2.58 | 1.28 |
-| INVx8 | A | none | negative_unate | cell_rise | 15 x 18 | 0.972 | 4.80 | 2.38 |
-| INVx8 | A | none | negative_unate | rise_transition | 13 x 17 | 0.943 | 9.46 | 1.31 |
-| INVx8 | A | none | negative_unate | cell_fall | 14 x 20 | 0.996 | 6.34 | 2.18 |
-| INVx8 | A | none | negative_unate | fall_transition | 12 x 17 | 0.986 | 8.78 | 1.11 |
+| INVx2 | A | none | negative_unate | cell_rise | 14 x 16 | 0.967 | 4.97 | 2.10 |
+| INVx2 | A | none | negative_unate | rise_transition | 11 x 15 | 0.956 | 2.82 | 1.00 |
+| INVx2 | A | none | negative_unate | cell_fall | 14 x 19 | 0.948 | 6.37 | 1.90 |
+| INVx2 | A | none | negative_unate | fall_transition | 11 x 15 | 0.842 | 2.58 | 1.28 |
+| INVx8 | A | none | negative_unate | cell_rise | 14 x 17 | 0.927 | 4.80 | 2.02 |
+| INVx8 | A | none | negative_unate | rise_transition | 11 x 16 | 0.980 | 2.39 | 1.21 |
+| INVx8 | A | none | negative_unate | cell_fall | 14 x 20 | 0.929 | 6.34 | 2.08 |
+| INVx8 | A | none | negative_unate | fall_transition | 12 x 16 | 0.883 | 2.40 | 1.11 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 13 x 12 | 0.882 | 3.99 | 0.88 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 12 | 0.878 | 2.63 | 0.88 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 14 | 0.988 | 6.00 | 1.00 |
@@ -1081,35 +1106,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 112 | 14.6 s | 7.1 s | 7.5 s | 0.084 (rise delay) |
-| INVx8 | A | none | 118 | 52.0 s | 25.3 s | 26.8 s | 0.304 (rise slew) |
-| NAND2xp5 | A | B=1 | 85 | 12.2 s | 5.9 s | 6.3 s | 0.076 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 12.4 s | 6.0 s | 6.4 s | 0.114 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 94 | 34.4 s | 15.9 s | 18.4 s | 0.221 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 95 | 22.4 s | 10.9 s | 11.5 s | 0.127 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 95 | 23.9 s | 11.6 s | 12.2 s | 0.107 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 22.3 s | 10.8 s | 11.5 s | 0.064 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 93 | 25.4 s | 12.3 s | 13.0 s | 0.070 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 94 | 23.6 s | 11.4 s | 12.1 s | 0.058 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 19.7 s | 9.5 s | 10.2 s | 0.090 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 92 | 21.3 s | 10.3 s | 11.0 s | 0.120 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 22.1 s | 10.7 s | 11.4 s | 0.116 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 18.1 s | 8.8 s | 9.3 s | 0.099 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 23.7 s | 11.5 s | 12.2 s | 0.173 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 92 | 23.0 s | 11.2 s | 11.8 s | 0.160 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 22.6 s | 10.9 s | 11.6 s | 0.096 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 25.5 s | 12.4 s | 13.1 s | 0.115 (rise slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 93 | 24.4 s | 11.8 s | 12.6 s | 0.132 (rise slew) |
-| XNOR2xp5 | A | B=0 | 94 | 32.7 s | 15.9 s | 16.8 s | 0.060 (rise slew) |
-| XNOR2xp5 | A | B=1 | 86 | 25.6 s | 13.2 s | 12.4 s | 0.039 (rise delay) |
-| XNOR2xp5 | B | A=0 | 94 | 34.7 s | 16.9 s | 17.9 s | 0.131 (rise slew) |
-| XNOR2xp5 | B | A=1 | 86 | 27.2 s | 14.0 s | 13.1 s | 0.059 (fall slew) |
+| INVx2 | A | none | 177 | 20.2 s | 9.7 s | 10.5 s | 0.084 (rise delay) |
+| INVx8 | A | none | 183 | 63.2 s | 30.5 s | 32.7 s | 0.086 (fall slew) |
+| NAND2xp5 | A | B=1 | 85 | 13.0 s | 6.3 s | 6.7 s | 0.076 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.114 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 94 | 29.0 s | 13.5 s | 15.5 s | 0.221 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 95 | 19.9 s | 9.7 s | 10.2 s | 0.127 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 95 | 18.9 s | 9.2 s | 9.7 s | 0.107 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 18.9 s | 9.2 s | 9.8 s | 0.064 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 93 | 23.2 s | 11.3 s | 11.9 s | 0.070 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 94 | 24.8 s | 12.0 s | 12.8 s | 0.058 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 18.7 s | 9.1 s | 9.6 s | 0.090 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 92 | 21.5 s | 10.5 s | 11.1 s | 0.120 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 23.5 s | 11.4 s | 12.1 s | 0.116 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 21.3 s | 10.3 s | 11.0 s | 0.099 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 21.3 s | 10.3 s | 10.9 s | 0.173 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 92 | 22.5 s | 10.9 s | 11.6 s | 0.160 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 16.3 s | 7.9 s | 8.4 s | 0.096 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 22.8 s | 11.1 s | 11.7 s | 0.115 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 93 | 22.8 s | 11.1 s | 11.7 s | 0.132 (rise slew) |
+| XNOR2xp5 | A | B=0 | 94 | 32.2 s | 15.7 s | 16.6 s | 0.060 (rise slew) |
+| XNOR2xp5 | A | B=1 | 86 | 26.8 s | 13.8 s | 13.0 s | 0.039 (rise delay) |
+| XNOR2xp5 | B | A=0 | 94 | 35.3 s | 17.2 s | 18.2 s | 0.131 (rise slew) |
+| XNOR2xp5 | B | A=1 | 86 | 32.2 s | 16.6 s | 15.6 s | 0.059 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ss` at commit 2e69309; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ss` at commit b527151; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model -3.87% at 125 ps, 1.71 fF, 7.73 of its share with 25 points an axis at most.
 
@@ -1120,13 +1145,13 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
 | INVx2 | A | none | negative_unate | cell_rise | 14 x 17 | 0.969 | 5.69 | 1.57 |
-| INVx2 | A | none | negative_unate | rise_transition | 12 x 16 | 0.982 | 2.97 | 1.36 |
-| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.921 | 7.51 | 1.81 |
-| INVx2 | A | none | negative_unate | fall_transition | 11 x 15 | 0.894 | 2.99 | 1.41 |
-| INVx8 | A | none | negative_unate | cell_rise | 14 x 18 | 0.993 | 5.51 | 2.14 |
-| INVx8 | A | none | negative_unate | rise_transition | 11 x 18 | 0.914 | 7.14 | 1.53 |
-| INVx8 | A | none | negative_unate | cell_fall | 16 x 22 | 0.898 | 7.36 | 2.95 |
-| INVx8 | A | none | negative_unate | fall_transition | 11 x 18 | 0.996 | 8.97 | 1.54 |
+| INVx2 | A | none | negative_unate | rise_transition | 13 x 15 | 0.906 | 2.98 | 1.15 |
+| INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.921 | 7.51 | 2.62 |
+| INVx2 | A | none | negative_unate | fall_transition | 11 x 15 | 0.870 | 2.98 | 1.38 |
+| INVx8 | A | none | negative_unate | cell_rise | 14 x 17 | 0.993 | 5.51 | 1.81 |
+| INVx8 | A | none | negative_unate | rise_transition | 12 x 17 | 0.887 | 2.59 | 1.46 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 20 | 0.898 | 7.35 | 2.51 |
+| INVx8 | A | none | negative_unate | fall_transition | 11 x 17 | 0.972 | 2.48 | 1.50 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 13 x 12 | 0.954 | 4.66 | 0.95 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 12 | 0.967 | 2.64 | 0.97 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 14 | 0.989 | 6.86 | 1.14 |
@@ -1222,35 +1247,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 116 | 18.4 s | 8.9 s | 9.4 s | 0.162 (fall delay) |
-| INVx8 | A | none | 123 | 63.0 s | 30.7 s | 32.3 s | 0.184 (rise slew) |
-| NAND2xp5 | A | B=1 | 85 | 14.3 s | 6.9 s | 7.3 s | 0.135 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 14.1 s | 6.8 s | 7.2 s | 0.146 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 111 | 26.1 s | 12.8 s | 13.3 s | 0.248 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 114 | 28.9 s | 14.1 s | 14.8 s | 0.206 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 115 | 29.0 s | 14.2 s | 14.8 s | 0.119 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 25.4 s | 12.3 s | 13.0 s | 0.072 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 101 | 29.1 s | 14.2 s | 14.9 s | 0.074 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 108 | 25.4 s | 12.4 s | 13.0 s | 0.073 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 17.0 s | 8.3 s | 8.7 s | 0.099 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 100 | 23.3 s | 11.4 s | 11.9 s | 0.129 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 101 | 26.7 s | 13.0 s | 13.7 s | 0.111 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 20.6 s | 10.0 s | 10.6 s | 0.124 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 105 | 28.4 s | 13.9 s | 14.5 s | 0.252 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 101 | 26.6 s | 13.0 s | 13.6 s | 0.183 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 19.6 s | 9.5 s | 10.1 s | 0.103 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 110 | 24.5 s | 11.9 s | 12.5 s | 0.161 (rise slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 103 | 23.4 s | 11.4 s | 12.0 s | 0.187 (rise slew) |
-| XNOR2xp5 | A | B=0 | 101 | 28.3 s | 13.8 s | 14.5 s | 0.076 (rise delay) |
-| XNOR2xp5 | A | B=1 | 86 | 24.8 s | 12.7 s | 12.1 s | 0.040 (rise delay) |
-| XNOR2xp5 | B | A=0 | 107 | 32.1 s | 15.7 s | 16.4 s | 0.155 (rise slew) |
-| XNOR2xp5 | B | A=1 | 86 | 23.0 s | 11.8 s | 11.2 s | 0.059 (fall slew) |
+| INVx2 | A | none | 181 | 24.4 s | 11.8 s | 12.6 s | 0.162 (fall delay) |
+| INVx8 | A | none | 188 | 72.3 s | 35.0 s | 37.2 s | 0.153 (fall delay) |
+| NAND2xp5 | A | B=1 | 85 | 12.4 s | 6.0 s | 6.4 s | 0.135 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 12.0 s | 5.8 s | 6.2 s | 0.146 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 111 | 27.3 s | 13.4 s | 13.9 s | 0.248 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 114 | 26.7 s | 13.1 s | 13.6 s | 0.206 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 115 | 27.5 s | 13.4 s | 14.0 s | 0.119 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 22.6 s | 11.0 s | 11.6 s | 0.072 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 101 | 31.3 s | 15.3 s | 16.0 s | 0.074 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 108 | 28.3 s | 13.8 s | 14.5 s | 0.073 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 21.7 s | 10.5 s | 11.1 s | 0.099 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 100 | 26.2 s | 12.8 s | 13.4 s | 0.129 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 101 | 31.5 s | 15.4 s | 16.2 s | 0.111 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 21.4 s | 10.4 s | 11.0 s | 0.124 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 105 | 29.0 s | 14.1 s | 14.8 s | 0.252 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 101 | 25.5 s | 12.4 s | 13.0 s | 0.183 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 23.3 s | 11.3 s | 12.0 s | 0.103 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 110 | 28.5 s | 13.9 s | 14.6 s | 0.161 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 103 | 30.8 s | 15.0 s | 15.8 s | 0.187 (rise slew) |
+| XNOR2xp5 | A | B=0 | 101 | 35.5 s | 17.3 s | 18.2 s | 0.076 (rise delay) |
+| XNOR2xp5 | A | B=1 | 86 | 31.6 s | 16.2 s | 15.4 s | 0.040 (rise delay) |
+| XNOR2xp5 | B | A=0 | 107 | 38.7 s | 18.9 s | 19.8 s | 0.155 (rise slew) |
+| XNOR2xp5 | B | A=1 | 86 | 31.5 s | 16.2 s | 15.3 s | 0.059 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ff` at commit 2e69309; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ff` at commit b527151; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model -2.31 ps at 77.5 ps, 0.72 fF, 11.54 of its share with 25 points an axis at most.
 
@@ -1260,14 +1285,14 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 14 x 13 | 0.999 | 4.67 | 1.06 |
-| INVx2 | A | none | negative_unate | rise_transition | 12 x 13 | 0.913 | 2.80 | 0.91 |
-| INVx2 | A | none | negative_unate | cell_fall | 14 x 16 | 0.919 | 6.24 | 1.36 |
-| INVx2 | A | none | negative_unate | fall_transition | 12 x 14 | 0.861 | 2.71 | 1.06 |
-| INVx8 | A | none | negative_unate | cell_rise | 13 x 15 | 0.998 | 4.50 | 1.39 |
-| INVx8 | A | none | negative_unate | rise_transition | 14 x 16 | 0.858 | 5.53 | 1.14 |
-| INVx8 | A | none | negative_unate | cell_fall | 13 x 18 | 0.975 | 5.97 | 1.44 |
-| INVx8 | A | none | negative_unate | fall_transition | 13 x 17 | 0.983 | 6.92 | 1.19 |
+| INVx2 | A | none | negative_unate | cell_rise | 14 x 14 | 0.999 | 4.67 | 1.49 |
+| INVx2 | A | none | negative_unate | rise_transition | 11 x 14 | 0.845 | 2.62 | 0.88 |
+| INVx2 | A | none | negative_unate | cell_fall | 14 x 17 | 0.920 | 6.24 | 1.39 |
+| INVx2 | A | none | negative_unate | fall_transition | 11 x 14 | 0.867 | 2.01 | 1.04 |
+| INVx8 | A | none | negative_unate | cell_rise | 13 x 14 | 0.998 | 4.50 | 1.38 |
+| INVx8 | A | none | negative_unate | rise_transition | 12 x 14 | 0.883 | 2.42 | 1.05 |
+| INVx8 | A | none | negative_unate | cell_fall | 13 x 17 | 0.975 | 5.97 | 1.30 |
+| INVx8 | A | none | negative_unate | fall_transition | 12 x 14 | 0.987 | 2.67 | 0.99 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 13 x 11 | 0.834 | 3.75 | 0.83 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 10 | 0.922 | 2.46 | 0.92 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 13 | 0.883 | 6.56 | 0.88 |
@@ -1363,28 +1388,28 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 111 | 14.0 s | 6.8 s | 7.2 s | 0.117 (rise slew) |
-| INVx8 | A | none | 119 | 41.9 s | 20.3 s | 21.6 s | 0.191 (rise slew) |
-| NAND2xp5 | A | B=1 | 85 | 9.1 s | 4.4 s | 4.7 s | 0.078 (fall slew) |
-| NAND2xp5 | B | A=1 | 85 | 9.7 s | 4.7 s | 5.0 s | 0.088 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 94 | 22.4 s | 10.5 s | 11.9 s | 0.251 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 94 | 26.3 s | 12.8 s | 13.5 s | 0.162 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 95 | 18.0 s | 8.7 s | 9.3 s | 0.089 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 18.6 s | 9.0 s | 9.6 s | 0.064 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 93 | 17.9 s | 8.6 s | 9.2 s | 0.060 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 94 | 17.7 s | 8.6 s | 9.1 s | 0.058 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 17.6 s | 8.5 s | 9.1 s | 0.085 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 92 | 19.7 s | 9.5 s | 10.2 s | 0.102 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 17.9 s | 8.7 s | 9.3 s | 0.108 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 15.8 s | 7.6 s | 8.1 s | 0.141 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 18.7 s | 9.0 s | 9.6 s | 0.154 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 92 | 17.7 s | 8.6 s | 9.1 s | 0.138 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 16.2 s | 7.8 s | 8.3 s | 0.094 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 17.1 s | 8.3 s | 8.8 s | 0.115 (rise slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 93 | 16.9 s | 8.2 s | 8.7 s | 0.135 (rise slew) |
-| XNOR2xp5 | A | B=0 | 94 | 21.1 s | 10.2 s | 10.9 s | 0.058 (rise slew) |
-| XNOR2xp5 | A | B=1 | 85 | 22.2 s | 11.4 s | 10.7 s | 0.056 (fall slew) |
-| XNOR2xp5 | B | A=0 | 94 | 22.1 s | 10.7 s | 11.4 s | 0.104 (rise slew) |
-| XNOR2xp5 | B | A=1 | 86 | 22.2 s | 11.5 s | 10.7 s | 0.100 (fall slew) |
+| INVx2 | A | none | 176 | 20.5 s | 9.9 s | 10.7 s | 0.098 (fall slew) |
+| INVx8 | A | none | 184 | 69.1 s | 33.2 s | 35.9 s | 0.150 (fall slew) |
+| NAND2xp5 | A | B=1 | 85 | 11.4 s | 5.5 s | 5.9 s | 0.078 (fall slew) |
+| NAND2xp5 | B | A=1 | 85 | 12.2 s | 5.9 s | 6.3 s | 0.088 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 94 | 26.5 s | 12.5 s | 14.0 s | 0.251 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 94 | 28.4 s | 13.8 s | 14.6 s | 0.162 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 95 | 20.1 s | 9.8 s | 10.4 s | 0.089 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 22.5 s | 10.9 s | 11.6 s | 0.064 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 93 | 24.7 s | 12.0 s | 12.7 s | 0.060 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 94 | 23.8 s | 11.5 s | 12.3 s | 0.058 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 20.8 s | 10.0 s | 10.7 s | 0.085 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 92 | 22.1 s | 10.7 s | 11.4 s | 0.102 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 23.2 s | 11.2 s | 12.0 s | 0.108 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 19.9 s | 9.6 s | 10.3 s | 0.141 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 21.8 s | 10.6 s | 11.3 s | 0.154 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 92 | 22.7 s | 11.0 s | 11.7 s | 0.138 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 21.4 s | 10.4 s | 11.1 s | 0.094 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 22.2 s | 10.8 s | 11.5 s | 0.115 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 93 | 21.7 s | 10.5 s | 11.2 s | 0.135 (rise slew) |
+| XNOR2xp5 | A | B=0 | 94 | 29.7 s | 14.4 s | 15.3 s | 0.058 (rise slew) |
+| XNOR2xp5 | A | B=1 | 85 | 26.6 s | 13.8 s | 12.9 s | 0.056 (fall slew) |
+| XNOR2xp5 | B | A=0 | 94 | 28.9 s | 14.0 s | 14.9 s | 0.104 (rise slew) |
+| XNOR2xp5 | B | A=1 | 86 | 31.4 s | 16.3 s | 15.2 s | 0.100 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.

@@ -79,7 +79,7 @@ Worst ratios over the chain points that no fit used (at most 1 passes) and worst
 
 ## R at tt
 
-Parameters from `obringdelay characterise --flavour R --corner tt` at commit 2e69309; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
+Parameters from `obringdelay characterise --flavour R --corner tt` at commit b527151; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
 
 | parameter | C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -117,7 +117,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## R at ss
 
-Parameters from `obringdelay characterise --flavour R --corner ss` at commit 2e69309; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
+Parameters from `obringdelay characterise --flavour R --corner ss` at commit b527151; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
 
 | parameter | C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -155,7 +155,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## R at ff
 
-Parameters from `obringdelay characterise --flavour R --corner ff` at commit 2e69309; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
+Parameters from `obringdelay characterise --flavour R --corner ff` at commit b527151; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
 
 | parameter | C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -193,7 +193,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## L at tt
 
-Parameters from `obringdelay characterise --flavour L --corner tt` at commit 2e69309; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner tt` at commit b527151; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
 
 | parameter | C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -231,7 +231,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## L at ss
 
-Parameters from `obringdelay characterise --flavour L --corner ss` at commit 2e69309; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner ss` at commit b527151; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
 
 | parameter | C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -269,7 +269,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## L at ff
 
-Parameters from `obringdelay characterise --flavour L --corner ff` at commit 2e69309; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner ff` at commit b527151; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
 
 | parameter | C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -307,7 +307,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## SL at tt
 
-Parameters from `obringdelay characterise --flavour SL --corner tt` at commit 2e69309; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
+Parameters from `obringdelay characterise --flavour SL --corner tt` at commit b527151; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
 
 | parameter | C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -345,7 +345,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## SL at ss
 
-Parameters from `obringdelay characterise --flavour SL --corner ss` at commit 2e69309; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
+Parameters from `obringdelay characterise --flavour SL --corner ss` at commit b527151; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
 
 | parameter | C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -383,7 +383,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## SL at ff
 
-Parameters from `obringdelay characterise --flavour SL --corner ff` at commit 2e69309; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
+Parameters from `obringdelay characterise --flavour SL --corner ff` at commit b527151; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
 
 | parameter | C_L quadratic in V | constant C_L |
 |---|---|---|

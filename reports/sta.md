@@ -6,15 +6,15 @@ OpenSTA times three Verilog netlists against each variant's written library, and
 
 | variant | chain, rise / fall | ring | path, rise / fall | ring passes | largest SDF read-back shift | IOPATH against the table | commit | verdict |
 |---|---|---|---|---|---|---|---|---|
-| R-tt | +1.26% / +0.96% | -0.42% | +8.74% / +6.69% | 2 | 1.6e-05 ps | 3.2e-06 ps | 2e69309 | PASS |
-| R-ss | -0.07% / -0.48% | -1.77% | +8.53% / +5.63% | 2 | 0 ps | 4.8e-06 ps | 07039f8 | PASS |
-| R-ff | +2.18% / +1.96% | +0.59% | +9.10% / +7.01% | 2 | 0 ps | 1.9e-06 ps | 2e69309 | PASS |
-| L-tt | +3.15% / +2.94% | +1.76% | +8.63% / +6.37% | 2 | 1.5e-05 ps | 1.7e-06 ps | 2e69309 | PASS |
-| L-ss | +2.54% / +2.22% | +1.15% | +8.79% / +5.92% | 2 | 0 ps | 6.1e-06 ps | 2e69309 | PASS |
-| L-ff | +3.68% / +3.51% | +2.40% | +8.31% / +6.41% | 2 | 0 ps | 1.8e-06 ps | 07039f8 | PASS |
-| SL-tt | +3.96% / +3.83% | +2.88% | +7.80% / +5.93% | 2 | 8e-06 ps | 3.9e-06 ps | 2e69309 | PASS |
-| SL-ss | +3.98% / +3.82% | +2.95% | +8.08% / +5.61% | 2 | 0 ps | 2.9e-06 ps | 2e69309 | PASS |
-| SL-ff | +4.23% / +4.11% | +3.26% | +7.32% / +5.50% | 2 | 0 ps | 1.3e-06 ps | 07039f8 | PASS |
+| R-tt | +1.24% / +0.94% | -0.44% | +8.71% / +6.54% | 2 | 0 ps | 2.3e-06 ps | b527151 | PASS |
+| R-ss | -0.08% / -0.48% | -1.78% | +8.52% / +5.60% | 2 | 0 ps | 1.9e-06 ps | b527151 | PASS |
+| R-ff | +2.17% / +1.95% | +0.57% | +9.13% / +7.03% | 2 | 0 ps | 1.6e-06 ps | b527151 | PASS |
+| L-tt | +3.14% / +2.94% | +1.75% | +8.67% / +6.40% | 2 | 0 ps | 7.4e-07 ps | b527151 | PASS |
+| L-ss | +2.52% / +2.21% | +1.14% | +8.83% / +5.92% | 2 | 1.5e-05 ps | 2.3e-06 ps | b527151 | PASS |
+| L-ff | +3.68% / +3.51% | +2.41% | +8.31% / +6.43% | 2 | 8e-06 ps | 2.2e-06 ps | b527151 | PASS |
+| SL-tt | +3.95% / +3.81% | +2.87% | +7.82% / +5.96% | 2 | 0 ps | 3.2e-06 ps | b527151 | PASS |
+| SL-ss | +3.99% / +3.83% | +2.96% | +8.12% / +5.62% | 2 | 1.5e-05 ps | 2.8e-06 ps | b527151 | PASS |
+| SL-ff | +4.20% / +4.07% | +3.22% | +7.31% / +5.49% | 2 | 8e-06 ps | 1.7e-06 ps | b527151 | PASS |
 
 ## The chain's first three stages
 
@@ -22,47 +22,47 @@ Stage delay by OpenSTA against ngspice for a rising and a falling input at the p
 
 | variant | stage | rise: OpenSTA | ngspice | error | fall: OpenSTA | ngspice | error |
 |---|---|---|---|---|---|---|---|
-| R-tt | to ns1 | 12.713 ps | 10.939 ps | +16.21% | 14.132 ps | 12.004 ps | +17.72% |
-| R-tt | to n0 | 13.673 ps | 12.874 ps | +6.21% | 13.391 ps | 13.426 ps | -0.26% |
-| R-tt | to n1 | 13.335 ps | 13.751 ps | -3.03% | 13.768 ps | 13.430 ps | +2.52% |
-| R-ss | to ns1 | 16.341 ps | 13.743 ps | +18.91% | 18.867 ps | 15.560 ps | +21.25% |
-| R-ss | to n0 | 19.966 ps | 19.047 ps | +4.83% | 19.964 ps | 20.790 ps | -3.97% |
-| R-ss | to n1 | 20.040 ps | 21.219 ps | -5.55% | 20.389 ps | 19.950 ps | +2.20% |
-| R-ff | to ns1 | 10.344 ps | 9.117 ps | +13.46% | 11.253 ps | 9.894 ps | +13.73% |
-| R-ff | to n0 | 10.205 ps | 9.490 ps | +7.53% | 9.908 ps | 9.586 ps | +3.36% |
-| R-ff | to n1 | 9.747 ps | 9.860 ps | -1.15% | 10.119 ps | 9.805 ps | +3.20% |
-| L-tt | to ns1 | 10.585 ps | 9.245 ps | +14.48% | 11.983 ps | 10.457 ps | +14.59% |
-| L-tt | to n0 | 11.386 ps | 10.609 ps | +7.32% | 10.751 ps | 10.422 ps | +3.16% |
-| L-tt | to n1 | 10.660 ps | 10.654 ps | +0.05% | 11.423 ps | 11.000 ps | +3.84% |
-| L-ss | to ns1 | 13.268 ps | 11.351 ps | +16.89% | 15.446 ps | 13.068 ps | +18.20% |
-| L-ss | to n0 | 15.757 ps | 14.828 ps | +6.26% | 15.145 ps | 15.234 ps | -0.58% |
-| L-ss | to n1 | 15.187 ps | 15.500 ps | -2.02% | 16.115 ps | 15.464 ps | +4.21% |
-| L-ff | to ns1 | 8.776 ps | 7.701 ps | +13.96% | 9.771 ps | 8.768 ps | +11.44% |
-| L-ff | to n0 | 8.903 ps | 8.367 ps | +6.40% | 8.373 ps | 7.929 ps | +5.60% |
-| L-ff | to n1 | 8.239 ps | 8.067 ps | +2.13% | 8.794 ps | 8.481 ps | +3.69% |
-| SL-tt | to ns1 | 9.140 ps | 8.012 ps | +14.08% | 10.451 ps | 9.444 ps | +10.66% |
-| SL-tt | to n0 | 9.940 ps | 9.392 ps | +5.83% | 9.135 ps | 8.623 ps | +5.94% |
-| SL-tt | to n1 | 9.054 ps | 8.806 ps | +2.82% | 9.938 ps | 9.603 ps | +3.49% |
+| R-tt | to ns1 | 12.712 ps | 10.939 ps | +16.20% | 14.124 ps | 12.004 ps | +17.66% |
+| R-tt | to n0 | 13.667 ps | 12.874 ps | +6.16% | 13.392 ps | 13.426 ps | -0.25% |
+| R-tt | to n1 | 13.336 ps | 13.751 ps | -3.02% | 13.762 ps | 13.430 ps | +2.47% |
+| R-ss | to ns1 | 16.339 ps | 13.743 ps | +18.89% | 18.867 ps | 15.560 ps | +21.25% |
+| R-ss | to n0 | 19.966 ps | 19.047 ps | +4.83% | 19.962 ps | 20.790 ps | -3.98% |
+| R-ss | to n1 | 20.039 ps | 21.219 ps | -5.56% | 20.389 ps | 19.950 ps | +2.20% |
+| R-ff | to ns1 | 10.343 ps | 9.117 ps | +13.45% | 11.252 ps | 9.894 ps | +13.73% |
+| R-ff | to n0 | 10.203 ps | 9.490 ps | +7.51% | 9.906 ps | 9.586 ps | +3.34% |
+| R-ff | to n1 | 9.745 ps | 9.860 ps | -1.16% | 10.116 ps | 9.805 ps | +3.18% |
+| L-tt | to ns1 | 10.584 ps | 9.245 ps | +14.48% | 11.982 ps | 10.458 ps | +14.58% |
+| L-tt | to n0 | 11.385 ps | 10.609 ps | +7.31% | 10.751 ps | 10.422 ps | +3.16% |
+| L-tt | to n1 | 10.659 ps | 10.654 ps | +0.05% | 11.421 ps | 10.999 ps | +3.84% |
+| L-ss | to ns1 | 13.267 ps | 11.351 ps | +16.88% | 15.448 ps | 13.069 ps | +18.20% |
+| L-ss | to n0 | 15.757 ps | 14.828 ps | +6.26% | 15.144 ps | 15.234 ps | -0.59% |
+| L-ss | to n1 | 15.186 ps | 15.500 ps | -2.03% | 16.112 ps | 15.464 ps | +4.19% |
+| L-ff | to ns1 | 8.777 ps | 7.701 ps | +13.96% | 9.771 ps | 8.768 ps | +11.44% |
+| L-ff | to n0 | 8.902 ps | 8.367 ps | +6.40% | 8.373 ps | 7.929 ps | +5.59% |
+| L-ff | to n1 | 8.239 ps | 8.067 ps | +2.14% | 8.793 ps | 8.481 ps | +3.68% |
+| SL-tt | to ns1 | 9.139 ps | 8.012 ps | +14.07% | 10.450 ps | 9.443 ps | +10.67% |
+| SL-tt | to n0 | 9.939 ps | 9.392 ps | +5.82% | 9.134 ps | 8.624 ps | +5.91% |
+| SL-tt | to n1 | 9.054 ps | 8.806 ps | +2.81% | 9.937 ps | 9.602 ps | +3.49% |
 | SL-ss | to ns1 | 11.297 ps | 9.871 ps | +14.45% | 13.254 ps | 11.584 ps | +14.42% |
-| SL-ss | to n0 | 13.333 ps | 12.520 ps | +6.49% | 12.367 ps | 12.042 ps | +2.70% |
-| SL-ss | to n1 | 12.378 ps | 12.209 ps | +1.39% | 13.614 ps | 13.060 ps | +4.24% |
-| SL-ff | to ns1 | 7.681 ps | 6.775 ps | +13.36% | 8.715 ps | 8.004 ps | +8.89% |
-| SL-ff | to n0 | 8.045 ps | 7.668 ps | +4.92% | 7.386 ps | 6.927 ps | +6.63% |
-| SL-ff | to n1 | 7.283 ps | 6.988 ps | +4.22% | 7.942 ps | 7.676 ps | +3.46% |
+| SL-ss | to n0 | 13.333 ps | 12.520 ps | +6.49% | 12.369 ps | 12.042 ps | +2.72% |
+| SL-ss | to n1 | 12.380 ps | 12.209 ps | +1.40% | 13.614 ps | 13.060 ps | +4.24% |
+| SL-ff | to ns1 | 7.681 ps | 6.775 ps | +13.36% | 8.716 ps | 8.004 ps | +8.89% |
+| SL-ff | to n0 | 8.046 ps | 7.668 ps | +4.93% | 7.382 ps | 6.926 ps | +6.58% |
+| SL-ff | to n1 | 7.278 ps | 6.988 ps | +4.15% | 7.941 ps | 7.676 ps | +3.45% |
 
 ## The ring
 
 | variant | lap from a rising input | lap from a falling input | period, OpenSTA | period, ngspice | error | input slews, rise / fall |
 |---|---|---|---|---|---|---|
-| R-tt | 148.885 ps | 149.300 ps | 298.185 ps | 299.440 ps | -0.42% | 18.035 / 14.827 ps |
-| R-ss | 222.639 ps | 222.949 ps | 445.588 ps | 453.630 ps | -1.77% | 27.337 / 20.993 ps |
-| R-ff | 108.782 ps | 109.137 ps | 217.919 ps | 216.649 ps | +0.59% | 13.648 / 11.948 ps |
-| L-tt | 120.989 ps | 121.730 ps | 242.719 ps | 238.522 ps | +1.76% | 16.330 / 13.827 ps |
-| L-ss | 172.118 ps | 173.016 ps | 345.134 ps | 341.200 ps | +1.15% | 23.594 / 18.612 ps |
-| L-ff | 93.049 ps | 93.585 ps | 186.635 ps | 182.259 ps | +2.40% | 12.956 / 11.571 ps |
-| SL-tt | 103.868 ps | 104.731 ps | 208.599 ps | 202.765 ps | +2.88% | 15.476 / 13.505 ps |
-| SL-ss | 142.695 ps | 143.908 ps | 286.603 ps | 278.378 ps | +2.95% | 21.580 / 17.647 ps |
-| SL-ff | 83.044 ps | 83.682 ps | 166.726 ps | 161.457 ps | +3.26% | 12.775 / 11.596 ps |
+| R-tt | 148.859 ps | 149.267 ps | 298.125 ps | 299.440 ps | -0.44% | 18.042 / 14.830 ps |
+| R-ss | 222.630 ps | 222.939 ps | 445.569 ps | 453.630 ps | -1.78% | 27.340 / 20.993 ps |
+| R-ff | 108.765 ps | 109.120 ps | 217.885 ps | 216.649 ps | +0.57% | 13.648 / 11.948 ps |
+| L-tt | 120.981 ps | 121.721 ps | 242.703 ps | 238.522 ps | +1.75% | 16.331 / 13.824 ps |
+| L-ss | 172.096 ps | 172.993 ps | 345.089 ps | 341.200 ps | +1.14% | 23.597 / 18.615 ps |
+| L-ff | 93.054 ps | 93.589 ps | 186.643 ps | 182.259 ps | +2.41% | 12.959 / 11.576 ps |
+| SL-tt | 103.857 ps | 104.720 ps | 208.577 ps | 202.765 ps | +2.87% | 15.473 / 13.505 ps |
+| SL-ss | 142.705 ps | 143.917 ps | 286.622 ps | 278.378 ps | +2.96% | 21.588 / 17.646 ps |
+| SL-ff | 83.007 ps | 83.648 ps | 166.656 ps | 161.457 ps | +3.22% | 12.732 / 11.584 ps |
 
 ## The mixed path
 
@@ -74,15 +74,15 @@ Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_R.
 
 | stage | cell | pin | side inputs | fanout | rise: error | fall: error |
 |---|---|---|---|---|---|---|
-| u1 | INVx2_ASAP7_75t_R | A | none | 4 | +13.76% | +9.49% |
-| u2 | NOR3xp33_ASAP7_75t_R | B | A=0 C=0 | 3 | +17.07% | +4.34% |
+| u1 | INVx2_ASAP7_75t_R | A | none | 4 | +13.78% | +9.04% |
+| u2 | NOR3xp33_ASAP7_75t_R | B | A=0 C=0 | 3 | +17.06% | +4.32% |
 | u3 | NAND2xp5_ASAP7_75t_R | A | B=1 | 3 | -5.31% | -0.46% |
 | u4 | AOI22xp5_ASAP7_75t_R | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +2.51% | +2.06% |
 | u5 | XNOR2xp5_ASAP7_75t_R | A | B=0 (its slowest) | 2 | +21.24% | +16.51% |
-| u6 | INVx2_ASAP7_75t_R | A | none | 1 | +6.74% | +2.00% |
-| u7 | INVx8_ASAP7_75t_R | A | none | 4 | +7.70% | +14.95% |
+| u6 | INVx2_ASAP7_75t_R | A | none | 1 | +6.75% | +2.00% |
+| u7 | INVx8_ASAP7_75t_R | A | none | 4 | +7.27% | +13.43% |
 
-Whole path: OpenSTA 149.619 ps against 137.593 ps from a rising input, 137.703 ps against 129.065 ps from a falling one.
+Whole path: OpenSTA 149.578 ps against 137.593 ps from a rising input, 137.507 ps against 129.065 ps from a falling one.
 
 ### R-ss
 
@@ -90,15 +90,15 @@ Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_R.
 
 | stage | cell | pin | side inputs | fanout | rise: error | fall: error |
 |---|---|---|---|---|---|---|
-| u1 | INVx2_ASAP7_75t_R | A | none | 4 | +15.33% | +13.03% |
-| u2 | NOR3xp33_ASAP7_75t_R | B | A=0 C=0 | 3 | +16.70% | +1.12% |
+| u1 | INVx2_ASAP7_75t_R | A | none | 4 | +15.42% | +13.04% |
+| u2 | NOR3xp33_ASAP7_75t_R | B | A=0 C=0 | 3 | +16.70% | +1.13% |
 | u3 | NAND2xp5_ASAP7_75t_R | A | B=1 | 3 | -6.46% | -1.35% |
 | u4 | AOI22xp5_ASAP7_75t_R | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +3.05% | +0.35% |
 | u5 | XNOR2xp5_ASAP7_75t_R | A | B=0 (its slowest) | 2 | +21.52% | +16.91% |
-| u6 | INVx2_ASAP7_75t_R | A | none | 1 | +6.93% | +0.65% |
-| u7 | INVx8_ASAP7_75t_R | A | none | 4 | +6.85% | +12.60% |
+| u6 | INVx2_ASAP7_75t_R | A | none | 1 | +6.88% | +0.65% |
+| u7 | INVx8_ASAP7_75t_R | A | none | 4 | +6.74% | +12.16% |
 
-Whole path: OpenSTA 226.402 ps against 208.612 ps from a rising input, 204.382 ps against 193.481 ps from a falling one.
+Whole path: OpenSTA 226.377 ps against 208.612 ps from a rising input, 204.320 ps against 193.483 ps from a falling one.
 
 ### R-ff
 
@@ -106,15 +106,15 @@ Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_R.
 
 | stage | cell | pin | side inputs | fanout | rise: error | fall: error |
 |---|---|---|---|---|---|---|
-| u1 | INVx2_ASAP7_75t_R | A | none | 4 | +15.39% | +8.68% |
-| u2 | NOR3xp33_ASAP7_75t_R | B | A=0 C=0 | 3 | +13.69% | +4.76% |
-| u3 | NAND2xp5_ASAP7_75t_R | A | B=1 | 3 | -2.45% | -0.27% |
-| u4 | AOI22xp5_ASAP7_75t_R | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +3.00% | +3.30% |
+| u1 | INVx2_ASAP7_75t_R | A | none | 4 | +15.41% | +8.69% |
+| u2 | NOR3xp33_ASAP7_75t_R | B | A=0 C=0 | 3 | +13.70% | +4.78% |
+| u3 | NAND2xp5_ASAP7_75t_R | A | B=1 | 3 | -2.45% | -0.26% |
+| u4 | AOI22xp5_ASAP7_75t_R | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +3.00% | +3.29% |
 | u5 | XNOR2xp5_ASAP7_75t_R | A | B=0 (its slowest) | 2 | +20.18% | +15.25% |
 | u6 | INVx2_ASAP7_75t_R | A | none | 1 | +7.91% | +4.35% |
-| u7 | INVx8_ASAP7_75t_R | A | none | 4 | +8.44% | +14.04% |
+| u7 | INVx8_ASAP7_75t_R | A | none | 4 | +8.74% | +14.27% |
 
-Whole path: OpenSTA 107.717 ps against 98.731 ps from a rising input, 101.088 ps against 94.466 ps from a falling one.
+Whole path: OpenSTA 107.741 ps against 98.731 ps from a rising input, 101.110 ps against 94.466 ps from a falling one.
 
 ### L-tt
 
@@ -122,15 +122,15 @@ Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_L.
 
 | stage | cell | pin | side inputs | fanout | rise: error | fall: error |
 |---|---|---|---|---|---|---|
-| u1 | INVx2_ASAP7_75t_L | A | none | 4 | +17.00% | +10.54% |
-| u2 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 3 | +8.43% | +5.23% |
-| u3 | NAND2xp5_ASAP7_75t_L | A | B=1 | 3 | -0.08% | -1.68% |
+| u1 | INVx2_ASAP7_75t_L | A | none | 4 | +17.02% | +10.55% |
+| u2 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 3 | +8.44% | +5.22% |
+| u3 | NAND2xp5_ASAP7_75t_L | A | B=1 | 3 | -0.08% | -1.69% |
 | u4 | AOI22xp5_ASAP7_75t_L | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +2.98% | +3.08% |
 | u5 | XNOR2xp5_ASAP7_75t_L | A | B=0 (its slowest) | 2 | +21.43% | +13.50% |
 | u6 | INVx2_ASAP7_75t_L | A | none | 1 | +7.60% | +4.21% |
-| u7 | INVx8_ASAP7_75t_L | A | none | 4 | +6.22% | +11.79% |
+| u7 | INVx8_ASAP7_75t_L | A | none | 4 | +6.78% | +12.22% |
 
-Whole path: OpenSTA 115.224 ps against 106.069 ps from a rising input, 109.057 ps against 102.529 ps from a falling one.
+Whole path: OpenSTA 115.267 ps against 106.069 ps from a rising input, 109.090 ps against 102.529 ps from a falling one.
 
 ### L-ss
 
@@ -138,15 +138,15 @@ Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_L.
 
 | stage | cell | pin | side inputs | fanout | rise: error | fall: error |
 |---|---|---|---|---|---|---|
-| u1 | INVx2_ASAP7_75t_L | A | none | 4 | +15.75% | +12.61% |
-| u2 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 3 | +8.88% | +4.02% |
+| u1 | INVx2_ASAP7_75t_L | A | none | 4 | +15.77% | +12.22% |
+| u2 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 3 | +8.87% | +4.01% |
 | u3 | NAND2xp5_ASAP7_75t_L | A | B=1 | 3 | -1.41% | -2.50% |
-| u4 | AOI22xp5_ASAP7_75t_L | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +4.44% | +2.33% |
+| u4 | AOI22xp5_ASAP7_75t_L | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +4.44% | +2.34% |
 | u5 | XNOR2xp5_ASAP7_75t_L | A | B=0 (its slowest) | 2 | +21.99% | +14.39% |
-| u6 | INVx2_ASAP7_75t_L | A | none | 1 | +8.54% | +1.99% |
-| u7 | INVx8_ASAP7_75t_L | A | none | 4 | +5.59% | +12.86% |
+| u6 | INVx2_ASAP7_75t_L | A | none | 1 | +8.56% | +1.99% |
+| u7 | INVx8_ASAP7_75t_L | A | none | 4 | +6.09% | +13.12% |
 
-Whole path: OpenSTA 165.714 ps against 152.318 ps from a rising input, 153.693 ps against 145.097 ps from a falling one.
+Whole path: OpenSTA 165.771 ps against 152.318 ps from a rising input, 153.681 ps against 145.096 ps from a falling one.
 
 ### L-ff
 
@@ -154,15 +154,15 @@ Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_L.
 
 | stage | cell | pin | side inputs | fanout | rise: error | fall: error |
 |---|---|---|---|---|---|---|
-| u1 | INVx2_ASAP7_75t_L | A | none | 4 | +18.61% | +9.94% |
+| u1 | INVx2_ASAP7_75t_L | A | none | 4 | +18.60% | +9.97% |
 | u2 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 3 | +7.82% | +4.86% |
-| u3 | NAND2xp5_ASAP7_75t_L | A | B=1 | 3 | -0.11% | -0.51% |
+| u3 | NAND2xp5_ASAP7_75t_L | A | B=1 | 3 | -0.11% | -0.50% |
 | u4 | AOI22xp5_ASAP7_75t_L | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +4.07% | +3.41% |
 | u5 | XNOR2xp5_ASAP7_75t_L | A | B=0 (its slowest) | 2 | +18.62% | +11.46% |
 | u6 | INVx2_ASAP7_75t_L | A | none | 1 | +6.31% | +6.55% |
-| u7 | INVx8_ASAP7_75t_L | A | none | 4 | +7.51% | +11.29% |
+| u7 | INVx8_ASAP7_75t_L | A | none | 4 | +7.59% | +11.40% |
 
-Whole path: OpenSTA 87.092 ps against 80.413 ps from a rising input, 84.249 ps against 79.171 ps from a falling one.
+Whole path: OpenSTA 87.095 ps against 80.413 ps from a rising input, 84.259 ps against 79.171 ps from a falling one.
 
 ### SL-tt
 
@@ -170,15 +170,15 @@ Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_SL.
 
 | stage | cell | pin | side inputs | fanout | rise: error | fall: error |
 |---|---|---|---|---|---|---|
-| u1 | INVx2_ASAP7_75t_SL | A | none | 4 | +17.92% | +11.17% |
-| u2 | NOR3xp33_ASAP7_75t_SL | B | A=0 C=0 | 3 | +6.49% | +5.87% |
-| u3 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 3 | -0.96% | -0.92% |
-| u4 | AOI22xp5_ASAP7_75t_SL | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +5.31% | +2.97% |
+| u1 | INVx2_ASAP7_75t_SL | A | none | 4 | +17.94% | +11.20% |
+| u2 | NOR3xp33_ASAP7_75t_SL | B | A=0 C=0 | 3 | +6.49% | +5.89% |
+| u3 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 3 | -0.96% | -0.91% |
+| u4 | AOI22xp5_ASAP7_75t_SL | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +5.31% | +2.98% |
 | u5 | XNOR2xp5_ASAP7_75t_SL | A | B=0 (its slowest) | 2 | +17.89% | +9.35% |
 | u6 | INVx2_ASAP7_75t_SL | A | none | 1 | +6.00% | +6.95% |
-| u7 | INVx8_ASAP7_75t_SL | A | none | 4 | +6.38% | +9.60% |
+| u7 | INVx8_ASAP7_75t_SL | A | none | 4 | +6.60% | +9.86% |
 
-Whole path: OpenSTA 94.433 ps against 87.598 ps from a rising input, 92.065 ps against 86.912 ps from a falling one.
+Whole path: OpenSTA 94.446 ps against 87.598 ps from a rising input, 92.088 ps against 86.912 ps from a falling one.
 
 ### SL-ss
 
@@ -186,15 +186,15 @@ Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_SL.
 
 | stage | cell | pin | side inputs | fanout | rise: error | fall: error |
 |---|---|---|---|---|---|---|
-| u1 | INVx2_ASAP7_75t_SL | A | none | 4 | +16.55% | +12.48% |
-| u2 | NOR3xp33_ASAP7_75t_SL | B | A=0 C=0 | 3 | +6.65% | +5.05% |
-| u3 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 3 | -1.92% | -1.61% |
+| u1 | INVx2_ASAP7_75t_SL | A | none | 4 | +16.58% | +12.48% |
+| u2 | NOR3xp33_ASAP7_75t_SL | B | A=0 C=0 | 3 | +6.65% | +5.02% |
+| u3 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 3 | -1.92% | -1.62% |
 | u4 | AOI22xp5_ASAP7_75t_SL | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +5.99% | +2.37% |
 | u5 | XNOR2xp5_ASAP7_75t_SL | A | B=0 (its slowest) | 2 | +18.67% | +9.90% |
 | u6 | INVx2_ASAP7_75t_SL | A | none | 1 | +7.86% | +5.33% |
-| u7 | INVx8_ASAP7_75t_SL | A | none | 4 | +6.31% | +10.36% |
+| u7 | INVx8_ASAP7_75t_SL | A | none | 4 | +6.83% | +10.54% |
 
-Whole path: OpenSTA 130.851 ps against 121.064 ps from a rising input, 124.749 ps against 118.117 ps from a falling one.
+Whole path: OpenSTA 130.893 ps against 121.064 ps from a rising input, 124.758 ps against 118.116 ps from a falling one.
 
 ### SL-ff
 
@@ -202,12 +202,12 @@ Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_SL.
 
 | stage | cell | pin | side inputs | fanout | rise: error | fall: error |
 |---|---|---|---|---|---|---|
-| u1 | INVx2_ASAP7_75t_SL | A | none | 4 | +16.86% | +9.00% |
+| u1 | INVx2_ASAP7_75t_SL | A | none | 4 | +16.86% | +9.02% |
 | u2 | NOR3xp33_ASAP7_75t_SL | B | A=0 C=0 | 3 | +6.65% | +5.81% |
-| u3 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 3 | -0.99% | -0.35% |
+| u3 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 3 | -0.99% | -0.36% |
 | u4 | AOI22xp5_ASAP7_75t_SL | A1 | A2=1 B2=0 B1=0 (not its slowest) | 2 | +5.41% | +2.92% |
 | u5 | XNOR2xp5_ASAP7_75t_SL | A | B=0 (its slowest) | 2 | +14.99% | +7.45% |
 | u6 | INVx2_ASAP7_75t_SL | A | none | 1 | +5.33% | +7.68% |
-| u7 | INVx8_ASAP7_75t_SL | A | none | 4 | +7.43% | +9.56% |
+| u7 | INVx8_ASAP7_75t_SL | A | none | 4 | +7.36% | +9.47% |
 
-Whole path: OpenSTA 74.543 ps against 69.460 ps from a rising input, 73.854 ps against 70.005 ps from a falling one.
+Whole path: OpenSTA 74.540 ps against 69.460 ps from a rising input, 73.850 ps against 70.005 ps from a falling one.
