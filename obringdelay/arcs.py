@@ -460,7 +460,7 @@ def timing_group(slews, loads, models, measured, table_type, band=()):
         plan = refine(function, slews, loads, most=PLAN_POINTS)[3]["ratio"]
         refinement[name] = {**worst, "bare_ratio": bare, "plan_ratio": plan}
     judged = [point for output in EDGES for point in judge_model(models[output], measured, output, unseen)]
-    inside = band_points(slews, band) if band else []
+    inside = band_points(slews, band)
     return {"tables": tables, "refinement": refinement, "model_points": judged,
             "table_points": table_errors(tables, measured, unseen),
             "band_model_points": [point for output in EDGES
