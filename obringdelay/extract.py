@@ -5,6 +5,7 @@ from .errors import ObringdelayError
 
 SWEEP_STEPS = 100
 QUANTITIES = ("vta", "k", "idsat", "i_high", "i_low")
+SMOOTHING_DEGREE = 2
 
 
 class ExtractionError(ObringdelayError):
@@ -31,11 +32,13 @@ def extract_point(supply, fit_currents, idsat, i_high, i_low, steps=SWEEP_STEPS)
     return {"vta": vta, "k": k, "idsat": idsat, "i_high": i_high, "i_low": i_low}
 
 
-def smooth(supplies, values):
+def smooth(supplies, values, degree=SMOOTHING_DEGREE):
     supplies = np.asarray(supplies, dtype=float)
-    if supplies.size < 3:
-        raise ExtractionError("a quadratic in V needs at least three supplies")
-    return [float(c) for c in np.polyfit(supplies, np.asarray(values, dtype=float), 2)]
+    if degree not in (2, 3):
+        raise ExtractionError(f"smoothing in V is a quadratic or a cubic, not of degree {degree}")
+    if supplies.size < degree + 1:
+        raise ExtractionError(f"a polynomial of degree {degree} in V needs at least {degree + 1} supplies")
+    return [float(c) for c in np.polyfit(supplies, np.asarray(values, dtype=float), degree)]
 
 
 def evaluate(coefficients, supply):
@@ -64,12 +67,13 @@ def sweep(context, supplies):
 class Devices:
     """smoothed per-fin device parameters of one flavour and corner"""
 
-    def __init__(self, supplies, table, fins):
+    def __init__(self, supplies, table, fins, degree=SMOOTHING_DEGREE):
         self.supplies = [float(v) for v in supplies]
         self.table = table
         self.fins = dict(fins)
+        self.degree = degree
         self.coefficients = {
-            device: {name: smooth(self.supplies, [row[name] for row in rows]) for name in QUANTITIES}
+            device: {name: smooth(self.supplies, [row[name] for row in rows], degree) for name in QUANTITIES}
             for device, rows in table.items()
         }
 

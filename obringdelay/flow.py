@@ -56,11 +56,11 @@ def variant_path(flavour, corner):
     return os.path.join("build", "variants", f"{flavour}-{corner}.toml")
 
 
-def devices_from_params(data):
+def devices_from_params(data, degree=extract.SMOOTHING_DEGREE):
     table = {device: [dict(zip(extract.QUANTITIES, row)) for row in data["sweep"][device]]
              for device in ("nmos", "pmos")}
     return extract.Devices(data["sweep"]["supplies"], table,
-                           {"nmos": data["width"]["nmos"], "pmos": data["width"]["pmos"]})
+                           {"nmos": data["width"]["nmos"], "pmos": data["width"]["pmos"]}, degree)
 
 
 def fitted_loads():
@@ -85,7 +85,8 @@ def triangle_models(data):
     for name in ("triangle", "triangle_constant"):
         try:
             table = data["model"][name]
-            found[name] = fit.Triangle(table["r"], table["c_load"], table["gamma_1"], table["gamma_2"], nominal)
+            found[name] = fit.Triangle(table["r"], table["c_load"], table["gamma_1"], table["gamma_2"], nominal,
+                                       table["rho_1"], table["rho_2"])
         except KeyError as error:
             raise FlowError(f"parameter file of {data.get('flavour')} {data.get('corner')} has no model.{name} "
                             f"entry {error}; run characterise again")
@@ -162,8 +163,8 @@ def characterise(flavour, corner, jobs=None):
     reference = next(run for run in runs if run.supply == round(nominal, 6) and run.load == 0.0)
 
     step = round(JITTER_STEP * nominal, 6)
-    triangle, jitter_count = fit.fit_triangle(devices, delays, step, nominal, "quadratic")
-    constant, _ = fit.fit_triangle(devices, delays, step, nominal, "constant")
+    triangle, jitter_count = fit.fit_triangle(devices, delays, step, nominal, fit.CHOSEN)
+    constant, _ = fit.fit_triangle(devices, delays, step, nominal, fit.PAPER)
     k_weight = fit.fit_weight(devices, delays, reference.load_capacitance)
 
     cell_context = context.with_cells(variant, cells.CELLS)
@@ -188,6 +189,7 @@ def characterise(flavour, corner, jobs=None):
         "model": {"c_load_measured": reference.load_capacitance, "k_weight": k_weight,
                   "added_loads": list(fitted_loads()),
                   "training_delays": len(delays), "training_jitters": jitter_count,
+                  "triangle_form": fit.CHOSEN.label, "triangle_constant_form": fit.PAPER.label,
                   "triangle": {key: value for key, value in triangle.as_table().items() if key != "nominal"},
                   "triangle_constant": {key: value for key, value in constant.as_table().items()
                                         if key != "nominal"}},

@@ -1,15 +1,22 @@
 import json
 import os
 import statistics
+from concurrent.futures import ProcessPoolExecutor
 
-from . import arcs, conditions, effort, flow, liberty, params
+from . import arcs, conditions, effort, extract, fit, flow, liberty, params, stage
 from .errors import ObringdelayError
 
-MODELS = {"triangle": "triangle current, C_L quadratic in V", "triangle_constant": "triangle current, constant C_L",
+MODELS = {"triangle": "triangle current, r and C_L quadratic in V", "triangle_constant": "triangle current, constant C_L",
           "weighted_idsat": "weighted Idsat", "effective_current": "effective drive current"}
 PAPER_DELAY_PCT = 0.6
 PAPER_JITTER_PCT = 2.8
 BINS = (-10, -5, -2, -1, -0.5, 0, 0.5, 1, 2, 5, 10)
+STUDY_VARIANTS = ("SL-ff", "L-ff", "R-tt")
+SMOOTHINGS = {2: "quadratic", 3: "cubic"}
+# the form of the first slice, which the leave-out study set beside the chosen one
+FORMER = fit.Form(0, "quadratic")
+STUDY_FORMS = [(degree, fit.Form(r_terms, load, weights)) for degree in SMOOTHINGS for r_terms in (0, 1, 2)
+               for load in fit.LOADS for weights in fit.WEIGHTS]
 
 
 class ReportError(ObringdelayError):
@@ -94,8 +101,9 @@ def chain_section(flavour, corner):
     nominal = data["conditions"]["supply"]
     lines = [f"## {flavour} at {corner}", "", sources(flavour, corner, data, "chain"), ""]
 
-    lines += ["| parameter | C_L quadratic in V | constant C_L |", "|---|---|---|",
-              f"| r | {quadratic['r']:.4f} | {constant['r']:.4f} |",
+    lines += ["| parameter | r and C_L quadratic in V | constant C_L |", "|---|---|---|",
+              f"| r at V_nom | {quadratic['r']:.4f} | {constant['r']:.4f} |",
+              f"| rho_1, rho_2 | {quadratic['rho_1']:.4f}, {quadratic['rho_2']:.4f} | 0, 0 |",
               f"| C_L at V_nom | {quadratic['c_load'] * 1e15:.3f} fF | {constant['c_load'] * 1e15:.3f} fF |",
               f"| gamma_1, gamma_2 | {quadratic['gamma_1']:.4f}, {quadratic['gamma_2']:.4f} | 0, 0 |", "",
               f"C_L,meas (charge out of the stage 5 output pin at {nominal:g} V, no added load) is "
@@ -116,12 +124,7 @@ def chain_section(flavour, corner):
               f"{repeat['load'] * 1e15:g} fF moved by {bench['figures']['jitter_repeat_shift_ps']:.3f} ps when run "
               "again at reltol 1e-5 and a 0.2 ps step.", ""]
 
-    training_path = os.path.join(flow.build_folder("results"), f"training_{flavour}_{corner}.json")
-    try:
-        with open(training_path) as handle:
-            training = json.load(handle)
-    except FileNotFoundError:
-        raise ReportError(f"{training_path}: not found; run characterise for {flavour} at {corner} first")
+    training = training_runs(flavour, corner)
     runs = training + bench["delay"]
     level = f"{data['conditions']['delay_threshold_rise'] * 100:g}%"
     worst = max(abs(run["sum_vta"] - run["sum_level"]) / run["sum_level"] * 100 for run in runs)
@@ -201,6 +204,138 @@ def flavour_histograms(variants, bench, kind):
                                   "jitter, C_L(V)": errors_pct(jitter, "triangle"),
                                   "jitter, constant C_L": errors_pct(jitter, "triangle_constant")})
         lines.append("")
+    return lines
+
+
+def training_runs(flavour, corner):
+    path = os.path.join(flow.build_folder("results"), f"training_{flavour}_{corner}.json")
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except FileNotFoundError:
+        raise ReportError(f"{path}: not found; run characterise for {flavour} at {corner} first")
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: {error}")
+
+
+def training_set(flavour, corner, degree=extract.SMOOTHING_DEGREE):
+    """devices smoothed to the degree, training delays, C_L,meas at no added load, nominal supply and jitter step"""
+    data = params.read(flow.params_path(flavour, corner))
+    runs = training_runs(flavour, corner)
+    nominal = data["conditions"]["supply"]
+    delays = {(run["supply"], run["load"]): run["delay"] for run in runs}
+    measured = {run["supply"]: run["load_capacitance"] for run in runs if run["load"] == 0.0}
+    return (flow.devices_from_params(data, degree), delays, measured, nominal,
+            round(data["conditions"]["jitter_step"] * nominal, 6))
+
+
+def leave_out_job(job):
+    variant, degree, form = job
+    devices, delays, measured, nominal, step = training_set(*conditions.split_variant(variant), degree)
+    folds = fit.leave_one_supply_out(devices, delays, step, nominal, form, measured)
+    return fit.fold_worst(folds, True), fit.fold_worst(folds, False)
+
+
+def leave_out_study(variants, workers=None):
+    """{(degree, form): {variant: (inner worst, end worst)}} of every form the study sets side by side"""
+    jobs = [(variant, degree, form) for degree, form in STUDY_FORMS for variant in variants]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(leave_out_job, jobs))
+    table = {}
+    for (variant, degree, form), worst in zip(jobs, found):
+        table.setdefault((degree, form), {})[variant] = worst
+    return table
+
+
+def form_text(degree, form):
+    return f"{SMOOTHINGS[degree]} smoothing, {form.label}"
+
+
+def leave_out_lines(variants, table):
+    inner = {key: [table[key][variant][0]["jitter_relative_pct"] for variant in variants] for key in table}
+    chosen = fit.least_worst(inner)
+    characterised = (extract.SMOOTHING_DEGREE, fit.CHOSEN)
+    lines = ["### Leave one training supply out", "",
+             "Every form below is fitted to the training runs without one training supply at a time and predicts "
+             "the delays at that supply and the jitters of the pairs it belongs to, all of them measured training "
+             "runs. No unseen point enters. An inner fold leaves out a supply between two others, as every unseen "
+             "point lies between training supplies; an end fold leaves out the lowest or highest supply, so its "
+             "prediction extrapolates. Each variant column gives the worst relative jitter error over the inner "
+             "folds; the last three columns give the largest over the variants of that figure, of the inner folds' "
+             "delay ratio and of the end folds' worst relative jitter error. The form chosen is the one whose "
+             "largest inner-fold jitter error over the variants is least.", "",
+             "| smoothing of V_TA and K, form | " + " | ".join(variants) + " | inner jitter worst | inner delay ratio "
+             "| end jitter worst |", "|---" * (len(variants) + 4) + "|"]
+    for key in table:
+        cells = " | ".join(f"{value:.2f}%" for value in inner[key])
+        delay = max(table[key][variant][0]["delay_ratio"] for variant in variants)
+        end = max(table[key][variant][1]["jitter_relative_pct"] for variant in variants)
+        mark = " (chosen)" if key == chosen else ""
+        lines.append(f"| {form_text(*key)}{mark} | {cells} | {max(inner[key]):.2f}% | {delay:.3f} | {end:.2f}% |")
+    verdict = ("which is the form characterise fits and signoff gates" if chosen == characterised else
+               f"which is not the form characterise fits ({form_text(*characterised)})")
+    lines += ["", f"The leave-out choice is {form_text(*chosen)}, {verdict}.", ""]
+    return lines
+
+
+def smoothing_lines(variants):
+    lines = ["### Smoothing of V_TA and K in supply", "",
+             "Largest residual of the smoothed value at the nine device sweep supplies, quadratic against cubic in V.",
+             "", "| variant | device | V_TA, quadratic | V_TA, cubic | K, quadratic | K, cubic |", "|---|---|---|---|---|---|"]
+    for variant in variants:
+        data = params.read(flow.params_path(*conditions.split_variant(variant)))
+        fitted = {degree: flow.devices_from_params(data, degree) for degree in SMOOTHINGS}
+        for device in ("nmos", "pmos"):
+            residual = {}
+            for degree, devices in fitted.items():
+                rows = list(zip(devices.supplies, devices.table[device]))
+                residual[("vta", degree)] = max(abs(devices.at(device, "vta", v) - row["vta"]) for v, row in rows)
+                residual[("k", degree)] = max(abs(devices.at(device, "k", v) / row["k"] - 1) for v, row in rows)
+            lines.append(f"| {variant} | {device.upper()} | {residual[('vta', 2)] * 1e3:.3f} mV | "
+                         f"{residual[('vta', 3)] * 1e3:.3f} mV | {residual[('k', 2)] * 100:.3f}% | "
+                         f"{residual[('k', 3)] * 100:.3f}% |")
+    return lines + [""]
+
+
+def load_lines(variants):
+    lines = ["### The load's supply dependence", "",
+             "At every training supply: C_L,meas(V), the charge out of the stage 5 output pin over one swing with no "
+             "added load, against the fitted C_L(V) of the chosen form and of the first slice's form (r constant, "
+             "C_L quadratic in V); and the delay per fF of added load a stage, (D(2 fF) - D(0)) / 2 fF of the "
+             "10-stage chain, in ngspice and in each model. The delay per fF depends on the devices and r alone, so "
+             "a model whose delay per fF drifts with supply has its load carry the difference.", ""]
+    for variant in variants:
+        devices, delays, measured, nominal, step = training_set(*conditions.split_variant(variant))
+        models = {"chosen": fit.fit_triangle(devices, delays, step, nominal, fit.CHOSEN)[0],
+                  "former": fit.fit_triangle(devices, delays, step, nominal, FORMER)[0]}
+        lines += [f"{variant}: chosen form r = {models['chosen'].r:.4f}, rho_1 = {models['chosen'].rho_1:.4f}, "
+                  f"rho_2 = {models['chosen'].rho_2:.4f}, gamma_1 = {models['chosen'].gamma_1:.4f}, gamma_2 = "
+                  f"{models['chosen'].gamma_2:.4f}; first slice's form r = {models['former'].r:.4f}, gamma_1 = "
+                  f"{models['former'].gamma_1:.4f}, gamma_2 = {models['former'].gamma_2:.4f}.", "",
+                  "| supply | C_L,meas | C_L(V), chosen | C_L(V), first slice's | delay per fF, ngspice | model over "
+                  "ngspice, chosen | first slice's |", "|---|---|---|---|---|---|---|"]
+        loads = sorted({load for _, load in delays})
+        for supply in sorted(measured):
+            slope = (delays[(supply, loads[-1])] - delays[(supply, loads[0])]) / (loads[-1] - loads[0])
+            ratio = {name: (fit.triangle_prediction(devices, supply, loads[-1], model)
+                            - fit.triangle_prediction(devices, supply, loads[0], model)) / (loads[-1] - loads[0])
+                     / slope for name, model in models.items()}
+            lines.append(f"| {supply / nominal:.2f} V_nom | {measured[supply] * 1e15:.3f} fF | "
+                         f"{models['chosen'].load(supply, 0.0) * 1e15:.3f} fF | "
+                         f"{models['former'].load(supply, 0.0) * 1e15:.3f} fF | {slope * 1e-3:.3f} ps | "
+                         f"{ratio['chosen']:.4f} | {ratio['former']:.4f} |")
+        lines.append("")
+    return lines
+
+
+def study_lines(variants, workers=None):
+    studied = [variant for variant in STUDY_VARIANTS if variant in variants]
+    lines = ["## Where the jitter error comes from", "",
+             "Figures from the training runs of characterise and the device sweeps in the parameter files; no unseen "
+             "point enters this section. The saturation law is the linear (alpha = 1) law throughout.", ""]
+    lines += leave_out_lines(variants, leave_out_study(variants, workers))
+    if studied:
+        lines += smoothing_lines(studied) + load_lines(studied)
     return lines
 
 
@@ -661,6 +796,8 @@ def write(variants, folder):
                  "## Summary", "", f"Worst ratios over the {bench} points that no fit used (at most 1 passes) and "
                  "worst relative jitter error, for both triangle fits.", ""]
         lines += summary(variants, bench, kind)
+        if bench == "chain":
+            lines += study_lines(variants)
         lines += ["## Histograms per flavour", ""] + flavour_histograms(variants, bench, kind)
         for variant in variants:
             lines += sections[bench](*conditions.split_variant(variant))

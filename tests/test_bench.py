@@ -1,6 +1,6 @@
 import pytest
 
-from obringdelay import bench, flow, params, report
+from obringdelay import bench, fit, flow, params, report
 
 
 def netlist(tmp_path, flavours):
@@ -88,3 +88,31 @@ def test_histogram_bins_values_at_their_lower_edge():
     bins = dict(report.histogram([-0.5, -0.49, 0.0, 12.0, -11.0]))
     assert bins["-0.5 to 0"] == 2 and bins["0 to 0.5"] == 1
     assert bins["10 and above"] == 1 and bins["below -10"] == 1
+
+
+def study_table(first, second):
+    inner = {"delay_ratio": 0.01, "jitter_ratio": 0.1}
+    end = {"delay_ratio": 0.02, "jitter_ratio": 0.2, "jitter_relative_pct": 6.0}
+    return {(2, fit.CHOSEN): {"R-tt": ({**inner, "jitter_relative_pct": first}, end)},
+            (3, fit.PAPER): {"R-tt": ({**inner, "jitter_relative_pct": second}, end)}}
+
+
+def test_leave_out_choice_is_named_and_set_against_the_characterised_form():
+    lines = report.leave_out_lines(["R-tt"], study_table(2.0, 3.0))
+    assert any(line.startswith("| quadratic smoothing, r quadratic in V, C_L quadratic in V, allowance weights "
+                               "(chosen) | 2.00% |") for line in lines)
+    assert "which is the form characterise fits and signoff gates." in lines[-2]
+    lines = report.leave_out_lines(["R-tt"], study_table(3.0, 2.0))
+    assert "The leave-out choice is cubic smoothing, r constant, constant C_L, allowance weights, which is not the " \
+           "form characterise fits (quadratic smoothing, r quadratic in V, C_L quadratic in V, allowance weights)." \
+           == lines[-2]
+
+
+def test_study_needs_the_training_runs(monkeypatch, tmp_path):
+    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    with pytest.raises(report.ReportError, match="run characterise for R at tt"):
+        report.training_runs("R", "tt")
+    (tmp_path / "results").mkdir()
+    (tmp_path / "results" / "training_R_tt.json").write_text("[{\"supply\": ")
+    with pytest.raises(report.ReportError, match="training_R_tt.json"):
+        report.training_runs("R", "tt")

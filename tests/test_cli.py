@@ -84,6 +84,17 @@ def test_negative_load_and_an_old_parameter_file_fail_on_one_line(monkeypatch, t
     assert "negative" in errors[0] and "no model.triangle entry" in errors[1]
 
 
+def test_parameter_file_without_the_supply_terms_of_r_fails_on_one_line(monkeypatch, tmp_path, capsys):
+    write_params(tmp_path)
+    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    old = synthetic_data()
+    del old["model"]["triangle"]["rho_2"]
+    params.write(tmp_path / "params" / "R_tt.toml", old)
+    assert cli.main(["chain", "--flavour", "R", "--corner", "tt"]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        "obringdelay: error: parameter file of None None has no model.triangle entry 'rho_2'; run characterise again"]
+
+
 @pytest.mark.parametrize("command", ["ring", "chain"])
 def test_load_just_past_the_fitted_range_is_refused_and_just_inside_predicted(monkeypatch, tmp_path, capsys,
                                                                               command):

@@ -46,6 +46,28 @@ def test_quadratic_smoothing_passes_through_a_parabola():
 def test_smoothing_needs_three_supplies():
     with pytest.raises(extract.ExtractionError):
         extract.smooth([0.63, 0.7], [0.3, 0.31])
+    with pytest.raises(extract.ExtractionError, match="at least 4"):
+        extract.smooth([0.63, 0.665, 0.7], [0.3, 0.31, 0.32], 3)
+    with pytest.raises(extract.ExtractionError, match="degree 4"):
+        extract.smooth([0.63, 0.665, 0.7, 0.735, 0.77], [0.3, 0.31, 0.32, 0.33, 0.34], 4)
+
+
+def cubic_vta(supply):
+    # an SL ff-like threshold: 233.5 mV at 0.693 V falling to 190.4 mV at 0.847 V, with a cubic term
+    x = supply - 0.77
+    return 0.2195 - 0.2 * x - 1.5 * x * x - 8.0 * x ** 3
+
+
+def test_cubic_smoothing_recovers_a_known_cubic_within_a_tenth_of_a_millivolt():
+    supplies = [round(0.77 * factor, 6) for factor in (0.9, 0.925, 0.95, 0.975, 1.0, 1.025, 1.05, 1.075, 1.1)]
+    rows = [{"vta": cubic_vta(v), "k": 1e-4, "idsat": 1e-5, "i_high": 1e-5, "i_low": 1e-6} for v in supplies]
+    cubic = extract.Devices(supplies, {"nmos": rows, "pmos": rows}, {"nmos": 6, "pmos": 6}, degree=3)
+    quadratic = extract.Devices(supplies, {"nmos": rows, "pmos": rows}, {"nmos": 6, "pmos": 6})
+    off_grid = [0.70, 0.7315 + 0.01, 0.84]
+    for supply in off_grid:
+        assert abs(cubic.at("nmos", "vta", supply) - cubic_vta(supply)) < 1e-4
+    # the quadratic misses the cubic term by more than a tenth of a millivolt somewhere
+    assert max(abs(quadratic.at("nmos", "vta", v) - cubic_vta(v)) for v in supplies) > 1e-4
 
 
 def test_smoothing_in_the_last_interval():

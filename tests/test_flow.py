@@ -64,8 +64,10 @@ def synthetic_data():
     return {"conditions": {"supply": 0.7}, "width": {"nmos": 6, "pmos": 6},
             "sweep": {"supplies": supplies, **rows},
             "model": {"c_load_measured": 3.5e-15, "k_weight": 0.9, "added_loads": [0.0, 2e-15],
-                      "triangle": {"r": 1.03, "c_load": 4e-15, "gamma_1": 0.05, "gamma_2": -0.7},
-                      "triangle_constant": {"r": 1.04, "c_load": 4e-15, "gamma_1": 0.0, "gamma_2": 0.0}}}
+                      "triangle": {"r": 1.03, "c_load": 4e-15, "gamma_1": 0.05, "gamma_2": -0.7,
+                                   "rho_1": 0.05, "rho_2": -0.5},
+                      "triangle_constant": {"r": 1.04, "c_load": 4e-15, "gamma_1": 0.0, "gamma_2": 0.0,
+                                            "rho_1": 0.0, "rho_2": 0.0}}}
 
 
 def test_ring_comparison_takes_jitter_downward_and_each_point_over_its_allowance():

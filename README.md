@@ -61,7 +61,7 @@ The package can also be called directly. Its own errors are printed as one line,
 
 | command | does |
 |---|---|
-| `.venv/bin/python -m obringdelay characterise --flavour SL --corner ff [--jobs N]` | one variant, prints r, C_L, gamma_1, gamma_2, C_L,meas and k_weight, tau, the cells written into Liberty, and every cell, corner or effort input left out with its error |
+| `.venv/bin/python -m obringdelay characterise --flavour SL --corner ff [--jobs N]` | one variant, prints r, rho_1, rho_2, C_L, gamma_1, gamma_2, C_L,meas and k_weight, tau, the cells written into Liberty, and every cell, corner or effort input left out with its error |
 | `.venv/bin/python -m obringdelay variants --variant R-ss [--variant ...]` | checks each variant's include against `signoff/pending`: a corner left out needs a `plan:corner:FLAVOUR-CORNER` row with its measured error, and a corner with a library must have none |
 | `.venv/bin/python -m obringdelay ring --flavour R --corner ss [--stages 11] [--supply V] [--load fF]` | predicted period, frequency and jitter of an odd ring of at least 5 stages, from the parameter file |
 | `.venv/bin/python -m obringdelay chain --flavour R --corner ss [--supply V] [--load fF]` | predicted delay and jitter of the 10-stage FO3 chain, from the parameter file |
