@@ -148,15 +148,15 @@ def ring_section(flavour, corner):
     bench = bench_results(flavour, corner, "ring")
     lines = [f"## {flavour} at {corner}", "", sources(flavour, corner, data, "ring"), ""]
 
-    lines += ["| supply | period, ngspice | period, C_L(V) | error | period, constant C_L | error | "
-              "frequency, ngspice | frequency, C_L(V) |", "|---|---|---|---|---|---|---|---|"]
+    lines += ["| supply | period, ngspice | period, r(V) and C_L(V) | error | period, constant C_L | error | "
+              "frequency, ngspice | frequency, r(V) and C_L(V) |", "|---|---|---|---|---|---|---|---|"]
     for point in bench["period"]:
         quadratic, constant = point["predicted"]["triangle"], point["predicted"]["triangle_constant"]
         lines.append(f"| {point['supply']:.4f} V | {point['measured'] * 1e12:.2f} ps | {quadratic * 1e12:.2f} ps | "
                      f"{(quadratic / point['measured'] - 1) * 100:+.2f}% | {constant * 1e12:.2f} ps | "
                      f"{(constant / point['measured'] - 1) * 100:+.2f}% | {1e-9 / point['measured']:.4f} GHz | "
                      f"{1e-9 / quadratic:.4f} GHz |")
-    lines += ["", "| supply step | jitter, ngspice | jitter, C_L(V) | error | jitter, constant C_L | error |",
+    lines += ["", "| supply step | jitter, ngspice | jitter, r(V) and C_L(V) | error | jitter, constant C_L | error |",
               "|---|---|---|---|---|---|"]
     for point in bench["jitter"]:
         quadratic, constant = point["predicted"]["triangle"], point["predicted"]["triangle_constant"]
@@ -199,9 +199,9 @@ def flavour_histograms(variants, bench, kind):
         lines += [f"### {flavour} ({', '.join(corners)})", "",
                   f"{len(main)} {kind} and {len(jitter)} jitter points, model minus ngspice in percent of ngspice.",
                   ""]
-        lines += histogram_table({f"{kind}, C_L(V)": errors_pct(main, "triangle"),
+        lines += histogram_table({f"{kind}, r(V) and C_L(V)": errors_pct(main, "triangle"),
                                   f"{kind}, constant C_L": errors_pct(main, "triangle_constant"),
-                                  "jitter, C_L(V)": errors_pct(jitter, "triangle"),
+                                  "jitter, r(V) and C_L(V)": errors_pct(jitter, "triangle"),
                                   "jitter, constant C_L": errors_pct(jitter, "triangle_constant")})
         lines.append("")
     return lines
@@ -343,7 +343,7 @@ DOCUMENTS = {
     "chain": ("delay", "Chain delay and jitter",
               "The 10-stage FO3 INVx2 chain is predicted by four stage models from the device sweeps and compared "
               "with direct ngspice runs at supply and load points that no fit used. The triangle current model with "
-              "C_L quadratic in supply is the gated one, and the paper's constant C_L is fitted beside it."),
+              "r and C_L quadratic in supply is the gated one, and the paper's constant C_L is fitted beside it."),
     "ring": ("period", "Ring oscillator period and jitter",
              "The 11-stage FO3 INVx2 ring is predicted as P = 11 (t_DPD + t_DPU) from the chain's fitted stage models "
              "and compared with direct ngspice runs of the ring at five supplies with no added load, none of which a "
