@@ -73,7 +73,7 @@ The OpenSTA part of row 8 is built: the sta bench runs the closed ring in ngspic
      - With the constant C_L of the first slice, the 11-stage ring at R ss from 0.975 to 0.925 V_nom has a jitter of 49.75 ps in ngspice against 52.90 ps in the model, ratio 1.27, while the chain at the same point passes (0.72). R ss was not in the CI sample, so CI would stay green while ``make`` failed a row that cannot be pending.
      - serious
      - C_L of the triangle model is quadratic in V, and r, C_L, gamma_1 and gamma_2 are fitted to the training delays and jitters together. The CI sample is R-ss, L-tt and SL-ff, and ``make`` signs off all nine variants.
-     - The ``ring_jitter`` and ``ring_period`` spec rows in the R-ss variant of CI (``.ci/run``), ``tests/test_fit.py::test_quadratic_fit_recovers_r_load_and_gammas`` and ``tests/test_fit.py::test_triangle_chain_with_supply_dependent_load_hand_calculation``.
+     - The ``ring_jitter`` and ``ring_period`` spec rows in the R-ss variant of CI (``.ci/run``), ``tests/test_fit.py::test_quadratic_load_fit_with_constant_r_recovers_gammas`` and ``tests/test_fit.py::test_triangle_chain_with_supply_dependent_load_hand_calculation``.
    * - 12
      - A variant holds one corner. With INVx2 left out at SL ff and no library written, signoff gives a ``liberty`` ERROR with ``run`` items for every cell, which no pending row matches. With ``lib`` dropped, signoff stops, and a shared corner file would drop R ff and L ff as well.
      - serious

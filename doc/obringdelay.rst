@@ -26,22 +26,25 @@ Triangle current, eq. (12) and (13), with r_N = r_P = r:
 
 A point with r V at or below V_TAN or V_TAP has no triangle solution and raises an error. Load, K and W must be positive.
 
-In the triangle model the fitted C_L depends on supply, and the stage load is C_L(V) + Cx, with the added load not scaled:
+In the triangle model both r and the fitted C_L depend on supply, and the stage load is C_L(V) + Cx, with the added load not scaled:
 
-.. math:: C_L(V) = C_L \left(1 + \gamma_1 x + \gamma_2 x^2\right), \qquad x = \frac{V - V_{nom}}{V_{nom}}
+.. math::
 
-The paper's form, with a constant C_L (gamma_1 = gamma_2 = 0), is fitted as well and written beside it. Nothing chooses between the two at run time. The quadratic form is the one that signoff gates, and the constant form is reported next to it on the same points. At the design review the constant form over-predicted the SL tt chain jitter and failed the ring jitter at R ss, with a ratio of 1.27 ("Design review of the obringdelay plan", finding 11). Its error pointed at a load that depends on supply.
+   r(V) = r \left(1 + \rho_1 x + \rho_2 x^2\right), \qquad
+   C_L(V) = C_L \left(1 + \gamma_1 x + \gamma_2 x^2\right), \qquad x = \frac{V - V_{nom}}{V_{nom}}
 
-================================= ====================== ============================ ============================================
-Model                             C_L                    Fitted                       Data
-================================= ====================== ============================ ============================================
-weighted Idsat                    C_L,meas + Cx          k_weight                     training delays
-effective current                 C_L,meas + Cx          nothing                      none, a pure prediction
-triangle current                  C_L(V) + Cx            r, C_L, gamma_1, gamma_2     training delays and training jitters together
-triangle current, constant C_L    C_L + Cx               r, C_L                       training delays and training jitters together
-================================= ====================== ============================ ============================================
+r(V) takes the place of r in eq. (12) and (13), for the pull-down and the pull-up alike. The paper's form, with r and C_L constant (rho and gamma all 0), is fitted as well and written beside it. Nothing chooses between the two at run time. The form with r and C_L quadratic in V is the one that signoff gates, and the constant form is reported next to it on the same points. Section "Jitter accuracy" below gives how the form was chosen.
 
-Every fit is least squares in which each residual is divided by the allowance of its measured value. The triangle fits bound r between 1.001 times the largest V_TA/V over the training points and 3.0, C_L between 0.01 fF and 1 pF, gamma_1 between -3 and 3, and gamma_2 between -30 and 30, which keeps C_L(V) above 0.4 C_L over the training supplies. They start from r = min(max(0.9, 1.5 times that floor), 1.5), C_L = 2 fF and both gammas at zero. A triangle fit with fewer training values than free parameters, a quadratic fit over fewer than three training supplies, a fit that does not converge, and a C_L(V) that is not positive at a training supply are errors. k_weight has a closed-form solution and must come out positive.
+================================= ====================== ========================================== ============================================
+Model                             C_L                    Fitted                                     Data
+================================= ====================== ========================================== ============================================
+weighted Idsat                    C_L,meas + Cx          k_weight                                   training delays
+effective current                 C_L,meas + Cx          nothing                                    none, a pure prediction
+triangle current                  C_L(V) + Cx            r, rho_1, rho_2, C_L, gamma_1, gamma_2     training delays and training jitters together
+triangle current, constant C_L    C_L + Cx               r, C_L                                     training delays and training jitters together
+================================= ====================== ========================================== ============================================
+
+Every fit is least squares in which each residual is divided by the allowance of its measured value. The triangle fits bound C_L between 0.01 fF and 1 pF, gamma_1 between -3 and 3 and gamma_2 between -30 and 30, which keeps C_L(V) above 0.4 C_L over the training supplies, and rho_1 between -1 and 1 and rho_2 between -10 and 10, which keeps r(V) above 0.8 r. r lies between 1.001 times the largest V_TA/V over the training points (divided by 0.8 where r has supply terms, so that r(V) V stays above V_TA) and 3.0. The fits start from r = min(max(0.9, 1.5 times that lower bound), 1.5), C_L = 2 fF and every supply term at zero. A triangle fit with fewer training values than free parameters, a fit over fewer training supplies than one more than the terms of either polynomial, a fit that does not converge, and a C_L(V) that is not positive at a training supply are errors. k_weight has a closed-form solution and must come out positive.
 
 An edge goes round an odd ring of N stages twice in one period, so every stage pulls down once and up once:
 
@@ -100,7 +103,7 @@ Ring testbench
 
 The period is measured at ``r0`` from the 4th to the 7th rising crossing of the delay threshold, divided by 3, which averages periods 4 to 6 after the start-up. These crossings are counted, not taken as the last in a window, because they time a running oscillation rather than one edge. Jitter is the period change for the downward supply step, P(V - 0.05 V_nom) - P(V).
 
-The simulated time is 6.5 periods of the quadratic triangle model's prediction. When the 7th crossing is not reached, the point is run again with twice the time, at most three times, and then it is an error. Both measures are set to zero before each point, because a failed ngspice measure keeps the value its vector held before. A zero therefore marks a window that was too short, and a stale crossing time cannot pass as a result. Crossings that come out in the wrong order are an error.
+The simulated time is 6.5 periods of the gated triangle model's prediction. When the 7th crossing is not reached, the point is run again with twice the time, at most three times, and then it is an error. Both measures are set to zero before each point, because a failed ngspice measure keeps the value its vector held before. A zero therefore marks a window that was too short, and a stale crossing time cannot pass as a result. Crossings that come out in the wrong order are an error.
 
 Transients run with a 0.1 ps print step, ``reltol=1e-4`` and a 0.5 ps maximum step, like the chain. In the flow the ring is simulated only by the ring bench, at N = 11, and no fit reads its results.
 
@@ -421,11 +424,11 @@ Parameter file
    * - ``width``
      - W of ``nmos`` and ``pmos`` in fins
    * - ``model``
-     - ``c_load_measured`` (C_L,meas), ``k_weight``, ``added_loads`` (the least and greatest added load a stage of the chain's training and unseen points), and the counts ``training_delays`` and ``training_jitters``
+     - ``c_load_measured`` (C_L,meas), ``k_weight``, ``added_loads`` (the least and greatest added load a stage of the chain's training and unseen points), the counts ``training_delays`` and ``training_jitters``, and ``triangle_form`` and ``triangle_constant_form``, the names of the two triangle forms
    * - ``model.triangle``
-     - ``r``, ``c_load``, ``gamma_1`` and ``gamma_2`` of the quadratic form, which is gated
+     - ``r``, ``rho_1``, ``rho_2``, ``c_load``, ``gamma_1`` and ``gamma_2`` of the form with r and C_L quadratic in V, which is gated; a file without them is refused with "run characterise again"
    * - ``model.triangle_constant``
-     - ``r`` and ``c_load`` of the paper's constant form, with ``gamma_1`` and ``gamma_2`` at 0
+     - ``r`` and ``c_load`` of the paper's constant form, with ``rho_1``, ``rho_2``, ``gamma_1`` and ``gamma_2`` at 0
    * - ``nominal.nmos``, ``nominal.pmos``
      - smoothed ``vta``, ``k``, ``idsat``, ``i_high`` and ``i_low`` at nominal supply
    * - ``sweep``
@@ -461,7 +464,7 @@ Command                                                                         
 ``peer --flavour F --corner C --python PYTHON [--cell ...] [--mode ...]``       CharLib on INVx2 and NAND2xp5, ``reports/peer.md``
 =============================================================================== ==========================================================
 
-``ring`` reads the variant's parameter file and prints the period, the frequency and the jitter of the quadratic triangle model. ``chain`` prints the delay and the jitter of the 10-stage FO3 chain from the same model. Both default to the nominal supply and no added load, and ``ring`` to N = 11. N must be odd and at least 5. Both commands refuse a point outside what the fit and the playback cover, and name the range:
+``ring`` reads the variant's parameter file and prints the period, the frequency and the jitter of the gated triangle model (r and C_L quadratic in V). ``chain`` prints the delay and the jitter of the 10-stage FO3 chain from the same model. Both default to the nominal supply and no added load, and ``ring`` to N = 11. N must be odd and at least 5. Both commands refuse a point outside what the fit and the playback cover, and name the range:
 
 * The supply and its jitter step down must both lie inside the device sweep (0.9 to 1.1 V_nom).
 * The added load a stage must lie from 0 to 2 fF. That is the span of the chain's training loads (0 and 2 fF) and unseen loads (0, 1 and 2 fF), and characterise writes it into the parameter file as ``model.added_loads``. The ring's own playback runs with no added load, so a ring with an added load rests on the chain's playback of the same stage model.
@@ -490,7 +493,7 @@ The chain bench runs the 17 unseen delay points and the repeatability pair on th
 ================================ ======================== ===============================================================
 Model                            Prefix                   Figures
 ================================ ======================== ===============================================================
-triangle current, C_L(V)         none                     error ratio and relative error (``_relative_error_pct``) of delay or period and of jitter
+triangle current, r(V), C_L(V)   none                     error ratio and relative error (``_relative_error_pct``) of delay or period and of jitter
 triangle current, constant C_L   ``constant_``            the same
 weighted Idsat                   ``weighted_idsat_``      error ratio of delay or period and of jitter, relative error of jitter
 effective current                ``effective_current_``   the same as weighted Idsat
