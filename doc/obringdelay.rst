@@ -107,6 +107,33 @@ The simulated time is 6.5 periods of the gated triangle model's prediction. When
 
 Transients run with a 0.1 ps print step, ``reltol=1e-4`` and a 0.5 ps maximum step, like the chain. In the flow the ring is simulated only by the ring bench, at N = 11, and no fit reads its results.
 
+Jitter accuracy
+---------------
+
+The jitter is the difference of two delays one supply step apart, so a small error in how the model's delay changes with supply is a large error in the jitter: at SL ff a chain jitter of 1.6 ps is 2.2% of the chain delay, so an error of 0.1% of one of the two delays is 4.5% of the jitter. The first slice's form, with r constant and C_L quadratic in V ("Design review of the obringdelay plan", finding 11), left the worst relative jitter error at 9.38% (chain) and 9.35% (ring) at SL ff and 6.01% and 5.88% at L ff in the characterisation and signoff of all nine variants at commit b527151.
+
+Section "Where the jitter error comes from" of ``reports/chain.md`` traces the error on the training runs and the device sweeps alone, and ``obringdelay report`` writes it from the parameter files and the training results. With the characterisation of all nine at commit c3d5376 it gives:
+
+* Load. The delay per fF of added load a stage, (D(2 fF) - D(0)) / 2 fF, depends on the devices and r only, not on C_L. With r constant, the model's delay per fF drifted against ngspice's over the training supplies, from 1.0012 to 0.9841 of it at SL ff, from 0.9844 to 1.0224 at L ff and from 0.9989 to 1.0204 at R tt, and the fitted C_L(V) took up the difference: gamma_1 and gamma_2 of 0.345 and 1.352 at SL ff. The measured stage charge C_L,meas(V) rises smoothly, with a slope in x of 0.19 (SL ff), 0.24 (L ff) and 0.24 (R tt) of its value at V_nom. The no-load jitters of the training runs were then met, while the jitter of an added load took the drift.
+* r in supply. With r quadratic in V, the model's delay per fF lies within 0.08% of ngspice's at every training supply of the three variants, and the fitted gamma_1 comes near the slope of C_L,meas(V): 0.239, 0.258 and 0.189, with gamma_2 between -0.20 and -0.06.
+* Smoothing. A cubic in V meets the device sweep better than the quadratic: the largest NMOS V_TA residual at SL ff is 0.016 mV against 0.247 mV, and the largest K residual 0.001% against 0.026%. Yet in the stage models the cubic, and the per-supply values themselves, do worse at SL ff under every form of r and C_L: 15.00% and 14.91% against 0.40% in the leave-out below with r and C_L quadratic. So the chosen form's accuracy at SL ff leans on the quadratic's departure from the sweep, which is up to 0.25 mV there; the cause was not traced further. V_TA and K stay quadratic in V.
+* Weights. Dividing each residual by its measured value instead of its allowance weighs the small jitters far more than the delays. With r and C_L quadratic, that raised the leave-out's largest inner jitter error from 4.09% to 8.42%, so the allowance weights stay.
+
+The form is chosen on the training runs only, by leaving out one training supply at a time ("Design review of the obringdelay plan", finding 13). Each form is fitted without that supply and predicts its two delays and the jitters of the pairs it belongs to. A fold is inner when the supply lies between two others, as every unseen point does, and the figure that chooses is the largest, over the nine variants, of the worst relative jitter error over the inner folds. Seventy-two forms were set side by side: V_TA and K quadratic or cubic in V or taken per supply, r with no, one or two supply terms, C_L constant, linear, quadratic or scaled from C_L,meas(V), and allowance or relative weights (``fit.leave_one_supply_out``, the table in ``reports/chain.md``).
+
+======================================================= ================== ================= ================
+Form (quadratic smoothing, allowance weights)           inner jitter worst inner delay ratio end jitter worst
+======================================================= ================== ================= ================
+r and C_L quadratic in V (chosen)                       4.09% (L ff)       0.013             4.93%
+r quadratic in V, C_L scaled from C_L,meas(V)           4.23% (L ff)       0.037             5.25%
+r quadratic in V, C_L linear in V                       4.48% (L ff)       0.013             6.00%
+r linear in V, C_L quadratic in V                       10.28% (SL ff)     0.032             12.47%
+r constant, C_L quadratic in V (the first slice's form) 10.61% (SL ff)     0.072             12.97%
+r constant, constant C_L (the paper's form)             112.66% (SL ff)    0.557             110.99%
+======================================================= ================== ================= ================
+
+No candidate form was evaluated on the unseen points. The study was pointed at the load by the unseen errors of the first slice's form, as published at commit b527151, whose sign turned with the added load (SL ff at 1.075 V_nom: -9.38% with no added load and +5.95% with 2 fF). The unseen points were then judged once with the chosen form, in the characterisation and signoff of all nine at commit c3d5376. The worst relative jitter error is 1.58% (chain) and 1.46% (ring), both at L ff, and 0.53% and 0.50% at SL ff. Over the nine variants the chain delay ratio is at most 0.019 (0.088 before), the chain jitter ratio at most 0.060 (0.138), the ring period ratio at most 0.011 (0.090) and the ring jitter ratio at most 0.097 (0.286). The paper's figures are 0.6% for the delay and 2.8% for the jitter. The constant-C_L fit stays beside the chosen one as the paper's model, with a worst relative jitter error of 89.73% (chain) at SL ff.
+
 Cells and side states
 ---------------------
 

@@ -72,13 +72,19 @@ class Devices:
         self.table = table
         self.fins = dict(fins)
         self.degree = degree
-        self.coefficients = {
+        # degree None keeps the per-supply values, which hold only at the sweep's own supplies
+        self.coefficients = None if degree is None else {
             device: {name: smooth(self.supplies, [row[name] for row in rows], degree) for name in QUANTITIES}
             for device, rows in table.items()
         }
 
     def at(self, device, name, supply):
-        return evaluate(self.coefficients[device][name], supply)
+        if self.coefficients is not None:
+            return evaluate(self.coefficients[device][name], supply)
+        for index, value in enumerate(self.supplies):
+            if abs(value - supply) < 1e-9:
+                return self.table[device][index][name]
+        raise ExtractionError(f"{supply:.6f} V is not a supply of the device sweep, where per-supply values hold")
 
     def width(self, device):
         return self.fins[device]

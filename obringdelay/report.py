@@ -12,7 +12,7 @@ PAPER_DELAY_PCT = 0.6
 PAPER_JITTER_PCT = 2.8
 BINS = (-10, -5, -2, -1, -0.5, 0, 0.5, 1, 2, 5, 10)
 STUDY_VARIANTS = ("SL-ff", "L-ff", "R-tt")
-SMOOTHINGS = {2: "quadratic", 3: "cubic"}
+SMOOTHINGS = {2: "quadratic", 3: "cubic", None: "per-supply"}
 # the form of the first slice, which the leave-out study set beside the chosen one
 FORMER = fit.Form(0, "quadratic")
 STUDY_FORMS = [(degree, fit.Form(r_terms, load, weights)) for degree in SMOOTHINGS for r_terms in (0, 1, 2)
@@ -248,7 +248,8 @@ def leave_out_study(variants, workers=None):
 
 
 def form_text(degree, form):
-    return f"{SMOOTHINGS[degree]} smoothing, {form.label}"
+    smoothing = "per-supply V_TA and K" if degree is None else f"{SMOOTHINGS[degree]} smoothing"
+    return f"{smoothing}, {form.label}"
 
 
 def leave_out_lines(variants, table):
@@ -284,7 +285,7 @@ def smoothing_lines(variants):
              "", "| variant | device | V_TA, quadratic | V_TA, cubic | K, quadratic | K, cubic |", "|---|---|---|---|---|---|"]
     for variant in variants:
         data = params.read(flow.params_path(*conditions.split_variant(variant)))
-        fitted = {degree: flow.devices_from_params(data, degree) for degree in SMOOTHINGS}
+        fitted = {degree: flow.devices_from_params(data, degree) for degree in (2, 3)}
         for device in ("nmos", "pmos"):
             residual = {}
             for degree, devices in fitted.items():

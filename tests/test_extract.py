@@ -108,3 +108,13 @@ def test_sweep_currents_match_single_operating_points(tmp_path):
         slope, intercept = np.polyfit(gates, currents, 1)
         assert row["k"] == pytest.approx(slope, rel=0.02, abs=0)
         assert row["vta"] == pytest.approx(-intercept / slope, rel=0.02, abs=0)
+
+
+def test_per_supply_values_hold_only_at_the_sweep_supplies():
+    supplies = [0.63, 0.665, 0.7]
+    rows = [{"vta": 0.30 + index * 0.01, "k": 1e-4, "idsat": 1e-5, "i_high": 1e-5, "i_low": 1e-6}
+            for index in range(3)]
+    devices = extract.Devices(supplies, {"nmos": rows, "pmos": rows}, {"nmos": 6, "pmos": 6}, degree=None)
+    assert [devices.at("nmos", "vta", v) for v in supplies] == [0.30, 0.31, 0.32]
+    with pytest.raises(extract.ExtractionError, match="0.682500 V is not a supply of the device sweep"):
+        devices.at("nmos", "vta", 0.6825)

@@ -76,6 +76,30 @@ Every form below is fitted to the training runs without one training supply at a
 | cubic smoothing, r quadratic in V, C_L quadratic in V, relative weights | 2.19% | 1.60% | 3.37% | 3.23% | 1.37% | 8.81% | 9.75% | 2.56% | 39.76% | 39.76% | 0.009 | 22.50% |
 | cubic smoothing, r quadratic in V, C_L scaled from C_L,meas(V), allowance weights | 1.76% | 1.55% | 2.09% | 2.12% | 1.08% | 5.09% | 5.41% | 1.79% | 17.54% | 17.54% | 0.043 | 26.63% |
 | cubic smoothing, r quadratic in V, C_L scaled from C_L,meas(V), relative weights | 2.21% | 1.67% | 3.81% | 3.56% | 1.51% | 9.81% | 10.35% | 2.79% | 40.28% | 40.28% | 0.110 | 23.62% |
+| per-supply V_TA and K, r constant, constant C_L, allowance weights | 10.01% | 8.95% | 11.15% | 5.25% | 3.82% | 14.61% | 32.32% | 12.04% | 122.63% | 122.63% | 0.535 | 120.89% |
+| per-supply V_TA and K, r constant, constant C_L, relative weights | 9.96% | 8.43% | 11.59% | 3.81% | 3.27% | 12.92% | 27.36% | 10.30% | 93.07% | 93.07% | 4.701 | 79.54% |
+| per-supply V_TA and K, r constant, C_L linear in V, allowance weights | 9.83% | 7.24% | 11.67% | 5.49% | 4.65% | 9.59% | 18.49% | 6.72% | 61.29% | 61.29% | 0.143 | 63.64% |
+| per-supply V_TA and K, r constant, C_L linear in V, relative weights | 9.72% | 7.16% | 11.70% | 4.06% | 3.56% | 6.89% | 18.42% | 5.54% | 72.19% | 72.19% | 0.868 | 59.17% |
+| per-supply V_TA and K, r constant, C_L quadratic in V, allowance weights | 4.68% | 3.48% | 6.08% | 4.55% | 3.17% | 6.28% | 5.09% | 2.57% | 22.54% | 22.54% | 0.075 | 27.13% |
+| per-supply V_TA and K, r constant, C_L quadratic in V, relative weights | 5.03% | 3.10% | 7.81% | 5.72% | 3.03% | 10.91% | 9.22% | 3.06% | 39.06% | 39.06% | 0.536 | 26.92% |
+| per-supply V_TA and K, r constant, C_L scaled from C_L,meas(V), allowance weights | 14.64% | 8.48% | 22.21% | 16.94% | 11.52% | 19.68% | 11.03% | 8.68% | 86.95% | 86.95% | 0.494 | 86.20% |
+| per-supply V_TA and K, r constant, C_L scaled from C_L,meas(V), relative weights | 12.90% | 7.97% | 16.24% | 10.42% | 8.71% | 11.16% | 19.12% | 7.29% | 83.99% | 83.99% | 2.916 | 72.14% |
+| per-supply V_TA and K, r linear in V, constant C_L, allowance weights | 10.14% | 7.80% | 11.68% | 5.77% | 4.78% | 11.88% | 22.78% | 8.60% | 75.25% | 75.25% | 0.142 | 77.13% |
+| per-supply V_TA and K, r linear in V, constant C_L, relative weights | 10.24% | 7.42% | 12.05% | 4.14% | 3.67% | 9.90% | 21.79% | 7.06% | 80.90% | 80.90% | 0.579 | 67.03% |
+| per-supply V_TA and K, r linear in V, C_L linear in V, allowance weights | 9.64% | 7.00% | 11.00% | 3.54% | 2.97% | 2.55% | 15.01% | 4.44% | 58.74% | 58.74% | 0.142 | 62.92% |
+| per-supply V_TA and K, r linear in V, C_L linear in V, relative weights | 9.93% | 7.06% | 12.14% | 4.19% | 3.29% | 3.11% | 16.04% | 4.57% | 71.08% | 71.08% | 1.288 | 56.68% |
+| per-supply V_TA and K, r linear in V, C_L quadratic in V, allowance weights | 4.05% | 3.39% | 4.46% | 2.54% | 1.68% | 3.74% | 6.46% | 2.17% | 21.47% | 21.47% | 0.037 | 26.50% |
+| per-supply V_TA and K, r linear in V, C_L quadratic in V, relative weights | 4.51% | 3.01% | 6.45% | 4.22% | 2.03% | 9.22% | 10.47% | 3.08% | 39.16% | 39.16% | 0.086 | 26.71% |
+| per-supply V_TA and K, r linear in V, C_L scaled from C_L,meas(V), allowance weights | 8.33% | 6.03% | 8.22% | 1.41% | 1.50% | 8.72% | 20.46% | 6.93% | 73.37% | 73.37% | 0.160 | 75.15% |
+| per-supply V_TA and K, r linear in V, C_L scaled from C_L,meas(V), relative weights | 8.03% | 5.97% | 8.42% | 1.52% | 1.61% | 9.29% | 21.79% | 7.11% | 82.33% | 82.33% | 0.756 | 68.41% |
+| per-supply V_TA and K, r quadratic in V, constant C_L, allowance weights | 3.65% | 2.75% | 5.30% | 4.64% | 3.01% | 8.60% | 8.23% | 3.89% | 21.56% | 21.56% | 0.091 | 33.09% |
+| per-supply V_TA and K, r quadratic in V, constant C_L, relative weights | 3.81% | 2.53% | 6.28% | 5.29% | 2.74% | 12.21% | 12.10% | 4.12% | 41.89% | 41.89% | 0.439 | 26.36% |
+| per-supply V_TA and K, r quadratic in V, C_L linear in V, allowance weights | 1.46% | 1.32% | 1.86% | 1.73% | 1.04% | 3.99% | 4.71% | 1.65% | 14.94% | 14.94% | 0.038 | 23.71% |
+| per-supply V_TA and K, r quadratic in V, C_L linear in V, relative weights | 2.04% | 1.49% | 3.16% | 2.94% | 1.41% | 7.94% | 9.13% | 2.63% | 37.43% | 37.43% | 0.017 | 22.49% |
+| per-supply V_TA and K, r quadratic in V, C_L quadratic in V, allowance weights | 1.52% | 1.34% | 1.91% | 1.75% | 1.01% | 4.11% | 4.81% | 1.57% | 14.91% | 14.91% | 0.038 | 24.57% |
+| per-supply V_TA and K, r quadratic in V, C_L quadratic in V, relative weights | 1.97% | 1.43% | 3.11% | 3.07% | 1.30% | 8.49% | 9.46% | 2.46% | 38.92% | 38.92% | 0.011 | 22.94% |
+| per-supply V_TA and K, r quadratic in V, C_L scaled from C_L,meas(V), allowance weights | 1.66% | 1.42% | 2.02% | 2.07% | 1.04% | 5.05% | 5.36% | 1.75% | 17.49% | 17.49% | 0.044 | 26.92% |
+| per-supply V_TA and K, r quadratic in V, C_L scaled from C_L,meas(V), relative weights | 2.08% | 1.55% | 3.55% | 3.40% | 1.44% | 9.48% | 10.05% | 2.69% | 39.42% | 39.42% | 0.112 | 24.04% |
 
 The leave-out choice is quadratic smoothing, r quadratic in V, C_L quadratic in V, allowance weights, which is the form characterise fits and signoff gates.
 
