@@ -124,7 +124,7 @@ def chain_section(flavour, corner):
               f"{repeat['load'] * 1e15:g} fF moved by {bench['figures']['jitter_repeat_shift_ps']:.3f} ps when run "
               "again at reltol 1e-5 and a 0.2 ps step.", ""]
 
-    training = training_runs(flavour, corner)
+    training = characterise_results("training", flavour, corner)
     runs = training + bench["delay"]
     level = f"{data['conditions']['delay_threshold_rise'] * 100:g}%"
     worst = max(abs(run["sum_vta"] - run["sum_level"]) / run["sum_level"] * 100 for run in runs)
@@ -207,21 +207,10 @@ def flavour_histograms(variants, bench, kind):
     return lines
 
 
-def training_runs(flavour, corner):
-    path = os.path.join(flow.build_folder("results"), f"training_{flavour}_{corner}.json")
-    try:
-        with open(path) as handle:
-            return json.load(handle)
-    except FileNotFoundError:
-        raise ReportError(f"{path}: not found; run characterise for {flavour} at {corner} first")
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: {error}")
-
-
 def training_set(flavour, corner, degree=extract.SMOOTHING_DEGREE):
     """devices smoothed to the degree, training delays, C_L,meas at no added load, nominal supply and jitter step"""
     data = params.read(flow.params_path(flavour, corner))
-    runs = training_runs(flavour, corner)
+    runs = characterise_results("training", flavour, corner)
     nominal = data["conditions"]["supply"]
     delays = {(run["supply"], run["load"]): run["delay"] for run in runs}
     measured = {run["supply"]: run["load_capacitance"] for run in runs if run["load"] == 0.0}
@@ -456,6 +445,8 @@ def characterise_results(name, flavour, corner):
             return json.load(handle)
     except FileNotFoundError:
         raise ReportError(f"{path}: not found; run characterise for {flavour} at {corner} first")
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: {error}")
 
 
 def arc_results(flavour, corner):

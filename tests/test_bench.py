@@ -111,8 +111,8 @@ def test_leave_out_choice_is_named_and_set_against_the_characterised_form():
 def test_study_needs_the_training_runs(monkeypatch, tmp_path):
     monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
     with pytest.raises(report.ReportError, match="run characterise for R at tt"):
-        report.training_runs("R", "tt")
+        report.characterise_results("training", "R", "tt")
     (tmp_path / "results").mkdir()
     (tmp_path / "results" / "training_R_tt.json").write_text("[{\"supply\": ")
     with pytest.raises(report.ReportError, match="training_R_tt.json"):
-        report.training_runs("R", "tt")
+        report.characterise_results("training", "R", "tt")
