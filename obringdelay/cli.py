@@ -107,8 +107,9 @@ def main(argv=None):
             data, _ = flow.characterise(arguments.flavour, arguments.corner, arguments.jobs)
             model = data["model"]
             triangle = model["triangle"]
-            print(f"{arguments.flavour} {arguments.corner}: r = {triangle['r']:.4f}, rho_1 = {triangle['rho_1']:.4f}, "
-                  f"rho_2 = {triangle['rho_2']:.4f}, C_L = {triangle['c_load'] * 1e15:.3f} fF, gamma_1 = {triangle['gamma_1']:.4f}, "
+            print(f"{arguments.flavour} {arguments.corner}: r = {triangle['r']:.4f}, "
+                  f"rho_1 = {triangle['rho_1']:.4f}, rho_2 = {triangle['rho_2']:.4f}, "
+                  f"C_L = {triangle['c_load'] * 1e15:.3f} fF, gamma_1 = {triangle['gamma_1']:.4f}, "
                   f"gamma_2 = {triangle['gamma_2']:.4f}, C_L,meas = {model['c_load_measured'] * 1e15:.3f} fF, "
                   f"k_weight = {model['k_weight']:.4f}")
             efforts = data["effort"]

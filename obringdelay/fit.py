@@ -94,6 +94,11 @@ def triangle_prediction(devices, supply, load, model, stages=stage.STAGES):
                                 stages)
 
 
+def triangle_jitter(devices, supply, lower, load, model):
+    """chain delay at the lower supply less that at the supply"""
+    return triangle_prediction(devices, lower, load, model) - triangle_prediction(devices, supply, load, model)
+
+
 def triangle_ring(devices, supply, load, model, stages=stage.RING_STAGES):
     pull_down, pull_up = stage.triangle_delays(model.load(supply, load), supply, model.ratio(supply),
                                                *device_terms(devices, supply))
@@ -166,9 +171,7 @@ def fit_triangle(devices, delays, step, nominal, form=CHOSEN, measured=None):
             errors.append((triangle_prediction(devices, supply, load, model) - value) / weight(value))
         for supply, lower, load in jitters:
             value = delays[(lower, load)] - delays[(supply, load)]
-            predicted = (triangle_prediction(devices, lower, load, model)
-                         - triangle_prediction(devices, supply, load, model))
-            errors.append((predicted - value) / weight(value))
+            errors.append((triangle_jitter(devices, supply, lower, load, model) - value) / weight(value))
         return errors
 
     floor = max(max(devices.at(device, "vta", supply) / supply for device in ("nmos", "pmos"))
@@ -221,8 +224,7 @@ def leave_one_supply_out(devices, delays, step, nominal, form, measured=None):
             if out not in (supply, lower):
                 continue
             value = delays[(lower, load)] - delays[(supply, load)]
-            predicted = (triangle_prediction(devices, lower, load, model)
-                         - triangle_prediction(devices, supply, load, model))
+            predicted = triangle_jitter(devices, supply, lower, load, model)
             jitter_ratios.append(abs(predicted - value) / stage.allowance(value))
             relative.append(abs(predicted - value) / abs(value) * 100)
         if not delay_ratios or not jitter_ratios:

@@ -3,7 +3,7 @@ import os
 import statistics
 from concurrent.futures import ProcessPoolExecutor
 
-from . import arcs, conditions, effort, extract, fit, flow, liberty, params, stage
+from . import arcs, conditions, effort, extract, fit, flow, liberty, params
 from .errors import ObringdelayError
 
 MODELS = {"triangle": "triangle current, r and C_L quadratic in V", "triangle_constant": "triangle current, constant C_L",
@@ -12,7 +12,7 @@ PAPER_DELAY_PCT = 0.6
 PAPER_JITTER_PCT = 2.8
 BINS = (-10, -5, -2, -1, -0.5, 0, 0.5, 1, 2, 5, 10)
 STUDY_VARIANTS = ("SL-ff", "L-ff", "R-tt")
-SMOOTHINGS = {2: "quadratic", 3: "cubic", None: "per-supply"}
+SMOOTHINGS = {2: "quadratic smoothing", 3: "cubic smoothing", None: "per-supply V_TA and K"}
 # the form of the first slice, which the leave-out study set beside the chosen one
 FORMER = fit.Form(0, "quadratic")
 STUDY_FORMS = [(degree, fit.Form(r_terms, load, weights)) for degree in SMOOTHINGS for r_terms in (0, 1, 2)
@@ -225,10 +225,10 @@ def leave_out_job(job):
     return fit.fold_worst(folds, True), fit.fold_worst(folds, False)
 
 
-def leave_out_study(variants, workers=None):
+def leave_out_study(variants):
     """{(degree, form): {variant: (inner worst, end worst)}} of every form the study sets side by side"""
     jobs = [(variant, degree, form) for degree, form in STUDY_FORMS for variant in variants]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor() as pool:
         found = list(pool.map(leave_out_job, jobs))
     table = {}
     for (variant, degree, form), worst in zip(jobs, found):
@@ -237,8 +237,7 @@ def leave_out_study(variants, workers=None):
 
 
 def form_text(degree, form):
-    smoothing = "per-supply V_TA and K" if degree is None else f"{SMOOTHINGS[degree]} smoothing"
-    return f"{smoothing}, {form.label}"
+    return f"{SMOOTHINGS[degree]}, {form.label}"
 
 
 def leave_out_lines(variants, table):
@@ -318,12 +317,15 @@ def load_lines(variants):
     return lines
 
 
-def study_lines(variants, workers=None):
+def study_lines(variants):
     studied = [variant for variant in STUDY_VARIANTS if variant in variants]
+    commits = sorted({params.read(flow.params_path(*conditions.split_variant(variant)))["run"]["commit"]
+                      for variant in variants})
     lines = ["## Where the jitter error comes from", "",
-             "Figures from the training runs of characterise and the device sweeps in the parameter files; no unseen "
-             "point enters this section. The saturation law is the linear (alpha = 1) law throughout.", ""]
-    lines += leave_out_lines(variants, leave_out_study(variants, workers))
+             "Figures from the training runs and the device sweeps of `obringdelay characterise` at commit "
+             f"{', '.join(commits)}, refitted by `obringdelay report`; no unseen point enters this section. The "
+             "saturation law is the linear (alpha = 1) law throughout.", ""]
+    lines += leave_out_lines(variants, leave_out_study(variants))
     if studied:
         lines += smoothing_lines(studied) + load_lines(studied)
     return lines

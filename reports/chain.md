@@ -20,7 +20,7 @@ Worst ratios over the chain points that no fit used (at most 1 passes) and worst
 
 ## Where the jitter error comes from
 
-Figures from the training runs of characterise and the device sweeps in the parameter files; no unseen point enters this section. The saturation law is the linear (alpha = 1) law throughout.
+Figures from the training runs and the device sweeps of `obringdelay characterise` at commit c3d5376, refitted by `obringdelay report`; no unseen point enters this section. The saturation law is the linear (alpha = 1) law throughout.
 
 ### Leave one training supply out
 
