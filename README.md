@@ -99,24 +99,24 @@ It prints the time and exit status of each step and the total time. CI fails whe
 
 ## CI time
 
-The times below were printed by `.ci/run` at commit 5879363, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The 2-core run ran alone under `taskset -c 0,1`, and the 8-core run had all 8 cores of the development machine to itself after it.
+The times below were printed by `.ci/run` at commit fc94902, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The 2-core run ran alone under `taskset -c 0,1`, and the 8-core run had all 8 cores of the development machine to itself after it.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
 | apt packages | 0 s | 0 s |
-| python environment | 36 s | 51 s |
-| unit tests | 109 s | 194 s |
-| characterise R-ss, L-tt and SL-ff | 401 s | 1464 s |
-| drop the point cache and run folders | 0 s | 1 s |
-| mapping R-ss, L-tt and SL-ff | 1 s | 2 s |
-| signoff R-ss | 190 s | 484 s |
-| signoff L-tt | 134 s | 308 s |
-| signoff SL-ff | 141 s | 226 s |
-| total | 1012 s | 2730 s |
+| python environment | 55 s | 49 s |
+| unit tests | 201 s | 154 s |
+| characterise R-ss, L-tt and SL-ff | 543 s | 1233 s |
+| drop the point cache and run folders | 1 s | 1 s |
+| mapping R-ss, L-tt and SL-ff | 1 s | 1 s |
+| signoff R-ss | 203 s | 545 s |
+| signoff L-tt | 168 s | 394 s |
+| signoff SL-ff | 128 s | 350 s |
+| total | 1300 s | 2727 s |
 
-The arc runs of the six cells are most of the characterisation time. The light-load band added 130 arc transients to each variant (the middle load's 13 training and unseen points and 52 band points, for INVx2 and INVx8 each), and in the make of all nine at b527151 the arc CPU time of the two cells was 16 s a variant more on average than in the make at 2e69309 (from -2 to +34 s, which includes the machine's noise). Signoff copies the whole work tree into each of its seven fault copies a variant, and `.ci/run` now removes the point cache and the run folders before signoff, which took the faults step from 165 to 180 s a variant to 98 to 110 s on 2 cores. The same 2-core run at commit 8e5064c, without that step, took 3483 s: characterise 1693 s for the same arc code, and signoff 693, 450 and 379 s. The 229 s between the two characterisations of the same code show that the noise between two runs is larger than the 30 s by which the 2-core total is over the 45 minutes that the plan allows it, so that budget stands in `signoff/pending`. It is inside the specification's 60 minutes. No lever halved the arc runs at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty").
+The arc runs of the six cells are most of the characterisation time. Signoff copies the whole work tree into each of its seven fault copies a variant, so `.ci/run` removes the point cache and the run folders before signoff. At commit 5879363 the same 2-core run took 2730 s: characterise 1464 s and signoff 1018 s (484, 308 and 226 s). Between the two runs, of code that differs only in the stage fits, the report and their tests, characterise moved by 231 s and signoff by 271 s, each more than the 27 s by which the 2-core total is over the 45 minutes that the plan allows it, so that budget stands in `signoff/pending`. It is inside the specification's 60 minutes. No lever halved the arc runs at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty").
 
-`make` of all nine variants at commit b527151 was run as its steps: `make characterise` from the cache of a first characterisation of all nine at commit ad5da70 (29 minutes with `JOBS=6`, the arc code being the same), which took 3.4 minutes, then `make mapping-VARIANT` and `make signoff-VARIANT` of all nine under `taskset -c 2-7`, which took 35 minutes while a 2-core CI run had the other two cores, and `obringdelay report`. All nine gave SIGNOFF PASS. Before signoff, the point cache and the run folders were moved out of `build/`. Note that signoff copies the whole work tree, `build/` included, for each planted fault. With the point cache of all nine variants (40,822 files, 179 MB) and the run folders (265 MB) in `build/`, the faults of R tt took 427 s, and 81 to 86 s for each later variant once both were moved out. CI starts from an empty `build/` and removes both before its signoff.
+`make` of all nine variants at commit c3d5376 was run as its steps: `make characterise JOBS=7` from the point cache of the make at commit b527151, which took 4.1 minutes, then `make mapping`, then `make -k -j2 signoff` of all nine with the point cache and the run folders moved out of `build/` first, which took 23.6 minutes on 8 cores, and `obringdelay report`, which took 1.4 minutes with the leave-out study of 72 triangle forms under `taskset -c 2-7`. All nine gave SIGNOFF PASS. Note that signoff copies the whole work tree, `build/` included, for each planted fault. With the point cache of all nine variants (40,822 files, 179 MB) and the run folders (265 MB) in `build/`, the faults of R tt took 427 s in the make at b527151, and 81 to 86 s for each later variant once both were moved out. CI starts from an empty `build/` and removes both before its signoff.
 
 ## Repository layout
 
