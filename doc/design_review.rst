@@ -230,5 +230,5 @@ The review of these changes in "Design review of the obringdelay plan" also foun
    * - Supply terms of r
      - With r constant and C_L quadratic in V (row 11), the model's delay per fF of added load drifted against ngspice's over the training supplies, from 1.0012 to 0.9841 of it at SL ff and from 0.9844 to 1.0224 at L ff, and the fitted C_L(V) took up the difference (gamma_1 = 0.345 and gamma_2 = 1.352 at SL ff, where C_L,meas(V) has a slope of 0.19 in x). The jitter of an added load then carried the drift: the worst relative jitter error was 9.38% (chain) and 9.35% (ring) at SL ff and 6.01% and 5.88% at L ff in the characterisation and signoff of all nine variants at commit b527151.
      - serious
-     - r takes two supply terms, r(V) = r (1 + rho_1 x + rho_2 x^2), for the pull-down and the pull-up alike, beside C_L quadratic in V; V_TA and K stay quadratic in V and the residuals keep their allowance weights. The form was chosen on the training runs alone, by leaving out one training supply at a time, among 72 forms (smoothing, supply terms of r, form of C_L, weights): the largest, over the nine variants, of the worst relative jitter error of the inner folds is 4.09% (L ff) for the chosen form against 10.61% (SL ff) for the first slice's, 4.23% with C_L scaled from C_L,meas(V) and 112.66% for the paper's constant form; the end folds give 4.93% against 12.97% (report of the characterisation of all nine at commit c3d5376). The unseen points, judged once with it in the signoff of all nine at commit c3d5376, gave a worst relative jitter error of 1.58% (chain) and 1.46% (ring), both at L ff.
-     - ``tests/test_fit.py::test_chosen_fit_recovers_r_terms_load_and_gammas``, ``test_r_terms_hand_calculation``, ``test_jitter_of_two_model_delays_one_step_apart_hand_calculation``, ``test_supply_folds_never_hand_the_left_out_supply_to_the_fit`` and ``test_leave_one_supply_out_fits_without_the_left_out_supply``; the leave-out table of ``reports/chain.md``; the ``chain_jitter_relative`` and ``ring_jitter_relative`` stretch rows of every variant.
+     - r takes two supply terms, r(V) = r (1 + rho_1 x + rho_2 x^2), for the pull-down and the pull-up alike, beside C_L quadratic in V. V_TA and K stay quadratic in V, and the residuals keep their allowance weights. The form was chosen among 72 forms (smoothing, supply terms of r, form of C_L and weights) on the training runs alone, by leaving out one training supply at a time. The largest, over the nine variants, of the worst relative jitter error of the inner folds is 4.09% (L ff) for the chosen form, against 10.61% (SL ff) for the first slice's form, 4.23% with C_L scaled from C_L,meas(V) and 112.66% for the paper's constant form. The end folds give 4.93% against 12.97% (report of the characterisation of all nine at commit c3d5376). The unseen points, judged once with it in the signoff of all nine at commit c3d5376, gave a worst relative jitter error of 1.58% (chain) and 1.46% (ring), both at L ff.
+     - ``tests/test_fit.py::test_chosen_fit_recovers_r_terms_load_and_gammas``, ``test_r_terms_hand_calculation``, ``test_jitter_of_two_model_delays_one_step_apart_hand_calculation``, ``test_supply_folds_never_hand_the_left_out_supply_to_the_fit`` and ``test_leave_one_supply_out_fits_without_the_left_out_supply``, the leave-out table of ``reports/chain.md``, and the ``chain_jitter_relative`` and ``ring_jitter_relative`` stretch rows of every variant.

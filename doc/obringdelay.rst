@@ -116,7 +116,7 @@ Section "Where the jitter error comes from" of ``reports/chain.md`` traces the e
 
 * Load. The delay per fF of added load a stage, (D(2 fF) - D(0)) / 2 fF, depends on the devices and r only, not on C_L. With r constant, the model's delay per fF drifted against ngspice's over the training supplies, from 1.0012 to 0.9841 of it at SL ff, from 0.9844 to 1.0224 at L ff and from 0.9989 to 1.0204 at R tt, and the fitted C_L(V) took up the difference: gamma_1 and gamma_2 of 0.345 and 1.352 at SL ff. The measured stage charge C_L,meas(V) rises smoothly, with a slope in x of 0.19 (SL ff), 0.24 (L ff) and 0.24 (R tt) of its value at V_nom. The no-load jitters of the training runs were then met, while the jitter of an added load took the drift.
 * r in supply. With r quadratic in V, the model's delay per fF lies within 0.08% of ngspice's at every training supply of the three variants, and the fitted gamma_1 comes near the slope of C_L,meas(V): 0.239, 0.258 and 0.189, with gamma_2 between -0.20 and -0.06.
-* Smoothing. A cubic in V meets the device sweep better than the quadratic: the largest NMOS V_TA residual at SL ff is 0.016 mV against 0.247 mV, and the largest K residual 0.001% against 0.026%. Yet in the stage models the cubic, and the per-supply values themselves, do worse at SL ff under every form of r and C_L: 15.00% and 14.91% against 0.40% in the leave-out below with r and C_L quadratic. So the chosen form's accuracy at SL ff leans on the quadratic's departure from the sweep, which is up to 0.25 mV there; the cause was not traced further. V_TA and K stay quadratic in V.
+* Smoothing. A cubic in V meets the device sweep better than the quadratic: the largest NMOS V_TA residual at SL ff is 0.016 mV against 0.247 mV, and the largest K residual 0.001% against 0.026%. Yet in the stage models the cubic, and the per-supply values themselves, do worse at SL ff under every form of r and C_L: 15.00% and 14.91% against 0.40% in the leave-out below with r and C_L quadratic. So the chosen form's accuracy at SL ff leans on the quadratic's departure from the sweep, which is up to 0.25 mV there. The cause was not traced further, and V_TA and K stay quadratic in V.
 * Weights. Dividing each residual by its measured value instead of its allowance weighs the small jitters far more than the delays. With r and C_L quadratic, that raised the leave-out's largest inner jitter error from 4.09% to 8.42%, so the allowance weights stay.
 
 The form is chosen on the training runs only, by leaving out one training supply at a time ("Design review of the obringdelay plan", finding 13). Each form is fitted without that supply and predicts its two delays and the jitters of the pairs it belongs to. A fold is inner when the supply lies between two others, as every unseen point does, and the figure that chooses is the largest, over the nine variants, of the worst relative jitter error over the inner folds. Seventy-two forms were set side by side: V_TA and K quadratic or cubic in V or taken per supply, r with no, one or two supply terms, C_L constant, linear, quadratic or scaled from C_L,meas(V), and allowance or relative weights (``fit.leave_one_supply_out``, the table in ``reports/chain.md``).
