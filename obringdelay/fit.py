@@ -10,10 +10,11 @@ LOADS = ("constant", "linear", "quadratic", "measured")
 WEIGHTS = ("allowance", "relative")
 R_TERMS = ("rho_1", "rho_2")
 LOAD_TERMS = {"constant": (), "linear": ("gamma_1",), "quadratic": ("gamma_1", "gamma_2"), "measured": ()}
-# bounds of the supply terms keep r(V) above 0.8 r and C_L(V) above 0.4 C_L while |x| <= 0.1
+# bounds of the supply terms keep r(V) above 0.8 r and C_L(V) above 0.4 C_L while |x| <= SUPPLY_SPAN
+SUPPLY_SPAN = 0.1
 BOUNDS = {"rho_1": (-1.0, 1.0, 0.1), "rho_2": (-10.0, 10.0, 1.0), "gamma_1": (-3.0, 3.0, 0.1),
           "gamma_2": (-30.0, 30.0, 1.0)}
-LEAST_R_FACTOR = 0.8
+LEAST_R_FACTOR = 1 - BOUNDS["rho_1"][1] * SUPPLY_SPAN - BOUNDS["rho_2"][1] * SUPPLY_SPAN ** 2
 
 
 class FitError(ObringdelayError):
@@ -58,16 +59,11 @@ class Triangle:
     rho_1: float = 0.0
     rho_2: float = 0.0
 
-    def x(self, supply):
-        return (supply - self.nominal) / self.nominal
-
     def load(self, supply, added):
-        return stage.supply_load(self.c_load, self.gamma_1, self.gamma_2, supply, self.nominal) + added
+        return stage.in_supply(self.c_load, self.gamma_1, self.gamma_2, supply, self.nominal) + added
 
     def ratio(self, supply):
-        """r(V) = r (1 + rho_1 x + rho_2 x^2)"""
-        x = self.x(supply)
-        return self.r * (1 + self.rho_1 * x + self.rho_2 * x * x)
+        return stage.in_supply(self.r, self.rho_1, self.rho_2, supply, self.nominal)
 
     def as_table(self):
         return asdict(self)

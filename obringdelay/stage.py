@@ -33,9 +33,10 @@ def triangle_chain(load, supply, r, vtan, vtap, kn, kp, wn, wp, stages=STAGES):
     return stages / 2 * (pull_down + pull_up)
 
 
-def supply_load(c_load, gamma_1, gamma_2, supply, nominal):
+def in_supply(value, term_1, term_2, supply, nominal):
+    """value (1 + term_1 x + term_2 x^2) with x = (V - V_nom) / V_nom, as r(V) and C_L(V) take it"""
     x = (supply - nominal) / nominal
-    return c_load * (1 + gamma_1 * x + gamma_2 * x * x)
+    return value * (1 + term_1 * x + term_2 * x * x)
 
 
 def check_ring_stages(stages):

@@ -99,7 +99,7 @@ def test_ring_of_five_stages_is_accepted():
 
 def test_supply_dependent_load_below_nominal():
     # x = (0.63 - 0.7) / 0.7 = -0.1: C_L(V) = 4 fF * (1 - 0.5 * 0.1 + 2 * 0.01) = 3.88 fF (4.28 fF with x of the wrong sign)
-    assert stage.supply_load(4e-15, 0.5, 2.0, 0.63, 0.7) == pytest.approx(3.88e-15, rel=1e-9, abs=0)
+    assert stage.in_supply(4e-15, 0.5, 2.0, 0.63, 0.7) == pytest.approx(3.88e-15, rel=1e-9, abs=0)
 
 
 def test_worst_relative_error_in_both_orders():
