@@ -114,7 +114,7 @@ The times below were printed by `.ci/run` at commit fc94902, each on a fresh clo
 | signoff SL-ff | 128 s | 350 s |
 | total | 1300 s | 2727 s |
 
-The arc runs of the six cells are most of the characterisation time. Signoff copies the whole work tree into each of its seven fault copies a variant, so `.ci/run` removes the point cache and the run folders before signoff. At commit 5879363 the same 2-core run took 2730 s: characterise 1464 s and signoff 1018 s (484, 308 and 226 s). Between the two runs, of code that differs only in the stage fits, the report and their tests, characterise moved by 231 s and signoff by 271 s, each more than the 27 s by which the 2-core total is over the 45 minutes that the plan allows it, so that budget stands in `signoff/pending`. It is inside the specification's 60 minutes. No lever halved the arc runs at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty").
+The arc runs of the six cells are most of the characterisation time. Signoff copies the whole work tree into each of its seven fault copies a variant, so `.ci/run` removes the point cache and the run folders before signoff. At commit 5879363 the same 2-core run took 2730 s: characterise 1464 s and signoff 1018 s (484, 308 and 226 s). Between the two runs, of code that differs only in the stage fits, the report and their tests, characterise moved by 231 s and signoff by 271 s, each more than the 27 s by which the 2-core total is over the 45 minutes that the plan allows it, so that budget stands in `signoff/pending`. The same 2-core run at commit ae0fb35, whose code differs from fc94902 only by a refactor of the same arithmetic, took 3121 s (unit tests 171 s, characterise 1467 s, signoff 649, 467 and 321 s), 421 s over the 45 minutes. Both runs are inside the specification's 60 minutes. No lever halved the arc runs at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty").
 
 `make` of all nine variants at commit c3d5376 was run as its steps: `make characterise JOBS=7` from the point cache of the make at commit b527151, which took 4.1 minutes, then `make mapping`, then `make -k -j2 signoff` of all nine with the point cache and the run folders moved out of `build/` first, which took 23.6 minutes on 8 cores, and `obringdelay report`, which took 1.4 minutes with the leave-out study of 72 triangle forms under `taskset -c 2-7`. All nine gave SIGNOFF PASS. Note that signoff copies the whole work tree, `build/` included, for each planted fault. With the point cache of all nine variants (40,822 files, 179 MB) and the run folders (265 MB) in `build/`, the faults of R tt took 427 s in the make at b527151, and 81 to 86 s for each later variant once both were moved out. CI starts from an empty `build/` and removes both before its signoff.
 
