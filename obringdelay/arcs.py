@@ -1,10 +1,11 @@
+import functools
 import math
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
-from . import cells, conditions, liberty, simulate, stage
+from . import cells, conditions, kits, liberty, simulate, stage
 from .errors import ObringdelayError
 
 START = 10e-12
@@ -14,8 +15,7 @@ MODEL_SHARE = (0.045, 1.8e-12)
 TABLE_SHARE = (0.005, 0.2e-12)
 # a rerun at tighter settings may move a delay or slew by 0.1% or 0.05 ps at most
 SETTINGS_SHARE = (0.001, 0.05e-12)
-# the plan's 13 points an axis cannot hold the table share, which INVx2 at R tt needs up to 20 loads for
-MOST_POINTS = 25
+MOST_POINTS = kits.ASAP7.table_points
 BAND_LOADS = 4
 PLAN_POINTS = 13
 DENSE_STEPS = 16
@@ -34,6 +34,13 @@ FAST_RAMP_STEPS = 24
 # with B low at R ff fails, so the tighter run halves the step alone
 SETTINGS = {"reltol": 1e-4, "step_scale": 1.0}
 TIGHTER = {"reltol": 1e-4, "step_scale": 0.5}
+# drive runs: the first window in max transitions, the spread of the first two loads per unit of drive, the
+# passes and how near the slower edge's slew must come to the header's default_max_transition
+DRIVE_WINDOW = 2
+DRIVE_SPREAD = 16
+DRIVE_PASSES = 6
+DRIVE_SHARE = 0.01
+DRIVE_AXIS_POINTS = 7
 EDGES = ("rise", "fall")
 SLOWEST = "slowest"
 MEASURES = ["in_first", "out_first", "lower_first", "upper_first",
@@ -161,13 +168,18 @@ def guess_delay(tau, unit_capacitance, load):
     return tau * (GUESS_EFFORT * load / unit_capacitance + GUESS_PARASITIC)
 
 
-def arc_point(found, slew, load, span, settings=SETTINGS):
+def effort_guess(tau, unit_capacitance):
+    """a cell's guessed delay against its load, from tau and the input capacitance of a cell of its drive"""
+    return functools.partial(guess_delay, tau, unit_capacitance)
+
+
+def arc_point(found, slew, load, span, settings=SETTINGS, steps=(SHORTEST_STEP, LONGEST_STEP)):
     rise, fall = ramp(found, slew, "rise"), ramp(found, slew, "fall")
     second = START + rise + span
     # a slow edge needs no finer step than 1/400 of its window, but a step of 4 ps on a 12.5 ps input ramp
     # stopped AOI22xp5 L ss with "Timestep too small", so the ramp bounds it too
-    shortest = min(SHORTEST_STEP, min(rise, fall) / FAST_RAMP_STEPS)
-    step = settings["step_scale"] * min(max(shortest, span / WINDOW_STEPS), LONGEST_STEP,
+    shortest = min(steps[0], min(rise, fall) / FAST_RAMP_STEPS)
+    step = settings["step_scale"] * min(max(shortest, span / WINDOW_STEPS), steps[1],
                                         min(rise, fall) / RAMP_STEPS)
     return {"slew": slew, "load": load, "rise_ramp": rise, "fall_ramp": fall, "second": second,
             "stop": second + fall + span, "span": span, "max_step": step, "slew_label": f"{slew * 1e12:g} ps",
@@ -201,15 +213,15 @@ def read_point(found, state, point, values):
     return edges["rise"], edges["fall"]
 
 
-def run_arcs(context, jobs, tau, name="arc", settings=SETTINGS):
-    """jobs: (cell, side state, unit capacitance, [(slew, load)]); returns ({key: ArcPoint}, {state key: usage}),
-    key (cell, pin, side, slew, load); usage counts the transients, their CPU time and its share in each output
-    edge's window"""
+def run_arcs(context, jobs, name="arc", settings=SETTINGS):
+    """jobs: (cell, side state, guessed delay against load, [(slew, load)]); returns ({key: ArcPoint},
+    {state key: usage}), key (cell, pin, side, slew, load); usage counts the transients, their CPU time and its share
+    in each output edge's window"""
     found = context.conditions
     spans = {}
-    for cell, state, unit, points in jobs:
+    for cell, state, guess, points in jobs:
         for slew, load in points:
-            spans[(cell.name, state.pin, state.label, slew, load)] = WINDOW_DELAYS * guess_delay(tau, unit, load)
+            spans[(cell.name, state.pin, state.label, slew, load)] = WINDOW_DELAYS * guess(load)
     runs = {}
     usage = {(cell.name, state.pin, state.label): {"transients": 0, "cpu_seconds": 0.0, "cpu_rise": 0.0,
                                                    "cpu_fall": 0.0} for cell, state, _, _ in jobs}
@@ -220,7 +232,7 @@ def run_arcs(context, jobs, tau, name="arc", settings=SETTINGS):
             keys = [key for key in keys if key not in runs]
             if not keys:
                 continue
-            rendered = [arc_point(found, key[3], key[4], spans[key], settings) for key in keys]
+            rendered = [arc_point(found, key[3], key[4], spans[key], settings, context.kit.arc_steps) for key in keys]
             label = state.label.replace("=", "").replace(" ", "_")
             batches.append((f"{name}_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}_{doubling}",
                             lambda points, cell=cell, state=state: render_arc(context, cell, state, points,
@@ -443,18 +455,18 @@ def table_functions(models):
                                    (f"{output}_transition", models[output].slew))]
 
 
-def refined_table(function, slews, loads, table_type):
-    index_1, index_2, values, worst = refine(function, slews, loads)
+def refined_table(function, slews, loads, table_type, most=MOST_POINTS):
+    index_1, index_2, values, worst = refine(function, slews, loads, most=most)
     return table_type(index_1, index_2, tuple(tuple(float(value) for value in row) for row in values)), worst
 
 
-def timing_group(slews, loads, models, measured, table_type, band=()):
+def timing_group(slews, loads, models, measured, table_type, band=(), most=MOST_POINTS):
     """refined tables of one timing group from its edge models, and both judged at the unseen centres and at the
     points of a light-load band"""
     unseen = unseen_points(slews, loads)
     tables, refinement = {}, {}
     for name, function in table_functions(models):
-        tables[name], worst = refined_table(function, slews, loads, table_type)
+        tables[name], worst = refined_table(function, slews, loads, table_type, most)
         # the header's grid alone and the plan's 13 points, for the report
         bare = refine(function, slews, loads, most=len(slews))[3]["ratio"]
         plan = refine(function, slews, loads, most=PLAN_POINTS)[3]["ratio"]
@@ -468,7 +480,7 @@ def timing_group(slews, loads, models, measured, table_type, band=()):
             "band_table_points": table_errors(tables, measured, inside)}
 
 
-def pin_groups(found, cell, pin, slews, loads, runs, table_type, band=()):
+def pin_groups(found, cell, pin, slews, loads, runs, table_type, band=(), most=MOST_POINTS):
     """one timing group a side state, with its when where the pin has several, and where they share a sense one
     more without when that holds the slowest state point by point, as a tool that ignores when must see it"""
     states = cell.side_states()[pin]
@@ -480,42 +492,133 @@ def pin_groups(found, cell, pin, slews, loads, runs, table_type, band=()):
     several = len(states) > 1
     groups = []
     for state in states:
-        group = timing_group(slews, loads, models[state.label], measured[state.label], table_type, band)
+        group = timing_group(slews, loads, models[state.label], measured[state.label], table_type, band, most)
         groups.append({"pin": pin, "side": state.label, "sense": state.sense,
                        "when": when(state) if several else None, "sdf_cond": sdf_condition(state) if several else None,
                        **group})
     if several and len({state.sense for state in states}) == 1:
         slowest = {point: slowest_point([measured[state.label][point] for state in states]) for point in points}
         group = timing_group(slews, loads, {output: Slowest([models[state.label][output] for state in states])
-                                            for output in EDGES}, slowest, table_type, band)
+                                            for output in EDGES}, slowest, table_type, band, most)
         groups.append({"pin": pin, "side": SLOWEST, "sense": states[0].sense, "when": None, "sdf_cond": None,
                        **group})
     return groups
 
 
-def characterise_arcs(context, kit_cells, tau, unit_capacitance, lightest, table_type):
-    """arc runs, models, tables and their errors of every cell, one timing group a side state, and the rerun of the
-    settings sample; unit_capacitance is INVx2's input capacitance, lightest the smallest input pin capacitance of
-    the cells, and table_type builds a table from (index_1, index_2, values)"""
+def template_grids(found, kit_cells, lightest):
+    """{cell name: (slews, loads)} from the header's delay template, the loads scaled by the drive in the name"""
+    return {cell.name: axes(found, cell.drive, lightest) for cell in kit_cells}
+
+
+def effort_guesses(kit_cells, tau, unit_capacitance):
+    """{cell name: guessed delay against load}, unit_capacitance the input capacitance of an x2 inverter"""
+    return {cell.name: effort_guess(tau, unit_capacitance * cell.drive / 2) for cell in kit_cells}
+
+
+def drive_load(runs, target):
+    """the next load to run towards an output slew of target, and whether the nearest run already holds it:
+    the secant through the two runs nearest the target, on the slower output edge; runs [(load, slew)]"""
+    if len(runs) < 2:
+        raise ArcError("a drive estimate needs two runs at different loads")
+    nearest = sorted(runs, key=lambda run: abs(run[1] - target))
+    (load_1, slew_1), (load_2, slew_2) = nearest[:2]
+    if abs(slew_1 - target) <= DRIVE_SHARE * target:
+        return load_1, True
+    if not slew_1 != slew_2 or load_1 == load_2:
+        raise ArcError(f"two drive runs give the same slew or load ({load_1:g} F, {slew_1:g} s and {load_2:g} F, "
+                       f"{slew_2:g} s), so no load can be found for a slew of {target:g} s")
+    estimate = load_1 + (target - slew_1) * (load_2 - load_1) / (slew_2 - slew_1)
+    if not estimate > 0:
+        raise ArcError(f"the drive runs ({load_1:g} F, {slew_1:g} s and {load_2:g} F, {slew_2:g} s) put a slew of "
+                       f"{target:g} s at a load of {estimate:g} F")
+    return estimate, False
+
+
+def measure_drive(context, kit_cells, lightest):
+    """{cell name: record} with the load at which the cell's slower output edge reaches the header's
+    default_max_transition from its fastest input slew, and every drive run; the first input's first side state
+    is driven, two loads first (lightest, and DRIVE_SPREAD times it per unit of drive) and then secant steps"""
     found = context.conditions
-    grids, bands, jobs = {}, {}, []
+    slew = conditions.driver_slew_axis(found)[0]
+    target = found.max_transition
+    guess = functools.partial(lambda window, load: window, DRIVE_WINDOW * target)
+    states = {cell.name: cell.side_states()[cell.inputs[0]][0] for cell in kit_cells}
+    loads = {cell.name: [lightest, lightest * DRIVE_SPREAD * cell.drive] for cell in kit_cells}
+    runs, found_loads = {cell.name: [] for cell in kit_cells}, {}
+    for attempt in range(DRIVE_PASSES):
+        jobs = [(cell, states[cell.name], guess, [(slew, load) for load in loads[cell.name]])
+                for cell in kit_cells if cell.name not in found_loads]
+        if not jobs:
+            break
+        measured, _ = run_arcs(context, jobs, f"drive{attempt}")
+        for cell, state, _, points in jobs:
+            for point in points:
+                edges = measured[(cell.name, state.pin, state.label, *point)]
+                runs[cell.name].append({"load": point[1], "rise_slew": edges.rise.slew, "fall_slew": edges.fall.slew,
+                                        "rise_delay": edges.rise.delay, "fall_delay": edges.fall.delay})
+            load, done = drive_load([(run["load"], max(run["rise_slew"], run["fall_slew"]))
+                                     for run in runs[cell.name]], target)
+            if done:
+                found_loads[cell.name] = load
+            loads[cell.name] = [load]
+    missing = [cell.name for cell in kit_cells if cell.name not in found_loads]
+    if missing:
+        raise ArcError(f"{context.label}: no load within {DRIVE_SHARE:.0%} of a {target * 1e12:g} ps output slew "
+                       f"after {DRIVE_PASSES} passes of drive runs for {', '.join(missing)}")
+    return {cell.name: {"slew": slew, "target": target, "load": found_loads[cell.name], "runs": runs[cell.name]}
+            for cell in kit_cells}
+
+
+def drive_grids(found, drive, lightest, points=DRIVE_AXIS_POINTS):
+    """{cell name: (slews, loads)}, the slews from the header's driver waveform and the loads in geometric steps from
+    the lightest input pin to the load of the cell's measured drive"""
+    slews = conditions.driver_slew_axis(found)
+    grids = {}
+    for name, record in drive.items():
+        if not record["load"] > lightest:
+            raise ArcError(f"{name}: the load of its drive, {record['load']:g} F, is not above the lightest input pin, "
+                           f"{lightest:g} F")
+        grids[name] = (slews, tuple(float(value) for value in np.geomspace(lightest, record["load"], points)))
+    return grids
+
+
+def drive_guesses(drive):
+    """{cell name: guessed delay against load}, the line through the drive runs' delay plus slew of the slower edge,
+    which reaches past the output's last threshold, held above the least of them"""
+    guesses = {}
+    for name, record in drive.items():
+        loads = [run["load"] for run in record["runs"]]
+        delays = [max(run["rise_delay"] + run["rise_slew"], run["fall_delay"] + run["fall_slew"])
+                  for run in record["runs"]]
+        slope, intercept = np.polyfit(loads, delays, 1)
+        guesses[name] = functools.partial(lambda floor, slope, intercept, load: max(floor, intercept + slope * load),
+                                          min(delays), float(slope), float(intercept))
+    return guesses
+
+
+def characterise_arcs(context, kit_cells, grids, guesses, table_type):
+    """arc runs, models, tables and their errors of every cell, one timing group a side state, and the rerun of the
+    settings sample; grids gives each cell's (slews, loads), guesses its guessed delay against load, and table_type
+    builds a table from (index_1, index_2, values)"""
+    found = context.conditions
+    bands, jobs = {}, []
     for cell in kit_cells:
-        slews, loads = axes(found, cell.drive, lightest)
-        grids[cell.name] = (slews, loads)
-        bands[cell.name] = light_band(found, cell.drive, loads)
+        slews, loads = grids[cell.name]
+        bands[cell.name] = light_band(found, cell.drive, loads) if context.kit.index_style == "template" else ()
         points = training_points(slews, loads) + unseen_points(slews, loads) + band_points(slews, bands[cell.name])
         for states in cell.side_states().values():
             for state in states:
-                jobs.append((cell, state, unit_capacitance * cell.drive / 2, points))
-    runs, usage = run_arcs(context, jobs, tau)
-    check = settings_check(context, settings_sample(kit_cells, grids, unit_capacitance), tau, runs)
+                jobs.append((cell, state, guesses[cell.name], points))
+    runs, usage = run_arcs(context, jobs)
+    check = settings_check(context, settings_sample(kit_cells, grids, guesses), runs)
 
-    results = {cell.name: cell_result(found, cell, *grids[cell.name], runs, usage, table_type, bands[cell.name])
+    results = {cell.name: cell_result(found, cell, *grids[cell.name], runs, usage, table_type, bands[cell.name],
+                                      context.kit.table_points)
                for cell in kit_cells}
     return results, runs, check
 
 
-def settings_sample(kit_cells, grids, unit_capacitance):
+def settings_sample(kit_cells, grids, guesses):
     """the first side state of every cell's first input at the four corners of its grid and its middle point"""
     jobs = []
     for cell in kit_cells:
@@ -523,14 +626,14 @@ def settings_sample(kit_cells, grids, unit_capacitance):
         state = cell.side_states()[cell.inputs[0]][0]
         points = [(slews[row], loads[column]) for row in (0, -1) for column in (0, -1)]
         points.append((slews[len(slews) // 2], loads[len(loads) // 2]))
-        jobs.append((cell, state, unit_capacitance * cell.drive / 2, points))
+        jobs.append((cell, state, guesses[cell.name], points))
     return jobs
 
 
-def settings_check(context, jobs, tau, runs):
+def settings_check(context, jobs, runs):
     """the sample run again at TIGHTER; every delay and slew must stay within SETTINGS_SHARE of the run at
     SETTINGS, and the worst entry is returned with the transients and CPU time of both"""
-    tighter, usage = run_arcs(context, jobs, tau, "tighter", TIGHTER)
+    tighter, usage = run_arcs(context, jobs, "tighter", TIGHTER)
     entries = settings_entries(runs, tighter)
     worst = worst_entry(entries)
     if worst["ratio"] > 1:
@@ -558,12 +661,12 @@ def settings_entries(runs, tighter):
     return entries
 
 
-def cell_result(found, cell, slews, loads, runs, usage, table_type, band=()):
+def cell_result(found, cell, slews, loads, runs, usage, table_type, band=(), most=MOST_POINTS):
     """the timing groups of one cell with their errors; a slowest-state group that misses is left out alone,
     because every state keeps its own group"""
     groups, left_out = [], []
     for pin in cell.inputs:
-        for group in pin_groups(found, cell, pin, slews, loads, runs, table_type, band):
+        for group in pin_groups(found, cell, pin, slews, loads, runs, table_type, band, most):
             # the slowest-state group reads its states' runs and costs no transient of its own
             group["usage"] = ({"transients": 0, "cpu_seconds": 0.0, "cpu_rise": 0.0, "cpu_fall": 0.0}
                               if group["side"] == SLOWEST
@@ -571,16 +674,17 @@ def cell_result(found, cell, slews, loads, runs, usage, table_type, band=()):
             group["glitches"] = glitches(runs, cell.name, pin, group["side"])
             worst = worst_of([group])
             if group["side"] == SLOWEST and worst["worst_ratio"] > 1:
-                left_out.append({"pin": pin, **worst})
+                left_out.append({"pin": pin, **worst, "most_points": most})
             else:
                 groups.append(group)
-    result = {"slews": slews, "loads": loads, "groups": groups, "left_out_groups": left_out, **worst_of(groups)}
+    result = {"slews": slews, "loads": loads, "groups": groups, "left_out_groups": left_out, **worst_of(groups),
+              "most_points": most}
     if band:
-        result["band"] = band_figures(found, cell, slews, loads, runs, groups, table_type, band)
+        result["band"] = band_figures(found, cell, slews, loads, runs, groups, table_type, band, most)
     return result
 
 
-def band_figures(found, cell, slews, loads, runs, groups, table_type, band):
+def band_figures(found, cell, slews, loads, runs, groups, table_type, band, most=MOST_POINTS):
     """the worst table entry against ngspice in the light-load band, under the whole 5% or 2 ps, as written and as
     the grid without the band's middle load would have written it"""
     fewer = loads[:1] + loads[2:]
@@ -591,7 +695,7 @@ def band_figures(found, cell, slews, loads, runs, groups, table_type, band):
             continue
         state = next(state for state in cell.side_states()[group["pin"]] if state.label == group["side"])
         models = {output: fit_edge(found, state, output, slews, fewer, runs, cell.name) for output in EDGES}
-        tables = {name: refined_table(function, slews, fewer, table_type)[0]
+        tables = {name: refined_table(function, slews, fewer, table_type, most)[0]
                   for name, function in table_functions(models)}
         measured = {point: runs[(cell.name, group["pin"], group["side"], *point)] for point in inside}
         without += [{**entry, "pin": group["pin"], "side": group["side"]}

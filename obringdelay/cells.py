@@ -4,12 +4,11 @@ import re
 import tomllib
 from dataclasses import dataclass
 
-from . import netlists
+from . import kits, netlists
 from .errors import ObringdelayError
 
 CELL_FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
-CELLS = ("INVx2", "INVx8", "NAND2xp5", "NOR3xp33", "AOI22xp5", "XNOR2xp5")
-POWER_PINS = ("VDD", "VSS")
+CELLS = kits.ASAP7.cells
 SOURCE_KEYS = {"output", "function", "drive"}
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'*&+|^()]))")
 OPERAND_START = ("name", "constant", "(", "!")
@@ -38,6 +37,11 @@ class Cell:
     drive: float
     inputs: tuple
     pins: tuple
+    rails: tuple = tuple(kits.ASAP7.rails.items())
+
+    @property
+    def power_pins(self):
+        return tuple(pin for pin, _ in self.rails)
 
     def full_name(self, flavour):
         return netlists.cell_name(self.name, flavour)
@@ -191,14 +195,14 @@ def side_states(function, inputs):
     return found
 
 
-def name_drive(name):
-    match = re.search(r"x(p?)(\d+)$", name)
-    if not match:
-        raise CellError(f"{name}: no drive strength in the cell name")
-    return float(f"0.{match.group(2)}") if match.group(1) else float(match.group(2))
+def name_drive(name, kit=kits.ASAP7):
+    try:
+        return kit.drive(name)
+    except kits.KitError as error:
+        raise CellError(str(error)) from None
 
 
-def read_source(name, folder=CELL_FOLDER):
+def read_source(name, folder=CELL_FOLDER, kit=kits.ASAP7):
     path = os.path.join(folder, f"{name}.toml")
     try:
         with open(path, "rb") as handle:
@@ -212,19 +216,21 @@ def read_source(name, folder=CELL_FOLDER):
                         f"{', '.join(sorted(source)) or 'none'}")
     if not all(isinstance(source[key], str) and source[key].strip() for key in ("output", "function")):
         raise CellError(f"{path}: output and function must be text")
-    if not isinstance(source["drive"], (int, float)) or source["drive"] != name_drive(name):
-        raise CellError(f"{path}: drive {source['drive']!r} does not match the name, which gives {name_drive(name):g}")
+    if not isinstance(source["drive"], (int, float)) or source["drive"] != name_drive(name, kit):
+        raise CellError(f"{path}: drive {source['drive']!r} does not match the name, which gives "
+                        f"{name_drive(name, kit):g}")
     return source
 
 
 def load(name, flavour, netlist_text, folder=CELL_FOLDER):
     """the cell source checked against the kit's subcircuit line, whose order the pins keep"""
-    source = read_source(name, folder)
-    pins = tuple(netlists.pins(netlist_text, netlists.cell_name(name, flavour)))
-    missing = [pin for pin in (*POWER_PINS, source["output"]) if pin not in pins]
+    kit = kits.for_flavour(flavour)
+    source = read_source(name, folder, kit)
+    pins = tuple(netlists.pins(netlist_text, kit.cell_name(name, flavour)))
+    missing = [pin for pin in (*kit.rails, source["output"]) if pin not in pins]
     if missing:
         raise CellError(f"{name}: the subcircuit has no pin {', '.join(missing)}")
-    inputs = tuple(pin for pin in pins if pin not in (*POWER_PINS, source["output"]))
+    inputs = tuple(pin for pin in pins if pin not in (*kit.rails, source["output"]))
     tree = parse(source["function"])
     named = names(tree)
     if named - set(inputs):
@@ -233,22 +239,25 @@ def load(name, flavour, netlist_text, folder=CELL_FOLDER):
     if set(inputs) - named:
         raise CellError(f"{name}: function {source['function']!r} leaves out input "
                         f"{', '.join(pin for pin in inputs if pin not in named)}")
-    return Cell(name, source["output"], source["function"], float(source["drive"]), inputs, pins)
+    return Cell(name, source["output"], source["function"], float(source["drive"]), inputs, pins,
+                tuple(kit.rails.items()))
 
 
-def load_all(flavour, netlist_text, cell_names=CELLS, folder=CELL_FOLDER):
-    return [load(name, flavour, netlist_text, folder) for name in cell_names]
+def load_all(flavour, netlist_text, cell_names=None, folder=CELL_FOLDER):
+    names = kits.for_flavour(flavour).cells if cell_names is None else cell_names
+    return [load(name, flavour, netlist_text, folder) for name in names]
 
 
 def spice_nodes(cell, nets):
-    """the nodes of one instance in the order of the kit's subcircuit line: VDD on vdd, VSS on 0, and every other
-    pin on the node that nets gives it"""
-    missing = [pin for pin in cell.pins if pin not in POWER_PINS and pin not in nets]
-    unknown = [pin for pin in nets if pin not in cell.pins or pin in POWER_PINS]
+    """the nodes of one instance in the order of the kit's subcircuit line: power pins on their rail (vdd or 0), and
+    every other pin on the node that nets gives it"""
+    rails = dict(cell.rails)
+    missing = [pin for pin in cell.pins if pin not in rails and pin not in nets]
+    unknown = [pin for pin in nets if pin not in cell.pins or pin in rails]
     if missing or unknown:
         raise CellError(f"{cell.name}: no node for pin {', '.join(missing)}" if missing else
                         f"{cell.name}: no signal pin {', '.join(unknown)}")
-    return " ".join("0" if pin == "VSS" else "vdd" if pin == "VDD" else nets[pin] for pin in cell.pins)
+    return " ".join(rails[pin] if pin in rails else nets[pin] for pin in cell.pins)
 
 
 def connections(cell, state, pin_node, output_node):

@@ -1,11 +1,11 @@
 import argparse
 import sys
 
-from . import bench, conditions, fit, flow, library, params, peer, report, stage
+from . import bench, fit, flow, kits, library, params, peer, report, stage
 from .errors import ObringdelayError
 
-FLAVOURS = list(conditions.FLAVOURS)
-CORNERS = list(conditions.CORNERS)
+FLAVOURS = kits.flavours()
+CORNERS = kits.corners()
 
 
 def prediction_point(arguments):
@@ -104,17 +104,22 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterise":
+            kits.split_variant(f"{arguments.flavour}-{arguments.corner}")
             data, _ = flow.characterise(arguments.flavour, arguments.corner, arguments.jobs)
-            model = data["model"]
-            triangle = model["triangle"]
-            print(f"{arguments.flavour} {arguments.corner}: r = {triangle['r']:.4f}, "
-                  f"rho_1 = {triangle['rho_1']:.4f}, rho_2 = {triangle['rho_2']:.4f}, "
-                  f"C_L = {triangle['c_load'] * 1e15:.3f} fF, gamma_1 = {triangle['gamma_1']:.4f}, "
-                  f"gamma_2 = {triangle['gamma_2']:.4f}, C_L,meas = {model['c_load_measured'] * 1e15:.3f} fF, "
-                  f"k_weight = {model['k_weight']:.4f}")
-            efforts = data["effort"]
-            print(f"{arguments.flavour} {arguments.corner}: tau = {efforts['tau'] * 1e12:.3f} ps, "
-                  f"{len(efforts['inputs'])} inputs with g and p")
+            if "model" in data:
+                model = data["model"]
+                triangle = model["triangle"]
+                print(f"{arguments.flavour} {arguments.corner}: r = {triangle['r']:.4f}, "
+                      f"rho_1 = {triangle['rho_1']:.4f}, rho_2 = {triangle['rho_2']:.4f}, "
+                      f"C_L = {triangle['c_load'] * 1e15:.3f} fF, gamma_1 = {triangle['gamma_1']:.4f}, "
+                      f"gamma_2 = {triangle['gamma_2']:.4f}, C_L,meas = {model['c_load_measured'] * 1e15:.3f} fF, "
+                      f"k_weight = {model['k_weight']:.4f}")
+                efforts = data["effort"]
+                print(f"{arguments.flavour} {arguments.corner}: tau = {efforts['tau'] * 1e12:.3f} ps, "
+                      f"{len(efforts['inputs'])} inputs with g and p")
+            for name, record in data.get("drive", {}).items():
+                print(f"{arguments.flavour} {arguments.corner}: {name} reaches a "
+                      f"{record['target'] * 1e12:g} ps output slew at {record['load'] * 1e15:.2f} fF")
             built = data["liberty"]
             if built["corner_left_out"]:
                 print(f"{arguments.flavour} {arguments.corner}: corner left out of Liberty: {built['corner_left_out']}")
@@ -124,7 +129,7 @@ def main(argv=None):
                 print(f"{arguments.flavour} {arguments.corner}: left out of Liberty {name}: {error}")
             for key, error in built["left_out_groups"].items():
                 print(f"{arguments.flavour} {arguments.corner}: group without when left out of Liberty {key}: {error}")
-            for entry in efforts["left_out"]:
+            for entry in data.get("effort", {}).get("left_out", []):
                 worst = entry["worst_unseen"]
                 print(f"{arguments.flavour} {arguments.corner}: left out {entry['cell']} {entry['pin']}: "
                       f"{worst['error_pct']:+.2f}% at h = {worst['fanout']:g}, ratio {worst['ratio']:.3f} to the "

@@ -1,19 +1,19 @@
-import glob
 import gzip
-import os
+import math
 import re
 from dataclasses import dataclass
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, WithUnit
 
+from . import kits
 from .errors import ObringdelayError
 
-FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
-CORNERS = {"tt": "TT", "ss": "SS", "ff": "FF"}
 TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9}
 CAPACITANCE_UNITS = {"1ff": 1e-15, "1pf": 1e-12}
 CELL_GROUP = re.compile(r"^\s*cell\s*\(")
+# driver waveform slews closer than this share one axis point; sky130 lists pairs only femtoseconds apart
+SLEW_MERGE = 1e-3
 
 
 class ConditionsError(ObringdelayError):
@@ -21,15 +21,11 @@ class ConditionsError(ObringdelayError):
 
 
 def split_variant(label):
-    """(flavour, corner) of a variant such as R-ss"""
-    flavour, _, corner = label.partition("-")
-    if not corner:
-        raise ConditionsError(f"variant {label}: expected FLAVOUR-CORNER, such as R-ss")
-    if flavour not in FLAVOURS:
-        raise ConditionsError(f"variant {label}: unknown flavour {flavour}; the flavours are {', '.join(FLAVOURS)}")
-    if corner not in CORNERS:
-        raise ConditionsError(f"variant {label}: unknown corner {corner}; the corners are {', '.join(CORNERS)}")
-    return flavour, corner
+    """(flavour, corner) of a variant such as R-ss or sky130hd-ss_100C_1v60"""
+    try:
+        return kits.split_variant(label)
+    except kits.KitError as error:
+        raise ConditionsError(str(error)) from None
 
 
 @dataclass(frozen=True)
@@ -64,6 +60,9 @@ class Conditions:
     capacitance_unit: float
     capacitance_unit_text: str
     templates: dict[str, Template]
+    max_transition: float
+    driver_slews: tuple[float, ...]
+    power: str
 
 
 def delay_template(found: Conditions) -> Template:
@@ -77,27 +76,40 @@ def delay_template(found: Conditions) -> Template:
     return matching[0]
 
 
-def header_path(flavour: str, corner: str, kit: str = "asap7",
-                flow_home: str | None = None) -> str:
-    if kit != "asap7":
-        raise ConditionsError(f"kit {kit!r}: unsupported (only 'asap7')")
-    for field, value, known in (("flavour", flavour, FLAVOURS), ("corner", corner, CORNERS)):
-        if value not in known:
-            raise ConditionsError(f"{field} {value!r}: not one of {sorted(known)}")
-    home = flow_home if flow_home is not None else os.environ.get("FLOW_HOME")
-    if not home:
-        raise ConditionsError("FLOW_HOME: not set and no flow_home given")
-    pattern = os.path.join(home, "platforms", "asap7", "lib", "NLDM",
-                           f"asap7sc7p5t_INVBUF_{FLAVOURS[flavour]}_{CORNERS[corner]}_nldm_*.lib.gz")
-    found = sorted(glob.glob(pattern))
-    if len(found) != 1:
-        raise ConditionsError(f"{pattern}: expected exactly one file, found {len(found)}")
-    return found[0]
+def driver_slew_axis(found: Conditions, points: int = 7) -> tuple[float, ...]:
+    """geometric input slews (s) from the least driver waveform slew to default_max_transition"""
+    field = f"{found.path}: normalized_driver_waveform"
+    if not found.driver_slews:
+        raise ConditionsError(f"{field}: no group in the header, so there is no least driver slew")
+    low, high = found.driver_slews[0], found.max_transition
+    if not 0.0 < low < high:
+        raise ConditionsError(f"{field}: least slew {low:g} s is not between 0 and "
+                              f"default_max_transition {high:g} s")
+    if isinstance(points, bool) or not isinstance(points, int) or points < 2:
+        raise ConditionsError(f"{field}: points {points!r}: need an integer of at least 2")
+
+    ratio = high / low
+    axis = [low * ratio ** (k / (points - 1)) for k in range(points)]
+    axis[-1] = high
+    if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+        raise ConditionsError(f"{field}: {points} points from {low:g} s to {high:g} s are not strictly increasing")
+    return tuple(axis)
 
 
-def read_conditions(flavour: str, corner: str, kit: str = "asap7",
-                    flow_home: str | None = None) -> Conditions:
-    return read_header(header_path(flavour, corner, kit, flow_home), flavour, corner)
+def header_path(flavour: str, corner: str) -> str:
+    try:
+        return kits.for_flavour(flavour).header_path(flavour, corner)
+    except kits.KitError as error:
+        raise ConditionsError(str(error)) from None
+
+
+def read_conditions(flavour: str, corner: str) -> Conditions:
+    """the conditions of a flavour and corner from its kit's Liberty header, the supply on the kit's power rail"""
+    try:
+        kit = kits.for_flavour(flavour)
+    except kits.KitError as error:
+        raise ConditionsError(str(error)) from None
+    return read_header(header_path(flavour, corner), flavour, corner, power=kit.power)
 
 
 def _header_text(path: str) -> str:
@@ -114,6 +126,14 @@ def _header_text(path: str) -> str:
     return "".join(lines)
 
 
+def _merged(values) -> tuple[float, ...]:
+    kept = []
+    for value in sorted(values):
+        if not kept or value - kept[-1] > SLEW_MERGE * kept[-1]:
+            kept.append(value)
+    return tuple(kept)
+
+
 def _text(value) -> str:
     if isinstance(value, EscapedString):
         return str(value.value)
@@ -122,7 +142,7 @@ def _text(value) -> str:
     return str(int(value)) if isinstance(value, float) and value.is_integer() else str(value)
 
 
-def read_header(path: str, flavour: str = "", corner: str = "") -> Conditions:
+def read_header(path: str, flavour: str = "", corner: str = "", power: str = "VDD") -> Conditions:
     path = str(path)
     text = _header_text(path)
     try:
@@ -159,11 +179,11 @@ def read_header(path: str, flavour: str = "", corner: str = "") -> Conditions:
         if not isinstance(entry, list) or len(entry) != 2:
             raise err("voltage_map", f"malformed entry {entry!r}")
         voltage_map[_text(entry[0])] = num("voltage_map", entry[1])
-    if "VDD" not in voltage_map:
-        raise err("voltage_map", "no VDD entry")
+    if power not in voltage_map:
+        raise err("voltage_map", f"no {power} entry (has {', '.join(voltage_map) or 'none'})")
     supply = num("nom_voltage")
-    if supply != voltage_map["VDD"]:
-        raise err("nom_voltage", f"{supply} differs from voltage_map VDD {voltage_map['VDD']}")
+    if supply != voltage_map[power]:
+        raise err("nom_voltage", f"{supply} differs from voltage_map {power} {voltage_map[power]}")
 
     time_text = _text(one("time_unit"))
     if time_text not in TIME_UNITS:
@@ -174,6 +194,29 @@ def read_header(path: str, flavour: str = "", corner: str = "") -> Conditions:
     if capacitance_text not in CAPACITANCE_UNITS:
         raise err("capacitive_load_unit", f"unsupported {capacitance_text!r} (supported {sorted(CAPACITANCE_UNITS)})")
     derate = num("slew_derate_from_library")
+    time_unit = TIME_UNITS[time_text]
+
+    max_transition = num("default_max_transition")
+    if not (max_transition > 0.0 and math.isfinite(max_transition)):
+        raise err("default_max_transition", f"{max_transition} is not a positive time")
+
+    # driver waveform slews
+    slews = []
+    for group in library.get_groups("normalized_driver_waveform"):
+        name = _text(group.args[0]) if group.args else ""
+        field = f"normalized_driver_waveform({name})"
+        if "index_1" not in group:
+            raise err(field, "no index_1")
+        try:
+            index = [float(x) for x in group.get_array("index_1").flatten()]
+        except Exception as error:
+            raise err(field, f"bad index_1: {error}") from error
+        if not index:
+            raise err(field, "index_1 is empty")
+        if not all(value > 0.0 and math.isfinite(value) for value in index):
+            raise err(field, f"index_1 {index} holds a slew that is not a positive time")
+        slews += index
+    driver_slews = tuple(value * time_unit for value in _merged(slews))
 
     templates = {}
     for group in library.get_groups("lu_table_template"):
@@ -205,6 +248,7 @@ def read_header(path: str, flavour: str = "", corner: str = "") -> Conditions:
         slew_lower_fall=pct("slew_lower_threshold_pct_fall"),
         slew_upper_fall=pct("slew_upper_threshold_pct_fall"),
         slew_derate=derate,
-        time_unit=TIME_UNITS[time_text], time_unit_text=time_text,
+        time_unit=time_unit, time_unit_text=time_text,
         capacitance_unit=CAPACITANCE_UNITS[capacitance_text], capacitance_unit_text=capacitance_text,
-        templates=templates)
+        templates=templates, max_transition=max_transition * time_unit, driver_slews=driver_slews,
+        power=power)

@@ -3,9 +3,7 @@ import math
 import os
 from dataclasses import dataclass
 
-from . import conditions, netlists, simulate
-
-CELL = "INVx2"
+from . import conditions, kits, netlists, simulate
 
 
 @dataclass(frozen=True)
@@ -20,6 +18,7 @@ class Context:
     run_root: str
     cache_folder: str | None
     jobs: int | None
+    kit: kits.Kit = kits.ASAP7
 
     @property
     def label(self):
@@ -33,28 +32,49 @@ class Context:
     def sessions(self, sessions):
         return simulate.run_sessions(sessions, self.run_root, self.cache_folder, self.jobs, self.label)
 
+    def session(self, name, deck, expected, inputs=None):
+        """one ngspice run on the kit's models, with the kit's start-up lines"""
+        return simulate.Session(name, deck, list(self.inputs if inputs is None else inputs), expected,
+                                self.kit.osdi(), init=self.kit.spice_init)
+
+
+CELL = kits.ASAP7.inverter
+
 
 def build_folder(*parts):
     return os.path.join(os.environ.get("OBRINGDELAY_BUILD", "build"), *parts)
 
 
+def cell_netlist(kit, names, flavour, name="cells"):
+    """one netlist of the named kit cells, prepared from the kit's netlist or extracted from its layouts"""
+    folder = build_folder("netlists", flavour)
+    if kit.netlist_source == "kit":
+        return os.path.abspath(netlists.write_cells(names, flavour, folder, name))
+    from . import extraction
+    paths = extraction.extract_cells([kit.cell_name(cell, flavour) for cell in names],
+                                     os.path.join("build", flavour, "netlists"))
+    return os.path.abspath(netlists.join_files(paths, folder, name))
+
+
 def for_characterise(flavour, corner, jobs=None):
+    kit = kits.for_flavour(flavour)
     found = conditions.read_conditions(flavour, corner)
-    card = simulate.model_card(corner)
-    netlist = os.path.abspath(netlists.write_cell(CELL, flavour, build_folder("netlists", flavour)))
-    return Context(flavour, corner, found, f".include {card}\n.temp {found.temperature:g}", netlist,
-                   (card, netlist), netlists.cell_name(CELL, flavour), build_folder("runs"), build_folder("cache"),
-                   jobs)
+    model = kit.model_file(corner)
+    netlist = cell_netlist(kit, [kit.inverter], flavour, kit.cell_name(kit.inverter, flavour))
+    return Context(flavour, corner, found, f"{kit.model_lines(corner)}\n.temp {found.temperature:g}", netlist,
+                   (model, netlist), kit.cell_name(kit.inverter, flavour), build_folder("runs"), build_folder("cache"),
+                   jobs, kit)
 
 
 def with_cells(found, names):
     """the same context on a netlist that holds the named kit cells"""
-    netlist = os.path.abspath(netlists.write_cells(names, found.flavour, build_folder("netlists", found.flavour)))
+    netlist = cell_netlist(found.kit, names, found.flavour)
     return dataclasses.replace(found, netlist=netlist, inputs=(*found.inputs[:-1], netlist))
 
 
 def for_signoff(flavour, corner, header_file, netlist, folder, jobs=None):
     # signoff's header already sets the model card and the corner's temperature
+    kit = kits.for_flavour(flavour)
     found = conditions.read_conditions(flavour, corner)
     return Context(flavour, corner, found, f".include {header_file}", netlist, (header_file, netlist),
-                   netlists.cell_name(CELL, flavour), os.path.join(folder, "runs"), None, jobs)
+                   kit.cell_name(kit.inverter, flavour), os.path.join(folder, "runs"), None, jobs, kit)

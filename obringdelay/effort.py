@@ -52,8 +52,8 @@ def capacitance_session(context, cell, state, supply, span, accuracy, name):
         max_step=accuracy["max_step"],
         states=[{"pin": state.pin, "label": state.label, "connections": cells.connections(cell, state, "p0", "y0")}])
     label = state.label.replace("=", "").replace(" ", "_")
-    return simulate.Session(f"{name}_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}", deck,
-                            list(context.inputs), {0: CAPACITANCE_MEASURES}, simulate.osdi_module())
+    return context.session(f"{name}_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}", deck,
+                           {0: CAPACITANCE_MEASURES})
 
 
 def measure_capacitance(context, kit_cells, supply, name="capacitance", accuracy=chain.NOMINAL):

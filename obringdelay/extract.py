@@ -51,8 +51,8 @@ def sweep(context, supplies):
     points = [{"supply": round(supply, 6)} for supply in supplies]
     deck = simulate.render("iv.sp", header=context.header, nmos=nmos, pmos=pmos, points=points, steps=SWEEP_STEPS)
     # the sweep includes only the model card, so the cell netlist stays out of its cache key
-    session = simulate.Session(f"iv_{context.flavour}_{context.corner}", deck, [context.inputs[0]],
-                               {i: names for i in range(len(points))}, simulate.osdi_module())
+    session = context.session(f"iv_{context.flavour}_{context.corner}", deck, {i: names for i in range(len(points))},
+                              [context.inputs[0]])
     context.sessions([session])
 
     table = {"nmos": [], "pmos": []}

@@ -2,7 +2,7 @@ import json
 import os
 import subprocess
 
-from . import arcs, cells, chain, context, effort, extract, fit, library, liberty, netlists, params, ring, stage
+from . import arcs, cells, chain, context, effort, extract, fit, kits, library, liberty, netlists, params, ring, stage
 from .errors import ObringdelayError
 
 SWEEP_FACTORS = (0.900, 0.925, 0.950, 0.975, 1.000, 1.025, 1.050, 1.075, 1.100)
@@ -135,7 +135,8 @@ def check_variant(path, found):
     if not VARIANT_KEYS <= keys <= VARIANT_KEYS | {"lib"}:
         raise FlowError(f"{path}: expected one [[corner]] with {', '.join(sorted(VARIANT_KEYS))} and an optional lib")
     corner = corners[0]
-    expected = {"name": found.corner, "process": found.corner, "vdd": found.supply, "temp": found.temperature}
+    expected = {"name": found.corner, "process": kits.for_flavour(found.flavour).process(found.corner),
+                "vdd": found.supply, "temp": found.temperature}
     for key, value in expected.items():
         if corner[key] != value:
             raise FlowError(f"{path}: {key} is {corner[key]!r}, but the Liberty header {found.path} gives {value!r}")
@@ -143,6 +144,10 @@ def check_variant(path, found):
 
 
 def characterise(flavour, corner, jobs=None):
+    """device sweeps, chain runs, stage fits, effort and the library of a flavour and corner; a kit without stage
+    models gets its library alone"""
+    if not kits.for_flavour(flavour).stage_models:
+        return characterise_cells(flavour, corner, jobs), []
     variant = context.for_characterise(flavour, corner, jobs)
     found = variant.conditions
     nominal = found.supply
@@ -167,15 +172,16 @@ def characterise(flavour, corner, jobs=None):
     constant, _ = fit.fit_triangle(devices, delays, step, nominal, fit.PAPER)
     k_weight = fit.fit_weight(devices, delays, reference.load_capacitance)
 
-    cell_context = context.with_cells(variant, cells.CELLS)
+    cell_context = context.with_cells(variant, variant.kit.cells)
     with open(cell_context.netlist) as handle:
         kit_cells = cells.load_all(flavour, handle.read())
     # an FO3 inverter stage is about 4 tau, which sizes the first effort windows
     efforts, capacitance = effort.characterise_effort(cell_context, kit_cells, reference.stage_inner / 4)
 
     lightest = min(pin["capacitance"] for pins in capacitance.values() for pin in pins.values())
-    arc_results, _, settings_check = arcs.characterise_arcs(cell_context, kit_cells, efforts["tau"],
-                                            capacitance[effort.INVERTER]["A"]["capacitance"], lightest, liberty.Table)
+    grids = arcs.template_grids(found, kit_cells, lightest)
+    guesses = arcs.effort_guesses(kit_cells, efforts["tau"], capacitance[effort.INVERTER]["A"]["capacitance"])
+    arc_results, _, settings_check = arcs.characterise_arcs(cell_context, kit_cells, grids, guesses, liberty.Table)
     built = library.characterise_library(found, flavour, corner, kit_cells, arc_results, capacitance, command)
 
     data = {
@@ -218,11 +224,55 @@ def characterise(flavour, corner, jobs=None):
     os.makedirs(results, exist_ok=True)
     with open(os.path.join(results, f"training_{flavour}_{corner}.json"), "w") as handle:
         json.dump(training, handle, indent=1)
+    write_arc_results(flavour, corner, arc_results, settings_check)
+    return data, training
+
+
+def write_arc_results(flavour, corner, arc_results, settings_check):
+    results = build_folder("results")
+    os.makedirs(results, exist_ok=True)
     with open(os.path.join(results, f"arcs_{flavour}_{corner}.json"), "w") as handle:
         json.dump(arcs.summary(arc_results), handle, indent=1)
     with open(os.path.join(results, f"arc_settings_{flavour}_{corner}.json"), "w") as handle:
         json.dump(settings_check, handle, indent=1)
-    return data, training
+
+
+def characterise_cells(flavour, corner, jobs=None):
+    """pin capacitance, drive, arcs and library of the kit's cells, with the load axis of each cell from its drive"""
+    variant = context.for_characterise(flavour, corner, jobs)
+    kit, found = variant.kit, variant.conditions
+    command = f"obringdelay characterise --flavour {flavour} --corner {corner}"
+
+    cell_context = context.with_cells(variant, kit.cells)
+    with open(cell_context.netlist) as handle:
+        kit_cells = cells.load_all(flavour, handle.read())
+    capacitance = effort.measure_capacitance(cell_context, kit_cells, found.supply)
+    lightest = min(pin["capacitance"] for pins in capacitance.values() for pin in pins.values())
+    drive = arcs.measure_drive(cell_context, kit_cells, lightest)
+    grids = arcs.drive_grids(found, drive, lightest)
+    arc_results, _, settings_check = arcs.characterise_arcs(cell_context, kit_cells, grids, arcs.drive_guesses(drive),
+                                                            liberty.Table)
+    built = library.characterise_library(found, flavour, corner, kit_cells, arc_results, capacitance, command)
+
+    data = {
+        "flavour": flavour,
+        "corner": corner,
+        "kit": kit.name,
+        "run": {"command": command, "commit": commit(), "header": found.path, "models": kit.model_lines(corner),
+                "netlist": cell_context.netlist},
+        "conditions": {"supply": found.supply, "temperature": found.temperature,
+                       "max_transition": found.max_transition},
+        "liberty": built,
+        "pins": {name: {pin: {"capacitance": value["capacitance"], "rise_capacitance": value["rise"],
+                              "fall_capacitance": value["fall"], "states": value["states"]}
+                        for pin, value in pins.items()} for name, pins in capacitance.items()},
+        "drive": drive,
+    }
+    os.makedirs(os.path.dirname(params_path(flavour, corner)), exist_ok=True)
+    params.write(params_path(flavour, corner), data)
+    write_variant(found, command, built)
+    write_arc_results(flavour, corner, arc_results, settings_check)
+    return data
 
 
 def unseen_targets(nominal):

@@ -1,17 +1,13 @@
-import glob
 import math
-import os
 import re
 from dataclasses import dataclass
 
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import stage
-from .conditions import delay_template
+from . import kits, stage
 from .errors import ObringdelayError
 
-LEF_FLAVOURS = ("R", "L", "SL")
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 MACRO_LINE = re.compile(r"^\s*MACRO\s+(\S+)\s*$")
@@ -58,17 +54,11 @@ class LibertyCell:
     worst_ratio: float
 
 
-def lef_path(flavour: str, flow_home: str | None = None) -> str:
-    if flavour not in LEF_FLAVOURS:
-        raise LibertyError(f"flavour {flavour!r}: not one of {list(LEF_FLAVOURS)}")
-    home = flow_home if flow_home is not None else os.environ.get("FLOW_HOME")
-    if not home:
-        raise LibertyError("FLOW_HOME: not set and no flow_home given")
-    pattern = os.path.join(home, "platforms", "asap7", "lef", f"asap7sc7p5t_28_{flavour}_1x_*.lef")
-    found = sorted(glob.glob(pattern))
-    if len(found) != 1:
-        raise LibertyError(f"{pattern}: expected exactly one file, found {len(found)}")
-    return found[0]
+def kit_lef(kit, flavour: str) -> str:
+    try:
+        return kit.lef_path(flavour)
+    except kits.KitError as error:
+        raise LibertyError(str(error)) from None
 
 
 def read_area(lef_file: str, macro: str) -> float:
@@ -142,13 +132,12 @@ def size_templates(tables) -> dict:
     return dict(sorted(found.items(), key=lambda item: (len(item[1].index_1), len(item[1].index_2))))
 
 
-def header_text(conditions, library_name: str, generator: str, tables=()) -> str:
+def header_text(conditions, library_name: str, generator: str, tables=(), kit=kits.ASAP7) -> str:
     _plain(library_name, "library name")
     _plain(generator, "generator")
-    for rail in ("VDD", "VSS"):
+    for rail in kit.pg_types:
         if rail not in conditions.voltage_map:
             raise LibertyError(f"{conditions.path}: voltage_map has no {rail}")
-    template = delay_template(conditions)
     capacitance = re.fullmatch(r"(\d+)([a-z]+)", conditions.capacitance_unit_text)
     if not capacitance:
         raise LibertyError(f"capacitance unit {conditions.capacitance_unit_text!r}: not a number and a unit")
@@ -187,7 +176,7 @@ def header_text(conditions, library_name: str, generator: str, tables=()) -> str
         f"    voltage : {_number(conditions.supply)};",
         "  }",
         f"  default_operating_conditions : {operating};",
-        f"  default_max_transition : {_number(max(template.index_1))};",
+        f"  default_max_transition : {_number(conditions.max_transition / conditions.time_unit)};",
     ]
     # abc aborts on a table whose size differs from its template's, so every size has a template of its own
     for name, table in size_templates(tables).items():
@@ -225,7 +214,7 @@ def _table_lines(kind: str, table: Table, conditions) -> list:
     ]
 
 
-def cell_text(cell: LibertyCell, conditions) -> str:
+def cell_text(cell: LibertyCell, conditions, kit=kits.ASAP7) -> str:
     ratio = cell.worst_ratio
     if not (math.isfinite(ratio) and ratio <= 1.0):
         raise LibertyError(f"cell {cell.name}: worst error ratio {ratio} over its allowance, not written")
@@ -240,26 +229,17 @@ def cell_text(cell: LibertyCell, conditions) -> str:
     names = [pin.name for pin in cell.inputs]
     farad = conditions.capacitance_unit
 
-    lines = [
-        f"  cell ({cell.name}) {{",
-        f"    area : {_number(cell.area)};",
-        "    pg_pin (VDD) {",
-        "      voltage_name : VDD;",
-        "      pg_type : primary_power;",
-        "    }",
-        "    pg_pin (VSS) {",
-        "      voltage_name : VSS;",
-        "      pg_type : primary_ground;",
-        "    }",
-    ]
+    lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)};"]
+    for pin, kind in kit.pg_types.items():
+        lines += [f"    pg_pin ({pin}) {{", f"      voltage_name : {pin};", f"      pg_type : {kind};", "    }"]
+    related = [f"      related_power_pin : {kit.power};", f"      related_ground_pin : {kit.ground};"]
 
     # inputs
     for pin in cell.inputs:
         lines += [
             f"    pin ({pin.name}) {{",
             "      direction : input;",
-            "      related_power_pin : VDD;",
-            "      related_ground_pin : VSS;",
+            *related,
             f"      capacitance : {_number(pin.capacitance / farad)};",
             f"      rise_capacitance : {_number(pin.rise_capacitance / farad)};",
             f"      fall_capacitance : {_number(pin.fall_capacitance / farad)};",
@@ -270,8 +250,7 @@ def cell_text(cell: LibertyCell, conditions) -> str:
     lines += [
         f"    pin ({cell.output}) {{",
         "      direction : output;",
-        "      related_power_pin : VDD;",
-        "      related_ground_pin : VSS;",
+        *related,
         f'      function : "{cell.function}";',
         f"      max_capacitance : {_number(cell.max_capacitance / farad)};",
     ]
@@ -304,9 +283,9 @@ def cell_tables(cells):
     return [timing.tables[kind] for cell in cells for timing in cell.timings for kind in TABLE_KINDS]
 
 
-def library_text(conditions, library_name, generator, cells) -> str:
-    return (header_text(conditions, library_name, generator, cell_tables(cells))
-            + "".join(cell_text(cell, conditions) for cell in cells) + "}\n")
+def library_text(conditions, library_name, generator, cells, kit=kits.ASAP7) -> str:
+    return (header_text(conditions, library_name, generator, cell_tables(cells), kit)
+            + "".join(cell_text(cell, conditions, kit) for cell in cells) + "}\n")
 
 
 def bilinear(index_1, index_2, values, slews, loads):

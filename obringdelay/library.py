@@ -4,11 +4,9 @@ import re
 import shutil
 import tomllib
 
-from . import arcs, conditions, context, liberty, params, pending
+from . import arcs, context, kits, liberty, params, pending
 from .errors import ObringdelayError
 
-INVERTER = "INVx2"
-SAMPLE_CELL = "INVx2"
 # abc refuses a library of fewer cell classes ("Library with only 2 cell classes cannot be used"), and its
 # map command fails without a NAND2 ("Please make sure that the supergate library has equivalents of AND2 or NAND2")
 FUNCTIONS = 3
@@ -16,6 +14,7 @@ MAPPING_GATE = "NAND2xp5"
 # the error as characterise prints it, such as "+5.12% at 320 ps, 0.72 fF"
 MEASURED = re.compile(r"[+-]\d+(\.\d+)?\s*(%|ps) at \d+(\.\d+)? ps, \d+(\.\d+)? fF")
 SHARE = re.compile(r"\d+\.\d+ of its share")
+MEDIAN = re.compile(r"kit median \d+(\.\d+)?%")
 
 
 class LibraryError(ObringdelayError):
@@ -32,7 +31,7 @@ def library_name(flavour, corner):
 
 
 def sample_name(flavour, corner):
-    return f"obringdelay_{SAMPLE_CELL}_{flavour}_{corner}"
+    return f"obringdelay_{kits.for_flavour(flavour).inverter}_{flavour}_{corner}"
 
 
 def library_path(flavour, corner):
@@ -64,17 +63,21 @@ def miss_text(cell_name, result):
         return (f"{cell_name} {entry['pin']} {entry['edge']} {entry['quantity']} ({entry['side']}) model "
                 f"{arcs.fmt_error(entry)}, {entry['ratio']:.2f} of its share")
     return (f"{cell_name} {table['pin']} {table['table']} table against the model {arcs.fmt_error(table)}, "
-            f"{table['ratio']:.2f} of its share with {arcs.MOST_POINTS} points an axis at most")
+            f"{table['ratio']:.2f} of its share with {result.get('most_points', arcs.MOST_POINTS)} points an axis at "
+            "most")
 
 
 def decide(kit_cells, results, flavour):
     """(kept cells, {left-out cell name: error}, corner reason or None)"""
+    kit = kits.for_flavour(flavour)
     left_out = {cell.name: miss_text(cell.full_name(flavour), results[cell.name]) for cell in kit_cells
                 if not results[cell.name]["worst_ratio"] <= 1}
     kept = [cell for cell in kit_cells if cell.name not in left_out]
-    if INVERTER in left_out:
-        return kept, left_out, f"{INVERTER} left out, so the chain, the ring and the mapping have no cell: " \
-                               f"{left_out[INVERTER]}"
+    if kit.inverter in left_out:
+        return kept, left_out, f"{kit.inverter} left out, so the chain, the ring and the mapping have no cell: " \
+                               f"{left_out[kit.inverter]}"
+    if kit.mapping == "inverters":
+        return kept, left_out, None
     if MAPPING_GATE in left_out:
         return kept, left_out, f"{MAPPING_GATE} left out, and abc's mapper needs a NAND2: {left_out[MAPPING_GATE]}"
     if len({cell.function for cell in kept}) < FUNCTIONS:
@@ -84,28 +87,33 @@ def decide(kit_cells, results, flavour):
 
 
 def write_fragments(found, flavour, corner, cells, generator):
-    """header and one fragment a cell, by the cell's short name, under the library folder, which starts empty"""
+    """header and one fragment a cell, by the cell's short name, under the library folder, which starts empty; the
+    header folder also names the sample's cell for make"""
+    kit = kits.for_flavour(flavour)
     target = folder(flavour, corner)
     shutil.rmtree(target, ignore_errors=True)
     os.makedirs(os.path.join(target, "cells"))
     os.makedirs(os.path.join(target, "header"))
     with open(os.path.join(target, "header", "header.lib"), "w") as handle:
         handle.write(liberty.header_text(found, library_name(flavour, corner), generator,
-                                         liberty.cell_tables([cell for _, cell in cells])))
+                                         liberty.cell_tables([cell for _, cell in cells]), kit))
+    with open(os.path.join(target, "header", "sample"), "w") as handle:
+        handle.write(kit.inverter + "\n")
     for name, cell in cells:
         with open(os.path.join(target, "cells", f"{name}.lib"), "w") as handle:
-            handle.write(liberty.cell_text(cell, found))
+            handle.write(liberty.cell_text(cell, found, kit))
     return target
 
 
 def characterise_library(found, flavour, corner, kit_cells, results, capacitance, generator):
     """writes the fragments of the cells that passed, or nothing when the corner is left out"""
     kept, left_out, corner_reason = decide(kit_cells, results, flavour)
+    corner_reason = kits.for_flavour(flavour).left_out_corners.get(corner, corner_reason)
     target = folder(flavour, corner)
     if corner_reason:
         shutil.rmtree(target, ignore_errors=True)
         return {"cells": [], "left_out": left_out, "corner_left_out": corner_reason, "left_out_groups": {}}
-    lef_file = liberty.lef_path(flavour)
+    lef_file = liberty.kit_lef(kits.for_flavour(flavour), flavour)
     written = [(cell.name, liberty_cell(cell, flavour, results[cell.name], capacitance[cell.name],
                                         liberty.read_area(lef_file, cell.full_name(flavour)))) for cell in kept]
     write_fragments(found, flavour, corner, written, generator)
@@ -121,8 +129,9 @@ def group_key(cell_name, pin):
 
 
 def include_text(found, command, flavour, corner, library):
+    process = kits.for_flavour(flavour).process(corner)
     lines = [f"# generated by `{command}`; the corner comes from the Liberty header {found.path}", "",
-             "[[corner]]", f'name = "{found.corner}"', f'process = "{found.corner}"', f"vdd = {found.supply!r}",
+             "[[corner]]", f'name = "{found.corner}"', f'process = "{process}"', f"vdd = {found.supply!r}",
              f"temp = {found.temperature!r}"]
     if library is None:
         return "\n".join(lines) + "\n"
@@ -149,10 +158,10 @@ def listed(label, what, key, reasons, error):
     characterise gave it"""
     if key not in reasons:
         return [f"{label}: {what}, but {key} is not in the pending list"]
-    if not MEASURED.search(reasons[key]):
+    if not (MEASURED.search(reasons[key]) or MEDIAN.search(reasons[key])):
         return [f"{label}: {key} gives no measured error in the form characterise prints "
-                "(such as +5.12% at 320 ps, 0.72 fF)"]
-    stale = [found.group(0) for pattern in (MEASURED, SHARE) for found in pattern.finditer(error)
+                "(such as +5.12% at 320 ps, 0.72 fF, or kit median 12.3%)"]
+    stale = [found.group(0) for pattern in (MEASURED, SHARE, MEDIAN) for found in pattern.finditer(error)
              if found.group(0) not in reasons[key]]
     if stale:
         return [f"{label}: {key} does not give the error of the last characterisation, {'; '.join(stale)}"]
@@ -199,7 +208,7 @@ def check_variants(labels, include_folder=os.path.join("build", "variants"), pen
     params_folder = params_folder or context.build_folder("params")
     problems = []
     for label in labels:
-        flavour, corner = conditions.split_variant(label)
+        flavour, corner = kits.split_variant(label)
         problems += check_listing(label, read_include(os.path.join(include_folder, f"{label}.toml")), rows)
         built = params.read(os.path.join(params_folder, f"{flavour}_{corner}.toml")).get("liberty", {})
         problems += check_groups(label, built, rows)

@@ -3,6 +3,7 @@ import re
 from collections import Counter
 from functools import lru_cache
 
+from . import kits
 from .errors import ObringdelayError
 
 FLAVOURS = ("R", "L", "SL")
@@ -32,7 +33,7 @@ def kit_netlist(flavour, kit="asap7"):
 
 
 def cell_name(cell, flavour):
-    return f"{cell}_ASAP7_75t_{flavour}"
+    return kits.for_flavour(flavour).cell_name(cell, flavour)
 
 
 def device_models(flavour):
@@ -128,10 +129,26 @@ def write_cell(cell, flavour, folder, kit="asap7"):
 
 
 def write_cells(cells, flavour, folder, name="cells", kit="asap7"):
+    return write_text("".join(prepare_cell(cell, flavour, kit) for cell in cells), folder, name)
+
+
+def write_text(text, folder, name):
+    """folder/name.sp, rewritten only when its text changes, so the runs that hash it stay cached"""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{name}.sp")
-    text = "".join(prepare_cell(cell, flavour, kit) for cell in cells)
     if not os.path.exists(path) or open(path).read() != text:
         with open(path, "w") as handle:
             handle.write(text)
     return path
+
+
+def join_files(paths, folder, name="cells"):
+    """one netlist that holds the text of every file, in order"""
+    texts = []
+    for path in paths:
+        try:
+            with open(path) as handle:
+                texts.append(handle.read().rstrip("\n") + "\n\n")
+        except OSError as error:
+            raise NetlistError(f"{path}: cannot read the netlist: {error.strerror}")
+    return write_text("".join(texts), folder, name)

@@ -375,8 +375,9 @@ def time_ours(flavour, corner, names, jobs=None):
     pins = data["pins"]
     lightest = min(pin["capacitance"] for cell_pins in pins.values() for pin in cell_pins.values())
     start = time.perf_counter()
-    arcs.characterise_arcs(variant, kit_cells, data["effort"]["tau"], pins[context.CELL]["A"]["capacitance"],
-                           lightest, liberty.Table)
+    arcs.characterise_arcs(variant, kit_cells, arcs.template_grids(variant.conditions, kit_cells, lightest),
+                           arcs.effort_guesses(kit_cells, data["effort"]["tau"], pins[context.CELL]["A"]["capacitance"]),
+                           liberty.Table)
     return time.perf_counter() - start
 
 

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 
 import jinja2
 
+from . import kits
 from .errors import ObringdelayError
 
 DECK_FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "decks")
@@ -29,9 +30,10 @@ class Session:
     deck: str
     inputs: list
     expected: dict
-    osdi: str
+    osdi: str | None
     results: dict = field(default_factory=dict)
     cpu_seconds: float = 0.0
+    init: tuple = ()
 
 
 def available_cores():
@@ -40,20 +42,17 @@ def available_cores():
 
 
 def osdi_module():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    return os.path.join(root, "asap7", "models", "osdi", "bsimcmg.osdi")
+    try:
+        return kits.ASAP7.osdi()
+    except kits.KitError as error:
+        raise SimulationError(str(error)) from None
 
 
 def model_card(corner):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    path = os.path.join(root, "asap7", "models", "ngspice", f"7nm_{corner.upper()}.pm")
-    if not os.path.isfile(path):
-        raise SimulationError(f"{path}: model card not found")
-    return path
+    try:
+        return kits.ASAP7.model_file(corner)
+    except kits.KitError as error:
+        raise SimulationError(str(error)) from None
 
 
 @functools.lru_cache(maxsize=1)
@@ -73,8 +72,12 @@ def chunks(points, size=POINTS_PER_SESSION):
 def cache_key(session):
     digest = hashlib.sha256(session.deck.encode())
     for path in [session.osdi, *session.inputs]:
+        if path is None:
+            continue
         with open(path, "rb") as handle:
             digest.update(hashlib.sha256(handle.read()).digest())
+    if session.init:
+        digest.update("\n".join(session.init).encode())
     return digest.hexdigest()
 
 
@@ -115,13 +118,15 @@ def parse_output(session, text):
     return parsed
 
 
-def run_folder(run_root, name, deck, osdi):
-    """a fresh folder for one ngspice run, with its deck and a .spiceinit that loads the OSDI module on one thread"""
+def run_folder(run_root, name, deck, osdi, init=()):
+    """a fresh folder for one ngspice run, with its deck and a .spiceinit that keeps it on one thread and loads the
+    kit's OSDI module, if it has one"""
     folder = os.path.join(run_root, name)
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
+    lines = ["set num_threads=1", *([f"osdi {osdi}"] if osdi else []), *init]
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi {osdi}\n")
+        handle.write("\n".join(lines) + "\n")
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(deck)
     return folder
@@ -151,7 +156,7 @@ def run_session(session, run_root, cache_folder=None):
             session.results, session.cpu_seconds = found
             return session
 
-    folder = run_folder(run_root, session.name, session.deck, session.osdi)
+    folder = run_folder(run_root, session.name, session.deck, session.osdi, session.init)
     for attempt in range(RETRIES + 1):
         status, output, log, cpu = run_ngspice(folder)
         session.cpu_seconds += cpu
@@ -214,12 +219,10 @@ def run_points(context, batches, measures, weight=None):
     (values, CPU seconds) of its points in order. Each point is cached under the key of the deck that holds it alone,
     so a point run in a session of any size finds it, and a session's CPU time is shared out by weight (a function of
     a point's values), evenly without one."""
-    osdi = osdi_module()
-    inputs = list(context.inputs)
     done, sessions, members = [], [], []
     for name, render, points in batches:
         if context.cache_folder:
-            keys = [cache_key(Session(name, render([point]), inputs, {}, osdi)) for point in points]
+            keys = [cache_key(context.session(name, render([point]), {})) for point in points]
             found = [cached(context.cache_folder, key) for key in keys]
         else:
             keys, found = [None] * len(points), [None] * len(points)
@@ -228,8 +231,8 @@ def run_points(context, batches, measures, weight=None):
         if not missing:
             continue
         for part, group in enumerate(context.groups(missing)):
-            sessions.append(Session(f"{name}_{part}", render([points[index] for index in group]), inputs,
-                                    {position: measures for position in range(len(group))}, osdi))
+            sessions.append(context.session(f"{name}_{part}", render([points[index] for index in group]),
+                                            {position: measures for position in range(len(group))}))
             members.append((len(done) - 1, keys, group))
     if not sessions:
         return done

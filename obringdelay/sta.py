@@ -535,7 +535,7 @@ def operating_point(context, module, lines, levels, name, accuracy=chain.NOMINAL
                            supply=found.supply, input=module.inputs[0], instances=lines, levels=levels,
                            reltol=accuracy["reltol"], shunt=f"{SHUNT:g}")
     folder = simulate.run_folder(context.run_root, f"{name}_{context.flavour}_{context.corner}_op", deck,
-                                 simulate.osdi_module())
+                                 context.kit.osdi(), context.kit.spice_init)
     status, output, log, _ = simulate.run_ngspice(folder)
     if status != 0 or "could not be simulated" in log:
         raise StaError(f"{name} {context.label}: the shunted operating point failed; see {folder}/ngspice.log")
@@ -582,8 +582,7 @@ def run_path(context, kit, module, nodes, slews, span, name, accuracy=chain.NOMI
                                supply=supply, input=nodes[0][0], instances=lines, nodesets=nodesets, start=START,
                                rise_ramp=ramps[0], fall_ramp=ramps[1], second=second, stop=stop, max_step=step,
                                reltol=accuracy["reltol"], nodes=measured)
-        session = simulate.Session(f"{name}_{context.flavour}_{context.corner}_{doubling}", deck, list(context.inputs),
-                                   {0: measures}, simulate.osdi_module())
+        session = context.session(f"{name}_{context.flavour}_{context.corner}_{doubling}", deck, {0: measures})
         context.sessions([session])
         values = session.results[0]
         for index, (net, _, _) in enumerate(nodes):

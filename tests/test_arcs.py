@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from conftest import SUBCIRCUITS, fake_context, kit_context
 
-from obringdelay import arcs, cells, conditions, context, liberty, library, simulate, stage
+from obringdelay import arcs, cells, conditions, context, kits, liberty, library, simulate, stage
 
 SLEWS = tuple(value * 1e-12 for value in (5, 10, 20, 40, 80, 160, 320))
 LOADS = tuple(value * 1e-15 for value in (1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16))
@@ -268,11 +268,11 @@ def test_nand2_sl_tt_fall_arc_with_negative_delays_fits_within_2ps(tmp_path):
         nand = cells.load("NAND2xp5", "SL", handle.read())
     state = nand.side_states()["A"][0]
     slews, loads = arcs.axes(variant.conditions, nand.drive)
-    runs, _ = arcs.run_arcs(variant, [(nand, state, 0.3e-15, arcs.training_points(slews, loads))], 3e-12)
+    runs, _ = arcs.run_arcs(variant, [(nand, state, arcs.effort_guess(3e-12, 0.3e-15), arcs.training_points(slews, loads))])
     model = arcs.fit_edge(variant.conditions, state, "fall", slews, loads, runs, "NAND2xp5")
 
     checks = [(320e-12, 0.36e-15), (320e-12, 0.72e-15), (160e-12, 0.36e-15)]
-    fresh, _ = arcs.run_arcs(variant, [(nand, state, 0.3e-15, checks)], 3e-12, "check")
+    fresh, _ = arcs.run_arcs(variant, [(nand, state, arcs.effort_guess(3e-12, 0.3e-15), checks)], "check")
     measured = [fresh[("NAND2xp5", "A", "B=1", slew, load)].fall.delay for slew, load in checks]
     assert measured[0] < 0
     for (slew, load), value in zip(checks, measured):
@@ -287,7 +287,7 @@ def test_inverter_at_ss_with_the_slowest_input_and_largest_load_returns_every_me
     state = inverter.side_states()["A"][0]
     slews, loads = arcs.axes(variant.conditions, inverter.drive)
     # a tau guess of 1 ps is far too short at ss, so the window must double
-    runs, usage = arcs.run_arcs(variant, [(inverter, state, 1.17e-15, [(slews[-1], loads[-1])])], 1e-12)
+    runs, usage = arcs.run_arcs(variant, [(inverter, state, arcs.effort_guess(1e-12, 1.17e-15), [(slews[-1], loads[-1])])])
     point = runs[("INVx2", "A", "none", slews[-1], loads[-1])]
     assert usage[("INVx2", "A", "none")]["transients"] > 1
     for edge in (point.rise, point.fall):
@@ -366,7 +366,7 @@ def test_xnor2_r_ss_fall_slew_after_its_glitch_matches_an_own_deck(tmp_path):
     found = variant.conditions
     state = next(state for state in xnor.side_states()["B"] if state.label == "A=1")
     slew, load = 5e-12, 0.36e-15
-    runs, _ = arcs.run_arcs(variant, [(xnor, state, 0.5e-15, [(slew, load)])], 5e-12)
+    runs, _ = arcs.run_arcs(variant, [(xnor, state, arcs.effort_guess(5e-12, 0.5e-15), [(slew, load)])])
     project = runs[("XNOR2xp5", "B", "A=1", slew, load)].fall
     assert project.glitch
 
@@ -540,9 +540,9 @@ def test_settings_check_fails_a_point_that_moves_past_the_bound(monkeypatch, mov
     context = dataclasses.replace(fake_context(), flavour="R")
     if fails:
         with pytest.raises(arcs.ArcError, match="moved .* at tighter settings"):
-            arcs.settings_check(context, [], 3e-12, runs)
+            arcs.settings_check(context, [], runs)
     else:
-        check = arcs.settings_check(context, [], 3e-12, runs)
+        check = arcs.settings_check(context, [], runs)
         assert check["worst"]["quantity"] == "delay" and check["worst"]["ratio"] == pytest.approx(0.099 / 0.100099, rel=1e-6)
         assert check["points"] == 1 and check["cpu_seconds"] == 2.0
 
@@ -554,9 +554,9 @@ def test_settings_check_floor_holds_a_small_slew_to_0p05_ps(monkeypatch):
         monkeypatch.setattr(arcs, "run_arcs", lambda *arguments, **keywords: (tighter, {}))
         if fails:
             with pytest.raises(arcs.ArcError, match="slew moved"):
-                arcs.settings_check(fake_context(), [], 3e-12, runs)
+                arcs.settings_check(fake_context(), [], runs)
         else:
-            assert arcs.settings_check(fake_context(), [], 3e-12, runs)["worst"]["quantity"] == "slew"
+            assert arcs.settings_check(fake_context(), [], runs)["worst"]["quantity"] == "slew"
 
 
 def test_settings_entries_take_the_larger_move_in_either_order():
@@ -579,12 +579,12 @@ def test_settings_sample_takes_the_grid_corners_and_middle_of_each_first_state()
     inverter = cells.load("INVx2", "R", SUBCIRCUITS)
     aoi = cells.load("AOI22xp5", "R", SUBCIRCUITS)
     grids = {"INVx2": (SLEWS, LOADS), "AOI22xp5": (SLEWS, LOADS)}
-    jobs = arcs.settings_sample([inverter, aoi], grids, 1.2e-15)
+    jobs = arcs.settings_sample([inverter, aoi], grids, arcs.effort_guesses([inverter, aoi], 3e-12, 1.2e-15))
     assert [(cell.name, state.pin, state.label) for cell, state, _, _ in jobs] == [
         ("INVx2", "A", "none"), ("AOI22xp5", "A1", aoi.side_states()["A1"][0].label)]
     assert jobs[0][3] == [(SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[-1]), (SLEWS[-1], LOADS[0]),
                           (SLEWS[-1], LOADS[-1]), (SLEWS[3], LOADS[3])]
-    assert jobs[1][2] == pytest.approx(1.2e-15 * 0.5 / 2, rel=1e-12)
+    assert jobs[1][2](1e-15) == pytest.approx(arcs.guess_delay(3e-12, 1.2e-15 * 0.5 / 2, 1e-15), rel=1e-12)
 
 
 class Stepped:
@@ -609,7 +609,7 @@ def test_arc_cpu_time_is_shared_between_the_edges_by_their_steps(monkeypatch):
     variant = dataclasses.replace(fake_context(), conditions=header())
     inverter = cells.load("INVx2", "R", SUBCIRCUITS)
     state = inverter.side_states()["A"][0]
-    _, usage = arcs.run_arcs(variant, [(inverter, state, 1.2e-15, [(20e-12, 1e-15), (40e-12, 1e-15)])], 3e-12)
+    _, usage = arcs.run_arcs(variant, [(inverter, state, arcs.effort_guess(3e-12, 1.2e-15), [(20e-12, 1e-15), (40e-12, 1e-15)])])
     spent = usage[("INVx2", "A", "none")]
     # the input rises first, so the inverter's first output edge falls: a quarter of 8 s
     assert spent["transients"] == 2 and spent["cpu_seconds"] == pytest.approx(8.0)
@@ -659,3 +659,29 @@ def test_decks_that_reset_set_their_options_on_a_dot_options_line():
         netlist, control = text.split("\n.control\n")
         assert "reset" in control and ".options reltol={{ reltol }}" in netlist
         assert not re.search(r"^option ", control, re.MULTILINE)
+
+
+@pytest.mark.ngspice
+def test_slew_is_measured_at_the_header_thresholds_on_a_pwl_output(tmp_path):
+    fixture = os.path.join(os.path.dirname(os.path.abspath(__file__)), "fixtures",
+                           "sky130_fd_sc_hd__ss_100C_1v60.header.lib")
+    found = conditions.read_header(fixture, "sky130hd", "ss_100C_1v60", power="VPWR")
+    assert (found.slew_lower_fall, found.slew_upper_fall, found.supply) == (0.2, 0.8, 1.6)
+    netlist = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "pwl_output_sky130.sp")
+    variant = context.Context("sky130hd", "ss_100C_1v60", found, "* the output is a source and needs no models",
+                              netlist, (netlist,), "sky130_fd_sc_hd__pwl_1", str(tmp_path / "runs"), None, 1,
+                              kits.SKY130HD)
+    cell = cells.Cell("pwl_1", "Y", "!A", 1.0, ("A",), ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+                      tuple(kits.SKY130HD.rails.items()))
+    state = cell.side_states()["A"][0]
+    point = arcs.arc_point(found, 0.1e-9, 1e-15, 2e-9, steps=kits.SKY130HD.arc_steps)
+    session = variant.session("pwl", arcs.render_arc(variant, cell, state, [point]), {0: arcs.MEASURES + arcs.AGAIN})
+    simulate.run_session(session, variant.run_root)
+    rise, fall = arcs.read_point(found, state, point, session.results[0])
+
+    # fall: 80% (1.28 V) at 100 + 0.32 / 8 mV/ps = 140 ps, 20% (0.32 V) at 200 + 0.48 / 2 mV/ps = 440 ps; the 0.1 ns
+    # input is a 166.67 ps ramp from 10 ps, which crosses 50% at 93.33 ps, and the output's 50% is at 200 ps
+    assert fall.slew == pytest.approx(300e-12, abs=0.01e-12)
+    assert fall.delay == pytest.approx(200e-12 - (10e-12 + 0.5e-9 / 6), abs=0.01e-12)
+    # rise: 20% at 2300 + 0.32 / 4 mV/ps = 2380 ps, 80% at 2400 + 0.88 / 12 mV/ps = 2473.33 ps
+    assert rise.slew == pytest.approx(280e-12 / 3, abs=0.01e-12)

@@ -5,10 +5,13 @@ from dataclasses import replace
 
 import pytest
 
-from obringdelay.conditions import (ConditionsError, Conditions, delay_template, header_path,
-                                    read_conditions, read_header)
+from obringdelay.conditions import (ConditionsError, Conditions, delay_template, driver_slew_axis, header_path,
+                                    read_conditions, read_header, split_variant)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+FIXTURES = os.path.join(os.path.dirname(__file__), "fixtures")
+NS = 1e-9
+PS = 1e-12
 # Supply (V) and temperature (C) each corner's shipped header holds.
 CORNER_PVT = {"tt": (0.70, 25.0), "ss": (0.63, 100.0), "ff": (0.77, 0.0)}
 NINE = [(f, c) for f in ("R", "L", "SL") for c in ("tt", "ss", "ff")]
@@ -16,6 +19,10 @@ NINE = [(f, c) for f in ("R", "L", "SL") for c in ("tt", "ss", "ff")]
 
 def case(name):
     return os.path.join(CASES, name)
+
+
+def sky130(pvt):
+    return os.path.join(FIXTURES, f"sky130_fd_sc_hd__{pvt}.header.lib")
 
 
 @pytest.mark.parametrize("flavour,corner", NINE)
@@ -47,6 +54,10 @@ def test_shipped_headers(flavour, corner):
     assert delay.index_1 == (5, 10, 20, 40, 80, 160, 320)
     assert len(delay.index_2) == 7 and delay.index_2[0] == pytest.approx(0.72)
     assert not any("power" in name for name in c.templates)
+    assert c.power == "VDD"
+    assert c.max_transition == pytest.approx(320 * PS)
+    assert c.driver_slews == pytest.approx([value * PS for value in (5, 10, 20, 40, 80, 160, 320)])
+    assert driver_slew_axis(c) == pytest.approx([value * PS for value in (5, 10, 20, 40, 80, 160, 320)])
 
 
 def test_made_up_header_values_come_from_file(tmp_path):
@@ -66,6 +77,8 @@ def test_made_up_header_values_come_from_file(tmp_path):
     assert plain.templates["dly_tpl_3x2"].index_2 == (0.002, 0.004)
     hold = plain.templates["hold_tpl_2"]
     assert (hold.variable_2, hold.index_2) == (None, None)
+    assert plain.max_transition == pytest.approx(0.09 * NS)
+    assert (plain.driver_slews, plain.power) == ((), "VDD")
     gz = tmp_path / "header_good.lib.gz"
     with open(case("header_good.lib"), "rb") as src, gzip.open(gz, "wb") as dst:
         shutil.copyfileobj(src, dst)
@@ -80,6 +93,8 @@ def test_made_up_header_values_come_from_file(tmp_path):
     ("header_cap_unit_nf.lib", "capacitive_load_unit"),
     ("header_no_vdd.lib", "voltage_map"),
     ("header_no_delay_template.lib", "lu_table_template"),
+    ("header_max_transition_zero.lib", "default_max_transition"),
+    ("header_driver_slew_zero.lib", "normalized_driver_waveform"),
 ])
 def test_bad_header_names_file_and_field(name, field):
     with pytest.raises(ConditionsError) as err:
@@ -110,31 +125,47 @@ def test_missing_file(tmp_path):
 
 def test_unknown_kit():
     with pytest.raises(ConditionsError, match="nokit"):
-        read_conditions("R", "tt", kit="nokit")
+        read_conditions("nokit", "tt")
+    with pytest.raises(ConditionsError, match="nokit"):
+        split_variant("nokit-tt")
 
 
-@pytest.mark.parametrize("flavour,corner,word", [("X", "tt", "flavour"), ("R", "xx", "corner")])
+@pytest.mark.parametrize("flavour,corner,word", [("X", "tt", "flavour"), ("R", "xx", "corner"),
+                                                 ("sky130hd", "tt", "corner"), ("R", "tt_025C_1v80", "corner")])
 def test_unknown_flavour_or_corner(flavour, corner, word):
     with pytest.raises(ConditionsError, match=word):
         header_path(flavour, corner)
 
 
-def test_glob_finds_none_or_several(tmp_path):
+def test_variants_of_both_kits_split():
+    assert split_variant("R-ss") == ("R", "ss")
+    assert split_variant("sky130hd-ss_100C_1v60") == ("sky130hd", "ss_100C_1v60")
+    with pytest.raises(ConditionsError, match="FLAVOUR-CORNER"):
+        split_variant("sky130hd")
+
+
+def test_glob_finds_none_or_several(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(ConditionsError, match="found 0") as err:
-        header_path("R", "tt", flow_home=str(tmp_path))
+        header_path("R", "tt")
     assert "asap7sc7p5t_INVBUF_RVT_TT_nldm_*.lib.gz" in str(err.value)
     nldm = tmp_path / "platforms" / "asap7" / "lib" / "NLDM"
     nldm.mkdir(parents=True)
     for date in ("000001", "000002"):
         (nldm / f"asap7sc7p5t_INVBUF_RVT_TT_nldm_{date}.lib.gz").write_bytes(b"")
     with pytest.raises(ConditionsError, match="found 2"):
-        header_path("R", "tt", flow_home=str(tmp_path))
+        header_path("R", "tt")
 
 
 def test_flow_home_unset(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(ConditionsError, match="FLOW_HOME"):
         header_path("R", "tt")
+
+
+def test_sky130_header_path_names_the_corner():
+    assert header_path("sky130hd", "ss_100C_1v60").endswith("/sky130_fd_sc_hd__ss_100C_1v60.lib")
+    assert read_conditions("sky130hd", "ss_100C_1v60").supply == 1.6
 
 
 def test_delay_template_must_be_one():
@@ -145,3 +176,102 @@ def test_delay_template_must_be_one():
         delay_template(replace(found, templates={"first": template, "second": template}))
     with pytest.raises(ConditionsError, match="found 0"):
         delay_template(replace(found, templates={}))
+
+
+# sky130 high-density headers
+# (supply V, temperature C) of each PVT point
+SKY130_PVT = {"tt_025C_1v80": (1.80, 25.0), "ss_100C_1v60": (1.60, 100.0), "ff_n40C_1v95": (1.95, -40.0),
+              "tt_100C_1v80": (1.80, 100.0), "ss_n40C_1v60": (1.60, -40.0), "ff_100C_1v95": (1.95, 100.0)}
+
+
+@pytest.mark.parametrize("pvt", sorted(SKY130_PVT))
+def test_sky130_headers(pvt):
+    c = read_header(sky130(pvt), power="VPWR")
+    assert c.library == f"sky130_fd_sc_hd__{pvt}"
+    supply, temperature = SKY130_PVT[pvt]
+    assert c.power == "VPWR"
+    assert c.supply == pytest.approx(supply) and c.supply == c.voltage_map["VPWR"]
+    assert "VDD" not in c.voltage_map
+    assert {"VGND", "VPB", "VNB"} <= set(c.voltage_map)
+    assert (c.voltage_map["VGND"], c.voltage_map["VNB"], c.voltage_map["VPB"]) == (0.0, 0.0, c.supply)
+    assert c.temperature == pytest.approx(temperature)
+    for value in (c.input_threshold_rise, c.input_threshold_fall,
+                  c.output_threshold_rise, c.output_threshold_fall):
+        assert value == pytest.approx(0.5)
+    assert (c.slew_lower_rise, c.slew_lower_fall) == pytest.approx((0.2, 0.2))
+    assert (c.slew_upper_rise, c.slew_upper_fall) == pytest.approx((0.8, 0.8))
+    assert (c.time_unit, c.time_unit_text) == (1e-9, "1ns")
+    assert (c.capacitance_unit, c.capacitance_unit_text) == (1e-12, "1pf")
+    assert c.max_transition == pytest.approx(1.5 * NS)
+    # the delay template holds placeholder indices only
+    assert delay_template(c).index_1 == (1, 2, 3, 4, 5, 6, 7)
+
+    axis = driver_slew_axis(c)
+    assert len(axis) == 7
+    assert all(later > earlier for earlier, later in zip(axis, axis[1:]))
+    assert axis[0] == pytest.approx(0.01 * NS) and axis[-1] == pytest.approx(1.5 * NS)
+    ratios = [later / earlier for earlier, later in zip(axis, axis[1:])]
+    assert ratios == pytest.approx([150 ** (1 / 6)] * 6)
+
+
+def test_sky130_header_needs_power_rail():
+    with pytest.raises(ConditionsError) as err:
+        read_header(sky130("tt_025C_1v80"))
+    msg = str(err.value)
+    assert sky130("tt_025C_1v80") in msg and "voltage_map" in msg and "VDD" in msg
+
+
+@pytest.mark.parametrize("pvt,slews", [
+    # twenty index_1 values, six pairs of them less than 1 ps apart
+    ("ff_n40C_1v95", (0.01, 0.0230506, 0.0281727, 0.0531329, 0.07937, 0.122474, 0.2236068, 0.2823108,
+                      0.5, 0.6299605, 0.6507428, 1.5, 1.774768, 5.0)),
+    # twelve index_1 values with 1.774768, 1.7747683 and 1.77477 in one group
+    ("ss_n40C_1v60", (0.01, 0.0281727, 0.07937, 0.2236068, 0.6299605, 1.774768, 2.5, 5.0)),
+    ("tt_025C_1v80", (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1.5)),
+])
+def test_sky130_driver_slews_merged(pvt, slews):
+    c = read_header(sky130(pvt), power="VPWR")
+    assert len(c.driver_slews) == len(slews)
+    assert c.driver_slews == pytest.approx([value * NS for value in slews], rel=1e-12)
+
+
+def test_driver_slews_merge_limit():
+    c = read_header(case("header_driver_merge.lib"), power="VPWR")
+    # 0.010011 is 0.11% above 0.01 and stays, 0.10009 is 0.09% above 0.1 and goes, and 1.0012 is
+    # compared with the kept 1.0 rather than the merged 1.0006
+    expected = (0.01, 0.010011, 0.1, 0.5, 1.0, 1.0012, 1.5)
+    assert c.driver_slews == pytest.approx([value * NS for value in expected], rel=1e-12)
+    assert driver_slew_axis(c, points=3) == pytest.approx([0.01 * NS, (0.01 * 1.5) ** 0.5 * NS, 1.5 * NS])
+
+
+def test_header_without_max_transition():
+    with pytest.raises(ConditionsError) as err:
+        read_header(case("header_no_max_transition.lib"), power="VPWR")
+    msg = str(err.value)
+    assert case("header_no_max_transition.lib") in msg and "default_max_transition" in msg
+
+
+def test_axis_needs_driver_waveform():
+    found = read_header(case("header_good.lib"))
+    assert found.driver_slews == ()
+    with pytest.raises(ConditionsError) as err:
+        driver_slew_axis(found)
+    assert case("header_good.lib") in str(err.value) and "normalized_driver_waveform" in str(err.value)
+
+
+def test_axis_needs_slew_below_max_transition():
+    found = read_header(sky130("tt_025C_1v80"), power="VPWR")
+    for least in (1.5 * NS, 1.6 * NS):
+        with pytest.raises(ConditionsError) as err:
+            driver_slew_axis(replace(found, driver_slews=(least, 5 * NS)))
+        msg = str(err.value)
+        assert sky130("tt_025C_1v80") in msg and "normalized_driver_waveform" in msg
+    assert driver_slew_axis(replace(found, driver_slews=(1.49 * NS,)), points=2) == pytest.approx(
+        [1.49 * NS, 1.5 * NS])
+
+
+@pytest.mark.parametrize("points", [1, 0, 2.5])
+def test_axis_point_count(points):
+    found = read_header(sky130("tt_025C_1v80"), power="VPWR")
+    with pytest.raises(ConditionsError, match="points"):
+        driver_slew_axis(found, points=points)

@@ -7,10 +7,10 @@ from dataclasses import replace
 import pytest
 from liberty.parser import parse_liberty
 
-from obringdelay import conditions, liberty
+from obringdelay import conditions, kits, liberty
 from obringdelay.arcs import SETTINGS_SHARE, worst_entry
 from obringdelay.liberty import (InputPin, LibertyCell, LibertyError, Table, Timing, cell_text,
-                                 common_points, lef_path, library_cells, library_text, read_area, table_changes)
+                                 common_points, kit_lef, library_cells, library_text, read_area, table_changes)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 SAMPLE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "liberty",
@@ -107,8 +107,10 @@ def test_read_back_equals_written(header, kit, tmp_path):
     for name, table in first.items():
         assert back.templates[name].index_1 == pytest.approx([value / second for value in table.index_1], rel=1e-9)
         assert back.templates[name].index_2 == pytest.approx([value / farad for value in table.index_2], rel=1e-9)
+    # the written header carries no driver waveform, because the arcs were run with straight ramps
+    assert back.driver_slews == ()
     assert replace(back, path=found.path, library=found.library, flavour=found.flavour, corner=found.corner,
-                   templates=found.templates) == found
+                   templates=found.templates, driver_slews=found.driver_slews) == found
 
     library = parse_liberty(text)
     assert library["default_max_transition"] == max(next(iter(delay.values())).index_1)
@@ -152,7 +154,8 @@ def test_cell_within_allowance_is_written(kit):
 
 # area from LEF
 def test_kit_area():
-    assert read_area(lef_path("R"), "INVx2_ASAP7_75t_R") == 0.216 * 0.27
+    assert read_area(kit_lef(kits.ASAP7, "R"), "INVx2_ASAP7_75t_R") == 0.216 * 0.27
+    assert read_area(kit_lef(kits.SKY130HD, "sky130hd"), "sky130_fd_sc_hd__inv_1") == pytest.approx(1.38 * 2.72)
     assert read_area(LEF, "CASE_GOOD") == 0.324 * 0.27
 
 
@@ -170,12 +173,13 @@ def test_bad_lef_fails(lef, macro, why):
 
 def test_lef_path_fails(tmp_path, monkeypatch):
     with pytest.raises(LibertyError, match="flavour"):
-        lef_path("XL")
+        kit_lef(kits.ASAP7, "XL")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(LibertyError, match="exactly one"):
-        lef_path("R", str(tmp_path))
+        kit_lef(kits.ASAP7, "R")
     monkeypatch.delenv("FLOW_HOME")
     with pytest.raises(LibertyError, match="FLOW_HOME"):
-        lef_path("R")
+        kit_lef(kits.ASAP7, "R")
 
 
 # tools

@@ -127,3 +127,125 @@ def test_inverter_and_nand_alone_are_refused_by_abc(tmp_path, scratch):
     result = yosys(SCRIPT, tmp_path, scratch, str(liberty))
     assert result.returncode != 0
     assert "Library with only 2 cell classes cannot be used" in result.output
+
+
+INVERTER_SCRIPT = os.path.join(ROOT, "synth", "map_inverters.tcl")
+INVERTER_DESIGN = os.path.join(ROOT, "synth", "inverters.v")
+SKY130_INVERTERS = os.path.join(CASES, "mapping_sky130_inverters.lib")
+INVERTER_TOP = "obringdelay_inverters"
+SKY130_NAMES = {f"sky130_fd_sc_hd__inv_{strength}" for strength in (1, 2, 4, 8, 16)}
+
+
+def inverter_driver(folder, *lines):
+    path = folder / "inverter_driver.tcl"
+    path.write_text("".join(f"{line}\n" for line in (f"source {{{INVERTER_SCRIPT}}}", *lines)))
+    return str(path)
+
+
+def summary_counts(result, liberty):
+    line = result.stdout.strip().splitlines()[-1]
+    match = re.fullmatch(rf"{re.escape(liberty)}: (\d+) cells \((.*)\), proved equal to {INVERTER_TOP}", line)
+    assert match, line
+    counts = {cell: int(count) for cell, count in (part.split() for part in match[2].split(", "))}
+    assert int(match[1]) == sum(counts.values())
+    return line, counts
+
+
+def instances(netlist):
+    return re.findall(r"^  (\S+) \S+ \($", netlist.read_text(), re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def inverters_mapped(tmp_path_factory, scratch):
+    out = tmp_path_factory.mktemp("inverters")
+    return out, yosys(INVERTER_SCRIPT, out, scratch, SKY130_INVERTERS)
+
+
+def test_sky130_inverters_map_onto_the_smallest_and_prove(inverters_mapped):
+    out, result = inverters_mapped
+    assert result.returncode == 0, result.output
+    line, counts = summary_counts(result, SKY130_INVERTERS)
+    assert set(counts) == SKY130_NAMES
+    assert counts.pop("sky130_fd_sc_hd__inv_1") == 3
+    assert set(counts.values()) == {0}
+
+    netlist = out / "mapping_sky130_inverters_mapped.v"
+    assert instances(netlist) == ["sky130_fd_sc_hd__inv_1"] * 3
+    assert not re.search(r"assign .*[~&|^?+]", netlist.read_text())
+    assert (out / "mapping_sky130_inverters_cells.txt").read_text().strip() == line
+    assert not (out / "mapping_sky130_inverters_unproven.v").exists()
+
+
+def test_inverter_of_least_area_is_chosen(tmp_path, scratch):
+    with open(SKY130_INVERTERS) as handle:
+        text = handle.read()
+    assert text.count("area : 7.5;") == 1
+    liberty = tmp_path / "sky130_small_inv_4.lib"
+    liberty.write_text(text.replace("area : 7.5;", "area : 2.5;"))
+    result = yosys(INVERTER_SCRIPT, tmp_path, scratch, str(liberty))
+    assert result.returncode == 0, result.output
+    _, counts = summary_counts(result, str(liberty))
+    assert counts.pop("sky130_fd_sc_hd__inv_4") == 3
+    assert set(counts.values()) == {0}
+
+
+def test_inverter_pins_are_taken_from_the_library(tmp_path, scratch):
+    with open(SKY130_INVERTERS) as handle:
+        text = handle.read()
+    renamed = (text.replace("pin (A)", "pin (I)").replace('related_pin : "A"', 'related_pin : "I"')
+               .replace('"!A"', '"!I"').replace("pin (Y)", "pin (ZN)"))
+    liberty = tmp_path / "sky130_other_pins.lib"
+    liberty.write_text(renamed)
+    result = yosys(INVERTER_SCRIPT, tmp_path, scratch, str(liberty))
+    assert result.returncode == 0, result.output
+    netlist = (tmp_path / "sky130_other_pins_mapped.v").read_text()
+    assert netlist.count(".I(") == netlist.count(".ZN(") == 3
+
+
+def test_asap7_inverters_only_library_maps_with_the_inverter_script(tmp_path, scratch):
+    result = yosys(INVERTER_SCRIPT, tmp_path, scratch, INVERTERS_ONLY)
+    assert result.returncode == 0, result.output
+    _, counts = summary_counts(result, INVERTERS_ONLY)
+    assert counts == {"INVx2_ASAP7_75t_F": 3, "INVx8_ASAP7_75t_F": 0}
+    assert instances(tmp_path / "mapping_inverters_only_mapped.v") == ["INVx2_ASAP7_75t_F"] * 3
+
+
+def test_netlist_with_one_inverter_removed_is_not_proved(inverters_mapped, tmp_path, scratch):
+    out, result = inverters_mapped
+    assert result.returncode == 0, result.output
+    good = out / "mapping_sky130_inverters_mapped.v"
+    inverter = r"  sky130_fd_sc_hd__inv_1 \S+ \(\n    \.A\(b\[1\]\),\n    \.Y\(b_inverted\[1\]\)\n  \);\n"
+    text, removed = re.subn(inverter, "  assign b_inverted[1] = b[1];\n", good.read_text())
+    assert removed == 1
+    wrong = tmp_path / "wrong.v"
+    wrong.write_text(text)
+
+    for netlist, returncode in [(good, 0), (wrong, 1)]:
+        script = inverter_driver(tmp_path, f"prove_mapping {{{INVERTER_DESIGN}}} {INVERTER_TOP} "
+                                           f"{{{SKY130_INVERTERS}}} {{{netlist}}}")
+        result = yosys(script, tmp_path, scratch)
+        assert result.returncode == returncode, result.output
+    assert "Found 1 unproven $equiv cells in 'equiv_status -assert'" in result.output
+
+
+def test_library_without_an_inverter_fails(tmp_path, scratch):
+    with open(SKY130_INVERTERS) as handle:
+        text = handle.read()
+    buffers = (text.replace('"!A"', '"A"').replace("negative_unate", "positive_unate")
+               .replace("__inv_", "__buf_"))
+    liberty = tmp_path / "sky130_buffers.lib"
+    liberty.write_text(buffers)
+    out = tmp_path / "out"
+    result = yosys(INVERTER_SCRIPT, out, scratch, str(liberty))
+    assert result.returncode != 0
+    assert f"{liberty} contains no inverter" in result.output
+    assert list(out.iterdir()) == []
+
+
+def test_design_beyond_inverters_fails(tmp_path, scratch):
+    netlist = tmp_path / "adder_mapped.v"
+    script = inverter_driver(tmp_path, f"map_design {{{DESIGN}}} {TOP} {{{SKY130_INVERTERS}}} {{{netlist}}}")
+    result = yosys(script, tmp_path, scratch)
+    assert result.returncode != 0
+    assert f"{TOP} holds cells that are not in {SKY130_INVERTERS} (" in result.output
+    assert not netlist.exists()

@@ -57,7 +57,7 @@ def test_cache_key_follows_the_deck(tmp_path):
 
 def test_missing_model_card_is_an_error(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(simulate.SimulationError, match="model card not found"):
+    with pytest.raises(simulate.SimulationError, match="device models .*7nm_TT.pm: expected exactly one file"):
         simulate.model_card("tt")
 
 
@@ -92,6 +92,9 @@ class Points:
     def groups(self, items):
         size = -(-len(items) // self.jobs)
         return simulate.chunks(items, size)
+
+    def session(self, name, deck, expected):
+        return simulate.Session(name, deck, list(self.inputs), expected, simulate.osdi_module())
 
 
 def render(points):

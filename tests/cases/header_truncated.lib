@@ -17,6 +17,7 @@ library (casehdr_truncated) {
   slew_lower_threshold_pct_rise : 20;
   slew_upper_threshold_pct_fall : 70;
   slew_upper_threshold_pct_rise : 80;
+  default_max_transition : 0.09;
   lu_table_template (hold_tpl_2) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.01, 0.02");
