@@ -1,9 +1,13 @@
+import contextlib
+import csv
 import json
+import math
 import os
 import statistics
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 
-from . import arcs, conditions, effort, extract, fit, flow, liberty, params
+from . import arcs, conditions, effort, extract, fit, flow, kits, liberty, library, params
 from .errors import ObringdelayError
 
 MODELS = {"triangle": "triangle current, r and C_L quadratic in V", "triangle_constant": "triangle current, constant C_L",
@@ -49,8 +53,8 @@ def errors_pct(points, model):
     return [(point["predicted"][model] - point["measured"]) / point["measured"] * 100 for point in points]
 
 
-def histogram(values):
-    edges = (float("-inf"),) + BINS + (float("inf"),)
+def histogram(values, bins=BINS):
+    edges = (float("-inf"),) + tuple(bins) + (float("inf"),)
     rows = []
     for low, high in zip(edges, edges[1:]):
         if low == float("-inf"):
@@ -63,11 +67,11 @@ def histogram(values):
     return rows
 
 
-def histogram_table(columns):
+def histogram_table(columns, bins=BINS, axis="error bin (%)"):
     """columns: {heading: values}; one row a bin"""
-    binned = {heading: histogram(values) for heading, values in columns.items()}
+    binned = {heading: histogram(values, bins) for heading, values in columns.items()}
     labels = [label for label, _ in next(iter(binned.values()))]
-    lines = ["| error bin (%) | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
+    lines = [f"| {axis} | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
     for row, label in enumerate(labels):
         lines.append(f"| {label} | " + " | ".join(str(binned[heading][row][1]) for heading in columns) + " |")
     return lines
@@ -779,9 +783,239 @@ def sta_document(variants):
     return lines
 
 
+SKY130_DOCUMENT = "sky130.md"
+SKY130_LIMITS = os.path.join("signoff", "sky130hd.limits.toml")
+SKY130_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+KIT_BINS = (5, 10, 15, 20, 25, 30, 35, 40, 45, 50)
+
+
+@contextlib.contextmanager
+def reading(path):
+    """a field missing or of the wrong kind fails with the file named"""
+    try:
+        yield
+    except (KeyError, TypeError, IndexError, ValueError, AttributeError, arcs.ArcError) as error:
+        raise ReportError(f"{path}: cannot read it ({type(error).__name__}: {error})") from None
+
+
+def results_path(name, flavour, corner):
+    return os.path.join(flow.build_folder("results"), f"{name}_{flavour}_{corner}.json")
+
+
+def kit_signoff_folder(flavour, corner):
+    return os.path.join("build", "signoff", f"{flavour}-{corner}")
+
+
+def kit_signoff_command(corner):
+    return f"signoff run signoff/sky130hd.toml -D corners={corner}"
+
+
+def kit_limit():
+    try:
+        with open(SKY130_LIMITS, "rb") as handle:
+            return float(tomllib.load(handle)["limits"]["reference_extracted_pct"])
+    except FileNotFoundError:
+        raise ReportError(f"{SKY130_LIMITS}: not found")
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ReportError(f"{SKY130_LIMITS}: cannot read reference_extracted_pct ({error})")
+
+
+def library_left_out(flavour, corner):
+    """the include's no_liberty text, or None where the corner's library is written"""
+    path = flow.variant_path(flavour, corner)
+    include = library.read_include(path)
+    with reading(path):
+        reason = include.get("models", {}).get("no_liberty")
+        written = any(entry.get("lib") for entry in include.get("corner", []))
+    if reason is not None and written:
+        raise ReportError(f"{path}: the include gives both a library and no_liberty")
+    if reason is None and not written:
+        raise ReportError(f"{path}: the include gives neither a library nor no_liberty; run characterise again")
+    return reason
+
+
+def kit_signoff(flavour, corner):
+    """(verdict, kit median in %) of signoff's run at a corner whose library is written"""
+    path = os.path.join(kit_signoff_folder(flavour, corner), "report.json")
+    key = f"kit_median_error_{corner}_extracted_pct"
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except FileNotFoundError:
+        raise ReportError(f"{path}: not found; run signoff for {flavour} at {corner} first")
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ReportError(f"{path}: {error}")
+    with reading(path):
+        verdict, median = str(data["verdict"]), data["figures"][key]
+        if isinstance(median, bool) or not isinstance(median, (int, float)):
+            raise ValueError(f"{key} is not a number")
+    return verdict, float(median)
+
+
+def kit_comparison(flavour, corner):
+    """(table, |own - kit| in % of |kit|) of every entry that signoff's reference check compared"""
+    path = os.path.join(kit_signoff_folder(flavour, corner), "models", f"reference.{corner}.csv")
+    entries = []
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            for row in reader:
+                if None in row or None in row.values():
+                    raise ValueError(f"the fields do not match the header's {len(reader.fieldnames)}")
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+                if not (math.isfinite(own) and math.isfinite(kit)) or kit == 0:
+                    raise ValueError(f"own {own:g} ps against kit {kit:g} ps")
+                entries.append((row["table"], abs(own - kit) / abs(kit) * 100))
+    except FileNotFoundError:
+        raise ReportError(f"{path}: not found; run signoff for {flavour} at {corner} first")
+    except (KeyError, ValueError, csv.Error) as error:
+        raise ReportError(f"{path}: line {reader.line_num}: {type(error).__name__}: {error}")
+    if not entries:
+        raise ReportError(f"{path}: no entries")
+    return entries
+
+
+def kit_histogram(entries):
+    tables = [table for table in SKY130_TABLES if any(name == table for name, _ in entries)]
+    tables += sorted({name for name, _ in entries} - set(tables))
+    columns = {table: [error for name, error in entries if name == table] for table in tables}
+    columns["all"] = [error for _, error in entries]
+    return histogram_table(columns, KIT_BINS, "error bin, magnitude (%)")
+
+
+def edge_error_text(entry):
+    return f"{entry['edge']} {arcs.fmt_error(entry)}"
+
+
+def sky130_corner(flavour, corner):
+    """the figures of one corner, each read under the name of its file"""
+    path = flow.params_path(flavour, corner)
+    data = params.read(path)
+    with reading(path):
+        found = {"command": data["run"]["command"], "commit": data["run"]["commit"],
+                 "supply": float(data["conditions"]["supply"]),
+                 "temperature": float(data["conditions"]["temperature"]),
+                 "max_transition": float(data["conditions"]["max_transition"])}
+        drive = {name: float(record["load"]) for name, record in data["drive"].items()}
+
+    path = results_path("arcs", flavour, corner)
+    results = arc_results(flavour, corner)
+    rows, cells, errors = [], {}, {"delay": [], "slew": []}
+    with reading(path):
+        missing = [cell for cell in results if cell not in drive]
+        if missing:
+            raise ReportError(f"{flow.params_path(flavour, corner)}: no drive record of {', '.join(missing)}")
+        for cell, result in results.items():
+            cells[cell] = (result["model_worst"]["ratio"], result["table_worst"]["ratio"])
+            for group in result["groups"]:
+                worst = [arcs.worst_entry([entry for entry in group[f"{kind}_points"] if entry["quantity"] == quantity])
+                         for kind in ("model", "table") for quantity in ("delay", "slew")]
+                sizes = [f"{group['sizes'][table][0]} x {group['sizes'][table][1]}" for table in SKY130_TABLES]
+                rows.append([cell, group["pin"], *map(edge_error_text, worst), *sizes, f"{drive[cell] * 1e15:.2f} fF"])
+                for entry in group["table_points"]:
+                    errors[entry["quantity"]].append(relative_pct(entry))
+        model = max(cells.items(), key=lambda item: item[1][0])
+        table = max(cells.items(), key=lambda item: item[1][1])
+
+    path = results_path("arc_settings", flavour, corner)
+    check = settings_check(flavour, corner)
+    with reading(path):
+        settings = (check["points"], check["worst"]["ratio"], f"{check['worst']['cell']} {check['worst']['edge']} "
+                    f"{check['worst']['quantity']}, {arcs.fmt_error(check['worst'])}")
+
+    reason = library_left_out(flavour, corner)
+    return {**found, "rows": rows, "errors": errors, "model": model, "table": table,
+            "settings": settings, "left_out": reason,
+            "signoff": None if reason else kit_signoff(flavour, corner),
+            "kit": None if reason else kit_comparison(flavour, corner)}
+
+
+def sky130_section(flavour, corner, found):
+    lines = [f"## {flavour} at {corner}", ""]
+    source = f"Drive, arc runs, models and tables from `{found['command']}` at commit {found['commit']}"
+    if found["left_out"]:
+        lines += [f"{source}. The library is not written, so signoff has no table to compare with the kit's.", ""]
+    else:
+        lines += [f"{source}; the kit comparison from `{kit_signoff_command(corner)}` (verdict "
+                  f"{found['signoff'][0]}).", ""]
+
+    lines += ["The worst entry of the model and of the written table at the unseen centres, by ratio, is given in "
+              "percent of ngspice, or in ps where 4.5% of the ngspice value is below 1.8 ps. Refinement halves an "
+              "interval at its centre, so most centres are index points of the written tables, where the table's "
+              "error is the model's. The table sizes are slew x load, and the load axis ends at the drive load, where "
+              f"the slower edge's slew reaches default_max_transition ({found['max_transition'] * 1e12:g} ps).", "",
+              "| cell | pin | model delay | model slew | table delay | table slew | "
+              + " | ".join(SKY130_TABLES) + " | load axis end |", "|---" * 11 + "|"]
+    lines += ["| " + " | ".join(row) + " |" for row in found["rows"]]
+
+    errors = found["errors"]
+    lines += ["", f"{len(errors['delay'])} delay and {len(errors['slew'])} slew entries of the written tables at the "
+              "unseen centres, table minus ngspice in percent of ngspice.", ""]
+    lines += histogram_table(errors)
+    if found["kit"] is not None:
+        lines += ["", f"{len(found['kit'])} entries of signoff's reference check, |own - kit| in percent of |kit|.", ""]
+        lines += kit_histogram(found["kit"])
+    return lines + [""]
+
+
+def sky130_document(variants):
+    limit = kit_limit()
+    corners = {variant: sky130_corner(*conditions.split_variant(variant)) for variant in variants}
+    lines = ["# sky130 high-density inverters", "",
+             f"The inverters of sky130_fd_sc_hd ({', '.join(kits.SKY130HD.cells[:-1])} and "
+             f"{kits.SKY130HD.cells[-1]}) are run in ngspice on netlists "
+             "that Magic extracts from the kit's layouts with resistance and capacitance, each with a straight input "
+             "ramp and a lumped load. The slew axis runs in geometric steps from the least slew of the header's driver "
+             f"waveform to default_max_transition. The load axis holds {arcs.DRIVE_AXIS_POINTS} loads in geometric "
+             "steps from the lightest input pin of the cells to the cell's drive load, the load at which the slower "
+             f"output edge reaches default_max_transition (within {arcs.DRIVE_SHARE:.0%}) from the least slew. A "
+             "bicubic surface is fitted to the delay and the slew of each output edge and checked at the arithmetic "
+             "centres of the index intervals, which no fit used. The tables are written from the surfaces and refined "
+             f"until bilinear interpolation holds against them on a dense grid, with at most "
+             f"{kits.SKY130HD.table_points} points an axis.", "",
+             "A ratio is the worst, over the points it covers, of each point's error over its allowance. The model is "
+             "judged against ngspice at the unseen centres with a share of 4.5% or 1.8 ps, whichever is larger, and "
+             "the table against the model on the dense grid with a share of 0.5% or 0.2 ps. The settings check runs "
+             "the first input of every cell again at the four corners and the middle of its grid, at reltol "
+             f"{arcs.TIGHTER['reltol']:g} and {arcs.TIGHTER['step_scale']:g} times the time step, and every delay and "
+             "slew must stay within 0.1% or 0.05 ps of the flow's run. The kit median is the median error of every entry of the written library "
+             f"against the kit's own tables, from signoff's reference check, and must not exceed {limit:g}%. This "
+             "file is written by `obringdelay report` from the parameter files, the arc results of characterisation "
+             "and signoff's reports, and each section names the runs that made it.", "",
+             "## Corners", "",
+             "The model and table ratios are the worst over the cells, with the cell that gives them.", "",
+             "| variant | supply | temperature | library | kit median | kit entries | model ratio | table ratio | "
+             "settings check |", "|---" * 9 + "|"]
+    for variant, found in corners.items():
+        if found["left_out"]:
+            built, median, entries = found["left_out"], "none", "none"
+        else:
+            verdict, value = found["signoff"]
+            built, median, entries = "written", f"{value:.2f}% ({verdict})", str(len(found["kit"]))
+        (model_cell, (model_ratio, _)), (table_cell, (_, table_ratio)) = found["model"], found["table"]
+        points, ratio, where = found["settings"]
+        lines.append(f"| {variant} | {found['supply']:g} V | {found['temperature']:g} °C | {built} | {median} | "
+                     f"{entries} | {model_ratio:.3f} ({model_cell}) | {table_ratio:.3f} ({table_cell}) | "
+                     f"{ratio:.3f} over {points} points ({where}) |")
+    lines.append("")
+    for variant, found in corners.items():
+        lines += sky130_section(*conditions.split_variant(variant), found)
+    return lines
+
+
 def write(variants, folder):
+    stage_variants, sky130_variants = [], []
     for variant in variants:
-        conditions.split_variant(variant)
+        flavour, _ = conditions.split_variant(variant)
+        (sky130_variants if kits.for_flavour(flavour) is kits.SKY130HD else stage_variants).append(variant)
+    if stage_variants:
+        write_stage_reports(stage_variants, folder)
+    if sky130_variants:
+        flow.write_file(os.path.join(folder, SKY130_DOCUMENT), sky130_document(sky130_variants))
+    return 0
+
+
+def write_stage_reports(variants, folder):
     sections = {"chain": chain_section, "ring": ring_section}
     for bench, (kind, title, design) in DOCUMENTS.items():
         lines = [f"# {title}", "",
@@ -799,4 +1033,3 @@ def write(variants, folder):
     flow.write_file(os.path.join(folder, "effort.md"), effort_document(variants))
     flow.write_file(os.path.join(folder, "arcs.md"), arcs_document(variants))
     flow.write_file(os.path.join(folder, "sta.md"), sta_document(variants))
-    return 0

@@ -1,3 +1,7 @@
+import json
+import os
+import shutil
+
 import pytest
 
 from obringdelay import bench, fit, flow, params, report
@@ -116,3 +120,142 @@ def test_study_needs_the_training_runs(monkeypatch, tmp_path):
     (tmp_path / "results" / "training_R_tt.json").write_text("[{\"supply\": ")
     with pytest.raises(report.ReportError, match="training_R_tt.json"):
         report.characterise_results("training", "R", "tt")
+
+
+SKY130 = "sky130hd-tt_025C_1v80"
+SKY130_REFERENCE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "report_sky130_reference.csv")
+
+
+def arc_entry(quantity, edge, measured, predicted):
+    return {"quantity": quantity, "edge": edge, "slew": 100e-12, "load": 5e-15, "measured": measured,
+            "predicted": predicted, "ratio": abs(predicted - measured) / max(0.045 * measured, 1.8e-12)}
+
+
+def sky130_build(tmp_path, monkeypatch, left_out=None):
+    """one sky130 corner's parameter file, arc results, include, signoff report and reference check"""
+    monkeypatch.delenv("OBRINGDELAY_BUILD", raising=False)
+    monkeypatch.chdir(tmp_path)
+    build = tmp_path / "build"
+    for folder in ("params", "results", "variants", "signoff/sky130hd-tt_025C_1v80/models"):
+        (build / folder).mkdir(parents=True)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "sky130hd.limits.toml").write_text("[limits]\nreference_extracted_pct = 10\n")
+    params.write(build / "params" / "sky130hd_tt_025C_1v80.toml",
+                 {"run": {"command": "obringdelay characterise --flavour sky130hd --corner tt_025C_1v80",
+                          "commit": "abc1234"},
+                  "conditions": {"supply": 1.8, "temperature": 25.0, "max_transition": 1.5e-9},
+                  "drive": {"inv_1": {"load": 131.9e-15}}})
+    points = [arc_entry("delay", "rise", 100e-12, 101e-12), arc_entry("slew", "fall", 80e-12, 79e-12)]
+    group = {"pin": "A", "model_points": points, "table_points": points,
+             "sizes": {"cell_rise": [16, 15], "rise_transition": [22, 17], "cell_fall": [21, 24],
+                       "fall_transition": [24, 19]}}
+    (build / "results" / "arcs_sky130hd_tt_025C_1v80.json").write_text(json.dumps(
+        {"inv_1": {"model_worst": points[0], "table_worst": {**points[0], "ratio": 0.5}, "groups": [group]}}))
+    (build / "results" / "arc_settings_sky130hd_tt_025C_1v80.json").write_text(json.dumps(
+        {"points": 5, "worst": {**points[1], "cell": "inv_1", "ratio": 0.2}}))
+    include = '[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25.0\n'
+    if left_out:
+        include += f'\n[models]\nno_liberty = "corner left out: {left_out}"\n'
+    else:
+        include += 'lib = ["build/lib/sky130hd/tt_025C_1v80/*.lib"]\n'
+        (build / "signoff" / SKY130 / "report.json").write_text(json.dumps(
+            {"verdict": "PASS", "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 9.5}}))
+        shutil.copy(SKY130_REFERENCE, build / "signoff" / SKY130 / "models" / "reference.tt_025C_1v80.csv")
+    (build / "variants" / f"{SKY130}.toml").write_text(include)
+    return build
+
+
+def test_sky130_report_gives_the_corner_and_its_cells(tmp_path, monkeypatch):
+    sky130_build(tmp_path, monkeypatch)
+    text = "\n".join(report.sky130_document([SKY130]))
+    assert ("| sky130hd-tt_025C_1v80 | 1.8 V | 25 °C | written | 9.50% (PASS) | 6 | 0.222 (inv_1) | 0.500 (inv_1) | "
+            "0.200 over 5 points (inv_1 fall slew, -1.25% at 100 ps, 5 fF) |") in text
+    assert ("| inv_1 | A | rise +1.00% at 100 ps, 5 fF | fall -1.25% at 100 ps, 5 fF | rise +1.00% at 100 ps, 5 fF | "
+            "fall -1.25% at 100 ps, 5 fF | 16 x 15 | 22 x 17 | 21 x 24 | 24 x 19 | 131.90 fF |") in text
+    assert "at commit abc1234; the kit comparison from `signoff run signoff/sky130hd.toml -D corners=tt_025C_1v80`" \
+        in text
+
+
+def test_sky130_report_needs_the_arc_results(tmp_path, monkeypatch):
+    build = sky130_build(tmp_path, monkeypatch)
+    (build / "results" / "arcs_sky130hd_tt_025C_1v80.json").unlink()
+    with pytest.raises(report.ReportError, match="build/results/arcs_sky130hd_tt_025C_1v80.json: not found"):
+        report.sky130_document([SKY130])
+
+
+def test_sky130_report_fails_on_a_garbled_arc_results_file(tmp_path, monkeypatch):
+    build = sky130_build(tmp_path, monkeypatch)
+    path = build / "results" / "arcs_sky130hd_tt_025C_1v80.json"
+    path.write_text(json.dumps({"inv_1": {"groups": []}}))
+    with pytest.raises(report.ReportError, match="arcs_sky130hd_tt_025C_1v80.json: cannot read it"):
+        report.sky130_document([SKY130])
+
+
+@pytest.mark.parametrize("text", ['{"verdict": "PASS", "figures": {', '{"verdict": "PASS", "figures": {}}',
+                                  '{"figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 9.5}}'])
+def test_sky130_report_fails_on_a_garbled_signoff_report(tmp_path, monkeypatch, text):
+    build = sky130_build(tmp_path, monkeypatch)
+    (build / "signoff" / SKY130 / "report.json").write_text(text)
+    with pytest.raises(report.ReportError, match="build/signoff/sky130hd-tt_025C_1v80/report.json: "):
+        report.sky130_document([SKY130])
+
+
+def test_sky130_report_needs_the_signoff_report_and_reference_check(tmp_path, monkeypatch):
+    build = sky130_build(tmp_path, monkeypatch)
+    (build / "signoff" / SKY130 / "models" / "reference.tt_025C_1v80.csv").unlink()
+    with pytest.raises(report.ReportError, match="reference.tt_025C_1v80.csv: not found; run signoff"):
+        report.sky130_document([SKY130])
+    (build / "signoff" / SKY130 / "report.json").unlink()
+    with pytest.raises(report.ReportError, match="sky130hd-tt_025C_1v80/report.json: not found; run signoff"):
+        report.sky130_document([SKY130])
+
+
+def test_sky130_report_fails_on_a_garbled_reference_check(tmp_path, monkeypatch):
+    build = sky130_build(tmp_path, monkeypatch)
+    path = build / "signoff" / SKY130 / "models" / "reference.tt_025C_1v80.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:3] + [lines[3].rsplit(",", 1)[0]] + lines[4:]) + "\n")
+    with pytest.raises(report.ReportError, match="reference.tt_025C_1v80.csv: line 4: "):
+        report.sky130_document([SKY130])
+
+
+def test_left_out_sky130_corner_gives_its_reason_and_no_median(tmp_path, monkeypatch):
+    sky130_build(tmp_path, monkeypatch, "kit median 20.65% against the 10% for extracted netlists")
+    lines = report.sky130_document([SKY130])
+    row = next(line for line in lines if line.startswith(f"| {SKY130} |"))
+    assert ("| corner left out: kit median 20.65% against the 10% for extracted netlists | none | none | "
+            "0.222 (inv_1) |") in row
+    assert "at commit abc1234. The library is not written, so signoff has no table to compare with the kit's." \
+        in "\n".join(lines)
+    assert not any("reference check, |own - kit|" in line for line in lines)
+
+
+def kit_bins(tmp_path, rows):
+    path = tmp_path / "build" / "signoff" / SKY130 / "models" / "reference.tt_025C_1v80.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(rows) + "\n")
+    lines = report.kit_histogram(report.kit_comparison("sky130hd", "tt_025C_1v80"))
+    headings = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    return {cells[0]: dict(zip(headings[1:], map(int, cells[1:])))
+            for cells in ([cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:])}
+
+
+def test_kit_histogram_puts_exactly_five_percent_in_the_bin_above(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with open(SKY130_REFERENCE) as handle:
+        header, *rows = handle.read().splitlines()
+    for order in (rows, rows[::-1]):
+        bins = kit_bins(tmp_path, [header, *order])
+        assert bins["below 5"] == {"cell_rise": 0, "rise_transition": 0, "cell_fall": 1, "fall_transition": 0,
+                                   "all": 1}
+        assert bins["5 to 10"] == {"cell_rise": 2, "rise_transition": 0, "cell_fall": 1, "fall_transition": 0,
+                                   "all": 3}
+        assert bins["20 to 25"]["fall_transition"] == 1
+        assert bins["50 and above"]["rise_transition"] == 1
+        assert sum(row["all"] for row in bins.values()) == len(rows)
+
+
+def test_report_writes_sky130_md_alone_for_sky130_variants(tmp_path, monkeypatch):
+    sky130_build(tmp_path, monkeypatch)
+    assert report.write([SKY130], str(tmp_path / "reports")) == 0
+    assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == ["sky130.md"]

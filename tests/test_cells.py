@@ -102,3 +102,22 @@ def test_input_the_output_ignores_fails():
 
 def test_drive_from_the_name():
     assert [cells.name_drive(name) for name in ("INVx2", "INVx8", "NAND2xp5", "NOR3xp33")] == [2, 8, 0.5, 0.33]
+
+
+def sky130_inverters():
+    with open("tests/cases/kits_sky130_inverters.sp") as handle:
+        return handle.read()
+
+
+@pytest.mark.parametrize("name, nodes", [("inv_1", "a 0 0 vdd vdd y"), ("inv_2", "y vdd a 0 0 vdd")])
+def test_sky130_rails_take_their_nodes_in_the_subcircuit_order(name, nodes):
+    cell = cells.load(name, "sky130hd", sky130_inverters())
+    assert cell.inputs == ("A",) and cell.output == "Y"
+    assert dict(cell.rails) == {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    assert cells.spice_nodes(cell, {"A": "a", "Y": "y"}) == nodes
+
+
+def test_sky130_source_whose_drive_differs_from_the_name_fails():
+    assert cells.load("inv_2", "sky130hd", sky130_inverters()).drive == 2
+    with pytest.raises(cells.CellError, match="drive 1 does not match the name, which gives 2"):
+        cells.load("inv_2", "sky130hd", sky130_inverters(), "tests/cases/kits_cells")

@@ -318,3 +318,46 @@ def test_table_change_fails_on_a_missing_group_or_cell(tmp_path):
     garbled.write_text("library (x) { cell (INVx2) { pin (A) { \n")
     with pytest.raises(LibertyError, match="cannot read the library"):
         library_cells(str(garbled))
+
+
+# sky130 units and power pins
+SKY130_HEADER = os.path.join(os.path.dirname(__file__), "fixtures", "sky130_fd_sc_hd__ss_100C_1v60.header.lib")
+
+
+def sky130_inverter(found):
+    slews = conditions.driver_slew_axis(found)
+    loads = tuple(2.4 * FF * 1.8 ** k for k in range(7))
+    timing = made_up_timing("A", slews, loads)
+    return LibertyCell("sky130_fd_sc_hd__inv_1", 1.38 * 2.72, (InputPin("A", 2.39 * FF, 2.45 * FF, 2.33 * FF),),
+                       "Y", "!A", loads[-1], (timing,), 0.9)
+
+
+def test_sky130_library_reads_back_in_seconds_and_farads(tmp_path):
+    found = conditions.read_header(SKY130_HEADER, "sky130hd", "ss_100C_1v60", power="VPWR")
+    cell = sky130_inverter(found)
+    text = library_text(found, "case_sky130", GENERATOR, (cell,), kit=kits.SKY130HD)
+    for line in ('time_unit : "1ns";', "capacitive_load_unit (1,pf);", "default_max_transition : 1.5;"):
+        assert f"\n  {line}\n" in text
+    path = tmp_path / "case_sky130.lib"
+    path.write_text(text)
+
+    group = parse_liberty(text).get_groups("cell", cell.name)[0]
+    assert [(str(pin.args[0]), pin["pg_type"]) for pin in group.get_groups("pg_pin")] == [
+        ("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")]
+    for name in ("A", "Y"):
+        pin = group.get_groups("pin", name)[0]
+        assert (pin["related_power_pin"], pin["related_ground_pin"]) == ("VPWR", "VGND")
+
+    # a value written in ps or fF would read back 1000 times too large
+    tables, pins = library_cells(str(path))
+    assert pins == {cell.name: {"A": pytest.approx(2.39 * FF, rel=1e-9)}}
+    written = cell.timings[0].tables
+    assert list(tables[cell.name]) == [("A", None)]
+    for kind, table in tables[cell.name][("A", None)].items():
+        assert table.index_1 == pytest.approx(written[kind].index_1, rel=1e-9, abs=0)
+        assert table.index_2 == pytest.approx(written[kind].index_2, rel=1e-9, abs=0)
+        for row, expected in zip(table.values, written[kind].values, strict=True):
+            assert row == pytest.approx(expected, rel=1e-9, abs=0)
+
+    output = run_sta(tmp_path, f"read_liberty {path}\nputs \"cells [llength [get_lib_cells case_sky130/*]]\"\n")
+    assert "cells 1" in output

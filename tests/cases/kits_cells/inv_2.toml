@@ -1,0 +1,3 @@
+output = "Y"
+function = "!A"
+drive = 1
