@@ -145,7 +145,7 @@ Three further cases were found from the plan and the specification alone, withou
 Review of the timing, peer, sky130, temperature and budget changes
 -------------------------------------------------------------------
 
-The review of these changes in "Design review of the obringdelay plan" also found a measurement error in a written library, which has no number there. Its findings 19 to 27 concern parts that are built later, and each gains a row here when its part lands (20, 21 and 23 with the OpenSTA timing, 22, 24 and 27 with the arc settings and the peer). The row on the slowest-state step was found when the group without ``when`` was built, the four rows after finding 23 when the OpenSTA timing was built, and the last three with the arc settings; each was measured before the plan was changed.
+The review of these changes in "Design review of the obringdelay plan" also found a measurement error in a written library, which has no number there. Its findings 19 to 27 concern parts that are built later, and each gains a row here when its part lands (20, 21 and 23 with the OpenSTA timing, 22, 24 and 27 with the arc settings and the peer, 19 with the sky130 libraries). The last four rows were found when the sky130 libraries were built. The row on the slowest-state step was found when the group without ``when`` was built, the four rows after finding 23 when the OpenSTA timing was built, and the last three with the arc settings; each was measured before the plan was changed.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +166,11 @@ The review of these changes in "Design review of the obringdelay plan" also foun
      - serious
      - A group without ``when`` is judged as every group is, and one that misses is left out alone, while the cell keeps the groups of every state. It stands in ``signoff/pending`` as ``plan:arc:VARIANT:CELL/PIN/no_when`` with its measured error, which ``obringdelay variants`` checks. Refinement halves an interval that holds the worst dense point where every midpoint holds the share.
      - ``tests/test_arcs.py::test_slowest_group_with_a_slew_step_is_left_out_and_the_cell_kept``, ``test_aoi22_group_without_when_holds_the_slowest_state_of_each_edge``, ``tests/test_library.py::test_left_out_group_must_stand_in_the_pending_list_with_its_error_and_only_then``, and the groups left out of every variant in ``reports/arcs.md``.
+   * - 19, sky130 slew axis
+     - The sky130 slew axis taken from the header's ``normalized_driver_waveform``: at ff_n40C_1v95 it has 20 values up to 5.0 ns, six pairs of them 0.2 to 2 fs apart. A spline in log slew through such pairs turns 10 ppm of noise into large errors at the interval centres, centres between near-duplicates are not unseen points, and each cell would need 254 runs. The header's delay template carries placeholder indices (1 to 7) and gives no axis at all.
+     - serious
+     - The values of every ``normalized_driver_waveform`` group are sorted, and a value within 0.1% of the last one kept is merged into it (20 values become 14 at ff_n40C_1v95). The axis is seven points in geometric steps from the smallest value to ``default_max_transition``, which every header must give: 0.01 to 1.5 ns at all six of the kit's PVT points. The load axis of each cell runs in seven geometric steps from the lightest input pin to the load at which the cell's slower output edge reaches ``default_max_transition``, found from the cell's measured drive.
+     - ``tests/test_conditions.py::test_sky130_headers`` on the six header fixtures (seven increasing slew points each), ``test_sky130_driver_slews_merged``, ``test_driver_slews_merge_limit`` (0.09% apart merged, 0.11% kept) and ``test_header_without_max_transition``; ``tests/test_kits.py::test_drive_is_found_within_one_percent_on_a_linear_law``.
    * - 20, path per library
      - NAND2xp5 left out at SL ff, and a fixed mixed-path Verilog that still instantiates it: OpenSTA warns "module not found, creating black box" and finds no path, so ``sta.path_error_pct`` is never printed and a gate that cannot be pending fails in the case the leave-out path exists for.
      - serious
@@ -232,3 +237,23 @@ The review of these changes in "Design review of the obringdelay plan" also foun
      - serious
      - r takes two supply terms, r(V) = r (1 + rho_1 x + rho_2 x^2), for the pull-down and the pull-up alike, beside C_L quadratic in V. V_TA and K stay quadratic in V, and the residuals keep their allowance weights. The form was chosen among 72 forms (smoothing, supply terms of r, form of C_L and weights) on the training runs alone, by leaving out one training supply at a time. The largest, over the nine variants, of the worst relative jitter error of the inner folds is 4.09% (L ff) for the chosen form, against 10.61% (SL ff) for the first slice's form, 4.23% with C_L scaled from C_L,meas(V) and 112.66% for the paper's constant form. The end folds give 4.93% against 12.97% (report of the characterisation of all nine at commit c3d5376). The unseen points, judged once with it in the signoff of all nine at commit c3d5376, gave a worst relative jitter error of 1.58% (chain) and 1.46% (ring), both at L ff.
      - ``tests/test_fit.py::test_chosen_fit_recovers_r_terms_load_and_gammas``, ``test_r_terms_hand_calculation``, ``test_jitter_of_two_model_delays_one_step_apart_hand_calculation``, ``test_supply_folds_never_hand_the_left_out_supply_to_the_fit`` and ``test_leave_one_supply_out_fits_without_the_left_out_supply``, the leave-out table of ``reports/chain.md``, and the ``chain_jitter_relative`` and ``ring_jitter_relative`` stretch rows of every variant.
+   * - Kit median of a capacitance extraction
+     - The sky130 netlists extracted with capacitance alone, as the plan first had them: the kit median was 16.82% at ss_100C_1v60, the CI sample, and 12.61% at ff_n40C_1v95, against 10%, and 5.99% at tt_025C_1v80 (signoff's reference check of the libraries characterised on the working tree of commit 2f33c76). At ss_100C_1v60 the falling edges were 15 to 27% faster than the kit's tables at the median of each cell's entries, and at ff_n40C_1v95 the rising delay of ``inv_1`` was 30% slower. ``inv_1`` is slow on its rising edge at every corner (+24% at tt_025C_1v80), while the kit's own netlist gives the same device sizes.
+     - serious
+     - The wires' resistance is extracted too (``extresist all``, and ``ext2spice extresist on``), as the plan foresaw when the median missed, one extraction for all three corners. In the make at commit 232236f the medians are 9.67% at tt_025C_1v80 and 9.88% at ss_100C_1v60, and 20.65% at ff_n40C_1v95 (a copy of that commit that writes the corner). ff_n40C_1v95 is left out of Liberty with that figure in the kit description, and stands in ``signoff/pending`` as ``plan:corner:sky130hd-ff_n40C_1v95``, as an ASAP7 corner would. Capacitance alone would pass tt_025C_1v80 alone.
+     - signoff's reference check of every written sky130 corner, ``reports/sky130.md``, and ``tests/test_extraction.py::test_inv_1_has_two_devices_with_their_resistors_and_capacitors``.
+   * - Whole model section
+     - Every sky130 run loaded the whole ss section of ``sky130.lib.spice``, about 8 s of ngspice's time a session before the first time step. The first characterisation of ss_100C_1v60 took 1,248 s of user CPU time on 6 cores, about two thirds of it in some hundred sessions loading models, which would have been ten minutes of the 2-core CI.
+     - serious
+     - The runs include a file of the section's parameters and the subcircuits of the two devices alone (``models.device_subset``), which loads in 0.1 s. With it, and with the step and windows of the next row, the same characterisation took 108 s of user CPU time.
+     - ``tests/test_kits.py::test_inverter_arc_on_the_model_subset_equals_the_whole_section``, one arc point of ``inv_1`` at ss_100C_1v60 with both, equal within 1e-9, and ``test_subset_of_a_bad_section_fails``.
+   * - Step of the sky130 arcs
+     - The sky130 stages are about ten times slower than ASAP7's, and arc step bounds of 5 to 40 ps failed the settings check: ``inv_16`` A fall slew moved +0.26% at 122.47 ps and 62.70 fF at half the step, against a bound of 0.1% or 0.05 ps (capacitance-only netlists, working tree of commit 2f33c76). The first windows, from the drive runs' delay alone, were short for most points, and every point was run twice.
+     - minor
+     - The bounds are 1 to 10 ps, and the settings check's worst change is 0.13 to 0.35 of its bound at the three corners (make at commit 232236f). The windows follow the drive runs' delay plus slew, and no point is run twice.
+     - The settings check of every characterisation, in ``reports/sky130.md``.
+   * - Points of a sky130 table
+     - ``inv_16`` at ss_100C_1v60 missed the table's share after 25 points an axis: ``cell_fall`` against the model -0.55% at 1393.84 ps and 26.25 fF, 1.09 of its share (capacitance-only netlists, working tree of commit 2f33c76). The slow inputs into light loads bend the delay across the wide geometric intervals of the sky130 axes.
+     - minor
+     - A sky130 table holds up to 33 points an axis (the kit description's ``table_points``). The written tables hold 13 to 32.
+     - The table sizes in ``reports/sky130.md``.

@@ -225,7 +225,7 @@ The effort bench in signoff then plays back exactly the inputs that the paramete
 
 In the characterisation of R tt at commit 125c7af, INVx2 gave C_in = 1.1740 fF against C_L,meas / 3 = 1.1740 fF from the chain, and tau (3 + p) = 13.55 ps against the chain's inner stage of 13.61 ps at nominal supply. The unit tests ``test_input_capacitance_is_a_third_of_the_chain_stage_load`` (within 3%) and ``test_inverter_line_at_fanout_three_is_the_chain_stage`` (within 2%) repeat both comparisons.
 
-C_in is the charge over a full swing of a pin whose output is open, so the lumped loads stand for fanout gates whose outputs switch early, as the chain's side loads do. ``test_fitted_xnor2_matches_real_pins`` fits INVx2 and XNOR2xp5 at R tt and holds the line of XNOR2xp5 A at h = 3 within 2.5% of the same deck with two such real pins in place of the capacitor on every driven node. With the pin's largest capacitance (B = 1) in place of that of the state used, which is the planted fault ``effort_loads_use_largest_capacitance``, the test fails by 4.2%. When the fanout pins' own outputs carry h C_in, their Miller charge comes after the driving output's 50% crossing. A probe at R tt and h = 3 (commit f1200b9, decks not in the repository) then gave delays 2 to 15% below the capacitor deck (INVx2 A 12.6%, NAND2xp5 A 7.2%, NAND2xp5 B 14.5%, NOR3xp33 A 13.4%, AOI22xp5 A1 3.1%, AOI22xp5 B2 13.7%, XNOR2xp5 A 2.2%). The effort figures hold for the load that this testbench defines, and this difference is reported, not gated.
+C_in is the charge over a full swing of a pin whose output is open, so the lumped loads stand for fanout gates whose outputs switch early, as the chain's side loads do. ``test_fitted_xnor2_matches_real_pins`` runs the effort steps of characterisation for INVx2 A and XNOR2xp5 A alone at R tt (pin capacitances, the choice of XNOR2xp5 A's slowest state at h = 4 and the five fanouts of the fit) and holds the line of XNOR2xp5 A at h = 3 within 2.5% of the same deck with two such real pins in place of the capacitor on every driven node. With the pin's largest capacitance (B = 1) in place of that of the state used, which is the planted fault ``effort_loads_use_largest_capacitance``, the test fails by 4.2%. When the fanout pins' own outputs carry h C_in, their Miller charge comes after the driving output's 50% crossing. A probe at R tt and h = 3 (commit f1200b9, decks not in the repository) then gave delays 2 to 15% below the capacitor deck (INVx2 A 12.6%, NAND2xp5 A 7.2%, NAND2xp5 B 14.5%, NOR3xp33 A 13.4%, AOI22xp5 A1 3.1%, AOI22xp5 B2 13.7%, XNOR2xp5 A 2.2%). The effort figures hold for the load that this testbench defines, and this difference is reported, not gated.
 
 Arcs and Liberty
 ----------------
@@ -354,6 +354,86 @@ CharLib 1.0.0 runs as a peer on INVx2 and NAND2xp5 at R tt, in an environment of
 
 Both simulator modes stop before a table is written, and ``reports/peer.md`` gives each error as CharLib printed it (``make peer`` at commit 969b1b9). In ngspice-shared mode INVx2 runs its 98 delay points and stops with ``IndexError: prop_in_out``, because PySpice 1.5 returns no ``.meas`` result, and NAND2xp5 stops at its 50th point with ``NgSpiceCommandError: Command 'run' failed``, because PySpice takes ngspice's note on gmin stepping on standard error for an error. In ngspice-subprocess mode both stop at the first analysis with ``NameError: Expected label Circuit instead of Note``, because ngspice 45 prints a note before the raw file's header. The comparison is therefore not run, and ``plan:peer`` stands in ``signoff/pending`` with these errors ("Design review of the obringdelay plan", finding 24). The peer is not run in CI.
 
+Second kit: sky130 high-density inverters
+-----------------------------------------
+
+The inverters of the SkyWater sky130 high-density library (``sky130_fd_sc_hd__inv_1``, ``inv_2``, ``inv_4``, ``inv_8`` and ``inv_16``) get Liberty libraries by the same arc runs, models, tables and writer as the ASAP7 cells. The chain, the ring and logical effort of ``inv_1`` are not built yet and stand in ``signoff/pending``. The flavour of this kit is ``sky130hd``, and a variant is named after the kit's own PVT point, such as ``sky130hd-ss_100C_1v60``.
+
+Everything that differs between the kits is held in one kit description (``obringdelay/kits.py``), which the context carries beside the flavour and corner, so no module tests for a kit by name:
+
+============================== ================================================== ==================================================
+Field                          ASAP7                                              sky130hd
+============================== ================================================== ==================================================
+corners                        tt, ss, ff                                         tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (processes tt, ss, ff)
+cells                          six cells, INVx2 the sample                         inv_1, inv_2, inv_4, inv_8, inv_16, inv_1 the sample
+header                         ``asap7sc7p5t_INVBUF_*_nldm_*.lib.gz``             ``libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib``
+device models                  model card ``7nm_PROCESS.pm``, BSIM-CMG by OSDI    section PROCESS of ``libs.tech/combined/sky130.lib.spice``, BSIM4, no OSDI
+ngspice start-up lines         ``osdi`` of ``bsimcmg.osdi``                        ``set ngbehavior=hsa``, ``set ng_nomodcheck``
+netlists                       the kit's netlist, prepared                        extracted by Magic from the kit's layouts
+power pins (pg_type)           VDD (primary_power), VSS (primary_ground)          VPWR (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell)
+supply in ``voltage_map``      VDD                                                VPWR
+axes                           header template, loads scaled by drive              header driver waveform, loads from the measured drive
+arc step bounds                0.5 to 4 ps                                        1 to 10 ps
+points an axis of a table      at most 25                                         at most 33
+mapping                        abc                                                techmap onto the smallest inverter
+area                           ``$FLOW_HOME/platforms/asap7/lef``                 ``libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef``
+============================== ================================================== ==================================================
+
+Extraction
+~~~~~~~~~~
+
+``magic/extract.tcl`` extracts one cell from ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/CELL.mag`` with the kit's ``libs.tech/magic/sky130A.magicrc``, in a run folder of its own under ``build/sky130hd/netlists/magic/``, because Magic otherwise writes its ``.ext`` file beside the layout, inside the PDK. It runs ``extract all``, then ``ext2sim`` and ``extresist all`` (tolerance 10), and ``ext2spice lvs``, ``ext2spice cthresh 0``, ``ext2spice extresist on`` and ``ext2spice``, so every coupling capacitance and the wires' resistance are kept. ``obringdelay/extraction.py`` runs Magic with no standard input, fails on a non-zero exit, a missing netlist or a line it does not know, and writes ``build/sky130hd/netlists/CELL.spice``, which is the very netlist that signoff simulates (the ``netlist`` key of ``signoff/sky130hd.toml``). Magic lists the parasitic elements in an order that changes from run to run, so the resistor and capacitor lines are sorted and numbered afresh, and the same layout always gives the same text.
+
+The netlists were extracted with capacitance alone at first, as in the plan. That put the kit median at 16.82% at ss_100C_1v60 and 12.61% at ff_n40C_1v95, against 5.99% at tt_025C_1v80 (signoff's ``reference`` check of the libraries characterised on the working tree of commit 2f33c76). With the resistance extracted too, the medians are those of the table below. The choice is one extraction for all corners, and it passes two corners where capacitance alone passes one.
+
+Magic writes W and L without a unit, and the kit's models set ``.option scale=1.0u``, so ngspice reads ``w=0.65`` as 0.65 um. ``inv_1`` holds one ``sky130_fd_pr__nfet_01v8`` of W = 0.65 um and one ``sky130_fd_pr__pfet_01v8_hvt`` of W = 1 um, both of L = 0.15 um, 11 resistors and 24 capacitors. ``inv_N`` holds N of each device. ``tests/test_extraction.py`` holds the sizes as ngspice reports them after an operating point (``@m.x1.x0.msky130_fd_pr__nfet_01v8[w]`` and the others).
+
+Device models
+~~~~~~~~~~~~~
+
+Loading the kit's whole model section takes ngspice about 8 s a run. The runs therefore include a file written into ``build/models/sky130hd/PROCESS.spice`` from that section (``models.device_subset``): the section's own ``.param`` lines, the parameter files that it includes and that hold nothing else, and the subcircuits of the two devices of the inverters, which must each be defined exactly once. Files that only include others (the legacy discrete models) are left out. Loaded so, a run starts in 0.1 s. ``tests/test_kits.py::test_inverter_arc_on_the_model_subset_equals_the_whole_section`` runs one arc point of ``inv_1`` at ss_100C_1v60 with the whole section and with the subset and finds both edges' delays and slews equal within 1e-9. signoff loads the whole section for its own runs.
+
+Conditions
+~~~~~~~~~~
+
+The header of ``sky130_fd_sc_hd__CORNER.lib`` up to its first cell group gives the supply (``voltage_map`` of VPWR, equal to ``nom_voltage``), the temperature, the thresholds (delay at 50%, slew at 20% and 80%), the derate, the units (1 ns and 1 pF), ``default_max_transition`` (1.5 ns at every corner), which must be present, and the ``voltage_map`` of every rail, which the written header repeats. Its delay template carries placeholder indices (1 to 7), because the kit's real indices are in each cell's tables, which are never read. The slew axis therefore starts from the ``index_1`` of the header's ``normalized_driver_waveform``, a straight ramp. Those values are sorted and any value within 0.1% of the last one kept is merged into it (the 20 values of ff_n40C_1v95 become 14), and the axis is seven points in geometric steps from the smallest value to ``default_max_transition``: 0.01, 0.0231, 0.0531, 0.1225, 0.2823, 0.6507 and 1.5 ns at every corner ("Design review of the obringdelay plan", finding 19). The parts of the six headers of the kit's PVT points up to their first cell group are kept in ``tests/fixtures/``, and ``tests/test_conditions.py`` reads all six.
+
+Load axis and windows
+~~~~~~~~~~~~~~~~~~~~~
+
+The load axis of each cell runs in seven geometric steps from the smallest input pin capacitance of the five cells to the cell's drive load, the load at which the slower of its output edges reaches ``default_max_transition`` from the fastest input slew. The drive load is measured (``arcs.measure_drive``): the first input is run at the lightest pin and at 16 times it per unit of drive, then at the load that the secant through the two runs nearest the target gives, until the slower edge's slew lies within 1% of the target, at most six passes. The first window of these runs is twice ``default_max_transition``. The windows of the arc runs come from the drive runs: a line through their delay plus slew of the slower edge, against the load, held above the least of them, and doubled as for ASAP7 where an edge has not finished.
+
+The arc transients use ``reltol=1e-4`` and the step rule of ASAP7, with bounds of 1 to 10 ps in place of 0.5 to 4 ps, because the stages are about ten times slower. The settings check runs its sample again at half the step, and every delay and slew stayed within 0.13 to 0.35 of its bound of 0.1% or 0.05 ps (table below), so the longer steps cost nothing that the bound can see. A table holds up to 33 points an axis, where ASAP7's hold 25, because ``inv_16`` at ss_100C_1v60 missed the table's share after 25 points (``cell_fall`` at 1.39 ns and 26 fF, 1.09 of its share) on the slow inputs of a light load, on the netlists extracted with capacitance alone. The written tables hold 13 to 32 points an axis.
+
+Results
+~~~~~~~
+
+Characterised and signed off in the ``make`` at commit 232236f (kit medians with capacitance alone from libraries characterised on the working tree of commit 2f33c76, and the ff_n40C_1v95 median with resistance from a copy of commit 232236f without that corner's ``left_out_corners`` entry). The model ratio is the worst error of the five cells at the unseen centres over the model's share (4.5% or 1.8 ps), the table ratio the worst of the written tables against the model over the table's share (0.5% or 0.2 ps), and the settings check the worst change at half the step over its bound.
+
+============== ======== ============ ======================= ======================= ============ ============ ==============
+Corner         Supply   Temperature  Kit median, C alone     Kit median, R and C     Model ratio  Table ratio  Settings check
+============== ======== ============ ======================= ======================= ============ ============ ==============
+tt_025C_1v80   1.80 V   25 C         5.99%                   9.67%                   0.56         0.99         0.20
+ss_100C_1v60   1.60 V   100 C        16.82%                  9.88%                   0.48         1.00         0.13
+ff_n40C_1v95   1.95 V   -40 C        12.61%                  20.65%, left out        0.48         1.00         0.35
+============== ======== ============ ======================= ======================= ============ ============ ==============
+
+The drive loads, which end the load axes, run from 97 fF (``inv_1`` at ss_100C_1v60) to 1,967 fF (``inv_16`` at ff_n40C_1v95), and ``reports/sky130.md`` gives each one.
+
+ff_n40C_1v95 is characterised, but its library is not written. signoff measures the kit median against the kit's own tables, which the project never reads, so the corner is named with its measured median in the kit description (``left_out_corners``), and ``obringdelay characterise`` leaves it out as it leaves out an ASAP7 corner whose model misses. It stands in ``signoff/pending`` as ``plan:corner:sky130hd-ff_n40C_1v95``. At that corner the cells are slower than the kit's tables (``inv_1`` rise delay +30% at the median of its entries, with capacitance alone), and extracting the resistance makes it worse. Because ``signoff/sky130hd.toml`` has no bench yet, signoff has nothing to judge at a corner without a library, and ``make signoff-sky130hd-ff_n40C_1v95`` prints so and checks that the pending row is there, instead of running signoff.
+
+The library and writer are those of ASAP7, in the header's units, with the four ``pg_pin`` groups and ``related_power_pin : VPWR`` and ``related_ground_pin : VGND`` on every pin. ``reports/sky130.md`` gives every corner's kit median, worst unseen-centre errors, table sizes, drive loads and histograms. A sample library of ``inv_1`` alone is committed for every written corner (``liberty/obringdelay_inv_1_sky130hd_CORNER.lib``) and held by ``[[rebuilt]]``.
+
+Sign-off of the sky130 libraries
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/sky130hd.toml`` has kind ``models`` and kit ``sky130hd``, is named ``sky130hd-$corners``, lists the five inverters in ``[library] cells`` with ``netlist = "build/sky130hd/netlists/{cell}.spice"``, and includes ``signoff/sky130hd.limits.toml`` (the 10% median for extracted netlists) and the generated ``build/variants/sky130hd-$corners.toml``. That include's ``[[corner]]`` takes the corner's name and its process (``ss`` for ss_100C_1v60), and ``vdd`` and ``temp`` from the header. signoff's ``logic``, ``liberty``, ``arcs`` and ``reference`` checks judge the libraries, and the planted fault ``slew_thresholds_ten_ninety`` (see Sign-off) runs with them. ``obringdelay characterise --flavour sky130hd --corner C`` writes ``build/params/sky130hd_C.toml`` with ``run``, ``conditions`` (with ``max_transition``), ``liberty``, ``pins`` and ``drive`` (every drive run and the load found), and no stage model.
+
+Mapping onto inverters
+~~~~~~~~~~~~~~~~~~~~~~
+
+abc refuses a library of fewer than three cell classes, so ``synth/map_inverters.tcl`` maps ``synth/inverters.v`` (a chain of four inverters tapped after every stage, and two inputs inverted once and twice) without abc. It reads the library, takes as inverters the cells whose function is one inversion of their one input, maps every ``$_NOT_`` onto the one of least area with ``techmap``, removes the buffers, checks that only library cells remain and proves the netlist equal to the design with the same ``equiv`` steps as ``synth/map.tcl``. Every written sky130 library maps onto three ``inv_1``.
+
 Grids
 -----
 
@@ -412,7 +492,7 @@ Every session that finishes, or is found in the cache, prints one progress line 
 
 M counts the sessions of one batch, and a window doubling of the chain or the ring starts a new batch.
 
-Results are cached a point at a time in ``build/cache/KEY.json``. The key of a point is the SHA-256 of the deck rendered with that point alone and of the digests of the OSDI module and of the context's files, so a point has the same key whatever session runs it and however many jobs share the points (``tests/test_simulate.py::test_point_key_is_the_same_in_any_session_grouping``). Points found in the cache are not run, and the rest are shared between sessions as above. A point gives the same values alone and in a session of three, because ``reset`` reads the whole circuit again (``tests/test_arcs.py::test_point_gives_the_same_values_alone_and_in_a_session_and_counts_its_steps``). A point's entry holds its values and its share of the session's CPU time. The I-V sweep, the pin capacitance decks and the paths of the OpenSTA bench are one session each and are cached by the key of that session's deck (the I-V sweep takes only the model card). The signoff benches do not use the cache, so their runs are always made afresh.
+Results are cached a point at a time in ``build/cache/KEY.json``. The key of a point is the SHA-256 of the deck rendered with that point alone and of the digests of the OSDI module (none for sky130) and of the context's files, and of the kit's other start-up lines where it has any, so a point has the same key whatever session runs it and however many jobs share the points (``tests/test_simulate.py::test_point_key_is_the_same_in_any_session_grouping``). Points found in the cache are not run, and the rest are shared between sessions as above. A point gives the same values alone and in a session of three, because ``reset`` reads the whole circuit again (``tests/test_arcs.py::test_point_gives_the_same_values_alone_and_in_a_session_and_counts_its_steps``). A point's entry holds its values and its share of the session's CPU time. The I-V sweep, the pin capacitance decks and the paths of the OpenSTA bench are one session each and are cached by the key of that session's deck (the I-V sweep takes only the model card). The signoff benches do not use the cache, so their runs are always made afresh.
 
 There is no time-out. The limits are counts:
 
@@ -426,7 +506,7 @@ doublings of the ring window      3
 doublings of an effort window     3
 doublings of a capacitance window 3
 doublings of an arc window         3
-points an axis of a Liberty table  25
+points an axis of a Liberty table  25 (33 for sky130)
 ================================= =====
 
 An error is raised when ngspice is not on PATH, when two sessions share a folder name, or when ngspice still exits non-zero after the retry (the error quotes the last 15 lines of its output). A point that lacks its result line, or gives a measurement that is missing, failed, not a number or not finite, raises an error that names the session, the point and the measurement. A failed point is never replaced by a default or a neighbour.
@@ -481,7 +561,7 @@ The package runs as ``python -m obringdelay COMMAND``.
 =============================================================================== ==========================================================
 Command                                                                         Action
 =============================================================================== ==========================================================
-``characterise --flavour F --corner C [--jobs N]``                              device sweep, training chain runs, effort and arc runs, fits and Liberty fragments of one variant
+``characterise --flavour F --corner C [--jobs N]``                              device sweep, training chain runs, effort and arc runs, fits and Liberty fragments of one variant; for sky130hd, extraction, drive, arc runs and Liberty fragments
 ``ring --flavour F --corner C [--stages N] [--supply V] [--load fF]``           predicted ring period, frequency and jitter
 ``chain --flavour F --corner C [--supply V] [--load fF]``                       predicted delay and jitter of the 10-stage FO3 chain
 ``bench chain``, ``bench ring``, ``bench effort``                               signoff benches, run by signoff only
@@ -550,7 +630,7 @@ Spec row                  Figure                               Bound            
 
 The two stretch rows (``stretch = true``) are printed and gate nothing. The figures of the constant form, weighted Idsat and effective current are reported and compared, not gated.
 
-Seven faults are planted. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
+Seven faults are planted in ``signoff/obringdelay.toml`` and one in ``signoff/sky130hd.toml``. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
 
 .. list-table::
    :header-rows: 1
@@ -588,10 +668,14 @@ Seven faults are planted. signoff applies each patch to a copy of the project an
      - OpenSTA's ring period is the lap from a rising input alone
      - ``pytest -q tests/test_sta.py -k ring_period``
      - ``test_ring_period_is_both_laps_by_hand``
+   * - ``slew_thresholds_ten_ninety``
+     - every arc edge's slew timed between 10% and 90% of the supply, whatever the header's thresholds
+     - ``pytest -q tests/test_arcs.py -k header_thresholds``
+     - ``test_slew_is_measured_at_the_header_thresholds_on_a_pwl_output``
 
-The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge. The sixth runs the arc deck on a cell whose output is a piecewise-linear source shaped as the XNOR2xp5 fall above (``tests/cases/glitch_output.sp``, a dip to 0.6 V, an overshoot to 0.735 V and a fall from 270 to 290 ps at 0.7 V), and holds its delay and slew to the final transition computed from the breakpoints. Its first crossing of 90% on the way down is at 254.2 ps, the dip, which would give a fall slew of 33.9 ps in place of 15.2 ps. The seventh reads the two laps of a recorded OpenSTA log of the opened ring (``tests/cases/sta_ring_R_tt.txt``, 148.152298 ps and 149.725006 ps) and holds the period to their sum; one lap is half of it.
+The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge. The sixth runs the arc deck on a cell whose output is a piecewise-linear source shaped as the XNOR2xp5 fall above (``tests/cases/glitch_output.sp``, a dip to 0.6 V, an overshoot to 0.735 V and a fall from 270 to 290 ps at 0.7 V), and holds its delay and slew to the final transition computed from the breakpoints. Its first crossing of 90% on the way down is at 254.2 ps, the dip, which would give a fall slew of 33.9 ps in place of 15.2 ps. The seventh reads the two laps of a recorded OpenSTA log of the opened ring (``tests/cases/sta_ring_R_tt.txt``, 148.152298 ps and 149.725006 ps) and holds the period to their sum; one lap is half of it. The eighth runs the arc deck on the sky130 header of ss_100C_1v60 (slew thresholds 20% and 80% of 1.6 V) and a cell whose output is a piecewise-linear source with a bend between the thresholds (``tests/cases/pwl_output_sky130.sp``). Its falling slew is 300 ps by hand (1.28 V at 140 ps, 0.32 V at 440 ps) and its rising slew 93.33 ps, where 10% and 90% would give 400 ps and 146.67 ps.
 
 Pending list
 ------------
 
-``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row that names an accuracy figure (``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring``, the kit ``reference`` median, or an arc delay or slew). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back. A cell left out of a library stands under signoff's item ``obringdelay-FLAVOUR-CORNER:liberty:CELL_ASAP7_75t_FLAVOUR/CORNER/present`` with its measured error, a corner left out as ``plan:corner:FLAVOUR-CORNER``, and a group without ``when`` left out of a written cell as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when``, each with its measured error. A row for a cell must name its variant, because signoff asks for the removal of a row under which nothing fails, and a corner left out has no cell items at all.
+``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. The chain, the ring, the device sweeps and logical effort of the sky130 inverters stand there as ``plan:sky130:chain``, ``plan:sky130:ring``, ``plan:sky130:devices`` and ``plan:sky130:effort``. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row that names an accuracy figure (``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring``, the kit ``reference`` median, or an arc delay or slew). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back. A cell left out of a library stands under signoff's item ``obringdelay-FLAVOUR-CORNER:liberty:CELL_ASAP7_75t_FLAVOUR/CORNER/present`` with its measured error, a corner left out as ``plan:corner:FLAVOUR-CORNER``, and a group without ``when`` left out of a written cell as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when``, each with its measured error. A row for a cell must name its variant, because signoff asks for the removal of a row under which nothing fails, and a corner left out has no cell items at all.

@@ -175,8 +175,9 @@ SKY130HD = Kit(
     mapping="inverters",
     # signoff measures the median against the kit's tables, which the project never reads, so a corner that misses
     # it is named here with the measured figure and its library is not written
-    left_out_corners={"ff_n40C_1v95": "kit median 20.65% against the 10% for extracted netlists (signoff of the "
-                                      "library from resistance and capacitance extraction, working tree of 2f33c76)"},
+    left_out_corners={"ff_n40C_1v95": "kit median 20.65% against the 10% for extracted netlists (signoff's reference "
+                                      "check of the library characterised without this entry in a copy of commit "
+                                      "232236f)"},
 )
 
 KITS = {kit.name: kit for kit in (ASAP7, SKY130HD)}

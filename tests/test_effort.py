@@ -295,19 +295,35 @@ def real_pin_deck(deck, cell, state, flavour):
 
 def test_fitted_xnor2_matches_real_pins(tmp_path):
     """a second simulation of XNOR2xp5 A at R tt, h = 3, where the state used (B = 0) draws 6% less than the
-    pin's largest capacitance: the fitted line against real pins with open outputs, like the chain's side loads"""
+    pin's largest capacitance: the fitted line against real pins with open outputs, like the chain's side loads;
+    the effort runs are those of characterise_effort for INVx2 A and XNOR2xp5 A alone"""
     variant = context.with_cells(kit_context(tmp_path), ["INVx2", "XNOR2xp5"])
-    kit_cells = cells.load_all("R", open(variant.netlist).read(), ("INVx2", "XNOR2xp5"))
-    found, _ = effort.characterise_effort(variant, kit_cells, TAU)
-    entry = next(entry for entry in found["inputs"] if (entry["cell"], entry["pin"]) == ("XNOR2xp5", "A"))
-    xnor = kit_cells[1]
-    state = next(state for state in xnor.side_states()["A"] if state.label == entry["side"])
+    inverter, xnor = cells.load_all("R", open(variant.netlist).read(), ("INVx2", "XNOR2xp5"))
+    capacitance = effort.measure_capacitance(variant, [inverter, xnor], variant.conditions.supply)
+    loads = lambda cell, state: effort.state_capacitance(capacitance[cell.name], state.pin, state.label)
 
-    point = effort.effort_point(0.35, 3, entry["capacitance"], 400e-12)
-    deck = real_pin_deck(effort.render_effort(variant, xnor, state, entry["capacitance"], [point]), xnor, state, "R")
+    states = xnor.side_states()["A"]
+    choice = effort.run_effort(variant, [(xnor, state, loads(xnor, state), (effort.CHOICE_FANOUT,)) for state in states],
+                               TAU, "choice")
+    side = effort.slowest({state.label: choice[("XNOR2xp5", "A", state.label, effort.CHOICE_FANOUT)].delay
+                           for state in states})
+    state = next(state for state in states if state.label == side)
+    assert side == "B=0"
+    fanouts = tuple(fanout for fanout in effort.FANOUTS if fanout != effort.CHOICE_FANOUT)
+    inverter_state = inverter.side_states()["A"][0]
+    runs = effort.run_effort(variant, [(inverter, inverter_state, loads(inverter, inverter_state), effort.FANOUTS),
+                                       (xnor, state, loads(xnor, state), fanouts)], TAU)
+    runs.update(choice)
+    line = lambda cell, label: effort.fit_line(effort.FANOUTS, [runs[(cell, "A", label, fanout)].delay
+                                                                for fanout in effort.FANOUTS])
+    tau, _ = line("INVx2", "none")
+    g, p = effort.effort_parameters(tau, *line("XNOR2xp5", side))
+
+    point = effort.effort_point(0.35, 3, loads(xnor, state), 400e-12)
+    deck = real_pin_deck(effort.render_effort(variant, xnor, state, loads(xnor, state), [point]), xnor, state, "R")
     session = simulate.Session("pins", deck, list(variant.inputs), {0: effort.EFFORT_MEASURES}, simulate.osdi_module())
     variant.sessions([session])
     values = session.results[0]
     real = (values["out_first"] - values["in_first"] + values["out_second"] - values["in_second"]) / 2
     # the pin's largest capacitance put the capacitor deck 4.2% above the real pins, the state's own 0.9%
-    assert effort.predicted_delay(found["tau"], entry["g"], entry["p"], 3) == pytest.approx(real, rel=0.025, abs=0)
+    assert effort.predicted_delay(tau, g, p, 3) == pytest.approx(real, rel=0.025, abs=0)

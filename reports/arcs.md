@@ -131,7 +131,7 @@ By cell, over the variants above:
 
 ## R at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner tt` at commit c3d5376; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner tt` at commit 232236f; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
@@ -276,7 +276,7 @@ No output crossed a threshold more than once at any training point or centre.
 
 ## R at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner ss` at commit c3d5376; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner ss` at commit 232236f; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
@@ -425,7 +425,7 @@ Points whose output crossed a threshold more than once inside the edge's window,
 
 ## R at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner ff` at commit c3d5376; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner ff` at commit 232236f; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
@@ -570,7 +570,7 @@ No output crossed a threshold more than once at any training point or centre.
 
 ## L at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner tt` at commit c3d5376; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner tt` at commit 232236f; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B2 is left out: AOI22xp5_ASAP7_75t_L B2 fall_transition table against the model -6.98% at 310 ps, 0.5175 fF, 13.97 of its share with 25 points an axis at most.
 
@@ -711,7 +711,7 @@ No output crossed a threshold more than once at any training point or centre.
 
 ## L at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner ss` at commit c3d5376; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner ss` at commit 232236f; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B2 is left out: AOI22xp5_ASAP7_75t_L B2 fall_transition table against the model -4.47% at 310 ps, 1.035 fF, 8.94 of its share with 25 points an axis at most.
 
@@ -852,7 +852,7 @@ No output crossed a threshold more than once at any training point or centre.
 
 ## L at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner ff` at commit c3d5376; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner ff` at commit 232236f; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B2 is left out: AOI22xp5_ASAP7_75t_L B2 fall_transition table against the model -7.40% at 180 ps, 0.675 fF, 14.79 of its share with 25 points an axis at most.
 
@@ -993,7 +993,7 @@ No output crossed a threshold more than once at any training point or centre.
 
 ## SL at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner tt` at commit c3d5376; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner tt` at commit 232236f; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model -2.23 ps at 110 ps, 0.675 fF, 11.15 of its share with 25 points an axis at most.
 
@@ -1134,7 +1134,7 @@ No output crossed a threshold more than once at any training point or centre.
 
 ## SL at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ss` at commit c3d5376; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ss` at commit 232236f; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model -3.87% at 125 ps, 1.71 fF, 7.73 of its share with 25 points an axis at most.
 
@@ -1275,7 +1275,7 @@ No output crossed a threshold more than once at any training point or centre.
 
 ## SL at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ff` at commit c3d5376; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ff` at commit 232236f; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model -2.31 ps at 77.5 ps, 0.72 fF, 11.54 of its share with 25 points an axis at most.
 
