@@ -62,6 +62,7 @@ class Kit:
     stage_models: bool
     mapping: str
     left_out_corners: dict
+    signoff_pattern: str
 
     def check(self, flavour, corner=None):
         if flavour not in self.flavours:
@@ -114,8 +115,9 @@ class Kit:
         self.check(flavour)
         return one_file(expand(self.lef_pattern, flavour=flavour), "LEF")
 
-    def rail(self, pin):
-        return self.rails.get(pin)
+    def signoff_name(self, flavour, corner):
+        """the name that signoff gives a variant's run, as its configuration sets it"""
+        return self.signoff_pattern.format(flavour=flavour, corner=corner)
 
 
 ASAP7 = Kit(
@@ -144,6 +146,7 @@ ASAP7 = Kit(
     stage_models=True,
     mapping="abc",
     left_out_corners={},
+    signoff_pattern="obringdelay-{flavour}-{corner}",
 )
 
 # the kit's start-up file asks for hspice compatibility; loading its whole model section takes 8 s a run, so runs
@@ -178,6 +181,7 @@ SKY130HD = Kit(
     left_out_corners={"ff_n40C_1v95": "kit median 20.65% against the 10% for extracted netlists (signoff's reference "
                                       "check of the library characterised without this entry in a copy of commit "
                                       "232236f)"},
+    signoff_pattern="sky130hd-{corner}",
 )
 
 KITS = {kit.name: kit for kit in (ASAP7, SKY130HD)}

@@ -29,7 +29,18 @@ class ReportError(ObringdelayError):
 
 def signoff_folder(flavour, corner):
     # signoff writes under the project's own build folder, whatever OBRINGDELAY_BUILD says
-    return os.path.join("build", "signoff", f"obringdelay-{flavour}-{corner}")
+    return os.path.join("build", "signoff", kits.for_flavour(flavour).signoff_name(flavour, corner))
+
+
+def read_json(path, missing):
+    """the file's data; missing says what makes the file when it is not there"""
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except FileNotFoundError:
+        raise ReportError(f"{path}: not found; {missing}")
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ReportError(f"{path}: {error}")
 
 
 def bench_results(flavour, corner, bench):
@@ -434,25 +445,16 @@ def effort_document(variants):
 
 
 def signoff_report(flavour, corner):
-    path = os.path.join(signoff_folder(flavour, corner), "report.json")
-    try:
-        with open(path) as handle:
-            return json.load(handle)
-    except FileNotFoundError:
-        raise ReportError(f"{path}: not found; run signoff for {flavour} at {corner} first")
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: {error}")
+    return read_json(os.path.join(signoff_folder(flavour, corner), "report.json"),
+                     f"run signoff for {flavour} at {corner} first")
+
+
+def results_path(name, flavour, corner):
+    return os.path.join(flow.build_folder("results"), f"{name}_{flavour}_{corner}.json")
 
 
 def characterise_results(name, flavour, corner):
-    path = os.path.join(flow.build_folder("results"), f"{name}_{flavour}_{corner}.json")
-    try:
-        with open(path) as handle:
-            return json.load(handle)
-    except FileNotFoundError:
-        raise ReportError(f"{path}: not found; run characterise for {flavour} at {corner} first")
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: {error}")
+    return read_json(results_path(name, flavour, corner), f"run characterise for {flavour} at {corner} first")
 
 
 def arc_results(flavour, corner):
@@ -798,14 +800,6 @@ def reading(path):
         raise ReportError(f"{path}: cannot read it ({type(error).__name__}: {error})") from None
 
 
-def results_path(name, flavour, corner):
-    return os.path.join(flow.build_folder("results"), f"{name}_{flavour}_{corner}.json")
-
-
-def kit_signoff_folder(flavour, corner):
-    return os.path.join("build", "signoff", f"{flavour}-{corner}")
-
-
 def kit_signoff_command(corner):
     return f"signoff run signoff/sky130hd.toml -D corners={corner}"
 
@@ -836,15 +830,9 @@ def library_left_out(flavour, corner):
 
 def kit_signoff(flavour, corner):
     """(verdict, kit median in %) of signoff's run at a corner whose library is written"""
-    path = os.path.join(kit_signoff_folder(flavour, corner), "report.json")
+    path = os.path.join(signoff_folder(flavour, corner), "report.json")
     key = f"kit_median_error_{corner}_extracted_pct"
-    try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except FileNotFoundError:
-        raise ReportError(f"{path}: not found; run signoff for {flavour} at {corner} first")
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ReportError(f"{path}: {error}")
+    data = signoff_report(flavour, corner)
     with reading(path):
         verdict, median = str(data["verdict"]), data["figures"][key]
         if isinstance(median, bool) or not isinstance(median, (int, float)):
@@ -854,7 +842,7 @@ def kit_signoff(flavour, corner):
 
 def kit_comparison(flavour, corner):
     """(table, |own - kit| in % of |kit|) of every entry that signoff's reference check compared"""
-    path = os.path.join(kit_signoff_folder(flavour, corner), "models", f"reference.{corner}.csv")
+    path = os.path.join(signoff_folder(flavour, corner), "models", f"reference.{corner}.csv")
     entries = []
     try:
         with open(path, newline="") as handle:

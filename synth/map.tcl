@@ -14,6 +14,22 @@ proc selected_count {pattern} {
     return [string trim [tee -q -s result.string scratchpad -get select.count]]
 }
 
+# the count of every library cell in top, which must hold nothing else
+proc library_counts {top cells liberty} {
+    set counts {}
+    set mapped 0
+    foreach cell $cells {
+        set count [selected_count "$top/t:$cell"]
+        lappend counts $cell $count
+        incr mapped $count
+    }
+    set total [selected_count "$top/t:*"]
+    if {$mapped != $total} {
+        error "$top holds cells that are not in $liberty ([expr {$total - $mapped}] of $total)"
+    }
+    return $counts
+}
+
 proc map_design {design top liberty netlist} {
     design -reset
     read_liberty -lib $liberty
@@ -30,19 +46,7 @@ proc map_design {design top liberty netlist} {
     abc -liberty $liberty -script {+strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;dch,-f;map}
     opt_clean -purge
 
-    # library cells only
-    set counts {}
-    set mapped 0
-    foreach cell $cells {
-        set count [selected_count "$top/t:$cell"]
-        lappend counts $cell $count
-        incr mapped $count
-    }
-    set total [selected_count "$top/t:*"]
-    if {$mapped != $total} {
-        error "$top holds cells that are not in $liberty ([expr {$total - $mapped}] of $total)"
-    }
-
+    set counts [library_counts $top $cells $liberty]
     write_verilog -noattr $netlist
     return $counts
 }

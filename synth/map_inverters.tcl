@@ -85,19 +85,7 @@ proc map_design {design top liberty netlist} {
     # opt_clean also removes $_BUF_ cells
     opt_clean -purge
 
-    # library cells only
-    set counts {}
-    set mapped 0
-    foreach cell $cells {
-        set count [selected_count "$top/t:$cell"]
-        lappend counts $cell $count
-        incr mapped $count
-    }
-    set total [selected_count "$top/t:*"]
-    if {$mapped != $total} {
-        error "$top holds cells that are not in $liberty ([expr {$total - $mapped}] of $total)"
-    }
-
+    set counts [library_counts $top $cells $liberty]
     write_verilog -noattr $netlist
     return $counts
 }
