@@ -673,7 +673,7 @@ Seven faults are planted in ``signoff/obringdelay.toml`` and one in ``signoff/sk
      - ``pytest -q tests/test_arcs.py -k header_thresholds``
      - ``test_slew_is_measured_at_the_header_thresholds_on_a_pwl_output``
 
-The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge. The sixth runs the arc deck on a cell whose output is a piecewise-linear source shaped as the XNOR2xp5 fall above (``tests/cases/glitch_output.sp``, a dip to 0.6 V, an overshoot to 0.735 V and a fall from 270 to 290 ps at 0.7 V), and holds its delay and slew to the final transition computed from the breakpoints. Its first crossing of 90% on the way down is at 254.2 ps, the dip, which would give a fall slew of 33.9 ps in place of 15.2 ps. The seventh reads the two laps of a recorded OpenSTA log of the opened ring (``tests/cases/sta_ring_R_tt.txt``, 148.152298 ps and 149.725006 ps) and holds the period to their sum; one lap is half of it. The eighth runs the arc deck on the sky130 header of ss_100C_1v60 (slew thresholds 20% and 80% of 1.6 V) and a cell whose output is a piecewise-linear source with a bend between the thresholds (``tests/cases/pwl_output_sky130.sp``). Its falling slew is 300 ps by hand (1.28 V at 140 ps, 0.32 V at 440 ps) and its rising slew 93.33 ps, where 10% and 90% would give 400 ps and 146.67 ps.
+The patches are in ``tests/faults/``, named after the fault. The first two tests are hand calculations on SL values at tt, where V_TAN and V_TAP differ by 26 mV, so the first fault moves the pull-down delay. The third renders the effort deck of NAND2xp5 at h = 4 and reads every loaded node, and the fourth is the second simulation of XNOR2xp5 A described under Logical effort. The fifth reads one arc point of made-up crossing times against a hand calculation: an inverter's first output edge falls, so its falling delay and slew must come from the first input edge. The sixth runs the arc deck on a cell whose output is a piecewise-linear source shaped as the XNOR2xp5 fall above (``tests/cases/glitch_output.sp``, a dip to 0.6 V, an overshoot to 0.735 V and a fall from 270 to 290 ps at 0.7 V), and holds its delay and slew to the final transition computed from the breakpoints. Its first crossing of 90% on the way down is at 254.2 ps, the dip, which would give a fall slew of 33.9 ps in place of 15.2 ps. The seventh reads the two laps of a recorded OpenSTA log of the opened ring (``tests/cases/sta_ring_R_tt.txt``, 148.152298 ps and 149.725006 ps) and holds the period to their sum; one lap is half of it. The eighth runs the arc deck on the sky130 header of ss_100C_1v60 (slew thresholds 20% and 80% of 1.6 V) and a cell whose output is a piecewise-linear source with a bend between the thresholds (``tests/cases/pwl_output_sky130.sp``). Its falling slew is 300 ps from the breakpoints (1.28 V at 140 ps, 0.32 V at 440 ps) and its rising slew 93.33 ps, where 10% and 90% would give 400 ps and 146.67 ps.
 
 Pending list
 ------------
