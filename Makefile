@@ -27,12 +27,15 @@ $(VENV)/installed: pyproject.toml
 
 setup: $(VENV)/installed
 
+# with -j the variants run side by side, which keeps both cores of a small machine busy through each variant's
+# fits and single sessions
 characterise: setup
-	for variant in $(VARIANTS); do \
-	  $(PY) -m obringdelay characterise --flavour $${variant%-*} --corner $${variant#*-} $(jobs_flag) || exit 1; \
-	done
+	$(MAKE) $(addprefix characterise-,$(VARIANTS))
 	$(MAKE) libraries
 	$(PY) -m obringdelay variants $(foreach variant,$(VARIANTS),--variant $(variant))
+
+characterise-%: setup
+	$(PY) -m obringdelay characterise --flavour $(call flavour_of,$*) --corner $(call corner_of,$*) $(jobs_flag)
 
 # one library a flavour and corner from the header and cell fragments, and a sample of the kit's inverter alone,
 # which the header folder names; a corner that characterise left out has no header fragment and gets neither

@@ -92,10 +92,10 @@ The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for 
 1. It checks that `ngspice`, `sta`, `yosys`, `magic` and `signoff` are on PATH, that ngspice is version 45, and that `PDK_ROOT` and `FLOW_HOME` are set, and stops if not.
 2. It installs `make`, `git` and `patch` with apt-get where they are missing.
 3. It runs `make setup` and then `make test`.
-4. It characterises its sample, R at ss, L at tt, SL at ff and the sky130 inverters at ss_100C_1v60, merges their libraries and checks their includes against the pending list. R at ss is the slowest variant and SL at ff the fastest, and the sample holds every ASAP7 flavour and corner once.
+4. It characterises its sample, R at ss, L at tt, SL at ff and the sky130 inverters at ss_100C_1v60, two variants at a time (`make -j2 characterise`), merges their libraries and checks their includes against the pending list. R at ss is the slowest variant and SL at ff the fastest, and the sample holds every ASAP7 flavour and corner once.
 5. It removes the point cache `build/cache` and the ngspice run folders `build/runs`, because signoff copies the work tree into every fault copy and nothing after characterisation reads them.
 6. It runs `make mapping-VARIANT` for each variant of the sample.
-7. It runs `make signoff-VARIANT` for each variant of the sample.
+7. It runs `make signoff-VARIANT` for each variant of the sample, two at a time (`make -k -j2`), so that one variant's single-threaded checks and faults overlap the other's benches.
 8. It prints `signoff/pending`.
 
 It prints the time and exit status of each step and the total time. CI fails when a check, the setup, the unit tests, the characterisation or a mapping fails, or when a variant of the sample is not signed off with `SIGNOFF PASS`. The tools that come with the machine are checked and never installed over. `make` signs off all nine ASAP7 variants and the sky130 corners, and a miss there counts as a miss in CI.
