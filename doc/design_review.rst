@@ -204,7 +204,7 @@ The review of these changes in "Design review of the obringdelay plan" also foun
    * - 22, CI budget
      - The 2-core CI once the next release lands, recounted from the plan's own figures and one sky130 ring run: about 3,950 s against 3,600 s, even with the arc runs halved, because the sky130 variant and the temperature playback at every supply had no budget line.
      - serious
-     - ``.ci/run`` prints the time of every step and its total, and the README gives the step times on all cores and on two, so each part that lands shows its own line. The 2-core run must stay under 45 minutes, and a run over it stands in ``signoff/pending`` as ``plan:budget:two_core_ci``. The arc runs were not halved (finding 27), so the sky130 variant and the temperature playback must still find their time.
+     - ``.ci/run`` prints the time of every step and its total, and the README gives the step times on all cores and on two, so each part that lands shows its own line. The 2-core run must stay under 45 minutes, and a run over it stands in ``signoff/pending`` as ``plan:budget:two_core_ci``. The arc runs were not halved (finding 27), so the sky130 variant and the temperature playback must still find their time. With the sky130 variant in the sample (commit 0ca9731) the 2-core run took 3417 s, inside the specification's 60 minutes and 717 s over the 45. The sky130 variant's own runs are small, because each loads the two devices of the kit's model section alone (row "Whole model section").
      - The 2-core run of ``.ci/run`` in the README, alone under ``taskset -c 0,1``.
    * - 24, peer error
      - CharLib with PySpice 1.5 stops with ``IndexError: prop_in_out``, because PySpice 1.5 returns no ``.meas`` results. That is not the OSDI failure that the specification excuses, so the comparison cannot be recorded as done.

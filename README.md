@@ -28,13 +28,13 @@ Python 3.11 or later is needed. `make` creates the virtual environment `.venv` f
 ## Use
 
 ```
-make                          # characterise, map and sign off all twelve variants, write the reports
+make                          # characterise, map and sign off the nine ASAP7 variants and the sky130 corners, write the reports
 make test                     # unit tests
 make characterise VARIANTS="R-ss SL-ff" JOBS=4
 make signoff-L-tt             # sign off one variant that is already characterised
 ```
 
-A variant is a flavour and a corner, written `FLAVOUR-CORNER` (`R-tt`, `SL-ff`). The sky130 inverters are the flavour `sky130hd`, and their corners are the kit's PVT points (`sky130hd-ss_100C_1v60`). `make` runs the main job. It characterises every variant, signs off every variant with `signoff`, and writes the chain and ring reports. Every variant is signed off even when an earlier one fails, and the target fails if any did. `make test` runs the unit tests with pytest. Some of them run ngspice and read the kit, so both environment variables must be set for them too. Each finished ngspice session prints one progress line on standard error.
+A variant is a flavour and a corner, written `FLAVOUR-CORNER` (`R-tt`, `SL-ff`). The sky130 inverters are the flavour `sky130hd`, and their corners are the kit's PVT points (`sky130hd-ss_100C_1v60`). `make` runs the main job. It characterises every variant, signs off every variant with `signoff`, and writes the reports. A sky130 corner that is left out of Liberty (ff_n40C_1v95, whose kit median misses) has nothing for signoff to judge while `signoff/sky130hd.toml` has no bench, so it is not signed off and stands in `signoff/pending`. Every variant is signed off even when an earlier one fails, and the target fails if any did. `make test` runs the unit tests with pytest. Some of them run ngspice and read the kit, so both environment variables must be set for them too. Each finished ngspice session prints one progress line on standard error.
 
 | target | does |
 |---|---|
@@ -102,24 +102,22 @@ It prints the time and exit status of each step and the total time. CI fails whe
 
 ## CI time
 
-The times below were printed by `.ci/run` at commit fc94902, each on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it. The 2-core run ran alone under `taskset -c 0,1`, and the 8-core run had all 8 cores of the development machine to itself after it.
+The times below were printed by `.ci/run` at commit 0ca9731 on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it, alone on the machine under `taskset -c 0,1`. No 8-core run was made at this commit.
 
-| step | 8 cores | 2 cores |
-|---|---|---|
-| apt packages | 0 s | 0 s |
-| python environment | 55 s | 49 s |
-| unit tests | 201 s | 154 s |
-| characterise R-ss, L-tt and SL-ff | 543 s | 1233 s |
-| drop the point cache and run folders | 1 s | 1 s |
-| mapping R-ss, L-tt and SL-ff | 1 s | 1 s |
-| signoff R-ss | 203 s | 545 s |
-| signoff L-tt | 168 s | 394 s |
-| signoff SL-ff | 128 s | 350 s |
-| total | 1300 s | 2727 s |
+| step | 2 cores |
+|---|---|
+| apt packages | 0 s |
+| python environment | 43 s |
+| unit tests | 190 s |
+| characterise R-ss, L-tt, SL-ff and sky130hd-ss_100C_1v60, two at a time | 1965 s |
+| drop the point cache and run folders | 2 s |
+| mapping of the four | 2 s |
+| signoff of the four, two at a time | 1215 s |
+| total | 3417 s |
 
-The arc runs of the six cells are most of the characterisation time. Signoff copies the whole work tree into each of its seven fault copies a variant, so `.ci/run` removes the point cache and the run folders before signoff. At commit 5879363 the same 2-core run took 2730 s: characterise 1464 s and signoff 1018 s (484, 308 and 226 s). Between the two runs, of code that differs only in the stage fits, the report and their tests, characterise moved by 231 s and signoff by 271 s, each more than the 27 s by which the 2-core total is over the 45 minutes that the plan allows it, so that budget stands in `signoff/pending`. The same 2-core run at commit ae0fb35, whose code differs from fc94902 only by a refactor of the same arithmetic, took 3121 s (unit tests 171 s, characterise 1467 s, signoff 649, 467 and 321 s), 421 s over the 45 minutes. Both runs are inside the specification's 60 minutes. No lever halved the arc runs at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty").
+The total is inside the specification's 60 minutes and 717 s over the 45 minutes that the plan allows, so that budget stands in `signoff/pending`. The same 2-core run at commit c44b322, which ran the variants one at a time, characterised them in 1744 s after unit tests of 231 s, and its signoff was stopped unfinished. Run to run, characterise has moved by more than 200 s at the same code, so the two characterise figures do not tell the two ways apart. The sky130 variant adds little of it, because its runs load only the parameters and the two devices of the kit's model section: its arc runs and settings check took 254 s of CPU time in the make at commit 232236f. At commit fc94902, before the sky130 step, the 2-core run took 2727 s (characterise 1233 s, signoff 1289 s), and at ae0fb35 3121 s. The arc runs of the six ASAP7 cells are most of the characterisation time, and no lever halved them at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty"). Signoff copies the whole work tree into each of its fault copies, so `.ci/run` removes the point cache and the run folders before signoff.
 
-`make` of all nine variants at commit c3d5376 was run as its steps: `make characterise JOBS=7` from the point cache of the make at commit b527151, which took 4.1 minutes, then `make mapping`, then `make -k -j2 signoff` of all nine with the point cache and the run folders moved out of `build/` first, which took 23.6 minutes on 8 cores, and `obringdelay report`, which took 1.4 minutes with the leave-out study of 72 triangle forms under `taskset -c 2-7`. All nine gave SIGNOFF PASS. Note that signoff copies the whole work tree, `build/` included, for each planted fault. With the point cache of all nine variants (40,822 files, 179 MB) and the run folders (265 MB) in `build/`, the faults of R tt took 427 s in the make at b527151, and 81 to 86 s for each later variant once both were moved out. CI starts from an empty `build/` and removes both before its signoff.
+`make` of all twelve variants at commit 232236f was run as its steps: `make characterise JOBS=6` from the point cache of the earlier runs, which took 4.5 minutes, then `make mapping`, then `make -k -j2 signoff` with the point cache and the run folders moved out of `build/` first, which took 29.9 minutes on 5 cores (`taskset -c 0-4`) while other work ran on the rest, and `obringdelay report`, which took 55 s. All nine ASAP7 variants and the two written sky130 corners gave SIGNOFF PASS, and ff_n40C_1v95 stands in `signoff/pending`.
 
 ## Repository layout
 
