@@ -510,6 +510,11 @@ def template_grids(found, kit_cells, lightest):
     return {cell.name: axes(found, cell.drive, lightest) for cell in kit_cells}
 
 
+def template_bands(found, kit_cells, grids):
+    """{cell name: the loads of its light-load band}, empty where the axis starts at the template's first load"""
+    return {cell.name: light_band(found, cell.drive, grids[cell.name][1]) for cell in kit_cells}
+
+
 def effort_guesses(kit_cells, tau, unit_capacitance):
     """{cell name: guessed delay against load}, unit_capacitance the input capacitance of an x2 inverter"""
     return {cell.name: effort_guess(tau, unit_capacitance * cell.drive / 2) for cell in kit_cells}
@@ -541,7 +546,7 @@ def measure_drive(context, kit_cells, lightest):
     found = context.conditions
     slew = conditions.driver_slew_axis(found)[0]
     target = found.max_transition
-    guess = functools.partial(lambda window, load: window, DRIVE_WINDOW * target)
+    guess = lambda load: DRIVE_WINDOW * target
     states = {cell.name: cell.side_states()[cell.inputs[0]][0] for cell in kit_cells}
     loads = {cell.name: [lightest, lightest * DRIVE_SPREAD * cell.drive] for cell in kit_cells}
     runs, found_loads = {cell.name: [] for cell in kit_cells}, {}
@@ -582,29 +587,28 @@ def drive_grids(found, drive, lightest, points=DRIVE_AXIS_POINTS):
     return grids
 
 
-def drive_guesses(drive):
-    """{cell name: guessed delay against load}, the line through the drive runs' delay plus slew of the slower edge,
+def drive_guess(record):
+    """a cell's guessed delay against load: the line through its drive runs' delay plus slew of the slower edge,
     which reaches past the output's last threshold, held above the least of them"""
-    guesses = {}
-    for name, record in drive.items():
-        loads = [run["load"] for run in record["runs"]]
-        delays = [max(run["rise_delay"] + run["rise_slew"], run["fall_delay"] + run["fall_slew"])
-                  for run in record["runs"]]
-        slope, intercept = np.polyfit(loads, delays, 1)
-        guesses[name] = functools.partial(lambda floor, slope, intercept, load: max(floor, intercept + slope * load),
-                                          min(delays), float(slope), float(intercept))
-    return guesses
+    loads = [run["load"] for run in record["runs"]]
+    delays = [max(run["rise_delay"] + run["rise_slew"], run["fall_delay"] + run["fall_slew"]) for run in record["runs"]]
+    slope, intercept = (float(value) for value in np.polyfit(loads, delays, 1))
+    return lambda load: max(min(delays), intercept + slope * load)
 
 
-def characterise_arcs(context, kit_cells, grids, guesses, table_type):
+def drive_guesses(drive):
+    return {name: drive_guess(record) for name, record in drive.items()}
+
+
+def characterise_arcs(context, kit_cells, grids, guesses, table_type, bands=None):
     """arc runs, models, tables and their errors of every cell, one timing group a side state, and the rerun of the
-    settings sample; grids gives each cell's (slews, loads), guesses its guessed delay against load, and table_type
-    builds a table from (index_1, index_2, values)"""
+    settings sample; grids gives each cell's (slews, loads), guesses its guessed delay against load, bands the loads
+    of its light-load band if it has one, and table_type builds a table from (index_1, index_2, values)"""
     found = context.conditions
-    bands, jobs = {}, []
+    bands = {cell.name: () for cell in kit_cells} | (bands or {})
+    jobs = []
     for cell in kit_cells:
         slews, loads = grids[cell.name]
-        bands[cell.name] = light_band(found, cell.drive, loads) if context.kit.index_style == "template" else ()
         points = training_points(slews, loads) + unseen_points(slews, loads) + band_points(slews, bands[cell.name])
         for states in cell.side_states().values():
             for state in states:

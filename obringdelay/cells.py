@@ -8,7 +8,6 @@ from . import kits, netlists
 from .errors import ObringdelayError
 
 CELL_FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
-CELLS = kits.ASAP7.cells
 SOURCE_KEYS = {"output", "function", "drive"}
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'*&+|^()]))")
 OPERAND_START = ("name", "constant", "(", "!")
@@ -38,10 +37,6 @@ class Cell:
     inputs: tuple
     pins: tuple
     rails: tuple = tuple(kits.ASAP7.rails.items())
-
-    @property
-    def power_pins(self):
-        return tuple(pin for pin, _ in self.rails)
 
     def full_name(self, flavour):
         return netlists.cell_name(self.name, flavour)

@@ -3,7 +3,7 @@ import math
 import os
 from dataclasses import dataclass
 
-from . import conditions, kits, netlists, simulate
+from . import conditions, extraction, kits, netlists, simulate
 
 
 @dataclass(frozen=True)
@@ -50,7 +50,7 @@ def cell_netlist(kit, names, flavour, name="cells"):
     folder = build_folder("netlists", flavour)
     if kit.netlist_source == "kit":
         return os.path.abspath(netlists.write_cells(names, flavour, folder, name))
-    from . import extraction
+    # signoff simulates these very netlists and reads them from the project's own build folder
     paths = extraction.extract_cells([kit.cell_name(cell, flavour) for cell in names],
                                      os.path.join("build", flavour, "netlists"))
     return os.path.abspath(netlists.join_files(paths, folder, name))
@@ -61,7 +61,7 @@ def for_characterise(flavour, corner, jobs=None):
     found = conditions.read_conditions(flavour, corner)
     model = kit.model_file(corner)
     netlist = cell_netlist(kit, [kit.inverter], flavour, kit.cell_name(kit.inverter, flavour))
-    return Context(flavour, corner, found, f"{kit.model_lines(corner)}\n.temp {found.temperature:g}", netlist,
+    return Context(flavour, corner, found, f".include {model}\n.temp {found.temperature:g}", netlist,
                    (model, netlist), kit.cell_name(kit.inverter, flavour), build_folder("runs"), build_folder("cache"),
                    jobs, kit)
 

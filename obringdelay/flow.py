@@ -181,7 +181,8 @@ def characterise(flavour, corner, jobs=None):
     lightest = min(pin["capacitance"] for pins in capacitance.values() for pin in pins.values())
     grids = arcs.template_grids(found, kit_cells, lightest)
     guesses = arcs.effort_guesses(kit_cells, efforts["tau"], capacitance[effort.INVERTER]["A"]["capacitance"])
-    arc_results, _, settings_check = arcs.characterise_arcs(cell_context, kit_cells, grids, guesses, liberty.Table)
+    arc_results, _, settings_check = arcs.characterise_arcs(cell_context, kit_cells, grids, guesses, liberty.Table,
+                                                            arcs.template_bands(found, kit_cells, grids))
     built = library.characterise_library(found, flavour, corner, kit_cells, arc_results, capacitance, command)
 
     data = {
@@ -258,7 +259,7 @@ def characterise_cells(flavour, corner, jobs=None):
         "flavour": flavour,
         "corner": corner,
         "kit": kit.name,
-        "run": {"command": command, "commit": commit(), "header": found.path, "models": kit.model_lines(corner),
+        "run": {"command": command, "commit": commit(), "header": found.path, "models": variant.inputs[0],
                 "netlist": cell_context.netlist},
         "conditions": {"supply": found.supply, "temperature": found.temperature,
                        "max_transition": found.max_transition},

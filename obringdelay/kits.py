@@ -32,12 +32,12 @@ def one_file(pattern, what):
 
 @dataclass(frozen=True)
 class Kit:
-    """what differs between the kits: files, names, rails and how a library's axes are found
+    """what differs between the kits: files, names, rails, arc settings and mapping
 
-    index_style "template" takes the slews from the header's delay template and scales its loads by the drive in the
-    cell's name, "driver_waveform" takes the slews from the header's driver waveform and the loads from the cell's
-    measured drive; mapping "abc" maps with abc, which needs three cell classes and a NAND2, and "inverters" with a
-    techmap onto the library's inverter alone"""
+    a kit with stage models gets its table axes from the header's delay template, scaled by the drive in the cell's
+    name, and one without from the header's driver waveform and each cell's measured drive; mapping "abc" maps with
+    abc, which needs three cell classes and a NAND2, and "inverters" with a techmap onto the library's inverter
+    alone"""
     name: str
     flavours: dict
     corners: dict
@@ -56,7 +56,6 @@ class Kit:
     pg_types: dict
     lef_pattern: str
     netlist_source: str
-    index_style: str
     arc_steps: tuple
     table_points: int
     stage_models: bool
@@ -64,14 +63,14 @@ class Kit:
     left_out_corners: dict
     signoff_pattern: str
 
-    def check(self, flavour, corner=None):
-        if flavour not in self.flavours:
+    def check(self, flavour=None, corner=None):
+        if flavour is not None and flavour not in self.flavours:
             raise KitError(f"kit {self.name}: flavour {flavour!r} is not one of {', '.join(self.flavours)}")
         if corner is not None and corner not in self.corners:
             raise KitError(f"kit {self.name}: corner {corner!r} is not one of {', '.join(self.corners)}")
 
     def process(self, corner):
-        self.check(next(iter(self.flavours)), corner)
+        self.check(corner=corner)
         return self.corners[corner]
 
     def cell_name(self, cell, flavour):
@@ -102,9 +101,6 @@ class Kit:
             return os.path.abspath(models.write_subset(path, process, self.model_devices, target))
         except models.ModelError as error:
             raise KitError(str(error)) from None
-
-    def model_lines(self, corner):
-        return f".include {self.model_file(corner)}"
 
     def osdi(self):
         if self.osdi_pattern is None:
@@ -139,7 +135,6 @@ ASAP7 = Kit(
     pg_types={"VDD": "primary_power", "VSS": "primary_ground"},
     lef_pattern="{flow_home}/platforms/asap7/lef/asap7sc7p5t_28_{flavour}_1x_*.lef",
     netlist_source="kit",
-    index_style="template",
     arc_steps=(0.5e-12, 4e-12),
     # the plan's 13 points an axis cannot hold the table share, which INVx2 at R tt needs up to 20 loads for
     table_points=25,
@@ -170,7 +165,6 @@ SKY130HD = Kit(
     pg_types={"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"},
     lef_pattern="{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
     netlist_source="magic",
-    index_style="driver_waveform",
     arc_steps=(1e-12, 10e-12),
     # inv_16 at ss_100C_1v60 needs more than 25 points an axis to hold the table share at slow inputs
     table_points=33,

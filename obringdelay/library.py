@@ -63,7 +63,7 @@ def miss_text(cell_name, result):
         return (f"{cell_name} {entry['pin']} {entry['edge']} {entry['quantity']} ({entry['side']}) model "
                 f"{arcs.fmt_error(entry)}, {entry['ratio']:.2f} of its share")
     return (f"{cell_name} {table['pin']} {table['table']} table against the model {arcs.fmt_error(table)}, "
-            f"{table['ratio']:.2f} of its share with {result.get('most_points', arcs.MOST_POINTS)} points an axis at "
+            f"{table['ratio']:.2f} of its share with {result['most_points']} points an axis at "
             "most")
 
 

@@ -375,9 +375,10 @@ def time_ours(flavour, corner, names, jobs=None):
     pins = data["pins"]
     lightest = min(pin["capacitance"] for cell_pins in pins.values() for pin in cell_pins.values())
     start = time.perf_counter()
-    arcs.characterise_arcs(variant, kit_cells, arcs.template_grids(variant.conditions, kit_cells, lightest),
+    grids = arcs.template_grids(variant.conditions, kit_cells, lightest)
+    arcs.characterise_arcs(variant, kit_cells, grids,
                            arcs.effort_guesses(kit_cells, data["effort"]["tau"], pins[context.CELL]["A"]["capacitance"]),
-                           liberty.Table)
+                           liberty.Table, arcs.template_bands(variant.conditions, kit_cells, grids))
     return time.perf_counter() - start
 
 

@@ -786,8 +786,6 @@ def sta_document(variants):
 
 
 SKY130_DOCUMENT = "sky130.md"
-SKY130_LIMITS = os.path.join("signoff", "sky130hd.limits.toml")
-SKY130_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 KIT_BINS = (5, 10, 15, 20, 25, 30, 35, 40, 45, 50)
 
 
@@ -800,18 +798,19 @@ def reading(path):
         raise ReportError(f"{path}: cannot read it ({type(error).__name__}: {error})") from None
 
 
-def kit_signoff_command(corner):
-    return f"signoff run signoff/sky130hd.toml -D corners={corner}"
+def kit_signoff_command(flavour, corner):
+    return f"signoff run signoff/{kits.for_flavour(flavour).name}.toml -D corners={corner}"
 
 
-def kit_limit():
+def kit_limit(kit):
+    path = os.path.join("signoff", f"{kit.name}.limits.toml")
     try:
-        with open(SKY130_LIMITS, "rb") as handle:
+        with open(path, "rb") as handle:
             return float(tomllib.load(handle)["limits"]["reference_extracted_pct"])
     except FileNotFoundError:
-        raise ReportError(f"{SKY130_LIMITS}: not found")
+        raise ReportError(f"{path}: not found")
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise ReportError(f"{SKY130_LIMITS}: cannot read reference_extracted_pct ({error})")
+        raise ReportError(f"{path}: cannot read reference_extracted_pct ({error})")
 
 
 def library_left_out(flavour, corner):
@@ -864,7 +863,7 @@ def kit_comparison(flavour, corner):
 
 
 def kit_histogram(entries):
-    tables = [table for table in SKY130_TABLES if any(name == table for name, _ in entries)]
+    tables = [table for table in liberty.TABLE_KINDS if any(name == table for name, _ in entries)]
     tables += sorted({name for name, _ in entries} - set(tables))
     columns = {table: [error for name, error in entries if name == table] for table in tables}
     columns["all"] = [error for _, error in entries]
@@ -898,7 +897,7 @@ def sky130_corner(flavour, corner):
             for group in result["groups"]:
                 worst = [arcs.worst_entry([entry for entry in group[f"{kind}_points"] if entry["quantity"] == quantity])
                          for kind in ("model", "table") for quantity in ("delay", "slew")]
-                sizes = [f"{group['sizes'][table][0]} x {group['sizes'][table][1]}" for table in SKY130_TABLES]
+                sizes = [f"{group['sizes'][table][0]} x {group['sizes'][table][1]}" for table in liberty.TABLE_KINDS]
                 rows.append([cell, group["pin"], *map(edge_error_text, worst), *sizes, f"{drive[cell] * 1e15:.2f} fF"])
                 for entry in group["table_points"]:
                     errors[entry["quantity"]].append(relative_pct(entry))
@@ -924,7 +923,7 @@ def sky130_section(flavour, corner, found):
     if found["left_out"]:
         lines += [f"{source}. The library is not written, so signoff has no table to compare with the kit's.", ""]
     else:
-        lines += [f"{source}; the kit comparison from `{kit_signoff_command(corner)}` (verdict "
+        lines += [f"{source}; the kit comparison from `{kit_signoff_command(flavour, corner)}` (verdict "
                   f"{found['signoff'][0]}).", ""]
 
     lines += ["The worst entry of the model and of the written table at the unseen centres, by ratio, is given in "
@@ -933,7 +932,7 @@ def sky130_section(flavour, corner, found):
               "error is the model's. The table sizes are slew x load, and the load axis ends at the drive load, where "
               f"the slower edge's slew reaches default_max_transition ({found['max_transition'] * 1e12:g} ps).", "",
               "| cell | pin | model delay | model slew | table delay | table slew | "
-              + " | ".join(SKY130_TABLES) + " | load axis end |", "|---" * 11 + "|"]
+              + " | ".join(liberty.TABLE_KINDS) + " | load axis end |", "|---" * 11 + "|"]
     lines += ["| " + " | ".join(row) + " |" for row in found["rows"]]
 
     errors = found["errors"]
@@ -947,11 +946,12 @@ def sky130_section(flavour, corner, found):
 
 
 def sky130_document(variants):
-    limit = kit_limit()
+    kit = kits.for_flavour(conditions.split_variant(variants[0])[0])
+    limit = kit_limit(kit)
     corners = {variant: sky130_corner(*conditions.split_variant(variant)) for variant in variants}
     lines = ["# sky130 high-density inverters", "",
-             f"The inverters of sky130_fd_sc_hd ({', '.join(kits.SKY130HD.cells[:-1])} and "
-             f"{kits.SKY130HD.cells[-1]}) are run in ngspice on netlists "
+             f"The inverters of sky130_fd_sc_hd ({', '.join(kit.cells[:-1])} and "
+             f"{kit.cells[-1]}) are run in ngspice on netlists "
              "that Magic extracts from the kit's layouts with resistance and capacitance, each with a straight input "
              "ramp and a lumped load. The slew axis runs in geometric steps from the least slew of the header's driver "
              f"waveform to default_max_transition. The load axis holds {arcs.DRIVE_AXIS_POINTS} loads in geometric "
@@ -960,7 +960,7 @@ def sky130_document(variants):
              "bicubic surface is fitted to the delay and the slew of each output edge and checked at the arithmetic "
              "centres of the index intervals, which no fit used. The tables are written from the surfaces and refined "
              f"until bilinear interpolation holds against them on a dense grid, with at most "
-             f"{kits.SKY130HD.table_points} points an axis.", "",
+             f"{kit.table_points} points an axis.", "",
              "A ratio is the worst, over the points it covers, of each point's error over its allowance. The model is "
              "judged against ngspice at the unseen centres with a share of 4.5% or 1.8 ps, whichever is larger, and "
              "the table against the model on the dense grid with a share of 0.5% or 0.2 ps. The settings check runs "
@@ -995,7 +995,7 @@ def write(variants, folder):
     stage_variants, sky130_variants = [], []
     for variant in variants:
         flavour, _ = conditions.split_variant(variant)
-        (sky130_variants if kits.for_flavour(flavour) is kits.SKY130HD else stage_variants).append(variant)
+        (stage_variants if kits.for_flavour(flavour).stage_models else sky130_variants).append(variant)
     if stage_variants:
         write_stage_reports(stage_variants, folder)
     if sky130_variants:

@@ -199,7 +199,8 @@ def result(model_ratio, table_ratio):
              "predicted": 100e-12 * (1 + 0.045 * model_ratio), "ratio": model_ratio, "side": "B=1", "pin": "A"}
     table = {"slew": 240e-12, "load": 1.08e-15, "measured": 80e-12, "predicted": 80e-12 * (1 + 0.005 * table_ratio),
              "ratio": table_ratio, "pin": "A", "table": "cell_fall"}
-    return {"model_worst": entry, "table_worst": table, "worst_ratio": max(model_ratio, table_ratio)}
+    return {"model_worst": entry, "table_worst": table, "worst_ratio": max(model_ratio, table_ratio),
+            "most_points": arcs.MOST_POINTS}
 
 
 def test_model_and_table_misses_leave_the_cell_out():

@@ -7,7 +7,7 @@ import pytest
 from conftest import SUBCIRCUITS
 from liberty.parser import parse_liberty
 
-from obringdelay import cells, conditions, library, liberty, params
+from obringdelay import arcs, cells, conditions, kits, library, liberty, params
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MISS = "INVx2_ASAP7_75t_R A fall delay (none) model +5.40% at 320 ps, 0.72 fF, 1.20 of its share"
@@ -19,7 +19,7 @@ def found():
 
 
 def kit():
-    return [cells.load(name, "R", SUBCIRCUITS) for name in cells.CELLS]
+    return [cells.load(name, "R", SUBCIRCUITS) for name in kits.ASAP7.cells]
 
 
 def table(offset):
@@ -34,7 +34,7 @@ def result(ratio, pins):
              "predicted": 100e-12 * (1 + 0.045 * ratio), "ratio": ratio, "side": "none", "pin": pins[0]}
     table_entry = {**entry, "ratio": 0.5, "table": "cell_fall"}
     return {"loads": (1e-15, 8e-15, 64e-15), "model_worst": entry, "table_worst": table_entry, "worst_ratio": ratio,
-            "groups": [{"pin": pin, "sense": "negative_unate", "tables": tables, "when": None, "sdf_cond": None}
+            "most_points": arcs.MOST_POINTS, "groups": [{"pin": pin, "sense": "negative_unate", "tables": tables, "when": None, "sdf_cond": None}
                        for pin in pins], "left_out_groups": []}
 
 
@@ -51,7 +51,7 @@ def characterise(found, ratios):
 def test_library_merged_by_make_reads_back_with_every_value(found, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     built = characterise(found, {})
-    assert built == {"cells": list(cells.CELLS), "left_out": {}, "corner_left_out": "", "left_out_groups": {}}
+    assert built == {"cells": list(kits.ASAP7.cells), "left_out": {}, "corner_left_out": "", "left_out_groups": {}}
     done = subprocess.run(["make", "-s", "-f", os.path.join(ROOT, "Makefile"), "libraries", "VARIANTS=R-tt"],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -59,7 +59,7 @@ def test_library_merged_by_make_reads_back_with_every_value(found, tmp_path, mon
     with open(library.library_path("R", "tt")) as handle:
         merged = parse_liberty(handle.read())
     names = [str(group.args[0]) for group in merged.get_groups("cell")]
-    assert names == sorted(f"{name}_ASAP7_75t_R" for name in cells.CELLS)
+    assert names == sorted(f"{name}_ASAP7_75t_R" for name in kits.ASAP7.cells)
     nand = merged.get_groups("cell", "NAND2xp5_ASAP7_75t_R")[0]
     timing = [group for pin in nand.get_groups("pin") for group in pin.get_groups("timing")][1]
     values = timing.get_groups("cell_fall")[0].get_array("values")
@@ -75,9 +75,9 @@ def test_library_merged_by_make_reads_back_with_every_value(found, tmp_path, mon
 def test_missed_cell_is_left_out_and_never_written(found, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     built = characterise(found, {"INVx8": 1.01})
-    assert built["cells"] == [name for name in cells.CELLS if name != "INVx8"] and list(built["left_out"]) == ["INVx8"]
+    assert built["cells"] == [name for name in kits.ASAP7.cells if name != "INVx8"] and list(built["left_out"]) == ["INVx8"]
     assert sorted(os.listdir(os.path.join(library.folder("R", "tt"), "cells"))) == sorted(
-        f"{name}.lib" for name in cells.CELLS if name != "INVx8")
+        f"{name}.lib" for name in kits.ASAP7.cells if name != "INVx8")
     results = {cell.name: result(0.2, cell.inputs) for cell in kit()}
     missed = library.liberty_cell(kit()[1], "R", {**results["INVx8"], "worst_ratio": 1.01}, capacitance(["A"]), 0.1)
     with pytest.raises(liberty.LibertyError, match="not written"):
@@ -204,7 +204,8 @@ def test_left_out_group_keeps_its_cell_and_is_named_with_its_error(found, tmp_pa
     missed = result(0.2, ("B2",))
     missed["table_worst"] = {**missed["table_worst"], "ratio": 11.54, "table": "fall_transition", "pin": "B2"}
     results["AOI22xp5"]["left_out_groups"] = [{"pin": "B2", **{key: missed[key] for key in
-                                                               ("model_worst", "table_worst")}, "worst_ratio": 11.54}]
+                                                               ("model_worst", "table_worst")}, "worst_ratio": 11.54,
+                                          "most_points": arcs.MOST_POINTS}]
     built = library.characterise_library(found, "R", "tt", kit(), results,
                                          {cell.name: capacitance(cell.inputs) for cell in kit()}, "obringdelay test")
     assert "AOI22xp5" in built["cells"]
