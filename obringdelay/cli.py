@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 
 from . import bench, fit, flow, kits, library, params, peer, report, stage
@@ -8,34 +9,49 @@ FLAVOURS = kits.flavours()
 CORNERS = kits.corners()
 
 
-def prediction_point(arguments):
-    """(devices, the quadratic triangle model, supply, load, jitter step) of a predicting command, refused where the
-    supply or the added load lies outside what the fit and the playback cover"""
-    data = params.read(flow.params_path(arguments.flavour, arguments.corner))
-    devices = flow.devices_from_params(data)
-    nominal = data["conditions"]["supply"]
+def prediction_point(arguments, command):
+    """(devices, the quadratic triangle model, supply, load in F, load in fF, jitter step) of a predicting command,
+    refused where the supply or the added load is not a finite number or lies outside what the fit and the playback
+    cover"""
+    for name, value, unit in (("supply", arguments.supply, "V"), ("added load", arguments.load, "fF")):
+        if value is not None and not math.isfinite(value):
+            raise flow.FlowError(f"{name} {value} {unit} is not a finite number")
+    # adding zero turns a load of -0 into 0
+    added = arguments.load + 0.0
+    if added < 0:
+        raise flow.FlowError(f"added load {added:g} fF is negative")
+
+    path = flow.params_path(arguments.flavour, arguments.corner)
+    data = params.read(path)
+    params.require(data, path, kits.for_flavour(arguments.flavour).name, command,
+                   ("conditions", "sweep", "width", "model"))
+    try:
+        devices = flow.devices_from_params(data)
+        nominal = data["conditions"]["supply"]
+        swept = data["sweep"]["supplies"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise params.ParamsError(f"{path}: cannot read the stage model ({type(error).__name__}: {error}); run "
+                                 "characterise again") from None
+
     supply = nominal if arguments.supply is None else arguments.supply
-    if arguments.load < 0:
-        raise flow.FlowError(f"added load {arguments.load:g} fF is negative")
-    load = arguments.load * 1e-15
+    load = added * 1e-15
     step = flow.JITTER_STEP * nominal
-    swept = data["sweep"]["supplies"]
     if supply - step < min(swept) - 1e-9 or supply > max(swept) + 1e-9:
         raise flow.FlowError(f"{supply:.4f} V and its jitter step down to {supply - step:.4f} V must lie inside the "
                              f"device sweep, {min(swept):.4f} to {max(swept):.4f} V")
     least, greatest = flow.load_range(data)
     if not least - 1e-21 <= load <= greatest + 1e-21:
-        raise flow.FlowError(f"added load {arguments.load:g} fF a stage lies outside {least * 1e15:g} to "
+        raise flow.FlowError(f"added load {added:g} fF a stage lies outside {least * 1e15:g} to "
                              f"{greatest * 1e15:g} fF, the loads of the stage fit's training and playback points")
-    return devices, flow.triangle_models(data)["triangle"], supply, load, step
+    return devices, flow.triangle_models(data)["triangle"], supply, load, added, step
 
 
 def ring(arguments):
-    devices, model, supply, load, step = prediction_point(arguments)
+    devices, model, supply, load, added, step = prediction_point(arguments, "ring")
     period = fit.triangle_ring(devices, supply, load, model, arguments.stages)
     lower = fit.triangle_ring(devices, supply - step, load, model, arguments.stages)
     print(f"{arguments.flavour} {arguments.corner}: {arguments.stages} stages at {supply:.4f} V, "
-          f"{arguments.load:g} fF added a stage")
+          f"{added:g} fF added a stage")
     print(f"period = {period * 1e12:.3f} ps")
     print(f"frequency = {1 / period / 1e9:.4f} GHz")
     print(f"jitter = {(lower - period) * 1e12:.3f} ps (period change for a step from {supply:.4f} V "
@@ -44,11 +60,11 @@ def ring(arguments):
 
 
 def chain(arguments):
-    devices, model, supply, load, step = prediction_point(arguments)
+    devices, model, supply, load, added, step = prediction_point(arguments, "chain")
     delay = fit.triangle_prediction(devices, supply, load, model)
     lower = fit.triangle_prediction(devices, supply - step, load, model)
     print(f"{arguments.flavour} {arguments.corner}: {stage.STAGES}-stage FO3 chain at {supply:.4f} V, "
-          f"{arguments.load:g} fF added a stage")
+          f"{added:g} fF added a stage")
     print(f"delay = {delay * 1e12:.3f} ps")
     print(f"jitter = {(lower - delay) * 1e12:.3f} ps (delay change for a step from {supply:.4f} V "
           f"to {supply - step:.4f} V)")

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -56,6 +57,13 @@ def test_ring_command_prints_period_frequency_and_jitter(monkeypatch, tmp_path, 
     assert cli.main(["ring", "--flavour", "R", "--corner", "tt", "--stages", "5", "--load", "1"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     period = float(printed["period"].split()[0])
+    # at V_nom the supply terms of r and C_L vanish: V_TAN 0.234 V and V_TAP 0.257 V, K 1e-4 and 0.9e-4 A/V a fin,
+    # 6 fins each, r 1.03 and C_L 4 fF plus the added 1 fF; the period is 5 (t_DPD + t_DPU), 124.411 ps
+    r, load = 1.03, 5e-15
+    product = r * 6 * 6 * 1e-4 * 0.9e-4
+    pull_down = 2 * load * math.sqrt(0.257 / (product * (r * 0.7 - 0.257)))
+    pull_up = 2 * load * math.sqrt(0.234 / (product * (r * 0.7 - 0.234)))
+    assert period == pytest.approx(5 * (pull_down + pull_up) * 1e12, abs=1e-3)
     # GHz times ps
     assert float(printed["frequency"].split()[0]) * period == pytest.approx(1000, rel=1e-4)
     assert float(printed["jitter"].split()[0]) > 0
@@ -145,3 +153,70 @@ def test_report_into_a_folder_that_cannot_be_made_fails_on_one_line(tmp_path):
         flow.write_file(str(tmp_path / "taken" / "chain.md"), ["# Chain"])
     flow.write_file(str(tmp_path / "reports" / "chain.md"), ["# Chain"])
     assert (tmp_path / "reports" / "chain.md").read_text() == "# Chain\n"
+
+
+def sky130_params(tmp_path):
+    """a parameter file as characterise writes it for the sky130 inverters, which have no stage models"""
+    (tmp_path / "params").mkdir()
+    path = tmp_path / "params" / "sky130hd_ss_100C_1v60.toml"
+    params.write(path, {"flavour": "sky130hd", "corner": "ss_100C_1v60", "kit": "sky130hd",
+                        "conditions": {"supply": 1.6, "temperature": 100.0, "max_transition": 1.5e-9},
+                        "liberty": {"cells": ["inv_1"]}})
+    return path
+
+
+@pytest.mark.parametrize("command", ["ring", "chain"])
+def test_parameter_file_without_its_sweep_fails_on_one_line_naming_file_section_and_kit(tmp_path, command):
+    path = sky130_params(tmp_path)
+    result = run(tmp_path, command, "--flavour", "sky130hd", "--corner", "ss_100C_1v60")
+    assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.splitlines() == [
+        f"obringdelay: error: {path}: the parameter file of kit sky130hd has no [sweep], [width] or [model] section, "
+        f"which {command} needs"]
+
+    data = synthetic_data()
+    del data["sweep"]
+    params.write(tmp_path / "params" / "R_tt.toml", data)
+    result = run(tmp_path, command, "--flavour", "R", "--corner", "tt")
+    assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.splitlines() == [
+        f"obringdelay: error: {tmp_path / 'params' / 'R_tt.toml'}: the parameter file of kit asap7 has no [sweep] "
+        f"section, which {command} needs"]
+
+
+def test_garbled_sweep_fails_on_one_line(monkeypatch, tmp_path, capsys):
+    write_params(tmp_path)
+    data = synthetic_data()
+    del data["sweep"]["pmos"]
+    params.write(tmp_path / "params" / "R_tt.toml", data)
+    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    assert cli.main(["ring", "--flavour", "R", "--corner", "tt"]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        f"obringdelay: error: {tmp_path / 'params' / 'R_tt.toml'}: cannot read the stage model (KeyError: 'pmos'); "
+        "run characterise again"]
+
+
+@pytest.mark.parametrize("command", ["ring", "chain"])
+def test_load_of_minus_zero_prints_as_zero(monkeypatch, tmp_path, capsys, command):
+    write_params(tmp_path)
+    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    assert cli.main([command, "--flavour", "R", "--corner", "tt", "--load", "-0"]) == 0
+    first = capsys.readouterr().out.splitlines()[0]
+    assert first.endswith(", 0 fF added a stage") and "-0" not in first
+
+
+@pytest.mark.parametrize("command", ["ring", "chain"])
+@pytest.mark.parametrize("option, value, why", [
+    ("--supply", "nan", "supply nan V is not a finite number"),
+    ("--supply", "inf", "supply inf V is not a finite number"),
+    ("--load", "inf", "added load inf fF is not a finite number"),
+    ("--load", "-inf", "added load -inf fF is not a finite number"),
+    ("--load", "nan", "added load nan fF is not a finite number"),
+])
+def test_supply_or_load_that_is_not_finite_is_refused_on_one_line(monkeypatch, tmp_path, capsys, command, option,
+                                                                  value, why):
+    write_params(tmp_path)
+    monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path))
+    assert cli.main([command, "--flavour", "R", "--corner", "tt", f"{option}={value}"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.splitlines() == [f"obringdelay: error: {why}"]
