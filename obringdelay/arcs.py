@@ -520,23 +520,42 @@ def effort_guesses(kit_cells, tau, unit_capacitance):
     return {cell.name: effort_guess(tau, unit_capacitance * cell.drive / 2) for cell in kit_cells}
 
 
-def drive_load(runs, target):
-    """the next load to run towards an output slew of target, and whether the nearest run already holds it:
-    the secant through the two runs nearest the target, on the slower output edge; runs [(load, slew)]"""
+def drive_load(runs, target, name):
+    """the next load to run towards an output slew of target, and whether the nearest run already holds it; runs
+    [(load, slew)] of the cell name, on the slower output edge. The next load is the secant through the two runs
+    nearest the target, or, where that secant has no new positive load, the middle of the tightest interval of loads
+    whose runs lie on either side of the target, because a load already run would only repeat its run"""
     if len(runs) < 2:
-        raise ArcError("a drive estimate needs two runs at different loads")
+        raise ArcError(f"{name}: a drive estimate needs two runs at different loads")
     nearest = sorted(runs, key=lambda run: abs(run[1] - target))
     (load_1, slew_1), (load_2, slew_2) = nearest[:2]
     if abs(slew_1 - target) <= DRIVE_SHARE * target:
         return load_1, True
+
+    def already_run(load):
+        return any(abs(load - run[0]) <= 1e-9 * run[0] for run in runs)
+
     if not slew_1 != slew_2 or load_1 == load_2:
-        raise ArcError(f"two drive runs give the same slew or load ({load_1:g} F, {slew_1:g} s and {load_2:g} F, "
-                       f"{slew_2:g} s), so no load can be found for a slew of {target:g} s")
-    estimate = load_1 + (target - slew_1) * (load_2 - load_1) / (slew_2 - slew_1)
-    if not estimate > 0:
-        raise ArcError(f"the drive runs ({load_1:g} F, {slew_1:g} s and {load_2:g} F, {slew_2:g} s) put a slew of "
-                       f"{target:g} s at a load of {estimate:g} F")
-    return estimate, False
+        why = (f"two drive runs give the same slew or load ({load_1:g} F, {slew_1:g} s and {load_2:g} F, "
+               f"{slew_2:g} s)")
+    else:
+        estimate = load_1 + (target - slew_1) * (load_2 - load_1) / (slew_2 - slew_1)
+        if not estimate > 0:
+            why = (f"the drive runs ({load_1:g} F, {slew_1:g} s and {load_2:g} F, {slew_2:g} s) put a slew of "
+                   f"{target:g} s at a load of {estimate:g} F")
+        elif already_run(estimate):
+            why = (f"the secant through the drive runs at {load_1:g} F and {load_2:g} F lands on {estimate:g} F, "
+                   "which was run already")
+        else:
+            return estimate, False
+
+    below = [load for load, slew in runs if slew < target]
+    above = [load for load, slew in runs if slew > target]
+    if below and above:
+        middle = (max(below) + min(above)) / 2
+        if not already_run(middle):
+            return middle, False
+    raise ArcError(f"{name}: {why}, and no new load lies between runs on either side of a slew of {target:g} s")
 
 
 def measure_drive(context, kit_cells, lightest):
@@ -562,7 +581,7 @@ def measure_drive(context, kit_cells, lightest):
                 runs[cell.name].append({"load": point[1], "rise_slew": edges.rise.slew, "fall_slew": edges.fall.slew,
                                         "rise_delay": edges.rise.delay, "fall_delay": edges.fall.delay})
             load, done = drive_load([(run["load"], max(run["rise_slew"], run["fall_slew"]))
-                                     for run in runs[cell.name]], target)
+                                     for run in runs[cell.name]], target, cell.name)
             if done:
                 found_loads[cell.name] = load
             loads[cell.name] = [load]

@@ -152,13 +152,13 @@ def test_subset_of_a_missing_library_fails(tmp_path):
 
 def test_drive_load_is_the_secant_through_two_runs():
     # 3 fF + (250 - 200) ps x (1 - 3) fF / (100 - 200) ps
-    load, done = arcs.drive_load([(1 * FF, 100 * PS), (3 * FF, 200 * PS)], 250 * PS)
+    load, done = arcs.drive_load([(1 * FF, 100 * PS), (3 * FF, 200 * PS)], 250 * PS, "inv_1")
     assert load == pytest.approx(4 * FF, rel=1e-12) and not done
 
 
 @pytest.mark.parametrize("slew, done", [(201.98, True), (202.02, False), (198.02, True), (197.98, False)])
 def test_drive_load_is_done_within_one_percent_of_the_target(slew, done):
-    load, found = arcs.drive_load([(5 * FF, slew * PS), (1 * FF, 50 * PS)], 200 * PS)
+    load, found = arcs.drive_load([(5 * FF, slew * PS), (1 * FF, 50 * PS)], 200 * PS, "inv_1")
     assert found is done
     if done:
         assert load == 5 * FF
@@ -171,7 +171,7 @@ def test_drive_load_is_done_within_one_percent_of_the_target(slew, done):
 ])
 def test_drive_load_takes_the_two_runs_nearest_the_target_in_any_order(runs):
     # 50 ps and 60 ps from 200 ps: 2 fF + 50 ps x 2 fF / 110 ps
-    load, done = arcs.drive_load(runs, 200 * PS)
+    load, done = arcs.drive_load(runs, 200 * PS, "inv_1")
     assert load == pytest.approx((2 + 100 / 110) * FF, rel=1e-12) and not done
 
 
@@ -182,13 +182,29 @@ def test_drive_load_takes_the_two_runs_nearest_the_target_in_any_order(runs):
     ([(2 * FF, 150 * PS), (4 * FF, 200 * PS)], 99.5 * PS, "at a load of -"),
 ])
 def test_drive_load_without_a_positive_step_fails(runs, target, message):
-    with pytest.raises(arcs.ArcError, match=message):
-        arcs.drive_load(runs, target)
+    with pytest.raises(arcs.ArcError, match=f"^inv_4: .*{message}"):
+        arcs.drive_load(runs, target, "inv_4")
 
 
 def test_drive_load_just_short_of_a_zero_load_is_kept():
-    load, _ = arcs.drive_load([(2 * FF, 150 * PS), (4 * FF, 200 * PS)], 100.5 * PS)
+    load, _ = arcs.drive_load([(2 * FF, 150 * PS), (4 * FF, 200 * PS)], 100.5 * PS, "inv_1")
     assert load == pytest.approx(0.02 * FF, rel=1e-9)
+
+
+def test_drive_secant_that_lands_on_a_load_already_run_halves_the_bracket_instead():
+    # the secant through 1 fF (150 ps) and 3 fF (250 ps) lands on 2 fF, run already at 120 ps; the tightest loads on
+    # either side of 200 ps are 2 fF and 3 fF
+    runs = [(1 * FF, 150 * PS), (3 * FF, 250 * PS), (2 * FF, 120 * PS)]
+    for order in (runs, runs[::-1]):
+        load, done = arcs.drive_load(order, 200 * PS, "inv_1")
+        assert load == pytest.approx(2.5 * FF, rel=1e-12) and not done
+
+
+def test_drive_secant_that_lands_on_a_load_already_run_without_a_bracket_fails_naming_the_cell():
+    # the secant through 2 fF (300 ps) and 3 fF (400 ps) lands on 1 fF, run already at 500 ps, and every run lies
+    # above 200 ps
+    with pytest.raises(arcs.ArcError, match=r"^inv_2: the secant .* lands on 1e-15 F, which was run already"):
+        arcs.drive_load([(2 * FF, 300 * PS), (3 * FF, 400 * PS), (1 * FF, 500 * PS)], 200 * PS, "inv_2")
 
 
 # drive runs
@@ -250,6 +266,12 @@ def test_drive_that_never_comes_within_one_percent_fails_naming_the_cell(tmp_pat
                            sky130_cells("inv_1", "inv_4"), 2 * FF)
     assert len(law.passes) == arcs.DRIVE_PASSES
     assert all(set(found) == {"inv_4"} for found in law.passes[2:])
+    # the secant of 2 fF (100 ps) and 128 fF (3 ns) lands on its own earlier load again from the third pass, so
+    # the interval between the runs on either side of the target is halved instead
+    loads = [load for found in law.passes for load in found.get("inv_4", [])]
+    assert len(loads) == len(set(loads)) == arcs.DRIVE_PASSES + 1
+    assert loads[3:] == pytest.approx([(loads[0] + loads[2]) / 2, (loads[0] + 3 * loads[2]) / 4,
+                                       (loads[0] + 7 * loads[2]) / 8, (3 * loads[0] + 13 * loads[2]) / 16], rel=1e-12)
 
 
 # drive grids and guesses
