@@ -158,8 +158,13 @@ def sky130_build(tmp_path, monkeypatch, left_out=None):
         include += f'\n[models]\nno_liberty = "corner left out: {left_out}"\n'
     else:
         include += 'lib = ["build/lib/sky130hd/tt_025C_1v80/*.lib"]\n'
+        (build / "lib" / "sky130hd" / "tt_025C_1v80").mkdir(parents=True)
+        (build / "lib" / "sky130hd" / "tt_025C_1v80" / "obringdelay_sky130hd_tt_025C_1v80.lib").write_text(
+            "library (obringdelay_sky130hd_tt_025C_1v80) {\n}\n")
         (build / "signoff" / SKY130 / "report.json").write_text(json.dumps(
             {"verdict": "PASS", "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 9.5}}))
+        # signoff runs after the library is merged
+        os.utime(build / "lib" / "sky130hd" / "tt_025C_1v80" / "obringdelay_sky130hd_tt_025C_1v80.lib", (1e9, 1e9))
         shutil.copy(SKY130_REFERENCE, build / "signoff" / SKY130 / "models" / "reference.tt_025C_1v80.csv")
     (build / "variants" / f"{SKY130}.toml").write_text(include)
     return build
@@ -207,6 +212,30 @@ def test_sky130_report_needs_the_signoff_report_and_reference_check(tmp_path, mo
         report.sky130_document([SKY130])
     (build / "signoff" / SKY130 / "report.json").unlink()
     with pytest.raises(report.ReportError, match="sky130hd-tt_025C_1v80/report.json: not found; run signoff"):
+        report.sky130_document([SKY130])
+
+
+def test_sky130_report_refuses_a_signoff_report_older_than_its_library(tmp_path, monkeypatch):
+    build = sky130_build(tmp_path, monkeypatch)
+    library = build / "lib" / "sky130hd" / "tt_025C_1v80" / "obringdelay_sky130hd_tt_025C_1v80.lib"
+    verdict = build / "signoff" / SKY130 / "report.json"
+    stamp = os.path.getmtime(verdict)
+    os.utime(library, (stamp + 1, stamp + 1))
+    with pytest.raises(report.ReportError) as caught:
+        report.sky130_document([SKY130])
+    assert str(caught.value) == ("build/signoff/sky130hd-tt_025C_1v80/report.json is older than the library it judges, "
+                                 "build/lib/sky130hd/tt_025C_1v80/obringdelay_sky130hd_tt_025C_1v80.lib; run signoff "
+                                 "for sky130hd at tt_025C_1v80 again")
+    # a report.json as new as its library is taken
+    os.utime(library, (stamp, stamp))
+    assert any(line.startswith(f"| {SKY130} |") for line in report.sky130_document([SKY130]))
+
+
+def test_sky130_report_needs_the_library_that_signoff_judged(tmp_path, monkeypatch):
+    build = sky130_build(tmp_path, monkeypatch)
+    (build / "lib" / "sky130hd" / "tt_025C_1v80" / "obringdelay_sky130hd_tt_025C_1v80.lib").unlink()
+    with pytest.raises(report.ReportError, match="obringdelay_sky130hd_tt_025C_1v80.lib: not found, so "
+                                                 "build/signoff/sky130hd-tt_025C_1v80/report.json cannot be matched"):
         report.sky130_document([SKY130])
 
 
