@@ -401,7 +401,7 @@ The header of ``sky130_fd_sc_hd__CORNER.lib`` up to its first cell group gives t
 Load axis and windows
 ~~~~~~~~~~~~~~~~~~~~~
 
-The load axis of each cell runs in seven geometric steps from the smallest input pin capacitance of the five cells to the cell's drive load, the load at which the slower of its output edges reaches ``default_max_transition`` from the fastest input slew. The drive load is measured (``arcs.measure_drive``): the first input is run at the lightest pin and at 16 times it per unit of drive, then at the load that the secant through the two runs nearest the target gives, until the slower edge's slew lies within 1% of the target, at most six passes. The first window of these runs is twice ``default_max_transition``. The windows of the arc runs come from the drive runs: a line through their delay plus slew of the slower edge, against the load, held above the least of them, and doubled as for ASAP7 where an edge has not finished.
+The load axis of each cell runs in seven geometric steps from the smallest input pin capacitance of the five cells to the cell's drive load, the load at which the slower of its output edges reaches ``default_max_transition`` from the fastest input slew. The drive load is measured (``arcs.measure_drive``): the first input is run at the lightest pin and at 16 times it per unit of drive, then at the load that the secant through the two runs nearest the target gives, until the slower edge's slew lies within 1% of the target, at most six passes. Where that secant gives no new positive load (it lands on a load already run, or the two runs give the same slew), the next load halves the tightest interval between runs on either side of the target, and where no run lies on one side the drive fails with the cell named. No load is run twice. The first window of these runs is twice ``default_max_transition``. The windows of the arc runs come from the drive runs: a line through their delay plus slew of the slower edge, against the load, held above the least of them, and doubled as for ASAP7 where an edge has not finished.
 
 The arc transients use ``reltol=1e-4`` and the step rule of ASAP7, with bounds of 1 to 10 ps in place of 0.5 to 4 ps, because the stages are about ten times slower. The settings check runs its sample again at half the step, and every delay and slew stayed within 0.13 to 0.35 of its bound of 0.1% or 0.05 ps (table below), so the longer steps cost nothing that the bound can see. A table holds up to 33 points an axis, where ASAP7's hold 25, because ``inv_16`` at ss_100C_1v60 missed the table's share after 25 points (``cell_fall`` at 1.39 ns and 26 fF, 1.09 of its share) on the slow inputs of a light load, on the netlists extracted with capacitance alone. The written tables hold 13 to 32 points an axis.
 
@@ -422,7 +422,7 @@ The drive loads, which end the load axes, run from 97 fF (``inv_1`` at ss_100C_1
 
 ff_n40C_1v95 is characterised, but its library is not written. signoff measures the kit median against the kit's own tables, which the project never reads, so the corner is named with its measured median in the kit description (``left_out_corners``), and ``obringdelay characterise`` leaves it out as it leaves out an ASAP7 corner whose model misses. It stands in ``signoff/pending`` as ``plan:corner:sky130hd-ff_n40C_1v95``. At that corner the cells are slower than the kit's tables (``inv_1`` rise delay +30% at the median of its entries, with capacitance alone), and extracting the resistance makes it worse. Because ``signoff/sky130hd.toml`` has no bench yet, signoff has nothing to judge at a corner without a library, and ``make signoff-sky130hd-ff_n40C_1v95`` prints so and checks that the pending row is there, instead of running signoff.
 
-The library and writer are those of ASAP7, in the header's units, with the four ``pg_pin`` groups and ``related_power_pin : VPWR`` and ``related_ground_pin : VGND`` on every pin. ``reports/sky130.md`` gives every corner's kit median, worst unseen-centre errors, table sizes, drive loads and histograms. A sample library of ``inv_1`` alone is committed for every written corner (``liberty/obringdelay_inv_1_sky130hd_CORNER.lib``) and held by ``[[rebuilt]]``.
+The library and writer are those of ASAP7, in the header's units, with the four ``pg_pin`` groups and ``related_power_pin : VPWR`` and ``related_ground_pin : VGND`` on every pin. ``reports/sky130.md`` gives every corner's kit median, worst unseen-centre errors, table sizes, drive loads and histograms. It refuses a signoff ``report.json`` that is older than the library in ``build/lib`` that it judges, and a written corner whose library is missing, because the median would then belong to another library. A sample library of ``inv_1`` alone is committed for every written corner (``liberty/obringdelay_inv_1_sky130hd_CORNER.lib``) and held by ``[[rebuilt]]``.
 
 Sign-off of the sky130 libraries
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -571,7 +571,7 @@ Command                                                                         
 ``peer --flavour F --corner C --python PYTHON [--cell ...] [--mode ...]``       CharLib on INVx2 and NAND2xp5, ``reports/peer.md``
 =============================================================================== ==========================================================
 
-``ring`` reads the variant's parameter file and prints the period, the frequency and the jitter of the gated triangle model (r and C_L quadratic in V). ``chain`` prints the delay and the jitter of the 10-stage FO3 chain from the same model. Both default to the nominal supply and no added load, and ``ring`` to N = 11. N must be odd and at least 5. Both commands refuse a point outside what the fit and the playback cover, and name the range:
+``ring`` reads the variant's parameter file and prints the period, the frequency and the jitter of the gated triangle model (r and C_L quadratic in V). ``chain`` prints the delay and the jitter of the 10-stage FO3 chain from the same model. Both default to the nominal supply and no added load, and ``ring`` to N = 11. N must be odd and at least 5. A supply or added load that is not a finite number (``nan``, ``inf``) is refused, and a load given as ``-0`` is printed as 0. A parameter file that lacks a section the command needs (``conditions``, ``sweep``, ``width`` or ``model``) is refused on one line that names the file, the missing sections and the kit. The sky130 parameter files hold no stage models yet, so both commands refuse them in this way. Both commands refuse a point outside what the fit and the playback cover, and name the range:
 
 * The supply and its jitter step down must both lie inside the device sweep (0.9 to 1.1 V_nom).
 * The added load a stage must lie from 0 to 2 fF. That is the span of the chain's training loads (0 and 2 fF) and unseen loads (0, 1 and 2 fF), and characterise writes it into the parameter file as ``model.added_loads``. The ring's own playback runs with no added load, so a ring with an added load rests on the chain's playback of the same stage model.

@@ -73,7 +73,7 @@ The package can also be called directly. Its own errors are printed as one line,
 | `.venv/bin/python -m obringdelay compare-libraries BEFORE.lib AFTER.lib` | every table entry of two libraries of the same cells against the other's bilinear lookup, and the largest change of each cell against 0.1% or 0.05 ps |
 | `.venv/bin/python -m obringdelay peer --flavour R --corner tt --python .venv-peer/bin/python` | what `make peer` runs |
 
-`ring` and `chain` refuse a supply or an added load outside what the stage fit and the playback cover, and name that range (reference manual, section "Command line").
+`ring` and `chain` refuse a supply or an added load that is not a finite number or lies outside what the stage fit and the playback cover, and name that range. A parameter file without the stage models, as the sky130 corners have today, is refused with the file, the missing sections and the kit named (reference manual, section "Command line").
 
 ## Peer
 
