@@ -678,4 +678,4 @@ The patches are in ``tests/faults/``, named after the fault. The first two tests
 Pending list
 ------------
 
-``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. The chain, the ring, the device sweeps and logical effort of the sky130 inverters stand there as ``plan:sky130:chain``, ``plan:sky130:ring``, ``plan:sky130:devices`` and ``plan:sky130:effort``. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row that names an accuracy figure (``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring``, the kit ``reference`` median, or an arc delay or slew). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back. A cell left out of a library stands under signoff's item ``obringdelay-FLAVOUR-CORNER:liberty:CELL_ASAP7_75t_FLAVOUR/CORNER/present`` with its measured error, a corner left out as ``plan:corner:FLAVOUR-CORNER``, and a group without ``when`` left out of a written cell as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when``, each with its measured error. A row for a cell must name its variant, because signoff asks for the removal of a row under which nothing fails, and a corner left out has no cell items at all.
+``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. The chain, the ring, the device sweeps and logical effort of the sky130 inverters stand there as ``plan:sky130:chain``, ``plan:sky130:ring``, ``plan:sky130:devices`` and ``plan:sky130:effort``. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row keyed by an accuracy gate of signoff. These are the keys whose check is ``arcs`` or ``reference``, whatever the item, and the spec rows ``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring`` and ``sta_path``, under any name other than ``plan`` (such as ``obringdelay``, ``sky130hd-ss_100C_1v60`` or ``obringdelay-*``). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back. A cell left out of a library stands under signoff's item ``obringdelay-FLAVOUR-CORNER:liberty:CELL_ASAP7_75t_FLAVOUR/CORNER/present`` with its measured error, a corner left out as ``plan:corner:FLAVOUR-CORNER``, and a group without ``when`` left out of a written cell as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when``, each with its measured error. The test fails on a row under ``plan:corner:``, ``plan:arc:``, ``plan:effort:`` or a ``liberty`` item ending in ``/present`` whose reason gives no measured error in a form that characterise prints (such as ``+5.12% at 320 ps, 0.36 fF``, ``-6.1% at h = 1.5`` or ``kit median 20.65%``). A row for a cell must name its variant, because signoff asks for the removal of a row under which nothing fails, and a corner left out has no cell items at all.

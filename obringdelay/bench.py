@@ -124,7 +124,7 @@ def check_coverage(kit_cells, flavour, label, held, rows):
             elif key not in reasons:
                 problems.append(f"{cell.full_name(flavour)} {pin} is neither in the parameter file nor in the "
                                 f"pending list as {key}")
-            elif not pending.MEASURED.search(reasons[key]):
+            elif not pending.EFFORT_ERROR.search(reasons[key]):
                 problems.append(f"{key} gives no measured error in the form characterise prints "
                                 "(such as +5.62% at h = 5)")
     if problems:

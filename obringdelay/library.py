@@ -11,10 +11,8 @@ from .errors import ObringdelayError
 # map command fails without a NAND2 ("Please make sure that the supergate library has equivalents of AND2 or NAND2")
 FUNCTIONS = 3
 MAPPING_GATE = "NAND2xp5"
-# the error as characterise prints it, such as "+5.12% at 320 ps, 0.72 fF"
-MEASURED = re.compile(r"[+-]\d+(\.\d+)?\s*(%|ps) at \d+(\.\d+)? ps, \d+(\.\d+)? fF")
+# a ratio to a share as characterise prints it, such as "1.14 of its share"
 SHARE = re.compile(r"\d+\.\d+ of its share")
-MEDIAN = re.compile(r"kit median \d+(\.\d+)?%")
 
 
 class LibraryError(ObringdelayError):
@@ -158,10 +156,11 @@ def listed(label, what, key, reasons, error):
     characterise gave it"""
     if key not in reasons:
         return [f"{label}: {what}, but {key} is not in the pending list"]
-    if not (MEASURED.search(reasons[key]) or MEDIAN.search(reasons[key])):
+    if not (pending.ARC_ERROR.search(reasons[key]) or pending.KIT_MEDIAN.search(reasons[key])):
         return [f"{label}: {key} gives no measured error in the form characterise prints "
                 "(such as +5.12% at 320 ps, 0.72 fF, or kit median 12.3%)"]
-    stale = [found.group(0) for pattern in (MEASURED, SHARE, MEDIAN) for found in pattern.finditer(error)
+    stale = [found.group(0) for pattern in (pending.ARC_ERROR, SHARE, pending.KIT_MEDIAN)
+             for found in pattern.finditer(error)
              if found.group(0) not in reasons[key]]
     if stale:
         return [f"{label}: {key} does not give the error of the last characterisation, {'; '.join(stale)}"]

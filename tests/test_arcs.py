@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from conftest import SUBCIRCUITS, fake_context, kit_context
 
-from obringdelay import arcs, cells, conditions, context, kits, liberty, library, simulate, stage
+from obringdelay import arcs, cells, conditions, context, kits, liberty, library, pending, simulate, stage
 
 SLEWS = tuple(value * 1e-12 for value in (5, 10, 20, 40, 80, 160, 320))
 LOADS = tuple(value * 1e-15 for value in (1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16))
@@ -131,6 +131,17 @@ def test_read_point_gives_delay_and_slew_by_edge():
     assert rise.delay == pytest.approx(12.5e-12, rel=1e-9, abs=0) and rise.slew == pytest.approx(18e-12, rel=1e-9, abs=0)
 
 
+def test_read_point_divides_the_threshold_span_by_the_derate():
+    found = dataclasses.replace(header(), slew_derate=0.5)
+    state = cells.load("INVx2", "R", SUBCIRCUITS).side_states()["A"][0]
+    point = arcs.arc_point(found, 20e-12, 1e-15, 200e-12)
+    values = edge_values(22.5e-12, 30e-12, 40e-12, 24e-12, 247.5e-12, 260e-12, 252e-12, 270e-12)
+    rise, fall = arcs.read_point(found, state, point, values)
+    # 16 and 18 ps between the thresholds over a derate of 0.5
+    assert fall.slew == pytest.approx(32e-12, rel=1e-9, abs=0) and rise.slew == pytest.approx(36e-12, rel=1e-9, abs=0)
+    assert fall.delay == pytest.approx(7.5e-12, rel=1e-9, abs=0)
+
+
 @pytest.mark.parametrize("name, value", [("lower_second", 0.0), ("lower_first", 200e-12)])
 def test_read_point_asks_for_a_longer_window(name, value):
     found = header()
@@ -194,6 +205,15 @@ def test_ratio_shares_and_the_model_gate():
     assert stage.ratios(10.21e-12, 10e-12, arcs.TABLE_SHARE) > 1
 
 
+@pytest.mark.parametrize("share, measured, allowance", [
+    ("model", 100, 4.5), ("model", 10, 1.8), ("table", 100, 0.5), ("table", 10, 0.2)])
+def test_ratio_just_inside_and_just_past_each_share_and_floor(share, measured, allowance):
+    # 4.5% and 0.5% of 100 ps; at 10 ps the floors of 1.8 and 0.2 ps lie above 4.5% and 0.5% (0.45 and 0.05 ps)
+    share = {"model": arcs.MODEL_SHARE, "table": arcs.TABLE_SHARE}[share]
+    assert stage.ratios((measured + allowance - 0.01) * 1e-12, measured * 1e-12, share) < 1
+    assert stage.ratios((measured + allowance + 0.01) * 1e-12, measured * 1e-12, share) > 1
+
+
 def result(model_ratio, table_ratio):
     entry = {"quantity": "delay", "edge": "fall", "slew": 320e-12, "load": 0.72e-15, "measured": 100e-12,
              "predicted": 100e-12 * (1 + 0.045 * model_ratio), "ratio": model_ratio, "side": "B=1", "pin": "A"}
@@ -213,9 +233,17 @@ def test_model_and_table_misses_leave_the_cell_out():
         assert "NOR3xp33" in left_out and [cell.name for cell in kept] == ["INVx2", "INVx8", "NAND2xp5"]
         # the inverters and NAND2xp5 give abc two cell classes
         assert corner.startswith("fewer than 3 functions remain for abc")
-        assert library.MEASURED.search(corner)
+        assert pending.ARC_ERROR.search(corner)
     results["NAND2xp5"], results["NOR3xp33"] = result(1.02, 0.2), result(0.1, 0.5)
     assert library.decide(kit, results, "R")[2].startswith("NAND2xp5 left out, and abc's mapper needs a NAND2")
+
+
+@pytest.mark.parametrize("ratio, kept", [(0.99, True), (1.0, True), (1.01, False)])
+def test_cell_at_its_share_is_kept_and_just_past_it_left_out(ratio, kept):
+    kit = [cells.load(name, "R", SUBCIRCUITS) for name in ("INVx2", "INVx8", "NAND2xp5", "NOR3xp33")]
+    results = {"INVx2": result(0.1, 0.5), "INVx8": result(0.1, 0.5), "NAND2xp5": result(0.1, 0.5),
+               "NOR3xp33": result(ratio, 0.5)}
+    assert ("NOR3xp33" in library.decide(kit, results, "R")[1]) is not kept
 
 
 def test_inverter_miss_leaves_the_corner_out():
@@ -484,7 +512,7 @@ def test_slowest_picks_the_largest_delay_and_its_own_slew_in_either_order():
     first = Plain(lambda slew, load: 100e-12 + 0 * slew, lambda slew, load: 20e-12 + 0 * slew)
     slow = Plain(lambda slew, load: 101e-12 + 0 * slew, lambda slew, load: 25e-12 + 0 * slew)
     quick = Plain(lambda slew, load: 90e-12 + 0 * slew, lambda slew, load: 40e-12 + 0 * slew)
-    for order in ([first, slow, quick], [quick, slow, first]):
+    for order in ([slow, first, quick], [quick, first, slow]):
         slowest = arcs.Slowest(order)
         assert slowest.delay([10e-12], [1e-15])[0, 0] == pytest.approx(101e-12, rel=1e-12)
         assert slowest.slew([10e-12], [1e-15])[0, 0] == pytest.approx(25e-12, rel=1e-12)

@@ -18,12 +18,15 @@ def test_straight_line_gives_its_threshold_and_slope():
     assert point["k"] == pytest.approx(1.0e-4, rel=1e-9, abs=0)
 
 
-def test_fit_uses_only_the_upper_half_of_the_sweep():
+def test_fit_takes_every_point_from_half_the_supply_to_the_supply():
     supply = 0.7
     vgs = np.linspace(supply / 2, supply, extract.SWEEP_STEPS // 2 + 1)
-    bent = 1.0e-4 * (vgs - 0.25) + np.where(vgs < 0.5, 1e-6, 0.0)
-    point = extract.extract_point(supply, bent, 3.5e-5, 3.0e-5, 2.0e-6)
-    assert point["vta"] != pytest.approx(0.25, rel=1e-6, abs=0)
+    # a V about the middle of the fit (0.525 V) with zero mean is orthogonal to 1 and Vgs, so the fit over every
+    # point returns the base line, while the lower and upper halves alone have slopes of 0.8e-4 and 1.2e-4
+    bend = np.abs(vgs - 0.75 * supply) - np.mean(np.abs(vgs - 0.75 * supply))
+    point = extract.extract_point(supply, 1.0e-4 * (vgs - 0.25) + 2e-5 * bend, 3.5e-5, 3.0e-5, 2.0e-6)
+    assert point["vta"] == pytest.approx(0.25, rel=1e-9, abs=0)
+    assert point["k"] == pytest.approx(1.0e-4, rel=1e-9, abs=0)
 
 
 def test_truncated_sweep_fails():

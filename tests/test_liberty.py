@@ -248,6 +248,33 @@ def test_bilinear_off_the_grid_and_in_the_last_interval():
         liberty.bilinear(index_1, index_2, values, [41.0], [2.0])
 
 
+def test_bilinear_with_unequal_weights_in_the_last_interval():
+    index_1, index_2 = (10.0, 20.0, 40.0), (1.0, 2.0, 4.0)
+    values = ((1.0, 2.0, 4.0), (3.0, 5.0, 8.0), (6.0, 9.0, 15.0))
+    # corners 5, 8, 9, 15 at x = (25 - 20) / 20 and y = (3.5 - 2) / 2
+    x, y = 0.25, 0.75
+    hand = (1 - x) * (1 - y) * 5 + (1 - x) * y * 8 + x * (1 - y) * 9 + x * y * 15
+    assert liberty.bilinear(index_1, index_2, values, [25.0], [3.5])[0, 0] == pytest.approx(hand, rel=1e-12)
+
+
+def test_bilinear_of_several_slews_and_loads_has_a_row_a_slew():
+    # more loads than slews, and lookups at the top of both axes, so that an axis clipped to the other's length shows
+    table = Table((10.0, 20.0, 40.0), (1.0, 2.0, 4.0, 8.0),
+                  ((1.0, 2.0, 4.0, 7.0), (3.0, 5.0, 8.0, 12.0), (6.0, 9.0, 15.0, 24.0)))
+    slews, loads = (13.0, 40.0), (1.8, 3.5, 8.0)
+    found = liberty.bilinear(table.index_1, table.index_2, table.values, slews, loads)
+    assert found.shape == (2, 3)
+    for row, slew in zip(found, slews):
+        assert list(row) == pytest.approx([bilinear(table, slew, load) for load in loads], rel=1e-12)
+
+
+@pytest.mark.parametrize("slew, load", [(9.9, 2.0), (40.1, 2.0), (20.0, 0.9), (20.0, 4.1)])
+def test_bilinear_past_either_end_of_either_axis_fails(slew, load):
+    values = ((1.0, 2.0, 4.0), (3.0, 5.0, 8.0), (6.0, 9.0, 15.0))
+    with pytest.raises(LibertyError, match="outside"):
+        liberty.bilinear((10.0, 20.0, 40.0), (1.0, 2.0, 4.0), values, [slew], [load])
+
+
 @pytest.mark.parametrize("written, garbled, why", [
     ('time_unit : "1ps";', 'time_unit : "1fs";', "time_unit"),
     ("capacitive_load_unit (1,ff);", "capacitive_load_unit (1,nf);", "capacitive_load_unit"),

@@ -7,7 +7,7 @@ import pytest
 from conftest import SUBCIRCUITS
 from liberty.parser import parse_liberty
 
-from obringdelay import arcs, cells, conditions, kits, library, liberty, params
+from obringdelay import arcs, cells, conditions, kits, library, liberty, params, pending
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MISS = "INVx2_ASAP7_75t_R A fall delay (none) model +5.40% at 320 ps, 0.72 fF, 1.20 of its share"
@@ -132,7 +132,7 @@ def test_corner_with_two_functions_left_is_left_out_and_listed(found, tmp_path, 
     include = tomllib.loads(library.include_text(found, "test", "R", "tt", built))
     assert "lib" not in include["corner"][0] and "rebuilt" not in include
     reason = include["models"]["no_liberty"]
-    assert library.MEASURED.search(reason)
+    assert pending.ARC_ERROR.search(reason)
     assert library.check_listing("R-tt", include, []) != []
     assert library.check_listing("R-tt", include, [("plan:corner:R-tt", f"left out: {built['corner_left_out']}")]) == []
 
@@ -210,7 +210,7 @@ def test_left_out_group_keeps_its_cell_and_is_named_with_its_error(found, tmp_pa
                                          {cell.name: capacitance(cell.inputs) for cell in kit()}, "obringdelay test")
     assert "AOI22xp5" in built["cells"]
     assert list(built["left_out_groups"]) == ["AOI22xp5_ASAP7_75t_R/B2/no_when"]
-    assert library.MEASURED.search(built["left_out_groups"]["AOI22xp5_ASAP7_75t_R/B2/no_when"])
+    assert pending.ARC_ERROR.search(built["left_out_groups"]["AOI22xp5_ASAP7_75t_R/B2/no_when"])
 
 
 def test_left_out_group_must_stand_in_the_pending_list_with_its_error_and_only_then():

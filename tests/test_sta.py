@@ -204,6 +204,12 @@ def test_error_sign_and_worst_edge_in_either_order():
         sta.worst_edge({})
 
 
+def test_worst_edge_of_a_larger_positive_error_in_either_order():
+    # +12% outweighs -4%, so the positive edge is the worst one
+    assert sta.worst_edge({"rise": 12.0, "fall": -4.0}) == "rise"
+    assert sta.worst_edge({"rise": -4.0, "fall": 12.0}) == "fall"
+
+
 @pytest.mark.parametrize("own, load, fanout", [
     (1.0, 1.0, 3), (1.0, 0.2, 4), (1.0, 3.0, 1), (1.0, 0.857, 4), (1.0, 0.858, 3), (1.174, 4.539, 1)])
 def test_fanout_puts_the_effort_nearest_three_within_one_to_four_pins(own, load, fanout):
