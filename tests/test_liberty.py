@@ -258,12 +258,14 @@ def test_bilinear_with_unequal_weights_in_the_last_interval():
 
 
 def test_bilinear_of_several_slews_and_loads_has_a_row_a_slew():
-    # more loads than slews, and lookups at the top of both axes, so that an axis clipped to the other's length shows
-    table = Table((10.0, 20.0, 40.0), (1.0, 2.0, 4.0, 8.0),
-                  ((1.0, 2.0, 4.0, 7.0), (3.0, 5.0, 8.0, 12.0), (6.0, 9.0, 15.0, 24.0)))
-    slews, loads = (13.0, 40.0), (1.8, 3.5, 8.0)
+    # more loads than slews, and lookups in the third interval and at the top of both axes, so that an axis clipped
+    # to the other's length or to its second interval shows
+    table = Table((10.0, 20.0, 40.0, 80.0), (1.0, 2.0, 4.0, 8.0, 16.0),
+                  ((1.0, 2.0, 4.0, 7.0, 11.0), (3.0, 5.0, 8.0, 12.0, 17.0), (6.0, 9.0, 15.0, 24.0, 33.0),
+                   (10.0, 14.0, 23.0, 37.0, 52.0)))
+    slews, loads = (13.0, 60.0, 80.0), (1.8, 3.5, 12.0, 16.0)
     found = liberty.bilinear(table.index_1, table.index_2, table.values, slews, loads)
-    assert found.shape == (2, 3)
+    assert found.shape == (3, 4)
     for row, slew in zip(found, slews):
         assert list(row) == pytest.approx([bilinear(table, slew, load) for load in loads], rel=1e-12)
 
