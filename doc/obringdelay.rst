@@ -382,7 +382,7 @@ area                           ``$FLOW_HOME/platforms/asap7/lef``               
 Extraction
 ~~~~~~~~~~
 
-``magic/extract.tcl`` extracts one cell from ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/CELL.mag`` with the kit's ``libs.tech/magic/sky130A.magicrc``, in a run folder of its own under ``build/sky130hd/netlists/magic/``, because Magic otherwise writes its ``.ext`` file beside the layout, inside the PDK. It runs ``extract all``, then ``ext2sim`` and ``extresist all`` (tolerance 10), and ``ext2spice lvs``, ``ext2spice cthresh 0``, ``ext2spice extresist on`` and ``ext2spice``, so every coupling capacitance and the wires' resistance are kept. ``obringdelay/extraction.py`` runs Magic with no standard input, fails on a non-zero exit, a missing netlist or a line it does not know, and writes ``build/sky130hd/netlists/CELL.spice``, which is the very netlist that signoff simulates (the ``netlist`` key of ``signoff/sky130hd.toml``). Magic lists the parasitic elements in an order that changes from run to run, so the resistor and capacitor lines are sorted and numbered afresh, and the same layout always gives the same text.
+``magic/extract.tcl`` extracts one cell from ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/CELL.mag`` with the kit's ``libs.tech/magic/sky130A.magicrc``, in a run folder of its own under ``build/sky130hd/netlists/magic/CORNER/``, because Magic otherwise writes its ``.ext`` file beside the layout, inside the PDK, and because corners characterised side by side (``make -j``) extract the same cells. It runs ``extract all``, then ``ext2sim`` and ``extresist all`` (tolerance 10), and ``ext2spice lvs``, ``ext2spice cthresh 0``, ``ext2spice extresist on`` and ``ext2spice``, so every coupling capacitance and the wires' resistance are kept. ``obringdelay/extraction.py`` runs Magic with no standard input, fails on a non-zero exit, a missing netlist or a line it does not know, and writes ``build/sky130hd/netlists/CELL.spice``, which is the very netlist that signoff simulates (the ``netlist`` key of ``signoff/sky130hd.toml``). Magic lists the parasitic elements in an order that changes from run to run, so the resistor and capacitor lines are sorted and numbered afresh, and the same layout always gives the same text. This netlist, the prepared ASAP7 netlists and the sky130 model subset are rewritten only when their text changes, through a temporary file that replaces the old one, so a variant characterised beside another never reads a file half written.
 
 The netlists were extracted with capacitance alone at first, as in the plan. That put the kit median at 16.82% at ss_100C_1v60 and 12.61% at ff_n40C_1v95, against 5.99% at tt_025C_1v80 (signoff's ``reference`` check of the libraries characterised on the working tree of commit 2f33c76). With the resistance extracted too, the medians are those of the table below. The choice is one extraction for all corners, and it passes two corners where capacitance alone passes one.
 

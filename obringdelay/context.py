@@ -45,14 +45,15 @@ def build_folder(*parts):
     return os.path.join(os.environ.get("OBRINGDELAY_BUILD", "build"), *parts)
 
 
-def cell_netlist(kit, names, flavour, name="cells"):
-    """one netlist of the named kit cells, prepared from the kit's netlist or extracted from its layouts"""
+def cell_netlist(kit, names, flavour, corner, name="cells"):
+    """one netlist of the named kit cells, prepared from the kit's netlist or extracted from its layouts, the
+    extraction running under the corner's own label"""
     folder = build_folder("netlists", flavour)
     if kit.netlist_source == "kit":
         return os.path.abspath(netlists.write_cells(names, flavour, folder, name))
     # signoff simulates these very netlists and reads them from the project's own build folder
     paths = extraction.extract_cells([kit.cell_name(cell, flavour) for cell in names],
-                                     os.path.join("build", flavour, "netlists"))
+                                     os.path.join("build", flavour, "netlists"), corner)
     return os.path.abspath(netlists.join_files(paths, folder, name))
 
 
@@ -60,7 +61,7 @@ def for_characterise(flavour, corner, jobs=None):
     kit = kits.for_flavour(flavour)
     found = conditions.read_conditions(flavour, corner)
     model = kit.model_file(corner)
-    netlist = cell_netlist(kit, [kit.inverter], flavour, kit.cell_name(kit.inverter, flavour))
+    netlist = cell_netlist(kit, [kit.inverter], flavour, corner, kit.cell_name(kit.inverter, flavour))
     return Context(flavour, corner, found, f".include {model}\n.temp {found.temperature:g}", netlist,
                    (model, netlist), kit.cell_name(kit.inverter, flavour), build_folder("runs"), build_folder("cache"),
                    jobs, kit)
@@ -68,7 +69,7 @@ def for_characterise(flavour, corner, jobs=None):
 
 def with_cells(found, names):
     """the same context on a netlist that holds the named kit cells"""
-    netlist = cell_netlist(found.kit, names, found.flavour)
+    netlist = cell_netlist(found.kit, names, found.flavour, found.corner)
     return dataclasses.replace(found, netlist=netlist, inputs=(*found.inputs[:-1], netlist))
 
 

@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 
+from . import files
 from .errors import ObringdelayError
 
 SCRIPT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "magic", "extract.tcl")
@@ -131,14 +132,15 @@ def log_tail(log):
     return "\n".join(log.strip().splitlines()[-LOG_LINES:])
 
 
-def extract_cell(cell, folder):
-    """extract one cell in its own run folder and write folder/CELL.spice, returning its path"""
+def extract_cell(cell, folder, label):
+    """extract one cell in a run folder of its own under folder/magic/label, where variants extracted side by side
+    each have their label, and write folder/CELL.spice, returning its path"""
     if not shutil.which("magic"):
         raise ExtractionError("magic is not on PATH")
     rc = magic_rc()
     layout = layout_path(cell)
 
-    run = os.path.join(folder, "magic", cell)
+    run = os.path.join(folder, "magic", label, cell)
     shutil.rmtree(run, ignore_errors=True)
     os.makedirs(run)
     variables = {"EXTRACT_CELL": cell, "EXTRACT_FOLDER": os.path.dirname(layout)}
@@ -162,14 +164,8 @@ def extract_cell(cell, folder):
         raise ExtractionError(f"{written}: {error}\n{log_tail(log)}")
     # magic lists the parasitic elements in an order that changes from run to run, so they are sorted to keep the
     # netlist text the same for the same layout
-    text = sort_elements(text)
-
-    path = os.path.join(folder, f"{cell}.spice")
-    if not os.path.exists(path) or open(path).read() != text:
-        with open(path, "w") as handle:
-            handle.write(text)
-    return path
+    return files.replace_text(os.path.join(folder, f"{cell}.spice"), sort_elements(text))
 
 
-def extract_cells(cells, folder):
-    return [extract_cell(cell, folder) for cell in cells]
+def extract_cells(cells, folder, label):
+    return [extract_cell(cell, folder, label) for cell in cells]

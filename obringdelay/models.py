@@ -1,6 +1,7 @@
 import os
 import re
 
+from . import files
 from .errors import ObringdelayError
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
@@ -102,9 +103,4 @@ def device_subset(path, name, devices):
 
 
 def write_subset(path, name, devices, target):
-    text = device_subset(path, name, devices)
-    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-    if not os.path.exists(target) or open(target).read() != text:
-        with open(target, "w") as handle:
-            handle.write(text)
-    return target
+    return files.replace_text(target, device_subset(path, name, devices))

@@ -3,7 +3,7 @@ import re
 from collections import Counter
 from functools import lru_cache
 
-from . import kits
+from . import files, kits
 from .errors import ObringdelayError
 
 FLAVOURS = ("R", "L", "SL")
@@ -133,13 +133,7 @@ def write_cells(cells, flavour, folder, name="cells", kit="asap7"):
 
 
 def write_text(text, folder, name):
-    """folder/name.sp, rewritten only when its text changes, so the runs that hash it stay cached"""
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"{name}.sp")
-    if not os.path.exists(path) or open(path).read() != text:
-        with open(path, "w") as handle:
-            handle.write(text)
-    return path
+    return files.replace_text(os.path.join(folder, f"{name}.sp"), text)
 
 
 def join_files(paths, folder, name="cells"):

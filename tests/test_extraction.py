@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -38,7 +39,7 @@ def mag_listing():
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extracted")
-    return dict(zip(CELLS, extraction.extract_cells(CELLS, str(folder))))
+    return dict(zip(CELLS, extraction.extract_cells(CELLS, str(folder), "tt")))
 
 
 # extracted netlists
@@ -86,21 +87,33 @@ def test_every_inverter_has_both_device_types(extracted, cell):
 
 def test_the_kit_layout_folder_is_left_unchanged(tmp_path):
     before = mag_listing()
-    extraction.extract_cell(INVERTER, str(tmp_path))
+    extraction.extract_cell(INVERTER, str(tmp_path), "tt")
     assert mag_listing() == before
     assert not [name for name, _, _ in before if not name.endswith(".mag")]
-    assert (tmp_path / "magic" / INVERTER / f"{INVERTER}.ext").is_file()
+    assert (tmp_path / "magic" / "tt" / INVERTER / f"{INVERTER}.ext").is_file()
 
 
 def test_an_unchanged_netlist_is_not_rewritten(tmp_path):
-    path = extraction.extract_cell(INVERTER, str(tmp_path))
+    path = extraction.extract_cell(INVERTER, str(tmp_path), "tt")
     os.utime(path, ns=(0, 0))
-    assert extraction.extract_cell(INVERTER, str(tmp_path)) == path
+    assert extraction.extract_cell(INVERTER, str(tmp_path), "tt") == path
     assert os.stat(path).st_mtime_ns == 0
 
 
+def test_corners_extracted_side_by_side_each_run_in_their_own_folder(tmp_path):
+    # make -j characterises two sky130 corners at once, and each extracts the same cells into one netlist folder
+    with ThreadPoolExecutor(2) as pool:
+        paths = list(pool.map(lambda corner: extraction.extract_cell(INVERTER, str(tmp_path), corner),
+                              ("tt_025C_1v80", "ss_100C_1v60")))
+    assert paths == [str(tmp_path / f"{INVERTER}.spice")] * 2
+    for corner in ("tt_025C_1v80", "ss_100C_1v60"):
+        assert read(str(tmp_path / "magic" / corner / INVERTER / f"{INVERTER}.spice"))
+    assert extraction.resistor_count(read(paths[0])) == 11
+    assert sorted(os.listdir(tmp_path)) == ["magic", f"{INVERTER}.spice"]
+
+
 def test_repeated_extractions_give_the_same_text(tmp_path):
-    texts = {read(extraction.extract_cell(INVERTER, str(tmp_path / str(run)))) for run in range(4)}
+    texts = {read(extraction.extract_cell(INVERTER, str(tmp_path / str(run)), "tt")) for run in range(4)}
     assert len(texts) == 1
 
 
@@ -120,7 +133,7 @@ def test_a_missing_cell_names_its_layout(tmp_path):
     layout = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "mag",
                           "sky130_fd_sc_hd__nokit_1.mag")
     with pytest.raises(extraction.ExtractionError, match=re.escape(layout)):
-        extraction.extract_cell("sky130_fd_sc_hd__nokit_1", str(tmp_path))
+        extraction.extract_cell("sky130_fd_sc_hd__nokit_1", str(tmp_path), "tt")
 
 
 def test_missing_magic_is_named(tmp_path, monkeypatch):
@@ -128,20 +141,20 @@ def test_missing_magic_is_named(tmp_path, monkeypatch):
     empty.mkdir()
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(extraction.ExtractionError, match="magic is not on PATH"):
-        extraction.extract_cell(INVERTER, str(tmp_path))
+        extraction.extract_cell(INVERTER, str(tmp_path), "tt")
 
 
 def test_missing_pdk_root_is_named(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(extraction.ExtractionError, match="PDK_ROOT is not set"):
-        extraction.extract_cell(INVERTER, str(tmp_path))
+        extraction.extract_cell(INVERTER, str(tmp_path), "tt")
 
 
 def test_a_missing_magic_startup_file_is_named(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     rc = os.path.join(str(tmp_path), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
     with pytest.raises(extraction.ExtractionError, match=re.escape(rc)):
-        extraction.extract_cell(INVERTER, str(tmp_path))
+        extraction.extract_cell(INVERTER, str(tmp_path), "tt")
 
 
 # magic failures, with magic stood in for by a shell script
@@ -158,20 +171,20 @@ def stand_in_magic(folder, monkeypatch, body):
 def test_a_failing_magic_gives_its_status_and_last_lines(tmp_path, monkeypatch):
     stand_in_magic(tmp_path, monkeypatch, "echo loading\necho 'extract.tcl: broken layout' >&2\nexit 1\n")
     with pytest.raises(extraction.ExtractionError, match=r"exited with 1\n(.|\n)*broken layout"):
-        extraction.extract_cell(INVERTER, str(tmp_path))
+        extraction.extract_cell(INVERTER, str(tmp_path), "tt")
 
 
 def test_a_magic_that_writes_no_netlist_fails(tmp_path, monkeypatch):
     stand_in_magic(tmp_path, monkeypatch, "echo exttospice finished.\n")
     with pytest.raises(extraction.ExtractionError, match=f"wrote no .*{INVERTER}.spice"):
-        extraction.extract_cell(INVERTER, str(tmp_path))
+        extraction.extract_cell(INVERTER, str(tmp_path), "tt")
 
 
 def test_a_netlist_without_ends_fails(tmp_path, monkeypatch):
     stand_in_magic(tmp_path, monkeypatch, f"printf '.subckt {INVERTER} A Y\\nX0 Y A VGND VNB {NFET} w=0.65 l=0.15\\n'"
                                           f" > {INVERTER}.spice\n")
     with pytest.raises(extraction.ExtractionError, match="has no .ends"):
-        extraction.extract_cell(INVERTER, str(tmp_path))
+        extraction.extract_cell(INVERTER, str(tmp_path), "tt")
 
 
 # garbled netlists

@@ -90,7 +90,7 @@ def test_kit_file_missing_under_an_empty_root_is_named_with_its_path(variable, l
 def test_inverter_arc_on_the_model_subset_equals_the_whole_section(tmp_path, monkeypatch):
     monkeypatch.setenv("OBRINGDELAY_BUILD", str(tmp_path / "build"))
     found = sky130_header()
-    netlist = extraction.extract_cell("sky130_fd_sc_hd__inv_1", str(tmp_path / "netlists"))
+    netlist = extraction.extract_cell("sky130_fd_sc_hd__inv_1", str(tmp_path / "netlists"), "tt")
     with open(netlist) as handle:
         inverter = cells.load("inv_1", "sky130hd", handle.read())
     state = inverter.side_states()["A"][0]
