@@ -445,13 +445,18 @@ def effort_document(variants):
 
 
 def signoff_report(flavour, corner):
-    """signoff's report.json of a variant, refused when it is older than the library in build/ that it judges"""
+    """signoff's report.json of a variant, refused where the include gives a library that is missing from build/ or
+    newer than the report"""
     path = os.path.join(signoff_folder(flavour, corner), "report.json")
     data = read_json(path, f"run signoff for {flavour} at {corner} first")
-    written = library.library_path(flavour, corner)
-    if os.path.exists(written) and os.path.getmtime(path) < os.path.getmtime(written):
-        raise ReportError(f"{path} is older than the library it judges, {written}; run signoff for {flavour} at "
-                          f"{corner} again")
+    if library_left_out(flavour, corner) is None:
+        written = library.library_path(flavour, corner)
+        if not os.path.exists(written):
+            raise ReportError(f"{written}: not found, so {path} cannot be matched to it; run characterise for "
+                              f"{flavour} at {corner} first")
+        if os.path.getmtime(path) < os.path.getmtime(written):
+            raise ReportError(f"{path} is older than the library it judges, {written}; run signoff for {flavour} at "
+                              f"{corner} again")
     return data
 
 
@@ -837,10 +842,6 @@ def kit_signoff(flavour, corner):
     """(verdict, kit median in %) of signoff's run at a corner whose library is written"""
     path = os.path.join(signoff_folder(flavour, corner), "report.json")
     key = f"kit_median_error_{corner}_extracted_pct"
-    written = library.library_path(flavour, corner)
-    if not os.path.exists(written):
-        raise ReportError(f"{written}: not found, so {path} cannot be matched to it; run characterise for {flavour} "
-                          f"at {corner} first")
     data = signoff_report(flavour, corner)
     with reading(path):
         verdict, median = str(data["verdict"]), data["figures"][key]

@@ -238,6 +238,10 @@ def test_bilinear_off_the_grid_and_in_the_last_interval():
     x, y = 0.5, 0.5
     hand = (1 - x) * (1 - y) * 5 + (1 - x) * y * 8 + x * (1 - y) * 9 + x * y * 15
     assert liberty.bilinear(index_1, index_2, values, [30.0], [3.0])[0, 0] == pytest.approx(hand, rel=1e-12)
+    # last interval with unequal weights: x = (25 - 20) / 20 and y = (3.5 - 2) / 2
+    x, y = 0.25, 0.75
+    hand = (1 - x) * (1 - y) * 5 + (1 - x) * y * 8 + x * (1 - y) * 9 + x * y * 15
+    assert liberty.bilinear(index_1, index_2, values, [25.0], [3.5])[0, 0] == pytest.approx(hand, rel=1e-12)
     # first interval, off the grid in both axes: corners 1, 2, 3, 5
     x, y = 0.3, 0.8
     hand = (1 - x) * (1 - y) * 1 + (1 - x) * y * 2 + x * (1 - y) * 3 + x * y * 5
@@ -246,15 +250,6 @@ def test_bilinear_off_the_grid_and_in_the_last_interval():
     assert liberty.bilinear(index_1, index_2, values, [40.0], [2.0])[0, 0] == 9.0
     with pytest.raises(LibertyError, match="outside"):
         liberty.bilinear(index_1, index_2, values, [41.0], [2.0])
-
-
-def test_bilinear_with_unequal_weights_in_the_last_interval():
-    index_1, index_2 = (10.0, 20.0, 40.0), (1.0, 2.0, 4.0)
-    values = ((1.0, 2.0, 4.0), (3.0, 5.0, 8.0), (6.0, 9.0, 15.0))
-    # corners 5, 8, 9, 15 at x = (25 - 20) / 20 and y = (3.5 - 2) / 2
-    x, y = 0.25, 0.75
-    hand = (1 - x) * (1 - y) * 5 + (1 - x) * y * 8 + x * (1 - y) * 9 + x * y * 15
-    assert liberty.bilinear(index_1, index_2, values, [25.0], [3.5])[0, 0] == pytest.approx(hand, rel=1e-12)
 
 
 def test_bilinear_of_several_slews_and_loads_has_a_row_a_slew():
