@@ -1,4 +1,4 @@
-* obringdelay ring oscillator, {{ stages }} stages of {{ cell }} at fanout 3
+* obringdelay ring oscillator, {{ stages }} stages of {{ cell }} at fanout {{ fanout }}
 {{ header }}
 .include {{ netlist }}
 
@@ -10,11 +10,10 @@ vdd vdd 0 dc {vsup}
 x{{ stage }} 0 vdd r{{ (stage - 1) % stages }} r{{ stage }} {{ cell }}
 {% endfor %}
 
-* fanout 3: the next stage and two side loads on every node
+* fanout {{ fanout }}: {{ loads }} on every node
 {% for stage in range(stages) %}
-xa{{ stage }} 0 vdd r{{ stage }} a{{ stage }} {{ cell }}
-xb{{ stage }} 0 vdd r{{ stage }} b{{ stage }} {{ cell }}
-cx{{ stage }} r{{ stage }} 0 {cx}
+{% for side in sides %}x{{ side }}{{ stage }} 0 vdd r{{ stage }} {{ side }}{{ stage }} {{ cell }}
+{% endfor %}cx{{ stage }} r{{ stage }} 0 {cx}
 {% endfor %}
 
 * alternate nodes start at the rails, so the one pair of equal neighbours starts the ring

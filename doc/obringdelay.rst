@@ -312,7 +312,7 @@ Mapping
 OpenSTA timing
 --------------
 
-A command bench ``sta`` in signoff times three Verilog netlists with OpenSTA against the variant's written library ``build/lib/FLAVOUR/CORNER/obringdelay_FLAVOUR_CORNER.lib`` and runs the same netlists in ngspice on signoff's netlist at the header's nominal supply:
+A command bench ``sta`` in signoff times six Verilog netlists with OpenSTA against the variant's written library ``build/lib/FLAVOUR/CORNER/obringdelay_FLAVOUR_CORNER.lib`` and runs the same netlists in ngspice on signoff's netlist at the header's nominal supply:
 
 .. list-table::
    :header-rows: 1
@@ -330,22 +330,33 @@ A command bench ``sta`` in signoff times three Verilog netlists with OpenSTA aga
    * - mixed path
      - written for each variant from the cells its library holds, with ``sta/path.v``
      - the input port to the last stage's output, for a rising and a falling input
+   * - ``sta/chain_fo1.v``
+     - six INVx2 stages at fanout 1, each node loaded by the next stage's pin alone and the last node by one more INVx2 pin
+     - the input port to the output of stage 6, for a rising and a falling input
+   * - ``sta/ring.v`` at fanout 1
+     - the 11-stage INVx2 ring with no side loads, opened as the FO3 ring is
+     - the two laps, as for the FO3 ring
+   * - path of fixed fanouts
+     - the first design of the mixed path, written for each variant with ``sta/path.v``
+     - the input port to the last stage's output, for a rising and a falling input
 
-``sta/chain.v`` and ``sta/ring.v`` are Jinja templates of the cell's name, and the mixed path is rendered from ``sta/path.v``. The bench writes each netlist to ``$SIGNOFF_DIR`` and runs ``sta/time.tcl``, which reads the library and the netlist, sets the input port's rising and falling slews, reports the path from the input port to the output port for each input edge with ``report_checks -unconstrained -rise_from`` and ``-fall_from`` (fields slew, cap and input pins, six digits), writes the SDF with ``write_sdf -digits 6``, reads it back with ``read_sdf``, counts the delays it annotated with ``report_annotated_delay`` and reports both paths again. The output is read line by line (``sta.read_report``): a line that starts with ``Warning`` or ``Error``, a line of no known form, ``No paths found``, a path missing for either edge or phase, a path that does not run from the input port to the output port or does not start with its edge, a delay that ``read_sdf`` left unannotated, a missing count, and output that stops before the script's last line each fail the bench. OpenSTA's exit status and standard error are checked too.
+``sta/chain.v``, ``sta/chain_fo1.v`` and ``sta/ring.v`` are Jinja templates of the cell's name, ``sta/ring.v`` also of the fanout, and both paths are rendered from ``sta/path.v``. The bench writes each netlist to ``$SIGNOFF_DIR`` and runs ``sta/time.tcl``, which reads the library and the netlist, sets the input port's rising and falling slews, reports the path from the input port to the output port for each input edge with ``report_checks -unconstrained -rise_from`` and ``-fall_from`` (fields slew, cap and input pins, six digits), writes the SDF with ``write_sdf -digits 6``, reads it back with ``read_sdf``, counts the delays it annotated with ``report_annotated_delay`` and reports both paths again. The output is read line by line (``sta.read_report``): a line that starts with ``Warning`` or ``Error``, a line of no known form, ``No paths found``, a path missing for either edge or phase, a path that does not run from the input port to the output port or does not start with its edge, a delay that ``read_sdf`` left unannotated, a missing count, and output that stops before the script's last line each fail the bench. OpenSTA's exit status and standard error are checked too.
 
-The ngspice deck of a netlist (``decks/path.sp``) is written from the very Verilog that OpenSTA reads: ``sta.read_verilog`` reads the structural subset that the three netlists use (ports, wires, cell instances with named connections and the constants ``1'b0`` and ``1'b1``) and fails on anything else (two nets whose names differ only in case included, because ngspice reads node names in lower case), and every instance becomes a subcircuit line in the kit's pin order with VDD on the supply, VSS on ground and a constant on the rail of its level. The input is the chain deck's ramp, 20 ps from rail to rail (16 ps between the 10% and 90% thresholds, which OpenSTA gets as the input slew), rising and then falling. Each node of the timed path is measured at its last crossing of the delay threshold in each edge's window. The edge of every node comes from OpenSTA's path, and it must be the one that the cell's function gives at the tied levels, or the bench fails. The window of an edge is four times OpenSTA's arrival at the end of the path, doubled at most three times while the last node has not crossed in its first half.
+The ngspice deck of a netlist (``decks/path.sp``) is written from the very Verilog that OpenSTA reads: ``sta.read_verilog`` reads the structural subset that the six netlists use (ports, wires, cell instances with named connections and the constants ``1'b0`` and ``1'b1``) and fails on anything else (two nets whose names differ only in case included, because ngspice reads node names in lower case), and every instance becomes a subcircuit line in the kit's pin order with VDD on the supply, VSS on ground and a constant on the rail of its level. The input is the chain deck's ramp, 20 ps from rail to rail (16 ps between the 10% and 90% thresholds, which OpenSTA gets as the input slew), rising and then falling. The FO1 chain has no shaping stages, so its first stage takes that ramp itself. Each node of the timed path is measured at its last crossing of the delay threshold in each edge's window. The edge of every node comes from OpenSTA's path, and it must be the one that the cell's function gives at the tied levels, or the bench fails. The window of an edge is four times OpenSTA's arrival at the end of the path, doubled at most three times while the last node has not crossed in its first half.
 
 The operating point of these netlists does not converge from zero at some variants: with XNOR2xp5 tied to B low at R ff, Newton, gmin stepping and source stepping all fail, also with the nets set to their logic levels. A first ngspice run (``decks/path_op.sp``) therefore finds the operating point with every node shunted to ground by 100 MOhm, and the path deck sets every node to that point with ``.nodeset`` and solves its own, unshunted operating point by Newton alone (``gminsteps=0 srcsteps=0``). At R tt, where the operating point also converges from the nets' logic levels, the first path design (below) gave an error of 11.1006% that way and 11.0998% this way, about 0.001 ps on 130 ps, and starts shunted by 10 GOhm and by 100 MOhm gave the same crossing times to the last printed digit (probes at commit be45b34). The deck reads every node of the timed path at time zero, and one that is not within 10% of the supply of its logic level fails the bench. The outputs of the load copies are not read.
 
-The ring's input slews start at the chain's 16 ps and are set, pass by pass, to the slews at the opening: the rising input takes the slew of the last node rising (the lap from a falling input) and the falling input that of the last node falling. They must change by at most 0.1% in at most 10 passes, or the bench fails. The ring's ngspice period is the closed ring's, from the ring deck at the header's nominal supply with no added load, with a window from OpenSTA's period.
+The ring's input slews start at the chain's 16 ps and are set, pass by pass, to the slews at the opening: the rising input takes the slew of the last node rising (the lap from a falling input) and the falling input that of the last node falling. They must change by at most 0.1% in at most 10 passes, or the bench fails. The ring's ngspice period is the closed ring's, from the ring deck at the header's nominal supply with no added load, with a window from OpenSTA's period. The FO1 ring is opened, settled and compared in the same way, against the ring deck rendered at fanout 1. The ring deck takes the fanout as a parameter and gives every node fanout - 1 side loads, none at fanout 1, and its title line names the fanout.
 
 The mixed path runs through INVx2 (A), NOR3xp33 (B), NAND2xp5 (A), AOI22xp5 (A1), XNOR2xp5 (A), INVx2 (A) and INVx8 (A), weak cells first and INVx2 before INVx8 as a sized path has them. A cell that the library does not hold is skipped and named in the report ("Design review of the obringdelay plan", finding 20). Each stage drives the next stage's pin and copies of it in the same side state, between 1 and 4 pins, as many as put its electrical effort (the load over its own path pin's capacitance, both from the library) nearest 3, the chain's FO3; the last stage drives copies of INVx2. The other inputs of each cell are Verilog constants at the levels of one side state of the path pin. The first of AOI22xp5 and XNOR2xp5 that the library holds is tied to a state that is not its slowest, the state whose ``cell_rise`` and ``cell_fall`` summed over the header's grid are least, so that a ``when`` group taken for another shows in the path; every other cell with several side states is tied to its slowest. The bench fails when every state of that cell has the same delays. A library that holds neither cell has no such stage, and ``reports/sta.md`` says so for that variant.
 
 OpenSTA 3.1.0 takes the delay of such a stage from the ``when`` group that the constants select, but the slew at its output is the largest over all of the pin's groups, those the constants disable included. At R tt (commit be45b34, ``report_dcalc`` on the mixed path), AOI22xp5 A1 tied to B1 and B2 low has its own rise slew of 57.4 ps and OpenSTA's 75.4 ps, that of the group without ``when``. The path's error carries that. A first design of the mixed path, with fanouts of 1, 2, 3 and 4 in turn and XNOR2xp5 driving one INVx8 pin, gave 7.3% to 11.1% over the nine variants at that commit (R tt, rising input: OpenSTA 145.15 ps against 130.5 ps), most of it at XNOR2xp5 into INVx8. At R tt, XNOR2xp5 with B low and a 62 ps ramp took 47.47 ps into 4.539 fF, the INVx8 pin's ``capacitance``, and 40.59 ps into a real INVx8 pin (own decks), because the Miller charge of INVx8, which the pin capacitance counts over a full swing, comes after the driver's output has crossed 50%. The sized path keeps such a heavy pin behind INVx2.
 
+That first design is timed again beside the sized path as the path of fixed fanouts. It runs through INVx2 (A), NOR3xp33 (B), NAND2xp5 (A), AOI22xp5 (A1), XNOR2xp5 (A) and INVx8 (A), and its stages drive 1, 2, 3 and 4 pins in turn, so XNOR2xp5 drives one INVx8 pin and INVx8 drives two copies of INVx2. A stage's fanout belongs to its place in that order, so a cell that the library does not hold moves no other stage's fanout. The copies, the tied side states and the skipped cells are those of the sized path, because both paths are built by ``sta.path_instances`` with their own cell order and fanout rule.
+
 For the chain, the IOPATH entry A to Y of stage ``x5`` in the SDF is compared, for each output edge, with a bilinear lookup of the library's table at the stage's input slew and load from OpenSTA's report, and with OpenSTA's own stage delay, to within 0.001 ps. After ``read_sdf``, each path's arrival must equal the one before within the number of SDF entries on the path (an INTERCONNECT into every input pin and the output port, and an IOPATH a cell) times half the last written digit plus half the spacing of single-precision numbers at the path's arrival ("Design review of the obringdelay plan", finding 21). OpenSTA keeps delays as single-precision numbers, whose spacing (1.5e-5 ps from 128 to 256 ps) is coarser than half the sixth digit of a picosecond: the first design of the mixed path (described above, 13 entries) moved by 1.6e-5 ps at R tt after ``read_sdf`` against 6.5e-6 ps at half the digit alone.
 
-The bench prints ``chain_error_pct`` (the larger magnitude of the two edges), ``ring_error_pct``, ``path_error_pct`` (the larger magnitude of the two edges), ``ring_passes``, ``sdf_shift_ps`` (the largest read-back shift of the three netlists) and ``iopath_error_ps``, and writes every stage to ``$SIGNOFF_DIR/sta_points.json``. ``reports/sta.md`` gives the figures of every variant, the chain's first three stages and the cells of every variant's mixed path.
+The bench prints ``chain_error_pct``, ``ring_error_pct``, ``path_error_pct``, ``chain_fo1_error_pct``, ``ring_fo1_error_pct`` and ``path_fanouts_error_pct`` (for a chain or a path, the larger magnitude of the two edges), ``ring_passes`` (those of the FO3 ring), ``sdf_shift_ps`` (the largest read-back shift of the six netlists) and ``iopath_error_ps``, and writes every stage to ``$SIGNOFF_DIR/sta_points.json``. ``reports/sta.md`` gives the figures of every variant, the chain's first three stages and the cells of every variant's mixed path and path of fixed fanouts.
 
 Peer
 ----
@@ -610,7 +621,7 @@ The chain bench gives, for example, ``delay_error_ratio``, ``constant_jitter_rel
 
 The effort bench first checks that every input of the six cells in signoff's netlist is either held in the parameter file's ``effort.inputs`` or stands in ``signoff/pending`` as ``plan:effort:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN`` with a reason that gives the measured error as characterise prints it (such as ``+5.62% at h = 5``) ("Design review of the obringdelay plan", finding 15). It fails on an input that is in neither, on a row without a measured error, on a row for an input that the parameter file holds, on a held input that is no input of its cell, and on a held side state under which the output does not follow the pin. It then runs every held input in its side state at h = 1.5, 2.5 and 5, with the input capacitance from the parameter file, writes every point to ``$SIGNOFF_DIR/effort_points.json``, and prints ``delay_error_ratio`` (the error ratio of d = tau (g h + p) over all points), ``delay_relative_error_pct`` and ``inputs``, the count of inputs played back.
 
-Eleven spec rows read these figures:
+Fourteen spec rows read these figures:
 
 ========================= ==================================== ================ ==================================
 Spec row                  Figure                               Bound            Place
@@ -624,6 +635,9 @@ Spec row                  Figure                               Bound            
 ``sta_chain``             ``sta.chain_error_pct``              at most 10 %     ``signoff/obringdelay.toml``
 ``sta_ring``              ``sta.ring_error_pct``               at most 10 %     ``signoff/obringdelay.toml``
 ``sta_path``              ``sta.path_error_pct``               at most 10 %     ``signoff/obringdelay.toml``
+``sta_chain_fo1``         ``sta.chain_fo1_error_pct``          at most 10 %     ``signoff/obringdelay.toml``
+``sta_ring_fo1``          ``sta.ring_fo1_error_pct``           at most 10 %     ``signoff/obringdelay.toml``
+``sta_path_fanouts``      ``sta.path_fanouts_error_pct``       at most 10 %     ``signoff/obringdelay.toml``
 ``chain_jitter_relative`` ``chain.jitter_relative_error_pct``  5 %, stretch     ``signoff/obringdelay.toml``
 ``ring_jitter_relative``  ``ring.jitter_relative_error_pct``   5 %, stretch     ``signoff/obringdelay.toml``
 ========================= ==================================== ================ ==================================
@@ -678,4 +692,4 @@ The patches are in ``tests/faults/``, named after the fault. The first two tests
 Pending list
 ------------
 
-``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. The chain, the ring, the device sweeps and logical effort of the sky130 inverters stand there as ``plan:sky130:chain``, ``plan:sky130:ring``, ``plan:sky130:devices`` and ``plan:sky130:effort``. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row keyed by an accuracy gate of signoff. These are the keys whose check is ``arcs`` or ``reference``, whatever the item, and the spec rows ``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring`` and ``sta_path``, under any name other than ``plan`` (such as ``obringdelay``, ``sky130hd-ss_100C_1v60`` or ``obringdelay-*``). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back. A cell left out of a library stands under signoff's item ``obringdelay-FLAVOUR-CORNER:liberty:CELL_ASAP7_75t_FLAVOUR/CORNER/present`` with its measured error, a corner left out as ``plan:corner:FLAVOUR-CORNER``, and a group without ``when`` left out of a written cell as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when``, each with its measured error. The test fails on a row under ``plan:corner:``, ``plan:arc:``, ``plan:effort:`` or a ``liberty`` item ending in ``/present`` whose reason gives no measured error in a form that characterise prints (such as ``+5.12% at 320 ps, 0.36 fF``, ``-6.1% at h = 1.5`` or ``kit median 20.65%``). A row for a cell must name its variant, because signoff asks for the removal of a row under which nothing fails, and a corner left out has no cell items at all.
+``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. The chain, the ring, the device sweeps and logical effort of the sky130 inverters stand there as ``plan:sky130:chain``, ``plan:sky130:ring``, ``plan:sky130:devices`` and ``plan:sky130:effort``. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row keyed by an accuracy gate of signoff. These are the keys whose check is ``arcs`` or ``reference``, whatever the item, and the spec rows ``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring``, ``sta_path``, ``sta_chain_fo1``, ``sta_ring_fo1`` and ``sta_path_fanouts``, under any name other than ``plan`` (such as ``obringdelay``, ``sky130hd-ss_100C_1v60`` or ``obringdelay-*``). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back. A cell left out of a library stands under signoff's item ``obringdelay-FLAVOUR-CORNER:liberty:CELL_ASAP7_75t_FLAVOUR/CORNER/present`` with its measured error, a corner left out as ``plan:corner:FLAVOUR-CORNER``, and a group without ``when`` left out of a written cell as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when``, each with its measured error. The test fails on a row under ``plan:corner:``, ``plan:arc:``, ``plan:effort:`` or a ``liberty`` item ending in ``/present`` whose reason gives no measured error in a form that characterise prints (such as ``+5.12% at 320 ps, 0.36 fF``, ``-6.1% at h = 1.5`` or ``kit median 20.65%``). A row for a cell must name its variant, because signoff asks for the removal of a row under which nothing fails, and a corner left out has no cell items at all.

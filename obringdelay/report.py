@@ -731,24 +731,65 @@ def signed(value):
     return f"{value:+.2f}%"
 
 
+# the parts of the sta bench's record that the report reads
+STA_PARTS = ("chain", "ring", "path", "chain_fo1", "ring_fo1", "path_fanouts")
+
+
+def sta_results(variant):
+    bench = bench_results(*conditions.split_variant(variant), "sta")
+    missing = [part for part in STA_PARTS if part not in bench]
+    if missing:
+        raise ReportError(f"the sta bench results of {variant} hold no {', '.join(missing)}; run signoff for "
+                          f"{variant} again")
+    return bench
+
+
+def path_lines(variant, path):
+    """the cells of one variant's path, each stage's error and the whole path"""
+    tied = [cell["cell"] for cell in path["cells"] if cell["not_slowest"]]
+    lines = [f"### {variant}", "",
+             f"Left out: {', '.join(path['left_out']) or 'none'}. " +
+             (f"Tied to a state that is not its slowest: {tied[0]}." if tied else
+              "The library holds neither AOI22xp5 nor XNOR2xp5, so no stage is tied to a state that is not its "
+              "slowest."), "",
+             "| stage | cell | pin | side inputs | fanout | rise: error | fall: error |",
+             "|---|---|---|---|---|---|---|"]
+    for cell, stage in zip(path["cells"], path["stages"]):
+        side = cell["side"] + (" (not its slowest)" if cell["not_slowest"] else
+                               " (its slowest)" if cell["states"] > 1 else "")
+        lines.append(f"| {cell['instance']} | {cell['cell']} | {cell['pin']} | {side} | {cell['fanout']} | "
+                     f"{signed(stage['rise']['error_pct'])} | {signed(stage['fall']['error_pct'])} |")
+    lines += ["", f"Whole path: OpenSTA {path['sta']['rise'] * 1e12:.3f} ps against "
+              f"{path['ngspice']['rise'] * 1e12:.3f} ps from a rising input, {path['sta']['fall'] * 1e12:.3f} ps "
+              f"against {path['ngspice']['fall'] * 1e12:.3f} ps from a falling one.", ""]
+    return lines
+
+
 def sta_document(variants):
     lines = ["# OpenSTA timing against ngspice", "",
-             "OpenSTA times three Verilog netlists against each variant's written library, and the same netlists run "
+             "OpenSTA times six Verilog netlists against each variant's written library, and the same netlists run "
              "in ngspice on signoff's netlist at the header's nominal supply: the 10-stage FO3 INVx2 chain with its "
              "two shaping stages, from the input port to stage 10; the 11-stage FO3 INVx2 ring opened between its "
              "last and first stage, whose period is the lap that starts with a rising input plus the lap that "
-             "starts with a falling one, against the period of the closed ring; and a path through every cell of the "
-             "library with its side inputs tied in Verilog. Errors are OpenSTA minus ngspice in percent of ngspice. "
+             "starts with a falling one, against the period of the closed ring; a path through every cell of the "
+             "library with its side inputs tied in Verilog; a 6-stage INVx2 chain and an 11-stage INVx2 ring whose "
+             "nodes drive the next stage alone (FO1); and the first design of the mixed path, with fanouts of 1, 2, 3 "
+             "and 4 in turn. Errors are OpenSTA minus ngspice in percent of ngspice. "
              "The gated figures are the largest magnitude over the two input edges, at most 10%. This file is written "
              "by `obringdelay report` from the sta bench results of signoff, and each section names the run that "
              "made it.", "", "## Summary", "",
-             "| variant | chain, rise / fall | ring | path, rise / fall | ring passes | largest SDF read-back shift | "
-             "IOPATH against the table | commit | verdict |", "|---|---|---|---|---|---|---|---|---|"]
-    results = {variant: bench_results(*conditions.split_variant(variant), "sta") for variant in variants}
+             "| variant | chain, rise / fall | ring | path, rise / fall | FO1 chain, rise / fall | FO1 ring | "
+             "fanouts path, rise / fall | ring passes | largest SDF read-back shift | IOPATH against the table | "
+             "commit | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    results = {variant: sta_results(variant) for variant in variants}
     for variant, bench in results.items():
         chain, ring, path = bench["chain"], bench["ring"], bench["path"]
+        chain_fo1, ring_fo1, fanouts = bench["chain_fo1"], bench["ring_fo1"], bench["path_fanouts"]
         lines.append(f"| {variant} | {signed(chain['errors']['rise'])} / {signed(chain['errors']['fall'])} | "
                      f"{signed(ring['error'])} | {signed(path['errors']['rise'])} / {signed(path['errors']['fall'])} | "
+                     f"{signed(chain_fo1['errors']['rise'])} / {signed(chain_fo1['errors']['fall'])} | "
+                     f"{signed(ring_fo1['error'])} | "
+                     f"{signed(fanouts['errors']['rise'])} / {signed(fanouts['errors']['fall'])} | "
                      f"{ring['passes']} | {bench['figures']['sdf_shift_ps']:.2g} ps | "
                      f"{bench['figures']['iopath_error_ps']:.2g} ps | {bench['commit']} | {bench['verdict']} |")
     lines += ["", "## The chain's first three stages", "",
@@ -777,22 +818,13 @@ def sta_document(variants):
               "side state that is not its slowest, every other cell with several side states to its slowest. A cell "
               "that the library does not hold is named under left out and is not in the path.", ""]
     for variant, bench in results.items():
-        path = bench["path"]
-        tied = [cell["cell"] for cell in path["cells"] if cell["not_slowest"]]
-        lines += [f"### {variant}", "",
-                  f"Left out: {', '.join(path['left_out']) or 'none'}. " +
-                  (f"Tied to a state that is not its slowest: {tied[0]}." if tied else
-                   "The library holds neither AOI22xp5 nor XNOR2xp5, so no stage is tied to a state that is not its "
-                   "slowest."), "",
-                  "| stage | cell | pin | side inputs | fanout | rise: error | fall: error |", "|---|---|---|---|---|---|---|"]
-        for cell, stage in zip(path["cells"], path["stages"]):
-            side = cell["side"] + (" (not its slowest)" if cell["not_slowest"] else
-                                   " (its slowest)" if cell["states"] > 1 else "")
-            lines.append(f"| {cell['instance']} | {cell['cell']} | {cell['pin']} | {side} | {cell['fanout']} | "
-                         f"{signed(stage['rise']['error_pct'])} | {signed(stage['fall']['error_pct'])} |")
-        lines += ["", f"Whole path: OpenSTA {path['sta']['rise'] * 1e12:.3f} ps against {path['ngspice']['rise'] * 1e12:.3f} "
-                  f"ps from a rising input, {path['sta']['fall'] * 1e12:.3f} ps against "
-                  f"{path['ngspice']['fall'] * 1e12:.3f} ps from a falling one.", ""]
+        lines += path_lines(variant, bench["path"])
+    lines += ["## The path of fixed fanouts", "",
+              "The first design of the mixed path runs through INVx2, NOR3xp33, NAND2xp5, AOI22xp5, XNOR2xp5 and "
+              "INVx8. Its stages drive 1, 2, 3 and 4 pins in turn by their place in that order, so XNOR2xp5 drives one "
+              "INVx8 pin and INVx8 two INVx2 pins. Side states and cells left out follow the mixed path.", ""]
+    for variant, bench in results.items():
+        lines += path_lines(variant, bench["path_fanouts"])
     return lines
 
 

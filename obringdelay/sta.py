@@ -22,6 +22,9 @@ RING_SETTLE = 0.001
 IOPATH_INSTANCE = "x5"
 IOPATH_LIMIT = 1e-15
 SDF_DIGITS = 6
+CHAIN_FO1_STAGES = 6
+# the timed netlists as the bench records them
+PARTS = ("chain", "ring", "path", "chain_fo1", "ring_fo1", "path_fanouts")
 # the mixed path in order, a cell and the input that carries the path, weak cells first and INVx2 before INVx8 as a
 # sized path has them; a cell that the library does not hold is skipped. Each stage drives the next stage's pin and
 # copies of it, FANOUTS pins at least and at most, as many as put its electrical effort nearest PATH_EFFORT, that of
@@ -34,6 +37,11 @@ FANOUTS = (1, 4)
 PATH_EFFORT = 3
 END_CELL = "INVx2"
 WHEN_CELLS = ("AOI22xp5", "XNOR2xp5")
+# the first design of the mixed path, timed beside the sized one: its stages drive 1, 2, 3 and 4 pins in turn by their
+# place in the order, so that XNOR2xp5 drives one INVx8 pin even where a cell before it is skipped
+FANOUTS_PATH = (("INVx2", "A"), ("NOR3xp33", "B"), ("NAND2xp5", "A"), ("AOI22xp5", "A1"), ("XNOR2xp5", "A"),
+                ("INVx8", "A"))
+FIXED_FANOUTS = (1, 2, 3, 4)
 # ngspice window of a path edge in OpenSTA arrivals at its end
 WINDOW_ARRIVALS = 4
 DOUBLINGS = 3
@@ -110,9 +118,14 @@ def chain_verilog(cell):
     return render("chain.v", cell=cell, nodes=chain.NODES)
 
 
-def ring_verilog(cell, stages=stage.RING_STAGES):
+def chain_fo1_verilog(cell, stages=CHAIN_FO1_STAGES):
+    return render("chain_fo1.v", cell=cell, stages=stages)
+
+
+def ring_verilog(cell, stages=stage.RING_STAGES, fanout=ring.RING_FANOUT):
     stage.check_ring_stages(stages)
-    return render("ring.v", cell=cell, stages=stages)
+    return render("ring.v", cell=cell, stages=stages, fanout=fanout, sides=ring.side_loads(fanout),
+                  loads=ring.loads_text(fanout))
 
 
 def read_verilog(text):
@@ -436,13 +449,30 @@ def path_fanout(own, load):
     return min(max(round(PATH_EFFORT * own / load), FANOUTS[0]), FANOUTS[1])
 
 
-def path_instances(found, flavour, kit_cells, tables, pins):
-    """(instances, output net, path description, skipped cells) of the path through every cell of PATH that the
-    library holds; tables and pins are library_cells() of that library"""
+def sized_fanout(place, own, load):
+    """the fanout rule of the sized path"""
+    return path_fanout(own, load)
+
+
+def fixed_fanout(fanouts):
+    """a fanout rule that gives the stage at each place of the order the next of fanouts in turn"""
+    if not fanouts or any(not isinstance(fanout, int) or fanout < 1 for fanout in fanouts):
+        raise StaError(f"fixed fanouts must be whole numbers of pins, at least 1: {fanouts!r}")
+
+    def rule(place, own, load):
+        return fanouts[place % len(fanouts)]
+
+    return rule
+
+
+def path_instances(found, flavour, kit_cells, tables, pins, order=PATH, fanout_rule=sized_fanout):
+    """(instances, output net, path description, skipped cells) of the path through every cell of order that the
+    library holds; tables and pins are library_cells() of that library, and fanout_rule(place in order, own pin
+    capacitance, load pin capacitance) gives each stage's count of load pins"""
     by_name = {cell.name: cell for cell in kit_cells}
     held = [name for name in WHEN_CELLS if by_name[name].full_name(flavour) in tables]
     chosen, skipped = [], []
-    for name, pin in PATH:
+    for place, (name, pin) in enumerate(order):
         cell = by_name.get(name)
         if cell is None:
             raise StaError(f"{name} is not a kit cell of the netlist")
@@ -452,26 +482,27 @@ def path_instances(found, flavour, kit_cells, tables, pins):
             if cell.full_name(flavour) not in skipped:
                 skipped.append(cell.full_name(flavour))
             continue
-        chosen.append((cell, path_state(found, cell, pin, tables[cell.full_name(flavour)], held[:1] == [name])))
-    if not chosen or chosen[0][0].name != PATH[0][0]:
-        raise StaError(f"the library holds no {PATH[0][0]}, which starts the path")
+        chosen.append((place, cell,
+                       path_state(found, cell, pin, tables[cell.full_name(flavour)], held[:1] == [name])))
+    if not chosen or chosen[0][1].name != order[0][0]:
+        raise StaError(f"the library holds no {order[0][0]}, which starts the path")
 
     def ties(state):
         return [(other, f"1'b{value}") for other, value in state.others]
 
     instances, description = [], []
     net = "in"
-    for index, (cell, state) in enumerate(chosen):
+    for index, (place, cell, state) in enumerate(chosen):
         output = f"p{index + 1}"
         instances.append({"cell": cell.full_name(flavour), "name": f"u{index + 1}",
                           "nets": sorted([(state.pin, net), (cell.output, output), *ties(state)],
                                          key=lambda item: cell.pins.index(item[0]))})
         if index + 1 < len(chosen):
-            load, load_state = chosen[index + 1]
+            _, load, load_state = chosen[index + 1]
         else:
             load = by_name[END_CELL]
             load_state = load.side_states()[load.inputs[0]][0]
-        fanout = path_fanout(pins[cell.full_name(flavour)][state.pin],
+        fanout = fanout_rule(place, pins[cell.full_name(flavour)][state.pin],
                              pins[load.full_name(flavour)][load_state.pin])
         copies = fanout - 1 if index + 1 < len(chosen) else fanout
         for copy in range(copies):
@@ -485,11 +516,13 @@ def path_instances(found, flavour, kit_cells, tables, pins):
     return instances, net, description, skipped
 
 
-def path_verilog(found, flavour, kit_cells, tables, pins, library_name):
-    instances, output, description, skipped = path_instances(found, flavour, kit_cells, tables, pins)
+def path_verilog(found, flavour, kit_cells, tables, pins, library_name, order=PATH, fanout_rule=sized_fanout,
+                 top="path"):
+    instances, output, description, skipped = path_instances(found, flavour, kit_cells, tables, pins, order,
+                                                             fanout_rule)
     nets = {net for instance in instances for _, net in instance["nets"]}
     wires = sorted(net for net in nets if net not in CONSTANTS and net not in ("in", output))
-    text = render("path.v", library=library_name, output=output, wires=wires, instances=instances)
+    text = render("path.v", top=top, library=library_name, output=output, wires=wires, instances=instances)
     return text, output, description, skipped
 
 
@@ -602,7 +635,7 @@ def run_path(context, kit, module, nodes, slews, span, name, accuracy=chain.NOMI
                    f"after {DOUBLINGS} doublings")
 
 
-# the three netlists
+# the timed netlists
 
 def input_slews(found):
     """the slews of the chain deck's input ramp, in seconds, by the library's thresholds and derate"""
@@ -704,8 +737,42 @@ def iopath_check(found, paths, sdf, tables, cell_name):
     return checks
 
 
+def time_path(context, kit, liberty_path, folder, name, text, slews, count=None):
+    """OpenSTA and ngspice on one path netlist; (record with the first count stages, or every stage, paths, SDF
+    text)"""
+    unit = context.conditions.time_unit
+    module, paths, sdf, readback = time_netlist(context, liberty_path, folder, name, text, slews)
+    nodes, timed, measured, errors = compare_path(context, kit, module, paths, slews, f"sta_{name}")
+    record = {"errors": errors, "worst_edge": worst_edge(errors), "readback": readback,
+              "sta": {edge: timed[edge][-1] * unit for edge in EDGES},
+              "ngspice": {edge: measured[edge][-1] for edge in EDGES},
+              "stages": stage_errors(nodes, timed, measured, unit, len(nodes) - 1 if count is None else count)}
+    return record, paths, sdf
+
+
+def time_ring(context, liberty_path, folder, name, text, slews, fanout):
+    """OpenSTA's opened ring with its input slews settled, against the closed ring in ngspice at the header's
+    nominal supply"""
+    found = context.conditions
+
+    def lap(fed):
+        module, paths, sdf, readback = time_netlist(context, liberty_path, folder, name, text, fed)
+        rising, falling = paths[("library", "rise")], paths[("library", "fall")]
+        if (rising.pins[-1].edge, falling.pins[-1].edge) != ("fall", "rise"):
+            raise StaError(f"the opened ring {name}: its laps do not end in the opposite edge of their start")
+        return (paths, readback), (falling.pins[-1].slew * found.time_unit, rising.pins[-1].slew * found.time_unit)
+
+    (paths, readback), settled, passes = settle(lap, slews)
+    laps = {edge: paths[("library", edge)].arrival * found.time_unit for edge in EDGES}
+    period = ring_period(paths, found.time_unit)
+    target = (round(found.supply, 6), ring.RING_LOAD)
+    spice = ring.run_ring(context, [target], {target: period}, name="sta_ring", fanout=fanout)[0]
+    return {"laps": laps, "sta": period, "ngspice": spice.period, "error": error_pct(period, spice.period),
+            "slews": list(settled), "passes": passes, "readback": readback}
+
+
 def time_variant(context, kit_cells, liberty_path, folder):
-    """the three netlists timed by OpenSTA against the written library and run in ngspice at the header's nominal
+    """the six netlists timed by OpenSTA against the written library and run in ngspice at the header's nominal
     supply; the record the bench reports"""
     found = context.conditions
     flavour = context.flavour
@@ -713,49 +780,37 @@ def time_variant(context, kit_cells, liberty_path, folder):
     tables, pins = liberty.library_cells(liberty_path)
     inverter = context.cell
     if inverter not in tables:
-        raise StaError(f"{liberty_path} holds no {inverter}, which the chain and the ring need")
+        raise StaError(f"{liberty_path} holds no {inverter}, which the chains and the rings need")
     slews = input_slews(found)
+    library_name = os.path.basename(liberty_path)
     record = {"library": liberty_path, "input_slews": list(slews)}
 
-    module, paths, sdf, readback = time_netlist(context, liberty_path, folder, "chain", chain_verilog(inverter), slews)
-    nodes, timed, measured, errors = compare_path(context, kit, module, paths, slews, "sta_chain")
-    record["chain"] = {"errors": errors, "worst_edge": worst_edge(errors), "readback": readback,
-                       "sta": {edge: timed[edge][-1] * found.time_unit for edge in EDGES},
-                       "ngspice": {edge: measured[edge][-1] for edge in EDGES},
-                       "stages": stage_errors(nodes, timed, measured, found.time_unit, 3),
-                       "iopath": iopath_check(found, paths, sdf, tables, inverter)}
+    record["chain"], paths, sdf = time_path(context, kit, liberty_path, folder, "chain", chain_verilog(inverter),
+                                            slews, 3)
+    record["chain"]["iopath"] = iopath_check(found, paths, sdf, tables, inverter)
+    record["ring"] = time_ring(context, liberty_path, folder, "ring", ring_verilog(inverter), slews, ring.RING_FANOUT)
 
-    text = ring_verilog(inverter)
+    text, _, description, skipped = path_verilog(found, flavour, kit_cells, tables, pins, library_name)
+    record["path"] = time_path(context, kit, liberty_path, folder, "path", text, slews)[0]
+    record["path"].update(cells=description, left_out=skipped)
 
-    def lap(fed):
-        module, paths, sdf, readback = time_netlist(context, liberty_path, folder, "ring", text, fed)
-        rising, falling = paths[("library", "rise")], paths[("library", "fall")]
-        if (rising.pins[-1].edge, falling.pins[-1].edge) != ("fall", "rise"):
-            raise StaError("the opened ring's laps do not end in the opposite edge of their start")
-        return (paths, readback), (falling.pins[-1].slew * found.time_unit, rising.pins[-1].slew * found.time_unit)
+    # fanout 1 and the fixed fanouts
+    record["chain_fo1"] = time_path(context, kit, liberty_path, folder, "chain_fo1", chain_fo1_verilog(inverter),
+                                    slews)[0]
+    record["ring_fo1"] = time_ring(context, liberty_path, folder, "ring_fo1", ring_verilog(inverter, fanout=1), slews,
+                                   1)
+    text, _, description, skipped = path_verilog(found, flavour, kit_cells, tables, pins, library_name, FANOUTS_PATH,
+                                                 fixed_fanout(FIXED_FANOUTS), "path_fanouts")
+    record["path_fanouts"] = time_path(context, kit, liberty_path, folder, "path_fanouts", text, slews)[0]
+    record["path_fanouts"].update(cells=description, left_out=skipped)
 
-    (paths, readback), settled, passes = settle(lap, slews)
-    laps = {edge: paths[("library", edge)].arrival * found.time_unit for edge in EDGES}
-    period = ring_period(paths, found.time_unit)
-    target = (round(found.supply, 6), ring.RING_LOAD)
-    spice = ring.run_ring(context, [target], {target: period}, name="sta_ring")[0]
-    record["ring"] = {"laps": laps, "sta": period, "ngspice": spice.period, "error": error_pct(period, spice.period),
-                      "slews": list(settled), "passes": passes, "readback": readback}
-
-    text, output, description, skipped = path_verilog(found, flavour, kit_cells, tables, pins,
-                                                      os.path.basename(liberty_path))
-    module, paths, sdf, readback = time_netlist(context, liberty_path, folder, "path", text, slews)
-    nodes, timed, measured, errors = compare_path(context, kit, module, paths, slews, "sta_path")
-    record["path"] = {"errors": errors, "worst_edge": worst_edge(errors), "readback": readback,
-                      "sta": {edge: timed[edge][-1] * found.time_unit for edge in EDGES},
-                      "ngspice": {edge: measured[edge][-1] for edge in EDGES}, "cells": description,
-                      "left_out": skipped,
-                      "stages": stage_errors(nodes, timed, measured, found.time_unit, len(nodes) - 1)}
-
-    shifts = [abs(entry["shift"]) for part in ("chain", "ring", "path") for entry in record[part]["readback"].values()]
+    shifts = [abs(entry["shift"]) for part in PARTS for entry in record[part]["readback"].values()]
     record["figures"] = {
         "chain_error_pct": abs(errors_of(record["chain"])), "ring_error_pct": abs(record["ring"]["error"]),
-        "path_error_pct": abs(errors_of(record["path"])), "ring_passes": passes,
+        "path_error_pct": abs(errors_of(record["path"])),
+        "chain_fo1_error_pct": abs(errors_of(record["chain_fo1"])),
+        "ring_fo1_error_pct": abs(record["ring_fo1"]["error"]),
+        "path_fanouts_error_pct": abs(errors_of(record["path_fanouts"])), "ring_passes": record["ring"]["passes"],
         "sdf_shift_ps": max(shifts) * 1e12,
         "iopath_error_ps": max(check["error"] for check in record["chain"]["iopath"]) * 1e12}
     return record

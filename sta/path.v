@@ -1,5 +1,5 @@
 // written by obringdelay from the cells of {{ library }}
-module path (in, {{ output }});
+module {{ top }} (in, {{ output }});
   input in;
   output {{ output }};
 {% if wires %}

@@ -3,7 +3,9 @@ module ring (in, r{{ stages - 1 }});
   input in;
   output r{{ stages - 1 }};
   wire {% for stage in range(stages - 1) %}r{{ stage }}, {% endfor %}opened;
-  wire {% for stage in range(stages) %}a{{ stage }}, b{{ stage }}{% if not loop.last %}, {% endif %}{% endfor %};
+{% if sides %}
+  wire {% for stage in range(stages) %}{% for side in sides %}{{ side }}{{ stage }}{% if not (loop.last and stage == stages - 1) %}, {% endif %}{% endfor %}{% endfor %};
+{% endif %}
 
   {{ cell }} x0 (.A(in), .Y(r0));
 {% for stage in range(1, stages) %}
@@ -11,9 +13,10 @@ module ring (in, r{{ stages - 1 }});
 {% endfor %}
   {{ cell }} xopen (.A(r{{ stages - 1 }}), .Y(opened));
 
-  // fanout 3: the next stage and two side loads on every node
+  // fanout {{ fanout }}: {{ loads }} on every node
 {% for stage in range(stages) %}
-  {{ cell }} xa{{ stage }} (.A(r{{ stage }}), .Y(a{{ stage }}));
-  {{ cell }} xb{{ stage }} (.A(r{{ stage }}), .Y(b{{ stage }}));
+{% for side in sides %}
+  {{ cell }} x{{ side }}{{ stage }} (.A(r{{ stage }}), .Y({{ side }}{{ stage }}));
+{% endfor %}
 {% endfor %}
 endmodule

@@ -1,3 +1,6 @@
+import hashlib
+import re
+
 import pytest
 from conftest import fake_context
 
@@ -70,3 +73,42 @@ def test_deck_closes_the_ring_and_starts_it_from_alternate_rails(monkeypatch):
     assert "x4 0 vdd r3 r4 INVx2_ASAP7_75t_R" in lines
     assert ".ic v(r0)=0 v(r1)={vsup} v(r2)=0 v(r3)={vsup} v(r4)=0" in lines
     assert sum(line.startswith(("xa", "xb")) for line in lines) == 10
+
+
+def ring_deck(monkeypatch, fanout=None):
+    fake = FakeRings([(0.95e-9, 1.85e-9)])
+    decks = []
+
+    def capture(sessions, *arguments, **keywords):
+        decks.extend(session.deck for session in sessions)
+        return fake(sessions, *arguments, **keywords)
+
+    monkeypatch.setattr(ring.simulate, "run_sessions", capture)
+    monkeypatch.setattr(ring.simulate, "osdi_module", lambda: "module.osdi")
+    keywords = {} if fanout is None else {"fanout": fanout}
+    ring.run_ring(fake_context(), [(0.7, 0.0)], {(0.7, 0.0): 300e-12}, 11, **keywords)
+    return decks[0]
+
+
+def test_fo3_deck_keeps_the_text_on_which_its_runs_are_cached(monkeypatch):
+    # ring runs are cached by the deck's text, so the FO3 deck keeps the digest of its runs so far
+    digest = "e1700149a6a07726db5c1f4aa34388c41e394535f565b523d13c7426577beb87"
+    assert hashlib.sha256(ring_deck(monkeypatch).encode()).hexdigest() == digest
+    assert ring_deck(monkeypatch, 3) == ring_deck(monkeypatch)
+
+
+def test_fo1_deck_loads_every_node_with_the_next_stage_alone(monkeypatch):
+    lines = ring_deck(monkeypatch, 1).splitlines()
+    assert lines[0] == "* obringdelay ring oscillator, 11 stages of INVx2_ASAP7_75t_R at fanout 1"
+    stages = [line.split() for line in lines if re.fullmatch(r"x\d+ .*", line)]
+    assert len(stages) == 11 and not any(line.startswith(("xa", "xb")) for line in lines)
+    # each node is the input of one stage, x0 closing the ring on r10
+    assert sorted(int(words[3][1:]) for words in stages) == list(range(11))
+    assert "x0 0 vdd r10 r0 INVx2_ASAP7_75t_R" in lines
+    assert sum(line.startswith("cx") for line in lines) == 11
+
+
+@pytest.mark.parametrize("fanout", [0, 5, "3", 1.0])
+def test_ring_fanout_out_of_range_or_not_a_whole_number_fails_before_a_run(monkeypatch, fanout):
+    with pytest.raises(ring.RingError, match="drives 1 to 4 pins"):
+        ring_deck(monkeypatch, fanout)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from conftest import SUBCIRCUITS
 
-from obringdelay import arcs, cells, conditions, liberty, sta, stage
+from obringdelay import arcs, cells, conditions, liberty, report, ring, sta, stage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -53,6 +53,39 @@ def test_ring_netlist_is_opened_with_a_pin_in_place_of_the_first_stage():
     assert sorted(loads) == ["xa10", "xb10", "xopen"] and "in" not in drivers
     with pytest.raises(stage.ModelError):
         sta.ring_verilog(INVERTER, stages=4)
+
+
+def loads_of(module):
+    """{net: the instances with an input on it}; every kit cell's output is Y"""
+    loads = {}
+    for instance in module.instances:
+        for pin, net in instance.nets:
+            if pin != "Y" and net not in sta.CONSTANTS:
+                loads.setdefault(net, []).append(instance.name)
+    return loads
+
+
+def test_fo1_chain_netlist_loads_every_node_with_one_pin():
+    module = sta.read_verilog(sta.chain_fo1_verilog(INVERTER))
+    assert (module.name, module.inputs, module.outputs) == ("chain_fo1", ("in",), ("n6",))
+    # six stages from the input port and the end stage on the output node
+    assert len(module.instances) == 6 + 1
+    loads = loads_of(module)
+    assert sorted(loads) == ["in", "n1", "n2", "n3", "n4", "n5", "n6"]
+    assert all(len(names) == 1 for names in loads.values()) and loads["n6"] == ["xend"]
+
+
+def test_fo1_ring_netlist_is_opened_with_one_pin_on_every_node():
+    module = sta.read_verilog(sta.ring_verilog(INVERTER, fanout=1))
+    assert (module.inputs, module.outputs) == (("in",), ("r10",))
+    assert len(module.instances) == 11 + 1
+    loads = loads_of(module)
+    assert sorted(loads) == sorted(["in"] + [f"r{stage}" for stage in range(11)])
+    # the last node drives the copy that stands in for the first stage's pin and nothing else
+    assert all(len(names) == 1 for names in loads.values()) and loads["r10"] == ["xopen"]
+    assert sta.ring_verilog(INVERTER, fanout=3) == sta.ring_verilog(INVERTER)
+    with pytest.raises(ring.RingError, match="drives 1 to 4 pins"):
+        sta.ring_verilog(INVERTER, fanout=0)
 
 
 @pytest.mark.parametrize("text, why", [
@@ -309,9 +342,9 @@ def made_up_tables(found, drive, offset):
     return {kind: table(number) for number, kind in enumerate(liberty.TABLE_KINDS)}, loads[-1]
 
 
-def library_without_aoi22(found, kit_cells):
+def made_up_library(found, kit_cells, names, library_name):
     written = []
-    for name in ("INVx2", "INVx8", "NAND2xp5", "NOR3xp33", "XNOR2xp5"):
+    for name in names:
         cell = kit_cells[f"{name}_ASAP7_75t_R"]
         timings = []
         for pin in cell.inputs:
@@ -325,7 +358,11 @@ def library_without_aoi22(found, kit_cells):
                        for pin in cell.inputs)
         written.append(liberty.LibertyCell(cell.full_name("R"), 0.05, inputs, cell.output, cell.function, largest,
                                            tuple(timings), 0.5))
-    return liberty.library_text(found, "case_no_aoi22", "obringdelay sta test", written)
+    return liberty.library_text(found, library_name, "obringdelay sta test", written)
+
+
+def library_without_aoi22(found, kit_cells):
+    return made_up_library(found, kit_cells, ("INVx2", "INVx8", "NAND2xp5", "NOR3xp33", "XNOR2xp5"), "case_no_aoi22")
 
 
 def test_mixed_path_without_aoi22_is_timed_with_no_warning(found, kit_cells, tmp_path):
@@ -368,3 +405,71 @@ def test_state_choice_picks_the_fastest_or_the_slowest_in_either_order(found, ki
         sta.path_state(found, xnor, "A", {("A", "B"): equal[("A", "B")]}, fastest=True)
 
 
+
+
+# the path of fixed fanouts
+
+def fanouts_path(found, kit_cells, library):
+    tables, pins = liberty.library_cells(str(library))
+    return sta.path_verilog(found, "R", list(kit_cells.values()), tables, pins, library.name, sta.FANOUTS_PATH,
+                            sta.fixed_fanout(sta.FIXED_FANOUTS), "path_fanouts")
+
+
+def load_cells(module, net):
+    return sorted(module.instance(name).cell.split("_")[0] for name in loads_of(module)[net])
+
+
+def test_path_of_fixed_fanouts_takes_one_to_four_pins_in_turn(found, kit_cells, tmp_path):
+    library = tmp_path / "case_all.lib"
+    library.write_text(made_up_library(found, kit_cells, ("INVx2", "INVx8", "NAND2xp5", "NOR3xp33", "AOI22xp5",
+                                                          "XNOR2xp5"), "case_all"))
+    text, output, description, skipped = fanouts_path(found, kit_cells, library)
+    assert skipped == [] and output == "p6"
+    assert [(entry["cell"].split("_")[0], entry["fanout"]) for entry in description] == [
+        ("INVx2", 1), ("NOR3xp33", 2), ("NAND2xp5", 3), ("AOI22xp5", 4), ("XNOR2xp5", 1), ("INVx8", 2)]
+    module = sta.read_verilog(text)
+    assert module.name == "path_fanouts"
+    assert [load_cells(module, f"p{index}") for index in range(1, 7)] == [
+        ["NOR3xp33"], ["NAND2xp5"] * 2, ["AOI22xp5"] * 3, ["XNOR2xp5"] * 4, ["INVx8"], ["INVx2"] * 2]
+
+
+def test_path_of_fixed_fanouts_without_aoi22_keeps_each_fanout_at_its_place(found, kit_cells, tmp_path):
+    library = tmp_path / "case_no_aoi22.lib"
+    library.write_text(library_without_aoi22(found, kit_cells))
+    text, output, description, skipped = fanouts_path(found, kit_cells, library)
+    assert skipped == ["AOI22xp5_ASAP7_75t_R"] and "AOI22xp5" not in text
+    # the fanout of 4 went with AOI22xp5, so XNOR2xp5 still drives one INVx8 pin
+    assert [(entry["cell"].split("_")[0], entry["fanout"]) for entry in description] == [
+        ("INVx2", 1), ("NOR3xp33", 2), ("NAND2xp5", 3), ("XNOR2xp5", 1), ("INVx8", 2)]
+    module = sta.read_verilog(text)
+    assert load_cells(module, "p4") == ["INVx8"] and load_cells(module, "p5") == ["INVx2"] * 2
+    path = tmp_path / "path_fanouts.v"
+    path.write_text(text)
+    paths, _ = sta.run_sta(str(library), str(path), "path_fanouts", "in", output, (16.0, 16.0), str(tmp_path),
+                           "path_fanouts")
+    log = (tmp_path / "path_fanouts.log").read_text()
+    assert "warning" not in log.lower() and "black box" not in log.lower()
+    nodes = sta.path_nodes(module, paths[("library", "rise")], kit_cells)
+    assert [node[0] for node in nodes] == ["in"] + [f"p{index}" for index in range(1, 6)]
+
+
+def test_path_of_fixed_fanouts_without_its_first_cell_fails(found, kit_cells, tmp_path):
+    library = tmp_path / "case_no_invx2.lib"
+    library.write_text(made_up_library(found, kit_cells, ("INVx8", "NAND2xp5", "NOR3xp33", "XNOR2xp5"),
+                                       "case_no_invx2"))
+    with pytest.raises(sta.StaError, match="holds no INVx2, which starts the path"):
+        fanouts_path(found, kit_cells, library)
+
+
+@pytest.mark.parametrize("fanouts", [(), (1, 0), (2.5,)])
+def test_fixed_fanouts_that_are_not_whole_pins_fail(fanouts):
+    with pytest.raises(sta.StaError, match="whole numbers of pins"):
+        sta.fixed_fanout(fanouts)
+
+
+def test_report_of_sta_results_without_the_fo1_and_fanouts_netlists_fails(monkeypatch):
+    # results that signoff wrote before the bench timed six netlists
+    older = {"chain": {}, "ring": {}, "path": {}, "figures": {}, "commit": "494554f", "verdict": "PASS"}
+    monkeypatch.setattr(report, "bench_results", lambda flavour, corner, bench: older)
+    with pytest.raises(report.ReportError, match="hold no chain_fo1, ring_fo1, path_fanouts; run signoff for R-tt"):
+        report.sta_document(["R-tt"])

@@ -10,7 +10,7 @@ The tools below come with the machine and are not installed by the project.
 |---|---|
 | ngspice 45 with OSDI | device sweeps and chain transients (BSIM-CMG is loaded as an OSDI module) |
 | `signoff` | the project's sign-off command |
-| OpenSTA (`sta`) | reading the written Liberty in the unit tests (signoff reads it too); the sta bench, which times the chain, the ring and the mixed path with `sta/time.tcl` |
+| OpenSTA (`sta`) | reading the written Liberty in the unit tests (signoff reads it too); the sta bench, which times the FO3 and FO1 chains and rings, the mixed path and the path of fixed fanouts with `sta/time.tcl` |
 | Yosys | mapping a small design onto every written Liberty (`synth/map.tcl`, and `synth/map_inverters.tcl` for a library of inverters alone) |
 | Magic | extracting the sky130 inverters from the kit's layouts (`magic/extract.tcl`) |
 
@@ -83,7 +83,7 @@ The package can also be called directly. Its own errors are printed as one line,
 
 `signoff` is a tool that the project needs and does not install. A variant is signed off with `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss`. Its name is `obringdelay-R-ss`, and its results are written under `build/signoff/obringdelay-R-ss/` (`report.json`, `spec/table.md`, and the runs of the chain, ring, effort and sta benches, with the sta bench's Verilog, SDF and OpenSTA logs). The configuration includes the locked limits file and the include `build/variants/R-ss.toml` that characterisation generates from the Liberty header, so a variant must be characterised before it is signed off. The sky130 inverters have their own configuration, `signoff/sky130hd.toml` (kind `models`, kit `sky130hd`, name `sky130hd-CORNER`), with the limits file `signoff/sky130hd.limits.toml` (the 10% kit median for extracted netlists) and the netlists of `build/sky130hd/netlists/`, and are signed off with `signoff run signoff/sky130hd.toml -D corners=ss_100C_1v60`. Only the last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` and `SIGNOFF ERROR` are not. Note that OPEN and PARTIAL exit with status 0, so a zero exit status alone does not show a pass, and `make signoff-VARIANT` reads the last line.
 
-The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for every part of the specification that is not built yet, and it never holds an accuracy gate. `tests/test_pending.py` fails on a row keyed by one of signoff's `arcs` or `reference` checks, whatever the item, or by the spec rows `chain_delay`, `chain_jitter`, `ring_period`, `ring_jitter`, `effort_delay`, `sta_chain`, `sta_ring` and `sta_path`, under any name other than `plan`, so a missed accuracy gate fails CI instead of standing as pending. An effort input whose fit misses is left out of the parameter file instead, and must stand in the list as `plan:effort:FLAVOUR-CORNER:CELL/PIN` with its measured error, or the effort bench fails. In the same way, a cell whose arc model misses is left out of its library and must stand in the list under signoff's own item, such as `obringdelay-SL-ff:liberty:NAND2xp5_ASAP7_75t_SL/ff/present`, with its measured error, a corner left out (INVx2 or NAND2xp5 missed, or fewer than three functions remain) stands as `plan:corner:FLAVOUR-CORNER` with its error, and an AOI22xp5 timing group without `when` that misses is left out alone and stands as `plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when` with its error. The test fails on any of these rows whose reason gives no measured error in a form that characterise prints (such as `+5.12% at 320 ps, 0.36 fF`, `-6.1% at h = 1.5` or `kit median 20.65%`).
+The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for every part of the specification that is not built yet, and it never holds an accuracy gate. `tests/test_pending.py` fails on a row keyed by one of signoff's `arcs` or `reference` checks, whatever the item, or by the spec rows `chain_delay`, `chain_jitter`, `ring_period`, `ring_jitter`, `effort_delay`, `sta_chain`, `sta_ring`, `sta_path`, `sta_chain_fo1`, `sta_ring_fo1` and `sta_path_fanouts`, under any name other than `plan`, so a missed accuracy gate fails CI instead of standing as pending. An effort input whose fit misses is left out of the parameter file instead, and must stand in the list as `plan:effort:FLAVOUR-CORNER:CELL/PIN` with its measured error, or the effort bench fails. In the same way, a cell whose arc model misses is left out of its library and must stand in the list under signoff's own item, such as `obringdelay-SL-ff:liberty:NAND2xp5_ASAP7_75t_SL/ff/present`, with its measured error, a corner left out (INVx2 or NAND2xp5 missed, or fewer than three functions remain) stands as `plan:corner:FLAVOUR-CORNER` with its error, and an AOI22xp5 timing group without `when` that misses is left out alone and stands as `plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when` with its error. The test fails on any of these rows whose reason gives no measured error in a form that characterise prints (such as `+5.12% at 320 ps, 0.36 fF`, `-6.1% at h = 1.5` or `kit median 20.65%`).
 
 ## CI
 
