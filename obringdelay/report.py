@@ -766,6 +766,10 @@ def path_lines(variant, path):
 
 
 def sta_document(variants):
+    by_bound = {}
+    for name, bound in sta_bounds().items():
+        by_bound.setdefault(bound, []).append(f"`{name}`")
+    gates = "; ".join(f"at most {bound:g}% for {', '.join(names)}" for bound, names in sorted(by_bound.items()))
     lines = ["# OpenSTA timing against ngspice", "",
              "OpenSTA times six Verilog netlists against each variant's written library, and the same netlists run "
              "in ngspice on signoff's netlist at the header's nominal supply: the 10-stage FO3 INVx2 chain with its "
@@ -775,9 +779,10 @@ def sta_document(variants):
              "library with its side inputs tied in Verilog; a 6-stage INVx2 chain and an 11-stage INVx2 ring whose "
              "nodes drive the next stage alone (FO1); and the first design of the mixed path, with fanouts of 1, 2, 3 "
              "and 4 in turn. Errors are OpenSTA minus ngspice in percent of ngspice. "
-             "The gated figures are the largest magnitude over the two input edges, at most 10%. This file is written "
-             "by `obringdelay report` from the sta bench results of signoff, and each section names the run that "
-             "made it.", "", "## Summary", "",
+             f"The gated figures are the largest magnitude over the two input edges, {gates} (the reference manual, "
+             "OpenSTA timing, gives the reason of the wider bound). This file is written by `obringdelay report` "
+             "from the sta bench results of signoff, and each section names the run that made it.", "",
+             "## Summary", "",
              "| variant | chain, rise / fall | ring | path, rise / fall | FO1 chain, rise / fall | FO1 ring | "
              "fanouts path, rise / fall | ring passes | largest SDF read-back shift | IOPATH against the table | "
              "commit | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -843,6 +848,21 @@ def reading(path):
 
 def kit_signoff_command(flavour, corner):
     return f"signoff run signoff/{kits.for_flavour(flavour).name}.toml -D corners={corner}"
+
+
+def sta_bounds(path=os.path.join("signoff", "obringdelay.toml")):
+    """{spec row: bound in percent} of every row that reads a figure of the sta bench"""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle)["spec"]
+        bounds = {row["name"]: float(row["max"]) for row in rows if row["figure"].startswith("sta.")}
+    except FileNotFoundError:
+        raise ReportError(f"{path}: not found")
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ReportError(f"{path}: cannot read the sta rows ({type(error).__name__}: {error})")
+    if not bounds:
+        raise ReportError(f"{path}: no spec row reads a figure of the sta bench")
+    return bounds
 
 
 def kit_limit(kit):

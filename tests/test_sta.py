@@ -473,3 +473,25 @@ def test_report_of_sta_results_without_the_fo1_and_fanouts_netlists_fails(monkey
     monkeypatch.setattr(report, "bench_results", lambda flavour, corner, bench: older)
     with pytest.raises(report.ReportError, match="hold no chain_fo1, ring_fo1, path_fanouts; run signoff for R-tt"):
         report.sta_document(["R-tt"])
+
+
+def test_sta_bounds_read_every_sta_row_of_the_configuration(tmp_path):
+    bounds = report.sta_bounds()
+    assert set(bounds) == {"sta_chain", "sta_ring", "sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts"}
+    assert bounds["sta_chain"] == bounds["sta_ring"] == 10
+    assert {bounds[name] for name in ("sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts")} == {16}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ('[[spec]]\nname = "sta_chain"\nfigure = "sta.chain_error_pct"\nmax = "ten"\n', "cannot read the sta rows"),
+    ('[[spec]]\nname = "sta_chain"\nfigure = "sta.chain_error_pct"\n', "cannot read the sta rows"),
+    ('[[spec]]\nname = "chain_delay"\nfigure = "chain.delay_error_ratio"\nmax = 1\n', "no spec row reads"),
+    ('[[spec]\n', "cannot read the sta rows"),
+])
+def test_sta_bounds_of_a_missing_or_garbled_configuration_fail(tmp_path, text, message):
+    path = tmp_path / "case.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(report.ReportError, match=message):
+        report.sta_bounds(str(path))
