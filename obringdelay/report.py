@@ -727,6 +727,12 @@ def arcs_document(variants):
     return lines
 
 
+def words(items):
+    """a list in prose, such as `a`, `b` and `c`"""
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
 def signed(value):
     return f"{value:+.2f}%"
 
@@ -765,11 +771,16 @@ def path_lines(variant, path):
     return lines
 
 
-def sta_document(variants):
+def gate_text(bounds):
+    """the bounds of the sta rows in prose, the lowest first"""
     by_bound = {}
-    for name, bound in sta_bounds().items():
+    for name, bound in bounds.items():
         by_bound.setdefault(bound, []).append(f"`{name}`")
-    gates = "; ".join(f"at most {bound:g}% for {', '.join(names)}" for bound, names in sorted(by_bound.items()))
+    return ", and ".join(f"at most {bound:g}% for {words(names)}" for bound, names in sorted(by_bound.items()))
+
+
+def sta_document(variants):
+    gates = gate_text(sta_bounds())
     lines = ["# OpenSTA timing against ngspice", "",
              "OpenSTA times six Verilog netlists against each variant's written library, and the same netlists run "
              "in ngspice on signoff's netlist at the header's nominal supply: the 10-stage FO3 INVx2 chain with its "
@@ -779,8 +790,8 @@ def sta_document(variants):
              "library with its side inputs tied in Verilog; a 6-stage INVx2 chain and an 11-stage INVx2 ring whose "
              "nodes drive the next stage alone (FO1); and the first design of the mixed path, with fanouts of 1, 2, 3 "
              "and 4 in turn. Errors are OpenSTA minus ngspice in percent of ngspice. "
-             f"The gated figures are the largest magnitude over the two input edges, {gates} (the reference manual, "
-             "OpenSTA timing, gives the reason of the wider bound). This file is written by `obringdelay report` "
+             f"The gated figures are the largest magnitude over the two input edges, {gates} (the reference manual gives the "
+             "reason for a wider bound under OpenSTA timing). This file is written by `obringdelay report` "
              "from the sta bench results of signoff, and each section names the run that made it.", "",
              "## Summary", "",
              "| variant | chain, rise / fall | ring | path, rise / fall | FO1 chain, rise / fall | FO1 ring | "

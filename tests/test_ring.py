@@ -57,25 +57,7 @@ def test_ring_of_three_or_an_even_number_of_stages_fails(monkeypatch, stages):
         run_with(monkeypatch, [(0.95e-9, 1.85e-9)], stages)
 
 
-def test_deck_closes_the_ring_and_starts_it_from_alternate_rails(monkeypatch):
-    fake = FakeRings([(0.95e-9, 1.85e-9)])
-    decks = []
-
-    def capture(sessions, *arguments, **keywords):
-        decks.extend(session.deck for session in sessions)
-        return fake(sessions, *arguments, **keywords)
-
-    monkeypatch.setattr(ring.simulate, "run_sessions", capture)
-    monkeypatch.setattr(ring.simulate, "osdi_module", lambda: "module.osdi")
-    ring.run_ring(fake_context(), [(0.7, 0.0)], {(0.7, 0.0): 150e-12}, 5)
-    lines = decks[0].splitlines()
-    assert "x0 0 vdd r4 r0 INVx2_ASAP7_75t_R" in lines
-    assert "x4 0 vdd r3 r4 INVx2_ASAP7_75t_R" in lines
-    assert ".ic v(r0)=0 v(r1)={vsup} v(r2)=0 v(r3)={vsup} v(r4)=0" in lines
-    assert sum(line.startswith(("xa", "xb")) for line in lines) == 10
-
-
-def ring_deck(monkeypatch, fanout=None):
+def ring_deck(monkeypatch, fanout=None, stages=11, period=300e-12):
     fake = FakeRings([(0.95e-9, 1.85e-9)])
     decks = []
 
@@ -86,8 +68,16 @@ def ring_deck(monkeypatch, fanout=None):
     monkeypatch.setattr(ring.simulate, "run_sessions", capture)
     monkeypatch.setattr(ring.simulate, "osdi_module", lambda: "module.osdi")
     keywords = {} if fanout is None else {"fanout": fanout}
-    ring.run_ring(fake_context(), [(0.7, 0.0)], {(0.7, 0.0): 300e-12}, 11, **keywords)
+    ring.run_ring(fake_context(), [(0.7, 0.0)], {(0.7, 0.0): period}, stages, **keywords)
     return decks[0]
+
+
+def test_deck_closes_the_ring_and_starts_it_from_alternate_rails(monkeypatch):
+    lines = ring_deck(monkeypatch, stages=5, period=150e-12).splitlines()
+    assert "x0 0 vdd r4 r0 INVx2_ASAP7_75t_R" in lines
+    assert "x4 0 vdd r3 r4 INVx2_ASAP7_75t_R" in lines
+    assert ".ic v(r0)=0 v(r1)={vsup} v(r2)=0 v(r3)={vsup} v(r4)=0" in lines
+    assert sum(line.startswith(("xa", "xb")) for line in lines) == 10
 
 
 def test_fo3_deck_keeps_the_text_on_which_its_runs_are_cached(monkeypatch):

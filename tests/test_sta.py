@@ -495,3 +495,12 @@ def test_sta_bounds_of_a_missing_or_garbled_configuration_fail(tmp_path, text, m
         path.write_text(text)
     with pytest.raises(report.ReportError, match=message):
         report.sta_bounds(str(path))
+
+
+
+@pytest.mark.parametrize("bounds", [{"sta_chain": 10.0, "sta_path": 16.0, "sta_ring": 10.0},
+                                    {"sta_path": 16.0, "sta_ring": 10.0, "sta_chain": 10.0}])
+def test_gate_text_names_each_bound_with_its_rows_in_either_order(bounds):
+    text = report.gate_text(bounds)
+    assert text in ("at most 10% for `sta_chain` and `sta_ring`, and at most 16% for `sta_path`",
+                    "at most 10% for `sta_ring` and `sta_chain`, and at most 16% for `sta_path`")

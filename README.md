@@ -1,6 +1,6 @@
 # obringdelay
 
-obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5) are fitted from an effort testbench over five electrical efforts, with tau from INVx2, and signoff plays them back at three efforts that the fit did not use. Liberty timing models of the six cells are written for every flavour and corner. Their delay and slew tables come from arc models fitted to ngspice runs on the header's 7 x 7 grid (with two lighter loads for INVx2 and INVx8) and checked at the interval centres, and signoff simulates them again and compares them with the kit's own tables. Yosys maps a small design onto every library written and proves the result equal. OpenSTA times the chain, the 11-stage ring opened between its last and first stage, and a path through every cell of the library in Verilog against the written library, writes and reads back SDF, and signoff holds each within 10% of the same circuit in ngspice. The current release covers the R, L and SL flavours at the tt, ss and ff corners, and adds Liberty libraries of the five sky130 high-density inverters (sky130_fd_sc_hd__inv_1 to inv_16) at the kit's tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, from netlists that Magic extracts from the kit's layouts; their chain, ring and logical effort are not built yet. CharLib runs as a peer on INVx2 and NAND2xp5 in `make peer`, and so far stops before it writes a table, so its comparison stands in `signoff/pending` with the error it gave. The method and the testbenches are described in `doc/obringdelay.rst`.
+obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5) are fitted from an effort testbench over five electrical efforts, with tau from INVx2, and signoff plays them back at three efforts that the fit did not use. Liberty timing models of the six cells are written for every flavour and corner. Their delay and slew tables come from arc models fitted to ngspice runs on the header's 7 x 7 grid (with two lighter loads for INVx2 and INVx8) and checked at the interval centres, and signoff simulates them again and compares them with the kit's own tables. Yosys maps a small design onto every library written and proves the result equal. OpenSTA times the FO3 chain, the 11-stage FO3 ring opened between its last and first stage, a path through every cell of the library, a fanout-1 chain and ring of INVx2 and a path of fanouts 1 to 4 in Verilog against the written library, and writes and reads back SDF. signoff holds the FO3 chain and ring within 10% of the same circuit in ngspice, and the paths in which a stage drives a single pin within 16%, the specification's wider bound, whose measured reason the reference manual gives under OpenSTA timing. The current release covers the R, L and SL flavours at the tt, ss and ff corners, and adds Liberty libraries of the five sky130 high-density inverters (sky130_fd_sc_hd__inv_1 to inv_16) at the kit's tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, from netlists that Magic extracts from the kit's layouts; their chain, ring and logical effort are not built yet. CharLib runs as a peer on INVx2 and NAND2xp5 in `make peer`, and so far stops before it writes a table, so its comparison stands in `signoff/pending` with the error it gave. The method and the testbenches are described in `doc/obringdelay.rst`.
 
 ## Set-up
 
