@@ -358,7 +358,7 @@ For the chain, the IOPATH entry A to Y of stage ``x5`` in the SDF is compared, f
 
 The bench prints ``chain_error_pct``, ``ring_error_pct``, ``path_error_pct``, ``chain_fo1_error_pct``, ``ring_fo1_error_pct`` and ``path_fanouts_error_pct`` (for a chain or a path, the larger magnitude of the two edges), ``ring_passes`` (those of the FO3 ring), ``sdf_shift_ps`` (the largest read-back shift of the six netlists) and ``iopath_error_ps``, and writes every stage to ``$SIGNOFF_DIR/sta_points.json``. ``reports/sta.md`` gives the figures of every variant, the chain's first three stages and the cells of every variant's mixed path and path of fixed fanouts.
 
-A path in which a stage drives a single pin is held to 16%, the specification's wider bound, one figure for the class: ``sta_path`` (INVx2 drives one INVx8 pin), ``sta_chain_fo1``, ``sta_ring_fo1`` and ``sta_path_fanouts``. The FO3 chain and ring, whose every stage drives three pins, keep 10%. The reason was measured. A pin's capacitance is the charge of a full swing over the supply, and OpenSTA takes it as one lumped load for the driving stage's delay and for its slew. A pin whose own output drives a load draws its Miller charge late. Behind INVx2 on a 16 ps ramp, INVx2 A loaded by one more pin had drawn 0.68 to 0.76 of the full-swing charge when the driving net crossed 50%, and 0.75 to 0.94 when it crossed its upper slew threshold, over the nine variants and both edges. An INVx2 pin with an open output, as the side loads of the FO3 chain have, had drawn all of it by that threshold (SL ff, R ss and R tt). OpenSTA therefore times a stage that drives one loaded pin slow. Written pin capacitances of 1.0, 0.92 and 0.86 of the full-swing charge, the charge up to the upper slew threshold, and the full-swing charge and the charge up to that threshold with the header's pre-driver waveform in place of the straight ramp, left the FO1 chain 6.9 to 14.6 points above the FO3 ring of each variant. Those that a measurement of the pin gives left a FO1 path at +13.86% or more, or the FO3 ring at -15.45% (``sta.time_variant`` of commit 76cd495 on rewritten libraries, from scripts that are not in the repository). A factor common to every pin would have to be read off these paths and would time the FO3 paths fast, so the written capacitance stays the full-swing charge, which signoff's pin capacitance check also uses. OpenSTA is then slow on every path but three FO3 ones, by at most 0.48% on the chain and 1.78% on the ring. The worst path is the FO1 chain at SL ff, as ``reports/sta.md`` gives.
+A path in which a stage drives a single pin is held to 16%, the specification's wider bound, one figure for the class: ``sta_path`` (INVx2 drives one INVx8 pin), ``sta_chain_fo1``, ``sta_ring_fo1`` and ``sta_path_fanouts``. The FO3 chain and ring, whose every stage drives three pins, keep 10%. The reason was measured. A pin's capacitance is the charge of a full swing over the supply, and OpenSTA takes it as one lumped load for the driving stage's delay and for its slew. A pin whose own output drives a load draws its Miller charge late. Behind INVx2 on a 16 ps ramp, INVx2 A loaded by one more pin had drawn 0.68 to 0.76 of the full-swing charge when the driving net crossed 50%, and 0.75 to 0.94 when it crossed its upper slew threshold, over the nine variants and both edges. An INVx2 pin with an open output, as the side loads of the FO3 chain have, had drawn all of it by that threshold (SL ff, R ss and R tt, behind the header's pre-driver waveform at 5 to 40 ps). OpenSTA therefore times a stage that drives one loaded pin slow. Written pin capacitances of 1.0, 0.92 and 0.86 of the full-swing charge, the charge up to the upper slew threshold, and the full-swing charge and the charge up to that threshold with the header's pre-driver waveform in place of the straight ramp, left the FO1 chain 6.9 to 14.6 points above the FO3 ring of each variant. Those that a measurement of the pin gives left a FO1 path at +13.86% or more, or the FO3 ring at -15.45% (``sta.time_variant`` of commit 76cd495 on rewritten libraries, from scripts that are not in the repository). A factor common to every pin would have to be read off these paths and would time the FO3 paths fast, so the written capacitance stays the full-swing charge, which signoff's pin capacitance check also uses. OpenSTA is then slower than ngspice on every path but three FO3 ones, which it times fast by at most 0.48% (chain) and 1.78% (ring). The worst path is the FO1 chain at SL ff, as ``reports/sta.md`` gives.
 
 Peer
 ----
