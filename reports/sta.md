@@ -1,20 +1,20 @@
 # OpenSTA timing against ngspice
 
-OpenSTA times three Verilog netlists against each variant's written library, and the same netlists run in ngspice on signoff's netlist at the header's nominal supply: the 10-stage FO3 INVx2 chain with its two shaping stages, from the input port to stage 10; the 11-stage FO3 INVx2 ring opened between its last and first stage, whose period is the lap that starts with a rising input plus the lap that starts with a falling one, against the period of the closed ring; and a path through every cell of the library with its side inputs tied in Verilog. Errors are OpenSTA minus ngspice in percent of ngspice. The gated figures are the largest magnitude over the two input edges, at most 10%. This file is written by `obringdelay report` from the sta bench results of signoff, and each section names the run that made it.
+OpenSTA times six Verilog netlists against each variant's written library, and the same netlists run in ngspice on signoff's netlist at the header's nominal supply: the 10-stage FO3 INVx2 chain with its two shaping stages, from the input port to stage 10; the 11-stage FO3 INVx2 ring opened between its last and first stage, whose period is the lap that starts with a rising input plus the lap that starts with a falling one, against the period of the closed ring; a path through every cell of the library with its side inputs tied in Verilog; a 6-stage INVx2 chain and an 11-stage INVx2 ring whose nodes drive the next stage alone (FO1); and the first design of the mixed path, with fanouts of 1, 2, 3 and 4 in turn. Errors are OpenSTA minus ngspice in percent of ngspice. The gated figures are the largest magnitude over the two input edges, at most 10% for `sta_chain` and `sta_ring`, and at most 16% for `sta_path`, `sta_chain_fo1`, `sta_ring_fo1` and `sta_path_fanouts` (the reference manual gives the reason for a wider bound under OpenSTA timing). This file is written by `obringdelay report` from the sta bench results of signoff, and each section names the run that made it.
 
 ## Summary
 
-| variant | chain, rise / fall | ring | path, rise / fall | ring passes | largest SDF read-back shift | IOPATH against the table | commit | verdict |
-|---|---|---|---|---|---|---|---|---|
-| R-tt | +1.24% / +0.94% | -0.44% | +8.71% / +6.54% | 2 | 0 ps | 2.3e-06 ps | 232236f | PASS |
-| R-ss | -0.08% / -0.48% | -1.78% | +8.52% / +5.60% | 2 | 0 ps | 1.9e-06 ps | 232236f | PASS |
-| R-ff | +2.17% / +1.95% | +0.57% | +9.13% / +7.03% | 2 | 0 ps | 1.6e-06 ps | 232236f | PASS |
-| L-tt | +3.14% / +2.94% | +1.75% | +8.67% / +6.40% | 2 | 0 ps | 7.4e-07 ps | 232236f | PASS |
-| L-ss | +2.52% / +2.21% | +1.14% | +8.83% / +5.92% | 2 | 1.5e-05 ps | 2.3e-06 ps | 232236f | PASS |
-| L-ff | +3.68% / +3.51% | +2.41% | +8.31% / +6.43% | 2 | 8e-06 ps | 2.2e-06 ps | 232236f | PASS |
-| SL-tt | +3.95% / +3.81% | +2.87% | +7.82% / +5.96% | 2 | 0 ps | 3.2e-06 ps | 232236f | PASS |
-| SL-ss | +3.99% / +3.83% | +2.96% | +8.12% / +5.62% | 2 | 1.5e-05 ps | 2.8e-06 ps | 232236f | PASS |
-| SL-ff | +4.20% / +4.07% | +3.22% | +7.31% / +5.49% | 2 | 8e-06 ps | 1.7e-06 ps | 232236f | PASS |
+| variant | chain, rise / fall | ring | path, rise / fall | FO1 chain, rise / fall | FO1 ring | fanouts path, rise / fall | ring passes | largest SDF read-back shift | IOPATH against the table | commit | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| R-tt | +1.24% / +0.94% | -0.44% | +8.71% / +6.54% | +9.47% / +9.26% | +6.17% | +11.24% / +7.66% | 2 | 1.5e-05 ps | 2.3e-06 ps | 97ca479 | PASS |
+| R-ss | -0.08% / -0.48% | -1.78% | +8.52% / +5.60% | +7.91% / +7.65% | +4.51% | +10.95% / +7.13% | 2 | 1.5e-05 ps | 1.9e-06 ps | 97ca479 | PASS |
+| R-ff | +2.17% / +1.95% | +0.57% | +9.13% / +7.03% | +10.98% / +10.52% | +7.72% | +10.73% / +7.01% | 2 | 4e-06 ps | 1.6e-06 ps | 97ca479 | PASS |
+| L-tt | +3.14% / +2.94% | +1.75% | +8.67% / +6.40% | +12.08% / +11.53% | +9.45% | +9.75% / +5.67% | 2 | 4e-06 ps | 7.4e-07 ps | 97ca479 | PASS |
+| L-ss | +2.52% / +2.21% | +1.14% | +8.83% / +5.92% | +11.06% / +10.81% | +8.61% | +9.94% / +5.37% | 2 | 1.5e-05 ps | 2.3e-06 ps | 97ca479 | PASS |
+| L-ff | +3.68% / +3.51% | +2.41% | +8.31% / +6.43% | +13.72% / +12.81% | +11.45% | +8.93% / +5.17% | 2 | 8e-06 ps | 2.2e-06 ps | 97ca479 | PASS |
+| SL-tt | +3.95% / +3.81% | +2.87% | +7.82% / +5.96% | +13.96% / +13.06% | +11.95% | +8.09% / +4.03% | 2 | 8e-06 ps | 3.2e-06 ps | 97ca479 | PASS |
+| SL-ss | +3.99% / +3.83% | +2.96% | +8.12% / +5.62% | +13.12% / +12.63% | +11.25% | +8.37% / +3.69% | 2 | 1.5e-05 ps | 2.8e-06 ps | 97ca479 | PASS |
+| SL-ff | +4.20% / +4.07% | +3.22% | +7.31% / +5.49% | +15.34% / +14.19% | +13.98% | +7.18% / +3.41% | 2 | 8e-06 ps | 1.7e-06 ps | 97ca479 | PASS |
 
 ## The chain's first three stages
 
@@ -211,3 +211,142 @@ Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_SL.
 | u7 | INVx8_ASAP7_75t_SL | A | none | 4 | +7.36% | +9.47% |
 
 Whole path: OpenSTA 74.540 ps against 69.460 ps from a rising input, 73.850 ps against 70.005 ps from a falling one.
+
+## The path of fixed fanouts
+
+The first design of the mixed path runs through INVx2, NOR3xp33, NAND2xp5, AOI22xp5, XNOR2xp5 and INVx8. Its stages drive 1, 2, 3 and 4 pins in turn by their place in that order, so XNOR2xp5 drives one INVx8 pin and INVx8 two INVx2 pins. Side states and cells left out follow the mixed path.
+
+### R-tt
+
+Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_R.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | none | 1 | +8.30% | +4.95% |
+| u2 | NOR3xp33_ASAP7_75t_R | B | A=0 C=0 | 2 | +15.90% | +7.95% |
+| u3 | NAND2xp5_ASAP7_75t_R | A | B=1 | 3 | -1.43% | +2.04% |
+| u4 | AOI22xp5_ASAP7_75t_R | A1 | A2=1 B2=0 B1=0 (not its slowest) | 4 | +4.26% | +3.19% |
+| u5 | XNOR2xp5_ASAP7_75t_R | A | B=0 (its slowest) | 1 | +24.54% | +17.61% |
+| u6 | INVx8_ASAP7_75t_R | A | none | 2 | +4.14% | -6.54% |
+
+Whole path: OpenSTA 149.147 ps against 134.079 ps from a rising input, 141.361 ps against 131.307 ps from a falling one.
+
+### R-ss
+
+Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_R.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | none | 1 | +7.32% | +4.80% |
+| u2 | NOR3xp33_ASAP7_75t_R | B | A=0 C=0 | 2 | +15.93% | +8.33% |
+| u3 | NAND2xp5_ASAP7_75t_R | A | B=1 | 3 | -2.91% | +1.26% |
+| u4 | AOI22xp5_ASAP7_75t_R | A1 | A2=1 B2=0 B1=0 (not its slowest) | 4 | +4.71% | +1.58% |
+| u5 | XNOR2xp5_ASAP7_75t_R | A | B=0 (its slowest) | 1 | +24.19% | +18.26% |
+| u6 | INVx8_ASAP7_75t_R | A | none | 2 | +2.97% | -6.65% |
+
+Whole path: OpenSTA 224.902 ps against 202.699 ps from a rising input, 211.335 ps against 197.271 ps from a falling one.
+
+### R-ff
+
+Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_R.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | none | 1 | +9.94% | +5.27% |
+| u2 | NOR3xp33_ASAP7_75t_R | B | A=0 C=0 | 2 | +14.71% | +7.08% |
+| u3 | NAND2xp5_ASAP7_75t_R | A | B=1 | 3 | +0.11% | +1.77% |
+| u4 | AOI22xp5_ASAP7_75t_R | A1 | A2=1 B2=0 B1=0 (not its slowest) | 4 | +3.06% | +3.34% |
+| u5 | XNOR2xp5_ASAP7_75t_R | A | B=0 (its slowest) | 1 | +24.15% | +15.57% |
+| u6 | INVx8_ASAP7_75t_R | A | none | 2 | +1.71% | -7.28% |
+
+Whole path: OpenSTA 106.841 ps against 96.484 ps from a rising input, 102.652 ps against 95.925 ps from a falling one.
+
+### L-tt
+
+Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_L.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | none | 1 | +11.41% | +6.66% |
+| u2 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 2 | +9.81% | +7.82% |
+| u3 | NAND2xp5_ASAP7_75t_L | A | B=1 | 3 | +2.13% | +0.14% |
+| u4 | AOI22xp5_ASAP7_75t_L | A1 | A2=1 B2=0 B1=0 (not its slowest) | 4 | +3.33% | +3.44% |
+| u5 | XNOR2xp5_ASAP7_75t_L | A | B=0 (its slowest) | 1 | +23.07% | +11.40% |
+| u6 | INVx8_ASAP7_75t_L | A | none | 2 | -1.69% | -7.62% |
+
+Whole path: OpenSTA 114.359 ps against 104.197 ps from a rising input, 109.929 ps against 104.034 ps from a falling one.
+
+### L-ss
+
+Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_L.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | none | 1 | +10.16% | +7.36% |
+| u2 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 2 | +10.00% | +8.31% |
+| u3 | NAND2xp5_ASAP7_75t_L | A | B=1 | 3 | +1.24% | -0.73% |
+| u4 | AOI22xp5_ASAP7_75t_L | A1 | A2=1 B2=0 B1=0 (not its slowest) | 4 | +4.38% | +2.72% |
+| u5 | XNOR2xp5_ASAP7_75t_L | A | B=0 (its slowest) | 1 | +22.79% | +12.48% |
+| u6 | INVx8_ASAP7_75t_L | A | none | 2 | -1.46% | -10.28% |
+
+Whole path: OpenSTA 164.046 ps against 149.209 ps from a rising input, 155.717 ps against 147.785 ps from a falling one.
+
+### L-ff
+
+Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_L.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | none | 1 | +12.87% | +6.37% |
+| u2 | NOR3xp33_ASAP7_75t_L | B | A=0 C=0 | 2 | +9.31% | +7.67% |
+| u3 | NAND2xp5_ASAP7_75t_L | A | B=1 | 3 | +2.65% | +0.70% |
+| u4 | AOI22xp5_ASAP7_75t_L | A1 | A2=1 B2=0 B1=0 (not its slowest) | 4 | +3.34% | +3.28% |
+| u5 | XNOR2xp5_ASAP7_75t_L | A | B=0 (its slowest) | 1 | +20.37% | +8.90% |
+| u6 | INVx8_ASAP7_75t_L | A | none | 2 | -2.90% | -3.55% |
+
+Whole path: OpenSTA 86.692 ps against 79.586 ps from a rising input, 84.611 ps against 80.451 ps from a falling one.
+
+### SL-tt
+
+Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_SL.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | none | 1 | +12.89% | +7.05% |
+| u2 | NOR3xp33_ASAP7_75t_SL | B | A=0 C=0 | 2 | +8.25% | +9.11% |
+| u3 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 3 | +1.41% | +0.43% |
+| u4 | AOI22xp5_ASAP7_75t_SL | A1 | A2=1 B2=0 B1=0 (not its slowest) | 4 | +4.05% | +3.15% |
+| u5 | XNOR2xp5_ASAP7_75t_SL | A | B=0 (its slowest) | 1 | +18.30% | +4.76% |
+| u6 | INVx8_ASAP7_75t_SL | A | none | 2 | -3.21% | +1.79% |
+
+Whole path: OpenSTA 94.233 ps against 87.180 ps from a rising input, 91.972 ps against 88.410 ps from a falling one.
+
+### SL-ss
+
+Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_SL.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | none | 1 | +11.71% | +8.13% |
+| u2 | NOR3xp33_ASAP7_75t_SL | B | A=0 C=0 | 2 | +8.32% | +8.71% |
+| u3 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 3 | +1.09% | -0.17% |
+| u4 | AOI22xp5_ASAP7_75t_SL | A1 | A2=1 B2=0 B1=0 (not its slowest) | 4 | +4.70% | +2.79% |
+| u5 | XNOR2xp5_ASAP7_75t_SL | A | B=0 (its slowest) | 1 | +18.47% | +4.96% |
+| u6 | INVx8_ASAP7_75t_SL | A | none | 2 | -2.56% | -1.57% |
+
+Whole path: OpenSTA 130.160 ps against 120.108 ps from a rising input, 124.643 ps against 120.203 ps from a falling one.
+
+### SL-ff
+
+Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_SL.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | none | 1 | +13.37% | +6.12% |
+| u2 | NOR3xp33_ASAP7_75t_SL | B | A=0 C=0 | 2 | +8.26% | +9.59% |
+| u3 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 3 | +1.87% | +0.52% |
+| u4 | AOI22xp5_ASAP7_75t_SL | A1 | A2=1 B2=0 B1=0 (not its slowest) | 4 | +3.56% | +2.92% |
+| u5 | XNOR2xp5_ASAP7_75t_SL | A | B=0 (its slowest) | 1 | +15.47% | +3.37% |
+| u6 | INVx8_ASAP7_75t_SL | A | none | 2 | -3.85% | +1.03% |
+
+Whole path: OpenSTA 74.552 ps against 69.559 ps from a rising input, 73.920 ps against 71.481 ps from a falling one.
