@@ -405,8 +405,6 @@ def test_state_choice_picks_the_fastest_or_the_slowest_in_either_order(found, ki
         sta.path_state(found, xnor, "A", {("A", "B"): equal[("A", "B")]}, fastest=True)
 
 
-
-
 # the path of fixed fanouts
 
 def fanouts_path(found, kit_cells, library):
@@ -475,7 +473,7 @@ def test_report_of_sta_results_without_the_fo1_and_fanouts_netlists_fails(monkey
         report.sta_document(["R-tt"])
 
 
-def test_sta_bounds_read_every_sta_row_of_the_configuration(tmp_path):
+def test_sta_bounds_read_every_sta_row_of_the_configuration():
     bounds = report.sta_bounds()
     assert set(bounds) == {"sta_chain", "sta_ring", "sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts"}
     assert bounds["sta_chain"] == bounds["sta_ring"] == 10
@@ -495,7 +493,6 @@ def test_sta_bounds_of_a_missing_or_garbled_configuration_fail(tmp_path, text, m
         path.write_text(text)
     with pytest.raises(report.ReportError, match=message):
         report.sta_bounds(str(path))
-
 
 
 @pytest.mark.parametrize("bounds", [{"sta_chain": 10.0, "sta_path": 16.0, "sta_ring": 10.0},
