@@ -738,7 +738,16 @@ def signed(value):
 
 
 # the parts of the sta bench's record that the report reads
-STA_PARTS = ("chain", "ring", "path", "chain_fo1", "ring_fo1", "path_fanouts")
+STA_PARTS = ("chain", "ring", "path", "chain_fo1", "ring_fo1", "path_fanouts", "path_fo8", "path_invx8", "tree_fo2")
+# the paths of a fast edge into a heavy load of pins and the tree with loaded branches: (part, column, heading, text)
+LOADED_SECTIONS = (
+    ("path_fo8", "FO8 path", "INVx2 into one pin, then eight",
+     "INVx2 drives one INVx2 pin, and that INVx2 drives eight INVx2 pins with open outputs."),
+    ("path_invx8", "INVx8 path", "NAND2xp5 into one INVx8 pin, then four",
+     "NAND2xp5 A, with B tied high, drives one INVx8 pin, and that INVx8 drives four INVx8 pins with open outputs."),
+    ("tree_fo2", "FO2 tree", "The FO2 tree",
+     "Six INVx2 stages each drive the next stage's pin and one INVx2 whose output drives one more INVx2 pin; the "
+     "last stage drives two such INVx2."))
 
 
 def sta_results(variant):
@@ -782,21 +791,24 @@ def gate_text(bounds):
 def sta_document(variants):
     gates = gate_text(sta_bounds())
     lines = ["# OpenSTA timing against ngspice", "",
-             "OpenSTA times six Verilog netlists against each variant's written library, and the same netlists run "
+             "OpenSTA times nine Verilog netlists against each variant's written library, and the same netlists run "
              "in ngspice on signoff's netlist at the header's nominal supply: the 10-stage FO3 INVx2 chain with its "
              "two shaping stages, from the input port to stage 10; the 11-stage FO3 INVx2 ring opened between its "
              "last and first stage, whose period is the lap that starts with a rising input plus the lap that "
              "starts with a falling one, against the period of the closed ring; a path through every cell of the "
              "library with its side inputs tied in Verilog; a 6-stage INVx2 chain and an 11-stage INVx2 ring whose "
-             "nodes drive the next stage alone (FO1); and the first design of the mixed path, with fanouts of 1, 2, 3 "
-             "and 4 in turn. Errors are OpenSTA minus ngspice in percent of ngspice. "
+             "nodes drive the next stage alone (FO1); the first design of the mixed path, with fanouts of 1, 2, 3 "
+             "and 4 in turn; INVx2 into one INVx2 pin whose INVx2 drives eight; NAND2xp5 into one INVx8 pin whose "
+             "INVx8 drives four; and a 6-stage INVx2 tree of fanout 2 with loaded branches. Errors are OpenSTA "
+             "minus ngspice in percent of ngspice. "
              f"The gated figures are the largest magnitude over the two input edges, {gates} (the reference manual gives the "
              "reason for a wider bound under OpenSTA timing). This file is written by `obringdelay report` "
              "from the sta bench results of signoff, and each section names the run that made it.", "",
              "## Summary", "",
              "| variant | chain, rise / fall | ring | path, rise / fall | FO1 chain, rise / fall | FO1 ring | "
-             "fanouts path, rise / fall | ring passes | largest SDF read-back shift | IOPATH against the table | "
-             "commit | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "fanouts path, rise / fall | " + "".join(f"{column}, rise / fall | " for _, column, _, _ in LOADED_SECTIONS) +
+             "ring passes | largest SDF read-back shift | IOPATH against the table | commit | verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|" + "---|" * len(LOADED_SECTIONS)]
     results = {variant: sta_results(variant) for variant in variants}
     for variant, bench in results.items():
         chain, ring, path = bench["chain"], bench["ring"], bench["path"]
@@ -805,7 +817,9 @@ def sta_document(variants):
                      f"{signed(ring['error'])} | {signed(path['errors']['rise'])} / {signed(path['errors']['fall'])} | "
                      f"{signed(chain_fo1['errors']['rise'])} / {signed(chain_fo1['errors']['fall'])} | "
                      f"{signed(ring_fo1['error'])} | "
-                     f"{signed(fanouts['errors']['rise'])} / {signed(fanouts['errors']['fall'])} | "
+                     f"{signed(fanouts['errors']['rise'])} / {signed(fanouts['errors']['fall'])} | " +
+                     "".join(f"{signed(bench[part]['errors']['rise'])} / {signed(bench[part]['errors']['fall'])} | "
+                             for part, _, _, _ in LOADED_SECTIONS) +
                      f"{ring['passes']} | {bench['figures']['sdf_shift_ps']:.2g} ps | "
                      f"{bench['figures']['iopath_error_ps']:.2g} ps | {bench['commit']} | {bench['verdict']} |")
     lines += ["", "## The chain's first three stages", "",
@@ -841,6 +855,10 @@ def sta_document(variants):
               "INVx8 pin and INVx8 two INVx2 pins. Side states and cells left out follow the mixed path.", ""]
     for variant, bench in results.items():
         lines += path_lines(variant, bench["path_fanouts"])
+    for part, _, heading, text in LOADED_SECTIONS:
+        lines += [f"## {heading}", "", text, ""]
+        for variant, bench in results.items():
+            lines += path_lines(variant, bench[part])
     return lines
 
 

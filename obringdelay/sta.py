@@ -24,7 +24,7 @@ IOPATH_LIMIT = 1e-15
 SDF_DIGITS = 6
 CHAIN_FO1_STAGES = 6
 # the timed netlists as the bench records them
-PARTS = ("chain", "ring", "path", "chain_fo1", "ring_fo1", "path_fanouts")
+PARTS = ("chain", "ring", "path", "chain_fo1", "ring_fo1", "path_fanouts", "path_fo8", "path_invx8", "tree_fo2")
 # the mixed path in order, a cell and the input that carries the path, weak cells first and INVx2 before INVx8 as a
 # sized path has them; a cell that the library does not hold is skipped. Each stage drives the next stage's pin and
 # copies of it, FANOUTS pins at least and at most, as many as put its electrical effort nearest PATH_EFFORT, that of
@@ -42,6 +42,14 @@ WHEN_CELLS = ("AOI22xp5", "XNOR2xp5")
 FANOUTS_PATH = (("INVx2", "A"), ("NOR3xp33", "B"), ("NAND2xp5", "A"), ("AOI22xp5", "A1"), ("XNOR2xp5", "A"),
                 ("INVx8", "A"))
 FIXED_FANOUTS = (1, 2, 3, 4)
+# paths in which a fast edge drives a heavy load of pins, and a tree whose side branches are loaded, each timed whole:
+# (name, cells and inputs in order, fixed fanouts, cell of the end loads, whether the output of every copy of a load
+# pin drives one pin of the end cell). INVx2 drives one INVx2 pin, and that INVx2 eight INVx2 pins; NAND2xp5 drives
+# one INVx8 pin, and that INVx8 four INVx8 pins; six INVx2 stages each drive the next stage's pin and one copy, and
+# each copy drives one more INVx2 pin
+LOADED_PATHS = (("path_fo8", (("INVx2", "A"), ("INVx2", "A")), (1, 8), "INVx2", False),
+                ("path_invx8", (("NAND2xp5", "A"), ("INVx8", "A")), (1, 4), "INVx8", False),
+                ("tree_fo2", (("INVx2", "A"),) * 6, (2,), "INVx2", True))
 # ngspice window of a path edge in OpenSTA arrivals at its end
 WINDOW_ARRIVALS = 4
 DOUBLINGS = 3
@@ -465,10 +473,13 @@ def fixed_fanout(fanouts):
     return rule
 
 
-def path_instances(found, flavour, kit_cells, tables, pins, order=PATH, fanout_rule=sized_fanout):
+def path_instances(found, flavour, kit_cells, tables, pins, order=PATH, fanout_rule=sized_fanout, end=END_CELL,
+                   loaded_copies=False, whole=False):
     """(instances, output net, path description, skipped cells) of the path through every cell of order that the
     library holds; tables and pins are library_cells() of that library, and fanout_rule(place in order, own pin
-    capacitance, load pin capacitance) gives each stage's count of load pins"""
+    capacitance, load pin capacitance) gives each stage's count of load pins. The last stage drives pins of end; with
+    loaded_copies the output of every copy drives one pin of end, and with whole a cell that the library does not hold
+    fails"""
     by_name = {cell.name: cell for cell in kit_cells}
     held = [name for name in WHEN_CELLS if by_name[name].full_name(flavour) in tables]
     chosen, skipped = [], []
@@ -479,6 +490,8 @@ def path_instances(found, flavour, kit_cells, tables, pins, order=PATH, fanout_r
         if pin not in cell.inputs:
             raise StaError(f"{name} has no input {pin}")
         if cell.full_name(flavour) not in tables:
+            if whole:
+                raise StaError(f"the library holds no {name}, which the path needs")
             if cell.full_name(flavour) not in skipped:
                 skipped.append(cell.full_name(flavour))
             continue
@@ -486,6 +499,8 @@ def path_instances(found, flavour, kit_cells, tables, pins, order=PATH, fanout_r
                        path_state(found, cell, pin, tables[cell.full_name(flavour)], held[:1] == [name])))
     if not chosen or chosen[0][1].name != order[0][0]:
         raise StaError(f"the library holds no {order[0][0]}, which starts the path")
+    if end not in by_name or by_name[end].full_name(flavour) not in tables:
+        raise StaError(f"the library holds no {end}, whose pins load the path")
 
     def ties(state):
         return [(other, f"1'b{value}") for other, value in state.others]
@@ -500,15 +515,22 @@ def path_instances(found, flavour, kit_cells, tables, pins, order=PATH, fanout_r
         if index + 1 < len(chosen):
             _, load, load_state = chosen[index + 1]
         else:
-            load = by_name[END_CELL]
+            load = by_name[end]
             load_state = load.side_states()[load.inputs[0]][0]
         fanout = fanout_rule(place, pins[cell.full_name(flavour)][state.pin],
                              pins[load.full_name(flavour)][load_state.pin])
         copies = fanout - 1 if index + 1 < len(chosen) else fanout
         for copy in range(copies):
+            copy_output = f"p{index + 1}_load{copy + 1}"
             instances.append({"cell": load.full_name(flavour), "name": f"u{index + 1}_load{copy + 1}",
-                              "nets": sorted([(load_state.pin, output), (load.output, f"p{index + 1}_load{copy + 1}"),
+                              "nets": sorted([(load_state.pin, output), (load.output, copy_output),
                                               *ties(load_state)], key=lambda item: load.pins.index(item[0]))})
+            if loaded_copies:
+                last = by_name[end]
+                last_state = last.side_states()[last.inputs[0]][0]
+                instances.append({"cell": last.full_name(flavour), "name": f"u{index + 1}_load{copy + 1}_end",
+                                  "nets": sorted([(last_state.pin, copy_output), (last.output, f"{copy_output}_end"),
+                                                  *ties(last_state)], key=lambda item: last.pins.index(item[0]))})
         description.append({"instance": f"u{index + 1}", "cell": cell.full_name(flavour), "pin": state.pin,
                             "side": state.label, "sense": state.sense, "fanout": fanout,
                             "states": len(cell.side_states()[state.pin]), "not_slowest": held[:1] == [cell.name]})
@@ -517,9 +539,9 @@ def path_instances(found, flavour, kit_cells, tables, pins, order=PATH, fanout_r
 
 
 def path_verilog(found, flavour, kit_cells, tables, pins, library_name, order=PATH, fanout_rule=sized_fanout,
-                 top="path"):
+                 top="path", end=END_CELL, loaded_copies=False, whole=False):
     instances, output, description, skipped = path_instances(found, flavour, kit_cells, tables, pins, order,
-                                                             fanout_rule)
+                                                             fanout_rule, end, loaded_copies, whole)
     nets = {net for instance in instances for _, net in instance["nets"]}
     wires = sorted(net for net in nets if net not in CONSTANTS and net not in ("in", output))
     text = render("path.v", top=top, library=library_name, output=output, wires=wires, instances=instances)
@@ -772,7 +794,7 @@ def time_ring(context, liberty_path, folder, name, text, slews, fanout):
 
 
 def time_variant(context, kit_cells, liberty_path, folder):
-    """the six netlists timed by OpenSTA against the written library and run in ngspice at the header's nominal
+    """the nine netlists timed by OpenSTA against the written library and run in ngspice at the header's nominal
     supply; the record the bench reports"""
     found = context.conditions
     flavour = context.flavour
@@ -803,6 +825,11 @@ def time_variant(context, kit_cells, liberty_path, folder):
                                                  fixed_fanout(FIXED_FANOUTS), "path_fanouts")
     record["path_fanouts"] = time_path(context, kit, liberty_path, folder, "path_fanouts", text, slews)[0]
     record["path_fanouts"].update(cells=description, left_out=skipped)
+    for name, order, fanouts, end, loaded in LOADED_PATHS:
+        text, _, description, skipped = path_verilog(found, flavour, kit_cells, tables, pins, library_name, order,
+                                                     fixed_fanout(fanouts), name, end, loaded, whole=True)
+        record[name] = time_path(context, kit, liberty_path, folder, name, text, slews)[0]
+        record[name].update(cells=description, left_out=skipped)
 
     shifts = [abs(entry["shift"]) for part in PARTS for entry in record[part]["readback"].values()]
     record["figures"] = {
@@ -810,7 +837,9 @@ def time_variant(context, kit_cells, liberty_path, folder):
         "path_error_pct": abs(errors_of(record["path"])),
         "chain_fo1_error_pct": abs(errors_of(record["chain_fo1"])),
         "ring_fo1_error_pct": abs(record["ring_fo1"]["error"]),
-        "path_fanouts_error_pct": abs(errors_of(record["path_fanouts"])), "ring_passes": record["ring"]["passes"],
+        "path_fanouts_error_pct": abs(errors_of(record["path_fanouts"])),
+        **{f"{name}_error_pct": abs(errors_of(record[name])) for name, *_ in LOADED_PATHS},
+        "ring_passes": record["ring"]["passes"],
         "sdf_shift_ps": max(shifts) * 1e12,
         "iopath_error_ps": max(check["error"] for check in record["chain"]["iopath"]) * 1e12}
     return record

@@ -465,19 +465,91 @@ def test_fixed_fanouts_that_are_not_whole_pins_fail(fanouts):
         sta.fixed_fanout(fanouts)
 
 
+# the paths of a fast edge into a heavy load and the tree with loaded branches
+
+def loaded_path(found, kit_cells, library, name):
+    tables, pins = liberty.library_cells(str(library))
+    _, order, fanouts, end, loaded = next(entry for entry in sta.LOADED_PATHS if entry[0] == name)
+    return sta.path_verilog(found, "R", list(kit_cells.values()), tables, pins, library.name, order,
+                            sta.fixed_fanout(fanouts), name, end, loaded, whole=True)
+
+
+@pytest.fixture(scope="module")
+def full_library(found, kit_cells, tmp_path_factory):
+    library = tmp_path_factory.mktemp("loaded") / "case_all.lib"
+    library.write_text(made_up_library(found, kit_cells, ("INVx2", "INVx8", "NAND2xp5", "NOR3xp33", "AOI22xp5",
+                                                          "XNOR2xp5"), "case_all"))
+    return library
+
+
+def test_fo8_path_drives_one_pin_and_then_eight(found, kit_cells, full_library):
+    text, output, description, _ = loaded_path(found, kit_cells, full_library, "path_fo8")
+    module = sta.read_verilog(text)
+    assert output == "p2" and [entry["fanout"] for entry in description] == [1, 8]
+    assert load_cells(module, "p1") == ["INVx2"] and load_cells(module, "p2") == ["INVx2"] * 8
+    assert len(module.instances) == 10
+
+
+def test_invx8_path_ties_nand2_b_high_and_ends_on_four_invx8_pins(found, kit_cells, full_library):
+    text, output, description, _ = loaded_path(found, kit_cells, full_library, "path_invx8")
+    module = sta.read_verilog(text)
+    assert output == "p2" and [entry["fanout"] for entry in description] == [1, 4]
+    assert dict(module.instance("u1").nets)["B"] == "1'b1"
+    assert load_cells(module, "p1") == ["INVx8"] and load_cells(module, "p2") == ["INVx8"] * 4
+
+
+def test_fo2_tree_loads_every_copy_with_one_more_pin(found, kit_cells, full_library, tmp_path):
+    text, output, description, _ = loaded_path(found, kit_cells, full_library, "tree_fo2")
+    module = sta.read_verilog(text)
+    assert output == "p6" and [entry["fanout"] for entry in description] == [2] * 6
+    loads = loads_of(module)
+    for index in range(1, 7):
+        assert load_cells(module, f"p{index}") == ["INVx2"] * 2
+    copies = [net for net in loads if "_load" in net]
+    # one copy beside each of the first five path pins and two after the last stage, each loaded by one pin
+    assert len(copies) == 7 and all(len(loads[net]) == 1 for net in copies)
+    assert not any(net.endswith("_end") for net in loads)
+    path = tmp_path / "tree_fo2.v"
+    path.write_text(text)
+    paths, _ = sta.run_sta(str(full_library), str(path), "tree_fo2", "in", output, (16.0, 16.0), str(tmp_path),
+                           "tree_fo2")
+    assert "warning" not in (tmp_path / "tree_fo2.log").read_text().lower()
+    nodes = sta.path_nodes(module, paths[("library", "fall")], kit_cells)
+    assert [node[0] for node in nodes] == ["in"] + [f"p{index}" for index in range(1, 7)]
+
+
+def test_loaded_path_without_one_of_its_cells_fails(found, kit_cells, tmp_path):
+    library = tmp_path / "case_no_nand2.lib"
+    library.write_text(made_up_library(found, kit_cells, ("INVx2", "INVx8", "NOR3xp33"), "case_no_nand2"))
+    with pytest.raises(sta.StaError, match="holds no NAND2xp5, which the path needs"):
+        loaded_path(found, kit_cells, library, "path_invx8")
+
+
+def test_path_whose_end_cell_is_missing_fails(found, kit_cells, tmp_path):
+    library = tmp_path / "case_invx2.lib"
+    library.write_text(made_up_library(found, kit_cells, ("INVx2",), "case_invx2"))
+    tables, pins = liberty.library_cells(str(library))
+    with pytest.raises(sta.StaError, match="holds no INVx8, whose pins load the path"):
+        sta.path_verilog(found, "R", list(kit_cells.values()), tables, pins, library.name, (("INVx2", "A"),),
+                         sta.fixed_fanout((4,)), "case", "INVx8")
+
+
 def test_report_of_sta_results_without_the_fo1_and_fanouts_netlists_fails(monkeypatch):
-    # results that signoff wrote before the bench timed six netlists
+    # results that signoff wrote before the bench timed nine netlists
     older = {"chain": {}, "ring": {}, "path": {}, "figures": {}, "commit": "494554f", "verdict": "PASS"}
     monkeypatch.setattr(report, "bench_results", lambda flavour, corner, bench: older)
-    with pytest.raises(report.ReportError, match="hold no chain_fo1, ring_fo1, path_fanouts; run signoff for R-tt"):
+    missing = "chain_fo1, ring_fo1, path_fanouts, path_fo8, path_invx8, tree_fo2"
+    with pytest.raises(report.ReportError, match=f"hold no {missing}; run signoff for R-tt"):
         report.sta_document(["R-tt"])
 
 
 def test_sta_bounds_read_every_sta_row_of_the_configuration():
     bounds = report.sta_bounds()
-    assert set(bounds) == {"sta_chain", "sta_ring", "sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts"}
-    assert bounds["sta_chain"] == bounds["sta_ring"] == 10
-    assert {bounds[name] for name in ("sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts")} == {16}
+    assert set(bounds) == {"sta_chain", "sta_ring", "sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts",
+                           "sta_path_fo8", "sta_path_invx8", "sta_tree_fo2"}
+    assert bounds["sta_chain"] == bounds["sta_ring"] == bounds["sta_tree_fo2"] == 10
+    assert {bounds[name] for name in ("sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts", "sta_path_fo8",
+                                      "sta_path_invx8")} == {16}
 
 
 @pytest.mark.parametrize("text, message", [
