@@ -15,14 +15,17 @@ SUBCIRCUITS = "\n".join([
 ])
 
 
-def kit_context(folder, flavour="R", corner="tt", jobs=None):
-    """a context whose netlist and runs sit in a test folder, with no cache"""
+def kit_context(folder, flavour="R", corner="tt", jobs=None, names=None):
+    """a context whose netlist and runs sit in a test folder, with no cache; with names, on a netlist of those kit
+    cells alone, which is written there too and never into the project's own build folder"""
     import os
 
     previous = os.environ.get("OBRINGDELAY_BUILD")
     os.environ["OBRINGDELAY_BUILD"] = str(folder)
     try:
         found = context.for_characterise(flavour, corner, jobs)
+        if names is not None:
+            found = context.with_cells(found, names)
     finally:
         if previous is None:
             del os.environ["OBRINGDELAY_BUILD"]

@@ -292,7 +292,7 @@ def test_refinement_adds_midpoints_until_the_table_holds():
 
 @pytest.mark.ngspice
 def test_nand2_sl_tt_fall_arc_with_negative_delays_fits_within_2ps(tmp_path):
-    variant = context.with_cells(kit_context(tmp_path, "SL", "tt"), ["NAND2xp5"])
+    variant = kit_context(tmp_path, "SL", "tt", names=["NAND2xp5"])
     with open(variant.netlist) as handle:
         nand = cells.load("NAND2xp5", "SL", handle.read())
     state = nand.side_states()["A"][0]
@@ -310,7 +310,7 @@ def test_nand2_sl_tt_fall_arc_with_negative_delays_fits_within_2ps(tmp_path):
 
 @pytest.mark.ngspice
 def test_inverter_at_ss_with_the_slowest_input_and_largest_load_returns_every_measure(tmp_path):
-    variant = context.with_cells(kit_context(tmp_path, "R", "ss"), ["INVx2"])
+    variant = kit_context(tmp_path, "R", "ss", names=["INVx2"])
     with open(variant.netlist) as handle:
         inverter = cells.load("INVx2", "R", handle.read())
     state = inverter.side_states()["A"][0]
@@ -384,7 +384,7 @@ def test_deck_times_the_final_transition_of_a_glitching_output(tmp_path):
 
 def kit_cell(tmp_path, flavour, corner, name):
     """a context on the netlist of one kit cell, and the cell"""
-    variant = context.with_cells(kit_context(tmp_path, flavour, corner), [name])
+    variant = kit_context(tmp_path, flavour, corner, names=[name])
     with open(variant.netlist) as handle:
         return variant, cells.load(name, flavour, handle.read())
 

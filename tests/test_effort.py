@@ -297,7 +297,7 @@ def test_fitted_xnor2_matches_real_pins(tmp_path):
     """a second simulation of XNOR2xp5 A at R tt, h = 3, where the state used (B = 0) draws 6% less than the
     pin's largest capacitance: the fitted line against real pins with open outputs, like the chain's side loads;
     the effort runs are those of characterise_effort for INVx2 A and XNOR2xp5 A alone"""
-    variant = context.with_cells(kit_context(tmp_path), ["INVx2", "XNOR2xp5"])
+    variant = kit_context(tmp_path, names=["INVx2", "XNOR2xp5"])
     inverter, xnor = cells.load_all("R", open(variant.netlist).read(), ("INVx2", "XNOR2xp5"))
     capacitance = effort.measure_capacitance(variant, [inverter, xnor], variant.conditions.supply)
     loads = lambda cell, state: effort.state_capacitance(capacitance[cell.name], state.pin, state.label)
