@@ -547,9 +547,7 @@ def test_sta_bounds_read_every_sta_row_of_the_configuration():
     bounds = report.sta_bounds()
     assert set(bounds) == {"sta_chain", "sta_ring", "sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts",
                            "sta_path_fo8", "sta_path_invx8", "sta_tree_fo2"}
-    assert bounds["sta_chain"] == bounds["sta_ring"] == bounds["sta_tree_fo2"] == 10
-    assert {bounds[name] for name in ("sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts", "sta_path_fo8",
-                                      "sta_path_invx8")} == {16}
+    assert set(bounds.values()) == {10}
 
 
 @pytest.mark.parametrize("text, message", [
