@@ -257,8 +257,8 @@ The review of these changes in "Design review of the obringdelay plan" also foun
      - minor
      - A sky130 table holds up to 33 points an axis (the kit description's ``table_points``). The written tables hold 13 to 32.
      - The table sizes in ``reports/sky130.md``.
-   * - Lone loaded pin
-     - FO1 INVx2 chain at SL ff 15.3% slow at 97ca479, as a loaded pin draws its Miller charge after the driving net's 50%.
+   * - Lumped pin load
+     - NAND2xp5 into one INVx8 pin, then four: OpenSTA 22.4% slow at R ss (705e29f), as a pin draws its Miller charge late.
      - serious
-     - Three attempts missed, so single-pin paths gate at 16%.
-     - ``sta_chain_fo1``, ``sta_ring_fo1``, ``sta_path_fanouts``.
+     - Four attempts missed. Every path gates at 10%, and these fail.
+     - ``sta_path_fo8``, ``sta_path_invx8``, ``sta_tree_fo2``.

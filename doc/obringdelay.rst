@@ -312,7 +312,7 @@ Mapping
 OpenSTA timing
 --------------
 
-A command bench ``sta`` in signoff times six Verilog netlists with OpenSTA against the variant's written library ``build/lib/FLAVOUR/CORNER/obringdelay_FLAVOUR_CORNER.lib`` and runs the same netlists in ngspice on signoff's netlist at the header's nominal supply:
+A command bench ``sta`` in signoff times nine Verilog netlists with OpenSTA against the variant's written library ``build/lib/FLAVOUR/CORNER/obringdelay_FLAVOUR_CORNER.lib`` and runs the same netlists in ngspice on signoff's netlist at the header's nominal supply:
 
 .. list-table::
    :header-rows: 1
@@ -339,10 +339,19 @@ A command bench ``sta`` in signoff times six Verilog netlists with OpenSTA again
    * - path of fixed fanouts
      - the first design of the mixed path, written for each variant with ``sta/path.v``
      - the input port to the last stage's output, for a rising and a falling input
+   * - path into eight pins
+     - INVx2 drives one INVx2 pin, and that INVx2 drives eight INVx2 pins with open outputs, with ``sta/path.v``
+     - the input port to the second stage's output, for a rising and a falling input
+   * - path into INVx8 pins
+     - NAND2xp5 A, with B tied high, drives one INVx8 pin, and that INVx8 drives four INVx8 pins with open outputs, with ``sta/path.v``
+     - the input port to the second stage's output, for a rising and a falling input
+   * - fanout-2 tree
+     - six INVx2 stages, each driving the next stage's pin and one INVx2 whose output drives one more INVx2 pin, with ``sta/path.v``
+     - the input port to the output of stage 6, for a rising and a falling input
 
-``sta/chain.v``, ``sta/chain_fo1.v`` and ``sta/ring.v`` are Jinja templates of the cell's name, ``sta/ring.v`` also of the fanout, and both paths are rendered from ``sta/path.v``. The bench writes each netlist to ``$SIGNOFF_DIR`` and runs ``sta/time.tcl``, which reads the library and the netlist, sets the input port's rising and falling slews, reports the path from the input port to the output port for each input edge with ``report_checks -unconstrained -rise_from`` and ``-fall_from`` (fields slew, cap and input pins, six digits), writes the SDF with ``write_sdf -digits 6``, reads it back with ``read_sdf``, counts the delays it annotated with ``report_annotated_delay`` and reports both paths again. The output is read line by line (``sta.read_report``): a line that starts with ``Warning`` or ``Error``, a line of no known form, ``No paths found``, a path missing for either edge or phase, a path that does not run from the input port to the output port or does not start with its edge, a delay that ``read_sdf`` left unannotated, a missing count, and output that stops before the script's last line each fail the bench. OpenSTA's exit status and standard error are checked too.
+``sta/chain.v``, ``sta/chain_fo1.v`` and ``sta/ring.v`` are Jinja templates of the cell's name, ``sta/ring.v`` also of the fanout, and the five paths are rendered from ``sta/path.v``. The bench writes each netlist to ``$SIGNOFF_DIR`` and runs ``sta/time.tcl``, which reads the library and the netlist, sets the input port's rising and falling slews, reports the path from the input port to the output port for each input edge with ``report_checks -unconstrained -rise_from`` and ``-fall_from`` (fields slew, cap and input pins, six digits), writes the SDF with ``write_sdf -digits 6``, reads it back with ``read_sdf``, counts the delays it annotated with ``report_annotated_delay`` and reports both paths again. The output is read line by line (``sta.read_report``): a line that starts with ``Warning`` or ``Error``, a line of no known form, ``No paths found``, a path missing for either edge or phase, a path that does not run from the input port to the output port or does not start with its edge, a delay that ``read_sdf`` left unannotated, a missing count, and output that stops before the script's last line each fail the bench. OpenSTA's exit status and standard error are checked too.
 
-The ngspice deck of a netlist (``decks/path.sp``) is written from the very Verilog that OpenSTA reads: ``sta.read_verilog`` reads the structural subset that the six netlists use (ports, wires, cell instances with named connections and the constants ``1'b0`` and ``1'b1``) and fails on anything else (two nets whose names differ only in case included, because ngspice reads node names in lower case), and every instance becomes a subcircuit line in the kit's pin order with VDD on the supply, VSS on ground and a constant on the rail of its level. The input is the chain deck's ramp, 20 ps from rail to rail (16 ps between the 10% and 90% thresholds, which OpenSTA gets as the input slew), rising and then falling. The FO1 chain has no shaping stages, so its first stage takes that ramp itself. Each node of the timed path is measured at its last crossing of the delay threshold in each edge's window. The edge of every node comes from OpenSTA's path, and it must be the one that the cell's function gives at the tied levels, or the bench fails. The window of an edge is four times OpenSTA's arrival at the end of the path, doubled at most three times while the last node has not crossed in its first half.
+The ngspice deck of a netlist (``decks/path.sp``) is written from the very Verilog that OpenSTA reads: ``sta.read_verilog`` reads the structural subset that the nine netlists use (ports, wires, cell instances with named connections and the constants ``1'b0`` and ``1'b1``) and fails on anything else (two nets whose names differ only in case included, because ngspice reads node names in lower case), and every instance becomes a subcircuit line in the kit's pin order with VDD on the supply, VSS on ground and a constant on the rail of its level. The input is the chain deck's ramp, 20 ps from rail to rail (16 ps between the 10% and 90% thresholds, which OpenSTA gets as the input slew), rising and then falling. The FO1 chain has no shaping stages, so its first stage takes that ramp itself. Each node of the timed path is measured at its last crossing of the delay threshold in each edge's window. The edge of every node comes from OpenSTA's path, and it must be the one that the cell's function gives at the tied levels, or the bench fails. The window of an edge is four times OpenSTA's arrival at the end of the path, doubled at most three times while the last node has not crossed in its first half.
 
 The operating point of these netlists does not converge from zero at some variants: with XNOR2xp5 tied to B low at R ff, Newton, gmin stepping and source stepping all fail, also with the nets set to their logic levels. A first ngspice run (``decks/path_op.sp``) therefore finds the operating point with every node shunted to ground by 100 MOhm, and the path deck sets every node to that point with ``.nodeset`` and solves its own, unshunted operating point by Newton alone (``gminsteps=0 srcsteps=0``). At R tt, where the operating point also converges from the nets' logic levels, the first path design (below) gave an error of 11.1006% that way and 11.0998% this way, about 0.001 ps on 130 ps, and starts shunted by 10 GOhm and by 100 MOhm gave the same crossing times to the last printed digit (probes at commit be45b34). The deck reads every node of the timed path at time zero, and one that is not within 10% of the supply of its logic level fails the bench. The outputs of the load copies are not read.
 
@@ -354,11 +363,15 @@ OpenSTA 3.1.0 takes the delay of such a stage from the ``when`` group that the c
 
 That first design is timed again beside the sized path as the path of fixed fanouts. It runs through INVx2 (A), NOR3xp33 (B), NAND2xp5 (A), AOI22xp5 (A1), XNOR2xp5 (A) and INVx8 (A), and its stages drive 1, 2, 3 and 4 pins in turn, so XNOR2xp5 drives one INVx8 pin and INVx8 drives two copies of INVx2. A stage's fanout belongs to its place in that order, so a cell that the library does not hold moves no other stage's fanout. The copies, the tied side states and the skipped cells are those of the sized path, because both paths are built by ``sta.path_instances`` with their own cell order and fanout rule.
 
+The two paths of a fast edge into a heavy load and the tree are built by ``sta.path_instances`` too, with the fixed fanouts 1 then 8, 1 then 4, and 2 at every stage, with INVx2, INVx8 and INVx2 as the cell of the end loads, and for the tree with one more INVx2 pin on the output of every copy. Such a path must hold every cell of its order, or the bench fails, because a skipped cell would change what it measures.
+
 For the chain, the IOPATH entry A to Y of stage ``x5`` in the SDF is compared, for each output edge, with a bilinear lookup of the library's table at the stage's input slew and load from OpenSTA's report, and with OpenSTA's own stage delay, to within 0.001 ps. After ``read_sdf``, each path's arrival must equal the one before within the number of SDF entries on the path (an INTERCONNECT into every input pin and the output port, and an IOPATH a cell) times half the last written digit plus half the spacing of single-precision numbers at the path's arrival ("Design review of the obringdelay plan", finding 21). OpenSTA keeps delays as single-precision numbers, whose spacing (1.5e-5 ps from 128 to 256 ps) is coarser than half the sixth digit of a picosecond: the first design of the mixed path (described above, 13 entries) moved by 1.6e-5 ps at R tt after ``read_sdf`` against 6.5e-6 ps at half the digit alone.
 
-The bench prints ``chain_error_pct``, ``ring_error_pct``, ``path_error_pct``, ``chain_fo1_error_pct``, ``ring_fo1_error_pct`` and ``path_fanouts_error_pct`` (for a chain or a path, the larger magnitude of the two edges), ``ring_passes`` (those of the FO3 ring), ``sdf_shift_ps`` (the largest read-back shift of the six netlists) and ``iopath_error_ps``, and writes every stage to ``$SIGNOFF_DIR/sta_points.json``. ``reports/sta.md`` gives the figures of every variant, the chain's first three stages and the cells of every variant's mixed path and path of fixed fanouts.
+The bench prints ``chain_error_pct``, ``ring_error_pct``, ``path_error_pct``, ``chain_fo1_error_pct``, ``ring_fo1_error_pct``, ``path_fanouts_error_pct``, ``path_fo8_error_pct``, ``path_invx8_error_pct`` and ``tree_fo2_error_pct`` (for a chain or a path, the larger magnitude of the two edges), ``ring_passes`` (those of the FO3 ring), ``sdf_shift_ps`` (the largest read-back shift of the nine netlists) and ``iopath_error_ps``, and writes every stage to ``$SIGNOFF_DIR/sta_points.json``. ``reports/sta.md`` gives the figures of every variant, the chain's first three stages and the stages of every other path.
 
-A path in which a stage drives a single pin is held to 16%, the specification's wider bound, one figure for the class: ``sta_path`` (INVx2 drives one INVx8 pin), ``sta_chain_fo1``, ``sta_ring_fo1`` and ``sta_path_fanouts``. The FO3 chain and ring, whose every stage drives three pins, keep 10%. The reason was measured. A pin's capacitance is the charge of a full swing over the supply, and OpenSTA takes it as one lumped load for the driving stage's delay and for its slew. A pin whose own output drives a load draws its Miller charge late. Behind INVx2 on a 16 ps ramp, INVx2 A loaded by one more pin had drawn 0.68 to 0.76 of the full-swing charge when the driving net crossed 50%, and 0.75 to 0.94 when it crossed its upper slew threshold, over the nine variants and both edges (own decks at commit 76cd495, not in the repository). An INVx2 pin with an open output, as the side loads of the FO3 chain have, had drawn all of it by that threshold (SL ff, R ss and R tt, behind the header's pre-driver waveform at 5 to 40 ps). OpenSTA therefore times a stage that drives one loaded pin slow. Written pin capacitances of 1.0, 0.92 and 0.86 of the full-swing charge, the charge up to the upper slew threshold, and the full-swing charge and the charge up to that threshold with the header's pre-driver waveform in place of the straight ramp, left the FO1 chain 6.9 to 14.6 points above the FO3 ring of each variant. Those that a measurement of the pin gives left a FO1 path at +13.86% or more, or the FO3 ring at -15.45% (``sta.time_variant`` of commit 76cd495 on rewritten libraries, from scripts that are not in the repository). A factor common to every pin would have to be read off these paths and would time the FO3 paths fast, so the written capacitance stays the full-swing charge, which signoff's pin capacitance check also uses. OpenSTA is then slower than ngspice on every path but three FO3 ones, which it times fast by at most 0.48% (chain) and 1.78% (ring), and the worst path is the FO1 chain at SL ff, +15.34% (signoff of all nine at commit 97ca479, ``reports/sta.md``).
+Every timed path is held to the specification's 10%, and OpenSTA timing of whole paths misses it. The FO3 chain and ring and the mixed path meet it at every variant. The FO1 chain and ring, the path of fixed fanouts, the two paths of a fast edge into a heavy load and the tree are all timed slow, and each fails at some or all variants. The worst is NAND2xp5 into one INVx8 pin whose INVx8 drives four INVx8 pins, OpenSTA 22.37% slow at R ss (signoff of all nine at commit 705e29f, ``reports/sta.md``). The spec rows of these paths fail signoff, and CI with them.
+
+The cause was measured. OpenSTA takes an input pin as one lumped capacitance, the charge of a full swing over the supply, for the driving stage's delay and for the slew that it hands on. A pin whose own output swings draws part of that charge only after its net has crossed the delay threshold. Behind INVx2, which another INVx2 drives from a 16 ps ramp, INVx2 A loaded by one more pin had drawn 0.68 to 0.73 of its full-swing charge when its net crossed 50%, over the nine variants and both edges. At R ss, INVx2 behind the chain's input ramp took 30.79 ps (rising input) into a capacitor of the written capacitance of eight INVx2 pins, 8.74 fF, and 24.94 ps into the eight pins themselves, with about the same 10 to 90% slew (own decks on the netlists of the make at commit 705e29f, not in the repository). A stage whose input net is itself loaded by pins is slowed by that net's late charge, which cancels most of the lighter load. The first stage of the FO3 chain, behind the ramp, is timed 9% to 21% slow, and its second and third stages within 8% (``reports/sta.md``). A stage behind the input port's ramp, or behind a net of one pin, has no such slow tail. One lumped capacitance cannot give both the delay of such a stage and the slew that it hands on, and the written capacitance stays the full-swing charge, which signoff's pin capacitance check also uses.
 
 Peer
 ----
@@ -623,7 +636,7 @@ The chain bench gives, for example, ``delay_error_ratio``, ``constant_jitter_rel
 
 The effort bench first checks that every input of the six cells in signoff's netlist is either held in the parameter file's ``effort.inputs`` or stands in ``signoff/pending`` as ``plan:effort:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN`` with a reason that gives the measured error as characterise prints it (such as ``+5.62% at h = 5``) ("Design review of the obringdelay plan", finding 15). It fails on an input that is in neither, on a row without a measured error, on a row for an input that the parameter file holds, on a held input that is no input of its cell, and on a held side state under which the output does not follow the pin. It then runs every held input in its side state at h = 1.5, 2.5 and 5, with the input capacitance from the parameter file, writes every point to ``$SIGNOFF_DIR/effort_points.json``, and prints ``delay_error_ratio`` (the error ratio of d = tau (g h + p) over all points), ``delay_relative_error_pct`` and ``inputs``, the count of inputs played back.
 
-Fourteen spec rows read these figures:
+Seventeen spec rows read these figures:
 
 ========================= ==================================== ================ ==================================
 Spec row                  Figure                               Bound            Place
@@ -636,10 +649,13 @@ Spec row                  Figure                               Bound            
 ``effort_delay``          ``effort.delay_error_ratio``         at most 1        ``signoff/obringdelay.toml``
 ``sta_chain``             ``sta.chain_error_pct``              at most 10 %     ``signoff/obringdelay.toml``
 ``sta_ring``              ``sta.ring_error_pct``               at most 10 %     ``signoff/obringdelay.toml``
-``sta_path``              ``sta.path_error_pct``               at most 16 %     ``signoff/obringdelay.toml``
-``sta_chain_fo1``         ``sta.chain_fo1_error_pct``          at most 16 %     ``signoff/obringdelay.toml``
-``sta_ring_fo1``          ``sta.ring_fo1_error_pct``           at most 16 %     ``signoff/obringdelay.toml``
-``sta_path_fanouts``      ``sta.path_fanouts_error_pct``       at most 16 %     ``signoff/obringdelay.toml``
+``sta_path``              ``sta.path_error_pct``               at most 10 %     ``signoff/obringdelay.toml``
+``sta_chain_fo1``         ``sta.chain_fo1_error_pct``          at most 10 %     ``signoff/obringdelay.toml``
+``sta_ring_fo1``          ``sta.ring_fo1_error_pct``           at most 10 %     ``signoff/obringdelay.toml``
+``sta_path_fanouts``      ``sta.path_fanouts_error_pct``       at most 10 %     ``signoff/obringdelay.toml``
+``sta_path_fo8``          ``sta.path_fo8_error_pct``           at most 10 %     ``signoff/obringdelay.toml``
+``sta_path_invx8``        ``sta.path_invx8_error_pct``         at most 10 %     ``signoff/obringdelay.toml``
+``sta_tree_fo2``          ``sta.tree_fo2_error_pct``           at most 10 %     ``signoff/obringdelay.toml``
 ``chain_jitter_relative`` ``chain.jitter_relative_error_pct``  5 %, stretch     ``signoff/obringdelay.toml``
 ``ring_jitter_relative``  ``ring.jitter_relative_error_pct``   5 %, stretch     ``signoff/obringdelay.toml``
 ========================= ==================================== ================ ==================================

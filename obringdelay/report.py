@@ -759,14 +759,15 @@ def sta_results(variant):
     return bench
 
 
-def path_lines(variant, path):
-    """the cells of one variant's path, each stage's error and the whole path"""
+def path_lines(variant, path, ties=True):
+    """the cells of one variant's path, each stage's error and the whole path; ties, whether the path ties the first
+    of AOI22xp5 and XNOR2xp5 that the library holds to a state that is not its slowest"""
     tied = [cell["cell"] for cell in path["cells"] if cell["not_slowest"]]
     lines = [f"### {variant}", "",
-             f"Left out: {', '.join(path['left_out']) or 'none'}. " +
-             (f"Tied to a state that is not its slowest: {tied[0]}." if tied else
-              "The library holds neither AOI22xp5 nor XNOR2xp5, so no stage is tied to a state that is not its "
-              "slowest."), "",
+             f"Left out: {', '.join(path['left_out']) or 'none'}." + ("" if not ties else " " + (
+                 f"Tied to a state that is not its slowest: {tied[0]}." if tied else
+                 "The library holds neither AOI22xp5 nor XNOR2xp5, so no stage is tied to a state that is not its "
+                 "slowest.")), "",
              "| stage | cell | pin | side inputs | fanout | rise: error | fall: error |",
              "|---|---|---|---|---|---|---|"]
     for cell, stage in zip(path["cells"], path["stages"]):
@@ -801,8 +802,9 @@ def sta_document(variants):
              "and 4 in turn; INVx2 into one INVx2 pin whose INVx2 drives eight; NAND2xp5 into one INVx8 pin whose "
              "INVx8 drives four; and a 6-stage INVx2 tree of fanout 2 with loaded branches. Errors are OpenSTA "
              "minus ngspice in percent of ngspice. "
-             f"The gated figures are the largest magnitude over the two input edges, {gates} (the reference manual gives the "
-             "reason for a wider bound under OpenSTA timing). This file is written by `obringdelay report` "
+             f"The gated figures are the largest magnitude over the two input edges, {gates} (the reference "
+             "manual gives the measured cause of the errors under OpenSTA timing). This file is written by "
+             "`obringdelay report` "
              "from the sta bench results of signoff, and each section names the run that made it.", "",
              "## Summary", "",
              "| variant | chain, rise / fall | ring | path, rise / fall | FO1 chain, rise / fall | FO1 ring | "
@@ -858,7 +860,7 @@ def sta_document(variants):
     for part, _, heading, text in LOADED_SECTIONS:
         lines += [f"## {heading}", "", text, ""]
         for variant, bench in results.items():
-            lines += path_lines(variant, bench[part])
+            lines += path_lines(variant, bench[part], ties=False)
     return lines
 
 

@@ -571,3 +571,12 @@ def test_gate_text_names_each_bound_with_its_rows_in_either_order(bounds):
     text = report.gate_text(bounds)
     assert text in ("at most 10% for `sta_chain` and `sta_ring`, and at most 16% for `sta_path`",
                     "at most 10% for `sta_ring` and `sta_chain`, and at most 16% for `sta_path`")
+
+
+def test_path_lines_of_a_loaded_path_say_nothing_of_a_tied_state():
+    stage = {"rise": {"error_pct": 1.0}, "fall": {"error_pct": -2.0}}
+    path = {"cells": [{"instance": "u1", "cell": "INVx2_ASAP7_75t_R", "pin": "A", "side": "none", "states": 1,
+                       "not_slowest": False, "fanout": 8}], "stages": [stage], "left_out": [],
+            "sta": {"rise": 1e-11, "fall": 1e-11}, "ngspice": {"rise": 1e-11, "fall": 1e-11}}
+    assert report.path_lines("R-tt", path, ties=False)[2] == "Left out: none."
+    assert "neither AOI22xp5 nor XNOR2xp5" in report.path_lines("R-tt", path)[2]

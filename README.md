@@ -1,6 +1,6 @@
 # obringdelay
 
-obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5) are fitted from an effort testbench over five electrical efforts, with tau from INVx2, and signoff plays them back at three efforts that the fit did not use. Liberty timing models of the six cells are written for every flavour and corner. Their delay and slew tables come from arc models fitted to ngspice runs on the header's 7 x 7 grid (with two lighter loads for INVx2 and INVx8) and checked at the interval centres, and signoff simulates them again and compares them with the kit's own tables. Yosys maps a small design onto every library written and proves the result equal. OpenSTA times the FO3 chain, the 11-stage FO3 ring opened between its last and first stage, a path through every cell of the library, a fanout-1 chain and ring of INVx2 and a path of fanouts 1 to 4 in Verilog against the written library, and writes and reads back SDF. signoff holds the FO3 chain and ring within 10% of the same circuit in ngspice, and the paths in which a stage drives a single pin within 16%, the specification's wider bound, whose measured reason the reference manual gives under OpenSTA timing. The current release covers the R, L and SL flavours at the tt, ss and ff corners, and adds Liberty libraries of the five sky130 high-density inverters (sky130_fd_sc_hd__inv_1 to inv_16) at the kit's tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, from netlists that Magic extracts from the kit's layouts; their chain, ring and logical effort are not built yet. CharLib runs as a peer on INVx2 and NAND2xp5 in `make peer`, and so far stops before it writes a table, so its comparison stands in `signoff/pending` with the error it gave. The method and the testbenches are described in `doc/obringdelay.rst`.
+obringdelay predicts the delay of an inverter chain and the period of a ring oscillator, and their change for a small supply step (the jitter), from ngspice sweeps of the ASAP7 BSIM-CMG devices. The method is the triangle current model of "CMOS Inverter Delay Model Using the Triangle-shaped Waveform of Output Current" (Deuk-Sung Choi, published in Korean). One fin of each device type is swept at nine supplies around the corner's nominal supply, and the saturation threshold V_TA, the transconductance factor K and three drive currents are extracted and smoothed in V. A 10-stage FO3 chain of INVx2 is then simulated at ten training points, and the triangle model's r and its load C_L, which depends on supply through two more coefficients, are fitted to those delays and jitters. The paper's constant-C_L form, the weighted-Idsat model and the effective-drive-current model are computed beside it for comparison. The ring period of an odd ring of N stages is N (t_DPD + t_DPU) from the same stage model. `signoff` plays the chain and the 11-stage ring back against direct transistor-level runs at supply and load points that no fit used, and their worst errors must stay within the specification's 5% or 2 ps. The logical effort g and p of every input of six kit cells (INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5 and XNOR2xp5) are fitted from an effort testbench over five electrical efforts, with tau from INVx2, and signoff plays them back at three efforts that the fit did not use. Liberty timing models of the six cells are written for every flavour and corner. Their delay and slew tables come from arc models fitted to ngspice runs on the header's 7 x 7 grid (with two lighter loads for INVx2 and INVx8) and checked at the interval centres, and signoff simulates them again and compares them with the kit's own tables. Yosys maps a small design onto every library written and proves the result equal. OpenSTA times the FO3 chain, the 11-stage FO3 ring opened between its last and first stage, a path through every cell of the library, a fanout-1 chain and ring of INVx2, a path of fanouts 1 to 4, INVx2 into one INVx2 pin whose INVx2 drives eight, NAND2xp5 into one INVx8 pin whose INVx8 drives four, and a fanout-2 INVx2 tree with loaded branches in Verilog against the written library, and writes and reads back SDF. signoff holds every one of these paths to the specification's 10% of the same circuit in ngspice. OpenSTA timing of whole paths misses that bound. The FO3 chain and ring and the mixed path meet it. The FO1 chain and ring, the path of fixed fanouts, the two paths of a fast edge into a heavy load and the tree are timed slow and miss it at some or all variants. The worst is NAND2xp5 into one INVx8 pin whose INVx8 drives four INVx8 pins, 22.37% slow at R ss (signoff at commit 705e29f, `reports/sta.md`), and these rows fail signoff and CI. The reference manual gives the measured cause under OpenSTA timing. The current release covers the R, L and SL flavours at the tt, ss and ff corners, and adds Liberty libraries of the five sky130 high-density inverters (sky130_fd_sc_hd__inv_1 to inv_16) at the kit's tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, from netlists that Magic extracts from the kit's layouts; their chain, ring and logical effort are not built yet. CharLib runs as a peer on INVx2 and NAND2xp5 in `make peer`, and so far stops before it writes a table, so its comparison stands in `signoff/pending` with the error it gave. The method and the testbenches are described in `doc/obringdelay.rst`.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ The tools below come with the machine and are not installed by the project.
 |---|---|
 | ngspice 45 with OSDI | device sweeps and chain transients (BSIM-CMG is loaded as an OSDI module) |
 | `signoff` | the project's sign-off command |
-| OpenSTA (`sta`) | reading the written Liberty in the unit tests (signoff reads it too); the sta bench, which times the FO3 and FO1 chains and rings, the mixed path and the path of fixed fanouts with `sta/time.tcl` |
+| OpenSTA (`sta`) | reading the written Liberty in the unit tests (signoff reads it too); the sta bench, which times the FO3 and FO1 chains and rings, the mixed path, the path of fixed fanouts, the two paths of a fast edge into a heavy load and the fanout-2 tree with `sta/time.tcl` |
 | Yosys | mapping a small design onto every written Liberty (`synth/map.tcl`, and `synth/map_inverters.tcl` for a library of inverters alone) |
 | Magic | extracting the sky130 inverters from the kit's layouts (`magic/extract.tcl`) |
 
@@ -83,7 +83,7 @@ The package can also be called directly. Its own errors are printed as one line,
 
 `signoff` is a tool that the project needs and does not install. A variant is signed off with `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss`. Its name is `obringdelay-R-ss`, and its results are written under `build/signoff/obringdelay-R-ss/` (`report.json`, `spec/table.md`, and the runs of the chain, ring, effort and sta benches, with the sta bench's Verilog, SDF and OpenSTA logs). The configuration includes the locked limits file and the include `build/variants/R-ss.toml` that characterisation generates from the Liberty header, so a variant must be characterised before it is signed off. The sky130 inverters have their own configuration, `signoff/sky130hd.toml` (kind `models`, kit `sky130hd`, name `sky130hd-CORNER`), with the limits file `signoff/sky130hd.limits.toml` (the 10% kit median for extracted netlists) and the netlists of `build/sky130hd/netlists/`, and are signed off with `signoff run signoff/sky130hd.toml -D corners=ss_100C_1v60`. Only the last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` and `SIGNOFF ERROR` are not. Note that OPEN and PARTIAL exit with status 0, so a zero exit status alone does not show a pass, and `make signoff-VARIANT` reads the last line.
 
-The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for every part of the specification that is not built yet, and it never holds an accuracy gate. `tests/test_pending.py` fails on a row keyed by one of signoff's `arcs` or `reference` checks, whatever the item, or by the spec rows `chain_delay`, `chain_jitter`, `ring_period`, `ring_jitter`, `effort_delay`, `sta_chain`, `sta_ring`, `sta_path`, `sta_chain_fo1`, `sta_ring_fo1` and `sta_path_fanouts`, under any name other than `plan`, so a missed accuracy gate fails CI instead of standing as pending. An effort input whose fit misses is left out of the parameter file instead, and must stand in the list as `plan:effort:FLAVOUR-CORNER:CELL/PIN` with its measured error, or the effort bench fails. In the same way, a cell whose arc model misses is left out of its library and must stand in the list under signoff's own item, such as `obringdelay-SL-ff:liberty:NAND2xp5_ASAP7_75t_SL/ff/present`, with its measured error, a corner left out (INVx2 or NAND2xp5 missed, or fewer than three functions remain) stands as `plan:corner:FLAVOUR-CORNER` with its error, and an AOI22xp5 timing group without `when` that misses is left out alone and stands as `plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when` with its error. The test fails on any of these rows whose reason gives no measured error in a form that characterise prints (such as `+5.12% at 320 ps, 0.36 fF`, `-6.1% at h = 1.5` or `kit median 20.65%`).
+The pending list is `signoff/pending`. It holds a row (`plan:ITEM  reason`) for every part of the specification that is not built yet, and it never holds an accuracy gate. `tests/test_pending.py` fails on a row keyed by one of signoff's `arcs` or `reference` checks, whatever the item, or by the spec rows `chain_delay`, `chain_jitter`, `ring_period`, `ring_jitter`, `effort_delay`, `sta_chain`, `sta_ring`, `sta_path`, `sta_chain_fo1`, `sta_ring_fo1`, `sta_path_fanouts`, `sta_path_fo8`, `sta_path_invx8` and `sta_tree_fo2`, under any name other than `plan`, so a missed accuracy gate fails CI instead of standing as pending. An effort input whose fit misses is left out of the parameter file instead, and must stand in the list as `plan:effort:FLAVOUR-CORNER:CELL/PIN` with its measured error, or the effort bench fails. In the same way, a cell whose arc model misses is left out of its library and must stand in the list under signoff's own item, such as `obringdelay-SL-ff:liberty:NAND2xp5_ASAP7_75t_SL/ff/present`, with its measured error, a corner left out (INVx2 or NAND2xp5 missed, or fewer than three functions remain) stands as `plan:corner:FLAVOUR-CORNER` with its error, and an AOI22xp5 timing group without `when` that misses is left out alone and stands as `plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when` with its error. The test fails on any of these rows whose reason gives no measured error in a form that characterise prints (such as `+5.12% at 320 ps, 0.36 fF`, `-6.1% at h = 1.5` or `kit median 20.65%`).
 
 ## CI
 

@@ -1,20 +1,20 @@
 # OpenSTA timing against ngspice
 
-OpenSTA times six Verilog netlists against each variant's written library, and the same netlists run in ngspice on signoff's netlist at the header's nominal supply: the 10-stage FO3 INVx2 chain with its two shaping stages, from the input port to stage 10; the 11-stage FO3 INVx2 ring opened between its last and first stage, whose period is the lap that starts with a rising input plus the lap that starts with a falling one, against the period of the closed ring; a path through every cell of the library with its side inputs tied in Verilog; a 6-stage INVx2 chain and an 11-stage INVx2 ring whose nodes drive the next stage alone (FO1); and the first design of the mixed path, with fanouts of 1, 2, 3 and 4 in turn. Errors are OpenSTA minus ngspice in percent of ngspice. The gated figures are the largest magnitude over the two input edges, at most 10% for `sta_chain` and `sta_ring`, and at most 16% for `sta_path`, `sta_chain_fo1`, `sta_ring_fo1` and `sta_path_fanouts` (the reference manual gives the reason for a wider bound under OpenSTA timing). This file is written by `obringdelay report` from the sta bench results of signoff, and each section names the run that made it.
+OpenSTA times nine Verilog netlists against each variant's written library, and the same netlists run in ngspice on signoff's netlist at the header's nominal supply: the 10-stage FO3 INVx2 chain with its two shaping stages, from the input port to stage 10; the 11-stage FO3 INVx2 ring opened between its last and first stage, whose period is the lap that starts with a rising input plus the lap that starts with a falling one, against the period of the closed ring; a path through every cell of the library with its side inputs tied in Verilog; a 6-stage INVx2 chain and an 11-stage INVx2 ring whose nodes drive the next stage alone (FO1); the first design of the mixed path, with fanouts of 1, 2, 3 and 4 in turn; INVx2 into one INVx2 pin whose INVx2 drives eight; NAND2xp5 into one INVx8 pin whose INVx8 drives four; and a 6-stage INVx2 tree of fanout 2 with loaded branches. Errors are OpenSTA minus ngspice in percent of ngspice. The gated figures are the largest magnitude over the two input edges, at most 10% for `sta_chain`, `sta_ring`, `sta_path`, `sta_chain_fo1`, `sta_ring_fo1`, `sta_path_fanouts`, `sta_path_fo8`, `sta_path_invx8` and `sta_tree_fo2` (the reference manual gives the measured cause of the errors under OpenSTA timing). This file is written by `obringdelay report` from the sta bench results of signoff, and each section names the run that made it.
 
 ## Summary
 
-| variant | chain, rise / fall | ring | path, rise / fall | FO1 chain, rise / fall | FO1 ring | fanouts path, rise / fall | ring passes | largest SDF read-back shift | IOPATH against the table | commit | verdict |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| R-tt | +1.24% / +0.94% | -0.44% | +8.71% / +6.54% | +9.47% / +9.26% | +6.17% | +11.24% / +7.66% | 2 | 1.5e-05 ps | 2.3e-06 ps | 97ca479 | PASS |
-| R-ss | -0.08% / -0.48% | -1.78% | +8.52% / +5.60% | +7.91% / +7.65% | +4.51% | +10.95% / +7.13% | 2 | 1.5e-05 ps | 1.9e-06 ps | 97ca479 | PASS |
-| R-ff | +2.17% / +1.95% | +0.57% | +9.13% / +7.03% | +10.98% / +10.52% | +7.72% | +10.73% / +7.01% | 2 | 4e-06 ps | 1.6e-06 ps | 97ca479 | PASS |
-| L-tt | +3.14% / +2.94% | +1.75% | +8.67% / +6.40% | +12.08% / +11.53% | +9.45% | +9.75% / +5.67% | 2 | 4e-06 ps | 7.4e-07 ps | 97ca479 | PASS |
-| L-ss | +2.52% / +2.21% | +1.14% | +8.83% / +5.92% | +11.06% / +10.81% | +8.61% | +9.94% / +5.37% | 2 | 1.5e-05 ps | 2.3e-06 ps | 97ca479 | PASS |
-| L-ff | +3.68% / +3.51% | +2.41% | +8.31% / +6.43% | +13.72% / +12.81% | +11.45% | +8.93% / +5.17% | 2 | 8e-06 ps | 2.2e-06 ps | 97ca479 | PASS |
-| SL-tt | +3.95% / +3.81% | +2.87% | +7.82% / +5.96% | +13.96% / +13.06% | +11.95% | +8.09% / +4.03% | 2 | 8e-06 ps | 3.2e-06 ps | 97ca479 | PASS |
-| SL-ss | +3.99% / +3.83% | +2.96% | +8.12% / +5.62% | +13.12% / +12.63% | +11.25% | +8.37% / +3.69% | 2 | 1.5e-05 ps | 2.8e-06 ps | 97ca479 | PASS |
-| SL-ff | +4.20% / +4.07% | +3.22% | +7.31% / +5.49% | +15.34% / +14.19% | +13.98% | +7.18% / +3.41% | 2 | 8e-06 ps | 1.7e-06 ps | 97ca479 | PASS |
+| variant | chain, rise / fall | ring | path, rise / fall | FO1 chain, rise / fall | FO1 ring | fanouts path, rise / fall | FO8 path, rise / fall | INVx8 path, rise / fall | FO2 tree, rise / fall | ring passes | largest SDF read-back shift | IOPATH against the table | commit | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| R-tt | +1.24% / +0.94% | -0.44% | +8.71% / +6.54% | +9.47% / +9.26% | +6.17% | +11.24% / +7.66% | +20.21% / +18.98% | +21.46% / +19.38% | +9.23% / +8.92% | 2 | 1.5e-05 ps | 2.3e-06 ps | 705e29f | FAIL |
+| R-ss | -0.08% / -0.48% | -1.78% | +8.52% / +5.60% | +7.91% / +7.65% | +4.51% | +10.95% / +7.13% | +21.62% / +18.86% | +22.37% / +19.60% | +7.96% / +7.51% | 2 | 1.5e-05 ps | 1.9e-06 ps | 705e29f | FAIL |
+| R-ff | +2.17% / +1.95% | +0.57% | +9.13% / +7.03% | +10.98% / +10.52% | +7.72% | +10.73% / +7.01% | +17.06% / +17.36% | +19.75% / +17.82% | +11.15% / +10.84% | 2 | 4e-06 ps | 1.6e-06 ps | 705e29f | FAIL |
+| L-tt | +3.14% / +2.94% | +1.75% | +8.67% / +6.40% | +12.08% / +11.53% | +9.45% | +9.75% / +5.67% | +13.53% / +17.09% | +18.15% / +16.98% | +12.23% / +11.82% | 2 | 4e-06 ps | 7.4e-07 ps | 705e29f | FAIL |
+| L-ss | +2.52% / +2.21% | +1.14% | +8.83% / +5.92% | +11.06% / +10.81% | +8.61% | +9.94% / +5.37% | +15.27% / +16.81% | +18.99% / +17.31% | +11.17% / +10.85% | 2 | 1.5e-05 ps | 2.3e-06 ps | 705e29f | FAIL |
+| L-ff | +3.68% / +3.51% | +2.41% | +8.31% / +6.43% | +13.72% / +12.81% | +11.45% | +8.93% / +5.17% | +10.10% / +15.68% | +16.43% / +15.20% | +13.51% / +12.91% | 2 | 8e-06 ps | 2.2e-06 ps | 705e29f | FAIL |
+| SL-tt | +3.95% / +3.81% | +2.87% | +7.82% / +5.96% | +13.96% / +13.06% | +11.95% | +8.09% / +4.03% | +6.57% / +15.42% | +14.36% / +14.02% | +13.83% / +13.20% | 2 | 8e-06 ps | 3.2e-06 ps | 705e29f | FAIL |
+| SL-ss | +3.99% / +3.83% | +2.96% | +8.12% / +5.62% | +13.12% / +12.63% | +11.25% | +8.37% / +3.69% | +7.78% / +15.22% | +14.78% / +14.62% | +12.98% / +12.54% | 2 | 1.5e-05 ps | 2.8e-06 ps | 705e29f | FAIL |
+| SL-ff | +4.20% / +4.07% | +3.22% | +7.31% / +5.49% | +15.34% / +14.19% | +13.98% | +7.18% / +3.41% | +5.13% / +13.88% | +12.87% / +12.24% | +14.46% / +13.50% | 2 | 8e-06 ps | 1.7e-06 ps | 705e29f | FAIL |
 
 ## The chain's first three stages
 
@@ -350,3 +350,348 @@ Left out: none. Tied to a state that is not its slowest: AOI22xp5_ASAP7_75t_SL.
 | u6 | INVx8_ASAP7_75t_SL | A | none | 2 | -3.85% | +1.03% |
 
 Whole path: OpenSTA 74.552 ps against 69.559 ps from a rising input, 73.920 ps against 71.481 ps from a falling one.
+
+## INVx2 into one pin, then eight
+
+INVx2 drives one INVx2 pin, and that INVx2 drives eight INVx2 pins with open outputs.
+
+### R-tt
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | none | 1 | +9.37% | +9.17% |
+| u2 | INVx2_ASAP7_75t_R | A | none | 8 | +24.49% | +23.80% |
+
+Whole path: OpenSTA 31.584 ps against 26.273 ps from a rising input, 29.558 ps against 24.842 ps from a falling one.
+
+### R-ss
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | none | 1 | +9.17% | +10.07% |
+| u2 | INVx2_ASAP7_75t_R | A | none | 8 | +25.84% | +22.62% |
+
+Whole path: OpenSTA 45.393 ps against 37.325 ps from a rising input, 40.762 ps against 34.295 ps from a falling one.
+
+### R-ff
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | none | 1 | +10.20% | +9.61% |
+| u2 | INVx2_ASAP7_75t_R | A | none | 8 | +19.80% | +21.14% |
+
+Whole path: OpenSTA 23.736 ps against 20.276 ps from a rising input, 23.043 ps against 19.635 ps from a falling one.
+
+### L-tt
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | none | 1 | +11.75% | +10.86% |
+| u2 | INVx2_ASAP7_75t_L | A | none | 8 | +14.10% | +19.86% |
+
+Whole path: OpenSTA 26.340 ps against 23.200 ps from a rising input, 24.841 ps against 21.215 ps from a falling one.
+
+### L-ss
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | none | 1 | +10.44% | +10.82% |
+| u2 | INVx2_ASAP7_75t_L | A | none | 8 | +16.70% | +19.29% |
+
+Whole path: OpenSTA 36.544 ps against 31.704 ps from a rising input, 32.751 ps against 28.039 ps from a falling one.
+
+### L-ff
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | none | 1 | +12.90% | +11.13% |
+| u2 | INVx2_ASAP7_75t_L | A | none | 8 | +9.24% | +17.65% |
+
+Whole path: OpenSTA 20.496 ps against 18.616 ps from a rising input, 20.092 ps against 17.369 ps from a falling one.
+
+### SL-tt
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | none | 1 | +13.56% | +11.72% |
+| u2 | INVx2_ASAP7_75t_SL | A | none | 8 | +4.77% | +16.91% |
+
+Whole path: OpenSTA 23.074 ps against 21.652 ps from a rising input, 22.010 ps against 19.070 ps from a falling one.
+
+### SL-ss
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | none | 1 | +12.44% | +12.14% |
+| u2 | INVx2_ASAP7_75t_SL | A | none | 8 | +6.62% | +16.41% |
+
+Whole path: OpenSTA 31.119 ps against 28.872 ps from a rising input, 28.117 ps against 24.402 ps from a falling one.
+
+### SL-ff
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | none | 1 | +13.92% | +10.84% |
+| u2 | INVx2_ASAP7_75t_SL | A | none | 8 | +2.90% | +15.08% |
+
+Whole path: OpenSTA 18.570 ps against 17.664 ps from a rising input, 18.402 ps against 16.159 ps from a falling one.
+
+## NAND2xp5 into one INVx8 pin, then four
+
+NAND2xp5 A, with B tied high, drives one INVx8 pin, and that INVx8 drives four INVx8 pins with open outputs.
+
+### R-tt
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | NAND2xp5_ASAP7_75t_R | A | B=1 | 1 | +25.48% | +24.33% |
+| u2 | INVx8_ASAP7_75t_R | A | none | 4 | +17.01% | +13.38% |
+
+Whole path: OpenSTA 64.625 ps against 53.207 ps from a rising input, 64.661 ps against 54.164 ps from a falling one.
+
+### R-ss
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | NAND2xp5_ASAP7_75t_R | A | B=1 | 1 | +27.20% | +26.78% |
+| u2 | INVx8_ASAP7_75t_R | A | none | 4 | +17.19% | +11.83% |
+
+Whole path: OpenSTA 93.188 ps against 76.155 ps from a rising input, 96.980 ps against 81.084 ps from a falling one.
+
+### R-ff
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | NAND2xp5_ASAP7_75t_R | A | B=1 | 1 | +23.37% | +21.46% |
+| u2 | INVx8_ASAP7_75t_R | A | none | 4 | +15.47% | +12.93% |
+
+Whole path: OpenSTA 48.338 ps against 40.366 ps from a rising input, 47.342 ps against 40.181 ps from a falling one.
+
+### L-tt
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | NAND2xp5_ASAP7_75t_L | A | B=1 | 1 | +24.27% | +21.68% |
+| u2 | INVx8_ASAP7_75t_L | A | none | 4 | +11.23% | +10.27% |
+
+Whole path: OpenSTA 51.166 ps against 43.308 ps from a rising input, 51.576 ps against 44.090 ps from a falling one.
+
+### L-ss
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | NAND2xp5_ASAP7_75t_L | A | B=1 | 1 | +25.14% | +24.15% |
+| u2 | INVx8_ASAP7_75t_L | A | none | 4 | +12.22% | +8.48% |
+
+Whole path: OpenSTA 69.871 ps against 58.722 ps from a rising input, 73.140 ps against 62.346 ps from a falling one.
+
+### L-ff
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | NAND2xp5_ASAP7_75t_L | A | B=1 | 1 | +22.53% | +18.67% |
+| u2 | INVx8_ASAP7_75t_L | A | none | 4 | +9.22% | +9.80% |
+
+Whole path: OpenSTA 40.261 ps against 34.580 ps from a rising input, 39.775 ps against 34.526 ps from a falling one.
+
+### SL-tt
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 1 | +22.79% | +18.00% |
+| u2 | INVx8_ASAP7_75t_SL | A | none | 4 | +4.87% | +7.49% |
+
+Whole path: OpenSTA 43.368 ps against 37.921 ps from a rising input, 43.755 ps against 38.374 ps from a falling one.
+
+### SL-ss
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 1 | +23.26% | +20.09% |
+| u2 | INVx8_ASAP7_75t_SL | A | none | 4 | +5.51% | +6.30% |
+
+Whole path: OpenSTA 57.249 ps against 49.879 ps from a rising input, 59.448 ps against 51.867 ps from a falling one.
+
+### SL-ff
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | NAND2xp5_ASAP7_75t_SL | A | B=1 | 1 | +20.92% | +15.24% |
+| u2 | INVx8_ASAP7_75t_SL | A | none | 4 | +3.47% | +7.03% |
+
+Whole path: OpenSTA 35.415 ps against 31.375 ps from a rising input, 35.181 ps against 31.344 ps from a falling one.
+
+## The FO2 tree
+
+Six INVx2 stages each drive the next stage's pin and one INVx2 whose output drives one more INVx2 pin; the last stage drives two such INVx2.
+
+### R-tt
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | none | 2 | +12.76% | +13.76% |
+| u2 | INVx2_ASAP7_75t_R | A | none | 2 | +17.13% | +13.36% |
+| u3 | INVx2_ASAP7_75t_R | A | none | 2 | +5.29% | +8.74% |
+| u4 | INVx2_ASAP7_75t_R | A | none | 2 | +7.87% | +4.70% |
+| u5 | INVx2_ASAP7_75t_R | A | none | 2 | +4.60% | +7.82% |
+| u6 | INVx2_ASAP7_75t_R | A | none | 2 | +8.06% | +4.73% |
+
+Whole path: OpenSTA 59.369 ps against 54.353 ps from a rising input, 60.214 ps against 55.285 ps from a falling one.
+
+### R-ss
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | none | 2 | +15.48% | +17.69% |
+| u2 | INVx2_ASAP7_75t_R | A | none | 2 | +14.18% | +8.33% |
+| u3 | INVx2_ASAP7_75t_R | A | none | 2 | +3.22% | +7.15% |
+| u4 | INVx2_ASAP7_75t_R | A | none | 2 | +6.73% | +2.96% |
+| u5 | INVx2_ASAP7_75t_R | A | none | 2 | +2.93% | +6.72% |
+| u6 | INVx2_ASAP7_75t_R | A | none | 2 | +6.98% | +3.05% |
+
+Whole path: OpenSTA 86.183 ps against 79.830 ps from a rising input, 87.849 ps against 81.713 ps from a falling one.
+
+### R-ff
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | none | 2 | +12.62% | +12.57% |
+| u2 | INVx2_ASAP7_75t_R | A | none | 2 | +18.09% | +15.65% |
+| u3 | INVx2_ASAP7_75t_R | A | none | 2 | +8.49% | +11.48% |
+| u4 | INVx2_ASAP7_75t_R | A | none | 2 | +10.01% | +7.56% |
+| u5 | INVx2_ASAP7_75t_R | A | none | 2 | +7.45% | +9.90% |
+| u6 | INVx2_ASAP7_75t_R | A | none | 2 | +10.09% | +7.53% |
+
+Whole path: OpenSTA 44.673 ps against 40.192 ps from a rising input, 45.270 ps against 40.842 ps from a falling one.
+
+### L-tt
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | none | 2 | +14.14% | +13.80% |
+| u2 | INVx2_ASAP7_75t_L | A | none | 2 | +18.32% | +15.38% |
+| u3 | INVx2_ASAP7_75t_L | A | none | 2 | +9.20% | +13.05% |
+| u4 | INVx2_ASAP7_75t_L | A | none | 2 | +11.71% | +8.44% |
+| u5 | INVx2_ASAP7_75t_L | A | none | 2 | +8.36% | +11.59% |
+| u6 | INVx2_ASAP7_75t_L | A | none | 2 | +11.49% | +8.33% |
+
+Whole path: OpenSTA 48.776 ps against 43.461 ps from a rising input, 49.461 ps against 44.231 ps from a falling one.
+
+### L-ss
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | none | 2 | +14.01% | +16.26% |
+| u2 | INVx2_ASAP7_75t_L | A | none | 2 | +18.14% | +12.82% |
+| u3 | INVx2_ASAP7_75t_L | A | none | 2 | +6.88% | +11.72% |
+| u4 | INVx2_ASAP7_75t_L | A | none | 2 | +11.02% | +6.62% |
+| u5 | INVx2_ASAP7_75t_L | A | none | 2 | +6.54% | +10.99% |
+| u6 | INVx2_ASAP7_75t_L | A | none | 2 | +10.95% | +6.50% |
+
+Whole path: OpenSTA 67.373 ps against 60.602 ps from a rising input, 68.516 ps against 61.812 ps from a falling one.
+
+### L-ff
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | none | 2 | +14.54% | +12.77% |
+| u2 | INVx2_ASAP7_75t_L | A | none | 2 | +18.17% | +16.00% |
+| u3 | INVx2_ASAP7_75t_L | A | none | 2 | +12.03% | +14.25% |
+| u4 | INVx2_ASAP7_75t_L | A | none | 2 | +12.84% | +11.06% |
+| u5 | INVx2_ASAP7_75t_L | A | none | 2 | +10.78% | +12.58% |
+| u6 | INVx2_ASAP7_75t_L | A | none | 2 | +12.39% | +10.77% |
+
+Whole path: OpenSTA 38.218 ps against 33.670 ps from a rising input, 38.779 ps against 34.346 ps from a falling one.
+
+### SL-tt
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | none | 2 | +14.92% | +13.01% |
+| u2 | INVx2_ASAP7_75t_SL | A | none | 2 | +18.04% | +15.42% |
+| u3 | INVx2_ASAP7_75t_SL | A | none | 2 | +12.00% | +15.10% |
+| u4 | INVx2_ASAP7_75t_SL | A | none | 2 | +13.75% | +11.26% |
+| u5 | INVx2_ASAP7_75t_SL | A | none | 2 | +11.05% | +13.53% |
+| u6 | INVx2_ASAP7_75t_SL | A | none | 2 | +12.92% | +10.81% |
+
+Whole path: OpenSTA 42.049 ps against 36.941 ps from a rising input, 42.621 ps against 37.652 ps from a falling one.
+
+### SL-ss
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | none | 2 | +14.52% | +14.40% |
+| u2 | INVx2_ASAP7_75t_SL | A | none | 2 | +18.70% | +15.11% |
+| u3 | INVx2_ASAP7_75t_SL | A | none | 2 | +9.46% | +14.29% |
+| u4 | INVx2_ASAP7_75t_SL | A | none | 2 | +13.35% | +9.11% |
+| u5 | INVx2_ASAP7_75t_SL | A | none | 2 | +9.01% | +13.29% |
+| u6 | INVx2_ASAP7_75t_SL | A | none | 2 | +12.81% | +8.76% |
+
+Whole path: OpenSTA 56.248 ps against 49.784 ps from a rising input, 57.033 ps against 50.678 ps from a falling one.
+
+### SL-ff
+
+Left out: none.
+
+| stage | cell | pin | side inputs | fanout | rise: error | fall: error |
+|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | none | 2 | +14.57% | +11.70% |
+| u2 | INVx2_ASAP7_75t_SL | A | none | 2 | +19.13% | +16.01% |
+| u3 | INVx2_ASAP7_75t_SL | A | none | 2 | +13.12% | +15.73% |
+| u4 | INVx2_ASAP7_75t_SL | A | none | 2 | +14.21% | +12.36% |
+| u5 | INVx2_ASAP7_75t_SL | A | none | 2 | +12.10% | +13.96% |
+| u6 | INVx2_ASAP7_75t_SL | A | none | 2 | +13.32% | +11.67% |
+
+Whole path: OpenSTA 33.997 ps against 29.703 ps from a rising input, 34.500 ps against 30.397 ps from a falling one.
