@@ -808,7 +808,8 @@ def sta_document(variants):
              "from the sta bench results of signoff, and each section names the run that made it.", "",
              "## Summary", "",
              "| variant | chain, rise / fall | ring | path, rise / fall | FO1 chain, rise / fall | FO1 ring | "
-             "fanouts path, rise / fall | " + "".join(f"{column}, rise / fall | " for _, column, _, _ in LOADED_SECTIONS) +
+             "fanouts path, rise / fall | " +
+             "".join(f"{column}, rise / fall | " for _, column, _, _ in LOADED_SECTIONS) +
              "ring passes | largest SDF read-back shift | IOPATH against the table | commit | verdict |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|" + "---|" * len(LOADED_SECTIONS)]
     results = {variant: sta_results(variant) for variant in variants}

@@ -505,6 +505,8 @@ def path_instances(found, flavour, kit_cells, tables, pins, order=PATH, fanout_r
     def ties(state):
         return [(other, f"1'b{value}") for other, value in state.others]
 
+    end_cell = by_name[end]
+    end_state = end_cell.side_states()[end_cell.inputs[0]][0]
     instances, description = [], []
     net = "in"
     for index, (place, cell, state) in enumerate(chosen):
@@ -515,8 +517,7 @@ def path_instances(found, flavour, kit_cells, tables, pins, order=PATH, fanout_r
         if index + 1 < len(chosen):
             _, load, load_state = chosen[index + 1]
         else:
-            load = by_name[end]
-            load_state = load.side_states()[load.inputs[0]][0]
+            load, load_state = end_cell, end_state
         fanout = fanout_rule(place, pins[cell.full_name(flavour)][state.pin],
                              pins[load.full_name(flavour)][load_state.pin])
         copies = fanout - 1 if index + 1 < len(chosen) else fanout
@@ -526,11 +527,9 @@ def path_instances(found, flavour, kit_cells, tables, pins, order=PATH, fanout_r
                               "nets": sorted([(load_state.pin, output), (load.output, copy_output),
                                               *ties(load_state)], key=lambda item: load.pins.index(item[0]))})
             if loaded_copies:
-                last = by_name[end]
-                last_state = last.side_states()[last.inputs[0]][0]
-                instances.append({"cell": last.full_name(flavour), "name": f"u{index + 1}_load{copy + 1}_end",
-                                  "nets": sorted([(last_state.pin, copy_output), (last.output, f"{copy_output}_end"),
-                                                  *ties(last_state)], key=lambda item: last.pins.index(item[0]))})
+                instances.append({"cell": end_cell.full_name(flavour), "name": f"u{index + 1}_load{copy + 1}_end",
+                                  "nets": sorted([(end_state.pin, copy_output), (end_cell.output, f"{copy_output}_end"),
+                                                  *ties(end_state)], key=lambda item: end_cell.pins.index(item[0]))})
         description.append({"instance": f"u{index + 1}", "cell": cell.full_name(flavour), "pin": state.pin,
                             "side": state.label, "sense": state.sense, "fanout": fanout,
                             "states": len(cell.side_states()[state.pin]), "not_slowest": held[:1] == [cell.name]})
