@@ -1,11 +1,11 @@
-* obringdelay arc of {{ cell }} input {{ pin }} with {{ side }}, one rising and one falling input ramp a point
+* obringdelay arc of {{ cell }} input {{ pin }} with {{ side }}, one rising and one falling input edge a point
 {{ header }}
 .include {{ netlist }}
 
 .param vsup={{ supply }} cl=0 tstart={{ start }} trise=10p tfall=10p tsecond=100p
 
 vdd vdd 0 dc {vsup}
-vin a 0 pwl(0 0 {tstart} 0 {tstart+trise} {vsup} {tsecond} {vsup} {tsecond+tfall} 0)
+vin a 0 pwl(0 0 {{ source }})
 xdut {{ connections }} {{ cell }}
 cload y 0 {cl}
 

@@ -70,6 +70,15 @@ echo result point={{ loop.index0 }} delay_rise=$&delay_rise delay_fall=$&delay_f
 echo result point={{ loop.index0 }} pull_down_vta=$&pull_down_vta pull_up_vta=$&pull_up_vta
 echo result point={{ loop.index0 }} pull_down_level=$&pull_down_level pull_up_level=$&pull_up_level
 echo result point={{ loop.index0 }} load_charge=$&load_charge settle=$&end_first first_pull_down=$&first_pull_down
+{% if waveform %}
+* the inner node n5 at each level of the driver waveform, falling in the first window and rising in the second
+{% set index = loop.index0 %}
+{% for level in waveform %}
+meas tran wave_fall_{{ loop.index0 }} when v(n5)={{ (point.supply * (1 - level)) | round(6) }} fall=last to={{ point.second }}
+meas tran wave_rise_{{ loop.index0 }} when v(n5)={{ (point.supply * level) | round(6) }} rise=last from={{ point.second }}
+echo result point={{ index }} wave_fall_{{ loop.index0 }}=$&wave_fall_{{ loop.index0 }} wave_rise_{{ loop.index0 }}=$&wave_rise_{{ loop.index0 }}
+{% endfor %}
+{% endif %}
 destroy all
 {% endfor %}
 .endc

@@ -1,11 +1,11 @@
-* obringdelay timed path {{ top }}: the netlist that OpenSTA times, behind a rising and then a falling input ramp
+* obringdelay timed path {{ top }}: the netlist that OpenSTA times, behind a rising and then a falling input edge
 {{ header }}
 .include {{ netlist }}
 
 .param vsup={{ supply }} tstart={{ start }} trise={{ rise_ramp }} tfall={{ fall_ramp }} tsecond={{ second }}
 
 vdd vdd 0 dc {vsup}
-vin {{ input }} 0 pwl(0 0 {tstart} 0 {tstart+trise} {vsup} {tsecond} {vsup} {tsecond+tfall} 0)
+vin {{ input }} 0 pwl(0 0 {{ source }})
 
 {% for line in instances %}
 {{ line }}

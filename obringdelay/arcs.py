@@ -126,16 +126,41 @@ def unseen_points(slews, loads):
 
 
 def ramp(found, slew, direction):
-    """full 0 to 100% time of a straight input ramp whose time between the slew thresholds is slew x derate"""
+    """full 0 to 100% time of the input edge whose time between the slew thresholds is slew x derate: a straight
+    ramp, or the conditions' driver waveform"""
+    if found.waveform is not None:
+        conditions.travel_thresholds(found)
+        return slew * found.slew_derate * found.waveform.end
     lower, upper = ((found.slew_lower_rise, found.slew_upper_rise) if direction == "rise"
                     else (found.slew_lower_fall, found.slew_upper_fall))
     return slew * found.slew_derate / (upper - lower)
 
 
 def input_offset(found, slew, direction):
-    """time from the start of the input ramp to its crossing of the input threshold"""
+    """time from the start of the input edge to its crossing of the input threshold"""
     share = found.input_threshold_rise if direction == "rise" else 1 - found.input_threshold_fall
+    if found.waveform is not None:
+        return slew * found.slew_derate * found.waveform.time_at(share)
     return share * ramp(found, slew, direction)
+
+
+def source_points(found, start="tstart", rise="trise", second="tsecond", fall="tfall", supply="vsup"):
+    """the points of an input source's pwl after its first (0 0), as ngspice expressions of the deck's parameters:
+    the rising edge from start over the full time rise, high until second, and the falling edge over fall, each a
+    straight ramp or the conditions' driver waveform, the falling one mirrored"""
+    shape = [(0.0, 0.0), (1.0, 1.0)] if found.waveform is None else [
+        (time / found.waveform.end, level) for level, time in zip(found.waveform.levels, found.waveform.times)]
+
+    def at(origin, length, share):
+        return f"{{{origin}}}" if share == 0.0 else f"{{{origin}+{length}}}" if share == 1.0 else \
+            f"{{{origin}+{length}*{share:.9g}}}"
+
+    def volts(level):
+        return "0" if level == 0.0 else f"{{{supply}}}" if level == 1.0 else f"{{{supply}*{level:.9g}}}"
+
+    points = [f"{at(start, rise, share)} {volts(level)}" for share, level in shape]
+    points += [f"{at(second, fall, share)} {volts(1.0 - level)}" for share, level in shape]
+    return " ".join(points)
 
 
 def input_direction(output, sense):
@@ -191,7 +216,8 @@ def render_arc(context, cell, state, points, supply=None, settings=SETTINGS):
     return simulate.render(
         "arc.sp", cell=cell.full_name(context.flavour), pin=state.pin, side=state.label, header=context.header,
         netlist=context.netlist, supply=supply, start=START, connections=cells.connections(cell, state, "a", "y"),
-        levels=levels(context.conditions, state.sense, supply), points=points, reltol=settings["reltol"])
+        source=source_points(context.conditions), levels=levels(context.conditions, state.sense, supply),
+        points=points, reltol=settings["reltol"])
 
 
 def read_point(found, state, point, values):

@@ -38,6 +38,86 @@ class Template:
 
 
 @dataclass(frozen=True)
+class Waveform:
+    """an input edge as the share of its travel that it has reached at each time: levels from 0 to 1, times from 0 in
+    units of the time between the library's lower and upper slew thresholds; a falling edge is the rising one
+    mirrored, so the rising and falling thresholds must lie mirrored too"""
+    levels: tuple[float, ...]
+    times: tuple[float, ...]
+
+    def __post_init__(self):
+        if len(self.levels) != len(self.times) or len(self.levels) < 2:
+            raise ConditionsError(f"waveform: {len(self.levels)} levels and {len(self.times)} times; need two or "
+                                  "more of each, as many times as levels")
+        if not all(math.isfinite(value) for value in (*self.levels, *self.times)):
+            raise ConditionsError("waveform: a level or time is not finite")
+        if self.levels[0] != 0.0 or self.levels[-1] != 1.0 or self.times[0] != 0.0:
+            raise ConditionsError(f"waveform: levels run from {self.levels[0]} to {self.levels[-1]} and times from "
+                                  f"{self.times[0]}; they must run from 0 to 1 and from 0")
+        for name, values in (("levels", self.levels), ("times", self.times)):
+            if any(not later > earlier for earlier, later in zip(values, values[1:])):
+                raise ConditionsError(f"waveform: {name} are not strictly increasing")
+
+    def time_at(self, level):
+        """time at which the edge reaches level, a share of its travel, by linear interpolation"""
+        if not 0.0 <= level <= 1.0:
+            raise ConditionsError(f"waveform: level {level} is not a share of the travel")
+        for index in range(1, len(self.levels)):
+            if level <= self.levels[index]:
+                low, high = self.levels[index - 1], self.levels[index]
+                share = (level - low) / (high - low)
+                return self.times[index - 1] + share * (self.times[index] - self.times[index - 1])
+        return self.times[-1]
+
+    @property
+    def end(self):
+        return self.times[-1]
+
+
+def travel_thresholds(found) -> tuple[float, float]:
+    """the lower and upper slew thresholds as shares of an edge's travel, the same for both edges, or an error"""
+    rising = (found.slew_lower_rise, found.slew_upper_rise)
+    falling = (1.0 - found.slew_upper_fall, 1.0 - found.slew_lower_fall)
+    if any(abs(a - b) > 1e-9 for a, b in zip(rising, falling)):
+        raise ConditionsError(f"{found.path}: slew thresholds {rising[0]:.0%} to {rising[1]:.0%} rising and "
+                              f"{found.slew_upper_fall:.0%} to {found.slew_lower_fall:.0%} falling are not mirrored, "
+                              "so one driver waveform cannot serve both edges")
+    return rising
+
+
+def waveform_from_crossings(found, levels, crossings) -> Waveform:
+    """the waveform of an edge that crossed each level (a share of its travel, strictly between 0 and 1, the slew
+    thresholds among them) at the given times; it is carried on from its first two and its last two levels to 0
+    and 1 at their slopes, then shifted to start at 0 and scaled to 1 between the slew thresholds"""
+    levels, crossings = [float(value) for value in levels], [float(value) for value in crossings]
+    if len(levels) != len(crossings) or len(levels) < 3:
+        raise ConditionsError(f"waveform: {len(crossings)} crossings of {len(levels)} levels; need three or more, one "
+                              "a level")
+    if not 0.0 < levels[0] or not levels[-1] < 1.0:
+        raise ConditionsError("waveform: the measured levels must lie strictly between 0 and 1")
+    if any(not later > earlier for values in (levels, crossings) for earlier, later in zip(values, values[1:])):
+        raise ConditionsError("waveform: the levels or their crossing times are not strictly increasing")
+    lower, upper = travel_thresholds(found)
+    if not (any(abs(level - lower) < 1e-12 for level in levels) and any(abs(level - upper) < 1e-12 for level in levels)):
+        raise ConditionsError(f"waveform: the levels must hold the slew thresholds {lower:g} and {upper:g}")
+    start = crossings[0] - levels[0] * (crossings[1] - crossings[0]) / (levels[1] - levels[0])
+    stop = crossings[-1] + (1.0 - levels[-1]) * (crossings[-1] - crossings[-2]) / (levels[-1] - levels[-2])
+    times = [start, *crossings, stop]
+    def at(level):
+        return crossings[min(range(len(levels)), key=lambda index: abs(levels[index] - level))]
+
+    span = at(upper) - at(lower)
+    return Waveform(tuple([0.0, *levels, 1.0]), tuple((time - start) / span for time in times))
+
+
+def mean_waveform(first: Waveform, second: Waveform) -> Waveform:
+    """the mean of two waveforms on the same levels"""
+    if first.levels != second.levels:
+        raise ConditionsError("waveform: a mean needs two waveforms on the same levels")
+    return Waveform(first.levels, tuple((a + b) / 2 for a, b in zip(first.times, second.times)))
+
+
+@dataclass(frozen=True)
 class Conditions:
     path: str
     library: str
@@ -63,6 +143,8 @@ class Conditions:
     max_transition: float
     driver_slews: tuple[float, ...]
     power: str
+    # the input edge of arc runs and of the timed paths: None is a straight ramp
+    waveform: Waveform | None = None
 
 
 def delay_template(found: Conditions) -> Template:
@@ -252,3 +334,49 @@ def read_header(path: str, flavour: str = "", corner: str = "", power: str = "VD
         capacitance_unit=CAPACITANCE_UNITS[capacitance_text], capacitance_unit_text=capacitance_text,
         templates=templates, max_transition=max_transition * time_unit, driver_slews=driver_slews,
         power=power)
+
+
+def read_driver_waveform(path: str, shape_tolerance: float = 1e-4) -> Waveform | None:
+    """the header's normalized_driver_waveform group without a driver_waveform_name, the one that serves every pin
+    that names none, as a Waveform; None where the header has no such group, which stands for a straight ramp. Its
+    rows must be one shape scaled by their slew, because the Waveform is one shape"""
+    path = str(path)
+    found = read_header(path)
+    try:
+        library = parse_liberty(_header_text(path))
+    except Exception as error:
+        raise ConditionsError(f"{path}: library: cannot parse header: {error}") from error
+    groups = [group for group in library.get_groups("normalized_driver_waveform")
+              if not group.get_attributes("driver_waveform_name")]
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise ConditionsError(f"{path}: normalized_driver_waveform: {len(groups)} groups without a "
+                              "driver_waveform_name; one at most serves the pins that name none")
+    group = groups[0]
+    field = f"{path}: normalized_driver_waveform"
+    try:
+        slews = [float(value) for value in group.get_array("index_1").flatten()]
+        levels = [float(value) for value in group.get_array("index_2").flatten()]
+        rows = group.get_array("values")
+    except Exception as error:
+        raise ConditionsError(f"{field}: cannot read index_1, index_2 and values: {error}") from error
+    if rows.shape != (len(slews), len(levels)):
+        raise ConditionsError(f"{field}: values are {rows.shape[0]} x {rows.shape[1] if rows.ndim > 1 else 0}, not "
+                              f"{len(slews)} x {len(levels)}")
+    shapes = []
+    for slew, row in zip(slews, rows):
+        if not (slew > 0.0 and math.isfinite(slew)):
+            raise ConditionsError(f"{field}: index_1 holds {slew}, not a positive slew")
+        shapes.append([float(value) / (slew * found.slew_derate) for value in row])
+    first = shapes[0]
+    for slew, shape in zip(slews, shapes):
+        if any(abs(a - b) > shape_tolerance * max(abs(first[-1]), 1.0) for a, b in zip(shape, first)):
+            raise ConditionsError(f"{field}: the row of slew {slew:g} is not the row of slew {slews[0]:g} scaled")
+    lower, upper = travel_thresholds(found)
+    waveform = Waveform(tuple(levels), tuple(first))
+    span = waveform.time_at(upper) - waveform.time_at(lower)
+    if abs(span - 1.0) > shape_tolerance:
+        raise ConditionsError(f"{field}: a row reaches from the lower to the upper slew threshold in {span:.6g} of "
+                              "its slew times the derate, not in its slew")
+    return waveform

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import subprocess
@@ -178,12 +179,17 @@ def characterise(flavour, corner, jobs=None):
     # an FO3 inverter stage is about 4 tau, which sizes the first effort windows
     efforts, capacitance = effort.characterise_effort(cell_context, kit_cells, reference.stage_inner / 4)
 
-    lightest = min(pin["capacitance"] for pins in capacitance.values() for pin in pins.values())
+    # the arcs run behind the chain's own edge, which the library's header gives as its driver waveform
+    waveform = chain.driver_waveform(variant, devices)
+    found = dataclasses.replace(found, waveform=waveform)
+    arc_context = dataclasses.replace(cell_context, conditions=found)
+    written = library.written_capacitance(capacitance, variant.kit.pin_capacitance_share)
+    lightest = min(pin["capacitance"] for pins in written.values() for pin in pins.values())
     grids = arcs.template_grids(found, kit_cells, lightest)
     guesses = arcs.effort_guesses(kit_cells, efforts["tau"], capacitance[effort.INVERTER]["A"]["capacitance"])
-    arc_results, _, settings_check = arcs.characterise_arcs(cell_context, kit_cells, grids, guesses, liberty.Table,
+    arc_results, _, settings_check = arcs.characterise_arcs(arc_context, kit_cells, grids, guesses, liberty.Table,
                                                             arcs.template_bands(found, kit_cells, grids))
-    built = library.characterise_library(found, flavour, corner, kit_cells, arc_results, capacitance, command)
+    built = library.characterise_library(found, flavour, corner, kit_cells, arc_results, written, command)
 
     data = {
         "flavour": flavour,
@@ -201,6 +207,8 @@ def characterise(flavour, corner, jobs=None):
                   "triangle_constant": {key: value for key, value in constant.as_table().items()
                                         if key != "nominal"}},
         "effort": efforts,
+        "driver_waveform": {"levels": list(waveform.levels), "times": list(waveform.times)},
+        "pin_capacitance_share": variant.kit.pin_capacitance_share,
         "liberty": built,
         "pins": {name: {pin: {"capacitance": value["capacitance"], "rise_capacitance": value["rise"],
                               "fall_capacitance": value["fall"], "states": value["states"]}

@@ -62,6 +62,8 @@ class Kit:
     mapping: str
     left_out_corners: dict
     signoff_pattern: str
+    # the share of an input pin's full-swing charge over the swing that the library writes as its capacitance
+    pin_capacitance_share: float = 1.0
 
     def check(self, flavour=None, corner=None):
         if flavour is not None and flavour not in self.flavours:
@@ -142,6 +144,12 @@ ASAP7 = Kit(
     mapping="abc",
     left_out_corners={},
     signoff_pattern="obringdelay-{flavour}-{corner}",
+    # OpenSTA takes one lumped capacitance a pin for a driver's delay and for the slew that it hands on. Behind the
+    # driver waveform a real pin gives the delay of a capacitor of 0.7 to 1 of its full-swing charge, and a slew
+    # with a tail that the capacitor's lacks. 0.8 lies between the shares at which OpenSTA's error on the FO1 (0.73)
+    # and on the FO3 (0.86 to 0.89) INVx2 chains is zero at R ss and SL ff, so those two chains at two variants
+    # were seen by this figure ("Design review of the obringdelay plan", pin capacitance row)
+    pin_capacitance_share=0.8,
 )
 
 # the kit's start-up file asks for hspice compatibility; loading its whole model section takes 8 s a run, so runs

@@ -96,6 +96,9 @@ def read_area(lef_file: str, macro: str) -> float:
     raise LibertyError(f"{lef_file}: macro {macro}: no SIZE line")
 
 
+DRIVER_WAVEFORM_TEMPLATE = "driver_waveform_template"
+
+
 def _number(value: float) -> str:
     # ten significant digits keep a read-back within 1e-9 relative and hide float noise such as 10.000000000000002
     if not math.isfinite(value):
@@ -188,7 +191,37 @@ def header_text(conditions, library_name: str, generator: str, tables=(), kit=ki
             f'    index_2 ("{_numbers(table.index_2, conditions.capacitance_unit)}");',
             "  }",
         ]
+    if conditions.waveform is not None:
+        lines += driver_waveform_lines(conditions)
     return "\n".join(lines) + "\n"
+
+
+def driver_waveform_lines(conditions) -> list:
+    """the conditions' driver waveform as the header's normalized_driver_waveform group without a name, which serves
+    every input pin: one row a slew of the header's driver waveform, each the waveform's times scaled by the slew
+    and the derate, so that linear interpolation between rows gives the same shape at any slew"""
+    slews = conditions.driver_slews
+    if not slews:
+        raise LibertyError(f"{conditions.path}: no driver waveform slews to write the driver waveform's rows at")
+    waveform = conditions.waveform
+    levels = ", ".join(_number(level) for level in waveform.levels)
+    rows = [f'      "{_numbers([slew * conditions.slew_derate * time for time in waveform.times], conditions.time_unit)}"'
+            for slew in slews]
+    return [
+        f"  lu_table_template ({DRIVER_WAVEFORM_TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : normalized_voltage;",
+        f'    index_1 ("{_numbers(slews, conditions.time_unit)}");',
+        f'    index_2 ("{levels}");',
+        "  }",
+        f"  normalized_driver_waveform ({DRIVER_WAVEFORM_TEMPLATE}) {{",
+        f'    index_1 ("{_numbers(slews, conditions.time_unit)}");',
+        f'    index_2 ("{levels}");',
+        "    values ( \\",
+        ", \\\n".join(rows) + " \\",
+        "    );",
+        "  }",
+    ]
 
 
 def _check_table(table: Table, where: str) -> None:

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import shutil
@@ -42,6 +43,15 @@ def sample_path(flavour, corner):
 
 def committed_sample(flavour, corner):
     return os.path.join("liberty", f"{sample_name(flavour, corner)}.lib")
+
+
+def written_capacitance(capacitance, share):
+    """the pin capacitances that the library writes: each pin's capacitance, rise and fall capacitance (the charge
+    of a full swing over the swing) times the kit's share; the side states keep their measured charge"""
+    if not (math.isfinite(share) and 0.0 < share <= 1.0):
+        raise LibraryError(f"pin capacitance share {share!r} is not between 0 and 1")
+    return {name: {pin: {**value, **{field: value[field] * share for field in ("capacitance", "rise", "fall")}}
+                   for pin, value in pins.items()} for name, pins in capacitance.items()}
 
 
 def liberty_cell(cell, flavour, result, pins, area):

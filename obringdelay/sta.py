@@ -3,12 +3,13 @@ import os
 import re
 import shutil
 import subprocess
+import dataclasses
 from dataclasses import dataclass
 
 import jinja2
 import numpy as np
 
-from . import arcs, cells, chain, liberty, ring, simulate, stage
+from . import arcs, cells, chain, conditions, liberty, ring, simulate, stage
 from .errors import ObringdelayError
 
 STA_FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sta")
@@ -608,9 +609,10 @@ def operating_point(context, module, lines, levels, name, accuracy=chain.NOMINAL
 
 
 def run_path(context, kit, module, nodes, slews, span, name, accuracy=chain.NOMINAL):
-    """ngspice crossing times of every node for a rising and then a falling input ramp at the header's nominal
-    supply: {edge of the input: [time from the input's crossing to each node's]}; span is the first window of an
-    edge, doubled where the last node has not crossed in its first half"""
+    """ngspice crossing times of every node for a rising and then a falling input edge of the conditions' driver
+    waveform (a straight ramp where they have none) at the header's nominal supply: {edge of the input: [time from
+    the input's crossing to each node's]}; span is the first window of an edge, doubled where the last node has not
+    crossed in its first half"""
     found = context.conditions
     supply = found.supply
     rise_level, fall_level = chain.levels(found)
@@ -633,7 +635,8 @@ def run_path(context, kit, module, nodes, slews, span, name, accuracy=chain.NOMI
                              "first_level": round((rise_level if edge == "rise" else fall_level) * supply, 6),
                              "second_level": round((rise_level if other == "rise" else fall_level) * supply, 6)})
         deck = simulate.render("path.sp", top=module.name, header=context.header, netlist=context.netlist,
-                               supply=supply, input=nodes[0][0], instances=lines, nodesets=nodesets, start=START,
+                               supply=supply, input=nodes[0][0], source=arcs.source_points(found),
+                               instances=lines, nodesets=nodesets, start=START,
                                rise_ramp=ramps[0], fall_ramp=ramps[1], second=second, stop=stop, max_step=step,
                                reltol=accuracy["reltol"], nodes=measured)
         session = context.session(f"{name}_{context.flavour}_{context.corner}_{doubling}", deck, {0: measures})
@@ -659,7 +662,8 @@ def run_path(context, kit, module, nodes, slews, span, name, accuracy=chain.NOMI
 # the timed netlists
 
 def input_slews(found):
-    """the slews of the chain deck's input ramp, in seconds, by the library's thresholds and derate"""
+    """the slews of the chain deck's 20 ps input ramp, in seconds, by the library's thresholds and derate: the slew
+    that OpenSTA gets at the input port, and that of the port's edge in ngspice"""
     return tuple(chain.RAMP * (upper - lower) / found.slew_derate
                  for lower, upper in ((found.slew_lower_rise, found.slew_upper_rise),
                                       (found.slew_lower_fall, found.slew_upper_fall)))
@@ -795,7 +799,10 @@ def time_ring(context, liberty_path, folder, name, text, slews, fanout):
 def time_variant(context, kit_cells, liberty_path, folder):
     """the nine netlists timed by OpenSTA against the written library and run in ngspice at the header's nominal
     supply; the record the bench reports"""
-    found = context.conditions
+    # the input port's edge in ngspice is the library's own driver waveform, which its tables were characterised
+    # behind and which OpenSTA takes for an input slew
+    found = dataclasses.replace(context.conditions, waveform=conditions.read_driver_waveform(liberty_path))
+    context = dataclasses.replace(context, conditions=found)
     flavour = context.flavour
     kit = {cell.full_name(flavour): cell for cell in kit_cells}
     tables, pins = liberty.library_cells(liberty_path)

@@ -38,6 +38,8 @@ class Thresholds:
     path = "header.lib"
     supply = 0.7
     input_threshold_rise = input_threshold_fall = output_threshold_rise = output_threshold_fall = 0.5
+    slew_lower_rise = slew_lower_fall = 0.1
+    slew_upper_rise = slew_upper_fall = 0.9
 
 
 def fake_context():

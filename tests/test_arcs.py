@@ -113,6 +113,42 @@ def test_ramp_and_offset_follow_the_thresholds_and_derate():
     assert arcs.ramp(header(), 80e-12, "fall") == pytest.approx(100e-12, rel=1e-12, abs=0)
 
 
+def test_straight_ramp_source_is_the_ramp_of_the_decks():
+    assert arcs.source_points(header()) == "{tstart} 0 {tstart+trise} {vsup} {tsecond} {vsup} {tsecond+tfall} 0"
+
+
+def shaped():
+    # reaches 10% at 0.2, 50% at 0.5 and 90% at 1.2 of its 10 to 90% time, and 100% at 1.6
+    waveform = conditions.Waveform((0.0, 0.1, 0.5, 0.9, 1.0), (0.0, 0.2, 0.5, 1.2, 1.6))
+    return dataclasses.replace(header(), waveform=waveform)
+
+
+def test_ramp_and_offset_of_a_driver_waveform_against_a_hand_calculation():
+    found = shaped()
+    # a slew of 20 ps is 20 ps from 10% to 90%: the edge lasts 1.6 x 20 ps and crosses 50% at 0.5 x 20 ps
+    for direction in ("rise", "fall"):
+        assert arcs.ramp(found, 20e-12, direction) == pytest.approx(32e-12, rel=1e-12)
+        assert arcs.input_offset(found, 20e-12, direction) == pytest.approx(10e-12, rel=1e-12)
+    # an input threshold of 30% lies halfway between the 10% and 50% points
+    found = dataclasses.replace(found, input_threshold_rise=0.3, input_threshold_fall=0.7)
+    assert arcs.input_offset(found, 20e-12, "rise") == pytest.approx(7e-12, rel=1e-12)
+    assert arcs.input_offset(found, 20e-12, "fall") == pytest.approx(7e-12, rel=1e-12)
+
+
+def test_driver_waveform_source_rises_and_falls_mirrored():
+    text = arcs.source_points(shaped())
+    assert text == ("{tstart} 0 {tstart+trise*0.125} {vsup*0.1} {tstart+trise*0.3125} {vsup*0.5} "
+                    "{tstart+trise*0.75} {vsup*0.9} {tstart+trise} {vsup} "
+                    "{tsecond} {vsup} {tsecond+tfall*0.125} {vsup*0.9} {tsecond+tfall*0.3125} {vsup*0.5} "
+                    "{tsecond+tfall*0.75} {vsup*0.1} {tsecond+tfall} 0")
+
+
+def test_driver_waveform_with_thresholds_that_are_not_mirrored_fails():
+    found = dataclasses.replace(shaped(), slew_lower_fall=0.2)
+    with pytest.raises(conditions.ConditionsError, match="not mirrored"):
+        arcs.ramp(found, 20e-12, "rise")
+
+
 def edge_values(first_in, first_out, first_lower, first_upper, second_in, second_out, second_lower, second_upper):
     return {"in_first": first_in, "out_first": first_out, "lower_first": first_lower, "upper_first": first_upper,
             "in_second": second_in, "out_second": second_out, "lower_second": second_lower,

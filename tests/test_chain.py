@@ -153,3 +153,63 @@ def test_five_stage_ring_period_equals_the_ten_stage_chain_delay(pair, tmp_path_
     target = (bare.supply, bare.load)
     runs = ring.run_ring(variant, [target], {target: bare.delay}, stages=5)
     assert runs[0].period == pytest.approx(bare.delay, rel=0.005, abs=0)
+
+
+class WaveSessions(FakeSessions):
+    """a settled chain whose n5 falls through each level at 100 + 10 x level ps in the first window and rises through
+    it at 300 + 20 x level ps in the second"""
+
+    def __init__(self, levels):
+        super().__init__([lambda session, point: 0.0])
+        self.levels = levels
+        self.decks = []
+
+    def __call__(self, sessions, run_root, cache_folder=None, jobs=None, label=""):
+        super().__call__(sessions, run_root, cache_folder, jobs, label)
+        for session in sessions:
+            self.decks.append(session.deck)
+            for values in session.results.values():
+                for index, level in enumerate(self.levels):
+                    values[f"wave_fall_{index}"] = (100 + 10 * level) * 1e-12
+                    values[f"wave_rise_{index}"] = (300 + 20 * level) * 1e-12
+        return sessions
+
+
+def test_driver_waveform_measures_n5_and_averages_its_edges(monkeypatch):
+    levels = (0.05, 0.1, 0.5, 0.9, 0.95)
+    fake = WaveSessions(levels)
+    monkeypatch.setattr(chain.simulate, "run_sessions", fake)
+    waveform = chain.driver_waveform(fake_context(), FlatDevices(), levels)
+    # both edges are straight: 10 and 20 ps a level, each 1.25 of its 10 to 90% time from 0 to 1
+    assert waveform.levels == (0.0, *levels, 1.0)
+    assert waveform.times == pytest.approx([level * 1.25 for level in waveform.levels], rel=1e-9)
+    deck = fake.decks[0]
+    # the falling edge is timed at 1 - level of the supply in the first window, the rising one at level
+    assert "meas tran wave_fall_0 when v(n5)=0.665 fall=last to=" in deck
+    assert "meas tran wave_rise_4 when v(n5)=0.665 rise=last from=" in deck
+
+
+def test_chain_deck_without_waveform_levels_holds_no_waveform_measures(monkeypatch):
+    fake, _ = run_with(monkeypatch, [lambda session, point: second_edge(session) - 2.1e-11])
+    decks = []
+    monkeypatch.setattr(chain.simulate, "run_sessions", lambda sessions, *args, **kwargs: decks.extend(
+        session.deck for session in sessions) or fake(sessions, None))
+    fake.settles.append(lambda session, point: second_edge(session) - 2.1e-11)
+    chain.run_chain(fake_context(), FlatDevices(), [(0.7, 0.0)], "fake")
+    assert decks and "wave_" not in decks[0]
+
+
+def test_driver_waveform_with_a_missing_crossing_fails(monkeypatch):
+    levels = (0.05, 0.1, 0.5, 0.9, 0.95)
+    fake = WaveSessions(levels)
+
+    def missing(sessions, *args, **kwargs):
+        fake(sessions, *args, **kwargs)
+        for session in sessions:
+            for values in session.results.values():
+                del values["wave_rise_2"]
+        return sessions
+
+    monkeypatch.setattr(chain.simulate, "run_sessions", missing)
+    with pytest.raises(KeyError, match="wave_rise_2"):
+        chain.driver_waveform(fake_context(), FlatDevices(), levels)

@@ -5,8 +5,9 @@ from dataclasses import replace
 
 import pytest
 
-from obringdelay.conditions import (ConditionsError, Conditions, delay_template, driver_slew_axis, header_path,
-                                    read_conditions, read_header, split_variant)
+from obringdelay.conditions import (ConditionsError, Conditions, Waveform, delay_template, driver_slew_axis,
+                                    header_path, mean_waveform, read_conditions, read_driver_waveform, read_header,
+                                    split_variant, waveform_from_crossings)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 FIXTURES = os.path.join(os.path.dirname(__file__), "fixtures")
@@ -275,3 +276,137 @@ def test_axis_point_count(points):
     found = read_header(sky130("tt_025C_1v80"), power="VPWR")
     with pytest.raises(ConditionsError, match="points"):
         driver_slew_axis(found, points=points)
+
+
+# the driver waveform
+
+def mirrored(lower=0.1, upper=0.9):
+    return replace(read_conditions("R", "tt"), slew_lower_rise=lower, slew_upper_rise=upper,
+                   slew_lower_fall=1 - upper, slew_upper_fall=1 - lower)
+
+
+def test_waveform_from_crossings_against_a_hand_calculation():
+    # levels 0.05 and 0.1 crossed at 1 and 2 carry the edge back to 0 at time 0, and 0.9 and 0.95 at 12 and 14 on to
+    # 1 at 16; 10 between the 10% and 90% crossings is the unit of time
+    waveform = waveform_from_crossings(mirrored(), [0.05, 0.1, 0.5, 0.9, 0.95], [1.0, 2.0, 6.0, 12.0, 14.0])
+    assert waveform.levels == (0.0, 0.05, 0.1, 0.5, 0.9, 0.95, 1.0)
+    assert waveform.times == pytest.approx((0.0, 0.1, 0.2, 0.6, 1.2, 1.4, 1.6), rel=1e-12, abs=1e-15)
+    assert waveform.time_at(0.3) == pytest.approx(0.4, rel=1e-12)
+    assert waveform.time_at(0.975) == pytest.approx(1.5, rel=1e-12)
+    assert waveform.end == pytest.approx(1.6, rel=1e-12)
+
+
+def test_waveform_time_scales_with_the_thresholds():
+    # between 20% and 80% a straight edge takes 0.6 of its travel time, which becomes the unit
+    waveform = waveform_from_crossings(mirrored(0.2, 0.8), [0.1, 0.2, 0.5, 0.8, 0.9], [1.0, 2.0, 5.0, 8.0, 9.0])
+    assert waveform.times == pytest.approx([value / 6 for value in (0, 1, 2, 5, 8, 9, 10)], rel=1e-12)
+
+
+@pytest.mark.parametrize("levels,crossings,why", [
+    ([0.1, 0.5, 0.9], [1.0, 2.0], "3 crossings|2 crossings"),
+    ([0.1, 0.9], [1.0, 2.0], "three or more"),
+    ([0.0, 0.1, 0.5, 0.9], [0.0, 1.0, 2.0, 3.0], "strictly between 0 and 1"),
+    ([0.1, 0.5, 0.9, 1.0], [1.0, 2.0, 3.0, 4.0], "strictly between 0 and 1"),
+    ([0.1, 0.5, 0.9], [1.0, 3.0, 2.0], "not strictly increasing"),
+    ([0.1, 0.5, 0.45, 0.9], [1.0, 2.0, 3.0, 4.0], "not strictly increasing"),
+    ([0.2, 0.5, 0.9], [1.0, 2.0, 3.0], "slew thresholds"),
+])
+def test_waveform_from_bad_crossings_fails(levels, crossings, why):
+    with pytest.raises(ConditionsError, match=why):
+        waveform_from_crossings(mirrored(), levels, crossings)
+
+
+def test_waveform_needs_mirrored_thresholds():
+    found = replace(mirrored(), slew_upper_fall=0.8)
+    with pytest.raises(ConditionsError, match="not mirrored"):
+        waveform_from_crossings(found, [0.1, 0.5, 0.9], [1.0, 2.0, 3.0])
+
+
+@pytest.mark.parametrize("levels,times,why", [
+    ((0.0, 1.0), (0.0,), "as many times as levels"),
+    ((0.1, 1.0), (0.0, 1.0), "from 0 to 1"),
+    ((0.0, 0.9), (0.0, 1.0), "from 0 to 1"),
+    ((0.0, 1.0), (0.5, 1.0), "from 0"),
+    ((0.0, 0.5, 0.5, 1.0), (0.0, 1.0, 2.0, 3.0), "levels are not strictly increasing"),
+    ((0.0, 0.5, 1.0), (0.0, 2.0, 1.0), "times are not strictly increasing"),
+    ((0.0, 1.0), (0.0, float("nan")), "not finite"),
+])
+def test_bad_waveform_fails(levels, times, why):
+    with pytest.raises(ConditionsError, match=why):
+        Waveform(levels, times)
+
+
+def test_waveform_level_outside_its_travel_fails():
+    waveform = Waveform((0.0, 1.0), (0.0, 1.25))
+    assert waveform.time_at(0.0) == 0.0 and waveform.time_at(1.0) == 1.25
+    for level in (-0.01, 1.01):
+        with pytest.raises(ConditionsError, match="not a share"):
+            waveform.time_at(level)
+
+
+def test_mean_waveform_in_both_orders():
+    early = Waveform((0.0, 0.5, 1.0), (0.0, 0.4, 1.2))
+    late = Waveform((0.0, 0.5, 1.0), (0.0, 0.8, 1.6))
+    for first, second in ((early, late), (late, early)):
+        assert mean_waveform(first, second).times == pytest.approx((0.0, 0.6, 1.4), rel=1e-12)
+    with pytest.raises(ConditionsError, match="same levels"):
+        mean_waveform(early, Waveform((0.0, 0.4, 1.0), (0.0, 0.4, 1.2)))
+
+
+def header_with_waveform(tmp_path, text):
+    path = tmp_path / "waveform.lib"
+    path.write_text(text)
+    return str(path)
+
+
+def written_header(found, waveform):
+    from obringdelay import liberty
+    table = liberty.Table((5e-12, 10e-12), (1e-15, 2e-15), ((1e-12, 2e-12), (3e-12, 4e-12)))
+    return liberty.header_text(replace(found, waveform=waveform), "case_lib", "the waveform tests", [table]) + "}\n"
+
+
+def test_driver_waveform_reads_back_as_written(tmp_path):
+    found = mirrored()
+    waveform = waveform_from_crossings(found, [0.05, 0.1, 0.5, 0.9, 0.95], [1.0, 2.0, 6.0, 12.0, 14.0])
+    path = header_with_waveform(tmp_path, written_header(found, waveform))
+    back = read_driver_waveform(path)
+    assert back.levels == waveform.levels
+    assert back.times == pytest.approx(waveform.times, rel=1e-9, abs=1e-12)
+    # the rows are the shape times each header slew: 1.6 x 320 ps at the last level of the last row
+    text = open(path).read()
+    assert '"0, 32, 64, 192, 384, 448, 512"' in text
+    assert read_header(path).driver_slews == found.driver_slews
+
+
+def test_header_without_driver_waveform_is_a_straight_ramp(tmp_path):
+    path = header_with_waveform(tmp_path, written_header(mirrored(), None))
+    assert "normalized_driver_waveform" not in open(path).read()
+    assert read_driver_waveform(path) is None
+
+
+@pytest.mark.parametrize("change,why", [
+    (lambda text: text.replace('"0, 32, 64, 192, 384, 448, 512"', '"0, 32, 64, 190, 384, 448, 512"'),
+     "is not the row of slew 5 scaled"),
+    (lambda text: text.replace('"0, 32, 64, 192, 384, 448, 512"', '"0, 32, 64, 192, 384, 448"'), "cannot read"),
+    (lambda text: text.replace('"0, 32, 64, 192, 384, 448, 512"', '"0, 32, x, 192, 384, 448, 512"'), "cannot read"),
+    (lambda text: text.replace(', \\\n      "0, 32, 64, 192, 384, 448, 512" \\', ' \\'), "values are 6 x 7, not 7 x 7"),
+    (lambda text: text.replace("  normalized_driver_waveform (driver_waveform_template) {",
+                               "  normalized_driver_waveform (driver_waveform_template) {\n    index_1 (\"5\");"
+                               "\n    index_2 (\"0, 1\");\n    values (\"0, 2\");\n  }\n"
+                               "  normalized_driver_waveform (driver_waveform_template) {"), "2 groups"),
+])
+def test_garbled_driver_waveform_fails(tmp_path, change, why):
+    found = mirrored()
+    waveform = waveform_from_crossings(found, [0.05, 0.1, 0.5, 0.9, 0.95], [1.0, 2.0, 6.0, 12.0, 14.0])
+    path = header_with_waveform(tmp_path, change(written_header(found, waveform)))
+    with pytest.raises(ConditionsError, match=why):
+        read_driver_waveform(path)
+
+
+def test_driver_waveform_whose_span_is_not_its_slew_fails(tmp_path):
+    found = mirrored()
+    # a straight edge whose 10 to 90% time is 0.9 of its slew
+    waveform = Waveform((0.0, 0.1, 0.9, 1.0), (0.0, 0.1125, 1.0125, 1.125))
+    path = header_with_waveform(tmp_path, written_header(found, waveform))
+    with pytest.raises(ConditionsError, match="in 0.9 of its slew"):
+        read_driver_waveform(path)

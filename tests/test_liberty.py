@@ -107,7 +107,7 @@ def test_read_back_equals_written(header, kit, tmp_path):
     for name, table in first.items():
         assert back.templates[name].index_1 == pytest.approx([value / second for value in table.index_1], rel=1e-9)
         assert back.templates[name].index_2 == pytest.approx([value / farad for value in table.index_2], rel=1e-9)
-    # the written header carries no driver waveform, because the arcs were run with straight ramps
+    # conditions without a driver waveform write a header without one, as for arcs run with straight ramps
     assert back.driver_slews == ()
     assert replace(back, path=found.path, library=found.library, flavour=found.flavour, corner=found.corner,
                    templates=found.templates, driver_slews=found.driver_slews) == found
@@ -385,3 +385,17 @@ def test_sky130_library_reads_back_in_seconds_and_farads(tmp_path):
 
     output = run_sta(tmp_path, f"read_liberty {path}\nputs \"cells [llength [get_lib_cells case_sky130/*]]\"\n")
     assert "cells 1" in output
+
+
+def test_opensta_and_yosys_read_a_library_with_a_driver_waveform(kit, tmp_path, scratch):
+    waveform = conditions.Waveform((0.0, 0.1, 0.5, 0.9, 1.0), (0.0, 0.2, 0.5, 1.2, 1.6))
+    path = write(tmp_path, replace(kit, waveform=waveform), (inverter(), nand2()))
+    text = open(path).read()
+    assert "normalized_driver_waveform (driver_waveform_template)" in text
+    output = run_sta(tmp_path, f"read_liberty {path}\nputs \"cells [llength [get_lib_cells case_lib/*]]\"\n")
+    assert "cells 2" in output
+    done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
+                          capture_output=True, text=True, env={**os.environ, "TMPDIR": scratch})
+    assert done.returncode == 0 and "warning" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr
+    back = conditions.read_driver_waveform(path)
+    assert back.times == pytest.approx(waveform.times, rel=1e-9)

@@ -258,3 +258,26 @@ def test_variants_read_the_left_out_groups_from_the_parameter_file(found, tmp_pa
         library.check_variants(["R-tt"], str(tmp_path), str(tmp_path / "pending"), str(tmp_path / "params"))
     (tmp_path / "pending").write_text(f"plan:arc:R-tt:AOI22xp5_ASAP7_75t_R/B2/no_when  {GROUP_MISS}\n")
     assert library.check_variants(["R-tt"], str(tmp_path), str(tmp_path / "pending"), str(tmp_path / "params")) == 1
+
+
+def test_written_capacitance_is_the_share_of_the_full_swing_charge():
+    measured = {"INVx2": {"A": {"capacitance": 1.0e-15, "rise": 0.9e-15, "fall": 1.1e-15,
+                                "states": {"none": [0.9e-15, 1.1e-15]}}}}
+    written = library.written_capacitance(measured, 0.8)
+    assert written["INVx2"]["A"]["capacitance"] == pytest.approx(0.8e-15, rel=1e-12)
+    assert written["INVx2"]["A"]["rise"] == pytest.approx(0.72e-15, rel=1e-12)
+    assert written["INVx2"]["A"]["fall"] == pytest.approx(0.88e-15, rel=1e-12)
+    assert written["INVx2"]["A"]["states"] == measured["INVx2"]["A"]["states"]
+    assert measured["INVx2"]["A"]["capacitance"] == 1.0e-15
+    assert library.written_capacitance(measured, 1.0) == measured
+
+
+@pytest.mark.parametrize("share", [0.0, -0.8, 1.0001, float("nan"), float("inf")])
+def test_pin_capacitance_share_outside_its_range_fails(share):
+    with pytest.raises(library.LibraryError, match="share"):
+        library.written_capacitance({"INVx2": {"A": {"capacitance": 1e-15, "rise": 1e-15, "fall": 1e-15}}}, share)
+
+
+def test_kit_shares():
+    assert kits.ASAP7.pin_capacitance_share == 0.8
+    assert kits.SKY130HD.pin_capacitance_share == 1.0
