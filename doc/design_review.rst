@@ -258,7 +258,7 @@ The review of these changes in "Design review of the obringdelay plan" also foun
      - A sky130 table holds up to 33 points an axis (the kit description's ``table_points``). The written tables hold 13 to 32.
      - The table sizes in ``reports/sky130.md``.
    * - Lumped pin load
-     - NAND2xp5 into one INVx8 pin, then four: OpenSTA 22.4% slow at R ss (705e29f), as a pin draws its Miller charge late.
+     - Full-swing pins behind straight-ramp tables: NAND2xp5 into INVx8 pins 22.4% slow at R ss (705e29f).
      - serious
-     - Four attempts missed. Every path gates at 10%, and these fail.
-     - ``sta_path_fo8``, ``sta_path_invx8``, ``sta_tree_fo2``.
+     - Arcs run behind the chain's measured edge; pins are written at 0.8 of their charge.
+     - ``sta_path_fo8``, ``sta_path_invx8``, ``sta_tree_fo2`` at 10%.

@@ -144,11 +144,9 @@ ASAP7 = Kit(
     mapping="abc",
     left_out_corners={},
     signoff_pattern="obringdelay-{flavour}-{corner}",
-    # OpenSTA takes one lumped capacitance a pin for a driver's delay and for the slew that it hands on. Behind the
-    # driver waveform a real pin gives the delay of a capacitor of 0.7 to 1 of its full-swing charge, and a slew
-    # with a tail that the capacitor's lacks. 0.8 lies between the shares at which OpenSTA's error on the FO1 (0.73)
-    # and on the FO3 (0.86 to 0.89) INVx2 chains is zero at R ss and SL ff, so those two chains at two variants
-    # were seen by this figure ("Design review of the obringdelay plan", pin capacitance row)
+    # OpenSTA takes one lumped capacitance a pin for a driver's delay and for the slew that it hands on; 0.8 of the
+    # full-swing charge lies between the shares that zero its error on the FO1 and on the FO3 INVx2 chain behind the
+    # driver waveform (reference manual, "Driver waveform and pin capacitance")
     pin_capacitance_share=0.8,
 )
 
@@ -184,6 +182,8 @@ SKY130HD = Kit(
                                       "check of the library characterised without this entry in a copy of commit "
                                       "232236f)"},
     signoff_pattern="sky130hd-{corner}",
+    # OpenSTA times no sky130 path yet, so its pins keep their full-swing charge
+    pin_capacitance_share=1.0,
 )
 
 KITS = {kit.name: kit for kit in (ASAP7, SKY130HD)}

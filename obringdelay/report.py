@@ -678,10 +678,11 @@ def band_text(entry):
 
 def arcs_document(variants):
     lines = ["# Liberty arcs", "",
-             "Every input and side state of the six cells is run in ngspice with a straight input ramp and a lumped "
-             "load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the cell's "
+             "Every input and side state of the six cells is run in ngspice behind the library's driver waveform, "
+             "the measured edge of an inner node of the FO3 chain, and into a lumped load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the cell's "
              "name, and INVx2 and INVx8 with the smallest input pin capacitance of the cells as a first load and "
-             "the geometric middle between it and the kit's first load as a second, nine loads in all. A bicubic surface over log slew and log load is fitted to log(d + T/2) and to log slew, and "
+             "the geometric middle between it and the kit's first load as a second, nine loads in all. A bicubic surface over log slew and log load is fitted to log(d + T_in), T_in the input edge's time to its "
+             "threshold, and to log slew, and "
              "checked at the arithmetic centres of the index intervals, which no fit used. Each side state of an "
              "input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition, and where "
              "the states of an input share a sense (AOI22xp5) one more group without when holds the slowest state "
@@ -802,8 +803,10 @@ def sta_document(variants):
              "and 4 in turn; INVx2 into one INVx2 pin whose INVx2 drives eight; NAND2xp5 into one INVx8 pin whose "
              "INVx8 drives four; and a 6-stage INVx2 tree of fanout 2 with loaded branches. Errors are OpenSTA "
              "minus ngspice in percent of ngspice. "
+             "In ngspice the input port is driven by the library's driver waveform at the slew that OpenSTA gets. "
              f"The gated figures are the largest magnitude over the two input edges, {gates} (the reference "
-             "manual gives the measured cause of the errors under OpenSTA timing). This file is written by "
+             "manual gives the library's driver waveform and pin capacitance under Arcs and Liberty). This file is "
+             "written by "
              "`obringdelay report` "
              "from the sta bench results of signoff, and each section names the run that made it.", "",
              "## Summary", "",
@@ -827,8 +830,8 @@ def sta_document(variants):
                      f"{bench['figures']['iopath_error_ps']:.2g} ps | {bench['commit']} | {bench['verdict']} |")
     lines += ["", "## The chain's first three stages", "",
               "Stage delay by OpenSTA against ngspice for a rising and a falling input at the port. The first shaping "
-              "stage is driven by the ideal input ramp (16 ps between the slew thresholds); each stage drives three "
-              "INVx2 pins.", "",
+              "stage is driven by the library's driver waveform at 16 ps between the slew thresholds; each stage "
+              "drives three INVx2 pins.", "",
               "| variant | stage | rise: OpenSTA | ngspice | error | fall: OpenSTA | ngspice | error |",
               "|---|---|---|---|---|---|---|---|"]
     for variant, bench in results.items():

@@ -1,9 +1,9 @@
+import dataclasses
 import functools
 import os
 import re
 import shutil
 import subprocess
-import dataclasses
 from dataclasses import dataclass
 
 import jinja2

@@ -20,7 +20,7 @@ Worst ratios over the chain points that no fit used (at most 1 passes) and worst
 
 ## Where the jitter error comes from
 
-Figures from the training runs and the device sweeps of `obringdelay characterise` at commit 232236f, refitted by `obringdelay report`; no unseen point enters this section. The saturation law is the linear (alpha = 1) law throughout.
+Figures from the training runs and the device sweeps of `obringdelay characterise` at commit 0a86f1d, 0a86f1d-dirty, refitted by `obringdelay report`; no unseen point enters this section. The saturation law is the linear (alpha = 1) law throughout.
 
 ### Leave one training supply out
 
@@ -40,7 +40,7 @@ Every form below is fitted to the training runs without one training supply at a
 | quadratic smoothing, r linear in V, constant C_L, relative weights | 10.81% | 7.57% | 13.96% | 5.52% | 3.97% | 6.63% | 18.48% | 6.01% | 71.96% | 71.96% | 0.494 | 55.72% |
 | quadratic smoothing, r linear in V, C_L linear in V, allowance weights | 10.13% | 6.94% | 12.63% | 4.88% | 3.46% | 2.36% | 12.33% | 3.57% | 50.54% | 50.54% | 0.142 | 52.32% |
 | quadratic smoothing, r linear in V, C_L linear in V, relative weights | 10.56% | 7.21% | 14.38% | 5.48% | 3.63% | 2.66% | 12.90% | 3.84% | 60.93% | 60.93% | 1.606 | 44.20% |
-| quadratic smoothing, r linear in V, C_L quadratic in V, allowance weights | 2.33% | 4.34% | 3.94% | 2.39% | 0.92% | 4.86% | 6.25% | 2.93% | 10.28% | 10.28% | 0.032 | 12.47% |
+| quadratic smoothing, r linear in V, C_L quadratic in V, allowance weights | 2.33% | 4.35% | 3.94% | 2.39% | 0.92% | 4.86% | 6.25% | 2.93% | 10.28% | 10.28% | 0.032 | 12.47% |
 | quadratic smoothing, r linear in V, C_L quadratic in V, relative weights | 2.03% | 4.08% | 5.86% | 4.07% | 1.18% | 10.61% | 9.78% | 4.03% | 10.70% | 10.70% | 0.079 | 9.26% |
 | quadratic smoothing, r linear in V, C_L scaled from C_L,meas(V), allowance weights | 8.85% | 5.98% | 9.96% | 2.08% | 1.61% | 5.24% | 17.47% | 5.99% | 65.25% | 65.25% | 0.160 | 65.30% |
 | quadratic smoothing, r linear in V, C_L scaled from C_L,meas(V), relative weights | 8.50% | 6.12% | 10.25% | 2.22% | 1.57% | 6.00% | 18.49% | 6.05% | 73.44% | 73.44% | 0.732 | 57.26% |
@@ -80,8 +80,8 @@ Every form below is fitted to the training runs without one training supply at a
 | per-supply V_TA and K, r constant, constant C_L, relative weights | 9.96% | 8.43% | 11.59% | 3.81% | 3.27% | 12.92% | 27.36% | 10.30% | 93.07% | 93.07% | 4.701 | 79.54% |
 | per-supply V_TA and K, r constant, C_L linear in V, allowance weights | 9.83% | 7.24% | 11.67% | 5.49% | 4.65% | 9.59% | 18.49% | 6.72% | 61.29% | 61.29% | 0.143 | 63.64% |
 | per-supply V_TA and K, r constant, C_L linear in V, relative weights | 9.72% | 7.16% | 11.70% | 4.06% | 3.56% | 6.89% | 18.42% | 5.54% | 72.19% | 72.19% | 0.868 | 59.17% |
-| per-supply V_TA and K, r constant, C_L quadratic in V, allowance weights | 4.68% | 3.48% | 6.08% | 4.55% | 3.17% | 6.28% | 5.09% | 2.57% | 22.54% | 22.54% | 0.075 | 27.13% |
-| per-supply V_TA and K, r constant, C_L quadratic in V, relative weights | 5.03% | 3.10% | 7.81% | 5.72% | 3.03% | 10.91% | 9.22% | 3.06% | 39.06% | 39.06% | 0.536 | 26.92% |
+| per-supply V_TA and K, r constant, C_L quadratic in V, allowance weights | 4.68% | 3.49% | 6.08% | 4.55% | 3.17% | 6.28% | 5.09% | 2.57% | 22.54% | 22.54% | 0.075 | 27.13% |
+| per-supply V_TA and K, r constant, C_L quadratic in V, relative weights | 5.03% | 3.11% | 7.81% | 5.72% | 3.03% | 10.91% | 9.22% | 3.06% | 39.06% | 39.06% | 0.536 | 26.92% |
 | per-supply V_TA and K, r constant, C_L scaled from C_L,meas(V), allowance weights | 14.64% | 8.48% | 22.21% | 16.94% | 11.52% | 19.68% | 11.03% | 8.68% | 86.95% | 86.95% | 0.494 | 86.20% |
 | per-supply V_TA and K, r constant, C_L scaled from C_L,meas(V), relative weights | 12.90% | 7.97% | 16.24% | 10.42% | 8.71% | 11.16% | 19.12% | 7.29% | 83.99% | 83.99% | 2.916 | 72.14% |
 | per-supply V_TA and K, r linear in V, constant C_L, allowance weights | 10.14% | 7.80% | 11.68% | 5.77% | 4.78% | 11.88% | 22.78% | 8.60% | 75.25% | 75.25% | 0.142 | 77.13% |
@@ -91,9 +91,9 @@ Every form below is fitted to the training runs without one training supply at a
 | per-supply V_TA and K, r linear in V, C_L quadratic in V, allowance weights | 4.05% | 3.39% | 4.46% | 2.54% | 1.68% | 3.74% | 6.46% | 2.17% | 21.47% | 21.47% | 0.037 | 26.50% |
 | per-supply V_TA and K, r linear in V, C_L quadratic in V, relative weights | 4.51% | 3.01% | 6.45% | 4.22% | 2.03% | 9.22% | 10.47% | 3.08% | 39.16% | 39.16% | 0.086 | 26.71% |
 | per-supply V_TA and K, r linear in V, C_L scaled from C_L,meas(V), allowance weights | 8.33% | 6.03% | 8.22% | 1.41% | 1.50% | 8.72% | 20.46% | 6.93% | 73.37% | 73.37% | 0.160 | 75.15% |
-| per-supply V_TA and K, r linear in V, C_L scaled from C_L,meas(V), relative weights | 8.03% | 5.97% | 8.42% | 1.52% | 1.61% | 9.29% | 21.79% | 7.11% | 82.33% | 82.33% | 0.756 | 68.41% |
+| per-supply V_TA and K, r linear in V, C_L scaled from C_L,meas(V), relative weights | 8.03% | 5.98% | 8.42% | 1.52% | 1.61% | 9.29% | 21.79% | 7.11% | 82.33% | 82.33% | 0.756 | 68.41% |
 | per-supply V_TA and K, r quadratic in V, constant C_L, allowance weights | 3.65% | 2.75% | 5.30% | 4.64% | 3.01% | 8.60% | 8.23% | 3.89% | 21.56% | 21.56% | 0.091 | 33.09% |
-| per-supply V_TA and K, r quadratic in V, constant C_L, relative weights | 3.81% | 2.53% | 6.28% | 5.29% | 2.74% | 12.21% | 12.10% | 4.12% | 41.89% | 41.89% | 0.439 | 26.36% |
+| per-supply V_TA and K, r quadratic in V, constant C_L, relative weights | 3.81% | 2.54% | 6.28% | 5.29% | 2.74% | 12.21% | 12.10% | 4.12% | 41.89% | 41.89% | 0.439 | 26.36% |
 | per-supply V_TA and K, r quadratic in V, C_L linear in V, allowance weights | 1.46% | 1.32% | 1.86% | 1.73% | 1.04% | 3.99% | 4.71% | 1.65% | 14.94% | 14.94% | 0.038 | 23.71% |
 | per-supply V_TA and K, r quadratic in V, C_L linear in V, relative weights | 2.04% | 1.49% | 3.16% | 2.94% | 1.41% | 7.94% | 9.13% | 2.63% | 37.43% | 37.43% | 0.017 | 22.49% |
 | per-supply V_TA and K, r quadratic in V, C_L quadratic in V, allowance weights | 1.52% | 1.34% | 1.91% | 1.75% | 1.01% | 4.11% | 4.81% | 1.57% | 14.91% | 14.91% | 0.038 | 24.57% |
@@ -211,7 +211,7 @@ R-tt: chosen form r = 1.0227, rho_1 = 0.0746, rho_2 = 0.3766, gamma_1 = 0.1892, 
 
 ## R at tt
 
-Parameters from `obringdelay characterise --flavour R --corner tt` at commit 232236f; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
+Parameters from `obringdelay characterise --flavour R --corner tt` at commit 0a86f1d; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -250,14 +250,14 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## R at ss
 
-Parameters from `obringdelay characterise --flavour R --corner ss` at commit 232236f; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
+Parameters from `obringdelay characterise --flavour R --corner ss` at commit 0a86f1d-dirty; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
 | r at V_nom | 1.0290 | 1.0528 |
-| rho_1, rho_2 | 0.0338, 0.3295 | 0, 0 |
+| rho_1, rho_2 | 0.0338, 0.3297 | 0, 0 |
 | C_L at V_nom | 3.698 fF | 3.794 fF |
-| gamma_1, gamma_2 | 0.1454, -0.0147 | 0, 0 |
+| gamma_1, gamma_2 | 0.1454, -0.0144 | 0, 0 |
 
 C_L,meas (charge out of the stage 5 output pin at 0.63 V, no added load) is 3.276 fF, and k_weight is 0.9006. At 0.63 V, V_TA is 326.7 mV (NMOS) and 313.6 mV (PMOS), with 6 and 6 fins.
 
@@ -289,7 +289,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## R at ff
 
-Parameters from `obringdelay characterise --flavour R --corner ff` at commit 232236f; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
+Parameters from `obringdelay characterise --flavour R --corner ff` at commit 0a86f1d; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -328,7 +328,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## L at tt
 
-Parameters from `obringdelay characterise --flavour L --corner tt` at commit 232236f; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner tt` at commit 0a86f1d; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -367,7 +367,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## L at ss
 
-Parameters from `obringdelay characterise --flavour L --corner ss` at commit 232236f; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner ss` at commit 0a86f1d; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -406,7 +406,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## L at ff
 
-Parameters from `obringdelay characterise --flavour L --corner ff` at commit 232236f; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner ff` at commit 0a86f1d; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -445,7 +445,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## SL at tt
 
-Parameters from `obringdelay characterise --flavour SL --corner tt` at commit 232236f; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
+Parameters from `obringdelay characterise --flavour SL --corner tt` at commit 0a86f1d; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -484,7 +484,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## SL at ss
 
-Parameters from `obringdelay characterise --flavour SL --corner ss` at commit 232236f; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
+Parameters from `obringdelay characterise --flavour SL --corner ss` at commit 0a86f1d; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -523,7 +523,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## SL at ff
 
-Parameters from `obringdelay characterise --flavour SL --corner ff` at commit 232236f; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
+Parameters from `obringdelay characterise --flavour SL --corner ff` at commit 0a86f1d-dirty; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|

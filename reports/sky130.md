@@ -16,7 +16,7 @@ The model and table ratios are the worst over the cells, with the cell that give
 
 ## sky130hd at tt_025C_1v80
 
-Drive, arc runs, models and tables from `obringdelay characterise --flavour sky130hd --corner tt_025C_1v80` at commit 232236f; the kit comparison from `signoff run signoff/sky130hd.toml -D corners=tt_025C_1v80` (verdict PASS).
+Drive, arc runs, models and tables from `obringdelay characterise --flavour sky130hd --corner tt_025C_1v80` at commit 0a86f1d; the kit comparison from `signoff run signoff/sky130hd.toml -D corners=tt_025C_1v80` (verdict PASS).
 
 The worst entry of the model and of the written table at the unseen centres, by ratio, is given in percent of ngspice, or in ps where 4.5% of the ngspice value is below 1.8 ps. Refinement halves an interval at its centre, so most centres are index points of the written tables, where the table's error is the model's. The table sizes are slew x load, and the load axis ends at the drive load, where the slower edge's slew reaches default_max_transition (1500 ps).
 
@@ -63,7 +63,7 @@ The worst entry of the model and of the written table at the unseen centres, by 
 
 ## sky130hd at ss_100C_1v60
 
-Drive, arc runs, models and tables from `obringdelay characterise --flavour sky130hd --corner ss_100C_1v60` at commit 232236f; the kit comparison from `signoff run signoff/sky130hd.toml -D corners=ss_100C_1v60` (verdict PASS).
+Drive, arc runs, models and tables from `obringdelay characterise --flavour sky130hd --corner ss_100C_1v60` at commit 0a86f1d; the kit comparison from `signoff run signoff/sky130hd.toml -D corners=ss_100C_1v60` (verdict PASS).
 
 The worst entry of the model and of the written table at the unseen centres, by ratio, is given in percent of ngspice, or in ps where 4.5% of the ngspice value is below 1.8 ps. Refinement halves an interval at its centre, so most centres are index points of the written tables, where the table's error is the model's. The table sizes are slew x load, and the load axis ends at the drive load, where the slower edge's slew reaches default_max_transition (1500 ps).
 
@@ -110,7 +110,7 @@ The worst entry of the model and of the written table at the unseen centres, by 
 
 ## sky130hd at ff_n40C_1v95
 
-Drive, arc runs, models and tables from `obringdelay characterise --flavour sky130hd --corner ff_n40C_1v95` at commit 232236f-dirty. The library is not written, so signoff has no table to compare with the kit's.
+Drive, arc runs, models and tables from `obringdelay characterise --flavour sky130hd --corner ff_n40C_1v95` at commit 0a86f1d-dirty. The library is not written, so signoff has no table to compare with the kit's.
 
 The worst entry of the model and of the written table at the unseen centres, by ratio, is given in percent of ngspice, or in ps where 4.5% of the ngspice value is below 1.8 ps. Refinement halves an interval at its centre, so most centres are index points of the written tables, where the table's error is the model's. The table sizes are slew x load, and the load axis ends at the drive load, where the slower edge's slew reaches default_max_transition (1500 ps).
 
