@@ -366,7 +366,7 @@ The ring's input slews start at the chain's 16 ps and are set, pass by pass, to 
 
 The mixed path runs through INVx2 (A), NOR3xp33 (B), NAND2xp5 (A), AOI22xp5 (A1), XNOR2xp5 (A), INVx2 (A) and INVx8 (A), weak cells first and INVx2 before INVx8 as a sized path has them. A cell that the library does not hold is skipped and named in the report ("Design review of the obringdelay plan", finding 20). Each stage drives the next stage's pin and copies of it in the same side state, between 1 and 4 pins, as many as put its electrical effort (the load over its own path pin's capacitance, both from the library) nearest 3, the chain's FO3; the last stage drives copies of INVx2. The other inputs of each cell are Verilog constants at the levels of one side state of the path pin. The first of AOI22xp5 and XNOR2xp5 that the library holds is tied to a state that is not its slowest, the state whose ``cell_rise`` and ``cell_fall`` summed over the header's grid are least, so that a ``when`` group taken for another shows in the path; every other cell with several side states is tied to its slowest. The bench fails when every state of that cell has the same delays. A library that holds neither cell has no such stage, and ``reports/sta.md`` says so for that variant.
 
-OpenSTA 3.1.0 takes the delay of such a stage from the ``when`` group that the constants select, but the slew at its output is the largest over all of the pin's groups, those the constants disable included. At R tt (commit be45b34, ``report_dcalc`` on the mixed path), AOI22xp5 A1 tied to B1 and B2 low has its own rise slew of 57.4 ps and OpenSTA's 75.4 ps, that of the group without ``when``. The path's error carries that. A first design of the mixed path, with fanouts of 1, 2, 3 and 4 in turn and XNOR2xp5 driving one INVx8 pin, is timed again as the path of fixed fanouts (below), and gives 7.18% to 11.24% over the nine variants in the signoff at commit 97ca479 (R tt, rising input: OpenSTA 149.147 ps against 134.079 ps, +24.54% on the XNOR2xp5 stage), most of it at XNOR2xp5 into INVx8. At R tt, XNOR2xp5 with B low and a 62 ps ramp took 47.47 ps into 4.539 fF, the INVx8 pin's ``capacitance``, and 40.59 ps into a real INVx8 pin (own decks), because the Miller charge of INVx8, which the pin capacitance counts over a full swing, comes after the driver's output has crossed 50%. The sized path keeps such a heavy pin behind INVx2.
+OpenSTA 3.1.0 takes the delay of such a stage from the ``when`` group that the constants select, but the slew at its output is the largest over all of the pin's groups, those the constants disable included. At R tt (commit be45b34, ``report_dcalc`` on the mixed path), AOI22xp5 A1 tied to B1 and B2 low has its own rise slew of 57.4 ps and OpenSTA's 75.4 ps, that of the group without ``when``. The path's error carries that. A first design of the mixed path, with fanouts of 1, 2, 3 and 4 in turn and XNOR2xp5 driving one INVx8 pin, is timed again as the path of fixed fanouts (below). At R tt, XNOR2xp5 with B low and a 62 ps ramp took 47.47 ps into 4.539 fF, the INVx8 pin's full-swing charge over the swing, and 40.59 ps into a real INVx8 pin (own decks at commit 97ca479), because the Miller charge of INVx8 comes after the driver's output has crossed 50%. The sized path keeps such a heavy pin behind INVx2.
 
 That first design is timed again beside the sized path as the path of fixed fanouts. It runs through INVx2 (A), NOR3xp33 (B), NAND2xp5 (A), AOI22xp5 (A1), XNOR2xp5 (A) and INVx8 (A), and its stages drive 1, 2, 3 and 4 pins in turn, so XNOR2xp5 drives one INVx8 pin and INVx8 drives two copies of INVx2. A stage's fanout belongs to its place in that order, so a cell that the library does not hold moves no other stage's fanout. The copies, the tied side states and the skipped cells are those of the sized path, because both paths are built by ``sta.path_instances`` with their own cell order and fanout rule.
 
