@@ -102,20 +102,20 @@ It prints the time and exit status of each step and the total time. CI fails whe
 
 ## CI time
 
-The times below were printed by `.ci/run` at commit 0ca9731 on a fresh clone with an empty HOME and a read-only copy of the shared folder beside it, alone on the machine under `taskset -c 0,1`. No 8-core run was made at this commit.
+The times below were printed by `.ci/run` at commit 21e8108 on a fresh clone with an empty HOME and a copy of the shared folder beside it, alone on the machine under `taskset -c 0,1`. No 8-core run was made at this commit.
 
 | step | 2 cores |
 |---|---|
 | apt packages | 0 s |
-| python environment | 43 s |
-| unit tests | 190 s |
-| characterise R-ss, L-tt, SL-ff and sky130hd-ss_100C_1v60, two at a time | 1965 s |
-| drop the point cache and run folders | 2 s |
-| mapping of the four | 2 s |
-| signoff of the four, two at a time | 1215 s |
-| total | 3417 s |
+| python environment | 23 s |
+| unit tests | 115 s |
+| characterise R-ss, L-tt, SL-ff and sky130hd-ss_100C_1v60, two at a time | 960 s |
+| drop the point cache and run folders | 1 s |
+| mapping of the four | 1 s |
+| signoff of the four, two at a time | 683 s |
+| total | 1783 s |
 
-The total is inside the specification's 60 minutes and 717 s over the 45 minutes that the plan allows, so that budget stands in `signoff/pending`. The same 2-core run at commit c44b322, which ran the variants one at a time, characterised them in 1744 s after unit tests of 231 s, and its signoff was stopped unfinished. Run to run, characterise has moved by more than 200 s at the same code, so the two characterise figures do not tell the two ways apart. The sky130 variant adds little of it, because its runs load only the parameters and the two devices of the kit's model section: its arc runs and settings check took 254 s of CPU time in the make at commit 232236f. At commit fc94902, before the sky130 step, the 2-core run took 2727 s (characterise 1233 s, signoff 1289 s), and at ae0fb35 3121 s. The arc runs of the six ASAP7 cells are most of the characterisation time, and no lever halved them at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty"). Signoff copies the whole work tree into each of its fault copies, so `.ci/run` removes the point cache and the run folders before signoff.
+The total is inside the specification's 60 minutes and the 45 minutes that the plan allows. The machine's speed moves from run to run: the same 2-core run at commit 0ca9731 took 3417 s (unit tests 190 s, characterise 1965 s, signoff 1215 s), and its unit tests took 190 s there and 115 s here, more of them now, so the plan's budget is not shown to hold on the slower machine and stands in `signoff/pending`. At commit fc94902, before the sky130 step, the 2-core run took 2727 s (characterise 1233 s, signoff 1289 s), and at ae0fb35 3121 s. The sky130 variant adds little of the characterisation, because its runs load only the parameters and the two devices of the kit's model section: its arc runs and settings check took 254 s of CPU time in the make at commit 232236f. The arc runs of the six ASAP7 cells are most of the characterisation time, and no lever halved them at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty"). Signoff copies the whole work tree into each of its fault copies, so `.ci/run` removes the point cache and the run folders before signoff.
 
 `make` of all twelve variants at commit 0a86f1d was run as its steps: `make -j8 characterise` from the point cache of a run of the same code on the tree just before commit 2f264da (17 minutes), which took about 6 minutes, then the mapping of the eleven written variants, then `make -k -j4` of their `signoff-VARIANT` targets, which took 45 minutes on 8 cores, and `obringdelay report`. The tree held the documents, the kit comments and the report texts of the next commit, uncommitted. All nine ASAP7 variants and the two written sky130 corners gave SIGNOFF PASS, and ff_n40C_1v95 stands in `signoff/pending`.
 
