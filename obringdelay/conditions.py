@@ -98,15 +98,17 @@ def waveform_from_crossings(found, levels, crossings) -> Waveform:
     if any(not later > earlier for values in (levels, crossings) for earlier, later in zip(values, values[1:])):
         raise ConditionsError("waveform: the levels or their crossing times are not strictly increasing")
     lower, upper = travel_thresholds(found)
-    if not (any(abs(level - lower) < 1e-12 for level in levels) and any(abs(level - upper) < 1e-12 for level in levels)):
-        raise ConditionsError(f"waveform: the levels must hold the slew thresholds {lower:g} and {upper:g}")
+    at = {}
+    for threshold in (lower, upper):
+        matches = [crossing for level, crossing in zip(levels, crossings) if abs(level - threshold) < 1e-12]
+        if not matches:
+            raise ConditionsError(f"waveform: the levels must hold the slew thresholds {lower:g} and {upper:g}")
+        at[threshold] = matches[0]
+
     start = crossings[0] - levels[0] * (crossings[1] - crossings[0]) / (levels[1] - levels[0])
     stop = crossings[-1] + (1.0 - levels[-1]) * (crossings[-1] - crossings[-2]) / (levels[-1] - levels[-2])
     times = [start, *crossings, stop]
-    def at(level):
-        return crossings[min(range(len(levels)), key=lambda index: abs(levels[index] - level))]
-
-    span = at(upper) - at(lower)
+    span = at[upper] - at[lower]
     return Waveform(tuple([0.0, *levels, 1.0]), tuple((time - start) / span for time in times))
 
 

@@ -205,8 +205,10 @@ def driver_waveform_lines(conditions) -> list:
         raise LibertyError(f"{conditions.path}: no driver waveform slews to write the driver waveform's rows at")
     waveform = conditions.waveform
     levels = ", ".join(_number(level) for level in waveform.levels)
-    rows = [f'      "{_numbers([slew * conditions.slew_derate * time for time in waveform.times], conditions.time_unit)}"'
-            for slew in slews]
+    rows = []
+    for slew in slews:
+        times = [slew * conditions.slew_derate * time for time in waveform.times]
+        rows.append(f'      "{_numbers(times, conditions.time_unit)}"')
     return [
         f"  lu_table_template ({DRIVER_WAVEFORM_TEMPLATE}) {{",
         "    variable_1 : input_net_transition;",

@@ -679,9 +679,11 @@ def band_text(entry):
 def arcs_document(variants):
     lines = ["# Liberty arcs", "",
              "Every input and side state of the six cells is run in ngspice behind the library's driver waveform, "
-             "the measured edge of an inner node of the FO3 chain, and into a lumped load on the 7 x 7 grid of the header's delay template, the load axis scaled by the drive in the cell's "
+             "the measured edge of an inner node of the FO3 chain, and into a lumped load on the 7 x 7 grid of the "
+             "header's delay template, the load axis scaled by the drive in the cell's "
              "name, and INVx2 and INVx8 with the smallest input pin capacitance of the cells as a first load and "
-             "the geometric middle between it and the kit's first load as a second, nine loads in all. A bicubic surface over log slew and log load is fitted to log(d + T_in), T_in the input edge's time to its "
+             "the geometric middle between it and the kit's first load as a second, nine loads in all. A bicubic "
+             "surface over log slew and log load is fitted to log(d + T_in), T_in the input edge's time to its "
              "threshold, and to log slew, and "
              "checked at the arithmetic centres of the index intervals, which no fit used. Each side state of an "
              "input with several (AOI22xp5, XNOR2xp5) is a timing group of its own with its when condition, and where "
