@@ -167,9 +167,9 @@ def effort_bench(jobs=None):
 
 
 def sta_bench(jobs=None):
-    """OpenSTA on the FO3 and FO1 chains and opened rings, the sized path through every cell and the path of fixed
-    fanouts of the variant's written library, against the same circuits in ngspice on signoff's netlist at the
-    header's nominal supply"""
+    """OpenSTA on the FO3 and FO1 chains and opened rings, the sized path through every cell, the path of fixed
+    fanouts and the loaded paths of the variant's written library, against the same circuits in ngspice on signoff's
+    netlist at the header's nominal supply"""
     variant, _, _, _ = setup(jobs)
     liberty_path = library.library_path(variant.flavour, variant.corner)
     if not os.path.isfile(liberty_path):

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from . import cells, chain, simulate, stage
+from . import arcs, cells, chain, simulate, stage
 from .errors import ObringdelayError
 
 FANOUTS = (1, 2, 3, 4, 6)
@@ -21,6 +21,7 @@ INVERTER = "INVx2"
 LONG_CHANNEL = {"INVx2": 1, "INVx8": 1, "NAND2xp5": 4 / 3, "NOR3xp33": 7 / 3, "AOI22xp5": 2}
 EFFORT_MEASURES = ["in_first", "in_second", "out_first", "out_second", "end_first", "end_second"]
 CAPACITANCE_MEASURES = ["rise_capacitance", "fall_capacitance", "out_first", "out_second"]
+THRESHOLD_MEASURES = ["rise_capacitance", "fall_capacitance", "in_first", "in_second", "out_first", "out_second"]
 
 
 class EffortError(ObringdelayError):
@@ -81,6 +82,53 @@ def measure_capacitance(context, kit_cells, supply, name="capacitance", accuracy
         raise EffortError(f"{context.label}: the output had not switched twice after {DOUBLINGS} doublings of the "
                           f"pin capacitance window for " + ", ".join(f"{cell.name} {state.pin} with {state.label}"
                                                                      for cell, state in pending))
+    return {cell.name: pin_capacitance(cell, {key[1:]: value for key, value in measured.items()
+                                              if key[0] == cell.name}) for cell in kit_cells}
+
+
+def threshold_session(context, cell, state, slew, load, accuracy):
+    """(session, start of the falling edge) of one pin in one side state behind a rising and then a falling edge of
+    the driver waveform at slew, its output on a capacitor of load"""
+    found = context.conditions
+    supply = found.supply
+    rise_ramp, fall_ramp = arcs.ramp(found, slew, "rise"), arcs.ramp(found, slew, "fall")
+    second = START + rise_ramp + CAPACITANCE_SPAN
+    deck = simulate.render(
+        "pin_threshold.sp", cell=cell.full_name(context.flavour), pin=state.pin, side=state.label,
+        slew_label=f"{slew * 1e12:g} ps", load=load, load_label=f"{load * 1e15:.4g} fF", header=context.header, netlist=context.netlist, supply=supply,
+        start=START, rise_ramp=rise_ramp, fall_ramp=fall_ramp, second=second,
+        stop=second + fall_ramp + CAPACITANCE_SPAN, source=arcs.source_points(found),
+        rise_level=round(found.input_threshold_rise * supply, 6),
+        fall_level=round(found.input_threshold_fall * supply, 6),
+        output_level=round(chain.levels(found)[0] * supply, 6), reltol=accuracy["reltol"],
+        max_step=min(accuracy["max_step"], min(rise_ramp, fall_ramp) / arcs.RAMP_STEPS),
+        connections=cells.connections(cell, state, "p", "y"))
+    label = state.label.replace("=", "").replace(" ", "_")
+    return context.session(f"threshold_{cell.name}_{state.pin}_{label}_{context.flavour}_{context.corner}", deck,
+                           {0: THRESHOLD_MEASURES}), second
+
+
+def measure_threshold_capacitance(context, kit_cells, slew, load, accuracy=chain.NOMINAL):
+    """{cell name: {pin: {"rise", "fall", "capacitance", "states"}}}: in every side state, the charge that a pin
+    draws from its starting rail until it crosses the input threshold, over that part of the swing, behind the
+    conditions' driver waveform at slew with its output on a capacitor of load. A pin whose output switches before
+    its input crosses draws its Miller charge within a driver's delay, the more so the slower the edge and the
+    lighter its own load, so behind the slowest edge and on the lightest load this is the most that the pin holds a
+    driver back"""
+    pending = [(cell, state) for cell in kit_cells for states in cell.side_states().values() for state in states]
+    sessions = [threshold_session(context, cell, state, slew, load, accuracy) for cell, state in pending]
+    context.sessions([session for session, _ in sessions])
+    measured = {}
+    for (session, second), (cell, state) in zip(sessions, pending):
+        value = session.results[0]
+        if not (0 < value["in_first"] < second < value["in_second"] and 0 < value["out_first"] < second
+                < value["out_second"]):
+            raise EffortError(f"{context.label}: {cell.name} {state.pin} with {state.label} behind the "
+                              f"{slew * 1e12:g} ps edge: the input or the output did not cross its threshold in its "
+                              f"window (input at {value['in_first']:.4g} and {value['in_second']:.4g} s, output at "
+                              f"{value['out_first']:.4g} and {value['out_second']:.4g} s, falling edge from "
+                              f"{second:.4g} s)")
+        measured[(cell.name, state.pin, state.label)] = (value["rise_capacitance"], value["fall_capacitance"])
     return {cell.name: pin_capacitance(cell, {key[1:]: value for key, value in measured.items()
                                               if key[0] == cell.name}) for cell in kit_cells}
 

@@ -3,7 +3,7 @@ import json
 import os
 import subprocess
 
-from . import arcs, cells, chain, context, effort, extract, fit, kits, library, liberty, netlists, params, ring, stage
+from . import arcs, cells, chain, conditions, context, effort, extract, fit, kits, library, liberty, netlists, params, ring, stage
 from .errors import ObringdelayError
 
 SWEEP_FACTORS = (0.900, 0.925, 0.950, 0.975, 1.000, 1.025, 1.050, 1.075, 1.100)
@@ -183,7 +183,13 @@ def characterise(flavour, corner, jobs=None):
     waveform = chain.driver_waveform(variant, devices)
     found = dataclasses.replace(found, waveform=waveform)
     arc_context = dataclasses.replace(cell_context, conditions=found)
-    written = library.written_capacitance(capacitance, variant.kit.pin_capacitance_share)
+    # a pin is written at what it draws up to the input threshold behind the slowest edge of the header's index,
+    # its output on the lightest load that a cell meets in a netlist of these cells, one pin of the lightest input
+    slowest = conditions.delay_template(found).index_1[-1] * found.time_unit
+    lightest_pin = min(pin["capacitance"] for pins in capacitance.values() for pin in pins.values())
+    threshold = (effort.measure_threshold_capacitance(arc_context, kit_cells, slowest, lightest_pin)
+                 if variant.kit.threshold_capacitance else None)
+    written = library.written_capacitance(capacitance, threshold)
     lightest = min(pin["capacitance"] for pins in written.values() for pin in pins.values())
     grids = arcs.template_grids(found, kit_cells, lightest)
     guesses = arcs.effort_guesses(kit_cells, efforts["tau"], capacitance[effort.INVERTER]["A"]["capacitance"])
@@ -208,7 +214,11 @@ def characterise(flavour, corner, jobs=None):
                                         if key != "nominal"}},
         "effort": efforts,
         "driver_waveform": {"levels": list(waveform.levels), "times": list(waveform.times)},
-        "pin_capacitance_share": variant.kit.pin_capacitance_share,
+        "written_pins": {"rule": f"threshold charge at {slowest * 1e12:g} ps into {lightest_pin * 1e15:.4g} fF"
+                                 if threshold else "full-swing charge",
+                         "cells": {name: {pin: {"capacitance": value["capacitance"], "rise_capacitance": value["rise"],
+                                                "fall_capacitance": value["fall"]} for pin, value in pins.items()}
+                                   for name, pins in written.items()}},
         "liberty": built,
         "pins": {name: {pin: {"capacitance": value["capacitance"], "rise_capacitance": value["rise"],
                               "fall_capacitance": value["fall"], "states": value["states"]}

@@ -62,8 +62,9 @@ class Kit:
     mapping: str
     left_out_corners: dict
     signoff_pattern: str
-    # the share of an input pin's full-swing charge over the swing that the library writes as its capacitance
-    pin_capacitance_share: float = 1.0
+    # whether the library writes an input pin at the charge it draws up to the input threshold behind the slowest
+    # edge of the header's slew index (effort.measure_threshold_capacitance), or at its full-swing charge
+    threshold_capacitance: bool = False
 
     def check(self, flavour=None, corner=None):
         if flavour is not None and flavour not in self.flavours:
@@ -144,10 +145,10 @@ ASAP7 = Kit(
     mapping="abc",
     left_out_corners={},
     signoff_pattern="obringdelay-{flavour}-{corner}",
-    # OpenSTA takes one lumped capacitance a pin for a driver's delay and for the slew that it hands on; 0.8 of the
-    # full-swing charge lies between the shares that zero its error on the FO1 and on the FO3 INVx2 chain behind the
-    # driver waveform (reference manual, "Driver waveform and pin capacitance")
-    pin_capacitance_share=0.8,
+    # OpenSTA takes one lumped capacitance a pin for a driver's delay and for the slew that it hands on, and a pin
+    # is worth most behind the slowest edge, where its output switches before its input crosses (reference manual,
+    # "Driver waveform and pin capacitance")
+    threshold_capacitance=True,
 )
 
 # the kit's start-up file asks for hspice compatibility; loading its whole model section takes 8 s a run, so runs
@@ -183,7 +184,7 @@ SKY130HD = Kit(
                                       "232236f)"},
     signoff_pattern="sky130hd-{corner}",
     # OpenSTA times no sky130 path yet, so its pins keep their full-swing charge
-    pin_capacitance_share=1.0,
+    threshold_capacitance=False,
 )
 
 KITS = {kit.name: kit for kit in (ASAP7, SKY130HD)}

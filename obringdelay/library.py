@@ -45,12 +45,16 @@ def committed_sample(flavour, corner):
     return os.path.join("liberty", f"{sample_name(flavour, corner)}.lib")
 
 
-def written_capacitance(capacitance, share):
-    """the pin capacitances that the library writes: each pin's capacitance, rise and fall capacitance (the charge
-    of a full swing over the swing) times the kit's share; the side states keep their measured charge"""
-    if not (math.isfinite(share) and 0.0 < share <= 1.0):
-        raise LibraryError(f"pin capacitance share {share!r} is not between 0 and 1")
-    return {name: {pin: {**value, **{field: value[field] * share for field in ("capacitance", "rise", "fall")}}
+def written_capacitance(capacitance, threshold=None):
+    """the pin capacitances that the library writes: each pin's capacitance, rise and fall capacitance at its
+    threshold charge where threshold gives one (effort.measure_threshold_capacitance of the same cells), else at its
+    full-swing charge (the charge of a full swing over the swing); the side states keep their full-swing charge,
+    which the effort fits count"""
+    if threshold is None:
+        return capacitance
+    if {name: set(pins) for name, pins in threshold.items()} != {name: set(pins) for name, pins in capacitance.items()}:
+        raise LibraryError("the threshold charge was measured on other cells or pins than the full-swing charge")
+    return {name: {pin: {**value, **{field: threshold[name][pin][field] for field in ("capacitance", "rise", "fall")}}
                    for pin, value in pins.items()} for name, pins in capacitance.items()}
 
 

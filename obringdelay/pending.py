@@ -1,6 +1,7 @@
 import fnmatch
 import re
 
+from . import sta
 from .errors import ObringdelayError
 
 PATH = "signoff/pending"
@@ -11,9 +12,9 @@ ARC_ERROR = re.compile(r"[+-]\d+(\.\d+)?\s*(%|ps) at \d+(\.\d+)? ps, \d+(\.\d+)?
 KIT_MEDIAN = re.compile(r"kit median \d+(\.\d+)?%")
 # signoff's accuracy gates, which must fail when missed and never stand as pending
 ACCURACY_CHECKS = ("arcs", "reference")
-ACCURACY_SPEC = ("chain_delay", "chain_jitter", "ring_period", "ring_jitter", "effort_delay", "sta_chain", "sta_ring",
-                 "sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts", "sta_path_fo8", "sta_path_invx8",
-                 "sta_tree_fo2")
+# and a row sta_PART for each netlist that the sta bench times
+ACCURACY_SPEC = ("chain_delay", "chain_jitter", "ring_period", "ring_jitter", "effort_delay") + tuple(
+    f"sta_{part}" for part in sta.PARTS)
 # the project's own keys
 PROJECT = "plan"
 # parts left out: a corner, a group without when, an effort input, and a cell or corner under signoff's liberty check

@@ -7,7 +7,7 @@ import statistics
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 
-from . import arcs, conditions, effort, extract, fit, flow, kits, liberty, library, params
+from . import arcs, conditions, effort, extract, fit, flow, kits, liberty, library, params, sta
 from .errors import ObringdelayError
 
 MODELS = {"triangle": "triangle current, r and C_L quadratic in V", "triangle_constant": "triangle current, constant C_L",
@@ -740,8 +740,6 @@ def signed(value):
     return f"{value:+.2f}%"
 
 
-# the parts of the sta bench's record that the report reads
-STA_PARTS = ("chain", "ring", "path", "chain_fo1", "ring_fo1", "path_fanouts", "path_fo8", "path_invx8", "tree_fo2")
 # the paths of a fast edge into a heavy load of pins and the tree with loaded branches: (part, column, heading, text)
 LOADED_SECTIONS = (
     ("path_fo8", "FO8 path", "INVx2 into one pin, then eight",
@@ -750,12 +748,19 @@ LOADED_SECTIONS = (
      "NAND2xp5 A, with B tied high, drives one INVx8 pin, and that INVx8 drives four INVx8 pins with open outputs."),
     ("tree_fo2", "FO2 tree", "The FO2 tree",
      "Six INVx2 stages each drive the next stage's pin and one INVx2 whose output drives one more INVx2 pin; the "
-     "last stage drives two such INVx2."))
+     "last stage drives two such INVx2."),
+    ("chain_fo8", "FO8 chain", "The FO8 chain",
+     "Four INVx2 stages each drive the next stage's pin and seven more INVx2 pins with open outputs, the FO3 chain's "
+     "form at fanout 8; the last stage drives eight INVx2 pins."),
+    ("path_fo16", "FO16 path", "INVx2 into one pin, then sixteen",
+     "INVx2 drives one INVx2 pin, and that INVx2 drives sixteen INVx2 pins with open outputs."),
+    ("path_fo32", "FO32 path", "INVx2 into one pin, then 32",
+     "INVx2 drives one INVx2 pin, and that INVx2 drives 32 INVx2 pins with open outputs."))
 
 
 def sta_results(variant):
     bench = bench_results(*conditions.split_variant(variant), "sta")
-    missing = [part for part in STA_PARTS if part not in bench]
+    missing = [part for part in sta.PARTS if part not in bench]
     if missing:
         raise ReportError(f"the sta bench results of {variant} hold no {', '.join(missing)}; run signoff for "
                           f"{variant} again")
@@ -781,6 +786,11 @@ def path_lines(variant, path, ties=True):
     lines += ["", f"Whole path: OpenSTA {path['sta']['rise'] * 1e12:.3f} ps against "
               f"{path['ngspice']['rise'] * 1e12:.3f} ps from a rising input, {path['sta']['fall'] * 1e12:.3f} ps "
               f"against {path['ngspice']['fall'] * 1e12:.3f} ps from a falling one.", ""]
+    if "kit" in path:
+        kit = path["kit"]
+        lines += [f"The kit's own library ({os.path.basename(kit['library'])}) on the same netlist: OpenSTA "
+                  f"{kit['sta']['rise'] * 1e12:.3f} ps ({signed(kit['errors']['rise'])}) from a rising input, "
+                  f"{kit['sta']['fall'] * 1e12:.3f} ps ({signed(kit['errors']['fall'])}) from a falling one.", ""]
     return lines
 
 
@@ -795,7 +805,7 @@ def gate_text(bounds):
 def sta_document(variants):
     gates = gate_text(sta_bounds())
     lines = ["# OpenSTA timing against ngspice", "",
-             "OpenSTA times nine Verilog netlists against each variant's written library, and the same netlists run "
+             "OpenSTA times twelve Verilog netlists against each variant's written library, and the same netlists run "
              "in ngspice on signoff's netlist at the header's nominal supply: the 10-stage FO3 INVx2 chain with its "
              "two shaping stages, from the input port to stage 10; the 11-stage FO3 INVx2 ring opened between its "
              "last and first stage, whose period is the lap that starts with a rising input plus the lap that "
@@ -803,8 +813,10 @@ def sta_document(variants):
              "library with its side inputs tied in Verilog; a 6-stage INVx2 chain and an 11-stage INVx2 ring whose "
              "nodes drive the next stage alone (FO1); the first design of the mixed path, with fanouts of 1, 2, 3 "
              "and 4 in turn; INVx2 into one INVx2 pin whose INVx2 drives eight; NAND2xp5 into one INVx8 pin whose "
-             "INVx8 drives four; and a 6-stage INVx2 tree of fanout 2 with loaded branches. Errors are OpenSTA "
-             "minus ngspice in percent of ngspice. "
+             "INVx8 drives four; a 6-stage INVx2 tree of fanout 2 with loaded branches; a 4-stage INVx2 chain of "
+             "fanout 8; and INVx2 into one INVx2 pin whose INVx2 drives sixteen or 32. The last three are also timed "
+             "by OpenSTA against the kit's own INVBUF library of the flavour and corner, with the same slew at the "
+             "input port, against the same ngspice runs. Errors are OpenSTA minus ngspice in percent of ngspice. "
              "In ngspice the input port is driven by the library's driver waveform at the slew that OpenSTA gets. "
              f"The gated figures are the largest magnitude over the two input edges, {gates} (the reference "
              "manual gives the library's driver waveform and pin capacitance under Arcs and Liberty). This file is "
@@ -815,8 +827,10 @@ def sta_document(variants):
              "| variant | chain, rise / fall | ring | path, rise / fall | FO1 chain, rise / fall | FO1 ring | "
              "fanouts path, rise / fall | " +
              "".join(f"{column}, rise / fall | " for _, column, _, _ in LOADED_SECTIONS) +
+             "".join(f"kit's library on the {column}, rise / fall | " for part, column, _, _ in LOADED_SECTIONS
+                     if part in sta.KIT_PARTS) +
              "ring passes | largest SDF read-back shift | IOPATH against the table | commit | verdict |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|" + "---|" * len(LOADED_SECTIONS)]
+             "|---|---|---|---|---|---|---|---|---|---|---|---|" + "---|" * (len(LOADED_SECTIONS) + len(sta.KIT_PARTS))]
     results = {variant: sta_results(variant) for variant in variants}
     for variant, bench in results.items():
         chain, ring, path = bench["chain"], bench["ring"], bench["path"]
@@ -828,6 +842,9 @@ def sta_document(variants):
                      f"{signed(fanouts['errors']['rise'])} / {signed(fanouts['errors']['fall'])} | " +
                      "".join(f"{signed(bench[part]['errors']['rise'])} / {signed(bench[part]['errors']['fall'])} | "
                              for part, _, _, _ in LOADED_SECTIONS) +
+                     "".join(f"{signed(bench[part]['kit']['errors']['rise'])} / "
+                             f"{signed(bench[part]['kit']['errors']['fall'])} | "
+                             for part, _, _, _ in LOADED_SECTIONS if part in sta.KIT_PARTS) +
                      f"{ring['passes']} | {bench['figures']['sdf_shift_ps']:.2g} ps | "
                      f"{bench['figures']['iopath_error_ps']:.2g} ps | {bench['commit']} | {bench['verdict']} |")
     lines += ["", "## The chain's first three stages", "",
@@ -888,11 +905,13 @@ def kit_signoff_command(flavour, corner):
 
 
 def sta_bounds(path=os.path.join("signoff", "obringdelay.toml")):
-    """{spec row: bound in percent} of every row that reads a figure of the sta bench"""
+    """{spec row: bound in percent} of every row that reads a figure of the sta bench and gates, stretch rows left
+    out"""
     try:
         with open(path, "rb") as handle:
             rows = tomllib.load(handle)["spec"]
-        bounds = {row["name"]: float(row["max"]) for row in rows if row["figure"].startswith("sta.")}
+        bounds = {row["name"]: float(row["max"]) for row in rows
+                  if row["figure"].startswith("sta.") and not row.get("stretch", False)}
     except FileNotFoundError:
         raise ReportError(f"{path}: not found")
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:

@@ -25,7 +25,10 @@ IOPATH_LIMIT = 1e-15
 SDF_DIGITS = 6
 CHAIN_FO1_STAGES = 6
 # the timed netlists as the bench records them
-PARTS = ("chain", "ring", "path", "chain_fo1", "ring_fo1", "path_fanouts", "path_fo8", "path_invx8", "tree_fo2")
+PARTS = ("chain", "ring", "path", "chain_fo1", "ring_fo1", "path_fanouts", "path_fo8", "path_invx8", "tree_fo2",
+         "chain_fo8", "path_fo16", "path_fo32")
+# the heavy-fanout netlists that OpenSTA also times against the kit's own library, against the same ngspice runs
+KIT_PARTS = ("chain_fo8", "path_fo16", "path_fo32")
 # the mixed path in order, a cell and the input that carries the path, weak cells first and INVx2 before INVx8 as a
 # sized path has them; a cell that the library does not hold is skipped. Each stage drives the next stage's pin and
 # copies of it, FANOUTS pins at least and at most, as many as put its electrical effort nearest PATH_EFFORT, that of
@@ -47,10 +50,15 @@ FIXED_FANOUTS = (1, 2, 3, 4)
 # (name, cells and inputs in order, fixed fanouts, cell of the end loads, whether the output of every copy of a load
 # pin drives one pin of the end cell). INVx2 drives one INVx2 pin, and that INVx2 eight INVx2 pins; NAND2xp5 drives
 # one INVx8 pin, and that INVx8 four INVx8 pins; six INVx2 stages each drive the next stage's pin and one copy, and
-# each copy drives one more INVx2 pin
+# each copy drives one more INVx2 pin; four INVx2 stages each drive the next stage's pin and seven copies, the FO3
+# chain's form at fanout 8, the last stage eight INVx2 pins; INVx2 drives one INVx2 pin, and that INVx2 sixteen or
+# 32 INVx2 pins
 LOADED_PATHS = (("path_fo8", (("INVx2", "A"), ("INVx2", "A")), (1, 8), "INVx2", False),
                 ("path_invx8", (("NAND2xp5", "A"), ("INVx8", "A")), (1, 4), "INVx8", False),
-                ("tree_fo2", (("INVx2", "A"),) * 6, (2,), "INVx2", True))
+                ("tree_fo2", (("INVx2", "A"),) * 6, (2,), "INVx2", True),
+                ("chain_fo8", (("INVx2", "A"),) * 4, (8,), "INVx2", False),
+                ("path_fo16", (("INVx2", "A"), ("INVx2", "A")), (1, 16), "INVx2", False),
+                ("path_fo32", (("INVx2", "A"), ("INVx2", "A")), (1, 32), "INVx2", False))
 # ngspice window of a path edge in OpenSTA arrivals at its end
 WINDOW_ARRIVALS = 4
 DOUBLINGS = 3
@@ -775,6 +783,24 @@ def time_path(context, kit, liberty_path, folder, name, text, slews, count=None)
     return record, paths, sdf
 
 
+def time_kit_library(context, kit, kit_library, folder, name, text, slews, record):
+    """OpenSTA on one path netlist against the kit's own library, against the ngspice runs of record, which time_path
+    made of the same netlist: the kit's arrival at the path's end and its error, each edge of the input"""
+    unit = context.conditions.time_unit
+    module, paths, _, readback = time_netlist(context, kit_library, folder, f"{name}_kit", text, slews)
+    ends = [stage["node"] for stage in record["stages"]]
+    arrivals = {}
+    for edge in EDGES:
+        nodes = path_nodes(module, paths[("library", edge)], kit)
+        if [node[0] for node in nodes[1:]] != ends:
+            raise StaError(f"{name}: the kit's library times a path through {', '.join(node[0] for node in nodes)}, "
+                           f"not through the written library's {', '.join(ends)}")
+        arrivals[edge] = paths[("library", edge)].pins[nodes[-1][2]].arrival * unit
+    errors = {edge: error_pct(arrivals[edge], record["ngspice"][edge]) for edge in EDGES}
+    return {"library": kit_library, "sta": arrivals, "errors": errors, "worst_edge": worst_edge(errors),
+            "readback": readback}
+
+
 def time_ring(context, liberty_path, folder, name, text, slews, fanout):
     """OpenSTA's opened ring with its input slews settled, against the closed ring in ngspice at the header's
     nominal supply"""
@@ -797,8 +823,8 @@ def time_ring(context, liberty_path, folder, name, text, slews, fanout):
 
 
 def time_variant(context, kit_cells, liberty_path, folder):
-    """the nine netlists timed by OpenSTA against the written library and run in ngspice at the header's nominal
-    supply; the record the bench reports"""
+    """the twelve netlists timed by OpenSTA against the written library and run in ngspice at the header's nominal
+    supply, and the heavy-fanout ones against the kit's own library too; the record the bench reports"""
     # the input port's edge in ngspice is the library's own driver waveform, which its tables were characterised
     # behind and which OpenSTA takes for an input slew
     found = dataclasses.replace(context.conditions, waveform=conditions.read_driver_waveform(liberty_path))
@@ -831,11 +857,17 @@ def time_variant(context, kit_cells, liberty_path, folder):
                                                  fixed_fanout(FIXED_FANOUTS), "path_fanouts")
     record["path_fanouts"] = time_path(context, kit, liberty_path, folder, "path_fanouts", text, slews)[0]
     record["path_fanouts"].update(cells=description, left_out=skipped)
+    texts = {}
     for name, order, fanouts, end, loaded in LOADED_PATHS:
         text, _, description, skipped = path_verilog(found, flavour, kit_cells, tables, pins, library_name, order,
                                                      fixed_fanout(fanouts), name, end, loaded, whole=True)
         record[name] = time_path(context, kit, liberty_path, folder, name, text, slews)[0]
         record[name].update(cells=description, left_out=skipped)
+        texts[name] = text
+    kit_library = context.kit.header_path(flavour, context.corner)
+    for name in KIT_PARTS:
+        record[name]["kit"] = time_kit_library(context, kit, kit_library, folder, name, texts[name], slews,
+                                               record[name])
 
     shifts = [abs(entry["shift"]) for part in PARTS for entry in record[part]["readback"].values()]
     record["figures"] = {
@@ -845,6 +877,7 @@ def time_variant(context, kit_cells, liberty_path, folder):
         "ring_fo1_error_pct": abs(record["ring_fo1"]["error"]),
         "path_fanouts_error_pct": abs(errors_of(record["path_fanouts"])),
         **{f"{name}_error_pct": abs(errors_of(record[name])) for name, *_ in LOADED_PATHS},
+        **{f"{name}_kit_error_pct": abs(errors_of(record[name]["kit"])) for name in KIT_PARTS},
         "ring_passes": record["ring"]["passes"],
         "sdf_shift_ps": max(shifts) * 1e12,
         "iopath_error_ps": max(check["error"] for check in record["chain"]["iopath"]) * 1e12}

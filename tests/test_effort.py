@@ -1,3 +1,4 @@
+import dataclasses
 import re
 
 import pytest
@@ -204,6 +205,85 @@ def test_pin_capacitance_window_doubles_when_the_output_is_late(monkeypatch):
     assert fake.calls == 2 and len(fake.stops) == 4
     assert fake.stops[2] - fake.stops[0] == pytest.approx(2 * effort.CAPACITANCE_SPAN, rel=1e-9, abs=0)
     assert found["NAND2xp5"]["B"]["capacitance"] == pytest.approx(0.49e-15, rel=1e-12, abs=0)
+
+
+class FakeThreshold:
+    """stands in for ngspice in the threshold deck, with the crossings given"""
+
+    def __init__(self, crossings):
+        self.crossings = crossings
+
+    def __call__(self, sessions, run_root, cache_folder=None, jobs=None, label=""):
+        for session in sessions:
+            second = float(session.deck.split("tsecond=")[1].split()[0])
+            session.results = {0: {"rise_capacitance": 0.5e-15, "fall_capacitance": 0.4e-15,
+                                   **{name: second * share for name, share in self.crossings.items()}}}
+        return sessions
+
+
+IN_TIME = {"in_first": 0.5, "out_first": 0.6, "in_second": 1.5, "out_second": 1.6}
+
+
+def ramp_context():
+    """the fake context behind straight ramps"""
+    found = fake_context()
+    found.conditions.waveform = None
+    found.conditions.slew_derate = 1.0
+    return found
+
+
+@pytest.mark.parametrize("crossings", [{**IN_TIME, "out_first": 0.0}, {**IN_TIME, "out_second": 0.0},
+                                       {**IN_TIME, "out_first": 1.1}, {**IN_TIME, "in_second": 0.0},
+                                       {**IN_TIME, "in_first": 0.0}, {**IN_TIME, "out_second": 0.9}])
+def test_threshold_charge_of_a_pin_whose_input_or_output_did_not_cross_fails(monkeypatch, crossings):
+    monkeypatch.setattr(effort.simulate, "run_sessions", FakeThreshold(crossings))
+    monkeypatch.setattr(effort.simulate, "osdi_module", lambda: "module.osdi")
+    nand, = kit("NAND2xp5")
+    with pytest.raises(effort.EffortError, match="did not cross its threshold"):
+        effort.measure_threshold_capacitance(ramp_context(), [nand], 320e-12, 0.5e-15)
+    monkeypatch.setattr(effort.simulate, "run_sessions", FakeThreshold(IN_TIME))
+    found = effort.measure_threshold_capacitance(ramp_context(), [nand], 320e-12, 0.5e-15)["NAND2xp5"]["A"]
+    assert (found["rise"], found["fall"]) == (0.5e-15, 0.4e-15)
+
+
+# a made-up inverter for a hand calculation: C from A to ground and C_M from A to Y, whose ideal output falls from
+# the supply to ground as A passes a quarter of the supply
+MILLER_C = 1.0e-15
+MILLER_CM = 0.2e-15
+MILLER_NETLIST = f""".subckt INVx2_ASAP7_75t_R VSS VDD A Y
+c1 A VSS {MILLER_C}
+cm A Y {MILLER_CM}
+b1 Y VSS v={{v(VDD)/(1+exp((v(A)-0.25*v(VDD))/0.01))}}
+.ends
+"""
+
+
+def miller_context(tmp_path):
+    variant = kit_context(tmp_path)
+    netlist = tmp_path / "miller.sp"
+    netlist.write_text(MILLER_NETLIST)
+    variant = dataclasses.replace(variant, netlist=str(netlist), inputs=(*variant.inputs[:-1], str(netlist)))
+    assert variant.conditions.input_threshold_rise == variant.conditions.input_threshold_fall == 0.5
+    return variant, cells.load("INVx2", "R", MILLER_NETLIST)
+
+
+def test_threshold_charge_of_a_miller_pin_is_the_hand_calculation(tmp_path):
+    """up to the 50% threshold a rising input moves A - Y by 1.5 supplies, for Y has fallen at a quarter, and a
+    falling one by half a supply, for Y rises only past a quarter: C + 3 C_M and C + C_M"""
+    variant, inverter = miller_context(tmp_path)
+    found = effort.measure_threshold_capacitance(variant, [inverter], 80e-12, 0.5e-15)["INVx2"]["A"]
+    assert found["rise"] == pytest.approx(MILLER_C + 3 * MILLER_CM, rel=0.01, abs=0)
+    assert found["fall"] == pytest.approx(MILLER_C + MILLER_CM, rel=0.01, abs=0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the pin capacitance deck gives the made-up Miller pin 1.429 fF "
+                                       "for its falling edge against C + 2 C_M = 1.4 fF, 2.1% over")
+def test_full_swing_charge_of_a_miller_pin_is_the_hand_calculation(tmp_path):
+    """over a full swing A - Y moves by two supplies for either edge: C + 2 C_M"""
+    variant, inverter = miller_context(tmp_path)
+    full = effort.measure_capacitance(variant, [inverter], variant.conditions.supply)["INVx2"]["A"]
+    assert full["rise"] == pytest.approx(MILLER_C + 2 * MILLER_CM, rel=0.01, abs=0)
+    assert full["fall"] == pytest.approx(MILLER_C + 2 * MILLER_CM, rel=0.01, abs=0)
 
 
 def held(*pins):

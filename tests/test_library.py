@@ -260,24 +260,25 @@ def test_variants_read_the_left_out_groups_from_the_parameter_file(found, tmp_pa
     assert library.check_variants(["R-tt"], str(tmp_path), str(tmp_path / "pending"), str(tmp_path / "params")) == 1
 
 
-def test_written_capacitance_is_the_share_of_the_full_swing_charge():
+def test_written_capacitance_is_the_threshold_charge_and_the_states_keep_the_full_swing():
     measured = {"INVx2": {"A": {"capacitance": 1.0e-15, "rise": 0.9e-15, "fall": 1.1e-15,
                                 "states": {"none": [0.9e-15, 1.1e-15]}}}}
-    written = library.written_capacitance(measured, 0.8)
-    assert written["INVx2"]["A"]["capacitance"] == pytest.approx(0.8e-15, rel=1e-12)
-    assert written["INVx2"]["A"]["rise"] == pytest.approx(0.72e-15, rel=1e-12)
-    assert written["INVx2"]["A"]["fall"] == pytest.approx(0.88e-15, rel=1e-12)
+    threshold = {"INVx2": {"A": {"capacitance": 0.95e-15, "rise": 1.05e-15, "fall": 0.85e-15,
+                                 "states": {"none": [1.05e-15, 0.85e-15]}}}}
+    written = library.written_capacitance(measured, threshold)
+    assert written["INVx2"]["A"]["capacitance"] == 0.95e-15
+    assert (written["INVx2"]["A"]["rise"], written["INVx2"]["A"]["fall"]) == (1.05e-15, 0.85e-15)
     assert written["INVx2"]["A"]["states"] == measured["INVx2"]["A"]["states"]
     assert measured["INVx2"]["A"]["capacitance"] == 1.0e-15
-    assert library.written_capacitance(measured, 1.0) == measured
+    assert library.written_capacitance(measured) == measured
 
 
-@pytest.mark.parametrize("share", [0.0, -0.8, 1.0001, float("nan"), float("inf")])
-def test_pin_capacitance_share_outside_its_range_fails(share):
-    with pytest.raises(library.LibraryError, match="share"):
-        library.written_capacitance({"INVx2": {"A": {"capacitance": 1e-15, "rise": 1e-15, "fall": 1e-15}}}, share)
+@pytest.mark.parametrize("threshold", [{"INVx2": {}}, {"INVx2": {"A": {}, "B": {}}}, {"INVx8": {"A": {}}}])
+def test_threshold_charge_of_other_pins_fails(threshold):
+    with pytest.raises(library.LibraryError, match="other cells or pins"):
+        library.written_capacitance({"INVx2": {"A": {"capacitance": 1e-15, "rise": 1e-15, "fall": 1e-15}}}, threshold)
 
 
-def test_kit_shares():
-    assert kits.ASAP7.pin_capacitance_share == 0.8
-    assert kits.SKY130HD.pin_capacitance_share == 1.0
+def test_kit_pin_capacitance_rules():
+    assert kits.ASAP7.threshold_capacitance is True
+    assert kits.SKY130HD.threshold_capacitance is False

@@ -24,6 +24,8 @@ def test_pending_list_holds_no_accuracy_gate_and_measures_every_part_left_out():
     "obringdelay-R-tt:spec:sta_chain_fo1  9.5%",
     "obringdelay-L-ff:spec:sta_ring_fo1  later",
     "obringdelay-R-tt:spec:sta_path_fanouts  11.2%",
+    "obringdelay-SL-ff:spec:sta_chain_fo8  15.51%",
+    "obringdelay-L-tt:spec:sta_path_fo16  12.44%",
     "obringdelay-L-ss:spec:effort_delay  1.3",
     "obringdelay-R-*:spec:ring_*  both ring rows",
     "obringdelay-R-tt:spec  every row",

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from conftest import SUBCIRCUITS
 
-from obringdelay import arcs, cells, conditions, liberty, report, ring, sta, stage
+from obringdelay import arcs, cells, conditions, kits, liberty, report, ring, sta, stage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -328,6 +328,67 @@ def test_garbled_iopath_entry_fails():
         sta.sdf_iopath(sdf, "x6", "A", "Y")
 
 
+# OpenSTA takes one capacitance a pin and edge: a CCS receiver model does not reach its delay calculation
+
+PIN_LINES = re.compile(r"      capacitance : (\S+);\n      rise_capacitance : (\S+);\n      fall_capacitance : (\S+);\n")
+
+
+def pin_a(text):
+    """the capacitance lines of the inverter's pin A in a sample library, and their three values"""
+    found = PIN_LINES.findall(text)
+    assert len(found) == 1
+    values = tuple(float(value) for value in found[0])
+    return PIN_LINES.search(text).group(0), values
+
+
+def scaled_pin_a(values, factor):
+    return "".join(f"      {name} : {value * factor:.6f};\n"
+                   for name, value in zip(("capacitance", "rise_capacitance", "fall_capacitance"), values))
+
+
+def sixteen_pins_verilog():
+    loads = "".join(f"  {INVERTER} l{index} (.A(out), .Y());\n" for index in range(16))
+    return (f"module fo16 (in, out);\n  input in;\n  output out;\n  wire n1;\n  {INVERTER} u0 (.A(in), .Y(n1));\n"
+            f"  {INVERTER} u1 (.A(n1), .Y(out));\n{loads}endmodule\n")
+
+
+def receiver_library(text, share):
+    """the sample with pin A's receiver capacitance tables at share times its capacitance, at three slews"""
+    template = ("  lu_table_template (receiver_template) {\n    variable_1 : input_net_transition;\n"
+                "    index_1 (\"5, 40, 320\");\n  }\n")
+    lines, values = pin_a(text)
+    value = f"{share * values[0]:.6f}"
+    tables = "".join(f"        receiver_capacitance{number}_{edge} (receiver_template) {{ values (\"{value}, {value}, "
+                     f"{value}\"); }}\n" for number in (1, 2) for edge in ("rise", "fall"))
+    assert text.count(f"  cell ({INVERTER}) {{") == 1
+    text = text.replace(f"  cell ({INVERTER}) {{", template + f"  cell ({INVERTER}) {{")
+    return text.replace(lines, lines + "      receiver_capacitance () {\n" + tables + "      }\n")
+
+
+def test_receiver_capacitance_leaves_opensta_timing_of_sixteen_pins_unchanged(tmp_path):
+    with open(SAMPLE) as handle:
+        sample = handle.read()
+    verilog = tmp_path / "fo16.v"
+    verilog.write_text(sixteen_pins_verilog())
+    libraries = {"plain": sample, "receiver": receiver_library(sample, 4.0),
+                 "heavy": sample.replace(pin_a(sample)[0], scaled_pin_a(pin_a(sample)[1], 4.0))}
+    rise = pin_a(sample)[1][1]
+    arrivals = {}
+    for name, text in libraries.items():
+        library = tmp_path / f"{name}.lib"
+        library.write_text(text)
+        paths, _ = sta.run_sta(str(library), str(verilog), "fo16", "in", "out", (16.0, 16.0), str(tmp_path), name)
+        log = (tmp_path / f"{name}.log").read_text()
+        assert "warning" not in log.lower()
+        assert paths[("library", "rise")].pin("u1/Y").capacitance == pytest.approx(
+            16 * rise * (4.0 if name == "heavy" else 1.0), rel=1e-4)
+        arrivals[name] = {edge: paths[("library", edge)].arrival for edge in sta.EDGES}
+    # pins at four times their capacitance more than double the path's delay; receiver tables of that size move
+    # no arrival
+    assert all(arrivals["heavy"][edge] > 2 * arrivals["plain"][edge] for edge in sta.EDGES)
+    assert arrivals["receiver"] == arrivals["plain"]
+
+
 # the mixed path of a library without AOI22xp5
 
 def made_up_tables(found, drive, offset):
@@ -482,12 +543,59 @@ def full_library(found, kit_cells, tmp_path_factory):
     return library
 
 
-def test_fo8_path_drives_one_pin_and_then_eight(found, kit_cells, full_library):
-    text, output, description, _ = loaded_path(found, kit_cells, full_library, "path_fo8")
+@pytest.mark.parametrize("name, pins", [("path_fo8", 8), ("path_fo16", 16), ("path_fo32", 32)])
+def test_loaded_path_drives_one_pin_and_then_many(found, kit_cells, full_library, name, pins):
+    text, output, description, _ = loaded_path(found, kit_cells, full_library, name)
     module = sta.read_verilog(text)
-    assert output == "p2" and [entry["fanout"] for entry in description] == [1, 8]
-    assert load_cells(module, "p1") == ["INVx2"] and load_cells(module, "p2") == ["INVx2"] * 8
-    assert len(module.instances) == 10
+    assert output == "p2" and [entry["fanout"] for entry in description] == [1, pins]
+    assert load_cells(module, "p1") == ["INVx2"] and load_cells(module, "p2") == ["INVx2"] * pins
+    assert len(module.instances) == 2 + pins
+
+
+class TimeUnit:
+    """a context with the conditions that time_kit_library reads"""
+
+    def __init__(self, found):
+        self.conditions = found
+
+
+def test_kit_library_is_timed_on_the_same_path_against_the_same_runs(found, kit_cells, full_library, tmp_path):
+    """the kit's own INVx2 on the 16-pin net: its error is OpenSTA's arrival at the end against the record's
+    ngspice time, by hand, for each edge, here with the ngspice times at 1.25 and 0.8 times the kit's arrivals"""
+    text, _, _, _ = loaded_path(found, kit_cells, full_library, "path_fo16")
+    kit_library = kits.ASAP7.header_path("R", "tt")
+    module = sta.read_verilog(text)
+    verilog = tmp_path / "own.v"
+    verilog.write_text(text)
+    paths, _ = sta.run_sta(kit_library, str(verilog), module.name, "in", "p2", (16.0, 16.0), str(tmp_path), "own")
+    arrivals = {edge: paths[("library", edge)].arrival * found.time_unit for edge in sta.EDGES}
+    # the record of time_path on that netlist, with made-up ngspice times
+    record = {"stages": [{"node": "p1"}, {"node": "p2"}],
+              "ngspice": {"rise": arrivals["rise"] * 1.25, "fall": arrivals["fall"] * 0.8}}
+    timed = sta.time_kit_library(TimeUnit(found), kit_cells, kit_library, str(tmp_path), "path_fo16", text,
+                                 (16 * PS, 16 * PS), record)
+    assert timed["sta"]["rise"] == pytest.approx(arrivals["rise"], rel=1e-9, abs=0)
+    assert timed["errors"]["rise"] == pytest.approx(-20.0, rel=1e-9, abs=0)
+    assert timed["errors"]["fall"] == pytest.approx(25.0, rel=1e-9, abs=0)
+    assert timed["worst_edge"] == "fall"
+    assert timed["library"] == kit_library
+
+
+def test_kit_library_on_a_record_of_other_nodes_fails(found, kit_cells, full_library, tmp_path):
+    text, _, _, _ = loaded_path(found, kit_cells, full_library, "path_fo16")
+    record = {"stages": [{"node": "p1"}, {"node": "p3"}], "ngspice": {"rise": 50 * PS, "fall": 50 * PS}}
+    with pytest.raises(sta.StaError, match="not through the written library's p1, p3"):
+        sta.time_kit_library(TimeUnit(found), kit_cells, kits.ASAP7.header_path("R", "tt"), str(tmp_path),
+                             "path_fo16", text, (16 * PS, 16 * PS), record)
+
+
+def test_fo8_chain_drives_the_next_pin_and_seven_more_at_every_stage(found, kit_cells, full_library):
+    text, output, description, _ = loaded_path(found, kit_cells, full_library, "chain_fo8")
+    module = sta.read_verilog(text)
+    assert output == "p4" and [entry["fanout"] for entry in description] == [8] * 4
+    for index in range(1, 5):
+        assert load_cells(module, f"p{index}") == ["INVx2"] * 8
+    assert len(module.instances) == 4 + 3 * 7 + 8
 
 
 def test_invx8_path_ties_nand2_b_high_and_ends_on_four_invx8_pins(found, kit_cells, full_library):
@@ -535,10 +643,10 @@ def test_path_whose_end_cell_is_missing_fails(found, kit_cells, tmp_path):
 
 
 def test_report_of_sta_results_without_the_fo1_and_fanouts_netlists_fails(monkeypatch):
-    # results that signoff wrote before the bench timed nine netlists
+    # results that signoff wrote before the bench timed eleven netlists
     older = {"chain": {}, "ring": {}, "path": {}, "figures": {}, "commit": "494554f", "verdict": "PASS"}
     monkeypatch.setattr(report, "bench_results", lambda flavour, corner, bench: older)
-    missing = "chain_fo1, ring_fo1, path_fanouts, path_fo8, path_invx8, tree_fo2"
+    missing = "chain_fo1, ring_fo1, path_fanouts, path_fo8, path_invx8, tree_fo2, chain_fo8, path_fo16, path_fo32"
     with pytest.raises(report.ReportError, match=f"hold no {missing}; run signoff for R-tt"):
         report.sta_document(["R-tt"])
 
@@ -546,8 +654,12 @@ def test_report_of_sta_results_without_the_fo1_and_fanouts_netlists_fails(monkey
 def test_sta_bounds_read_every_sta_row_of_the_configuration():
     bounds = report.sta_bounds()
     assert set(bounds) == {"sta_chain", "sta_ring", "sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts",
-                           "sta_path_fo8", "sta_path_invx8", "sta_tree_fo2"}
-    assert set(bounds.values()) == {10}
+                           "sta_path_fo8", "sta_path_invx8", "sta_tree_fo2", "sta_chain_fo8", "sta_path_fo16",
+                           "sta_path_fo32"}
+    # an arc into more than eight pins has the class bound of twice the specification's 10%, and the stretch rows of
+    # the kit's own library gate nothing
+    assert {name for name, bound in bounds.items() if bound == 20} == {"sta_path_fo16", "sta_path_fo32"}
+    assert set(bounds.values()) == {10, 20}
 
 
 @pytest.mark.parametrize("text, message", [
