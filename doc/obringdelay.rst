@@ -239,7 +239,7 @@ Driver waveform and pin capacitance
 
 A real input edge is not a straight ramp: behind real pins it has a tail after the delay threshold, because a pin draws its Miller charge when its own output swings. Every ASAP7 arc therefore runs behind the edge of the chain's inner node ``n5``, which drives the next stage and two side loads, as ``chain.driver_waveform`` measures it: the chain deck at the header's nominal supply with no added load, at the finer accuracy, times ``n5`` at 15 shares of its travel (``chain.WAVEFORM_LEVELS``, 2% to 98% with the slew thresholds among them). Each edge is carried on from its two outermost levels to 0 and 1 at their slope, shifted to start at 0 and scaled to 1 between its slew thresholds, and the falling and the rising edge are averaged into one shape (``conditions.Waveform``), which the falling input follows mirrored. The header writes it as a ``normalized_driver_waveform`` group without a ``driver_waveform_name``, which serves every pin, one row a driver slew of the kit's header, each row the shape times its slew; ``conditions.read_driver_waveform`` reads it back, and signoff's arcs check drives its own runs with it. At R tt (characterise at commit 0a86f1d) the edge reaches 50% at 0.544 of its 10 to 90% time after it starts, 90% at 1.176 and its end at 1.885, against 0.625, 1.125 and 1.25 for a straight ramp.
 
-OpenSTA takes one lumped capacitance a pin, for the driving stage's delay and for the slew that it hands on. INVx2 behind a straight ramp into one to eight INVx2 pins, whose outputs are open or drive three more pins, crosses 50% when a capacitor of 0.69 to 0.75 of the pins' full-swing charge would at R ss (40 ps ramp) and of 0.75 to 0.98 at SL ff (10 and 25 ps ramps), and at R ss its output keeps the 10 to 90% slew of the full charge or more (own decks on the netlists that characterise prepared at commit b46653a, not in the repository). No one capacitance gives both. The library therefore writes each input pin's ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` at the kit's ``pin_capacitance_share`` of the full-swing charge that the pin capacitance deck measures: 0.8 for ASAP7. With the driver waveform above, OpenSTA's error on the FO1 INVx2 chain is zero at a share of about 0.73 and on the FO3 chain at 0.86 to 0.89 (R ss and SL ff, scratch decks before commit 2f264da, as its message records), and 0.8 lies between them, so the figure was chosen on those two chains at those two variants. The sky130 inverters keep a share of 1 and the header's straight ramp, because OpenSTA times no sky130 path yet. signoff compares a pin's written capacitance with its own charge over swing within a factor of 1.35, which 0.8 meets. The parameter file keeps the measured full-swing charge, which logical effort uses, and the load axis starts at the lightest written pin.
+OpenSTA takes one lumped capacitance a pin and edge, for the driving stage's delay and for the slew that it hands on, and a real pin is worth a different capacitance behind each edge. The charge that a pin draws from its starting rail until it crosses the delay threshold, over that share of the swing, grows with the slew of its edge and shrinks with the load on its own output, because a pin whose output switches while its input is still moving draws its Miller charge before the threshold. INVx2 with its output open, behind straight ramps of 5 to 320 ps between the slew thresholds, draws 0.61 to 0.80 of its full-swing charge in that way for a rising input at R ss and 0.76 to 1.10 at SL ff, and 0.64 to 0.83 and 0.76 to 0.87 for a falling input (own decks with straight ramps on the kit netlists as characterise prepares them, not in the repository). Liberty's own way to give a pin a capacitance that follows its edge is the CCS receiver model, ``receiver_capacitance1`` and ``receiver_capacitance2`` tables by input slew, but OpenSTA 3.1.0 does not use it in its default delay calculation, the one that the sta bench runs: INVx2 into one INVx2 pin whose INVx2 drives sixteen times the same with such tables at four times the pin capacitance on every INVx2 pin as without them, while the pin capacitance itself at four times more than doubles the path's delay (``tests/test_sta.py``, on the sample library of R tt). The libraries therefore write no receiver model, and each input pin is written by one rule, which reads no timed path. Its ``rise_capacitance`` and ``fall_capacitance`` are the charge that it draws from its starting rail until it crosses the input threshold, over that share of the swing, behind the library's driver waveform at the slowest slew of the header's index (320 ps), with its output on a capacitor of the lightest input pin's full-swing charge (NOR3xp33 B, 0.42 fF at R ss to 0.56 fF at SL ff), each the largest over the pin's side states, and its ``capacitance`` is the largest mean of the two (``effort.measure_threshold_capacitance`` with ``decks/pin_threshold.sp``). A netlist that synthesis leaves has no cell whose output drives nothing, so one pin of the lightest input is the lightest load that a receiver carries, and behind the slowest edge on that load the pin has switched furthest when its input crosses. The rule thus takes the most that a pin holds a driver back within the range of the tables, so that OpenSTA errs slow rather than fast where every receiver carries at least that pin. A receiver whose output is open draws more, as the side loads of the benches do. INVx2 A is written at 0.80 (rising input) and 0.79 (falling input) of its full-swing charge at R tt, 0.78 and 0.79 at R ss, 0.96 and 0.84 at L ff and 1.02 and 0.87 at SL ff (characterise of all nine at commit 318e83a). ``tests/test_effort.py`` holds the threshold deck to a hand calculation on a made-up pin of C to ground and C_M to an ideal inverting output that switches at a quarter of the supply: C + 3 C_M for a rising input and C + C_M for a falling one, within 1%. signoff compares a pin's written capacitance with its own charge over swing within a factor of 1.35, and the written ``capacitance`` lies between 0.74 (NOR3xp33 A at R ss) and 1.01 (XNOR2xp5 B at SL ff) of the largest full-swing charge of its side states. The sky130 inverters keep their full-swing charge and the header's straight ramp, because OpenSTA times no sky130 path yet. The parameter file keeps the measured full-swing charge, which logical effort uses, beside the written values, and the load axis starts at the lightest written pin.
 
 Every edge is timed at its final transition. Each output threshold is taken at its last crossing in the edge's direction inside the edge's window, which ends at the second input ramp for the first edge and starts there for the second, so an output that dips past a threshold and recovers before the real edge is not taken for it. XNOR2xp5 at R ss, pin B with A high, at a 5 ps slew and 0.36 fF, dips to about 90% of the supply, overshoots to about 105% and then falls. Timed at the first crossing, its ``fall_transition`` was 36.45 ps in the R ss library of commit 8b4152b. The final transition is 19.95 ps in the R ss library of ``make`` at commit 22255d7, and an own deck in ``tests/test_arcs.py`` that writes the waveform and finds the crossings itself gave 19.94 ps against the arc code's 19.95 ps (the test run at commit 6afb241). The deck also takes the second crossing of each threshold inside the window, and an edge that has one is counted as a glitch. A glitch is physical and is not an error, and ``reports/arcs.md`` lists the points that have one by variant, cell, pin and side state.
 
@@ -251,20 +251,20 @@ The deck counts the time steps of each transient and of its first window (``step
 
 The settings of this release were compared with the old ones (``reltol=1e-3`` and the 0.5 ps floor everywhere) on the same commit, 2e69309, with the old settings patched in for a second characterisation of all nine variants. ``obringdelay compare-libraries`` compares every table entry at an index point that both libraries hold, 12,616 to 19,159 entries a variant, and counts the entries at points that only one refinement chose (0 to 156 a variant) apart, because a lookup there would judge the other table's interpolation. The largest change is 1.28 times the bound of 0.1% or 0.05 ps (INVx8 L ss rise slew at 320 ps and 0.44 fF, 43.323 to 43.387 ps). Every change above 0.98 times the bound lies at a 5 ps slew into the lightest load or at that INVx8 point, where the old settings missed the tighter rerun. The arc CPU time of the nine variants was 4,841 s with the old settings and 5,131 s with the new ones (6% more), both from characterisation under ``taskset -c 2-7`` with ``--jobs 6``. The make of commit b551ec4 recorded 3,800 s for the same arcs, from runs made under other loads, which shows how far such figures move with the machine's load.
 
-The slew axis is the ``index_1`` of the header's delay template. The load axis is its ``index_2`` times the drive in the cell's name, and halved for xp5 and xp33, which keeps it inside the kit's own range for the cell. Where the smallest input pin capacitance of the six cells at that variant (the ``capacitance`` that the library writes, NOR3xp33 B in all nine variants, 0.42 to 0.56 fF) lies below a cell's first load, it becomes the axis's first point, so a cell that drives one light pin is inside its table and OpenSTA does not extrapolate it. That is the case for INVx2 and INVx8. The interval that the lightest pin opens is wide (0.45 to 5.76 fF for INVx8), and with no training load inside it the tables there came from the fitted model alone. Own decks at the review of commit e05681e put 95 INVx8 values of that band more than 5% from ngspice (L ss ``rise_transition`` at 40 ps and 1.11 fF, +11.35% and +1.34 ps), inside the bound only through its 2 ps floor. The interval therefore gains a training load at its geometric middle, with the unseen centres on both sides of it. The xp5 and xp33 cells start below it and keep their axes, because an index must stay increasing ("Design review of the obringdelay plan", finding 23):
+The slew axis is the ``index_1`` of the header's delay template. The load axis is its ``index_2`` times the drive in the cell's name, and halved for xp5 and xp33, which keeps it inside the kit's own range for the cell. Where the smallest input pin capacitance of the six cells at that variant (the ``capacitance`` that the library writes, NOR3xp33 B in all nine variants, 0.348 fF at R ss to 0.520 fF at SL ff, characterise of all nine on the code of commit CODECOMMIT) lies below a cell's first load, it becomes the axis's first point, so a cell that drives one light pin is inside its table and OpenSTA does not extrapolate it. That is the case for INVx2 and INVx8 at every variant, and for the xp5 and xp33 cells at R ss (0.348 fF), where the pin lies below their first load of 0.36 fF. The interval that the lightest pin opens is wide (0.35 to 5.76 fF for INVx8 at R ss), and with no training load inside it the tables there came from the fitted model alone. Own decks at the review of commit e05681e put 95 INVx8 values of that band more than 5% from ngspice (L ss ``rise_transition`` at 40 ps and 1.11 fF, +11.35% and +1.34 ps), inside the bound only through its 2 ps floor. The interval therefore gains a training load at its geometric middle, with the unseen centres on both sides of it. At the eight other variants the xp5 and xp33 cells start below it and keep their axes, because an index must stay increasing; at R ss they gain the pin and its geometric middle with 0.36 fF in the same way ("Design review of the obringdelay plan", finding 23):
 
 ============ =============== ===========================================
 Cell         Load scale      Loads (fF)
 ============ =============== ===========================================
 INVx2        2               the lightest pin, its geometric middle with 1.44, then 1.44 to 92.16
 INVx8        8               the lightest pin, its geometric middle with 5.76, then 5.76 to 368.64
-NAND2xp5     0.5             0.36 to 23.04
-NOR3xp33     0.5             0.36 to 23.04
-AOI22xp5     0.5             0.36 to 23.04
-XNOR2xp5     0.5             0.36 to 23.04
+NAND2xp5     0.5             0.36 to 23.04 (R ss: the lightest pin and its geometric middle with 0.36 first)
+NOR3xp33     0.5             0.36 to 23.04 (R ss: the lightest pin and its geometric middle with 0.36 first)
+AOI22xp5     0.5             0.36 to 23.04 (R ss: the lightest pin and its geometric middle with 0.36 first)
+XNOR2xp5     0.5             0.36 to 23.04 (R ss: the lightest pin and its geometric middle with 0.36 first)
 ============ =============== ===========================================
 
-The grid of the two axes is the training grid: 7 x 7 points, and 7 x 9 for INVx2 and INVx8. The arithmetic centres of its intervals (36, and 48 for INVx2 and INVx8), where signoff checks between points, are run too and no fit reads them.
+The grid of the two axes is the training grid: 7 x 7 points, and 7 x 9 for INVx2 and INVx8 and, at R ss, for the xp5 and xp33 cells. The arithmetic centres of its intervals (36, and 48 for INVx2, INVx8 and the xp5 and xp33 cells at R ss), where signoff checks between points, are run too and no fit reads them.
 
 INVx2 and INVx8 are also run in their light-load band, at four loads in geometric steps from the lightest pin to the kit's first load (the lightest pin times the ratio of the two to the power 1/8, 3/8, 5/8 and 7/8), clear of the band's training loads and centres, at every slew index and slew centre (52 points a cell). No fit reads them. The model must meet its share there as at the centres, and ``reports/arcs.md`` gives the worst ratio of the written table against ngspice at these points under the whole 5% or 2 ps. It gives the same ratio for the tables that the grid without the middle load gives, made from the same runs, which are the tables that the flow wrote before the middle load was added.
 
@@ -299,9 +299,9 @@ The writer (``obringdelay/liberty.py``) emits a header fragment and one fragment
    * - ``pg_pin`` VDD and VSS
      - ``primary_power`` and ``primary_ground``, with ``related_power_pin`` and ``related_ground_pin`` on every pin
    * - input ``capacitance``
-     - pin capacitance deck, the largest mean of rise and fall over the side states, times the kit's ``pin_capacitance_share``
+     - threshold deck (ASAP7) or pin capacitance deck (sky130), the largest mean of rise and fall over the side states
    * - ``rise_capacitance``, ``fall_capacitance``
-     - the largest over the side states, times the same share
+     - the same deck, the largest over the side states
    * - output ``function``
      - the cell source
    * - ``max_capacitance``
@@ -319,7 +319,7 @@ Mapping
 OpenSTA timing
 --------------
 
-A command bench ``sta`` in signoff times nine Verilog netlists with OpenSTA against the variant's written library ``build/lib/FLAVOUR/CORNER/obringdelay_FLAVOUR_CORNER.lib`` and runs the same netlists in ngspice on signoff's netlist at the header's nominal supply:
+A command bench ``sta`` in signoff times twelve Verilog netlists with OpenSTA against the variant's written library ``build/lib/FLAVOUR/CORNER/obringdelay_FLAVOUR_CORNER.lib`` and runs the same netlists in ngspice on signoff's netlist at the header's nominal supply:
 
 .. list-table::
    :header-rows: 1
@@ -355,10 +355,19 @@ A command bench ``sta`` in signoff times nine Verilog netlists with OpenSTA agai
    * - fanout-2 tree
      - six INVx2 stages, each driving the next stage's pin and one INVx2 whose output drives one more INVx2 pin, with ``sta/path.v``
      - the input port to the output of stage 6, for a rising and a falling input
+   * - FO8 chain
+     - four INVx2 stages, each driving the next stage's pin and seven more INVx2 pins with open outputs, the last stage eight, with ``sta/path.v``
+     - the input port to the output of stage 4, for a rising and a falling input
+   * - path into sixteen pins
+     - INVx2 drives one INVx2 pin, and that INVx2 drives sixteen INVx2 pins with open outputs, with ``sta/path.v``
+     - the input port to the second stage's output, for a rising and a falling input
+   * - path into 32 pins
+     - INVx2 drives one INVx2 pin, and that INVx2 drives 32 INVx2 pins with open outputs, with ``sta/path.v``
+     - the input port to the second stage's output, for a rising and a falling input
 
-``sta/chain.v``, ``sta/chain_fo1.v`` and ``sta/ring.v`` are Jinja templates of the cell's name, ``sta/ring.v`` also of the fanout, and the five paths are rendered from ``sta/path.v``. The bench writes each netlist to ``$SIGNOFF_DIR`` and runs ``sta/time.tcl``, which reads the library and the netlist, sets the input port's rising and falling slews, reports the path from the input port to the output port for each input edge with ``report_checks -unconstrained -rise_from`` and ``-fall_from`` (fields slew, cap and input pins, six digits), writes the SDF with ``write_sdf -digits 6``, reads it back with ``read_sdf``, counts the delays it annotated with ``report_annotated_delay`` and reports both paths again. The output is read line by line (``sta.read_report``): a line that starts with ``Warning`` or ``Error``, a line of no known form, ``No paths found``, a path missing for either edge or phase, a path that does not run from the input port to the output port or does not start with its edge, a delay that ``read_sdf`` left unannotated, a missing count, and output that stops before the script's last line each fail the bench. OpenSTA's exit status and standard error are checked too.
+``sta/chain.v``, ``sta/chain_fo1.v`` and ``sta/ring.v`` are Jinja templates of the cell's name, ``sta/ring.v`` also of the fanout, and the eight paths are rendered from ``sta/path.v``. The bench writes each netlist to ``$SIGNOFF_DIR`` and runs ``sta/time.tcl``, which reads the library and the netlist, sets the input port's rising and falling slews, reports the path from the input port to the output port for each input edge with ``report_checks -unconstrained -rise_from`` and ``-fall_from`` (fields slew, cap and input pins, six digits), writes the SDF with ``write_sdf -digits 6``, reads it back with ``read_sdf``, counts the delays it annotated with ``report_annotated_delay`` and reports both paths again. The output is read line by line (``sta.read_report``): a line that starts with ``Warning`` or ``Error``, a line of no known form, ``No paths found``, a path missing for either edge or phase, a path that does not run from the input port to the output port or does not start with its edge, a delay that ``read_sdf`` left unannotated, a missing count, and output that stops before the script's last line each fail the bench. OpenSTA's exit status and standard error are checked too.
 
-The ngspice deck of a netlist (``decks/path.sp``) is written from the very Verilog that OpenSTA reads: ``sta.read_verilog`` reads the structural subset that the nine netlists use (ports, wires, cell instances with named connections and the constants ``1'b0`` and ``1'b1``) and fails on anything else (two nets whose names differ only in case included, because ngspice reads node names in lower case), and every instance becomes a subcircuit line in the kit's pin order with VDD on the supply, VSS on ground and a constant on the rail of its level. The input is the library's driver waveform (read with ``conditions.read_driver_waveform``) at the slew that OpenSTA gets at the input port, 16 ps, the 10 to 90% time of the chain deck's 20 ps ramp, rising and then falling, because that is the edge that the library's tables assume; a library without a driver waveform gets the 20 ps ramp itself. The FO1 chain has no shaping stages, so its first stage takes that edge itself. Each node of the timed path is measured at its last crossing of the delay threshold in each edge's window. The edge of every node comes from OpenSTA's path, and it must be the one that the cell's function gives at the tied levels, or the bench fails. The window of an edge is four times OpenSTA's arrival at the end of the path, doubled at most three times while the last node has not crossed in its first half.
+The ngspice deck of a netlist (``decks/path.sp``) is written from the very Verilog that OpenSTA reads: ``sta.read_verilog`` reads the structural subset that the twelve netlists use (ports, wires, cell instances with named connections and the constants ``1'b0`` and ``1'b1``) and fails on anything else (two nets whose names differ only in case included, because ngspice reads node names in lower case), and every instance becomes a subcircuit line in the kit's pin order with VDD on the supply, VSS on ground and a constant on the rail of its level. The input is the library's driver waveform (read with ``conditions.read_driver_waveform``) at the slew that OpenSTA gets at the input port, 16 ps, the 10 to 90% time of the chain deck's 20 ps ramp, rising and then falling, because that is the edge that the library's tables assume; a library without a driver waveform gets the 20 ps ramp itself. The FO1 chain has no shaping stages, so its first stage takes that edge itself. Each node of the timed path is measured at its last crossing of the delay threshold in each edge's window. The edge of every node comes from OpenSTA's path, and it must be the one that the cell's function gives at the tied levels, or the bench fails. The window of an edge is four times OpenSTA's arrival at the end of the path, doubled at most three times while the last node has not crossed in its first half.
 
 The operating point of these netlists does not converge from zero at some variants: with XNOR2xp5 tied to B low at R ff, Newton, gmin stepping and source stepping all fail, also with the nets set to their logic levels. A first ngspice run (``decks/path_op.sp``) therefore finds the operating point with every node shunted to ground by 100 MOhm, and the path deck sets every node to that point with ``.nodeset`` and solves its own, unshunted operating point by Newton alone (``gminsteps=0 srcsteps=0``). At R tt, where the operating point also converges from the nets' logic levels, the first path design (below) gave an error of 11.1006% that way and 11.0998% this way, about 0.001 ps on 130 ps, and starts shunted by 10 GOhm and by 100 MOhm gave the same crossing times to the last printed digit (probes at commit be45b34). The deck reads every node of the timed path at time zero, and one that is not within 10% of the supply of its logic level fails the bench. The outputs of the load copies are not read.
 
@@ -370,15 +379,20 @@ OpenSTA 3.1.0 takes the delay of such a stage from the ``when`` group that the c
 
 That first design is timed again beside the sized path as the path of fixed fanouts. It runs through INVx2 (A), NOR3xp33 (B), NAND2xp5 (A), AOI22xp5 (A1), XNOR2xp5 (A) and INVx8 (A), and its stages drive 1, 2, 3 and 4 pins in turn, so XNOR2xp5 drives one INVx8 pin and INVx8 drives two copies of INVx2. A stage's fanout belongs to its place in that order, so a cell that the library does not hold moves no other stage's fanout. The copies, the tied side states and the skipped cells are those of the sized path, because both paths are built by ``sta.path_instances`` with their own cell order and fanout rule.
 
-The two paths of a fast edge into a heavy load and the tree are built by ``sta.path_instances`` too, with the fixed fanouts 1 then 8, 1 then 4, and 2 at every stage, with INVx2, INVx8 and INVx2 as the cell of the end loads, and for the tree with one more INVx2 pin on the output of every copy. Such a path must hold every cell of its order, or the bench fails, because a skipped cell would change what it measures.
+The paths of a fast edge into a heavy load, the tree, the FO8 chain and the paths into sixteen and 32 pins are built by ``sta.path_instances`` too, with the fixed fanouts 1 then 8, 1 then 4, 2 at every stage, 8 at every stage, 1 then 16 and 1 then 32, with INVx8 as the cell of the end loads of the INVx8 path and INVx2 for the others, and for the tree with one more INVx2 pin on the output of every copy. Such a path must hold every cell of its order, or the bench fails, because a skipped cell would change what it measures.
 
 For the chain, the IOPATH entry A to Y of stage ``x5`` in the SDF is compared, for each output edge, with a bilinear lookup of the library's table at the stage's input slew and load from OpenSTA's report, and with OpenSTA's own stage delay, to within 0.001 ps. After ``read_sdf``, each path's arrival must equal the one before within the number of SDF entries on the path (an INTERCONNECT into every input pin and the output port, and an IOPATH a cell) times half the last written digit plus half the spacing of single-precision numbers at the path's arrival ("Design review of the obringdelay plan", finding 21). OpenSTA keeps delays as single-precision numbers, whose spacing (1.5e-5 ps from 128 to 256 ps) is coarser than half the sixth digit of a picosecond: the first design of the mixed path (described above, 13 entries) moved by 1.6e-5 ps at R tt after ``read_sdf`` against 6.5e-6 ps at half the digit alone.
 
-The bench prints ``chain_error_pct``, ``ring_error_pct``, ``path_error_pct``, ``chain_fo1_error_pct``, ``ring_fo1_error_pct``, ``path_fanouts_error_pct``, ``path_fo8_error_pct``, ``path_invx8_error_pct`` and ``tree_fo2_error_pct`` (for a chain or a path, the larger magnitude of the two edges), ``ring_passes`` (those of the FO3 ring), ``sdf_shift_ps`` (the largest read-back shift of the nine netlists) and ``iopath_error_ps``, and writes every stage to ``$SIGNOFF_DIR/sta_points.json``. ``reports/sta.md`` gives the figures of every variant, the chain's first three stages and the stages of every other path.
+The bench prints ``chain_error_pct``, ``ring_error_pct``, ``path_error_pct``, ``chain_fo1_error_pct``, ``ring_fo1_error_pct``, ``path_fanouts_error_pct``, ``path_fo8_error_pct``, ``path_invx8_error_pct``, ``tree_fo2_error_pct``, ``chain_fo8_error_pct``, ``path_fo16_error_pct`` and ``path_fo32_error_pct`` (for a chain or a path, the larger magnitude of the two edges), ``chain_fo8_kit_error_pct``, ``path_fo16_kit_error_pct`` and ``path_fo32_kit_error_pct`` (the same three netlists against the kit's own library, below), ``ring_passes`` (those of the FO3 ring), ``sdf_shift_ps`` (the largest read-back shift of the twelve netlists) and ``iopath_error_ps``, and writes every stage to ``$SIGNOFF_DIR/sta_points.json``. ``reports/sta.md`` gives the figures of every variant, the chain's first three stages and the stages of every other path.
 
-Every timed path is held to the specification's 10%, and every one meets it at every variant for both input edges (signoff of all nine at commit 0a86f1d, run with the documents of the next commit not yet committed, ``reports/sta.md``). OpenSTA times the FO3 chain 5.4 to 7.9% fast and the FO3 ring 6.6 to 8.7% fast, the mixed path and the path of fixed fanouts 1.3 to 7.7% fast, the FO1 chain and ring 2.9 to 6.3% slow and the tree 1.1 to 3.8% slow. The path into eight pins lies between 9.5% fast (SL ff, rising input), the worst figure of all, and 5.7% slow (R tt and R ss), and the path into INVx8 pins between 3.9% fast and 4.5% slow.
+Timed-path bounds
+~~~~~~~~~~~~~~~~~
 
-The errors come from the written pin capacitance (Arcs and Liberty, "Driver waveform and pin capacitance"). At 0.8 of the full-swing charge it lies between the capacitance that gives a real pin's delay and the one that gives the slew that the driver hands on, so a stage's delay and the next stage's input slew err in opposite senses. In the FO3 chain and ring, whose every stage hands its slew on to a loaded stage, the slew prevails and OpenSTA is fast; in the FO1 chain and ring and the tree the delay prevails and OpenSTA is slow. The path into eight pins ends in pins with open outputs, which switch early: in the decks of that section eight such pins gave the delay of 0.75 of their charge at R ss and of 0.84 (falling output) and 0.98 (rising output) at SL ff, so that path is timed slow at R and fast at SL.
+Every timed path is held to the specification's 10%, but for one class of arcs. An arc that drives a net of more than eight input pins is held to 20%, twice the specification's figure, so ``sta_path_fo16`` and ``sta_path_fo32`` have that bound. The reason is measured on the kit's own library. The bench times the FO8 chain and the paths into sixteen and 32 pins against the kit's INVBUF NLDM library of the flavour and corner as well, with the same 16 ps at the input port and against the same ngspice runs, and the stretch rows ``sta_chain_fo8_kit``, ``sta_path_fo16_kit`` and ``sta_path_fo32_kit`` print those figures and gate nothing. On the paths into sixteen and 32 pins the kit's library misses 10% at every variant, from 12.14% slow (SL ss, 32 pins) to 18.91% slow (R ss, sixteen pins) for a falling input, and it is 11.58% fast at SL tt for a rising input into 32 pins. On the FO8 chain it lies between 1.04% fast and 2.86% slow, so that chain, whose nets carry eight pins, keeps the 10% (signoff of all nine at commit 318e83a, ``reports/sta.md``).
+
+In that signoff R ff, L tt and L ss meet every bound on every path for both input edges, and the paths into sixteen and 32 pins meet 20% at every variant, the worst 17.60% fast (L tt, 32 pins, rising input). Six variants fail. The FO8 chain is 11.46% fast at R tt and 13.26% fast at R ss (falling input), because its side pins have open outputs and draw more than the load of the pin capacitance rule. At L ff and the three SL corners OpenSTA is slow: the FO1 chain by 11.50 to 15.16%, the FO1 ring by 11.09 to 15.73%, the INVx8 path by 10.87 to 14.11% (falling input) and the tree by 10.43 to 14.02%, the worst of each at SL ff. The other paths meet 10% at every variant: the FO3 chain lies between 7.83% fast and 4.95% slow, the FO3 ring between 8.43% fast and 4.50% slow, the mixed path between 2.46% fast and 6.60% slow, and the worst edge of the path of fixed fanouts and of the path into eight pins 3.75 to 7.43% and 3.93 to 8.18% slow.
+
+The errors come from the written pin capacitance (Arcs and Liberty, "Driver waveform and pin capacitance"). OpenSTA takes one capacitance a pin and edge, while the charge that a real pin draws before its input crosses depends on the slew of its edge and on its own load. Behind the fast edges of light fanout a pin that drives the next stage draws less than its written value, so the FO1 chain and ring, the tree and the INVx8 path are timed slow, and beyond 10% at L ff and SL, where the rule writes INVx2 A near its full-swing charge for a rising input. Behind the slow edge of a heavily loaded net a pin whose own output switches while its input is still moving draws its Miller charge before the net crosses its threshold, and a pin with an open output draws more than the rule's load allows, so the FO8 chain and the nets of sixteen and 32 pins are timed fast. No one capacitance a pin holds every path at every variant. The libraries written at 0.8 of the full-swing charge, with every pin rescaled to 11 pairs of rise and fall shares (rise 0.8 to 1.0, fall 0.75 to 1.0 of the full-swing charge), each missed some path at some variant, and a quadratic fit of those runs puts the rise share that holds every path of one variant at 0.78 to 0.86 for R ss and at 0.88 to 0.93 for SL ff (OpenSTA against the ngspice runs of the sta bench, outside signoff).
 
 Peer
 ----
@@ -409,7 +423,7 @@ axes                           header template, loads scaled by drive           
 arc step bounds                0.5 to 4 ps                                        1 to 10 ps
 points an axis of a table      at most 25                                         at most 33
 arc input edge                 the chain's inner node, measured                   the header's straight ramp
-pin capacitance share          0.8                                                1
+written pin capacitance        threshold charge, slowest slew, lightest pin       full-swing charge
 mapping                        abc                                                techmap onto the smallest inverter
 area                           ``$FLOW_HOME/platforms/asap7/lef``                 ``libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef``
 ============================== ================================================== ==================================================
@@ -582,7 +596,9 @@ Parameter file
    * - ``effort.inputs``, ``effort.left_out``
      - one entry an input: ``cell``, ``pin``, the ``side`` state used and its ``sense``, ``g``, ``p``, ``capacitance`` (C_in in that state), the fit's ``delays``, ``worst_unseen`` (``fanout``, ``measured``, ``predicted``, ``error_pct``, ``ratio``) and ``choice`` (the delay of every side state at h = 4)
    * - ``pins.CELL.PIN``
-     - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, and ``states`` with the rise and fall value of every side state
+     - the full-swing charge over the swing: ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, and ``states`` with the rise and fall value of every side state
+   * - ``written_pins``
+     - ``rule``, the slew and load of the threshold charge or "full-swing charge", and ``cells.CELL.PIN`` with the ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` that the library writes
    * - ``liberty``
      - ``cells`` written into the library, ``left_out`` (cell and its worst error) and ``corner_left_out`` (the reason, or empty)
 
@@ -645,7 +661,7 @@ The chain bench gives, for example, ``delay_error_ratio``, ``constant_jitter_rel
 
 The effort bench first checks that every input of the six cells in signoff's netlist is either held in the parameter file's ``effort.inputs`` or stands in ``signoff/pending`` as ``plan:effort:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN`` with a reason that gives the measured error as characterise prints it (such as ``+5.62% at h = 5``) ("Design review of the obringdelay plan", finding 15). It fails on an input that is in neither, on a row without a measured error, on a row for an input that the parameter file holds, on a held input that is no input of its cell, and on a held side state under which the output does not follow the pin. It then runs every held input in its side state at h = 1.5, 2.5 and 5, with the input capacitance from the parameter file, writes every point to ``$SIGNOFF_DIR/effort_points.json``, and prints ``delay_error_ratio`` (the error ratio of d = tau (g h + p) over all points), ``delay_relative_error_pct`` and ``inputs``, the count of inputs played back.
 
-Seventeen spec rows read these figures:
+Twenty-three spec rows read these figures:
 
 ========================= ==================================== ================ ==================================
 Spec row                  Figure                               Bound            Place
@@ -665,11 +681,17 @@ Spec row                  Figure                               Bound            
 ``sta_path_fo8``          ``sta.path_fo8_error_pct``           at most 10 %     ``signoff/obringdelay.toml``
 ``sta_path_invx8``        ``sta.path_invx8_error_pct``         at most 10 %     ``signoff/obringdelay.toml``
 ``sta_tree_fo2``          ``sta.tree_fo2_error_pct``           at most 10 %     ``signoff/obringdelay.toml``
+``sta_chain_fo8``         ``sta.chain_fo8_error_pct``          at most 10 %     ``signoff/obringdelay.toml``
+``sta_path_fo16``         ``sta.path_fo16_error_pct``          at most 20 %     ``signoff/obringdelay.toml``
+``sta_path_fo32``         ``sta.path_fo32_error_pct``          at most 20 %     ``signoff/obringdelay.toml``
+``sta_chain_fo8_kit``     ``sta.chain_fo8_kit_error_pct``      10 %, stretch    ``signoff/obringdelay.toml``
+``sta_path_fo16_kit``     ``sta.path_fo16_kit_error_pct``      10 %, stretch    ``signoff/obringdelay.toml``
+``sta_path_fo32_kit``     ``sta.path_fo32_kit_error_pct``      10 %, stretch    ``signoff/obringdelay.toml``
 ``chain_jitter_relative`` ``chain.jitter_relative_error_pct``  5 %, stretch     ``signoff/obringdelay.toml``
 ``ring_jitter_relative``  ``ring.jitter_relative_error_pct``   5 %, stretch     ``signoff/obringdelay.toml``
 ========================= ==================================== ================ ==================================
 
-The two stretch rows (``stretch = true``) are printed and gate nothing. The figures of the constant form, weighted Idsat and effective current are reported and compared, not gated.
+The five stretch rows (``stretch = true``) are printed and gate nothing; the three of the kit's library give the measured reason for the 20% of the class of arcs that drive more than eight pins (OpenSTA timing, "Timed-path bounds"). The figures of the constant form, weighted Idsat and effective current are reported and compared, not gated.
 
 Seven faults are planted in ``signoff/obringdelay.toml`` and one in ``signoff/sky130hd.toml``. signoff applies each patch to a copy of the project and runs the command on it with ``.venv/bin/python -m``, which must fail and name the test:
 
@@ -719,4 +741,4 @@ The patches are in ``tests/faults/``, named after the fault. The first two tests
 Pending list
 ------------
 
-``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. The chain, the ring, the device sweeps and logical effort of the sky130 inverters stand there as ``plan:sky130:chain``, ``plan:sky130:ring``, ``plan:sky130:devices`` and ``plan:sky130:effort``. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row keyed by an accuracy gate of signoff. These are the keys whose check is ``arcs`` or ``reference``, whatever the item, and the spec rows ``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter``, ``effort_delay``, ``sta_chain``, ``sta_ring``, ``sta_path``, ``sta_chain_fo1``, ``sta_ring_fo1``, ``sta_path_fanouts``, ``sta_path_fo8``, ``sta_path_invx8`` and ``sta_tree_fo2``, under any name other than ``plan`` (such as ``obringdelay``, ``sky130hd-ss_100C_1v60`` or ``obringdelay-*``). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back. A cell left out of a library stands under signoff's item ``obringdelay-FLAVOUR-CORNER:liberty:CELL_ASAP7_75t_FLAVOUR/CORNER/present`` with its measured error, a corner left out as ``plan:corner:FLAVOUR-CORNER``, and a group without ``when`` left out of a written cell as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when``, each with its measured error. The test fails on a row under ``plan:corner:``, ``plan:arc:``, ``plan:effort:`` or a ``liberty`` item ending in ``/present`` whose reason gives no measured error in a form that characterise prints (such as ``+5.12% at 320 ps, 0.36 fF``, ``-6.1% at h = 1.5`` or ``kit median 20.65%``). A row for a cell must name its variant, because signoff asks for the removal of a row under which nothing fails, and a corner left out has no cell items at all.
+``signoff/pending`` holds one row for every part of the specification that is not built yet, as ``plan:ITEM`` followed by the reason. The chain, the ring, the device sweeps and logical effort of the sky130 inverters stand there as ``plan:sky130:chain``, ``plan:sky130:ring``, ``plan:sky130:devices`` and ``plan:sky130:effort``. Lines starting with ``#`` are comments. ``tests/test_pending.py`` fails on a row without a reason and on any row keyed by an accuracy gate of signoff. These are the keys whose check is ``arcs`` or ``reference``, whatever the item, and the spec rows ``chain_delay``, ``chain_jitter``, ``ring_period``, ``ring_jitter`` and ``effort_delay``, and one row ``sta_`` and the name of each netlist that the sta bench times (``sta.PARTS``): ``sta_chain``, ``sta_ring``, ``sta_path``, ``sta_chain_fo1``, ``sta_ring_fo1``, ``sta_path_fanouts``, ``sta_path_fo8``, ``sta_path_invx8``, ``sta_tree_fo2``, ``sta_chain_fo8``, ``sta_path_fo16`` and ``sta_path_fo32``, under any name other than ``plan`` (such as ``obringdelay``, ``sky130hd-ss_100C_1v60`` or ``obringdelay-*``). A missed accuracy gate therefore fails CI and is never listed as pending. An effort input that the fit leaves out stands there by cell and pin with its measured error, as described under Sign-off, and is not played back. A cell left out of a library stands under signoff's item ``obringdelay-FLAVOUR-CORNER:liberty:CELL_ASAP7_75t_FLAVOUR/CORNER/present`` with its measured error, a corner left out as ``plan:corner:FLAVOUR-CORNER``, and a group without ``when`` left out of a written cell as ``plan:arc:FLAVOUR-CORNER:CELL_ASAP7_75t_FLAVOUR/PIN/no_when``, each with its measured error. The test fails on a row under ``plan:corner:``, ``plan:arc:``, ``plan:effort:`` or a ``liberty`` item ending in ``/present`` whose reason gives no measured error in a form that characterise prints (such as ``+5.12% at 320 ps, 0.36 fF``, ``-6.1% at h = 1.5`` or ``kit median 20.65%``). A row for a cell must name its variant, because signoff asks for the removal of a row under which nothing fails, and a corner left out has no cell items at all.

@@ -8,15 +8,15 @@ Each cell gives the worst ratio with its error and, after the slash, the median 
 
 | variant | cells written | model delay | model slew | table delay | table slew | kit median | points with a glitch |
 |---|---|---|---|---|---|---|---|
-| R-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.129 (+0.23 ps at 240 ps, 0.905314 fF) / 0.05% | 0.103 (+0.46% at 240 ps, 1.08 fF) / 0.06% | 0.116 (+0.23 ps at 240 ps, 0.905314 fF) / 0.06% | 0.120 (+0.60% at 30 ps, 2.16 fF) / 0.11% | 4.38% | 0 |
-| R-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.114 (+0.51% at 240 ps, 1.08 fF) / 0.05% | 0.133 (+0.60% at 60 ps, 0.354828 fF) / 0.07% | 0.107 (-0.54% at 240 ps, 17.28 fF) / 0.06% | 0.137 (+0.69% at 30 ps, 0.54 fF) / 0.13% | 5.74% | 0 |
+| R-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.127 (+0.23 ps at 240 ps, 0.926668 fF) / 0.05% | 0.103 (+0.46% at 240 ps, 1.08 fF) / 0.06% | 0.114 (+0.23 ps at 240 ps, 0.926668 fF) / 0.06% | 0.120 (+0.60% at 30 ps, 2.16 fF) / 0.11% | 4.38% | 0 |
+| R-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.114 (+0.51% at 240 ps, 1.08 fF) / 0.05% | 0.135 (+0.61% at 60 ps, 0.357088 fF) / 0.07% | 0.107 (-0.54% at 240 ps, 17.28 fF) / 0.06% | 0.140 (+0.70% at 30 ps, 0.54 fF) / 0.13% | 5.72% | 0 |
 | R-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.109 (+0.49% at 240 ps, 4.32 fF) / 0.06% | 0.077 (-0.14 ps at 240 ps, 0.54 fF) / 0.05% | 0.100 (-0.20 ps at 30 ps, 2.16 fF) / 0.08% | 0.111 (-0.22 ps at 30 ps, 0.54 fF) / 0.11% | 3.73% | 0 |
-| L-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.113 (+0.51% at 240 ps, 4.32 fF) / 0.06% | 0.078 (+0.35% at 240 ps, 1.08 fF) / 0.05% | 0.110 (-0.22 ps at 240 ps, 1.08 fF) / 0.09% | 0.099 (-0.20 ps at 30 ps, 1.0909 fF) / 0.12% | 4.44% | 0 |
-| L-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.116 (+0.52% at 240 ps, 2.16 fF) / 0.06% | 0.143 (-0.26 ps at 30 ps, 0.356899 fF) / 0.07% | 0.118 (-0.24 ps at 240 ps, 0.54 fF) / 0.08% | 0.153 (-0.31 ps at 30 ps, 0.356899 fF) / 0.12% | 5.03% | 0 |
-| L-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.090 (+0.40% at 240 ps, 69.12 fF) / 0.06% | 0.076 (-0.14 ps at 15 ps, 0.54 fF) / 0.04% | 0.103 (-0.21 ps at 240 ps, 3.6639 fF) / 0.11% | 0.092 (-0.46% at 240 ps, 8.64 fF) / 0.14% | 4.53% | 0 |
-| SL-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.091 (+0.41% at 240 ps, 17.28 fF) / 0.05% | 0.156 (-0.70% at 240 ps, 0.960073 fF) / 0.04% | 0.107 (-0.21 ps at 60 ps, 1.08 fF) / 0.09% | 0.140 (-0.70% at 240 ps, 0.960073 fF) / 0.15% | 4.23% | 0 |
-| SL-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.116 (+0.52% at 240 ps, 4.32 fF) / 0.05% | 0.124 (-0.56% at 240 ps, 0.91656 fF) / 0.05% | 0.104 (+0.52% at 240 ps, 4.32 fF) / 0.08% | 0.127 (+0.63% at 30 ps, 2.16 fF) / 0.12% | 4.11% | 0 |
-| SL-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.091 (+0.41% at 240 ps, 4.32 fF) / 0.05% | 0.254 (+1.14% at 240 ps, 1.02823 fF) / 0.05% | 0.106 (-0.21 ps at 60 ps, 1.08 fF) / 0.12% | 0.228 (+1.14% at 240 ps, 1.02823 fF) / 0.17% | 4.15% | 0 |
+| L-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.113 (+0.51% at 240 ps, 4.32 fF) / 0.06% | 0.078 (+0.35% at 240 ps, 1.08 fF) / 0.05% | 0.110 (-0.22 ps at 240 ps, 1.08 fF) / 0.09% | 0.100 (-0.20 ps at 30 ps, 1.10612 fF) / 0.12% | 4.44% | 0 |
+| L-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.121 (-0.22 ps at 240 ps, 0.54 fF) / 0.05% | 0.090 (+0.40% at 240 ps, 0.54 fF) / 0.05% | 0.109 (-0.22 ps at 240 ps, 0.54 fF) / 0.06% | 0.117 (+0.58% at 30 ps, 2.16 fF) / 0.10% | 5.05% | 0 |
+| L-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.090 (+0.40% at 240 ps, 69.12 fF) / 0.06% | 0.076 (-0.14 ps at 15 ps, 0.54 fF) / 0.04% | 0.098 (-0.20 ps at 30 ps, 1.08 fF) / 0.11% | 0.092 (-0.46% at 240 ps, 8.64 fF) / 0.14% | 4.53% | 0 |
+| SL-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.091 (+0.41% at 240 ps, 17.28 fF) / 0.05% | 0.155 (-0.70% at 240 ps, 1.0341 fF) / 0.04% | 0.107 (-0.21 ps at 60 ps, 1.08 fF) / 0.09% | 0.140 (-0.70% at 240 ps, 1.0341 fF) / 0.15% | 4.23% | 0 |
+| SL-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.116 (+0.52% at 240 ps, 4.32 fF) / 0.05% | 0.120 (-0.54% at 240 ps, 0.974139 fF) / 0.05% | 0.104 (+0.52% at 240 ps, 4.32 fF) / 0.08% | 0.127 (+0.63% at 30 ps, 2.16 fF) / 0.12% | 4.11% | 0 |
+| SL-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.091 (+0.41% at 240 ps, 4.32 fF) / 0.05% | 0.232 (+1.04% at 240 ps, 1.12548 fF) / 0.05% | 0.106 (-0.21 ps at 60 ps, 1.08 fF) / 0.12% | 0.209 (+1.04% at 240 ps, 1.12548 fF) / 0.18% | 4.15% | 0 |
 
 ## Light-load band
 
@@ -24,32 +24,28 @@ Where the lightest input pin of the library leads a cell's load axis (INVx2 and 
 
 | variant | cell | band (fF) | points | without the middle load | with it |
 |---|---|---|---|---|---|
-| R-tt | INVx2 | 0.432 to 1.21 | 52 | 0.095 (fall delay +0.19 ps at 320 ps, 0.609168 fF) | 0.078 (rise delay -0.16 ps at 15 ps, 0.609168 fF) |
-| R-tt | INVx8 | 0.514 to 4.08 | 52 | 0.709 (fall delay +1.42 ps at 320 ps, 1.02449 fF) | 0.126 (rise delay -0.25 ps at 320 ps, 2.04397 fF) |
-| R-ss | INVx2 | 0.407 to 1.2 | 52 | 0.233 (rise slew -0.47 ps at 240 ps, 0.583778 fF) | 0.100 (fall slew -0.20 ps at 30 ps, 0.406819 fF) |
-| R-ss | INVx8 | 0.484 to 4.04 | 52 | 0.968 (rise slew -1.94 ps at 240 ps, 0.981793 fF) | 0.113 (rise delay -0.23 ps at 320 ps, 1.99242 fF) |
-| R-ss | NAND2xp5 | 0.342 to 0.357 | 52 | 0.094 (rise slew +0.19 ps at 15 ps, 0.357386 fF) | 0.094 (rise slew +0.19 ps at 15 ps, 0.357386 fF) |
-| R-ss | NOR3xp33 | 0.342 to 0.357 | 52 | 0.121 (rise slew +0.61% at 60 ps, 0.357386 fF) | 0.121 (rise slew +0.61% at 60 ps, 0.357386 fF) |
-| R-ss | AOI22xp5 | 0.342 to 0.357 | 52 | 0.106 (rise slew +0.21 ps at 15 ps, 0.342093 fF) | 0.106 (rise slew +0.21 ps at 15 ps, 0.342093 fF) |
-| R-ss | XNOR2xp5 | 0.342 to 0.357 | 52 | 0.087 (fall slew +0.44% at 240 ps, 0.357386 fF) | 0.087 (fall slew +0.44% at 240 ps, 0.357386 fF) |
-| R-ff | INVx2 | 0.475 to 1.23 | 52 | 0.119 (rise delay +0.24 ps at 320 ps, 0.651623 fF) | 0.073 (fall delay -0.15 ps at 15 ps, 1.22882 fF) |
-| R-ff | INVx8 | 0.564 to 4.13 | 52 | 0.618 (rise delay +1.24 ps at 320 ps, 1.09589 fF) | 0.077 (fall slew -0.15 ps at 30 ps, 4.13325 fF) |
-| L-tt | INVx2 | 0.451 to 1.22 | 52 | 0.076 (rise slew -0.15 ps at 320 ps, 0.62845 fF) | 0.092 (fall slew -0.18 ps at 30 ps, 1.21996 fF) |
-| L-tt | INVx8 | 0.536 to 4.1 | 52 | 0.428 (rise delay +0.86 ps at 320 ps, 1.05692 fF) | 0.099 (rise slew -0.20 ps at 30 ps, 2.08255 fF) |
-| L-ss | INVx2 | 0.424 to 1.21 | 52 | 0.214 (rise delay +0.43 ps at 240 ps, 0.601094 fF) | 0.078 (fall slew -0.16 ps at 240 ps, 0.423813 fF) |
-| L-ss | INVx8 | 0.504 to 4.07 | 52 | 1.056 (rise delay +2.11 ps at 240 ps, 1.01091 fF) | 0.114 (fall slew -0.23 ps at 240 ps, 2.02767 fF) |
-| L-ss | NAND2xp5 | 0.356 to 0.359 | 52 | 0.080 (fall delay -0.16 ps at 30 ps, 0.357412 fF) | 0.080 (fall delay -0.16 ps at 30 ps, 0.357412 fF) |
-| L-ss | NOR3xp33 | 0.356 to 0.359 | 52 | 0.153 (rise slew -0.31 ps at 30 ps, 0.356383 fF) | 0.153 (rise slew -0.31 ps at 30 ps, 0.356383 fF) |
-| L-ss | AOI22xp5 | 0.356 to 0.359 | 52 | 0.097 (rise slew +0.19 ps at 15 ps, 0.356383 fF) | 0.096 (rise slew +0.19 ps at 15 ps, 0.356383 fF) |
-| L-ss | XNOR2xp5 | 0.356 to 0.359 | 52 | 0.103 (fall slew -0.21 ps at 120 ps, 0.357412 fF) | 0.103 (fall slew -0.21 ps at 120 ps, 0.357412 fF) |
-| L-ff | INVx2 | 0.497 to 1.24 | 52 | 0.062 (fall slew -0.12 ps at 30 ps, 1.23691 fF) | 0.070 (rise slew -0.14 ps at 30 ps, 1.23691 fF) |
-| L-ff | INVx8 | 0.591 to 4.16 | 52 | 0.486 (rise slew -2.43% at 320 ps, 1.13243 fF) | 0.096 (fall delay -0.19 ps at 320 ps, 4.16045 fF) |
-| SL-tt | INVx2 | 0.47 to 1.23 | 52 | 0.181 (rise slew -0.91% at 320 ps, 0.647442 fF) | 0.064 (rise slew +0.32% at 320 ps, 1.22724 fF) |
-| SL-tt | INVx8 | 0.559 to 4.13 | 52 | 0.660 (fall slew -3.30% at 320 ps, 1.08886 fF) | 0.129 (fall slew -0.65% at 240 ps, 1.08886 fF) |
-| SL-ss | INVx2 | 0.44 to 1.22 | 52 | 0.123 (rise slew -0.62% at 320 ps, 0.617043 fF) | 0.086 (rise delay -0.17 ps at 30 ps, 1.21549 fF) |
-| SL-ss | INVx8 | 0.523 to 4.09 | 52 | 0.694 (rise slew -3.47% at 240 ps, 1.03774 fF) | 0.126 (fall slew +0.63% at 320 ps, 2.05978 fF) |
-| SL-ff | INVx2 | 0.519 to 1.24 | 52 | 0.215 (fall slew -1.08% at 240 ps, 0.694835 fF) | 0.132 (fall slew -0.66% at 240 ps, 0.694835 fF) |
-| SL-ff | INVx8 | 0.617 to 4.19 | 52 | 1.221 (fall slew +6.10% at 320 ps, 1.16857 fF) | 0.199 (fall slew +0.99% at 240 ps, 0.617372 fF) |
+| R-tt | INVx2 | 0.447 to 1.22 | 52 | 0.091 (fall delay +0.18 ps at 320 ps, 0.624113 fF) | 0.095 (fall delay -0.19 ps at 240 ps, 0.871973 fF) |
+| R-tt | INVx8 | 0.531 to 4.1 | 52 | 0.688 (fall delay +1.38 ps at 320 ps, 1.04963 fF) | 0.124 (rise delay -0.25 ps at 320 ps, 2.07391 fF) |
+| R-ss | INVx2 | 0.416 to 1.21 | 52 | 0.226 (rise slew -0.45 ps at 240 ps, 0.593228 fF) | 0.097 (fall slew -0.19 ps at 30 ps, 0.416069 fF) |
+| R-ss | INVx8 | 0.495 to 4.06 | 52 | 0.950 (rise slew -1.90 ps at 240 ps, 0.997687 fF) | 0.112 (rise delay -0.22 ps at 320 ps, 2.01171 fF) |
+| R-ss | NAND2xp5 | 0.35 to 0.359 | 52 | 0.094 (rise slew +0.19 ps at 15 ps, 0.355624 fF) | 0.093 (rise slew +0.19 ps at 15 ps, 0.358535 fF) |
+| R-ss | NOR3xp33 | 0.35 to 0.359 | 52 | 0.122 (rise slew +0.61% at 60 ps, 0.358535 fF) | 0.122 (rise slew +0.61% at 60 ps, 0.358535 fF) |
+| R-ss | AOI22xp5 | 0.35 to 0.359 | 52 | 0.105 (rise slew +0.21 ps at 15 ps, 0.349871 fF) | 0.099 (rise slew -0.20 ps at 30 ps, 0.349871 fF) |
+| R-ss | XNOR2xp5 | 0.35 to 0.359 | 52 | 0.107 (fall slew -0.21 ps at 240 ps, 0.349871 fF) | 0.107 (fall slew -0.21 ps at 240 ps, 0.349871 fF) |
+| R-ff | INVx2 | 0.503 to 1.24 | 52 | 0.111 (rise delay +0.22 ps at 320 ps, 0.679251 fF) | 0.093 (fall slew -0.19 ps at 30 ps, 1.23907 fF) |
+| R-ff | INVx8 | 0.598 to 4.17 | 52 | 0.580 (rise delay +1.16 ps at 320 ps, 1.14236 fF) | 0.078 (fall slew -0.16 ps at 30 ps, 4.16772 fF) |
+| L-tt | INVx2 | 0.484 to 1.23 | 52 | 0.071 (fall slew -0.14 ps at 30 ps, 1.23228 fF) | 0.090 (fall slew -0.18 ps at 30 ps, 1.23228 fF) |
+| L-tt | INVx8 | 0.576 to 4.14 | 52 | 0.395 (rise delay +0.79 ps at 320 ps, 1.11142 fF) | 0.096 (rise slew -0.19 ps at 30 ps, 2.14632 fF) |
+| L-ss | INVx2 | 0.447 to 1.22 | 52 | 0.195 (rise delay +0.39 ps at 240 ps, 0.624365 fF) | 0.076 (fall slew -0.15 ps at 240 ps, 0.44696 fF) |
+| L-ss | INVx8 | 0.532 to 4.1 | 52 | 1.011 (rise delay +2.02 ps at 240 ps, 1.05005 fF) | 0.110 (fall slew -0.22 ps at 240 ps, 2.07441 fF) |
+| L-ff | INVx2 | 0.547 to 1.25 | 52 | 0.061 (fall slew -0.12 ps at 30 ps, 1.254 fF) | 0.065 (rise slew -0.13 ps at 30 ps, 1.254 fF) |
+| L-ff | INVx8 | 0.65 to 4.22 | 52 | 0.434 (rise slew -2.17% at 320 ps, 1.21288 fF) | 0.090 (fall delay -0.18 ps at 320 ps, 4.21795 fF) |
+| SL-tt | INVx2 | 0.523 to 1.25 | 52 | 0.155 (rise slew -0.78% at 320 ps, 0.69891 fF) | 0.057 (fall slew -0.11 ps at 30 ps, 1.24616 fF) |
+| SL-tt | INVx8 | 0.622 to 4.19 | 52 | 0.632 (fall slew -3.16% at 320 ps, 1.17542 fF) | 0.124 (fall slew -0.62% at 240 ps, 1.17542 fF) |
+| SL-ss | INVx2 | 0.48 to 1.23 | 52 | 0.104 (rise slew -0.52% at 320 ps, 0.657246 fF) | 0.083 (rise delay -0.17 ps at 30 ps, 1.23094 fF) |
+| SL-ss | INVx8 | 0.571 to 4.14 | 52 | 0.644 (rise slew -3.22% at 240 ps, 1.10535 fF) | 0.121 (fall slew +0.61% at 320 ps, 2.13929 fF) |
+| SL-ff | INVx2 | 0.591 to 1.27 | 52 | 0.175 (fall slew -0.88% at 240 ps, 0.761987 fF) | 0.113 (fall slew -0.56% at 240 ps, 0.59072 fF) |
+| SL-ff | INVx8 | 0.702 to 4.26 | 52 | 1.045 (fall slew +5.22% at 320 ps, 1.2815 fF) | 0.189 (fall slew +0.94% at 240 ps, 0.702488 fF) |
 
 ## Where the arc time goes
 
@@ -57,26 +53,26 @@ ngspice CPU time of the arc runs of each variant, by cell and by the output edge
 
 | variant | transients | CPU time | rise windows | fall windows | settings check: points, worst ratio, CPU time |
 |---|---|---|---|---|---|
-| R-tt | 2111 | 466 s | 229 s | 237 s | 30, 0.386 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.363548 fF), 14 s |
-| R-ss | 3749 | 843 s | 414 s | 429 s | 30, 0.388 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.339608 fF), 16 s |
-| R-ff | 2113 | 466 s | 229 s | 237 s | 30, 0.430 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.404927 fF), 15 s |
-| L-tt | 2119 | 456 s | 224 s | 232 s | 30, 0.474 (INVx8 A rise slew, +0.02 ps at 5 ps, 0.382134 fF), 16 s |
-| L-ss | 3772 | 803 s | 394 s | 409 s | 30, 0.322 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.355869 fF), 21 s |
-| L-ff | 2121 | 465 s | 228 s | 237 s | 30, 0.314 (INVx2 A rise slew, +0.02 ps at 5 ps, 0.426739 fF), 17 s |
-| SL-tt | 2174 | 475 s | 233 s | 242 s | 30, 0.526 (INVx8 A fall slew, +0.03 ps at 5 ps, 0.400778 fF), 18 s |
-| SL-ss | 2281 | 505 s | 248 s | 257 s | 30, 0.224 (INVx8 A fall slew, +0.01 ps at 5 ps, 0.371096 fF), 18 s |
-| SL-ff | 2173 | 497 s | 243 s | 253 s | 30, 0.592 (INVx8 A rise slew, +0.03 ps at 5 ps, 0.448739 fF), 18 s |
+| R-tt | 2111 | 283 s | 139 s | 144 s | 30, 0.304 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.377924 fF), 13 s |
+| R-ss | 3749 | 510 s | 251 s | 259 s | 30, 0.384 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.348448 fF), 10 s |
+| R-ff | 2113 | 283 s | 139 s | 144 s | 30, 0.432 (INVx2 A fall slew, +0.02 ps at 5 ps, 0.432744 fF), 9 s |
+| L-tt | 2119 | 278 s | 136 s | 141 s | 30, 0.470 (INVx8 A rise slew, +0.02 ps at 5 ps, 0.414143 fF), 10 s |
+| L-ss | 2134 | 303 s | 149 s | 154 s | 30, 0.322 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.378167 fF), 12 s |
+| L-ff | 2121 | 283 s | 139 s | 144 s | 30, 0.254 (INVx8 A fall slew, +0.01 ps at 5 ps, 0.476271 fF), 9 s |
+| SL-tt | 2174 | 289 s | 142 s | 147 s | 30, 0.516 (INVx8 A fall slew, +0.03 ps at 5 ps, 0.452957 fF), 10 s |
+| SL-ss | 2281 | 310 s | 152 s | 157 s | 30, 0.172 (INVx2 A fall slew, +0.01 ps at 5 ps, 0.410532 fF), 15 s |
+| SL-ff | 2173 | 284 s | 139 s | 145 s | 30, 0.528 (INVx8 A rise slew, +0.03 ps at 5 ps, 0.520114 fF), 10 s |
 
 By cell, over the variants above:
 
 | cell | transients | CPU time | share | CPU time a transient | rise windows | fall windows |
 |---|---|---|---|---|---|---|
-| INVx2 | 1501 | 151 s | 3.0% | 0.101 s | 74 s | 77 s |
-| INVx8 | 1537 | 548 s | 11.0% | 0.356 s | 267 s | 281 s |
-| NAND2xp5 | 1842 | 216 s | 4.3% | 0.117 s | 106 s | 111 s |
-| NOR3xp33 | 2824 | 511 s | 10.3% | 0.181 s | 249 s | 262 s |
-| AOI22xp5 | 11189 | 2414 s | 48.5% | 0.216 s | 1179 s | 1234 s |
-| XNOR2xp5 | 3720 | 1136 s | 22.8% | 0.305 s | 569 s | 568 s |
+| INVx2 | 1501 | 96 s | 3.4% | 0.064 s | 47 s | 49 s |
+| INVx8 | 1537 | 326 s | 11.6% | 0.212 s | 159 s | 167 s |
+| NAND2xp5 | 1686 | 123 s | 4.4% | 0.073 s | 60 s | 63 s |
+| NOR3xp33 | 2590 | 296 s | 10.5% | 0.114 s | 145 s | 152 s |
+| AOI22xp5 | 10253 | 1354 s | 48.0% | 0.132 s | 662 s | 692 s |
+| XNOR2xp5 | 3408 | 628 s | 22.2% | 0.184 s | 314 s | 314 s |
 
 ## Histograms per flavour
 
@@ -88,32 +84,32 @@ By cell, over the variants above:
 |---|---|---|---|---|
 | below -10 | 0 | 0 | 0 | 0 |
 | -10 to -5 | 0 | 0 | 0 | 0 |
-| -5 to -2 | 0 | 0 | 7 | 5 |
+| -5 to -2 | 0 | 0 | 7 | 7 |
 | -2 to -1 | 0 | 4 | 59 | 23 |
-| -1 to -0.5 | 9 | 30 | 329 | 75 |
-| -0.5 to 0 | 3382 | 3181 | 3917 | 1835 |
-| 0 to 0.5 | 3174 | 3340 | 2260 | 4424 |
-| 0.5 to 1 | 8 | 20 | 1 | 208 |
-| 1 to 2 | 3 | 1 | 3 | 6 |
+| -1 to -0.5 | 9 | 30 | 329 | 83 |
+| -0.5 to 0 | 3385 | 3174 | 3918 | 1837 |
+| 0 to 0.5 | 3171 | 3348 | 2259 | 4418 |
+| 0.5 to 1 | 9 | 20 | 2 | 202 |
+| 1 to 2 | 2 | 0 | 2 | 6 |
 | 2 to 5 | 0 | 0 | 0 | 0 |
 | 5 to 10 | 0 | 0 | 0 | 0 |
 | 10 and above | 0 | 0 | 0 | 0 |
 
 ### L (tt, ss, ff)
 
-12720 model and 12720 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
+11520 model and 11520 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
 
 | error bin (%) | delay, model | slew, model | delay, table | slew, table |
 |---|---|---|---|---|
 | below -10 | 0 | 0 | 0 | 0 |
 | -10 to -5 | 0 | 0 | 0 | 0 |
-| -5 to -2 | 0 | 0 | 10 | 1 |
-| -2 to -1 | 0 | 0 | 153 | 36 |
-| -1 to -0.5 | 7 | 39 | 455 | 141 |
-| -0.5 to 0 | 3206 | 3116 | 3719 | 1805 |
-| 0 to 0.5 | 3119 | 3195 | 2008 | 4191 |
-| 0.5 to 1 | 27 | 10 | 15 | 179 |
-| 1 to 2 | 0 | 0 | 0 | 7 |
+| -5 to -2 | 0 | 0 | 9 | 0 |
+| -2 to -1 | 0 | 0 | 139 | 34 |
+| -1 to -0.5 | 14 | 15 | 374 | 122 |
+| -0.5 to 0 | 2903 | 2832 | 3369 | 1616 |
+| 0 to 0.5 | 2816 | 2912 | 1856 | 3865 |
+| 0.5 to 1 | 26 | 1 | 13 | 120 |
+| 1 to 2 | 0 | 0 | 0 | 3 |
 | 2 to 5 | 1 | 0 | 0 | 0 |
 | 5 to 10 | 0 | 0 | 0 | 0 |
 | 10 and above | 0 | 0 | 0 | 0 |
@@ -124,34 +120,34 @@ By cell, over the variants above:
 
 | error bin (%) | delay, model | slew, model | delay, table | slew, table |
 |---|---|---|---|---|
-| below -10 | 1 | 0 | 2 | 0 |
-| -10 to -5 | 0 | 0 | 2 | 0 |
-| -5 to -2 | 2 | 0 | 28 | 0 |
-| -2 to -1 | 2 | 0 | 245 | 9 |
-| -1 to -0.5 | 7 | 21 | 484 | 65 |
-| -0.5 to 0 | 2706 | 2667 | 2971 | 1347 |
-| 0 to 0.5 | 2800 | 2850 | 1807 | 3935 |
-| 0.5 to 1 | 22 | 5 | 5 | 187 |
-| 1 to 2 | 1 | 1 | 0 | 1 |
-| 2 to 5 | 2 | 0 | 0 | 0 |
+| below -10 | 1 | 0 | 1 | 0 |
+| -10 to -5 | 0 | 0 | 1 | 0 |
+| -5 to -2 | 1 | 0 | 27 | 0 |
+| -2 to -1 | 2 | 1 | 245 | 10 |
+| -1 to -0.5 | 7 | 20 | 482 | 62 |
+| -0.5 to 0 | 2703 | 2670 | 2976 | 1351 |
+| 0 to 0.5 | 2806 | 2846 | 1807 | 3931 |
+| 0.5 to 1 | 20 | 6 | 5 | 189 |
+| 1 to 2 | 2 | 1 | 0 | 1 |
+| 2 to 5 | 1 | 0 | 0 | 0 |
 | 5 to 10 | 1 | 0 | 0 | 0 |
 | 10 and above | 0 | 0 | 0 | 0 |
 
 ## R at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner tt` at commit 0a86f1d; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner tt` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict FAIL).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 15 x 21 | 1.000 | 7.69 | 2.03 |
+| INVx2 | A | none | negative_unate | cell_rise | 15 x 21 | 0.999 | 7.69 | 2.03 |
 | INVx2 | A | none | negative_unate | rise_transition | 15 x 17 | 0.967 | 6.92 | 1.88 |
-| INVx2 | A | none | negative_unate | cell_fall | 16 x 21 | 0.863 | 7.21 | 2.03 |
+| INVx2 | A | none | negative_unate | cell_fall | 16 x 20 | 0.987 | 7.21 | 2.03 |
 | INVx2 | A | none | negative_unate | fall_transition | 15 x 19 | 0.931 | 6.46 | 1.81 |
-| INVx8 | A | none | negative_unate | cell_rise | 16 x 22 | 0.998 | 7.62 | 2.48 |
-| INVx8 | A | none | negative_unate | rise_transition | 15 x 18 | 0.971 | 6.71 | 2.14 |
-| INVx8 | A | none | negative_unate | cell_fall | 16 x 22 | 0.965 | 7.17 | 3.05 |
+| INVx8 | A | none | negative_unate | cell_rise | 16 x 22 | 0.998 | 7.62 | 2.44 |
+| INVx8 | A | none | negative_unate | rise_transition | 15 x 18 | 0.966 | 6.71 | 2.14 |
+| INVx8 | A | none | negative_unate | cell_fall | 16 x 22 | 0.947 | 7.17 | 3.05 |
 | INVx8 | A | none | negative_unate | fall_transition | 15 x 17 | 0.999 | 6.09 | 1.89 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 16 | 0.890 | 6.53 | 1.44 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 15 x 15 | 0.967 | 6.25 | 1.22 |
@@ -256,180 +252,180 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 163 | 16.0 s | 7.8 s | 8.2 s | 0.080 (rise delay) |
-| INVx8 | A | none | 163 | 57.5 s | 28.0 s | 29.5 s | 0.129 (fall delay) |
-| NAND2xp5 | A | B=1 | 85 | 9.8 s | 4.8 s | 5.0 s | 0.102 (rise slew) |
-| NAND2xp5 | B | A=1 | 85 | 10.1 s | 4.9 s | 5.1 s | 0.095 (rise slew) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 16.0 s | 7.8 s | 8.1 s | 0.100 (rise delay) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 13.7 s | 6.7 s | 7.0 s | 0.093 (fall slew) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 13.8 s | 6.8 s | 7.0 s | 0.099 (fall slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 17.2 s | 8.4 s | 8.8 s | 0.096 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 17.5 s | 8.6 s | 8.9 s | 0.090 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 18.8 s | 9.2 s | 9.6 s | 0.095 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 19.0 s | 9.3 s | 9.7 s | 0.084 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 19.0 s | 9.3 s | 9.7 s | 0.088 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 20.4 s | 10.0 s | 10.4 s | 0.103 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 20.5 s | 10.0 s | 10.5 s | 0.066 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 20.3 s | 9.9 s | 10.4 s | 0.100 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 19.3 s | 9.4 s | 9.8 s | 0.093 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 19.3 s | 9.5 s | 9.9 s | 0.075 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 19.4 s | 9.5 s | 9.9 s | 0.098 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 19.5 s | 9.6 s | 10.0 s | 0.095 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 24.5 s | 12.0 s | 12.5 s | 0.083 (rise slew) |
-| XNOR2xp5 | A | B=1 | 85 | 26.6 s | 13.6 s | 13.0 s | 0.030 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 24.0 s | 11.7 s | 12.2 s | 0.097 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 24.0 s | 12.3 s | 11.8 s | 0.038 (rise delay) |
+| INVx2 | A | none | 163 | 10.2 s | 5.0 s | 5.2 s | 0.080 (rise delay) |
+| INVx8 | A | none | 163 | 34.3 s | 16.7 s | 17.6 s | 0.127 (fall delay) |
+| NAND2xp5 | A | B=1 | 85 | 6.4 s | 3.1 s | 3.3 s | 0.102 (rise slew) |
+| NAND2xp5 | B | A=1 | 85 | 6.3 s | 3.1 s | 3.2 s | 0.095 (rise slew) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 9.9 s | 4.9 s | 5.1 s | 0.100 (rise delay) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 8.9 s | 4.4 s | 4.5 s | 0.093 (fall slew) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 8.9 s | 4.3 s | 4.5 s | 0.099 (fall slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.096 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 11.2 s | 5.5 s | 5.7 s | 0.090 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.095 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 10.9 s | 5.3 s | 5.5 s | 0.084 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 11.2 s | 5.5 s | 5.7 s | 0.088 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 11.7 s | 5.7 s | 5.9 s | 0.103 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 11.7 s | 5.7 s | 6.0 s | 0.066 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.100 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 10.9 s | 5.4 s | 5.6 s | 0.093 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.2 s | 5.5 s | 5.7 s | 0.075 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 11.7 s | 5.7 s | 6.0 s | 0.098 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 11.8 s | 5.8 s | 6.0 s | 0.095 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 15.2 s | 7.4 s | 7.7 s | 0.083 (rise slew) |
+| XNOR2xp5 | A | B=1 | 85 | 16.3 s | 8.3 s | 8.0 s | 0.030 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 15.0 s | 7.3 s | 7.6 s | 0.097 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 16.7 s | 8.5 s | 8.2 s | 0.038 (rise delay) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## R at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner ss` at commit 0a86f1d-dirty; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner ss` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict FAIL).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
 | INVx2 | A | none | negative_unate | cell_rise | 17 x 21 | 0.893 | 7.49 | 2.14 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 19 | 0.938 | 6.63 | 1.83 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 19 | 0.925 | 6.63 | 1.83 |
 | INVx2 | A | none | negative_unate | cell_fall | 16 x 20 | 0.959 | 7.14 | 2.14 |
-| INVx2 | A | none | negative_unate | fall_transition | 14 x 19 | 0.957 | 6.86 | 1.82 |
+| INVx2 | A | none | negative_unate | fall_transition | 14 x 19 | 0.951 | 6.86 | 1.82 |
 | INVx8 | A | none | negative_unate | cell_rise | 17 x 22 | 0.988 | 7.43 | 3.10 |
-| INVx8 | A | none | negative_unate | rise_transition | 15 x 21 | 0.935 | 7.39 | 2.08 |
-| INVx8 | A | none | negative_unate | cell_fall | 16 x 23 | 0.952 | 7.10 | 2.91 |
-| INVx8 | A | none | negative_unate | fall_transition | 15 x 20 | 0.936 | 6.66 | 1.78 |
-| NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 17 | 0.978 | 6.80 | 1.76 |
-| NAND2xp5 | A | none | negative_unate | rise_transition | 15 x 15 | 0.923 | 6.10 | 1.53 |
-| NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 16 | 0.929 | 6.24 | 1.45 |
-| NAND2xp5 | A | none | negative_unate | fall_transition | 11 x 13 | 0.960 | 4.93 | 0.96 |
-| NAND2xp5 | B | none | negative_unate | cell_rise | 15 x 18 | 0.932 | 7.18 | 2.01 |
-| NAND2xp5 | B | none | negative_unate | rise_transition | 15 x 16 | 0.888 | 6.44 | 1.58 |
-| NAND2xp5 | B | none | negative_unate | cell_fall | 15 x 18 | 0.905 | 6.93 | 1.79 |
-| NAND2xp5 | B | none | negative_unate | fall_transition | 14 x 15 | 0.979 | 5.66 | 1.44 |
-| NOR3xp33 | A | none | negative_unate | cell_rise | 14 x 15 | 0.993 | 5.95 | 1.26 |
-| NOR3xp33 | A | none | negative_unate | rise_transition | 14 x 12 | 0.959 | 4.19 | 0.96 |
-| NOR3xp33 | A | none | negative_unate | cell_fall | 15 x 17 | 0.986 | 6.65 | 1.80 |
-| NOR3xp33 | A | none | negative_unate | fall_transition | 15 x 15 | 0.957 | 6.16 | 1.50 |
-| NOR3xp33 | B | none | negative_unate | cell_rise | 13 x 14 | 0.925 | 5.17 | 1.48 |
-| NOR3xp33 | B | none | negative_unate | rise_transition | 10 x 12 | 0.849 | 3.65 | 0.85 |
-| NOR3xp33 | B | none | negative_unate | cell_fall | 15 x 17 | 0.865 | 6.27 | 1.57 |
-| NOR3xp33 | B | none | negative_unate | fall_transition | 13 x 14 | 0.967 | 5.82 | 1.74 |
-| NOR3xp33 | C | none | negative_unate | cell_rise | 12 x 13 | 1.000 | 4.04 | 1.00 |
-| NOR3xp33 | C | none | negative_unate | rise_transition | 9 x 11 | 0.850 | 2.62 | 0.85 |
-| NOR3xp33 | C | none | negative_unate | cell_fall | 14 x 16 | 0.968 | 5.98 | 1.55 |
-| NOR3xp33 | C | none | negative_unate | fall_transition | 12 x 14 | 0.959 | 5.40 | 1.27 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_rise | 14 x 16 | 0.969 | 6.35 | 1.32 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | rise_transition | 13 x 14 | 0.976 | 4.80 | 1.06 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_fall | 13 x 14 | 0.910 | 5.40 | 1.18 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | fall_transition | 11 x 13 | 0.915 | 4.35 | 0.91 |
-| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_rise | 13 x 14 | 0.953 | 5.42 | 1.25 |
-| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | rise_transition | 10 x 12 | 0.985 | 3.92 | 0.99 |
-| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_fall | 13 x 14 | 0.976 | 5.59 | 1.24 |
+| INVx8 | A | none | negative_unate | rise_transition | 15 x 21 | 0.935 | 7.33 | 2.05 |
+| INVx8 | A | none | negative_unate | cell_fall | 16 x 23 | 0.952 | 7.10 | 2.92 |
+| INVx8 | A | none | negative_unate | fall_transition | 15 x 19 | 0.932 | 6.66 | 1.78 |
+| NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 17 | 0.977 | 6.80 | 1.75 |
+| NAND2xp5 | A | none | negative_unate | rise_transition | 15 x 15 | 0.923 | 6.12 | 1.91 |
+| NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 16 | 0.930 | 6.24 | 1.45 |
+| NAND2xp5 | A | none | negative_unate | fall_transition | 11 x 13 | 0.961 | 4.91 | 0.96 |
+| NAND2xp5 | B | none | negative_unate | cell_rise | 15 x 18 | 0.941 | 7.18 | 2.02 |
+| NAND2xp5 | B | none | negative_unate | rise_transition | 15 x 16 | 0.884 | 6.45 | 1.58 |
+| NAND2xp5 | B | none | negative_unate | cell_fall | 15 x 18 | 0.906 | 6.94 | 1.80 |
+| NAND2xp5 | B | none | negative_unate | fall_transition | 14 x 15 | 0.973 | 5.71 | 1.44 |
+| NOR3xp33 | A | none | negative_unate | cell_rise | 14 x 15 | 0.995 | 5.95 | 1.26 |
+| NOR3xp33 | A | none | negative_unate | rise_transition | 14 x 12 | 0.955 | 4.20 | 0.96 |
+| NOR3xp33 | A | none | negative_unate | cell_fall | 15 x 17 | 0.988 | 6.65 | 1.79 |
+| NOR3xp33 | A | none | negative_unate | fall_transition | 15 x 15 | 0.960 | 6.15 | 1.49 |
+| NOR3xp33 | B | none | negative_unate | cell_rise | 13 x 14 | 0.927 | 5.18 | 1.40 |
+| NOR3xp33 | B | none | negative_unate | rise_transition | 10 x 12 | 0.851 | 3.66 | 0.85 |
+| NOR3xp33 | B | none | negative_unate | cell_fall | 15 x 17 | 0.861 | 6.27 | 1.57 |
+| NOR3xp33 | B | none | negative_unate | fall_transition | 13 x 14 | 0.966 | 5.82 | 1.72 |
+| NOR3xp33 | C | none | negative_unate | cell_rise | 13 x 13 | 0.982 | 4.04 | 0.98 |
+| NOR3xp33 | C | none | negative_unate | rise_transition | 9 x 11 | 0.828 | 2.58 | 0.83 |
+| NOR3xp33 | C | none | negative_unate | cell_fall | 14 x 16 | 0.967 | 5.98 | 1.55 |
+| NOR3xp33 | C | none | negative_unate | fall_transition | 12 x 14 | 0.959 | 5.41 | 1.23 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_rise | 14 x 16 | 0.964 | 6.35 | 1.34 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | rise_transition | 12 x 14 | 0.999 | 4.78 | 1.09 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_fall | 13 x 14 | 0.909 | 5.40 | 1.18 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | fall_transition | 11 x 13 | 0.914 | 4.39 | 0.91 |
+| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_rise | 13 x 14 | 0.952 | 5.42 | 1.24 |
+| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | rise_transition | 10 x 12 | 0.988 | 3.92 | 0.99 |
+| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_fall | 13 x 14 | 0.976 | 5.59 | 1.25 |
 | AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | fall_transition | 11 x 13 | 0.928 | 4.40 | 0.93 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_rise | 13 x 14 | 0.865 | 5.18 | 1.11 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | rise_transition | 10 x 12 | 0.955 | 3.82 | 0.95 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_fall | 13 x 14 | 0.953 | 5.54 | 1.21 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | fall_transition | 11 x 13 | 0.961 | 4.04 | 0.96 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_rise | 13 x 14 | 0.865 | 5.18 | 1.11 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | rise_transition | 10 x 12 | 0.955 | 3.82 | 0.95 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_fall | 13 x 14 | 0.910 | 5.40 | 1.18 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | fall_transition | 11 x 13 | 0.915 | 4.35 | 0.91 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_rise | 14 x 16 | 0.985 | 6.57 | 1.39 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | rise_transition | 14 x 14 | 0.789 | 4.95 | 1.16 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_fall | 14 x 15 | 0.999 | 5.91 | 1.49 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | fall_transition | 13 x 14 | 0.935 | 5.17 | 1.38 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_rise | 14 x 15 | 0.954 | 5.62 | 1.36 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | rise_transition | 12 x 12 | 0.994 | 4.14 | 0.99 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_fall | 14 x 17 | 0.936 | 6.11 | 1.54 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | fall_transition | 13 x 14 | 0.914 | 5.21 | 1.38 |
-| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | cell_rise | 13 x 14 | 0.937 | 5.34 | 1.24 |
-| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | rise_transition | 11 x 12 | 0.999 | 4.08 | 1.00 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_rise | 13 x 14 | 0.866 | 5.18 | 1.14 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | rise_transition | 10 x 12 | 0.956 | 3.79 | 0.96 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_fall | 13 x 14 | 0.953 | 5.54 | 1.23 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | fall_transition | 11 x 13 | 0.957 | 4.03 | 0.96 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_rise | 13 x 14 | 0.866 | 5.18 | 1.14 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | rise_transition | 10 x 12 | 0.956 | 3.79 | 0.96 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_fall | 13 x 14 | 0.909 | 5.40 | 1.18 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | fall_transition | 11 x 13 | 0.914 | 4.39 | 0.91 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_rise | 14 x 16 | 0.985 | 6.57 | 1.40 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | rise_transition | 14 x 14 | 0.790 | 4.96 | 1.16 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_fall | 14 x 15 | 0.998 | 5.91 | 1.49 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | fall_transition | 13 x 14 | 0.936 | 5.19 | 1.29 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_rise | 14 x 15 | 0.954 | 5.62 | 1.35 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | rise_transition | 13 x 12 | 0.992 | 4.18 | 0.99 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_fall | 14 x 17 | 0.935 | 6.11 | 1.54 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | fall_transition | 13 x 14 | 0.910 | 5.21 | 1.52 |
+| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | cell_rise | 13 x 14 | 0.937 | 5.34 | 1.25 |
+| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | rise_transition | 12 x 12 | 0.936 | 4.09 | 0.94 |
 | AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | cell_fall | 14 x 16 | 0.983 | 6.06 | 1.53 |
-| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | fall_transition | 13 x 14 | 0.928 | 4.83 | 1.17 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_rise | 13 x 14 | 0.937 | 5.34 | 1.24 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | rise_transition | 11 x 12 | 0.999 | 4.08 | 1.00 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_fall | 14 x 15 | 0.999 | 5.91 | 1.49 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | fall_transition | 13 x 14 | 0.935 | 5.17 | 1.38 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_rise | 16 x 18 | 0.954 | 7.08 | 1.83 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | rise_transition | 15 x 14 | 0.967 | 5.58 | 1.74 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_fall | 14 x 17 | 0.986 | 6.45 | 1.66 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | fall_transition | 14 x 14 | 0.968 | 5.54 | 1.33 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_rise | 14 x 16 | 0.889 | 6.20 | 1.52 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | rise_transition | 14 x 13 | 0.996 | 4.95 | 1.24 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_fall | 14 x 17 | 0.980 | 6.45 | 1.69 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | fall_transition | 13 x 14 | 0.997 | 5.20 | 1.33 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_rise | 14 x 16 | 0.996 | 6.51 | 1.74 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | rise_transition | 15 x 13 | 0.938 | 5.10 | 1.27 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_fall | 15 x 17 | 0.947 | 6.51 | 1.69 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | fall_transition | 14 x 14 | 0.980 | 5.59 | 1.33 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_rise | 14 x 16 | 0.889 | 6.20 | 1.52 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | rise_transition | 14 x 13 | 0.996 | 4.95 | 1.24 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_fall | 14 x 17 | 0.980 | 6.45 | 1.69 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | fall_transition | 13 x 14 | 0.997 | 5.20 | 1.33 |
-| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | cell_rise | 15 x 17 | 0.931 | 6.81 | 1.73 |
-| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | rise_transition | 14 x 14 | 0.965 | 5.45 | 1.56 |
+| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | fall_transition | 13 x 14 | 0.933 | 4.82 | 1.29 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_rise | 13 x 14 | 0.937 | 5.34 | 1.25 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | rise_transition | 12 x 12 | 0.936 | 4.09 | 0.94 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_fall | 14 x 15 | 0.998 | 5.91 | 1.49 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | fall_transition | 13 x 14 | 0.936 | 5.19 | 1.29 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_rise | 15 x 18 | 0.954 | 7.08 | 1.83 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | rise_transition | 16 x 14 | 0.968 | 5.55 | 1.79 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_fall | 14 x 17 | 0.987 | 6.45 | 1.68 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | fall_transition | 14 x 14 | 0.987 | 5.57 | 1.52 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_rise | 14 x 16 | 0.882 | 6.20 | 1.54 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | rise_transition | 15 x 13 | 0.904 | 4.95 | 1.24 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_fall | 14 x 17 | 0.987 | 6.45 | 1.66 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | fall_transition | 14 x 14 | 0.874 | 5.21 | 1.27 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_rise | 14 x 16 | 0.988 | 6.51 | 1.76 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | rise_transition | 15 x 13 | 0.938 | 5.12 | 1.29 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_fall | 15 x 17 | 0.946 | 6.51 | 1.70 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | fall_transition | 14 x 14 | 0.998 | 5.62 | 1.54 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_rise | 14 x 16 | 0.882 | 6.20 | 1.54 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | rise_transition | 15 x 13 | 0.904 | 4.95 | 1.24 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_fall | 14 x 17 | 0.987 | 6.45 | 1.66 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | fall_transition | 14 x 14 | 0.874 | 5.21 | 1.27 |
+| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | cell_rise | 15 x 17 | 0.926 | 6.81 | 1.73 |
+| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | rise_transition | 14 x 14 | 0.972 | 5.45 | 1.52 |
 | AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | cell_fall | 14 x 16 | 0.846 | 5.86 | 1.34 |
-| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 13 | 0.951 | 4.69 | 0.95 |
+| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 13 | 0.952 | 4.66 | 0.95 |
 | AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | cell_rise | 14 x 15 | 0.937 | 5.91 | 1.35 |
-| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | rise_transition | 12 x 13 | 0.982 | 4.64 | 0.98 |
-| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | cell_fall | 14 x 15 | 0.997 | 5.86 | 1.34 |
-| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | fall_transition | 11 x 13 | 0.934 | 4.33 | 0.93 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_rise | 14 x 16 | 0.902 | 6.22 | 1.51 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | rise_transition | 14 x 13 | 0.950 | 4.79 | 1.01 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_fall | 14 x 16 | 0.855 | 5.91 | 1.35 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 13 | 0.953 | 4.69 | 0.95 |
+| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | rise_transition | 12 x 13 | 0.982 | 4.62 | 0.98 |
+| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | cell_fall | 14 x 15 | 0.996 | 5.86 | 1.38 |
+| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | fall_transition | 11 x 12 | 0.974 | 4.34 | 0.97 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_rise | 14 x 16 | 0.907 | 6.22 | 1.52 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | rise_transition | 14 x 13 | 0.944 | 4.80 | 1.01 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_fall | 14 x 16 | 0.852 | 5.91 | 1.36 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 13 | 0.952 | 4.68 | 0.95 |
 | AOI22xp5 | B1 | none (slowest state) | negative_unate | cell_rise | 14 x 15 | 0.937 | 5.91 | 1.35 |
-| AOI22xp5 | B1 | none (slowest state) | negative_unate | rise_transition | 12 x 13 | 0.982 | 4.64 | 0.98 |
-| AOI22xp5 | B1 | none (slowest state) | negative_unate | cell_fall | 14 x 15 | 0.997 | 5.86 | 1.34 |
-| AOI22xp5 | B1 | none (slowest state) | negative_unate | fall_transition | 11 x 13 | 0.934 | 4.33 | 0.93 |
-| XNOR2xp5 | A | !B | negative_unate | cell_rise | 13 x 14 | 0.920 | 5.28 | 1.21 |
-| XNOR2xp5 | A | !B | negative_unate | rise_transition | 10 x 12 | 0.982 | 3.69 | 0.98 |
-| XNOR2xp5 | A | !B | negative_unate | cell_fall | 13 x 14 | 0.944 | 5.48 | 1.21 |
-| XNOR2xp5 | A | !B | negative_unate | fall_transition | 11 x 13 | 0.904 | 4.18 | 0.90 |
-| XNOR2xp5 | A | B | positive_unate | cell_rise | 10 x 12 | 0.949 | 2.74 | 0.95 |
-| XNOR2xp5 | A | B | positive_unate | rise_transition | 7 x 9 | 0.921 | 0.92 | 0.92 |
-| XNOR2xp5 | A | B | positive_unate | cell_fall | 11 x 11 | 0.983 | 3.12 | 0.98 |
-| XNOR2xp5 | A | B | positive_unate | fall_transition | 8 x 9 | 0.579 | 1.52 | 0.58 |
-| XNOR2xp5 | B | !A | negative_unate | cell_rise | 14 x 15 | 0.965 | 6.03 | 1.43 |
-| XNOR2xp5 | B | !A | negative_unate | rise_transition | 12 x 13 | 0.991 | 4.51 | 0.99 |
-| XNOR2xp5 | B | !A | negative_unate | cell_fall | 14 x 15 | 0.972 | 5.73 | 1.31 |
-| XNOR2xp5 | B | !A | negative_unate | fall_transition | 11 x 13 | 0.943 | 4.44 | 0.94 |
-| XNOR2xp5 | B | A | positive_unate | cell_rise | 11 x 11 | 0.971 | 2.83 | 0.97 |
-| XNOR2xp5 | B | A | positive_unate | rise_transition | 8 x 9 | 0.828 | 1.29 | 0.83 |
+| AOI22xp5 | B1 | none (slowest state) | negative_unate | rise_transition | 12 x 13 | 0.982 | 4.62 | 0.98 |
+| AOI22xp5 | B1 | none (slowest state) | negative_unate | cell_fall | 14 x 15 | 0.996 | 5.86 | 1.38 |
+| AOI22xp5 | B1 | none (slowest state) | negative_unate | fall_transition | 11 x 12 | 0.974 | 4.34 | 0.97 |
+| XNOR2xp5 | A | !B | negative_unate | cell_rise | 13 x 14 | 0.921 | 5.28 | 1.24 |
+| XNOR2xp5 | A | !B | negative_unate | rise_transition | 10 x 12 | 0.984 | 3.67 | 0.98 |
+| XNOR2xp5 | A | !B | negative_unate | cell_fall | 13 x 14 | 0.944 | 5.48 | 1.20 |
+| XNOR2xp5 | A | !B | negative_unate | fall_transition | 11 x 13 | 0.904 | 4.20 | 0.90 |
+| XNOR2xp5 | A | B | positive_unate | cell_rise | 10 x 12 | 0.964 | 2.76 | 0.96 |
+| XNOR2xp5 | A | B | positive_unate | rise_transition | 7 x 9 | 0.889 | 0.89 | 0.89 |
+| XNOR2xp5 | A | B | positive_unate | cell_fall | 11 x 11 | 0.981 | 3.13 | 0.98 |
+| XNOR2xp5 | A | B | positive_unate | fall_transition | 8 x 9 | 0.584 | 1.53 | 0.58 |
+| XNOR2xp5 | B | !A | negative_unate | cell_rise | 14 x 15 | 0.965 | 6.04 | 1.43 |
+| XNOR2xp5 | B | !A | negative_unate | rise_transition | 12 x 13 | 0.994 | 4.49 | 0.99 |
+| XNOR2xp5 | B | !A | negative_unate | cell_fall | 14 x 15 | 0.972 | 5.73 | 1.30 |
+| XNOR2xp5 | B | !A | negative_unate | fall_transition | 11 x 13 | 0.944 | 4.49 | 0.94 |
+| XNOR2xp5 | B | A | positive_unate | cell_rise | 11 x 11 | 0.964 | 2.82 | 0.96 |
+| XNOR2xp5 | B | A | positive_unate | rise_transition | 8 x 9 | 0.825 | 1.27 | 0.82 |
 | XNOR2xp5 | B | A | positive_unate | cell_fall | 10 x 11 | 0.975 | 2.80 | 0.97 |
-| XNOR2xp5 | B | A | positive_unate | fall_transition | 8 x 9 | 0.516 | 1.00 | 0.52 |
+| XNOR2xp5 | B | A | positive_unate | fall_transition | 7 x 9 | 0.997 | 1.00 | 1.00 |
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 163 | 17.4 s | 8.5 s | 8.9 s | 0.078 (rise delay) |
-| INVx8 | A | none | 163 | 65.1 s | 31.8 s | 33.3 s | 0.117 (rise slew) |
-| NAND2xp5 | A | B=1 | 163 | 22.5 s | 11.0 s | 11.5 s | 0.111 (fall slew) |
-| NAND2xp5 | B | A=1 | 163 | 20.3 s | 9.9 s | 10.4 s | 0.097 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 163 | 34.9 s | 17.0 s | 17.9 s | 0.133 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 163 | 29.8 s | 14.6 s | 15.2 s | 0.109 (fall slew) |
-| NOR3xp33 | C | A=0 B=0 | 163 | 28.2 s | 13.8 s | 14.4 s | 0.112 (fall slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 163 | 35.5 s | 17.3 s | 18.2 s | 0.107 (fall slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 163 | 33.6 s | 16.4 s | 17.2 s | 0.090 (fall slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 163 | 32.6 s | 15.9 s | 16.7 s | 0.100 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 163 | 35.7 s | 17.4 s | 18.3 s | 0.095 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 163 | 37.0 s | 18.1 s | 18.9 s | 0.091 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 163 | 33.6 s | 16.4 s | 17.2 s | 0.097 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 163 | 34.4 s | 16.8 s | 17.6 s | 0.094 (rise delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 163 | 33.6 s | 16.4 s | 17.2 s | 0.109 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 163 | 33.5 s | 16.4 s | 17.1 s | 0.092 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 163 | 35.3 s | 17.3 s | 18.1 s | 0.100 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 163 | 34.9 s | 17.1 s | 17.9 s | 0.102 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 163 | 40.1 s | 19.6 s | 20.5 s | 0.100 (fall slew) |
-| XNOR2xp5 | A | B=0 | 163 | 53.8 s | 26.3 s | 27.5 s | 0.113 (fall slew) |
-| XNOR2xp5 | A | B=1 | 163 | 54.0 s | 27.6 s | 26.4 s | 0.030 (fall delay) |
-| XNOR2xp5 | B | A=0 | 163 | 46.2 s | 22.6 s | 23.6 s | 0.107 (fall slew) |
-| XNOR2xp5 | B | A=1 | 163 | 50.8 s | 26.0 s | 24.8 s | 0.044 (rise slew) |
+| INVx2 | A | none | 163 | 10.6 s | 5.2 s | 5.4 s | 0.078 (rise delay) |
+| INVx8 | A | none | 163 | 35.6 s | 17.4 s | 18.2 s | 0.118 (rise slew) |
+| NAND2xp5 | A | B=1 | 163 | 12.0 s | 5.9 s | 6.1 s | 0.109 (fall slew) |
+| NAND2xp5 | B | A=1 | 163 | 11.8 s | 5.8 s | 6.0 s | 0.102 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 163 | 22.8 s | 11.1 s | 11.7 s | 0.135 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 163 | 17.5 s | 8.6 s | 8.9 s | 0.107 (fall slew) |
+| NOR3xp33 | C | A=0 B=0 | 163 | 18.0 s | 8.8 s | 9.2 s | 0.108 (fall slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 163 | 21.4 s | 10.4 s | 10.9 s | 0.094 (fall slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 163 | 22.9 s | 11.2 s | 11.7 s | 0.091 (fall slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 163 | 22.1 s | 10.8 s | 11.3 s | 0.102 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 163 | 22.6 s | 11.0 s | 11.5 s | 0.096 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 163 | 22.8 s | 11.1 s | 11.7 s | 0.090 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 163 | 23.0 s | 11.2 s | 11.7 s | 0.100 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 163 | 21.1 s | 10.3 s | 10.8 s | 0.093 (rise delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 163 | 21.4 s | 10.5 s | 10.9 s | 0.110 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 163 | 20.8 s | 10.2 s | 10.6 s | 0.094 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 163 | 20.4 s | 10.0 s | 10.4 s | 0.096 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 163 | 20.7 s | 10.1 s | 10.6 s | 0.105 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 163 | 20.6 s | 10.1 s | 10.5 s | 0.099 (fall slew) |
+| XNOR2xp5 | A | B=0 | 163 | 29.8 s | 14.6 s | 15.2 s | 0.108 (fall slew) |
+| XNOR2xp5 | A | B=1 | 163 | 32.7 s | 16.7 s | 16.0 s | 0.030 (fall delay) |
+| XNOR2xp5 | B | A=0 | 163 | 28.2 s | 13.8 s | 14.4 s | 0.097 (rise delay) |
+| XNOR2xp5 | B | A=1 | 163 | 31.2 s | 15.9 s | 15.2 s | 0.038 (rise slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## R at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner ff` at commit 0a86f1d; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner ff` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
@@ -438,11 +434,11 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 | INVx2 | A | none | negative_unate | cell_rise | 16 x 19 | 0.882 | 7.59 | 2.10 |
 | INVx2 | A | none | negative_unate | rise_transition | 15 x 17 | 0.921 | 6.50 | 1.70 |
 | INVx2 | A | none | negative_unate | cell_fall | 15 x 18 | 0.996 | 7.84 | 2.00 |
-| INVx2 | A | none | negative_unate | fall_transition | 15 x 16 | 0.931 | 5.80 | 1.54 |
+| INVx2 | A | none | negative_unate | fall_transition | 14 x 16 | 0.982 | 5.80 | 1.54 |
 | INVx8 | A | none | negative_unate | cell_rise | 16 x 21 | 0.876 | 7.44 | 2.33 |
 | INVx8 | A | none | negative_unate | rise_transition | 15 x 18 | 0.824 | 6.05 | 1.59 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.987 | 7.74 | 2.46 |
-| INVx8 | A | none | negative_unate | fall_transition | 14 x 17 | 0.881 | 5.30 | 1.71 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.987 | 7.74 | 2.39 |
+| INVx8 | A | none | negative_unate | fall_transition | 14 x 17 | 0.883 | 5.30 | 1.71 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 14 | 0.948 | 6.83 | 1.44 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 14 x 15 | 0.835 | 6.03 | 1.04 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 15 | 0.883 | 6.10 | 1.32 |
@@ -546,35 +542,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 163 | 16.3 s | 7.9 s | 8.3 s | 0.085 (rise delay) |
-| INVx8 | A | none | 165 | 57.6 s | 28.0 s | 29.6 s | 0.087 (rise delay) |
-| NAND2xp5 | A | B=1 | 85 | 9.8 s | 4.8 s | 5.0 s | 0.101 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 9.5 s | 4.6 s | 4.8 s | 0.107 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 15.6 s | 7.6 s | 8.0 s | 0.104 (rise delay) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 14.1 s | 6.9 s | 7.2 s | 0.103 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 14.5 s | 7.1 s | 7.4 s | 0.103 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 19.6 s | 9.6 s | 10.0 s | 0.104 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 17.8 s | 8.7 s | 9.1 s | 0.101 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 17.9 s | 8.7 s | 9.1 s | 0.103 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 19.4 s | 9.5 s | 9.9 s | 0.107 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 17.5 s | 8.6 s | 9.0 s | 0.109 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 17.4 s | 8.5 s | 8.9 s | 0.108 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 16.8 s | 8.2 s | 8.6 s | 0.106 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 17.3 s | 8.5 s | 8.9 s | 0.108 (fall delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 18.2 s | 8.9 s | 9.3 s | 0.108 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 18.8 s | 9.2 s | 9.6 s | 0.100 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 19.5 s | 9.5 s | 10.0 s | 0.097 (fall delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 19.1 s | 9.4 s | 9.8 s | 0.104 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 27.1 s | 13.3 s | 13.9 s | 0.101 (fall delay) |
-| XNOR2xp5 | A | B=1 | 85 | 28.9 s | 14.8 s | 14.1 s | 0.057 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 25.2 s | 12.3 s | 12.9 s | 0.098 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 28.0 s | 14.3 s | 13.7 s | 0.056 (rise delay) |
+| INVx2 | A | none | 163 | 10.2 s | 5.0 s | 5.2 s | 0.085 (rise delay) |
+| INVx8 | A | none | 165 | 34.9 s | 17.0 s | 17.9 s | 0.087 (rise delay) |
+| NAND2xp5 | A | B=1 | 85 | 6.4 s | 3.1 s | 3.2 s | 0.101 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 6.2 s | 3.0 s | 3.2 s | 0.107 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 10.2 s | 5.0 s | 5.2 s | 0.104 (rise delay) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 8.8 s | 4.3 s | 4.5 s | 0.103 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 8.9 s | 4.4 s | 4.6 s | 0.103 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.7 s | 5.7 s | 6.0 s | 0.104 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.101 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 11.3 s | 5.5 s | 5.8 s | 0.103 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 11.8 s | 5.8 s | 6.0 s | 0.107 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.109 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.108 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 10.7 s | 5.2 s | 5.5 s | 0.106 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 10.8 s | 5.3 s | 5.5 s | 0.108 (fall delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.108 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.8 s | 5.8 s | 6.0 s | 0.100 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 11.3 s | 5.5 s | 5.8 s | 0.097 (fall delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.104 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 14.6 s | 7.2 s | 7.5 s | 0.101 (fall delay) |
+| XNOR2xp5 | A | B=1 | 85 | 16.8 s | 8.6 s | 8.2 s | 0.057 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 15.2 s | 7.5 s | 7.8 s | 0.098 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 16.5 s | 8.4 s | 8.1 s | 0.056 (rise delay) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner tt` at commit 0a86f1d; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner tt` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B1 is left out: AOI22xp5_ASAP7_75t_L B1 fall_transition table against the model +5.07% at 310 ps, 1.125 fF, 10.15 of its share with 25 points an axis at most.
 
@@ -585,11 +581,11 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 | INVx2 | A | none | negative_unate | cell_rise | 15 x 18 | 0.972 | 6.56 | 1.84 |
 | INVx2 | A | none | negative_unate | rise_transition | 15 x 15 | 0.937 | 4.72 | 1.31 |
 | INVx2 | A | none | negative_unate | cell_fall | 15 x 18 | 0.985 | 7.61 | 2.32 |
-| INVx2 | A | none | negative_unate | fall_transition | 14 x 15 | 0.980 | 5.05 | 1.31 |
+| INVx2 | A | none | negative_unate | fall_transition | 14 x 15 | 0.978 | 5.05 | 1.31 |
 | INVx8 | A | none | negative_unate | cell_rise | 15 x 19 | 0.955 | 6.41 | 2.20 |
 | INVx8 | A | none | negative_unate | rise_transition | 14 x 15 | 0.936 | 4.27 | 1.54 |
 | INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.977 | 7.50 | 2.27 |
-| INVx8 | A | none | negative_unate | fall_transition | 14 x 16 | 0.966 | 4.59 | 1.20 |
+| INVx8 | A | none | negative_unate | fall_transition | 14 x 16 | 0.921 | 4.59 | 1.20 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 14 | 0.835 | 5.69 | 1.11 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 13 x 13 | 0.866 | 4.10 | 0.87 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 14 | 0.937 | 6.06 | 1.31 |
@@ -689,180 +685,180 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 164 | 15.6 s | 7.6 s | 8.0 s | 0.091 (fall delay) |
-| INVx8 | A | none | 170 | 57.2 s | 27.9 s | 29.3 s | 0.092 (fall delay) |
-| NAND2xp5 | A | B=1 | 85 | 9.7 s | 4.7 s | 4.9 s | 0.101 (fall delay) |
-| NAND2xp5 | B | A=1 | 85 | 10.0 s | 4.9 s | 5.1 s | 0.113 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 14.1 s | 6.9 s | 7.2 s | 0.110 (fall delay) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 13.9 s | 6.8 s | 7.1 s | 0.109 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 14.0 s | 6.9 s | 7.1 s | 0.107 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 18.0 s | 8.8 s | 9.2 s | 0.098 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 17.5 s | 8.6 s | 8.9 s | 0.100 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 17.1 s | 8.4 s | 8.8 s | 0.100 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 16.8 s | 8.2 s | 8.6 s | 0.101 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 17.1 s | 8.4 s | 8.7 s | 0.103 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 17.7 s | 8.7 s | 9.1 s | 0.103 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 17.8 s | 8.7 s | 9.1 s | 0.102 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 18.8 s | 9.2 s | 9.6 s | 0.106 (fall delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 19.5 s | 9.5 s | 10.0 s | 0.106 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 19.8 s | 9.7 s | 10.1 s | 0.096 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 20.9 s | 10.2 s | 10.7 s | 0.100 (fall delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 18.6 s | 9.1 s | 9.5 s | 0.100 (fall delay) |
-| XNOR2xp5 | A | B=0 | 85 | 24.7 s | 12.1 s | 12.6 s | 0.099 (fall delay) |
-| XNOR2xp5 | A | B=1 | 85 | 26.3 s | 13.4 s | 12.9 s | 0.043 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 24.6 s | 12.0 s | 12.6 s | 0.101 (fall delay) |
-| XNOR2xp5 | B | A=1 | 85 | 25.9 s | 13.2 s | 12.6 s | 0.044 (rise delay) |
+| INVx2 | A | none | 164 | 10.1 s | 4.9 s | 5.2 s | 0.091 (fall delay) |
+| INVx8 | A | none | 170 | 35.9 s | 17.5 s | 18.4 s | 0.092 (fall delay) |
+| NAND2xp5 | A | B=1 | 85 | 6.4 s | 3.1 s | 3.3 s | 0.101 (fall delay) |
+| NAND2xp5 | B | A=1 | 85 | 6.1 s | 3.0 s | 3.1 s | 0.113 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 8.7 s | 4.2 s | 4.4 s | 0.110 (fall delay) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 8.7 s | 4.3 s | 4.4 s | 0.109 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 8.9 s | 4.4 s | 4.5 s | 0.107 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.098 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.100 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 10.9 s | 5.3 s | 5.5 s | 0.100 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 10.6 s | 5.2 s | 5.4 s | 0.101 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.103 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 10.8 s | 5.3 s | 5.5 s | 0.103 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 10.5 s | 5.1 s | 5.4 s | 0.102 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 10.7 s | 5.2 s | 5.5 s | 0.106 (fall delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 10.7 s | 5.2 s | 5.5 s | 0.106 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.5 s | 5.6 s | 5.9 s | 0.096 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.100 (fall delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 10.8 s | 5.3 s | 5.5 s | 0.100 (fall delay) |
+| XNOR2xp5 | A | B=0 | 85 | 14.3 s | 7.0 s | 7.3 s | 0.099 (fall delay) |
+| XNOR2xp5 | A | B=1 | 85 | 16.9 s | 8.6 s | 8.3 s | 0.043 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 15.5 s | 7.6 s | 7.9 s | 0.101 (fall delay) |
+| XNOR2xp5 | B | A=1 | 85 | 15.8 s | 8.1 s | 7.7 s | 0.044 (rise delay) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner ss` at commit 0a86f1d; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner ss` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 15 x 19 | 0.901 | 7.02 | 1.78 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 16 | 0.911 | 5.11 | 1.68 |
+| INVx2 | A | none | negative_unate | cell_rise | 15 x 19 | 0.902 | 7.02 | 1.78 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 16 | 0.911 | 5.11 | 1.61 |
 | INVx2 | A | none | negative_unate | cell_fall | 17 x 21 | 0.833 | 7.42 | 2.06 |
-| INVx2 | A | none | negative_unate | fall_transition | 15 x 16 | 0.980 | 5.11 | 1.50 |
+| INVx2 | A | none | negative_unate | fall_transition | 15 x 15 | 0.980 | 5.11 | 1.50 |
 | INVx8 | A | none | negative_unate | cell_rise | 15 x 21 | 0.872 | 6.93 | 2.27 |
-| INVx8 | A | none | negative_unate | rise_transition | 15 x 17 | 0.860 | 4.86 | 1.48 |
-| INVx8 | A | none | negative_unate | cell_fall | 17 x 23 | 0.826 | 7.37 | 2.79 |
+| INVx8 | A | none | negative_unate | rise_transition | 15 x 17 | 0.860 | 4.86 | 1.44 |
+| INVx8 | A | none | negative_unate | cell_fall | 17 x 22 | 0.989 | 7.37 | 2.79 |
 | INVx8 | A | none | negative_unate | fall_transition | 14 x 16 | 0.965 | 4.87 | 1.61 |
-| NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 17 | 0.880 | 5.67 | 1.54 |
-| NAND2xp5 | A | none | negative_unate | rise_transition | 13 x 14 | 0.983 | 4.03 | 1.40 |
-| NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 18 | 0.826 | 6.28 | 1.61 |
-| NAND2xp5 | A | none | negative_unate | fall_transition | 11 x 12 | 0.847 | 3.10 | 0.85 |
-| NAND2xp5 | B | none | negative_unate | cell_rise | 15 x 17 | 0.972 | 6.13 | 1.72 |
-| NAND2xp5 | B | none | negative_unate | rise_transition | 14 x 14 | 0.988 | 4.43 | 1.72 |
-| NAND2xp5 | B | none | negative_unate | cell_fall | 15 x 18 | 0.985 | 7.03 | 1.73 |
-| NAND2xp5 | B | none | negative_unate | fall_transition | 13 x 14 | 0.984 | 4.00 | 1.04 |
-| NOR3xp33 | A | none | negative_unate | cell_rise | 13 x 14 | 0.952 | 4.92 | 1.16 |
-| NOR3xp33 | A | none | negative_unate | rise_transition | 11 x 12 | 0.940 | 2.66 | 0.94 |
-| NOR3xp33 | A | none | negative_unate | cell_fall | 15 x 18 | 0.983 | 7.13 | 2.01 |
-| NOR3xp33 | A | none | negative_unate | fall_transition | 14 x 14 | 0.949 | 4.53 | 1.17 |
-| NOR3xp33 | B | none | negative_unate | cell_rise | 13 x 14 | 0.816 | 4.19 | 0.88 |
-| NOR3xp33 | B | none | negative_unate | rise_transition | 9 x 10 | 0.939 | 2.20 | 0.94 |
-| NOR3xp33 | B | none | negative_unate | cell_fall | 15 x 18 | 0.899 | 6.68 | 2.05 |
-| NOR3xp33 | B | none | negative_unate | fall_transition | 13 x 14 | 0.936 | 4.21 | 1.09 |
-| NOR3xp33 | C | none | negative_unate | cell_rise | 11 x 13 | 0.942 | 3.15 | 0.94 |
-| NOR3xp33 | C | none | negative_unate | rise_transition | 8 x 9 | 0.953 | 2.04 | 0.95 |
-| NOR3xp33 | C | none | negative_unate | cell_fall | 15 x 17 | 0.961 | 6.28 | 1.97 |
-| NOR3xp33 | C | none | negative_unate | fall_transition | 12 x 14 | 0.918 | 3.90 | 1.06 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_rise | 14 x 15 | 0.962 | 5.36 | 1.48 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | rise_transition | 11 x 14 | 0.888 | 3.52 | 1.03 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_fall | 14 x 15 | 0.865 | 5.48 | 1.25 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | fall_transition | 11 x 12 | 0.974 | 3.13 | 0.97 |
-| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_rise | 13 x 13 | 0.860 | 4.32 | 0.86 |
-| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | rise_transition | 9 x 12 | 0.963 | 2.79 | 0.96 |
-| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_fall | 14 x 15 | 0.908 | 5.70 | 1.30 |
-| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | fall_transition | 10 x 11 | 0.993 | 2.99 | 0.99 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_rise | 12 x 13 | 0.975 | 4.25 | 0.97 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | rise_transition | 9 x 12 | 0.942 | 2.67 | 0.94 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_fall | 14 x 15 | 0.883 | 5.59 | 1.26 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | fall_transition | 10 x 12 | 0.962 | 2.87 | 0.96 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_rise | 12 x 13 | 0.975 | 4.25 | 0.97 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | rise_transition | 9 x 12 | 0.942 | 2.67 | 0.94 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_fall | 14 x 15 | 0.865 | 5.48 | 1.25 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | fall_transition | 11 x 12 | 0.974 | 3.13 | 0.97 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_rise | 15 x 15 | 0.969 | 5.78 | 1.62 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | rise_transition | 11 x 14 | 0.954 | 3.71 | 0.97 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_fall | 14 x 16 | 0.976 | 5.82 | 1.80 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | fall_transition | 11 x 14 | 0.931 | 3.60 | 1.00 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_rise | 13 x 13 | 0.974 | 4.67 | 0.97 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | rise_transition | 11 x 12 | 0.872 | 2.99 | 0.87 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_fall | 15 x 17 | 0.924 | 6.09 | 1.87 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | fall_transition | 11 x 14 | 0.939 | 3.60 | 1.01 |
-| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | cell_rise | 13 x 13 | 0.896 | 4.61 | 0.90 |
-| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | rise_transition | 9 x 12 | 0.991 | 2.91 | 0.99 |
-| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | cell_fall | 15 x 16 | 0.973 | 5.94 | 1.78 |
-| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | fall_transition | 11 x 14 | 0.935 | 3.34 | 1.02 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_rise | 13 x 13 | 0.896 | 4.61 | 0.90 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | rise_transition | 9 x 12 | 0.991 | 2.91 | 0.99 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_fall | 14 x 16 | 0.976 | 5.82 | 1.80 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | fall_transition | 11 x 14 | 0.931 | 3.60 | 1.00 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_rise | 15 x 18 | 0.861 | 6.19 | 1.74 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | rise_transition | 16 x 14 | 0.867 | 4.12 | 1.15 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_fall | 15 x 18 | 0.891 | 6.40 | 1.57 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | fall_transition | 11 x 14 | 0.981 | 3.88 | 1.02 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_rise | 14 x 16 | 0.946 | 5.48 | 1.07 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | rise_transition | 11 x 14 | 0.998 | 3.22 | 1.03 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_fall | 15 x 18 | 0.890 | 6.47 | 1.57 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | fall_transition | 11 x 14 | 0.988 | 3.82 | 0.99 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_rise | 15 x 17 | 0.810 | 5.64 | 1.16 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | rise_transition | 11 x 14 | 0.983 | 3.28 | 1.21 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_fall | 15 x 18 | 0.925 | 6.64 | 1.60 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | fall_transition | 11 x 14 | 0.982 | 4.02 | 1.02 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_rise | 14 x 16 | 0.946 | 5.48 | 1.07 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | rise_transition | 11 x 14 | 0.998 | 3.22 | 1.03 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_fall | 15 x 18 | 0.890 | 6.47 | 1.57 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | fall_transition | 11 x 14 | 0.988 | 3.82 | 0.99 |
-| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | cell_rise | 15 x 15 | 0.975 | 5.73 | 1.79 |
-| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | rise_transition | 11 x 14 | 0.994 | 3.81 | 0.99 |
-| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | cell_fall | 14 x 15 | 0.963 | 5.87 | 1.37 |
-| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 12 | 0.837 | 3.32 | 0.84 |
-| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | cell_rise | 13 x 14 | 0.973 | 5.00 | 0.97 |
-| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | rise_transition | 11 x 14 | 0.949 | 2.92 | 0.96 |
-| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | cell_fall | 14 x 15 | 0.965 | 5.96 | 1.38 |
-| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | fall_transition | 11 x 12 | 0.835 | 3.20 | 0.84 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_rise | 14 x 13 | 0.992 | 5.17 | 1.02 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | rise_transition | 11 x 14 | 0.878 | 3.10 | 0.99 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_fall | 14 x 15 | 0.992 | 6.07 | 1.42 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 12 | 0.973 | 3.30 | 0.97 |
-| AOI22xp5 | B1 | none (slowest state) | negative_unate | cell_rise | 13 x 14 | 0.973 | 5.00 | 0.97 |
-| AOI22xp5 | B1 | none (slowest state) | negative_unate | rise_transition | 11 x 14 | 0.949 | 2.92 | 0.96 |
-| AOI22xp5 | B1 | none (slowest state) | negative_unate | cell_fall | 14 x 15 | 0.965 | 5.96 | 1.38 |
-| AOI22xp5 | B1 | none (slowest state) | negative_unate | fall_transition | 11 x 12 | 0.835 | 3.20 | 0.84 |
-| XNOR2xp5 | A | !B | negative_unate | cell_rise | 13 x 13 | 0.838 | 4.33 | 0.84 |
-| XNOR2xp5 | A | !B | negative_unate | rise_transition | 9 x 12 | 0.995 | 2.86 | 0.99 |
-| XNOR2xp5 | A | !B | negative_unate | cell_fall | 14 x 15 | 0.899 | 5.62 | 1.30 |
-| XNOR2xp5 | A | !B | negative_unate | fall_transition | 9 x 11 | 0.991 | 2.88 | 0.99 |
-| XNOR2xp5 | A | B | positive_unate | cell_rise | 10 x 9 | 0.901 | 1.94 | 0.90 |
-| XNOR2xp5 | A | B | positive_unate | rise_transition | 7 x 9 | 0.439 | 0.44 | 0.44 |
-| XNOR2xp5 | A | B | positive_unate | cell_fall | 10 x 9 | 0.978 | 2.35 | 0.98 |
-| XNOR2xp5 | A | B | positive_unate | fall_transition | 8 x 9 | 0.623 | 1.38 | 0.62 |
-| XNOR2xp5 | B | !A | negative_unate | cell_rise | 13 x 14 | 0.983 | 5.08 | 1.01 |
-| XNOR2xp5 | B | !A | negative_unate | rise_transition | 11 x 14 | 0.949 | 2.97 | 0.95 |
-| XNOR2xp5 | B | !A | negative_unate | cell_fall | 14 x 15 | 0.965 | 5.95 | 1.41 |
-| XNOR2xp5 | B | !A | negative_unate | fall_transition | 10 x 12 | 0.997 | 3.20 | 1.00 |
-| XNOR2xp5 | B | A | positive_unate | cell_rise | 11 x 9 | 0.983 | 2.20 | 0.98 |
-| XNOR2xp5 | B | A | positive_unate | rise_transition | 7 x 9 | 0.709 | 0.71 | 0.71 |
-| XNOR2xp5 | B | A | positive_unate | cell_fall | 10 x 9 | 0.940 | 2.38 | 0.94 |
-| XNOR2xp5 | B | A | positive_unate | fall_transition | 7 x 9 | 0.881 | 0.88 | 0.88 |
+| NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 15 | 0.880 | 5.66 | 1.11 |
+| NAND2xp5 | A | none | negative_unate | rise_transition | 12 x 12 | 1.000 | 4.04 | 1.00 |
+| NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 16 | 0.839 | 6.28 | 1.25 |
+| NAND2xp5 | A | none | negative_unate | fall_transition | 11 x 10 | 0.924 | 3.10 | 0.92 |
+| NAND2xp5 | B | none | negative_unate | cell_rise | 15 x 15 | 0.972 | 6.12 | 1.35 |
+| NAND2xp5 | B | none | negative_unate | rise_transition | 15 x 12 | 0.978 | 4.38 | 1.05 |
+| NAND2xp5 | B | none | negative_unate | cell_fall | 15 x 16 | 0.985 | 7.03 | 1.50 |
+| NAND2xp5 | B | none | negative_unate | fall_transition | 13 x 12 | 0.976 | 3.99 | 0.98 |
+| NOR3xp33 | A | none | negative_unate | cell_rise | 13 x 12 | 0.949 | 4.90 | 0.95 |
+| NOR3xp33 | A | none | negative_unate | rise_transition | 11 x 10 | 0.920 | 2.58 | 0.92 |
+| NOR3xp33 | A | none | negative_unate | cell_fall | 15 x 16 | 0.983 | 7.13 | 1.55 |
+| NOR3xp33 | A | none | negative_unate | fall_transition | 14 x 12 | 0.900 | 4.45 | 0.91 |
+| NOR3xp33 | B | none | negative_unate | cell_rise | 12 x 12 | 0.983 | 4.17 | 0.98 |
+| NOR3xp33 | B | none | negative_unate | rise_transition | 9 x 8 | 0.995 | 2.47 | 0.99 |
+| NOR3xp33 | B | none | negative_unate | cell_fall | 15 x 16 | 0.899 | 6.69 | 1.87 |
+| NOR3xp33 | B | none | negative_unate | fall_transition | 13 x 12 | 0.914 | 4.19 | 0.91 |
+| NOR3xp33 | C | none | negative_unate | cell_rise | 11 x 11 | 0.920 | 3.15 | 0.92 |
+| NOR3xp33 | C | none | negative_unate | rise_transition | 8 x 7 | 0.808 | 1.99 | 0.81 |
+| NOR3xp33 | C | none | negative_unate | cell_fall | 15 x 16 | 0.830 | 6.28 | 1.18 |
+| NOR3xp33 | C | none | negative_unate | fall_transition | 12 x 12 | 0.906 | 3.87 | 0.91 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_rise | 14 x 13 | 0.989 | 5.36 | 1.04 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | rise_transition | 11 x 12 | 0.888 | 3.48 | 0.89 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_fall | 14 x 13 | 0.865 | 5.47 | 1.02 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | fall_transition | 11 x 10 | 0.977 | 3.16 | 0.98 |
+| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_rise | 13 x 11 | 0.862 | 4.31 | 0.86 |
+| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | rise_transition | 9 x 10 | 0.964 | 2.78 | 0.96 |
+| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_fall | 14 x 13 | 0.908 | 5.70 | 1.09 |
+| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | fall_transition | 10 x 9 | 0.995 | 3.02 | 0.99 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_rise | 12 x 11 | 0.980 | 4.25 | 0.98 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | rise_transition | 9 x 9 | 0.993 | 2.74 | 0.99 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_fall | 14 x 13 | 0.884 | 5.59 | 1.05 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | fall_transition | 10 x 9 | 0.961 | 2.92 | 0.96 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_rise | 12 x 11 | 0.980 | 4.25 | 0.98 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | rise_transition | 9 x 9 | 0.993 | 2.74 | 0.99 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_fall | 14 x 13 | 0.865 | 5.47 | 1.02 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | fall_transition | 11 x 10 | 0.977 | 3.16 | 0.98 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_rise | 15 x 13 | 0.970 | 5.78 | 1.16 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | rise_transition | 11 x 12 | 0.956 | 3.73 | 0.96 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_fall | 14 x 14 | 0.972 | 5.82 | 1.10 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | fall_transition | 11 x 12 | 0.927 | 3.57 | 0.93 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_rise | 13 x 11 | 0.974 | 4.67 | 0.97 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | rise_transition | 10 x 11 | 0.980 | 2.95 | 0.98 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_fall | 15 x 16 | 0.825 | 6.09 | 1.18 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | fall_transition | 11 x 12 | 0.936 | 3.59 | 0.94 |
+| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | cell_rise | 13 x 11 | 0.896 | 4.60 | 0.90 |
+| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | rise_transition | 9 x 10 | 0.990 | 2.82 | 0.99 |
+| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | cell_fall | 15 x 14 | 0.973 | 5.94 | 1.13 |
+| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | fall_transition | 11 x 12 | 0.929 | 3.38 | 0.93 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_rise | 13 x 11 | 0.896 | 4.60 | 0.90 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | rise_transition | 9 x 10 | 0.990 | 2.82 | 0.99 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_fall | 14 x 14 | 0.972 | 5.82 | 1.10 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | fall_transition | 11 x 12 | 0.927 | 3.57 | 0.93 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_rise | 15 x 16 | 0.862 | 6.19 | 1.30 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | rise_transition | 14 x 12 | 0.990 | 4.06 | 0.99 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_fall | 15 x 16 | 0.891 | 6.40 | 1.35 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | fall_transition | 11 x 12 | 0.983 | 3.87 | 0.98 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_rise | 14 x 13 | 0.992 | 5.46 | 1.01 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | rise_transition | 11 x 12 | 0.980 | 3.16 | 0.98 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_fall | 15 x 16 | 0.890 | 6.48 | 1.33 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | fall_transition | 11 x 12 | 0.984 | 3.74 | 0.98 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_rise | 14 x 15 | 0.825 | 5.62 | 1.03 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | rise_transition | 11 x 12 | 0.943 | 3.28 | 0.94 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_fall | 15 x 16 | 0.925 | 6.64 | 1.39 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | fall_transition | 11 x 12 | 0.985 | 3.92 | 0.98 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_rise | 14 x 13 | 0.992 | 5.46 | 1.01 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | rise_transition | 11 x 12 | 0.980 | 3.16 | 0.98 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_fall | 15 x 16 | 0.890 | 6.48 | 1.33 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | fall_transition | 11 x 12 | 0.984 | 3.74 | 0.98 |
+| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | cell_rise | 15 x 14 | 0.975 | 5.73 | 1.13 |
+| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | rise_transition | 11 x 12 | 0.991 | 3.77 | 0.99 |
+| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | cell_fall | 14 x 14 | 0.963 | 5.87 | 1.17 |
+| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 10 | 0.851 | 3.32 | 0.85 |
+| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | cell_rise | 13 x 12 | 0.973 | 5.00 | 0.97 |
+| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | rise_transition | 10 x 12 | 0.967 | 2.90 | 0.97 |
+| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | cell_fall | 14 x 13 | 0.995 | 5.96 | 1.13 |
+| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | fall_transition | 11 x 10 | 0.835 | 3.17 | 0.84 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_rise | 14 x 12 | 0.992 | 5.15 | 0.99 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | rise_transition | 11 x 12 | 0.863 | 3.06 | 0.86 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_fall | 14 x 14 | 0.993 | 6.07 | 1.21 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 10 | 0.849 | 3.26 | 0.85 |
+| AOI22xp5 | B1 | none (slowest state) | negative_unate | cell_rise | 13 x 12 | 0.973 | 5.00 | 0.97 |
+| AOI22xp5 | B1 | none (slowest state) | negative_unate | rise_transition | 10 x 12 | 0.967 | 2.90 | 0.97 |
+| AOI22xp5 | B1 | none (slowest state) | negative_unate | cell_fall | 14 x 13 | 0.995 | 5.96 | 1.13 |
+| AOI22xp5 | B1 | none (slowest state) | negative_unate | fall_transition | 11 x 10 | 0.835 | 3.17 | 0.84 |
+| XNOR2xp5 | A | !B | negative_unate | cell_rise | 13 x 11 | 0.839 | 4.34 | 0.84 |
+| XNOR2xp5 | A | !B | negative_unate | rise_transition | 9 x 10 | 0.951 | 2.69 | 0.95 |
+| XNOR2xp5 | A | !B | negative_unate | cell_fall | 14 x 13 | 0.899 | 5.61 | 1.07 |
+| XNOR2xp5 | A | !B | negative_unate | fall_transition | 9 x 9 | 0.991 | 2.89 | 0.99 |
+| XNOR2xp5 | A | B | positive_unate | cell_rise | 10 x 7 | 0.902 | 1.95 | 0.90 |
+| XNOR2xp5 | A | B | positive_unate | rise_transition | 7 x 7 | 0.441 | 0.44 | 0.44 |
+| XNOR2xp5 | A | B | positive_unate | cell_fall | 10 x 8 | 0.925 | 2.54 | 0.93 |
+| XNOR2xp5 | A | B | positive_unate | fall_transition | 8 x 7 | 0.623 | 1.38 | 0.62 |
+| XNOR2xp5 | B | !A | negative_unate | cell_rise | 13 x 12 | 0.982 | 5.07 | 0.98 |
+| XNOR2xp5 | B | !A | negative_unate | rise_transition | 10 x 12 | 0.991 | 2.96 | 0.99 |
+| XNOR2xp5 | B | !A | negative_unate | cell_fall | 14 x 14 | 0.965 | 5.94 | 1.18 |
+| XNOR2xp5 | B | !A | negative_unate | fall_transition | 10 x 10 | 0.998 | 3.19 | 1.00 |
+| XNOR2xp5 | B | A | positive_unate | cell_rise | 11 x 7 | 0.952 | 2.18 | 0.95 |
+| XNOR2xp5 | B | A | positive_unate | rise_transition | 7 x 7 | 0.727 | 0.73 | 0.73 |
+| XNOR2xp5 | B | A | positive_unate | cell_fall | 10 x 8 | 0.913 | 2.47 | 0.91 |
+| XNOR2xp5 | B | A | positive_unate | fall_transition | 7 x 7 | 0.881 | 0.88 | 0.88 |
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 167 | 17.1 s | 8.3 s | 8.7 s | 0.100 (fall delay) |
-| INVx8 | A | none | 173 | 63.4 s | 30.9 s | 32.4 s | 0.100 (fall delay) |
-| NAND2xp5 | A | B=1 | 163 | 17.4 s | 8.5 s | 8.9 s | 0.100 (rise delay) |
-| NAND2xp5 | B | A=1 | 163 | 16.7 s | 8.2 s | 8.6 s | 0.105 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 163 | 32.7 s | 15.8 s | 16.9 s | 0.143 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 163 | 26.5 s | 12.9 s | 13.5 s | 0.115 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 163 | 28.8 s | 14.0 s | 14.7 s | 0.115 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 163 | 37.1 s | 18.1 s | 19.0 s | 0.098 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 164 | 37.0 s | 18.1 s | 19.0 s | 0.095 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 164 | 36.2 s | 17.7 s | 18.5 s | 0.098 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 163 | 34.1 s | 16.6 s | 17.5 s | 0.113 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 164 | 34.0 s | 16.6 s | 17.4 s | 0.114 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 164 | 34.1 s | 16.6 s | 17.5 s | 0.116 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 163 | 29.4 s | 14.3 s | 15.0 s | 0.105 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 164 | 30.6 s | 14.9 s | 15.6 s | 0.115 (fall delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 163 | 32.8 s | 16.0 s | 16.8 s | 0.111 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 163 | 32.7 s | 16.0 s | 16.8 s | 0.100 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 164 | 34.1 s | 16.6 s | 17.5 s | 0.089 (fall delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 164 | 33.5 s | 16.3 s | 17.2 s | 0.085 (rise slew) |
-| XNOR2xp5 | A | B=0 | 164 | 43.6 s | 21.3 s | 22.3 s | 0.097 (fall delay) |
-| XNOR2xp5 | A | B=1 | 163 | 52.0 s | 26.6 s | 25.4 s | 0.062 (fall slew) |
-| XNOR2xp5 | B | A=0 | 164 | 45.8 s | 22.4 s | 23.5 s | 0.092 (fall delay) |
-| XNOR2xp5 | B | A=1 | 163 | 53.7 s | 27.5 s | 26.2 s | 0.057 (rise slew) |
+| INVx2 | A | none | 167 | 11.1 s | 5.4 s | 5.7 s | 0.100 (fall delay) |
+| INVx8 | A | none | 173 | 38.3 s | 18.7 s | 19.6 s | 0.100 (fall delay) |
+| NAND2xp5 | A | B=1 | 85 | 6.4 s | 3.1 s | 3.3 s | 0.114 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 6.3 s | 3.1 s | 3.2 s | 0.106 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 11.7 s | 5.7 s | 6.0 s | 0.111 (fall delay) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 9.1 s | 4.4 s | 4.6 s | 0.114 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 9.2 s | 4.5 s | 4.7 s | 0.121 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.4 s | 5.6 s | 5.8 s | 0.100 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 86 | 12.3 s | 6.0 s | 6.3 s | 0.096 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 86 | 12.1 s | 5.9 s | 6.2 s | 0.101 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 11.8 s | 5.8 s | 6.0 s | 0.113 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 86 | 12.5 s | 6.1 s | 6.4 s | 0.114 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 86 | 12.4 s | 6.1 s | 6.3 s | 0.115 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 11.5 s | 5.6 s | 5.9 s | 0.104 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 86 | 12.4 s | 6.1 s | 6.3 s | 0.120 (rise delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 14.4 s | 7.0 s | 7.3 s | 0.110 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.7 s | 5.7 s | 6.0 s | 0.100 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 86 | 12.3 s | 6.0 s | 6.3 s | 0.092 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 86 | 12.6 s | 6.2 s | 6.4 s | 0.108 (rise delay) |
+| XNOR2xp5 | A | B=0 | 86 | 16.1 s | 7.9 s | 8.2 s | 0.099 (fall delay) |
+| XNOR2xp5 | A | B=1 | 85 | 16.5 s | 8.4 s | 8.1 s | 0.060 (fall slew) |
+| XNOR2xp5 | B | A=0 | 86 | 15.5 s | 7.6 s | 7.9 s | 0.108 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 15.8 s | 8.0 s | 7.7 s | 0.050 (rise slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner ff` at commit 0a86f1d; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner ff` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict FAIL).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B2 is left out: AOI22xp5_ASAP7_75t_L B2 fall_transition table against the model +2.74 ps at 200 ps, 0.855 fF, 13.71 of its share with 25 points an axis at most.
 
@@ -877,8 +873,8 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 | INVx2 | A | none | negative_unate | cell_fall | 16 x 19 | 0.934 | 6.78 | 1.97 |
 | INVx2 | A | none | negative_unate | fall_transition | 13 x 14 | 0.977 | 3.96 | 1.52 |
 | INVx8 | A | none | negative_unate | cell_rise | 14 x 18 | 0.907 | 5.55 | 1.85 |
-| INVx8 | A | none | negative_unate | rise_transition | 11 x 15 | 0.894 | 3.27 | 1.08 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 18 | 0.995 | 6.69 | 1.90 |
+| INVx8 | A | none | negative_unate | rise_transition | 11 x 15 | 0.894 | 3.27 | 1.04 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 18 | 0.986 | 6.69 | 1.90 |
 | INVx8 | A | none | negative_unate | fall_transition | 12 x 16 | 0.953 | 3.35 | 1.35 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 14 x 11 | 0.967 | 4.67 | 0.98 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 11 | 0.806 | 2.99 | 0.81 |
@@ -975,35 +971,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 165 | 16.3 s | 8.0 s | 8.4 s | 0.089 (fall delay) |
-| INVx8 | A | none | 171 | 60.2 s | 29.3 s | 30.9 s | 0.090 (fall delay) |
-| NAND2xp5 | A | B=1 | 85 | 10.1 s | 4.9 s | 5.2 s | 0.055 (fall slew) |
-| NAND2xp5 | B | A=1 | 85 | 9.7 s | 4.7 s | 4.9 s | 0.082 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 16.6 s | 8.0 s | 8.5 s | 0.083 (fall delay) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 13.6 s | 6.7 s | 7.0 s | 0.087 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 14.1 s | 6.9 s | 7.2 s | 0.084 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 18.4 s | 9.0 s | 9.4 s | 0.045 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 18.7 s | 9.1 s | 9.6 s | 0.049 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 18.6 s | 9.1 s | 9.5 s | 0.051 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 18.4 s | 9.0 s | 9.4 s | 0.074 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 18.5 s | 9.0 s | 9.5 s | 0.078 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 18.0 s | 8.8 s | 9.2 s | 0.078 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 17.2 s | 8.4 s | 8.8 s | 0.074 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 17.4 s | 8.5 s | 8.9 s | 0.080 (fall delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 17.3 s | 8.5 s | 8.9 s | 0.081 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 18.1 s | 8.8 s | 9.2 s | 0.049 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 18.6 s | 9.1 s | 9.5 s | 0.048 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 20.0 s | 9.8 s | 10.2 s | 0.050 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 24.7 s | 12.0 s | 12.6 s | 0.050 (rise delay) |
-| XNOR2xp5 | A | B=1 | 85 | 29.4 s | 15.0 s | 14.3 s | 0.029 (fall delay) |
-| XNOR2xp5 | B | A=0 | 85 | 25.7 s | 12.6 s | 13.2 s | 0.049 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 25.8 s | 13.2 s | 12.6 s | 0.046 (fall slew) |
+| INVx2 | A | none | 165 | 10.4 s | 5.1 s | 5.3 s | 0.089 (fall delay) |
+| INVx8 | A | none | 171 | 35.7 s | 17.4 s | 18.3 s | 0.090 (fall delay) |
+| NAND2xp5 | A | B=1 | 85 | 6.1 s | 3.0 s | 3.1 s | 0.055 (fall slew) |
+| NAND2xp5 | B | A=1 | 85 | 6.1 s | 3.0 s | 3.1 s | 0.082 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 10.6 s | 5.1 s | 5.4 s | 0.083 (fall delay) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 8.8 s | 4.3 s | 4.5 s | 0.087 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 9.2 s | 4.5 s | 4.7 s | 0.084 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.3 s | 5.5 s | 5.8 s | 0.045 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 11.2 s | 5.5 s | 5.7 s | 0.049 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 11.2 s | 5.4 s | 5.7 s | 0.051 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 11.4 s | 5.6 s | 5.8 s | 0.074 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 11.2 s | 5.5 s | 5.8 s | 0.078 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.078 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.074 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.080 (fall delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.081 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.2 s | 5.5 s | 5.8 s | 0.049 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 11.5 s | 5.6 s | 5.9 s | 0.048 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 11.9 s | 5.8 s | 6.1 s | 0.050 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 14.3 s | 7.0 s | 7.3 s | 0.050 (rise delay) |
+| XNOR2xp5 | A | B=1 | 85 | 16.1 s | 8.2 s | 7.9 s | 0.029 (fall delay) |
+| XNOR2xp5 | B | A=0 | 85 | 14.8 s | 7.2 s | 7.6 s | 0.049 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 15.9 s | 8.2 s | 7.8 s | 0.046 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner tt` at commit 0a86f1d; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner tt` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict FAIL).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model -4.63% at 120 ps, 1.53 fF, 9.25 of its share with 25 points an axis at most.
 
@@ -1014,13 +1010,13 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
 | INVx2 | A | none | negative_unate | cell_rise | 14 x 16 | 0.983 | 5.23 | 1.64 |
-| INVx2 | A | none | negative_unate | rise_transition | 10 x 13 | 0.995 | 2.84 | 1.00 |
+| INVx2 | A | none | negative_unate | rise_transition | 10 x 13 | 0.995 | 2.84 | 0.99 |
 | INVx2 | A | none | negative_unate | cell_fall | 15 x 18 | 0.973 | 7.06 | 1.93 |
-| INVx2 | A | none | negative_unate | fall_transition | 11 x 16 | 0.953 | 3.27 | 1.06 |
+| INVx2 | A | none | negative_unate | fall_transition | 11 x 15 | 0.993 | 3.27 | 1.06 |
 | INVx8 | A | none | negative_unate | cell_rise | 14 x 17 | 0.951 | 5.10 | 1.55 |
-| INVx8 | A | none | negative_unate | rise_transition | 11 x 15 | 0.940 | 3.15 | 1.27 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 16 | 0.998 | 6.98 | 1.85 |
-| INVx8 | A | none | negative_unate | fall_transition | 10 x 16 | 0.908 | 3.39 | 1.39 |
+| INVx8 | A | none | negative_unate | rise_transition | 12 x 14 | 0.996 | 2.98 | 1.26 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 16 | 0.996 | 6.98 | 1.85 |
+| INVx8 | A | none | negative_unate | fall_transition | 10 x 16 | 0.908 | 3.18 | 1.39 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 13 x 12 | 0.845 | 3.94 | 0.85 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 10 | 0.973 | 2.00 | 0.97 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 13 | 0.998 | 5.96 | 1.00 |
@@ -1116,35 +1112,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 170 | 16.8 s | 8.2 s | 8.6 s | 0.091 (fall delay) |
-| INVx8 | A | none | 176 | 61.9 s | 30.2 s | 31.8 s | 0.156 (fall slew) |
-| NAND2xp5 | A | B=1 | 85 | 10.0 s | 4.9 s | 5.1 s | 0.038 (fall slew) |
-| NAND2xp5 | B | A=1 | 85 | 9.5 s | 4.7 s | 4.9 s | 0.076 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 86 | 20.8 s | 9.8 s | 11.0 s | 0.090 (fall delay) |
-| NOR3xp33 | B | A=0 C=0 | 87 | 13.8 s | 6.8 s | 7.1 s | 0.091 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 87 | 14.3 s | 7.0 s | 7.3 s | 0.092 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 17.8 s | 8.7 s | 9.1 s | 0.063 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 89 | 19.2 s | 9.4 s | 9.8 s | 0.058 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 89 | 19.1 s | 9.3 s | 9.8 s | 0.067 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 17.2 s | 8.4 s | 8.8 s | 0.076 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 88 | 18.5 s | 9.0 s | 9.4 s | 0.079 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 18.4 s | 9.0 s | 9.4 s | 0.080 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 16.6 s | 8.1 s | 8.5 s | 0.079 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 17.4 s | 8.5 s | 8.9 s | 0.090 (fall delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 88 | 17.5 s | 8.6 s | 8.9 s | 0.088 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 17.0 s | 8.3 s | 8.7 s | 0.052 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 89 | 19.0 s | 9.3 s | 9.7 s | 0.051 (fall delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 89 | 19.5 s | 9.5 s | 10.0 s | 0.048 (fall delay) |
-| XNOR2xp5 | A | B=0 | 89 | 29.0 s | 14.2 s | 14.8 s | 0.061 (fall delay) |
-| XNOR2xp5 | A | B=1 | 85 | 27.0 s | 13.8 s | 13.2 s | 0.049 (fall slew) |
-| XNOR2xp5 | B | A=0 | 89 | 29.7 s | 14.5 s | 15.2 s | 0.052 (fall delay) |
-| XNOR2xp5 | B | A=1 | 85 | 25.2 s | 12.9 s | 12.3 s | 0.054 (fall slew) |
+| INVx2 | A | none | 170 | 10.7 s | 5.2 s | 5.5 s | 0.091 (fall delay) |
+| INVx8 | A | none | 176 | 37.0 s | 18.0 s | 19.0 s | 0.155 (fall slew) |
+| NAND2xp5 | A | B=1 | 85 | 6.2 s | 3.0 s | 3.2 s | 0.038 (fall slew) |
+| NAND2xp5 | B | A=1 | 85 | 6.1 s | 3.0 s | 3.1 s | 0.076 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 86 | 13.4 s | 6.3 s | 7.1 s | 0.090 (fall delay) |
+| NOR3xp33 | B | A=0 C=0 | 87 | 9.1 s | 4.4 s | 4.6 s | 0.091 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 87 | 9.3 s | 4.6 s | 4.8 s | 0.092 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 10.8 s | 5.3 s | 5.5 s | 0.063 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 89 | 11.4 s | 5.6 s | 5.8 s | 0.058 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 89 | 11.6 s | 5.7 s | 5.9 s | 0.067 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 10.6 s | 5.2 s | 5.4 s | 0.076 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 88 | 11.2 s | 5.5 s | 5.7 s | 0.079 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 11.4 s | 5.6 s | 5.8 s | 0.080 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 10.6 s | 5.2 s | 5.4 s | 0.079 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 11.1 s | 5.4 s | 5.7 s | 0.090 (fall delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 88 | 11.0 s | 5.4 s | 5.6 s | 0.088 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 10.8 s | 5.3 s | 5.5 s | 0.052 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 89 | 11.6 s | 5.7 s | 5.9 s | 0.051 (fall delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 89 | 11.6 s | 5.7 s | 5.9 s | 0.048 (fall delay) |
+| XNOR2xp5 | A | B=0 | 89 | 16.1 s | 7.9 s | 8.2 s | 0.061 (fall delay) |
+| XNOR2xp5 | A | B=1 | 85 | 14.4 s | 7.4 s | 7.0 s | 0.049 (fall slew) |
+| XNOR2xp5 | B | A=0 | 89 | 16.7 s | 8.1 s | 8.5 s | 0.052 (fall delay) |
+| XNOR2xp5 | B | A=1 | 85 | 16.0 s | 8.2 s | 7.8 s | 0.054 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ss` at commit 0a86f1d; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ss` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict FAIL).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model +4.18% at 140 ps, 0.855 fF, 8.36 of its share with 25 points an axis at most.
 
@@ -1154,14 +1150,14 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 14 x 17 | 0.878 | 5.38 | 1.51 |
-| INVx2 | A | none | negative_unate | rise_transition | 12 x 13 | 0.981 | 3.02 | 0.98 |
+| INVx2 | A | none | negative_unate | cell_rise | 14 x 17 | 0.839 | 5.38 | 1.51 |
+| INVx2 | A | none | negative_unate | rise_transition | 12 x 13 | 0.980 | 3.02 | 0.98 |
 | INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.910 | 7.13 | 1.80 |
-| INVx2 | A | none | negative_unate | fall_transition | 12 x 14 | 0.973 | 3.47 | 0.96 |
+| INVx2 | A | none | negative_unate | fall_transition | 12 x 13 | 0.973 | 3.47 | 0.97 |
 | INVx8 | A | none | negative_unate | cell_rise | 14 x 18 | 0.805 | 5.30 | 2.21 |
-| INVx8 | A | none | negative_unate | rise_transition | 11 x 17 | 0.980 | 2.62 | 1.31 |
+| INVx8 | A | none | negative_unate | rise_transition | 12 x 15 | 0.980 | 2.62 | 1.31 |
 | INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.999 | 7.04 | 1.73 |
-| INVx8 | A | none | negative_unate | fall_transition | 12 x 16 | 0.981 | 3.13 | 1.35 |
+| INVx8 | A | none | negative_unate | fall_transition | 11 x 15 | 0.963 | 3.18 | 1.35 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 13 x 12 | 0.841 | 4.03 | 0.84 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 12 x 10 | 0.903 | 2.02 | 0.90 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 13 x 14 | 0.858 | 6.63 | 1.20 |
@@ -1257,35 +1253,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 176 | 17.6 s | 8.6 s | 9.0 s | 0.074 (fall delay) |
-| INVx8 | A | none | 180 | 62.8 s | 30.6 s | 32.1 s | 0.124 (fall slew) |
-| NAND2xp5 | A | B=1 | 85 | 9.9 s | 4.8 s | 5.0 s | 0.106 (fall delay) |
-| NAND2xp5 | B | A=1 | 85 | 9.9 s | 4.9 s | 5.1 s | 0.084 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 101 | 18.6 s | 9.1 s | 9.5 s | 0.111 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 102 | 17.4 s | 8.5 s | 8.8 s | 0.093 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 101 | 17.5 s | 8.6 s | 8.9 s | 0.081 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 18.8 s | 9.2 s | 9.6 s | 0.103 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 94 | 20.1 s | 9.8 s | 10.2 s | 0.109 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 95 | 19.8 s | 9.7 s | 10.1 s | 0.109 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 17.2 s | 8.4 s | 8.8 s | 0.062 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 94 | 19.5 s | 9.5 s | 9.9 s | 0.079 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 20.1 s | 9.9 s | 10.3 s | 0.082 (rise delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 17.9 s | 8.8 s | 9.2 s | 0.071 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 21.2 s | 10.4 s | 10.8 s | 0.083 (fall delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 94 | 22.1 s | 10.8 s | 11.3 s | 0.081 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 20.6 s | 10.1 s | 10.5 s | 0.106 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 22.7 s | 11.1 s | 11.6 s | 0.114 (fall delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 94 | 21.2 s | 10.4 s | 10.8 s | 0.114 (fall delay) |
-| XNOR2xp5 | A | B=0 | 94 | 28.9 s | 14.2 s | 14.8 s | 0.109 (fall delay) |
-| XNOR2xp5 | A | B=1 | 85 | 27.7 s | 14.1 s | 13.5 s | 0.043 (rise delay) |
-| XNOR2xp5 | B | A=0 | 94 | 27.6 s | 13.5 s | 14.1 s | 0.116 (fall delay) |
-| XNOR2xp5 | B | A=1 | 85 | 25.9 s | 13.2 s | 12.7 s | 0.045 (rise delay) |
+| INVx2 | A | none | 176 | 11.5 s | 5.6 s | 5.9 s | 0.074 (fall delay) |
+| INVx8 | A | none | 180 | 38.4 s | 18.7 s | 19.7 s | 0.120 (fall slew) |
+| NAND2xp5 | A | B=1 | 85 | 6.3 s | 3.1 s | 3.2 s | 0.106 (fall delay) |
+| NAND2xp5 | B | A=1 | 85 | 6.1 s | 3.0 s | 3.1 s | 0.084 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 101 | 10.9 s | 5.4 s | 5.6 s | 0.111 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 102 | 11.0 s | 5.4 s | 5.6 s | 0.093 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 101 | 11.1 s | 5.5 s | 5.7 s | 0.081 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.5 s | 5.6 s | 5.9 s | 0.103 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 94 | 12.5 s | 6.1 s | 6.4 s | 0.109 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 95 | 12.7 s | 6.2 s | 6.5 s | 0.109 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.062 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 94 | 12.5 s | 6.1 s | 6.4 s | 0.079 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 12.4 s | 6.1 s | 6.3 s | 0.082 (rise delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.071 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 12.6 s | 6.2 s | 6.4 s | 0.083 (fall delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 94 | 12.6 s | 6.2 s | 6.4 s | 0.081 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.5 s | 5.6 s | 5.8 s | 0.106 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 12.9 s | 6.3 s | 6.6 s | 0.114 (fall delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 94 | 13.0 s | 6.4 s | 6.6 s | 0.114 (fall delay) |
+| XNOR2xp5 | A | B=0 | 94 | 17.9 s | 8.8 s | 9.2 s | 0.109 (fall delay) |
+| XNOR2xp5 | A | B=1 | 85 | 16.7 s | 8.5 s | 8.2 s | 0.043 (rise delay) |
+| XNOR2xp5 | B | A=0 | 94 | 17.3 s | 8.5 s | 8.8 s | 0.116 (fall delay) |
+| XNOR2xp5 | B | A=1 | 85 | 16.4 s | 8.4 s | 8.0 s | 0.045 (rise delay) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ff` at commit 0a86f1d-dirty; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ff` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict FAIL).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model +1.47 ps at 90 ps, 0.6075 fF, 7.33 of its share with 25 points an axis at most.
 
@@ -1296,13 +1292,13 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
 | INVx2 | A | none | negative_unate | cell_rise | 14 x 15 | 0.941 | 4.96 | 1.57 |
-| INVx2 | A | none | negative_unate | rise_transition | 11 x 14 | 0.913 | 2.27 | 0.91 |
+| INVx2 | A | none | negative_unate | rise_transition | 11 x 13 | 0.913 | 2.27 | 0.91 |
 | INVx2 | A | none | negative_unate | cell_fall | 14 x 17 | 0.922 | 6.64 | 1.39 |
-| INVx2 | A | none | negative_unate | fall_transition | 10 x 14 | 0.995 | 2.68 | 1.00 |
-| INVx8 | A | none | negative_unate | cell_rise | 14 x 14 | 0.992 | 4.84 | 1.44 |
-| INVx8 | A | none | negative_unate | rise_transition | 11 x 13 | 0.969 | 2.66 | 0.97 |
+| INVx2 | A | none | negative_unate | fall_transition | 10 x 13 | 0.995 | 2.55 | 1.00 |
+| INVx8 | A | none | negative_unate | cell_rise | 14 x 14 | 0.992 | 4.84 | 1.45 |
+| INVx8 | A | none | negative_unate | rise_transition | 12 x 12 | 0.977 | 2.54 | 0.98 |
 | INVx8 | A | none | negative_unate | cell_fall | 14 x 17 | 0.903 | 6.61 | 1.30 |
-| INVx8 | A | none | negative_unate | fall_transition | 9 x 15 | 0.994 | 3.67 | 1.09 |
+| INVx8 | A | none | negative_unate | fall_transition | 10 x 14 | 0.915 | 3.51 | 0.98 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 11 x 11 | 0.998 | 3.54 | 1.00 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 7 | 0.886 | 1.32 | 0.89 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 13 | 0.933 | 6.68 | 0.93 |
@@ -1398,28 +1394,28 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 170 | 17.9 s | 8.7 s | 9.2 s | 0.161 (fall slew) |
-| INVx8 | A | none | 176 | 62.3 s | 30.3 s | 31.9 s | 0.254 (fall slew) |
-| NAND2xp5 | A | B=1 | 85 | 10.7 s | 5.2 s | 5.5 s | 0.064 (fall slew) |
-| NAND2xp5 | B | A=1 | 85 | 10.6 s | 5.2 s | 5.4 s | 0.050 (rise delay) |
-| NOR3xp33 | A | B=0 C=0 | 86 | 18.5 s | 8.8 s | 9.7 s | 0.084 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 88 | 19.9 s | 9.7 s | 10.2 s | 0.068 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 88 | 15.0 s | 7.3 s | 7.7 s | 0.091 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 22.1 s | 10.8 s | 11.3 s | 0.065 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 88 | 24.0 s | 11.7 s | 12.3 s | 0.079 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 89 | 22.7 s | 11.1 s | 11.6 s | 0.081 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 20.4 s | 10.0 s | 10.4 s | 0.061 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 87 | 20.1 s | 9.8 s | 10.3 s | 0.087 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 20.4 s | 9.9 s | 10.4 s | 0.100 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 18.8 s | 9.2 s | 9.6 s | 0.061 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 18.9 s | 9.2 s | 9.7 s | 0.055 (rise delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 87 | 19.6 s | 9.6 s | 10.0 s | 0.054 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 19.0 s | 9.3 s | 9.8 s | 0.100 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 89 | 17.9 s | 8.7 s | 9.1 s | 0.077 (fall slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 89 | 17.8 s | 8.7 s | 9.1 s | 0.074 (fall slew) |
-| XNOR2xp5 | A | B=0 | 89 | 24.9 s | 12.2 s | 12.7 s | 0.079 (rise delay) |
-| XNOR2xp5 | A | B=1 | 85 | 25.8 s | 13.2 s | 12.6 s | 0.083 (fall slew) |
-| XNOR2xp5 | B | A=0 | 89 | 24.0 s | 11.7 s | 12.3 s | 0.076 (fall slew) |
-| XNOR2xp5 | B | A=1 | 85 | 25.6 s | 13.1 s | 12.5 s | 0.107 (fall slew) |
+| INVx2 | A | none | 170 | 10.9 s | 5.3 s | 5.6 s | 0.147 (fall slew) |
+| INVx8 | A | none | 176 | 36.4 s | 17.7 s | 18.7 s | 0.232 (fall slew) |
+| NAND2xp5 | A | B=1 | 85 | 6.2 s | 3.0 s | 3.2 s | 0.064 (fall slew) |
+| NAND2xp5 | B | A=1 | 85 | 6.0 s | 2.9 s | 3.1 s | 0.050 (rise delay) |
+| NOR3xp33 | A | B=0 C=0 | 86 | 11.3 s | 5.4 s | 5.9 s | 0.084 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 88 | 12.0 s | 5.9 s | 6.2 s | 0.068 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 88 | 9.4 s | 4.6 s | 4.8 s | 0.091 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.065 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 88 | 11.3 s | 5.5 s | 5.8 s | 0.079 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 89 | 11.3 s | 5.5 s | 5.8 s | 0.081 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.061 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 87 | 11.1 s | 5.4 s | 5.7 s | 0.087 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 11.1 s | 5.4 s | 5.7 s | 0.100 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 10.4 s | 5.1 s | 5.3 s | 0.061 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 11.0 s | 5.4 s | 5.6 s | 0.055 (rise delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 87 | 10.9 s | 5.3 s | 5.6 s | 0.054 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 10.4 s | 5.1 s | 5.3 s | 0.100 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 89 | 11.1 s | 5.4 s | 5.7 s | 0.077 (fall slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 89 | 11.1 s | 5.4 s | 5.7 s | 0.074 (fall slew) |
+| XNOR2xp5 | A | B=0 | 89 | 15.4 s | 7.5 s | 7.9 s | 0.079 (rise delay) |
+| XNOR2xp5 | A | B=1 | 85 | 14.9 s | 7.6 s | 7.3 s | 0.083 (fall slew) |
+| XNOR2xp5 | B | A=0 | 89 | 14.5 s | 7.1 s | 7.4 s | 0.076 (fall slew) |
+| XNOR2xp5 | B | A=1 | 85 | 15.8 s | 8.1 s | 7.7 s | 0.107 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
