@@ -95,8 +95,8 @@ def threshold_session(context, cell, state, slew, load, accuracy):
     second = START + rise_ramp + CAPACITANCE_SPAN
     deck = simulate.render(
         "pin_threshold.sp", cell=cell.full_name(context.flavour), pin=state.pin, side=state.label,
-        slew_label=f"{slew * 1e12:g} ps", load=load, load_label=f"{load * 1e15:.4g} fF", header=context.header, netlist=context.netlist, supply=supply,
-        start=START, rise_ramp=rise_ramp, fall_ramp=fall_ramp, second=second,
+        slew_label=f"{slew * 1e12:g} ps", load=load, load_label=f"{load * 1e15:.4g} fF", header=context.header,
+        netlist=context.netlist, supply=supply, start=START, rise_ramp=rise_ramp, fall_ramp=fall_ramp, second=second,
         stop=second + fall_ramp + CAPACITANCE_SPAN, source=arcs.source_points(found),
         rise_level=round(found.input_threshold_rise * supply, 6),
         fall_level=round(found.input_threshold_fall * supply, 6),

@@ -3,7 +3,8 @@ import json
 import os
 import subprocess
 
-from . import arcs, cells, chain, conditions, context, effort, extract, fit, kits, library, liberty, netlists, params, ring, stage
+from . import (arcs, cells, chain, conditions, context, effort, extract, fit, kits, library, liberty, netlists, params,
+               ring, stage)
 from .errors import ObringdelayError
 
 SWEEP_FACTORS = (0.900, 0.925, 0.950, 0.975, 1.000, 1.025, 1.050, 1.075, 1.100)
