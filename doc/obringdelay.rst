@@ -239,7 +239,7 @@ Driver waveform and pin capacitance
 
 A real input edge is not a straight ramp: behind real pins it has a tail after the delay threshold, because a pin draws its Miller charge when its own output swings. Every ASAP7 arc therefore runs behind the edge of the chain's inner node ``n5``, which drives the next stage and two side loads, as ``chain.driver_waveform`` measures it: the chain deck at the header's nominal supply with no added load, at the finer accuracy, times ``n5`` at 15 shares of its travel (``chain.WAVEFORM_LEVELS``, 2% to 98% with the slew thresholds among them). Each edge is carried on from its two outermost levels to 0 and 1 at their slope, shifted to start at 0 and scaled to 1 between its slew thresholds, and the falling and the rising edge are averaged into one shape (``conditions.Waveform``), which the falling input follows mirrored. The header writes it as a ``normalized_driver_waveform`` group without a ``driver_waveform_name``, which serves every pin, one row a driver slew of the kit's header, each row the shape times its slew; ``conditions.read_driver_waveform`` reads it back, and signoff's arcs check drives its own runs with it. At R tt (characterise at commit 0a86f1d) the edge reaches 50% at 0.544 of its 10 to 90% time after it starts, 90% at 1.176 and its end at 1.885, against 0.625, 1.125 and 1.25 for a straight ramp.
 
-OpenSTA takes one lumped capacitance a pin and edge, for the driving stage's delay and for the slew that it hands on, and a real pin is worth a different capacitance behind each edge. The charge that a pin draws from its starting rail until it crosses the delay threshold, over that share of the swing, grows with the slew of its edge and shrinks with the load on its own output, because a pin whose output switches while its input is still moving draws its Miller charge before the threshold. INVx2 with its output open, behind straight ramps of 5 to 320 ps between the slew thresholds, draws 0.61 to 0.80 of its full-swing charge in that way for a rising input at R ss and 0.76 to 1.10 at SL ff, and 0.64 to 0.83 and 0.76 to 0.87 for a falling input (own decks with straight ramps on the kit netlists as characterise prepares them, not in the repository). Liberty's own way to give a pin a capacitance that follows its edge is the CCS receiver model, ``receiver_capacitance1`` and ``receiver_capacitance2`` tables by input slew, but OpenSTA 3.1.0 does not use it in its default delay calculation, the one that the sta bench runs: INVx2 into one INVx2 pin whose INVx2 drives sixteen times the same with such tables at four times the pin capacitance on every INVx2 pin as without them, while the pin capacitance itself at four times more than doubles the path's delay (``tests/test_sta.py``, on the sample library of R tt). The libraries therefore write no receiver model, and each input pin is written by one rule, which reads no timed path. Its ``rise_capacitance`` and ``fall_capacitance`` are the charge that it draws from its starting rail until it crosses the input threshold, over that share of the swing, behind the library's driver waveform at the slowest slew of the header's index (320 ps), with its output on a capacitor of the lightest input pin's full-swing charge (NOR3xp33 B, 0.42 fF at R ss to 0.56 fF at SL ff), each the largest over the pin's side states, and its ``capacitance`` is the largest mean of the two (``effort.measure_threshold_capacitance`` with ``decks/pin_threshold.sp``). A netlist that synthesis leaves has no cell whose output drives nothing, so one pin of the lightest input is the lightest load that a receiver carries, and behind the slowest edge on that load the pin has switched furthest when its input crosses. The rule thus takes the most that a pin holds a driver back within the range of the tables, so that OpenSTA errs slow rather than fast where every receiver carries at least that pin. A receiver whose output is open draws more, as the side loads of the benches do. INVx2 A is written at 0.80 (rising input) and 0.79 (falling input) of its full-swing charge at R tt, 0.78 and 0.79 at R ss, 0.96 and 0.84 at L ff and 1.02 and 0.87 at SL ff (characterise of all nine at commit 318e83a). ``tests/test_effort.py`` holds the threshold deck to a hand calculation on a made-up pin of C to ground and C_M to an ideal inverting output that switches at a quarter of the supply: C + 3 C_M for a rising input and C + C_M for a falling one, within 1%. signoff compares a pin's written capacitance with its own charge over swing within a factor of 1.35, and the written ``capacitance`` lies between 0.74 (NOR3xp33 A at R ss) and 1.01 (XNOR2xp5 B at SL ff) of the largest full-swing charge of its side states. The sky130 inverters keep their full-swing charge and the header's straight ramp, because OpenSTA times no sky130 path yet. The parameter file keeps the measured full-swing charge, which logical effort uses, beside the written values, and the load axis starts at the lightest written pin.
+OpenSTA takes one lumped capacitance a pin and edge, for the driving stage's delay and for the slew that it hands on, and a real pin is worth a different capacitance behind each edge. The charge that a pin draws from its starting rail until it crosses the delay threshold, over that share of the swing, grows with the slew of its edge and shrinks with the load on its own output, because a pin whose output switches while its input is still moving draws its Miller charge before the threshold. INVx2 with its output open, behind straight ramps of 5 to 320 ps between the slew thresholds, draws 0.61 to 0.80 of its full-swing charge in that way for a rising input at R ss and 0.76 to 1.10 at SL ff, and 0.64 to 0.83 and 0.76 to 0.87 for a falling input (own decks with straight ramps on the kit netlists that characterise prepared on the tree of commit 14b9d41, whose netlist code 318e83a keeps, not in the repository). Liberty's own way to give a pin a capacitance that follows its edge is the CCS receiver model, ``receiver_capacitance1`` and ``receiver_capacitance2`` tables by input slew, but OpenSTA 3.1.0 does not use it in its default delay calculation, the one that the sta bench runs: INVx2 into one INVx2 pin whose INVx2 drives sixteen times the same with such tables at four times the pin capacitance on every INVx2 pin as without them, while the pin capacitance itself at four times more than doubles the path's delay (``tests/test_sta.py``, on the sample library of R tt). The libraries therefore write no receiver model, and each input pin is written by one rule, which reads no timed path. Its ``rise_capacitance`` and ``fall_capacitance`` are the charge that it draws from its starting rail until it crosses the input threshold, over that share of the swing, behind the library's driver waveform at the slowest slew of the header's index (320 ps), with its output on a capacitor of the lightest input pin's full-swing charge (NOR3xp33 B, 0.42 fF at R ss to 0.56 fF at SL ff), each the largest over the pin's side states, and its ``capacitance`` is the largest mean of the two (``effort.measure_threshold_capacitance`` with ``decks/pin_threshold.sp``). A netlist that synthesis leaves has no cell whose output drives nothing, so one pin of the lightest input is the lightest load that a receiver carries, and behind the slowest edge on that load the pin has switched furthest when its input crosses. The rule thus takes the most that a pin holds a driver back within the range of the tables, so that OpenSTA errs slow rather than fast where every receiver carries at least that pin. A receiver whose output is open draws more, as the side loads of the benches do. INVx2 A is written at 0.80 (rising input) and 0.79 (falling input) of its full-swing charge at R tt, 0.78 and 0.79 at R ss, 0.96 and 0.84 at L ff and 1.02 and 0.87 at SL ff (characterise of all nine at commit 318e83a). ``tests/test_effort.py`` holds the threshold deck to a hand calculation on a made-up pin of C to ground and C_M to an ideal inverting output that switches at a quarter of the supply: C + 3 C_M for a rising input and C + C_M for a falling one, within 1%. signoff compares a pin's written capacitance with its own charge over swing within a factor of 1.35, and the written ``capacitance`` lies between 0.74 (NOR3xp33 A at R ss) and 1.01 (XNOR2xp5 B at SL ff) of the largest full-swing charge of its side states. The sky130 inverters keep their full-swing charge and the header's straight ramp, because OpenSTA times no sky130 path yet. The parameter file keeps the measured full-swing charge, which logical effort uses, beside the written values, and the load axis starts at the lightest written pin.
 
 Every edge is timed at its final transition. Each output threshold is taken at its last crossing in the edge's direction inside the edge's window, which ends at the second input ramp for the first edge and starts there for the second, so an output that dips past a threshold and recovers before the real edge is not taken for it. XNOR2xp5 at R ss, pin B with A high, at a 5 ps slew and 0.36 fF, dips to about 90% of the supply, overshoots to about 105% and then falls. Timed at the first crossing, its ``fall_transition`` was 36.45 ps in the R ss library of commit 8b4152b. The final transition is 19.95 ps in the R ss library of ``make`` at commit 22255d7, and an own deck in ``tests/test_arcs.py`` that writes the waveform and finds the crossings itself gave 19.94 ps against the arc code's 19.95 ps (the test run at commit 6afb241). The deck also takes the second crossing of each threshold inside the window, and an edge that has one is counted as a glitch. A glitch is physical and is not an error, and ``reports/arcs.md`` lists the points that have one by variant, cell, pin and side state.
 
