@@ -184,8 +184,11 @@ def characterise(flavour, corner, jobs=None):
     waveform = chain.driver_waveform(variant, devices)
     found = dataclasses.replace(found, waveform=waveform)
     arc_context = dataclasses.replace(cell_context, conditions=found)
-    # a pin is written at what it draws up to the input threshold behind the slowest edge of the header's index,
-    # its output on the lightest load that a cell meets in a netlist of these cells, one pin of the lightest input
+    # a driver's 50% crossing waits for the charge that its pins draw up to the input threshold, and its output edge
+    # carries their full-swing charge to the end, which the next stage takes as its slew; NLDM gives a pin one
+    # capacitance for both lookups, so a pin is written at the mean of the two. The threshold charge is taken behind
+    # the slowest edge of the header's index, the output on the lightest load that a cell meets in a netlist of these
+    # cells, one pin of the lightest input
     slowest = conditions.delay_template(found).index_1[-1] * found.time_unit
     lightest_pin = min(pin["capacitance"] for pins in capacitance.values() for pin in pins.values())
     threshold = (effort.measure_threshold_capacitance(arc_context, kit_cells, slowest, lightest_pin)
@@ -215,7 +218,8 @@ def characterise(flavour, corner, jobs=None):
                                         if key != "nominal"}},
         "effort": efforts,
         "driver_waveform": {"levels": list(waveform.levels), "times": list(waveform.times)},
-        "written_pins": {"rule": f"threshold charge at {slowest * 1e12:g} ps into {lightest_pin * 1e15:.4g} fF"
+        "written_pins": {"rule": f"mean of the threshold charge at {slowest * 1e12:g} ps into "
+                                 f"{lightest_pin * 1e15:.4g} fF and the full-swing charge"
                                  if threshold else "full-swing charge",
                          "cells": {name: {pin: {"capacitance": value["capacitance"], "rise_capacitance": value["rise"],
                                                 "fall_capacitance": value["fall"]} for pin, value in pins.items()}

@@ -45,15 +45,16 @@ def committed_sample(flavour, corner):
 
 
 def written_capacitance(capacitance, threshold=None):
-    """the pin capacitances that the library writes: each pin's capacitance, rise and fall capacitance at its
-    threshold charge where threshold gives one (effort.measure_threshold_capacitance of the same cells), else at its
-    full-swing charge (the charge of a full swing over the swing); the side states keep their full-swing charge,
-    which the effort fits count"""
+    """the pin capacitances that the library writes: each pin's capacitance, rise and fall capacitance at the mean of
+    its threshold charge and its full-swing charge where threshold gives one (effort.measure_threshold_capacitance
+    of the same cells), else at its full-swing charge (the charge of a full swing over the swing); the side states
+    keep their full-swing charge, which the effort fits count"""
     if threshold is None:
         return capacitance
     if {name: set(pins) for name, pins in threshold.items()} != {name: set(pins) for name, pins in capacitance.items()}:
         raise LibraryError("the threshold charge was measured on other cells or pins than the full-swing charge")
-    return {name: {pin: {**value, **{field: threshold[name][pin][field] for field in ("capacitance", "rise", "fall")}}
+    return {name: {pin: {**value, **{field: (threshold[name][pin][field] + value[field]) / 2
+                                     for field in ("capacitance", "rise", "fall")}}
                    for pin, value in pins.items()} for name, pins in capacitance.items()}
 
 

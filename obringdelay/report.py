@@ -758,6 +758,10 @@ LOADED_SECTIONS = (
      "INVx2 drives one INVx2 pin, and that INVx2 drives 32 INVx2 pins with open outputs."))
 
 
+def kit_column(part):
+    return {"chain_fo1": "FO1 chain", **{name: column for name, column, _, _ in LOADED_SECTIONS}}[part]
+
+
 def sta_results(variant):
     bench = bench_results(*conditions.split_variant(variant), "sta")
     missing = [part for part in sta.PARTS if part not in bench]
@@ -814,9 +818,9 @@ def sta_document(variants):
              "nodes drive the next stage alone (FO1); the first design of the mixed path, with fanouts of 1, 2, 3 "
              "and 4 in turn; INVx2 into one INVx2 pin whose INVx2 drives eight; NAND2xp5 into one INVx8 pin whose "
              "INVx8 drives four; a 6-stage INVx2 tree of fanout 2 with loaded branches; a 4-stage INVx2 chain of "
-             "fanout 8; and INVx2 into one INVx2 pin whose INVx2 drives sixteen or 32. The last three are also timed "
-             "by OpenSTA against the kit's own INVBUF library of the flavour and corner, with the same slew at the "
-             "input port, against the same ngspice runs. Errors are OpenSTA minus ngspice in percent of ngspice. "
+             "fanout 8; and INVx2 into one INVx2 pin whose INVx2 drives sixteen or 32. The FO1 chain, the FO8 path, "
+             "the tree and the last three are also timed by OpenSTA against the kit's own INVBUF library of the "
+             "flavour and corner, with the same slew at the input port, against the same ngspice runs. Errors are OpenSTA minus ngspice in percent of ngspice. "
              "In ngspice the input port is driven by the library's driver waveform at the slew that OpenSTA gets. "
              f"The gated figures are the largest magnitude over the two input edges, {gates} (the reference "
              "manual gives the library's driver waveform and pin capacitance under Arcs and Liberty). This file is "
@@ -827,8 +831,7 @@ def sta_document(variants):
              "| variant | chain, rise / fall | ring | path, rise / fall | FO1 chain, rise / fall | FO1 ring | "
              "fanouts path, rise / fall | " +
              "".join(f"{column}, rise / fall | " for _, column, _, _ in LOADED_SECTIONS) +
-             "".join(f"kit's library on the {column}, rise / fall | " for part, column, _, _ in LOADED_SECTIONS
-                     if part in sta.KIT_PARTS) +
+             "".join(f"kit's library on the {kit_column(part)}, rise / fall | " for part in sta.KIT_PARTS) +
              "ring passes | largest SDF read-back shift | IOPATH against the table | commit | verdict |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|" + "---|" * (len(LOADED_SECTIONS) + len(sta.KIT_PARTS))]
     results = {variant: sta_results(variant) for variant in variants}
@@ -843,8 +846,7 @@ def sta_document(variants):
                      "".join(f"{signed(bench[part]['errors']['rise'])} / {signed(bench[part]['errors']['fall'])} | "
                              for part, _, _, _ in LOADED_SECTIONS) +
                      "".join(f"{signed(bench[part]['kit']['errors']['rise'])} / "
-                             f"{signed(bench[part]['kit']['errors']['fall'])} | "
-                             for part, _, _, _ in LOADED_SECTIONS if part in sta.KIT_PARTS) +
+                             f"{signed(bench[part]['kit']['errors']['fall'])} | " for part in sta.KIT_PARTS) +
                      f"{ring['passes']} | {bench['figures']['sdf_shift_ps']:.2g} ps | "
                      f"{bench['figures']['iopath_error_ps']:.2g} ps | {bench['commit']} | {bench['verdict']} |")
     lines += ["", "## The chain's first three stages", "",

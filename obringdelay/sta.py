@@ -27,8 +27,8 @@ CHAIN_FO1_STAGES = 6
 # the timed netlists as the bench records them
 PARTS = ("chain", "ring", "path", "chain_fo1", "ring_fo1", "path_fanouts", "path_fo8", "path_invx8", "tree_fo2",
          "chain_fo8", "path_fo16", "path_fo32")
-# the heavy-fanout netlists that OpenSTA also times against the kit's own library, against the same ngspice runs
-KIT_PARTS = ("chain_fo8", "path_fo16", "path_fo32")
+# the INVx2 netlists that OpenSTA also times against the kit's own library, against the same ngspice runs
+KIT_PARTS = ("chain_fo1", "path_fo8", "tree_fo2", "chain_fo8", "path_fo16", "path_fo32")
 # the mixed path in order, a cell and the input that carries the path, weak cells first and INVx2 before INVx8 as a
 # sized path has them; a cell that the library does not hold is skipped. Each stage drives the next stage's pin and
 # copies of it, FANOUTS pins at least and at most, as many as put its electrical effort nearest PATH_EFFORT, that of
@@ -824,7 +824,7 @@ def time_ring(context, liberty_path, folder, name, text, slews, fanout):
 
 def time_variant(context, kit_cells, liberty_path, folder):
     """the twelve netlists timed by OpenSTA against the written library and run in ngspice at the header's nominal
-    supply, and the heavy-fanout ones against the kit's own library too; the record the bench reports"""
+    supply, and the INVx2 paths of KIT_PARTS against the kit's own library too; the record the bench reports"""
     # the input port's edge in ngspice is the library's own driver waveform, which its tables were characterised
     # behind and which OpenSTA takes for an input slew
     found = dataclasses.replace(context.conditions, waveform=conditions.read_driver_waveform(liberty_path))
@@ -849,15 +849,14 @@ def time_variant(context, kit_cells, liberty_path, folder):
     record["path"].update(cells=description, left_out=skipped)
 
     # fanout 1 and the fixed fanouts
-    record["chain_fo1"] = time_path(context, kit, liberty_path, folder, "chain_fo1", chain_fo1_verilog(inverter),
-                                    slews)[0]
+    texts = {"chain_fo1": chain_fo1_verilog(inverter)}
+    record["chain_fo1"] = time_path(context, kit, liberty_path, folder, "chain_fo1", texts["chain_fo1"], slews)[0]
     record["ring_fo1"] = time_ring(context, liberty_path, folder, "ring_fo1", ring_verilog(inverter, fanout=1), slews,
                                    1)
     text, _, description, skipped = path_verilog(found, flavour, kit_cells, tables, pins, library_name, FANOUTS_PATH,
                                                  fixed_fanout(FIXED_FANOUTS), "path_fanouts")
     record["path_fanouts"] = time_path(context, kit, liberty_path, folder, "path_fanouts", text, slews)[0]
     record["path_fanouts"].update(cells=description, left_out=skipped)
-    texts = {}
     for name, order, fanouts, end, loaded in LOADED_PATHS:
         text, _, description, skipped = path_verilog(found, flavour, kit_cells, tables, pins, library_name, order,
                                                      fixed_fanout(fanouts), name, end, loaded, whole=True)

@@ -260,14 +260,16 @@ def test_variants_read_the_left_out_groups_from_the_parameter_file(found, tmp_pa
     assert library.check_variants(["R-tt"], str(tmp_path), str(tmp_path / "pending"), str(tmp_path / "params")) == 1
 
 
-def test_written_capacitance_is_the_threshold_charge_and_the_states_keep_the_full_swing():
+def test_written_capacitance_is_the_mean_of_threshold_and_full_swing_and_the_states_keep_the_full_swing():
     measured = {"INVx2": {"A": {"capacitance": 1.0e-15, "rise": 0.9e-15, "fall": 1.1e-15,
                                 "states": {"none": [0.9e-15, 1.1e-15]}}}}
-    threshold = {"INVx2": {"A": {"capacitance": 0.95e-15, "rise": 1.05e-15, "fall": 0.85e-15,
-                                 "states": {"none": [1.05e-15, 0.85e-15]}}}}
+    threshold = {"INVx2": {"A": {"capacitance": 0.8e-15, "rise": 1.1e-15, "fall": 0.7e-15,
+                                 "states": {"none": [1.1e-15, 0.7e-15]}}}}
     written = library.written_capacitance(measured, threshold)
-    assert written["INVx2"]["A"]["capacitance"] == 0.95e-15
-    assert (written["INVx2"]["A"]["rise"], written["INVx2"]["A"]["fall"]) == (1.05e-15, 0.85e-15)
+    # by hand: (0.8 + 1.0) / 2, (1.1 + 0.9) / 2 and (0.7 + 1.1) / 2, each edge with its own edge
+    assert written["INVx2"]["A"]["capacitance"] == pytest.approx(0.9e-15, rel=1e-12)
+    assert written["INVx2"]["A"]["rise"] == pytest.approx(1.0e-15, rel=1e-12)
+    assert written["INVx2"]["A"]["fall"] == pytest.approx(0.9e-15, rel=1e-12)
     assert written["INVx2"]["A"]["states"] == measured["INVx2"]["A"]["states"]
     assert measured["INVx2"]["A"]["capacitance"] == 1.0e-15
     assert library.written_capacitance(measured) == measured

@@ -656,9 +656,11 @@ def test_sta_bounds_read_every_sta_row_of_the_configuration():
     assert set(bounds) == {"sta_chain", "sta_ring", "sta_path", "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts",
                            "sta_path_fo8", "sta_path_invx8", "sta_tree_fo2", "sta_chain_fo8", "sta_path_fo16",
                            "sta_path_fo32"}
-    # an arc into more than eight pins has the class bound of twice the specification's 10%, and the stretch rows of
-    # the kit's own library gate nothing
-    assert {name for name, bound in bounds.items() if bound == 20} == {"sta_path_fo16", "sta_path_fo32"}
+    # a path with an arc into one pin or into more than eight has the class bound of twice the specification's 10%,
+    # but the sized path keeps the 10%, and the stretch rows of the kit's own library gate nothing
+    assert {name for name, bound in bounds.items() if bound == 20} == {
+        "sta_chain_fo1", "sta_ring_fo1", "sta_path_fanouts", "sta_path_fo8", "sta_path_invx8", "sta_tree_fo2",
+        "sta_path_fo16", "sta_path_fo32"}
     assert set(bounds.values()) == {10, 20}
 
 
