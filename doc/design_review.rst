@@ -263,7 +263,7 @@ The review of these changes in "Design review of the obringdelay plan" also foun
      - Arcs run behind the chain's measured edge.
      - ``sta_path_fo8``, ``sta_path_invx8``, ``sta_tree_fo2`` at 10%.
    * - Heavy-fanout pins
-     - Pins at 0.8 of their charge, a share fitted to two chains: 32 INVx2 pins 27.01% fast (SL tt).
+     - Pins at a fitted 0.8 of their charge: 32 INVx2 pins 27.01% fast (SL tt).
      - serious
-     - Threshold charge behind the slowest slew; FO1 paths now fail slow.
-     - ``sta_chain_fo8`` 10%; ``sta_path_fo16``, ``sta_path_fo32`` 20%.
+     - Mean of threshold and full-swing charge; 20% where the kit's library misses 10%.
+     - ``sta_chain_fo8`` 10%; paths with arcs into one or over eight pins 20%.

@@ -8,15 +8,15 @@ Each cell gives the worst ratio with its error and, after the slash, the median 
 
 | variant | cells written | model delay | model slew | table delay | table slew | kit median | points with a glitch |
 |---|---|---|---|---|---|---|---|
-| R-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.127 (+0.23 ps at 240 ps, 0.926668 fF) / 0.05% | 0.103 (+0.46% at 240 ps, 1.08 fF) / 0.06% | 0.114 (+0.23 ps at 240 ps, 0.926668 fF) / 0.06% | 0.120 (+0.60% at 30 ps, 2.16 fF) / 0.11% | 4.38% | 0 |
-| R-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.114 (+0.51% at 240 ps, 1.08 fF) / 0.05% | 0.135 (+0.61% at 60 ps, 0.357088 fF) / 0.07% | 0.107 (-0.54% at 240 ps, 17.28 fF) / 0.06% | 0.140 (+0.70% at 30 ps, 0.54 fF) / 0.13% | 5.72% | 0 |
+| R-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.119 (+0.21 ps at 240 ps, 0.982233 fF) / 0.05% | 0.103 (+0.46% at 240 ps, 1.08 fF) / 0.06% | 0.107 (+0.21 ps at 240 ps, 0.982233 fF) / 0.06% | 0.120 (+0.60% at 30 ps, 2.16 fF) / 0.11% | 4.38% | 0 |
+| R-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.121 (+0.54% at 240 ps, 1.08 fF) / 0.05% | 0.133 (+0.60% at 240 ps, 0.54 fF) / 0.05% | 0.109 (+0.54% at 240 ps, 1.08 fF) / 0.05% | 0.127 (+0.63% at 30 ps, 1.08 fF) / 0.10% | 5.75% | 0 |
 | R-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.109 (+0.49% at 240 ps, 4.32 fF) / 0.06% | 0.077 (-0.14 ps at 240 ps, 0.54 fF) / 0.05% | 0.100 (-0.20 ps at 30 ps, 2.16 fF) / 0.08% | 0.111 (-0.22 ps at 30 ps, 0.54 fF) / 0.11% | 3.73% | 0 |
-| L-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.113 (+0.51% at 240 ps, 4.32 fF) / 0.06% | 0.078 (+0.35% at 240 ps, 1.08 fF) / 0.05% | 0.110 (-0.22 ps at 240 ps, 1.08 fF) / 0.09% | 0.100 (-0.20 ps at 30 ps, 1.10612 fF) / 0.12% | 4.44% | 0 |
+| L-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.113 (+0.51% at 240 ps, 4.32 fF) / 0.06% | 0.078 (+0.35% at 240 ps, 1.08 fF) / 0.05% | 0.110 (-0.22 ps at 240 ps, 1.08 fF) / 0.09% | 0.098 (+0.49% at 60 ps, 4.32 fF) / 0.12% | 4.44% | 0 |
 | L-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.121 (-0.22 ps at 240 ps, 0.54 fF) / 0.05% | 0.090 (+0.40% at 240 ps, 0.54 fF) / 0.05% | 0.109 (-0.22 ps at 240 ps, 0.54 fF) / 0.06% | 0.117 (+0.58% at 30 ps, 2.16 fF) / 0.10% | 5.05% | 0 |
 | L-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.090 (+0.40% at 240 ps, 69.12 fF) / 0.06% | 0.076 (-0.14 ps at 15 ps, 0.54 fF) / 0.04% | 0.098 (-0.20 ps at 30 ps, 1.08 fF) / 0.11% | 0.092 (-0.46% at 240 ps, 8.64 fF) / 0.14% | 4.53% | 0 |
-| SL-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.091 (+0.41% at 240 ps, 17.28 fF) / 0.05% | 0.155 (-0.70% at 240 ps, 1.0341 fF) / 0.04% | 0.107 (-0.21 ps at 60 ps, 1.08 fF) / 0.09% | 0.140 (-0.70% at 240 ps, 1.0341 fF) / 0.15% | 4.23% | 0 |
-| SL-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.116 (+0.52% at 240 ps, 4.32 fF) / 0.05% | 0.120 (-0.54% at 240 ps, 0.974139 fF) / 0.05% | 0.104 (+0.52% at 240 ps, 4.32 fF) / 0.08% | 0.127 (+0.63% at 30 ps, 2.16 fF) / 0.12% | 4.11% | 0 |
-| SL-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.091 (+0.41% at 240 ps, 4.32 fF) / 0.05% | 0.232 (+1.04% at 240 ps, 1.12548 fF) / 0.05% | 0.106 (-0.21 ps at 60 ps, 1.08 fF) / 0.12% | 0.209 (+1.04% at 240 ps, 1.12548 fF) / 0.18% | 4.15% | 0 |
+| SL-tt | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.091 (+0.41% at 240 ps, 17.28 fF) / 0.05% | 0.152 (-0.68% at 240 ps, 1.06723 fF) / 0.04% | 0.107 (-0.21 ps at 60 ps, 1.08 fF) / 0.09% | 0.137 (-0.68% at 240 ps, 1.06723 fF) / 0.15% | 4.23% | 0 |
+| SL-ss | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.116 (+0.52% at 240 ps, 4.32 fF) / 0.05% | 0.115 (-0.52% at 240 ps, 1.01205 fF) / 0.05% | 0.104 (+0.52% at 240 ps, 4.32 fF) / 0.08% | 0.127 (+0.63% at 30 ps, 2.16 fF) / 0.12% | 4.11% | 0 |
+| SL-ff | INVx2, INVx8, NAND2xp5, NOR3xp33, AOI22xp5, XNOR2xp5 | 0.091 (+0.41% at 240 ps, 4.32 fF) / 0.05% | 0.227 (+1.02% at 240 ps, 1.1525 fF) / 0.05% | 0.106 (-0.21 ps at 60 ps, 1.08 fF) / 0.12% | 0.204 (+1.02% at 240 ps, 1.1525 fF) / 0.17% | 4.15% | 0 |
 
 ## Light-load band
 
@@ -24,28 +24,24 @@ Where the lightest input pin of the library leads a cell's load axis (INVx2 and 
 
 | variant | cell | band (fF) | points | without the middle load | with it |
 |---|---|---|---|---|---|
-| R-tt | INVx2 | 0.447 to 1.22 | 52 | 0.091 (fall delay +0.18 ps at 320 ps, 0.624113 fF) | 0.095 (fall delay -0.19 ps at 240 ps, 0.871973 fF) |
-| R-tt | INVx8 | 0.531 to 4.1 | 52 | 0.688 (fall delay +1.38 ps at 320 ps, 1.04963 fF) | 0.124 (rise delay -0.25 ps at 320 ps, 2.07391 fF) |
-| R-ss | INVx2 | 0.416 to 1.21 | 52 | 0.226 (rise slew -0.45 ps at 240 ps, 0.593228 fF) | 0.097 (fall slew -0.19 ps at 30 ps, 0.416069 fF) |
-| R-ss | INVx8 | 0.495 to 4.06 | 52 | 0.950 (rise slew -1.90 ps at 240 ps, 0.997687 fF) | 0.112 (rise delay -0.22 ps at 320 ps, 2.01171 fF) |
-| R-ss | NAND2xp5 | 0.35 to 0.359 | 52 | 0.094 (rise slew +0.19 ps at 15 ps, 0.355624 fF) | 0.093 (rise slew +0.19 ps at 15 ps, 0.358535 fF) |
-| R-ss | NOR3xp33 | 0.35 to 0.359 | 52 | 0.122 (rise slew +0.61% at 60 ps, 0.358535 fF) | 0.122 (rise slew +0.61% at 60 ps, 0.358535 fF) |
-| R-ss | AOI22xp5 | 0.35 to 0.359 | 52 | 0.105 (rise slew +0.21 ps at 15 ps, 0.349871 fF) | 0.099 (rise slew -0.20 ps at 30 ps, 0.349871 fF) |
-| R-ss | XNOR2xp5 | 0.35 to 0.359 | 52 | 0.107 (fall slew -0.21 ps at 240 ps, 0.349871 fF) | 0.107 (fall slew -0.21 ps at 240 ps, 0.349871 fF) |
-| R-ff | INVx2 | 0.503 to 1.24 | 52 | 0.111 (rise delay +0.22 ps at 320 ps, 0.679251 fF) | 0.093 (fall slew -0.19 ps at 30 ps, 1.23907 fF) |
-| R-ff | INVx8 | 0.598 to 4.17 | 52 | 0.580 (rise delay +1.16 ps at 320 ps, 1.14236 fF) | 0.078 (fall slew -0.16 ps at 30 ps, 4.16772 fF) |
-| L-tt | INVx2 | 0.484 to 1.23 | 52 | 0.071 (fall slew -0.14 ps at 30 ps, 1.23228 fF) | 0.090 (fall slew -0.18 ps at 30 ps, 1.23228 fF) |
-| L-tt | INVx8 | 0.576 to 4.14 | 52 | 0.395 (rise delay +0.79 ps at 320 ps, 1.11142 fF) | 0.096 (rise slew -0.19 ps at 30 ps, 2.14632 fF) |
-| L-ss | INVx2 | 0.447 to 1.22 | 52 | 0.195 (rise delay +0.39 ps at 240 ps, 0.624365 fF) | 0.076 (fall slew -0.15 ps at 240 ps, 0.44696 fF) |
-| L-ss | INVx8 | 0.532 to 4.1 | 52 | 1.011 (rise delay +2.02 ps at 240 ps, 1.05005 fF) | 0.110 (fall slew -0.22 ps at 240 ps, 2.07441 fF) |
-| L-ff | INVx2 | 0.547 to 1.25 | 52 | 0.061 (fall slew -0.12 ps at 30 ps, 1.254 fF) | 0.065 (rise slew -0.13 ps at 30 ps, 1.254 fF) |
-| L-ff | INVx8 | 0.65 to 4.22 | 52 | 0.434 (rise slew -2.17% at 320 ps, 1.21288 fF) | 0.090 (fall delay -0.18 ps at 320 ps, 4.21795 fF) |
-| SL-tt | INVx2 | 0.523 to 1.25 | 52 | 0.155 (rise slew -0.78% at 320 ps, 0.69891 fF) | 0.057 (fall slew -0.11 ps at 30 ps, 1.24616 fF) |
-| SL-tt | INVx8 | 0.622 to 4.19 | 52 | 0.632 (fall slew -3.16% at 320 ps, 1.17542 fF) | 0.124 (fall slew -0.62% at 240 ps, 1.17542 fF) |
-| SL-ss | INVx2 | 0.48 to 1.23 | 52 | 0.104 (rise slew -0.52% at 320 ps, 0.657246 fF) | 0.083 (rise delay -0.17 ps at 30 ps, 1.23094 fF) |
-| SL-ss | INVx8 | 0.571 to 4.14 | 52 | 0.644 (rise slew -3.22% at 240 ps, 1.10535 fF) | 0.121 (fall slew +0.61% at 320 ps, 2.13929 fF) |
-| SL-ff | INVx2 | 0.591 to 1.27 | 52 | 0.175 (fall slew -0.88% at 240 ps, 0.761987 fF) | 0.113 (fall slew -0.56% at 240 ps, 0.59072 fF) |
-| SL-ff | INVx8 | 0.702 to 4.26 | 52 | 1.045 (fall slew +5.22% at 320 ps, 1.2815 fF) | 0.189 (fall slew +0.94% at 240 ps, 0.702488 fF) |
+| R-tt | INVx2 | 0.486 to 1.23 | 52 | 0.127 (rise delay -0.25 ps at 320 ps, 0.662882 fF) | 0.089 (fall delay -0.18 ps at 240 ps, 0.90408 fF) |
+| R-tt | INVx8 | 0.578 to 4.15 | 52 | 0.621 (fall delay +1.24 ps at 320 ps, 1.11483 fF) | 0.118 (rise delay -0.24 ps at 320 ps, 2.15028 fF) |
+| R-ss | INVx2 | 0.456 to 1.22 | 52 | 0.194 (rise slew -0.39 ps at 240 ps, 0.632907 fF) | 0.093 (fall slew -0.19 ps at 30 ps, 0.455544 fF) |
+| R-ss | INVx8 | 0.542 to 4.11 | 52 | 0.880 (rise slew -1.76 ps at 240 ps, 1.06442 fF) | 0.102 (rise delay -0.20 ps at 320 ps, 2.0914 fF) |
+| R-ff | INVx2 | 0.54 to 1.25 | 52 | 0.099 (rise delay +0.20 ps at 320 ps, 0.71471 fF) | 0.092 (fall slew -0.18 ps at 30 ps, 1.25175 fF) |
+| R-ff | INVx8 | 0.642 to 4.21 | 52 | 0.536 (rise delay +1.07 ps at 320 ps, 1.20199 fF) | 0.077 (fall slew -0.15 ps at 30 ps, 4.21035 fF) |
+| L-tt | INVx2 | 0.516 to 1.24 | 52 | 0.070 (fall slew -0.14 ps at 30 ps, 1.24372 fF) | 0.090 (rise slew -0.18 ps at 30 ps, 0.927774 fF) |
+| L-tt | INVx8 | 0.614 to 4.18 | 52 | 0.365 (rise delay +0.73 ps at 320 ps, 1.16395 fF) | 0.099 (rise slew -0.20 ps at 30 ps, 2.20663 fF) |
+| L-ss | INVx2 | 0.481 to 1.23 | 52 | 0.165 (rise delay +0.33 ps at 240 ps, 0.658216 fF) | 0.077 (fall slew -0.15 ps at 240 ps, 0.48125 fF) |
+| L-ss | INVx8 | 0.572 to 4.14 | 52 | 0.931 (rise delay +1.86 ps at 240 ps, 1.10698 fF) | 0.107 (fall slew -0.21 ps at 240 ps, 2.14118 fF) |
+| L-ff | INVx2 | 0.576 to 1.26 | 52 | 0.087 (fall delay -0.17 ps at 320 ps, 0.971989 fF) | 0.064 (fall slew -0.13 ps at 30 ps, 1.26317 fF) |
+| L-ff | INVx8 | 0.684 to 4.25 | 52 | 0.407 (rise slew -2.03% at 320 ps, 1.25786 fF) | 0.087 (fall delay -0.17 ps at 320 ps, 4.24878 fF) |
+| SL-tt | INVx2 | 0.548 to 1.25 | 52 | 0.138 (rise slew -0.69% at 320 ps, 0.721838 fF) | 0.056 (fall slew -0.11 ps at 30 ps, 1.25423 fF) |
+| SL-tt | INVx8 | 0.651 to 4.22 | 52 | 0.619 (fall slew -3.10% at 320 ps, 1.21398 fF) | 0.119 (fall slew -0.59% at 240 ps, 1.21398 fF) |
+| SL-ss | INVx2 | 0.507 to 1.24 | 52 | 0.092 (fall slew +0.46% at 320 ps, 0.683615 fF) | 0.082 (rise delay -0.16 ps at 30 ps, 1.24066 fF) |
+| SL-ss | INVx8 | 0.603 to 4.17 | 52 | 0.611 (rise slew -3.05% at 240 ps, 1.1497 fF) | 0.119 (fall slew +0.59% at 320 ps, 2.19038 fF) |
+| SL-ff | INVx2 | 0.611 to 1.27 | 52 | 0.168 (fall slew -0.84% at 240 ps, 0.780536 fF) | 0.123 (fall slew -0.62% at 240 ps, 0.610949 fF) |
+| SL-ff | INVx8 | 0.727 to 4.29 | 52 | 1.002 (fall slew +5.01% at 320 ps, 1.3127 fF) | 0.186 (fall slew +0.93% at 240 ps, 0.726545 fF) |
 
 ## Where the arc time goes
 
@@ -53,44 +49,44 @@ ngspice CPU time of the arc runs of each variant, by cell and by the output edge
 
 | variant | transients | CPU time | rise windows | fall windows | settings check: points, worst ratio, CPU time |
 |---|---|---|---|---|---|
-| R-tt | 2111 | 283 s | 139 s | 144 s | 30, 0.304 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.377924 fF), 13 s |
-| R-ss | 3749 | 510 s | 251 s | 259 s | 30, 0.384 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.348448 fF), 10 s |
-| R-ff | 2113 | 283 s | 139 s | 144 s | 30, 0.432 (INVx2 A fall slew, +0.02 ps at 5 ps, 0.432744 fF), 9 s |
-| L-tt | 2119 | 278 s | 136 s | 141 s | 30, 0.470 (INVx8 A rise slew, +0.02 ps at 5 ps, 0.414143 fF), 10 s |
-| L-ss | 2134 | 303 s | 149 s | 154 s | 30, 0.322 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.378167 fF), 12 s |
-| L-ff | 2121 | 283 s | 139 s | 144 s | 30, 0.254 (INVx8 A fall slew, +0.01 ps at 5 ps, 0.476271 fF), 9 s |
-| SL-tt | 2174 | 289 s | 142 s | 147 s | 30, 0.516 (INVx8 A fall slew, +0.03 ps at 5 ps, 0.452957 fF), 10 s |
-| SL-ss | 2281 | 310 s | 152 s | 157 s | 30, 0.172 (INVx2 A fall slew, +0.01 ps at 5 ps, 0.410532 fF), 15 s |
-| SL-ff | 2173 | 284 s | 139 s | 145 s | 30, 0.528 (INVx8 A rise slew, +0.03 ps at 5 ps, 0.520114 fF), 10 s |
+| R-tt | 2111 | 512 s | 252 s | 261 s | 30, 0.220 (INVx2 A fall slew, +0.01 ps at 320 ps, 0.416179 fF), 16 s |
+| R-ss | 2111 | 512 s | 252 s | 260 s | 30, 0.352 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.386479 fF), 19 s |
+| R-ff | 2113 | 522 s | 256 s | 266 s | 30, 0.388 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.469451 fF), 15 s |
+| L-tt | 2119 | 503 s | 247 s | 256 s | 30, 0.466 (INVx8 A rise slew, +0.02 ps at 5 ps, 0.445905 fF), 19 s |
+| L-ss | 2134 | 535 s | 263 s | 272 s | 30, 0.340 (INVx8 A fall slew, +0.02 ps at 320 ps, 0.411502 fF), 20 s |
+| L-ff | 2121 | 515 s | 253 s | 262 s | 30, 0.354 (INVx2 A rise slew, +0.02 ps at 5 ps, 0.504847 fF), 16 s |
+| SL-tt | 2174 | 526 s | 258 s | 268 s | 30, 0.434 (INVx8 A fall slew, +0.02 ps at 5 ps, 0.476965 fF), 18 s |
+| SL-ss | 2281 | 567 s | 279 s | 288 s | 30, 0.158 (INVx2 A fall slew, +0.01 ps at 5 ps, 0.437201 fF), 19 s |
+| SL-ff | 2173 | 524 s | 257 s | 267 s | 30, 0.496 (INVx8 A rise slew, +0.02 ps at 5 ps, 0.540519 fF), 16 s |
 
 By cell, over the variants above:
 
 | cell | transients | CPU time | share | CPU time a transient | rise windows | fall windows |
 |---|---|---|---|---|---|---|
-| INVx2 | 1501 | 96 s | 3.4% | 0.064 s | 47 s | 49 s |
-| INVx8 | 1537 | 326 s | 11.6% | 0.212 s | 159 s | 167 s |
-| NAND2xp5 | 1686 | 123 s | 4.4% | 0.073 s | 60 s | 63 s |
-| NOR3xp33 | 2590 | 296 s | 10.5% | 0.114 s | 145 s | 152 s |
-| AOI22xp5 | 10253 | 1354 s | 48.0% | 0.132 s | 662 s | 692 s |
-| XNOR2xp5 | 3408 | 628 s | 22.2% | 0.184 s | 314 s | 314 s |
+| INVx2 | 1501 | 176 s | 3.7% | 0.117 s | 86 s | 90 s |
+| INVx8 | 1537 | 620 s | 13.1% | 0.403 s | 302 s | 318 s |
+| NAND2xp5 | 1530 | 197 s | 4.2% | 0.129 s | 96 s | 101 s |
+| NOR3xp33 | 2356 | 487 s | 10.3% | 0.207 s | 238 s | 249 s |
+| AOI22xp5 | 9317 | 2250 s | 47.7% | 0.242 s | 1101 s | 1149 s |
+| XNOR2xp5 | 3096 | 986 s | 20.9% | 0.319 s | 493 s | 493 s |
 
 ## Histograms per flavour
 
 ### R (tt, ss, ff)
 
-13152 model and 13152 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
+11952 model and 11952 table entries at the unseen centres, model or table minus ngspice in percent of ngspice.
 
 | error bin (%) | delay, model | slew, model | delay, table | slew, table |
 |---|---|---|---|---|
 | below -10 | 0 | 0 | 0 | 0 |
 | -10 to -5 | 0 | 0 | 0 | 0 |
-| -5 to -2 | 0 | 0 | 7 | 7 |
-| -2 to -1 | 0 | 4 | 59 | 23 |
-| -1 to -0.5 | 9 | 30 | 329 | 83 |
-| -0.5 to 0 | 3385 | 3174 | 3918 | 1837 |
-| 0 to 0.5 | 3171 | 3348 | 2259 | 4418 |
-| 0.5 to 1 | 9 | 20 | 2 | 202 |
-| 1 to 2 | 2 | 0 | 2 | 6 |
+| -5 to -2 | 0 | 0 | 6 | 6 |
+| -2 to -1 | 0 | 2 | 60 | 22 |
+| -1 to -0.5 | 6 | 20 | 248 | 64 |
+| -0.5 to 0 | 3081 | 2959 | 3558 | 1675 |
+| 0 to 0.5 | 2878 | 2975 | 2100 | 4082 |
+| 0.5 to 1 | 9 | 20 | 2 | 125 |
+| 1 to 2 | 2 | 0 | 2 | 2 |
 | 2 to 5 | 0 | 0 | 0 | 0 |
 | 5 to 10 | 0 | 0 | 0 | 0 |
 | 10 and above | 0 | 0 | 0 | 0 |
@@ -104,11 +100,11 @@ By cell, over the variants above:
 | below -10 | 0 | 0 | 0 | 0 |
 | -10 to -5 | 0 | 0 | 0 | 0 |
 | -5 to -2 | 0 | 0 | 9 | 0 |
-| -2 to -1 | 0 | 0 | 139 | 34 |
-| -1 to -0.5 | 14 | 15 | 374 | 122 |
-| -0.5 to 0 | 2903 | 2832 | 3369 | 1616 |
-| 0 to 0.5 | 2816 | 2912 | 1856 | 3865 |
-| 0.5 to 1 | 26 | 1 | 13 | 120 |
+| -2 to -1 | 0 | 0 | 139 | 35 |
+| -1 to -0.5 | 14 | 14 | 374 | 120 |
+| -0.5 to 0 | 2907 | 2836 | 3370 | 1619 |
+| 0 to 0.5 | 2812 | 2908 | 1856 | 3862 |
+| 0.5 to 1 | 26 | 2 | 12 | 121 |
 | 1 to 2 | 0 | 0 | 0 | 3 |
 | 2 to 5 | 1 | 0 | 0 | 0 |
 | 5 to 10 | 0 | 0 | 0 | 0 |
@@ -123,10 +119,10 @@ By cell, over the variants above:
 | below -10 | 1 | 0 | 1 | 0 |
 | -10 to -5 | 0 | 0 | 1 | 0 |
 | -5 to -2 | 1 | 0 | 27 | 0 |
-| -2 to -1 | 2 | 1 | 245 | 10 |
-| -1 to -0.5 | 7 | 20 | 482 | 62 |
-| -0.5 to 0 | 2703 | 2670 | 2976 | 1351 |
-| 0 to 0.5 | 2806 | 2846 | 1807 | 3931 |
+| -2 to -1 | 2 | 0 | 244 | 8 |
+| -1 to -0.5 | 6 | 21 | 478 | 63 |
+| -0.5 to 0 | 2705 | 2670 | 2981 | 1353 |
+| 0 to 0.5 | 2805 | 2846 | 1807 | 3930 |
 | 0.5 to 1 | 20 | 6 | 5 | 189 |
 | 1 to 2 | 2 | 1 | 0 | 1 |
 | 2 to 5 | 1 | 0 | 0 | 0 |
@@ -135,20 +131,20 @@ By cell, over the variants above:
 
 ## R at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner tt` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict FAIL).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner tt` at commit 249aba4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 15 x 21 | 0.999 | 7.69 | 2.03 |
+| INVx2 | A | none | negative_unate | cell_rise | 15 x 21 | 0.999 | 7.69 | 2.04 |
 | INVx2 | A | none | negative_unate | rise_transition | 15 x 17 | 0.967 | 6.92 | 1.88 |
-| INVx2 | A | none | negative_unate | cell_fall | 16 x 20 | 0.987 | 7.21 | 2.03 |
+| INVx2 | A | none | negative_unate | cell_fall | 16 x 20 | 0.866 | 7.21 | 2.03 |
 | INVx2 | A | none | negative_unate | fall_transition | 15 x 19 | 0.931 | 6.46 | 1.81 |
-| INVx8 | A | none | negative_unate | cell_rise | 16 x 22 | 0.998 | 7.62 | 2.44 |
-| INVx8 | A | none | negative_unate | rise_transition | 15 x 18 | 0.966 | 6.71 | 2.14 |
-| INVx8 | A | none | negative_unate | cell_fall | 16 x 22 | 0.947 | 7.17 | 3.05 |
-| INVx8 | A | none | negative_unate | fall_transition | 15 x 17 | 0.999 | 6.09 | 1.89 |
+| INVx8 | A | none | negative_unate | cell_rise | 15 x 21 | 0.998 | 7.62 | 2.34 |
+| INVx8 | A | none | negative_unate | rise_transition | 17 x 18 | 0.923 | 6.71 | 2.14 |
+| INVx8 | A | none | negative_unate | cell_fall | 16 x 22 | 0.901 | 7.17 | 3.05 |
+| INVx8 | A | none | negative_unate | fall_transition | 15 x 17 | 0.999 | 6.10 | 1.89 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 16 | 0.890 | 6.53 | 1.44 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 15 x 15 | 0.967 | 6.25 | 1.22 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 15 x 15 | 0.881 | 6.24 | 1.22 |
@@ -252,180 +248,180 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 163 | 10.2 s | 5.0 s | 5.2 s | 0.080 (rise delay) |
-| INVx8 | A | none | 163 | 34.3 s | 16.7 s | 17.6 s | 0.127 (fall delay) |
-| NAND2xp5 | A | B=1 | 85 | 6.4 s | 3.1 s | 3.3 s | 0.102 (rise slew) |
-| NAND2xp5 | B | A=1 | 85 | 6.3 s | 3.1 s | 3.2 s | 0.095 (rise slew) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 9.9 s | 4.9 s | 5.1 s | 0.100 (rise delay) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 8.9 s | 4.4 s | 4.5 s | 0.093 (fall slew) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 8.9 s | 4.3 s | 4.5 s | 0.099 (fall slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.096 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 11.2 s | 5.5 s | 5.7 s | 0.090 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.095 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 10.9 s | 5.3 s | 5.5 s | 0.084 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 11.2 s | 5.5 s | 5.7 s | 0.088 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 11.7 s | 5.7 s | 5.9 s | 0.103 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 11.7 s | 5.7 s | 6.0 s | 0.066 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.100 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 10.9 s | 5.4 s | 5.6 s | 0.093 (rise slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.2 s | 5.5 s | 5.7 s | 0.075 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 11.7 s | 5.7 s | 6.0 s | 0.098 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 11.8 s | 5.8 s | 6.0 s | 0.095 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 15.2 s | 7.4 s | 7.7 s | 0.083 (rise slew) |
-| XNOR2xp5 | A | B=1 | 85 | 16.3 s | 8.3 s | 8.0 s | 0.030 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 15.0 s | 7.3 s | 7.6 s | 0.097 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 16.7 s | 8.5 s | 8.2 s | 0.038 (rise delay) |
+| INVx2 | A | none | 163 | 17.1 s | 8.3 s | 8.8 s | 0.080 (rise delay) |
+| INVx8 | A | none | 163 | 68.1 s | 33.2 s | 34.9 s | 0.119 (fall delay) |
+| NAND2xp5 | A | B=1 | 85 | 13.4 s | 6.6 s | 6.9 s | 0.102 (rise slew) |
+| NAND2xp5 | B | A=1 | 85 | 12.5 s | 6.1 s | 6.4 s | 0.095 (rise slew) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 19.8 s | 9.7 s | 10.1 s | 0.100 (rise delay) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 18.8 s | 9.2 s | 9.6 s | 0.093 (fall slew) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 15.4 s | 7.6 s | 7.9 s | 0.099 (fall slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 21.6 s | 10.6 s | 11.0 s | 0.096 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 20.9 s | 10.3 s | 10.7 s | 0.090 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 19.5 s | 9.5 s | 9.9 s | 0.095 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 20.2 s | 9.9 s | 10.3 s | 0.084 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 22.8 s | 11.2 s | 11.7 s | 0.088 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 21.2 s | 10.4 s | 10.8 s | 0.103 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 20.1 s | 9.8 s | 10.2 s | 0.066 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 19.9 s | 9.7 s | 10.1 s | 0.100 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 18.1 s | 8.8 s | 9.2 s | 0.093 (rise slew) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 19.4 s | 9.5 s | 9.9 s | 0.075 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 20.8 s | 10.2 s | 10.6 s | 0.098 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 18.4 s | 9.0 s | 9.4 s | 0.095 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 28.2 s | 13.8 s | 14.4 s | 0.083 (rise slew) |
+| XNOR2xp5 | A | B=1 | 85 | 27.6 s | 14.1 s | 13.5 s | 0.030 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 22.5 s | 11.0 s | 11.5 s | 0.097 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 25.8 s | 13.1 s | 12.6 s | 0.038 (rise delay) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## R at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner ss` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict FAIL).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner ss` at commit 249aba4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 17 x 21 | 0.893 | 7.49 | 2.14 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 19 | 0.925 | 6.63 | 1.83 |
+| INVx2 | A | none | negative_unate | cell_rise | 17 x 20 | 0.916 | 7.49 | 2.14 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 19 | 0.924 | 6.63 | 1.83 |
 | INVx2 | A | none | negative_unate | cell_fall | 16 x 20 | 0.959 | 7.14 | 2.14 |
-| INVx2 | A | none | negative_unate | fall_transition | 14 x 19 | 0.951 | 6.86 | 1.82 |
-| INVx8 | A | none | negative_unate | cell_rise | 17 x 22 | 0.988 | 7.43 | 3.10 |
-| INVx8 | A | none | negative_unate | rise_transition | 15 x 21 | 0.935 | 7.33 | 2.05 |
+| INVx2 | A | none | negative_unate | fall_transition | 14 x 19 | 0.910 | 6.86 | 1.82 |
+| INVx8 | A | none | negative_unate | cell_rise | 17 x 23 | 0.987 | 7.43 | 3.11 |
+| INVx8 | A | none | negative_unate | rise_transition | 15 x 21 | 0.916 | 7.11 | 1.94 |
 | INVx8 | A | none | negative_unate | cell_fall | 16 x 23 | 0.952 | 7.10 | 2.92 |
-| INVx8 | A | none | negative_unate | fall_transition | 15 x 19 | 0.932 | 6.66 | 1.78 |
-| NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 17 | 0.977 | 6.80 | 1.75 |
-| NAND2xp5 | A | none | negative_unate | rise_transition | 15 x 15 | 0.923 | 6.12 | 1.91 |
-| NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 16 | 0.930 | 6.24 | 1.45 |
-| NAND2xp5 | A | none | negative_unate | fall_transition | 11 x 13 | 0.961 | 4.91 | 0.96 |
-| NAND2xp5 | B | none | negative_unate | cell_rise | 15 x 18 | 0.941 | 7.18 | 2.02 |
-| NAND2xp5 | B | none | negative_unate | rise_transition | 15 x 16 | 0.884 | 6.45 | 1.58 |
-| NAND2xp5 | B | none | negative_unate | cell_fall | 15 x 18 | 0.906 | 6.94 | 1.80 |
-| NAND2xp5 | B | none | negative_unate | fall_transition | 14 x 15 | 0.973 | 5.71 | 1.44 |
-| NOR3xp33 | A | none | negative_unate | cell_rise | 14 x 15 | 0.995 | 5.95 | 1.26 |
-| NOR3xp33 | A | none | negative_unate | rise_transition | 14 x 12 | 0.955 | 4.20 | 0.96 |
-| NOR3xp33 | A | none | negative_unate | cell_fall | 15 x 17 | 0.988 | 6.65 | 1.79 |
-| NOR3xp33 | A | none | negative_unate | fall_transition | 15 x 15 | 0.960 | 6.15 | 1.49 |
-| NOR3xp33 | B | none | negative_unate | cell_rise | 13 x 14 | 0.927 | 5.18 | 1.40 |
-| NOR3xp33 | B | none | negative_unate | rise_transition | 10 x 12 | 0.851 | 3.66 | 0.85 |
-| NOR3xp33 | B | none | negative_unate | cell_fall | 15 x 17 | 0.861 | 6.27 | 1.57 |
-| NOR3xp33 | B | none | negative_unate | fall_transition | 13 x 14 | 0.966 | 5.82 | 1.72 |
-| NOR3xp33 | C | none | negative_unate | cell_rise | 13 x 13 | 0.982 | 4.04 | 0.98 |
-| NOR3xp33 | C | none | negative_unate | rise_transition | 9 x 11 | 0.828 | 2.58 | 0.83 |
-| NOR3xp33 | C | none | negative_unate | cell_fall | 14 x 16 | 0.967 | 5.98 | 1.55 |
-| NOR3xp33 | C | none | negative_unate | fall_transition | 12 x 14 | 0.959 | 5.41 | 1.23 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_rise | 14 x 16 | 0.964 | 6.35 | 1.34 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | rise_transition | 12 x 14 | 0.999 | 4.78 | 1.09 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_fall | 13 x 14 | 0.909 | 5.40 | 1.18 |
-| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | fall_transition | 11 x 13 | 0.914 | 4.39 | 0.91 |
-| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_rise | 13 x 14 | 0.952 | 5.42 | 1.24 |
-| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | rise_transition | 10 x 12 | 0.988 | 3.92 | 0.99 |
-| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_fall | 13 x 14 | 0.976 | 5.59 | 1.25 |
-| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | fall_transition | 11 x 13 | 0.928 | 4.40 | 0.93 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_rise | 13 x 14 | 0.866 | 5.18 | 1.14 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | rise_transition | 10 x 12 | 0.956 | 3.79 | 0.96 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_fall | 13 x 14 | 0.953 | 5.54 | 1.23 |
-| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | fall_transition | 11 x 13 | 0.957 | 4.03 | 0.96 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_rise | 13 x 14 | 0.866 | 5.18 | 1.14 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | rise_transition | 10 x 12 | 0.956 | 3.79 | 0.96 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_fall | 13 x 14 | 0.909 | 5.40 | 1.18 |
-| AOI22xp5 | A1 | none (slowest state) | negative_unate | fall_transition | 11 x 13 | 0.914 | 4.39 | 0.91 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_rise | 14 x 16 | 0.985 | 6.57 | 1.40 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | rise_transition | 14 x 14 | 0.790 | 4.96 | 1.16 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_fall | 14 x 15 | 0.998 | 5.91 | 1.49 |
-| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | fall_transition | 13 x 14 | 0.936 | 5.19 | 1.29 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_rise | 14 x 15 | 0.954 | 5.62 | 1.35 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | rise_transition | 13 x 12 | 0.992 | 4.18 | 0.99 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_fall | 14 x 17 | 0.935 | 6.11 | 1.54 |
-| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | fall_transition | 13 x 14 | 0.910 | 5.21 | 1.52 |
-| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | cell_rise | 13 x 14 | 0.937 | 5.34 | 1.25 |
-| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | rise_transition | 12 x 12 | 0.936 | 4.09 | 0.94 |
-| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | cell_fall | 14 x 16 | 0.983 | 6.06 | 1.53 |
-| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | fall_transition | 13 x 14 | 0.933 | 4.82 | 1.29 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_rise | 13 x 14 | 0.937 | 5.34 | 1.25 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | rise_transition | 12 x 12 | 0.936 | 4.09 | 0.94 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_fall | 14 x 15 | 0.998 | 5.91 | 1.49 |
-| AOI22xp5 | A2 | none (slowest state) | negative_unate | fall_transition | 13 x 14 | 0.936 | 5.19 | 1.29 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_rise | 15 x 18 | 0.954 | 7.08 | 1.83 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | rise_transition | 16 x 14 | 0.968 | 5.55 | 1.79 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_fall | 14 x 17 | 0.987 | 6.45 | 1.68 |
-| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | fall_transition | 14 x 14 | 0.987 | 5.57 | 1.52 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_rise | 14 x 16 | 0.882 | 6.20 | 1.54 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | rise_transition | 15 x 13 | 0.904 | 4.95 | 1.24 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_fall | 14 x 17 | 0.987 | 6.45 | 1.66 |
-| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | fall_transition | 14 x 14 | 0.874 | 5.21 | 1.27 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_rise | 14 x 16 | 0.988 | 6.51 | 1.76 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | rise_transition | 15 x 13 | 0.938 | 5.12 | 1.29 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_fall | 15 x 17 | 0.946 | 6.51 | 1.70 |
-| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | fall_transition | 14 x 14 | 0.998 | 5.62 | 1.54 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_rise | 14 x 16 | 0.882 | 6.20 | 1.54 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | rise_transition | 15 x 13 | 0.904 | 4.95 | 1.24 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_fall | 14 x 17 | 0.987 | 6.45 | 1.66 |
-| AOI22xp5 | B2 | none (slowest state) | negative_unate | fall_transition | 14 x 14 | 0.874 | 5.21 | 1.27 |
-| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | cell_rise | 15 x 17 | 0.926 | 6.81 | 1.73 |
-| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | rise_transition | 14 x 14 | 0.972 | 5.45 | 1.52 |
-| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | cell_fall | 14 x 16 | 0.846 | 5.86 | 1.34 |
-| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 13 | 0.952 | 4.66 | 0.95 |
-| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | cell_rise | 14 x 15 | 0.937 | 5.91 | 1.35 |
-| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | rise_transition | 12 x 13 | 0.982 | 4.62 | 0.98 |
-| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | cell_fall | 14 x 15 | 0.996 | 5.86 | 1.38 |
-| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | fall_transition | 11 x 12 | 0.974 | 4.34 | 0.97 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_rise | 14 x 16 | 0.907 | 6.22 | 1.52 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | rise_transition | 14 x 13 | 0.944 | 4.80 | 1.01 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_fall | 14 x 16 | 0.852 | 5.91 | 1.36 |
-| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 13 | 0.952 | 4.68 | 0.95 |
-| AOI22xp5 | B1 | none (slowest state) | negative_unate | cell_rise | 14 x 15 | 0.937 | 5.91 | 1.35 |
-| AOI22xp5 | B1 | none (slowest state) | negative_unate | rise_transition | 12 x 13 | 0.982 | 4.62 | 0.98 |
-| AOI22xp5 | B1 | none (slowest state) | negative_unate | cell_fall | 14 x 15 | 0.996 | 5.86 | 1.38 |
-| AOI22xp5 | B1 | none (slowest state) | negative_unate | fall_transition | 11 x 12 | 0.974 | 4.34 | 0.97 |
-| XNOR2xp5 | A | !B | negative_unate | cell_rise | 13 x 14 | 0.921 | 5.28 | 1.24 |
-| XNOR2xp5 | A | !B | negative_unate | rise_transition | 10 x 12 | 0.984 | 3.67 | 0.98 |
-| XNOR2xp5 | A | !B | negative_unate | cell_fall | 13 x 14 | 0.944 | 5.48 | 1.20 |
-| XNOR2xp5 | A | !B | negative_unate | fall_transition | 11 x 13 | 0.904 | 4.20 | 0.90 |
-| XNOR2xp5 | A | B | positive_unate | cell_rise | 10 x 12 | 0.964 | 2.76 | 0.96 |
-| XNOR2xp5 | A | B | positive_unate | rise_transition | 7 x 9 | 0.889 | 0.89 | 0.89 |
-| XNOR2xp5 | A | B | positive_unate | cell_fall | 11 x 11 | 0.981 | 3.13 | 0.98 |
-| XNOR2xp5 | A | B | positive_unate | fall_transition | 8 x 9 | 0.584 | 1.53 | 0.58 |
-| XNOR2xp5 | B | !A | negative_unate | cell_rise | 14 x 15 | 0.965 | 6.04 | 1.43 |
-| XNOR2xp5 | B | !A | negative_unate | rise_transition | 12 x 13 | 0.994 | 4.49 | 0.99 |
-| XNOR2xp5 | B | !A | negative_unate | cell_fall | 14 x 15 | 0.972 | 5.73 | 1.30 |
-| XNOR2xp5 | B | !A | negative_unate | fall_transition | 11 x 13 | 0.944 | 4.49 | 0.94 |
-| XNOR2xp5 | B | A | positive_unate | cell_rise | 11 x 11 | 0.964 | 2.82 | 0.96 |
-| XNOR2xp5 | B | A | positive_unate | rise_transition | 8 x 9 | 0.825 | 1.27 | 0.82 |
-| XNOR2xp5 | B | A | positive_unate | cell_fall | 10 x 11 | 0.975 | 2.80 | 0.97 |
-| XNOR2xp5 | B | A | positive_unate | fall_transition | 7 x 9 | 0.997 | 1.00 | 1.00 |
+| INVx8 | A | none | negative_unate | fall_transition | 15 x 19 | 0.958 | 6.66 | 1.78 |
+| NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 16 | 0.894 | 6.79 | 1.75 |
+| NAND2xp5 | A | none | negative_unate | rise_transition | 15 x 12 | 0.995 | 5.99 | 1.36 |
+| NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 14 | 0.946 | 6.23 | 1.16 |
+| NAND2xp5 | A | none | negative_unate | fall_transition | 11 x 11 | 0.961 | 4.93 | 0.96 |
+| NAND2xp5 | B | none | negative_unate | cell_rise | 16 x 16 | 0.888 | 7.16 | 1.85 |
+| NAND2xp5 | B | none | negative_unate | rise_transition | 15 x 14 | 0.988 | 6.38 | 1.52 |
+| NAND2xp5 | B | none | negative_unate | cell_fall | 15 x 16 | 0.972 | 6.92 | 1.75 |
+| NAND2xp5 | B | none | negative_unate | fall_transition | 14 x 13 | 0.982 | 5.64 | 1.02 |
+| NOR3xp33 | A | none | negative_unate | cell_rise | 14 x 14 | 0.876 | 6.01 | 1.04 |
+| NOR3xp33 | A | none | negative_unate | rise_transition | 13 x 10 | 0.986 | 4.44 | 0.99 |
+| NOR3xp33 | A | none | negative_unate | cell_fall | 15 x 15 | 0.996 | 6.64 | 1.68 |
+| NOR3xp33 | A | none | negative_unate | fall_transition | 15 x 12 | 0.995 | 6.15 | 1.01 |
+| NOR3xp33 | B | none | negative_unate | cell_rise | 13 x 12 | 0.920 | 5.22 | 0.92 |
+| NOR3xp33 | B | none | negative_unate | rise_transition | 10 x 10 | 0.849 | 3.73 | 0.85 |
+| NOR3xp33 | B | none | negative_unate | cell_fall | 15 x 15 | 0.879 | 6.26 | 1.16 |
+| NOR3xp33 | B | none | negative_unate | fall_transition | 14 x 12 | 0.973 | 5.77 | 0.97 |
+| NOR3xp33 | C | none | negative_unate | cell_rise | 13 x 11 | 0.982 | 4.08 | 0.98 |
+| NOR3xp33 | C | none | negative_unate | rise_transition | 9 x 9 | 0.887 | 2.65 | 0.89 |
+| NOR3xp33 | C | none | negative_unate | cell_fall | 14 x 14 | 0.999 | 5.97 | 1.07 |
+| NOR3xp33 | C | none | negative_unate | fall_transition | 13 x 12 | 0.956 | 5.38 | 0.96 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_rise | 14 x 14 | 0.985 | 6.34 | 1.07 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | rise_transition | 13 x 12 | 0.978 | 4.78 | 0.98 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | cell_fall | 13 x 12 | 0.910 | 5.40 | 0.91 |
+| AOI22xp5 | A1 | A2 * !B2 * !B1 | negative_unate | fall_transition | 11 x 11 | 0.915 | 4.33 | 0.92 |
+| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_rise | 13 x 12 | 0.953 | 5.41 | 0.95 |
+| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | rise_transition | 10 x 10 | 0.983 | 3.87 | 0.98 |
+| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | cell_fall | 13 x 12 | 0.975 | 5.59 | 0.97 |
+| AOI22xp5 | A1 | A2 * !B2 * B1 | negative_unate | fall_transition | 11 x 11 | 0.929 | 4.37 | 0.93 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_rise | 13 x 12 | 0.866 | 5.17 | 0.87 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | rise_transition | 10 x 10 | 0.953 | 3.93 | 0.95 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | cell_fall | 13 x 12 | 0.954 | 5.54 | 0.95 |
+| AOI22xp5 | A1 | A2 * B2 * !B1 | negative_unate | fall_transition | 11 x 11 | 0.966 | 4.03 | 0.97 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_rise | 13 x 12 | 0.866 | 5.17 | 0.87 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | rise_transition | 10 x 10 | 0.953 | 3.93 | 0.95 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | cell_fall | 13 x 12 | 0.910 | 5.40 | 0.91 |
+| AOI22xp5 | A1 | none (slowest state) | negative_unate | fall_transition | 11 x 11 | 0.915 | 4.33 | 0.92 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_rise | 15 x 14 | 0.986 | 6.56 | 1.15 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | rise_transition | 14 x 12 | 0.788 | 4.94 | 1.05 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | cell_fall | 14 x 13 | 0.994 | 5.90 | 1.05 |
+| AOI22xp5 | A2 | A1 * !B2 * !B1 | negative_unate | fall_transition | 13 x 12 | 0.934 | 5.11 | 0.93 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_rise | 14 x 13 | 0.955 | 5.60 | 1.01 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | rise_transition | 11 x 10 | 0.995 | 4.10 | 0.99 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | cell_fall | 14 x 15 | 0.985 | 6.10 | 1.12 |
+| AOI22xp5 | A2 | A1 * !B2 * B1 | negative_unate | fall_transition | 13 x 12 | 0.922 | 5.17 | 0.92 |
+| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | cell_rise | 13 x 12 | 0.937 | 5.33 | 0.94 |
+| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | rise_transition | 10 x 10 | 0.999 | 3.99 | 1.00 |
+| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | cell_fall | 14 x 14 | 0.984 | 6.05 | 1.09 |
+| AOI22xp5 | A2 | A1 * B2 * !B1 | negative_unate | fall_transition | 13 x 12 | 0.932 | 4.79 | 0.93 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_rise | 13 x 12 | 0.937 | 5.33 | 0.94 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | rise_transition | 10 x 10 | 0.999 | 3.99 | 1.00 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | cell_fall | 14 x 13 | 0.994 | 5.90 | 1.05 |
+| AOI22xp5 | A2 | none (slowest state) | negative_unate | fall_transition | 13 x 12 | 0.934 | 5.11 | 0.93 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_rise | 15 x 16 | 0.954 | 7.07 | 1.83 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | rise_transition | 15 x 12 | 0.958 | 5.61 | 1.04 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | cell_fall | 15 x 15 | 0.945 | 6.44 | 1.26 |
+| AOI22xp5 | B2 | !A1 * !A2 * B1 | negative_unate | fall_transition | 14 x 12 | 0.988 | 5.52 | 0.99 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_rise | 14 x 14 | 0.924 | 6.18 | 1.09 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | rise_transition | 15 x 11 | 0.968 | 4.84 | 1.20 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | cell_fall | 15 x 15 | 0.948 | 6.44 | 1.24 |
+| AOI22xp5 | B2 | !A1 * A2 * B1 | negative_unate | fall_transition | 14 x 12 | 0.863 | 5.15 | 0.93 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_rise | 15 x 15 | 0.831 | 6.49 | 1.21 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | rise_transition | 15 x 11 | 0.940 | 4.98 | 1.23 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | cell_fall | 15 x 15 | 0.958 | 6.50 | 1.27 |
+| AOI22xp5 | B2 | A1 * !A2 * B1 | negative_unate | fall_transition | 14 x 12 | 0.987 | 5.55 | 0.99 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_rise | 14 x 14 | 0.924 | 6.18 | 1.09 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | rise_transition | 15 x 11 | 0.968 | 4.84 | 1.20 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | cell_fall | 15 x 15 | 0.948 | 6.44 | 1.24 |
+| AOI22xp5 | B2 | none (slowest state) | negative_unate | fall_transition | 14 x 12 | 0.863 | 5.15 | 0.93 |
+| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | cell_rise | 15 x 15 | 0.917 | 6.80 | 1.66 |
+| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | rise_transition | 14 x 12 | 0.963 | 5.46 | 0.96 |
+| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | cell_fall | 14 x 14 | 0.860 | 5.86 | 1.06 |
+| AOI22xp5 | B1 | !A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 11 | 0.950 | 4.69 | 0.95 |
+| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | cell_rise | 14 x 12 | 0.998 | 5.89 | 1.00 |
+| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | rise_transition | 13 x 11 | 0.984 | 4.73 | 0.98 |
+| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | cell_fall | 14 x 13 | 0.997 | 5.85 | 1.05 |
+| AOI22xp5 | B1 | !A1 * A2 * B2 | negative_unate | fall_transition | 11 x 11 | 0.935 | 4.30 | 0.93 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_rise | 14 x 14 | 0.944 | 6.20 | 1.10 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | rise_transition | 14 x 11 | 0.968 | 4.74 | 0.97 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | cell_fall | 14 x 14 | 0.869 | 5.91 | 1.07 |
+| AOI22xp5 | B1 | A1 * !A2 * B2 | negative_unate | fall_transition | 11 x 11 | 0.951 | 4.70 | 0.95 |
+| AOI22xp5 | B1 | none (slowest state) | negative_unate | cell_rise | 14 x 12 | 0.998 | 5.89 | 1.00 |
+| AOI22xp5 | B1 | none (slowest state) | negative_unate | rise_transition | 13 x 11 | 0.984 | 4.73 | 0.98 |
+| AOI22xp5 | B1 | none (slowest state) | negative_unate | cell_fall | 14 x 13 | 0.997 | 5.85 | 1.05 |
+| AOI22xp5 | B1 | none (slowest state) | negative_unate | fall_transition | 11 x 11 | 0.935 | 4.30 | 0.93 |
+| XNOR2xp5 | A | !B | negative_unate | cell_rise | 13 x 12 | 0.921 | 5.27 | 0.92 |
+| XNOR2xp5 | A | !B | negative_unate | rise_transition | 10 x 10 | 0.982 | 3.67 | 0.98 |
+| XNOR2xp5 | A | !B | negative_unate | cell_fall | 13 x 12 | 0.944 | 5.48 | 0.94 |
+| XNOR2xp5 | A | !B | negative_unate | fall_transition | 11 x 11 | 0.905 | 4.17 | 0.90 |
+| XNOR2xp5 | A | B | positive_unate | cell_rise | 10 x 10 | 0.992 | 2.81 | 0.99 |
+| XNOR2xp5 | A | B | positive_unate | rise_transition | 7 x 7 | 0.865 | 0.87 | 0.87 |
+| XNOR2xp5 | A | B | positive_unate | cell_fall | 12 x 8 | 0.933 | 3.23 | 0.93 |
+| XNOR2xp5 | A | B | positive_unate | fall_transition | 8 x 7 | 0.582 | 1.49 | 0.58 |
+| XNOR2xp5 | B | !A | negative_unate | cell_rise | 14 x 13 | 0.967 | 6.02 | 1.04 |
+| XNOR2xp5 | B | !A | negative_unate | rise_transition | 14 x 11 | 0.998 | 4.48 | 1.00 |
+| XNOR2xp5 | B | !A | negative_unate | cell_fall | 14 x 12 | 0.998 | 5.72 | 1.00 |
+| XNOR2xp5 | B | !A | negative_unate | fall_transition | 11 x 11 | 0.939 | 4.42 | 0.94 |
+| XNOR2xp5 | B | A | positive_unate | cell_rise | 13 x 9 | 0.713 | 2.91 | 0.71 |
+| XNOR2xp5 | B | A | positive_unate | rise_transition | 8 x 7 | 0.812 | 1.24 | 0.81 |
+| XNOR2xp5 | B | A | positive_unate | cell_fall | 12 x 9 | 0.898 | 2.92 | 0.90 |
+| XNOR2xp5 | B | A | positive_unate | fall_transition | 7 x 7 | 0.985 | 0.98 | 0.98 |
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 163 | 10.6 s | 5.2 s | 5.4 s | 0.078 (rise delay) |
-| INVx8 | A | none | 163 | 35.6 s | 17.4 s | 18.2 s | 0.118 (rise slew) |
-| NAND2xp5 | A | B=1 | 163 | 12.0 s | 5.9 s | 6.1 s | 0.109 (fall slew) |
-| NAND2xp5 | B | A=1 | 163 | 11.8 s | 5.8 s | 6.0 s | 0.102 (fall slew) |
-| NOR3xp33 | A | B=0 C=0 | 163 | 22.8 s | 11.1 s | 11.7 s | 0.135 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 163 | 17.5 s | 8.6 s | 8.9 s | 0.107 (fall slew) |
-| NOR3xp33 | C | A=0 B=0 | 163 | 18.0 s | 8.8 s | 9.2 s | 0.108 (fall slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 163 | 21.4 s | 10.4 s | 10.9 s | 0.094 (fall slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 163 | 22.9 s | 11.2 s | 11.7 s | 0.091 (fall slew) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 163 | 22.1 s | 10.8 s | 11.3 s | 0.102 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 163 | 22.6 s | 11.0 s | 11.5 s | 0.096 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 163 | 22.8 s | 11.1 s | 11.7 s | 0.090 (fall slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 163 | 23.0 s | 11.2 s | 11.7 s | 0.100 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 163 | 21.1 s | 10.3 s | 10.8 s | 0.093 (rise delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 163 | 21.4 s | 10.5 s | 10.9 s | 0.110 (rise slew) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 163 | 20.8 s | 10.2 s | 10.6 s | 0.094 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 163 | 20.4 s | 10.0 s | 10.4 s | 0.096 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 163 | 20.7 s | 10.1 s | 10.6 s | 0.105 (rise slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 163 | 20.6 s | 10.1 s | 10.5 s | 0.099 (fall slew) |
-| XNOR2xp5 | A | B=0 | 163 | 29.8 s | 14.6 s | 15.2 s | 0.108 (fall slew) |
-| XNOR2xp5 | A | B=1 | 163 | 32.7 s | 16.7 s | 16.0 s | 0.030 (fall delay) |
-| XNOR2xp5 | B | A=0 | 163 | 28.2 s | 13.8 s | 14.4 s | 0.097 (rise delay) |
-| XNOR2xp5 | B | A=1 | 163 | 31.2 s | 15.9 s | 15.2 s | 0.038 (rise slew) |
+| INVx2 | A | none | 163 | 19.9 s | 9.7 s | 10.2 s | 0.078 (rise delay) |
+| INVx8 | A | none | 163 | 71.2 s | 34.7 s | 36.4 s | 0.103 (rise slew) |
+| NAND2xp5 | A | B=1 | 85 | 13.1 s | 6.4 s | 6.7 s | 0.117 (rise slew) |
+| NAND2xp5 | B | A=1 | 85 | 11.1 s | 5.5 s | 5.7 s | 0.095 (fall slew) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 22.8 s | 11.1 s | 11.6 s | 0.131 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 17.9 s | 8.8 s | 9.1 s | 0.122 (fall slew) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 16.8 s | 8.2 s | 8.5 s | 0.118 (fall slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 21.8 s | 10.7 s | 11.1 s | 0.112 (fall slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 21.5 s | 10.5 s | 10.9 s | 0.101 (fall slew) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 20.0 s | 9.8 s | 10.2 s | 0.106 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 19.0 s | 9.3 s | 9.7 s | 0.116 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 21.8 s | 10.7 s | 11.1 s | 0.102 (fall slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 20.0 s | 9.8 s | 10.2 s | 0.111 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 20.9 s | 10.2 s | 10.6 s | 0.100 (rise delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 18.3 s | 9.0 s | 9.3 s | 0.133 (rise slew) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 18.6 s | 9.1 s | 9.5 s | 0.100 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 19.2 s | 9.4 s | 9.8 s | 0.100 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 18.0 s | 8.8 s | 9.2 s | 0.120 (rise slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 17.1 s | 8.4 s | 8.7 s | 0.103 (rise slew) |
+| XNOR2xp5 | A | B=0 | 85 | 24.0 s | 11.8 s | 12.2 s | 0.118 (fall slew) |
+| XNOR2xp5 | A | B=1 | 85 | 24.6 s | 12.5 s | 12.1 s | 0.039 (fall delay) |
+| XNOR2xp5 | B | A=0 | 85 | 25.8 s | 12.6 s | 13.1 s | 0.110 (fall slew) |
+| XNOR2xp5 | B | A=1 | 85 | 28.5 s | 14.5 s | 14.0 s | 0.028 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## R at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour R --corner ff` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour R --corner ff` at commit 249aba4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
@@ -434,11 +430,11 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 | INVx2 | A | none | negative_unate | cell_rise | 16 x 19 | 0.882 | 7.59 | 2.10 |
 | INVx2 | A | none | negative_unate | rise_transition | 15 x 17 | 0.921 | 6.50 | 1.70 |
 | INVx2 | A | none | negative_unate | cell_fall | 15 x 18 | 0.996 | 7.84 | 2.00 |
-| INVx2 | A | none | negative_unate | fall_transition | 14 x 16 | 0.982 | 5.80 | 1.54 |
+| INVx2 | A | none | negative_unate | fall_transition | 14 x 16 | 0.947 | 5.81 | 1.54 |
 | INVx8 | A | none | negative_unate | cell_rise | 16 x 21 | 0.876 | 7.44 | 2.33 |
 | INVx8 | A | none | negative_unate | rise_transition | 15 x 18 | 0.824 | 6.05 | 1.59 |
-| INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.987 | 7.74 | 2.39 |
-| INVx8 | A | none | negative_unate | fall_transition | 14 x 17 | 0.883 | 5.30 | 1.71 |
+| INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.987 | 7.74 | 2.31 |
+| INVx8 | A | none | negative_unate | fall_transition | 14 x 17 | 0.880 | 5.30 | 1.71 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 14 | 0.948 | 6.83 | 1.44 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 14 x 15 | 0.835 | 6.03 | 1.04 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 15 | 0.883 | 6.10 | 1.32 |
@@ -542,35 +538,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 163 | 10.2 s | 5.0 s | 5.2 s | 0.085 (rise delay) |
-| INVx8 | A | none | 165 | 34.9 s | 17.0 s | 17.9 s | 0.087 (rise delay) |
-| NAND2xp5 | A | B=1 | 85 | 6.4 s | 3.1 s | 3.2 s | 0.101 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 6.2 s | 3.0 s | 3.2 s | 0.107 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 10.2 s | 5.0 s | 5.2 s | 0.104 (rise delay) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 8.8 s | 4.3 s | 4.5 s | 0.103 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 8.9 s | 4.4 s | 4.6 s | 0.103 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.7 s | 5.7 s | 6.0 s | 0.104 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.101 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 11.3 s | 5.5 s | 5.8 s | 0.103 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 11.8 s | 5.8 s | 6.0 s | 0.107 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.109 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.108 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 10.7 s | 5.2 s | 5.5 s | 0.106 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 10.8 s | 5.3 s | 5.5 s | 0.108 (fall delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.108 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.8 s | 5.8 s | 6.0 s | 0.100 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 11.3 s | 5.5 s | 5.8 s | 0.097 (fall delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.104 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 14.6 s | 7.2 s | 7.5 s | 0.101 (fall delay) |
-| XNOR2xp5 | A | B=1 | 85 | 16.8 s | 8.6 s | 8.2 s | 0.057 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 15.2 s | 7.5 s | 7.8 s | 0.098 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 16.5 s | 8.4 s | 8.1 s | 0.056 (rise delay) |
+| INVx2 | A | none | 163 | 17.2 s | 8.4 s | 8.8 s | 0.085 (rise delay) |
+| INVx8 | A | none | 165 | 65.4 s | 31.9 s | 33.6 s | 0.085 (rise delay) |
+| NAND2xp5 | A | B=1 | 85 | 9.6 s | 4.7 s | 4.9 s | 0.101 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 9.5 s | 4.7 s | 4.9 s | 0.107 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 15.9 s | 7.8 s | 8.2 s | 0.104 (rise delay) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 18.5 s | 9.1 s | 9.4 s | 0.103 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 17.3 s | 8.4 s | 8.8 s | 0.103 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 24.5 s | 12.0 s | 12.5 s | 0.104 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 23.2 s | 11.3 s | 11.8 s | 0.101 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 21.0 s | 10.3 s | 10.7 s | 0.103 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 23.2 s | 11.3 s | 11.9 s | 0.107 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 22.0 s | 10.8 s | 11.2 s | 0.109 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 21.8 s | 10.7 s | 11.1 s | 0.108 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 18.8 s | 9.2 s | 9.6 s | 0.106 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 17.9 s | 8.7 s | 9.1 s | 0.108 (fall delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 21.7 s | 10.6 s | 11.1 s | 0.108 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 20.9 s | 10.2 s | 10.7 s | 0.100 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 21.6 s | 10.6 s | 11.1 s | 0.097 (fall delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 20.5 s | 10.0 s | 10.5 s | 0.104 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 24.1 s | 11.8 s | 12.3 s | 0.101 (fall delay) |
+| XNOR2xp5 | A | B=1 | 85 | 32.2 s | 16.5 s | 15.8 s | 0.057 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 26.7 s | 13.0 s | 13.6 s | 0.098 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 28.5 s | 14.6 s | 13.9 s | 0.056 (rise delay) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner tt` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner tt` at commit 249aba4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B1 is left out: AOI22xp5_ASAP7_75t_L B1 fall_transition table against the model +5.07% at 310 ps, 1.125 fF, 10.15 of its share with 25 points an axis at most.
 
@@ -579,13 +575,13 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
 | INVx2 | A | none | negative_unate | cell_rise | 15 x 18 | 0.972 | 6.56 | 1.84 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 15 | 0.937 | 4.72 | 1.31 |
+| INVx2 | A | none | negative_unate | rise_transition | 14 x 15 | 0.984 | 4.72 | 1.31 |
 | INVx2 | A | none | negative_unate | cell_fall | 15 x 18 | 0.985 | 7.61 | 2.32 |
 | INVx2 | A | none | negative_unate | fall_transition | 14 x 15 | 0.978 | 5.05 | 1.31 |
 | INVx8 | A | none | negative_unate | cell_rise | 15 x 19 | 0.955 | 6.41 | 2.20 |
 | INVx8 | A | none | negative_unate | rise_transition | 14 x 15 | 0.936 | 4.27 | 1.54 |
 | INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.977 | 7.50 | 2.27 |
-| INVx8 | A | none | negative_unate | fall_transition | 14 x 16 | 0.921 | 4.59 | 1.20 |
+| INVx8 | A | none | negative_unate | fall_transition | 14 x 16 | 0.876 | 4.59 | 1.20 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 14 | 0.835 | 5.69 | 1.11 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 13 x 13 | 0.866 | 4.10 | 0.87 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 14 | 0.937 | 6.06 | 1.31 |
@@ -685,47 +681,47 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 164 | 10.1 s | 4.9 s | 5.2 s | 0.091 (fall delay) |
-| INVx8 | A | none | 170 | 35.9 s | 17.5 s | 18.4 s | 0.092 (fall delay) |
-| NAND2xp5 | A | B=1 | 85 | 6.4 s | 3.1 s | 3.3 s | 0.101 (fall delay) |
-| NAND2xp5 | B | A=1 | 85 | 6.1 s | 3.0 s | 3.1 s | 0.113 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 8.7 s | 4.2 s | 4.4 s | 0.110 (fall delay) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 8.7 s | 4.3 s | 4.4 s | 0.109 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 8.9 s | 4.4 s | 4.5 s | 0.107 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.098 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.100 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 10.9 s | 5.3 s | 5.5 s | 0.100 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 10.6 s | 5.2 s | 5.4 s | 0.101 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.103 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 10.8 s | 5.3 s | 5.5 s | 0.103 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 10.5 s | 5.1 s | 5.4 s | 0.102 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 10.7 s | 5.2 s | 5.5 s | 0.106 (fall delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 10.7 s | 5.2 s | 5.5 s | 0.106 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.5 s | 5.6 s | 5.9 s | 0.096 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.100 (fall delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 10.8 s | 5.3 s | 5.5 s | 0.100 (fall delay) |
-| XNOR2xp5 | A | B=0 | 85 | 14.3 s | 7.0 s | 7.3 s | 0.099 (fall delay) |
-| XNOR2xp5 | A | B=1 | 85 | 16.9 s | 8.6 s | 8.3 s | 0.043 (rise delay) |
-| XNOR2xp5 | B | A=0 | 85 | 15.5 s | 7.6 s | 7.9 s | 0.101 (fall delay) |
-| XNOR2xp5 | B | A=1 | 85 | 15.8 s | 8.1 s | 7.7 s | 0.044 (rise delay) |
+| INVx2 | A | none | 164 | 17.7 s | 8.6 s | 9.1 s | 0.091 (fall delay) |
+| INVx8 | A | none | 170 | 68.0 s | 33.1 s | 34.9 s | 0.092 (fall delay) |
+| NAND2xp5 | A | B=1 | 85 | 9.0 s | 4.4 s | 4.6 s | 0.101 (fall delay) |
+| NAND2xp5 | B | A=1 | 85 | 8.7 s | 4.3 s | 4.4 s | 0.113 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 15.6 s | 7.6 s | 8.0 s | 0.110 (fall delay) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 17.7 s | 8.7 s | 9.0 s | 0.109 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 17.3 s | 8.5 s | 8.8 s | 0.107 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 20.4 s | 10.0 s | 10.4 s | 0.098 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 23.1 s | 11.3 s | 11.8 s | 0.100 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 22.1 s | 10.8 s | 11.3 s | 0.100 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 17.9 s | 8.7 s | 9.1 s | 0.101 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 19.5 s | 9.5 s | 9.9 s | 0.103 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 20.0 s | 9.8 s | 10.2 s | 0.103 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 19.6 s | 9.6 s | 10.0 s | 0.102 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 17.9 s | 8.8 s | 9.1 s | 0.106 (fall delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 20.0 s | 9.8 s | 10.2 s | 0.106 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 19.8 s | 9.7 s | 10.1 s | 0.096 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 20.2 s | 9.9 s | 10.3 s | 0.100 (fall delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 18.9 s | 9.2 s | 9.7 s | 0.100 (fall delay) |
+| XNOR2xp5 | A | B=0 | 85 | 25.8 s | 12.6 s | 13.2 s | 0.099 (fall delay) |
+| XNOR2xp5 | A | B=1 | 85 | 29.8 s | 15.2 s | 14.6 s | 0.043 (rise delay) |
+| XNOR2xp5 | B | A=0 | 85 | 28.2 s | 13.8 s | 14.4 s | 0.101 (fall delay) |
+| XNOR2xp5 | B | A=1 | 85 | 25.7 s | 13.1 s | 12.6 s | 0.044 (rise delay) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner ss` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner ss` at commit 249aba4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
 
 Table sizes, and the worst ratio of bilinear interpolation to the table's share of 0.5% or 0.2 ps against the model on the dense grid: as written, with the training grid's points alone, and with at most 13 points an axis.
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 15 x 19 | 0.902 | 7.02 | 1.78 |
-| INVx2 | A | none | negative_unate | rise_transition | 15 x 16 | 0.911 | 5.11 | 1.61 |
+| INVx2 | A | none | negative_unate | cell_rise | 15 x 18 | 0.988 | 7.02 | 1.78 |
+| INVx2 | A | none | negative_unate | rise_transition | 15 x 16 | 0.911 | 5.11 | 1.52 |
 | INVx2 | A | none | negative_unate | cell_fall | 17 x 21 | 0.833 | 7.42 | 2.06 |
 | INVx2 | A | none | negative_unate | fall_transition | 15 x 15 | 0.980 | 5.11 | 1.50 |
-| INVx8 | A | none | negative_unate | cell_rise | 15 x 21 | 0.872 | 6.93 | 2.27 |
-| INVx8 | A | none | negative_unate | rise_transition | 15 x 17 | 0.860 | 4.86 | 1.44 |
-| INVx8 | A | none | negative_unate | cell_fall | 17 x 22 | 0.989 | 7.37 | 2.79 |
+| INVx8 | A | none | negative_unate | cell_rise | 15 x 20 | 0.974 | 6.93 | 2.27 |
+| INVx8 | A | none | negative_unate | rise_transition | 15 x 17 | 0.860 | 4.86 | 1.39 |
+| INVx8 | A | none | negative_unate | cell_fall | 17 x 22 | 0.986 | 7.37 | 2.79 |
 | INVx8 | A | none | negative_unate | fall_transition | 14 x 16 | 0.965 | 4.87 | 1.61 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 15 x 15 | 0.880 | 5.66 | 1.11 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 12 x 12 | 1.000 | 4.04 | 1.00 |
@@ -830,35 +826,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 167 | 11.1 s | 5.4 s | 5.7 s | 0.100 (fall delay) |
-| INVx8 | A | none | 173 | 38.3 s | 18.7 s | 19.6 s | 0.100 (fall delay) |
-| NAND2xp5 | A | B=1 | 85 | 6.4 s | 3.1 s | 3.3 s | 0.114 (rise delay) |
-| NAND2xp5 | B | A=1 | 85 | 6.3 s | 3.1 s | 3.2 s | 0.106 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 11.7 s | 5.7 s | 6.0 s | 0.111 (fall delay) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 9.1 s | 4.4 s | 4.6 s | 0.114 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 9.2 s | 4.5 s | 4.7 s | 0.121 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.4 s | 5.6 s | 5.8 s | 0.100 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 86 | 12.3 s | 6.0 s | 6.3 s | 0.096 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 86 | 12.1 s | 5.9 s | 6.2 s | 0.101 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 11.8 s | 5.8 s | 6.0 s | 0.113 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 86 | 12.5 s | 6.1 s | 6.4 s | 0.114 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 86 | 12.4 s | 6.1 s | 6.3 s | 0.115 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 11.5 s | 5.6 s | 5.9 s | 0.104 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 86 | 12.4 s | 6.1 s | 6.3 s | 0.120 (rise delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 14.4 s | 7.0 s | 7.3 s | 0.110 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.7 s | 5.7 s | 6.0 s | 0.100 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 86 | 12.3 s | 6.0 s | 6.3 s | 0.092 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 86 | 12.6 s | 6.2 s | 6.4 s | 0.108 (rise delay) |
-| XNOR2xp5 | A | B=0 | 86 | 16.1 s | 7.9 s | 8.2 s | 0.099 (fall delay) |
-| XNOR2xp5 | A | B=1 | 85 | 16.5 s | 8.4 s | 8.1 s | 0.060 (fall slew) |
-| XNOR2xp5 | B | A=0 | 86 | 15.5 s | 7.6 s | 7.9 s | 0.108 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 15.8 s | 8.0 s | 7.7 s | 0.050 (rise slew) |
+| INVx2 | A | none | 167 | 23.3 s | 11.4 s | 11.9 s | 0.100 (fall delay) |
+| INVx8 | A | none | 173 | 74.3 s | 36.3 s | 38.0 s | 0.100 (fall delay) |
+| NAND2xp5 | A | B=1 | 85 | 12.7 s | 6.2 s | 6.5 s | 0.114 (rise delay) |
+| NAND2xp5 | B | A=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.106 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 17.1 s | 8.4 s | 8.8 s | 0.111 (fall delay) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 16.7 s | 8.2 s | 8.5 s | 0.114 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 18.8 s | 9.2 s | 9.6 s | 0.121 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 20.4 s | 10.0 s | 10.4 s | 0.100 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 86 | 20.7 s | 10.1 s | 10.6 s | 0.096 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 86 | 18.1 s | 8.9 s | 9.2 s | 0.101 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 22.9 s | 11.2 s | 11.7 s | 0.113 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 86 | 21.2 s | 10.4 s | 10.8 s | 0.114 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 86 | 19.9 s | 9.8 s | 10.2 s | 0.115 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 22.6 s | 11.1 s | 11.5 s | 0.104 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 86 | 19.1 s | 9.3 s | 9.7 s | 0.120 (rise delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 19.5 s | 9.6 s | 10.0 s | 0.110 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 21.4 s | 10.5 s | 10.9 s | 0.100 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 86 | 20.6 s | 10.1 s | 10.5 s | 0.092 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 86 | 22.4 s | 11.0 s | 11.4 s | 0.108 (rise delay) |
+| XNOR2xp5 | A | B=0 | 86 | 29.3 s | 14.4 s | 14.9 s | 0.099 (fall delay) |
+| XNOR2xp5 | A | B=1 | 85 | 27.4 s | 14.0 s | 13.4 s | 0.060 (fall slew) |
+| XNOR2xp5 | B | A=0 | 86 | 25.7 s | 12.6 s | 13.1 s | 0.108 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 29.9 s | 15.3 s | 14.7 s | 0.050 (rise slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## L at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour L --corner ff` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict FAIL).
+Arc runs, models and tables from `obringdelay characterise --flavour L --corner ff` at commit 249aba4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_L/B2 is left out: AOI22xp5_ASAP7_75t_L B2 fall_transition table against the model +2.74 ps at 200 ps, 0.855 fF, 13.71 of its share with 25 points an axis at most.
 
@@ -871,11 +867,11 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 | INVx2 | A | none | negative_unate | cell_rise | 14 x 17 | 0.928 | 5.69 | 1.95 |
 | INVx2 | A | none | negative_unate | rise_transition | 11 x 15 | 0.981 | 3.81 | 1.22 |
 | INVx2 | A | none | negative_unate | cell_fall | 16 x 19 | 0.934 | 6.78 | 1.97 |
-| INVx2 | A | none | negative_unate | fall_transition | 13 x 14 | 0.977 | 3.96 | 1.52 |
+| INVx2 | A | none | negative_unate | fall_transition | 13 x 14 | 0.976 | 3.96 | 1.52 |
 | INVx8 | A | none | negative_unate | cell_rise | 14 x 18 | 0.907 | 5.55 | 1.85 |
-| INVx8 | A | none | negative_unate | rise_transition | 11 x 15 | 0.894 | 3.27 | 1.04 |
+| INVx8 | A | none | negative_unate | rise_transition | 11 x 15 | 0.894 | 3.27 | 1.06 |
 | INVx8 | A | none | negative_unate | cell_fall | 15 x 18 | 0.986 | 6.69 | 1.90 |
-| INVx8 | A | none | negative_unate | fall_transition | 12 x 16 | 0.953 | 3.35 | 1.35 |
+| INVx8 | A | none | negative_unate | fall_transition | 12 x 16 | 0.953 | 3.35 | 1.24 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 14 x 11 | 0.967 | 4.67 | 0.98 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 11 | 0.806 | 2.99 | 0.81 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 13 x 13 | 0.990 | 5.78 | 0.99 |
@@ -971,35 +967,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 165 | 10.4 s | 5.1 s | 5.3 s | 0.089 (fall delay) |
-| INVx8 | A | none | 171 | 35.7 s | 17.4 s | 18.3 s | 0.090 (fall delay) |
-| NAND2xp5 | A | B=1 | 85 | 6.1 s | 3.0 s | 3.1 s | 0.055 (fall slew) |
-| NAND2xp5 | B | A=1 | 85 | 6.1 s | 3.0 s | 3.1 s | 0.082 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 85 | 10.6 s | 5.1 s | 5.4 s | 0.083 (fall delay) |
-| NOR3xp33 | B | A=0 C=0 | 85 | 8.8 s | 4.3 s | 4.5 s | 0.087 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 85 | 9.2 s | 4.5 s | 4.7 s | 0.084 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.3 s | 5.5 s | 5.8 s | 0.045 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 11.2 s | 5.5 s | 5.7 s | 0.049 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 11.2 s | 5.4 s | 5.7 s | 0.051 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 11.4 s | 5.6 s | 5.8 s | 0.074 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 11.2 s | 5.5 s | 5.8 s | 0.078 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.078 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.074 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.080 (fall delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.081 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.2 s | 5.5 s | 5.8 s | 0.049 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 11.5 s | 5.6 s | 5.9 s | 0.048 (rise delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 11.9 s | 5.8 s | 6.1 s | 0.050 (rise delay) |
-| XNOR2xp5 | A | B=0 | 85 | 14.3 s | 7.0 s | 7.3 s | 0.050 (rise delay) |
-| XNOR2xp5 | A | B=1 | 85 | 16.1 s | 8.2 s | 7.9 s | 0.029 (fall delay) |
-| XNOR2xp5 | B | A=0 | 85 | 14.8 s | 7.2 s | 7.6 s | 0.049 (rise delay) |
-| XNOR2xp5 | B | A=1 | 85 | 15.9 s | 8.2 s | 7.8 s | 0.046 (fall slew) |
+| INVx2 | A | none | 165 | 20.2 s | 9.9 s | 10.4 s | 0.089 (fall delay) |
+| INVx8 | A | none | 171 | 64.8 s | 31.6 s | 33.2 s | 0.090 (fall delay) |
+| NAND2xp5 | A | B=1 | 85 | 10.8 s | 5.3 s | 5.5 s | 0.055 (fall slew) |
+| NAND2xp5 | B | A=1 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.082 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 85 | 17.2 s | 8.4 s | 8.8 s | 0.083 (fall delay) |
+| NOR3xp33 | B | A=0 C=0 | 85 | 16.0 s | 7.8 s | 8.2 s | 0.087 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 85 | 15.2 s | 7.4 s | 7.7 s | 0.084 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 22.8 s | 11.1 s | 11.6 s | 0.045 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 85 | 21.9 s | 10.7 s | 11.2 s | 0.049 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 85 | 24.5 s | 12.0 s | 12.6 s | 0.051 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 22.3 s | 10.9 s | 11.4 s | 0.074 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 85 | 20.5 s | 10.0 s | 10.5 s | 0.078 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 85 | 19.8 s | 9.7 s | 10.1 s | 0.078 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 19.0 s | 9.3 s | 9.7 s | 0.074 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 85 | 18.0 s | 8.8 s | 9.2 s | 0.080 (fall delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 85 | 19.4 s | 9.5 s | 9.9 s | 0.081 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 20.5 s | 10.0 s | 10.5 s | 0.049 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 85 | 23.0 s | 11.2 s | 11.8 s | 0.048 (rise delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 85 | 21.5 s | 10.5 s | 11.0 s | 0.050 (rise delay) |
+| XNOR2xp5 | A | B=0 | 85 | 27.0 s | 13.2 s | 13.8 s | 0.050 (rise delay) |
+| XNOR2xp5 | A | B=1 | 85 | 27.4 s | 14.0 s | 13.4 s | 0.029 (fall delay) |
+| XNOR2xp5 | B | A=0 | 85 | 24.8 s | 12.1 s | 12.7 s | 0.049 (rise delay) |
+| XNOR2xp5 | B | A=1 | 85 | 27.7 s | 14.2 s | 13.5 s | 0.046 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at tt
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner tt` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict FAIL).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner tt` at commit 249aba4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model -4.63% at 120 ps, 1.53 fF, 9.25 of its share with 25 points an axis at most.
 
@@ -1010,13 +1006,13 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
 | INVx2 | A | none | negative_unate | cell_rise | 14 x 16 | 0.983 | 5.23 | 1.64 |
-| INVx2 | A | none | negative_unate | rise_transition | 10 x 13 | 0.995 | 2.84 | 0.99 |
+| INVx2 | A | none | negative_unate | rise_transition | 10 x 13 | 0.995 | 2.84 | 1.00 |
 | INVx2 | A | none | negative_unate | cell_fall | 15 x 18 | 0.973 | 7.06 | 1.93 |
-| INVx2 | A | none | negative_unate | fall_transition | 11 x 15 | 0.993 | 3.27 | 1.06 |
+| INVx2 | A | none | negative_unate | fall_transition | 11 x 15 | 0.953 | 3.27 | 1.06 |
 | INVx8 | A | none | negative_unate | cell_rise | 14 x 17 | 0.951 | 5.10 | 1.55 |
-| INVx8 | A | none | negative_unate | rise_transition | 12 x 14 | 0.996 | 2.98 | 1.26 |
+| INVx8 | A | none | negative_unate | rise_transition | 12 x 14 | 0.961 | 2.91 | 1.15 |
 | INVx8 | A | none | negative_unate | cell_fall | 15 x 16 | 0.996 | 6.98 | 1.85 |
-| INVx8 | A | none | negative_unate | fall_transition | 10 x 16 | 0.908 | 3.18 | 1.39 |
+| INVx8 | A | none | negative_unate | fall_transition | 10 x 16 | 0.908 | 3.09 | 1.39 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 13 x 12 | 0.845 | 3.94 | 0.85 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 10 | 0.973 | 2.00 | 0.97 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 14 x 13 | 0.998 | 5.96 | 1.00 |
@@ -1112,35 +1108,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 170 | 10.7 s | 5.2 s | 5.5 s | 0.091 (fall delay) |
-| INVx8 | A | none | 176 | 37.0 s | 18.0 s | 19.0 s | 0.155 (fall slew) |
-| NAND2xp5 | A | B=1 | 85 | 6.2 s | 3.0 s | 3.2 s | 0.038 (fall slew) |
-| NAND2xp5 | B | A=1 | 85 | 6.1 s | 3.0 s | 3.1 s | 0.076 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 86 | 13.4 s | 6.3 s | 7.1 s | 0.090 (fall delay) |
-| NOR3xp33 | B | A=0 C=0 | 87 | 9.1 s | 4.4 s | 4.6 s | 0.091 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 87 | 9.3 s | 4.6 s | 4.8 s | 0.092 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 10.8 s | 5.3 s | 5.5 s | 0.063 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 89 | 11.4 s | 5.6 s | 5.8 s | 0.058 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 89 | 11.6 s | 5.7 s | 5.9 s | 0.067 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 10.6 s | 5.2 s | 5.4 s | 0.076 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 88 | 11.2 s | 5.5 s | 5.7 s | 0.079 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 11.4 s | 5.6 s | 5.8 s | 0.080 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 10.6 s | 5.2 s | 5.4 s | 0.079 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 11.1 s | 5.4 s | 5.7 s | 0.090 (fall delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 88 | 11.0 s | 5.4 s | 5.6 s | 0.088 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 10.8 s | 5.3 s | 5.5 s | 0.052 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 89 | 11.6 s | 5.7 s | 5.9 s | 0.051 (fall delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 89 | 11.6 s | 5.7 s | 5.9 s | 0.048 (fall delay) |
-| XNOR2xp5 | A | B=0 | 89 | 16.1 s | 7.9 s | 8.2 s | 0.061 (fall delay) |
-| XNOR2xp5 | A | B=1 | 85 | 14.4 s | 7.4 s | 7.0 s | 0.049 (fall slew) |
-| XNOR2xp5 | B | A=0 | 89 | 16.7 s | 8.1 s | 8.5 s | 0.052 (fall delay) |
-| XNOR2xp5 | B | A=1 | 85 | 16.0 s | 8.2 s | 7.8 s | 0.054 (fall slew) |
+| INVx2 | A | none | 170 | 20.9 s | 10.2 s | 10.8 s | 0.091 (fall delay) |
+| INVx8 | A | none | 176 | 67.8 s | 33.0 s | 34.8 s | 0.152 (fall slew) |
+| NAND2xp5 | A | B=1 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.038 (fall slew) |
+| NAND2xp5 | B | A=1 | 85 | 9.3 s | 4.6 s | 4.8 s | 0.076 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 86 | 20.6 s | 9.7 s | 10.9 s | 0.090 (fall delay) |
+| NOR3xp33 | B | A=0 C=0 | 87 | 15.2 s | 7.4 s | 7.7 s | 0.091 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 87 | 17.1 s | 8.4 s | 8.7 s | 0.092 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 21.4 s | 10.5 s | 10.9 s | 0.063 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 89 | 23.0 s | 11.2 s | 11.7 s | 0.058 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 89 | 24.4 s | 12.0 s | 12.5 s | 0.067 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 21.2 s | 10.4 s | 10.8 s | 0.076 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 88 | 19.9 s | 9.7 s | 10.2 s | 0.079 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 19.3 s | 9.4 s | 9.9 s | 0.080 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 20.0 s | 9.8 s | 10.2 s | 0.079 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 20.4 s | 10.0 s | 10.4 s | 0.090 (fall delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 88 | 18.4 s | 9.0 s | 9.4 s | 0.088 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 19.2 s | 9.4 s | 9.8 s | 0.052 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 89 | 22.7 s | 11.1 s | 11.6 s | 0.051 (fall delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 89 | 20.2 s | 9.9 s | 10.3 s | 0.048 (fall delay) |
+| XNOR2xp5 | A | B=0 | 89 | 31.8 s | 15.5 s | 16.2 s | 0.061 (fall delay) |
+| XNOR2xp5 | A | B=1 | 85 | 23.9 s | 12.2 s | 11.7 s | 0.049 (fall slew) |
+| XNOR2xp5 | B | A=0 | 89 | 30.2 s | 14.8 s | 15.4 s | 0.052 (fall delay) |
+| XNOR2xp5 | B | A=1 | 85 | 28.5 s | 14.5 s | 13.9 s | 0.054 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at ss
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ss` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict FAIL).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ss` at commit 249aba4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model +4.18% at 140 ps, 0.855 fF, 8.36 of its share with 25 points an axis at most.
 
@@ -1150,14 +1146,14 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | when | sense | table | points (slew x load) | as written | training grid | 13 at most |
 |---|---|---|---|---|---|---|---|---|
-| INVx2 | A | none | negative_unate | cell_rise | 14 x 17 | 0.839 | 5.38 | 1.51 |
-| INVx2 | A | none | negative_unate | rise_transition | 12 x 13 | 0.980 | 3.02 | 0.98 |
+| INVx2 | A | none | negative_unate | cell_rise | 14 x 17 | 0.820 | 5.38 | 1.51 |
+| INVx2 | A | none | negative_unate | rise_transition | 12 x 13 | 0.981 | 3.02 | 0.98 |
 | INVx2 | A | none | negative_unate | cell_fall | 15 x 19 | 0.910 | 7.13 | 1.80 |
 | INVx2 | A | none | negative_unate | fall_transition | 12 x 13 | 0.973 | 3.47 | 0.97 |
 | INVx8 | A | none | negative_unate | cell_rise | 14 x 18 | 0.805 | 5.30 | 2.21 |
-| INVx8 | A | none | negative_unate | rise_transition | 12 x 15 | 0.980 | 2.62 | 1.31 |
+| INVx8 | A | none | negative_unate | rise_transition | 12 x 15 | 0.980 | 2.62 | 1.32 |
 | INVx8 | A | none | negative_unate | cell_fall | 15 x 19 | 0.999 | 7.04 | 1.73 |
-| INVx8 | A | none | negative_unate | fall_transition | 11 x 15 | 0.963 | 3.18 | 1.35 |
+| INVx8 | A | none | negative_unate | fall_transition | 11 x 15 | 0.956 | 3.17 | 1.35 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 13 x 12 | 0.841 | 4.03 | 0.84 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 12 x 10 | 0.903 | 2.02 | 0.90 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 13 x 14 | 0.858 | 6.63 | 1.20 |
@@ -1253,35 +1249,35 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 176 | 11.5 s | 5.6 s | 5.9 s | 0.074 (fall delay) |
-| INVx8 | A | none | 180 | 38.4 s | 18.7 s | 19.7 s | 0.120 (fall slew) |
-| NAND2xp5 | A | B=1 | 85 | 6.3 s | 3.1 s | 3.2 s | 0.106 (fall delay) |
-| NAND2xp5 | B | A=1 | 85 | 6.1 s | 3.0 s | 3.1 s | 0.084 (fall delay) |
-| NOR3xp33 | A | B=0 C=0 | 101 | 10.9 s | 5.4 s | 5.6 s | 0.111 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 102 | 11.0 s | 5.4 s | 5.6 s | 0.093 (fall delay) |
-| NOR3xp33 | C | A=0 B=0 | 101 | 11.1 s | 5.5 s | 5.7 s | 0.081 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.5 s | 5.6 s | 5.9 s | 0.103 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 94 | 12.5 s | 6.1 s | 6.4 s | 0.109 (fall delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 95 | 12.7 s | 6.2 s | 6.5 s | 0.109 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.062 (fall delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 94 | 12.5 s | 6.1 s | 6.4 s | 0.079 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 12.4 s | 6.1 s | 6.3 s | 0.082 (rise delay) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 11.0 s | 5.4 s | 5.6 s | 0.071 (fall delay) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 12.6 s | 6.2 s | 6.4 s | 0.083 (fall delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 94 | 12.6 s | 6.2 s | 6.4 s | 0.081 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 11.5 s | 5.6 s | 5.8 s | 0.106 (fall delay) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 12.9 s | 6.3 s | 6.6 s | 0.114 (fall delay) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 94 | 13.0 s | 6.4 s | 6.6 s | 0.114 (fall delay) |
-| XNOR2xp5 | A | B=0 | 94 | 17.9 s | 8.8 s | 9.2 s | 0.109 (fall delay) |
-| XNOR2xp5 | A | B=1 | 85 | 16.7 s | 8.5 s | 8.2 s | 0.043 (rise delay) |
-| XNOR2xp5 | B | A=0 | 94 | 17.3 s | 8.5 s | 8.8 s | 0.116 (fall delay) |
-| XNOR2xp5 | B | A=1 | 85 | 16.4 s | 8.4 s | 8.0 s | 0.045 (rise delay) |
+| INVx2 | A | none | 176 | 20.8 s | 10.1 s | 10.7 s | 0.074 (fall delay) |
+| INVx8 | A | none | 180 | 72.1 s | 35.2 s | 36.9 s | 0.115 (fall slew) |
+| NAND2xp5 | A | B=1 | 85 | 11.8 s | 5.8 s | 6.0 s | 0.106 (fall delay) |
+| NAND2xp5 | B | A=1 | 85 | 10.9 s | 5.3 s | 5.5 s | 0.084 (fall delay) |
+| NOR3xp33 | A | B=0 C=0 | 101 | 22.7 s | 11.2 s | 11.6 s | 0.111 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 102 | 20.7 s | 10.2 s | 10.5 s | 0.093 (fall delay) |
+| NOR3xp33 | C | A=0 B=0 | 101 | 20.9 s | 10.2 s | 10.6 s | 0.081 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 21.3 s | 10.4 s | 10.9 s | 0.103 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 94 | 23.8 s | 11.7 s | 12.1 s | 0.109 (fall delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 95 | 23.5 s | 11.5 s | 12.0 s | 0.109 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 19.7 s | 9.7 s | 10.1 s | 0.062 (fall delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 94 | 23.2 s | 11.4 s | 11.8 s | 0.079 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 94 | 25.9 s | 12.7 s | 13.2 s | 0.082 (rise delay) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 19.7 s | 9.7 s | 10.1 s | 0.071 (fall delay) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 94 | 25.4 s | 12.5 s | 13.0 s | 0.083 (fall delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 94 | 23.2 s | 11.4 s | 11.8 s | 0.081 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 17.3 s | 8.5 s | 8.8 s | 0.106 (fall delay) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 94 | 24.0 s | 11.8 s | 12.3 s | 0.114 (fall delay) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 94 | 22.8 s | 11.2 s | 11.6 s | 0.114 (fall delay) |
+| XNOR2xp5 | A | B=0 | 94 | 34.6 s | 16.9 s | 17.6 s | 0.109 (fall delay) |
+| XNOR2xp5 | A | B=1 | 85 | 30.5 s | 15.6 s | 14.9 s | 0.043 (rise delay) |
+| XNOR2xp5 | B | A=0 | 94 | 26.3 s | 12.9 s | 13.4 s | 0.116 (fall delay) |
+| XNOR2xp5 | B | A=1 | 85 | 25.7 s | 13.1 s | 12.6 s | 0.045 (rise delay) |
 
 No output crossed a threshold more than once at any training point or centre.
 
 ## SL at ff
 
-Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ff` at commit 318e83a; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict FAIL).
+Arc runs, models and tables from `obringdelay characterise --flavour SL --corner ff` at commit 249aba4; the kit median from `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
 
 The group without when of AOI22xp5_ASAP7_75t_SL/B2 is left out: AOI22xp5_ASAP7_75t_SL B2 fall_transition table against the model +1.47 ps at 90 ps, 0.6075 fF, 7.33 of its share with 25 points an axis at most.
 
@@ -1294,11 +1290,11 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 | INVx2 | A | none | negative_unate | cell_rise | 14 x 15 | 0.941 | 4.96 | 1.57 |
 | INVx2 | A | none | negative_unate | rise_transition | 11 x 13 | 0.913 | 2.27 | 0.91 |
 | INVx2 | A | none | negative_unate | cell_fall | 14 x 17 | 0.922 | 6.64 | 1.39 |
-| INVx2 | A | none | negative_unate | fall_transition | 10 x 13 | 0.995 | 2.55 | 1.00 |
+| INVx2 | A | none | negative_unate | fall_transition | 10 x 14 | 0.995 | 2.60 | 1.00 |
 | INVx8 | A | none | negative_unate | cell_rise | 14 x 14 | 0.992 | 4.84 | 1.45 |
-| INVx8 | A | none | negative_unate | rise_transition | 12 x 12 | 0.977 | 2.54 | 0.98 |
+| INVx8 | A | none | negative_unate | rise_transition | 12 x 11 | 0.980 | 2.51 | 0.98 |
 | INVx8 | A | none | negative_unate | cell_fall | 14 x 17 | 0.903 | 6.61 | 1.30 |
-| INVx8 | A | none | negative_unate | fall_transition | 10 x 14 | 0.915 | 3.51 | 0.98 |
+| INVx8 | A | none | negative_unate | fall_transition | 10 x 13 | 0.996 | 3.47 | 1.00 |
 | NAND2xp5 | A | none | negative_unate | cell_rise | 11 x 11 | 0.998 | 3.54 | 1.00 |
 | NAND2xp5 | A | none | negative_unate | rise_transition | 11 x 7 | 0.886 | 1.32 | 0.89 |
 | NAND2xp5 | A | none | negative_unate | cell_fall | 12 x 13 | 0.933 | 6.68 | 0.93 |
@@ -1394,28 +1390,28 @@ Table sizes, and the worst ratio of bilinear interpolation to the table's share 
 
 | cell | pin | side state | transients | ngspice CPU time | rise windows | fall windows | worst model ratio |
 |---|---|---|---|---|---|---|---|
-| INVx2 | A | none | 170 | 10.9 s | 5.3 s | 5.6 s | 0.147 (fall slew) |
-| INVx8 | A | none | 176 | 36.4 s | 17.7 s | 18.7 s | 0.232 (fall slew) |
-| NAND2xp5 | A | B=1 | 85 | 6.2 s | 3.0 s | 3.2 s | 0.064 (fall slew) |
-| NAND2xp5 | B | A=1 | 85 | 6.0 s | 2.9 s | 3.1 s | 0.050 (rise delay) |
-| NOR3xp33 | A | B=0 C=0 | 86 | 11.3 s | 5.4 s | 5.9 s | 0.084 (rise slew) |
-| NOR3xp33 | B | A=0 C=0 | 88 | 12.0 s | 5.9 s | 6.2 s | 0.068 (rise slew) |
-| NOR3xp33 | C | A=0 B=0 | 88 | 9.4 s | 4.6 s | 4.8 s | 0.091 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 11.1 s | 5.4 s | 5.7 s | 0.065 (rise slew) |
-| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 88 | 11.3 s | 5.5 s | 5.8 s | 0.079 (rise delay) |
-| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 89 | 11.3 s | 5.5 s | 5.8 s | 0.081 (rise delay) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 10.9 s | 5.3 s | 5.6 s | 0.061 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 87 | 11.1 s | 5.4 s | 5.7 s | 0.087 (rise slew) |
-| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 11.1 s | 5.4 s | 5.7 s | 0.100 (rise slew) |
-| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 10.4 s | 5.1 s | 5.3 s | 0.061 (fall slew) |
-| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 11.0 s | 5.4 s | 5.6 s | 0.055 (rise delay) |
-| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 87 | 10.9 s | 5.3 s | 5.6 s | 0.054 (rise delay) |
-| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 10.4 s | 5.1 s | 5.3 s | 0.100 (fall slew) |
-| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 89 | 11.1 s | 5.4 s | 5.7 s | 0.077 (fall slew) |
-| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 89 | 11.1 s | 5.4 s | 5.7 s | 0.074 (fall slew) |
-| XNOR2xp5 | A | B=0 | 89 | 15.4 s | 7.5 s | 7.9 s | 0.079 (rise delay) |
-| XNOR2xp5 | A | B=1 | 85 | 14.9 s | 7.6 s | 7.3 s | 0.083 (fall slew) |
-| XNOR2xp5 | B | A=0 | 89 | 14.5 s | 7.1 s | 7.4 s | 0.076 (fall slew) |
-| XNOR2xp5 | B | A=1 | 85 | 15.8 s | 8.1 s | 7.7 s | 0.107 (fall slew) |
+| INVx2 | A | none | 170 | 19.0 s | 9.3 s | 9.8 s | 0.150 (fall slew) |
+| INVx8 | A | none | 176 | 68.1 s | 33.1 s | 35.0 s | 0.227 (fall slew) |
+| NAND2xp5 | A | B=1 | 85 | 10.7 s | 5.2 s | 5.5 s | 0.064 (fall slew) |
+| NAND2xp5 | B | A=1 | 85 | 11.0 s | 5.4 s | 5.7 s | 0.050 (rise delay) |
+| NOR3xp33 | A | B=0 C=0 | 86 | 20.7 s | 9.9 s | 10.7 s | 0.084 (rise slew) |
+| NOR3xp33 | B | A=0 C=0 | 88 | 19.1 s | 9.3 s | 9.8 s | 0.068 (rise slew) |
+| NOR3xp33 | C | A=0 B=0 | 88 | 15.7 s | 7.7 s | 8.0 s | 0.091 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=0 | 85 | 23.0 s | 11.2 s | 11.8 s | 0.065 (rise slew) |
+| AOI22xp5 | A1 | A2=1 B2=0 B1=1 | 88 | 21.4 s | 10.5 s | 11.0 s | 0.079 (rise delay) |
+| AOI22xp5 | A1 | A2=1 B2=1 B1=0 | 89 | 22.8 s | 11.1 s | 11.7 s | 0.081 (rise delay) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=0 | 85 | 23.2 s | 11.3 s | 11.9 s | 0.061 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=0 B1=1 | 87 | 25.0 s | 12.2 s | 12.8 s | 0.087 (rise slew) |
+| AOI22xp5 | A2 | A1=1 B2=1 B1=0 | 89 | 18.5 s | 9.0 s | 9.5 s | 0.100 (rise slew) |
+| AOI22xp5 | B2 | A1=0 A2=0 B1=1 | 85 | 20.4 s | 10.0 s | 10.5 s | 0.061 (fall slew) |
+| AOI22xp5 | B2 | A1=0 A2=1 B1=1 | 89 | 19.2 s | 9.4 s | 9.8 s | 0.055 (rise delay) |
+| AOI22xp5 | B2 | A1=1 A2=0 B1=1 | 87 | 18.5 s | 9.1 s | 9.5 s | 0.054 (rise delay) |
+| AOI22xp5 | B1 | A1=0 A2=0 B2=1 | 85 | 17.4 s | 8.5 s | 8.9 s | 0.100 (fall slew) |
+| AOI22xp5 | B1 | A1=0 A2=1 B2=1 | 89 | 21.6 s | 10.5 s | 11.0 s | 0.077 (fall slew) |
+| AOI22xp5 | B1 | A1=1 A2=0 B2=1 | 89 | 21.2 s | 10.4 s | 10.9 s | 0.074 (fall slew) |
+| XNOR2xp5 | A | B=0 | 89 | 27.2 s | 13.3 s | 13.9 s | 0.079 (rise delay) |
+| XNOR2xp5 | A | B=1 | 85 | 25.9 s | 13.2 s | 12.6 s | 0.083 (fall slew) |
+| XNOR2xp5 | B | A=0 | 89 | 27.1 s | 13.2 s | 13.9 s | 0.076 (fall slew) |
+| XNOR2xp5 | B | A=1 | 85 | 27.4 s | 14.0 s | 13.4 s | 0.107 (fall slew) |
 
 No output crossed a threshold more than once at any training point or centre.

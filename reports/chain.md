@@ -20,7 +20,7 @@ Worst ratios over the chain points that no fit used (at most 1 passes) and worst
 
 ## Where the jitter error comes from
 
-Figures from the training runs and the device sweeps of `obringdelay characterise` at commit 318e83a, refitted by `obringdelay report`; no unseen point enters this section. The saturation law is the linear (alpha = 1) law throughout.
+Figures from the training runs and the device sweeps of `obringdelay characterise` at commit 249aba4, refitted by `obringdelay report`; no unseen point enters this section. The saturation law is the linear (alpha = 1) law throughout.
 
 ### Leave one training supply out
 
@@ -211,7 +211,7 @@ R-tt: chosen form r = 1.0227, rho_1 = 0.0746, rho_2 = 0.3766, gamma_1 = 0.1892, 
 
 ## R at tt
 
-Parameters from `obringdelay characterise --flavour R --corner tt` at commit 318e83a; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour R --corner tt` at commit 249aba4; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -250,7 +250,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## R at ss
 
-Parameters from `obringdelay characterise --flavour R --corner ss` at commit 318e83a; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour R --corner ss` at commit 249aba4; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -289,7 +289,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## R at ff
 
-Parameters from `obringdelay characterise --flavour R --corner ff` at commit 318e83a; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
+Parameters from `obringdelay characterise --flavour R --corner ff` at commit 249aba4; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -328,7 +328,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## L at tt
 
-Parameters from `obringdelay characterise --flavour L --corner tt` at commit 318e83a; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner tt` at commit 249aba4; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -367,7 +367,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## L at ss
 
-Parameters from `obringdelay characterise --flavour L --corner ss` at commit 318e83a; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner ss` at commit 249aba4; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -406,7 +406,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## L at ff
 
-Parameters from `obringdelay characterise --flavour L --corner ff` at commit 318e83a; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour L --corner ff` at commit 249aba4; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -445,7 +445,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## SL at tt
 
-Parameters from `obringdelay characterise --flavour SL --corner tt` at commit 318e83a; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour SL --corner tt` at commit 249aba4; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -484,7 +484,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## SL at ss
 
-Parameters from `obringdelay characterise --flavour SL --corner ss` at commit 318e83a; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour SL --corner ss` at commit 249aba4; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|
@@ -523,7 +523,7 @@ Threshold definition, stages 5 (pull-down) and 6 (pull-up), with no added load. 
 
 ## SL at ff
 
-Parameters from `obringdelay characterise --flavour SL --corner ff` at commit 318e83a; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour SL --corner ff` at commit 249aba4; ngspice results from the chain bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
 
 | parameter | r and C_L quadratic in V | constant C_L |
 |---|---|---|

@@ -79,7 +79,7 @@ The playback ratio is the worst, over every input held and h = 1.5, 2.5, 5, of e
 
 ## R at tt
 
-Parameters from `obringdelay characterise --flavour R --corner tt` at commit 318e83a; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour R --corner tt` at commit 249aba4; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
 
 tau is 4.003 ps. The characterisation column gives the worst of the fit's own unseen fanouts (h = 1.5, 2.5, 5) and the playback column the worst of the same fanouts run again by signoff, model minus ngspice in percent of ngspice.
 
@@ -124,7 +124,7 @@ Side states at h = 4, mean of the rising and falling output delay. The slowest i
 
 ## R at ss
 
-Parameters from `obringdelay characterise --flavour R --corner ss` at commit 318e83a; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour R --corner ss` at commit 249aba4; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
 
 tau is 6.033 ps. The characterisation column gives the worst of the fit's own unseen fanouts (h = 1.5, 2.5, 5) and the playback column the worst of the same fanouts run again by signoff, model minus ngspice in percent of ngspice.
 
@@ -169,7 +169,7 @@ Side states at h = 4, mean of the rising and falling output delay. The slowest i
 
 ## R at ff
 
-Parameters from `obringdelay characterise --flavour R --corner ff` at commit 318e83a; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
+Parameters from `obringdelay characterise --flavour R --corner ff` at commit 249aba4; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
 
 tau is 2.898 ps. The characterisation column gives the worst of the fit's own unseen fanouts (h = 1.5, 2.5, 5) and the playback column the worst of the same fanouts run again by signoff, model minus ngspice in percent of ngspice.
 
@@ -214,7 +214,7 @@ Side states at h = 4, mean of the rising and falling output delay. The slowest i
 
 ## L at tt
 
-Parameters from `obringdelay characterise --flavour L --corner tt` at commit 318e83a; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner tt` at commit 249aba4; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
 
 tau is 3.181 ps. The characterisation column gives the worst of the fit's own unseen fanouts (h = 1.5, 2.5, 5) and the playback column the worst of the same fanouts run again by signoff, model minus ngspice in percent of ngspice.
 
@@ -259,7 +259,7 @@ Side states at h = 4, mean of the rising and falling output delay. The slowest i
 
 ## L at ss
 
-Parameters from `obringdelay characterise --flavour L --corner ss` at commit 318e83a; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner ss` at commit 249aba4; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
 
 tau is 4.540 ps. The characterisation column gives the worst of the fit's own unseen fanouts (h = 1.5, 2.5, 5) and the playback column the worst of the same fanouts run again by signoff, model minus ngspice in percent of ngspice.
 
@@ -304,7 +304,7 @@ Side states at h = 4, mean of the rising and falling output delay. The slowest i
 
 ## L at ff
 
-Parameters from `obringdelay characterise --flavour L --corner ff` at commit 318e83a; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour L --corner ff` at commit 249aba4; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
 
 tau is 2.424 ps. The characterisation column gives the worst of the fit's own unseen fanouts (h = 1.5, 2.5, 5) and the playback column the worst of the same fanouts run again by signoff, model minus ngspice in percent of ngspice.
 
@@ -349,7 +349,7 @@ Side states at h = 4, mean of the rising and falling output delay. The slowest i
 
 ## SL at tt
 
-Parameters from `obringdelay characterise --flavour SL --corner tt` at commit 318e83a; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour SL --corner tt` at commit 249aba4; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
 
 tau is 2.683 ps. The characterisation column gives the worst of the fit's own unseen fanouts (h = 1.5, 2.5, 5) and the playback column the worst of the same fanouts run again by signoff, model minus ngspice in percent of ngspice.
 
@@ -394,7 +394,7 @@ Side states at h = 4, mean of the rising and falling output delay. The slowest i
 
 ## SL at ss
 
-Parameters from `obringdelay characterise --flavour SL --corner ss` at commit 318e83a; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour SL --corner ss` at commit 249aba4; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
 
 tau is 3.685 ps. The characterisation column gives the worst of the fit's own unseen fanouts (h = 1.5, 2.5, 5) and the playback column the worst of the same fanouts run again by signoff, model minus ngspice in percent of ngspice.
 
@@ -439,7 +439,7 @@ Side states at h = 4, mean of the rising and falling output delay. The slowest i
 
 ## SL at ff
 
-Parameters from `obringdelay characterise --flavour SL --corner ff` at commit 318e83a; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour SL --corner ff` at commit 249aba4; ngspice results from the effort bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
 
 tau is 2.128 ps. The characterisation column gives the worst of the fit's own unseen fanouts (h = 1.5, 2.5, 5) and the playback column the worst of the same fanouts run again by signoff, model minus ngspice in percent of ngspice.
 

@@ -79,7 +79,7 @@ Worst ratios over the ring points that no fit used (at most 1 passes) and worst 
 
 ## R at tt
 
-Parameters from `obringdelay characterise --flavour R --corner tt` at commit 318e83a; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour R --corner tt` at commit 249aba4; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=tt` (verdict PASS).
 
 | supply | period, ngspice | period, r(V) and C_L(V) | error | period, constant C_L | error | frequency, ngspice | frequency, r(V) and C_L(V) |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ Errors of every stage model over the ring points. Only the first row is gated.
 
 ## R at ss
 
-Parameters from `obringdelay characterise --flavour R --corner ss` at commit 318e83a; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour R --corner ss` at commit 249aba4; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ss` (verdict PASS).
 
 | supply | period, ngspice | period, r(V) and C_L(V) | error | period, constant C_L | error | frequency, ngspice | frequency, r(V) and C_L(V) |
 |---|---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ Errors of every stage model over the ring points. Only the first row is gated.
 
 ## R at ff
 
-Parameters from `obringdelay characterise --flavour R --corner ff` at commit 318e83a; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
+Parameters from `obringdelay characterise --flavour R --corner ff` at commit 249aba4; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=R -D corners=ff` (verdict PASS).
 
 | supply | period, ngspice | period, r(V) and C_L(V) | error | period, constant C_L | error | frequency, ngspice | frequency, r(V) and C_L(V) |
 |---|---|---|---|---|---|---|---|
@@ -160,7 +160,7 @@ Errors of every stage model over the ring points. Only the first row is gated.
 
 ## L at tt
 
-Parameters from `obringdelay characterise --flavour L --corner tt` at commit 318e83a; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner tt` at commit 249aba4; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=tt` (verdict PASS).
 
 | supply | period, ngspice | period, r(V) and C_L(V) | error | period, constant C_L | error | frequency, ngspice | frequency, r(V) and C_L(V) |
 |---|---|---|---|---|---|---|---|
@@ -187,7 +187,7 @@ Errors of every stage model over the ring points. Only the first row is gated.
 
 ## L at ss
 
-Parameters from `obringdelay characterise --flavour L --corner ss` at commit 318e83a; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
+Parameters from `obringdelay characterise --flavour L --corner ss` at commit 249aba4; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ss` (verdict PASS).
 
 | supply | period, ngspice | period, r(V) and C_L(V) | error | period, constant C_L | error | frequency, ngspice | frequency, r(V) and C_L(V) |
 |---|---|---|---|---|---|---|---|
@@ -214,7 +214,7 @@ Errors of every stage model over the ring points. Only the first row is gated.
 
 ## L at ff
 
-Parameters from `obringdelay characterise --flavour L --corner ff` at commit 318e83a; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour L --corner ff` at commit 249aba4; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=L -D corners=ff` (verdict PASS).
 
 | supply | period, ngspice | period, r(V) and C_L(V) | error | period, constant C_L | error | frequency, ngspice | frequency, r(V) and C_L(V) |
 |---|---|---|---|---|---|---|---|
@@ -241,7 +241,7 @@ Errors of every stage model over the ring points. Only the first row is gated.
 
 ## SL at tt
 
-Parameters from `obringdelay characterise --flavour SL --corner tt` at commit 318e83a; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour SL --corner tt` at commit 249aba4; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=tt` (verdict PASS).
 
 | supply | period, ngspice | period, r(V) and C_L(V) | error | period, constant C_L | error | frequency, ngspice | frequency, r(V) and C_L(V) |
 |---|---|---|---|---|---|---|---|
@@ -268,7 +268,7 @@ Errors of every stage model over the ring points. Only the first row is gated.
 
 ## SL at ss
 
-Parameters from `obringdelay characterise --flavour SL --corner ss` at commit 318e83a; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour SL --corner ss` at commit 249aba4; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ss` (verdict PASS).
 
 | supply | period, ngspice | period, r(V) and C_L(V) | error | period, constant C_L | error | frequency, ngspice | frequency, r(V) and C_L(V) |
 |---|---|---|---|---|---|---|---|
@@ -295,7 +295,7 @@ Errors of every stage model over the ring points. Only the first row is gated.
 
 ## SL at ff
 
-Parameters from `obringdelay characterise --flavour SL --corner ff` at commit 318e83a; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict FAIL).
+Parameters from `obringdelay characterise --flavour SL --corner ff` at commit 249aba4; ngspice results from the ring bench of `signoff run signoff/obringdelay.toml -D flavour=SL -D corners=ff` (verdict PASS).
 
 | supply | period, ngspice | period, r(V) and C_L(V) | error | period, constant C_L | error | frequency, ngspice | frequency, r(V) and C_L(V) |
 |---|---|---|---|---|---|---|---|
