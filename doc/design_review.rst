@@ -184,7 +184,7 @@ The review of these changes in "Design review of the obringdelay plan" also foun
    * - 23, light-load point
      - The extra load point at the smallest pin (NOR3xp33 B, 0.42 to 0.56 fF) lies above the xp5 and xp33 cells' first index of 0.36 fF, so prepending it everywhere makes the index decrease, which OpenSTA reports as a warning.
      - minor
-     - The smallest input pin capacitance of the six cells becomes a load axis's first point only where it lies below the axis's first load: INVx2 and INVx8, and with pins written at their threshold charge the xp5 and xp33 cells at R ss.
+     - The smallest input pin capacitance of the six cells becomes a load axis's first point only where it lies below the axis's first load, which is INVx2 and INVx8 at every variant.
      - ``tests/test_arcs.py::test_light_load_point_leads_the_inverter_axis_and_leaves_the_xp33_axis_alone``, and the light stages of the mixed path in ``reports/sta.md``.
    * - Slew of a disabled group
      - OpenSTA 3.1.0 takes a stage's delay from the ``when`` group that the Verilog constants select, but the slew at the output from all of the pin's groups, the largest: at R tt (commit be45b34, ``report_dcalc``), AOI22xp5 A1 tied to B1 and B2 low has its own rise slew of 57.4 ps and OpenSTA's 75.4 ps, that of the group without ``when``, and XNOR2xp5 A tied to B high takes the rise slew of its B-low group (89.3 against 46.0 ps). ``set_case_analysis`` on the tied pins changes nothing. The state that is not the slowest therefore carries a slower slew into the next stage, as the plan meant it to show.
