@@ -62,9 +62,7 @@ class Kit:
     mapping: str
     left_out_corners: dict
     signoff_pattern: str
-    # whether the library writes an input pin at the mean of the charge it draws up to the input threshold behind the
-    # slowest edge of the header's slew index (effort.measure_threshold_capacitance) and its full-swing charge, or at
-    # its full-swing charge alone
+    # whether input pins are written by library.written_capacitance's threshold rule, or at their full-swing charge
     threshold_capacitance: bool = False
 
     def check(self, flavour=None, corner=None):

@@ -102,20 +102,20 @@ It prints the time and exit status of each step and the total time. CI fails whe
 
 ## CI time
 
-The times below were printed by `.ci/run` at commit e20332d on a fresh clone with an empty HOME and a copy of the shared folder beside it, under `taskset -c 2,3`, while a second `.ci/run` of the commit before it ran under `taskset -c 0,1` (2708 s, also green). No 8-core run was made at this commit.
+The times below were printed by `.ci/run` at commit a619895 on a fresh clone with an empty HOME and a copy of the shared folder beside it, under `taskset -c 0,1`, while the other cores ran only short checks. No 8-core run was made at this commit.
 
 | step | 2 cores |
 |---|---|
 | apt packages | 0 s |
-| python environment | 40 s |
-| unit tests | 154 s |
-| characterise R-ss, L-tt, SL-ff and sky130hd-ss_100C_1v60, two at a time | 1456 s |
+| python environment | 53 s |
+| unit tests | 178 s |
+| characterise R-ss, L-tt, SL-ff and sky130hd-ss_100C_1v60, two at a time | 1519 s |
 | drop the point cache and run folders | 2 s |
-| mapping of the four | 2 s |
-| signoff of the four, two at a time | 1121 s |
-| total | 2775 s |
+| mapping of the four | 1 s |
+| signoff of the four, two at a time | 1004 s |
+| total | 2757 s |
 
-The total is inside the specification's 60 minutes and, by 25 s, outside the 45 minutes that the plan allows. The same steps took 1554 s at commit 318e83a with the machine's other cores busy with characterisation alone (characterise 905 s, signoff 521 s). The machine's speed moves from run to run: the same 2-core run at commit 0ca9731 took 3417 s (unit tests 190 s, characterise 1965 s, signoff 1215 s), and its unit tests took 190 s there and 97 s at 318e83a, more of them now, so the plan's budget is not shown to hold on the slower machine and stands in `signoff/pending`. At commit fc94902, before the sky130 step, the 2-core run took 2727 s (characterise 1233 s, signoff 1289 s), and at ae0fb35 3121 s. The sky130 variant adds little of the characterisation, because its runs load only the parameters and the two devices of the kit's model section: its arc runs and settings check took 254 s of CPU time in the make at commit 232236f. The arc runs of the six ASAP7 cells are most of the characterisation time, and no lever halved them at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty"). Signoff copies the whole work tree into each of its fault copies, so `.ci/run` removes the point cache and the run folders before signoff.
+The total is inside the specification's 60 minutes and 57 s outside the 45 minutes that the plan allows. The same steps took 1554 s at commit 318e83a (characterise 905 s, signoff 521 s), and two runs side by side on separate cores at e20332d and the commit before it took 2775 s and 2708 s. The machine's speed moves from run to run: the same 2-core run at commit 0ca9731 took 3417 s (unit tests 190 s, characterise 1965 s, signoff 1215 s), and its unit tests took 190 s there and 97 s at 318e83a, more of them now, so the plan's budget is not shown to hold on the slower machine and stands in `signoff/pending`. At commit fc94902, before the sky130 step, the 2-core run took 2727 s (characterise 1233 s, signoff 1289 s), and at ae0fb35 3121 s. The sky130 variant adds little of the characterisation, because its runs load only the parameters and the two devices of the kit's model section: its arc runs and settings check took 254 s of CPU time in the make at commit 232236f. The arc runs of the six ASAP7 cells are most of the characterisation time, and no lever halved them at equal results (`reports/arcs.md` and the reference manual, section "Arcs and Liberty"). Signoff copies the whole work tree into each of its fault copies, so `.ci/run` removes the point cache and the run folders before signoff.
 
 `make` of the nine ASAP7 variants at commit 249aba4 was run as its steps: `make -j9 characterise` with `JOBS=1` on 8 cores, most of whose points came from the point cache of an earlier characterisation of the same decks, then `make samples` (committed as e92b402), the mapping of the nine, `make -k -j4` of their `signoff-VARIANT` targets and `obringdelay report`. The work tree differed from e92b402 in the manual and the design review while signoff ran, so the reports give the commit as `e92b402-dirty`. All nine gave SIGNOFF PASS. The sky130 corners were last signed off at commit 0a86f1d, both written corners with SIGNOFF PASS; ff_n40C_1v95 stands in `signoff/pending`.
 
